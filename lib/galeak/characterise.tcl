@@ -1,0 +1,309 @@
+namespace eval ::galeak::characterise {
+    namespace export job describe switch_states groups expected tabulate
+    namespace ensemble create
+}
+
+proc ::galeak::characterise::WriteFile {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path.tmp w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $path.tmp $path
+}
+
+# the cell's description from the kit: Liberty interface, netlist, area
+proc ::galeak::characterise::describe {kit corner cell} {
+    set paths [::galeak::kit paths $kit [dict get $corner name]]
+    set library [::galeak::liberty read [dict get $paths liberty] [list $cell]]
+    set subcircuit [::galeak::kit subcircuit [dict get $paths spice] $cell]
+    set area [::galeak::kit area [dict get $paths lef] $cell]
+    set description [::galeak::describe cell $library $cell [dict get $subcircuit ports] \
+        [dict get $subcircuit devices] $area]
+    set vdd [dict get $corner vdd]
+    foreach pg [dict get $description pg_pins] {
+        set bias [::galeak::describe pin_voltage $pg $vdd]
+        if {abs([dict get $pg voltage] - $bias) > 1e-9} {
+            throw [list GALEAK CORNER VOLTAGE $cell] "$cell: pg_pin [dict get $pg name] is [dict get $pg voltage] V in [dict get $paths liberty], the corner sets $bias V"
+        }
+    }
+    return $description
+}
+
+# Switch-level node values of every state. A held state is reached as the
+# cell would be: transparent with the data at the stored value, then the
+# enable inputs move to the state, then the others.
+proc ::galeak::characterise::switch_states {description states} {
+    set supplies {}
+    foreach pg [dict get $description pg_pins] {
+        dict set supplies [dict get $pg name] [expr {[::galeak::describe pin_voltage $pg 1] ? 1 : 0}]
+    }
+    set devices [dict get $description devices]
+    set inputs [::galeak::states inputs $description]
+    set latch [lindex [dict get $description sequential] 0]
+    set result {}
+    foreach state $states {
+        set target [dict get $state inputs]
+        if {$latch eq ""} {
+            set steps [list $target]
+        } else {
+            set steps [Writing $description $latch $inputs $state]
+        }
+        set values [::galeak::switch sequence $devices $supplies $steps]
+        lappend result [dict create when [dict get $state when] nodes $values \
+            off [::galeak::switch off_devices $devices $values]]
+    }
+    return $result
+}
+
+proc ::galeak::characterise::Writing {description latch inputs state} {
+    set attributes [dict get $latch attributes]
+    set enable [::galeak::logic parse [dict get $attributes enable]]
+    set data [::galeak::logic parse [dict get $attributes data_in]]
+    set target [dict get $state inputs]
+    set stored [dict get $state stored]
+    set count [llength $inputs]
+    set best {}
+    set distance [expr {$count + 1}]
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set values {}
+        set index 0
+        set differ 0
+        foreach name $inputs {
+            set bit [expr {($code >> ($count - 1 - $index)) & 1}]
+            dict set values $name $bit
+            if {$bit != [dict get $target $name]} { incr differ }
+            incr index
+        }
+        if {[::galeak::logic evaluate $enable $values] && [::galeak::logic evaluate $data $values] == $stored
+            && $differ < $distance} {
+            set best $values
+            set distance $differ
+        }
+    }
+    if {$best eq ""} {
+        throw [list GALEAK STATES LATCH [dict get $description cell]] "[dict get $description cell]: no input state writes $stored"
+    }
+    set closing $best
+    foreach name [::galeak::logic variables $enable] {
+        dict set closing $name [dict get $target $name]
+    }
+    return [list $best $closing $target]
+}
+
+# one group per stored value: {instance states nodeset}. The nodeset holds
+# the inner nodes whose switch-level value is the same in all its states.
+proc ::galeak::characterise::groups {description states switched} {
+    if {[llength [dict get $description sequential]] == 0} {
+        return [list [list 0 $states {}]]
+    }
+    set ports [dict get $description ports]
+    set inputs [::galeak::states inputs $description]
+    set result {}
+    foreach stored {0 1} {
+        set members {}
+        set common {}
+        set first 1
+        foreach state $states switch $switched {
+            if {[dict get $state stored] != $stored} { continue }
+            lappend members $state
+            set nodes {}
+            dict for {node value} [dict get $switch nodes] {
+                if {$value ne "X" && ($node ni $ports || ($node ni $inputs && ![IsPg $description $node]))} {
+                    dict set nodes $node $value
+                }
+            }
+            if {$first} {
+                set common $nodes
+                set first 0
+            } else {
+                dict for {node value} $common {
+                    if {![dict exists $nodes $node] || [dict get $nodes $node] ne $value} {
+                        dict unset common $node
+                    }
+                }
+            }
+        }
+        if {[llength $members]} {
+            lappend result [list $stored $members [lsort -stride 2 -index 0 $common]]
+        }
+    }
+    return $result
+}
+
+proc ::galeak::characterise::IsPg {description name} {
+    foreach pg [dict get $description pg_pins] {
+        if {[dict get $pg name] eq $name} { return 1 }
+    }
+    return 0
+}
+
+# what the log must hold for each state
+proc ::galeak::characterise::expected {description groups} {
+    set inputs [::galeak::states inputs $description]
+    set expected {}
+    foreach group $groups {
+        lassign $group instance states
+        set step 0
+        foreach state $states {
+            set currents {}
+            foreach port [dict get $description ports] {
+                if {[IsPg $description $port] || $port in $inputs} {
+                    lappend currents "i([::galeak::deck source_name $port $instance])"
+                }
+            }
+            set outputs {}
+            dict for {name level} [dict get $state outputs] {
+                dict set outputs "v([::galeak::deck node_name $name $instance])" $level
+            }
+            lappend expected [dict create instance $instance step $step when [dict get $state when] \
+                currents $currents outputs $outputs]
+            incr step
+        }
+    }
+    return $expected
+}
+
+# rows of states.csv from checked results, in the order of enumeration
+proc ::galeak::characterise::tabulate {description states groups results vdd} {
+    set inputs [::galeak::states inputs $description]
+    set header [list state]
+    set pg_names {}
+    foreach pg [dict get $description pg_pins] {
+        lappend pg_names [dict get $pg name]
+        lappend header I_[dict get $pg name]
+    }
+    lappend header I_inputs
+    set power [dict get $description power]
+    foreach name [dict keys $power] {
+        lappend header P_$name
+    }
+    lappend header P_total
+    set outputs [::galeak::states outputs $description]
+    foreach {name tree} $outputs {
+        lappend header V_$name
+    }
+    set order [lmap state $states {dict get $state when}]
+    set body {}
+    set index 0
+    foreach group $groups {
+        lassign $group instance states
+        foreach state $states {
+            set result [lindex $results $index]
+            incr index
+            set currents [dict get $result currents]
+            # ngspice gives the current into the source's positive node
+            set drawn {}
+            foreach name $pg_names {
+                dict set drawn $name [expr {-[dict get $currents "i([::galeak::deck source_name $name $instance])"]}]
+            }
+            set input_current 0.0
+            foreach name $inputs {
+                set input_current [expr {$input_current - [dict get $currents "i([::galeak::deck source_name $name $instance])"]}]
+            }
+            set row [list [dict get $state when]]
+            foreach name $pg_names {
+                lappend row [Number [dict get $drawn $name]]
+            }
+            lappend row [Number $input_current]
+            set total 0.0
+            foreach pg [dict get $description pg_pins] {
+                set total [expr {$total + [::galeak::describe pin_voltage $pg $vdd] * [dict get $drawn [dict get $pg name]]}]
+            }
+            dict for {name charge} $power {
+                set watts 0.0
+                foreach supply [dict get $charge supplies] {
+                    set watts [expr {$watts + $vdd * [dict get $drawn $supply]}]
+                }
+                lappend row [Number $watts]
+            }
+            lappend row [Number $total]
+            foreach {name tree} $outputs {
+                lappend row [Number [dict get $result levels "v([::galeak::deck node_name $name $instance])"]]
+            }
+            dict set body [dict get $state when] $row
+        }
+    }
+    set rows [list $header]
+    foreach when $order {
+        lappend rows [dict get $body $when]
+    }
+    return $rows
+}
+
+proc ::galeak::characterise::Number {value} {
+    if {$value == 0} { return 0 }
+    return [format %.12g $value]
+}
+
+proc ::galeak::characterise::RunNgspice {deck log} {
+    if {[auto_execok ngspice] eq ""} {
+        throw {GALEAK TOOL MISSING ngspice} "ngspice is not on PATH"
+    }
+    set ::env(OMP_NUM_THREADS) 1
+    if {[catch {exec ngspice -b $deck -o $log 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            throw [list GALEAK JOB NGSPICE] "ngspice exited with status [lindex $code 2] on $deck (log $log)"
+        }
+        if {[lindex $code 0] ne "NONE"} {
+            throw [list GALEAK JOB NGSPICE] "ngspice failed on $deck: $output"
+        }
+    }
+}
+
+# One job: one cell at one corner. It writes states.csv only when every
+# state passed the log checks.
+proc ::galeak::characterise::job {root kit cornerName cell {options {}}} {
+    set corner [::galeak::kit corner [file join $root corners] $cornerName]
+    set folder [file join [dict get $options build] $cornerName $cell]
+    if {[dict exists $options folder]} {
+        set folder [dict get $options folder]
+    }
+    set table [file join $folder states.csv]
+    file delete -force $table
+    file mkdir $folder
+    if {[catch {
+        set description [describe $kit $corner $cell]
+        WriteFile [file join $folder cell.tcl] "$description\n"
+        set states [::galeak::states enumerate $description]
+        set switched [switch_states $description $states]
+        WriteFile [file join $folder switch.tcl] "[join $switched \n]\n"
+        set groups [groups $description $states $switched]
+        set paths [::galeak::kit paths $kit $cornerName]
+        set models [dict create file [dict get $paths models] \
+            lines [::galeak::kit model_section [dict get $paths models] [dict get $corner process]]]
+        if {[dict exists $options models]} {
+            set models [dict get $options models]
+        }
+        set netlist [dict get $paths spice]
+        if {[dict exists $options netlist]} {
+            set netlist [dict get $options netlist]
+        }
+        set template [::galeak::deck read_template [file join $root decks leakage.sp]]
+        set settings {}
+        if {[dict exists $options settings]} {
+            set settings [dict get $options settings]
+        }
+        set deck [file join $folder leakage.sp]
+        set log [file join $folder leakage.log]
+        WriteFile $deck [::galeak::deck leakage $template $description $corner $models $netlist $groups $settings]
+        file delete -force $log
+        RunNgspice $deck $log
+        set channel [open $log r]
+        set text [read $channel]
+        close $channel
+        set results [::galeak::log check [::galeak::log parse $text $log] \
+            [expected $description $groups] [dict get $corner vdd] $log]
+        set rows [tabulate $description $states $groups $results [dict get $corner vdd]]
+    } message details]} {
+        throw [list GALEAK JOB FAILED $cell $cornerName] "job $cell at $cornerName failed: $message"
+    }
+    set text ""
+    foreach row $rows {
+        append text [::csv::join $row] "\n"
+    }
+    WriteFile $table $text
+    return $table
+}
+
+package provide galeak::characterise 0.1

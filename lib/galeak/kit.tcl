@@ -1,0 +1,177 @@
+namespace eval ::galeak::kit {
+    namespace export paths corner cells subcircuit area model_section
+    namespace ensemble create
+    variable kits {
+        sky130_fd_sc_hd {pdk sky130A}
+    }
+}
+
+proc ::galeak::kit::Root {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        throw {GALEAK KIT ROOT} "PDK_ROOT is not set"
+    }
+    return $::env(PDK_ROOT)
+}
+
+proc ::galeak::kit::paths {kit corner} {
+    variable kits
+    if {![dict exists $kits $kit]} {
+        throw [list GALEAK KIT UNKNOWN $kit] "unknown kit \"$kit\" (known: [join [dict keys $kits] {, }])"
+    }
+    set pdk [file join [Root] [dict get $kits $kit pdk]]
+    set reference [file join $pdk libs.ref $kit]
+    return [dict create \
+        liberty [file join $reference lib ${kit}__${corner}.lib] \
+        spice [file join $reference spice $kit.spice] \
+        lef [file join $reference lef $kit.lef] \
+        models [file join $pdk libs.tech combined sky130.lib.spice]]
+}
+
+proc ::galeak::kit::Require {path what} {
+    if {![file readable $path]} {
+        throw [list GALEAK KIT MISSING $path] "$what \"$path\" is missing or unreadable"
+    }
+}
+
+proc ::galeak::kit::corner {directory name} {
+    set path [file join $directory $name.tcl]
+    if {![regexp {^[A-Za-z0-9_]+$} $name] || ![file readable $path]} {
+        throw [list GALEAK CORNER UNKNOWN $name] "unknown corner \"$name\" (no file $path)"
+    }
+    set channel [open $path r]
+    set corner [read $channel]
+    close $channel
+    foreach key {name process vdd temp} {
+        if {[catch {dict exists $corner $key} present] || !$present} {
+            throw [list GALEAK CORNER FIELD $key] "corner file $path has no \"$key\""
+        }
+    }
+    if {[dict get $corner name] ne $name} {
+        throw [list GALEAK CORNER FIELD name] "corner file $path names \"[dict get $corner name]\""
+    }
+    return $corner
+}
+
+proc ::galeak::kit::cells {path} {
+    Require $path "cell list"
+    set channel [open $path r]
+    set cells {}
+    foreach line [split [read $channel] "\n"] {
+        set line [string trim [regsub {#.*} $line {}]]
+        if {$line ne ""} { lappend cells $line }
+    }
+    close $channel
+    return $cells
+}
+
+# the subcircuit's ports and devices; a device is a dict of name, drain,
+# gate, source, bulk, model and its parameters
+proc ::galeak::kit::subcircuit {path cell} {
+    Require $path "SPICE netlist"
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    regsub -all {\n\+} $text " " text
+    set ports {}
+    set devices {}
+    set inside 0
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {!$inside} {
+            if {$keyword eq ".subckt" && [lindex $words 1] eq $cell} {
+                set inside 1
+                foreach word [lrange $words 2 end] {
+                    if {[string first = $word] >= 0} { break }
+                    lappend ports $word
+                }
+            }
+            continue
+        }
+        if {$keyword eq ".ends"} {
+            return [dict create ports $ports devices $devices]
+        }
+        if {$keyword eq "" || [string index $keyword 0] eq "*"} {
+            continue
+        }
+        if {[string index $keyword 0] ni {x m}} {
+            throw [list GALEAK NETLIST DEVICE $cell] "$path: $cell has a device line that is not a MOSFET: $line"
+        }
+        set parameters {}
+        set nodes {}
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([^=]+)=(.*)$} $word - key value]} {
+                dict set parameters [string tolower $key] $value
+            } else {
+                lappend nodes $word
+            }
+        }
+        if {[llength $nodes] != 5} {
+            throw [list GALEAK NETLIST DEVICE $cell] "$path: $cell device [lindex $words 0] has [llength $nodes] nodes, expected 4 and a model"
+        }
+        lassign $nodes drain gate source bulk model
+        lappend devices [dict create name [lindex $words 0] drain $drain gate $gate \
+            source $source bulk $bulk model $model parameters $parameters]
+    }
+    if {$inside} {
+        throw [list GALEAK NETLIST SYNTAX $cell] "$path: subcircuit $cell has no .ends"
+    }
+    throw [list GALEAK KIT CELL $cell] "cell \"$cell\" has no subcircuit in $path"
+}
+
+proc ::galeak::kit::area {path cell} {
+    Require $path "LEF"
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set start [string first "\nMACRO $cell\n" $text]
+    if {$start < 0} {
+        throw [list GALEAK KIT CELL $cell] "cell \"$cell\" has no MACRO in $path"
+    }
+    set end [string first "\nEND $cell" $text $start]
+    if {$end < 0 || ![regexp -- {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} [string range $text $start $end] - width height]
+        || ![string is double -strict $width] || ![string is double -strict $height]} {
+        throw [list GALEAK KIT LEF $cell] "$path: MACRO $cell has no readable SIZE"
+    }
+    return [expr {$width * $height}]
+}
+
+# the lines of the process section of the combined model file, with
+# include paths made absolute
+proc ::galeak::kit::model_section {path process} {
+    Require $path "model file"
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set directory [file dirname $path]
+    set lines {}
+    set inside 0
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {!$inside} {
+            if {$keyword eq ".lib" && [llength $words] == 2 && [lindex $words 1] eq $process} {
+                set inside 1
+            }
+            continue
+        }
+        if {$keyword eq ".endl"} {
+            return $lines
+        }
+        if {$keyword eq ".include" || $keyword eq ".inc"} {
+            set file [string trim [lindex $words 1] {"'}]
+            if {[file pathtype $file] ne "absolute"} {
+                set file [file join $directory $file]
+            }
+            Require $file "model include"
+            lappend lines ".include $file"
+        } elseif {$keyword eq ".param"} {
+            lappend lines [string trim $line]
+        } elseif {$keyword ne "" && [string index $keyword 0] ne "*"} {
+            throw [list GALEAK KIT MODELS $process] "$path: section $process has a line galeak does not load: $line"
+        }
+    }
+    throw [list GALEAK KIT MODELS $process] "$path has no complete section \"$process\""
+}
+
+package provide galeak::kit 0.1

@@ -1,0 +1,110 @@
+namespace eval ::galeak::log {
+    namespace export parse check finite
+    namespace ensemble create
+    # ngspice prints these and exits 0 with currents that are no DC solution
+    variable fallbacks {{stepping failed} {Transient op} {Timestep too small}}
+    # a nodeset that ngspice ignores leaves a held state to chance
+    variable warnings {{Nodeset on non-existent node}}
+    # The source currents of a state must sum to no more than current_sum,
+    # and to no more than sum_fraction of the state's largest source current.
+    variable limits {current_sum 1e-14 sum_fraction 0.01 rail_fraction 0.1}
+}
+
+proc ::galeak::log::finite {value} {
+    if {![string is double -strict $value]} { return 0 }
+    if {[string match -nocase *nan* $value] || [string match -nocase *inf* $value]} { return 0 }
+    return 1
+}
+
+# blocks of "name = value" lines, keyed by "instance step", each headed by
+# the deck's "galeak state INSTANCE STEP WHEN" line
+proc ::galeak::log::parse {text source} {
+    variable fallbacks
+    variable warnings
+    set lines [split $text "\n"]
+    set number 0
+    foreach line $lines {
+        incr number
+        foreach pattern $fallbacks {
+            if {[string first $pattern $line] >= 0} {
+                throw [list GALEAK LOG FALLBACK $pattern] "$source:$number: ngspice fell back (\"[string trim $line]\")"
+            }
+        }
+        foreach pattern $warnings {
+            if {[string first $pattern $line] >= 0} {
+                throw [list GALEAK LOG WARNING $pattern] "$source:$number: [string trim $line]"
+            }
+        }
+    }
+    set blocks {}
+    set key {}
+    foreach line $lines {
+        if {[regexp {^galeak state (\S+) (\S+) (\S+)\s*$} $line - instance step when]} {
+            set key [list $instance $step]
+            dict set blocks $key when $when
+            dict set blocks $key values {}
+        } elseif {$key ne "" && [regexp {^(\S+)\s+=\s+(\S+)\s*$} $line - name value]} {
+            dict set blocks $key values $name $value
+        }
+    }
+    return $blocks
+}
+
+# Check each expected state and return its values. expected is a list of
+# dicts: instance, step, when, currents (vector names of every source),
+# outputs (vector name and expected level).
+proc ::galeak::log::check {blocks expected vdd source {overrides {}}} {
+    variable limits
+    set settings [dict merge $limits $overrides]
+    set results {}
+    foreach state $expected {
+        set key [list [dict get $state instance] [dict get $state step]]
+        set when [dict get $state when]
+        if {![dict exists $blocks $key]} {
+            throw [list GALEAK LOG MISSING $when] "$source: no results for state $when"
+        }
+        if {[dict get $blocks $key when] ne $when} {
+            throw [list GALEAK LOG MISSING $when] "$source: state $key is [dict get $blocks $key when], expected $when"
+        }
+        set values [dict get $blocks $key values]
+        set sum 0.0
+        set largest 0.0
+        set currents {}
+        foreach name [dict get $state currents] {
+            set value [Value $values $name $when $source]
+            dict set currents $name $value
+            set sum [expr {$sum + $value}]
+            set largest [expr {max($largest, abs($value))}]
+        }
+        if {abs($sum) > [dict get $settings current_sum]} {
+            throw [list GALEAK LOG SUM $when] "$source: state $when: source currents sum to [format %.3g $sum] A, more than [dict get $settings current_sum] A"
+        }
+        if {abs($sum) > [dict get $settings sum_fraction] * $largest} {
+            throw [list GALEAK LOG SUM $when] "$source: state $when: source currents sum to [format %.3g $sum] A, more than [expr {100 * [dict get $settings sum_fraction]}] % of the largest, [format %.3g $largest] A"
+        }
+        set levels {}
+        dict for {name level} [dict get $state outputs] {
+            set value [Value $values $name $when $source]
+            set rail [expr {$level ? $vdd : 0.0}]
+            if {abs($value - $rail) > [dict get $settings rail_fraction] * $vdd} {
+                throw [list GALEAK LOG LEVEL $when $name] "$source: state $when: $name is [format %.4g $value] V, more than [expr {100 * [dict get $settings rail_fraction]}] % of VDD from [format %g $rail] V"
+            }
+            dict set levels $name $value
+        }
+        lappend results [dict create when $when currents $currents levels $levels sum $sum]
+    }
+    return $results
+}
+
+proc ::galeak::log::Value {values name when source} {
+    if {![dict exists $values $name]} {
+        throw [list GALEAK LOG MISSING $name] "$source: state $when: no value for $name"
+    }
+    set value [dict get $values $name]
+    if {![finite $value]} {
+        throw [list GALEAK LOG VALUE $name] "$source: state $when: $name is \"$value\", not a finite number"
+    }
+    return $value
+}
+
+package provide galeak::log 0.1

@@ -1,0 +1,145 @@
+namespace eval ::galeak::switch {
+    namespace export evaluate sequence off_devices kind
+    namespace ensemble create
+}
+
+proc ::galeak::switch::kind {device} {
+    set model [dict get $device model]
+    if {[string match *pfet* $model]} { return p }
+    if {[string match *nfet* $model]} { return n }
+    throw [list GALEAK SWITCH MODEL $model] "device [dict get $device name] has model $model, neither nfet nor pfet"
+}
+
+# 1 on, 0 off, X unknown
+proc ::galeak::switch::Conducts {device values} {
+    set gate [dict get $values [dict get $device gate]]
+    if {$gate eq "X"} { return X }
+    if {[kind $device] eq "n"} { return $gate }
+    return [expr {!$gate}]
+}
+
+# Node values of a netlist with the driven nodes fixed. A node that no
+# conducting path ties to a driven node keeps its previous value (charge
+# held on the node); two driven values on one path give X.
+proc ::galeak::switch::evaluate {devices driven {previous {}}} {
+    set nodes {}
+    foreach device $devices {
+        foreach terminal {drain gate source} {
+            dict set nodes [dict get $device $terminal] 1
+        }
+    }
+    set values {}
+    foreach node [dict keys $nodes] {
+        if {[dict exists $driven $node]} {
+            dict set values $node [dict get $driven $node]
+        } elseif {[dict exists $previous $node]} {
+            dict set values $node [dict get $previous $node]
+        } else {
+            dict set values $node X
+        }
+    }
+    # the iteration count bounds a netlist that oscillates
+    for {set pass 0} {$pass < 100} {incr pass} {
+        set next [Settle $devices $driven $values]
+        if {$next eq $values} {
+            return $values
+        }
+        set values $next
+    }
+    throw {GALEAK SWITCH LOOP} "switch-level evaluation did not settle in 100 passes"
+}
+
+proc ::galeak::switch::Settle {devices driven values} {
+    # union of nodes joined by conducting devices
+    set parent {}
+    foreach node [dict keys $values] { dict set parent $node $node }
+    set maybe {}
+    foreach device $devices {
+        set state [Conducts $device $values]
+        if {$state eq "1"} {
+            Join parent [dict get $device drain] [dict get $device source]
+        } elseif {$state eq "X"} {
+            lappend maybe $device
+        }
+    }
+    set groups {}
+    foreach node [dict keys $values] {
+        dict lappend groups [Find parent $node] $node
+    }
+    set next {}
+    dict for {root members} $groups {
+        set levels {}
+        set kept {}
+        foreach node $members {
+            if {[dict exists $driven $node]} {
+                dict set levels [dict get $driven $node] 1
+            } else {
+                dict set kept [dict get $values $node] 1
+            }
+        }
+        if {[dict size $levels] == 1} {
+            set value [lindex [dict keys $levels] 0]
+        } elseif {[dict size $levels] > 1} {
+            set value X
+        } elseif {[dict size $kept] == 1} {
+            set value [lindex [dict keys $kept] 0]
+        } else {
+            set value X
+        }
+        foreach node $members {
+            if {[dict exists $driven $node]} {
+                dict set next $node [dict get $driven $node]
+            } else {
+                dict set next $node $value
+            }
+        }
+    }
+    # a device of unknown gate between unequal nodes leaves both unknown
+    foreach device $maybe {
+        set drain [dict get $device drain]
+        set source [dict get $device source]
+        if {[dict get $next $drain] ne [dict get $next $source]} {
+            foreach node [list $drain $source] {
+                if {![dict exists $driven $node]} { dict set next $node X }
+            }
+        }
+    }
+    return $next
+}
+
+proc ::galeak::switch::Find {parentVar node} {
+    upvar 1 $parentVar parent
+    while {[dict get $parent $node] ne $node} {
+        set node [dict get $parent $node]
+    }
+    return $node
+}
+
+proc ::galeak::switch::Join {parentVar a b} {
+    upvar 1 $parentVar parent
+    set ra [Find parent $a]
+    set rb [Find parent $b]
+    if {$ra ne $rb} { dict set parent $ra $rb }
+}
+
+# Evaluate a list of input steps in order, each keeping the nodes that the
+# step before left undriven. Returns the values after the last step.
+proc ::galeak::switch::sequence {devices supplies steps} {
+    set values {}
+    foreach step $steps {
+        set values [evaluate $devices [dict merge $supplies $step] $values]
+    }
+    return $values
+}
+
+proc ::galeak::switch::off_devices {devices values} {
+    set off {}
+    foreach device $devices {
+        if {[Conducts $device $values] eq "0"} {
+            lappend off [dict get $device name]
+        }
+    }
+    return $off
+}
+
+package provide galeak::switch 0.1

@@ -1,0 +1,115 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# the expected states of the committed isobufsrc_1 log
+proc isobufsrc_expected {} {
+    set currents {i(v_a_0) i(v_sleep_0) i(v_vgnd_0) i(v_vnb_0) i(v_vpb_0) i(v_vpwr_0)}
+    set result {}
+    foreach step {0 1 2 3} when {!A&!SLEEP !A&SLEEP A&!SLEEP A&SLEEP} level {0 0 1 0} {
+        lappend result [dict create instance 0 step $step when $when currents $currents outputs [list v(x_0) $level]]
+    }
+    return $result
+}
+
+proc check_case {name expected} {
+    set path [file join $::cases_folder $name]
+    return [galeak::log check [galeak::log parse [read_text $path] $path] $expected 1.8 $path]
+}
+
+proc one_state {step when level} {
+    return [list [dict create instance 0 step $step when $when \
+        currents {i(v_vpwr_0) i(v_vgnd_0)} outputs [list v(y_0) $level]]]
+}
+
+proc sum_state {step} {
+    return [list [dict create instance 0 step $step when A \
+        currents {i(v_a_0) i(v_vpwr_0) i(v_vgnd_0)} outputs {v(y_0) 0}]]
+}
+
+test log-1.1 {a converged log passes and gives every state} -body {
+    set results [check_case converged.log [isobufsrc_expected]]
+    list [llength $results] [dict get [lindex $results 2] currents i(v_vpwr_0)] [dict get [lindex $results 2] levels v(x_0)]
+} -result {4 -2.48753274923e-13 1.799999997947e+00}
+
+test log-1.2 {a log that fell back to a transient op fails} -body {
+    check_case transient_op.log [isobufsrc_expected]
+} -returnCodes error -errorCode {GALEAK LOG FALLBACK {stepping failed}} -match glob -result {*ngspice fell back*}
+
+test log-1.3 {a log with only a transient op line fails} -body {
+    set text [string map {"Warning: Dynamic gmin stepping failed" "" "Warning: True gmin stepping failed" "" "Warning: source stepping failed" ""} [read_text [file join $cases_folder transient_op.log]]]
+    galeak::log parse $text transient_op.log
+} -returnCodes error -errorCode {GALEAK LOG FALLBACK {Transient op}} -match glob -result {*Transient op started*}
+
+test log-1.4 {a log with a too small time step fails} -body {
+    check_case timestep.log [isobufsrc_expected]
+} -returnCodes error -errorCode {GALEAK LOG FALLBACK {Timestep too small}} -match glob -result {*timestep.log:*}
+
+test log-2.1 {a missing value fails and names it} -body {
+    check_case missing_value.log [isobufsrc_expected]
+} -returnCodes error -errorCode {GALEAK LOG MISSING v(x_0)} -match glob -result {*state A&!SLEEP: no value for v(x_0)}
+
+test log-2.2 {a nan value fails} -body {
+    check_case nan_value.log [isobufsrc_expected]
+} -returnCodes error -errorCode {GALEAK LOG VALUE i(v_vpwr_0)} -match glob -result {*"nan", not a finite number}
+
+test log-2.3 {a state missing from the log fails} -body {
+    set expected [isobufsrc_expected]
+    lappend expected [dict create instance 0 step 4 when A currents {} outputs {}]
+    check_case converged.log $expected
+} -returnCodes error -errorCode {GALEAK LOG MISSING A} -result "[file join $cases_folder converged.log]: no results for state A"
+
+test log-2.4 {a state whose when differs from the deck's fails} -body {
+    set expected [isobufsrc_expected]
+    check_case converged.log [lreplace $expected 0 0 [dict replace [lindex $expected 0] when A&SLEEP]]
+} -returnCodes error -errorCode {GALEAK LOG MISSING A&SLEEP} -match glob -result {*expected A&SLEEP}
+
+test log-3.1 {a current sum of 9e-15 A passes} -body {
+    set result [lindex [check_case sum_limits.log [sum_state 0]] 0]
+    format %.3g [dict get $result sum]
+} -result 9e-15
+
+test log-3.2 {a current sum of 1.1e-14 A fails} -body {
+    check_case sum_limits.log [sum_state 1]
+} -returnCodes error -errorCode {GALEAK LOG SUM A} -match glob -result {*sum to 1.1e-14 A, more than 1e-14 A}
+
+test log-3.3 {a sum of 0.9 % of the largest current passes} -body {
+    set result [lindex [check_case sum_limits.log [sum_state 2]] 0]
+    format %.3g [dict get $result sum]
+} -result 9e-16
+
+test log-3.4 {a sum of 1.1 % of the largest current fails} -body {
+    check_case sum_limits.log [sum_state 3]
+} -returnCodes error -errorCode {GALEAK LOG SUM A} -match glob -result {*more than 1.0 % of the largest*}
+
+test log-3.5 {a negative sum past the absolute limit fails} -body {
+    check_case sum_limits.log [sum_state 4]
+} -returnCodes error -errorCode {GALEAK LOG SUM A} -match glob -result {*sum to -1.1e-14 A, more than 1e-14 A}
+
+test log-3.6 {a negative sum past the relative limit fails} -body {
+    check_case sum_limits.log [sum_state 5]
+} -returnCodes error -errorCode {GALEAK LOG SUM A} -match glob -result {*sum to -1.1e-15 A, more than 1.0 % of the largest*}
+
+test log-3.7 {a log with one current's sign flipped fails} -body {
+    check_case sign_flipped.log [isobufsrc_expected]
+} -returnCodes error -errorCode {GALEAK LOG SUM A&!SLEEP} -match glob -result {*sum to 4.52e-12 A*}
+
+test log-4.1 {an output 9 % of VDD above 0 V passes} -body {
+    dict get [lindex [check_case levels.log [one_state 0 A 0]] 0] levels v(y_0)
+} -result 0.162
+
+test log-4.2 {an output 11 % of VDD above 0 V fails} -body {
+    check_case levels.log [one_state 1 A 0]
+} -returnCodes error -errorCode {GALEAK LOG LEVEL A v(y_0)} -match glob -result {*v(y_0) is 0.198 V, more than 10.0 % of VDD from 0 V}
+
+test log-4.3 {an output 9 % of VDD below VDD passes} -body {
+    dict get [lindex [check_case levels.log [one_state 2 !A 1]] 0] levels v(y_0)
+} -result 1.638
+
+test log-4.4 {an output 11 % of VDD below VDD fails} -body {
+    check_case levels.log [one_state 3 !A 1]
+} -returnCodes error -errorCode {GALEAK LOG LEVEL !A v(y_0)} -match glob -result {*v(y_0) is 1.602 V, more than 10.0 % of VDD from 1.8 V}
+
+test log-4.5 {an output at the wrong rail fails} -body {
+    check_case levels.log [one_state 0 A 1]
+} -returnCodes error -errorCode {GALEAK LOG LEVEL A v(y_0)} -match glob -result {*from 1.8 V}
+
+cleanupTests
