@@ -2,6 +2,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 .DELETE_ON_ERROR:
 
+export PDK_ROOT ?= /opt/pdk
 KIT ?= sky130_fd_sc_hd
 CORNER ?= tt_025C_1v80
 CELLS ?= cells/first.txt
@@ -28,11 +29,12 @@ $(library): $(tables) $(CELLS)
 
 test: lib
 	tclsh tests/all.tcl
-	tests/yosys_map.sh $(library)
+	@echo "signoff/pending:"
+	@cat signoff/pending
 	signoff run signoff/galeak.toml
 
 benchmark:
-	tests/benchmark.sh
+	tests/benchmark.sh $(CORNER) $(CELLS)
 
 clean:
 	rm -rf $(BUILD)

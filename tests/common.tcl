@@ -32,3 +32,23 @@ proc describe_kit_cell {cell {corner tt_025C_1v80}} {
     set corner [galeak::kit corner [file join $::project_root corners] $corner]
     return [galeak::characterise describe sky130_fd_sc_hd $corner sky130_fd_sc_hd__$cell]
 }
+
+set first_cells [galeak::kit cells [file join $project_root cells first.txt]]
+
+# run one job into a scratch folder and return its table as a list of row dicts
+proc run_job {folder cell {options {}}} {
+    set table [galeak::characterise job $::project_root sky130_fd_sc_hd tt_025C_1v80 $cell \
+        [dict merge [dict create build $folder folder [file join $folder $cell]] $options]]
+    return [galeak::writer read_table $table $cell]
+}
+
+proc row_of {rows when} {
+    foreach row $rows {
+        if {[dict get $row state] eq $when} { return $row }
+    }
+    error "no state $when"
+}
+
+proc relative {a b} {
+    expr {abs($a - $b) / max(abs($a), abs($b))}
+}

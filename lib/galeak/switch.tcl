@@ -20,7 +20,7 @@ proc ::galeak::switch::Conducts {device values} {
 
 # Node values of a netlist with the driven nodes fixed. A node that no
 # conducting path ties to a driven node keeps its previous value (charge
-# held on the node); two driven values on one path give X.
+# held on the node); two levels reaching one node give X.
 proc ::galeak::switch::evaluate {devices driven {previous {}}} {
     set nodes {}
     foreach device $devices {
@@ -41,7 +41,14 @@ proc ::galeak::switch::evaluate {devices driven {previous {}}} {
     # the iteration count bounds a netlist that oscillates
     for {set pass 0} {$pass < 100} {incr pass} {
         set next [Settle $devices $driven $values]
-        if {$next eq $values} {
+        set changed 0
+        dict for {node value} $next {
+            if {[dict get $values $node] ne $value} {
+                set changed 1
+                break
+            }
+        }
+        if {!$changed} {
             return $values
         }
         set values $next
@@ -50,57 +57,71 @@ proc ::galeak::switch::evaluate {devices driven {previous {}}} {
 }
 
 proc ::galeak::switch::Settle {devices driven values} {
-    # union of nodes joined by conducting devices
+    # undriven nodes joined by conducting devices; a driven node joins nothing
+    # but gives its level to what it reaches
     set parent {}
-    foreach node [dict keys $values] { dict set parent $node $node }
+    foreach node [dict keys $values] {
+        if {![dict exists $driven $node]} { dict set parent $node $node }
+    }
+    set reached {}
     set maybe {}
     foreach device $devices {
         set state [Conducts $device $values]
-        if {$state eq "1"} {
-            Join parent [dict get $device drain] [dict get $device source]
-        } elseif {$state eq "X"} {
+        if {$state eq "X"} {
             lappend maybe $device
+            continue
+        }
+        if {$state ne "1"} { continue }
+        set drain [dict get $device drain]
+        set source [dict get $device source]
+        if {[dict exists $parent $drain] && [dict exists $parent $source]} {
+            Join parent $drain $source
+        } elseif {[dict exists $parent $drain]} {
+            lappend reached $drain [dict get $driven $source]
+        } elseif {[dict exists $parent $source]} {
+            lappend reached $source [dict get $driven $drain]
         }
     }
+    set levels {}
+    foreach {node level} $reached {
+        dict set levels [Find parent $node] $level 1
+    }
     set groups {}
-    foreach node [dict keys $values] {
+    foreach node [dict keys $parent] {
         dict lappend groups [Find parent $node] $node
     }
     set next {}
+    foreach node [dict keys $values] {
+        if {[dict exists $driven $node]} { dict set next $node [dict get $driven $node] }
+    }
     dict for {root members} $groups {
-        set levels {}
+        # held charge of unknown level yields to a known one
         set kept {}
         foreach node $members {
-            if {[dict exists $driven $node]} {
-                dict set levels [dict get $driven $node] 1
-            } else {
+            if {[dict get $values $node] ne "X"} {
                 dict set kept [dict get $values $node] 1
             }
         }
-        if {[dict size $levels] == 1} {
-            set value [lindex [dict keys $levels] 0]
-        } elseif {[dict size $levels] > 1} {
-            set value X
+        if {[dict exists $levels $root]} {
+            set value [expr {[dict size [dict get $levels $root]] == 1 ? [lindex [dict keys [dict get $levels $root]] 0] : "X"}]
         } elseif {[dict size $kept] == 1} {
             set value [lindex [dict keys $kept] 0]
         } else {
             set value X
         }
         foreach node $members {
-            if {[dict exists $driven $node]} {
-                dict set next $node [dict get $driven $node]
-            } else {
-                dict set next $node $value
-            }
+            dict set next $node $value
         }
     }
-    # a device of unknown gate between unequal nodes leaves both unknown
+    # a device of unknown gate between unequal nodes leaves the undriven side unknown
     foreach device $maybe {
         set drain [dict get $device drain]
         set source [dict get $device source]
         if {[dict get $next $drain] ne [dict get $next $source]} {
             foreach node [list $drain $source] {
-                if {![dict exists $driven $node]} { dict set next $node X }
+                if {![dict exists $driven $node]} {
+                    foreach member [dict get $groups [Find parent $node]] { dict set next $member X }
+                }
             }
         }
     }

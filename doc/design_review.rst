@@ -1,0 +1,162 @@
+Design review findings
+======================
+
+This table holds the findings of the design review of the galeak
+architecture and the cases of the second review of the plan, with what the
+project did about each and the test or run that covers it. Tests are named
+as in ``tests/``. A part that is not built yet stands in
+``signoff/pending`` under the key given.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run
+   * - 1
+     - high
+     - With abstol 1e-18, gmin and source stepping fail and ngspice falls
+       back to a transient op, exits 0 and prints currents that are no DC
+       solution.
+     - abstol 1e-16, gmin 1e-18, reltol 1e-6. Any "stepping failed",
+       "Transient op" or "Timestep too small" line fails the job.
+     - ``tests/cases/transient_op.log`` is such a log, made by running
+       lpflow_isobufsrc_8 at tt with abstol 1e-18 (its ``!A&SLEEP`` state
+       reads -25.7 nA from VPWR). ``log-1.2`` to ``log-1.4`` fail it and its
+       kin; ``simulation-3.1`` finds no such line in the tt logs. Hot and
+       cold corners: ``galeak:liberty:*/present``.
+   * - 2
+     - high
+     - A current-sum check relative to 1e-6 fails every converged tt job.
+     - An absolute bound of 1e-14 A on the sum of all source currents,
+       printed with 12 digits.
+     - ``log-3.1``, ``log-3.2``, ``log-3.5`` and the flipped sign of
+       ``log-3.7``.
+   * - 3
+     - high
+     - One instance per state grows badly (sdfbbp_1: 223 s and 2.5 GB).
+     - One instance per stored value, inputs stepped by ``alter`` and
+       ``.op`` in a control loop.
+     - ``deck-2.1`` and ``deck-2.3`` check the deck's form. The sdfbbp_1
+       budget comes with the whole library (``plan:cells:library``).
+   * - 4
+     - high
+     - Replaying a held latch state by the current at the end of a
+       transient rings or needs a long hold.
+     - Write the state through the cell in a short Gear transient, then
+       solve the ``.op`` from its last point.
+     - Not built (``plan:replay:held_states``).
+   * - 5
+     - medium
+     - Loading the models through ``.lib`` parses every section and takes
+       about 10 s.
+     - The section's own ``.include`` lines are written into the deck.
+     - ``simulation-4.1`` to ``4.6`` give equal currents at tt. A whole job
+       takes 0.35 to 0.56 s (``make benchmark`` in ``doc/method.rst``).
+   * - 6
+     - medium
+     - Reordering single fingers of lpflow_isobufsrc_8 opens a path from
+       VPWR to VGND; a strict series search finds no chain.
+     - Merge parallel fingers into groups and check every reordered run's
+       output levels.
+     - Not built (``plan:findings:stack_order``).
+   * - 7
+     - medium
+     - The shipped comparison with a 1 pA floor calls clkinvkapwr_4 ``!A``
+       agreeing at a factor of 6.
+     - A shipped entry disagrees past 5 % with no floor.
+     - Not built (``plan:compare:disagreements``).
+   * - 8
+     - medium
+     - At the cold corner the replay's floor decides every entry, so
+       planted faults pass there.
+     - Faults are caught at tt, and the replay report marks floor-decided
+       entries.
+     - Not built (``plan:replay``).
+   * - 9
+     - medium
+     - The planted-fault table named entries that pass.
+     - Swap whole states, and claim pW as nW only above 1.8 fW.
+     - Not built (``plan:fault:*``).
+   * - 10
+     - medium
+     - A replay without the n-well rule reads isobufsrc_1 ``!A&!SLEEP`` as
+       0.084 pW against 2.80 pW.
+     - The writer charges VPB to VPWR; the replay must restate the rule.
+     - ``writer-2.1`` checks the writer's rule by hand. The replay is not
+       built (``plan:replay``).
+   * - 11
+     - medium
+     - A disabled three-state output floats.
+     - Measure it held at each rail and write the larger value.
+     - Not built; the job refuses a three-state output
+       (``plan:states:three_state``).
+   * - 12
+     - low
+     - gmin 1e-15 reads the cold corner's per-pin currents high.
+     - gmin 1e-18.
+     - ``simulation-2.1`` to ``2.18`` at tt.
+   * - 13
+     - low
+     - isobufsrc_1's best state is decided by 0.06 %.
+     - Report states within the replay bound of each other as a tie.
+     - Not built (``plan:findings:worst_best``).
+   * - 14
+     - low
+     - Negative per-pin values at the solver's floor decide whether
+       OpenSTA uses a group.
+     - Per-pin currents under 1e-16 A are written as 0.
+     - ``writer-1.2`` and ``writer-1.3``. The clkinvkapwr_4 ``!A`` VPWR
+       current measures -3.7e-16 A here, above that floor, so it is
+       written (see ``case:simulation-1.2``).
+   * - 15
+     - low
+     - hdll ships CDL that ngspice rejects.
+     - Convert the CDL to the netlist that signoff simulates.
+     - Not built (``plan:hdll:comparison``).
+   * - 16
+     - low
+     - The plan's ``when`` example broke its own pin-order rule.
+     - Inputs in the kit's Liberty order, then the output that shows a
+       held value.
+     - ``states-1.1``, ``states-1.2`` and ``states-3.1``.
+
+Second review
+-------------
+
+Both cases held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 34 30
+
+   * - case
+     - failing case
+     - fix, or reason for none
+     - test or run
+   * - 1
+     - The 1 pA replay floor passes values wrong by large factors, and the
+       1e-14 A current-sum limit is as large as the currents at the cold
+       corner. The measured sums at tt, ff and ss reach 1.4e-15 A, and at
+       the cold corner the largest source currents are 4e-14 to 7e-13 A.
+     - The sum must also stay within 1 % of the state's largest source
+       current; the largest seen is 0.75 % (isobufsrc_8 ``A&!SLEEP`` at
+       the cold corner). The replay floor and the faults at the cold
+       corner come with the replay.
+     - ``log-3.3``, ``log-3.4`` and ``log-3.6``. Open:
+       ``plan:replay:floor``, ``plan:fault:cold_corner``.
+   * - 2
+     - Naming Q in the latch's transparent states makes OpenSTA, which
+       multiplies pin probabilities, give each such state a quarter
+       instead of a half and fill the rest with ``cell_leakage_power``.
+     - Transparent states leave the stored output out of ``when``
+       (``D&SLEEP_B``, ``!D&SLEEP_B``).
+     - ``consumers-2.1``: with SLEEP_B at 1 and D at duty 0.5, OpenSTA
+       reports the mean of the two transparent states. With Q named, the
+       same run gave 7.784 pW against 7.771 pW.

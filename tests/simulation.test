@@ -1,0 +1,111 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set folder [scratch simulation]
+set tables {}
+foreach cell $first_cells {
+    dict set tables $cell [run_job [file join $folder tt] $cell]
+}
+set model_file [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+
+# the second deck: the same devices written flat, loaded through .lib
+proc flat_kapwr {} {
+    set deck [string map [list @model_file@ $::model_file] [read_text [file join $::cases_folder clkinvkapwr_4_flat.sp]]]
+    set path [file join $::folder flat.sp]
+    write_text $path $deck
+    set output [exec ngspice -b $path 2>@1]
+    foreach name {vkapwr vvpwr vvpb} {
+        if {![regexp -line "^i\\($name\\) = (\\S+)$" $output - value]} {
+            error "flat deck printed no i($name)"
+        }
+        dict set currents $name [expr {-$value}]
+    }
+    return [dict create P_KAPWR [expr {1.8 * [dict get $currents vkapwr]}] \
+        P_VPWR [expr {1.8 * ([dict get $currents vvpwr] + [dict get $currents vvpb])}]]
+}
+set flat [flat_kapwr]
+
+test simulation-1.1 {clkinvkapwr_4 !A: the KAPWR power equals a flat deck of the same devices within 1 %} -body {
+    set row [row_of [dict get $tables sky130_fd_sc_hd__lpflow_clkinvkapwr_4] !A]
+    expr {[relative [dict get $row P_KAPWR] [dict get $flat P_KAPWR]] < 0.01}
+} -result 1
+
+test simulation-1.2 {clkinvkapwr_4 !A: the VPWR power equals a flat deck of the same devices within 1 %} -body {
+    set row [row_of [dict get $tables sky130_fd_sc_hd__lpflow_clkinvkapwr_4] !A]
+    list [format %.4g [dict get $row P_VPWR]] [format %.4g [dict get $flat P_VPWR]] \
+        [expr {[relative [dict get $row P_VPWR] [dict get $flat P_VPWR]] < 0.01}]
+} -match glob -result {* * 1}
+
+# the state of largest total per cell
+proc largest {rows} {
+    set best [lindex $rows 0]
+    foreach row $rows {
+        if {[dict get $row P_total] > [dict get $best P_total]} { set best $row }
+    }
+    return $best
+}
+
+proc moved {cell settings} {
+    set base [largest [dict get $::tables $cell]]
+    set rows [run_job [file join $::folder [join $settings _]] $cell [dict create settings $settings]]
+    set row [row_of $rows [dict get $base state]]
+    set worst 0.0
+    dict for {name value} $base {
+        if {[string match P_* $name]} {
+            set worst [expr {max($worst, [relative $value [dict get $row $name]])}]
+        }
+    }
+    return $worst
+}
+
+set number 0
+foreach cell $first_cells {
+    foreach settings {{gmin 1e-19} {abstol 1e-17} {reltol 1e-7}} {
+        incr number
+        test simulation-2.$number "$cell: [lindex $settings 0] tenfold tighter moves each power under 0.1 %" -body {
+            set worst [moved $cell $settings]
+            expr {$worst < 0.001 ? "under" : "moved [format %.3g%% [expr {100 * $worst}]]"}
+        } -result under
+    }
+}
+
+test simulation-3.1 {no job log at tt has a fallback line} -body {
+    set found {}
+    foreach cell $first_cells {
+        set text [read_text [file join $folder tt $cell leakage.log]]
+        foreach pattern {{stepping failed} {Transient op} {Timestep too small}} {
+            if {[string first $pattern $text] >= 0} { lappend found "$cell: $pattern" }
+        }
+    }
+    set found
+} -result {}
+
+set number 0
+foreach cell $first_cells {
+    incr number
+    test simulation-4.$number "$cell: the models through .lib give the same currents as the section's includes" -body {
+        set rows [run_job [file join $folder lib] $cell [dict create models [dict create file $model_file \
+            lines [list ".lib $model_file tt"]]]]
+        set worst 0.0
+        foreach row $rows {
+            set base [row_of [dict get $tables $cell] [dict get $row state]]
+            dict for {name value} $row {
+                if {[string match I_* $name] && abs($value) >= 1e-16} {
+                    set worst [expr {max($worst, [relative $value [dict get $base $name]])}]
+                }
+            }
+        }
+        expr {$worst < 1e-6 ? "equal" : "differ by [format %.3g $worst]"}
+    } -result equal
+}
+
+test simulation-5.1 {the latch's six states show their stored values at the output} -body {
+    set result {}
+    foreach row [dict get $tables sky130_fd_sc_hd__lpflow_inputisolatch_1] {
+        set when [dict get $row state]
+        set stored [expr {[string match *&Q $when] || $when eq "D&SLEEP_B"}]
+        lappend result $when [expr {abs([dict get $row V_Q] - 1.8 * $stored) < 0.01}]
+    }
+    set result
+} -result {!D&!SLEEP_B&!Q 1 !D&!SLEEP_B&Q 1 !D&SLEEP_B 1 D&!SLEEP_B&!Q 1 D&!SLEEP_B&Q 1 D&SLEEP_B 1}
+
+cleanupTests

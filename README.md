@@ -1,0 +1,42 @@
+# galeak
+
+galeak gives reference leakage data for the cells of sky130_fd_sc_hd, starting with the low-power (lpflow) cells. It simulates the supply current of every static input state with ngspice on the kit's own transistor netlists and device models, and writes the results as Liberty `leakage_power` groups (`related_pg_pin`, `when`, `value`) with a `cell_leakage_power` per cell. The first release covers six lpflow cells at tt_025C_1v80. The method is described in `doc/method.rst`.
+
+## Commands
+
+On a fresh machine, each of these two commands does all set-up first: `bin/setup` installs the Debian packages that are missing and checks every tool below.
+
+| purpose | command |
+|---|---|
+| main job: the six cells at tt_025C_1v80, written to `build/lib/tt_025C_1v80/` | `bin/setup && make` |
+| tests: unit and simulation tests, Yosys and OpenSTA, then `signoff run` whole | `bin/setup && make test` |
+
+`make -j` runs the jobs side by side, one ngspice process per cell. `make CORNER=ss_n40C_1v44` runs another corner of `corners/`. `make benchmark` prints the wall time and peak memory of each job.
+
+## Tools
+
+| tool | use |
+|---|---|
+| ngspice 45 | every simulation |
+| tclsh 8.6 with tcllib (tcltest, csv) | galeak itself and its tests |
+| Yosys | maps a small design with the written library |
+| OpenSTA (`sta`) | reads the written library and reports its leakage |
+| `signoff` | the project's sign-off, run whole by `make test` |
+| the kits under `$PDK_ROOT` | sky130A with sky130_fd_sc_hd (default `/opt/pdk`) |
+
+## Sign-off
+
+`make test` ends with `signoff run signoff/galeak.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which also lists every part of the specification not built yet. `make test` prints that list before the verdict.
+
+## Layout
+
+| path | holds |
+|---|---|
+| `bin/galeak` | the command: `describe`, `characterise`, `liberty` |
+| `lib/galeak/` | the Tcl package, one file per step |
+| `decks/leakage.sp` | the leakage deck template |
+| `corners/`, `cells/` | corner definitions and cell lists |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `samples/` | the written library of the first release, compared with each fresh build |
+| `tests/` | tcltest suites, `cases/` (inputs written here) |
+| `doc/` | the reference manual |
