@@ -149,7 +149,8 @@ Both cases held for the plan.
        current; the largest seen is 0.75 % (isobufsrc_8 ``A&!SLEEP`` at
        the cold corner). The replay floor and the faults at the cold
        corner come with the replay.
-     - ``log-3.3``, ``log-3.4`` and ``log-3.6``. Open:
+     - ``log-3.3``, ``log-3.4`` and ``log-3.6``, and the planted fault
+       ``absolute_sum_only``, which ``log-3.4`` catches. Open:
        ``plan:replay:floor``, ``plan:fault:cold_corner``.
    * - 2
      - Naming Q in the latch's transparent states makes OpenSTA, which
@@ -159,4 +160,5 @@ Both cases held for the plan.
        (``D&SLEEP_B``, ``!D&SLEEP_B``).
      - ``consumers-2.1``: with SLEEP_B at 1 and D at duty 0.5, OpenSTA
        reports the mean of the two transparent states. With Q named, the
-       same run gave 7.784 pW against 7.771 pW.
+       same run gave 7.784 pW against 7.771 pW. The planted fault
+       ``transparent_when`` names Q again and ``consumers-2.1`` catches it.

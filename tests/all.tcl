@@ -39,6 +39,7 @@ foreach file $files {
         lappend failures $name
     }
 }
+set failures [lsort -unique $failures]
 set unlisted [lmap name $failures {expr {$name in $misses ? [continue] : $name}}]
 foreach name $failures {
     puts "failed: $name[expr {$name in $misses ? { (listed miss)} : {}}]"

@@ -55,6 +55,14 @@ test errors-1.4 {a missing kit file fails and names its path} -body {
     galeak $missing characterise tt_025C_1v80 sky130_fd_sc_hd__lpflow_isobufsrc_1 -build $folder
 } -match glob -result {1 {galeak: job * failed: SPICE netlist "*/missing/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" is missing or unreadable}}
 
+test errors-1.5 {a missing ngspice fails the job and says so} -body {
+    set saved $env(PATH)
+    set env(PATH) /usr/bin:/bin
+    set result [galeak $env(PDK_ROOT) characterise tt_025C_1v80 sky130_fd_sc_hd__lpflow_isobufsrc_1 -build [file join $folder no_ngspice]]
+    set env(PATH) $saved
+    set result
+} -result {1 {galeak: job sky130_fd_sc_hd__lpflow_isobufsrc_1 at tt_025C_1v80 failed: ngspice is not on PATH}}
+
 test errors-2.1 {a failed job names the cell, keeps its deck and log, and writes no state table} -body {
     set build [file join $folder broken_build]
     set result [galeak $broken characterise tt_025C_1v80 sky130_fd_sc_hd__lpflow_isobufsrc_1 -build $build]
