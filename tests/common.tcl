@@ -50,5 +50,6 @@ proc row_of {rows when} {
 }
 
 proc relative {a b} {
+    if {$a == $b} { return 0.0 }
     expr {abs($a - $b) / max(abs($a), abs($b))}
 }

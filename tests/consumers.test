@@ -10,11 +10,15 @@ proc require_library {} {
     }
 }
 
+proc map_design {library commands} {
+    set ::env(TMPDIR) /tmp
+    exec yosys -q -p "read_verilog [file join $::cases_folder isolation.v]; synth -top isolation -flatten; abc -liberty $library -script +strash;map;topo; $commands" 2>@1
+}
+
 test consumers-1.1 {Yosys maps the small design onto the lpflow cells with ABC's classic mapper} -body {
     require_library
     set mapped [file join $folder isolation.v]
-    set ::env(TMPDIR) /tmp
-    exec yosys -q -p "read_verilog [file join $cases_folder isolation.v]; synth -top isolation -flatten; abc -liberty $library -script +strash;map;topo; opt_clean; write_verilog -noattr $mapped" 2>@1
+    map_design $library "opt_clean; write_verilog -noattr $mapped"
     set cells {}
     foreach {- cell} [regexp -all -inline -line {^\s+(\S+) \S+ \($} [read_text $mapped]] {
         dict incr cells $cell
@@ -24,7 +28,7 @@ test consumers-1.1 {Yosys maps the small design onto the lpflow cells with ABC's
 
 test consumers-1.2 {a mapping error fails} -body {
     require_library
-    exec yosys -q -p "read_verilog [file join $cases_folder isolation.v]; synth -top isolation -flatten; abc -liberty [file join $cases_folder garbled.lib] -script +strash;map;topo" 2>@1
+    map_design [file join $cases_folder garbled.lib] stat
 } -returnCodes error -match glob -result {*ERROR*}
 
 # OpenSTA's leakage of one instance at the given input activities
