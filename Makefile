@@ -12,8 +12,10 @@ cells := $(shell cat $(CELLS))
 galeak_sources := bin/galeak $(wildcard lib/galeak/*.tcl) decks/leakage.sp corners/$(CORNER).tcl
 tables := $(addprefix $(BUILD)/$(CORNER)/,$(addsuffix /states.csv,$(cells)))
 library := $(BUILD)/lib/$(CORNER)/$(KIT)__$(CORNER)_galeak.lib
+report_folder := $(BUILD)/reports/$(CORNER)
+reports := $(report_folder)/findings.md $(report_folder)/shipped.md
 
-.PHONY: all lib jobs test unit yosys signoff benchmark clean
+.PHONY: all lib jobs reports report peer test benchmark clean
 
 all: lib
 
@@ -27,7 +29,26 @@ $(BUILD)/$(CORNER)/%/states.csv: $(galeak_sources)
 $(library): $(tables) $(CELLS)
 	bin/galeak liberty $(CORNER) -cells $(CELLS) -kit $(KIT) -build $(BUILD) -output $@
 
-test: lib
+# the stack-order runs of findings go to build/CORNER/CELL/reorder
+$(report_folder)/findings.md: $(library) $(galeak_sources)
+	bin/galeak findings $(CORNER) -cells $(CELLS) -kit $(KIT) -build $(BUILD) -library $(library) -output $@
+
+$(report_folder)/shipped.md: $(library) $(galeak_sources)
+	bin/galeak compare $(CORNER) -cells $(CELLS) -kit $(KIT) -build $(BUILD) -library $(library) -output $@ \
+		-plot $(report_folder)/shipped_histogram.png
+
+reports: $(reports)
+
+# renews the committed copies that signoff compares with the fresh ones
+report: $(reports)
+	mkdir -p reports/$(CORNER)
+	cp $(reports) reports/$(CORNER)/
+
+# CharLib, the peer, takes minutes per cell and is not part of test
+peer:
+	bin/peer $(CORNER) $(CELLS)
+
+test: lib reports
 	tclsh tests/all.tcl
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -1,9 +1,10 @@
 Design review findings
 ======================
 
-This table holds the findings of the design review of the galeak
-architecture and the cases of the second review of the plan, with what the
-project did about each and the test or run that covers it. Tests are named
+These tables hold the findings of the design review of the galeak
+architecture, the cases of the second review of the plan and the findings
+of the review of the corners and hdll plan, with what the project did about
+each and the test or run that covers it. Tests are named
 as in ``tests/``. A part that is not built yet stands in
 ``signoff/pending`` under the key given.
 
@@ -65,13 +66,19 @@ First review
        VPWR to VGND; a strict series search finds no chain.
      - Merge parallel fingers into groups and check every reordered run's
        output levels.
-     - Not built (``plan:findings:stack_order``).
+     - ``stack-1.1`` to ``stack-1.3`` find the groups and chains,
+       ``findings-2.3`` gives 6.82 pW for isobufsrc_8 ``A&SLEEP``
+       reordered, and ``findings-2.1`` and ``2.2`` match a two-transistor
+       deck within 0.3 %.
    * - 7
      - medium
      - The shipped comparison with a 1 pA floor calls clkinvkapwr_4 ``!A``
        agreeing at a factor of 6.
      - A shipped entry disagrees past 5 % with no floor.
-     - Not built (``plan:compare:disagreements``).
+     - ``compare-1.5`` at 4.99 and 5.01 % either way, and ``compare-3.4``
+       finds clkinvkapwr_4 ``!A`` (1.895 pW shipped, 0.289 pW measured)
+       among the tt disagreements. The cold report waits for the cold
+       library (``plan:compare:cold_corner``).
    * - 8
      - medium
      - At the cold corner the replay's floor decides every entry, so
@@ -106,7 +113,8 @@ First review
      - low
      - isobufsrc_1's best state is decided by 0.06 %.
      - Report states within the replay bound of each other as a tie.
-     - Not built (``plan:findings:worst_best``).
+     - ``extremes-1.1`` and ``1.2``. The tt findings report isobufsrc_1's
+       ``!A&SLEEP`` and ``!A&!SLEEP`` as tied best.
    * - 14
      - low
      - Negative per-pin values at the solver's floor decide whether
@@ -162,3 +170,60 @@ Both cases held for the plan.
        reports the mean of the two transparent states. With Q named, the
        same run gave 7.784 pW against 7.771 pW. The planted fault
        ``transparent_when`` names Q again and ``consumers-2.1`` catches it.
+
+Review of the corners and hdll plan
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run
+   * - 17
+     - high
+     - The hdll kit ships CDL only, so a replay that shares galeak's
+       converter shares its errors, and dropping ``sa``, ``sb`` and ``sd``
+       moves hdll entries up to five times at ff.
+     - The replay converts the CDL with its own code, checked against a
+       deck written by hand.
+     - Not built (``plan:hdll:replay_conversion``).
+   * - 18
+     - high
+     - A replay floor taken from the jobs' residuals widens where the
+       solution is worse.
+     - One fixed floor of 1e-15 A times the pin's voltage next to the 5 %
+       term.
+     - The findings' tie bound uses it (``bound-1.1`` to ``1.3``). The
+       replay is not built (``plan:replay:floor``).
+   * - 19
+     - medium
+     - The hdll kit Liberty ships no leakage at ss_n40C_1v44.
+     - The comparison states it per cell and lists the 0.0.
+     - Not built (``plan:hdll:cold_no_leakage``).
+   * - 20
+     - medium
+     - isobufsrc_8 draws half its fingers reversed, so merging on ordered
+       source and drain leaves two groups, and a finger swap draws 250 uA
+       while X stays inside the output rule.
+     - Merge fingers with source and drain unordered, and refuse a reorder
+       whose switch-level evaluation joins a power pin to a ground pin.
+     - ``stack-1.1`` merges reversed fingers, ``stack-1.7`` refuses the
+       finger swap in both one-off states of isobufsrc_8, and
+       ``findings-2.3`` gives 6.82 pW for the whole-group reorder.
+   * - 21
+     - low
+     - The hd netlist has no ``sa``, ``sb`` or ``sd`` while the hdll
+       conversion keeps them.
+     - The pairing report gives hdll with and without them.
+     - Not built (``plan:hdll:pairing_stress``).
+   * - 22
+     - low
+     - A stepping failure followed by a completed DC method is a DC
+       solution, yet the failure rule rejects it.
+     - Reject only a stepping failure that no completed DC method follows.
+     - Not built (``plan:log:stepping_completed``). Every job of the six
+       cells still fails on any stepping failure.

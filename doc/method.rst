@@ -62,6 +62,13 @@ cell reaches it: transparent with the data at the stored value, then the
 enable inputs move to the state, then the others. The result gives every
 node's value and the devices that are off in each state.
 
+A device whose gate is unknown makes the nodes on either side unknown where
+they differ. A node tied to a rail or an input keeps its level against one
+that holds only charge, and two driven levels that meet through such a
+device both become unknown. Without the first exception a reordered latch
+stack never settles, because its unknown gate sits next to the storage
+node.
+
 Deck
 ----
 

@@ -11,11 +11,15 @@ proc ::galeak::characterise::WriteFile {path text} {
     file rename -force $path.tmp $path
 }
 
-# the cell's description from the kit: Liberty interface, netlist, area
-proc ::galeak::characterise::describe {kit corner cell} {
+# the cell's description from the kit: Liberty interface, netlist, area.
+# A netlist given in place of the kit's must hold the same cell.
+proc ::galeak::characterise::describe {kit corner cell {netlist {}}} {
     set paths [::galeak::kit paths $kit [dict get $corner name]]
+    if {$netlist eq ""} {
+        set netlist [dict get $paths spice]
+    }
     set library [::galeak::liberty read [dict get $paths liberty] [list $cell]]
-    set subcircuit [::galeak::kit subcircuit [dict get $paths spice] $cell]
+    set subcircuit [::galeak::kit subcircuit $netlist $cell]
     set area [::galeak::kit area [dict get $paths lef] $cell]
     set description [::galeak::describe cell $library $cell [dict get $subcircuit ports] \
         [dict get $subcircuit devices] $area]
@@ -263,21 +267,21 @@ proc ::galeak::characterise::job {root kit cornerName cell {options {}}} {
     file delete -force $table
     file mkdir $folder
     if {[catch {
-        set description [describe $kit $corner $cell]
+        set paths [::galeak::kit paths $kit $cornerName]
+        set netlist [dict get $paths spice]
+        if {[dict exists $options netlist]} {
+            set netlist [dict get $options netlist]
+        }
+        set description [describe $kit $corner $cell $netlist]
         WriteFile [file join $folder cell.tcl] "$description\n"
         set states [::galeak::states enumerate $description]
         set switched [switch_states $description $states]
         WriteFile [file join $folder switch.tcl] "[join $switched \n]\n"
         set groups [groups $description $states $switched]
-        set paths [::galeak::kit paths $kit $cornerName]
         set models [dict create file [dict get $paths models] \
             lines [::galeak::kit model_section [dict get $paths models] [dict get $corner process]]]
         if {[dict exists $options models]} {
             set models [dict get $options models]
-        }
-        set netlist [dict get $paths spice]
-        if {[dict exists $options netlist]} {
-            set netlist [dict get $options netlist]
         }
         set template [::galeak::deck read_template [file join $root decks leakage.sp]]
         set settings {}

@@ -1,5 +1,5 @@
 namespace eval ::galeak::liberty {
-    namespace export read parse header cell attribute attributes complex groups group find_group unit_scale
+    namespace export read parse header cell attribute attributes complex groups group find_group unit_scale leakage
     namespace ensemble create
 }
 
@@ -249,6 +249,22 @@ proc ::galeak::liberty::find_group {group type name} {
         }
     }
     throw [list GALEAK LIBERTY GROUP $type $name] "[lindex $group 0] [lindex $group 1 0] has no $type group \"$name\""
+}
+
+# the leakage_power groups of a cell as dicts of when, related_pg_pin and
+# value in W; an absent when or pin is empty
+proc ::galeak::liberty::leakage {library cell} {
+    set scale [unit_scale [attribute $library leakage_power_unit] W]
+    set entries {}
+    foreach group [groups $cell leakage_power] {
+        set value [attribute $group value]
+        if {![::galeak::log finite $value]} {
+            throw [list GALEAK LIBERTY VALUE [lindex $cell 1 0]] "[lindex $cell 1 0]: leakage_power value \"$value\" is not a number"
+        }
+        lappend entries [dict create when [attribute $group when {}] \
+            related_pg_pin [attribute $group related_pg_pin {}] value [expr {$value * $scale}]]
+    }
+    return $entries
 }
 
 # value of one unit string in SI, e.g. 1nW gives 1e-09

@@ -1,5 +1,5 @@
 namespace eval ::galeak::logic {
-    namespace export parse evaluate variables format
+    namespace export parse evaluate variables format equivalent
     namespace ensemble create
 }
 
@@ -128,6 +128,22 @@ proc ::galeak::logic::variables {tree} {
         not { return [variables [lindex $tree 1]] }
     }
     return [lsort -unique [concat [variables [lindex $tree 1]] [variables [lindex $tree 2]]]]
+}
+
+# 1 when two trees agree on every assignment of their variables
+proc ::galeak::logic::equivalent {a b} {
+    set names [lsort -unique [concat [variables $a] [variables $b]]]
+    set count [llength $names]
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set values {}
+        set index 0
+        foreach name $names {
+            dict set values $name [expr {($code >> $index) & 1}]
+            incr index
+        }
+        if {[evaluate $a $values] != [evaluate $b $values]} { return 0 }
+    }
+    return 1
 }
 
 # a product term in the given order, such as A&!SLEEP

@@ -113,16 +113,21 @@ proc ::galeak::switch::Settle {devices driven values} {
             dict set next $node $value
         }
     }
-    # a device of unknown gate between unequal nodes leaves the undriven side unknown
+    # A device of unknown gate between unequal nodes leaves the undriven
+    # side unknown, unless that side is tied to a driven node and the other
+    # holds only charge.
     foreach device $maybe {
         set drain [dict get $device drain]
         set source [dict get $device source]
-        if {[dict get $next $drain] ne [dict get $next $source]} {
-            foreach node [list $drain $source] {
-                if {![dict exists $driven $node]} {
-                    foreach member [dict get $groups [Find parent $node]] { dict set next $member X }
-                }
-            }
+        if {[dict get $next $drain] eq [dict get $next $source]} { continue }
+        set strong {}
+        foreach node [list $drain $source] {
+            dict set strong $node [expr {[dict exists $driven $node] || [dict exists $levels [Find parent $node]]}]
+        }
+        foreach node [list $drain $source] other [list $source $drain] {
+            if {[dict exists $driven $node]} { continue }
+            if {[dict get $strong $node] && ![dict get $strong $other]} { continue }
+            foreach member [dict get $groups [Find parent $node]] { dict set next $member X }
         }
     }
     return $next

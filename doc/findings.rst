@@ -1,0 +1,121 @@
+Findings and shipped comparison
+===============================
+
+Three reports are built from galeak's own library of a corner and the jobs
+behind it. They go to ``build/reports/CORNER/``. ``make report`` copies
+them to ``reports/CORNER/``, and signoff compares the committed copies of
+the findings and the shipped comparison with fresh ones as ``[[rebuilt]]``
+views. Each report names the command that made it.
+
+============== ============================ ===================================
+report         command                      holds
+============== ============================ ===================================
+findings.md    ``galeak findings CORNER``   worst and best states, stack order
+shipped.md     ``galeak compare CORNER``    the kit's entries against galeak's
+peer.md        ``make peer``                the CharLib run and what it wrote
+============== ============================ ===================================
+
+Both commands take ``-cells``, ``-kit``, ``-build``, ``-library`` (the
+written library, by default ``build/lib/CORNER/``) and ``-output``.
+``galeak compare`` also takes ``-plot PNG``, which draws the error
+histogram with gnuplot. A missing library, state table or shipped file
+fails the command and leaves no report.
+
+Replay bound and ties
+---------------------
+
+Two values agree when they lie within the replay bound of each other: 5 %
+of the larger, or 1 pA times the pin's voltage, whichever is larger, and
+also within 5 % or 1e-15 A times the pin's voltage. Both bounds must hold,
+so the fixed floor of 1e-15 A decides (design review, finding 18). The
+total over power pins uses the highest power pin voltage of the cell.
+
+Worst and best states
+---------------------
+
+For each cell the findings list the worst and the best state by total
+power and by each power pin. Every state that agrees with the largest value
+ties for worst, and every state that agrees with the smallest ties for
+best, so a state is never ranked on a difference the replay cannot resolve
+(finding 13). The states come from the written library, with entries of
+equal logic joined.
+
+Stack order
+-----------
+
+The source paper, section 5 and its Table 3, shows that the order of the
+devices in a stack changes the leakage of a state with one off device.
+galeak measures that saving on each cell as drawn.
+
+1. Parallel fingers are merged into groups: devices of one model with the
+   same gate and bulk between the same two nodes, with source and drain in
+   either order. lpflow_isobufsrc_8 draws each stack position as eight
+   fingers, four of them reversed (findings 6 and 20).
+2. A chain starts at a group with one end on a pg pin and follows middle
+   nodes. A middle node is internal, joins exactly two groups of one kind
+   and drives no gate. A chain of two or more groups whose last node is an
+   output or internal node is kept. A middle node that feeds another
+   branch ends the search, so such a stack gives no chain.
+3. For each state in which exactly one group of a chain is off, the gate
+   nets of that group and of the group at the other end are exchanged. An
+   off group at the rail end moves to the top, any other to the rail.
+4. Before it is simulated, the reordered cell is evaluated at switch level
+   in every state. A conducting path from a power pin to a ground pin in
+   any state refuses the reorder, and the report names the state.
+5. The reordered netlist runs as an ordinary job in
+   ``build/CORNER/CELL/reorder/``, through the same deck, options, failure
+   rules and output-level check. The saving is the drawn total less the
+   reordered total.
+
+The report also gives, for each such state, the total with the off group
+next to the top node and next to the rail. The paper's rule, that a single
+off device leaks more next to the output, is confirmed where the first is
+larger, contradicted where the second is, and a tie where the two agree.
+
+Exchanging one finger of each position of lpflow_isobufsrc_8 instead of
+whole groups joins VPWR to VGND in both of its one-off states, and step 4
+refuses it (test ``stack-1.7``).
+
+Shipped comparison
+------------------
+
+``galeak compare`` reads the kit's Liberty of the corner and matches each
+of its ``leakage_power`` entries to galeak's state of the same logic. A
+state is the set of assignments its ``when`` string selects among the
+states the cell can be in: every input combination, each output from its
+function, and for a latch both stored values where the enable holds and the
+data's value where it is transparent. Spelling and term order never matter,
+and the kit's ``D&SLEEP_B&Q`` matches galeak's ``D&SLEEP_B``.
+
+The shipped entries have no ``related_pg_pin``, so each is compared with
+galeak's total over power pins. The error is (shipped - measured) /
+measured.
+
+=================== ==========================================================
+result              meaning
+=================== ==========================================================
+agrees              the error is 5 % or less either way
+disagrees           the error exceeds 5 %, or the measured value is 0 and the
+                    shipped one is not
+no measured twin    a shipped entry that no galeak state matches
+not shipped         a galeak state that no shipped entry matches
+not in the kit      a listed cell that the kit's Liberty lacks
+=================== ==========================================================
+
+There is no absolute floor: a 1 pA floor would call lpflow_clkinvkapwr_4
+``!A`` agreeing at a factor of 6 (finding 7). The report gates nothing.
+It gives the median of the absolute errors of the matched entries and a
+histogram of the signed errors in decades of their size: under 1 % either
+way, 1 to 10 %, 10 to 100 %, and so on, each bin including its lower edge.
+An error of -100 %, a shipped zero, falls in the lowest bin.
+
+Peer
+----
+
+CharLib's served release (1.0.0) writes timing and input capacitance but
+no leakage. ``make peer`` installs it into ``build/peer/`` and runs it on
+the six cells at tt, and ``reports/tt_025C_1v80/peer.md`` records what it
+ran, wrote and failed on. The run takes minutes per cell and is not part of
+``make test``, so ``peer.md`` is not a ``[[rebuilt]]`` view. The shipped
+library is the only outside reference used, and the leakage peer stays
+open in ``signoff/pending``.

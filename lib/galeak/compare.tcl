@@ -1,0 +1,304 @@
+namespace eval ::galeak::compare {
+    namespace export universe match relative_error median histogram errors report plot
+    namespace ensemble create
+    # the disagreement limit, with no absolute floor (design review, finding 7)
+    variable limit 0.05
+}
+
+# Every assignment a cell can be in, over its inputs, its outputs and the
+# latch's stored names: each input combination, and for a latch both stored
+# values where the enable holds and the data's value where it is open.
+proc ::galeak::compare::universe {cell} {
+    set name [lindex $cell 1 0]
+    set inputs {}
+    set outputs {}
+    foreach pin [::galeak::liberty groups $cell pin] {
+        set direction [::galeak::liberty attribute $pin direction]
+        if {$direction eq "input"} {
+            lappend inputs [lindex $pin 1 0]
+        } elseif {$direction eq "output"} {
+            set function [::galeak::liberty attribute $pin function {}]
+            if {$function eq ""} {
+                throw [list GALEAK COMPARE FUNCTION $name] "$name output [lindex $pin 1 0] has no function"
+            }
+            lappend outputs [lindex $pin 1 0] [::galeak::logic parse $function]
+        } else {
+            throw [list GALEAK COMPARE PIN $name] "$name pin [lindex $pin 1 0] is $direction, which the comparison does not handle"
+        }
+    }
+    set latches [::galeak::liberty groups $cell latch]
+    if {[llength $latches] > 1 || [llength [::galeak::liberty groups $cell ff]]} {
+        throw [list GALEAK COMPARE SEQUENTIAL $name] "$name has storage other than one latch, which the comparison does not handle"
+    }
+    set latch [lindex $latches 0]
+    set count [llength $inputs]
+    set result {}
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set values {}
+        set index 0
+        foreach input $inputs {
+            dict set values $input [expr {($code >> ($count - 1 - $index)) & 1}]
+            incr index
+        }
+        set stored {{}}
+        if {$latch ne ""} {
+            set attributes [::galeak::liberty attributes $latch]
+            if {[::galeak::logic evaluate [::galeak::logic parse [dict get $attributes enable]] $values]} {
+                set stored [list [::galeak::logic evaluate [::galeak::logic parse [dict get $attributes data_in]] $values]]
+            } else {
+                set stored {0 1}
+            }
+        }
+        foreach value $stored {
+            set assignment $values
+            if {$value ne ""} {
+                lassign [lindex $latch 1] stored_name inverted_name
+                dict set assignment $stored_name $value
+                if {$inverted_name ne ""} { dict set assignment $inverted_name [expr {!$value}] }
+            }
+            foreach {output tree} $outputs {
+                dict set assignment $output [::galeak::logic evaluate $tree $assignment]
+            }
+            lappend result $assignment
+        }
+    }
+    return $result
+}
+
+proc ::galeak::compare::Selects {tree universe} {
+    set selected {}
+    set index 0
+    foreach assignment $universe {
+        if {[::galeak::logic evaluate $tree $assignment]} { lappend selected $index }
+        incr index
+    }
+    return $selected
+}
+
+# (shipped - measured) / measured; empty when the measured value is zero
+# and the shipped one is not
+proc ::galeak::compare::relative_error {shipped measured} {
+    foreach value [list $shipped $measured] {
+        if {![::galeak::log finite $value]} {
+            throw [list GALEAK COMPARE VALUE $value] "\"$value\" is not a finite number"
+        }
+    }
+    if {$measured == 0} {
+        return [expr {$shipped == 0 ? 0.0 : ""}]
+    }
+    return [expr {($shipped - $measured) / abs($measured)}]
+}
+
+# Shipped states matched to measured ones by the assignments their when
+# strings select. Both are lists of findings states. Returns rows of
+# shipped, measured (the when strings, empty where there is no twin),
+# shipped_value, measured_value, error and status: agrees, disagrees,
+# unmatched (shipped, no measured twin) or unshipped (measured only).
+proc ::galeak::compare::match {universe shipped measured} {
+    variable limit
+    set selections {}
+    foreach state $measured {
+        lappend selections [Selects [dict get $state tree] $universe]
+    }
+    set used {}
+    set rows {}
+    foreach state $shipped {
+        set selected [Selects [dict get $state tree] $universe]
+        set twin [expr {[llength $selected] ? [lsearch -exact $selections $selected] : -1}]
+        set row [dict create shipped [dict get $state when] shipped_value [dict get $state total] \
+            measured {} measured_value {} error {}]
+        if {$twin < 0} {
+            dict set row status unmatched
+        } else {
+            dict set used $twin 1
+            set other [lindex $measured $twin]
+            set error [relative_error [dict get $state total] [dict get $other total]]
+            dict set row measured [dict get $other when]
+            dict set row measured_value [dict get $other total]
+            dict set row error $error
+            dict set row status [expr {$error eq "" || abs($error) > $limit ? "disagrees" : "agrees"}]
+        }
+        lappend rows $row
+    }
+    set index 0
+    foreach state $measured {
+        if {![dict exists $used $index]} {
+            lappend rows [dict create shipped {} shipped_value {} measured [dict get $state when] \
+                measured_value [dict get $state total] error {} status unshipped]
+        }
+        incr index
+    }
+    return $rows
+}
+
+proc ::galeak::compare::median {values} {
+    if {[llength $values] == 0} {
+        throw {GALEAK COMPARE EMPTY} "no errors to take the median of"
+    }
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}]
+}
+
+# Counts of signed relative errors in decades of their size. Bin 0 holds
+# errors under 1 % either way; bin +k holds errors from 10^(k-3) to
+# 10^(k-2), bin -k the same below zero. No error falls below -100 %, so
+# bin -2 ends at -100 % included. Returns a dict of bin to count over every
+# bin from the lowest to the highest found.
+proc ::galeak::compare::histogram {errors} {
+    set counts {}
+    foreach error $errors {
+        if {![::galeak::log finite $error]} {
+            throw [list GALEAK COMPARE VALUE $error] "\"$error\" is not a finite error"
+        }
+        set size [expr {abs($error)}]
+        if {$size < 0.01} {
+            set bin 0
+        } else {
+            set bin [expr {int(floor(log10($size) + 1e-12)) + 3}]
+            if {$error < 0} { set bin [expr {-min($bin, 2)}] }
+        }
+        dict incr counts $bin
+    }
+    if {[dict size $counts] == 0} {
+        throw {GALEAK COMPARE EMPTY} "no errors to count"
+    }
+    set low [tcl::mathfunc::min 0 {*}[dict keys $counts]]
+    set high [tcl::mathfunc::max 0 {*}[dict keys $counts]]
+    set result {}
+    for {set bin $low} {$bin <= $high} {incr bin} {
+        dict set result $bin [expr {[dict exists $counts $bin] ? [dict get $counts $bin] : 0}]
+    }
+    return $result
+}
+
+# the finite errors of the matched entries of every cell
+proc ::galeak::compare::errors {cells} {
+    set result {}
+    foreach item $cells {
+        if {[dict exists $item missing]} { continue }
+        foreach row [dict get $item rows] {
+            if {[dict get $row status] in {agrees disagrees} && [dict get $row error] ne ""} {
+                lappend result [dict get $row error]
+            }
+        }
+    }
+    return $result
+}
+
+# the histogram as a PNG drawn by gnuplot
+proc ::galeak::compare::plot {errors cornerName path} {
+    if {[auto_execok gnuplot] eq ""} {
+        throw {GALEAK TOOL MISSING gnuplot} "gnuplot is not on PATH (bin/setup installs it)"
+    }
+    file mkdir [file dirname $path]
+    set data ""
+    dict for {bin number} [histogram $errors] {
+        append data "\"[BinLabel $bin]\" $number\n"
+    }
+    set channel [open $path.dat w]
+    puts -nonewline $channel $data
+    close $channel
+    set script [join [list \
+        "set terminal png size 900,500 noenhanced" \
+        "set output '$path.tmp'" \
+        "set title 'Shipped against galeak leakage at $cornerName'" \
+        "set xlabel 'signed error, (shipped - measured) / measured'" \
+        "set ylabel 'entries'" \
+        "set style fill solid 0.6" \
+        "set boxwidth 0.8" \
+        "set yrange \[0:*\]" \
+        "set xtics rotate by -30" \
+        "plot '$path.dat' using 0:2:xtic(1) with boxes notitle"] "\n"]
+    exec gnuplot << $script 2>@1
+    file delete $path.dat
+    file rename -force $path.tmp $path
+    return $path
+}
+
+proc ::galeak::compare::BinLabel {bin} {
+    if {$bin == 0} { return "-1 % to +1 %" }
+    set inner [expr {10 ** (abs($bin) - 1)}]
+    set outer [expr {10 ** abs($bin)}]
+    if {$bin < 0} { return "-$outer % to -$inner %" }
+    return "+$inner % to +$outer %"
+}
+
+proc ::galeak::compare::Percent {error} {
+    if {$error eq ""} { return "no finite error" }
+    return [format %+.1f [expr {100.0 * $error}]]
+}
+
+proc ::galeak::compare::Picowatts {value} {
+    if {$value eq ""} { return "" }
+    return [format %.4g [expr {$value * 1e12}]]
+}
+
+# The comparison report. cells is a list of dicts of cell and rows (from
+# match), or cell and missing (a reason the cell has no rows).
+proc ::galeak::compare::report {cornerName shipped cells command} {
+    variable limit
+    set lines [list "# Shipped leakage at $cornerName" ""]
+    lappend lines "Generated by galeak; do not edit. Remake with `$command`." ""
+    lappend lines "Each `leakage_power` entry of the kit's Liberty `$shipped` is compared with the total over power pins of galeak's state with the same logic. States are matched by the input and output assignments their `when` strings select, never by spelling. Cells are named without the kit prefix `sky130_fd_sc_hd__`. The error is (shipped - measured) / measured. An entry disagrees when its error exceeds [format %g [expr {100 * $limit}]] % either way, with no absolute floor. This report gates nothing." ""
+    lappend lines "## Entries" ""
+    lappend lines "| cell | shipped when | galeak when | shipped pW | measured pW | error % | result |" "|---|---|---|---|---|---|---|"
+    set errors [errors $cells]
+    set disagreements {}
+    set unmatched {}
+    set count 0
+    foreach item $cells {
+        set cell [::galeak::findings short_name [dict get $item cell]]
+        if {[dict exists $item missing]} {
+            lappend lines "| $cell | | | | | | [dict get $item missing] |"
+            lappend unmatched "$cell ([dict get $item missing])"
+            continue
+        }
+        foreach row [dict get $item rows] {
+            set status [dict get $row status]
+            set shipped_when [expr {[dict get $row shipped] eq "" ? "" : "`[dict get $row shipped]`"}]
+            set measured_when [expr {[dict get $row measured] eq "" ? "" : "`[dict get $row measured]`"}]
+            set result [dict get {agrees agrees disagrees disagrees unmatched "no measured twin" unshipped "not shipped"} $status]
+            set error [dict get $row error]
+            set shown ""
+            if {$status in {agrees disagrees}} { set shown [Percent $error] }
+            lappend lines "| $cell | $shipped_when | $measured_when | [Picowatts [dict get $row shipped_value]] | [Picowatts [dict get $row measured_value]] | $shown | $result |"
+            if {$status in {agrees disagrees}} { incr count }
+            if {$status eq "disagrees"} {
+                lappend disagreements "$cell `[dict get $row shipped]` ([Percent $error] %)"
+            } elseif {$status in {unmatched unshipped}} {
+                lappend unmatched "$cell $shipped_when$measured_when ($result)"
+            }
+        }
+    }
+    lappend lines "" "## Disagreements" ""
+    lappend lines "[llength $disagreements] of $count matched entries disagree."
+    if {[llength $disagreements]} {
+        lappend lines ""
+        foreach item $disagreements { lappend lines "- $item" }
+    }
+    if {[llength $unmatched]} {
+        lappend lines "" "Entries without a twin:" ""
+        foreach item $unmatched { lappend lines "- $item" }
+    }
+    lappend lines "" "## Median" ""
+    if {[llength $errors] == 0} {
+        lappend lines "No matched entry has a finite error, so $cornerName has no median and no histogram."
+        return "[join $lines \n]\n"
+    }
+    set magnitudes [lmap error $errors {expr {abs($error)}}]
+    lappend lines "The median absolute error at $cornerName is [format %.1f [expr {100.0 * [median $magnitudes]}]] %, over the [llength $magnitudes] matched entries with a finite error."
+    lappend lines "" "## Histogram" ""
+    lappend lines "Signed errors in decades of their size, one `#` per entry." ""
+    lappend lines "| error | entries | |" "|---|---|---|"
+    dict for {bin number} [histogram $errors] {
+        lappend lines "| [BinLabel $bin] | $number | [string repeat # $number] |"
+    }
+    return "[join $lines \n]\n"
+}
+
+package provide galeak::compare 0.1

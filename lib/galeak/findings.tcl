@@ -1,0 +1,285 @@
+namespace eval ::galeak::findings {
+    namespace export states extremes voltages refusals stack_order report short_name
+    namespace ensemble create
+}
+
+# The states of a cell in a library, entries of equal logic joined: a list
+# of dicts of when, tree, pins (pin to W) and total (W), in library order.
+# A shipped entry without related_pg_pin is kept under the pin name "".
+proc ::galeak::findings::states {library cell} {
+    set name [lindex $cell 1 0]
+    set result {}
+    foreach entry [::galeak::liberty leakage $library $cell] {
+        set when [dict get $entry when]
+        if {$when eq ""} {
+            throw [list GALEAK FINDINGS WHEN $name] "$name: a leakage_power group has no when"
+        }
+        set tree [::galeak::logic parse $when]
+        set pin [dict get $entry related_pg_pin]
+        set index -1
+        set position 0
+        foreach state $result {
+            if {[::galeak::logic equivalent [dict get $state tree] $tree]} {
+                set index $position
+                break
+            }
+            incr position
+        }
+        if {$index < 0} {
+            lappend result [dict create when $when tree $tree pins {} total 0.0]
+            set index [expr {[llength $result] - 1}]
+        }
+        set state [lindex $result $index]
+        if {[dict exists $state pins $pin]} {
+            throw [list GALEAK FINDINGS DUPLICATE $name] "$name: two leakage_power groups for $when at pin \"$pin\""
+        }
+        dict set state pins $pin [dict get $entry value]
+        dict set state total [expr {[dict get $state total] + [dict get $entry value]}]
+        lset result $index $state
+    }
+    if {[llength $result] == 0} {
+        throw [list GALEAK FINDINGS EMPTY $name] "$name has no leakage_power group"
+    }
+    return $result
+}
+
+# the voltage of each pg pin of a cell, from the library's voltage_map
+proc ::galeak::findings::voltages {library cell} {
+    set map {}
+    foreach arguments [::galeak::liberty complex $library voltage_map] {
+        dict set map [lindex $arguments 0] [lindex $arguments 1]
+    }
+    set result {}
+    foreach pg [::galeak::liberty groups $cell pg_pin] {
+        set name [::galeak::liberty attribute $pg voltage_name]
+        if {![dict exists $map $name]} {
+            throw [list GALEAK FINDINGS VOLTAGE $name] "[lindex $cell 1 0]: voltage_map has no $name"
+        }
+        dict set result [lindex $pg 1 0] [dict get $map $name]
+    }
+    return $result
+}
+
+# Worst and best of named values in W. Values within the replay bound of
+# the extreme tie with it. Returns a dict of worst (largest first) and best
+# (smallest first), each a list of names.
+proc ::galeak::findings::extremes {values voltage} {
+    if {[dict size $values] == 0} {
+        throw {GALEAK FINDINGS EMPTY} "no values to rank"
+    }
+    dict for {name value} $values {
+        if {![::galeak::log finite $value]} {
+            throw [list GALEAK FINDINGS VALUE $name] "value of $name is \"$value\", not a finite number"
+        }
+    }
+    set pairs [lsort -real -decreasing -index 1 [lmap {name value} $values {list $name $value}]]
+    set high [lindex $pairs 0 1]
+    set low [lindex $pairs end 1]
+    set worst {}
+    set best {}
+    foreach pair $pairs {
+        if {[::galeak::bound agree [lindex $pair 1] $high $voltage]} { lappend worst [lindex $pair 0] }
+    }
+    foreach pair [lreverse $pairs] {
+        if {[::galeak::bound agree [lindex $pair 1] $low $voltage]} { lappend best [lindex $pair 0] }
+    }
+    return [dict create worst $worst best $best]
+}
+
+# Each state of each stack chain with one off group, simulated drawn and
+# reordered. The drawn values come from the cell's job table. Returns a dict
+# of chains (rail, top, groups) and results, one dict per state.
+proc ::galeak::findings::stack_order {root kit cornerName cell options} {
+    set build [dict get $options build]
+    set folder [file join $build $cornerName $cell]
+    set drawn {}
+    foreach row [::galeak::writer read_table [file join $folder states.csv] $cell] {
+        dict set drawn [dict get $row state] [dict get $row P_total]
+    }
+    set corner [::galeak::kit corner [file join $root corners] $cornerName]
+    set description [::galeak::characterise describe $kit $corner $cell]
+    set states [::galeak::states enumerate $description]
+    set switched [::galeak::characterise switch_states $description $states]
+    set chains [::galeak::stack chains $description [::galeak::stack groups [dict get $description devices]]]
+    set results {}
+    set number 0
+    foreach chain $chains {
+        set positions {}
+        foreach state $switched {
+            set off [::galeak::stack off_group $chain [dict get $state nodes]]
+            if {$off >= 0} {
+                dict lappend positions $off [dict get $state when]
+            }
+        }
+        foreach off [lsort -integer [dict keys $positions]] {
+            lassign [::galeak::stack reorder [dict get $description devices] $chain $off] devices target
+            set shorts [refusals $description $devices $states]
+            set values {}
+            if {[llength $shorts] == 0} {
+                set run [file join $folder reorder chain${number}_group$off]
+                file mkdir $run
+                set netlist [file join $run cell.spice]
+                set channel [open $netlist w]
+                puts -nonewline $channel [::galeak::stack subcircuit $description $devices]
+                close $channel
+                set table [::galeak::characterise job $root $kit $cornerName $cell \
+                    [dict create build $build folder $run netlist $netlist]]
+                foreach row [::galeak::writer read_table $table $cell] {
+                    dict set values [dict get $row state] [dict get $row P_total]
+                }
+            }
+            foreach when [dict get $positions $off] {
+                set result [dict create chain $number state $when off $off target $target \
+                    drawn [dict get $drawn $when]]
+                if {[llength $shorts]} {
+                    dict set result refused [join $shorts {, }]
+                } else {
+                    set after [dict get $values $when]
+                    dict set result reordered $after
+                    dict set result saving [expr {[dict get $drawn $when] - $after}]
+                }
+                lappend results $result
+            }
+        }
+        incr number
+    }
+    return [dict create chains $chains results $results]
+}
+
+# The states in which the cell with the given devices joins a power pin to
+# a ground pin at switch level, each as "WHEN joins POWER and GROUND". A
+# reorder with any is refused before it is simulated.
+proc ::galeak::findings::refusals {description devices states} {
+    set reordered [dict replace $description devices $devices]
+    set shorts {}
+    foreach state [::galeak::characterise switch_states $reordered $states] {
+        set pairs [::galeak::stack shorted $reordered $devices [dict get $state nodes]]
+        if {[llength $pairs]} {
+            lappend shorts "[dict get $state when] joins [join [lindex $pairs 0] { and }]"
+        }
+    }
+    return $shorts
+}
+
+# a value in W as pW with four significant digits
+proc ::galeak::findings::Picowatts {value} {
+    return [format %.4g [expr {$value * 1e12}]]
+}
+
+proc ::galeak::findings::Percent {value} {
+    set text [format %.1f $value]
+    if {$text eq "-0.0"} { return 0.0 }
+    return $text
+}
+
+proc ::galeak::findings::short_name {cell} {
+    regsub {^[a-z0-9]+_[a-z]+_[a-z]+_[a-z]+__} $cell {} cell
+    return $cell
+}
+
+proc ::galeak::findings::Names {names values} {
+    set text [join [lmap name $names {string cat `$name` " " [Picowatts [dict get $values $name]]}] {, }]
+    if {[llength $names] > 1} { append text " (tie)" }
+    return $text
+}
+
+proc ::galeak::findings::Chain {chain} {
+    set parts [list [dict get $chain rail]]
+    foreach group [dict get $chain groups] {
+        set count [llength [dict get $group devices]]
+        if {$count > 1} {
+            lappend parts "[dict get $group gate] ($count fingers)"
+        } else {
+            lappend parts "[dict get $group gate] ([dict get $group devices])"
+        }
+    }
+    lappend parts [dict get $chain top]
+    return [join $parts " - "]
+}
+
+# The findings report. cells is a list of dicts of cell, voltages, states
+# and stack (the result of stack_order).
+proc ::galeak::findings::report {cornerName cells command} {
+    set lines [list "# Findings at $cornerName" ""]
+    lappend lines "Generated by galeak; do not edit. Remake with `$command`." ""
+    lappend lines "Cells are named without the kit prefix `sky130_fd_sc_hd__`. Values are leakage power in pW from galeak's own library and jobs at $cornerName." ""
+    lappend lines "## Worst and best states" ""
+    lappend lines "States whose values lie within the replay bound of each other (5 % of the larger value, and at least 1e-15 A times the pin's voltage) tie and are listed together. The total is the sum over the power pins." ""
+    lappend lines "| cell | pin | worst | best |" "|---|---|---|---|"
+    foreach item $cells {
+        set cell [short_name [dict get $item cell]]
+        set states [dict get $item states]
+        set voltages [dict get $item voltages]
+        set totals {}
+        set pins {}
+        foreach state $states {
+            dict set totals [dict get $state when] [dict get $state total]
+            dict for {pin value} [dict get $state pins] {
+                dict set pins $pin [dict get $state when] $value
+            }
+        }
+        set highest [tcl::mathfunc::max {*}[dict values $voltages]]
+        set found [extremes $totals $highest]
+        lappend lines "| $cell | total | [Names [dict get $found worst] $totals] | [Names [dict get $found best] $totals] |"
+        dict for {pin values} $pins {
+            set found [extremes $values [dict get $voltages $pin]]
+            lappend lines "| $cell | $pin | [Names [dict get $found worst] $values] | [Names [dict get $found best] $values] |"
+        }
+    }
+    lappend lines "" "## Stack order" ""
+    lappend lines "Parallel fingers are merged into groups. A chain is listed from its rail to its top node, each group by its gate net. For each state in which exactly one group of a chain is off, the cell is simulated again with the gate nets of that group and the group at the other end of the chain exchanged, through the same deck, options and failure rules as its job. The saving is the drawn total less the reordered total." ""
+    lappend lines "| cell | chain | state | off group | drawn | reordered | saving | saving % |" "|---|---|---|---|---|---|---|---|"
+    set ends {}
+    foreach item $cells {
+        set cell [short_name [dict get $item cell]]
+        set chains [dict get $item stack chains]
+        set results [dict get $item stack results]
+        if {[llength $chains] == 0} {
+            lappend lines "| $cell | no chain of two or more groups | | | | | | |"
+            continue
+        }
+        foreach result $results {
+            set chain [lindex $chains [dict get $result chain]]
+            set group [lindex [dict get $chain groups] [dict get $result off]]
+            set label "[Chain $chain]"
+            set first "| $cell | $label | `[dict get $result state]` | [dict get $group gate] |"
+            if {[dict exists $result refused]} {
+                lappend lines "$first [Picowatts [dict get $result drawn]] | refused: [dict get $result refused] | | |"
+                continue
+            }
+            set drawn [dict get $result drawn]
+            set saving [dict get $result saving]
+            lappend lines "$first [Picowatts $drawn] | [Picowatts [dict get $result reordered]] | [Picowatts $saving] | [Percent [expr {100.0 * $saving / $drawn}]] |"
+            lappend ends [list $cell $chain $result [tcl::mathfunc::max {*}[dict values [dict get $item voltages]]]]
+        }
+    }
+    lappend lines "" "### Which end leaks more" ""
+    lappend lines "The source paper states that a single off device leaks more next to the output. Each row below gives the cell's total with the off group next to the top node and next to the rail. The rule is confirmed where the first is larger, contradicted where the second is, and a tie where they lie within the replay bound of each other." ""
+    lappend lines "| cell | chain | state | off next to the top | off next to the rail | rule |" "|---|---|---|---|---|---|"
+    foreach item $ends {
+        lassign $item cell chain result voltage
+        set last [expr {[llength [dict get $chain groups]] - 1}]
+        set off [dict get $result off]
+        if {$off == $last} {
+            set top [dict get $result drawn]
+            set rail [dict get $result reordered]
+        } elseif {$off == 0} {
+            set top [dict get $result reordered]
+            set rail [dict get $result drawn]
+        } else {
+            lappend lines "| $cell | [Chain $chain] | `[dict get $result state]` | | | off group in the middle, not compared |"
+            continue
+        }
+        if {[::galeak::bound agree $top $rail $voltage]} {
+            set verdict "tie"
+        } elseif {$top > $rail} {
+            set verdict "confirmed"
+        } else {
+            set verdict "contradicted"
+        }
+        lappend lines "| $cell | [Chain $chain] | `[dict get $result state]` | [Picowatts $top] | [Picowatts $rail] | $verdict |"
+    }
+    return "[join $lines \n]\n"
+}
+
+package provide galeak::findings 0.1

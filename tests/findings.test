@@ -1,0 +1,137 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set library [galeak::liberty read [file join $cases_folder findings.lib]]
+
+proc case_cell {name} {
+    galeak::liberty find_group $::library cell $name
+}
+
+test bound-1.1 {the 5 % term: just inside agrees, just outside does not, in both orders} -body {
+    list [galeak::bound agree 100e-12 95.01e-12 1.8] [galeak::bound agree 95.01e-12 100e-12 1.8] \
+        [galeak::bound agree 100e-12 94.99e-12 1.8] [galeak::bound agree 94.99e-12 100e-12 1.8]
+} -result {1 1 0 0}
+
+test bound-1.2 {the floor is 1e-15 A times the voltage, the tighter of the two} -body {
+    # at 1 V the floor is 1e-15 W; 5 % of these values is far smaller
+    list [galeak::bound agree 0 0.99e-15 1.0] [galeak::bound agree 0 1.01e-15 1.0] \
+        [galeak::bound agree 1.01e-15 0 1.0] [galeak::bound agree 0 1.01e-15 1.8]
+} -result {1 0 0 1}
+
+test bound-1.3 {a garbled value fails} -body {
+    galeak::bound agree 1e-12 nan 1.8
+} -returnCodes error -result {"nan" is not a number}
+
+test extremes-1.1 {unequal values in either order give the same worst and best} -body {
+    set values {S1 1e-12 S2 2e-12 S3 3e-12}
+    set reversed {S3 3e-12 S2 2e-12 S1 1e-12}
+    list [galeak::findings extremes $values 1.8] [galeak::findings extremes $reversed 1.8]
+} -result {{worst S3 best S1} {worst S3 best S1}}
+
+test extremes-1.2 {two values within the bound tie, one just outside does not} -body {
+    list [galeak::findings extremes {S1 1.00e-12 S2 1.049e-12 S3 3e-12} 1.8] \
+        [galeak::findings extremes {S1 1.00e-12 S2 1.053e-12 S3 3e-12} 1.8] \
+        [galeak::findings extremes {S1 2.9e-12 S2 1e-12 S3 3e-12} 1.8]
+} -result {{worst S3 best {S1 S2}} {worst S3 best S1} {worst {S3 S1} best S2}}
+
+test extremes-1.3 {no values fail} -body {
+    galeak::findings extremes {} 1.8
+} -returnCodes error -result {no values to rank}
+
+test extremes-1.4 {a garbled value fails} -body {
+    galeak::findings extremes {S1 1e-12 S2 abc} 1.8
+} -returnCodes error -result {value of S2 is "abc", not a finite number}
+
+test findings-1.1 {entries of one state spelt in another order are joined, totals summed in W} -body {
+    lmap state [galeak::findings states $library [case_cell two_pins]] {
+        list [dict get $state when] [dict get $state pins] [format %.4g [dict get $state total]]
+    }
+} -result {{A&!B {KAPWR 1.5e-12 VPWR 2e-12} 3.5e-12} {!A {KAPWR 2.5e-13 VPWR 4e-12} 4.25e-12} {A&B {KAPWR 5e-13 VPWR 7.5e-13} 1.25e-12}}
+
+test findings-1.2 {two groups of one state at one pin fail} -body {
+    galeak::findings states $library [case_cell twice]
+} -returnCodes error -result {twice: two leakage_power groups for A at pin "VPWR"}
+
+test findings-1.3 {a group without when fails} -body {
+    galeak::findings states $library [case_cell no_when]
+} -returnCodes error -result {no_when: a leakage_power group has no when}
+
+test findings-1.4 {a garbled value fails} -body {
+    galeak::findings states $library [case_cell garbled_value]
+} -returnCodes error -result {garbled_value: leakage_power value "abc" is not a number}
+
+# drawn jobs and their stack-order runs in a scratch build
+set build [scratch findings]
+foreach cell {lpflow_inputiso0p_1 lpflow_isobufsrc_8} {
+    run_job $build sky130_fd_sc_hd__$cell \
+        [dict create folder [file join $build tt_025C_1v80 sky130_fd_sc_hd__$cell]]
+    set stack($cell) [galeak::findings stack_order $project_root sky130_fd_sc_hd tt_025C_1v80 \
+        sky130_fd_sc_hd__$cell [dict create build $build]]
+}
+
+proc result_of {cell when} {
+    foreach result [dict get $::stack($cell) results] {
+        if {[dict get $result state] eq $when} { return $result }
+    }
+    error "no stack result for $cell $when"
+}
+
+# power drawn by the two-transistor deck, as drawn and reordered, at A and
+# a_27_413# given as logic levels
+proc stack_deck {a b} {
+    set corner [galeak::kit corner [file join $::project_root corners] tt_025C_1v80]
+    set paths [galeak::kit paths sky130_fd_sc_hd tt_025C_1v80]
+    set models [galeak::kit model_section [dict get $paths models] tt]
+    set vdd [dict get $corner vdd]
+    set folder [scratch stack_deck_$a$b]
+    set deck [file join $folder stack.sp]
+    write_text $deck [string map [list @models@ [join $models \n] @temp@ [dict get $corner temp] \
+        @vdd@ $vdd @a@ [expr {$a * $vdd}] @b@ [expr {$b * $vdd}]] \
+        [read_text [file join $::cases_folder inputiso0p_stack.sp]]]
+    exec ngspice -b $deck -o [file join $folder stack.log]
+    set log [read_text [file join $folder stack.log]]
+    set power {}
+    foreach order {drawn reordered} {
+        set total 0.0
+        foreach {source level} [list top 1 a $a b $b] {
+            if {![regexp -line "^i\\(v_${source}_$order\\) = (\\S+)" $log - current]} {
+                error "no current of v_${source}_$order in [file join $folder stack.log]"
+            }
+            set total [expr {$total - $level * $vdd * $current}]
+        }
+        dict set power $order $total
+    }
+    return $power
+}
+
+test findings-2.1 {inputiso0p_1's NMOS stack saving equals a two-transistor deck within 5 %} -body {
+    set result [result_of lpflow_inputiso0p_1 !A&!SLEEP]
+    set deck [stack_deck 0 1]
+    set expected [expr {[dict get $deck drawn] - [dict get $deck reordered]}]
+    list [dict get $result off] [expr {[relative [dict get $result saving] $expected] < 0.05}]
+} -result {0 1}
+
+test findings-2.2 {the same stack with its off group next to the top, against the deck} -body {
+    set result [result_of lpflow_inputiso0p_1 A&SLEEP]
+    set deck [stack_deck 1 0]
+    set expected [expr {[dict get $deck drawn] - [dict get $deck reordered]}]
+    list [dict get $result off] [expr {[relative [dict get $result saving] $expected] < 0.05}]
+} -result {1 1}
+
+test findings-2.3 {isobufsrc_8 A&SLEEP reordered gives about 6.9 pW} -body {
+    set result [result_of lpflow_isobufsrc_8 A&SLEEP]
+    expr {[relative [dict get $result reordered] 6.9e-12] < 0.05}
+} -result 1
+
+test findings-2.4 {every reordered isobufsrc_8 run kept its output levels and was not refused} -body {
+    lmap result [dict get $stack(lpflow_isobufsrc_8) results] {
+        list [dict get $result state] [dict exists $result refused] [dict exists $result reordered]
+    }
+} -result {{!A&!SLEEP 0 1} {A&SLEEP 0 1}}
+
+test findings-3.1 {a missing library fails and writes no report} -body {
+    set output [file join $build none.md]
+    list {*}[run_galeak $env(PDK_ROOT) findings tt_025C_1v80 -build $build \
+        -library [file join $build none.lib] -output $output] [file exists $output]
+} -match glob -result {1 {galeak: Liberty file "*/none.lib" is missing or unreadable} 0}
+
+cleanupTests

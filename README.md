@@ -1,6 +1,6 @@
 # galeak
 
-galeak gives reference leakage data for the cells of sky130_fd_sc_hd, starting with the low-power (lpflow) cells. It simulates the supply current of every static input state with ngspice on the kit's own transistor netlists and device models, and writes the results as Liberty `leakage_power` groups (`related_pg_pin`, `when`, `value`) with a `cell_leakage_power` per cell. The first release covers six lpflow cells at tt_025C_1v80. The method is described in `doc/method.rst`.
+galeak gives reference leakage data for the cells of sky130_fd_sc_hd, starting with the low-power (lpflow) cells. It simulates the supply current of every static input state with ngspice on the kit's own transistor netlists and device models, and writes the results as Liberty `leakage_power` groups (`related_pg_pin`, `when`, `value`) with a `cell_leakage_power` per cell. The first release covers six lpflow cells at tt_025C_1v80. The method is described in `doc/method.rst`, the findings and the comparison with the kit's shipped Liberty in `doc/findings.rst`.
 
 ## Commands
 
@@ -13,6 +13,10 @@ On a fresh machine, each of these two commands does all set-up first: `bin/setup
 
 `make -j` runs the jobs side by side, one ngspice process per cell. `make CORNER=ss_n40C_1v44` runs another corner of `corners/`. `make benchmark` prints the wall time and peak memory of each job.
 
+`make report` rebuilds the findings (worst and best states, stack-order savings) and the comparison with the kit's shipped Liberty, and copies them to `reports/tt_025C_1v80/`. `make peer` installs CharLib 1.0.0 from PyPI into `build/peer/` and runs it on the six cells. It takes minutes per cell and is not part of `make test`.
+
+The named peer, CharLib, is not served with leakage: its served release writes timing and input capacitance only. The kit's shipped Liberty is therefore the only outside reference galeak compares with, and the leakage peer stays open in `signoff/pending`.
+
 ## Tools
 
 | tool | use |
@@ -21,6 +25,7 @@ On a fresh machine, each of these two commands does all set-up first: `bin/setup
 | tclsh 8.6 with tcllib (tcltest, csv) | galeak itself and its tests |
 | Yosys | maps a small design with the written library |
 | OpenSTA (`sta`) | reads the written library and reports its leakage |
+| gnuplot (Debian's gnuplot-nox) | draws the histogram of the shipped comparison under `build/reports/` |
 | `signoff` | the project's sign-off, run whole by `make test` |
 | the kits under `$PDK_ROOT` | sky130A with sky130_fd_sc_hd (default `/opt/pdk`) |
 
@@ -32,11 +37,13 @@ On a fresh machine, each of these two commands does all set-up first: `bin/setup
 
 | path | holds |
 |---|---|
-| `bin/galeak` | the command: `describe`, `characterise`, `liberty` |
+| `bin/galeak` | the command: `describe`, `characterise`, `liberty`, `findings`, `compare` |
+| `bin/peer` | the CharLib peer run behind `make peer` |
 | `lib/galeak/` | the Tcl package, one file per step |
 | `decks/leakage.sp` | the leakage deck template |
 | `corners/`, `cells/` | corner definitions and cell lists |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `samples/` | the written library of the first release, compared with each fresh build |
+| `reports/` | the committed findings, shipped comparison and peer reports, per corner |
 | `tests/` | tcltest suites, `cases/` (inputs written here) |
 | `doc/` | the reference manual |
