@@ -2,18 +2,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 proc truth {text names} {
     set tree [galeak::logic parse $text]
-    set count [llength $names]
-    set bits {}
-    for {set code 0} {$code < (1 << $count)} {incr code} {
-        set values {}
-        set index 0
-        foreach name $names {
-            dict set values $name [expr {($code >> ($count - 1 - $index)) & 1}]
-            incr index
-        }
-        append bits [galeak::logic evaluate $tree $values]
-    }
-    return $bits
+    join [lmap values [galeak::logic assignments $names] {galeak::logic evaluate $tree $values}] {}
 }
 
 test logic-1.1 {and binds tighter than or, and a space is an and} -body {
@@ -27,6 +16,10 @@ test logic-1.2 {a garbled expression fails} -body {
 test logic-1.3 {a variable without a value fails} -body {
     galeak::logic evaluate [galeak::logic parse A&B] {A 1}
 } -returnCodes error -result {expression names "B", which has no value}
+
+test logic-1.4 {assignments count up with the first name most significant} -body {
+    list [galeak::logic assignments {A B}] [galeak::logic assignments {}]
+} -result {{{A 0 B 0} {A 0 B 1} {A 1 B 0} {A 1 B 1}} {{}}}
 
 test logic-2.1 {terms in another order are equivalent, other functions are not} -body {
     list [galeak::logic equivalent [galeak::logic parse A&!SLEEP] [galeak::logic parse !SLEEP&A]] \

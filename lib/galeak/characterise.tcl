@@ -65,18 +65,12 @@ proc ::galeak::characterise::Writing {description latch inputs state} {
     set data [::galeak::logic parse [dict get $attributes data_in]]
     set target [dict get $state inputs]
     set stored [dict get $state stored]
-    set count [llength $inputs]
     set best {}
-    set distance [expr {$count + 1}]
-    for {set code 0} {$code < (1 << $count)} {incr code} {
-        set values {}
-        set index 0
+    set distance [expr {[llength $inputs] + 1}]
+    foreach values [::galeak::logic assignments $inputs] {
         set differ 0
         foreach name $inputs {
-            set bit [expr {($code >> ($count - 1 - $index)) & 1}]
-            dict set values $name $bit
-            if {$bit != [dict get $target $name]} { incr differ }
-            incr index
+            if {[dict get $values $name] != [dict get $target $name]} { incr differ }
         }
         if {[::galeak::logic evaluate $enable $values] && [::galeak::logic evaluate $data $values] == $stored
             && $differ < $distance} {

@@ -31,15 +31,8 @@ proc ::galeak::compare::universe {cell} {
         throw [list GALEAK COMPARE SEQUENTIAL $name] "$name has storage other than one latch, which the comparison does not handle"
     }
     set latch [lindex $latches 0]
-    set count [llength $inputs]
     set result {}
-    for {set code 0} {$code < (1 << $count)} {incr code} {
-        set values {}
-        set index 0
-        foreach input $inputs {
-            dict set values $input [expr {($code >> ($count - 1 - $index)) & 1}]
-            incr index
-        }
+    foreach values [::galeak::logic assignments $inputs] {
         set stored {{}}
         if {$latch ne ""} {
             set attributes [::galeak::liberty attributes $latch]

@@ -1,5 +1,5 @@
 namespace eval ::galeak::logic {
-    namespace export parse evaluate variables format equivalent
+    namespace export parse evaluate variables format equivalent assignments
     namespace ensemble create
 }
 
@@ -130,17 +130,26 @@ proc ::galeak::logic::variables {tree} {
     return [lsort -unique [concat [variables [lindex $tree 1]] [variables [lindex $tree 2]]]]
 }
 
-# 1 when two trees agree on every assignment of their variables
-proc ::galeak::logic::equivalent {a b} {
-    set names [lsort -unique [concat [variables $a] [variables $b]]]
+# every assignment of the names, counting up with the first name as the
+# most significant bit
+proc ::galeak::logic::assignments {names} {
     set count [llength $names]
+    set result {}
     for {set code 0} {$code < (1 << $count)} {incr code} {
         set values {}
         set index 0
         foreach name $names {
-            dict set values $name [expr {($code >> $index) & 1}]
+            dict set values $name [expr {($code >> ($count - 1 - $index)) & 1}]
             incr index
         }
+        lappend result $values
+    }
+    return $result
+}
+
+# 1 when two trees agree on every assignment of their variables
+proc ::galeak::logic::equivalent {a b} {
+    foreach values [assignments [lsort -unique [concat [variables $a] [variables $b]]]] {
         if {[evaluate $a $values] != [evaluate $b $values]} { return 0 }
     }
     return 1

@@ -149,9 +149,14 @@ proc ::galeak::stack::exchange {devices gates} {
 proc ::galeak::stack::shorted {description devices values} {
     set parent {}
     foreach device $devices {
+        foreach terminal {drain source} {
+            dict set parent [dict get $device $terminal] [dict get $device $terminal]
+        }
+    }
+    foreach device $devices {
         set gate [dict get $values [dict get $device gate]]
         if {$gate ne "X" && $gate == ([::galeak::switch kind $device] eq "p")} { continue }
-        Join parent [dict get $device drain] [dict get $device source]
+        ::galeak::switch::Join parent [dict get $device drain] [dict get $device source]
     }
     set power {}
     set ground {}
@@ -166,26 +171,12 @@ proc ::galeak::stack::shorted {description devices values} {
     set pairs {}
     foreach high $power {
         foreach low $ground {
-            if {[Find parent $high] eq [Find parent $low]} { lappend pairs [list $high $low] }
+            if {[::galeak::switch::Find parent $high] eq [::galeak::switch::Find parent $low]} {
+                lappend pairs [list $high $low]
+            }
         }
     }
     return $pairs
-}
-
-proc ::galeak::stack::Find {parentVar node} {
-    upvar 1 $parentVar parent
-    if {![dict exists $parent $node]} { dict set parent $node $node }
-    while {[dict get $parent $node] ne $node} {
-        set node [dict get $parent $node]
-    }
-    return $node
-}
-
-proc ::galeak::stack::Join {parentVar a b} {
-    upvar 1 $parentVar parent
-    set ra [Find parent $a]
-    set rb [Find parent $b]
-    if {$ra ne $rb} { dict set parent $ra $rb }
 }
 
 # the subcircuit text of a cell with the given devices

@@ -63,15 +63,8 @@ proc ::galeak::states::enumerate {description} {
         set data [::galeak::logic parse [dict get $attributes data_in]]
         lassign [ShowingOutput $cell $outputs $stored_name $inverted_name] shown shown_inverted
     }
-    set count [llength $inputs]
     set states {}
-    for {set code 0} {$code < (1 << $count)} {incr code} {
-        set values {}
-        set index 0
-        foreach name $inputs {
-            dict set values $name [expr {($code >> ($count - 1 - $index)) & 1}]
-            incr index
-        }
+    foreach values [::galeak::logic assignments $inputs] {
         if {$latch eq ""} {
             lappend states [State $outputs $inputs $values {} 0 {} 0]
             continue
