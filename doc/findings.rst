@@ -112,10 +112,14 @@ An error of -100 %, a shipped zero, falls in the lowest bin.
 Peer
 ----
 
-CharLib's served release (1.0.0) writes timing and input capacitance but
-no leakage. ``make peer`` installs it into ``build/peer/`` and runs it on
-the six cells at tt, and ``reports/tt_025C_1v80/peer.md`` records what it
-ran, wrote and failed on. The run takes minutes per cell and is not part of
-``make test``, so ``peer.md`` is not a ``[[rebuilt]]`` view. The shipped
+CharLib's served release (1.0.0) has no leakage code. Its timing code
+reads ``.measure`` results through a modified PySpice that no registry
+serves. ``make peer`` installs CharLib and the served PySpice 1.5 into
+``build/peer/`` and runs it on the six cells at tt, and
+``reports/tt_025C_1v80/peer.md`` records what it ran, wrote and failed on.
+In that run every cell stopped with an ``IndexError`` at its first
+``.measure`` result and wrote nothing. The run takes 97 to 471 s per cell
+and is not part of ``make test``, so ``peer.md`` is not a ``[[rebuilt]]``
+view. The shipped
 library is the only outside reference used, and the leakage peer stays
 open in ``signoff/pending``.

@@ -15,7 +15,7 @@ On a fresh machine, each of these two commands does all set-up first: `bin/setup
 
 `make report` rebuilds the findings (worst and best states, stack-order savings) and the comparison with the kit's shipped Liberty, and copies them to `reports/tt_025C_1v80/`. `make peer` installs CharLib 1.0.0 from PyPI into `build/peer/` and runs it on the six cells. It takes minutes per cell and is not part of `make test`.
 
-The named peer, CharLib, is not served with leakage: its served release writes timing and input capacitance only. The kit's shipped Liberty is therefore the only outside reference galeak compares with, and the leakage peer stays open in `signoff/pending`.
+The named peer, CharLib, is not served with leakage: its served release 1.0.0 has no leakage code, and with the served PySpice binding it stopped on each of the six cells before writing anything (`reports/tt_025C_1v80/peer.md`). The kit's shipped Liberty is therefore the only outside reference galeak compares with, and the leakage peer stays open in `signoff/pending`.
 
 ## Tools
 
@@ -26,6 +26,7 @@ The named peer, CharLib, is not served with leakage: its served release writes t
 | Yosys | maps a small design with the written library |
 | OpenSTA (`sta`) | reads the written library and reports its leakage |
 | gnuplot (Debian's gnuplot-nox) | draws the histogram of the shipped comparison under `build/reports/` |
+| python3 with venv | `make peer` only, for CharLib and PySpice from PyPI |
 | `signoff` | the project's sign-off, run whole by `make test` |
 | the kits under `$PDK_ROOT` | sky130A with sky130_fd_sc_hd (default `/opt/pdk`) |
 

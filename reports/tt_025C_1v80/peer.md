@@ -1,6 +1,6 @@
 # CharLib peer run at tt_025C_1v80
 
-`make peer` wrote this report by running `bin/peer tt_025C_1v80 /tmp/peertime/none.txt`. It ran the served CharLib release on each cell of the list in a process of its own and records what CharLib wrote.
+`make peer` wrote this report by running `bin/peer tt_025C_1v80 cells/first.txt`. It ran the served CharLib release on each cell of the list in a process of its own and records what CharLib wrote.
 
 ## Set-up
 
@@ -32,9 +32,17 @@ The supply that CharLib drives is the output pin's related power pin, so it is K
 
 | cell | exit status | run time (s) | written | error |
 |---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | 1 | 471.0 | none | IndexError: prop_in_out |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | 1 | 446.0 | none | IndexError: prop_in_out |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | 1 | 387.4 | none | IndexError: prop_in_out |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | 1 | 370.3 | none | IndexError: prop_in_out |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | 1 | 101.1 | none | IndexError: t_stabilizing |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | 1 | 97.1 | none | IndexError: prop_in_out |
 
-The cells ran one after another in 0.0 s in all. Each run time counts the whole CharLib process, from reading the configuration to its exit.
+Every cell stopped with an `IndexError` at the first `.measure` result that CharLib read, so none reached CharLib's Liberty writer.
+
+The cells ran one after another in 1901.9 s in all. Each run time counts the whole CharLib process, from reading the configuration to its exit. PySpice loads every trial into the same ngspice instance, which keeps the earlier circuits and their models, so each trial of a cell takes longer than the one before.
 
 ## Leakage
 
-The served release, CharLib 1.0.0, measures and writes no leakage, so the leakage peer row stays open. Other corners, other cells and CharLib's multithreaded mode were not run.
+The served release, CharLib 1.0.0, measures and writes no leakage, so the leakage peer row stays open. Other corners, other cells, CharLib's multithreaded mode and its comparison with the kit's Liberty file were not run, and the modified PySpice was not installed.
