@@ -15,9 +15,9 @@ proc ::galeak::stack::groups {devices} {
             dict set merged $key [dict create gate [dict get $device gate] bulk [dict get $device bulk] \
                 model [dict get $device model] kind [::galeak::switch kind $device] ends $ends devices {}]
         }
-        dict with merged $key {
-            lappend devices [dict get $device name]
-        }
+        set group [dict get $merged $key]
+        dict lappend group devices [dict get $device name]
+        dict set merged $key $group
     }
     return [dict values $merged]
 }
