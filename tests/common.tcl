@@ -28,6 +28,18 @@ proc scratch {name} {
     return $folder
 }
 
+# ngspice in the deck's own folder, where it leaves its side files
+proc run_ngspice {deck args} {
+    set caller [pwd]
+    cd [file dirname [file normalize $deck]]
+    set failed [catch {exec ngspice -b [file normalize $deck] {*}$args 2>@1} output options]
+    cd $caller
+    if {$failed} {
+        return -options $options $output
+    }
+    return $output
+}
+
 proc describe_kit_cell {cell {corner tt_025C_1v80}} {
     set corner [galeak::kit corner [file join $::project_root corners] $corner]
     return [galeak::characterise describe sky130_fd_sc_hd $corner sky130_fd_sc_hd__$cell]

@@ -87,7 +87,7 @@ proc stack_deck {a b} {
     write_text $deck [string map [list @models@ [join $models \n] @temp@ [dict get $corner temp] \
         @vdd@ $vdd @a@ [expr {$a * $vdd}] @b@ [expr {$b * $vdd}]] \
         [read_text [file join $::cases_folder inputiso0p_stack.sp]]]
-    exec ngspice -b $deck -o [file join $folder stack.log]
+    run_ngspice $deck -o [file join $folder stack.log]
     set log [read_text [file join $folder stack.log]]
     set power {}
     foreach order {drawn reordered} {

@@ -21,6 +21,10 @@ test logic-1.4 {assignments count up with the first name most significant} -body
     list [galeak::logic assignments {A B}] [galeak::logic assignments {}]
 } -result {{{A 0 B 0} {A 0 B 1} {A 1 B 0} {A 1 B 1}} {{}}}
 
+test logic-1.5 {the variables of a binary expression come from both operands} -body {
+    list [galeak::logic variables [galeak::logic parse (A&!SLEEP)|B]] [galeak::logic variables [galeak::logic parse !D^SLEEP_B]]
+} -result {{A B SLEEP} {D SLEEP_B}}
+
 test logic-2.1 {terms in another order are equivalent, other functions are not} -body {
     list [galeak::logic equivalent [galeak::logic parse A&!SLEEP] [galeak::logic parse !SLEEP&A]] \
         [galeak::logic equivalent [galeak::logic parse A&!SLEEP] [galeak::logic parse A&SLEEP]] \

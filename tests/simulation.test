@@ -12,7 +12,7 @@ proc flat_kapwr {} {
     set deck [string map [list @model_file@ $::model_file] [read_text [file join $::cases_folder clkinvkapwr_4_flat.sp]]]
     set path [file join $::folder flat.sp]
     write_text $path $deck
-    set output [exec ngspice -b $path 2>@1]
+    set output [run_ngspice $path]
     foreach name {vkapwr vvpwr vvpb} {
         if {![regexp -line "^i\\($name\\) = (\\S+)$" $output - value]} {
             error "flat deck printed no i($name)"
@@ -107,5 +107,17 @@ test simulation-5.1 {the latch's six states show their stored values at the outp
     }
     set result
 } -result {!D&!SLEEP_B&!Q 1 !D&!SLEEP_B&Q 1 !D&SLEEP_B 1 D&!SLEEP_B&!Q 1 D&!SLEEP_B&Q 1 D&SLEEP_B 1}
+
+# isobufsrc_8 at ff is a job whose BSIM4 model check writes bsim4v5.out
+test simulation-6.1 {a job run from another working directory leaves nothing there outside its build folder} -body {
+    set folder [scratch elsewhere]
+    set caller [pwd]
+    cd $folder
+    set result [run_galeak $env(PDK_ROOT) characterise ff_100C_1v95 sky130_fd_sc_hd__lpflow_isobufsrc_8 -build build]
+    cd $caller
+    set found [lsearch -all -inline -not -regexp [glob -nocomplain -tails -directory $folder * .*] {^\.\.?$}]
+    set job [file join $folder build ff_100C_1v95 sky130_fd_sc_hd__lpflow_isobufsrc_8]
+    list [lindex $result 0] [lsort $found] [file exists [file join $job states.csv]] [file exists [file join $job bsim4v5.out]]
+} -result {0 build 1 1}
 
 cleanupTests

@@ -238,7 +238,15 @@ proc ::galeak::characterise::RunNgspice {deck log} {
         throw {GALEAK TOOL MISSING ngspice} "ngspice is not on PATH"
     }
     set ::env(OMP_NUM_THREADS) 1
-    if {[catch {exec ngspice -b $deck -o $log 2>@1} output options]} {
+    # ngspice writes side files such as bsim4v5.out into its working
+    # directory, so each run works in its own deck's folder
+    set deck [file normalize $deck]
+    set log [file normalize $log]
+    set caller [pwd]
+    cd [file dirname $deck]
+    set failed [catch {exec ngspice -b $deck -o $log 2>@1} output options]
+    cd $caller
+    if {$failed} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS"} {
             throw [list GALEAK JOB NGSPICE] "ngspice exited with status [lindex $code 2] on $deck (log $log)"
@@ -264,7 +272,7 @@ proc ::galeak::characterise::job {root kit cornerName cell {options {}}} {
         set paths [::galeak::kit paths $kit $cornerName]
         set netlist [dict get $paths spice]
         if {[dict exists $options netlist]} {
-            set netlist [dict get $options netlist]
+            set netlist [file normalize [dict get $options netlist]]
         }
         set description [describe $kit $corner $cell $netlist]
         WriteFile [file join $folder cell.tcl] "$description\n"

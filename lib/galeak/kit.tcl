@@ -10,7 +10,7 @@ proc ::galeak::kit::Root {} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         throw {GALEAK KIT ROOT} "PDK_ROOT is not set"
     }
-    return $::env(PDK_ROOT)
+    return [file normalize $::env(PDK_ROOT)]
 }
 
 proc ::galeak::kit::paths {kit corner} {
