@@ -14,8 +14,9 @@ Flow
 One job is one cell at one corner. Jobs are independent, each with its own
 folder ``build/CORNER/CELL/`` and one single-threaded ngspice process, so
 ``make -j`` runs them side by side. ngspice runs with the job's folder as its
-working directory, because it writes side files there: the BSIM4 model check
-writes ``bsim4v5.out`` for isobufsrc_8 at ff_100C_1v95, for example.
+working directory, because it writes side files there. In a run of
+``make -j CORNER=ff_100C_1v95`` the BSIM4 model check wrote ``bsim4v5.out``
+in each of the six job folders.
 
 ========== ============================================== ==============================
 step       reads                                          writes
