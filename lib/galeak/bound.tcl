@@ -3,7 +3,7 @@ namespace eval ::galeak::bound {
     namespace ensemble create
     # The replay bound: 5 % or a floor current times the pin's voltage,
     # whichever is larger, held for each floor. 1 pA is the specification's,
-    # 1e-15 A the fixed floor of the design review's case 18.
+    # 1e-15 A the fixed floor of the design review's finding 18.
     variable relative 0.05
     variable floors {1e-12 1e-15}
 }
