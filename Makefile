@@ -13,9 +13,10 @@ galeak_sources := bin/galeak $(wildcard lib/galeak/*.tcl) decks/leakage.sp corne
 tables := $(addprefix $(BUILD)/$(CORNER)/,$(addsuffix /states.csv,$(cells)))
 library := $(BUILD)/lib/$(CORNER)/$(KIT)__$(CORNER)_galeak.lib
 report_folder := $(BUILD)/reports/$(CORNER)
-reports := $(report_folder)/findings.md $(report_folder)/shipped.md
+reports := $(report_folder)/findings.md $(report_folder)/shipped.md $(report_folder)/replay.md \
+	$(report_folder)/consumers.md
 
-.PHONY: all lib jobs reports report peer test benchmark clean
+.PHONY: all lib jobs replay reports report peer test benchmark clean
 
 all: lib
 
@@ -36,6 +37,15 @@ $(report_folder)/findings.md: $(library) $(galeak_sources)
 $(report_folder)/shipped.md: $(library) $(galeak_sources)
 	bin/galeak compare $(CORNER) -cells $(CELLS) -kit $(KIT) -build $(BUILD) -library $(library) -output $@ \
 		-plot $(report_folder)/shipped_histogram.png
+
+# any entry outside the replay bound fails the target
+$(report_folder)/replay.md: $(library) $(galeak_sources) decks/replay.sp
+	bin/galeak replay $(library) -kit $(KIT) -build $(BUILD) -output $@
+
+$(report_folder)/consumers.md: $(library) $(galeak_sources) tests/cases/isolation.v
+	bin/galeak consumers $(CORNER) -cells $(CELLS) -kit $(KIT) -build $(BUILD) -library $(library) -output $@
+
+replay: $(report_folder)/replay.md
 
 reports: $(reports)
 

@@ -52,7 +52,10 @@ First review
        transient rings or needs a long hold.
      - Write the state through the cell in a short Gear transient, then
        solve the ``.op`` from its last point.
-     - Not built (``plan:replay:held_states``).
+     - ``replay-6.2``: the four held states of lpflow_inputisolatch_1
+       replay within 0.1 pA of the characterisation at tt, with Q at the
+       stored value. The cold corner waits for its library
+       (``galeak:liberty:ss_n40C_1v44/present``).
    * - 5
      - medium
      - Loading the models through ``.lib`` parses every section and takes
@@ -85,19 +88,28 @@ First review
        planted faults pass there.
      - Faults are caught at tt, and the replay report marks floor-decided
        entries.
-     - Not built (``plan:replay``).
+     - ``reports/tt_025C_1v80/replay.md`` names the term that set each
+       bound. At tt the 1 pA floor sets the specification's bound of all
+       26 entries, which is why the fixed floor of finding 18 is held
+       too. The three planted faults each fail their own tt entry under
+       ``signoff run``. The cold corner: ``plan:fault:cold_corner``.
    * - 9
      - medium
      - The planted-fault table named entries that pass.
      - Swap whole states, and claim pW as nW only above 1.8 fW.
-     - Not built (``plan:fault:*``).
+     - The ``[[fault]]`` entries ``when_swap``, ``pw_as_nw`` and
+       ``doubled_length`` name the entry or summary that the replay must
+       print. Under the fixed floor, pW as nW also fails the -0.67 fW
+       VPWR ``!A`` entry of clkinvkapwr_4, so all 26 entries miss.
    * - 10
      - medium
      - A replay without the n-well rule reads isobufsrc_1 ``!A&!SLEEP`` as
        0.084 pW against 2.80 pW.
-     - The writer charges VPB to VPWR; the replay must restate the rule.
-     - ``writer-2.1`` checks the writer's rule by hand. The replay is not
-       built (``plan:replay``).
+     - The writer charges VPB to VPWR, and the replay restates the rule in
+       its own code.
+     - ``writer-2.1`` and ``replay-4.1`` check each rule by hand.
+       ``replay-6.3``: both entries replay within the bound, and each
+       would miss without the well current.
    * - 11
      - medium
      - A disabled three-state output floats.
@@ -123,6 +135,8 @@ First review
      - ``writer-1.2`` and ``writer-1.3``. The clkinvkapwr_4 ``!A`` VPWR
        current measures -3.7e-16 A here, above that floor, so it is
        written (see ``case:simulation-1.2``).
+       ``reports/tt_025C_1v80/consumers.md`` lists OpenSTA's difference on
+       that cell.
    * - 15
      - low
      - hdll ships CDL that ngspice rejects.
@@ -155,11 +169,11 @@ Both cases held for the plan.
        the cold corner the largest source currents are 4e-14 to 7e-13 A.
      - The sum must also stay within 1 % of the state's largest source
        current; the largest seen is 0.75 % (isobufsrc_8 ``A&!SLEEP`` at
-       the cold corner). The replay floor and the faults at the cold
-       corner come with the replay.
+       the cold corner). The replay holds every entry to 5 % or 1e-15 A
+       times the pin's voltage as well.
      - ``log-3.3``, ``log-3.4`` and ``log-3.6``, and the planted fault
-       ``absolute_sum_only``, which ``log-3.4`` catches. Open:
-       ``plan:replay:floor``, ``plan:fault:cold_corner``.
+       ``absolute_sum_only``, which ``log-3.4`` catches. The replay's
+       fixed floor: ``bound-2.3``. Open: ``plan:fault:cold_corner``.
    * - 2
      - Naming Q in the latch's transparent states makes OpenSTA, which
        multiplies pin probabilities, give each such state a quarter
@@ -197,8 +211,9 @@ Review of the corners and hdll plan
        solution is worse.
      - One fixed floor of 1e-15 A times the pin's voltage next to the 5 %
        term.
-     - The findings' tie bound uses it (``bound-1.1`` to ``1.3``). The
-       replay is not built (``plan:replay:floor``).
+     - The findings' tie bound and the replay use it (``bound-1.1`` to
+       ``1.3``, ``bound-2.3`` and ``bound-2.4``). The hot and cold corners
+       wait for their libraries.
    * - 19
      - medium
      - The hdll kit Liberty ships no leakage at ss_n40C_1v44.

@@ -167,6 +167,117 @@ capacitance or internal power is written yet. The library is written to a
 temporary file and renamed, and any missing state table removes the
 library, so a failed job never leaves a partial or stale one.
 
+Replay
+------
+
+``galeak replay LIBRARY`` (``make replay``) checks every ``leakage_power``
+entry of a written library against ngspice runs of its own deck,
+``decks/replay.sp``. Below the Liberty reader it shares no code with the
+characterisation. It parses each ``when`` string, evaluates the output
+functions, reads the cell's port order from its ``.subckt`` line and loads
+the corner's model section, each with code of its own, and it restates the
+well rule and the failure rules. It includes the kit's netlist file whole.
+From the written header it reads ``leakage_power_unit``, the
+``voltage_map`` and ``nom_temperature``. The process section comes from
+the corner file that ``default_operating_conditions`` names, which must
+agree with the header on voltage and temperature.
+
+Each distinct ``when`` of a cell gets an instance with its own sources,
+and one ``.op`` in one ngspice process solves them all. A held latch state
+is first written through the cell. A Gear transient of three 5 ns phases
+makes the latch transparent with the data at the stored value, moving as
+few inputs from the state as it can, then closes the enable, then moves
+the other inputs to the state. The ``.op`` run then presets every node of
+that instance that no source drives with a ``.nodeset`` at the
+transient's last point, and the output must show the stored value. Reading
+the current at the end of the transient instead would ring at the nA
+level with trapezoidal integration and settle too slowly with Gear.
+
+Each cell's runs keep their files in ``build/replay/CORNER/CELL/``.
+
+============================== ==========================================
+file                           content
+============================== ==========================================
+``write.sp``, ``write.log``    the write transient, held states only
+``write.raw``                  its last points, ascii
+``replay.sp``, ``replay.log``  the ``.op`` of every state
+============================== ==========================================
+
+Every replay run is held to the failure rules above. A cell whose run
+fails is reported as not run, and the command exits 1.
+
+The power of an entry is the current drawn from its ``related_pg_pin``
+times that pin's voltage, plus the current of the n-well whose related
+power pin it is, times the well's voltage. An entry passes when the
+difference from the written value lies within both bounds:
+
+================= =========================================================
+bound             allowed difference
+================= =========================================================
+specification     5 % of the larger value, or 1 pA times the pin's
+                  voltage, whichever is larger
+fixed floor       5 % of the larger value, or 1e-15 A times the pin's
+                  voltage, whichever is larger
+================= =========================================================
+
+At tt the 5 % term of every entry is under 1 pA times 1.8 V, so the
+specification's bound alone would pass a value wrong by a large factor
+there. The fixed floor is a constant, because a floor taken from each
+run's residuals would widen where a solution is worse (design review
+finding 18). A miss of either bound prints a ``miss`` line and the
+command exits 1, so ``make test`` and CI fail.
+``reports/tt_025C_1v80/replay.md`` gives, per entry, the written and
+replayed values, the error, each bound with the term that set it, and
+the result, then the worst error against the tighter bound and the
+largest spread in A.
+
+Planted faults
+--------------
+
+Each planted fault is a patch under ``tests/faults/`` and a
+``[[fault]]`` entry of ``signoff/galeak.toml``. ``signoff run`` applies
+it to a copy, rebuilds the library with ``make lib`` and runs the replay,
+which must print the line named.
+
+================== ============================= ==========================================
+fault              patched step                  caught on
+================== ============================= ==========================================
+``when_swap``      writer: ``A`` and ``!A``      lpflow_clkinvkapwr_4, VPWR ``A``
+                   change places in every group
+                   of lpflow_clkinvkapwr_4
+``pw_as_nw``       writer: values in pW under    every entry, so 0 of 26 pass
+                   the header's 1nW
+``doubled_length`` characterisation netlist:     lpflow_isobufsrc_1, VPWR ``!A&!SLEEP``
+                   X5 of lpflow_isobufsrc_1,
+                   next to X and gated by the
+                   inverted A, at twice its
+                   length
+================== ============================= ==========================================
+
+The specification's bound alone would pass the pW-as-nW value of the
+-0.67 fW VPWR ``!A`` entry of lpflow_clkinvkapwr_4. The fixed floor
+catches it as well.
+
+OpenSTA and the state tables
+----------------------------
+
+``galeak consumers CORNER`` maps ``tests/cases/isolation.v`` onto the
+written library with Yosys and ABC's classic mapper, runs OpenSTA's
+``report_power`` on it at fixed input duties, and compares each
+instance's leakage with a sum over the cell's state table, each state
+weighted by the product of its inputs' probabilities.
+``reports/tt_025C_1v80/consumers.md`` gives the duties and the result per
+instance. The duties differ from 0.5 because OpenSTA takes 0.5 for an
+input port without activity, and a port it ignored would then go unseen.
+
+OpenSTA 3.1.0 counts only the groups whose ``related_pg_pin`` is the
+primary power pin. It charges the probability that no group above zero
+covers at ``cell_leakage_power``, and still adds the weighted value of a
+group at or below zero. lpflow_clkinvkapwr_4 therefore differs there,
+because of its KAPWR groups and its -0.67 fW VPWR ``!A`` entry. The report
+lists the difference and gates nothing, and the library is not changed to
+suit one reader.
+
 Benchmark
 ---------
 

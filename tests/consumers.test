@@ -55,4 +55,102 @@ test consumers-2.1 {OpenSTA gives the transparent latch the mean of its two tran
     expr {[relative $hand $reported] < 1e-4 ? "agree" : "OpenSTA $reported W, by hand $hand W"}
 } -result agree
 
+proc consumer_options {args} {
+    dict merge [dict create build [file join $::project_root build] kit sky130_fd_sc_hd \
+        cells [file join $::project_root cells first.txt] library $::library] [dict create {*}$args]
+}
+
+# one run of the mapping, OpenSTA and the hand sums for the tests below
+proc measured {} {
+    if {![info exists ::measured]} {
+        require_library
+        set ::measured [galeak::consumers measure $::project_root tt_025C_1v80 \
+            [consumer_options folder [file join $::folder run]]]
+    }
+    return $::measured
+}
+
+proc results_of {cell} {
+    lmap result [dict get [measured] instances] {
+        expr {[dict get $result cell] eq "sky130_fd_sc_hd__$cell" ? $result : [continue]}
+    }
+}
+
+test consumers-3.1 {the hand sum of lpflow_isobufsrc_1 agrees with OpenSTA, whose rule changes nothing there} -body {
+    set results [results_of lpflow_isobufsrc_1]
+    if {[llength $results] == 0} { error "the mapped design has no lpflow_isobufsrc_1" }
+    lsort -unique [lmap result $results {
+        set reported [dict get $result opensta]
+        set hand [dict get $result hand]
+        expr {[relative $hand $reported] < 1e-4 ? "agree" : "[dict get $result name]: OpenSTA $reported W, by hand $hand W"}
+    }]
+} -result agree
+
+test consumers-3.2 {the hand sum weighs each state by the duty of its inputs} -body {
+    set rows [galeak::writer read_table [file join $tables sky130_fd_sc_hd__lpflow_clkinvkapwr_4 states.csv] clkinvkapwr]
+    set expected [expr {0.3 * [dict get [row_of $rows A] P_total] + 0.7 * [dict get [row_of $rows !A] P_total]}]
+    set hand [galeak::consumers hand $rows {A 0.3} clkinvkapwr]
+    expr {[relative $expected $hand] < 1e-12 ? "equal" : "expected $expected W, got $hand W"}
+} -result equal
+
+test consumers-3.3 {OpenSTA's rule on the library's groups gives what OpenSTA printed for lpflow_clkinvkapwr_4} -body {
+    set result [lindex [results_of lpflow_clkinvkapwr_4] 0]
+    set rule [dict get $result rule]
+    list [dict get $rule dropped] [lmap entry [dict get $rule uncovered] {dict get $entry when}] \
+        [expr {[relative [dict get $rule value] [dict get $result opensta]] < 1e-6}] \
+        [expr {[relative [dict get $result hand] [dict get $result opensta]] < 1e-4}]
+} -result {KAPWR !A 1 0}
+
+test consumers-3.4 {a missing state table fails} -body {
+    set empty [file join $folder empty]
+    file mkdir $empty
+    require_library
+    galeak::consumers measure $project_root tt_025C_1v80 \
+        [consumer_options build $empty folder [file join $folder missing]]
+} -returnCodes error -match glob -result {*has no state table*}
+
+test consumers-3.5 {a state that names more than the cell's inputs fails} -body {
+    set rows [galeak::writer read_table [file join $tables sky130_fd_sc_hd__lpflow_inputisolatch_1 states.csv] latch]
+    galeak::consumers hand $rows {D 0.6 SLEEP_B 0.7} latch
+} -returnCodes error -match glob -result {*names Q, which is not an input pin*}
+
+test consumers-3.6 {a cell input driven by another cell fails} -body {
+    require_library
+    galeak::consumers drivers [galeak::consumers netlist [read_text [file join $cases_folder buffered.v]]] \
+        [galeak::liberty read $library]
+} -returnCodes error -result {input A of instance second is driven by inner, not by an input port}
+
+test consumers-3.7 {report_power's Total line and instance table are read} -body {
+    set power [galeak::consumers parse_power [read_text [file join $cases_folder report_power.txt]]]
+    list [dict get $power total] [dict size [dict get $power instances]] [dict get $power instances _2_]
+} -result {3.69574302e-11 7 1.15093924e-11}
+
+test consumers-3.8 {a garbled report_power line fails} -body {
+    set text [string map {"3.79397729e-12 3.79397729e-12 _4_" "3.79397729e-12 _4_"} [read_text [file join $cases_folder report_power.txt]]]
+    galeak::consumers parse_power $text
+} -returnCodes error -result {report_power -instances line " 0.00000000e+00 0.00000000e+00 3.79397729e-12 _4_" is not four numbers and an instance}
+
+test consumers-3.9 {report_power without a Total line fails} -body {
+    set text [regsub -line {^Total.*$} [read_text [file join $cases_folder report_power.txt]] {}]
+    galeak::consumers parse_power $text
+} -returnCodes error -result {report_power printed no Total line}
+
+test consumers-3.10 {a missing tool fails} -body {
+    set saved $env(PATH)
+    set env(PATH) [file join $folder nothing]
+    array unset ::auto_execs
+    set status [catch {galeak::consumers measure $project_root tt_025C_1v80 \
+        [consumer_options folder [file join $folder tool]]} message]
+    set env(PATH) $saved
+    array unset ::auto_execs
+    list $status $message
+} -result {1 {yosys is not on PATH}}
+
+test consumers-3.11 {the report lists the KAPWR cell's difference and does not fail on it} -body {
+    require_library
+    set text [galeak::consumers run $project_root tt_025C_1v80 [consumer_options folder [file join $folder report]]]
+    set row [lsearch -inline [split $text \n] {| * | lpflow_clkinvkapwr_4 |*}]
+    list [string match {# OpenSTA leakage at tt_025C_1v80*} $text] [string match {*It matches OpenSTA. |} $row]
+} -result {1 1}
+
 cleanupTests

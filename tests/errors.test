@@ -71,6 +71,6 @@ test errors-2.3 {an unknown corner writes no library} -body {
 
 test errors-3.1 {a wrong subcommand prints the usage} -body {
     run_galeak $env(PDK_ROOT) characterize tt_025C_1v80
-} -match glob -result {2 {       galeak compare CORNER*}}
+} -match glob -result {2 {       galeak replay LIBRARY*}}
 
 cleanupTests

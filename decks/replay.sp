@@ -1,0 +1,20 @@
+* galeak replay deck: @cell@, @analysis@
+* models: section @process@ of @model_file@
+@models@
+.include @netlist@
+
+.options gmin=1e-18 abstol=1e-16 reltol=1e-6 numdgt=12 @method@
+.temp @temperature@
+
+* one instance per state, each with its own sources
+@instances@
+
+* node values at the end of the write transient, held states only
+@presets@
+
+.control
+set num_threads=1
+set numdgt=12
+@analysis_commands@
+.endc
+.end

@@ -1,0 +1,777 @@
+namespace eval ::galeak::replay {
+    namespace export run library_cell parse_when evaluate power_unit states transient_phases \
+        check_log check_results entry_power model_lines port_order read_raw compare_entry
+    namespace ensemble create
+    # The replay shares no code with the characterisation below the Liberty
+    # reader, so the failure rules and solver settings are restated here.
+    variable fallbacks {{stepping failed} {Transient op} {Timestep too small} {Nodeset on non-existent node}}
+    variable limits {current_sum 1e-14 sum_fraction 0.01 rail_fraction 0.1}
+    variable power_types {primary_power backup_power internal_power}
+    # each phase of the write transient: transparent, closed, at the state
+    variable phase 5e-9
+    variable edge 1e-10
+}
+
+# the leakage_power_unit in W, read here and not through the writer's
+# conversion so that a wrong scale cannot cancel in both
+proc ::galeak::replay::power_unit {library} {
+    set text [::galeak::liberty attribute $library leakage_power_unit {}]
+    if {$text eq ""} {
+        throw {GALEAK REPLAY UNIT} "the library has no leakage_power_unit"
+    }
+    set prefixes {f 1e15 p 1e12 n 1e9 u 1e6 m 1e3 {} 1.0}
+    if {![regexp {^\s*([0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?)\s*([fpnum]?)W\s*$} $text - number prefix]} {
+        throw [list GALEAK REPLAY UNIT $text] "leakage_power_unit \"$text\" is not a power in W"
+    }
+    # dividing by an exact power of ten rounds once, so 10uW is 1e-05
+    return [expr {double($number) / [dict get $prefixes $prefix]}]
+}
+
+# Liberty boolean function of pin values: ! and ' invert, ^ before &, * or
+# a space before | and +
+proc ::galeak::replay::evaluate {function values} {
+    set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_\[\]]*|[01]|[!'^&*|+()]|\s+} $function]
+    if {[string length [join $tokens ""]] != [string length $function]} {
+        throw [list GALEAK REPLAY FUNCTION $function] "function \"$function\" has a character the replay does not read"
+    }
+    set tokens [lmap token $tokens {expr {[string is space $token] ? " " : $token}}]
+    set position 0
+    set value [Disjunction $tokens position $values $function]
+    if {$position < [llength $tokens]} {
+        throw [list GALEAK REPLAY FUNCTION $function] "function \"$function\" has \"[lindex $tokens $position]\" where it should end"
+    }
+    return $value
+}
+
+proc ::galeak::replay::Skip {tokens positionVar} {
+    upvar 1 $positionVar position
+    while {[lindex $tokens $position] eq " "} { incr position }
+}
+
+proc ::galeak::replay::Disjunction {tokens positionVar values function} {
+    upvar 1 $positionVar position
+    set value [Conjunction $tokens position $values $function]
+    Skip $tokens position
+    while {[lindex $tokens $position] in {| +}} {
+        incr position
+        set value [expr {[Conjunction $tokens position $values $function] | $value}]
+        Skip $tokens position
+    }
+    return $value
+}
+
+proc ::galeak::replay::Conjunction {tokens positionVar values function} {
+    upvar 1 $positionVar position
+    set value [Exclusive $tokens position $values $function]
+    while {1} {
+        set gap [expr {[lindex $tokens $position] eq " "}]
+        Skip $tokens position
+        set token [lindex $tokens $position]
+        if {$token in {& *}} {
+            incr position
+        } elseif {!$gap || $token in {| + ^ ) ' {}}} {
+            break
+        }
+        set value [expr {[Exclusive $tokens position $values $function] & $value}]
+    }
+    return $value
+}
+
+proc ::galeak::replay::Exclusive {tokens positionVar values function} {
+    upvar 1 $positionVar position
+    set value [Factor $tokens position $values $function]
+    while {1} {
+        set saved $position
+        Skip $tokens position
+        if {[lindex $tokens $position] ne "^"} {
+            set position $saved
+            return $value
+        }
+        incr position
+        set value [expr {[Factor $tokens position $values $function] ^ $value}]
+    }
+}
+
+proc ::galeak::replay::Factor {tokens positionVar values function} {
+    upvar 1 $positionVar position
+    Skip $tokens position
+    set token [lindex $tokens $position]
+    incr position
+    if {$token eq "!"} {
+        return [expr {![Factor $tokens position $values $function]}]
+    }
+    if {$token eq "("} {
+        set value [Disjunction $tokens position $values $function]
+        Skip $tokens position
+        if {[lindex $tokens $position] ne ")"} {
+            throw [list GALEAK REPLAY FUNCTION $function] "function \"$function\" has an unclosed parenthesis"
+        }
+        incr position
+    } elseif {$token in {0 1}} {
+        set value $token
+    } elseif {[regexp {^[A-Za-z_]} $token]} {
+        if {![dict exists $values $token]} {
+            throw [list GALEAK REPLAY FUNCTION $function] "function \"$function\" names \"$token\", which has no value"
+        }
+        set value [expr {[dict get $values $token] ? 1 : 0}]
+    } else {
+        throw [list GALEAK REPLAY FUNCTION $function] "function \"$function\" has \"$token\" where a pin should be"
+    }
+    while {[lindex $tokens $position] eq "'"} {
+        set value [expr {!$value}]
+        incr position
+    }
+    return $value
+}
+
+# A when string of one state: pins joined by &, each perhaps inverted.
+# Every input is named once; an output names a stored value.
+proc ::galeak::replay::parse_when {text inputs outputs} {
+    set state [dict create inputs {} outputs {}]
+    if {[string trim $text] eq ""} {
+        throw [list GALEAK REPLAY WHEN $text] "when \"$text\" is not pins joined by &"
+    }
+    foreach literal [split $text &] {
+        if {![regexp {^\s*(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*$} $literal - inversion name]} {
+            throw [list GALEAK REPLAY WHEN $text] "when \"$text\" is not pins joined by &"
+        }
+        if {$name in $inputs} {
+            set kind inputs
+        } elseif {$name in $outputs} {
+            set kind outputs
+        } else {
+            throw [list GALEAK REPLAY WHEN $text] "when \"$text\" names \"$name\", which is no pin of the cell"
+        }
+        if {[dict exists $state $kind $name]} {
+            throw [list GALEAK REPLAY WHEN $text] "when \"$text\" names \"$name\" twice"
+        }
+        dict set state $kind $name [expr {$inversion eq "" ? 1 : 0}]
+    }
+    foreach name $inputs {
+        if {![dict exists $state inputs $name]} {
+            throw [list GALEAK REPLAY WHEN $text] "when \"$text\" leaves input \"$name\" unset"
+        }
+    }
+    return $state
+}
+
+# what the replay needs of one cell group of the library
+proc ::galeak::replay::library_cell {library group} {
+    variable power_types
+    set name [lindex $group 1 0]
+    set voltages {}
+    foreach arguments [::galeak::liberty complex $library voltage_map] {
+        dict set voltages [lindex $arguments 0] [lindex $arguments 1]
+    }
+    set supplies {}
+    foreach pg [::galeak::liberty groups $group pg_pin] {
+        set pin [lindex $pg 1 0]
+        set type [::galeak::liberty attribute $pg pg_type {}]
+        set supply [::galeak::liberty attribute $pg voltage_name {}]
+        if {![dict exists $voltages $supply] || ![string is double -strict [dict get $voltages $supply]]} {
+            throw [list GALEAK REPLAY VOLTAGE $name $pin] "$name: pg_pin $pin has voltage_name \"$supply\", which the voltage_map does not give"
+        }
+        dict set supplies $pin [dict create type $type voltage [dict get $voltages $supply] \
+            bias [::galeak::liberty attribute $pg related_bias_pin {}]]
+    }
+    set inputs {}
+    set outputs {}
+    foreach pin [::galeak::liberty groups $group pin] {
+        set direction [::galeak::liberty attribute $pin direction {}]
+        if {$direction eq "input"} {
+            lappend inputs [lindex $pin 1 0]
+        } elseif {$direction eq "output"} {
+            dict set outputs [lindex $pin 1 0] [dict create \
+                function [::galeak::liberty attribute $pin function] \
+                power [::galeak::liberty attribute $pin related_power_pin]]
+        } else {
+            throw [list GALEAK REPLAY PIN $name] "$name: pin [lindex $pin 1 0] has direction \"$direction\", which the replay does not drive"
+        }
+    }
+    set latch {}
+    foreach type {latch ff} {
+        foreach item [::galeak::liberty groups $group $type] {
+            if {$type eq "ff" || $latch ne ""} {
+                throw [list GALEAK REPLAY SEQUENTIAL $name] "$name: the replay writes the stored value of one latch only"
+            }
+            set latch [dict create names [lindex $item 1] \
+                enable [::galeak::liberty attribute $item enable] data [::galeak::liberty attribute $item data_in]]
+        }
+    }
+    set entries {}
+    foreach item [::galeak::liberty groups $group leakage_power] {
+        set pin [::galeak::liberty attribute $item related_pg_pin {}]
+        if {![dict exists $supplies $pin] || [dict get $supplies $pin type] ni $power_types} {
+            throw [list GALEAK REPLAY PIN $name] "$name: related_pg_pin \"$pin\" is no power pin of the cell"
+        }
+        lappend entries [dict create pin $pin when [::galeak::liberty attribute $item when] \
+            value [::galeak::liberty attribute $item value]]
+    }
+    return [dict create name $name inputs $inputs outputs $outputs supplies $supplies latch $latch entries $entries]
+}
+
+# each distinct when of the cell with its pin levels, the kind of state,
+# its stored value and the level each output must show
+proc ::galeak::replay::states {cell} {
+    set name [dict get $cell name]
+    set latch [dict get $cell latch]
+    set result {}
+    foreach entry [dict get $cell entries] {
+        set text [dict get $entry when]
+        if {[dict exists $result $text]} { continue }
+        set state [parse_when $text [dict get $cell inputs] [dict keys [dict get $cell outputs]]]
+        set values [dict get $state inputs]
+        set named [dict get $state outputs]
+        if {$latch eq ""} {
+            set kind combinational
+            set stored {}
+        } elseif {[evaluate [dict get $latch enable] $values]} {
+            set kind transparent
+            set stored [evaluate [dict get $latch data] $values]
+        } else {
+            set kind held
+            if {[dict size $named] == 0} {
+                throw [list GALEAK REPLAY WHEN $text] "$name: when \"$text\" holds the latch and names no output"
+            }
+            set stored {}
+        }
+        set shown {}
+        foreach candidate [expr {$latch eq "" ? {{}} : {0 1}}] {
+            set levels [Levels $cell $values $candidate]
+            set matches 1
+            dict for {output level} $named {
+                if {[dict get $levels $output] != $level} { set matches 0 }
+            }
+            if {$matches} { lappend shown $candidate }
+        }
+        if {$kind eq "held"} {
+            if {[llength $shown] != 1} {
+                throw [list GALEAK REPLAY WHEN $text] "$name: when \"$text\" names no single stored value"
+            }
+            set stored [lindex $shown 0]
+        } elseif {$stored ni $shown} {
+            throw [list GALEAK REPLAY WHEN $text] "$name: when \"$text\" names output levels that its inputs do not give"
+        }
+        dict set result $text [dict create inputs $values kind $kind stored $stored \
+            levels [Levels $cell $values $stored]]
+    }
+    return $result
+}
+
+proc ::galeak::replay::Levels {cell values stored} {
+    set latch [dict get $cell latch]
+    if {$latch ne ""} {
+        lassign [dict get $latch names] true inverse
+        dict set values $true $stored
+        if {$inverse ne ""} { dict set values $inverse [expr {!$stored}] }
+    }
+    set levels {}
+    dict for {output pin} [dict get $cell outputs] {
+        dict set levels $output [evaluate [dict get $pin function] $values]
+    }
+    return $levels
+}
+
+# A held state is written through the cell: transparent with the data at
+# the stored value, moving as few inputs from the state as it can, then
+# the enable closes, then the other inputs reach the state.
+proc ::galeak::replay::transient_phases {cell state} {
+    set latch [dict get $cell latch]
+    set target [dict get $state inputs]
+    set stored [dict get $state stored]
+    set free {}
+    foreach name [dict get $cell inputs] {
+        if {[regexp "(^|\[^A-Za-z0-9_\])$name\(\[^A-Za-z0-9_\]|\$)" "[dict get $latch enable] [dict get $latch data]"]} {
+            lappend free $name
+        }
+    }
+    set write {}
+    set moved {}
+    for {set code 0} {$code < (1 << [llength $free])} {incr code} {
+        set values $target
+        set count 0
+        foreach name $free bit [lreverse [split [format %0*b [llength $free] $code] {}]] {
+            if {$bit != [dict get $target $name]} { incr count }
+            dict set values $name $bit
+        }
+        if {[evaluate [dict get $latch enable] $values] && [evaluate [dict get $latch data] $values] == $stored
+            && ($write eq "" || $count < $moved)} {
+            set write $values
+            set moved $count
+        }
+    }
+    if {$write eq ""} {
+        throw [list GALEAK REPLAY WRITE [dict get $cell name]] "[dict get $cell name]: no input state writes $stored"
+    }
+    set close $write
+    foreach name $free {
+        if {[regexp "(^|\[^A-Za-z0-9_\])$name\(\[^A-Za-z0-9_\]|\$)" [dict get $latch enable]]} {
+            dict set close $name [dict get $target $name]
+        }
+    }
+    if {[evaluate [dict get $latch enable] $close]} {
+        throw [list GALEAK REPLAY WRITE [dict get $cell name]] "[dict get $cell name]: the state's enable inputs do not close the latch"
+    }
+    return [list $write $close $target]
+}
+
+proc ::galeak::replay::Read {path kind what} {
+    if {![file readable $path]} {
+        throw [list GALEAK REPLAY $kind $path] "$what \"$path\" is missing or unreadable"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# the .include and .param lines of one section of the combined model file
+proc ::galeak::replay::model_lines {path section} {
+    set text [Read $path MODELS "model file"]
+    if {![regexp -line -indices "^\\.lib\[ \t\]+$section\[ \t\]*\$" $text opening]
+        || ![regexp -line -indices -start [lindex $opening 1] "^\\.endl\\M" $text closing]} {
+        throw [list GALEAK REPLAY MODELS $section] "$path has no section \"$section\" closed by .endl"
+    }
+    set lines {}
+    foreach line [split [string range $text [lindex $opening 1]+1 [lindex $closing 0]-1] "\n"] {
+        if {[regexp -nocase {^\s*\.inc(?:lude)?\s+["']?([^"'\s]+)} $line - file]} {
+            set file [file join [file dirname $path] $file]
+            if {![file readable $file]} {
+                throw [list GALEAK REPLAY MODELS $file] "model include \"$file\" is missing or unreadable"
+            }
+            lappend lines ".include [file normalize $file]"
+        } elseif {[regexp -nocase {^\s*\.param\s} $line]} {
+            lappend lines [string trim $line]
+        } elseif {![regexp {^\s*(\*.*)?$} $line]} {
+            throw [list GALEAK REPLAY MODELS $section] "$path: section $section has a line the replay does not load: [string trim $line]"
+        }
+    }
+    return $lines
+}
+
+# the port order of a cell from its .subckt line in the kit netlist
+proc ::galeak::replay::port_order {path cell} {
+    set text [Read $path NETLIST netlist]
+    if {![regexp -line -nocase "^\\.subckt\[ \t\]+$cell\[ \t\](.*(?:\n\\+.*)*)" $text - ports]} {
+        throw [list GALEAK REPLAY NETLIST $cell] "$path has no subcircuit $cell"
+    }
+    return [lsearch -all -inline -not -glob [regexp -all -inline {[^\s+]+} $ports] *=*]
+}
+
+# the deck's name of a port's node and source in the instance of a state
+proc ::galeak::replay::Node {index port} {
+    return [string tolower "s${index}_$port"]
+}
+
+proc ::galeak::replay::Source {index port} {
+    return [string tolower "v${index}_$port"]
+}
+
+# one instance and its sources; levels is a list of input levels per phase
+proc ::galeak::replay::Instance {cell ports index phases vdd} {
+    variable phase
+    variable edge
+    set lines {}
+    foreach port $ports {
+        if {[dict exists $cell supplies $port]} {
+            lappend lines "[Source $index $port] [Node $index $port] 0 dc [dict get $cell supplies $port voltage]"
+        } elseif {$port in [dict get $cell inputs]} {
+            set levels [lmap values $phases {expr {[dict get $values $port] ? $vdd : 0}}]
+            if {[llength $levels] == 1} {
+                lappend lines "[Source $index $port] [Node $index $port] 0 dc [lindex $levels 0]"
+            } else {
+                set points [list 0 [lindex $levels 0]]
+                for {set i 1} {$i < [llength $levels]} {incr i} {
+                    set start [expr {$i * $phase}]
+                    lappend points $start [lindex $levels $i-1] [expr {$start + $edge}] [lindex $levels $i]
+                }
+                lappend lines "[Source $index $port] [Node $index $port] 0 pwl([join $points { }])"
+            }
+        }
+    }
+    lappend lines "xs$index [join [lmap port $ports {Node $index $port}] { }] [dict get $cell name]"
+    return $lines
+}
+
+proc ::galeak::replay::Render {template values} {
+    set map {}
+    dict for {name value} $values {
+        lappend map @${name}@ $value
+    }
+    set text [string map $map $template]
+    if {[regexp {@[A-Za-z_]+@} $text leftover]} {
+        throw [list GALEAK REPLAY DECK $leftover] "replay deck placeholder $leftover has no value"
+    }
+    return $text
+}
+
+proc ::galeak::replay::Ngspice {folder deck log} {
+    if {[auto_execok ngspice] eq ""} {
+        throw {GALEAK TOOL MISSING ngspice} "ngspice is not on PATH"
+    }
+    set ::env(OMP_NUM_THREADS) 1
+    file delete -force [file join $folder $log]
+    set caller [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $deck -o $log 2>@1} output options]
+    cd $caller
+    if {$failed && [lindex [dict get $options -errorcode] 0] ne "NONE"} {
+        throw [list GALEAK REPLAY NGSPICE $deck] "ngspice failed on [file join $folder $deck]: $output"
+    }
+    set path [file join $folder $log]
+    set text [Read $path NGSPICE "ngspice log"]
+    check_log $text $path
+    return $text
+}
+
+# ngspice prints these and exits 0 with values that are no solution
+proc ::galeak::replay::check_log {text path} {
+    variable fallbacks
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        foreach pattern $fallbacks {
+            if {[string first $pattern $line] >= 0} {
+                throw [list GALEAK REPLAY FALLBACK $pattern] "$path:$number: [string trim $line]"
+            }
+        }
+    }
+}
+
+# node voltages at the last point of an ascii raw file
+proc ::galeak::replay::read_raw {path} {
+    set text [Read $path RAW "raw file"]
+    if {![regexp {No\. Variables:\s*(\d+)} $text - count]
+        || ![regexp {\nVariables:[^\n]*\n(.*?)\nValues:\n(.*)$} $text - names values]} {
+        throw [list GALEAK REPLAY RAW $path] "$path is no ascii raw file"
+    }
+    set variables {}
+    foreach line [split [string trim $names] "\n"] {
+        lassign [regexp -all -inline {\S+} $line] - name type
+        lappend variables $name $type
+    }
+    set numbers [regexp -all -inline {\S+} $values]
+    # each point is its index followed by one value per variable
+    if {[llength $variables] != 2 * $count || [llength $numbers] < $count + 1
+        || [llength $numbers] % ($count + 1) != 0} {
+        throw [list GALEAK REPLAY RAW $path] "$path holds no whole last point"
+    }
+    set last [lrange $numbers end-[expr {$count - 1}] end]
+    set result {}
+    foreach {name type} $variables value $last {
+        if {$type ne "voltage"} { continue }
+        if {![string is double -strict $value]} {
+            throw [list GALEAK REPLAY RAW $path] "$path: $name is \"$value\" at the last point"
+        }
+        regexp {^v\((.*)\)$} $name - name
+        dict set result [string tolower $name] $value
+    }
+    return $result
+}
+
+# name = value lines of the log
+proc ::galeak::replay::Printed {text} {
+    set values {}
+    foreach {- name value} [regexp -all -inline -line {^(\S+)\s+=\s+(\S+)\s*$} $text] {
+        dict set values [string tolower $name] $value
+    }
+    return $values
+}
+
+# Apply the failure rules to one state and return the current drawn from
+# each pg pin (positive out of the supply) and each output level.
+proc ::galeak::replay::check_results {cell ports index state printed} {
+    variable limits
+    set name [dict get $cell name]
+    set when [dict get $state when]
+    set drawn {}
+    set sum 0.0
+    set largest 0.0
+    foreach port $ports {
+        if {![dict exists $cell supplies $port] && $port ni [dict get $cell inputs]} { continue }
+        set vector "i([Source $index $port])"
+        set current [Finite $printed $vector "$name $when"]
+        set sum [expr {$sum + $current}]
+        set largest [expr {max($largest, abs($current))}]
+        if {[dict exists $cell supplies $port]} {
+            dict set drawn $port [expr {-$current}]
+        }
+    }
+    if {abs($sum) > [dict get $limits current_sum] || abs($sum) > [dict get $limits sum_fraction] * $largest} {
+        throw [list GALEAK REPLAY SUM $name $when] "$name $when: the source currents sum to [format %.3g $sum] A against a largest of [format %.3g $largest] A"
+    }
+    set levels {}
+    dict for {output level} [dict get $state levels] {
+        set supply [dict get $cell outputs $output power]
+        set vdd [dict get $cell supplies $supply voltage]
+        set value [Finite $printed "v([Node $index $output])" "$name $when"]
+        if {abs($value - ($level ? $vdd : 0.0)) > [dict get $limits rail_fraction] * $vdd} {
+            throw [list GALEAK REPLAY LEVEL $name $when $output] "$name $when: $output is [format %.4g $value] V where it should show $level"
+        }
+        dict set levels $output $value
+    }
+    return [dict create drawn $drawn levels $levels sum $sum]
+}
+
+proc ::galeak::replay::Finite {printed vector where} {
+    if {![dict exists $printed $vector]} {
+        throw [list GALEAK REPLAY MISSING $vector] "$where: the log has no value for $vector"
+    }
+    set value [dict get $printed $vector]
+    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        throw [list GALEAK REPLAY VALUE $vector] "$where: $vector is \"$value\", not a finite number"
+    }
+    return $value
+}
+
+# Power charged to a power pin: its own current, and the current of the
+# well whose related power pin it is, each at its own voltage.
+proc ::galeak::replay::entry_power {cell pin drawn} {
+    set supplies [dict get $cell supplies]
+    set power [expr {[dict get $supplies $pin voltage] * [dict get $drawn $pin]}]
+    set well [dict get $supplies $pin bias]
+    if {$well ne "" && [dict get $supplies $well type] eq "nwell"} {
+        set power [expr {$power + [dict get $supplies $well voltage] * [dict get $drawn $well]}]
+    }
+    return $power
+}
+
+# one entry against its replay, under both floors of the bound
+proc ::galeak::replay::compare_entry {written replayed voltage} {
+    set terms [::galeak::bound terms $written $replayed $voltage]
+    set pass 1
+    foreach term $terms {
+        if {![dict get $term agree]} { set pass 0 }
+    }
+    return [dict create error [expr {$replayed - $written}] terms $terms pass $pass]
+}
+
+# Replay one cell: a write transient for its held states, then one .op
+# with every state in an instance of its own.
+proc ::galeak::replay::Cell {root cell template models netlist process temperature folder} {
+    file mkdir $folder
+    set ports [port_order $netlist [dict get $cell name]]
+    set pins [concat [dict get $cell inputs] [dict keys [dict get $cell outputs]] [dict keys [dict get $cell supplies]]]
+    if {[lsort $ports] ne [lsort $pins]} {
+        throw [list GALEAK REPLAY NETLIST [dict get $cell name]] "[dict get $cell name]: the netlist ports {$ports} are not the library's pins {$pins}"
+    }
+    set states [states $cell]
+    set vdd {}
+    foreach supply [dict values [dict get $cell supplies]] {
+        if {[dict get $supply type] eq "primary_power"} { set vdd [dict get $supply voltage] }
+    }
+    if {$vdd eq ""} {
+        throw [list GALEAK REPLAY PIN [dict get $cell name]] "[dict get $cell name] has no primary_power pin"
+    }
+    set common [dict create cell [dict get $cell name] process $process model_file [dict get $models file] \
+        models [join [dict get $models lines] "\n"] netlist $netlist temperature $temperature]
+    set written {}
+    set index 0
+    set held {}
+    dict for {when state} $states {
+        incr index
+        dict set states $when index $index
+        if {[dict get $state kind] eq "held"} {
+            lappend written {*}[Instance $cell $ports $index [transient_phases $cell $state] $vdd]
+            lappend held $index
+        }
+    }
+    set presets {}
+    if {[llength $held]} {
+        variable phase
+        variable edge
+        set deck [Render $template [dict merge $common [dict create analysis "write transient of the held states" \
+            method method=gear instances [join $written "\n"] presets "* none" \
+            analysis_commands "tran 10p [expr {3 * $phase}] [expr {3 * $phase - $edge}]\nset filetype=ascii\nwrite write.raw"]]]
+        Save [file join $folder write.sp] $deck
+        file delete -force [file join $folder write.raw]
+        Ngspice $folder write.sp write.log
+        set nodes [read_raw [file join $folder write.raw]]
+        # every node but those a source drives
+        foreach index $held {
+            set driven [lmap port $ports {
+                expr {[dict exists $cell supplies $port] || $port in [dict get $cell inputs] ? [Node $index $port] : [continue]}
+            }]
+            dict for {node value} $nodes {
+                if {[string match "xs$index.*" $node] || ([string match "s${index}_*" $node] && $node ni $driven)} {
+                    lappend presets ".nodeset v($node)=$value"
+                }
+            }
+        }
+    }
+    set instances {}
+    set commands [list op]
+    dict for {when state} $states {
+        set index [dict get $state index]
+        lappend instances {*}[Instance $cell $ports $index [list [dict get $state inputs]] $vdd]
+        foreach port $ports {
+            if {[dict exists $cell supplies $port] || $port in [dict get $cell inputs]} {
+                lappend commands "print i([Source $index $port])"
+            }
+        }
+        foreach output [dict keys [dict get $state levels]] {
+            lappend commands "print v([Node $index $output])"
+        }
+    }
+    if {[llength $presets] == 0} { set presets [list "* none"] }
+    set deck [Render $template [dict merge $common [dict create analysis "one .op of every state" \
+        method "" instances [join $instances "\n"] presets [join $presets "\n"] \
+        analysis_commands [join $commands "\n"]]]]
+    Save [file join $folder replay.sp] $deck
+    set printed [Printed [Ngspice $folder replay.sp replay.log]]
+    set unit [dict get $cell unit]
+    set rows {}
+    set results {}
+    dict for {when state} $states {
+        dict set results $when [check_results $cell $ports [dict get $state index] \
+            [dict merge $state [dict create when $when]] $printed]
+    }
+    foreach entry [dict get $cell entries] {
+        set pin [dict get $entry pin]
+        set when [dict get $entry when]
+        if {![string is double -strict [dict get $entry value]]} {
+            throw [list GALEAK REPLAY VALUE [dict get $cell name]] "[dict get $cell name] $pin $when: value \"[dict get $entry value]\" is not a number"
+        }
+        set value [expr {[dict get $entry value] * $unit}]
+        set replayed [entry_power $cell $pin [dict get $results $when drawn]]
+        set voltage [dict get $cell supplies $pin voltage]
+        lappend rows [dict merge [dict create cell [dict get $cell name] pin $pin when $when \
+            kind [dict get $states $when kind] written $value replayed $replayed voltage $voltage \
+            drawn [dict get $results $when drawn] levels [dict get $results $when levels]] \
+            [compare_entry $value $replayed $voltage]]
+    }
+    return $rows
+}
+
+proc ::galeak::replay::Save {path text} {
+    set channel [open $path.tmp w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $path.tmp $path
+}
+
+proc ::galeak::replay::Picowatts {value} {
+    return [format %.4g [expr {$value * 1e12}]]
+}
+
+proc ::galeak::replay::Row {row} {
+    set error [dict get $row error]
+    set reference [expr {max(abs([dict get $row written]), abs([dict get $row replayed]))}]
+    set percent [expr {$reference == 0 ? "0" : [format %+.3f [expr {100.0 * $error / $reference}]]}]
+    lassign [dict get $row terms] specification fixed
+    set cells [list [Short [dict get $row cell]] [dict get $row pin] "`[dict get $row when]`" \
+        [Picowatts [dict get $row written]] [Picowatts [dict get $row replayed]] [Picowatts $error] $percent]
+    foreach term [list $specification $fixed] {
+        lappend cells [Picowatts [dict get $term limit]] [dict get $term term]
+    }
+    lappend cells [expr {[dict get $row pass] ? "passes" : "misses"}]
+    return "| [join $cells { | }] |"
+}
+
+proc ::galeak::replay::Short {cell} {
+    regsub {^sky130_fd_sc_hd__} $cell {} cell
+    return $cell
+}
+
+proc ::galeak::replay::Report {corner relative rows failures command} {
+    set lines [list "# Replay at $corner" ""]
+    lappend lines "Generated by galeak; do not edit. Remake with `$command`." ""
+    lappend lines "Each `leakage_power` entry of `$relative` is compared with galeak's replay, an ngspice run of its own deck (`decks/replay.sp`) on the kit's netlist, with the pins set from the entry's `when` string. Held latch states are written through the cell by a Gear transient and then solved by an `.op` with every node preset from the transient's last point. Values are in pW, and the error is replayed minus written, in percent of the larger magnitude. Cells are named without the kit prefix `sky130_fd_sc_hd__`." ""
+    lappend lines "An entry passes when the error is within both bounds. The specification's bound is 5 % or 1 pA times the pin's voltage, whichever is larger. The fixed floor of design review finding 18 holds every entry to 5 % or 1e-15 A times the pin's voltage. Each bound names the term that set it, `5 %` or `floor`. Where the floor set the specification's bound, that entry was decided by the floor alone there." ""
+    lappend lines "## Entries" ""
+    lappend lines "| cell | pin | when | written | replayed | error | error % | bound | set by | fixed-floor bound | set by | result |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|"
+    foreach row $rows {
+        lappend lines [Row $row]
+    }
+    lappend lines ""
+    lappend lines "## Summary" ""
+    set passed 0
+    set floor 0
+    set worst {}
+    set spread {}
+    foreach row $rows {
+        if {[dict get $row pass]} { incr passed }
+        if {[dict get [lindex [dict get $row terms] 0] term] eq "floor"} { incr floor }
+        set ratio [expr {abs([dict get $row error]) / [dict get [lindex [dict get $row terms] 1] limit]}]
+        if {$worst eq "" || $ratio > [dict get $worst ratio]} {
+            set worst [dict create ratio $ratio row $row]
+        }
+        set current [expr {abs([dict get $row error]) / [dict get $row voltage]}]
+        if {$spread eq "" || $current > [dict get $spread current]} {
+            set spread [dict create current $current row $row]
+        }
+    }
+    lappend lines "$passed of [llength $rows] entries pass. The specification's bound was set by its 1 pA floor for $floor of them."
+    if {$worst ne ""} {
+        set row [dict get $worst row]
+        lappend lines "The worst error against the tighter bound is [format %.3g [dict get $worst ratio]] of it, at [Short [dict get $row cell]] [dict get $row pin] `[dict get $row when]` ([Picowatts [dict get $row error]] pW)."
+        set row [dict get $spread row]
+        lappend lines "The largest replay-against-characterisation spread at $corner is [format %.3g [dict get $spread current]] A, at [Short [dict get $row cell]] [dict get $row pin] `[dict get $row when]`."
+    }
+    foreach failure $failures {
+        lappend lines "" "The replay of [Short [lindex $failure 0]] did not run to a result: [lindex $failure 1]"
+    }
+    return [join $lines "\n"]\n
+}
+
+# The whole replay of a written library. It returns the report's path and
+# text, one line per miss or failed cell, and a summary line.
+proc ::galeak::replay::run {root path options} {
+    set path [file normalize $path]
+    set library [::galeak::liberty read $path]
+    set unit [power_unit $library]
+    set corner [::galeak::liberty attribute $library default_operating_conditions]
+    set settings [::galeak::kit corner [file join $root corners] $corner]
+    set temperature [::galeak::liberty attribute $library nom_temperature]
+    set voltage [::galeak::liberty attribute $library nom_voltage]
+    if {abs($temperature - [dict get $settings temp]) > 1e-9 || abs($voltage - [dict get $settings vdd]) > 1e-9} {
+        throw [list GALEAK REPLAY CORNER $corner] "$path is at $voltage V and $temperature C, the corner $corner at [dict get $settings vdd] V and [dict get $settings temp] C"
+    }
+    set paths [::galeak::kit paths [dict get $options kit] $corner]
+    set netlist [dict get $paths spice]
+    set models [dict create file [dict get $paths models] \
+        lines [model_lines [dict get $paths models] [dict get $settings process]]]
+    set template [Read [file join $root decks replay.sp] DECK "replay deck"]
+    set output [dict get $options output]
+    if {$output eq ""} {
+        set output [file join [dict get $options build] reports $corner replay.md]
+    }
+    set rows {}
+    set failures {}
+    set misses {}
+    foreach group [::galeak::liberty groups $library cell] {
+        set name [lindex $group 1 0]
+        if {[catch {
+            set cell [dict merge [library_cell $library $group] [dict create unit $unit]]
+            Cell $root $cell $template $models $netlist [dict get $settings process] $temperature \
+                [file join [dict get $options build] replay $corner $name]
+        } result details]} {
+            if {[lindex [dict get $details -errorcode] 0] ne "GALEAK"} {
+                return -options $details $result
+            }
+            lappend failures [list $name $result]
+            lappend misses "failed $name: $result"
+            continue
+        }
+        foreach row $result {
+            lappend rows $row
+            if {![dict get $row pass]} {
+                lassign [lmap term [dict get $row terms] {dict get $term limit}] specification fixed
+                lappend misses [format {miss %s %s "%s": written %.4g W, replayed %.4g W, error %.3g W, bound %.3g W, fixed-floor bound %.3g W} \
+                    [dict get $row cell] [dict get $row pin] [dict get $row when] \
+                    [dict get $row written] [dict get $row replayed] [dict get $row error] $specification $fixed]
+            }
+        }
+    }
+    if {[llength $rows] == 0 && [llength $failures] == 0} {
+        throw [list GALEAK REPLAY EMPTY $path] "$path has no leakage_power entry to replay"
+    }
+    set relative [string map [list "[file normalize $root]/" ""] $path]
+    set text [Report $corner $relative $rows $failures "make replay CORNER=$corner (bin/galeak replay $relative)"]
+    set passed [llength [lmap row $rows {expr {[dict get $row pass] ? 1 : [continue]}}]]
+    set summary "$passed of [llength $rows] entries pass, [llength $failures] cells did not run"
+    return [dict create output $output text $text rows $rows misses $misses summary $summary]
+}
+
+package provide galeak::replay 0.1

@@ -1,0 +1,284 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set library_path [file join $project_root build lib tt_025C_1v80 sky130_fd_sc_hd__tt_025C_1v80_galeak.lib]
+set case_library [file join $cases_folder replay.lib]
+set folder [scratch replay]
+
+proc spec {term} {
+    return [list [dict get $term agree] [dict get $term term]]
+}
+
+# the specification's term, {agree set-by}, in both orders
+proc specification_term {written replayed voltage} {
+    list [spec [lindex [galeak::bound terms $written $replayed $voltage] 0]] \
+        [spec [lindex [galeak::bound terms $replayed $written $voltage] 0]]
+}
+
+test bound-2.1 {above the floor, an error just past 5 % fails and just inside passes, in both orders} -body {
+    list [specification_term 100e-12 105.3e-12 1.8] [specification_term 100e-12 105.2e-12 1.8]
+} -result {{{0 {5 %}} {0 {5 %}}} {{1 {5 %}} {1 {5 %}}}}
+
+test bound-2.2 {below the 5 % level, an error just past 1 pA times V fails and just inside passes, in both orders} -body {
+    list [specification_term 10e-15 [expr {10e-15 + 1.81e-12}] 1.8] \
+        [specification_term 10e-15 [expr {10e-15 + 1.79e-12}] 1.8]
+} -result {{{0 floor} {0 floor}} {{1 floor} {1 floor}}}
+
+test bound-2.3 {the fixed floor is 1e-15 A times V, just past fails and just inside passes, in both orders} -body {
+    lmap pair {{0 1.79e-15} {1.79e-15 0} {0 1.81e-15} {1.81e-15 0}} {
+        dict get [lindex [galeak::bound terms {*}$pair 1.8] 1] agree
+    }
+} -result {1 1 0 0}
+
+test bound-2.4 {an entry inside the 1 pA floor but 100 times off misses on the fixed floor} -body {
+    set result [galeak::replay compare_entry 10e-15 1e-12 1.8]
+    list [dict get $result pass] [lmap term [dict get $result terms] {dict get $term agree}]
+} -result {0 {1 0}}
+
+test bound-2.5 {a garbled value fails} -body {
+    galeak::replay compare_entry 1e-12 nan 1.8
+} -returnCodes error -result {"nan" is not a number}
+
+test replay-1.1 {Liberty functions: inversion both ways, precedence, a space as and} -body {
+    set values {A 1 B 0 C 1 SLEEP 0}
+    lmap function {(A&!SLEEP) (!A) A' {A B} {B C} A+B*C {A|B&!C} A^C !(A|B) {(A ^ B) C'}} {
+        galeak::replay evaluate $function $values
+    }
+} -result {1 0 0 0 0 1 1 0 0 0}
+
+test replay-1.2 {a function naming a pin without a value fails} -body {
+    galeak::replay evaluate (A&!SLEEP) {A 1}
+} -returnCodes error -result {function "(A&!SLEEP)" names "SLEEP", which has no value}
+
+test replay-1.3 {a garbled function fails} -body {
+    list [catch {galeak::replay evaluate (A&B {A 1 B 1}} first] $first \
+        [catch {galeak::replay evaluate A&&B {A 1 B 1}} second] $second
+} -result {1 {function "(A&B" has an unclosed parenthesis} 1 {function "A&&B" has "&" where a pin should be}}
+
+test replay-2.1 {a when string gives each input's level and a named output} -body {
+    list [galeak::replay parse_when A&!SLEEP {A SLEEP} X] [galeak::replay parse_when !D&!SLEEP_B&Q {D SLEEP_B} Q]
+} -result {{inputs {A 1 SLEEP 0} outputs {}} {inputs {D 0 SLEEP_B 0} outputs {Q 1}}}
+
+test replay-2.2 {a garbled when fails} -body {
+    lmap text {A&&SLEEP A|SLEEP (A&SLEEP) {}} {
+        catch {galeak::replay parse_when $text {A SLEEP} X} message
+        set message
+    }
+} -result {{when "A&&SLEEP" is not pins joined by &} {when "A|SLEEP" is not pins joined by &} {when "(A&SLEEP)" is not pins joined by &} {when "" is not pins joined by &}}
+
+test replay-2.3 {an unknown pin in a when fails} -body {
+    galeak::replay parse_when A&SLEEPY {A SLEEP} X
+} -returnCodes error -result {when "A&SLEEPY" names "SLEEPY", which is no pin of the cell}
+
+test replay-2.4 {a when that leaves an input unset or names one twice fails} -body {
+    list [catch {galeak::replay parse_when A {A SLEEP} X} first] $first \
+        [catch {galeak::replay parse_when A&!A&SLEEP {A SLEEP} X} second] $second
+} -result {1 {when "A" leaves input "SLEEP" unset} 1 {when "A&!A&SLEEP" names "A" twice}}
+
+# the case library with one substitution, parsed
+proc case_library {{map {}}} {
+    galeak::liberty parse [string map $map [read_text $::case_library]] replay.lib
+}
+
+proc case_cell {{map {}}} {
+    set library [case_library $map]
+    galeak::replay library_cell $library [lindex [galeak::liberty groups $library cell] 0]
+}
+
+test replay-3.1 {leakage_power_unit is read from the header in W} -body {
+    lmap unit {1nW 1pW 10uW 1mW 1W} {
+        galeak::replay power_unit [case_library [list {"1nW"} "\"$unit\""]]
+    }
+} -result {1e-9 1e-12 1e-5 0.001 1.0}
+
+test replay-3.2 {a missing or garbled unit fails} -body {
+    list [catch {galeak::replay power_unit [case_library {{leakage_power_unit : "1nW";} {}}]} first] $first \
+        [catch {galeak::replay power_unit [case_library {{"1nW"} {"1nA"}}]} second] $second
+} -result {1 {the library has no leakage_power_unit} 1 {leakage_power_unit "1nA" is not a power in W}}
+
+test replay-3.3 {an unknown related_pg_pin fails, and so does a ground pin} -body {
+    list [catch {case_cell {{related_pg_pin : "VPWR";} {related_pg_pin : "VDDX";}}} first] $first \
+        [catch {case_cell {{related_pg_pin : "VPWR";} {related_pg_pin : "VGND";}}} second] $second
+} -result {1 {sky130_fd_sc_hd__lpflow_isobufsrc_1: related_pg_pin "VDDX" is no power pin of the cell} 1 {sky130_fd_sc_hd__lpflow_isobufsrc_1: related_pg_pin "VGND" is no power pin of the cell}}
+
+test replay-3.4 {pg pin voltages come from the voltage_map} -body {
+    set cell [case_cell {{voltage_map ("VPB", 1.8000000000);} {voltage_map ("VPB", 1.7000000000);}}]
+    list [dict get $cell supplies VPB voltage] [dict get $cell supplies VPWR voltage] [dict get $cell supplies VPWR bias]
+} -result {1.7000000000 1.8000000000 VPB}
+
+test replay-3.5 {a voltage_name the voltage_map does not give fails} -body {
+    case_cell {{voltage_map ("VPB", 1.8000000000);} {}}
+} -returnCodes error -result {sky130_fd_sc_hd__lpflow_isobufsrc_1: pg_pin VPB has voltage_name "VPB", which the voltage_map does not give}
+
+# a cell dict for the power rules, as library_cell gives it
+set kapwr_cell [dict create name kapwr inputs A outputs {Y {function (!A) power KAPWR}} latch {} supplies {
+    KAPWR {type backup_power voltage 1.8 bias {}}
+    VPWR {type primary_power voltage 1.8 bias VPB}
+    VPB {type nwell voltage 1.8 bias {}}
+    VGND {type primary_ground voltage 0 bias VNB}
+    VNB {type pwell voltage 0 bias {}}}]
+
+test replay-4.1 {the n-well current is charged to the power pin related to it, not to KAPWR} -body {
+    set drawn {KAPWR 3e-13 VPWR 1e-13 VPB 2e-12 VGND -2.4e-12 VNB 0}
+    list [format %.4g [galeak::replay entry_power $kapwr_cell VPWR $drawn]] \
+        [format %.4g [galeak::replay entry_power $kapwr_cell KAPWR $drawn]]
+} -result {3.78e-12 5.4e-13}
+
+# printed values of one state of the KAPWR cell, with the given changes
+proc printed {changes} {
+    dict merge {i(v1_a) 0 i(v1_kapwr) -1e-12 i(v1_vpwr) -2e-12 i(v1_vpb) 0 i(v1_vgnd) 3e-12 i(v1_vnb) 0 v(s1_y) 1.8} $changes
+}
+
+proc check {changes {level 1}} {
+    set state [dict create when !A levels [dict create Y $level]]
+    if {[catch {galeak::replay check_results $::kapwr_cell {A KAPWR VGND VNB VPB VPWR Y} 1 $state [printed $changes]} result]} {
+        return $result
+    }
+    return pass
+}
+
+test replay-4.2 {the current sum: just past 1e-14 A fails, just inside passes} -body {
+    list [check {i(v1_vpwr) -2e-10 i(v1_vgnd) 2.01e-10 i(v1_vpb) -9.9e-15}] \
+        [check {i(v1_vpwr) -2e-10 i(v1_vgnd) 2.01e-10 i(v1_vpb) -10.1e-15}]
+} -result {pass {kapwr !A: the source currents sum to -1.01e-14 A against a largest of 2.01e-10 A}}
+
+test replay-4.3 {the current sum: just past 1 % of the largest current fails, just inside passes} -body {
+    set small {i(v1_kapwr) -1e-13 i(v1_vpwr) -4e-13}
+    list [check [dict merge $small {i(v1_vgnd) 5.049e-13}]] [check [dict merge $small {i(v1_vgnd) 5.051e-13}]]
+} -result {pass {kapwr !A: the source currents sum to 5.1e-15 A against a largest of 5.05e-13 A}}
+
+test replay-4.4 {an output just past 10 % of VDD from its level fails, just inside passes, at either rail} -body {
+    list [check {v(s1_y) 1.621}] [check {v(s1_y) 1.619}] [check {v(s1_y) 0.179} 0] [check {v(s1_y) 0.181} 0]
+} -result {pass {kapwr !A: Y is 1.619 V where it should show 1} pass {kapwr !A: Y is 0.181 V where it should show 0}}
+
+test replay-4.5 {a missing or non-finite value fails} -body {
+    set values [printed {}]
+    dict unset values i(v1_vpb)
+    set state [dict create when !A levels {Y 1}]
+    list [catch {galeak::replay check_results $kapwr_cell {A KAPWR VGND VNB VPB VPWR Y} 1 $state $values} first] $first \
+        [check {v(s1_y) nan}]
+} -result {1 {kapwr !A: the log has no value for i(v1_vpb)} {kapwr !A: v(s1_y) is "nan", not a finite number}}
+
+test replay-4.6 {the committed fallback logs fail and the converged log passes} -body {
+    lmap name {transient_op.log timestep.log converged.log} {
+        expr {[catch {galeak::replay check_log [read_text [file join $cases_folder $name]] $name}] ? "fails" : "passes"}
+    }
+} -result {fails fails passes}
+
+test replay-4.7 {the raw reader gives every voltage at the last point} -body {
+    galeak::replay read_raw [file join $cases_folder write.raw]
+} -result {s1_q 1.799000000000000e+00 xs1.a_476_47# 3.000000000000000e-03 m.xs1.x0.msky130_fd_pr__pfet_01v8_hvt#body 1.800000000000000e+00}
+
+test replay-4.8 {a raw file cut short fails} -body {
+    set text [read_text [file join $cases_folder write.raw]]
+    write_text [file join $folder cut.raw] [string range $text 0 end-24]
+    galeak::replay read_raw [file join $folder cut.raw]
+} -returnCodes error -match glob -result {*cut.raw holds no whole last point}
+
+# the latch of the committed sample library
+set sample [galeak::liberty read [file join $project_root samples sky130_fd_sc_hd__tt_025C_1v80_galeak.lib]]
+set latch [galeak::replay library_cell $sample [galeak::liberty find_group $sample cell sky130_fd_sc_hd__lpflow_inputisolatch_1]]
+
+test replay-5.1 {held states take the stored value from Q, transparent ones from D} -body {
+    set states [galeak::replay states $latch]
+    lmap when {D&!SLEEP_B&!Q !D&!SLEEP_B&Q D&SLEEP_B !D&SLEEP_B} {
+        list [dict get $states $when kind] [dict get $states $when stored] [dict get $states $when levels]
+    }
+} -result {{held 0 {Q 0}} {held 1 {Q 1}} {transparent 1 {Q 1}} {transparent 0 {Q 0}}}
+
+test replay-5.2 {a held state is written transparent, closed by SLEEP_B, then D moves} -body {
+    galeak::replay transient_phases $latch [dict get [galeak::replay states $latch] D&!SLEEP_B&!Q]
+} -result {{D 0 SLEEP_B 1} {D 0 SLEEP_B 0} {D 1 SLEEP_B 0}}
+
+test replay-5.3 {a when naming a stored value its inputs cannot show fails} -body {
+    dict set latch entries [list [dict create pin VPWR when D&SLEEP_B&!Q value 1]]
+    galeak::replay states $latch
+} -returnCodes error -result {sky130_fd_sc_hd__lpflow_inputisolatch_1: when "D&SLEEP_B&!Q" names output levels that its inputs do not give}
+
+test replay-5.4 {a missing model section or subcircuit fails} -body {
+    set paths [galeak::kit paths sky130_fd_sc_hd tt_025C_1v80]
+    list [catch {galeak::replay model_lines [dict get $paths models] nosection} first] [string match {*has no section "nosection" closed by .endl} $first] \
+        [catch {galeak::replay port_order [dict get $paths spice] sky130_fd_sc_hd__nocell} second] [string match {*has no subcircuit sky130_fd_sc_hd__nocell} $second]
+} -result {1 1 1 1}
+
+test replay-5.5 {the port order is read from the kit netlist} -body {
+    galeak::replay port_order [dict get [galeak::kit paths sky130_fd_sc_hd tt_025C_1v80] spice] sky130_fd_sc_hd__lpflow_isobufsrc_1
+} -result {A SLEEP VGND VNB VPB VPWR X}
+
+# the replay of the written library, shared by the tests below
+proc replayed {} {
+    if {![info exists ::replay_result]} {
+        if {![file readable $::library_path]} {
+            error "no written library at $::library_path; run make first"
+        }
+        set ::replay_result [galeak::replay run $::project_root $::library_path \
+            [dict create kit sky130_fd_sc_hd build $::folder output [file join $::folder replay.md]]]
+        write_text [file join $::folder replay.md] [dict get $::replay_result text]
+    }
+    return $::replay_result
+}
+
+proc replayed_row {cell pin when} {
+    foreach row [dict get [replayed] rows] {
+        if {[dict get $row cell] eq "sky130_fd_sc_hd__$cell" && [dict get $row pin] eq $pin && [dict get $row when] eq $when} {
+            return $row
+        }
+    }
+    error "no replayed entry $cell $pin $when"
+}
+
+test replay-6.1 {every entry of the written library replays within the bound} -body {
+    list [dict get [replayed] misses] [dict get [replayed] summary]
+} -result {{} {26 of 26 entries pass, 0 cells did not run}}
+
+test replay-6.2 {the four held latch states replay within 0.1 pA of the characterisation, Q at the stored value} -body {
+    set rows [galeak::writer read_table [file join $project_root build tt_025C_1v80 sky130_fd_sc_hd__lpflow_inputisolatch_1 states.csv] latch]
+    lmap when {!D&!SLEEP_B&!Q !D&!SLEEP_B&Q D&!SLEEP_B&!Q D&!SLEEP_B&Q} {
+        set row [replayed_row lpflow_inputisolatch_1 VPWR $when]
+        set spread [expr {abs([dict get $row replayed] - [dict get [row_of $rows $when] P_VPWR]) / 1.8}]
+        list [dict get $row kind] [expr {$spread < 1e-13}] [expr {round([dict get $row levels Q] / 1.8)}]
+    }
+} -result {{held 1 0} {held 1 1} {held 1 0} {held 1 1}}
+
+test replay-6.3 {the entries of design review finding 10 replay within the bound, and would miss without the well current} -body {
+    lmap entry {{lpflow_isobufsrc_1 VPWR !A&!SLEEP} {lpflow_clkinvkapwr_4 VPWR A}} {
+        set row [replayed_row {*}$entry]
+        set own [expr {1.8 * [dict get $row drawn VPWR]}]
+        list [dict get $row pass] [dict get [galeak::replay compare_entry [dict get $row written] $own 1.8] pass]
+    }
+} -result {{1 0} {1 0}}
+
+test replay-6.4 {the report names each entry, the term that set each bound and the worst error} -body {
+    set text [read_text [file join $folder replay.md]]
+    list [regexp -line {^\| lpflow_clkinvkapwr_4 \| VPWR \| `A` \| 16\.3 \| 16\.3 \| .* \| 1\.8 \| floor \| 0\.8149 \| 5 % \| passes \|$} $text] \
+        [regexp {The worst error against the tighter bound} $text] [regexp {largest replay-against-characterisation spread at tt_025C_1v80 is \S+ A} $text]
+} -result {1 1 1}
+
+# bin/galeak replay on a copy of the case library
+proc replay_case {name map} {
+    set path [file join $::folder $name.lib]
+    write_text $path [string map $map [read_text $::case_library]]
+    lassign [run_galeak $::env(PDK_ROOT) replay $path -build [file join $::folder $name] -output [file join $::folder $name.md]] status line
+    list $status [regsub {^\S+\.md: } $line {}]
+}
+
+test replay-7.1 {the case library replays, exit 0} -body {
+    replay_case clean {}
+} -result {0 {4 of 4 entries pass, 0 cells did not run}}
+
+test replay-7.2 {a garbled when makes the replay of that cell fail, exit 1} -body {
+    replay_case garbled {{when : "A&SLEEP";} {when : "A&|SLEEP";}}
+} -result {1 {0 of 0 entries pass, 1 cells did not run}}
+
+test replay-7.3 {a library without leakage_power_unit fails, exit 1} -body {
+    replay_case unitless {{leakage_power_unit : "1nW";} {}}
+} -result {1 {galeak: the library has no leakage_power_unit}}
+
+test replay-7.4 {a value written wrong by 10 % misses, exit 1} -body {
+    lindex [replay_case wrong {0.00451329 0.00496462}] 0
+} -result 1
+
+test replay-7.5 {a missing library fails, exit 1} -body {
+    run_galeak $::env(PDK_ROOT) replay [file join $folder nolibrary.lib]
+} -match glob -result {1 {galeak: Liberty file "*nolibrary.lib" is missing or unreadable}}
+
+cleanupTests

@@ -13,7 +13,7 @@ On a fresh machine, each of these two commands does all set-up first: `bin/setup
 
 `make -j` runs the jobs side by side, one ngspice process per cell. `make CORNER=ss_n40C_1v44` runs another corner of `corners/`. `make benchmark` prints the wall time and peak memory of each job.
 
-`make report` rebuilds the findings (worst and best states, stack-order savings) and the comparison with the kit's shipped Liberty, and copies them to `reports/tt_025C_1v80/`. `make peer` installs CharLib 1.0.0 from PyPI into `build/peer/` and runs it on the six cells. It takes minutes per cell and is not part of `make test`.
+`make replay` checks every `leakage_power` entry of the written library against ngspice runs of the replay's own deck, within 5 % or 1 pA times the pin's voltage and within 5 % or 1e-15 A times that voltage. Any miss fails it, and `make test` runs it. `make report` rebuilds the findings (worst and best states, stack-order savings), the comparison with the kit's shipped Liberty, the replay and the comparison of OpenSTA's `report_power` with the state tables, and copies them to `reports/tt_025C_1v80/`. `make peer` installs CharLib 1.0.0 from PyPI into `build/peer/` and runs it on the six cells. It takes minutes per cell and is not part of `make test`.
 
 The named peer, CharLib, is not served with leakage: its served release 1.0.0 has no leakage code, and with the served PySpice binding it stopped on each of the six cells before writing anything (`reports/tt_025C_1v80/peer.md`). The kit's shipped Liberty is therefore the only outside reference galeak compares with, and the leakage peer stays open in `signoff/pending`.
 
@@ -38,13 +38,13 @@ The named peer, CharLib, is not served with leakage: its served release 1.0.0 ha
 
 | path | holds |
 |---|---|
-| `bin/galeak` | the command: `describe`, `characterise`, `liberty`, `findings`, `compare` |
+| `bin/galeak` | the command: `describe`, `characterise`, `liberty`, `findings`, `compare`, `replay`, `consumers` |
 | `bin/peer` | the CharLib peer run behind `make peer` |
 | `lib/galeak/` | the Tcl package, one file per step |
-| `decks/leakage.sp` | the leakage deck template |
+| `decks/` | the leakage deck and the replay deck templates |
 | `corners/`, `cells/` | corner definitions and cell lists |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `samples/` | the written library of the first release, compared with each fresh build |
-| `reports/` | the committed findings, shipped comparison and peer reports, per corner |
-| `tests/` | tcltest suites, `cases/` (inputs written here) |
+| `reports/` | the committed findings, shipped comparison, replay, consumer and peer reports, per corner |
+| `tests/` | tcltest suites, `cases/` (inputs written here), `faults/` (planted faults) |
 | `doc/` | the reference manual |
