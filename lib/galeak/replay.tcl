@@ -548,7 +548,7 @@ proc ::galeak::replay::compare_entry {written replayed voltage} {
 
 # Replay one cell: a write transient for its held states, then one .op
 # with every state in an instance of its own.
-proc ::galeak::replay::Cell {root cell template models netlist process temperature folder} {
+proc ::galeak::replay::Cell {cell template models netlist process temperature folder} {
     file mkdir $folder
     set ports [port_order $netlist [dict get $cell name]]
     set pins [concat [dict get $cell inputs] [dict keys [dict get $cell outputs]] [dict keys [dict get $cell supplies]]]
@@ -744,7 +744,7 @@ proc ::galeak::replay::run {root path options} {
         set name [lindex $group 1 0]
         if {[catch {
             set cell [dict merge [library_cell $library $group] [dict create unit $unit]]
-            Cell $root $cell $template $models $netlist [dict get $settings process] $temperature \
+            Cell $cell $template $models $netlist [dict get $settings process] $temperature \
                 [file join [dict get $options build] replay $corner $name]
         } result details]} {
             if {[lindex [dict get $details -errorcode] 0] ne "GALEAK"} {
