@@ -10,15 +10,13 @@ proc require_library {} {
     }
 }
 
-proc map_design {library commands} {
-    set ::env(TMPDIR) /tmp
-    exec yosys -q -p "read_verilog [file join $::cases_folder isolation.v]; synth -top isolation -flatten; abc -liberty $library -script +strash;map;topo; $commands" 2>@1
+proc map_design {library} {
+    galeak::consumers map_design $library [file join $::cases_folder isolation.v] isolation [file join $::folder isolation.v]
 }
 
 test consumers-1.1 {Yosys maps the small design onto the lpflow cells with ABC's classic mapper} -body {
     require_library
-    set mapped [file join $folder isolation.v]
-    map_design $library "opt_clean; write_verilog -noattr $mapped"
+    set mapped [map_design $library]
     set cells {}
     foreach {- cell} [regexp -all -inline -line {^\s+(\S+) \S+ \($} [read_text $mapped]] {
         dict incr cells $cell
@@ -28,7 +26,7 @@ test consumers-1.1 {Yosys maps the small design onto the lpflow cells with ABC's
 
 test consumers-1.2 {a mapping error fails} -body {
     require_library
-    map_design [file join $cases_folder garbled.lib] stat
+    map_design [file join $cases_folder garbled.lib]
 } -returnCodes error -match glob -result {*ERROR*}
 
 # OpenSTA's leakage of one instance at the given input activities
