@@ -99,8 +99,9 @@ First review
      - Swap whole states, and claim pW as nW only above 1.8 fW.
      - The ``[[fault]]`` entries ``when_swap``, ``pw_as_nw`` and
        ``doubled_length`` name the entry or summary that the replay must
-       print. Under the fixed floor, pW as nW also fails the -0.67 fW
-       VPWR ``!A`` entry of clkinvkapwr_4, so all 26 entries miss.
+       print. pW as nW fails every entry that is not written as 0, so 25
+       of 26 entries miss, and the line named is the 49 fW KAPWR ``A``
+       entry of clkinvkapwr_4.
    * - 10
      - medium
      - A replay without the n-well rule reads isobufsrc_1 ``!A&!SLEEP`` as
@@ -131,12 +132,14 @@ First review
      - low
      - Negative per-pin values at the solver's floor decide whether
        OpenSTA uses a group.
-     - Per-pin currents under 1e-16 A are written as 0.
-     - ``writer-1.2`` and ``writer-1.3``. The clkinvkapwr_4 ``!A`` VPWR
-       current measures -3.7e-16 A here, above that floor, so it is
-       written (see ``case:simulation-1.2``).
-       ``reports/tt_025C_1v80/consumers.md`` lists OpenSTA's difference on
-       that cell.
+     - Per-pin currents under 1e-15 A, the replay's fixed floor, are
+       written as 0.
+     - ``writer-1.2`` and ``writer-1.3`` test both signs on each side of
+       the floor. The clkinvkapwr_4 ``!A`` VPWR current measures
+       -3.75e-16 A, the size of the deck's current-sum residual, and is
+       written as 0 (``writer-4.1``). The findings list it.
+       ``reports/tt_025C_1v80/consumers.md`` shows OpenSTA's total for
+       that cell unchanged at 11.51 pW.
    * - 15
      - low
      - hdll ships CDL that ngspice rejects.

@@ -10,7 +10,8 @@ views. Each report names the command that made it.
 ============== ============================ ===================================
 report         command                      holds
 ============== ============================ ===================================
-findings.md    ``galeak findings CORNER``   worst and best states, stack order
+findings.md    ``galeak findings CORNER``   worst and best states, entries
+                                            written as 0, stack order
 shipped.md     ``galeak compare CORNER``    the kit's entries against galeak's
 peer.md        ``make peer``                the CharLib run and what it wrote
 ============== ============================ ===================================
@@ -39,6 +40,14 @@ ties for worst, and every state that agrees with the smallest ties for
 best, so a state is never ranked on a difference the replay cannot resolve
 (finding 13). The states come from the written library, with entries of
 equal logic joined.
+
+Entries written as 0
+--------------------
+
+The writer writes a per-pin current under 1e-15 A as 0. The findings list
+each such entry with the current that its job measured, read from the
+job's state table, so a zero in the library is never taken for a measured
+zero.
 
 Stack order
 -----------

@@ -161,8 +161,19 @@ and isolation attributes, the latch group, and:
   library's ``leakage_power_unit``;
 - ``cell_leakage_power``, the mean of the state totals.
 
-A per-pin current whose magnitude is under 1e-16 A, the solver's
-resolution, is written as 0. Values have six significant digits. No timing,
+A per-pin current whose magnitude is under 1e-15 A, the replay's fixed
+floor (design review finding 18), is written as 0, and the findings list
+each such entry with the current its job measured. At tt the VPWR current
+of lpflow_clkinvkapwr_4 at ``!A`` is one. It reaches no device but the
+n-well of PMOS devices with no voltage across their junctions. The job
+reads -3.75e-16 A there and the replay -2.5e-16 A, and the state's source
+currents sum to 3.7e-16 A instead of zero. The job's own deck run again
+with abstol at 1e-18 and 1e-20 gave the same VPB current and the same sum,
+so the current lies below what the deck resolves (``make lib`` and ``make
+replay`` at tt_025C_1v80, and those two runs of
+``build/tt_025C_1v80/sky130_fd_sc_hd__lpflow_clkinvkapwr_4/leakage.sp``).
+``cell_leakage_power`` is still the mean of the measured state totals.
+Values have six significant digits. No timing,
 capacitance or internal power is written yet. The library is written to a
 temporary file and renamed, and any missing state table removes the
 library, so a failed job never leaves a partial or stale one.
@@ -245,8 +256,9 @@ fault              patched step                  caught on
 ``when_swap``      writer: ``A`` and ``!A``      lpflow_clkinvkapwr_4, VPWR ``A``
                    change places in every group
                    of lpflow_clkinvkapwr_4
-``pw_as_nw``       writer: values in pW under    every entry, so 0 of 26 pass
-                   the header's 1nW
+``pw_as_nw``       writer: values in pW under    every entry not written as 0, so 1 of
+                   the header's 1nW              26 passes; the line named is
+                                                 lpflow_clkinvkapwr_4, KAPWR ``A``
 ``doubled_length`` characterisation netlist:     lpflow_isobufsrc_1, VPWR ``!A&!SLEEP``
                    X5 of lpflow_isobufsrc_1,
                    next to X and gated by the
@@ -254,9 +266,10 @@ fault              patched step                  caught on
                    length
 ================== ============================= ==========================================
 
-The specification's bound alone would pass the pW-as-nW value of the
--0.67 fW VPWR ``!A`` entry of lpflow_clkinvkapwr_4. The fixed floor
-catches it as well.
+The VPWR ``!A`` entry of lpflow_clkinvkapwr_4 is written as 0, which
+``pw_as_nw`` leaves unchanged, so it passes. The line that the fault must
+print names the KAPWR ``A`` entry of that cell, 49 fW and the smallest
+entry that the fault moves.
 
 OpenSTA and the state tables
 ----------------------------
@@ -274,9 +287,11 @@ OpenSTA 3.1.0 counts only the groups whose ``related_pg_pin`` is the
 primary power pin. It charges the probability that no group above zero
 covers at ``cell_leakage_power``, and still adds the weighted value of a
 group at or below zero. lpflow_clkinvkapwr_4 therefore differs there,
-because of its KAPWR groups and its -0.67 fW VPWR ``!A`` entry. The report
-lists the difference and gates nothing, and the library is not changed to
-suit one reader.
+because of its KAPWR groups and its VPWR ``!A`` entry, which is written as
+0 and which OpenSTA treats as it treats a negative value. OpenSTA reads
+11.51 pW for that instance against 6.712 pW by hand, as it did when the
+entry held -0.67 fW. The report lists the difference and gates nothing,
+and the library is not changed to suit one reader.
 
 Benchmark
 ---------

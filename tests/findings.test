@@ -134,4 +134,42 @@ test findings-3.1 {a missing library fails and writes no report} -body {
         -library [file join $build none.lib] -output $output] [file exists $output]
 } -match glob -result {1 {galeak: Liberty file "*/none.lib" is missing or unreadable} 0}
 
+# a chain of count groups and one stack-order result
+proc end_case {count off drawn reordered} {
+    set chain [dict create groups [lrepeat $count {}]]
+    galeak::findings which_end $chain [dict create off $off drawn $drawn reordered $reordered] 1.8
+}
+
+test findings-4.1 {which end: the off group at the top and at the rail, unequal values in both orders} -body {
+    list [end_case 2 1 3e-12 1e-12] [end_case 2 0 3e-12 1e-12] \
+        [end_case 2 1 1e-12 3e-12] [end_case 2 0 1e-12 3e-12]
+} -result {{3e-12 1e-12 confirmed} {1e-12 3e-12 contradicted} {1e-12 3e-12 contradicted} {3e-12 1e-12 confirmed}}
+
+test findings-4.2 {which end: values within the bound tie, and an off group in the middle is not compared} -body {
+    list [end_case 3 2 1.04e-12 1e-12] [end_case 3 0 1.04e-12 1e-12] [end_case 3 1 3e-12 1e-12]
+} -result {{1.04e-12 1e-12 tie} {1e-12 1.04e-12 tie} {}}
+
+test findings-4.3 {which end: a garbled value fails} -body {
+    end_case 2 1 3e-12 abc
+} -returnCodes error -match glob -result {*abc*}
+
+# a one-state report of an inverter with the given zeros
+proc zero_report {zeros} {
+    set state [dict create when A tree {} pins {VPWR 1e-12} total 1e-12]
+    set item [dict create cell sky130_fd_sc_hd__inverter voltages {VPWR 1.8} states [list $state] \
+        zeros $zeros stack {chains {} results {}}]
+    set text [galeak::findings report tt_025C_1v80 [list $item] "make report"]
+    set start [string first "## Entries written as 0" $text]
+    set lines [split [string range $text $start [string first "## Stack order" $text]-1] "\n"]
+    lsearch -all -inline -not [lrange $lines 3 end] {}
+}
+
+test findings-5.1 {each entry written as 0 is listed with its measured current} -body {
+    zero_report {{!A VPWR -3.75e-16} {A VPWR 9.9e-16}}
+} -result {{| cell | pin | state | measured current (A) |} |---|---|---|---| {| inverter | VPWR | `!A` | -3.75e-16 |} {| inverter | VPWR | `A` | 9.9e-16 |}}
+
+test findings-5.2 {a report with no entry written as 0 says so} -body {
+    zero_report {}
+} -result {{No entry is written as 0.}}
+
 cleanupTests

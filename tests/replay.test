@@ -281,4 +281,36 @@ test replay-7.5 {a missing library fails, exit 1} -body {
     run_galeak $::env(PDK_ROOT) replay [file join $folder nolibrary.lib]
 } -match glob -result {1 {galeak: Liberty file "*nolibrary.lib" is missing or unreadable}}
 
+# a summary row from a written and a replayed value at 1.8 V
+proc summary_row {name written replayed} {
+    dict merge [galeak::replay compare_entry $written $replayed 1.8] \
+        [dict create cell $name pin VPWR when A written $written replayed $replayed voltage 1.8]
+}
+
+test replay-8.1 {the worst error and the largest spread are the largest magnitudes, of either sign, in both orders} -body {
+    # low: +1e-14 W against 5.05e-14 W, ratio 0.198; high: -3e-14 W against 5e-14 W, ratio 0.6
+    set low [summary_row low 1e-12 1.01e-12]
+    set high [summary_row high 1e-12 0.97e-12]
+    lmap rows [list [list $low $high] [list $high $low] [list [summary_row up 1e-12 1.03e-12] [summary_row down 1e-12 0.99e-12]]] {
+        set figures [galeak::replay summary $rows]
+        list [dict get $figures worst row cell] [format %.3f [dict get $figures worst ratio]] \
+            [dict get $figures spread row cell] [format %.4g [dict get $figures spread current]]
+    }
+} -result {{high 0.600 high 1.667e-14} {high 0.600 high 1.667e-14} {up 0.583 up 1.667e-14}}
+
+test replay-8.2 {the summary counts passes and bounds set by the 1 pA floor} -body {
+    set figures [galeak::replay summary [list [summary_row a 1e-12 1.01e-12] [summary_row b 100e-12 110e-12]]]
+    list [dict get $figures passed] [dict get $figures floor]
+} -result {1 1}
+
+test replay-8.3 {the error percent against a hand calculation, both senses, and a zero reference} -body {
+    # 0.1 pW of 2.1 pW is 4.762 %; -0.45 fW against a written 0 is -100 %
+    list [galeak::replay percent 2e-12 2.1e-12] [galeak::replay percent 2.1e-12 2e-12] \
+        [galeak::replay percent 0 0] [galeak::replay percent 0 -4.5e-16]
+} -result {+4.762 -4.762 0 -100.000}
+
+test replay-8.4 {a garbled value in the error percent fails} -body {
+    galeak::replay percent 1e-12 abc
+} -returnCodes error -match glob -result {*abc*}
+
 cleanupTests

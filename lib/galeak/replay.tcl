@@ -1,6 +1,7 @@
 namespace eval ::galeak::replay {
     namespace export run library_cell parse_when evaluate power_unit states transient_phases \
-        check_log check_results entry_power model_lines port_order read_raw compare_entry
+        check_log check_results entry_power model_lines port_order read_raw compare_entry \
+        percent summary
     namespace ensemble create
     # The replay shares no code with the characterisation below the Liberty
     # reader, so the failure rules and solver settings are restated here.
@@ -654,10 +655,41 @@ proc ::galeak::replay::Picowatts {value} {
     return [format %.4g [expr {$value * 1e12}]]
 }
 
+# replayed minus written, in percent of the larger magnitude
+proc ::galeak::replay::percent {written replayed} {
+    set reference [expr {max(abs($written), abs($replayed))}]
+    if {$reference == 0} {
+        return 0
+    }
+    return [format %+.3f [expr {100.0 * ($replayed - $written) / $reference}]]
+}
+
+# The count of rows that pass and of those whose specification bound its
+# floor set, the row of the worst error against the tighter bound, and the
+# row of the largest spread in A.
+proc ::galeak::replay::summary {rows} {
+    set passed 0
+    set floor 0
+    set worst {}
+    set spread {}
+    foreach row $rows {
+        if {[dict get $row pass]} { incr passed }
+        if {[dict get [lindex [dict get $row terms] 0] term] eq "floor"} { incr floor }
+        set ratio [expr {abs([dict get $row error]) / [dict get [lindex [dict get $row terms] 1] limit]}]
+        if {$worst eq "" || $ratio > [dict get $worst ratio]} {
+            set worst [dict create ratio $ratio row $row]
+        }
+        set current [expr {abs([dict get $row error]) / [dict get $row voltage]}]
+        if {$spread eq "" || $current > [dict get $spread current]} {
+            set spread [dict create current $current row $row]
+        }
+    }
+    return [dict create passed $passed floor $floor worst $worst spread $spread]
+}
+
 proc ::galeak::replay::Row {row} {
     set error [dict get $row error]
-    set reference [expr {max(abs([dict get $row written]), abs([dict get $row replayed]))}]
-    set percent [expr {$reference == 0 ? "0" : [format %+.3f [expr {100.0 * $error / $reference}]]}]
+    set percent [percent [dict get $row written] [dict get $row replayed]]
     lassign [dict get $row terms] specification fixed
     set cells [list [Short [dict get $row cell]] [dict get $row pin] "`[dict get $row when]`" \
         [Picowatts [dict get $row written]] [Picowatts [dict get $row replayed]] [Picowatts $error] $percent]
@@ -686,22 +718,8 @@ proc ::galeak::replay::Report {corner relative rows failures command} {
     }
     lappend lines ""
     lappend lines "## Summary" ""
-    set passed 0
-    set floor 0
-    set worst {}
-    set spread {}
-    foreach row $rows {
-        if {[dict get $row pass]} { incr passed }
-        if {[dict get [lindex [dict get $row terms] 0] term] eq "floor"} { incr floor }
-        set ratio [expr {abs([dict get $row error]) / [dict get [lindex [dict get $row terms] 1] limit]}]
-        if {$worst eq "" || $ratio > [dict get $worst ratio]} {
-            set worst [dict create ratio $ratio row $row]
-        }
-        set current [expr {abs([dict get $row error]) / [dict get $row voltage]}]
-        if {$spread eq "" || $current > [dict get $spread current]} {
-            set spread [dict create current $current row $row]
-        }
-    }
+    set figures [summary $rows]
+    dict with figures {}
     lappend lines "$passed of [llength $rows] entries pass. The specification's bound was set by its 1 pA floor for $floor of them."
     if {$worst ne ""} {
         set row [dict get $worst row]

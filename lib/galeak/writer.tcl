@@ -1,8 +1,10 @@
 namespace eval ::galeak::writer {
-    namespace export library read_table value_in_unit
+    namespace export library read_table value_in_unit pin_currents zeros
     namespace ensemble create
-    # the solver's resolution; a per-pin current below it is written as 0
-    variable floor 1e-16
+    # A per-pin current under the replay's fixed floor (design review finding
+    # 18) is written as 0. The deck's own current-sum residual reaches a few
+    # 1e-16 A, so such a current is not resolved.
+    variable floor 1e-15
 }
 
 proc ::galeak::writer::read_table {path cell} {
@@ -41,6 +43,34 @@ proc ::galeak::writer::value_in_unit {current voltage unit} {
         return 0
     }
     return [Number [expr {$current * $voltage / [::galeak::liberty unit_scale $unit W]}]]
+}
+
+# each used power pin's current in a state row, a dict of pin to A
+proc ::galeak::writer::pin_currents {description row} {
+    set result {}
+    dict for {pin charge} [dict get $description power] {
+        if {![dict get $charge used]} { continue }
+        set current 0.0
+        foreach supply [dict get $charge supplies] {
+            set current [expr {$current + [dict get $row I_$supply]}]
+        }
+        dict set result $pin $current
+    }
+    return $result
+}
+
+# the entries written as 0, a list of state, pin and current
+proc ::galeak::writer::zeros {description rows} {
+    variable floor
+    set result {}
+    foreach row $rows {
+        dict for {pin current} [pin_currents $description $row] {
+            if {abs($current) < $floor} {
+                lappend result [list [dict get $row state] $pin $current]
+            }
+        }
+    }
+    return $result
 }
 
 proc ::galeak::writer::Number {value} {
@@ -127,12 +157,7 @@ proc ::galeak::writer::Cell {description rows unit scale} {
         dict set voltages [dict get $pg name] [dict get $pg voltage]
     }
     foreach row $rows {
-        dict for {pin charge} [dict get $description power] {
-            if {![dict get $charge used]} { continue }
-            set current 0.0
-            foreach supply [dict get $charge supplies] {
-                set current [expr {$current + [dict get $row I_$supply]}]
-            }
+        dict for {pin current} [pin_currents $description $row] {
             append text "        leakage_power () \{\n"
             append text "            related_pg_pin : \"$pin\";\n"
             append text "            when : \"[dict get $row state]\";\n"

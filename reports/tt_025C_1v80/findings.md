@@ -20,9 +20,17 @@ States whose values lie within the replay bound of each other (5 % of the larger
 | lpflow_inputiso1n_1 | VPWR | `!A&SLEEP_B` 6.939 | `A&!SLEEP_B` 4.363, `!A&!SLEEP_B` 4.364, `A&SLEEP_B` 4.486 (tie) |
 | lpflow_inputisolatch_1 | total | `D&!SLEEP_B&!Q` 8.293, `!D&!SLEEP_B&!Q` 8.244, `!D&SLEEP_B` 8.23 (tie) | `D&SLEEP_B` 7.312, `D&!SLEEP_B&Q` 7.351, `!D&!SLEEP_B&Q` 7.352 (tie) |
 | lpflow_inputisolatch_1 | VPWR | `D&!SLEEP_B&!Q` 8.293, `!D&!SLEEP_B&!Q` 8.244, `!D&SLEEP_B` 8.23 (tie) | `D&SLEEP_B` 7.312, `D&!SLEEP_B&Q` 7.351, `!D&!SLEEP_B&Q` 7.352 (tie) |
-| lpflow_clkinvkapwr_4 | total | `A` 16.35 | `!A` 0.2889 |
+| lpflow_clkinvkapwr_4 | total | `A` 16.35 | `!A` 0.2896 |
 | lpflow_clkinvkapwr_4 | KAPWR | `!A` 0.2896 | `A` 0.04936 |
-| lpflow_clkinvkapwr_4 | VPWR | `A` 16.3 | `!A` -0.0006745 |
+| lpflow_clkinvkapwr_4 | VPWR | `A` 16.3 | `!A` 0 |
+
+## Entries written as 0
+
+A per-pin current whose magnitude is under 1e-15 A, the replay's fixed floor, is written as 0. Each such entry is listed with the current that its job measured.
+
+| cell | pin | state | measured current (A) |
+|---|---|---|---|
+| lpflow_clkinvkapwr_4 | VPWR | `!A` | -3.75e-16 |
 
 ## Stack order
 

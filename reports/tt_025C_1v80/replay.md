@@ -10,35 +10,35 @@ An entry passes when the error is within both bounds. The specification's bound 
 
 | cell | pin | when | written | replayed | error | error % | bound | set by | fixed-floor bound | set by | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | VPWR | `!A&!SLEEP` | 2.797 | 2.797 | 1.642e-05 | 0.001 | 1.8 | floor | 0.1398 | 5 % | passes |
-| lpflow_isobufsrc_1 | VPWR | `!A&SLEEP` | 2.795 | 2.795 | -2.629e-06 | -0.0 | 1.8 | floor | 0.1398 | 5 % | passes |
+| lpflow_isobufsrc_1 | VPWR | `!A&!SLEEP` | 2.797 | 2.797 | 1.642e-05 | +0.001 | 1.8 | floor | 0.1398 | 5 % | passes |
+| lpflow_isobufsrc_1 | VPWR | `!A&SLEEP` | 2.795 | 2.795 | -2.629e-06 | -0.000 | 1.8 | floor | 0.1398 | 5 % | passes |
 | lpflow_isobufsrc_1 | VPWR | `A&!SLEEP` | 4.513 | 4.513 | -5.49e-05 | -0.001 | 1.8 | floor | 0.2257 | 5 % | passes |
-| lpflow_isobufsrc_1 | VPWR | `A&SLEEP` | 4.241 | 4.241 | -4.296e-06 | -0.0 | 1.8 | floor | 0.2121 | 5 % | passes |
+| lpflow_isobufsrc_1 | VPWR | `A&SLEEP` | 4.241 | 4.241 | -4.296e-06 | -0.000 | 1.8 | floor | 0.2121 | 5 % | passes |
 | lpflow_isobufsrc_8 | VPWR | `!A&!SLEEP` | 1.814 | 1.814 | -0.000109 | -0.006 | 1.8 | floor | 0.0907 | 5 % | passes |
-| lpflow_isobufsrc_8 | VPWR | `!A&SLEEP` | 22.23 | 22.23 | 4.401e-05 | 0.0 | 1.8 | floor | 1.111 | 5 % | passes |
+| lpflow_isobufsrc_8 | VPWR | `!A&SLEEP` | 22.23 | 22.23 | 4.401e-05 | +0.000 | 1.8 | floor | 1.111 | 5 % | passes |
 | lpflow_isobufsrc_8 | VPWR | `A&!SLEEP` | 8.999 | 8.999 | -0.0001156 | -0.001 | 1.8 | floor | 0.45 | 5 % | passes |
-| lpflow_isobufsrc_8 | VPWR | `A&SLEEP` | 27.25 | 27.25 | -1.292e-05 | -0.0 | 1.8 | floor | 1.362 | 5 % | passes |
-| lpflow_inputiso0p_1 | VPWR | `!A&!SLEEP` | 2.891 | 2.891 | 8.065e-06 | 0.0 | 1.8 | floor | 0.1445 | 5 % | passes |
-| lpflow_inputiso0p_1 | VPWR | `!A&SLEEP` | 6.834 | 6.834 | 0.0001619 | 0.002 | 1.8 | floor | 0.3417 | 5 % | passes |
-| lpflow_inputiso0p_1 | VPWR | `A&!SLEEP` | 8.433 | 8.434 | 0.0001432 | 0.002 | 1.8 | floor | 0.4217 | 5 % | passes |
-| lpflow_inputiso0p_1 | VPWR | `A&SLEEP` | 6.866 | 6.866 | -3.032e-05 | -0.0 | 1.8 | floor | 0.3433 | 5 % | passes |
-| lpflow_inputiso1n_1 | VPWR | `!A&!SLEEP_B` | 4.364 | 4.364 | -3.392e-06 | -0.0 | 1.8 | floor | 0.2182 | 5 % | passes |
-| lpflow_inputiso1n_1 | VPWR | `!A&SLEEP_B` | 6.939 | 6.939 | -4.004e-06 | -0.0 | 1.8 | floor | 0.3469 | 5 % | passes |
+| lpflow_isobufsrc_8 | VPWR | `A&SLEEP` | 27.25 | 27.25 | -1.292e-05 | -0.000 | 1.8 | floor | 1.362 | 5 % | passes |
+| lpflow_inputiso0p_1 | VPWR | `!A&!SLEEP` | 2.891 | 2.891 | 8.065e-06 | +0.000 | 1.8 | floor | 0.1445 | 5 % | passes |
+| lpflow_inputiso0p_1 | VPWR | `!A&SLEEP` | 6.834 | 6.834 | 0.0001619 | +0.002 | 1.8 | floor | 0.3417 | 5 % | passes |
+| lpflow_inputiso0p_1 | VPWR | `A&!SLEEP` | 8.433 | 8.434 | 0.0001432 | +0.002 | 1.8 | floor | 0.4217 | 5 % | passes |
+| lpflow_inputiso0p_1 | VPWR | `A&SLEEP` | 6.866 | 6.866 | -3.032e-05 | -0.000 | 1.8 | floor | 0.3433 | 5 % | passes |
+| lpflow_inputiso1n_1 | VPWR | `!A&!SLEEP_B` | 4.364 | 4.364 | -3.392e-06 | -0.000 | 1.8 | floor | 0.2182 | 5 % | passes |
+| lpflow_inputiso1n_1 | VPWR | `!A&SLEEP_B` | 6.939 | 6.939 | -4.004e-06 | -0.000 | 1.8 | floor | 0.3469 | 5 % | passes |
 | lpflow_inputiso1n_1 | VPWR | `A&!SLEEP_B` | 4.363 | 4.363 | -9.084e-05 | -0.002 | 1.8 | floor | 0.2182 | 5 % | passes |
-| lpflow_inputiso1n_1 | VPWR | `A&SLEEP_B` | 4.486 | 4.486 | 5.464e-05 | 0.001 | 1.8 | floor | 0.2243 | 5 % | passes |
-| lpflow_inputisolatch_1 | VPWR | `!D&!SLEEP_B&!Q` | 8.244 | 8.244 | -8.818e-06 | -0.0 | 1.8 | floor | 0.4122 | 5 % | passes |
+| lpflow_inputiso1n_1 | VPWR | `A&SLEEP_B` | 4.486 | 4.486 | 5.464e-05 | +0.001 | 1.8 | floor | 0.2243 | 5 % | passes |
+| lpflow_inputisolatch_1 | VPWR | `!D&!SLEEP_B&!Q` | 8.244 | 8.244 | -8.818e-06 | -0.000 | 1.8 | floor | 0.4122 | 5 % | passes |
 | lpflow_inputisolatch_1 | VPWR | `!D&!SLEEP_B&Q` | 7.352 | 7.352 | -6.221e-05 | -0.001 | 1.8 | floor | 0.3676 | 5 % | passes |
 | lpflow_inputisolatch_1 | VPWR | `!D&SLEEP_B` | 8.23 | 8.23 | -0.000393 | -0.005 | 1.8 | floor | 0.4115 | 5 % | passes |
 | lpflow_inputisolatch_1 | VPWR | `D&!SLEEP_B&!Q` | 8.293 | 8.293 | -0.0003886 | -0.005 | 1.8 | floor | 0.4146 | 5 % | passes |
 | lpflow_inputisolatch_1 | VPWR | `D&!SLEEP_B&Q` | 7.351 | 7.351 | -0.0002488 | -0.003 | 1.8 | floor | 0.3676 | 5 % | passes |
 | lpflow_inputisolatch_1 | VPWR | `D&SLEEP_B` | 7.312 | 7.312 | -0.0003038 | -0.004 | 1.8 | floor | 0.3656 | 5 % | passes |
-| lpflow_clkinvkapwr_4 | KAPWR | `!A` | 0.2896 | 0.2896 | 1.757e-06 | 0.001 | 1.8 | floor | 0.01448 | 5 % | passes |
-| lpflow_clkinvkapwr_4 | VPWR | `!A` | -0.0006745 | -0.0004496 | 0.0002248 | 33.333 | 1.8 | floor | 0.0018 | floor | passes |
-| lpflow_clkinvkapwr_4 | KAPWR | `A` | 0.04936 | 0.04936 | 3.818e-08 | 0.0 | 1.8 | floor | 0.002468 | 5 % | passes |
-| lpflow_clkinvkapwr_4 | VPWR | `A` | 16.3 | 16.3 | 7.689e-07 | 0.0 | 1.8 | floor | 0.8149 | 5 % | passes |
+| lpflow_clkinvkapwr_4 | KAPWR | `!A` | 0.2896 | 0.2896 | 1.757e-06 | +0.001 | 1.8 | floor | 0.01448 | 5 % | passes |
+| lpflow_clkinvkapwr_4 | VPWR | `!A` | 0 | -0.0004496 | -0.0004496 | -100.000 | 1.8 | floor | 0.0018 | floor | passes |
+| lpflow_clkinvkapwr_4 | KAPWR | `A` | 0.04936 | 0.04936 | 3.818e-08 | +0.000 | 1.8 | floor | 0.002468 | 5 % | passes |
+| lpflow_clkinvkapwr_4 | VPWR | `A` | 16.3 | 16.3 | 7.689e-07 | +0.000 | 1.8 | floor | 0.8149 | 5 % | passes |
 
 ## Summary
 
 26 of 26 entries pass. The specification's bound was set by its 1 pA floor for 26 of them.
-The worst error against the tighter bound is 0.125 of it, at lpflow_clkinvkapwr_4 VPWR `!A` (0.0002248 pW).
-The largest replay-against-characterisation spread at tt_025C_1v80 is 2.18e-16 A, at lpflow_inputisolatch_1 VPWR `!D&SLEEP_B`.
+The worst error against the tighter bound is 0.25 of it, at lpflow_clkinvkapwr_4 VPWR `!A` (-0.0004496 pW).
+The largest replay-against-characterisation spread at tt_025C_1v80 is 2.5e-16 A, at lpflow_clkinvkapwr_4 VPWR `!A`.

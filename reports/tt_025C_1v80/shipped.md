@@ -31,7 +31,7 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 | lpflow_inputisolatch_1 | `D&!SLEEP_B&!Q` | `D&!SLEEP_B&!Q` | 10.52 | 8.293 | +26.9 | disagrees |
 | lpflow_inputisolatch_1 | `!D&!SLEEP_B&Q` | `!D&!SLEEP_B&Q` | 3.479 | 7.352 | -52.7 | disagrees |
 | lpflow_clkinvkapwr_4 | `A` | `A` | 6.342 | 16.35 | -61.2 | disagrees |
-| lpflow_clkinvkapwr_4 | `!A` | `!A` | 1.895 | 0.2889 | +555.9 | disagrees |
+| lpflow_clkinvkapwr_4 | `!A` | `!A` | 1.895 | 0.2896 | +554.4 | disagrees |
 
 ## Disagreements
 
@@ -58,7 +58,7 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 - lpflow_inputisolatch_1 `D&!SLEEP_B&!Q` (+26.9 %)
 - lpflow_inputisolatch_1 `!D&!SLEEP_B&Q` (-52.7 %)
 - lpflow_clkinvkapwr_4 `A` (-61.2 %)
-- lpflow_clkinvkapwr_4 `!A` (+555.9 %)
+- lpflow_clkinvkapwr_4 `!A` (+554.4 %)
 
 ## Median
 
