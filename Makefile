@@ -4,11 +4,31 @@ SHELL := /bin/bash
 
 export PDK_ROOT ?= /opt/pdk
 KIT ?= sky130_fd_sc_hd
-CORNER ?= tt_025C_1v80
 CELLS ?= cells/first.txt
 BUILD ?= build
 
+# CORNER on the command line narrows every corner goal to that one corner
+CORNERS := tt_025C_1v80 ff_100C_1v95 ss_n40C_1v44
+ifeq ($(origin CORNER),command line)
+override CORNERS := $(CORNER)
+endif
+CORNER ?= tt_025C_1v80
+
 cells := $(shell cat $(CELLS))
+corner_goals := lib jobs replay reports report
+
+.PHONY: all $(corner_goals) corners peer test benchmark clean
+
+all: lib
+
+ifeq ($(words $(CORNERS)),1)
+
+CORNER := $(CORNERS)
+
+ifeq ($(wildcard corners/$(CORNER).tcl),)
+$(error unknown corner "$(CORNER)" (no file corners/$(CORNER).tcl))
+endif
+
 galeak_sources := bin/galeak $(wildcard lib/galeak/*.tcl) decks/leakage.sp corners/$(CORNER).tcl
 tables := $(addprefix $(BUILD)/$(CORNER)/,$(addsuffix /states.csv,$(cells)))
 library := $(BUILD)/lib/$(CORNER)/$(KIT)__$(CORNER)_galeak.lib
@@ -16,15 +36,13 @@ report_folder := $(BUILD)/reports/$(CORNER)
 reports := $(report_folder)/findings.md $(report_folder)/shipped.md $(report_folder)/replay.md \
 	$(report_folder)/consumers.md
 
-.PHONY: all lib jobs replay reports report peer test benchmark clean
-
-all: lib
-
 lib: $(library)
 
 jobs: $(tables)
 
+# a job that runs makes its corner's library stale, so a failed job leaves none
 $(BUILD)/$(CORNER)/%/states.csv: $(galeak_sources)
+	rm -f $(library)
 	bin/galeak characterise $(CORNER) $* -kit $(KIT) -build $(BUILD)
 
 $(library): $(tables) $(CELLS)
@@ -54,6 +72,31 @@ report: $(reports)
 	mkdir -p reports/$(CORNER)
 	cp $(reports) reports/$(CORNER)/
 
+else
+
+# Each corner goal runs once per corner in a make of its own. Under -j they
+# share the job slots, so the 18 jobs of the three corners run side by side.
+# Every goal of a corner waits for that corner's library, so that no two
+# makes build the same job at once.
+define each_corner
+$(1): $(addprefix $(1)@,$(CORNERS))
+$(1)@%: $(if $(filter-out lib jobs,$(1)),lib@%)
+	+$$(MAKE) --no-print-directory CORNER=$$* $(1)
+endef
+$(foreach goal,$(corner_goals),$(eval $(call each_corner,$(goal))))
+
+$(BUILD)/reports/corners.md: lib
+	bin/galeak corners $(CORNERS) -cells $(CELLS) -kit $(KIT) -build $(BUILD) -output $@
+
+corners: $(BUILD)/reports/corners.md
+
+reports: corners
+
+report: corners
+	cp $(BUILD)/reports/corners.md reports/
+
+endif
+
 # CharLib, the peer, takes minutes per cell and is not part of test
 peer:
 	bin/peer $(CORNER) $(CELLS)
@@ -65,7 +108,7 @@ test: lib reports
 	signoff run signoff/galeak.toml
 
 benchmark:
-	tests/benchmark.sh $(CORNER) $(CELLS)
+	tests/benchmark.sh $(CELLS) $(CORNERS)
 
 clean:
 	rm -rf $(BUILD)

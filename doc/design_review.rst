@@ -30,8 +30,8 @@ First review
      - ``tests/cases/transient_op.log`` is such a log, made by running
        lpflow_isobufsrc_8 at tt with abstol 1e-18 (its ``!A&SLEEP`` state
        reads -25.7 nA from VPWR). ``log-1.2`` to ``log-1.4`` fail it and its
-       kin; ``simulation-3.1`` finds no such line in the tt logs. Hot and
-       cold corners: ``galeak:liberty:*/present``.
+       kin; ``simulation-3.1`` to ``3.3`` find no such line in the logs of
+       tt_025C_1v80, ff_100C_1v95 and ss_n40C_1v44.
    * - 2
      - high
      - A current-sum check relative to 1e-6 fails every converged tt job.
@@ -54,15 +54,16 @@ First review
        solve the ``.op`` from its last point.
      - ``replay-6.2``: the four held states of lpflow_inputisolatch_1
        replay within 0.1 pA of the characterisation at tt, with Q at the
-       stored value. The cold corner waits for its library
-       (``galeak:liberty:ss_n40C_1v44/present``).
+       stored value. ``make replay`` passes them at ff_100C_1v95 and
+       ss_n40C_1v44 too (``reports/CORNER/replay.md``).
    * - 5
      - medium
      - Loading the models through ``.lib`` parses every section and takes
        about 10 s.
      - The section's own ``.include`` lines are written into the deck.
-     - ``simulation-4.1`` to ``4.6`` give equal currents at tt. A whole job
-       takes 0.35 to 0.56 s (``make benchmark`` in ``doc/method.rst``).
+     - ``simulation-4.1`` to ``4.18`` give equal currents at the three
+       corners. A whole job
+       takes 1.00 to 1.46 s (``make benchmark`` in ``doc/method.rst``).
    * - 6
      - medium
      - Reordering single fingers of lpflow_isobufsrc_8 opens a path from
@@ -80,19 +81,23 @@ First review
      - A shipped entry disagrees past 5 % with no floor.
      - ``compare-1.5`` at 4.99 and 5.01 % either way, and ``compare-3.4``
        finds clkinvkapwr_4 ``!A`` (1.895 pW shipped, 0.289 pW measured)
-       among the tt disagreements. The cold report waits for the cold
-       library (``plan:compare:cold_corner``).
+       among the tt disagreements. ``compare-3.5`` finds isobufsrc_1
+       ``A&SLEEP`` (0.01887 pW shipped, 0.2612 pW measured) among the
+       disagreements at ss_n40C_1v44.
    * - 8
      - medium
      - At the cold corner the replay's floor decides every entry, so
        planted faults pass there.
-     - Faults are caught at tt, and the replay report marks floor-decided
-       entries.
-     - ``reports/tt_025C_1v80/replay.md`` names the term that set each
-       bound. At tt the 1 pA floor sets the specification's bound of all
-       26 entries, which is why the fixed floor of finding 18 is held
-       too. The three planted faults each fail their own tt entry under
-       ``signoff run``. The cold corner: ``plan:fault:cold_corner``.
+     - The replay holds every entry to the fixed floor of finding 18 as
+       well, the replay report marks the term that set each bound, and the
+       faults run at the cold corner too.
+     - ``reports/CORNER/replay.md`` names the term that set each bound. The
+       1 pA floor sets the specification's bound of all 26 entries at tt
+       and at ss_n40C_1v44. The fixed floor's 5 % term decides 24 of the
+       26 at ss_n40C_1v44, the two others being written as 0. The three
+       planted faults each fail their own entry at tt and, as
+       ``when_swap_cold``, ``pw_as_nw_cold`` and ``doubled_length_cold``,
+       at ss_n40C_1v44 under ``signoff run``.
    * - 9
      - medium
      - The planted-fault table named entries that pass.
@@ -121,7 +126,7 @@ First review
      - low
      - gmin 1e-15 reads the cold corner's per-pin currents high.
      - gmin 1e-18.
-     - ``simulation-2.1`` to ``2.18`` at tt.
+     - ``simulation-2.1`` to ``2.54`` at the three corners.
    * - 13
      - low
      - isobufsrc_1's best state is decided by 0.06 %.
@@ -176,7 +181,10 @@ Both cases held for the plan.
        times the pin's voltage as well.
      - ``log-3.3``, ``log-3.4`` and ``log-3.6``, and the planted fault
        ``absolute_sum_only``, which ``log-3.4`` catches. The replay's
-       fixed floor: ``bound-2.3``. Open: ``plan:fault:cold_corner``.
+       fixed floor: ``bound-2.3``. The planted faults run at
+       ss_n40C_1v44 as well, where each fails its own entry by the 5 %
+       term of the fixed floor: the ``[[fault]]`` entries
+       ``when_swap_cold``, ``pw_as_nw_cold`` and ``doubled_length_cold``.
    * - 2
      - Naming Q in the latch's transparent states makes OpenSTA, which
        multiplies pin probabilities, give each such state a quarter
@@ -215,8 +223,7 @@ Review of the corners and hdll plan
      - One fixed floor of 1e-15 A times the pin's voltage next to the 5 %
        term.
      - The findings' tie bound and the replay use it (``bound-1.1`` to
-       ``1.3``, ``bound-2.3`` and ``bound-2.4``). The hot and cold corners
-       wait for their libraries.
+       ``1.3``, ``bound-2.3`` and ``bound-2.4``) at the three corners.
    * - 19
      - medium
      - The hdll kit Liberty ships no leakage at ss_n40C_1v44.

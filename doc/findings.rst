@@ -14,6 +14,8 @@ findings.md    ``galeak findings CORNER``   worst and best states, entries
                                             written as 0, stack order
 shipped.md     ``galeak compare CORNER``    the kit's entries against galeak's
 peer.md        ``make peer``                the CharLib run and what it wrote
+corners.md     ``galeak corners TT FF SS``  the three corners side by side,
+                                            in ``reports/`` itself
 ============== ============================ ===================================
 
 Both commands take ``-cells``, ``-kit``, ``-build``, ``-library`` (the
@@ -117,6 +119,35 @@ It gives the median of the absolute errors of the matched entries and a
 histogram of the signed errors in decades of their size: under 1 % either
 way, 1 to 10 %, 10 to 100 %, and so on, each bin including its lower edge.
 An error of -100 %, a shipped zero, falls in the lowest bin.
+
+Across corners
+--------------
+
+The reports exist at tt_025C_1v80, ff_100C_1v95 and ss_n40C_1v44. The
+figures below come from ``make report`` at the three corners.
+
+============== ======================== ============== ======================
+corner         shipped entries that     median         stack-order rule:
+               disagree                 absolute error confirmed, tie,
+                                                       contradicted
+============== ======================== ============== ======================
+tt_025C_1v80   22 of 24                 54.7 %         10, 10, 0
+ff_100C_1v95   24 of 24                 2146.7 %       8, 10, 2
+ss_n40C_1v44   22 of 24                 42.2 %         10, 4, 6
+============== ======================== ============== ======================
+
+At ff_100C_1v95 every shipped entry lies above galeak's, by 477 % to
+6320 %. At ss_n40C_1v44 the NMOS stacks of lpflow_inputiso0p_1 and
+lpflow_inputisolatch_1 leak more with the off group next to the rail,
+against the source paper's rule, where at tt the two ends tie.
+
+``reports/corners.md`` compares the corners as the source paper compares
+technologies in its Tables 1 and 2: each cell's ``cell_leakage_power`` at
+the three corners with the ratios ff over tt and tt over ss, the order of
+the cells at each corner, and whether each cell's worst and best states
+stay the same. Six of the twelve worst and best states change between
+the corners, and lpflow_inputisolatch_1's worst states at tt are its best
+at ss.
 
 Peer
 ----

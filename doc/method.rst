@@ -102,9 +102,10 @@ num_threads 1              one core per job
 =========== ============== ===============================================
 
 Tightening gmin, abstol or reltol tenfold moves no power of the largest
-state of any of the six cells by 0.1 % or more, and loading the models
-through ``.lib`` gives the same currents (tests ``simulation-2`` and
-``simulation-4``).
+state of any of the six cells by 0.1 % or more at any of the three
+corners, and loading the models through ``.lib`` gives the same currents
+(tests ``simulation-2`` and ``simulation-4``). A power whose current lies
+under the write floor below is written as 0 and is not held to this.
 
 Current attribution
 -------------------
@@ -237,7 +238,7 @@ there. The fixed floor is a constant, because a floor taken from each
 run's residuals would widen where a solution is worse (design review
 finding 18). A miss of either bound prints a ``miss`` line and the
 command exits 1, so ``make test`` and CI fail.
-``reports/tt_025C_1v80/replay.md`` gives, per entry, the written and
+``reports/CORNER/replay.md`` gives, per entry, the written and
 replayed values, the error, each bound with the term that set it, and
 the result, then the worst error against the tighter bound and the
 largest spread in A.
@@ -247,29 +248,36 @@ Planted faults
 
 Each planted fault is a patch under ``tests/faults/`` and a
 ``[[fault]]`` entry of ``signoff/galeak.toml``. ``signoff run`` applies
-it to a copy, rebuilds the library with ``make lib`` and runs the replay,
-which must print the line named.
+it to a copy, rebuilds the library of one corner with ``make CORNER=X
+lib`` and runs the replay, which must print the line named. Each fault
+runs at tt_025C_1v80 and, with ``_cold`` added to its name, at
+ss_n40C_1v44.
 
-================== ============================= ==========================================
-fault              patched step                  caught on
-================== ============================= ==========================================
-``when_swap``      writer: ``A`` and ``!A``      lpflow_clkinvkapwr_4, VPWR ``A``
-                   change places in every group
+================== ============================= =============================== ===============================
+fault              patched step                  line named at tt_025C_1v80      line named at ss_n40C_1v44
+================== ============================= =============================== ===============================
+``when_swap``      writer: ``A`` and ``!A``      lpflow_clkinvkapwr_4, VPWR      lpflow_clkinvkapwr_4, VPWR
+                   change places in every group  ``A``                           ``A``
                    of lpflow_clkinvkapwr_4
-``pw_as_nw``       writer: values in pW under    every entry not written as 0, so 1 of
-                   the header's 1nW              26 passes; the line named is
-                                                 lpflow_clkinvkapwr_4, KAPWR ``A``
-``doubled_length`` characterisation netlist:     lpflow_isobufsrc_1, VPWR ``!A&!SLEEP``
-                   X5 of lpflow_isobufsrc_1,
+``pw_as_nw``       writer: values in pW under    lpflow_clkinvkapwr_4, KAPWR     lpflow_clkinvkapwr_4, KAPWR
+                   the header's 1nW              ``A``                           ``!A``
+``doubled_length`` characterisation netlist:     lpflow_isobufsrc_1, VPWR        lpflow_isobufsrc_1, VPWR
+                   X5 of lpflow_isobufsrc_1,     ``!A&!SLEEP``                   ``!A&!SLEEP``
                    next to X and gated by the
                    inverted A, at twice its
                    length
-================== ============================= ==========================================
+================== ============================= =============================== ===============================
 
-The VPWR ``!A`` entry of lpflow_clkinvkapwr_4 is written as 0, which
-``pw_as_nw`` leaves unchanged, so it passes. The line that the fault must
-print names the KAPWR ``A`` entry of that cell, 49 fW and the smallest
-entry that the fault moves.
+``pw_as_nw`` moves every entry that is not written as 0. Each line it must
+print names the smallest entry that it moves at that corner: 49 fW at tt
+and 57.6 fW at ss. At tt one entry passes under it (VPWR ``!A`` of
+lpflow_clkinvkapwr_4), at ss two (that entry and KAPWR ``A``). At ss the
+swapped VPWR ``A`` entry of ``when_swap`` reads 0 against 614 fW
+replayed, and ``doubled_length`` writes 34.5 fW for VPWR ``!A&!SLEEP``
+against 116.7 fW replayed. Both errors lie within the specification's
+bound of 1 pA times 1.44 V, and each fails the fixed floor's 5 % term
+(``make CORNER=ss_n40C_1v44 lib`` and ``bin/galeak replay`` on a patched
+copy of the project).
 
 OpenSTA and the state tables
 ----------------------------
@@ -293,21 +301,89 @@ because of its KAPWR groups and its VPWR ``!A`` entry, which is written as
 entry held -0.67 fW. The report lists the difference and gates nothing,
 and the library is not changed to suit one reader.
 
+Corners
+-------
+
+A corner is a file under ``corners/`` that gives its name, the model
+section (``tt``, ``ff`` or ``ss``), VDD and the temperature. The corner
+sets the model section that the deck includes, the voltage of every power
+pin and n-well, the deck's ``.temp`` and the kit Liberty that the header
+and each cell's interface come from. Everything else, the deck, its
+options, the failure rules, the write floor and both replay bounds, is the
+same at every corner.
+
+========================= ======= ====== ===========
+corner                    process VDD    temperature
+========================= ======= ====== ===========
+``tt_025C_1v80``          tt      1.80 V 25 C
+``ff_100C_1v95``          ff      1.95 V 100 C
+``ss_n40C_1v44``          ss      1.44 V -40 C
+========================= ======= ====== ===========
+
+``make`` builds the libraries of the three corners, 18 jobs, and ``make
+CORNER=X`` narrows every goal to one corner. Without ``CORNER`` each goal
+runs once per corner in a make of its own, and under ``make -j`` those
+makes share the job slots. A job that runs first removes its corner's
+library, so a failed job leaves no library at its corner and leaves the
+libraries of the other corners as they were (test ``errors-2.6``). Each
+pg pin's voltage in the kit Liberty's ``voltage_map`` must equal the
+corner's VDD or 0 V, and a corner file that disagrees fails the job
+(``errors-2.5``). An unknown corner fails both ``galeak`` and ``make``
+before any job runs (``errors-1.2``, ``2.3`` and ``2.4``).
+
+The numerics tests run at every corner: tightening gmin, abstol or reltol
+tenfold (``simulation-2``), the fallback lines (``simulation-3``), the
+models through ``.lib`` (``simulation-4``) and the latch's output levels
+(``simulation-5``). The flat deck of lpflow_clkinvkapwr_4
+(``simulation-1``), the two-transistor stack deck (``findings-2.1`` and
+``2.2``), the OpenSTA tests and ``make peer`` run at tt_025C_1v80 only.
+
+At ss_n40C_1v44 every per-pin current is under 1 pA, so the
+specification's replay bound is set by its 1 pA floor for all 26 entries
+and would pass a value wrong by a large factor there (design review
+finding 8). The fixed floor decides instead. Its 5 % term sets the bound of
+24 entries, and its floor the two entries written as 0. The three planted
+faults also run at that corner, where each fails its own entry by the 5 %
+term. ``reports/CORNER/replay.md`` gives the term that set each bound and
+the largest replay-against-characterisation spread of the corner.
+
+``galeak corners`` (``make report``) writes ``reports/corners.md`` from the
+three written libraries. In the way the source paper compares
+technologies in its Tables 1 and 2, it gives each cell's
+``cell_leakage_power`` at the three corners with the ratios ff over tt and
+tt over ss, the order of the cells by it at each corner, and each cell's
+worst and best states at each corner with whether one state stays among
+them at all three. Test ``corners-1.1`` recomputes both ratios of
+lpflow_isobufsrc_1 from the means of the state tables.
+
 Benchmark
 ---------
 
-``make benchmark`` ran each job of the first six cells at tt_025C_1v80 on
-its own, then the whole ``make -j8 lib``, on this 8-core machine. Memory is
-the peak resident size of the largest single process.
+``make benchmark`` ran each job of the six cells at the three corners on
+its own, then the whole ``make -j8 lib`` of the three corners, on this
+8-core machine. Memory is the peak resident size of the largest single
+process. Cells are named without the kit prefix.
 
-========================================= ======== ================
-job                                       wall (s) peak memory (MB)
-========================================= ======== ================
-sky130_fd_sc_hd__lpflow_isobufsrc_1       0.56     42
-sky130_fd_sc_hd__lpflow_isobufsrc_8       0.55     56
-sky130_fd_sc_hd__lpflow_inputiso0p_1      0.49     42
-sky130_fd_sc_hd__lpflow_inputiso1n_1      0.51     43
-sky130_fd_sc_hd__lpflow_inputisolatch_1   0.48     47
-sky130_fd_sc_hd__lpflow_clkinvkapwr_4     0.35     42
-``make -j8 lib``, all six and the library 0.76     56
-========================================= ======== ================
+=============== ========================= ======== ================
+corner          job                       wall (s) peak memory (MB)
+=============== ========================= ======== ================
+tt_025C_1v80    lpflow_isobufsrc_1        1.13     43
+tt_025C_1v80    lpflow_isobufsrc_8        1.41     57
+tt_025C_1v80    lpflow_inputiso0p_1       1.11     43
+tt_025C_1v80    lpflow_inputiso1n_1       1.15     43
+tt_025C_1v80    lpflow_inputisolatch_1    1.35     47
+tt_025C_1v80    lpflow_clkinvkapwr_4      1.17     42
+ff_100C_1v95    lpflow_isobufsrc_1        1.16     43
+ff_100C_1v95    lpflow_isobufsrc_8        1.46     56
+ff_100C_1v95    lpflow_inputiso0p_1       1.10     42
+ff_100C_1v95    lpflow_inputiso1n_1       1.11     43
+ff_100C_1v95    lpflow_inputisolatch_1    1.30     47
+ff_100C_1v95    lpflow_clkinvkapwr_4      1.12     43
+ss_n40C_1v44    lpflow_isobufsrc_1        1.09     43
+ss_n40C_1v44    lpflow_isobufsrc_8        1.42     57
+ss_n40C_1v44    lpflow_inputiso0p_1       1.00     43
+ss_n40C_1v44    lpflow_inputiso1n_1       1.01     43
+ss_n40C_1v44    lpflow_inputisolatch_1    1.24     47
+ss_n40C_1v44    lpflow_clkinvkapwr_4      1.09     43
+all three       make -j8 lib, 18 jobs     4.29     57
+=============== ========================= ======== ================

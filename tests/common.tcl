@@ -47,9 +47,15 @@ proc describe_kit_cell {cell {corner tt_025C_1v80}} {
 
 set first_cells [galeak::kit cells [file join $project_root cells first.txt]]
 
-# run one job into a scratch folder and return its table as a list of row dicts
+# Run one job into a scratch folder and return its table as a list of row
+# dicts. The option corner names its corner, tt_025C_1v80 by default.
 proc run_job {folder cell {options {}}} {
-    set table [galeak::characterise job $::project_root sky130_fd_sc_hd tt_025C_1v80 $cell \
+    set corner tt_025C_1v80
+    if {[dict exists $options corner]} {
+        set corner [dict get $options corner]
+        set options [dict remove $options corner]
+    }
+    set table [galeak::characterise job $::project_root sky130_fd_sc_hd $corner $cell \
         [dict merge [dict create build $folder folder [file join $folder $cell]] $options]]
     return [galeak::writer read_table $table $cell]
 }

@@ -123,4 +123,15 @@ test compare-3.4 {the tt report lists clkinvkapwr_4 !A as a disagreement} -body 
         [regexp -line {^- lpflow_clkinvkapwr_4 `!A` } $text]
 } -result {1 1}
 
+# design review finding 7: the kit's ss value of this entry is 0.01887 pW
+test compare-3.5 {the ss report against the ss kit Liberty lists isobufsrc_1 A&SLEEP as a disagreement} -body {
+    set output [file join $folder ss.md]
+    run_galeak $env(PDK_ROOT) compare ss_n40C_1v44 -output $output \
+        -library [file join $project_root build lib ss_n40C_1v44 sky130_fd_sc_hd__ss_n40C_1v44_galeak.lib]
+    set text [read_text $output]
+    list [regexp {sky130_fd_sc_hd__ss_n40C_1v44\.lib} $text] \
+        [regexp -line {^\| lpflow_isobufsrc_1 \| `A&SLEEP` \| `A&SLEEP` \| 0\.01887 \| 0\.2[0-9]* \| -[0-9.]+ \| disagrees \|$} $text] \
+        [regexp -line {^- lpflow_isobufsrc_1 `A&SLEEP` } $text]
+} -result {1 1 1}
+
 cleanupTests

@@ -30,8 +30,8 @@ test errors-1.1 {an unknown cell fails and names it} -body {
 } -result {1 {galeak: job sky130_fd_sc_hd__nand9_1 at tt_025C_1v80 failed: cell "sky130_fd_sc_hd__nand9_1" is not in /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib}}
 
 test errors-1.2 {an unknown corner fails and names it} -body {
-    run_galeak $env(PDK_ROOT) characterise tt_125C_9v99 sky130_fd_sc_hd__lpflow_isobufsrc_1 -build $folder
-} -match glob -result {1 {galeak: unknown corner "tt_125C_9v99" (no file */corners/tt_125C_9v99.tcl)}}
+    run_galeak $env(PDK_ROOT) characterise nocorner sky130_fd_sc_hd__lpflow_isobufsrc_1 -build $folder
+} -match glob -result {1 {galeak: unknown corner "nocorner" (no file */corners/nocorner.tcl)}}
 
 test errors-1.3 {a wrong kit name fails} -body {
     run_galeak $env(PDK_ROOT) characterise tt_025C_1v80 sky130_fd_sc_hd__lpflow_isobufsrc_1 -kit nokit -build $folder
@@ -66,11 +66,69 @@ test errors-2.2 {a failed job leaves no library, not even an old one} -body {
 
 test errors-2.3 {an unknown corner writes no library} -body {
     set output [file join $folder unknown.lib]
-    list {*}[run_galeak $env(PDK_ROOT) liberty tt_125C_9v99 -cells $cells -build $folder -output $output] [file exists $output]
-} -match glob -result {1 {galeak: unknown corner "tt_125C_9v99"*} 0}
+    list {*}[run_galeak $env(PDK_ROOT) liberty nocorner -cells $cells -build $folder -output $output] [file exists $output]
+} -match glob -result {1 {galeak: unknown corner "nocorner"*} 0}
+
+# make in a copy of the project, with the kit of the test's choice;
+# returns the exit status and the last line of the output
+proc run_make {project pdk args} {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) $pdk
+    set status 0
+    if {[catch {exec make -C $project --no-print-directory {*}$args 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    set ::env(PDK_ROOT) $saved
+    set lines [lsearch -all -inline -not [split [string trim $output] "\n"] {child process exited abnormally}]
+    list $status [lindex $lines end]
+}
+
+# the parts of the project that make lib uses, copied
+proc copy_project {name} {
+    set project [file join $::folder $name]
+    file mkdir $project
+    foreach part {bin lib decks corners Makefile} {
+        file copy [file join $::project_root $part] $project
+    }
+    write_text [file join $project cells.txt] "sky130_fd_sc_hd__lpflow_isobufsrc_1\n"
+    return $project
+}
+
+test errors-2.4 {make at an unknown corner fails before any job and writes no library} -body {
+    set project [copy_project unknown_corner]
+    list {*}[run_make $project $env(PDK_ROOT) CORNER=nocorner CELLS=cells.txt lib] [file exists [file join $project build]]
+} -match glob -result {2 {Makefile:*: *** unknown corner "nocorner" (no file corners/nocorner.tcl).  Stop.} 0}
+
+test errors-2.5 {a corner file whose voltage disagrees with the kit's voltage_map fails the job} -body {
+    set project [copy_project wrong_voltage]
+    write_text [file join $project corners ss_n40C_1v44.tcl] "name ss_n40C_1v44\nprocess ss\nvdd 1.60\ntemp -40\n"
+    set status [catch {exec [info nameofexecutable] [file join $project bin galeak] characterise ss_n40C_1v44 \
+        sky130_fd_sc_hd__lpflow_isobufsrc_1 -build [file join $project build]} output]
+    list $status $output [file exists [file join $project build ss_n40C_1v44 sky130_fd_sc_hd__lpflow_isobufsrc_1 states.csv]]
+} -match glob -result {1 {galeak: job sky130_fd_sc_hd__lpflow_isobufsrc_1 at ss_n40C_1v44 failed: sky130_fd_sc_hd__lpflow_isobufsrc_1: pg_pin VPB is 1.4400000000 V in */sky130_fd_sc_hd__ss_n40C_1v44.lib, the corner sets 1.60 V} 0}
+
+test errors-2.6 {a failed job at one corner leaves no library there and the other corners' libraries as they were} -body {
+    set project [copy_project one_corner_fails]
+    set first [run_make $project $env(PDK_ROOT) -j3 CELLS=cells.txt lib]
+    set libraries {}
+    foreach corner {tt_025C_1v80 ff_100C_1v95 ss_n40C_1v44} {
+        set path [file join $project build lib $corner sky130_fd_sc_hd__${corner}_galeak.lib]
+        dict set libraries $corner [list $path [read_text $path] [file mtime $path]]
+    }
+    # the failure comes from the ss corner file, so make reruns the ss job only
+    after 1100
+    write_text [file join $project corners ss_n40C_1v44.tcl] "name ss_n40C_1v44\nprocess ss\nvdd 1.60\ntemp -40\n"
+    set second [run_make $project $env(PDK_ROOT) -k -j3 CELLS=cells.txt lib]
+    set kept {}
+    dict for {corner item} $libraries {
+        lassign $item path text time
+        lappend kept $corner [expr {[file exists $path] && [read_text $path] eq $text && [file mtime $path] == $time}]
+    }
+    list [lindex $first 0] [lindex $second 0] $kept
+} -result {0 2 {tt_025C_1v80 1 ff_100C_1v95 1 ss_n40C_1v44 0}}
 
 test errors-3.1 {a wrong subcommand prints the usage} -body {
     run_galeak $env(PDK_ROOT) characterize tt_025C_1v80
-} -match glob -result {2 {       galeak replay LIBRARY*}}
+} -match glob -result {2 {       galeak corners CORNER*}}
 
 cleanupTests

@@ -73,6 +73,19 @@ test liberty-3.2 {the kit's Liberty gives the header and a cell's interface} -bo
         [lindex [dict get $header operating_conditions] 0 0] [lindex $latch 1] [galeak::liberty attributes $latch]
 } -result {sky130_fd_sc_hd__tt_025C_1v80 1nW tt_025C_1v80 {IQ IQ_N} {data_in D enable SLEEP_B}}
 
+test liberty-3.3 {each written library's header is that of its own corner's kit Liberty} -body {
+    set result {}
+    foreach corner {tt_025C_1v80 ff_100C_1v95 ss_n40C_1v44} {
+        set kit [galeak::describe header [galeak::liberty read [dict get [galeak::kit paths sky130_fd_sc_hd $corner] liberty] {}]]
+        set written [galeak::describe header [galeak::liberty read \
+            [file join $project_root build lib $corner sky130_fd_sc_hd__${corner}_galeak.lib] {}]]
+        lappend result $corner [expr {[dict get $written name] eq "[dict get $kit name]_galeak"}] \
+            [expr {[dict remove $written name] eq [dict remove $kit name]}] \
+            [dict get $written simple nom_voltage] [dict get $written simple default_operating_conditions]
+    }
+    set result
+} -result {tt_025C_1v80 1 1 1.8000000000 tt_025C_1v80 ff_100C_1v95 1 1 1.9500000000 ff_100C_1v95 ss_n40C_1v44 1 1 1.4400000000 ss_n40C_1v44}
+
 test liberty-4.1 {unit strings scale to SI} -body {
     lmap unit {1nW 1pW 10uW 1W} {format %g [galeak::liberty unit_scale $unit W]}
 } -result {1e-09 1e-12 1e-05 1}

@@ -1,9 +1,12 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set folder [scratch simulation]
+set corner_names {tt_025C_1v80 ff_100C_1v95 ss_n40C_1v44}
 set tables {}
-foreach cell $first_cells {
-    dict set tables $cell [run_job [file join $folder tt] $cell]
+foreach corner $corner_names {
+    foreach cell $first_cells {
+        dict set tables $corner $cell [run_job [file join $folder $corner] $cell [dict create corner $corner]]
+    }
 }
 set model_file [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 
@@ -25,12 +28,12 @@ proc flat_kapwr {} {
 set flat [flat_kapwr]
 
 test simulation-1.1 {clkinvkapwr_4 !A: the KAPWR power equals a flat deck of the same devices within 1 %} -body {
-    set row [row_of [dict get $tables sky130_fd_sc_hd__lpflow_clkinvkapwr_4] !A]
+    set row [row_of [dict get $tables tt_025C_1v80 sky130_fd_sc_hd__lpflow_clkinvkapwr_4] !A]
     expr {[relative [dict get $row P_KAPWR] [dict get $flat P_KAPWR]] < 0.01}
 } -result 1
 
 test simulation-1.2 {clkinvkapwr_4 !A: the VPWR power equals a flat deck of the same devices within 1 %} -body {
-    set row [row_of [dict get $tables sky130_fd_sc_hd__lpflow_clkinvkapwr_4] !A]
+    set row [row_of [dict get $tables tt_025C_1v80 sky130_fd_sc_hd__lpflow_clkinvkapwr_4] !A]
     list [format %.4g [dict get $row P_VPWR]] [format %.4g [dict get $flat P_VPWR]] \
         [expr {[relative [dict get $row P_VPWR] [dict get $flat P_VPWR]] < 0.01}]
 } -match glob -result {* * 1}
@@ -44,13 +47,17 @@ proc largest {rows} {
     return $best
 }
 
-proc moved {cell settings} {
-    set base [largest [dict get $::tables $cell]]
-    set rows [run_job [file join $::folder [join $settings _]] $cell [dict create settings $settings]]
+# The largest relative move of a power written above the floor. A power
+# whose current is under the writer's floor is written as 0 and is not held.
+proc moved {corner cell settings} {
+    set base [largest [dict get $::tables $corner $cell]]
+    set rows [run_job [file join $::folder $corner [join $settings _]] $cell \
+        [dict create corner $corner settings $settings]]
     set row [row_of $rows [dict get $base state]]
+    set vdd [dict get [galeak::kit corner [file join $::project_root corners] $corner] vdd]
     set worst 0.0
     dict for {name value} $base {
-        if {[string match P_* $name]} {
+        if {[string match P_* $name] && abs($value) / $vdd >= $::galeak::writer::floor} {
             set worst [expr {max($worst, [relative $value [dict get $row $name]])}]
         }
     }
@@ -58,55 +65,69 @@ proc moved {cell settings} {
 }
 
 set number 0
-foreach cell $first_cells {
-    foreach settings {{gmin 1e-19} {abstol 1e-17} {reltol 1e-7}} {
-        incr number
-        test simulation-2.$number "$cell: [lindex $settings 0] tenfold tighter moves each power under 0.1 %" -body {
-            set worst [moved $cell $settings]
-            expr {$worst < 0.001 ? "under" : "moved [format %.3g%% [expr {100 * $worst}]]"}
-        } -result under
-    }
-}
-
-test simulation-3.1 {no job log at tt has a fallback line} -body {
-    set found {}
+foreach corner $corner_names {
     foreach cell $first_cells {
-        set text [read_text [file join $folder tt $cell leakage.log]]
-        foreach pattern {{stepping failed} {Transient op} {Timestep too small}} {
-            if {[string first $pattern $text] >= 0} { lappend found "$cell: $pattern" }
+        foreach settings {{gmin 1e-19} {abstol 1e-17} {reltol 1e-7}} {
+            incr number
+            test simulation-2.$number "$cell at $corner: [lindex $settings 0] tenfold tighter moves each power under 0.1 %" -body {
+                set worst [moved $corner $cell $settings]
+                expr {$worst < 0.001 ? "under" : "moved [format %.3g%% [expr {100 * $worst}]]"}
+            } -result under
         }
     }
-    set found
-} -result {}
+}
 
 set number 0
-foreach cell $first_cells {
+foreach corner $corner_names {
     incr number
-    test simulation-4.$number "$cell: the models through .lib give the same currents as the section's includes" -body {
-        set rows [run_job [file join $folder lib] $cell [dict create models [dict create file $model_file \
-            lines [list ".lib $model_file tt"]]]]
-        set worst 0.0
-        foreach row $rows {
-            set base [row_of [dict get $tables $cell] [dict get $row state]]
-            dict for {name value} $row {
-                if {[string match I_* $name] && abs($value) >= 1e-16} {
-                    set worst [expr {max($worst, [relative $value [dict get $base $name]])}]
-                }
+    test simulation-3.$number "no job log at $corner has a fallback line" -body {
+        set found {}
+        foreach cell $first_cells {
+            set text [read_text [file join $folder $corner $cell leakage.log]]
+            foreach pattern {{stepping failed} {Transient op} {Timestep too small}} {
+                if {[string first $pattern $text] >= 0} { lappend found "$cell: $pattern" }
             }
         }
-        expr {$worst < 1e-6 ? "equal" : "differ by [format %.3g $worst]"}
-    } -result equal
+        set found
+    } -result {}
 }
 
-test simulation-5.1 {the latch's six states show their stored values at the output} -body {
-    set result {}
-    foreach row [dict get $tables sky130_fd_sc_hd__lpflow_inputisolatch_1] {
-        set when [dict get $row state]
-        set stored [expr {[string match *&Q $when] || $when eq "D&SLEEP_B"}]
-        lappend result $when [expr {abs([dict get $row V_Q] - 1.8 * $stored) < 0.01}]
+set number 0
+foreach corner $corner_names {
+    set process [dict get [galeak::kit corner [file join $project_root corners] $corner] process]
+    foreach cell $first_cells {
+        incr number
+        test simulation-4.$number "$cell at $corner: every state's currents through .lib equal those through the section's includes" -body {
+            set rows [run_job [file join $folder lib $corner] $cell [dict create corner $corner \
+                models [dict create file $model_file lines [list ".lib $model_file $process"]]]]
+            set worst 0.0
+            foreach row $rows {
+                set base [row_of [dict get $tables $corner $cell] [dict get $row state]]
+                dict for {name value} $row {
+                    if {[string match I_* $name] && abs($value) >= $::galeak::writer::floor} {
+                        set worst [expr {max($worst, [relative $value [dict get $base $name]])}]
+                    }
+                }
+            }
+            expr {$worst < 1e-6 ? "equal" : "differ by [format %.3g $worst]"}
+        } -result equal
     }
-    set result
-} -result {!D&!SLEEP_B&!Q 1 !D&!SLEEP_B&Q 1 !D&SLEEP_B 1 D&!SLEEP_B&!Q 1 D&!SLEEP_B&Q 1 D&SLEEP_B 1}
+}
+
+set number 0
+foreach corner $corner_names {
+    incr number
+    set vdd [dict get [galeak::kit corner [file join $project_root corners] $corner] vdd]
+    test simulation-5.$number "the latch's six states show their stored values at the output at $corner" -body {
+        set result {}
+        foreach row [dict get $tables $corner sky130_fd_sc_hd__lpflow_inputisolatch_1] {
+            set when [dict get $row state]
+            set stored [expr {[string match *&Q $when] || $when eq "D&SLEEP_B"}]
+            lappend result $when [expr {abs([dict get $row V_Q] - $vdd * $stored) < 0.01}]
+        }
+        set result
+    } -result {!D&!SLEEP_B&!Q 1 !D&!SLEEP_B&Q 1 !D&SLEEP_B 1 D&!SLEEP_B&!Q 1 D&!SLEEP_B&Q 1 D&SLEEP_B 1}
+}
 
 # isobufsrc_8 at ff is a job whose BSIM4 model check writes bsim4v5.out
 test simulation-6.1 {a job run from another working directory leaves nothing there outside its build folder} -body {
