@@ -115,8 +115,9 @@ test errors-2.6 {a failed job at one corner leaves no library there and the othe
         set path [file join $project build lib $corner sky130_fd_sc_hd__${corner}_galeak.lib]
         dict set libraries $corner [list $path [read_text $path] [file mtime $path]]
     }
-    # the failure comes from the ss corner file, so make reruns the ss job only
+    # file mtime counts whole seconds, so a rewrite within the same second would go unseen
     after 1100
+    # the failure comes from the ss corner file, so make reruns the ss job only
     write_text [file join $project corners ss_n40C_1v44.tcl] "name ss_n40C_1v44\nprocess ss\nvdd 1.60\ntemp -40\n"
     set second [run_make $project $env(PDK_ROOT) -k -j3 CELLS=cells.txt lib]
     set kept {}

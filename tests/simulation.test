@@ -104,7 +104,7 @@ foreach corner $corner_names {
             foreach row $rows {
                 set base [row_of [dict get $tables $corner $cell] [dict get $row state]]
                 dict for {name value} $row {
-                    if {[string match I_* $name] && abs($value) >= $::galeak::writer::floor} {
+                    if {[string match I_* $name] && abs($value) >= 1e-16} {
                         set worst [expr {max($worst, [relative $value [dict get $base $name]])}]
                     }
                 }
