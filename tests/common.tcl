@@ -72,16 +72,20 @@ proc relative {a b} {
     expr {abs($a - $b) / max(abs($a), abs($b))}
 }
 
-# bin/galeak in a child with the given PDK_ROOT; returns exit status and
+# a command in a child with the given PDK_ROOT; returns exit status and
 # the last line of its output
-proc run_galeak {pdk args} {
+proc run_with_kit {pdk args} {
     set saved $::env(PDK_ROOT)
     set ::env(PDK_ROOT) $pdk
     set status 0
-    if {[catch {exec [info nameofexecutable] [file join $::project_root bin galeak] {*}$args 2>@1} output options]} {
+    if {[catch {exec {*}$args 2>@1} output options]} {
         set status [lindex [dict get $options -errorcode] 2]
     }
     set ::env(PDK_ROOT) $saved
     set lines [lsearch -all -inline -not [split [string trim $output] "\n"] {child process exited abnormally}]
     list $status [lindex $lines end]
+}
+
+proc run_galeak {pdk args} {
+    run_with_kit $pdk [info nameofexecutable] [file join $::project_root bin galeak] {*}$args
 }

@@ -69,18 +69,8 @@ test errors-2.3 {an unknown corner writes no library} -body {
     list {*}[run_galeak $env(PDK_ROOT) liberty nocorner -cells $cells -build $folder -output $output] [file exists $output]
 } -match glob -result {1 {galeak: unknown corner "nocorner"*} 0}
 
-# make in a copy of the project, with the kit of the test's choice;
-# returns the exit status and the last line of the output
 proc run_make {project pdk args} {
-    set saved $::env(PDK_ROOT)
-    set ::env(PDK_ROOT) $pdk
-    set status 0
-    if {[catch {exec make -C $project --no-print-directory {*}$args 2>@1} output options]} {
-        set status [lindex [dict get $options -errorcode] 2]
-    }
-    set ::env(PDK_ROOT) $saved
-    set lines [lsearch -all -inline -not [split [string trim $output] "\n"] {child process exited abnormally}]
-    list $status [lindex $lines end]
+    run_with_kit $pdk make -C $project --no-print-directory {*}$args
 }
 
 # the parts of the project that make lib uses, copied
@@ -102,9 +92,8 @@ test errors-2.4 {make at an unknown corner fails before any job and writes no li
 test errors-2.5 {a corner file whose voltage disagrees with the kit's voltage_map fails the job} -body {
     set project [copy_project wrong_voltage]
     write_text [file join $project corners ss_n40C_1v44.tcl] "name ss_n40C_1v44\nprocess ss\nvdd 1.60\ntemp -40\n"
-    set status [catch {exec [info nameofexecutable] [file join $project bin galeak] characterise ss_n40C_1v44 \
-        sky130_fd_sc_hd__lpflow_isobufsrc_1 -build [file join $project build]} output]
-    list $status $output [file exists [file join $project build ss_n40C_1v44 sky130_fd_sc_hd__lpflow_isobufsrc_1 states.csv]]
+    list {*}[run_with_kit $env(PDK_ROOT) [info nameofexecutable] [file join $project bin galeak] characterise \
+        ss_n40C_1v44 sky130_fd_sc_hd__lpflow_isobufsrc_1 -build [file join $project build]] [file exists [file join $project build ss_n40C_1v44 sky130_fd_sc_hd__lpflow_isobufsrc_1 states.csv]]
 } -match glob -result {1 {galeak: job sky130_fd_sc_hd__lpflow_isobufsrc_1 at ss_n40C_1v44 failed: sky130_fd_sc_hd__lpflow_isobufsrc_1: pg_pin VPB is 1.4400000000 V in */sky130_fd_sc_hd__ss_n40C_1v44.lib, the corner sets 1.60 V} 0}
 
 test errors-2.6 {a failed job at one corner leaves no library there and the other corners' libraries as they were} -body {

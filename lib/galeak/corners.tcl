@@ -54,17 +54,13 @@ proc ::galeak::corners::order {averages} {
     }]
 }
 
-proc ::galeak::corners::Picowatts {value} {
-    return [format %.4g [expr {$value * 1e12}]]
-}
-
 proc ::galeak::corners::Ratio {value} {
     return [format %.1f $value]
 }
 
 proc ::galeak::corners::Names {names {totals {}}} {
     return [join [lmap name $names {
-        expr {[dict exists $totals $name] ? "`$name` [Picowatts [dict get $totals $name]]" : "`$name`"}
+        expr {[dict exists $totals $name] ? "`$name` [::galeak::findings::Picowatts [dict get $totals $name]]" : "`$name`"}
     }] {, }]
 }
 
@@ -89,7 +85,7 @@ proc ::galeak::corners::report {corners cells values command} {
         foreach process {tt ff ss} {
             set average($process) [dict get $values $name($process) $cell average]
         }
-        lappend lines "| [::galeak::findings short_name $cell] | [Picowatts $average(tt)] | [Picowatts $average(ff)] | [Picowatts $average(ss)] | [Ratio [ratio $average(ff) $average(tt)]] | [Ratio [ratio $average(tt) $average(ss)]] |"
+        lappend lines "| [::galeak::findings short_name $cell] | [::galeak::findings::Picowatts $average(tt)] | [::galeak::findings::Picowatts $average(ff)] | [::galeak::findings::Picowatts $average(ss)] | [Ratio [ratio $average(ff) $average(tt)]] | [Ratio [ratio $average(tt) $average(ss)]] |"
     }
     lappend lines "" "The cells from the highest average to the lowest:" ""
     set orders {}
