@@ -34,7 +34,7 @@ tables := $(addprefix $(BUILD)/$(CORNER)/,$(addsuffix /states.csv,$(cells)))
 library := $(BUILD)/lib/$(CORNER)/$(KIT)__$(CORNER)_galeak.lib
 report_folder := $(BUILD)/reports/$(CORNER)
 reports := $(report_folder)/findings.md $(report_folder)/shipped.md $(report_folder)/replay.md \
-	$(report_folder)/consumers.md
+	$(report_folder)/consumers.md $(report_folder)/mechanisms.md
 
 lib: $(library)
 
@@ -51,6 +51,9 @@ $(library): $(tables) $(CELLS)
 # the stack-order runs of findings go to build/CORNER/CELL/reorder
 $(report_folder)/findings.md: $(library) $(galeak_sources)
 	bin/galeak findings $(CORNER) -cells $(CELLS) -kit $(KIT) -build $(BUILD) -library $(library) -output $@
+
+$(report_folder)/mechanisms.md: $(library) $(galeak_sources)
+	bin/galeak mechanisms $(CORNER) -cells $(CELLS) -kit $(KIT) -build $(BUILD) -output $@
 
 $(report_folder)/shipped.md: $(library) $(galeak_sources)
 	bin/galeak compare $(CORNER) -cells $(CELLS) -kit $(KIT) -build $(BUILD) -library $(library) -output $@ \

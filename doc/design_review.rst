@@ -82,7 +82,7 @@ First review
      - ``compare-1.5`` at 4.99 and 5.01 % either way, and ``compare-3.4``
        finds clkinvkapwr_4 ``!A`` (1.895 pW shipped, 0.289 pW measured)
        among the tt disagreements. ``compare-3.5`` finds isobufsrc_1
-       ``A&SLEEP`` (0.01887 pW shipped, 0.2612 pW measured) among the
+       ``A&SLEEP`` (0.01887 pW shipped, 0.261 pW measured) among the
        disagreements at ss_n40C_1v44.
    * - 8
      - medium
@@ -140,9 +140,9 @@ First review
      - Per-pin currents under 1e-15 A, the replay's fixed floor, are
        written as 0.
      - ``writer-1.2`` and ``writer-1.3`` test both signs on each side of
-       the floor. The clkinvkapwr_4 ``!A`` VPWR current measures
-       -3.75e-16 A, the size of the deck's current-sum residual, and is
-       written as 0 (``writer-4.1``). The findings list it.
+       the floor. The clkinvkapwr_4 ``!A`` VPWR current sums to
+       2.1e-22 A over its devices, against -3.75e-16 A by its branch
+       currents, and is written as 0 (``writer-4.1``). The findings list it.
        ``reports/tt_025C_1v80/consumers.md`` shows OpenSTA's total for
        that cell unchanged at 11.51 pW.
    * - 15
@@ -252,3 +252,35 @@ Review of the corners and hdll plan
      - Reject only a stepping failure that no completed DC method follows.
      - Not built (``plan:log:stepping_completed``). Every job of the six
        cells still fails on any stepping failure.
+
+Review of the lpflow family plan
+--------------------------------
+
+Findings 23, 24 and 26 concern the whole lpflow family and are not taken
+up yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run
+   * - 25
+     - medium
+     - On the x16 cells the sources' branch currents carry 4e-15 to 8e-15 A
+       of floating-point error, which changes with the matrix solver and
+       exceeds the replay's fixed floor.
+     - Pin currents are summed from the devices' terminal currents, in the
+       job and, with code of its own, in the replay. Each pin's branch
+       current must agree with its sum within 5 % or 1e-14 A. The default
+       solver, the write floor and the current-sum rule are kept.
+     - ``terminals-1`` and ``terminals-2`` check the signs, ``terminals-3``
+       the hand check on isobufsrc_1, ``terminals-4`` both solvers on
+       clkinvkapwr_16 ``!A`` at ss (KAPWR misses by 9.4e-17 A, listed as
+       ``case:terminals-4.3``), ``terminals-5.1`` the residuals of
+       isobufsrc_16, ``log-5`` the agreement rule, ``replay-9`` and
+       ``replay-10`` the replay's own sums. The planted fault
+       ``gidl_sign`` fails the agreement.

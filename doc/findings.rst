@@ -87,6 +87,36 @@ Exchanging one finger of each position of lpflow_isobufsrc_8 instead of
 whole groups joins VPWR to VGND in both of its one-off states, and step 4
 refuses it (test ``stack-1.7``).
 
+Mechanisms
+----------
+
+``reports/CORNER/mechanisms.md`` splits each state's pin currents by
+mechanism, as the method's Mechanisms section describes. Over all written
+entries of the six cells the power divides as follows (``make report`` at
+each corner).
+
+============== ============ ============= ======== ======================
+corner         subthreshold GIDL and GISL junction impact, gate, on path
+============== ============ ============= ======== ======================
+tt_025C_1v80   4.5 %        93.8 %        1.6 %    0.0 %
+ff_100C_1v95   97.6 %       2.3 %         0.0 %    0.0 %
+ss_n40C_1v44   0.0 %        74.4 %        25.6 %   0.0 %
+============== ============ ============= ======== ======================
+
+At tt and ss most of the leakage of these cells is GIDL of PMOS devices
+that are off, which the n-well supplies. At tt the dominant device of
+every cell is such a PMOS. X0 of lpflow_isobufsrc_1, the PMOS of the A
+inverter, carries 56.7 % of that cell's mean power, and in state
+``A&SLEEP`` its GIDL alone is 2.25 pA of the 2.35 pA drawn through VPB
+(test ``terminals-3``). Only at ff does subthreshold current lead.
+
+The source paper's stack and ordering rule concerns subthreshold current.
+At ss the subthreshold share of every state that contradicts it rounds to
+0.0 %. Reordering moves which internal net sits at VDD, and with it the
+GIDL and junction currents of the devices on that net. At tt the savings
+of lpflow_isobufsrc_1 and lpflow_inputiso1n_1 are also carried mostly by
+GIDL, and the stack-order table gives each run's split.
+
 Shipped comparison
 ------------------
 
@@ -133,13 +163,14 @@ corner         shipped entries that     median         stack-order rule:
 ============== ======================== ============== ======================
 tt_025C_1v80   22 of 24                 54.7 %         10, 10, 0
 ff_100C_1v95   24 of 24                 2146.7 %       8, 10, 2
-ss_n40C_1v44   22 of 24                 42.2 %         10, 4, 6
+ss_n40C_1v44   22 of 24                 42.1 %         10, 4, 6
 ============== ======================== ============== ======================
 
 At ff_100C_1v95 every shipped entry lies above galeak's, by 477 % to
 6320 %. At ss_n40C_1v44 the NMOS stacks of lpflow_inputiso0p_1 and
 lpflow_inputisolatch_1 leak more with the off group next to the rail,
-against the source paper's rule, where at tt the two ends tie.
+against the source paper's rule, where at tt the two ends tie. Those
+states draw no subthreshold current at ss (see Mechanisms).
 
 ``reports/corners.md`` compares the corners as the source paper compares
 technologies in its Tables 1 and 2: each cell's ``cell_leakage_power`` at

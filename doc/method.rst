@@ -107,27 +107,144 @@ corners, and loading the models through ``.lib`` gives the same currents
 (tests ``simulation-2`` and ``simulation-4``). A power whose current lies
 under the write floor below is written as 0 and is not held to this.
 
-Current attribution
--------------------
+Pin currents
+------------
 
-ngspice reports the current into a source's positive node; galeak reverses
-the sign, so a current is positive out of the supply.
+A pin's current is not read from the branch current of its voltage
+source. Those branch currents carry a floating-point error that grows with
+the size of the cell and changes with ngspice's matrix solver, and
+tightening abstol or reltol does not move it. After each ``.op`` the deck
+prints, for every device, twelve quantities of its BSIM4 operating point,
+and the job sums them into the current of each pin through the netlist's
+connections. The kit wraps each model in a subcircuit whose one MOSFET is
+named after the model, so device X5 of instance 0 is
+``@m.x0.x5.msky130_fd_pr__pfet_01v8_hvt``.
+
+============ ============================================================
+quantity     current, in the frame of an NMOS
+============ ============================================================
+``id``       channel, from the drain to the source of the device's mode
+``vds``      not a current: its sign gives the mode, reversed below 0
+``ibd``      drain junction, from the bulk into the drain
+``ibs``      source junction, from the bulk into the source
+``igidl``    GIDL, from the drain into the bulk
+``igisl``    GISL, from the source into the bulk
+``isub``     impact ionisation, from the mode's drain into the bulk
+``igs``      gate to source
+``igd``      gate to drain
+``igb``      gate to bulk
+``igcs``     gate to the mode's source
+``igcd``     gate to the mode's drain
+============ ============================================================
+
+The kit's cards give ``version = 4.5``, so ngspice 45 runs them through its
+BSIM4v5 code. That code computes every current of a PMOS in the frame of
+an NMOS and stamps it times the model's type, so each quantity of a PMOS
+is negated. The directions were read from ngspice's source under
+``src/spicelib/devices``: ``bsim4v5/b4v5ask.c`` returns each quantity times
+the multiplier and nothing more, and the load function in
+``bsim4v5/b4v5ld.c`` sets the channel, junction, GIDL, GISL and substrate
+currents and stamps them into the drain, source, bulk and gate equations.
+``bsim4/b4ld.c``, the newer BSIM4 code, stamps them the same way. GIDL
+and GISL stay on the physical drain and source in either mode, while the
+substrate current and the gate-to-channel currents follow the mode. The
+kit's models set ``igcmod`` and ``igbmod`` to 0, so every gate current is
+0. The tests
+``terminals-1`` check the sums on quantities made up by hand, each of its
+own size, for an NMOS and a PMOS in both modes. ``terminals-2`` runs one
+NMOS and one PMOS with each terminal on its own source in five bias
+states (off with the drain or the source at the far rail, on in both
+directions, and forward-biased junctions) and holds every drain, source
+and bulk current of at least 1e-13 A to its branch current within 0.01 %.
+
+The summed currents are the written values. Each pin's branch current is
+still held to its sum within 5 % of the larger or 1e-14 A, whichever is
+larger, which catches a wrong sign or a device left out (the planted fault
+``gidl_sign``). The default Sparse solver is kept.
+
+The figures that show the branch error were measured again with the
+present deck, each in the run named. Currents are drawn currents,
+positive into the cell.
+
+- lpflow_clkinvkapwr_16 at ``!A`` and ss_n40C_1v44: the VPB branch
+  current is 4.1e-15 A with the default solver and -5.9e-16 A with KLU,
+  while the summed VPB current is 4.9e-22 A under both (``terminals-4``,
+  the job's deck and a copy with ``.options klu``). That job fails its
+  current-sum rule at ``!A``, with the source currents summing to
+  -4.26e-15 A against a largest of 1.6e-13 A.
+- lpflow_clkinvkapwr_4 at ``!A`` and tt_025C_1v80: the VPB branch current
+  is -3.75e-16 A and the summed VPB current is 2.1e-22 A (the job's
+  ``branches.csv`` from ``make lib``).
+- lpflow_isobufsrc_16 at tt_025C_1v80: the branch currents of its worst
+  state sum to 7.7e-15 A with the default solver and to 1.0e-14 A with
+  KLU (``terminals-5.1``).
+
+The sums do not remove every difference between the solvers. On
+lpflow_clkinvkapwr_16 at ``!A`` and ss the KAPWR current passes through
+the channels of PMOS devices that are on, and those channel currents
+depend on node voltages that the two solvers give a little apart: the
+summed KAPWR current is 1.60120e-13 A under Sparse and 1.60025e-13 A under
+KLU, 9.4e-17 A apart (``terminals-4.3``, a listed miss).
+
+Each job writes, beside ``states.csv``:
+
+================= ==========================================================
+file              content
+================= ==========================================================
+``terminals.csv`` each device's twelve quantities in each state
+``branches.csv``  each pin's branch and summed current in each state
+================= ==========================================================
+
+``states.csv`` has one row per state.
 
 ============================ ===== =========================================
-column of ``states.csv``      unit  meaning
+column                       unit  meaning
 ============================ ===== =========================================
 ``state``                          the ``when`` string
-``I_``\ *pg pin*             A     current drawn from each pg pin's source
-``I_inputs``                 A     sum of the input sources' currents
+``I_``\ *pg pin*             A     summed current drawn from each pg pin,
+                                   positive out of the supply
+``I_inputs``                 A     summed current of the input pins
 ``P_``\ *power pin*          W     power charged to each power pin
 ``P_total``                  W     sum of V times I over all pg pins
 ``V_``\ *output*             V     each output's level
 ============================ ===== =========================================
 
 The current into an n-well is charged to the power pin whose
-``related_bias_pin`` it is (VPB to VPWR in these cells). Most of the
-measured leakage is this well current. VNB and the ground pins sit at 0 V
-and carry no power.
+``related_bias_pin`` it is (VPB to VPWR in these cells). VNB and the
+ground pins sit at 0 V and carry no power.
+
+Mechanisms
+----------
+
+``galeak mechanisms CORNER`` (``make reports``) splits each state's pin
+currents by mechanism and writes ``reports/CORNER/mechanisms.md``. Each
+device's current is split into its paths between nets, one per quantity
+above. A pin that draws current is followed through the channels of the
+devices that are on at switch level and split at each net in proportion
+to the currents that leave it, until it reaches a path of another kind. A
+pin that takes current back is followed upstream in the same way. The
+mechanisms are:
+
+================== =========================================================
+mechanism          path
+================== =========================================================
+subthreshold       the channel of a device that is off at switch level
+GIDL and GISL      ``igidl`` and ``igisl``
+junction           ``ibd`` and ``ibs``
+impact ionisation  ``isub``
+gate               the five gate currents, 0 with these models
+on path            current that reaches another pin through devices that
+                   are on, with no path of another kind between
+================== =========================================================
+
+The report gives, over all written entries of the corner, the share of
+each mechanism in the power of the power pins, then each cell's dominant
+device (parallel fingers merged), then every pg pin of every state with
+its summed current and the share of each mechanism, and last each cell's
+largest difference between a branch and a summed current. The stack-order
+table of the findings gives the same split for the drawn and the
+reordered run of each state it compares, because the source paper's stack
+and ordering analysis concerns subthreshold current only.
 
 Failure rules
 -------------
@@ -143,7 +260,10 @@ no state table when any of these holds:
   number;
 - an output is more than 10 % of VDD away from its expected rail;
 - the source currents of a state sum to more than 1e-14 A, or to more than
-  1 % of the state's largest source current.
+  1 % of the state's largest source current;
+- a pin's branch current differs from its summed current by more than 5 %
+  of the larger or 1e-14 A, whichever is larger. Every state that misses
+  is listed with both currents.
 
 The relative term keeps the sum check meaningful where the currents
 themselves are near 1e-14 A, as at the cold corner.
@@ -165,15 +285,12 @@ and isolation attributes, the latch group, and:
 A per-pin current whose magnitude is under 1e-15 A, the replay's fixed
 floor (design review finding 18), is written as 0, and the findings list
 each such entry with the current its job measured. At tt the VPWR current
-of lpflow_clkinvkapwr_4 at ``!A`` is one. It reaches no device but the
-n-well of PMOS devices with no voltage across their junctions. The job
-reads -3.75e-16 A there and the replay -2.5e-16 A, and the state's source
-currents sum to 3.7e-16 A instead of zero. The job's own deck run again
-with abstol at 1e-18 and 1e-20 gave the same VPB current and the same sum,
-so the current lies below what the deck resolves (``make lib`` and ``make
-replay`` at tt_025C_1v80, and those two runs of
-``build/tt_025C_1v80/sky130_fd_sc_hd__lpflow_clkinvkapwr_4/leakage.sp``).
-``cell_leakage_power`` is still the mean of the measured state totals.
+of lpflow_clkinvkapwr_4 at ``!A`` is one. VPWR reaches no device terminal
+in that cell, and its n-well VPB reaches only PMOS devices with no voltage
+across their junctions, so the summed current is 2.1e-22 A. Its branch
+currents read -3.75e-16 A, the floating-point error that the sums avoid
+(``make lib`` at tt_025C_1v80). ``cell_leakage_power`` is still the mean
+of the measured state totals.
 Values have six significant digits. No timing,
 capacitance or internal power is written yet. The library is written to a
 temporary file and renamed, and any missing state table removes the
@@ -279,6 +396,15 @@ bound of 1 pA times 1.44 V, and each fails the fixed floor's 5 % term
 (``make CORNER=ss_n40C_1v44 lib`` and ``bin/galeak replay`` on a patched
 copy of the project).
 
+``gidl_sign`` sums the GIDL current of every device with the wrong sign,
+as if it flowed from the bulk into the drain. No library is built with
+it. Its entry runs the job of lpflow_isobufsrc_1 at tt_025C_1v80, whose
+branch cross-check fails ``A&!SLEEP`` and ``A&SLEEP`` at VPB. The line
+named is that of ``A&SLEEP``, where the branch current is 2.351 pA and the
+wrong sum -2.147 pA. In the ``!A`` states the leaking PMOS is X5,
+whose terminal at 0 V is its netlist source, so its current is GISL,
+which the patch leaves alone.
+
 OpenSTA and the state tables
 ----------------------------
 
@@ -297,7 +423,7 @@ covers at ``cell_leakage_power``, and still adds the weighted value of a
 group at or below zero. lpflow_clkinvkapwr_4 therefore differs there,
 because of its KAPWR groups and its VPWR ``!A`` entry, which is written as
 0 and which OpenSTA treats as it treats a negative value. OpenSTA reads
-11.51 pW for that instance against 6.712 pW by hand, as it did when the
+11.51 pW for that instance against 6.713 pW by hand, as it did when the
 entry held -0.67 fW. The report lists the difference and gates nothing,
 and the library is not changed to suit one reader.
 
@@ -367,23 +493,23 @@ process. Cells are named without the kit prefix.
 =============== ========================= ======== ================
 corner          job                       wall (s) peak memory (MB)
 =============== ========================= ======== ================
-tt_025C_1v80    lpflow_isobufsrc_1        1.13     43
-tt_025C_1v80    lpflow_isobufsrc_8        1.41     57
-tt_025C_1v80    lpflow_inputiso0p_1       1.11     43
-tt_025C_1v80    lpflow_inputiso1n_1       1.15     43
-tt_025C_1v80    lpflow_inputisolatch_1    1.35     47
-tt_025C_1v80    lpflow_clkinvkapwr_4      1.17     42
-ff_100C_1v95    lpflow_isobufsrc_1        1.16     43
-ff_100C_1v95    lpflow_isobufsrc_8        1.46     56
-ff_100C_1v95    lpflow_inputiso0p_1       1.10     42
-ff_100C_1v95    lpflow_inputiso1n_1       1.11     43
-ff_100C_1v95    lpflow_inputisolatch_1    1.30     47
-ff_100C_1v95    lpflow_clkinvkapwr_4      1.12     43
-ss_n40C_1v44    lpflow_isobufsrc_1        1.09     43
-ss_n40C_1v44    lpflow_isobufsrc_8        1.42     57
-ss_n40C_1v44    lpflow_inputiso0p_1       1.00     43
-ss_n40C_1v44    lpflow_inputiso1n_1       1.01     43
-ss_n40C_1v44    lpflow_inputisolatch_1    1.24     47
-ss_n40C_1v44    lpflow_clkinvkapwr_4      1.09     43
-all three       make -j8 lib, 18 jobs     4.29     57
+tt_025C_1v80    lpflow_isobufsrc_1        1.30     43
+tt_025C_1v80    lpflow_isobufsrc_8        1.51     56
+tt_025C_1v80    lpflow_inputiso0p_1       1.17     43
+tt_025C_1v80    lpflow_inputiso1n_1       1.13     43
+tt_025C_1v80    lpflow_inputisolatch_1    1.13     48
+tt_025C_1v80    lpflow_clkinvkapwr_4      1.04     43
+ff_100C_1v95    lpflow_isobufsrc_1        0.91     43
+ff_100C_1v95    lpflow_isobufsrc_8        1.41     56
+ff_100C_1v95    lpflow_inputiso0p_1       1.01     43
+ff_100C_1v95    lpflow_inputiso1n_1       1.13     43
+ff_100C_1v95    lpflow_inputisolatch_1    1.34     47
+ff_100C_1v95    lpflow_clkinvkapwr_4      1.06     43
+ss_n40C_1v44    lpflow_isobufsrc_1        1.13     43
+ss_n40C_1v44    lpflow_isobufsrc_8        1.25     57
+ss_n40C_1v44    lpflow_inputiso0p_1       1.03     43
+ss_n40C_1v44    lpflow_inputiso1n_1       0.93     43
+ss_n40C_1v44    lpflow_inputisolatch_1    1.40     47
+ss_n40C_1v44    lpflow_clkinvkapwr_4      0.93     43
+all three       make -j8 lib, 18 jobs     3.78     57
 =============== ========================= ======== ================

@@ -112,4 +112,78 @@ test log-4.5 {an output at the wrong rail fails} -body {
     check_case levels.log [one_state 0 A 1]
 } -returnCodes error -errorCode {GALEAK LOG LEVEL A v(y_0)} -match glob -result {*from 1.8 V}
 
+test log-5.1 {a branch current 4.7 % under its summed current passes} -body {
+    format %.3g [galeak::log agree A VPB 1.0e-12 1.049e-12 test]
+} -result 4.9e-14
+
+test log-5.2 {a branch current 5.7 % under its summed current fails} -body {
+    galeak::log agree A VPB 1.0e-12 1.06e-12 test
+} -returnCodes error -errorCode {GALEAK LOG AGREE A VPB} -match glob -result {test: state A: VPB draws 1e-12 A by its source and 1.06e-12 A summed over its devices, 6e-14 A apart, more than 5.3e-14 A}
+
+test log-5.3 {a branch current 5.7 % over its summed current fails} -body {
+    galeak::log agree A VPB 1.06e-12 1.0e-12 test
+} -returnCodes error -errorCode {GALEAK LOG AGREE A VPB} -match glob -result {*6e-14 A apart, more than 5.3e-14 A}
+
+test log-5.4 {currents 9e-15 A apart pass under the 1e-14 A term} -body {
+    format %.3g [galeak::log agree A VPWR 2e-15 1.1e-14 test]
+} -result 9e-15
+
+test log-5.5 {currents 1.1e-14 A apart fail in either order} -body {
+    list [catch {galeak::log agree A VPWR 0.0 1.1e-14 test}] [catch {galeak::log agree A VPWR 1.1e-14 0.0 test}]
+} -result {1 1}
+
+test log-5.6 {a garbled current fails the agreement} -body {
+    galeak::log agree A VPWR 1.2.3 1e-12 test
+} -returnCodes error -errorCode {GALEAK LOG VALUE VPWR} -match glob -result {*"1.2.3" is not a finite number}
+
+# the device lines of the isobufsrc_1 job at tt
+proc device_expected {} {
+    set description [describe_kit_cell lpflow_isobufsrc_1]
+    set states [galeak::states enumerate $description]
+    set groups [galeak::characterise groups $description $states [galeak::characterise switch_states $description $states]]
+    return [list $description $groups [galeak::characterise expected $description $groups]]
+}
+
+proc device_check {text} {
+    lassign [device_expected] description groups expected
+    return [galeak::log check [galeak::log parse $text devices.log] $expected 1.8 devices.log]
+}
+
+test log-5.7 {a log with every device line passes and gives each device's quantities} -body {
+    set results [device_check [read_text [file join $cases_folder devices.log]]]
+    dict get [lindex $results 3] devices X0 igidl
+} -result 2.248617355371e-12
+
+test log-5.8 {a log without one device line fails and names it} -body {
+    set text [read_text [file join $cases_folder devices.log]]
+    regsub {\n@m\.x0\.x3\.msky130_fd_pr__nfet_01v8\[ibs\] = [^\n]*} $text {} text
+    device_check $text
+} -returnCodes error -errorCode {GALEAK LOG MISSING {@m.x0.x3.msky130_fd_pr__nfet_01v8\[ibs\]}} -match glob -result {*state !A&!SLEEP: no value for @m.x0.x3.msky130_fd_pr__nfet_01v8\[ibs\]}
+
+test log-5.9 {a log with a garbled device value fails} -body {
+    set text [read_text [file join $cases_folder devices.log]]
+    regsub {(\n@m\.x0\.x0\.msky130_fd_pr__pfet_01v8_hvt\[igidl\] = )[^\n]*} $text {\1-nan} text
+    device_check $text
+} -returnCodes error -errorCode {GALEAK LOG VALUE {@m.x0.x0.msky130_fd_pr__pfet_01v8_hvt\[igidl\]}} -match glob -result {*"-nan", not a finite number}
+
+test log-5.10 {every state whose branch current misses its sum is listed with what it measured} -body {
+    lassign [device_expected] description groups expected
+    set results [galeak::log check [galeak::log parse [read_text [file join $cases_folder devices.log]] devices.log] $expected 1.8 devices.log]
+    set changed {}
+    foreach result $results {
+        if {[dict get $result when] in {!A&SLEEP A&SLEEP}} {
+            dict set result currents i(v_vpb_0) [expr {1.2 * [dict get $result currents i(v_vpb_0)]}]
+        }
+        lappend changed $result
+    }
+    galeak::characterise summed $description $groups $changed devices.log
+} -returnCodes error -errorCode {GALEAK LOG AGREE} -match regexp -result {^devices.log: state !A&SLEEP: VPB draws 1.815e-12 A by its source and 1.513e-12 A summed over its devices, [^\n]*\ndevices.log: state A&SLEEP: VPB draws 2.821e-12 A by its source and 2.351e-12 A summed over its devices, [^\n]*$}
+
+test log-5.11 {the sums of the committed log agree with its branch currents} -body {
+    lassign [device_expected] description groups expected
+    set results [galeak::log check [galeak::log parse [read_text [file join $cases_folder devices.log]] devices.log] $expected 1.8 devices.log]
+    set checked [galeak::characterise summed $description $groups $results devices.log]
+    format %.6g [dict get [lindex $checked 3] drawn VPB]
+} -result 2.35065e-12
+
 cleanupTests

@@ -109,13 +109,17 @@ test replay-3.5 {a voltage_name the voltage_map does not give fails} -body {
     case_cell {{voltage_map ("VPB", 1.8000000000);} {}}
 } -returnCodes error -result {sky130_fd_sc_hd__lpflow_isobufsrc_1: pg_pin VPB has voltage_name "VPB", which the voltage_map does not give}
 
-# a cell dict for the power rules, as library_cell gives it
+# a cell dict for the power rules, as library_cell gives it, with one
+# NMOS per pg pin whose drain alone is on the pin
 set kapwr_cell [dict create name kapwr inputs A outputs {Y {function (!A) power KAPWR}} latch {} supplies {
     KAPWR {type backup_power voltage 1.8 bias {}}
     VPWR {type primary_power voltage 1.8 bias VPB}
     VPB {type nwell voltage 1.8 bias {}}
     VGND {type primary_ground voltage 0 bias VNB}
     VNB {type pwell voltage 0 bias {}}}]
+dict set kapwr_cell devices [lmap pin {KAPWR VPWR VPB VGND VNB} number {1 2 3 4 5} {
+    dict create name X$number drain $pin gate A source n$number bulk n$number model sky130_fd_pr__nfet_01v8 type 1
+}]
 
 test replay-4.1 {the n-well current is charged to the power pin related to it, not to KAPWR} -body {
     set drawn {KAPWR 3e-13 VPWR 1e-13 VPB 2e-12 VGND -2.4e-12 VNB 0}
@@ -123,14 +127,25 @@ test replay-4.1 {the n-well current is charged to the power pin related to it, n
         [format %.4g [galeak::replay entry_power $kapwr_cell KAPWR $drawn]]
 } -result {3.78e-12 5.4e-13}
 
-# printed values of one state of the KAPWR cell, with the given changes
-proc printed {changes} {
-    dict merge {i(v1_a) 0 i(v1_kapwr) -1e-12 i(v1_vpwr) -2e-12 i(v1_vpb) 0 i(v1_vgnd) 3e-12 i(v1_vnb) 0 v(s1_y) 1.8} $changes
+# Printed values of one state of the KAPWR cell, with the given changes.
+# Each pin's device carries the pin's branch current as its channel
+# current unless summed gives another.
+proc printed {changes {summed {}}} {
+    set values [dict merge {i(v1_a) 0 i(v1_kapwr) -1e-12 i(v1_vpwr) -2e-12 i(v1_vpb) 0 i(v1_vgnd) 3e-12 i(v1_vnb) 0 v(s1_y) 1.8} $changes]
+    foreach device [dict get $::kapwr_cell devices] {
+        set pin [dict get $device drain]
+        set id [expr {-[dict get $values i(v1_[string tolower $pin])]}]
+        if {[dict exists $summed $pin]} { set id [dict get $summed $pin] }
+        foreach quantity {id vds ibd ibs igidl igisl isub igs igd igb igcs igcd} value [list $id 0.9 0 0 0 0 0 0 0 0 0 0] {
+            dict set values [galeak::replay vector 1 $device $quantity] $value
+        }
+    }
+    return $values
 }
 
-proc check {changes {level 1}} {
+proc check {changes {level 1} {summed {}}} {
     set state [dict create when !A levels [dict create Y $level]]
-    if {[catch {galeak::replay check_results $::kapwr_cell {A KAPWR VGND VNB VPB VPWR Y} 1 $state [printed $changes]} result]} {
+    if {[catch {galeak::replay check_results $::kapwr_cell {A KAPWR VGND VNB VPB VPWR Y} 1 $state [printed $changes $summed]} result]} {
         return $result
     }
     return pass
@@ -204,6 +219,35 @@ test replay-5.5 {the port order is read from the kit netlist} -body {
     galeak::replay port_order [dict get [galeak::kit paths sky130_fd_sc_hd tt_025C_1v80] spice] sky130_fd_sc_hd__lpflow_isobufsrc_1
 } -result {A SLEEP VGND VNB VPB VPWR X}
 
+set devices_case [file join $cases_folder replay_devices.sp]
+
+test replay-5.6 {the device reader joins continuation lines, skips comments and reads an M line} -body {
+    list [galeak::replay port_order $devices_case replay_cell] \
+        [lmap device [galeak::replay devices $devices_case replay_cell] {
+            dict values $device
+        }]
+} -result {{A SLEEP VGND VNB VPB VPWR X} {{X0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt -1} {X1 X n1 VGND VNB sky130_fd_pr__nfet_01v8 1} {M2 VGND SLEEP X VNB sky130_fd_pr__special_nfet_01v8 1}}}
+
+test replay-5.7 {a device line with three nets fails, naming the line} -body {
+    galeak::replay devices $devices_case replay_three_nets
+} -returnCodes error -match glob -result {*replay_devices.sp: replay_three_nets: "X0 Y A VGND sky130_fd_pr__nfet_01v8 w=420000u l=150000u" is not a device with four nets and a model}
+
+test replay-5.8 {a model that is neither an nfet nor a pfet fails, naming the line} -body {
+    galeak::replay devices $devices_case replay_resistor
+} -returnCodes error -match glob -result {*replay_devices.sp: replay_resistor: "X0 A VGND VNB VPWR sky130_fd_pr__res_generic_po w=480000u l=45000u" has model sky130_fd_pr__res_generic_po, neither an nfet nor a pfet}
+
+test replay-5.9 {a missing subcircuit fails, and so does one without .ends} -body {
+    write_text [file join $folder unended.sp] ".subckt replay_unended A Y\nX0 Y A n1 n2 sky130_fd_pr__nfet_01v8 w=1 l=1\n"
+    list [catch {galeak::replay devices $devices_case replay_nocell} first] [string match {*replay_devices.sp has no subcircuit replay_nocell} $first] \
+        [catch {galeak::replay devices [file join $folder unended.sp] replay_unended} second] [string match {*unended.sp: subcircuit replay_unended has no .ends} $second]
+} -result {1 1 1 1}
+
+test replay-5.10 {the BSIM4 instance of an X line is the model's MOSFET inside it, of an M line the line itself} -body {
+    join [lmap device [galeak::replay devices $devices_case replay_cell] {
+        galeak::replay vector 3 $device igidl
+    }]
+} -result {@m.xs3.x0.msky130_fd_pr__pfet_01v8_hvt[igidl] @m.xs3.x1.msky130_fd_pr__nfet_01v8[igidl] @m.xs3.m2[igidl]}
+
 # the replay of the written library, shared by the tests below
 proc replayed {} {
     if {![info exists ::replay_result]} {
@@ -250,8 +294,31 @@ test replay-6.3 {the entries of design review finding 10 replay within the bound
 test replay-6.4 {the report names each entry, the term that set each bound and the worst error} -body {
     set text [read_text [file join $folder replay.md]]
     list [regexp -line {^\| lpflow_clkinvkapwr_4 \| VPWR \| `A` \| 16\.3 \| 16\.3 \| .* \| 1\.8 \| floor \| 0\.8149 \| 5 % \| passes \|$} $text] \
-        [regexp {The worst error against the tighter bound} $text] [regexp {largest replay-against-characterisation spread at tt_025C_1v80 is \S+ A} $text]
-} -result {1 1 1}
+        [regexp {The worst error against the tighter bound} $text] [regexp {largest replay-against-characterisation spread at tt_025C_1v80 is \S+ A} $text] \
+        [regexp {pg pin's current is summed from the terminal currents of the devices on it, and the branch current of the pin's source is held to that sum} $text] \
+        [regexp -line {^The largest difference between a pin's branch current and the sum of its device currents is \S+ A, at lpflow_\S+ [A-Z]+ `[^`]+`\.$} $text]
+} -result {1 1 1 1 1}
+
+test replay-6.5 {the deck prints every device's twelve quantities in every state, and each entry's power comes from the summed currents} -body {
+    set log [read_text [file join $folder replay tt_025C_1v80 sky130_fd_sc_hd__lpflow_isobufsrc_1 replay.log]]
+    set printed [llength [regexp -all -inline -line {^@m\.xs[1-4]\.x[0-5]\.msky130_fd_pr__[np]fet_01v8(?:_hvt)?\[[a-z]+\] = \S+$} $log]]
+    set agreed 1
+    set powered 1
+    foreach row [dict get [replayed] rows] {
+        dict for {pin branch} [dict get $row branches] {
+            set summed [dict get $row drawn $pin]
+            if {abs($branch - $summed) > max(0.05 * max(abs($branch), abs($summed)), 1e-14)
+                || abs(abs($branch - $summed) - [dict get $row differences $pin]) > 1e-30} {
+                set agreed 0
+            }
+        }
+        if {[dict get $row pin] eq "VPWR"} {
+            set own [expr {1.8 * ([dict get $row drawn VPWR] + [dict get $row drawn VPB])}]
+            if {abs($own - [dict get $row replayed]) > 1e-9 * abs($own)} { set powered 0 }
+        }
+    }
+    list $printed $agreed $powered
+} -result {288 1 1}
 
 # bin/galeak replay on a copy of the case library
 proc replay_case {name map} {
@@ -312,5 +379,84 @@ test replay-8.3 {the error percent against a hand calculation, both senses, and 
 test replay-8.4 {a garbled value in the error percent fails} -body {
     galeak::replay percent 1e-12 abc
 } -returnCodes error -match glob -result {*abc*}
+
+test replay-8.5 {the largest branch-against-sum difference is found over every pin of every row} -body {
+    set first [dict merge [summary_row first 1e-12 1e-12] [dict create differences {VPWR 2e-16 VGND 3e-15 VPB 1e-16}]]
+    set second [dict merge [summary_row second 1e-12 1e-12] [dict create when !A differences {VPWR 2.9e-15 VPB 3.1e-15}]]
+    lmap rows [list [list $first $second] [list $second $first]] {
+        set difference [dict get [galeak::replay summary $rows] difference]
+        list [dict get $difference row cell] [dict get $difference pin] [dict get $difference row when] [dict get $difference current]
+    }
+} -result {{second VPB !A 3.1e-15} {second VPB !A 3.1e-15}}
+
+# One device's terminal currents from hand-made quantities, each a
+# different power of ten so that a wrong sign or terminal shows.
+proc terminals {type vds} {
+    set device [dict create name X1 drain d gate g source s bulk b model model type $type]
+    set values [dict create id 1e5 vds $vds ibd 2e4 ibs 3e3 igidl 400 igisl 50 isub 6 igs 0.7 igd 0.08 igb 0.009 igcs 1e-4 igcd 2e-5]
+    dict map {terminal current} [galeak::replay terminal_currents $device $values] {
+        format %.10g $current
+    }
+}
+
+test replay-9.1 {an NMOS with vds at or above 0: the channel runs from drain to source and isub from the drain} -body {
+    list [terminals 1 0.4] [terminals 1 0]
+} -result {{drain 80405.91998 gate 0.78912 source -102950.7001 bulk 22543.991} {drain 80405.91998 gate 0.78912 source -102950.7001 bulk 22543.991}}
+
+test replay-9.2 {an NMOS with vds below 0: channel, isub, igcs and igcd change sides, the rest stay} -body {
+    terminals 1 -0.4
+} -result {drain -119600.0801 gate 0.78912 source 97055.29998 bulk 22543.991}
+
+test replay-9.3 {a PMOS with vds at or above 0 in the NMOS frame: every current times -1} -body {
+    terminals -1 0.4
+} -result {drain -80405.91998 gate -0.78912 source 102950.7001 bulk -22543.991}
+
+test replay-9.4 {a PMOS with vds below 0 in the NMOS frame} -body {
+    terminals -1 -0.4
+} -result {drain 119600.0801 gate -0.78912 source -97055.29998 bulk -22543.991}
+
+# An off PMOS from VPWR to n1 with its source junction reversed, above an
+# NMOS from n1 to VGND. The currents meet at n1.
+test replay-9.5 {a pin draws the sum over every device terminal on it, and a terminal on an inner node counts for no pin} -body {
+    set cell [dict replace $kapwr_cell devices [list \
+        [dict create name X1 drain VPWR gate A source n1 bulk VPB model sky130_fd_pr__pfet_01v8_hvt type -1] \
+        [dict create name X2 drain n1 gate A source VGND bulk VNB model sky130_fd_pr__nfet_01v8 type 1]]]
+    set values {i(v1_a) 0 i(v1_kapwr) 0 i(v1_vpwr) -1.3e-12 i(v1_vpb) -2e-13 i(v1_vgnd) 1.5e-12 i(v1_vnb) 0 v(s1_y) 1.8}
+    foreach device [dict get $cell devices] quantities {
+        {id 1.3e-12 vds -0.5 ibd 0 ibs -2e-13 igidl 0 igisl 0 isub 0 igs 0 igd 0 igb 0 igcs 0 igcd 0}
+        {id 1.5e-12 vds 1.8 ibd 0 ibs 0 igidl 0 igisl 0 isub 0 igs 0 igd 0 igb 0 igcs 0 igcd 0}
+    } {
+        dict for {quantity value} $quantities {
+            dict set values [galeak::replay vector 1 $device $quantity] $value
+        }
+    }
+    set result [galeak::replay check_results $cell {A KAPWR VGND VNB VPB VPWR Y} 1 [dict create when !A levels {Y 1}] $values]
+    lmap pin {KAPWR VPWR VPB VGND VNB} {format %.4g [dict get $result drawn $pin]}
+} -result {0 1.3e-12 2e-13 -1.5e-12 0}
+
+test replay-10.1 {a pin's branch current and its sum agree just inside 5 % of the larger, and miss just outside, on either side} -body {
+    list [check {} 1 {VPWR 2.105e-12}] [check {} 1 {VPWR 2.106e-12}] [check {} 1 {VPWR 1.901e-12}] [check {} 1 {VPWR 1.899e-12}]
+} -result {pass {kapwr !A: VPWR draws 2e-12 A by its source and 2.106e-12 A summed over its devices, 1.06e-13 A apart, more than 1.05e-13 A} pass {kapwr !A: VPWR draws 2e-12 A by its source and 1.899e-12 A summed over its devices, 1.01e-13 A apart, more than 1e-13 A}}
+
+test replay-10.2 {below the 5 % level, a branch current and its sum agree just inside 1e-14 A and miss just outside} -body {
+    list [check {} 1 {VPB 0.99e-14}] [check {} 1 {VPB 1.01e-14}] [check {} 1 {VPB -0.99e-14}] [check {} 1 {VPB -1.01e-14}]
+} -result {pass {kapwr !A: VPB draws 0 A by its source and 1.01e-14 A summed over its devices, 1.01e-14 A apart, more than 1e-14 A} pass {kapwr !A: VPB draws 0 A by its source and -1.01e-14 A summed over its devices, 1.01e-14 A apart, more than 1e-14 A}}
+
+test replay-10.3 {the result keeps each pin's branch current and its difference from the sum} -body {
+    set result [galeak::replay check_results $kapwr_cell {A KAPWR VGND VNB VPB VPWR Y} 1 \
+        [dict create when !A levels {Y 1}] [printed {} {VPWR 2.05e-12 VGND -2.98e-12}]]
+    lmap key {drawn branches differences} {
+        lmap pin {KAPWR VPWR VGND} {format %.4g [dict get $result $key $pin]}
+    }
+} -result {{1e-12 2.05e-12 -2.98e-12} {1e-12 2e-12 -3e-12} {0 5e-14 2e-14}}
+
+test replay-10.4 {a state whose log lacks one device quantity fails, and so does a non-finite one} -body {
+    set values [printed {}]
+    dict unset values @m.xs1.x3.msky130_fd_pr__nfet_01v8\[igcd\]
+    set state [dict create when !A levels {Y 1}]
+    list [catch {galeak::replay check_results $kapwr_cell {A KAPWR VGND VNB VPB VPWR Y} 1 $state $values} first] $first \
+        [catch {galeak::replay check_results $kapwr_cell {A KAPWR VGND VNB VPB VPWR Y} 1 $state \
+            [dict replace [printed {}] @m.xs1.x2.msky130_fd_pr__nfet_01v8\[ibd\] -inf]} second] $second
+} -result {1 {kapwr !A: the log has no value for @m.xs1.x3.msky130_fd_pr__nfet_01v8[igcd]} 1 {kapwr !A: @m.xs1.x2.msky130_fd_pr__nfet_01v8[ibd] is "-inf", not a finite number}}
 
 cleanupTests

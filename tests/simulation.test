@@ -10,20 +10,33 @@ foreach corner $corner_names {
 }
 set model_file [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 
-# the second deck: the same devices written flat, loaded through .lib
+# The second deck: the same devices written flat, loaded through .lib. Its
+# pin currents are summed from its own devices' operating points, as the
+# job's are.
 proc flat_kapwr {} {
     set deck [string map [list @model_file@ $::model_file] [read_text [file join $::cases_folder clkinvkapwr_4_flat.sp]]]
     set path [file join $::folder flat.sp]
     write_text $path $deck
     set output [run_ngspice $path]
-    foreach name {vkapwr vvpwr vvpb} {
-        if {![regexp -line "^i\\($name\\) = (\\S+)$" $output - value]} {
-            error "flat deck printed no i($name)"
+    set devices {}
+    set measured {}
+    foreach {name drain gate source} {
+        xp0 kapwr a y xp1 y a kapwr xp5 kapwr a y xp7 y a kapwr xp8 y a kapwr xp9 kapwr a y
+        xn2 vgnd a y xn3 y a vgnd xn4 vgnd a y xn6 y a vgnd
+    } {
+        set model [expr {[string index $name 1] eq "p" ? "sky130_fd_pr__pfet_01v8_hvt" : "sky130_fd_pr__nfet_01v8"}]
+        set bulk [expr {[string index $name 1] eq "p" ? "vpb" : "vnb"}]
+        lappend devices [dict create name $name model $model drain $drain gate $gate source $source bulk $bulk]
+        foreach quantity [galeak::terminals quantities] {
+            if {![regexp -line "^@m\\.$name\\.m$model\\\[$quantity\\\] = (\\S+)$" $output - value]} {
+                error "flat deck printed no $quantity of $name"
+            }
+            dict set measured $name $quantity $value
         }
-        dict set currents $name [expr {-$value}]
     }
-    return [dict create P_KAPWR [expr {1.8 * [dict get $currents vkapwr]}] \
-        P_VPWR [expr {1.8 * ([dict get $currents vvpwr] + [dict get $currents vvpb])}]]
+    set currents [galeak::terminals pins $devices $measured {kapwr vpwr vpb}]
+    return [dict create P_KAPWR [expr {1.8 * [dict get $currents kapwr]}] \
+        P_VPWR [expr {1.8 * ([dict get $currents vpwr] + [dict get $currents vpb])}]]
 }
 set flat [flat_kapwr]
 

@@ -1,5 +1,5 @@
 namespace eval ::galeak::characterise {
-    namespace export job describe switch_states groups expected tabulate
+    namespace export job describe switch_states groups expected summed branch_rows terminal_rows tabulate
     namespace ensemble create
 }
 
@@ -153,12 +153,84 @@ proc ::galeak::characterise::expected {description groups} {
             dict for {name level} [dict get $state outputs] {
                 dict set outputs "v([::galeak::deck node_name $name $instance])" $level
             }
+            set devices {}
+            foreach device [dict get $description devices] {
+                foreach quantity [::galeak::terminals quantities] {
+                    dict set devices [dict get $device name] $quantity [::galeak::terminals vector $instance $device $quantity]
+                }
+            }
             lappend expected [dict create instance $instance step $step when [dict get $state when] \
-                currents $currents outputs $outputs]
+                currents $currents outputs $outputs devices $devices]
             incr step
         }
     }
     return $expected
+}
+
+# Each result with the current drawn from every pg pin and input, summed
+# over the device terminals on it, and the branch current of each held
+# against that sum. Every state that fails the agreement is listed.
+proc ::galeak::characterise::summed {description groups results source} {
+    set inputs [::galeak::states inputs $description]
+    set nets {}
+    foreach port [dict get $description ports] {
+        if {[IsPg $description $port] || $port in $inputs} { lappend nets $port }
+    }
+    set checked {}
+    set failures {}
+    set index 0
+    foreach group $groups {
+        lassign $group instance states
+        foreach state $states {
+            set result [lindex $results $index]
+            incr index
+            set drawn [::galeak::terminals pins [dict get $description devices] [dict get $result devices] $nets]
+            set branches {}
+            foreach net $nets {
+                # ngspice gives the current into the source's positive node
+                set branch [expr {-[dict get $result currents "i([::galeak::deck source_name $net $instance])"]}]
+                if {[catch {::galeak::log agree [dict get $result when] $net $branch [dict get $drawn $net] $source} difference details]} {
+                    if {[lrange [dict get $details -errorcode] 0 2] ne {GALEAK LOG AGREE}} {
+                        return -options $details $difference
+                    }
+                    lappend failures $difference
+                    continue
+                }
+                dict set branches $net $branch
+            }
+            lappend checked [dict merge $result [dict create drawn $drawn branches $branches]]
+        }
+    }
+    if {[llength $failures]} {
+        throw {GALEAK LOG AGREE} [join $failures "\n"]
+    }
+    return $checked
+}
+
+# rows of branches.csv: each pin's branch and summed current in every state
+proc ::galeak::characterise::branch_rows {results} {
+    set rows [list {state pin branch summed}]
+    foreach result $results {
+        dict for {pin branch} [dict get $result branches] {
+            lappend rows [list [dict get $result when] $pin [Number $branch] [Number [dict get $result drawn $pin]]]
+        }
+    }
+    return $rows
+}
+
+# rows of terminals.csv: every device's quantities in every state
+proc ::galeak::characterise::terminal_rows {description results} {
+    set rows [list [list state device {*}[::galeak::terminals quantities]]]
+    foreach result $results {
+        foreach device [dict get $description devices] {
+            set row [list [dict get $result when] [dict get $device name]]
+            foreach quantity [::galeak::terminals quantities] {
+                lappend row [dict get $result devices [dict get $device name] $quantity]
+            }
+            lappend rows $row
+        }
+    }
+    return $rows
 }
 
 # rows of states.csv from checked results, in the order of enumeration
@@ -188,15 +260,10 @@ proc ::galeak::characterise::tabulate {description states groups results vdd} {
         foreach state $states {
             set result [lindex $results $index]
             incr index
-            set currents [dict get $result currents]
-            # ngspice gives the current into the source's positive node
-            set drawn {}
-            foreach name $pg_names {
-                dict set drawn $name [expr {-[dict get $currents "i([::galeak::deck source_name $name $instance])"]}]
-            }
+            set drawn [dict get $result drawn]
             set input_current 0.0
             foreach name $inputs {
-                set input_current [expr {$input_current - [dict get $currents "i([::galeak::deck source_name $name $instance])"]}]
+                set input_current [expr {$input_current + [dict get $drawn $name]}]
             }
             set row [list [dict get $state when]]
             foreach name $pg_names {
@@ -266,7 +333,7 @@ proc ::galeak::characterise::job {root kit cornerName cell {options {}}} {
         set folder [dict get $options folder]
     }
     set table [file join $folder states.csv]
-    file delete -force $table
+    file delete -force $table [file join $folder terminals.csv] [file join $folder branches.csv]
     file mkdir $folder
     if {[catch {
         set paths [::galeak::kit paths $kit $cornerName]
@@ -300,15 +367,21 @@ proc ::galeak::characterise::job {root kit cornerName cell {options {}}} {
         close $channel
         set results [::galeak::log check [::galeak::log parse $text $log] \
             [expected $description $groups] [dict get $corner vdd] $log]
+        set results [summed $description $groups $results $log]
         set rows [tabulate $description $states $groups $results [dict get $corner vdd]]
+        set terminals [terminal_rows $description $results]
+        set branches [branch_rows $results]
     } message details]} {
         throw [list GALEAK JOB FAILED $cell $cornerName] "job $cell at $cornerName failed: $message"
     }
-    set text ""
-    foreach row $rows {
-        append text [::csv::join $row] "\n"
+    foreach {path content} [list [file join $folder terminals.csv] $terminals \
+        [file join $folder branches.csv] $branches $table $rows] {
+        set text ""
+        foreach row $content {
+            append text [::csv::join $row] "\n"
+        }
+        WriteFile $path $text
     }
-    WriteFile $table $text
     return $table
 }
 

@@ -94,6 +94,11 @@ proc ::galeak::deck::leakage {template description corner models netlist groups 
                 lappend vectors "v([node_name $output $instance])"
             }
             lappend prints "echo \"galeak state $instance $step [dict get $state when]\"" "print [join $vectors { }]"
+            foreach device [dict get $description devices] {
+                lappend prints "print [join [lmap quantity [::galeak::terminals quantities] {
+                    ::galeak::terminals vector $instance $device $quantity
+                }] { }]"
+            }
         }
         lappend steps op {*}$prints
     }

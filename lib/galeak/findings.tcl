@@ -97,6 +97,8 @@ proc ::galeak::findings::stack_order {root kit cornerName cell options} {
         dict set drawn [dict get $row state] [dict get $row P_total]
     }
     set corner [::galeak::kit corner [file join $root corners] $cornerName]
+    set vdd [dict get $corner vdd]
+    set drawnShares [::galeak::mechanisms power_shares $folder $cell $vdd]
     set description [::galeak::characterise describe $kit $corner $cell]
     set states [::galeak::states enumerate $description]
     set switched [::galeak::characterise switch_states $description $states]
@@ -127,15 +129,17 @@ proc ::galeak::findings::stack_order {root kit cornerName cell options} {
                 foreach row [::galeak::writer read_table $table $cell] {
                     dict set values [dict get $row state] [dict get $row P_total]
                 }
+                set shares [::galeak::mechanisms power_shares $run $cell $vdd]
             }
             foreach when [dict get $positions $off] {
                 set result [dict create chain $number state $when off $off target $target \
-                    drawn [dict get $drawn $when]]
+                    drawn [dict get $drawn $when] drawn_shares [dict get $drawnShares $when]]
                 if {[llength $shorts]} {
                     dict set result refused [join $shorts {, }]
                 } else {
                     set after [dict get $values $when]
                     dict set result reordered $after
+                    dict set result reordered_shares [dict get $shares $when]
                     dict set result saving [expr {[dict get $drawn $when] - $after}]
                 }
                 lappend results $result
@@ -181,6 +185,17 @@ proc ::galeak::findings::Names {names values} {
     set text [join [lmap name $names {string cat `$name` " " [Picowatts [dict get $values $name]]}] {, }]
     if {[llength $names] > 1} { append text " (tie)" }
     return $text
+}
+
+# subthreshold, GIDL, junction and the rest, in percent
+proc ::galeak::findings::Shares {shares} {
+    set rest 0.0
+    foreach name {impact gate path} {
+        if {[dict get $shares $name] ne ""} {
+            set rest [expr {$rest + [dict get $shares $name]}]
+        }
+    }
+    return "[dict get $shares subthreshold] / [dict get $shares gidl] / [dict get $shares junction] / [format %.1f $rest]"
 }
 
 proc ::galeak::findings::Chain {chain} {
@@ -267,14 +282,15 @@ proc ::galeak::findings::report {cornerName cells command} {
     }
     lappend lines "" "## Stack order" ""
     lappend lines "Parallel fingers are merged into groups. A chain is listed from its rail to its top node, each group by its gate net. For each state in which exactly one group of a chain is off, the cell is simulated again with the gate nets of that group and the group at the other end of the chain exchanged, through the same deck, options and failure rules as its job. The saving is the drawn total less the reordered total." ""
-    lappend lines "| cell | chain | state | off group | drawn | reordered | saving | saving % |" "|---|---|---|---|---|---|---|---|"
+    lappend lines "The source paper's stack and ordering analysis concerns subthreshold current only. Each run's total is therefore split by mechanism as in the mechanisms report of the same corner, in percent: subthreshold, GIDL and GISL, junction, and the rest (impact ionisation, gate and on paths)." ""
+    lappend lines "| cell | chain | state | off group | drawn | reordered | saving | saving % | drawn by mechanism | reordered by mechanism |" "|---|---|---|---|---|---|---|---|---|---|"
     set ends {}
     foreach item $cells {
         set cell [short_name [dict get $item cell]]
         set chains [dict get $item stack chains]
         set results [dict get $item stack results]
         if {[llength $chains] == 0} {
-            lappend lines "| $cell | no chain of two or more groups | | | | | | |"
+            lappend lines "| $cell | no chain of two or more groups | | | | | | | | |"
             continue
         }
         foreach result $results {
@@ -283,12 +299,12 @@ proc ::galeak::findings::report {cornerName cells command} {
             set label "[Chain $chain]"
             set first "| $cell | $label | `[dict get $result state]` | [dict get $group gate] |"
             if {[dict exists $result refused]} {
-                lappend lines "$first [Picowatts [dict get $result drawn]] | refused: [dict get $result refused] | | |"
+                lappend lines "$first [Picowatts [dict get $result drawn]] | refused: [dict get $result refused] | | | [Shares [dict get $result drawn_shares]] | |"
                 continue
             }
             set drawn [dict get $result drawn]
             set saving [dict get $result saving]
-            lappend lines "$first [Picowatts $drawn] | [Picowatts [dict get $result reordered]] | [Picowatts $saving] | [Percent [expr {100.0 * $saving / $drawn}]] |"
+            lappend lines "$first [Picowatts $drawn] | [Picowatts [dict get $result reordered]] | [Picowatts $saving] | [Percent [expr {100.0 * $saving / $drawn}]] | [Shares [dict get $result drawn_shares]] | [Shares [dict get $result reordered_shares]] |"
             lappend ends [list $cell $chain $result [tcl::mathfunc::max {*}[dict values [dict get $item voltages]]]]
         }
     }

@@ -1,5 +1,5 @@
 namespace eval ::galeak::log {
-    namespace export parse check finite
+    namespace export parse check finite agree
     namespace ensemble create
     # ngspice prints these and exits 0 with currents that are no DC solution
     variable fallbacks {{stepping failed} {Transient op} {Timestep too small}}
@@ -8,6 +8,9 @@ namespace eval ::galeak::log {
     # The source currents of a state must sum to no more than current_sum,
     # and to no more than sum_fraction of the state's largest source current.
     variable limits {current_sum 1e-14 sum_fraction 0.01 rail_fraction 0.1}
+    # A pin's branch current must agree with the sum of the device currents
+    # on it within pin_fraction of the larger, or within pin_difference.
+    variable agreement {pin_fraction 0.05 pin_difference 1e-14}
 }
 
 proc ::galeak::log::finite {value} {
@@ -91,9 +94,33 @@ proc ::galeak::log::check {blocks expected vdd source {overrides {}}} {
             }
             dict set levels $name $value
         }
-        lappend results [dict create when $when currents $currents levels $levels sum $sum]
+        set devices {}
+        if {[dict exists $state devices]} {
+            dict for {device vectors} [dict get $state devices] {
+                dict for {quantity name} $vectors {
+                    dict set devices $device $quantity [Value $values $name $when $source]
+                }
+            }
+        }
+        lappend results [dict create when $when currents $currents levels $levels sum $sum devices $devices]
     }
     return $results
+}
+
+# the branch current drawn from a pin against the sum of its device currents
+proc ::galeak::log::agree {when pin branch summed source} {
+    variable agreement
+    foreach value [list $branch $summed] {
+        if {![finite $value]} {
+            throw [list GALEAK LOG VALUE $pin] "$source: state $when: $pin current \"$value\" is not a finite number"
+        }
+    }
+    set difference [expr {abs($branch - $summed)}]
+    set limit [expr {max([dict get $agreement pin_fraction] * max(abs($branch), abs($summed)), [dict get $agreement pin_difference])}]
+    if {$difference > $limit} {
+        throw [list GALEAK LOG AGREE $when $pin] "$source: state $when: $pin draws [format %.4g $branch] A by its source and [format %.4g $summed] A summed over its devices, [format %.3g $difference] A apart, more than [format %.3g $limit] A"
+    }
+    return $difference
 }
 
 proc ::galeak::log::Value {values name when source} {

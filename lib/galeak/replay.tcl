@@ -1,12 +1,15 @@
 namespace eval ::galeak::replay {
     namespace export run library_cell parse_when evaluate power_unit states transient_phases \
-        check_log check_results entry_power model_lines port_order read_raw compare_entry \
-        percent summary
+        check_log check_results entry_power model_lines port_order devices vector terminal_currents \
+        read_raw compare_entry percent summary
     namespace ensemble create
     # The replay shares no code with the characterisation below the Liberty
     # reader, so the failure rules and solver settings are restated here.
     variable fallbacks {{stepping failed} {Transient op} {Timestep too small} {Nodeset on non-existent node}}
-    variable limits {current_sum 1e-14 sum_fraction 0.01 rail_fraction 0.1}
+    variable limits {current_sum 1e-14 sum_fraction 0.01 rail_fraction 0.1 agree_fraction 0.05 agree_current 1e-14}
+    # BSIM4 operating-point quantities of each device, as ngspice's
+    # b4v5ask.c names them; each already includes the multiplier m
+    variable quantities {id vds ibd ibs igidl igisl isub igs igd igb igcs igcd}
     variable power_types {primary_power backup_power internal_power}
     # each phase of the write transient: transparent, closed, at the state
     variable phase 5e-9
@@ -350,13 +353,124 @@ proc ::galeak::replay::model_lines {path section} {
     return $lines
 }
 
+# The logical lines of a cell's subcircuit in the kit netlist, its .subckt
+# line first, with comments left out and continuation lines joined.
+proc ::galeak::replay::Subcircuit {path cell} {
+    set text [Read $path NETLIST netlist]
+    set lines {}
+    set inside 0
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*(\*.*)?$} $line]} { continue }
+        if {[regexp {^\s*\+(.*)$} $line - rest]} {
+            if {$inside} { lset lines end "[lindex $lines end] $rest" }
+            continue
+        }
+        if {$inside} {
+            if {[regexp -nocase {^\s*\.ends\M} $line]} {
+                return $lines
+            }
+            lappend lines [string trim $line]
+        } elseif {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line - name] && [string equal -nocase $name $cell]} {
+            set inside 1
+            lappend lines [string trim $line]
+        }
+    }
+    if {$inside} {
+        throw [list GALEAK REPLAY NETLIST $cell] "$path: subcircuit $cell has no .ends"
+    }
+    throw [list GALEAK REPLAY NETLIST $cell] "$path has no subcircuit $cell"
+}
+
 # the port order of a cell from its .subckt line in the kit netlist
 proc ::galeak::replay::port_order {path cell} {
-    set text [Read $path NETLIST netlist]
-    if {![regexp -line -nocase "^\\.subckt\[ \t\]+$cell\[ \t\](.*(?:\n\\+.*)*)" $text - ports]} {
-        throw [list GALEAK REPLAY NETLIST $cell] "$path has no subcircuit $cell"
+    set words [regexp -all -inline {\S+} [lindex [Subcircuit $path $cell] 0]]
+    return [lsearch -all -inline -not -glob [lrange $words 2 end] *=*]
+}
+
+# The cell's devices, each a dict of name, drain, gate, source, bulk,
+# model and type, +1 for an nfet model and -1 for a pfet. The kit gives
+# each device as an X line calling the model's subcircuit.
+proc ::galeak::replay::devices {path cell} {
+    set result {}
+    foreach line [lrange [Subcircuit $path $cell] 1 end] {
+        regsub -all {\s*=\s*} $line = joined
+        set nets {}
+        set settings 0
+        foreach word [regexp -all -inline {\S+} $joined] {
+            if {[string first = $word] >= 0} {
+                incr settings
+            } elseif {$settings} {
+                set nets {}
+                break
+            } else {
+                lappend nets $word
+            }
+        }
+        if {[llength $nets] != 6 || ![regexp -nocase {^[xm]} [lindex $nets 0]]} {
+            throw [list GALEAK REPLAY DEVICE $cell] "$path: $cell: \"$line\" is not a device with four nets and a model"
+        }
+        lassign $nets name drain gate source bulk model
+        if {[string match -nocase *pfet* $model]} {
+            set type -1
+        } elseif {[string match -nocase *nfet* $model]} {
+            set type 1
+        } else {
+            throw [list GALEAK REPLAY DEVICE $cell] "$path: $cell: \"$line\" has model $model, neither an nfet nor a pfet"
+        }
+        lappend result [dict create name $name drain $drain gate $gate source $source bulk $bulk model $model type $type]
     }
-    return [lsearch -all -inline -not -glob [regexp -all -inline {[^\s+]+} $ports] *=*]
+    return $result
+}
+
+# The BSIM4 instance of a device in the instance of a state. An X line
+# calls the kit's subcircuit of the model, whose one MOSFET is the model
+# name with an m in front.
+proc ::galeak::replay::vector {index device quantity} {
+    set name [string tolower [dict get $device name]]
+    if {[string match m* $name]} {
+        return "@m.xs$index.$name\[$quantity\]"
+    }
+    return "@m.xs$index.$name.m[string tolower [dict get $device model]]\[$quantity\]"
+}
+
+# The current into each terminal of a device from its BSIM4 quantities,
+# with the signs of ngspice's BSIM4v5 code, which runs the kit's version
+# 4.5 cards, as read in its source: b4v5ld.c where the currents are
+# stamped and b4v5ask.c where they are asked for. Every current is computed as if the device
+# were an NMOS and stamped times the type, and drain and source swap roles
+# where vds, also in that frame, is negative. The channel current runs
+# from the drain to the source in those roles, ibd and ibs from the bulk
+# into the drain and the source, igidl and igisl from the drain and the
+# source into the bulk, and isub from the drain in its role into the bulk.
+# Gate current leaves the gate, igs to the source, igd to the drain, igb
+# to the bulk, igcs and igcd to the source and the drain in their roles.
+proc ::galeak::replay::terminal_currents {device values} {
+    variable quantities
+    foreach quantity $quantities {
+        if {![dict exists $values $quantity]} {
+            throw [list GALEAK REPLAY MISSING $quantity] "device [dict get $device name] has no $quantity"
+        }
+        set $quantity [dict get $values $quantity]
+    }
+    if {$vds >= 0} {
+        set forward drain
+        set reverse source
+    } else {
+        set forward source
+        set reverse drain
+    }
+    set into {drain 0.0 gate 0.0 source 0.0 bulk 0.0}
+    foreach {terminal current} [list \
+        $forward $id $reverse [expr {-$id}] \
+        bulk [expr {$ibd + $ibs}] drain [expr {-$ibd}] source [expr {-$ibs}] \
+        drain $igidl source $igisl bulk [expr {-($igidl + $igisl)}] \
+        $forward $isub bulk [expr {-$isub}] \
+        gate [expr {$igs + $igd + $igb + $igcs + $igcd}] \
+        source [expr {-$igs}] drain [expr {-$igd}] bulk [expr {-$igb}] \
+        $reverse [expr {-$igcs}] $forward [expr {-$igcd}]] {
+        dict set into $terminal [expr {[dict get $into $terminal] + [dict get $device type] * $current}]
+    }
+    return $into
 }
 
 # the deck's name of a port's node and source in the instance of a state
@@ -480,12 +594,15 @@ proc ::galeak::replay::Printed {text} {
 }
 
 # Apply the failure rules to one state and return the current drawn from
-# each pg pin (positive out of the supply) and each output level.
+# each pg pin (positive out of the supply), summed over the terminals of
+# the devices on it, each pin's branch current and its distance from that
+# sum, and each output level.
 proc ::galeak::replay::check_results {cell ports index state printed} {
     variable limits
+    variable quantities
     set name [dict get $cell name]
     set when [dict get $state when]
-    set drawn {}
+    set branches {}
     set sum 0.0
     set largest 0.0
     foreach port $ports {
@@ -495,7 +612,7 @@ proc ::galeak::replay::check_results {cell ports index state printed} {
         set sum [expr {$sum + $current}]
         set largest [expr {max($largest, abs($current))}]
         if {[dict exists $cell supplies $port]} {
-            dict set drawn $port [expr {-$current}]
+            dict set branches $port [expr {-$current}]
         }
     }
     if {abs($sum) > [dict get $limits current_sum] || abs($sum) > [dict get $limits sum_fraction] * $largest} {
@@ -511,7 +628,32 @@ proc ::galeak::replay::check_results {cell ports index state printed} {
         }
         dict set levels $output $value
     }
-    return [dict create drawn $drawn levels $levels sum $sum]
+    # summed current of each pg pin
+    set drawn [dict map {pin branch} $branches {expr {0.0}}]
+    foreach device [dict get $cell devices] {
+        set values {}
+        foreach quantity $quantities {
+            dict set values $quantity [Finite $printed [vector $index $device $quantity] "$name $when"]
+        }
+        dict for {terminal current} [terminal_currents $device $values] {
+            set net [dict get $device $terminal]
+            if {[dict exists $drawn $net]} {
+                dict set drawn $net [expr {[dict get $drawn $net] + $current}]
+            }
+        }
+    }
+    # branch current against the sum
+    set differences {}
+    dict for {pin branch} $branches {
+        set summed [dict get $drawn $pin]
+        set difference [expr {abs($branch - $summed)}]
+        set limit [expr {max([dict get $limits agree_fraction] * max(abs($branch), abs($summed)), [dict get $limits agree_current])}]
+        if {$difference > $limit} {
+            throw [list GALEAK REPLAY AGREE $name $when $pin] "$name $when: $pin draws [format %.4g $branch] A by its source and [format %.4g $summed] A summed over its devices, [format %.3g $difference] A apart, more than [format %.3g $limit] A"
+        }
+        dict set differences $pin $difference
+    }
+    return [dict create drawn $drawn branches $branches differences $differences levels $levels sum $sum]
 }
 
 proc ::galeak::replay::Finite {printed vector where} {
@@ -550,8 +692,10 @@ proc ::galeak::replay::compare_entry {written replayed voltage} {
 # Replay one cell: a write transient for its held states, then one .op
 # with every state in an instance of its own.
 proc ::galeak::replay::Cell {cell template models netlist process temperature folder} {
+    variable quantities
     file mkdir $folder
     set ports [port_order $netlist [dict get $cell name]]
+    dict set cell devices [devices $netlist [dict get $cell name]]
     set pins [concat [dict get $cell inputs] [dict keys [dict get $cell outputs]] [dict keys [dict get $cell supplies]]]
     if {[lsort $ports] ne [lsort $pins]} {
         throw [list GALEAK REPLAY NETLIST [dict get $cell name]] "[dict get $cell name]: the netlist ports {$ports} are not the library's pins {$pins}"
@@ -613,6 +757,9 @@ proc ::galeak::replay::Cell {cell template models netlist process temperature fo
         foreach output [dict keys [dict get $state levels]] {
             lappend commands "print v([Node $index $output])"
         }
+        foreach device [dict get $cell devices] {
+            lappend commands "print [join [lmap quantity $quantities {vector $index $device $quantity}] { }]"
+        }
     }
     if {[llength $presets] == 0} { set presets [list "* none"] }
     set deck [Render $template [dict merge $common [dict create analysis "one .op of every state" \
@@ -638,7 +785,8 @@ proc ::galeak::replay::Cell {cell template models netlist process temperature fo
         set voltage [dict get $cell supplies $pin voltage]
         lappend rows [dict merge [dict create cell [dict get $cell name] pin $pin when $when \
             kind [dict get $states $when kind] written $value replayed $replayed voltage $voltage \
-            drawn [dict get $results $when drawn] levels [dict get $results $when levels]] \
+            drawn [dict get $results $when drawn] branches [dict get $results $when branches] \
+            differences [dict get $results $when differences] levels [dict get $results $when levels]] \
             [compare_entry $value $replayed $voltage]]
     }
     return $rows
@@ -665,14 +813,23 @@ proc ::galeak::replay::percent {written replayed} {
 }
 
 # The count of rows that pass and of those whose specification bound its
-# floor set, the row of the worst error against the tighter bound, and the
-# row of the largest spread in A.
+# floor set, the row of the worst error against the tighter bound, the
+# row of the largest spread in A, and the row and pin of the largest
+# difference between a branch current and its summed device currents.
 proc ::galeak::replay::summary {rows} {
     set passed 0
     set floor 0
     set worst {}
     set spread {}
+    set difference {}
     foreach row $rows {
+        if {[dict exists $row differences]} {
+            dict for {pin current} [dict get $row differences] {
+                if {$difference eq "" || $current > [dict get $difference current]} {
+                    set difference [dict create current $current row $row pin $pin]
+                }
+            }
+        }
         if {[dict get $row pass]} { incr passed }
         if {[dict get [lindex [dict get $row terms] 0] term] eq "floor"} { incr floor }
         set ratio [expr {abs([dict get $row error]) / [dict get [lindex [dict get $row terms] 1] limit]}]
@@ -684,7 +841,7 @@ proc ::galeak::replay::summary {rows} {
             set spread [dict create current $current row $row]
         }
     }
-    return [dict create passed $passed floor $floor worst $worst spread $spread]
+    return [dict create passed $passed floor $floor worst $worst spread $spread difference $difference]
 }
 
 proc ::galeak::replay::Row {row} {
@@ -708,7 +865,7 @@ proc ::galeak::replay::Short {cell} {
 proc ::galeak::replay::Report {corner relative rows failures command} {
     set lines [list "# Replay at $corner" ""]
     lappend lines "Generated by galeak; do not edit. Remake with `$command`." ""
-    lappend lines "Each `leakage_power` entry of `$relative` is compared with galeak's replay, an ngspice run of its own deck (`decks/replay.sp`) on the kit's netlist, with the pins set from the entry's `when` string. Held latch states are written through the cell by a Gear transient and then solved by an `.op` with every node preset from the transient's last point. Values are in pW, and the error is replayed minus written, in percent of the larger magnitude. Cells are named without the kit prefix `sky130_fd_sc_hd__`." ""
+    lappend lines "Each `leakage_power` entry of `$relative` is compared with galeak's replay, an ngspice run of its own deck (`decks/replay.sp`) on the kit's netlist, with the pins set from the entry's `when` string. Held latch states are written through the cell by a Gear transient and then solved by an `.op` with every node preset from the transient's last point. Each pg pin's current is summed from the terminal currents of the devices on it, and the branch current of the pin's source is held to that sum within 5 % or 1e-14 A, whichever is larger. Values are in pW, and the error is replayed minus written, in percent of the larger magnitude. Cells are named without the kit prefix `sky130_fd_sc_hd__`." ""
     lappend lines "An entry passes when the error is within both bounds. The specification's bound is 5 % or 1 pA times the pin's voltage, whichever is larger. The fixed floor of design review finding 18 holds every entry to 5 % or 1e-15 A times the pin's voltage. Each bound names the term that set it, `5 %` or `floor`. Where the floor set the specification's bound, that entry was decided by the floor alone there." ""
     lappend lines "## Entries" ""
     lappend lines "| cell | pin | when | written | replayed | error | error % | bound | set by | fixed-floor bound | set by | result |"
@@ -726,6 +883,10 @@ proc ::galeak::replay::Report {corner relative rows failures command} {
         lappend lines "The worst error against the tighter bound is [format %.3g [dict get $worst ratio]] of it, at [Short [dict get $row cell]] [dict get $row pin] `[dict get $row when]` ([Picowatts [dict get $row error]] pW)."
         set row [dict get $spread row]
         lappend lines "The largest replay-against-characterisation spread at $corner is [format %.3g [dict get $spread current]] A, at [Short [dict get $row cell]] [dict get $row pin] `[dict get $row when]`."
+    }
+    if {$difference ne ""} {
+        set row [dict get $difference row]
+        lappend lines "The largest difference between a pin's branch current and the sum of its device currents is [format %.3g [dict get $difference current]] A, at [Short [dict get $row cell]] [dict get $difference pin] `[dict get $row when]`."
     }
     foreach failure $failures {
         lappend lines "" "The replay of [Short [lindex $failure 0]] did not run to a result: [lindex $failure 1]"

@@ -2,8 +2,7 @@ namespace eval ::galeak::writer {
     namespace export library read_table value_in_unit pin_currents zeros
     namespace ensemble create
     # A per-pin current under the replay's fixed floor (design review finding
-    # 18) is written as 0. The deck's own current-sum residual reaches a few
-    # 1e-16 A, so such a current is not resolved.
+    # 18) is written as 0, since the replay could not hold it to that floor.
     variable floor 1e-15
 }
 

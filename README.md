@@ -1,6 +1,6 @@
 # galeak
 
-galeak gives reference leakage data for the cells of sky130_fd_sc_hd, starting with the low-power (lpflow) cells. It simulates the supply current of every static input state with ngspice on the kit's own transistor netlists and device models, and writes the results as Liberty `leakage_power` groups (`related_pg_pin`, `when`, `value`) with a `cell_leakage_power` per cell. The first release covers six lpflow cells at tt_025C_1v80, ff_100C_1v95 and ss_n40C_1v44. The method is described in `doc/method.rst`, the findings and the comparison with the kit's shipped Liberty in `doc/findings.rst`.
+galeak gives reference leakage data for the cells of sky130_fd_sc_hd, starting with the low-power (lpflow) cells. It simulates the supply current of every static input state with ngspice on the kit's own transistor netlists and device models, sums each pin's current from the terminal currents of the devices on it, and writes the results as Liberty `leakage_power` groups (`related_pg_pin`, `when`, `value`) with a `cell_leakage_power` per cell. The first release covers six lpflow cells at tt_025C_1v80, ff_100C_1v95 and ss_n40C_1v44. The method is described in `doc/method.rst`, the findings and the comparison with the kit's shipped Liberty in `doc/findings.rst`.
 
 ## Commands
 
@@ -13,7 +13,7 @@ On a fresh machine, each of these two commands does all set-up first: `bin/setup
 
 `make -j` runs the 18 jobs side by side, one ngspice process per cell and corner. `make CORNER=ss_n40C_1v44` narrows every goal to one corner of `corners/`. A failed job leaves no library at its corner and leaves the other corners' libraries as they were. `make benchmark` prints the wall time and peak memory of each job.
 
-`make replay` checks every `leakage_power` entry of each written library against ngspice runs of the replay's own deck, within 5 % or 1 pA times the pin's voltage and within 5 % or 1e-15 A times that voltage. Any miss fails it, and `make test` runs it. `make report` rebuilds the findings (worst and best states, stack-order savings), the comparison with the kit's shipped Liberty, the replay and the comparison of OpenSTA's `report_power` with the state tables, and copies them to `reports/CORNER/`, with `reports/corners.md`, which sets the three corners side by side. `make peer` installs CharLib 1.0.0 from PyPI into `build/peer/` and runs it on the six cells. It takes minutes per cell and is not part of `make test`.
+`make replay` checks every `leakage_power` entry of each written library against ngspice runs of the replay's own deck, within 5 % or 1 pA times the pin's voltage and within 5 % or 1e-15 A times that voltage. Any miss fails it, and `make test` runs it. `make report` rebuilds the findings (worst and best states, stack-order savings), each state's leakage by mechanism (subthreshold, GIDL and GISL, junction, gate), the comparison with the kit's shipped Liberty, the replay and the comparison of OpenSTA's `report_power` with the state tables, and copies them to `reports/CORNER/`, with `reports/corners.md`, which sets the three corners side by side. `make peer` installs CharLib 1.0.0 from PyPI into `build/peer/` and runs it on the six cells. It takes minutes per cell and is not part of `make test`.
 
 The named peer, CharLib, is not served with leakage: its served release 1.0.0 has no leakage code, and with the served PySpice binding it stopped on each of the six cells before writing anything (`reports/tt_025C_1v80/peer.md`). The kit's shipped Liberty is therefore the only outside reference galeak compares with, and the leakage peer stays open in `signoff/pending`.
 
@@ -38,13 +38,13 @@ The named peer, CharLib, is not served with leakage: its served release 1.0.0 ha
 
 | path | holds |
 |---|---|
-| `bin/galeak` | the command: `describe`, `characterise`, `liberty`, `findings`, `compare`, `replay`, `consumers`, `corners` |
+| `bin/galeak` | the command: `describe`, `characterise`, `liberty`, `findings`, `mechanisms`, `compare`, `replay`, `consumers`, `corners` |
 | `bin/peer` | the CharLib peer run behind `make peer` |
 | `lib/galeak/` | the Tcl package, one file per step |
 | `decks/` | the leakage deck and the replay deck templates |
 | `corners/`, `cells/` | corner definitions and cell lists |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `samples/` | the written libraries of the three corners, compared with each fresh build |
-| `reports/` | the committed findings, shipped comparison, replay, consumer and peer reports, per corner, and the comparison of the corners |
+| `reports/` | the committed findings, mechanisms, shipped comparison, replay, consumer and peer reports, per corner, and the comparison of the corners |
 | `tests/` | tcltest suites, `cases/` (inputs written here), `faults/` (planted faults) |
 | `doc/` | the reference manual |

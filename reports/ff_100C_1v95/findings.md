@@ -30,35 +30,37 @@ A per-pin current whose magnitude is under 1e-15 A, the replay's fixed floor, is
 
 | cell | pin | state | measured current (A) |
 |---|---|---|---|
-| lpflow_clkinvkapwr_4 | VPWR | `!A` | -3.47e-17 |
+| lpflow_clkinvkapwr_4 | VPWR | `!A` | 8.62e-20 |
 
 ## Stack order
 
 Parallel fingers are merged into groups. A chain is listed from its rail to its top node, each group by its gate net. For each state in which exactly one group of a chain is off, the cell is simulated again with the gate nets of that group and the group at the other end of the chain exchanged, through the same deck, options and failure rules as its job. The saving is the drawn total less the reordered total.
 
-| cell | chain | state | off group | drawn | reordered | saving | saving % |
-|---|---|---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `A&SLEEP` | SLEEP | 365.4 | 566.6 | -201.1 | -55.0 |
-| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `!A&!SLEEP` | a_74_47# | 525.6 | 324.4 | 201.1 | 38.3 |
-| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `!A&!SLEEP` | a_123_297# | 2346 | 3955 | -1609 | -68.6 |
-| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `A&SLEEP` | SLEEP | 4755 | 3146 | 1609 | 33.8 |
-| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `!A&!SLEEP` | A | 564.6 | 575.6 | -10.99 | -1.9 |
-| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `A&SLEEP` | a_27_413# | 616.6 | 605.6 | 10.99 | 1.8 |
-| lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `A&SLEEP_B` | A | 234.3 | 257.2 | -22.92 | -9.8 |
-| lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `!A&!SLEEP_B` | a_27_53# | 216.2 | 193.3 | 22.92 | 10.6 |
-| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&!SLEEP_B&Q` | a_629_21# | 532.2 | 555.1 | -22.91 | -4.3 |
-| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `D&!SLEEP_B&Q` | a_629_21# | 468.2 | 491.1 | -22.91 | -4.9 |
-| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&SLEEP_B` | a_193_47# | 1233 | 1233 | -1.69e-06 | 0.0 |
-| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `!D&!SLEEP_B&!Q` | a_629_21# | 1376 | 1430 | -53.32 | -3.9 |
-| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&!SLEEP_B&!Q` | a_629_21# | 1623 | 1676 | -53.32 | -3.3 |
-| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&SLEEP_B` | a_27_47# | 559.9 | 559.9 | 0 | 0.0 |
-| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `D&SLEEP_B` | D | 559.9 | 489 | 70.9 | 12.7 |
-| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&!Q` | a_27_47# | 1376 | 1376 | -0.0001302 | 0.0 |
-| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&Q` | a_27_47# | 532.2 | 603.1 | -70.9 | -13.3 |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `!D&SLEEP_B` | D | 1233 | 1442 | -209.1 | -17.0 |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&!Q` | a_193_47# | 1623 | 1414 | 209.1 | 12.9 |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&Q` | a_193_47# | 468.2 | 468.2 | 1.691e-05 | 0.0 |
-| lpflow_clkinvkapwr_4 | no chain of two or more groups | | | | | | |
+The source paper's stack and ordering analysis concerns subthreshold current only. Each run's total is therefore split by mechanism as in the mechanisms report of the same corner, in percent: subthreshold, GIDL and GISL, junction, and the rest (impact ionisation, gate and on paths).
+
+| cell | chain | state | off group | drawn | reordered | saving | saving % | drawn by mechanism | reordered by mechanism |
+|---|---|---|---|---|---|---|---|---|---|
+| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `A&SLEEP` | SLEEP | 365.4 | 566.6 | -201.1 | -55.0 | 97.2 / 2.8 / 0.0 / 0.0 | 96.6 / 3.4 / 0.0 / 0.0 |
+| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `!A&!SLEEP` | a_74_47# | 525.6 | 324.4 | 201.1 | 38.3 | 98.1 / 1.9 / 0.0 / 0.0 | 99.7 / 0.3 / 0.0 / 0.0 |
+| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `!A&!SLEEP` | a_123_297# | 2346 | 3955 | -1609 | -68.6 | 99.7 / 0.3 / 0.0 / 0.0 | 98.0 / 2.0 / 0.0 / 0.0 |
+| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `A&SLEEP` | SLEEP | 4755 | 3146 | 1609 | 33.8 | 97.9 / 2.1 / 0.0 / 0.0 | 99.1 / 0.9 / 0.0 / 0.0 |
+| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `!A&!SLEEP` | A | 564.6 | 575.6 | -10.99 | -1.9 | 98.2 / 1.7 / 0.0 / 0.0 | 98.3 / 1.7 / 0.0 / 0.0 |
+| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `A&SLEEP` | a_27_413# | 616.6 | 605.6 | 10.99 | 1.8 | 96.9 / 3.1 / 0.0 / 0.0 | 96.8 / 3.2 / 0.0 / 0.0 |
+| lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `A&SLEEP_B` | A | 234.3 | 257.2 | -22.92 | -9.8 | 95.5 / 4.5 / 0.0 / 0.0 | 92.8 / 7.2 / 0.0 / 0.0 |
+| lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `!A&!SLEEP_B` | a_27_53# | 216.2 | 193.3 | 22.92 | 10.6 | 95.7 / 4.3 / 0.0 / 0.0 | 99.3 / 0.6 / 0.1 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&!SLEEP_B&Q` | a_629_21# | 532.2 | 555.1 | -22.92 | -4.3 | 97.1 / 2.9 / 0.0 / 0.0 | 95.8 / 4.2 / 0.0 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `D&!SLEEP_B&Q` | a_629_21# | 468.2 | 491.1 | -22.92 | -4.9 | 96.7 / 3.3 / 0.0 / 0.0 | 95.2 / 4.8 / 0.0 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&SLEEP_B` | a_193_47# | 1233 | 1233 | -9.1e-07 | 0.0 | 98.0 / 2.0 / 0.0 / 0.0 | 98.0 / 2.0 / 0.0 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `!D&!SLEEP_B&!Q` | a_629_21# | 1376 | 1430 | -53.32 | -3.9 | 98.2 / 1.8 / 0.0 / 0.0 | 98.2 / 1.7 / 0.0 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&!SLEEP_B&!Q` | a_629_21# | 1623 | 1676 | -53.32 | -3.3 | 98.4 / 1.5 / 0.0 / 0.0 | 98.5 / 1.5 / 0.0 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&SLEEP_B` | a_27_47# | 559.9 | 559.9 | 1.55e-07 | 0.0 | 97.3 / 2.7 / 0.0 / 0.0 | 97.3 / 2.7 / 0.0 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `D&SLEEP_B` | D | 559.9 | 489 | 70.9 | 12.7 | 97.3 / 2.7 / 0.0 / 0.0 | 95.2 / 4.8 / 0.0 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&!Q` | a_27_47# | 1376 | 1376 | 0.0001182 | 0.0 | 98.2 / 1.8 / 0.0 / 0.0 | 98.2 / 1.8 / 0.0 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&Q` | a_27_47# | 532.2 | 603.1 | -70.9 | -13.3 | 97.1 / 2.9 / 0.0 / 0.0 | 98.8 / 1.1 / 0.0 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `!D&SLEEP_B` | D | 1233 | 1442 | -209.1 | -17.0 | 98.0 / 2.0 / 0.0 / 0.0 | 98.3 / 1.7 / 0.0 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&!Q` | a_193_47# | 1623 | 1414 | 209.1 | 12.9 | 98.4 / 1.5 / 0.0 / 0.0 | 98.2 / 1.7 / 0.0 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&Q` | a_193_47# | 468.2 | 468.2 | 8.17e-07 | 0.0 | 96.7 / 3.3 / 0.0 / 0.0 | 96.7 / 3.3 / 0.0 / 0.0 |
+| lpflow_clkinvkapwr_4 | no chain of two or more groups | | | | | | | | |
 
 ### Which end leaks more
 

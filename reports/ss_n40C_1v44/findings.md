@@ -10,16 +10,16 @@ States whose values lie within the replay bound of each other (5 % of the larger
 
 | cell | pin | worst | best |
 |---|---|---|---|
-| lpflow_isobufsrc_1 | total | `A&SLEEP` 0.2612 | `!A&!SLEEP` 0.1167, `!A&SLEEP` 0.1167 (tie) |
-| lpflow_isobufsrc_1 | VPWR | `A&SLEEP` 0.2612 | `!A&!SLEEP` 0.1167, `!A&SLEEP` 0.1167 (tie) |
-| lpflow_isobufsrc_8 | total | `A&SLEEP` 1.023 | `!A&!SLEEP` 0.3743 |
-| lpflow_isobufsrc_8 | VPWR | `A&SLEEP` 1.023 | `!A&!SLEEP` 0.3743 |
-| lpflow_inputiso0p_1 | total | `A&!SLEEP` 0.4645 | `!A&!SLEEP` 0.1598 |
-| lpflow_inputiso0p_1 | VPWR | `A&!SLEEP` 0.4645 | `!A&!SLEEP` 0.1598 |
-| lpflow_inputiso1n_1 | total | `!A&SLEEP_B` 0.3489 | `A&!SLEEP_B` 0.2466, `!A&!SLEEP_B` 0.2466 (tie) |
-| lpflow_inputiso1n_1 | VPWR | `!A&SLEEP_B` 0.3489 | `A&!SLEEP_B` 0.2466, `!A&!SLEEP_B` 0.2466 (tie) |
-| lpflow_inputisolatch_1 | total | `D&!SLEEP_B&Q` 0.4597, `D&SLEEP_B` 0.4596, `!D&!SLEEP_B&Q` 0.4594 (tie) | `!D&!SLEEP_B&!Q` 0.4316, `D&!SLEEP_B&!Q` 0.4316, `!D&SLEEP_B` 0.4317 (tie) |
-| lpflow_inputisolatch_1 | VPWR | `D&!SLEEP_B&Q` 0.4597, `D&SLEEP_B` 0.4596, `!D&!SLEEP_B&Q` 0.4594 (tie) | `!D&!SLEEP_B&!Q` 0.4316, `D&!SLEEP_B&!Q` 0.4316, `!D&SLEEP_B` 0.4317 (tie) |
+| lpflow_isobufsrc_1 | total | `A&SLEEP` 0.261 | `!A&!SLEEP` 0.1167, `!A&SLEEP` 0.1167 (tie) |
+| lpflow_isobufsrc_1 | VPWR | `A&SLEEP` 0.261 | `!A&!SLEEP` 0.1167, `!A&SLEEP` 0.1167 (tie) |
+| lpflow_isobufsrc_8 | total | `A&SLEEP` 1.023 | `!A&!SLEEP` 0.3747 |
+| lpflow_isobufsrc_8 | VPWR | `A&SLEEP` 1.023 | `!A&!SLEEP` 0.3747 |
+| lpflow_inputiso0p_1 | total | `A&!SLEEP` 0.4645 | `!A&!SLEEP` 0.1599 |
+| lpflow_inputiso0p_1 | VPWR | `A&!SLEEP` 0.4645 | `!A&!SLEEP` 0.1599 |
+| lpflow_inputiso1n_1 | total | `!A&SLEEP_B` 0.349 | `A&!SLEEP_B` 0.2467, `!A&!SLEEP_B` 0.2467 (tie) |
+| lpflow_inputiso1n_1 | VPWR | `!A&SLEEP_B` 0.349 | `A&!SLEEP_B` 0.2467, `!A&!SLEEP_B` 0.2467 (tie) |
+| lpflow_inputisolatch_1 | total | `D&!SLEEP_B&Q` 0.4595, `!D&!SLEEP_B&Q` 0.4595, `D&SLEEP_B` 0.4595 (tie) | `!D&SLEEP_B` 0.4318, `!D&!SLEEP_B&!Q` 0.4318, `D&!SLEEP_B&!Q` 0.4318 (tie) |
+| lpflow_inputisolatch_1 | VPWR | `D&!SLEEP_B&Q` 0.4595, `!D&!SLEEP_B&Q` 0.4595, `D&SLEEP_B` 0.4595 (tie) | `!D&SLEEP_B` 0.4318, `!D&!SLEEP_B&!Q` 0.4318, `D&!SLEEP_B&!Q` 0.4318 (tie) |
 | lpflow_clkinvkapwr_4 | total | `A` 0.6139 | `!A` 0.05758 |
 | lpflow_clkinvkapwr_4 | KAPWR | `!A` 0.05758 | `A` 0 |
 | lpflow_clkinvkapwr_4 | VPWR | `A` 0.6139 | `!A` 0 |
@@ -30,36 +30,38 @@ A per-pin current whose magnitude is under 1e-15 A, the replay's fixed floor, is
 
 | cell | pin | state | measured current (A) |
 |---|---|---|---|
-| lpflow_clkinvkapwr_4 | VPWR | `!A` | -1.8e-16 |
-| lpflow_clkinvkapwr_4 | KAPWR | `A` | 2.6e-18 |
+| lpflow_clkinvkapwr_4 | VPWR | `!A` | 1.22e-22 |
+| lpflow_clkinvkapwr_4 | KAPWR | `A` | 4.03e-20 |
 
 ## Stack order
 
 Parallel fingers are merged into groups. A chain is listed from its rail to its top node, each group by its gate net. For each state in which exactly one group of a chain is off, the cell is simulated again with the gate nets of that group and the group at the other end of the chain exchanged, through the same deck, options and failure rules as its job. The saving is the drawn total less the reordered total.
 
-| cell | chain | state | off group | drawn | reordered | saving | saving % |
-|---|---|---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `A&SLEEP` | SLEEP | 0.2612 | 0.3202 | -0.059 | -22.6 |
-| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `!A&!SLEEP` | a_74_47# | 0.1167 | 0.05768 | 0.059 | 50.6 |
-| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `!A&!SLEEP` | a_123_297# | 0.3743 | 0.8486 | -0.4743 | -126.7 |
-| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `A&SLEEP` | SLEEP | 1.023 | 0.55 | 0.473 | 46.2 |
-| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `!A&!SLEEP` | A | 0.1598 | 0.131 | 0.02882 | 18.0 |
-| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `A&SLEEP` | a_27_413# | 0.3345 | 0.3633 | -0.02883 | -8.6 |
-| lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `A&SLEEP_B` | A | 0.2755 | 0.4501 | -0.1746 | -63.4 |
-| lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `!A&!SLEEP_B` | a_27_53# | 0.2466 | 0.07206 | 0.1745 | 70.8 |
-| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&!SLEEP_B&Q` | a_629_21# | 0.4594 | 0.634 | -0.1746 | -38.0 |
-| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `D&!SLEEP_B&Q` | a_629_21# | 0.4597 | 0.6344 | -0.1746 | -38.0 |
-| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&SLEEP_B` | a_193_47# | 0.4317 | 0.4317 | 3.123e-07 | 0.0 |
-| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `!D&!SLEEP_B&!Q` | a_629_21# | 0.4316 | 0.4028 | 0.0288 | 6.7 |
-| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&!SLEEP_B&!Q` | a_629_21# | 0.4316 | 0.4028 | 0.0288 | 6.7 |
-| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&SLEEP_B` | a_27_47# | 0.4596 | 0.4596 | 0 | 0.0 |
-| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `D&SLEEP_B` | D | 0.4596 | 0.6341 | -0.1745 | -38.0 |
-| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&!Q` | a_27_47# | 0.4316 | 0.4316 | -4.684e-06 | 0.0 |
-| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&Q` | a_27_47# | 0.4594 | 0.2851 | 0.1743 | 37.9 |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `!D&SLEEP_B` | D | 0.4317 | 0.4029 | 0.0288 | 6.7 |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&!Q` | a_193_47# | 0.4316 | 0.4604 | -0.0288 | -6.7 |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&Q` | a_193_47# | 0.4597 | 0.4598 | -1.998e-05 | 0.0 |
-| lpflow_clkinvkapwr_4 | no chain of two or more groups | | | | | | |
+The source paper's stack and ordering analysis concerns subthreshold current only. Each run's total is therefore split by mechanism as in the mechanisms report of the same corner, in percent: subthreshold, GIDL and GISL, junction, and the rest (impact ionisation, gate and on paths).
+
+| cell | chain | state | off group | drawn | reordered | saving | saving % | drawn by mechanism | reordered by mechanism |
+|---|---|---|---|---|---|---|---|---|---|
+| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `A&SLEEP` | SLEEP | 0.261 | 0.3201 | -0.0591 | -22.6 | 0.0 / 77.9 / 22.1 / 0.0 | 0.0 / 91.0 / 9.0 / 0.0 |
+| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `!A&!SLEEP` | a_74_47# | 0.1167 | 0.05761 | 0.0591 | 50.6 | 0.0 / 75.3 / 24.7 / 0.0 | 0.0 / 0.0 / 100.0 / 0.0 |
+| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `!A&!SLEEP` | a_123_297# | 0.3747 | 0.8474 | -0.4728 | -126.2 | 0.0 / 0.0 / 99.9 / 0.0 | 0.0 / 83.0 / 17.0 / 0.0 |
+| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `A&SLEEP` | SLEEP | 1.023 | 0.5503 | 0.4728 | 46.2 | 0.0 / 85.9 / 14.1 / 0.0 | 0.0 / 32.0 / 68.0 / 0.0 |
+| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `!A&!SLEEP` | A | 0.1599 | 0.1311 | 0.0288 | 18.0 | 0.0 / 55.0 / 45.0 / 0.0 | 0.0 / 67.0 / 33.0 / 0.0 |
+| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `A&SLEEP` | a_27_413# | 0.3345 | 0.3634 | -0.0288 | -8.6 | 0.0 / 87.1 / 12.9 / 0.0 | 0.0 / 80.2 / 19.8 / 0.0 |
+| lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `A&SLEEP_B` | A | 0.2755 | 0.449 | -0.1735 | -63.0 | 0.0 / 73.8 / 26.1 / 0.0 | 0.0 / 90.6 / 9.4 / 0.0 |
+| lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `!A&!SLEEP_B` | a_27_53# | 0.2467 | 0.07208 | 0.1746 | 70.8 | 0.0 / 82.5 / 17.5 / 0.0 | 0.1 / 0.0 / 99.9 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&!SLEEP_B&Q` | a_629_21# | 0.4595 | 0.6342 | -0.1746 | -38.0 | 0.0 / 74.9 / 25.1 / 0.0 | 0.0 / 86.4 / 13.6 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `D&!SLEEP_B&Q` | a_629_21# | 0.4595 | 0.6342 | -0.1746 | -38.0 | 0.0 / 74.9 / 25.1 / 0.0 | 0.0 / 86.4 / 13.6 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&SLEEP_B` | a_193_47# | 0.4318 | 0.4318 | 1.712e-07 | 0.0 | 0.0 / 73.3 / 26.7 / 0.0 | 0.0 / 73.3 / 26.7 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `!D&!SLEEP_B&!Q` | a_629_21# | 0.4318 | 0.403 | 0.0288 | 6.7 | 0.0 / 73.3 / 26.7 / 0.0 | 0.0 / 78.6 / 21.4 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&!SLEEP_B&!Q` | a_629_21# | 0.4318 | 0.403 | 0.0288 | 6.7 | 0.0 / 73.3 / 26.7 / 0.0 | 0.0 / 78.6 / 21.4 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&SLEEP_B` | a_27_47# | 0.4595 | 0.4595 | 0 | 0.0 | 0.0 / 74.9 / 25.1 / 0.0 | 0.0 / 74.9 / 25.1 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `D&SLEEP_B` | D | 0.4595 | 0.6342 | -0.1746 | -38.0 | 0.0 / 74.9 / 25.1 / 0.0 | 0.0 / 86.4 / 13.6 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&!Q` | a_27_47# | 0.4318 | 0.4318 | -1.226e-06 | 0.0 | 0.0 / 73.3 / 26.7 / 0.0 | 0.0 / 73.3 / 26.7 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&Q` | a_27_47# | 0.4595 | 0.2849 | 0.1746 | 38.0 | 0.0 / 74.9 / 25.1 / 0.0 | 0.0 / 49.4 / 50.5 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `!D&SLEEP_B` | D | 0.4318 | 0.403 | 0.0288 | 6.7 | 0.0 / 73.3 / 26.7 / 0.0 | 0.0 / 78.6 / 21.4 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&!Q` | a_193_47# | 0.4318 | 0.4606 | -0.0288 | -6.7 | 0.0 / 73.3 / 26.7 / 0.0 | 0.0 / 68.7 / 31.3 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&Q` | a_193_47# | 0.4595 | 0.4595 | -1.837e-07 | 0.0 | 0.0 / 74.9 / 25.1 / 0.0 | 0.0 / 74.9 / 25.1 / 0.0 |
+| lpflow_clkinvkapwr_4 | no chain of two or more groups | | | | | | | | |
 
 ### Which end leaks more
 
@@ -67,23 +69,23 @@ The source paper states that a single off device leaks more next to the output. 
 
 | cell | chain | state | off next to the top | off next to the rail | rule |
 |---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `A&SLEEP` | 0.3202 | 0.2612 | confirmed |
-| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `!A&!SLEEP` | 0.1167 | 0.05768 | confirmed |
-| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `!A&!SLEEP` | 0.8486 | 0.3743 | confirmed |
-| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `A&SLEEP` | 1.023 | 0.55 | confirmed |
-| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `!A&!SLEEP` | 0.131 | 0.1598 | contradicted |
-| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `A&SLEEP` | 0.3345 | 0.3633 | contradicted |
-| lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `A&SLEEP_B` | 0.4501 | 0.2755 | confirmed |
-| lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `!A&!SLEEP_B` | 0.2466 | 0.07206 | confirmed |
-| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&!SLEEP_B&Q` | 0.634 | 0.4594 | confirmed |
-| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `D&!SLEEP_B&Q` | 0.6344 | 0.4597 | confirmed |
-| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&SLEEP_B` | 0.4317 | 0.4317 | tie |
-| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `!D&!SLEEP_B&!Q` | 0.4028 | 0.4316 | contradicted |
-| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&!SLEEP_B&!Q` | 0.4028 | 0.4316 | contradicted |
-| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&SLEEP_B` | 0.4596 | 0.4596 | tie |
-| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `D&SLEEP_B` | 0.6341 | 0.4596 | confirmed |
-| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&!Q` | 0.4316 | 0.4316 | tie |
-| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&Q` | 0.4594 | 0.2851 | confirmed |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `!D&SLEEP_B` | 0.4029 | 0.4317 | contradicted |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&!Q` | 0.4316 | 0.4604 | contradicted |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&Q` | 0.4597 | 0.4598 | tie |
+| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `A&SLEEP` | 0.3201 | 0.261 | confirmed |
+| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `!A&!SLEEP` | 0.1167 | 0.05761 | confirmed |
+| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `!A&!SLEEP` | 0.8474 | 0.3747 | confirmed |
+| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `A&SLEEP` | 1.023 | 0.5503 | confirmed |
+| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `!A&!SLEEP` | 0.1311 | 0.1599 | contradicted |
+| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `A&SLEEP` | 0.3345 | 0.3634 | contradicted |
+| lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `A&SLEEP_B` | 0.449 | 0.2755 | confirmed |
+| lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `!A&!SLEEP_B` | 0.2467 | 0.07208 | confirmed |
+| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&!SLEEP_B&Q` | 0.6342 | 0.4595 | confirmed |
+| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `D&!SLEEP_B&Q` | 0.6342 | 0.4595 | confirmed |
+| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&SLEEP_B` | 0.4318 | 0.4318 | tie |
+| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `!D&!SLEEP_B&!Q` | 0.403 | 0.4318 | contradicted |
+| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&!SLEEP_B&!Q` | 0.403 | 0.4318 | contradicted |
+| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&SLEEP_B` | 0.4595 | 0.4595 | tie |
+| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `D&SLEEP_B` | 0.6342 | 0.4595 | confirmed |
+| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&!Q` | 0.4318 | 0.4318 | tie |
+| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&Q` | 0.4595 | 0.2849 | confirmed |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `!D&SLEEP_B` | 0.403 | 0.4318 | contradicted |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&!Q` | 0.4318 | 0.4606 | contradicted |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&Q` | 0.4595 | 0.4595 | tie |

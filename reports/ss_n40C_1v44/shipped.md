@@ -9,27 +9,27 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 | cell | shipped when | galeak when | shipped pW | measured pW | error % | result |
 |---|---|---|---|---|---|---|
 | lpflow_isobufsrc_1 | `!A&SLEEP` | `!A&SLEEP` | 0.1524 | 0.1167 | +30.6 | disagrees |
-| lpflow_isobufsrc_1 | `!A&!SLEEP` | `!A&!SLEEP` | 0.1549 | 0.1167 | +32.8 | disagrees |
-| lpflow_isobufsrc_1 | `A&SLEEP` | `A&SLEEP` | 0.01887 | 0.2612 | -92.8 | disagrees |
+| lpflow_isobufsrc_1 | `!A&!SLEEP` | `!A&!SLEEP` | 0.1549 | 0.1167 | +32.7 | disagrees |
+| lpflow_isobufsrc_1 | `A&SLEEP` | `A&SLEEP` | 0.01887 | 0.261 | -92.8 | disagrees |
 | lpflow_isobufsrc_1 | `A&!SLEEP` | `A&!SLEEP` | 0.02388 | 0.2468 | -90.3 | disagrees |
-| lpflow_isobufsrc_8 | `!A&SLEEP` | `!A&SLEEP` | 0.9551 | 0.8478 | +12.7 | disagrees |
-| lpflow_isobufsrc_8 | `!A&!SLEEP` | `!A&!SLEEP` | 0.4712 | 0.3743 | +25.9 | disagrees |
+| lpflow_isobufsrc_8 | `!A&SLEEP` | `!A&SLEEP` | 0.9551 | 0.8474 | +12.7 | disagrees |
+| lpflow_isobufsrc_8 | `!A&!SLEEP` | `!A&!SLEEP` | 0.4712 | 0.3747 | +25.8 | disagrees |
 | lpflow_isobufsrc_8 | `A&SLEEP` | `A&SLEEP` | 1.169 | 1.023 | +14.3 | disagrees |
-| lpflow_isobufsrc_8 | `A&!SLEEP` | `A&!SLEEP` | 0.4857 | 0.4378 | +10.9 | disagrees |
+| lpflow_isobufsrc_8 | `A&!SLEEP` | `A&!SLEEP` | 0.4857 | 0.4359 | +11.4 | disagrees |
 | lpflow_inputiso0p_1 | `!SLEEP&A` | `A&!SLEEP` | 0.03557 | 0.4645 | -92.3 | disagrees |
-| lpflow_inputiso0p_1 | `!SLEEP&!A` | `!A&!SLEEP` | 0.1783 | 0.1598 | +11.6 | disagrees |
+| lpflow_inputiso0p_1 | `!SLEEP&!A` | `!A&!SLEEP` | 0.1783 | 0.1599 | +11.5 | disagrees |
 | lpflow_inputiso0p_1 | `SLEEP&A` | `A&SLEEP` | 0.162 | 0.3345 | -51.6 | disagrees |
 | lpflow_inputiso0p_1 | `SLEEP&!A` | `!A&SLEEP` | 0.1314 | 0.3345 | -60.7 | disagrees |
-| lpflow_inputiso1n_1 | `!A&SLEEP_B` | `!A&SLEEP_B` | 0.2477 | 0.3489 | -29.0 | disagrees |
-| lpflow_inputiso1n_1 | `!A&!SLEEP_B` | `!A&!SLEEP_B` | 0.05163 | 0.2466 | -79.1 | disagrees |
+| lpflow_inputiso1n_1 | `!A&SLEEP_B` | `!A&SLEEP_B` | 0.2477 | 0.349 | -29.0 | disagrees |
+| lpflow_inputiso1n_1 | `!A&!SLEEP_B` | `!A&!SLEEP_B` | 0.05163 | 0.2467 | -79.1 | disagrees |
 | lpflow_inputiso1n_1 | `A&SLEEP_B` | `A&SLEEP_B` | 0.02909 | 0.2755 | -89.4 | disagrees |
-| lpflow_inputiso1n_1 | `A&!SLEEP_B` | `A&!SLEEP_B` | 0.0486 | 0.2466 | -80.3 | disagrees |
-| lpflow_inputisolatch_1 | `D&SLEEP_B&Q` | `D&SLEEP_B` | 0.1931 | 0.4596 | -58.0 | disagrees |
-| lpflow_inputisolatch_1 | `!D&!SLEEP_B&!Q` | `!D&!SLEEP_B&!Q` | 0.4361 | 0.4316 | +1.0 | agrees |
-| lpflow_inputisolatch_1 | `!D&SLEEP_B&!Q` | `!D&SLEEP_B` | 0.4356 | 0.4317 | +0.9 | agrees |
-| lpflow_inputisolatch_1 | `D&!SLEEP_B&Q` | `D&!SLEEP_B&Q` | 0.1892 | 0.4597 | -58.8 | disagrees |
-| lpflow_inputisolatch_1 | `D&!SLEEP_B&!Q` | `D&!SLEEP_B&!Q` | 0.4814 | 0.4316 | +11.5 | disagrees |
-| lpflow_inputisolatch_1 | `!D&!SLEEP_B&Q` | `!D&!SLEEP_B&Q` | 0.1901 | 0.4594 | -58.6 | disagrees |
+| lpflow_inputiso1n_1 | `A&!SLEEP_B` | `A&!SLEEP_B` | 0.0486 | 0.2467 | -80.3 | disagrees |
+| lpflow_inputisolatch_1 | `D&SLEEP_B&Q` | `D&SLEEP_B` | 0.1931 | 0.4595 | -58.0 | disagrees |
+| lpflow_inputisolatch_1 | `!D&!SLEEP_B&!Q` | `!D&!SLEEP_B&!Q` | 0.4361 | 0.4318 | +1.0 | agrees |
+| lpflow_inputisolatch_1 | `!D&SLEEP_B&!Q` | `!D&SLEEP_B` | 0.4356 | 0.4318 | +0.9 | agrees |
+| lpflow_inputisolatch_1 | `D&!SLEEP_B&Q` | `D&!SLEEP_B&Q` | 0.1892 | 0.4595 | -58.8 | disagrees |
+| lpflow_inputisolatch_1 | `D&!SLEEP_B&!Q` | `D&!SLEEP_B&!Q` | 0.4814 | 0.4318 | +11.5 | disagrees |
+| lpflow_inputisolatch_1 | `!D&!SLEEP_B&Q` | `!D&!SLEEP_B&Q` | 0.1901 | 0.4595 | -58.6 | disagrees |
 | lpflow_clkinvkapwr_4 | `A` | `A` | 0.7006 | 0.6139 | +14.1 | disagrees |
 | lpflow_clkinvkapwr_4 | `!A` | `!A` | 0.1922 | 0.05758 | +233.8 | disagrees |
 
@@ -38,15 +38,15 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 22 of 24 matched entries disagree.
 
 - lpflow_isobufsrc_1 `!A&SLEEP` (+30.6 %)
-- lpflow_isobufsrc_1 `!A&!SLEEP` (+32.8 %)
+- lpflow_isobufsrc_1 `!A&!SLEEP` (+32.7 %)
 - lpflow_isobufsrc_1 `A&SLEEP` (-92.8 %)
 - lpflow_isobufsrc_1 `A&!SLEEP` (-90.3 %)
 - lpflow_isobufsrc_8 `!A&SLEEP` (+12.7 %)
-- lpflow_isobufsrc_8 `!A&!SLEEP` (+25.9 %)
+- lpflow_isobufsrc_8 `!A&!SLEEP` (+25.8 %)
 - lpflow_isobufsrc_8 `A&SLEEP` (+14.3 %)
-- lpflow_isobufsrc_8 `A&!SLEEP` (+10.9 %)
+- lpflow_isobufsrc_8 `A&!SLEEP` (+11.4 %)
 - lpflow_inputiso0p_1 `!SLEEP&A` (-92.3 %)
-- lpflow_inputiso0p_1 `!SLEEP&!A` (+11.6 %)
+- lpflow_inputiso0p_1 `!SLEEP&!A` (+11.5 %)
 - lpflow_inputiso0p_1 `SLEEP&A` (-51.6 %)
 - lpflow_inputiso0p_1 `SLEEP&!A` (-60.7 %)
 - lpflow_inputiso1n_1 `!A&SLEEP_B` (-29.0 %)
@@ -62,7 +62,7 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 
 ## Median
 
-The median absolute error at ss_n40C_1v44 is 42.2 %, over the 24 matched entries with a finite error.
+The median absolute error at ss_n40C_1v44 is 42.1 %, over the 24 matched entries with a finite error.
 
 ## Histogram
 
@@ -72,7 +72,7 @@ Signed errors in decades of their size, one `#` per entry.
 |---|---|---|
 | -100 % to -10 % | 12 | ############ |
 | -10 % to -1 % | 0 |  |
-| -1 % to +1 % | 1 | # |
-| +1 % to +10 % | 1 | # |
+| -1 % to +1 % | 2 | ## |
+| +1 % to +10 % | 0 |  |
 | +10 % to +100 % | 9 | ######### |
 | +100 % to +1000 % | 1 | # |

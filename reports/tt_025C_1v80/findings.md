@@ -12,16 +12,16 @@ States whose values lie within the replay bound of each other (5 % of the larger
 |---|---|---|---|
 | lpflow_isobufsrc_1 | total | `A&!SLEEP` 4.513 | `!A&SLEEP` 2.795, `!A&!SLEEP` 2.797 (tie) |
 | lpflow_isobufsrc_1 | VPWR | `A&!SLEEP` 4.513 | `!A&SLEEP` 2.795, `!A&!SLEEP` 2.797 (tie) |
-| lpflow_isobufsrc_8 | total | `A&SLEEP` 27.25 | `!A&!SLEEP` 1.814 |
-| lpflow_isobufsrc_8 | VPWR | `A&SLEEP` 27.25 | `!A&!SLEEP` 1.814 |
-| lpflow_inputiso0p_1 | total | `A&!SLEEP` 8.433 | `!A&!SLEEP` 2.891 |
-| lpflow_inputiso0p_1 | VPWR | `A&!SLEEP` 8.433 | `!A&!SLEEP` 2.891 |
+| lpflow_isobufsrc_8 | total | `A&SLEEP` 27.25 | `!A&!SLEEP` 1.815 |
+| lpflow_isobufsrc_8 | VPWR | `A&SLEEP` 27.25 | `!A&!SLEEP` 1.815 |
+| lpflow_inputiso0p_1 | total | `A&!SLEEP` 8.434 | `!A&!SLEEP` 2.891 |
+| lpflow_inputiso0p_1 | VPWR | `A&!SLEEP` 8.434 | `!A&!SLEEP` 2.891 |
 | lpflow_inputiso1n_1 | total | `!A&SLEEP_B` 6.939 | `A&!SLEEP_B` 4.363, `!A&!SLEEP_B` 4.364, `A&SLEEP_B` 4.486 (tie) |
 | lpflow_inputiso1n_1 | VPWR | `!A&SLEEP_B` 6.939 | `A&!SLEEP_B` 4.363, `!A&!SLEEP_B` 4.364, `A&SLEEP_B` 4.486 (tie) |
-| lpflow_inputisolatch_1 | total | `D&!SLEEP_B&!Q` 8.293, `!D&!SLEEP_B&!Q` 8.244, `!D&SLEEP_B` 8.23 (tie) | `D&SLEEP_B` 7.312, `D&!SLEEP_B&Q` 7.351, `!D&!SLEEP_B&Q` 7.352 (tie) |
-| lpflow_inputisolatch_1 | VPWR | `D&!SLEEP_B&!Q` 8.293, `!D&!SLEEP_B&!Q` 8.244, `!D&SLEEP_B` 8.23 (tie) | `D&SLEEP_B` 7.312, `D&!SLEEP_B&Q` 7.351, `!D&!SLEEP_B&Q` 7.352 (tie) |
-| lpflow_clkinvkapwr_4 | total | `A` 16.35 | `!A` 0.2896 |
-| lpflow_clkinvkapwr_4 | KAPWR | `!A` 0.2896 | `A` 0.04936 |
+| lpflow_inputisolatch_1 | total | `D&!SLEEP_B&!Q` 8.294, `!D&!SLEEP_B&!Q` 8.245, `!D&SLEEP_B` 8.231 (tie) | `D&SLEEP_B` 7.312, `D&!SLEEP_B&Q` 7.352, `!D&!SLEEP_B&Q` 7.352 (tie) |
+| lpflow_inputisolatch_1 | VPWR | `D&!SLEEP_B&!Q` 8.294, `!D&!SLEEP_B&!Q` 8.245, `!D&SLEEP_B` 8.231 (tie) | `D&SLEEP_B` 7.312, `D&!SLEEP_B&Q` 7.352, `!D&!SLEEP_B&Q` 7.352 (tie) |
+| lpflow_clkinvkapwr_4 | total | `A` 16.35 | `!A` 0.2895 |
+| lpflow_clkinvkapwr_4 | KAPWR | `!A` 0.2895 | `A` 0.04936 |
 | lpflow_clkinvkapwr_4 | VPWR | `A` 16.3 | `!A` 0 |
 
 ## Entries written as 0
@@ -30,35 +30,37 @@ A per-pin current whose magnitude is under 1e-15 A, the replay's fixed floor, is
 
 | cell | pin | state | measured current (A) |
 |---|---|---|---|
-| lpflow_clkinvkapwr_4 | VPWR | `!A` | -3.75e-16 |
+| lpflow_clkinvkapwr_4 | VPWR | `!A` | 2.08e-22 |
 
 ## Stack order
 
 Parallel fingers are merged into groups. A chain is listed from its rail to its top node, each group by its gate net. For each state in which exactly one group of a chain is off, the cell is simulated again with the gate nets of that group and the group at the other end of the chain exchanged, through the same deck, options and failure rules as its job. The saving is the drawn total less the reordered total.
 
-| cell | chain | state | off group | drawn | reordered | saving | saving % |
-|---|---|---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `A&SLEEP` | SLEEP | 4.241 | 6.794 | -2.553 | -60.2 |
-| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `!A&!SLEEP` | a_74_47# | 2.797 | 0.244 | 2.553 | 91.3 |
-| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `!A&!SLEEP` | a_123_297# | 1.814 | 22.24 | -20.43 | -1126.2 |
-| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `A&SLEEP` | SLEEP | 27.25 | 6.82 | 20.43 | 75.0 |
-| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `!A&!SLEEP` | A | 2.891 | 2.869 | 0.02168 | 0.8 |
-| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `A&SLEEP` | a_27_413# | 6.866 | 6.888 | -0.02163 | -0.3 |
-| lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `A&SLEEP_B` | A | 4.486 | 8.361 | -3.875 | -86.4 |
-| lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `!A&!SLEEP_B` | a_27_53# | 4.364 | 0.4885 | 3.875 | 88.8 |
-| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&!SLEEP_B&Q` | a_629_21# | 7.352 | 11.23 | -3.875 | -52.7 |
-| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `D&!SLEEP_B&Q` | a_629_21# | 7.351 | 11.23 | -3.875 | -52.7 |
-| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&SLEEP_B` | a_193_47# | 8.23 | 8.23 | -1.561e-06 | 0.0 |
-| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `!D&!SLEEP_B&!Q` | a_629_21# | 8.244 | 8.226 | 0.01771 | 0.2 |
-| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&!SLEEP_B&!Q` | a_629_21# | 8.293 | 8.275 | 0.01771 | 0.2 |
-| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&SLEEP_B` | a_27_47# | 7.312 | 7.312 | 0 | 0.0 |
-| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `D&SLEEP_B` | D | 7.312 | 11.23 | -3.914 | -53.5 |
-| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&!Q` | a_27_47# | 8.244 | 8.244 | 0.0001967 | 0.0 |
-| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&Q` | a_27_47# | 7.352 | 3.437 | 3.914 | 53.2 |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `!D&SLEEP_B` | D | 8.23 | 8.227 | 0.003834 | 0.0 |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&!Q` | a_193_47# | 8.293 | 8.297 | -0.003838 | 0.0 |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&Q` | a_193_47# | 7.351 | 7.351 | 0.0001998 | 0.0 |
-| lpflow_clkinvkapwr_4 | no chain of two or more groups | | | | | | |
+The source paper's stack and ordering analysis concerns subthreshold current only. Each run's total is therefore split by mechanism as in the mechanisms report of the same corner, in percent: subthreshold, GIDL and GISL, junction, and the rest (impact ionisation, gate and on paths).
+
+| cell | chain | state | off group | drawn | reordered | saving | saving % | drawn by mechanism | reordered by mechanism |
+|---|---|---|---|---|---|---|---|---|---|
+| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `A&SLEEP` | SLEEP | 4.241 | 6.794 | -2.553 | -60.2 | 0.2 / 98.1 / 1.7 / 0.0 | 0.2 / 99.3 / 0.5 / 0.0 |
+| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `!A&!SLEEP` | a_74_47# | 2.797 | 0.2438 | 2.553 | 91.3 | 2.2 / 96.5 / 1.3 / 0.0 | 24.7 / 45.8 / 29.5 / 0.0 |
+| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `!A&!SLEEP` | a_123_297# | 1.815 | 22.24 | -20.42 | -1125.2 | 25.0 / 49.2 / 25.8 / 0.0 | 2.1 / 97.1 / 0.8 / 0.0 |
+| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `A&SLEEP` | SLEEP | 27.25 | 6.821 | 20.42 | 75.0 | 0.3 / 99.0 / 0.7 / 0.0 | 0.9 / 92.2 / 6.9 / 0.0 |
+| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `!A&!SLEEP` | A | 2.891 | 2.869 | 0.02168 | 0.7 | 3.5 / 93.3 / 3.1 / 0.0 | 4.1 / 94.0 / 1.9 / 0.0 |
+| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `A&SLEEP` | a_27_413# | 6.867 | 6.888 | -0.02168 | -0.3 | 1.0 / 98.2 / 0.8 / 0.0 | 0.8 / 97.9 / 1.3 / 0.0 |
+| lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `A&SLEEP_B` | A | 4.486 | 8.361 | -3.875 | -86.4 | 4.7 / 93.3 / 2.0 / 0.0 | 2.5 / 96.8 / 0.6 / 0.0 |
+| lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `!A&!SLEEP_B` | a_27_53# | 4.364 | 0.4886 | 3.875 | 88.8 | 6.0 / 92.8 / 1.2 / 0.0 | 53.5 / 28.1 / 18.4 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&!SLEEP_B&Q` | a_629_21# | 7.352 | 11.23 | -3.875 | -52.7 | 6.5 / 91.5 / 2.0 / 0.0 | 4.3 / 94.8 / 1.0 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `D&!SLEEP_B&Q` | a_629_21# | 7.352 | 11.23 | -3.875 | -52.7 | 6.5 / 91.5 / 2.0 / 0.0 | 4.2 / 94.8 / 1.0 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&SLEEP_B` | a_193_47# | 8.231 | 8.231 | 7.038e-08 | 0.0 | 1.8 / 96.5 / 1.7 / 0.0 | 1.8 / 96.5 / 1.7 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `!D&!SLEEP_B&!Q` | a_629_21# | 8.245 | 8.227 | 0.01771 | 0.2 | 1.9 / 96.3 / 1.7 / 0.0 | 2.2 / 96.5 / 1.3 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&!SLEEP_B&!Q` | a_629_21# | 8.294 | 8.276 | 0.01771 | 0.2 | 2.5 / 95.7 / 1.7 / 0.0 | 2.7 / 96.0 / 1.3 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&SLEEP_B` | a_27_47# | 7.312 | 7.312 | 0 | 0.0 | 6.6 / 91.4 / 2.0 / 0.0 | 6.6 / 91.4 / 2.0 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `D&SLEEP_B` | D | 7.312 | 11.23 | -3.915 | -53.5 | 6.6 / 91.4 / 2.0 / 0.0 | 4.2 / 94.8 / 1.0 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&!Q` | a_27_47# | 8.245 | 8.245 | 4.38e-09 | 0.0 | 1.9 / 96.3 / 1.7 / 0.0 | 1.9 / 96.3 / 1.7 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&Q` | a_27_47# | 7.352 | 3.438 | 3.915 | 53.2 | 6.5 / 91.5 / 2.0 / 0.0 | 14.0 / 80.7 / 5.2 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `!D&SLEEP_B` | D | 8.231 | 8.228 | 0.003835 | 0.0 | 1.8 / 96.5 / 1.7 / 0.0 | 2.2 / 96.5 / 1.3 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&!Q` | a_193_47# | 8.294 | 8.298 | -0.003838 | 0.0 | 2.5 / 95.7 / 1.7 / 0.0 | 2.1 / 95.7 / 2.2 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&Q` | a_193_47# | 7.352 | 7.352 | -7.722e-08 | 0.0 | 6.5 / 91.5 / 2.0 / 0.0 | 6.5 / 91.5 / 2.0 / 0.0 |
+| lpflow_clkinvkapwr_4 | no chain of two or more groups | | | | | | | | |
 
 ### Which end leaks more
 
@@ -67,22 +69,22 @@ The source paper states that a single off device leaks more next to the output. 
 | cell | chain | state | off next to the top | off next to the rail | rule |
 |---|---|---|---|---|---|
 | lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `A&SLEEP` | 6.794 | 4.241 | confirmed |
-| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `!A&!SLEEP` | 2.797 | 0.244 | confirmed |
-| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `!A&!SLEEP` | 22.24 | 1.814 | confirmed |
-| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `A&SLEEP` | 27.25 | 6.82 | confirmed |
+| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `!A&!SLEEP` | 2.797 | 0.2438 | confirmed |
+| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `!A&!SLEEP` | 22.24 | 1.815 | confirmed |
+| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `A&SLEEP` | 27.25 | 6.821 | confirmed |
 | lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `!A&!SLEEP` | 2.869 | 2.891 | tie |
-| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `A&SLEEP` | 6.866 | 6.888 | tie |
+| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `A&SLEEP` | 6.867 | 6.888 | tie |
 | lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `A&SLEEP_B` | 8.361 | 4.486 | confirmed |
-| lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `!A&!SLEEP_B` | 4.364 | 0.4885 | confirmed |
+| lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `!A&!SLEEP_B` | 4.364 | 0.4886 | confirmed |
 | lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&!SLEEP_B&Q` | 11.23 | 7.352 | confirmed |
-| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `D&!SLEEP_B&Q` | 11.23 | 7.351 | confirmed |
-| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&SLEEP_B` | 8.23 | 8.23 | tie |
-| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `!D&!SLEEP_B&!Q` | 8.226 | 8.244 | tie |
-| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&!SLEEP_B&!Q` | 8.275 | 8.293 | tie |
+| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `D&!SLEEP_B&Q` | 11.23 | 7.352 | confirmed |
+| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&SLEEP_B` | 8.231 | 8.231 | tie |
+| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `!D&!SLEEP_B&!Q` | 8.227 | 8.245 | tie |
+| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&!SLEEP_B&!Q` | 8.276 | 8.294 | tie |
 | lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&SLEEP_B` | 7.312 | 7.312 | tie |
 | lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `D&SLEEP_B` | 11.23 | 7.312 | confirmed |
-| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&!Q` | 8.244 | 8.244 | tie |
-| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&Q` | 7.352 | 3.437 | confirmed |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `!D&SLEEP_B` | 8.227 | 8.23 | tie |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&!Q` | 8.293 | 8.297 | tie |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&Q` | 7.351 | 7.351 | tie |
+| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&!Q` | 8.245 | 8.245 | tie |
+| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&Q` | 7.352 | 3.438 | confirmed |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `!D&SLEEP_B` | 8.228 | 8.231 | tie |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&!Q` | 8.294 | 8.298 | tie |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&Q` | 7.352 | 7.352 | tie |

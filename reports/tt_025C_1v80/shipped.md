@@ -13,25 +13,25 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 | lpflow_isobufsrc_1 | `A&SLEEP` | `A&SLEEP` | 2.647 | 4.241 | -37.6 | disagrees |
 | lpflow_isobufsrc_1 | `A&!SLEEP` | `A&!SLEEP` | 1.539 | 4.513 | -65.9 | disagrees |
 | lpflow_isobufsrc_8 | `!A&SLEEP` | `!A&SLEEP` | 4.925 | 22.23 | -77.8 | disagrees |
-| lpflow_isobufsrc_8 | `!A&!SLEEP` | `!A&!SLEEP` | 4.185 | 1.814 | +130.7 | disagrees |
+| lpflow_isobufsrc_8 | `!A&!SLEEP` | `!A&!SLEEP` | 4.185 | 1.815 | +130.6 | disagrees |
 | lpflow_isobufsrc_8 | `A&SLEEP` | `A&SLEEP` | 12.71 | 27.25 | -53.4 | disagrees |
-| lpflow_isobufsrc_8 | `A&!SLEEP` | `A&!SLEEP` | 16.9 | 8.999 | +87.8 | disagrees |
-| lpflow_inputiso0p_1 | `!SLEEP&A` | `A&!SLEEP` | 1.173 | 8.433 | -86.1 | disagrees |
+| lpflow_isobufsrc_8 | `A&!SLEEP` | `A&!SLEEP` | 16.9 | 8.997 | +87.8 | disagrees |
+| lpflow_inputiso0p_1 | `!SLEEP&A` | `A&!SLEEP` | 1.173 | 8.434 | -86.1 | disagrees |
 | lpflow_inputiso0p_1 | `!SLEEP&!A` | `!A&!SLEEP` | 6.424 | 2.891 | +122.2 | disagrees |
-| lpflow_inputiso0p_1 | `SLEEP&A` | `A&SLEEP` | 6.957 | 6.866 | +1.3 | agrees |
+| lpflow_inputiso0p_1 | `SLEEP&A` | `A&SLEEP` | 6.957 | 6.867 | +1.3 | agrees |
 | lpflow_inputiso0p_1 | `SLEEP&!A` | `!A&SLEEP` | 6.645 | 6.834 | -2.8 | agrees |
 | lpflow_inputiso1n_1 | `!A&SLEEP_B` | `!A&SLEEP_B` | 9.111 | 6.939 | +31.3 | disagrees |
 | lpflow_inputiso1n_1 | `!A&!SLEEP_B` | `!A&!SLEEP_B` | 1.56 | 4.364 | -64.3 | disagrees |
 | lpflow_inputiso1n_1 | `A&SLEEP_B` | `A&SLEEP_B` | 2.883 | 4.486 | -35.7 | disagrees |
 | lpflow_inputiso1n_1 | `A&!SLEEP_B` | `A&!SLEEP_B` | 0.7476 | 4.363 | -82.9 | disagrees |
 | lpflow_inputisolatch_1 | `D&SLEEP_B&Q` | `D&SLEEP_B` | 4.077 | 7.312 | -44.2 | disagrees |
-| lpflow_inputisolatch_1 | `!D&!SLEEP_B&!Q` | `!D&!SLEEP_B&!Q` | 10.17 | 8.244 | +23.4 | disagrees |
-| lpflow_inputisolatch_1 | `!D&SLEEP_B&!Q` | `!D&SLEEP_B` | 10.21 | 8.23 | +24.0 | disagrees |
-| lpflow_inputisolatch_1 | `D&!SLEEP_B&Q` | `D&!SLEEP_B&Q` | 3.234 | 7.351 | -56.0 | disagrees |
-| lpflow_inputisolatch_1 | `D&!SLEEP_B&!Q` | `D&!SLEEP_B&!Q` | 10.52 | 8.293 | +26.9 | disagrees |
+| lpflow_inputisolatch_1 | `!D&!SLEEP_B&!Q` | `!D&!SLEEP_B&!Q` | 10.17 | 8.245 | +23.3 | disagrees |
+| lpflow_inputisolatch_1 | `!D&SLEEP_B&!Q` | `!D&SLEEP_B` | 10.21 | 8.231 | +24.0 | disagrees |
+| lpflow_inputisolatch_1 | `D&!SLEEP_B&Q` | `D&!SLEEP_B&Q` | 3.234 | 7.352 | -56.0 | disagrees |
+| lpflow_inputisolatch_1 | `D&!SLEEP_B&!Q` | `D&!SLEEP_B&!Q` | 10.52 | 8.294 | +26.9 | disagrees |
 | lpflow_inputisolatch_1 | `!D&!SLEEP_B&Q` | `!D&!SLEEP_B&Q` | 3.479 | 7.352 | -52.7 | disagrees |
 | lpflow_clkinvkapwr_4 | `A` | `A` | 6.342 | 16.35 | -61.2 | disagrees |
-| lpflow_clkinvkapwr_4 | `!A` | `!A` | 1.895 | 0.2896 | +554.4 | disagrees |
+| lpflow_clkinvkapwr_4 | `!A` | `!A` | 1.895 | 0.2895 | +554.4 | disagrees |
 
 ## Disagreements
 
@@ -42,7 +42,7 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 - lpflow_isobufsrc_1 `A&SLEEP` (-37.6 %)
 - lpflow_isobufsrc_1 `A&!SLEEP` (-65.9 %)
 - lpflow_isobufsrc_8 `!A&SLEEP` (-77.8 %)
-- lpflow_isobufsrc_8 `!A&!SLEEP` (+130.7 %)
+- lpflow_isobufsrc_8 `!A&!SLEEP` (+130.6 %)
 - lpflow_isobufsrc_8 `A&SLEEP` (-53.4 %)
 - lpflow_isobufsrc_8 `A&!SLEEP` (+87.8 %)
 - lpflow_inputiso0p_1 `!SLEEP&A` (-86.1 %)
@@ -52,7 +52,7 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 - lpflow_inputiso1n_1 `A&SLEEP_B` (-35.7 %)
 - lpflow_inputiso1n_1 `A&!SLEEP_B` (-82.9 %)
 - lpflow_inputisolatch_1 `D&SLEEP_B&Q` (-44.2 %)
-- lpflow_inputisolatch_1 `!D&!SLEEP_B&!Q` (+23.4 %)
+- lpflow_inputisolatch_1 `!D&!SLEEP_B&!Q` (+23.3 %)
 - lpflow_inputisolatch_1 `!D&SLEEP_B&!Q` (+24.0 %)
 - lpflow_inputisolatch_1 `D&!SLEEP_B&Q` (-56.0 %)
 - lpflow_inputisolatch_1 `D&!SLEEP_B&!Q` (+26.9 %)
