@@ -176,13 +176,13 @@ test log-5.10 {every state whose branch current misses its sum is listed with wh
         }
         lappend changed $result
     }
-    galeak::characterise summed $description $groups $changed devices.log
+    galeak::characterise summed $description $changed devices.log
 } -returnCodes error -errorCode {GALEAK LOG AGREE} -match regexp -result {^devices.log: state !A&SLEEP: VPB draws 1.815e-12 A by its source and 1.513e-12 A summed over its devices, [^\n]*\ndevices.log: state A&SLEEP: VPB draws 2.821e-12 A by its source and 2.351e-12 A summed over its devices, [^\n]*$}
 
 test log-5.11 {the sums of the committed log agree with its branch currents} -body {
     lassign [device_expected] description groups expected
     set results [galeak::log check [galeak::log parse [read_text [file join $cases_folder devices.log]] devices.log] $expected 1.8 devices.log]
-    set checked [galeak::characterise summed $description $groups $results devices.log]
+    set checked [galeak::characterise summed $description $results devices.log]
     format %.6g [dict get [lindex $checked 3] drawn VPB]
 } -result 2.35065e-12
 

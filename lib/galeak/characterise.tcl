@@ -170,7 +170,7 @@ proc ::galeak::characterise::expected {description groups} {
 # Each result with the current drawn from every pg pin and input, summed
 # over the device terminals on it, and the branch current of each held
 # against that sum. Every state that fails the agreement is listed.
-proc ::galeak::characterise::summed {description groups results source} {
+proc ::galeak::characterise::summed {description results source} {
     set inputs [::galeak::states inputs $description]
     set nets {}
     foreach port [dict get $description ports] {
@@ -178,28 +178,22 @@ proc ::galeak::characterise::summed {description groups results source} {
     }
     set checked {}
     set failures {}
-    set index 0
-    foreach group $groups {
-        lassign $group instance states
-        foreach state $states {
-            set result [lindex $results $index]
-            incr index
-            set drawn [::galeak::terminals pins [dict get $description devices] [dict get $result devices] $nets]
-            set branches {}
-            foreach net $nets {
-                # ngspice gives the current into the source's positive node
-                set branch [expr {-[dict get $result currents "i([::galeak::deck source_name $net $instance])"]}]
-                if {[catch {::galeak::log agree [dict get $result when] $net $branch [dict get $drawn $net] $source} difference details]} {
-                    if {[lrange [dict get $details -errorcode] 0 2] ne {GALEAK LOG AGREE}} {
-                        return -options $details $difference
-                    }
-                    lappend failures $difference
-                    continue
+    foreach result $results {
+        set drawn [::galeak::terminals pins [dict get $description devices] [dict get $result devices] $nets]
+        set branches {}
+        foreach net $nets {
+            # ngspice gives the current into the source's positive node
+            set branch [expr {-[dict get $result currents "i([::galeak::deck source_name $net [dict get $result instance]])"]}]
+            if {[catch {::galeak::log agree [dict get $result when] $net $branch [dict get $drawn $net] $source} difference details]} {
+                if {[lrange [dict get $details -errorcode] 0 2] ne {GALEAK LOG AGREE}} {
+                    return -options $details $difference
                 }
-                dict set branches $net $branch
+                lappend failures $difference
+                continue
             }
-            lappend checked [dict merge $result [dict create drawn $drawn branches $branches]]
+            dict set branches $net $branch
         }
+        lappend checked [dict merge $result [dict create drawn $drawn branches $branches]]
     }
     if {[llength $failures]} {
         throw {GALEAK LOG AGREE} [join $failures "\n"]
@@ -367,7 +361,7 @@ proc ::galeak::characterise::job {root kit cornerName cell {options {}}} {
         close $channel
         set results [::galeak::log check [::galeak::log parse $text $log] \
             [expected $description $groups] [dict get $corner vdd] $log]
-        set results [summed $description $groups $results $log]
+        set results [summed $description $results $log]
         set rows [tabulate $description $states $groups $results [dict get $corner vdd]]
         set terminals [terminal_rows $description $results]
         set branches [branch_rows $results]

@@ -102,7 +102,8 @@ proc ::galeak::log::check {blocks expected vdd source {overrides {}}} {
                 }
             }
         }
-        lappend results [dict create when $when currents $currents levels $levels sum $sum devices $devices]
+        lappend results [dict create instance [dict get $state instance] when $when currents $currents \
+            levels $levels sum $sum devices $devices]
     }
     return $results
 }

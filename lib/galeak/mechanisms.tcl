@@ -292,7 +292,7 @@ proc ::galeak::mechanisms::report {cornerName cells command} {
         foreach state [dict get $item states] {
             set when [dict get $state when]
             dict for {key value} [dict get $state power] {
-                dict set total [lindex $key 0] [expr {[dict get $total [lindex $key 0]] + $value}]
+                Add total [lindex $key 0] $value
                 Add weights $key [expr {$value / [llength [dict get $item states]]}]
             }
             dict for {pin current} [dict get $state drawn] {
@@ -330,11 +330,11 @@ proc ::galeak::mechanisms::report {cornerName cells command} {
                     set main $name
                 }
             }
-            set names [dict get $best devices]
-            if {[llength $names] > 1} {
-                set names "[lindex $names 0] and [expr {[llength $names] - 1}] parallel fingers"
+            set devices [dict get $best devices]
+            if {[llength $devices] > 1} {
+                set devices "[lindex $devices 0] and [expr {[llength $devices] - 1}] parallel fingers"
             }
-            lappend dominant "| $cell | $names | [dict get $best model] | [dict get $best gate] | [join [dict get $best ends] {, }] | [Share [dict get $byGroup $best] $leakage] | [dict get $labels $main] |"
+            lappend dominant "| $cell | $devices | [dict get $best model] | [dict get $best gate] | [join [dict get $best ends] {, }] | [Share [dict get $byGroup $best] $leakage] | [dict get $labels $main] |"
         }
         set largest {}
         foreach row [dict get $item branches] {
