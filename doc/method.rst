@@ -332,6 +332,13 @@ file                           content
 ``replay.sp``, ``replay.log``  the ``.op`` of every state
 ============================== ==========================================
 
+Each pg pin's current is summed from the terminal currents of the
+devices on it, as in the job, but with the replay's own reading of the
+cell's device lines in the kit netlist and its own statement of the sign
+rules, so that an error in either cannot hide in both paths. The replay
+keeps its own branch currents and holds each to its sum by the job's
+rule, and the report gives the largest difference of the corner.
+
 Every replay run is held to the failure rules above. A cell whose run
 fails is reported as not run, and the command exits 1.
 
