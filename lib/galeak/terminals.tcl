@@ -38,11 +38,12 @@ proc ::galeak::terminals::polarity {device} {
 # signs are those of its load function (bsim4v5/b4v5ld.c, the same stamps
 # as bsim4/b4ld.c), where every current is computed in the NMOS frame and
 # stamped times the type. The channel current id flows from the drain to
-# the source of the device's mode, which is reversed when vds is negative. ibd and ibs flow from the
-# bulk into the drain and the source junctions. igidl flows from the drain
-# and igisl from the source into the bulk, isub from the mode's drain into
-# the bulk. igs, igd and igb flow from the gate to the source, drain and
-# bulk, igcs and igcd from the gate to the mode's source and drain.
+# the source of the device's mode, which is reversed when vds is negative.
+# ibd and ibs flow from the bulk into the drain and the source junctions.
+# igidl flows from the drain and igisl from the source into the bulk, isub
+# from the mode's drain into the bulk. igs, igd and igb flow from the gate
+# to the source, drain and bulk, igcs and igcd from the gate to the mode's
+# source and drain.
 proc ::galeak::terminals::elements {device values} {
     set type [polarity $device]
     foreach name [quantities] {
