@@ -3,8 +3,8 @@ Design review findings
 
 These tables hold the findings of the design review of the galeak
 architecture, the cases of the second review of the plan and the findings
-of the review of the corners and hdll plan, with what the project did about
-each and the test or run that covers it. Tests are named
+of the later reviews of the plan, with what the project did about each and
+the test or run that covers it. Tests are named
 as in ``tests/``. A part that is not built yet stands in
 ``signoff/pending`` under the key given.
 
@@ -283,4 +283,39 @@ up yet.
        ``case:terminals-4.3``), ``terminals-5.1`` the residuals of
        isobufsrc_16, ``log-5`` the agreement rule, ``replay-9`` and
        ``replay-10`` the replay's own sums. The planted fault
-       ``gidl_sign`` fails the agreement.
+       ``gidl_sign`` fails the agreement. The written current is now the
+       cut sum of finding 29, which ``cut-6`` holds within 1e-18 A over
+       both solvers and three abstol values.
+
+Review of the cut sums and layout netlists plan
+-----------------------------------------------
+
+Findings 27, 28 and 30 concern the lpflow family and the layout netlists
+and are not taken up yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run
+   * - 29
+     - medium
+     - bleeder_1 with ``SHORT`` high: a region grown from VPWR alone
+       reaches VGND through the five on NMOS devices, so the cut around
+       VPWR holds only the paths into VNB and misses the terminal sum by
+       far.
+     - All pins' regions grow at once, one level at a time in the kit's
+       ``pg_pin`` order, and a net joins the first region that reaches
+       it. An on channel that joins two regions is a path of both cuts.
+       Each pin's terminal sum is held to its cut sum within 0.1 % or
+       1e-15 A.
+     - ``cut-7`` runs bleeder_1 at tt as a test job: VPWR's cut sum
+       equals its terminal sum within 0.1 % (5.26e-5 A), the one on
+       channel between the regions carries VPWR's branch current, and a
+       region grown from VPWR alone gives 4.21e-11 A. ``cut-2`` holds two
+       pins joined by on channels on a hand-made graph, in both pin
+       orders, and ``log-6`` the limits of the new rule.

@@ -157,11 +157,6 @@ states (off with the drain or the source at the far rail, on in both
 directions, and forward-biased junctions) and holds every drain, source
 and bulk current of at least 1e-13 A to its branch current within 0.01 %.
 
-The summed currents are the written values. Each pin's branch current is
-still held to its sum within 5 % of the larger or 1e-14 A, whichever is
-larger, which catches a wrong sign or a device left out (the planted fault
-``gidl_sign``). The default Sparse solver is kept.
-
 The figures that show the branch error were measured again with the
 present deck, each in the run named. Currents are drawn currents,
 positive into the cell.
@@ -179,12 +174,76 @@ positive into the cell.
   state sum to 7.7e-15 A with the default solver and to 1.0e-14 A with
   KLU (``terminals-5.1``).
 
-The sums do not remove every difference between the solvers. On
-lpflow_clkinvkapwr_16 at ``!A`` and ss the KAPWR current passes through
-the channels of PMOS devices that are on, and those channel currents
-depend on node voltages that the two solvers give a little apart: the
-summed KAPWR current is 1.60120e-13 A under Sparse and 1.60025e-13 A under
-KLU, 9.4e-17 A apart (``terminals-4.3``, a listed miss).
+Cut around each pin
+~~~~~~~~~~~~~~~~~~~
+
+The sum of the terminal currents on a pin still carries part of the
+solver's rounding. The channel current of a device that is on is a large
+conductance times a drain-source voltage of nanovolts, and ngspice
+resolves it only to about 1e-16 A on the x16 cells. The written current
+of a pin is therefore the current through a cut around the pin.
+
+The nets are first divided into disjoint regions, one per pin. All pins'
+regions grow at once, one level of on channels at a time, and the pins
+take their turns in the order of the kit's ``pg_pin`` list, followed by
+the inputs. A net joins the first region that reaches it, so no region
+ever holds two pins. A channel is on when its device conducts at switch
+level in that state. A pin's current is the sum of the currents of every
+path that leaves its region: off channels, junctions, GIDL and GISL,
+impact ionisation, gate currents, and any on channel that joins two
+regions. A net that no on channel joins to any pin belongs to no region.
+
+By Kirchhoff's current law the cut sum equals the terminal sum in exact
+arithmetic, whatever the switch-level classification, so a wrong on or off
+call moves only the rounding, never the value. A region grown from one pin
+alone breaks this where on channels join two pins. In the bleeder's
+``SHORT`` state a region grown from VPWR alone swallows VGND and leaves
+only the paths into VNB, 4.21e-11 A against a terminal sum of 5.26e-5 A
+(design review finding 29). With all regions grown at once, VPWR's and
+VGND's regions meet inside the stack, and the one on channel between them
+carries the designed current (``cut-7``).
+
+``cut-1`` to ``cut-5`` hold the cut sum to the terminal sum within 1e-20 A
+on graphs made up by hand: a two-device stack, two on devices in
+parallel, two pins joined by on channels in either pin order, a net in no
+region, and a device called on where it is off and one the other way
+round.
+
+The six runs of lpflow_clkinvkapwr_16 at ``!A`` and ss_n40C_1v44 below
+are the job's deck under Sparse and KLU, each at abstol 1e-16, 1e-18 and
+1e-20. ``tclsh tests/all.tcl cut.test`` made them and prints each run
+(``cut-6``).
+
+=================================== ==========================================
+pin and sum                         over the six runs
+=================================== ==========================================
+KAPWR, terminal sum                 1.5981116e-13 to 1.6011958e-13 A
+                                    (3.1e-16 A apart)
+KAPWR, cut sum                      1.6002545203e-13 A in all six
+VNB, cut sum                        -1.6002304000e-13 A in all six
+VGND, cut sum                       -2.4125192299e-18 A in all six
+=================================== ==========================================
+
+``cut-6`` holds every pin's cut sum within 1e-18 A across the six runs.
+``terminals-4.3`` still holds the KAPWR terminal sum under the two solvers
+to 1e-18 A and misses by 9.4e-17 A. It stays a listed miss, because the
+terminal sum is now the check and not the written value.
+
+Each pin's cut sum is held to two other figures of the same state, and a
+miss fails the job and names the state, the pin and both currents.
+
+==================== ============================================= =============
+held to the cut sum  within                                        catches
+==================== ============================================= =============
+terminal sum         0.1 % of the larger, or 1e-15 A               a wrong region
+                                                                   or path
+branch current       5 % of the larger, or 1e-14 A (the            a wrong sign,
+                     current-sum limit)                            a device left
+                                                                   out
+==================== ============================================= =============
+
+The planted fault ``gidl_sign`` fails both. The default Sparse solver is
+kept.
 
 Each job writes, beside ``states.csv``:
 
@@ -192,7 +251,7 @@ Each job writes, beside ``states.csv``:
 file              content
 ================= ==========================================================
 ``terminals.csv`` each device's twelve quantities in each state
-``branches.csv``  each pin's branch and summed current in each state
+``branches.csv``  each pin's branch current, terminal sum and cut sum in each state
 ================= ==========================================================
 
 ``states.csv`` has one row per state.
@@ -201,9 +260,9 @@ file              content
 column                       unit  meaning
 ============================ ===== =========================================
 ``state``                          the ``when`` string
-``I_``\ *pg pin*             A     summed current drawn from each pg pin,
-                                   positive out of the supply
-``I_inputs``                 A     summed current of the input pins
+``I_``\ *pg pin*             A     current drawn from each pg pin through its
+                                   cut, positive out of the supply
+``I_inputs``                 A     the input pins' currents through their cuts
 ``P_``\ *power pin*          W     power charged to each power pin
 ``P_total``                  W     sum of V times I over all pg pins
 ``V_``\ *output*             V     each output's level
@@ -219,11 +278,9 @@ Mechanisms
 ``galeak mechanisms CORNER`` (``make reports``) splits each state's pin
 currents by mechanism and writes ``reports/CORNER/mechanisms.md``. Each
 device's current is split into its paths between nets, one per quantity
-above. A pin that draws current is followed through the channels of the
-devices that are on at switch level and split at each net in proportion
-to the currents that leave it, until it reaches a path of another kind. A
-pin that takes current back is followed upstream in the same way. The
-mechanisms are:
+above. A pin's parts are the paths that cross the cut around its region,
+the same paths whose sum is its written current, so the parts of every
+pin add up to its current. The mechanisms are:
 
 ================== =========================================================
 mechanism          path
@@ -233,15 +290,16 @@ GIDL and GISL      ``igidl`` and ``igisl``
 junction           ``ibd`` and ``ibs``
 impact ionisation  ``isub``
 gate               the five gate currents, 0 with these models
-on path            current that reaches another pin through devices that
-                   are on, with no path of another kind between
+on path            the channel of a device that is on and joins two pins'
+                   regions
 ================== =========================================================
 
 The report gives, over all written entries of the corner, the share of
 each mechanism in the power of the power pins, then each cell's dominant
 device (parallel fingers merged), then every pg pin of every state with
-its summed current and the share of each mechanism, and last each cell's
-largest difference between a branch and a summed current. The stack-order
+its current and the share of each mechanism, and last each cell's largest
+difference between a branch current and a cut sum, and between a terminal
+sum and a cut sum. The stack-order
 table of the findings gives the same split for the drawn and the
 reordered run of each state it compares, because the source paper's stack
 and ordering analysis concerns subthreshold current only.
@@ -261,9 +319,10 @@ no state table when any of these holds:
 - an output is more than 10 % of VDD away from its expected rail;
 - the source currents of a state sum to more than 1e-14 A, or to more than
   1 % of the state's largest source current;
-- a pin's branch current differs from its summed current by more than 5 %
-  of the larger or 1e-14 A, whichever is larger. Every state that misses
-  is listed with both currents.
+- a pin's terminal sum differs from its cut sum by more than 0.1 % of the
+  larger or 1e-15 A, or its branch current differs from its cut sum by
+  more than 5 % of the larger or 1e-14 A, each whichever is larger. Every
+  state that misses is listed with both currents.
 
 The relative term keeps the sum check meaningful where the currents
 themselves are near 1e-14 A, as at the cold corner.
@@ -287,7 +346,7 @@ floor (design review finding 18), is written as 0, and the findings list
 each such entry with the current its job measured. At tt the VPWR current
 of lpflow_clkinvkapwr_4 at ``!A`` is one. VPWR reaches no device terminal
 in that cell, and its n-well VPB reaches only PMOS devices with no voltage
-across their junctions, so the summed current is 2.1e-22 A. Its branch
+across their junctions, so its cut sum is 2.1e-22 A. Its branch
 currents read -3.75e-16 A, the floating-point error that the sums avoid
 (``make lib`` at tt_025C_1v80). ``cell_leakage_power`` is still the mean
 of the measured state totals.
@@ -333,9 +392,11 @@ file                           content
 ============================== ==========================================
 
 Each pg pin's current is summed from the terminal currents of the
-devices on it, as in the job, but with the replay's own reading of the
-cell's device lines in the kit netlist and its own statement of the sign
-rules, so that an error in either cannot hide in both paths. The replay
+devices on it, with the replay's own reading of the cell's device lines in
+the kit netlist and its own statement of the sign rules, so that an error
+in either cannot hide in both paths. The replay keeps the terminal sum,
+while the job writes the cut sum, so the two paths reach each pin current
+by different arithmetic. The replay
 keeps its own branch currents and holds each to its sum by the job's
 rule, and the report gives the largest difference of the corner.
 

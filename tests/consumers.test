@@ -151,4 +151,31 @@ test consumers-3.11 {the report lists the KAPWR cell's difference and does not f
     list [string match {# OpenSTA leakage at tt_025C_1v80*} $text] [string match {*It matches OpenSTA. |} $row]
 } -result {1 1}
 
+# a result of measure with three instances of unequal hand values, none
+# equal to its OpenSTA value, so the columns cannot be mistaken
+proc small_measured {} {
+    set instances {}
+    foreach name {_1_ _2_ _3_} hand {2.5e-12 7.25e-12 11e-12} opensta {2.6e-12 7.3e-12 11.2e-12} {
+        lappend instances [dict create name $name cell sky130_fd_sc_hd__lpflow_isobufsrc_1 \
+            drivers {A data SLEEP sleep} opensta $opensta hand $hand \
+            rule [dict create dropped {} uncovered {} primary VPWR value $opensta without $opensta]]
+    }
+    dict create library $::library design [file join $::cases_folder isolation.v] top isolation \
+        netlist [file join $::folder small isolation.v] tables $::tables duties {data 0.6 sleep 0.2} \
+        period 10 total 21.1e-12 instances $instances yosys {} sta {}
+}
+
+# The report writes four significant digits.
+test consumers-3.12 {the hand column of the all row is the sum of the instances' hand values} -body {
+    set measured [small_measured]
+    set sum 0.0
+    foreach result [dict get $measured instances] {
+        set sum [expr {$sum + [dict get $result hand]}]
+    }
+    set text [galeak::consumers report $project_root tt_025C_1v80 sky130_fd_sc_hd $measured {make report}]
+    set row [lsearch -inline [split $text \n] {| all |*}]
+    set total [expr {[string trim [lindex [split $row |] 5]] * 1e-12}]
+    expr {[relative $sum $total] < 1e-3 ? "agree" : "all row $total W, by hand $sum W"}
+} -result agree
+
 cleanupTests

@@ -112,15 +112,15 @@ test log-4.5 {an output at the wrong rail fails} -body {
     check_case levels.log [one_state 0 A 1]
 } -returnCodes error -errorCode {GALEAK LOG LEVEL A v(y_0)} -match glob -result {*from 1.8 V}
 
-test log-5.1 {a branch current 4.7 % under its summed current passes} -body {
+test log-5.1 {a branch current 4.7 % under its current through the cut passes} -body {
     format %.3g [galeak::log agree A VPB 1.0e-12 1.049e-12 test]
 } -result 4.9e-14
 
-test log-5.2 {a branch current 5.7 % under its summed current fails} -body {
+test log-5.2 {a branch current 5.7 % under its current through the cut fails} -body {
     galeak::log agree A VPB 1.0e-12 1.06e-12 test
-} -returnCodes error -errorCode {GALEAK LOG AGREE A VPB} -match glob -result {test: state A: VPB draws 1e-12 A by its source and 1.06e-12 A summed over its devices, 6e-14 A apart, more than 5.3e-14 A}
+} -returnCodes error -errorCode {GALEAK LOG AGREE A VPB} -match glob -result {test: state A: VPB draws 1e-12 A by its source and 1.06e-12 A through its cut, 6e-14 A apart, more than 5.3e-14 A}
 
-test log-5.3 {a branch current 5.7 % over its summed current fails} -body {
+test log-5.3 {a branch current 5.7 % over its current through the cut fails} -body {
     galeak::log agree A VPB 1.06e-12 1.0e-12 test
 } -returnCodes error -errorCode {GALEAK LOG AGREE A VPB} -match glob -result {*6e-14 A apart, more than 5.3e-14 A}
 
@@ -141,7 +141,8 @@ proc device_expected {} {
     set description [describe_kit_cell lpflow_isobufsrc_1]
     set states [galeak::states enumerate $description]
     set groups [galeak::characterise groups $description $states [galeak::characterise switch_states $description $states]]
-    return [list $description $groups [galeak::characterise expected $description $groups]]
+    set switched [galeak::characterise switch_states $description $states]
+    return [list $description $groups [galeak::characterise expected $description $groups] $switched]
 }
 
 proc device_check {text} {
@@ -166,8 +167,8 @@ test log-5.9 {a log with a garbled device value fails} -body {
     device_check $text
 } -returnCodes error -errorCode {GALEAK LOG VALUE {@m.x0.x0.msky130_fd_pr__pfet_01v8_hvt\[igidl\]}} -match glob -result {*"-nan", not a finite number}
 
-test log-5.10 {every state whose branch current misses its sum is listed with what it measured} -body {
-    lassign [device_expected] description groups expected
+test log-5.10 {every state whose branch current misses its cut sum is listed with what it measured} -body {
+    lassign [device_expected] description groups expected switched
     set results [galeak::log check [galeak::log parse [read_text [file join $cases_folder devices.log]] devices.log] $expected 1.8 devices.log]
     set changed {}
     foreach result $results {
@@ -176,14 +177,65 @@ test log-5.10 {every state whose branch current misses its sum is listed with wh
         }
         lappend changed $result
     }
-    galeak::characterise summed $description $changed devices.log
-} -returnCodes error -errorCode {GALEAK LOG AGREE} -match regexp -result {^devices.log: state !A&SLEEP: VPB draws 1.815e-12 A by its source and 1.513e-12 A summed over its devices, [^\n]*\ndevices.log: state A&SLEEP: VPB draws 2.821e-12 A by its source and 2.351e-12 A summed over its devices, [^\n]*$}
+    galeak::characterise summed $description $switched $changed devices.log
+} -returnCodes error -errorCode {GALEAK LOG AGREE} -match regexp -result {^devices.log: state !A&SLEEP: VPB draws 1.815e-12 A by its source and 1.513e-12 A through its cut, [^\n]*\ndevices.log: state A&SLEEP: VPB draws 2.821e-12 A by its source and 2.351e-12 A through its cut, [^\n]*$}
 
-test log-5.11 {the sums of the committed log agree with its branch currents} -body {
-    lassign [device_expected] description groups expected
+test log-5.11 {the cut sums of the committed log agree with its branch currents and terminal sums} -body {
+    lassign [device_expected] description groups expected switched
     set results [galeak::log check [galeak::log parse [read_text [file join $cases_folder devices.log]] devices.log] $expected 1.8 devices.log]
-    set checked [galeak::characterise summed $description $results devices.log]
+    set checked [galeak::characterise summed $description $switched $results devices.log]
     format %.6g [dict get [lindex $checked 3] drawn VPB]
 } -result 2.35065e-12
+
+test log-6.1 {a terminal sum 0.099 % off its cut sum passes under the 0.1 % term, in either order} -body {
+    list [format %.3g [galeak::log cut A VPWR 1e-11 1.00099e-11 test]] [format %.3g [galeak::log cut A VPWR 1.00099e-11 1e-11 test]]
+} -result {9.9e-15 9.9e-15}
+
+test log-6.2 {a terminal sum 0.102 % under its cut sum fails} -body {
+    galeak::log cut A VPWR 1e-11 1.00102e-11 test
+} -returnCodes error -errorCode {GALEAK LOG CUT A VPWR} -result {test: state A: VPWR draws 1e-11 A summed over its device terminals and 1.00102e-11 A through its cut, 1.02e-14 A apart, more than 1e-14 A}
+
+test log-6.3 {a terminal sum 0.102 % over its cut sum fails} -body {
+    galeak::log cut A VPWR 1.00102e-11 1e-11 test
+} -returnCodes error -errorCode {GALEAK LOG CUT A VPWR} -match glob -result {*1.02e-14 A apart, more than 1e-14 A}
+
+test log-6.4 {currents 9e-16 A apart pass under the 1e-15 A term, in either order} -body {
+    list [format %.3g [galeak::log cut A VPB 2e-16 1.1e-15 test]] [format %.3g [galeak::log cut A VPB 1.1e-15 2e-16 test]]
+} -result {9e-16 9e-16}
+
+test log-6.5 {currents 1.1e-15 A apart fail in either order} -body {
+    list [catch {galeak::log cut A VPB 0.0 1.1e-15 test}] [catch {galeak::log cut A VPB 1.1e-15 0.0 test}]
+} -result {1 1}
+
+test log-6.6 {a garbled cut sum fails} -body {
+    galeak::log cut A VPB 1e-12 1e-12x test
+} -returnCodes error -errorCode {GALEAK LOG VALUE VPB} -match glob -result {*"1e-12x" is not a finite number}
+
+test log-6.7 {a missing terminal sum fails} -body {
+    galeak::log cut A VPB {} 1e-12 test
+} -returnCodes error -errorCode {GALEAK LOG VALUE VPB} -match glob -result {*current "" is not a finite number}
+
+# An on channel's current lies inside its pin's region, so a change to it
+# moves the terminal sum and leaves the cut sum as it was.
+test log-6.8 {a state whose terminal sum misses its cut sum is listed with both currents} -body {
+    lassign [device_expected] description groups expected switched
+    set results [galeak::log check [galeak::log parse [read_text [file join $cases_folder devices.log]] devices.log] $expected 1.8 devices.log]
+    foreach item $switched {
+        if {[dict get $item when] ne "A&SLEEP"} { continue }
+        foreach device [dict get $description devices] {
+            if {[dict get $device name] in [dict get $item on] && "VGND" in [list [dict get $device drain] [dict get $device source]]} {
+                set moved [dict get $device name]
+                break
+            }
+        }
+    }
+    set changed [lmap result $results {
+        if {[dict get $result when] eq "A&SLEEP"} {
+            dict set result devices $moved id [expr {[dict get $result devices $moved id] + 1e-14}]
+        }
+        set result
+    }]
+    galeak::characterise summed $description $switched $changed devices.log
+} -returnCodes error -errorCode {GALEAK LOG AGREE} -match regexp -result {^devices.log: state A&SLEEP: VGND draws -2.36623e-12 A summed over its device terminals and -2.35623e-12 A through its cut, 1e-14 A apart, more than 2.37e-15 A$}
 
 cleanupTests

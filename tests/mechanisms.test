@@ -4,49 +4,6 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set folder [scratch mechanisms]
 
-proc path {from to current mechanism device {passes 0}} {
-    return [dict create from $from to $to current $current mechanism $mechanism device $device passes $passes]
-}
-
-proc rounded {parts} {
-    set result {}
-    foreach key [lsort [dict keys $parts]] {
-        lappend result $key [format %.4g [dict get $parts $key]]
-    }
-    return $result
-}
-
-# VPWR feeds net n through an on device; n leaves by an off channel and a
-# junction, and VPB adds GIDL into n
-set graph [list \
-    [path VPWR n 4e-12 channel XON 1] \
-    [path VPB n 1e-12 gidl XG] \
-    [path n VGND 3e-12 subthreshold XOFF] \
-    [path n VNB 2e-12 junction XJ]]
-
-test mechanisms-1.1 {a drawing pin is split in proportion at the net its on device feeds} -body {
-    rounded [galeak::mechanisms trace $graph {VPWR VPB VGND VNB} VPWR 4e-12]
-} -result {{junction XJ} 1.6e-12 {subthreshold XOFF} 2.4e-12}
-
-test mechanisms-1.2 {a pin that takes current back is followed upstream} -body {
-    rounded [dict get [galeak::mechanisms attribute $graph {VPWR 4e-12 VPB 1e-12 VGND -3e-12 VNB -2e-12}] VGND]
-} -result {{subthreshold XOFF} -3e-12}
-
-test mechanisms-1.3 {upstream through an on device the sink's current is split by the currents that reach the net} -body {
-    set sink [list [path VPWR n 3e-12 subthreshold XOFF] [path VPB n 1e-12 gidl XG] [path n VGND 4e-12 channel XON 1]]
-    rounded [dict get [galeak::mechanisms attribute $sink {VPWR 3e-12 VPB 1e-12 VGND -4e-12}] VGND]
-} -result {{gidl XG} -1e-12 {subthreshold XOFF} -3e-12}
-
-test mechanisms-1.4 {current through on devices alone from one pin to another is an on path} -body {
-    set short [list [path VPWR n 5e-6 channel XA 1] [path n VGND 5e-6 channel XB 1]]
-    rounded [dict get [galeak::mechanisms attribute $short {VPWR 5e-6 VGND -5e-6}] VPWR]
-} -result {{path XB} 5e-06}
-
-test mechanisms-1.5 {a chain of on devices is followed to its end} -body {
-    set chain [list [path VPWR a 2e-12 channel X1 1] [path a b 2e-12 channel X2 1] [path b c 2e-12 channel X3 1] [path c VGND 2e-12 gidl X4]]
-    rounded [galeak::mechanisms trace $chain {VPWR VGND} VPWR 2e-12]
-} -result {{gidl X4} 2e-12}
-
 proc device {name model drain gate source bulk} {
     return [dict create name $name model $model drain $drain gate $gate source $source bulk $bulk]
 }
@@ -56,18 +13,6 @@ proc quantities {args} {
     foreach name [galeak::terminals quantities] { dict set values $name 0.0 }
     return [dict merge $values $args]
 }
-
-test mechanisms-2.1 {paths turn each current positive, name off channels subthreshold and merge GISL into GIDL} -body {
-    set devices [list [device X1 sky130_fd_pr__nfet_01v8 Y A VGND VNB] [device X2 sky130_fd_pr__pfet_01v8_hvt Y A VPWR VPB]]
-    set measured [dict create X1 [quantities id 2e-12 vds 1.8 igisl 3e-15] X2 [quantities id 5e-13 vds 0.01]]
-    lmap path [galeak::mechanisms paths $devices $measured {X1}] {
-        list [dict get $path from] [dict get $path to] [format %.3g [dict get $path current]] [dict get $path mechanism] [dict get $path passes]
-    }
-} -result {{Y VGND 2e-12 subthreshold 0} {VGND VNB 3e-15 gidl 0} {VPWR Y 5e-13 channel 1}}
-
-test mechanisms-2.2 {a device with no operating point fails} -body {
-    galeak::mechanisms paths [list [device X1 sky130_fd_pr__nfet_01v8 Y A VGND VNB]] {} {}
-} -returnCodes error -errorCode {GALEAK MECHANISMS DEVICE X1} -result {device X1 has no operating point}
 
 # the job of isobufsrc_1 at tt, its files and their damaged copies
 set cell sky130_fd_sc_hd__lpflow_isobufsrc_1
@@ -105,10 +50,18 @@ test mechanisms-3.4 {a terminals.csv with another header fails} -body {
 
 test mechanisms-3.5 {a garbled branches.csv row fails} -body {
     galeak::mechanisms read_branches [file join [damaged branches.csv {(\nA&SLEEP,VPB,)[^,]*} {\1x}] branches.csv]
-} -returnCodes error -match glob -result {*row "A&SLEEP,VPB,x,*" is not a state, a pin and two finite currents}
+} -returnCodes error -match glob -result {*row "A&SLEEP,VPB,x,*" is not a state, a pin and three finite currents}
+
+test mechanisms-3.7 {a branches.csv of the old four columns fails} -body {
+    galeak::mechanisms read_branches [file join [damaged branches.csv {^state,pin,branch,terminal,cut} {state,pin,branch,summed}] branches.csv]
+} -returnCodes error -errorCode {GALEAK MECHANISMS FILE *} -match glob -result {*header "state,pin,branch,summed" is not state, pin, branch, terminal and cut}
+
+test mechanisms-3.8 {a switch.tcl line without the on devices fails} -body {
+    galeak::mechanisms read_job [damaged switch.tcl { on \{[^\}]*\}} {}] $cell
+} -returnCodes error -errorCode {GALEAK MECHANISMS FILE *} -match glob -result {*has no when and on}
 
 test mechanisms-3.6 {a state with no switch-level values fails} -body {
-    set broken [dict set job off [dict remove [dict get $job off] A&SLEEP]]
+    set broken [dict set job on [dict remove [dict get $job on] A&SLEEP]]
     galeak::mechanisms cell $broken 1.8
 } -returnCodes error -errorCode {GALEAK MECHANISMS STATE A&SLEEP} -match glob -result {*state A&SLEEP has no device currents or no switch-level values}
 
@@ -139,12 +92,12 @@ test mechanisms-4.1 {isobufsrc_1 A&SLEEP: the GIDL part of VPB equals the PMOS b
     list [format %.4g $hand] [expr {abs($part - $hand) <= 1e-6 * $hand}]
 } -result {2.311e-12 1}
 
-test mechanisms-4.2 {every pg pin's parts add up to its current within 1e-6 of it} -body {
+test mechanisms-4.2 {every pg pin's parts add up to its written current through the cut within 1e-10 of it} -body {
     set misses {}
     foreach state $states {
         dict for {pin current} [dict get $state drawn] {
             set sum [tcl::mathop::+ 0.0 {*}[dict values [dict get $state parts $pin]]]
-            if {abs($sum - $current) > 1e-6 * abs($current)} {
+            if {abs($sum - $current) > 1e-10 * abs($current)} {
                 lappend misses "[dict get $state when] $pin $current $sum"
             }
         }
@@ -169,29 +122,38 @@ proc power_state {when x1 x2} {
 }
 
 test mechanisms-5.1 {the dominant device is the one of larger mean power, X1 first} -body {
-    set text [report_of [list [one_cell cell_a [list [power_state A 3e-12 1e-12]] {{A VPWR 1e-12 1e-12}}]]]
+    set text [report_of [list [one_cell cell_a [list [power_state A 3e-12 1e-12]] {{A VPWR 1e-12 1e-12 1e-12}}]]]
     regexp -line {^\| cell_a \| (\S+) \|.*\| ([0-9.]+) \| ([a-z ]+) \|$} $text - device share mechanism
     list $device $share $mechanism
 } -result {X1 75.0 subthreshold}
 
 test mechanisms-5.2 {the dominant device is the one of larger mean power, X2 first} -body {
-    set text [report_of [list [one_cell cell_a [list [power_state A 1e-12 3e-12]] {{A VPWR 1e-12 1e-12}}]]]
+    set text [report_of [list [one_cell cell_a [list [power_state A 1e-12 3e-12]] {{A VPWR 1e-12 1e-12 1e-12}}]]]
     regexp -line {^\| cell_a \| (\S+) \|.*\| ([0-9.]+) \| ([A-Za-z ]+) \|$} $text - device share mechanism
     list $device $share $mechanism
 } -result {X2 75.0 {GIDL and GISL}}
 
-test mechanisms-5.3 {the largest branch difference is found whichever row holds it} -body {
-    set first [report_of [list [one_cell cell_a [list [power_state A 1e-12 1e-12]] {{A VPWR 1e-12 1.5e-12} {!A VPB 2e-12 2.1e-12}}]]]
-    set second [report_of [list [one_cell cell_a [list [power_state A 1e-12 1e-12]] {{A VPWR 2e-12 2.1e-12} {!A VPB 1e-12 1.5e-12}}]]]
-    lmap text [list $first $second] {
-        regexp -line {^\| cell_a \| ([0-9.e-]+) \| `([^`]*)` \| (\S+) \|} $text - difference when pin
-        list $difference $when $pin
-    }
+proc largest_rows {text heading} {
+    set table [lindex [regexp -inline "## $heading\n(.*?)(\n## |\$)" $text] 1]
+    regexp -line {^\| cell_a \| ([0-9.e-]+) \| `([^`]*)` \| (\S+) \|} $table - difference when pin
+    list $difference $when $pin
+}
+
+test mechanisms-5.3 {the largest branch difference from the cut is found whichever row holds it} -body {
+    set first [report_of [list [one_cell cell_a [list [power_state A 1e-12 1e-12]] {{A VPWR 1e-12 1e-12 1.5e-12} {!A VPB 2e-12 2e-12 2.1e-12}}]]]
+    set second [report_of [list [one_cell cell_a [list [power_state A 1e-12 1e-12]] {{A VPWR 2e-12 2e-12 2.1e-12} {!A VPB 1e-12 1e-12 1.5e-12}}]]]
+    lmap text [list $first $second] { largest_rows $text "Branch against cut" }
 } -result {{5e-13 A VPWR} {5e-13 !A VPB}}
 
+test mechanisms-5.5 {the largest terminal sum difference from the cut is found whichever row holds it} -body {
+    set first [report_of [list [one_cell cell_a [list [power_state A 1e-12 1e-12]] {{A VPWR 1e-12 3e-12 1.002e-12} {!A VPB 2e-12 2.001e-12 2e-12}}]]]
+    set second [report_of [list [one_cell cell_a [list [power_state A 1e-12 1e-12]] {{A VPWR 2e-12 2.001e-12 2e-12} {!A VPB 1e-12 3e-12 1.002e-12}}]]]
+    lmap text [list $first $second] { largest_rows $text "Terminal sum against cut" }
+} -result {{2e-12 A VPWR} {2e-12 !A VPB}}
+
 test mechanisms-5.4 {the shares over all entries add the power of every cell} -body {
-    set text [report_of [list [one_cell cell_a [list [power_state A 3e-12 1e-12]] {{A VPWR 1e-12 1e-12}}] \
-        [one_cell cell_b [list [power_state A 0 4e-12]] {{A VPWR 1e-12 1e-12}}]]]
+    set text [report_of [list [one_cell cell_a [list [power_state A 3e-12 1e-12]] {{A VPWR 1e-12 1e-12 1e-12}}] \
+        [one_cell cell_b [list [power_state A 0 4e-12]] {{A VPWR 1e-12 1e-12 1e-12}}]]]
     regexp -line {^\| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \|$} $text - a b c d e f
     list $a $b $c
 } -result {37.5 62.5 0.0}

@@ -459,4 +459,18 @@ test replay-10.4 {a state whose log lacks one device quantity fails, and so does
             [dict replace [printed {}] @m.xs1.x2.msky130_fd_pr__nfet_01v8\[ibd\] -inf]} second] $second
 } -result {1 {kapwr !A: the log has no value for @m.xs1.x3.msky130_fd_pr__nfet_01v8[igcd]} 1 {kapwr !A: @m.xs1.x2.msky130_fd_pr__nfet_01v8[ibd] is "-inf", not a finite number}}
 
+# A two-input cell written over three phases. Each input is driven at 0
+# or VDD only, so no input can take three levels: A starts low and B
+# high, and in the reverse order B still steps after the first phase.
+set step_cell [dict create name step inputs {A B} outputs {Y {function (A&B) power VPWR}} latch {} supplies {
+    VPWR {type primary_power voltage 1.8 bias {}}
+    VGND {type primary_ground voltage 0 bias {}}}]
+
+test replay-11.1 {a source over three phases holds its first level from time 0 and steps at each phase, in both orders} -body {
+    set phases {{A 0 B 1} {A 1 B 0} {A 1 B 1}}
+    lmap order [list $phases [lreverse $phases]] {
+        lsearch -all -inline [galeak::replay::Instance $step_cell {A B VGND VPWR Y} 2 $order 1.8] {* pwl(*}
+    }
+} -result {{{v2_a s2_a 0 pwl(0 0 5e-9 0 5.1e-9 1.8 1e-8 1.8 1.01e-8 1.8)} {v2_b s2_b 0 pwl(0 1.8 5e-9 1.8 5.1e-9 0 1e-8 0 1.01e-8 1.8)}} {{v2_a s2_a 0 pwl(0 1.8 5e-9 1.8 5.1e-9 1.8 1e-8 1.8 1.01e-8 0)} {v2_b s2_b 0 pwl(0 1.8 5e-9 1.8 5.1e-9 0 1e-8 0 1.01e-8 1.8)}}}
+
 cleanupTests

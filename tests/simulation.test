@@ -11,8 +11,8 @@ foreach corner $corner_names {
 set model_file [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 
 # The second deck: the same devices written flat, loaded through .lib. Its
-# pin currents are summed from its own devices' operating points, as the
-# job's are.
+# pin currents are the terminal sums of its own devices' operating points,
+# the figure that the job holds its cut sums to.
 proc flat_kapwr {} {
     set deck [string map [list @model_file@ $::model_file] [read_text [file join $::cases_folder clkinvkapwr_4_flat.sp]]]
     set path [file join $::folder flat.sp]

@@ -14,6 +14,13 @@ test switch-1.1 {a driven NAND output and its off devices} -body {
     list [dict get $values Y] [dict get $values mid] [galeak::switch off_devices $nand $values]
 } -result {1 1 {MP1 MN2}}
 
+test switch-1.6 {the on devices of a driven NAND, and a device of unknown gate neither on nor off} -body {
+    set values [galeak::switch evaluate $nand {VDD 1 VSS 0 A 1 B 0}]
+    dict set values B X
+    list [galeak::switch on_devices $nand [galeak::switch evaluate $nand {VDD 1 VSS 0 A 1 B 0}]] \
+        [galeak::switch on_devices $nand $values] [galeak::switch off_devices $nand $values]
+} -result {{MP2 MN1} MN1 MP1}
+
 test switch-1.2 {an undriven stack node keeps its earlier value} -body {
     set first [galeak::switch evaluate $nand {VDD 1 VSS 0 A 0 B 1}]
     set second [galeak::switch evaluate $nand {VDD 1 VSS 0 A 0 B 0} $first]

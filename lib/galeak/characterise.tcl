@@ -1,5 +1,5 @@
 namespace eval ::galeak::characterise {
-    namespace export job describe switch_states groups expected summed branch_rows terminal_rows tabulate
+    namespace export job describe switch_states groups expected pins summed branch_rows terminal_rows tabulate
     namespace ensemble create
 }
 
@@ -54,7 +54,7 @@ proc ::galeak::characterise::switch_states {description states} {
         }
         set values [::galeak::switch sequence $devices $supplies $steps]
         lappend result [dict create when [dict get $state when] nodes $values \
-            off [::galeak::switch off_devices $devices $values]]
+            off [::galeak::switch off_devices $devices $values] on [::galeak::switch on_devices $devices $values]]
     }
     return $result
 }
@@ -167,33 +167,54 @@ proc ::galeak::characterise::expected {description groups} {
     return $expected
 }
 
-# Each result with the current drawn from every pg pin and input, summed
-# over the device terminals on it, and the branch current of each held
-# against that sum. Every state that fails the agreement is listed.
-proc ::galeak::characterise::summed {description results source} {
-    set inputs [::galeak::states inputs $description]
-    set nets {}
-    foreach port [dict get $description ports] {
-        if {[IsPg $description $port] || $port in $inputs} { lappend nets $port }
+# The pins whose currents are measured: the pg pins in the order of the
+# kit's Liberty, which decides where two cut regions meet, then the inputs.
+proc ::galeak::characterise::pins {description} {
+    set result [lmap pg [dict get $description pg_pins] {dict get $pg name}]
+    foreach name [::galeak::states inputs $description] {
+        if {$name in [dict get $description ports]} { lappend result $name }
     }
+    return $result
+}
+
+# Each result with the current drawn from every pg pin and input through
+# the cut around its region, held to the sum of the terminal currents on
+# the pin and to the branch current of its source. switched gives the
+# devices that are on in each state. Every state that fails either
+# agreement is listed.
+proc ::galeak::characterise::summed {description switched results source} {
+    set on {}
+    foreach item $switched {
+        dict set on [dict get $item when] [dict get $item on]
+    }
+    set pins [pins $description]
+    set devices [dict get $description devices]
     set checked {}
     set failures {}
     foreach result $results {
-        set drawn [::galeak::terminals pins [dict get $description devices] [dict get $result devices] $nets]
-        set branches {}
-        foreach net $nets {
-            # ngspice gives the current into the source's positive node
-            set branch [expr {-[dict get $result currents "i([::galeak::deck source_name $net [dict get $result instance]])"]}]
-            if {[catch {::galeak::log agree [dict get $result when] $net $branch [dict get $drawn $net] $source} difference details]} {
-                if {[lrange [dict get $details -errorcode] 0 2] ne {GALEAK LOG AGREE}} {
-                    return -options $details $difference
-                }
-                lappend failures $difference
-                continue
-            }
-            dict set branches $net $branch
+        set when [dict get $result when]
+        if {![dict exists $on $when]} {
+            throw [list GALEAK CHARACTERISE SWITCH $when] "$source: state $when has no switch-level values"
         }
-        lappend checked [dict merge $result [dict create drawn $drawn branches $branches]]
+        set terminal [::galeak::terminals pins $devices [dict get $result devices] $pins]
+        set cut [::galeak::cut sums $devices [dict get $result devices] $pins [dict get $on $when]]
+        set branches {}
+        foreach pin $pins {
+            # ngspice gives the current into the source's positive node
+            set branch [expr {-[dict get $result currents "i([::galeak::deck source_name $pin [dict get $result instance]])"]}]
+            foreach check [list [list cut $when $pin [dict get $terminal $pin] [dict get $cut $pin] $source] \
+                [list agree $when $pin $branch [dict get $cut $pin] $source]] {
+                if {[catch {::galeak::log {*}$check} difference details]} {
+                    if {[lrange [dict get $details -errorcode] 0 1] ne {GALEAK LOG}
+                        || [lindex [dict get $details -errorcode] 2] ni {AGREE CUT}} {
+                        return -options $details $difference
+                    }
+                    lappend failures $difference
+                }
+            }
+            dict set branches $pin $branch
+        }
+        lappend checked [dict merge $result [dict create drawn $cut terminal $terminal branches $branches]]
     }
     if {[llength $failures]} {
         throw {GALEAK LOG AGREE} [join $failures "\n"]
@@ -201,12 +222,14 @@ proc ::galeak::characterise::summed {description results source} {
     return $checked
 }
 
-# rows of branches.csv: each pin's branch and summed current in every state
+# rows of branches.csv: each pin's branch current, terminal sum and current
+# through its cut in every state
 proc ::galeak::characterise::branch_rows {results} {
-    set rows [list {state pin branch summed}]
+    set rows [list {state pin branch terminal cut}]
     foreach result $results {
         dict for {pin branch} [dict get $result branches] {
-            lappend rows [list [dict get $result when] $pin [Number $branch] [Number [dict get $result drawn $pin]]]
+            lappend rows [list [dict get $result when] $pin [Number $branch] \
+                [Number [dict get $result terminal $pin]] [Number [dict get $result drawn $pin]]]
         }
     }
     return $rows
@@ -361,7 +384,7 @@ proc ::galeak::characterise::job {root kit cornerName cell {options {}}} {
         close $channel
         set results [::galeak::log check [::galeak::log parse $text $log] \
             [expected $description $groups] [dict get $corner vdd] $log]
-        set results [summed $description $results $log]
+        set results [summed $description $switched $results $log]
         set rows [tabulate $description $states $groups $results [dict get $corner vdd]]
         set terminals [terminal_rows $description $results]
         set branches [branch_rows $results]

@@ -1,5 +1,5 @@
 namespace eval ::galeak::log {
-    namespace export parse check finite agree
+    namespace export parse check finite agree cut
     namespace ensemble create
     # ngspice prints these and exits 0 with currents that are no DC solution
     variable fallbacks {{stepping failed} {Transient op} {Timestep too small}}
@@ -8,9 +8,11 @@ namespace eval ::galeak::log {
     # The source currents of a state must sum to no more than current_sum,
     # and to no more than sum_fraction of the state's largest source current.
     variable limits {current_sum 1e-14 sum_fraction 0.01 rail_fraction 0.1}
-    # A pin's branch current must agree with the sum of the device currents
-    # on it within pin_fraction of the larger, or within pin_difference.
-    variable agreement {pin_fraction 0.05 pin_difference 1e-14}
+    # A pin's branch current must agree with its current through the cut
+    # within pin_fraction of the larger, or within pin_difference, and the
+    # sum of the terminal currents on it within cut_fraction or
+    # cut_difference.
+    variable agreement {pin_fraction 0.05 pin_difference 1e-14 cut_fraction 0.001 cut_difference 1e-15}
 }
 
 proc ::galeak::log::finite {value} {
@@ -108,20 +110,35 @@ proc ::galeak::log::check {blocks expected vdd source {overrides {}}} {
     return $results
 }
 
-# the branch current drawn from a pin against the sum of its device currents
-proc ::galeak::log::agree {when pin branch summed source} {
+# the branch current drawn from a pin against its current through the cut
+proc ::galeak::log::agree {when pin branch cut source} {
     variable agreement
-    foreach value [list $branch $summed] {
+    set difference [Apart $when $pin $branch $cut $source [dict get $agreement pin_fraction] [dict get $agreement pin_difference] limit]
+    if {$difference > $limit} {
+        throw [list GALEAK LOG AGREE $when $pin] "$source: state $when: $pin draws [format %.4g $branch] A by its source and [format %.4g $cut] A through its cut, [format %.3g $difference] A apart, more than [format %.3g $limit] A"
+    }
+    return $difference
+}
+
+# the terminal sum of a pin against its current through the cut
+proc ::galeak::log::cut {when pin terminal cut source} {
+    variable agreement
+    set difference [Apart $when $pin $terminal $cut $source [dict get $agreement cut_fraction] [dict get $agreement cut_difference] limit]
+    if {$difference > $limit} {
+        throw [list GALEAK LOG CUT $when $pin] "$source: state $when: $pin draws [format %.6g $terminal] A summed over its device terminals and [format %.6g $cut] A through its cut, [format %.3g $difference] A apart, more than [format %.3g $limit] A"
+    }
+    return $difference
+}
+
+proc ::galeak::log::Apart {when pin first second source fraction floor limitName} {
+    upvar 1 $limitName limit
+    foreach value [list $first $second] {
         if {![finite $value]} {
             throw [list GALEAK LOG VALUE $pin] "$source: state $when: $pin current \"$value\" is not a finite number"
         }
     }
-    set difference [expr {abs($branch - $summed)}]
-    set limit [expr {max([dict get $agreement pin_fraction] * max(abs($branch), abs($summed)), [dict get $agreement pin_difference])}]
-    if {$difference > $limit} {
-        throw [list GALEAK LOG AGREE $when $pin] "$source: state $when: $pin draws [format %.4g $branch] A by its source and [format %.4g $summed] A summed over its devices, [format %.3g $difference] A apart, more than [format %.3g $limit] A"
-    }
-    return $difference
+    set limit [expr {max($fraction * max(abs($first), abs($second)), $floor)}]
+    return [expr {abs($first - $second)}]
 }
 
 proc ::galeak::log::Value {values name when source} {

@@ -1,8 +1,8 @@
 namespace eval ::galeak::mechanisms {
-    namespace export names paths trace attribute cell read_job read_branches power_shares report
+    namespace export names parts cell read_job read_branches power_shares report
     namespace ensemble create
-    # the mechanisms in the order of the report; path is current that
-    # reaches another pin through on devices alone
+    # the mechanisms in the order of the report; path is an on channel
+    # that joins two pins' regions
     variable names {subthreshold gidl junction impact gate path}
     variable labels {subthreshold subthreshold gidl {GIDL and GISL} junction junction impact {impact ionisation} gate gate path {on path}}
 }
@@ -10,105 +10,6 @@ namespace eval ::galeak::mechanisms {
 proc ::galeak::mechanisms::names {} {
     variable names
     return $names
-}
-
-# The current paths of a cell in one state between nets, each with a
-# positive current: from, to, current, mechanism, device and whether it
-# passes current on (the channel of a device that is on at switch level).
-proc ::galeak::mechanisms::paths {devices measured off} {
-    set result {}
-    foreach device $devices {
-        set name [dict get $device name]
-        if {![dict exists $measured $name]} {
-            throw [list GALEAK MECHANISMS DEVICE $name] "device $name has no operating point"
-        }
-        foreach element [::galeak::terminals elements $device [dict get $measured $name]] {
-            dict with element {}
-            set from [dict get $device $from]
-            set to [dict get $device $to]
-            if {$from eq $to || $current == 0} { continue }
-            if {$current < 0} {
-                lassign [list $to $from [expr {-$current}]] from to current
-            }
-            set passes 0
-            if {$mechanism eq "channel"} {
-                if {$name in $off} {
-                    set mechanism subthreshold
-                } else {
-                    set passes 1
-                }
-            } elseif {$mechanism eq "gisl"} {
-                set mechanism gidl
-            }
-            lappend result [dict create from $from to $to current $current mechanism $mechanism \
-                device $name passes $passes]
-        }
-    }
-    return $result
-}
-
-# Follow the current of one pin through the paths that pass current on and
-# split it at each net in proportion to the currents that leave the net.
-# It returns a dict of {mechanism device} to current. The graph has no
-# loop but for currents at the solver's floor, so a count of steps equal
-# to the number of nets reaches every net.
-proc ::galeak::mechanisms::trace {paths pins pin amount} {
-    set leaving {}
-    set outgoing {}
-    set nets [list $pin]
-    foreach path $paths {
-        set from [dict get $path from]
-        Add leaving $from [dict get $path current]
-        dict lappend outgoing $from $path
-        lappend nets $from [dict get $path to]
-    }
-    set arrived [dict create $pin $amount]
-    for {set step 0} {$step <= [llength [lsort -unique $nets]]} {incr step} {
-        set next [dict create $pin $amount]
-        set result {}
-        dict for {net value} $arrived {
-            if {$value == 0 || ![dict exists $outgoing $net] || [dict get $leaving $net] <= 0} { continue }
-            set share [expr {$value / [dict get $leaving $net]}]
-            foreach path [dict get $outgoing $net] {
-                set part [expr {$share * [dict get $path current]}]
-                set to [dict get $path to]
-                if {[dict get $path passes] && $to ni $pins} {
-                    Add next $to $part
-                    continue
-                }
-                set mechanism [expr {[dict get $path passes] ? "path" : [dict get $path mechanism]}]
-                set key [list $mechanism [dict get $path device]]
-                Add result $key $part
-            }
-        }
-        if {$next eq $arrived} { break }
-        set arrived $next
-    }
-    return $result
-}
-
-# Each pin's current split by mechanism and device. A pin that draws
-# current is followed downstream, one that takes current back is followed
-# upstream, through the paths reversed. drawn is a dict of pin to its
-# summed current, positive into the cell.
-proc ::galeak::mechanisms::attribute {paths drawn} {
-    set pins [dict keys $drawn]
-    set reversed [lmap path $paths {
-        dict merge $path [dict create from [dict get $path to] to [dict get $path from]]
-    }]
-    set result {}
-    dict for {pin current} $drawn {
-        if {$current > 0} {
-            set parts [trace $paths $pins $pin $current]
-        } else {
-            set parts {}
-            dict for {key value} [trace $reversed $pins $pin [expr {-$current}]] {
-                dict set parts $key [expr {-$value}]
-            }
-        }
-        dict set result $pin $parts
-    }
-    return $result
 }
 
 proc ::galeak::mechanisms::Add {dictionaryName key value} {
@@ -129,16 +30,16 @@ proc ::galeak::mechanisms::Read {path} {
     return $text
 }
 
-# A job's outputs: its description, the off devices of each state, the
+# A job's outputs: its description, the on devices of each state, the
 # rows of states.csv and each state's device quantities.
 proc ::galeak::mechanisms::read_job {folder cell} {
     set description [string trim [Read [file join $folder cell.tcl]]]
-    set off {}
+    set on {}
     foreach line [split [string trim [Read [file join $folder switch.tcl]]] "\n"] {
-        if {[catch {dict get $line when} when] || [catch {dict get $line off} devices]} {
-            throw [list GALEAK MECHANISMS FILE $folder] "[file join $folder switch.tcl]: line \"$line\" has no when and off"
+        if {[catch {dict get $line when} when] || [catch {dict get $line on} devices]} {
+            throw [list GALEAK MECHANISMS FILE $folder] "[file join $folder switch.tcl]: line \"$line\" has no when and on"
         }
-        dict set off $when $devices
+        dict set on $when $devices
     }
     set rows [::galeak::writer read_table [file join $folder states.csv] $cell]
     set path [file join $folder terminals.csv]
@@ -160,20 +61,22 @@ proc ::galeak::mechanisms::read_job {folder cell} {
             dict set measured [lindex $fields 0] [lindex $fields 1] $name $value
         }
     }
-    return [dict create description $description off $off rows $rows measured $measured]
+    return [dict create description $description on $on rows $rows measured $measured]
 }
 
-# the rows of branches.csv: state, pin, branch and summed current
+# the rows of branches.csv: state, pin, branch current, terminal sum and
+# current through the cut
 proc ::galeak::mechanisms::read_branches {path} {
     set lines [split [string trim [Read $path]] "\n"]
-    if {[lindex $lines 0] ne "state,pin,branch,summed"} {
-        throw [list GALEAK MECHANISMS FILE $path] "$path: header \"[lindex $lines 0]\" is not state, pin, branch and summed"
+    if {[lindex $lines 0] ne "state,pin,branch,terminal,cut"} {
+        throw [list GALEAK MECHANISMS FILE $path] "$path: header \"[lindex $lines 0]\" is not state, pin, branch, terminal and cut"
     }
     set rows {}
     foreach line [lrange $lines 1 end] {
         set fields [::csv::split $line]
-        if {[llength $fields] != 4 || ![::galeak::log finite [lindex $fields 2]] || ![::galeak::log finite [lindex $fields 3]]} {
-            throw [list GALEAK MECHANISMS FILE $path] "$path: row \"$line\" is not a state, a pin and two finite currents"
+        set finite [lmap value [lrange $fields 2 end] {::galeak::log finite $value}]
+        if {[llength $fields] != 5 || 0 in $finite} {
+            throw [list GALEAK MECHANISMS FILE $path] "$path: row \"$line\" is not a state, a pin and three finite currents"
         }
         lappend rows $fields
     }
@@ -181,6 +84,22 @@ proc ::galeak::mechanisms::read_branches {path} {
         throw [list GALEAK MECHANISMS FILE $path] "$path has no rows"
     }
     return $rows
+}
+
+# Each pin's current split into the paths that cross its cut, as a dict of
+# pin to a dict of {mechanism device} to current.
+proc ::galeak::mechanisms::parts {description measured on} {
+    set pins [::galeak::characterise pins $description]
+    set result {}
+    dict for {pin crossing} [::galeak::cut paths [dict get $description devices] $measured $pins $on] {
+        set parts {}
+        foreach path $crossing {
+            lassign $path mechanism device current
+            Add parts [list $mechanism $device] $current
+        }
+        dict set result $pin $parts
+    }
+    return $result
 }
 
 # Every state of a job split by mechanism. Each state gives its pins'
@@ -197,7 +116,7 @@ proc ::galeak::mechanisms::cell {job vdd} {
     set states {}
     foreach row [dict get $job rows] {
         set when [dict get $row state]
-        if {![dict exists $job measured $when] || ![dict exists $job off $when]} {
+        if {![dict exists $job measured $when] || ![dict exists $job on $when]} {
             throw [list GALEAK MECHANISMS STATE $when] "[dict get $description cell]: state $when has no device currents or no switch-level values"
         }
         set drawn {}
@@ -208,8 +127,7 @@ proc ::galeak::mechanisms::cell {job vdd} {
                 dict set drawn $port 0.0
             }
         }
-        set paths [paths [dict get $description devices] [dict get $job measured $when] [dict get $job off $when]]
-        set parts [attribute $paths $drawn]
+        set parts [parts $description [dict get $job measured $when] [dict get $job on $when]]
         # the power pins with the wells charged to them
         set power {}
         dict for {pin charge} [dict get $description power] {
@@ -269,7 +187,7 @@ proc ::galeak::mechanisms::report {cornerName cells command} {
     variable labels
     set lines [list "# Leakage mechanisms at $cornerName" ""]
     lappend lines "Generated by galeak; do not edit. Remake with `$command`." ""
-    lappend lines "Cells are named without the kit prefix `sky130_fd_sc_hd__`. Each pin's current is the sum of the terminal currents of the devices on it, read from each device's operating point in the cell's job at $cornerName. Each device's current is split into its paths: the channel, the two junctions, GIDL and GISL, impact ionisation and the gate currents. A pin that draws current is followed through the channels of devices that are on at switch level, and split at each net in proportion to the currents that leave it, until it reaches a path of another kind. A pin that takes current back is followed upstream in the same way. The channel current of a device that is off is subthreshold current. Current that reaches another pin through on devices alone is an on path. The kit's BSIM4 models set `igcmod` and `igbmod` to 0, so every gate current is 0." ""
+    lappend lines "Cells are named without the kit prefix `sky130_fd_sc_hd__`. Each device's current is split into its paths: the channel, the two junctions, GIDL and GISL, impact ionisation and the gate currents, read from its operating point in the cell's job at $cornerName. The nets are divided into one region per pin, grown through the channels of devices that are on at switch level. Each pin's current is the sum of the paths that cross the cut around its region, and these paths are its parts. The channel current of a device that is off is subthreshold current, and an on channel that joins two regions is an on path. The kit's BSIM4 models set `igcmod` and `igbmod` to 0, so every gate current is 0." ""
     set header "| [join [lmap name [names] {dict get $labels $name}] { | }] |"
     set rule "|[string repeat ---| [llength [names]]]"
 
@@ -277,7 +195,7 @@ proc ::galeak::mechanisms::report {cornerName cells command} {
     foreach name [names] { dict set total $name 0.0 }
     set dominant {}
     set tables {}
-    set differences {}
+    set differences {branch {} terminal {}}
     foreach item $cells {
         set cell [Short [dict get $item cell]]
         set inputs [::galeak::states inputs [dict get $item description]]
@@ -336,16 +254,10 @@ proc ::galeak::mechanisms::report {cornerName cells command} {
             }
             lappend dominant "| $cell | $devices | [dict get $best model] | [dict get $best gate] | [join [dict get $best ends] {, }] | [Share [dict get $byGroup $best] $leakage] | [dict get $labels $main] |"
         }
-        set largest {}
-        foreach row [dict get $item branches] {
-            lassign $row when pin branch summed
-            set difference [expr {abs($branch - $summed)}]
-            if {$largest eq "" || $difference > [lindex $largest 0]} {
-                set largest [list $difference $when $pin $branch $summed]
-            }
+        foreach {kind column} {branch 2 terminal 3} {
+            lassign [Largest [dict get $item branches] $column] difference when pin other cut
+            dict lappend differences $kind "| $cell | [format %.3g $difference] | `$when` | $pin | [format %.6g $other] | [format %.6g $cut] |"
         }
-        lassign $largest difference when pin branch summed
-        lappend differences "| $cell | [format %.3g $difference] | `$when` | $pin | [format %.6g $branch] | [format %.6g $summed] |"
     }
 
     lappend lines "## Over all written entries" ""
@@ -356,12 +268,32 @@ proc ::galeak::mechanisms::report {cornerName cells command} {
     lappend lines "The device whose paths carry the largest part of the cell's mean power over its states, the mean that `cell_leakage_power` gives, and the mechanism that carries most of its part. Parallel fingers, devices of one model with the same gate and bulk between the same two nets, count as one device." ""
     lappend lines "| cell | device | model | gate | between | share % | mechanism |" "|---|---|---|---|---|---|---|" {*}$dominant ""
     lappend lines "## Pin currents by state" ""
-    lappend lines "Each pg pin's summed current in A, positive into the cell, and the share of each mechanism in percent. The input pins draw gate current only, which is 0, and are not listed." ""
+    lappend lines "Each pg pin's current through its cut in A, positive into the cell, and the share of each mechanism in percent. The input pins draw gate current only, which is 0, and are not listed." ""
     lappend lines "| cell | state | pin | current | [string range $header 2 end]" "|---|---|---|---$rule" {*}$tables ""
-    lappend lines "## Branch against sum" ""
-    lappend lines "Each pin's branch current, from its voltage source, must agree with its summed current within 5 % of the larger or 1e-14 A. The table gives each cell's largest difference in A." ""
-    lappend lines "| cell | difference | state | pin | branch | summed |" "|---|---|---|---|---|---|" {*}$differences
+    lappend lines "## Branch against cut" ""
+    lappend lines "Each pin's branch current, from its voltage source, must agree with its current through the cut within 5 % of the larger or 1e-14 A. The table gives each cell's largest difference in A." ""
+    lappend lines "| cell | difference | state | pin | branch | cut |" "|---|---|---|---|---|---|" {*}[dict get $differences branch] ""
+    lappend lines "## Terminal sum against cut" ""
+    lappend lines "The sum of the terminal currents of the devices on each pin must agree with its current through the cut within 0.1 % of the larger or 1e-15 A. The table gives each cell's largest difference in A." ""
+    lappend lines "| cell | difference | state | pin | terminal sum | cut |" "|---|---|---|---|---|---|" {*}[dict get $differences terminal]
     return "[join $lines \n]\n"
+}
+
+# the row of branches.csv whose current in column lies furthest from the
+# current through the cut: {difference state pin current cut}
+proc ::galeak::mechanisms::Largest {rows column} {
+    set largest {}
+    foreach row $rows {
+        set when [lindex $row 0]
+        set pin [lindex $row 1]
+        set other [lindex $row $column]
+        set cut [lindex $row 4]
+        set difference [expr {abs($other - $cut)}]
+        if {$largest eq "" || $difference > [lindex $largest 0]} {
+            set largest [list $difference $when $pin $other $cut]
+        }
+    }
+    return $largest
 }
 
 package provide galeak::mechanisms 0.1

@@ -1,5 +1,5 @@
 namespace eval ::galeak::switch {
-    namespace export evaluate sequence off_devices kind
+    namespace export evaluate sequence off_devices on_devices kind
     namespace ensemble create
 }
 
@@ -159,13 +159,22 @@ proc ::galeak::switch::sequence {devices supplies steps} {
 }
 
 proc ::galeak::switch::off_devices {devices values} {
-    set off {}
+    return [Conducting $devices $values 0]
+}
+
+proc ::galeak::switch::on_devices {devices values} {
+    return [Conducting $devices $values 1]
+}
+
+# the names of the devices whose channel state is level
+proc ::galeak::switch::Conducting {devices values level} {
+    set result {}
     foreach device $devices {
-        if {[Conducts $device $values] eq "0"} {
-            lappend off [dict get $device name]
+        if {[Conducts $device $values] eq $level} {
+            lappend result [dict get $device name]
         }
     }
-    return $off
+    return $result
 }
 
 package provide galeak::switch 0.1

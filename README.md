@@ -1,6 +1,6 @@
 # galeak
 
-galeak gives reference leakage data for the cells of sky130_fd_sc_hd, starting with the low-power (lpflow) cells. It simulates the supply current of every static input state with ngspice on the kit's own transistor netlists and device models, sums each pin's current from the terminal currents of the devices on it, and writes the results as Liberty `leakage_power` groups (`related_pg_pin`, `when`, `value`) with a `cell_leakage_power` per cell. The first release covers six lpflow cells at tt_025C_1v80, ff_100C_1v95 and ss_n40C_1v44. The method is described in `doc/method.rst`, the findings and the comparison with the kit's shipped Liberty in `doc/findings.rst`.
+galeak gives reference leakage data for the cells of sky130_fd_sc_hd, starting with the low-power (lpflow) cells. It simulates the supply current of every static input state with ngspice on the kit's own transistor netlists and device models, takes each pin's current as the sum of the device currents that cross a cut around the pin, and writes the results as Liberty `leakage_power` groups (`related_pg_pin`, `when`, `value`) with a `cell_leakage_power` per cell. The first release covers six lpflow cells at tt_025C_1v80, ff_100C_1v95 and ss_n40C_1v44. The method is described in `doc/method.rst`, the findings and the comparison with the kit's shipped Liberty in `doc/findings.rst`.
 
 ## Commands
 

@@ -15,7 +15,7 @@ The average is the cell's `cell_leakage_power`, the mean of its state totals ove
 | lpflow_inputiso0p_1 | 6.256 | 514.7 | 0.3234 | 82.3 | 19.3 |
 | lpflow_inputiso1n_1 | 5.038 | 316.8 | 0.2795 | 62.9 | 18.0 |
 | lpflow_inputisolatch_1 | 7.798 | 965.4 | 0.4457 | 123.8 | 17.5 |
-| lpflow_clkinvkapwr_4 | 8.318 | 1527 | 0.3357 | 183.5 | 24.8 |
+| lpflow_clkinvkapwr_4 | 8.318 | 1527 | 0.3358 | 183.5 | 24.8 |
 
 The cells from the highest average to the lowest:
 
@@ -32,16 +32,16 @@ The worst and the best state of each cell by its total, at each corner. States w
 | cell | extreme | tt_025C_1v80 | ff_100C_1v95 | ss_n40C_1v44 | stays the same |
 |---|---|---|---|---|---|
 | lpflow_isobufsrc_1 | worst | `A&!SLEEP` 4.513 | `!A&!SLEEP` 525.6 | `A&SLEEP` 0.261 | no |
-| lpflow_isobufsrc_1 | best | `!A&SLEEP` 2.795, `!A&!SLEEP` 2.797 | `!A&SLEEP` 73.91 | `!A&!SLEEP` 0.1167, `!A&SLEEP` 0.1167 | yes, `!A&SLEEP` |
+| lpflow_isobufsrc_1 | best | `!A&SLEEP` 2.795, `!A&!SLEEP` 2.797 | `!A&SLEEP` 73.91 | `!A&SLEEP` 0.1167, `!A&!SLEEP` 0.1167 | yes, `!A&SLEEP` |
 | lpflow_isobufsrc_8 | worst | `A&SLEEP` 27.25 | `A&SLEEP` 4755 | `A&SLEEP` 1.023 | yes, `A&SLEEP` |
-| lpflow_isobufsrc_8 | best | `!A&!SLEEP` 1.815 | `!A&SLEEP` 341.5 | `!A&!SLEEP` 0.3747 | no |
+| lpflow_isobufsrc_8 | best | `!A&!SLEEP` 1.815 | `!A&SLEEP` 341.5 | `!A&!SLEEP` 0.3746 | no |
 | lpflow_inputiso0p_1 | worst | `A&!SLEEP` 8.434 | `A&SLEEP` 616.6 | `A&!SLEEP` 0.4645 | no |
 | lpflow_inputiso0p_1 | best | `!A&!SLEEP` 2.891 | `A&!SLEEP` 307.2 | `!A&!SLEEP` 0.1599 | no |
 | lpflow_inputiso1n_1 | worst | `!A&SLEEP_B` 6.939 | `!A&SLEEP_B` 666.6 | `!A&SLEEP_B` 0.349 | yes, `!A&SLEEP_B` |
 | lpflow_inputiso1n_1 | best | `A&!SLEEP_B` 4.363, `!A&!SLEEP_B` 4.364, `A&SLEEP_B` 4.486 | `A&!SLEEP_B` 150.1 | `A&!SLEEP_B` 0.2467, `!A&!SLEEP_B` 0.2467 | yes, `A&!SLEEP_B` |
-| lpflow_inputisolatch_1 | worst | `D&!SLEEP_B&!Q` 8.294, `!D&!SLEEP_B&!Q` 8.245, `!D&SLEEP_B` 8.231 | `D&!SLEEP_B&!Q` 1623 | `D&!SLEEP_B&Q` 0.4595, `!D&!SLEEP_B&Q` 0.4595, `D&SLEEP_B` 0.4595 | no |
-| lpflow_inputisolatch_1 | best | `D&SLEEP_B` 7.312, `D&!SLEEP_B&Q` 7.352, `!D&!SLEEP_B&Q` 7.352 | `D&!SLEEP_B&Q` 468.2 | `!D&SLEEP_B` 0.4318, `!D&!SLEEP_B&!Q` 0.4318, `D&!SLEEP_B&!Q` 0.4318 | no |
+| lpflow_inputisolatch_1 | worst | `D&!SLEEP_B&!Q` 8.294, `!D&!SLEEP_B&!Q` 8.245, `!D&SLEEP_B` 8.231 | `D&!SLEEP_B&!Q` 1623 | `!D&!SLEEP_B&Q` 0.4595, `D&!SLEEP_B&Q` 0.4595, `D&SLEEP_B` 0.4595 | no |
+| lpflow_inputisolatch_1 | best | `D&SLEEP_B` 7.312, `D&!SLEEP_B&Q` 7.352, `!D&!SLEEP_B&Q` 7.352 | `D&!SLEEP_B&Q` 468.2 | `!D&SLEEP_B` 0.4318, `D&!SLEEP_B&!Q` 0.4318, `!D&!SLEEP_B&!Q` 0.4318 | no |
 | lpflow_clkinvkapwr_4 | worst | `A` 16.35 | `A` 2853 | `A` 0.6139 | yes, `A` |
-| lpflow_clkinvkapwr_4 | best | `!A` 0.2895 | `!A` 200.1 | `!A` 0.05758 | yes, `!A` |
+| lpflow_clkinvkapwr_4 | best | `!A` 0.2895 | `!A` 200.1 | `!A` 0.05761 | yes, `!A` |
 
 The extreme state changes across the corners for lpflow_isobufsrc_1 worst, lpflow_isobufsrc_8 best, lpflow_inputiso0p_1 worst, lpflow_inputiso0p_1 best, lpflow_inputisolatch_1 worst, lpflow_inputisolatch_1 best.

@@ -19,13 +19,13 @@ The hand value of an instance is the sum over the states of its cell's table `bu
 
 | instance | cell | inputs | OpenSTA pW | by hand pW | difference pW | difference % | remark |
 |---|---|---|---|---|---|---|---|
-| _0_ | lpflow_inputiso1n_1 | A=data[1], SLEEP_B=sleep_b | 338 | 338 | +0.0003247 | 0.000 | agrees |
-| _1_ | lpflow_isobufsrc_1 | A=data[3], SLEEP=sleep | 333.8 | 333.8 | -4.127e-05 | 0.000 | agrees |
+| _0_ | lpflow_inputiso1n_1 | A=data[1], SLEEP_B=sleep_b | 338 | 338 | +0.000328 | 0.000 | agrees |
+| _1_ | lpflow_isobufsrc_1 | A=data[3], SLEEP=sleep | 333.8 | 333.8 | -3.836e-05 | 0.000 | agrees |
 | _2_ | lpflow_clkinvkapwr_4 | A=clock | 939.8 | 1261 | -321.6 | -25.495 | The rule drops the groups at KAPWR and charges `!A`, at or below zero at VPWR, at cell_leakage_power. It matches OpenSTA. |
-| _3_ | lpflow_inputiso1n_1 | A=data[0], SLEEP_B=sleep_b | 338 | 338 | +0.0003247 | 0.000 | agrees |
-| _4_ | lpflow_isobufsrc_1 | A=data[2], SLEEP=sleep | 333.8 | 333.8 | -4.127e-05 | 0.000 | agrees |
-| _5_ | lpflow_isobufsrc_1 | A=data[1], SLEEP=sleep | 333.8 | 333.8 | -4.127e-05 | 0.000 | agrees |
-| _6_ | lpflow_isobufsrc_1 | A=data[0], SLEEP=sleep | 333.8 | 333.8 | -4.127e-05 | 0.000 | agrees |
+| _3_ | lpflow_inputiso1n_1 | A=data[0], SLEEP_B=sleep_b | 338 | 338 | +0.000328 | 0.000 | agrees |
+| _4_ | lpflow_isobufsrc_1 | A=data[2], SLEEP=sleep | 333.8 | 333.8 | -3.836e-05 | 0.000 | agrees |
+| _5_ | lpflow_isobufsrc_1 | A=data[1], SLEEP=sleep | 333.8 | 333.8 | -3.836e-05 | 0.000 | agrees |
+| _6_ | lpflow_isobufsrc_1 | A=data[0], SLEEP=sleep | 333.8 | 333.8 | -3.836e-05 | 0.000 | agrees |
 | all | | | 2951 | 3272 | -321.6 | -9.827 | OpenSTA's Total line |
 
 ## Cells

@@ -19,13 +19,13 @@ The hand value of an instance is the sum over the states of its cell's table `bu
 
 | instance | cell | inputs | OpenSTA pW | by hand pW | difference pW | difference % | remark |
 |---|---|---|---|---|---|---|---|
-| _0_ | lpflow_inputiso1n_1 | A=data[1], SLEEP_B=sleep_b | 0.2874 | 0.2874 | -1.371e-07 | 0.000 | agrees |
-| _1_ | lpflow_isobufsrc_1 | A=data[3], SLEEP=sleep | 0.1965 | 0.1965 | -1.239e-07 | 0.000 | agrees |
-| _2_ | lpflow_clkinvkapwr_4 | A=clock | 0.447 | 0.2801 | +0.1669 | +59.582 | The rule drops the groups at KAPWR and charges `!A`, at or below zero at VPWR, at cell_leakage_power. It matches OpenSTA. |
-| _3_ | lpflow_inputiso1n_1 | A=data[0], SLEEP_B=sleep_b | 0.2874 | 0.2874 | -1.371e-07 | 0.000 | agrees |
-| _4_ | lpflow_isobufsrc_1 | A=data[2], SLEEP=sleep | 0.1965 | 0.1965 | -1.239e-07 | 0.000 | agrees |
-| _5_ | lpflow_isobufsrc_1 | A=data[1], SLEEP=sleep | 0.1965 | 0.1965 | -1.239e-07 | 0.000 | agrees |
-| _6_ | lpflow_isobufsrc_1 | A=data[0], SLEEP=sleep | 0.1965 | 0.1965 | -1.239e-07 | 0.000 | agrees |
+| _0_ | lpflow_inputiso1n_1 | A=data[1], SLEEP_B=sleep_b | 0.2874 | 0.2874 | -2.392e-08 | 0.000 | agrees |
+| _1_ | lpflow_isobufsrc_1 | A=data[3], SLEEP=sleep | 0.1965 | 0.1965 | -2.214e-08 | 0.000 | agrees |
+| _2_ | lpflow_clkinvkapwr_4 | A=clock | 0.447 | 0.2801 | +0.1669 | +59.576 | The rule drops the groups at KAPWR and charges `!A`, at or below zero at VPWR, at cell_leakage_power. It matches OpenSTA. |
+| _3_ | lpflow_inputiso1n_1 | A=data[0], SLEEP_B=sleep_b | 0.2874 | 0.2874 | -2.392e-08 | 0.000 | agrees |
+| _4_ | lpflow_isobufsrc_1 | A=data[2], SLEEP=sleep | 0.1965 | 0.1965 | -2.214e-08 | 0.000 | agrees |
+| _5_ | lpflow_isobufsrc_1 | A=data[1], SLEEP=sleep | 0.1965 | 0.1965 | -2.214e-08 | 0.000 | agrees |
+| _6_ | lpflow_isobufsrc_1 | A=data[0], SLEEP=sleep | 0.1965 | 0.1965 | -2.214e-08 | 0.000 | agrees |
 | all | | | 1.808 | 1.641 | +0.1669 | +10.171 | OpenSTA's Total line |
 
 ## Cells
@@ -34,4 +34,4 @@ OpenSTA's rule is applied here to the groups each cell holds in the library. Onl
 
 - lpflow_inputiso1n_1, 2 instances. Every group is at VPWR, the primary_power pin, and above zero, so the rule is the hand sum over the library's rounded values. The rule matches OpenSTA on both. OpenSTA agrees with the hand sum on both.
 - lpflow_isobufsrc_1, 4 instances. Every group is at VPWR, the primary_power pin, and above zero, so the rule is the hand sum over the library's rounded values. The rule matches OpenSTA on all 4. OpenSTA agrees with the hand sum on all 4.
-- lpflow_clkinvkapwr_4, 1 instance. The rule drops the groups at KAPWR, which is not the primary_power pin VPWR. `!A` at VPWR holds 0 pW, so the rule charges its probability of 0.6 at cell_leakage_power, 0.335739 pW. The rule gives 0.447001 pW, and without the weighted values of the groups at or below zero it would give 0.447001 pW. The rule matches OpenSTA on its instance. Without those values it also matches on 1 of 1. OpenSTA differs from the hand sum on 1 of 1.
+- lpflow_clkinvkapwr_4, 1 instance. The rule drops the groups at KAPWR, which is not the primary_power pin VPWR. `!A` at VPWR holds 0 pW, so the rule charges its probability of 0.6 at cell_leakage_power, 0.335751 pW. The rule gives 0.447008 pW, and without the weighted values of the groups at or below zero it would give 0.447008 pW. The rule matches OpenSTA on its instance. Without those values it also matches on 1 of 1. OpenSTA differs from the hand sum on 1 of 1.

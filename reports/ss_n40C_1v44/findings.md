@@ -10,18 +10,18 @@ States whose values lie within the replay bound of each other (5 % of the larger
 
 | cell | pin | worst | best |
 |---|---|---|---|
-| lpflow_isobufsrc_1 | total | `A&SLEEP` 0.261 | `!A&!SLEEP` 0.1167, `!A&SLEEP` 0.1167 (tie) |
-| lpflow_isobufsrc_1 | VPWR | `A&SLEEP` 0.261 | `!A&!SLEEP` 0.1167, `!A&SLEEP` 0.1167 (tie) |
-| lpflow_isobufsrc_8 | total | `A&SLEEP` 1.023 | `!A&!SLEEP` 0.3747 |
-| lpflow_isobufsrc_8 | VPWR | `A&SLEEP` 1.023 | `!A&!SLEEP` 0.3747 |
+| lpflow_isobufsrc_1 | total | `A&SLEEP` 0.261 | `!A&SLEEP` 0.1167, `!A&!SLEEP` 0.1167 (tie) |
+| lpflow_isobufsrc_1 | VPWR | `A&SLEEP` 0.261 | `!A&SLEEP` 0.1167, `!A&!SLEEP` 0.1167 (tie) |
+| lpflow_isobufsrc_8 | total | `A&SLEEP` 1.023 | `!A&!SLEEP` 0.3746 |
+| lpflow_isobufsrc_8 | VPWR | `A&SLEEP` 1.023 | `!A&!SLEEP` 0.3746 |
 | lpflow_inputiso0p_1 | total | `A&!SLEEP` 0.4645 | `!A&!SLEEP` 0.1599 |
 | lpflow_inputiso0p_1 | VPWR | `A&!SLEEP` 0.4645 | `!A&!SLEEP` 0.1599 |
 | lpflow_inputiso1n_1 | total | `!A&SLEEP_B` 0.349 | `A&!SLEEP_B` 0.2467, `!A&!SLEEP_B` 0.2467 (tie) |
 | lpflow_inputiso1n_1 | VPWR | `!A&SLEEP_B` 0.349 | `A&!SLEEP_B` 0.2467, `!A&!SLEEP_B` 0.2467 (tie) |
-| lpflow_inputisolatch_1 | total | `D&!SLEEP_B&Q` 0.4595, `!D&!SLEEP_B&Q` 0.4595, `D&SLEEP_B` 0.4595 (tie) | `!D&SLEEP_B` 0.4318, `!D&!SLEEP_B&!Q` 0.4318, `D&!SLEEP_B&!Q` 0.4318 (tie) |
-| lpflow_inputisolatch_1 | VPWR | `D&!SLEEP_B&Q` 0.4595, `!D&!SLEEP_B&Q` 0.4595, `D&SLEEP_B` 0.4595 (tie) | `!D&SLEEP_B` 0.4318, `!D&!SLEEP_B&!Q` 0.4318, `D&!SLEEP_B&!Q` 0.4318 (tie) |
-| lpflow_clkinvkapwr_4 | total | `A` 0.6139 | `!A` 0.05758 |
-| lpflow_clkinvkapwr_4 | KAPWR | `!A` 0.05758 | `A` 0 |
+| lpflow_inputisolatch_1 | total | `!D&!SLEEP_B&Q` 0.4595, `D&!SLEEP_B&Q` 0.4595, `D&SLEEP_B` 0.4595 (tie) | `!D&SLEEP_B` 0.4318, `D&!SLEEP_B&!Q` 0.4318, `!D&!SLEEP_B&!Q` 0.4318 (tie) |
+| lpflow_inputisolatch_1 | VPWR | `!D&!SLEEP_B&Q` 0.4595, `D&!SLEEP_B&Q` 0.4595, `D&SLEEP_B` 0.4595 (tie) | `!D&SLEEP_B` 0.4318, `D&!SLEEP_B&!Q` 0.4318, `!D&!SLEEP_B&!Q` 0.4318 (tie) |
+| lpflow_clkinvkapwr_4 | total | `A` 0.6139 | `!A` 0.05761 |
+| lpflow_clkinvkapwr_4 | KAPWR | `!A` 0.05761 | `A` 0 |
 | lpflow_clkinvkapwr_4 | VPWR | `A` 0.6139 | `!A` 0 |
 
 ## Entries written as 0
@@ -42,25 +42,25 @@ The source paper's stack and ordering analysis concerns subthreshold current onl
 | cell | chain | state | off group | drawn | reordered | saving | saving % | drawn by mechanism | reordered by mechanism |
 |---|---|---|---|---|---|---|---|---|---|
 | lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `A&SLEEP` | SLEEP | 0.261 | 0.3201 | -0.0591 | -22.6 | 0.0 / 77.9 / 22.1 / 0.0 | 0.0 / 91.0 / 9.0 / 0.0 |
-| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `!A&!SLEEP` | a_74_47# | 0.1167 | 0.05761 | 0.0591 | 50.6 | 0.0 / 75.3 / 24.7 / 0.0 | 0.0 / 0.0 / 100.0 / 0.0 |
-| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `!A&!SLEEP` | a_123_297# | 0.3747 | 0.8474 | -0.4728 | -126.2 | 0.0 / 0.0 / 99.9 / 0.0 | 0.0 / 83.0 / 17.0 / 0.0 |
+| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `!A&!SLEEP` | a_74_47# | 0.1167 | 0.05762 | 0.0591 | 50.6 | 0.0 / 75.3 / 24.7 / 0.0 | 0.0 / 0.0 / 100.0 / 0.0 |
+| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `!A&!SLEEP` | a_123_297# | 0.3746 | 0.8475 | -0.4728 | -126.2 | 0.0 / 0.0 / 99.9 / 0.0 | 0.0 / 83.0 / 17.0 / 0.0 |
 | lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `A&SLEEP` | SLEEP | 1.023 | 0.5503 | 0.4728 | 46.2 | 0.0 / 85.9 / 14.1 / 0.0 | 0.0 / 32.0 / 68.0 / 0.0 |
 | lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `!A&!SLEEP` | A | 0.1599 | 0.1311 | 0.0288 | 18.0 | 0.0 / 55.0 / 45.0 / 0.0 | 0.0 / 67.0 / 33.0 / 0.0 |
 | lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `A&SLEEP` | a_27_413# | 0.3345 | 0.3634 | -0.0288 | -8.6 | 0.0 / 87.1 / 12.9 / 0.0 | 0.0 / 80.2 / 19.8 / 0.0 |
-| lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `A&SLEEP_B` | A | 0.2755 | 0.449 | -0.1735 | -63.0 | 0.0 / 73.8 / 26.1 / 0.0 | 0.0 / 90.6 / 9.4 / 0.0 |
+| lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `A&SLEEP_B` | A | 0.2755 | 0.4501 | -0.1746 | -63.4 | 0.0 / 73.8 / 26.1 / 0.0 | 0.0 / 90.4 / 9.6 / 0.0 |
 | lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `!A&!SLEEP_B` | a_27_53# | 0.2467 | 0.07208 | 0.1746 | 70.8 | 0.0 / 82.5 / 17.5 / 0.0 | 0.1 / 0.0 / 99.9 / 0.0 |
 | lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&!SLEEP_B&Q` | a_629_21# | 0.4595 | 0.6342 | -0.1746 | -38.0 | 0.0 / 74.9 / 25.1 / 0.0 | 0.0 / 86.4 / 13.6 / 0.0 |
 | lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `D&!SLEEP_B&Q` | a_629_21# | 0.4595 | 0.6342 | -0.1746 | -38.0 | 0.0 / 74.9 / 25.1 / 0.0 | 0.0 / 86.4 / 13.6 / 0.0 |
-| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&SLEEP_B` | a_193_47# | 0.4318 | 0.4318 | 1.712e-07 | 0.0 | 0.0 / 73.3 / 26.7 / 0.0 | 0.0 / 73.3 / 26.7 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&SLEEP_B` | a_193_47# | 0.4318 | 0.4318 | 0 | 0.0 | 0.0 / 73.3 / 26.7 / 0.0 | 0.0 / 73.3 / 26.7 / 0.0 |
 | lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `!D&!SLEEP_B&!Q` | a_629_21# | 0.4318 | 0.403 | 0.0288 | 6.7 | 0.0 / 73.3 / 26.7 / 0.0 | 0.0 / 78.6 / 21.4 / 0.0 |
 | lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&!SLEEP_B&!Q` | a_629_21# | 0.4318 | 0.403 | 0.0288 | 6.7 | 0.0 / 73.3 / 26.7 / 0.0 | 0.0 / 78.6 / 21.4 / 0.0 |
 | lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&SLEEP_B` | a_27_47# | 0.4595 | 0.4595 | 0 | 0.0 | 0.0 / 74.9 / 25.1 / 0.0 | 0.0 / 74.9 / 25.1 / 0.0 |
 | lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `D&SLEEP_B` | D | 0.4595 | 0.6342 | -0.1746 | -38.0 | 0.0 / 74.9 / 25.1 / 0.0 | 0.0 / 86.4 / 13.6 / 0.0 |
-| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&!Q` | a_27_47# | 0.4318 | 0.4318 | -1.226e-06 | 0.0 | 0.0 / 73.3 / 26.7 / 0.0 | 0.0 / 73.3 / 26.7 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&!Q` | a_27_47# | 0.4318 | 0.4318 | 0 | 0.0 | 0.0 / 73.3 / 26.7 / 0.0 | 0.0 / 73.3 / 26.7 / 0.0 |
 | lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&Q` | a_27_47# | 0.4595 | 0.2849 | 0.1746 | 38.0 | 0.0 / 74.9 / 25.1 / 0.0 | 0.0 / 49.4 / 50.5 / 0.0 |
 | lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `!D&SLEEP_B` | D | 0.4318 | 0.403 | 0.0288 | 6.7 | 0.0 / 73.3 / 26.7 / 0.0 | 0.0 / 78.6 / 21.4 / 0.0 |
 | lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&!Q` | a_193_47# | 0.4318 | 0.4606 | -0.0288 | -6.7 | 0.0 / 73.3 / 26.7 / 0.0 | 0.0 / 68.7 / 31.3 / 0.0 |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&Q` | a_193_47# | 0.4595 | 0.4595 | -1.837e-07 | 0.0 | 0.0 / 74.9 / 25.1 / 0.0 | 0.0 / 74.9 / 25.1 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&Q` | a_193_47# | 0.4595 | 0.4595 | 1.9e-11 | 0.0 | 0.0 / 74.9 / 25.1 / 0.0 | 0.0 / 74.9 / 25.1 / 0.0 |
 | lpflow_clkinvkapwr_4 | no chain of two or more groups | | | | | | | | |
 
 ### Which end leaks more
@@ -70,12 +70,12 @@ The source paper states that a single off device leaks more next to the output. 
 | cell | chain | state | off next to the top | off next to the rail | rule |
 |---|---|---|---|---|---|
 | lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `A&SLEEP` | 0.3201 | 0.261 | confirmed |
-| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `!A&!SLEEP` | 0.1167 | 0.05761 | confirmed |
-| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `!A&!SLEEP` | 0.8474 | 0.3747 | confirmed |
+| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `!A&!SLEEP` | 0.1167 | 0.05762 | confirmed |
+| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `!A&!SLEEP` | 0.8475 | 0.3746 | confirmed |
 | lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `A&SLEEP` | 1.023 | 0.5503 | confirmed |
 | lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `!A&!SLEEP` | 0.1311 | 0.1599 | contradicted |
 | lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `A&SLEEP` | 0.3345 | 0.3634 | contradicted |
-| lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `A&SLEEP_B` | 0.449 | 0.2755 | confirmed |
+| lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `A&SLEEP_B` | 0.4501 | 0.2755 | confirmed |
 | lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `!A&!SLEEP_B` | 0.2467 | 0.07208 | confirmed |
 | lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&!SLEEP_B&Q` | 0.6342 | 0.4595 | confirmed |
 | lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `D&!SLEEP_B&Q` | 0.6342 | 0.4595 | confirmed |

@@ -10,29 +10,29 @@ An entry passes when the error is within both bounds. The specification's bound 
 
 | cell | pin | when | written | replayed | error | error % | bound | set by | fixed-floor bound | set by | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | VPWR | `!A&!SLEEP` | 0.1167 | 0.1167 | 1.611e-06 | +0.001 | 1.44 | floor | 0.005836 | 5 % | passes |
-| lpflow_isobufsrc_1 | VPWR | `!A&SLEEP` | 0.1167 | 0.1167 | 4.548e-07 | +0.000 | 1.44 | floor | 0.005836 | 5 % | passes |
-| lpflow_isobufsrc_1 | VPWR | `A&!SLEEP` | 0.2468 | 0.2468 | -3.224e-06 | -0.001 | 1.44 | floor | 0.01234 | 5 % | passes |
+| lpflow_isobufsrc_1 | VPWR | `!A&!SLEEP` | 0.1167 | 0.1167 | -3.894e-07 | -0.000 | 1.44 | floor | 0.005836 | 5 % | passes |
+| lpflow_isobufsrc_1 | VPWR | `!A&SLEEP` | 0.1167 | 0.1167 | -5.452e-07 | -0.000 | 1.44 | floor | 0.005836 | 5 % | passes |
+| lpflow_isobufsrc_1 | VPWR | `A&!SLEEP` | 0.2468 | 0.2468 | 2.776e-06 | +0.001 | 1.44 | floor | 0.01234 | 5 % | passes |
 | lpflow_isobufsrc_1 | VPWR | `A&SLEEP` | 0.261 | 0.261 | 2.894e-08 | +0.000 | 1.44 | floor | 0.01305 | 5 % | passes |
-| lpflow_isobufsrc_8 | VPWR | `!A&!SLEEP` | 0.3747 | 0.3747 | -2.585e-06 | -0.001 | 1.44 | floor | 0.01873 | 5 % | passes |
-| lpflow_isobufsrc_8 | VPWR | `!A&SLEEP` | 0.8474 | 0.8474 | -3.98e-06 | -0.000 | 1.44 | floor | 0.04237 | 5 % | passes |
-| lpflow_isobufsrc_8 | VPWR | `A&!SLEEP` | 0.4359 | 0.4359 | 5.67e-05 | +0.013 | 1.44 | floor | 0.0218 | 5 % | passes |
+| lpflow_isobufsrc_8 | VPWR | `!A&!SLEEP` | 0.3746 | 0.3747 | 6.415e-06 | +0.002 | 1.44 | floor | 0.01873 | 5 % | passes |
+| lpflow_isobufsrc_8 | VPWR | `!A&SLEEP` | 0.8474 | 0.8474 | 6.02e-06 | +0.001 | 1.44 | floor | 0.04237 | 5 % | passes |
+| lpflow_isobufsrc_8 | VPWR | `A&!SLEEP` | 0.4361 | 0.4359 | -0.0001323 | -0.030 | 1.44 | floor | 0.0218 | 5 % | passes |
 | lpflow_isobufsrc_8 | VPWR | `A&SLEEP` | 1.023 | 1.023 | -1.062e-05 | -0.001 | 1.44 | floor | 0.05116 | 5 % | passes |
-| lpflow_inputiso0p_1 | VPWR | `!A&!SLEEP` | 0.1599 | 0.1599 | 2.35e-06 | +0.001 | 1.44 | floor | 0.007996 | 5 % | passes |
+| lpflow_inputiso0p_1 | VPWR | `!A&!SLEEP` | 0.1599 | 0.1599 | -6.502e-07 | -0.000 | 1.44 | floor | 0.007996 | 5 % | passes |
 | lpflow_inputiso0p_1 | VPWR | `!A&SLEEP` | 0.3345 | 0.3345 | -8.601e-07 | -0.000 | 1.44 | floor | 0.01673 | 5 % | passes |
-| lpflow_inputiso0p_1 | VPWR | `A&!SLEEP` | 0.4645 | 0.4645 | -3.781e-07 | -0.000 | 1.44 | floor | 0.02323 | 5 % | passes |
-| lpflow_inputiso0p_1 | VPWR | `A&SLEEP` | 0.3345 | 0.3345 | 1.977e-07 | +0.000 | 1.44 | floor | 0.01673 | 5 % | passes |
-| lpflow_inputiso1n_1 | VPWR | `!A&!SLEEP_B` | 0.2467 | 0.2467 | -4.713e-07 | -0.000 | 1.44 | floor | 0.01233 | 5 % | passes |
+| lpflow_inputiso0p_1 | VPWR | `A&!SLEEP` | 0.4645 | 0.4645 | -1.378e-06 | -0.000 | 1.44 | floor | 0.02323 | 5 % | passes |
+| lpflow_inputiso0p_1 | VPWR | `A&SLEEP` | 0.3345 | 0.3345 | -1.802e-06 | -0.001 | 1.44 | floor | 0.01673 | 5 % | passes |
+| lpflow_inputiso1n_1 | VPWR | `!A&!SLEEP_B` | 0.2467 | 0.2467 | -1.471e-06 | -0.001 | 1.44 | floor | 0.01233 | 5 % | passes |
 | lpflow_inputiso1n_1 | VPWR | `!A&SLEEP_B` | 0.349 | 0.349 | 9.403e-08 | +0.000 | 1.44 | floor | 0.01745 | 5 % | passes |
-| lpflow_inputiso1n_1 | VPWR | `A&!SLEEP_B` | 0.2467 | 0.2467 | 6.218e-07 | +0.000 | 1.44 | floor | 0.01233 | 5 % | passes |
+| lpflow_inputiso1n_1 | VPWR | `A&!SLEEP_B` | 0.2467 | 0.2467 | -1.378e-06 | -0.001 | 1.44 | floor | 0.01233 | 5 % | passes |
 | lpflow_inputiso1n_1 | VPWR | `A&SLEEP_B` | 0.2755 | 0.2755 | 1.222e-06 | +0.000 | 1.44 | floor | 0.01378 | 5 % | passes |
-| lpflow_inputisolatch_1 | VPWR | `!D&!SLEEP_B&!Q` | 0.4318 | 0.4318 | -1.762e-07 | -0.000 | 1.44 | floor | 0.02159 | 5 % | passes |
-| lpflow_inputisolatch_1 | VPWR | `!D&!SLEEP_B&Q` | 0.4595 | 0.4595 | 7.324e-07 | +0.000 | 1.44 | floor | 0.02298 | 5 % | passes |
+| lpflow_inputisolatch_1 | VPWR | `!D&!SLEEP_B&!Q` | 0.4318 | 0.4318 | -1.176e-06 | -0.000 | 1.44 | floor | 0.02159 | 5 % | passes |
+| lpflow_inputisolatch_1 | VPWR | `!D&!SLEEP_B&Q` | 0.4595 | 0.4595 | 1.732e-06 | +0.000 | 1.44 | floor | 0.02298 | 5 % | passes |
 | lpflow_inputisolatch_1 | VPWR | `!D&SLEEP_B` | 0.4318 | 0.4318 | 5.574e-07 | +0.000 | 1.44 | floor | 0.02159 | 5 % | passes |
 | lpflow_inputisolatch_1 | VPWR | `D&!SLEEP_B&!Q` | 0.4318 | 0.4318 | -1.602e-06 | -0.000 | 1.44 | floor | 0.02159 | 5 % | passes |
-| lpflow_inputisolatch_1 | VPWR | `D&!SLEEP_B&Q` | 0.4595 | 0.4595 | -2.36e-06 | -0.001 | 1.44 | floor | 0.02298 | 5 % | passes |
-| lpflow_inputisolatch_1 | VPWR | `D&SLEEP_B` | 0.4595 | 0.4595 | -1.558e-07 | -0.000 | 1.44 | floor | 0.02298 | 5 % | passes |
-| lpflow_clkinvkapwr_4 | KAPWR | `!A` | 0.05758 | 0.05757 | -1.322e-05 | -0.023 | 1.44 | floor | 0.002879 | 5 % | passes |
+| lpflow_inputisolatch_1 | VPWR | `D&!SLEEP_B&Q` | 0.4595 | 0.4595 | 6.397e-07 | +0.000 | 1.44 | floor | 0.02298 | 5 % | passes |
+| lpflow_inputisolatch_1 | VPWR | `D&SLEEP_B` | 0.4595 | 0.4595 | 1.844e-06 | +0.000 | 1.44 | floor | 0.02298 | 5 % | passes |
+| lpflow_clkinvkapwr_4 | KAPWR | `!A` | 0.05761 | 0.05757 | -3.822e-05 | -0.066 | 1.44 | floor | 0.00288 | 5 % | passes |
 | lpflow_clkinvkapwr_4 | VPWR | `!A` | 0 | 1.758e-10 | 1.758e-10 | +100.000 | 1.44 | floor | 0.00144 | floor | passes |
 | lpflow_clkinvkapwr_4 | KAPWR | `A` | 0 | 5.803e-08 | 5.803e-08 | +100.000 | 1.44 | floor | 0.00144 | floor | passes |
 | lpflow_clkinvkapwr_4 | VPWR | `A` | 0.6139 | 0.6139 | 4.705e-07 | +0.000 | 1.44 | floor | 0.03069 | 5 % | passes |
@@ -40,6 +40,6 @@ An entry passes when the error is within both bounds. The specification's bound 
 ## Summary
 
 26 of 26 entries pass. The specification's bound was set by its 1 pA floor for 26 of them.
-The worst error against the tighter bound is 0.00459 of it, at lpflow_clkinvkapwr_4 KAPWR `!A` (-1.322e-05 pW).
-The largest replay-against-characterisation spread at ss_n40C_1v44 is 3.94e-17 A, at lpflow_isobufsrc_8 VPWR `A&!SLEEP`.
+The worst error against the tighter bound is 0.0133 of it, at lpflow_clkinvkapwr_4 KAPWR `!A` (-3.822e-05 pW).
+The largest replay-against-characterisation spread at ss_n40C_1v44 is 9.19e-17 A, at lpflow_isobufsrc_8 VPWR `A&!SLEEP`.
 The largest difference between a pin's branch current and the sum of its device currents is 1.29e-15 A, at lpflow_isobufsrc_8 VPB `A&!SLEEP`.

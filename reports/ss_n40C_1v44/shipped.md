@@ -13,9 +13,9 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 | lpflow_isobufsrc_1 | `A&SLEEP` | `A&SLEEP` | 0.01887 | 0.261 | -92.8 | disagrees |
 | lpflow_isobufsrc_1 | `A&!SLEEP` | `A&!SLEEP` | 0.02388 | 0.2468 | -90.3 | disagrees |
 | lpflow_isobufsrc_8 | `!A&SLEEP` | `!A&SLEEP` | 0.9551 | 0.8474 | +12.7 | disagrees |
-| lpflow_isobufsrc_8 | `!A&!SLEEP` | `!A&!SLEEP` | 0.4712 | 0.3747 | +25.8 | disagrees |
+| lpflow_isobufsrc_8 | `!A&!SLEEP` | `!A&!SLEEP` | 0.4712 | 0.3746 | +25.8 | disagrees |
 | lpflow_isobufsrc_8 | `A&SLEEP` | `A&SLEEP` | 1.169 | 1.023 | +14.3 | disagrees |
-| lpflow_isobufsrc_8 | `A&!SLEEP` | `A&!SLEEP` | 0.4857 | 0.4359 | +11.4 | disagrees |
+| lpflow_isobufsrc_8 | `A&!SLEEP` | `A&!SLEEP` | 0.4857 | 0.4361 | +11.4 | disagrees |
 | lpflow_inputiso0p_1 | `!SLEEP&A` | `A&!SLEEP` | 0.03557 | 0.4645 | -92.3 | disagrees |
 | lpflow_inputiso0p_1 | `!SLEEP&!A` | `!A&!SLEEP` | 0.1783 | 0.1599 | +11.5 | disagrees |
 | lpflow_inputiso0p_1 | `SLEEP&A` | `A&SLEEP` | 0.162 | 0.3345 | -51.6 | disagrees |
@@ -31,7 +31,7 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 | lpflow_inputisolatch_1 | `D&!SLEEP_B&!Q` | `D&!SLEEP_B&!Q` | 0.4814 | 0.4318 | +11.5 | disagrees |
 | lpflow_inputisolatch_1 | `!D&!SLEEP_B&Q` | `!D&!SLEEP_B&Q` | 0.1901 | 0.4595 | -58.6 | disagrees |
 | lpflow_clkinvkapwr_4 | `A` | `A` | 0.7006 | 0.6139 | +14.1 | disagrees |
-| lpflow_clkinvkapwr_4 | `!A` | `!A` | 0.1922 | 0.05758 | +233.8 | disagrees |
+| lpflow_clkinvkapwr_4 | `!A` | `!A` | 0.1922 | 0.05761 | +233.6 | disagrees |
 
 ## Disagreements
 
@@ -58,7 +58,7 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 - lpflow_inputisolatch_1 `D&!SLEEP_B&!Q` (+11.5 %)
 - lpflow_inputisolatch_1 `!D&!SLEEP_B&Q` (-58.6 %)
 - lpflow_clkinvkapwr_4 `A` (+14.1 %)
-- lpflow_clkinvkapwr_4 `!A` (+233.8 %)
+- lpflow_clkinvkapwr_4 `!A` (+233.6 %)
 
 ## Median
 

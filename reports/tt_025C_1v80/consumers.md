@@ -19,13 +19,13 @@ The hand value of an instance is the sum over the states of its cell's table `bu
 
 | instance | cell | inputs | OpenSTA pW | by hand pW | difference pW | difference % | remark |
 |---|---|---|---|---|---|---|---|
-| _0_ | lpflow_inputiso1n_1 | A=data[1], SLEEP_B=sleep_b | 5.136 | 5.136 | -1.412e-06 | 0.000 | agrees |
-| _1_ | lpflow_isobufsrc_1 | A=data[3], SLEEP=sleep | 3.794 | 3.794 | -6.913e-07 | 0.000 | agrees |
+| _0_ | lpflow_inputiso1n_1 | A=data[1], SLEEP_B=sleep_b | 5.136 | 5.136 | -3.776e-06 | 0.000 | agrees |
+| _1_ | lpflow_isobufsrc_1 | A=data[3], SLEEP=sleep | 3.794 | 3.794 | +2.861e-06 | 0.000 | agrees |
 | _2_ | lpflow_clkinvkapwr_4 | A=clock | 11.51 | 6.713 | +4.798 | +71.471 | The rule drops the groups at KAPWR and charges `!A`, at or below zero at VPWR, at cell_leakage_power. It matches OpenSTA. |
-| _3_ | lpflow_inputiso1n_1 | A=data[0], SLEEP_B=sleep_b | 5.136 | 5.136 | -1.412e-06 | 0.000 | agrees |
-| _4_ | lpflow_isobufsrc_1 | A=data[2], SLEEP=sleep | 3.794 | 3.794 | -6.913e-07 | 0.000 | agrees |
-| _5_ | lpflow_isobufsrc_1 | A=data[1], SLEEP=sleep | 3.794 | 3.794 | -6.913e-07 | 0.000 | agrees |
-| _6_ | lpflow_isobufsrc_1 | A=data[0], SLEEP=sleep | 3.794 | 3.794 | -6.913e-07 | 0.000 | agrees |
+| _3_ | lpflow_inputiso1n_1 | A=data[0], SLEEP_B=sleep_b | 5.136 | 5.136 | -3.776e-06 | 0.000 | agrees |
+| _4_ | lpflow_isobufsrc_1 | A=data[2], SLEEP=sleep | 3.794 | 3.794 | +2.861e-06 | 0.000 | agrees |
+| _5_ | lpflow_isobufsrc_1 | A=data[1], SLEEP=sleep | 3.794 | 3.794 | +2.861e-06 | 0.000 | agrees |
+| _6_ | lpflow_isobufsrc_1 | A=data[0], SLEEP=sleep | 3.794 | 3.794 | +2.861e-06 | 0.000 | agrees |
 | all | | | 36.96 | 32.16 | +4.798 | +14.918 | OpenSTA's Total line |
 
 ## Cells
@@ -34,4 +34,4 @@ OpenSTA's rule is applied here to the groups each cell holds in the library. Onl
 
 - lpflow_inputiso1n_1, 2 instances. Every group is at VPWR, the primary_power pin, and above zero, so the rule is the hand sum over the library's rounded values. The rule matches OpenSTA on both. OpenSTA agrees with the hand sum on both.
 - lpflow_isobufsrc_1, 4 instances. Every group is at VPWR, the primary_power pin, and above zero, so the rule is the hand sum over the library's rounded values. The rule matches OpenSTA on all 4. OpenSTA agrees with the hand sum on all 4.
-- lpflow_clkinvkapwr_4, 1 instance. The rule drops the groups at KAPWR, which is not the primary_power pin VPWR. `!A` at VPWR holds 0 pW, so the rule charges its probability of 0.6 at cell_leakage_power, 8.31849 pW. The rule gives 11.5103 pW, and without the weighted values of the groups at or below zero it would give 11.5103 pW. The rule matches OpenSTA on its instance. Without those values it also matches on 1 of 1. OpenSTA differs from the hand sum on 1 of 1.
+- lpflow_clkinvkapwr_4, 1 instance. The rule drops the groups at KAPWR, which is not the primary_power pin VPWR. `!A` at VPWR holds 0 pW, so the rule charges its probability of 0.6 at cell_leakage_power, 8.31848 pW. The rule gives 11.5103 pW, and without the weighted values of the groups at or below zero it would give 11.5103 pW. The rule matches OpenSTA on its instance. Without those values it also matches on 1 of 1. OpenSTA differs from the hand sum on 1 of 1.

@@ -10,29 +10,29 @@ An entry passes when the error is within both bounds. The specification's bound 
 
 | cell | pin | when | written | replayed | error | error % | bound | set by | fixed-floor bound | set by | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | VPWR | `!A&!SLEEP` | 2.797 | 2.797 | 1.561e-06 | +0.000 | 1.8 | floor | 0.1398 | 5 % | passes |
+| lpflow_isobufsrc_1 | VPWR | `!A&!SLEEP` | 2.797 | 2.797 | -8.439e-06 | -0.000 | 1.8 | floor | 0.1398 | 5 % | passes |
 | lpflow_isobufsrc_1 | VPWR | `!A&SLEEP` | 2.795 | 2.795 | -7.632e-07 | -0.000 | 1.8 | floor | 0.1398 | 5 % | passes |
-| lpflow_isobufsrc_1 | VPWR | `A&!SLEEP` | 4.513 | 4.513 | -2.852e-06 | -0.000 | 1.8 | floor | 0.2257 | 5 % | passes |
+| lpflow_isobufsrc_1 | VPWR | `A&!SLEEP` | 4.513 | 4.513 | 1.715e-05 | +0.000 | 1.8 | floor | 0.2257 | 5 % | passes |
 | lpflow_isobufsrc_1 | VPWR | `A&SLEEP` | 4.241 | 4.241 | 3.52e-07 | +0.000 | 1.8 | floor | 0.2121 | 5 % | passes |
-| lpflow_isobufsrc_8 | VPWR | `!A&!SLEEP` | 1.815 | 1.815 | 4.145e-06 | +0.000 | 1.8 | floor | 0.09076 | 5 % | passes |
+| lpflow_isobufsrc_8 | VPWR | `!A&!SLEEP` | 1.815 | 1.815 | 1.415e-05 | +0.001 | 1.8 | floor | 0.09076 | 5 % | passes |
 | lpflow_isobufsrc_8 | VPWR | `!A&SLEEP` | 22.23 | 22.23 | 6.079e-05 | +0.000 | 1.8 | floor | 1.111 | 5 % | passes |
-| lpflow_isobufsrc_8 | VPWR | `A&!SLEEP` | 8.997 | 8.997 | 1.469e-05 | +0.000 | 1.8 | floor | 0.4499 | 5 % | passes |
+| lpflow_isobufsrc_8 | VPWR | `A&!SLEEP` | 8.997 | 8.997 | 5.469e-05 | +0.001 | 1.8 | floor | 0.4499 | 5 % | passes |
 | lpflow_isobufsrc_8 | VPWR | `A&SLEEP` | 27.25 | 27.25 | 2.77e-05 | +0.000 | 1.8 | floor | 1.362 | 5 % | passes |
-| lpflow_inputiso0p_1 | VPWR | `!A&!SLEEP` | 2.891 | 2.891 | 3.177e-06 | +0.000 | 1.8 | floor | 0.1446 | 5 % | passes |
-| lpflow_inputiso0p_1 | VPWR | `!A&SLEEP` | 6.834 | 6.834 | 5.208e-06 | +0.000 | 1.8 | floor | 0.3417 | 5 % | passes |
+| lpflow_inputiso0p_1 | VPWR | `!A&!SLEEP` | 2.891 | 2.891 | -6.823e-06 | -0.000 | 1.8 | floor | 0.1446 | 5 % | passes |
+| lpflow_inputiso0p_1 | VPWR | `!A&SLEEP` | 6.834 | 6.834 | -4.792e-06 | -0.000 | 1.8 | floor | 0.3417 | 5 % | passes |
 | lpflow_inputiso0p_1 | VPWR | `A&!SLEEP` | 8.434 | 8.434 | 6.231e-06 | +0.000 | 1.8 | floor | 0.4217 | 5 % | passes |
 | lpflow_inputiso0p_1 | VPWR | `A&SLEEP` | 6.867 | 6.867 | -2.195e-06 | -0.000 | 1.8 | floor | 0.3433 | 5 % | passes |
 | lpflow_inputiso1n_1 | VPWR | `!A&!SLEEP_B` | 4.364 | 4.364 | 4.369e-06 | +0.000 | 1.8 | floor | 0.2182 | 5 % | passes |
 | lpflow_inputiso1n_1 | VPWR | `!A&SLEEP_B` | 6.939 | 6.939 | 1.611e-06 | +0.000 | 1.8 | floor | 0.347 | 5 % | passes |
-| lpflow_inputiso1n_1 | VPWR | `A&!SLEEP_B` | 4.363 | 4.363 | -3.489e-06 | -0.000 | 1.8 | floor | 0.2182 | 5 % | passes |
-| lpflow_inputiso1n_1 | VPWR | `A&SLEEP_B` | 4.486 | 4.486 | 1.153e-07 | +0.000 | 1.8 | floor | 0.2243 | 5 % | passes |
+| lpflow_inputiso1n_1 | VPWR | `A&!SLEEP_B` | 4.363 | 4.363 | 6.511e-06 | +0.000 | 1.8 | floor | 0.2182 | 5 % | passes |
+| lpflow_inputiso1n_1 | VPWR | `A&SLEEP_B` | 4.486 | 4.486 | 1.012e-05 | +0.000 | 1.8 | floor | 0.2243 | 5 % | passes |
 | lpflow_inputisolatch_1 | VPWR | `!D&!SLEEP_B&!Q` | 8.245 | 8.245 | -2.197e-06 | -0.000 | 1.8 | floor | 0.4122 | 5 % | passes |
-| lpflow_inputisolatch_1 | VPWR | `!D&!SLEEP_B&Q` | 7.352 | 7.352 | 2.556e-06 | +0.000 | 1.8 | floor | 0.3676 | 5 % | passes |
+| lpflow_inputisolatch_1 | VPWR | `!D&!SLEEP_B&Q` | 7.352 | 7.352 | 1.256e-05 | +0.000 | 1.8 | floor | 0.3676 | 5 % | passes |
 | lpflow_inputisolatch_1 | VPWR | `!D&SLEEP_B` | 8.231 | 8.231 | -4.995e-06 | -0.000 | 1.8 | floor | 0.4116 | 5 % | passes |
 | lpflow_inputisolatch_1 | VPWR | `D&!SLEEP_B&!Q` | 8.294 | 8.294 | 1.441e-06 | +0.000 | 1.8 | floor | 0.4147 | 5 % | passes |
-| lpflow_inputisolatch_1 | VPWR | `D&!SLEEP_B&Q` | 7.352 | 7.352 | 4.907e-06 | +0.000 | 1.8 | floor | 0.3676 | 5 % | passes |
-| lpflow_inputisolatch_1 | VPWR | `D&SLEEP_B` | 7.312 | 7.312 | 4.879e-06 | +0.000 | 1.8 | floor | 0.3656 | 5 % | passes |
-| lpflow_clkinvkapwr_4 | KAPWR | `!A` | 0.2895 | 0.2895 | -4.629e-06 | -0.002 | 1.8 | floor | 0.01448 | 5 % | passes |
+| lpflow_inputisolatch_1 | VPWR | `D&!SLEEP_B&Q` | 7.352 | 7.352 | 1.491e-05 | +0.000 | 1.8 | floor | 0.3676 | 5 % | passes |
+| lpflow_inputisolatch_1 | VPWR | `D&SLEEP_B` | 7.312 | 7.312 | 1.488e-05 | +0.000 | 1.8 | floor | 0.3656 | 5 % | passes |
+| lpflow_clkinvkapwr_4 | KAPWR | `!A` | 0.2895 | 0.2895 | 3.705e-07 | +0.000 | 1.8 | floor | 0.01448 | 5 % | passes |
 | lpflow_clkinvkapwr_4 | VPWR | `!A` | 0 | 3.74e-10 | 3.74e-10 | +100.000 | 1.8 | floor | 0.0018 | floor | passes |
 | lpflow_clkinvkapwr_4 | KAPWR | `A` | 0.04936 | 0.04937 | 3.233e-08 | +0.000 | 1.8 | floor | 0.002468 | 5 % | passes |
 | lpflow_clkinvkapwr_4 | VPWR | `A` | 16.3 | 16.3 | -3.517e-05 | -0.000 | 1.8 | floor | 0.8149 | 5 % | passes |
@@ -40,6 +40,6 @@ An entry passes when the error is within both bounds. The specification's bound 
 ## Summary
 
 26 of 26 entries pass. The specification's bound was set by its 1 pA floor for 26 of them.
-The worst error against the tighter bound is 0.00032 of it, at lpflow_clkinvkapwr_4 KAPWR `!A` (-4.629e-06 pW).
+The worst error against the tighter bound is 0.000156 of it, at lpflow_isobufsrc_8 VPWR `!A&!SLEEP` (1.415e-05 pW).
 The largest replay-against-characterisation spread at tt_025C_1v80 is 3.38e-17 A, at lpflow_isobufsrc_8 VPWR `!A&SLEEP`.
 The largest difference between a pin's branch current and the sum of its device currents is 1.37e-15 A, at lpflow_isobufsrc_8 VPB `!A&SLEEP`.
