@@ -153,6 +153,7 @@ set floating [list [pmos XT n A VPWR] [pmos XB Y B n] [nmos XN Y A VGND]]
 set floating_measured [dict create XT [quantities id 4e-13 vds 1.2 ibs -2e-17 igidl 3e-15] \
     XB [quantities vds 0.5 ibd -1e-16 igisl 6e-16] XN [quantities vds 1e-9 ibd -5e-14]]
 balanced $floating floating_measured XB n
+balanced $floating floating_measured XN Y
 set floating_pins {VPWR VPB VGND VNB A B}
 
 test cut-3.1 {an internal net that no on channel joins to any pin is in no region} -body {
@@ -161,7 +162,6 @@ test cut-3.1 {an internal net that no on channel joins to any pin is in no regio
 } -result {0 VGND}
 
 test cut-3.2 {an internal net in no region: each cut sum equals the terminal sum} -body {
-    balanced $floating floating_measured XN Y
     within [largest_difference $floating $floating_measured $floating_pins {XN}]
 } -result {within 1e-20 A}
 
@@ -184,7 +184,7 @@ test cut-5.1 {a device with no operating point fails} -body {
 } -returnCodes error -errorCode {GALEAK CUT DEVICE XN} -result {device XN has no operating point}
 
 test cut-5.2 {a garbled device quantity fails} -body {
-    galeak::cut sums $stack [dict set stack_measured XN ibd 1.2.3] $pins {XP}
+    galeak::cut sums $stack [dict replace $stack_measured XN [dict replace [dict get $stack_measured XN] ibd 1.2.3]] $pins {XP}
 } -returnCodes error -errorCode {GALEAK CUT VALUE XN ibd} -result {device XN: ibd is "1.2.3", not a finite number}
 
 test cut-5.3 {a pin named twice fails} -body {

@@ -61,7 +61,7 @@ test mechanisms-3.8 {a switch.tcl line without the on devices fails} -body {
 } -returnCodes error -errorCode {GALEAK MECHANISMS FILE *} -match glob -result {*has no when and on}
 
 test mechanisms-3.6 {a state with no switch-level values fails} -body {
-    set broken [dict set job on [dict remove [dict get $job on] A&SLEEP]]
+    set broken [dict replace $job on [dict remove [dict get $job on] A&SLEEP]]
     galeak::mechanisms cell $broken 1.8
 } -returnCodes error -errorCode {GALEAK MECHANISMS STATE A&SLEEP} -match glob -result {*state A&SLEEP has no device currents or no switch-level values}
 

@@ -9,10 +9,7 @@ namespace eval ::galeak::cut {
 # reaches it. A region grown from one pin alone would swallow another pin
 # wherever on channels join them, as in the bleeder's SHORT state.
 proc ::galeak::cut::regions {devices pins on} {
-    set conducting {}
-    foreach name $on {
-        dict set conducting $name 1
-    }
+    set conducting [Names $on]
     set neighbours {}
     foreach device $devices {
         if {![dict exists $conducting [dict get $device name]]} { continue }
@@ -59,10 +56,7 @@ proc ::galeak::cut::regions {devices pins on} {
 # channel that joins two regions is an on path. GISL counts as GIDL.
 proc ::galeak::cut::paths {devices measured pins on} {
     set region [regions $devices $pins $on]
-    set conducting {}
-    foreach name $on {
-        dict set conducting $name 1
-    }
+    set conducting [Names $on]
     set result {}
     foreach pin $pins {
         dict set result $pin {}
@@ -98,6 +92,14 @@ proc ::galeak::cut::paths {devices measured pins on} {
                 dict lappend result $in [list $mechanism $name [expr {-$current}]]
             }
         }
+    }
+    return $result
+}
+
+proc ::galeak::cut::Names {list} {
+    set result {}
+    foreach name $list {
+        dict set result $name 1
     }
     return $result
 }
