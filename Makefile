@@ -4,7 +4,7 @@ SHELL := /bin/bash
 
 export PDK_ROOT ?= /opt/pdk
 KIT ?= sky130_fd_sc_hd
-CELLS ?= cells/first.txt
+CELLS ?= cells/lpflow.txt
 BUILD ?= build
 
 # CORNER on the command line narrows every corner goal to that one corner
@@ -29,8 +29,8 @@ ifeq ($(wildcard corners/$(CORNER).tcl),)
 $(error unknown corner "$(CORNER)" (no file corners/$(CORNER).tcl))
 endif
 
-galeak_sources := bin/galeak $(wildcard lib/galeak/*.tcl) decks/leakage.sp corners/$(CORNER).tcl
-tables := $(addprefix $(BUILD)/$(CORNER)/,$(addsuffix /states.csv,$(cells)))
+galeak_sources := bin/galeak $(wildcard lib/galeak/*.tcl) decks/leakage.sp corners/$(CORNER).tcl cells/repairs.txt
+outcomes := $(addprefix $(BUILD)/$(CORNER)/,$(addsuffix /outcome.txt,$(cells)))
 library := $(BUILD)/lib/$(CORNER)/$(KIT)__$(CORNER)_galeak.lib
 report_folder := $(BUILD)/reports/$(CORNER)
 reports := $(report_folder)/findings.md $(report_folder)/shipped.md $(report_folder)/replay.md \
@@ -38,14 +38,16 @@ reports := $(report_folder)/findings.md $(report_folder)/shipped.md $(report_fol
 
 lib: $(library)
 
-jobs: $(tables)
+jobs: $(outcomes)
 
-# a job that runs makes its corner's library stale, so a failed job leaves none
-$(BUILD)/$(CORNER)/%/states.csv: $(galeak_sources)
+# A job that runs makes its corner's library stale, so a failed job leaves
+# none. A job refused by a measurement rule writes its outcome and passes,
+# and the library then requires a pending row for the cell.
+$(BUILD)/$(CORNER)/%/outcome.txt: $(galeak_sources)
 	rm -f $(library)
 	bin/galeak characterise $(CORNER) $* -kit $(KIT) -build $(BUILD)
 
-$(library): $(tables) $(CELLS)
+$(library): $(outcomes) $(CELLS) signoff/pending
 	bin/galeak liberty $(CORNER) -cells $(CELLS) -kit $(KIT) -build $(BUILD) -output $@
 
 # the stack-order runs of findings go to build/CORNER/CELL/reorder
@@ -100,9 +102,10 @@ report: corners
 
 endif
 
-# CharLib, the peer, takes minutes per cell and is not part of test
+# CharLib, the peer, takes minutes per cell and is not part of test. It
+# runs on the first six cells, whose report is committed.
 peer:
-	bin/peer $(CORNER) $(CELLS)
+	bin/peer $(CORNER) cells/first.txt
 
 test: lib reports
 	tclsh tests/all.tcl

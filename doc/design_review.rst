@@ -143,8 +143,10 @@ First review
        the floor. The clkinvkapwr_4 ``!A`` VPWR current sums to
        2.1e-22 A over its devices, against -3.75e-16 A by its branch
        currents, and is written as 0 (``writer-4.1``). The findings list it.
-       ``reports/tt_025C_1v80/consumers.md`` shows OpenSTA's total for
-       that cell unchanged at 11.51 pW.
+       The mapped design now holds clkinvkapwr_1 instead, whose ``!A``
+       VPWR entry is 0 too, and ``reports/tt_025C_1v80/consumers.md``
+       shows OpenSTA charging that state at ``cell_leakage_power``, as the
+       rule of the OpenSTA section predicts.
    * - 15
      - low
      - hdll ships CDL that ngspice rejects.
@@ -256,8 +258,8 @@ Review of the corners and hdll plan
 Review of the lpflow family plan
 --------------------------------
 
-Findings 23, 24 and 26 concern the whole lpflow family and are not taken
-up yet.
+Finding 26 is replaced by finding 27 of the next review, whose premise
+holds under the current-sum rule.
 
 .. list-table::
    :header-rows: 1
@@ -268,6 +270,33 @@ up yet.
      - failing case
      - fix, or reason for none
      - test or run
+   * - 23
+     - high
+     - The kit's extracted netlist of lsbuf_lh_isowell_4 leaves its output
+       and input pull-downs on the net ``a_424_82#``, which no port
+       reaches. A replay of the kit's file would miss every corner, and
+       at ss the broken netlist passes the 10 % output rule.
+     - The job and the replay each join ``a_424_82#`` to VGND with code
+       of their own, from the list ``cells/repairs.txt``. The job writes
+       the repaired netlist to its folder, and sign-off's ``[[cell]]``
+       names that file. The findings list the net and the nine devices on
+       it.
+     - ``repair-5.1`` to ``5.3`` hold the repaired cell equal to
+       lsbuf_lh_isowell_tap_4 per state within the replay bound at the
+       three corners, and ``repair-5.5`` the unrepaired netlist at ss to
+       pass the output rule and miss that equality. ``repair-6`` replays
+       the repaired cell, ``repair-1`` and ``repair-2`` test each repair
+       code.
+       ``case:repair-5.4`` stands as a listed miss, since it put the
+       unrepaired cell's excess current at ``!A`` where the runs give it
+       at ``A``.
+   * - 24
+     - medium
+     - The CDL schematic carries ``sa``, ``sb`` and ``sd``, which no
+       extracted hd netlist has, and moves the cell's entries 3 to 6 times
+       away from its twin at ff.
+     - The repaired extracted netlist is used, not the CDL.
+     - As for finding 23.
    * - 25
      - medium
      - On the x16 cells the sources' branch currents carry 4e-15 to 8e-15 A
@@ -290,8 +319,7 @@ up yet.
 Review of the cut sums and layout netlists plan
 -----------------------------------------------
 
-Findings 27, 28 and 30 concern the lpflow family and the layout netlists
-and are not taken up yet.
+Finding 28 concerns the layout netlists and is not taken up yet.
 
 .. list-table::
    :header-rows: 1
@@ -302,6 +330,22 @@ and are not taken up yet.
      - failing case
      - fix, or reason for none
      - test or run
+   * - 27
+     - high
+     - Every current of a decap lies under 1e-16 A, so the sources sum to
+       about 100 % of the largest and the current-sum rule fails the one
+       state of each of the five decaps at every corner. The plan's zero
+       entries are never written.
+     - The rule is not relaxed. A job whose state breaks a measurement
+       rule writes its outcome as refused and its cell is left out of
+       that corner's library. The library step requires a pending row
+       for every cell it leaves out. The five decaps, and clkinvkapwr_16
+       at ss, stand in ``signoff/pending`` by name with both figures, and
+       the findings and the README say why.
+     - ``lpflow-3.1`` runs decapkapwr_3 at tt and finds it refused with
+       3.47e-17 A against 3.47e-17 A, ``lpflow-3.3`` finds the five rows,
+       ``lpflow-2`` tests the pending rows against the outcomes and
+       ``errors-2.2`` a refused cell that no row names.
    * - 29
      - medium
      - bleeder_1 with ``SHORT`` high: a region grown from VPWR alone
@@ -319,3 +363,19 @@ and are not taken up yet.
        region grown from VPWR alone gives 4.21e-11 A. ``cut-2`` holds two
        pins joined by on channels on a hand-made graph, in both pin
        orders, and ``log-6`` the limits of the new rule.
+   * - 30
+     - medium
+     - lsbuf_lh_isowell_tap_1 at ``A`` and tt draws 1.51 pA from
+       LOWLVPWR, but the state table had no LOWLVPWR column and the
+       writer reads only the state table, so the LOWLVPWR group could not
+       be written. VPWRIN of the lsbuf_lh_hl_isowell_tap cells likewise.
+     - One current column for each ``pg_pin`` that the kit's Liberty
+       lists for the cell, and one power column for each power pin.
+     - ``shifter-1.5`` and ``1.6`` hold P_LOWLVPWR of the job's table and
+       the LOWLVPWR group of the library that ``galeak liberty`` writes,
+       at ``A`` and tt, to a flat deck written apart within 1 %. Both
+       give 2.7246 pW. ``shifter-1.18`` holds VPWRIN of
+       lsbuf_lh_hl_isowell_tap_1 likewise. ``shifter-2`` checks the
+       current columns of the seven level shifters against the kit's
+       ``pg_pin`` lists, and ``shifter-3`` a LOWLVPWR or VPWRIN group for
+       every state.

@@ -10,8 +10,11 @@ views. Each report names the command that made it.
 ============== ============================ ===================================
 report         command                      holds
 ============== ============================ ===================================
-findings.md    ``galeak findings CORNER``   worst and best states, entries
-                                            written as 0, stack order
+findings.md    ``galeak findings CORNER``   cells by kind with their worst and
+                                            best states, cells left out,
+                                            designed paths, repaired netlists,
+                                            worst and best states by pin,
+                                            entries written as 0, stack order
 shipped.md     ``galeak compare CORNER``    the kit's entries against galeak's
 peer.md        ``make peer``                the CharLib run and what it wrote
 corners.md     ``galeak corners TT FF SS``  the three corners side by side,
@@ -23,6 +26,45 @@ written library, by default ``build/lib/CORNER/``) and ``-output``.
 ``galeak compare`` also takes ``-plot PNG``, which draws the error
 histogram with gnuplot. A missing library, state table or shipped file
 fails the command and leaves no report.
+
+Kinds of cell
+-------------
+
+The findings list each written cell under its kind in the lpflow family,
+which galeak tells from the cell's own description and switch-level
+states.
+
+========================== =============================================
+kind                       rule
+========================== =============================================
+no logic                   the cell has no input
+level shifter              the cell has two ``primary_power`` pins
+designed path              in some state, channels that are on at switch
+                           level join a power pin to a ground pin
+isolation and kapwr logic  every other cell
+========================== =============================================
+
+A channel whose gate is unknown at switch level joins nothing here, so the
+cross-coupled pair of a level shifter makes no designed path. Of the 34
+cells, bleeder_1 is the one designed path, in ``SHORT``. Its state is
+written like any other, as the kit does, and the findings list it as a
+designed path and not leakage. The mechanisms report leaves it out of the
+shares over all written entries.
+
+A cell whose job a measurement rule refuses is listed under "Cells left
+out" with the rule and both figures, beside the kit's shipped
+``cell_leakage_power``. The five decaps are left out so at every corner
+and lpflow_clkinvkapwr_16 at ss_n40C_1v44. The device models carry no gate
+tunnelling and the decaps' junctions sit at zero bias, so every current of
+a decap lies under 1e-16 A, below what the solver resolves. The models
+give these cells no leakage path that galeak can resolve, while the kit
+ships 3.24 pW for each at tt.
+
+A cell characterised from a repaired netlist is listed under "Repaired
+netlists" with the net, the port it is joined to and the devices on it.
+lpflow_lsbuf_lh_isowell_4 is the one such cell: nine NMOS devices sit on
+``a_424_82#``, which no port reaches in the kit's extracted netlist, and
+the kit's CDL schematic ties them to VGND.
 
 Replay bound and ties
 ---------------------
@@ -37,7 +79,7 @@ Worst and best states
 ---------------------
 
 For each cell the findings list the worst and the best state by total
-power and by each power pin. Every state that agrees with the largest value
+power, in the table of its kind, and by each power pin. Every state that agrees with the largest value
 ties for worst, and every state that agrees with the smallest ties for
 best, so a state is never ranked on a difference the replay cannot resolve
 (finding 13). The states come from the written library, with entries of
@@ -92,20 +134,21 @@ Mechanisms
 
 ``reports/CORNER/mechanisms.md`` splits each state's pin currents by
 mechanism, as the method's Mechanisms section describes. Over all written
-entries of the six cells the power divides as follows (``make report`` at
+entries of the 29 written cells (28 at ss_n40C_1v44), the bleeder's
+``SHORT`` state left out, the power divides as follows (``make report`` at
 each corner).
 
 ============== ============ ============= ======== ======================
 corner         subthreshold GIDL and GISL junction impact, gate, on path
 ============== ============ ============= ======== ======================
-tt_025C_1v80   4.5 %        93.8 %        1.6 %    0.0 %
-ff_100C_1v95   97.6 %       2.3 %         0.0 %    0.0 %
-ss_n40C_1v44   0.0 %        74.4 %        25.6 %   0.0 %
+tt_025C_1v80   5.2 %        93.4 %        1.3 %    0.0 %
+ff_100C_1v95   98.0 %       2.0 %         0.0 %    0.0 %
+ss_n40C_1v44   3.1 %        73.1 %        23.9 %   0.0 %
 ============== ============ ============= ======== ======================
 
 At tt and ss most of the leakage of these cells is GIDL of PMOS devices
 that are off, which the n-well supplies. At tt the dominant device of
-every cell is such a PMOS. X0 of lpflow_isobufsrc_1, the PMOS of the A
+every cell but the bleeder is such a PMOS. X0 of lpflow_isobufsrc_1, the PMOS of the A
 inverter, carries 56.7 % of that cell's mean power, and in state
 ``A&SLEEP`` its GIDL alone is 2.25 pA of the 2.35 pA drawn through VPB
 (test ``terminals-3``). Only at ff does subthreshold current lead.
@@ -161,24 +204,28 @@ corner         shipped entries that     median         stack-order rule:
                disagree                 absolute error confirmed, tie,
                                                        contradicted
 ============== ======================== ============== ======================
-tt_025C_1v80   22 of 24                 54.7 %         10, 10, 0
-ff_100C_1v95   24 of 24                 2146.7 %       8, 10, 2
-ss_n40C_1v44   22 of 24                 42.1 %         10, 4, 6
+tt_025C_1v80   78 of 82                 53.4 %         20, 12, 0
+ff_100C_1v95   82 of 82                 1540.4 %       18, 12, 2
+ss_n40C_1v44   77 of 80                 47.8 %         18, 4, 8
 ============== ======================== ============== ======================
 
-At ff_100C_1v95 every shipped entry lies above galeak's, by 477 % to
-6320 %. At ss_n40C_1v44 the NMOS stacks of lpflow_inputiso0p_1 and
+The cells left out of a corner's library are named in its report and
+stay outside the median and the histogram. At ff_100C_1v95 every shipped
+entry lies above galeak's, by 13.8 % to 6320 %. At ss_n40C_1v44 the NMOS
+stacks of lpflow_inputiso0p_1, lpflow_inputiso0n_1 and
 lpflow_inputisolatch_1 leak more with the off group next to the rail,
-against the source paper's rule, where at tt the two ends tie. Those
-states draw no subthreshold current at ss (see Mechanisms).
+against the source paper's rule, where at tt the two ends tie. In the
+one reordered run of lpflow_isobufsrckapwr_16 at ss the VPWR terminal sum
+misses its cut sum by 3.55e-15 A, so that run is refused and its two
+rows give the rule instead of a saving.
 
 ``reports/corners.md`` compares the corners as the source paper compares
 technologies in its Tables 1 and 2: each cell's ``cell_leakage_power`` at
 the three corners with the ratios ff over tt and tt over ss, the order of
 the cells at each corner, and whether each cell's worst and best states
-stay the same. Six of the twelve worst and best states change between
-the corners, and lpflow_inputisolatch_1's worst states at tt are its best
-at ss.
+stay the same. A cell that a corner leaves out is marked there and is
+judged over the corners that write it. 14 of the 58 worst and best states
+change between the corners.
 
 Peer
 ----

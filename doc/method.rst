@@ -27,7 +27,7 @@ enumerate  the description                                the list of states
 switch     the netlist and the states                     ``switch.tcl``
 deck       ``decks/leakage.sp``, the states, the corner   ``leakage.sp``
 simulate   the deck                                       ``leakage.log``
-tabulate   the log, after the failure rules               ``states.csv``
+tabulate   the log, after the failure rules               ``states.csv``, ``outcome.txt``
 liberty    every state table of the corner, the header    ``build/lib/CORNER/*.lib``
 ========== ============================================== ==============================
 
@@ -38,6 +38,20 @@ cell's interface: pins, directions, functions, ``pg_pin`` names and types,
 kit's tables is used. The netlist and its port order come from the
 subcircuit in the kit's SPICE file, the area from the LEF ``SIZE``. The
 Liberty pins and the netlist ports must name the same set.
+
+``cells/repairs.txt`` lists the nets of the kit's netlists that galeak
+joins to a port, one line of cell, net and port each. Its one line joins
+``a_424_82#`` of lpflow_lsbuf_lh_isowell_4 to VGND. The kit's extracted
+netlist leaves nine NMOS devices on that net, which no port reaches, while
+the kit's CDL schematic ties the same devices to VGND. The job of such a
+cell writes the cell's subcircuit with the net renamed to
+``build/CORNER/CELL/netlist.sp`` and describes and simulates that file,
+and sign-off's ``[[cell]]`` entry names it. The CDL itself is not used,
+since it carries ``sa``, ``sb`` and ``sd``, which no extracted netlist of
+the kit has. The repaired cell equals lpflow_lsbuf_lh_isowell_tap_4 in
+every entry within the replay bound at the three corners (``repair-5.1``
+to ``5.3``). A net that no device reaches, a net that is a port, a port
+that the cell lacks and a garbled line each fail the job.
 
 States
 ------
@@ -272,6 +286,18 @@ The current into an n-well is charged to the power pin whose
 ``related_bias_pin`` it is (VPB to VPWR in these cells). VNB and the
 ground pins sit at 0 V and carry no power.
 
+A level shifter has a second power pin, LOWLVPWR in the lsbuf_lh_isowell
+cells and VPWRIN in the lsbuf_lh_hl_isowell_tap cells, which feeds the
+input inverter and is that inverter's n-well. It has its own current and
+power columns and its own ``leakage_power`` groups, at the voltage of its
+own ``voltage_map`` entry. Every kit corner maps it to the voltage of
+VPWR. At tt lsbuf_lh_isowell_tap_1 draws 1.514 pA from LOWLVPWR at ``A``
+and 0.040 pA at ``!A``. A flat deck of the cell's sixteen devices, written
+apart from the deck template in ``tests/cases/``, gives the same LOWLVPWR
+current at ``A`` within 1 % (``shifter-1.5`` for the table,
+``shifter-1.6`` for the written group), and its lsbuf_lh_hl_isowell_tap_1
+twin gives the same for VPWRIN (``shifter-1.18``).
+
 Mechanisms
 ----------
 
@@ -307,15 +333,22 @@ and ordering analysis concerns subthreshold current only.
 Failure rules
 -------------
 
-A job fails, names its cell and corner, keeps its deck and log, and writes
-no state table when any of these holds:
+A job that breaks a rule names its cell and corner, keeps its deck and log,
+and writes no state table. It fails outright when any of these holds:
 
 - ngspice or a kit file is missing, or ngspice exits with an error;
+- the log has a nodeset that ngspice ignored;
+- an expected ``name = value`` line is missing or its value is not a finite
+  number.
+
+The job then writes no ``outcome.txt`` and ``make`` stops. A state that
+breaks one of the measurement rules below is not measured instead. The job
+writes ``outcome.txt`` as ``refused`` with the rule and its figures, the
+command exits 0, and the cell is left out of its corner's library:
+
 - the log has a line with "stepping failed", "Transient op" or "Timestep too
   small" (ngspice then prints currents that are no DC solution and still
-  exits 0), or a nodeset that ngspice ignored;
-- an expected ``name = value`` line is missing or its value is not a finite
-  number;
+  exits 0);
 - an output is more than 10 % of VDD away from its expected rail;
 - the source currents of a state sum to more than 1e-14 A, or to more than
   1 % of the state's largest source current;
@@ -325,7 +358,15 @@ no state table when any of these holds:
   state that misses is listed with both currents.
 
 The relative term keeps the sum check meaningful where the currents
-themselves are near 1e-14 A, as at the cold corner.
+themselves are near 1e-14 A, as at the cold corner. A job that passes
+writes ``outcome.txt`` as ``measured``.
+
+With these rules the five decaps are refused at every corner by the
+current-sum rule, since every current of theirs lies under 1e-16 A
+(decapkapwr_3 at tt: 3.47e-17 A against a largest of 3.47e-17 A), and
+lpflow_clkinvkapwr_16 at ss_n40C_1v44 (-4.26e-15 A against 1.6e-13 A),
+in ``make lib`` at the three corners. A cell with no input has one
+state, whose ``when`` is empty and which messages call ``(no input)``.
 
 Written library
 ---------------
@@ -341,6 +382,20 @@ and isolation attributes, the latch group, and:
   library's ``leakage_power_unit``;
 - ``cell_leakage_power``, the mean of the state totals.
 
+A level shifter also carries the kit's ``is_level_shifter``,
+``level_shifter_type``, ``input_voltage_range`` and
+``output_voltage_range``, and its input the ``level_shifter_data_pin`` and
+``input_signal_level`` attributes.
+
+The library holds every cell of the list whose job measured. A refused cell
+is left out, and ``galeak liberty`` requires a row
+``galeak:liberty:CELL/CORNER/present``, or ``CELL/*/present`` for every
+corner, with a reason in ``signoff/pending`` for each cell it leaves out.
+A cell left out without such a row, a measured cell that still stands in
+one, a job with no ``outcome.txt`` and a list with no measured cell each
+fail the command and leave no library (tests ``lpflow-2``, ``errors-2.2``
+and ``errors-2.2.1``).
+
 A per-pin current whose magnitude is under 1e-15 A, the replay's fixed
 floor (design review finding 18), is written as 0, and the findings list
 each such entry with the current its job measured. At tt the VPWR current
@@ -352,7 +407,7 @@ currents read -3.75e-16 A, the floating-point error that the sums avoid
 of the measured state totals.
 Values have six significant digits. No timing,
 capacitance or internal power is written yet. The library is written to a
-temporary file and renamed, and any missing state table removes the
+temporary file and renamed, and a job that did not finish removes the
 library, so a failed job never leaves a partial or stale one.
 
 Replay
@@ -364,7 +419,11 @@ entry of a written library against ngspice runs of its own deck,
 characterisation. It parses each ``when`` string, evaluates the output
 functions, reads the cell's port order from its ``.subckt`` line and loads
 the corner's model section, each with code of its own, and it restates the
-well rule and the failure rules. It includes the kit's netlist file whole.
+well rule and the failure rules. It includes the kit's netlist file whole,
+except for a cell that ``cells/repairs.txt`` names: the replay reads that
+list and rebuilds the cell's repaired subcircuit from the kit's file with
+code of its own, writes it to ``build/replay/CORNER/CELL/netlist.sp`` and
+includes that file instead (tests ``repair-2`` and ``repair-6``).
 From the written header it reads ``leakage_power_unit``, the
 ``voltage_map`` and ``nom_temperature``. The process section comes from
 the corner file that ``default_operating_conditions`` names, which must
@@ -465,11 +524,12 @@ bound of 1 pA times 1.44 V, and each fails the fixed floor's 5 % term
 copy of the project).
 
 ``gidl_sign`` sums the GIDL current of every device with the wrong sign,
-as if it flowed from the bulk into the drain. No library is built with
-it. Its entry runs the job of lpflow_isobufsrc_1 at tt_025C_1v80, whose
-branch cross-check fails ``A&!SLEEP`` and ``A&SLEEP`` at VPB. The line
-named is that of ``A&SLEEP``, where the branch current is 2.351 pA and the
-wrong sum -2.147 pA. In the ``!A`` states the leaking PMOS is X5,
+as if it flowed from the bulk into the drain. Its entry runs ``make lib``
+of the six first cells at tt_025C_1v80. Every job is refused, and the
+library step fails because no pending row names them. The job of
+lpflow_isobufsrc_1 refuses ``A&!SLEEP`` and ``A&SLEEP`` at VPB by the
+branch cross-check. The line named is that of ``A&SLEEP``, where the
+branch current is 2.351 pA and the wrong sum -2.147 pA. In the ``!A`` states the leaking PMOS is X5,
 whose terminal at 0 V is its netlist source, so its current is GISL,
 which the patch leaves alone.
 
@@ -480,20 +540,36 @@ OpenSTA and the state tables
 written library with Yosys and ABC's classic mapper, runs OpenSTA's
 ``report_power`` on it at fixed input duties, and compares each
 instance's leakage with a sum over the cell's state table, each state
-weighted by the product of its inputs' probabilities.
+weighted by the product of its inputs' probabilities. The sum takes each
+state's ``P_total``, which holds the power of every supply, the second
+power pin of a level shifter and the KAPWR pin of a kapwr cell included.
 ``reports/tt_025C_1v80/consumers.md`` gives the duties and the result per
 instance. The duties differ from 0.5 because OpenSTA takes 0.5 for an
 input port without activity, and a port it ignored would then go unseen.
 
-OpenSTA 3.1.0 counts only the groups whose ``related_pg_pin`` is the
-primary power pin. It charges the probability that no group above zero
-covers at ``cell_leakage_power``, and still adds the weighted value of a
-group at or below zero. lpflow_clkinvkapwr_4 therefore differs there,
-because of its KAPWR groups and its VPWR ``!A`` entry, which is written as
-0 and which OpenSTA treats as it treats a negative value. OpenSTA reads
-11.51 pW for that instance against 6.713 pW by hand, as it did when the
-entry held -0.67 fW. The report lists the difference and gates nothing,
-and the library is not changed to suit one reader.
+ABC's mapper never places a buffer, since its subject graph has none and
+Yosys keeps a plain connection as an assignment. The design therefore
+instantiates one level shifter (lsbuf_lh_isowell_tap_1) and one kapwr
+clock buffer (clkbufkapwr_1) by name. Yosys reads the written library
+with ``read_liberty -lib`` before the design, so these cells are black
+boxes that synthesis keeps, and ABC maps the rest. OpenSTA prints a
+warning and still exits 0 when it cannot use a group of the library,
+for instance a ``when`` that names a pin the cell lacks, so any warning
+in its log fails the run (``consumers-4.5`` to ``4.8``).
+
+OpenSTA 3.1.0 counts only the groups whose ``related_pg_pin`` is a
+primary power pin, and sums each such pin on its own. For each pin it
+charges the probability that no group of that pin above zero covers at
+``cell_leakage_power``, and it still adds the weighted value of a group
+at or below zero. A level shifter's LOWLVPWR and VPWR groups are both
+primary power, so OpenSTA agrees with the hand sum there. Where one
+pin's group is 0, OpenSTA charges ``cell_leakage_power`` for that pin
+alone (``consumers-4.3``). The kapwr cells differ, because OpenSTA drops
+their KAPWR groups, which are backup power. lpflow_clkinvkapwr_1 differs
+also through its VPWR ``!A`` entry, which is written as 0 and which
+OpenSTA treats as it treats a negative value. The report lists the
+differences and gates nothing, and the library is not changed to suit
+one reader.
 
 Corners
 -------
@@ -514,7 +590,7 @@ corner                    process VDD    temperature
 ``ss_n40C_1v44``          ss      1.44 V -40 C
 ========================= ======= ====== ===========
 
-``make`` builds the libraries of the three corners, 18 jobs, and ``make
+``make`` builds the libraries of the three corners, 102 jobs, and ``make
 CORNER=X`` narrows every goal to one corner. Without ``CORNER`` each goal
 runs once per corner in a make of its own, and under ``make -j`` those
 makes share the job slots. A job that runs first removes its corner's
@@ -529,16 +605,18 @@ The numerics tests run at every corner: tightening gmin, abstol or reltol
 tenfold (``simulation-2``), the fallback lines (``simulation-3``), the
 models through ``.lib`` (``simulation-4``) and the latch's output levels
 (``simulation-5``). The flat deck of lpflow_clkinvkapwr_4
-(``simulation-1``), the two-transistor stack deck (``findings-2.1`` and
+(``simulation-1``), the flat decks of the two level shifters
+(``shifter-1``), the two-transistor stack deck (``findings-2.1`` and
 ``2.2``), the OpenSTA tests and ``make peer`` run at tt_025C_1v80 only.
 
-At ss_n40C_1v44 every per-pin current is under 1 pA, so the
-specification's replay bound is set by its 1 pA floor for all 26 entries
-and would pass a value wrong by a large factor there (design review
-finding 8). The fixed floor decides instead. Its 5 % term sets the bound of
-24 entries, and its floor the two entries written as 0. The three planted
-faults also run at that corner, where each fails its own entry by the 5 %
-term. ``reports/CORNER/replay.md`` gives the term that set each bound and
+At ss_n40C_1v44 every per-pin current but the bleeder's designed path is
+under 1 pA, so the specification's replay bound is set by its 1 pA floor
+for 115 of the 116 entries and would pass a value wrong by a large factor
+there (design review finding 8). The fixed floor decides instead. Its 5 %
+term sets the bound of 95 entries, and its floor that of 21, among them
+the 8 entries written as 0 (``make replay`` at ss_n40C_1v44). The three
+planted faults also run at that corner, where each fails its own entry by
+the 5 % term. ``reports/CORNER/replay.md`` gives the term that set each bound and
 the largest replay-against-characterisation spread of the corner.
 
 ``galeak corners`` (``make report``) writes ``reports/corners.md`` from the
@@ -553,31 +631,29 @@ lpflow_isobufsrc_1 from the means of the state tables.
 Benchmark
 ---------
 
-``make benchmark`` ran each job of the six cells at the three corners on
-its own, then the whole ``make -j8 lib`` of the three corners, on this
-8-core machine. Memory is the peak resident size of the largest single
-process. Cells are named without the kit prefix.
+``make benchmark`` ran each job of the 34 lpflow cells at the three
+corners on its own, then ``make -j8 lib`` of each corner and of the three
+corners together, each in an empty build folder, on this 8-core machine.
+Memory is the peak resident size of the largest single process. Cells are
+named without the kit prefix. The table gives each corner's sum over its
+34 single jobs with the fastest and the slowest of them.
 
-=============== ========================= ======== ================
-corner          job                       wall (s) peak memory (MB)
-=============== ========================= ======== ================
-tt_025C_1v80    lpflow_isobufsrc_1        1.30     43
-tt_025C_1v80    lpflow_isobufsrc_8        1.51     56
-tt_025C_1v80    lpflow_inputiso0p_1       1.17     43
-tt_025C_1v80    lpflow_inputiso1n_1       1.13     43
-tt_025C_1v80    lpflow_inputisolatch_1    1.13     48
-tt_025C_1v80    lpflow_clkinvkapwr_4      1.04     43
-ff_100C_1v95    lpflow_isobufsrc_1        0.91     43
-ff_100C_1v95    lpflow_isobufsrc_8        1.41     56
-ff_100C_1v95    lpflow_inputiso0p_1       1.01     43
-ff_100C_1v95    lpflow_inputiso1n_1       1.13     43
-ff_100C_1v95    lpflow_inputisolatch_1    1.34     47
-ff_100C_1v95    lpflow_clkinvkapwr_4      1.06     43
-ss_n40C_1v44    lpflow_isobufsrc_1        1.13     43
-ss_n40C_1v44    lpflow_isobufsrc_8        1.25     57
-ss_n40C_1v44    lpflow_inputiso0p_1       1.03     43
-ss_n40C_1v44    lpflow_inputiso1n_1       0.93     43
-ss_n40C_1v44    lpflow_inputisolatch_1    1.40     47
-ss_n40C_1v44    lpflow_clkinvkapwr_4      0.93     43
-all three       make -j8 lib, 18 jobs     3.78     57
-=============== ========================= ======== ================
+============= ======================================= ======== ================
+corner        run                                     wall (s) peak memory (MB)
+============= ======================================= ======== ================
+tt_025C_1v80  34 jobs one by one                      23.15    88
+tt_025C_1v80  fastest, lpflow_bleeder_1               0.47
+tt_025C_1v80  slowest, lpflow_isobufsrckapwr_16       1.29
+ff_100C_1v95  34 jobs one by one                      23.89    88
+ff_100C_1v95  fastest, lpflow_clkinvkapwr_1           0.51
+ff_100C_1v95  slowest, lpflow_isobufsrc_16            1.43
+ss_n40C_1v44  34 jobs one by one                      26.15    88
+ss_n40C_1v44  fastest, lpflow_clkbufkapwr_4           0.60
+ss_n40C_1v44  slowest, lpflow_isobufsrc_16            1.41
+tt_025C_1v80  ``make -j8 lib``, 34 jobs               3.71     88
+ff_100C_1v95  ``make -j8 lib``, 34 jobs               3.43     88
+ss_n40C_1v44  ``make -j8 lib``, 34 jobs               3.73     88
+all three     ``make -j8 lib``, 102 jobs              10.63    88
+============= ======================================= ======== ================
+
+The largest process at each corner is the job of lpflow_isobufsrc_16.

@@ -108,8 +108,14 @@ test compare-3.2 {a missing galeak library fails and writes no report} -body {
 test compare-3.3 {kit cells without galeak entries, and a cell the kit lacks, are listed} -body {
     set cells [file join $folder cells.txt]
     write_text $cells "sky130_fd_sc_hd__inv_1\nsky130_fd_sc_hd__nocell_1\n"
+    # jobs that say they measured, for cells that the library does not hold
+    foreach cell {inv_1 nocell_1} {
+        set job [file join $folder build tt_025C_1v80 sky130_fd_sc_hd__$cell]
+        write_text [file join $job outcome.txt] "measured\n"
+        write_text [file join $job states.csv] "state,I_VPWR\nA,1e-12\n"
+    }
     set output [file join $folder unmeasured.md]
-    run_galeak $env(PDK_ROOT) compare tt_025C_1v80 -cells $cells -library $library -output $output
+    run_galeak $env(PDK_ROOT) compare tt_025C_1v80 -cells $cells -library $library -output $output -build [file join $folder build]
     set text [read_text $output]
     list [regexp -all -line {^\| (inv_1 \| `!?A` \|  \| [0-9.]+ \|  \|  \| no measured twin|nocell_1 \| .*not in the kit's Liberty) \|$} $text] \
         [regexp -line {^0 of 0 matched entries disagree\.$} $text] [regexp -line {has no median} $text]
@@ -133,5 +139,16 @@ test compare-3.5 {the ss report against the ss kit Liberty lists isobufsrc_1 A&S
         [regexp -line {^\| lpflow_isobufsrc_1 \| `A&SLEEP` \| `A&SLEEP` \| 0\.01887 \| 0\.2[0-9]* \| -[0-9.]+ \| disagrees \|$} $text] \
         [regexp -line {^- lpflow_isobufsrc_1 `A&SLEEP` } $text]
 } -result {1 1 1}
+
+test compare-2.5 {a cell left out of galeak's library is named outside the median} -body {
+    set cells [list [dict create cell sky130_fd_sc_hd__inverter rows [list \
+        [dict create shipped A measured A shipped_value 1.1e-12 measured_value 1e-12 status disagrees error 0.1] \
+        [dict create shipped !A measured !A shipped_value 1e-12 measured_value 1e-12 status agrees error 0.0]]] \
+        [dict create cell sky130_fd_sc_hd__lpflow_decapkapwr_3 left {state (no input): sum rule}]]
+    set text [galeak::compare report tt_025C_1v80 kit.lib $cells "make report"]
+    list [galeak::compare errors $cells] [regexp {outside the median and the histogram:\n\n- lpflow_decapkapwr_3 \(state \(no input\): sum rule\)} $text] \
+        [regexp -line {^The median absolute error at tt_025C_1v80 is 5.0 %, over the 2 matched entries} $text] \
+        [regexp -line {^\| lpflow_decapkapwr_3 } $text]
+} -result {{0.1 0.0} 1 1 0}
 
 cleanupTests

@@ -22,17 +22,31 @@ test consumers-1.1 {Yosys maps the small design onto the lpflow cells with ABC's
         dict incr cells $cell
     }
     lsort [dict keys $cells]
-} -result {sky130_fd_sc_hd__lpflow_clkinvkapwr_4 sky130_fd_sc_hd__lpflow_inputiso1n_1 sky130_fd_sc_hd__lpflow_isobufsrc_1}
+} -result {sky130_fd_sc_hd__lpflow_clkbufkapwr_1 sky130_fd_sc_hd__lpflow_clkinvkapwr_1 sky130_fd_sc_hd__lpflow_inputiso1n_1 sky130_fd_sc_hd__lpflow_isobufsrc_1 sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1}
 
 test consumers-1.2 {a mapping error fails} -body {
     require_library
     map_design [file join $cases_folder garbled.lib]
 } -returnCodes error -match glob -result {*ERROR*}
 
+test consumers-1.3 {the level shifter and the kapwr buffer that the design names are kept under their names} -body {
+    require_library
+    set text [read_text [map_design $library]]
+    lmap name {shifter keeper} {
+        lindex [regexp -inline -line "^\\s+(\\S+) $name \\($" $text] 1
+    }
+} -result {sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 sky130_fd_sc_hd__lpflow_clkbufkapwr_1}
+
+test consumers-1.4 {a design that names a cell the library lacks fails to map} -body {
+    require_library
+    map_design [file join $cases_folder small.lib]
+} -returnCodes error -match glob -result {yosys exited with status 1: ERROR: Module `\\sky130_fd_sc_hd__lpflow_*' referenced in module `\\isolation' in cell `\\*' is not part of the design. (log *)}
+
 # OpenSTA's leakage of one instance at the given input activities
-proc sta_leakage {verilog top activities} {
+proc sta_leakage {verilog top activities {library ""}} {
+    if {$library eq ""} { set library $::library }
     set script [file join $::folder $top.tcl]
-    set lines [list "read_liberty $::library" "read_verilog $verilog" "link_design $top" "create_clock -name clock -period 10"]
+    set lines [list "read_liberty $library" "read_verilog $verilog" "link_design $top" "create_clock -name clock -period 10"]
     foreach {port duty} $activities {
         lappend lines "set_power_activity -input_ports $port -activity 0 -duty $duty"
     }
@@ -55,7 +69,7 @@ test consumers-2.1 {OpenSTA gives the transparent latch the mean of its two tran
 
 proc consumer_options {args} {
     dict merge [dict create build [file join $::project_root build] kit sky130_fd_sc_hd \
-        cells [file join $::project_root cells first.txt] library $::library] [dict create {*}$args]
+        cells [file join $::project_root cells lpflow.txt] library $::library] [dict create {*}$args]
 }
 
 # one run of the mapping, OpenSTA and the hand sums for the tests below
@@ -91,8 +105,8 @@ test consumers-3.2 {the hand sum weighs each state by the duty of its inputs} -b
     expr {[relative $expected $hand] < 1e-12 ? "equal" : "expected $expected W, got $hand W"}
 } -result equal
 
-test consumers-3.3 {OpenSTA's rule on the library's groups gives what OpenSTA printed for lpflow_clkinvkapwr_4} -body {
-    set result [lindex [results_of lpflow_clkinvkapwr_4] 0]
+test consumers-3.3 {OpenSTA's rule on the library's groups gives what OpenSTA printed for lpflow_clkinvkapwr_1} -body {
+    set result [lindex [results_of lpflow_clkinvkapwr_1] 0]
     set rule [dict get $result rule]
     list [dict get $rule dropped] [lmap entry [dict get $rule uncovered] {dict get $entry when}] \
         [expr {[relative [dict get $rule value] [dict get $result opensta]] < 1e-6}] \
@@ -147,9 +161,110 @@ test consumers-3.10 {a missing tool fails} -body {
 test consumers-3.11 {the report lists the KAPWR cell's difference and does not fail on it} -body {
     require_library
     set text [galeak::consumers run $project_root tt_025C_1v80 [consumer_options folder [file join $folder report]]]
-    set row [lsearch -inline [split $text \n] {| * | lpflow_clkinvkapwr_4 |*}]
+    set row [lsearch -inline [split $text \n] {| * | lpflow_clkinvkapwr_1 |*}]
     list [string match {# OpenSTA leakage at tt_025C_1v80*} $text] [string match {*It matches OpenSTA. |} $row]
 } -result {1 1}
+
+# the duty of the port that drives an instance's input pin
+proc duty_of {result pin} {
+    regexp {^[^\[]+} [dict get $result drivers $pin] port
+    dict get [measured] duties $port
+}
+
+test consumers-4.1 {the level shifter's hand sum holds its LOWLVPWR power and agrees with OpenSTA, which sums both primary_power pins} -body {
+    set result [lindex [results_of lpflow_lsbuf_lh_isowell_tap_1] 0]
+    set rows [galeak::writer read_table [file join $tables sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 states.csv] shifter]
+    set duty [duty_of $result A]
+    set both 0.0
+    set high 0.0
+    foreach row $rows {
+        set probability [expr {[dict get $row state] eq "A" ? $duty : 1.0 - $duty}]
+        set both [expr {$both + $probability * ([dict get $row P_VPWR] + [dict get $row P_LOWLVPWR])}]
+        set high [expr {$high + $probability * [dict get $row P_VPWR]}]
+    }
+    list [dict get $result rule primary] [dict get $result rule dropped] \
+        [expr {[relative [dict get $result hand] $both] < 1e-12}] \
+        [expr {[relative [dict get $result hand] $high] > 1e-4}] \
+        [expr {[relative [dict get $result opensta] [dict get $result hand]] < 1e-4}] \
+        [expr {[relative [dict get $result rule value] [dict get $result opensta]] < 1e-6}]
+} -result {{LOWLVPWR VPWR} {} 1 1 1 1}
+
+test consumers-4.2 {OpenSTA drops the kapwr buffer's KAPWR groups, and the report lists the difference} -body {
+    set result [lindex [results_of lpflow_clkbufkapwr_1] 0]
+    set rows [galeak::writer read_table [file join $tables sky130_fd_sc_hd__lpflow_clkbufkapwr_1 states.csv] keeper]
+    set duty [duty_of $result A]
+    set kapwr 0.0
+    foreach row $rows {
+        set probability [expr {[dict get $row state] eq "A" ? $duty : 1.0 - $duty}]
+        set kapwr [expr {$kapwr + $probability * [dict get $row P_KAPWR]}]
+    }
+    set missing [expr {[dict get $result hand] - [dict get $result opensta]}]
+    list [dict get $result rule dropped] [expr {$kapwr > 0}] [expr {[relative $missing $kapwr] < 1e-3}] \
+        [expr {[relative [dict get $result rule value] [dict get $result opensta]] < 1e-6}]
+} -result {KAPWR 1 1 1}
+
+# the written library with one group of a cell changed
+proc edited_library {cell pattern replacement name} {
+    set text [read_text $::library]
+    set start [string first "cell (\"$cell\")" $text]
+    if {$start < 0 || ![regsub -start $start $pattern $text $replacement text]} {
+        error "no $pattern in $cell"
+    }
+    set path [file join $::folder $name]
+    write_text $path $text
+    return $path
+}
+
+test consumers-4.3 {OpenSTA charges cell_leakage_power to each primary_power pin for what that pin leaves uncovered, as the rule does} -body {
+    require_library
+    set cell sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1
+    lmap pin {LOWLVPWR VPWR} {
+        set path [edited_library $cell "(\"$pin\";\\s+when : \"!A\";\\s+value : )\[^;\]+;" {\10;} zero_$pin.lib]
+        set reported [sta_leakage [file join $cases_folder shifted.v] shifted {data 0.6} $path]
+        set parsed [galeak::liberty read $path]
+        set rule [galeak::consumers opensta_rule $parsed [galeak::liberty find_group $parsed cell $cell] {A 0.6}]
+        set charged [expr {[dict get $rule cell_leakage] * 0.4}]
+        list [lmap entry [dict get $rule uncovered] {dict get $entry pin}] \
+            [expr {[relative [dict get $rule value] $reported] < 1e-6}] \
+            [expr {[relative [expr {[dict get $rule value] - $charged}] $reported] > 0.1}]
+    }
+} -result {{LOWLVPWR 1 1} {VPWR 1 1}}
+
+test consumers-4.4 {a cell with no group at a primary_power pin is charged cell_leakage_power, as OpenSTA does} -body {
+    require_library
+    set cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1
+    set path [file join $folder kapwr_only.lib]
+    write_text $path [string map {{related_pg_pin : "VPWR";} {related_pg_pin : "KAPWR";}} [read_text $library]]
+    set reported [sta_leakage [file join $cases_folder kept.v] kept {clock 0.4} $path]
+    set parsed [galeak::liberty read $path]
+    set rule [galeak::consumers opensta_rule $parsed [galeak::liberty find_group $parsed cell $cell] {A 0.4}]
+    list [dict get $rule dropped] [expr {[dict get $rule value] == [dict get $rule cell_leakage]}] \
+        [expr {[relative [dict get $rule value] $reported] < 1e-6}]
+} -result {KAPWR 1 1}
+
+test consumers-4.5 {OpenSTA reads all 29 cells of the written library with no warning} -body {
+    require_library
+    set script [file join $folder whole.tcl]
+    write_text $script "read_liberty $library\nputs \"cells \[llength \[get_lib_cells */*\]\]\"\n"
+    set output [galeak::consumers quiet [exec sta -no_splash -exit $script 2>@1] $script]
+    list [string trim $output] [llength [galeak::liberty groups [galeak::liberty read $library] cell]]
+} -result {{cells 29} 29}
+
+test consumers-4.6 {a library on which OpenSTA warns fails the run} -body {
+    require_library
+    set path [edited_library sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 {when : "!A";} {when : "!B";} unknown_port.lib]
+    galeak::consumers measure $project_root tt_025C_1v80 [consumer_options library $path folder [file join $folder warned]]
+} -returnCodes error -match glob -result {OpenSTA printed 1 warning in */power.log, the first: Warning 1130: *unknown_port.lib line *, when references unknown port B.}
+
+test consumers-4.7 {a log with one warning fails and a log with none passes unchanged} -body {
+    set clean "Total 0 0 1e-12 1e-12 100.0%\n"
+    list [galeak::consumers quiet $clean power.log] \
+        [catch {galeak::consumers quiet "Warning 1130: x.lib line 9, when references unknown port B.\n$clean" power.log} message] $message
+} -result [list "Total 0 0 1e-12 1e-12 100.0%\n" 1 {OpenSTA printed 1 warning in power.log, the first: Warning 1130: x.lib line 9, when references unknown port B.}]
+
+test consumers-4.8 {a warning that is not at the start of a line is not taken for one} -body {
+    galeak::consumers quiet "read_liberty no Warning here\n" power.log
+} -result "read_liberty no Warning here\n"
 
 # a result of measure with three instances of unequal hand values, none
 # equal to its OpenSTA value, so the columns cannot be mistaken

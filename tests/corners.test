@@ -73,4 +73,21 @@ test corners-5.5 {a garbled cell_leakage_power fails} -body {
     galeak::corners cell $library c
 } -returnCodes error -result {c: cell_leakage_power "abc" is not a number}
 
+# a cell written at two corners and one written nowhere
+proc value_of {average} {
+    dict create average $average totals [dict create A $average !A [expr {$average / 2}]] voltage 1.8
+}
+
+test corners-6.1 {a cell missing at one corner is marked there, has no ratio that needs it, and stays out of the order} -body {
+    set values [dict create tt_025C_1v80 [dict create cell_a [value_of 2e-12] cell_b [value_of 4e-12]] \
+        ff_100C_1v95 [dict create cell_a [value_of 2e-10] cell_b [value_of 4e-10]] \
+        ss_n40C_1v44 [dict create cell_a [value_of 1e-13]]]
+    set text [galeak::corners report {tt tt_025C_1v80 ff ff_100C_1v95 ss ss_n40C_1v44} {cell_a cell_b cell_c} $values "make report"]
+    list [regexp -line {^\| cell_b \| 4 \| 400 \| left out \| 100.0 \| \|$} $text] \
+        [regexp -line {^- ss_n40C_1v44: cell_a$} $text] \
+        [regexp {No library holds cell_c, so these cells appear nowhere below.} $text] \
+        [regexp -line {^\| cell_b \| worst \| `A` 4 \| `A` 400 \| left out \| yes, `A` \|$} $text] \
+        [regexp -line {^\| cell_c } $text]
+} -result {1 1 1 1 0}
+
 cleanupTests

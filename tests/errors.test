@@ -49,20 +49,30 @@ test errors-1.5 {a missing ngspice fails the job and says so} -body {
     set result
 } -result {1 {galeak: job sky130_fd_sc_hd__lpflow_isobufsrc_1 at tt_025C_1v80 failed: ngspice is not on PATH}}
 
-test errors-2.1 {a failed job names the cell, keeps its deck and log, and writes no state table} -body {
+test errors-2.1 {a job refused by the output-level rule names the cell and the rule, keeps its deck and log, and writes no state table} -body {
     set build [file join $folder broken_build]
     set result [run_galeak $broken characterise tt_025C_1v80 sky130_fd_sc_hd__lpflow_isobufsrc_1 -build $build]
     set job [file join $build tt_025C_1v80 sky130_fd_sc_hd__lpflow_isobufsrc_1]
-    list {*}$result [file exists [file join $job states.csv]] [file exists [file join $job leakage.sp]] [file exists [file join $job leakage.log]]
-} -match glob -result {1 {galeak: job sky130_fd_sc_hd__lpflow_isobufsrc_1 at tt_025C_1v80 failed: *: state A&!SLEEP: v(x_0) is * V, more than 10.0 % of VDD from 1.8 V} 0 1 1}
+    list {*}$result [file exists [file join $job states.csv]] [file exists [file join $job leakage.sp]] [file exists [file join $job leakage.log]] \
+        [lindex [galeak::characterise outcome $job] 0]
+} -match glob -result {0 {refused, left out of the library: job sky130_fd_sc_hd__lpflow_isobufsrc_1 at tt_025C_1v80 failed: *: state A&!SLEEP: v(x_0) is * V, more than 10.0 % of VDD from 1.8 V} 0 1 1 refused}
 
-test errors-2.2 {a failed job leaves no library, not even an old one} -body {
+test errors-2.2 {a refused cell that no pending row names leaves no library, not even an old one} -body {
     set build [file join $folder broken_build]
     set output [file join $folder broken.lib]
     write_text $output "an old library\n"
     list {*}[run_galeak $broken liberty tt_025C_1v80 -cells $cells -build $build -output $output] \
         [file exists $output] [file exists $output.tmp]
-} -match glob -result {1 {galeak: sky130_fd_sc_hd__lpflow_isobufsrc_1 has no state table */states.csv (its job failed or did not run)} 0 0}
+} -match glob -result {1 {galeak: sky130_fd_sc_hd__lpflow_isobufsrc_1 is left out at tt_025C_1v80 but stands in no pending row galeak:liberty:sky130_fd_sc_hd__lpflow_isobufsrc_1/tt_025C_1v80/present (its job: *: state A&!SLEEP: v(x_0) is * V, more than 10.0 % of VDD from 1.8 V)} 0 0}
+
+test errors-2.2.1 {a refused cell that a pending row names is left out, and a library with no cell left fails} -body {
+    set build [file join $folder broken_build]
+    set output [file join $folder broken.lib]
+    set pending [file join $folder pending]
+    write_text $pending "galeak:liberty:sky130_fd_sc_hd__lpflow_isobufsrc_1/*/present  its output level fails\n"
+    list {*}[run_galeak $broken liberty tt_025C_1v80 -cells $cells -build $build -output $output -pending $pending] \
+        [file exists $output]
+} -match glob -result {1 {galeak: no cell of * is measured at tt_025C_1v80} 0}
 
 test errors-2.3 {an unknown corner writes no library} -body {
     set output [file join $folder unknown.lib]
@@ -77,9 +87,11 @@ proc run_make {project pdk args} {
 proc copy_project {name} {
     set project [file join $::folder $name]
     file mkdir $project
-    foreach part {bin lib decks corners Makefile} {
+    foreach part {bin lib decks corners cells Makefile} {
         file copy [file join $::project_root $part] $project
     }
+    file mkdir [file join $project signoff]
+    file copy [file join $::project_root signoff pending] [file join $project signoff]
     write_text [file join $project cells.txt] "sky130_fd_sc_hd__lpflow_isobufsrc_1\n"
     return $project
 }

@@ -156,9 +156,9 @@ test findings-4.3 {which end: a garbled value fails} -body {
 # a one-state report of an inverter with the given zeros
 proc zero_report {zeros} {
     set state [dict create when A tree {} pins {VPWR 1e-12} total 1e-12]
-    set item [dict create cell sky130_fd_sc_hd__inverter voltages {VPWR 1.8} states [list $state] \
-        zeros $zeros stack {chains {} results {}}]
-    set text [galeak::findings report tt_025C_1v80 [list $item] "make report"]
+    set item [dict create cell sky130_fd_sc_hd__inverter kind {isolation and kapwr logic} voltages {VPWR 1.8} \
+        states [list $state] zeros $zeros designed {} stack {chains {} results {}}]
+    set text [galeak::findings report tt_025C_1v80 [list $item] {} {} "make report"]
     set start [string first "## Entries written as 0" $text]
     set lines [split [string range $text $start [string first "## Stack order" $text]-1] "\n"]
     lsearch -all -inline -not [lrange $lines 3 end] {}

@@ -158,4 +158,12 @@ test mechanisms-5.4 {the shares over all entries add the power of every cell} -b
     list $a $b $c
 } -result {37.5 62.5 0.0}
 
+test mechanisms-5.6 {a designed-path state stays out of the shares over all entries, and cells left out are named} -body {
+    set cells [list [one_cell cell_a [list [power_state A 3e-12 1e-12] [power_state !A 0 8e-5]] {{A VPWR 1e-12 1e-12 1e-12}}]]
+    set text [galeak::mechanisms report tt_025C_1v80 $cells "test" {{cell_d {state (no input): sum rule}}} {{cell_a !A}}]
+    regexp -line {^\| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \|$} $text - a b c
+    list $a $b $c [regexp -line {^\| cell_d \| state \(no input\): sum rule \|$} $text] \
+        [regexp {left out of this sum, since that current is not leakage: cell_a `!A`\.} $text]
+} -result {75.0 25.0 0.0 1 1}
+
 cleanupTests

@@ -272,7 +272,7 @@ proc replayed_row {cell pin when} {
 
 test replay-6.1 {every entry of the written library replays within the bound} -body {
     list [dict get [replayed] misses] [dict get [replayed] summary]
-} -result {{} {26 of 26 entries pass, 0 cells did not run}}
+} -result {{} {120 of 120 entries pass, 0 cells did not run}}
 
 test replay-6.2 {the four held latch states replay within 0.1 pA of the characterisation, Q at the stored value} -body {
     set rows [galeak::writer read_table [file join $project_root build tt_025C_1v80 sky130_fd_sc_hd__lpflow_inputisolatch_1 states.csv] latch]
@@ -472,5 +472,20 @@ test replay-11.1 {a source over three phases holds its first level from time 0 a
         lsearch -all -inline [galeak::replay::Instance $step_cell {A B VGND VPWR Y} 2 $order 1.8] {* pwl(*}
     }
 } -result {{{v2_a s2_a 0 pwl(0 0 5e-9 0 5.1e-9 1.8 1e-8 1.8 1.01e-8 1.8)} {v2_b s2_b 0 pwl(0 1.8 5e-9 1.8 5.1e-9 0 1e-8 0 1.01e-8 1.8)}} {{v2_a s2_a 0 pwl(0 1.8 5e-9 1.8 5.1e-9 1.8 1e-8 1.8 1.01e-8 0)} {v2_b s2_b 0 pwl(0 1.8 5e-9 1.8 5.1e-9 0 1e-8 0 1.01e-8 1.8)}}}
+
+test replay-12.1 {a cell that the repair list does not name is replayed from the kit's file, and the report says no cell was repaired} -body {
+    set deck [read_text [file join $folder clean replay tt_025C_1v80 sky130_fd_sc_hd__lpflow_isobufsrc_1 replay.sp]]
+    list [regexp -line "^\\.include [dict get [galeak::kit paths sky130_fd_sc_hd tt_025C_1v80] spice]\$" $deck] \
+        [file exists [file join $folder clean replay tt_025C_1v80 sky130_fd_sc_hd__lpflow_isobufsrc_1 netlist.sp]] \
+        [regexp -line {^No cell was replayed from a repaired netlist\.$} [read_text [file join $folder clean.md]]]
+} -result {1 0 1}
+
+test replay-12.2 {the written library's lsbuf_lh_isowell_4 replays from its repaired netlist within the bound, and the report says what was joined} -body {
+    set rows [lmap row [dict get [replayed] rows] {
+        expr {[dict get $row cell] eq "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4" ? [dict get $row pass] : [continue]}
+    }]
+    list $rows [regexp -line {^The replay used a repaired copy of the kit's subcircuit for lpflow_lsbuf_lh_isowell_4, with net `a_424_82#` of devices X0, X3, X8, X10, X13, X15, X17, X18 and X21 joined to VGND\.$} \
+        [read_text [file join $folder replay.md]]]
+} -result {{1 1 1 1} 1}
 
 cleanupTests

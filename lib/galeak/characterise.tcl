@@ -1,6 +1,9 @@
 namespace eval ::galeak::characterise {
-    namespace export job describe switch_states groups expected pins summed branch_rows terminal_rows tabulate
+    namespace export job outcome describe switch_states groups expected pins summed branch_rows terminal_rows tabulate
     namespace ensemble create
+    # a state that breaks one of these rules is not measured, and its cell
+    # is left out of the corner's library
+    variable refusals {FALLBACK SUM LEVEL AGREE CUT}
 }
 
 proc ::galeak::characterise::WriteFile {path text} {
@@ -342,21 +345,31 @@ proc ::galeak::characterise::RunNgspice {deck log} {
 }
 
 # One job: one cell at one corner. It writes states.csv only when every
-# state passed the log checks.
+# state passed the log checks. A cell that cells/repairs.txt names is run
+# from its repaired netlist, written to netlist.sp in the job's folder,
+# unless the options give a netlist. outcome.txt says "measured", or
+# "refused" and the rule that a state broke; a job that fails otherwise
+# writes none.
 proc ::galeak::characterise::job {root kit cornerName cell {options {}}} {
+    variable refusals
     set corner [::galeak::kit corner [file join $root corners] $cornerName]
     set folder [file join [dict get $options build] $cornerName $cell]
     if {[dict exists $options folder]} {
         set folder [dict get $options folder]
     }
     set table [file join $folder states.csv]
-    file delete -force $table [file join $folder terminals.csv] [file join $folder branches.csv]
+    set outcome [file join $folder outcome.txt]
+    file delete -force $table [file join $folder terminals.csv] [file join $folder branches.csv] $outcome
     file mkdir $folder
     if {[catch {
         set paths [::galeak::kit paths $kit $cornerName]
         set netlist [dict get $paths spice]
+        set repairs [::galeak::kit repairs [file join $root cells repairs.txt]]
         if {[dict exists $options netlist]} {
             set netlist [file normalize [dict get $options netlist]]
+        } elseif {[dict exists $repairs $cell]} {
+            set netlist [file normalize [file join $folder netlist.sp]]
+            WriteFile $netlist "* $cell from [dict get $paths spice], repaired by galeak (cells/repairs.txt)\n[::galeak::kit repaired [dict get $paths spice] $cell [dict get $repairs $cell]]"
         }
         set description [describe $kit $corner $cell $netlist]
         WriteFile [file join $folder cell.tcl] "$description\n"
@@ -389,6 +402,11 @@ proc ::galeak::characterise::job {root kit cornerName cell {options {}}} {
         set terminals [terminal_rows $description $results]
         set branches [branch_rows $results]
     } message details]} {
+        set code [dict get $details -errorcode]
+        if {[lrange $code 0 1] eq {GALEAK LOG} && [lindex $code 2] in $refusals} {
+            WriteFile $outcome "refused\n$message\n"
+            throw [list GALEAK JOB REFUSED $cell $cornerName] "job $cell at $cornerName failed: $message"
+        }
         throw [list GALEAK JOB FAILED $cell $cornerName] "job $cell at $cornerName failed: $message"
     }
     foreach {path content} [list [file join $folder terminals.csv] $terminals \
@@ -399,7 +417,33 @@ proc ::galeak::characterise::job {root kit cornerName cell {options {}}} {
         }
         WriteFile $path $text
     }
+    WriteFile $outcome "measured\n"
     return $table
+}
+
+# A finished job's outcome: {measured {}} or {refused MESSAGE}. A job that
+# did not finish has no outcome, and that is an error.
+proc ::galeak::characterise::outcome {folder} {
+    set path [file join $folder outcome.txt]
+    if {![file readable $path]} {
+        throw [list GALEAK JOB OUTCOME $folder] "$folder has no outcome.txt (its job failed or did not run)"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines [split [string trimright $text "\n"] "\n"]
+    set word [lindex $lines 0]
+    set message [join [lrange $lines 1 end] "\n"]
+    if {$word eq "measured" && [llength $lines] == 1} {
+        if {![file readable [file join $folder states.csv]]} {
+            throw [list GALEAK JOB OUTCOME $folder] "$path says measured, but $folder has no states.csv"
+        }
+        return [list measured {}]
+    }
+    if {$word eq "refused" && [string trim $message] ne ""} {
+        return [list refused $message]
+    }
+    throw [list GALEAK JOB OUTCOME $folder] "$path is neither \"measured\" nor \"refused\" with a reason"
 }
 
 package provide galeak::characterise 0.1

@@ -173,7 +173,7 @@ proc ::galeak::compare::histogram {errors} {
 proc ::galeak::compare::errors {cells} {
     set result {}
     foreach item $cells {
-        if {[dict exists $item missing]} { continue }
+        if {[dict exists $item missing] || [dict exists $item left]} { continue }
         foreach row [dict get $item rows] {
             if {[dict get $row status] in {agrees disagrees} && [dict get $row error] ne ""} {
                 lappend result [dict get $row error]
@@ -243,9 +243,14 @@ proc ::galeak::compare::report {cornerName shipped cells command} {
     set errors [errors $cells]
     set disagreements {}
     set unmatched {}
+    set left {}
     set count 0
     foreach item $cells {
         set cell [::galeak::findings short_name [dict get $item cell]]
+        if {[dict exists $item left]} {
+            lappend left "$cell ([dict get $item left])"
+            continue
+        }
         if {[dict exists $item missing]} {
             lappend lines "| $cell | | | | | | [dict get $item missing] |"
             lappend unmatched "$cell ([dict get $item missing])"
@@ -277,6 +282,10 @@ proc ::galeak::compare::report {cornerName shipped cells command} {
     if {[llength $unmatched]} {
         lappend lines "" "Entries without a twin:" ""
         foreach item $unmatched { lappend lines "- $item" }
+    }
+    if {[llength $left]} {
+        lappend lines "" "Cells left out of galeak's library at $cornerName, outside the median and the histogram:" ""
+        foreach item $left { lappend lines "- $item" }
     }
     lappend lines "" "## Median" ""
     if {[llength $errors] == 0} {

@@ -1,5 +1,5 @@
 namespace eval ::galeak::consumers {
-    namespace export run measure map_design netlist drivers probabilities hand opensta_rule parse_power report
+    namespace export run measure map_design netlist drivers probabilities hand opensta_rule parse_power quiet report
     namespace ensemble create
     variable design {path tests/cases/isolation.v top isolation}
     # No duty is 0.5, the duty OpenSTA gives an input without activity, so
@@ -30,8 +30,11 @@ proc ::galeak::consumers::Execute {tool log arguments} {
     if {$failed} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set last [lindex [lsearch -all -inline -not [split [string trim $output] "\n"] {child process exited abnormally}] end]
-            throw [list GALEAK CONSUMERS [string toupper $tool]] "$tool exited with status [lindex $code 2]: $last (log $log)"
+            # Yosys prints lines after its error, so the error line is named
+            set lines [lsearch -all -inline -not [split [string trim $output] "\n"] {child process exited abnormally}]
+            set line [lindex [lsearch -all -inline -regexp $lines {^(ERROR|Error)\M}] 0]
+            if {$line eq ""} { set line [lindex $lines end] }
+            throw [list GALEAK CONSUMERS [string toupper $tool]] "$tool exited with status [lindex $code 2]: $line (log $log)"
         }
         if {[lindex $code 0] ne "NONE"} {
             throw [list GALEAK CONSUMERS [string toupper $tool]] "$tool failed: $output"
@@ -57,9 +60,12 @@ proc ::galeak::consumers::WriteFile {path text} {
 
 # The design mapped onto the library with ABC's classic mapper, written to
 # netlist. Yosys's default ABC script fails on a library without timing.
+# The library's cells are read first as black boxes, so that a cell the
+# design names is kept. That is the only way a buffer or a level shifter
+# reaches the netlist, since ABC's mapper places none.
 proc ::galeak::consumers::map_design {library design top netlist} {
     file delete -force $netlist
-    set script [join [list "read_verilog $design" "synth -top $top -flatten" \
+    set script [join [list "read_liberty -lib $library" "read_verilog $design" "synth -top $top -flatten" \
         "abc -liberty $library -script +strash;map;topo" opt_clean "write_verilog -noattr $netlist"] "; "]
     # ABC makes its scratch folder under TMPDIR
     set saved [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : ""}]
@@ -219,13 +225,16 @@ proc ::galeak::consumers::hand {rows duties cell} {
     return $sum
 }
 
-# OpenSTA's leakage rule applied to the groups the library holds: only
-# groups at the primary_power pin count, each weighted by the probability of
-# its when, and the probability not covered by a group above zero is charged
-# at cell_leakage_power. The value of a group at or below zero is still
-# added (value); without it the rule gives without. Returns a dict of value,
-# without, dropped (the other pins with groups), uncovered (dicts of when,
-# pin, value and probability) and cell_leakage, all powers in W.
+# OpenSTA's leakage rule applied to the groups the library holds. Only
+# groups at a primary_power pin count, each weighted by the probability of
+# its when. Each such pin with groups is summed on its own, and the
+# probability that no group of that pin above zero covers is charged at
+# cell_leakage_power, so a level shifter's two pins are each charged what
+# they leave uncovered. A cell with no such group gets cell_leakage_power.
+# The value of a group at or below zero is still added (value); without it
+# the rule gives without. Returns a dict of value, without, dropped (the
+# other pins with groups), uncovered (dicts of when, pin, value and
+# probability), cell_leakage and primary, all powers in W.
 proc ::galeak::consumers::opensta_rule {library cell duties} {
     set name [lindex $cell 1 0]
     set primary {}
@@ -244,7 +253,7 @@ proc ::galeak::consumers::opensta_rule {library cell duties} {
     }
     set value 0.0
     set without 0.0
-    set covered 0.0
+    set covered {}
     set dropped {}
     set uncovered {}
     foreach entry [::galeak::liberty leakage $library $cell] {
@@ -260,16 +269,21 @@ proc ::galeak::consumers::opensta_rule {library cell duties} {
         set probability [Probability [::galeak::logic parse $when] $duties "$name group $when"]
         set power [dict get $entry value]
         set value [expr {$value + $power * $probability}]
+        if {![dict exists $covered $pin]} {
+            dict set covered $pin 0.0
+        }
         if {$power > 0} {
             set without [expr {$without + $power * $probability}]
-            set covered [expr {$covered + $probability}]
+            dict set covered $pin [expr {[dict get $covered $pin] + $probability}]
         } else {
             lappend uncovered [dict create when $when pin $pin value $power probability $probability]
         }
     }
     if {$cell_leakage ne ""} {
-        set value [expr {$value + $cell_leakage * (1.0 - $covered)}]
-        set without [expr {$without + $cell_leakage * (1.0 - $covered)}]
+        foreach probability [expr {[dict size $covered] ? [dict values $covered] : 0.0}] {
+            set value [expr {$value + $cell_leakage * (1.0 - $probability)}]
+            set without [expr {$without + $cell_leakage * (1.0 - $probability)}]
+        }
     }
     return [dict create value $value without $without dropped $dropped uncovered $uncovered \
         cell_leakage $cell_leakage primary $primary]
@@ -327,6 +341,18 @@ proc ::galeak::consumers::Numbers {args} {
         if {![::galeak::log finite $value]} { return 0 }
     }
     return 1
+}
+
+# OpenSTA reads a library with a warning and still exits 0, for instance
+# when a group's when names a pin the cell lacks, and then ignores that
+# group. Any warning in its log therefore fails the run.
+proc ::galeak::consumers::quiet {text log} {
+    set warnings [lsearch -all -inline -regexp [split $text "\n"] {^Warning\M}]
+    if {[llength $warnings]} {
+        set count [expr {[llength $warnings] == 1 ? "1 warning" : "[llength $warnings] warnings"}]
+        throw {GALEAK CONSUMERS WARNING} "OpenSTA printed $count in $log, the first: [lindex $warnings 0]"
+    }
+    return $text
 }
 
 # The OpenSTA script, with the duty of each input port and no toggling.
@@ -399,7 +425,8 @@ proc ::galeak::consumers::measure {root cornerName options} {
     # run OpenSTA
     set script [file join $folder power.tcl]
     WriteFile $script [Script $library $mapped $top $duties]
-    set power [parse_power [Execute sta [file join $folder power.log] [list -no_splash -exit $script]]]
+    set log [file join $folder power.log]
+    set power [parse_power [quiet [Execute sta $log [list -no_splash -exit $script]] $log]]
     set missing [lmap name [dict keys $instances] {expr {[dict exists $power instances $name] ? [continue] : $name}}]
     set extra [lmap name [dict keys [dict get $power instances]] {expr {[dict exists $instances $name] ? [continue] : $name}}]
     if {[llength $missing] || [llength $extra]} {
@@ -488,8 +515,8 @@ proc ::galeak::consumers::report {root cornerName kit measured command} {
     set prefix ${kit}__
     set lines [list "# OpenSTA leakage at $cornerName" ""]
     lappend lines "Generated by galeak; do not edit. Remake with `$command`." ""
-    lappend lines "[dict get $measured yosys] maps `[Relative $root [dict get $measured design]]` (top `[dict get $measured top]`) onto galeak's library `[Relative $root [dict get $measured library]]` with ABC's classic mapper, into `[Relative $root [dict get $measured netlist]]`. OpenSTA [dict get $measured sta] reads the same library and netlist and reports the leakage of each instance at the input duties below, under a virtual clock of period [dict get $measured period] ns and with no toggling. Cells are named without the kit prefix `$prefix`." ""
-    lappend lines "The hand value of an instance is the sum over the states of its cell's table `[Relative $root [dict get $measured tables]]/CELL/states.csv` of the state's probability times its P_total. Every cell input in the netlist is driven by an input port bit, so the probability of a state is the product over the cell's inputs of the port's duty where the input is 1 and of one less the duty where it is 0. The difference is OpenSTA less the hand value, relative to the hand value. An instance agrees when the two lie within a relative $agreement of each other, since the library holds the tables to six significant digits. This report gates nothing." ""
+    lappend lines "[dict get $measured yosys] maps `[Relative $root [dict get $measured design]]` (top `[dict get $measured top]`) onto galeak's library `[Relative $root [dict get $measured library]]` with ABC's classic mapper, into `[Relative $root [dict get $measured netlist]]`. ABC's mapper places no buffer, so the design instantiates its level shifter and its kapwr clock buffer as library cells, which Yosys reads from the same library as black boxes and keeps. OpenSTA [dict get $measured sta] reads the same library, with no warning, and the netlist, and reports the leakage of each instance at the input duties below, under a virtual clock of period [dict get $measured period] ns and with no toggling. Cells are named without the kit prefix `$prefix`." ""
+    lappend lines "The hand value of an instance is the sum over the states of its cell's table `[Relative $root [dict get $measured tables]]/CELL/states.csv` of the state's probability times its P_total. P_total holds the power of every supply, so a level shifter's LOWLVPWR or VPWRIN and a kapwr cell's KAPWR are in the hand value. Every cell input in the netlist is driven by an input port bit, so the probability of a state is the product over the cell's inputs of the port's duty where the input is 1 and of one less the duty where it is 0. The difference is OpenSTA less the hand value, relative to the hand value. An instance agrees when the two lie within a relative $agreement of each other, since the library holds the tables to six significant digits. This report gates nothing." ""
     lappend lines "## Input duties" "" "| port | duty |" "|---|---|"
     dict for {port duty} [dict get $measured duties] {
         lappend lines "| $port | $duty |"
@@ -510,7 +537,7 @@ proc ::galeak::consumers::report {root cornerName kit measured command} {
     set total [dict get $measured total]
     lappend lines "| all | | | [Picowatts $total] | [Picowatts $sum] | [Difference $total $sum] | OpenSTA's Total line |"
     lappend lines "" "## Cells" ""
-    lappend lines "OpenSTA's rule is applied here to the groups each cell holds in the library. Only the groups whose related_pg_pin is the cell's primary_power pin count, each weighted by the probability of its `when`. The probability that no group above zero covers is charged at cell_leakage_power, and the weighted value of a group at or below zero is still added. The rule matches OpenSTA where the two lie within a relative $precision of each other, the precision of OpenSTA's single-precision sums." ""
+    lappend lines "OpenSTA's rule is applied here to the groups each cell holds in the library. Only the groups whose related_pg_pin is a primary_power pin of the cell count, VPWR and for a level shifter also LOWLVPWR or VPWRIN, each weighted by the probability of its `when`. For each of those pins, the probability that no group of it above zero covers is charged at cell_leakage_power, and the weighted value of a group at or below zero is still added. The rule matches OpenSTA where the two lie within a relative $precision of each other, the precision of OpenSTA's single-precision sums." ""
     dict for {cell results} $cells {
         set count [llength $results]
         set first [lindex $results 0]
@@ -519,11 +546,13 @@ proc ::galeak::consumers::report {root cornerName kit measured command} {
         set dropped [dict get $rule dropped]
         set uncovered [dict get $rule uncovered]
         set primary [join [dict get $rule primary] { and }]
+        set pins [expr {[llength [dict get $rule primary]] == 1 ? "the primary_power pin" : "the primary_power pins"}]
         if {[llength $dropped] == 0 && [llength $uncovered] == 0} {
-            append line " Every group is at $primary, the primary_power pin, and above zero, so the rule is the hand sum over the library's rounded values."
+            append line " Every group is at $primary, $pins, and above zero, so the rule is the hand sum over the library's rounded values."
         }
         if {[llength $dropped]} {
-            append line " The rule drops the groups at [join $dropped { and }], which is not the primary_power pin $primary."
+            set verb [expr {[llength $dropped] == 1 ? "is" : "are"}]
+            append line " The rule drops the groups at [join $dropped { and }], which $verb not [expr {[llength [dict get $rule primary]] == 1 ? $pins : "among $pins"}] $primary."
         }
         if {[llength $uncovered]} {
             set at [expr {$count == 1 ? "" : "At [dict get $first name], "}]

@@ -4,8 +4,10 @@ namespace eval ::galeak::describe {
     variable pin_attributes {
         direction function three_state clock related_power_pin related_ground_pin
         power_down_function isolation_cell_data_pin isolation_cell_enable_pin
+        level_shifter_data_pin input_signal_level
     }
-    variable cell_attributes {is_isolation_cell always_on}
+    variable cell_attributes {is_isolation_cell always_on is_level_shifter level_shifter_type}
+    variable cell_ranges {input_voltage_range output_voltage_range}
     variable header_attributes {
         technology delay_model time_unit voltage_unit current_unit leakage_power_unit
         pulling_resistance_unit capacitive_load_unit default_operating_conditions
@@ -50,6 +52,7 @@ proc ::galeak::describe::header {library} {
 proc ::galeak::describe::cell {library cellName ports devices area} {
     variable pin_attributes
     variable cell_attributes
+    variable cell_ranges
     set group [::galeak::liberty find_group $library cell $cellName]
     set voltages {}
     foreach arguments [::galeak::liberty complex $library voltage_map] {
@@ -92,6 +95,12 @@ proc ::galeak::describe::cell {library cellName ports devices area} {
         set value [::galeak::liberty attribute $group $key {}]
         if {$value ne ""} { dict set attributes $key $value }
     }
+    set ranges {}
+    foreach key $cell_ranges {
+        foreach arguments [::galeak::liberty complex $group $key] {
+            lappend ranges [list $key $arguments]
+        }
+    }
     set sequential {}
     foreach type {latch ff statetable ff_bank latch_bank} {
         foreach item [::galeak::liberty groups $group $type] {
@@ -115,7 +124,7 @@ proc ::galeak::describe::cell {library cellName ports devices area} {
         }
     }
     return [dict create cell $cellName area $area ports $ports devices $devices \
-        pg_pins $pg_pins pins $pins attributes $attributes sequential $sequential \
+        pg_pins $pg_pins pins $pins attributes $attributes ranges $ranges sequential $sequential \
         power [Power $cellName $pg_pins $devices]]
 }
 

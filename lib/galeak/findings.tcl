@@ -1,6 +1,8 @@
 namespace eval ::galeak::findings {
-    namespace export states extremes voltages refusals stack_order which_end report short_name
+    namespace export states extremes voltages refusals stack_order which_end report short_name kind designed kinds
     namespace ensemble create
+    # the kinds of the lpflow family, in the order of the report
+    variable kinds {{isolation and kapwr logic} {level shifter} {designed path} {no logic}}
 }
 
 # The states of a cell in a library, entries of equal logic joined: a list
@@ -99,7 +101,10 @@ proc ::galeak::findings::stack_order {root kit cornerName cell options} {
     set corner [::galeak::kit corner [file join $root corners] $cornerName]
     set vdd [dict get $corner vdd]
     set drawnShares [::galeak::mechanisms power_shares $folder $cell $vdd]
-    set description [::galeak::characterise describe $kit $corner $cell]
+    # the job's own description, made from the netlist that it ran
+    set channel [open [file join $folder cell.tcl] r]
+    set description [string trim [read $channel]]
+    close $channel
     set states [::galeak::states enumerate $description]
     set switched [::galeak::characterise switch_states $description $states]
     set chains [::galeak::stack chains $description [::galeak::stack groups [dict get $description devices]]]
@@ -124,12 +129,21 @@ proc ::galeak::findings::stack_order {root kit cornerName cell options} {
                 set channel [open $netlist w]
                 puts -nonewline $channel [::galeak::stack subcircuit $description $devices]
                 close $channel
-                set table [::galeak::characterise job $root $kit $cornerName $cell \
-                    [dict create build $build folder $run netlist $netlist]]
-                foreach row [::galeak::writer read_table $table $cell] {
-                    dict set values [dict get $row state] [dict get $row P_total]
+                # a reordered run that breaks a measurement rule is listed
+                # with the rule, as its job would be
+                if {[catch {::galeak::characterise job $root $kit $cornerName $cell \
+                        [dict create build $build folder $run netlist $netlist]} table details]} {
+                    if {[lrange [dict get $details -errorcode] 0 2] ne {GALEAK JOB REFUSED}} {
+                        return -options $details $table
+                    }
+                    regsub {^job \S+ at \S+ failed: \S+\.log: } $table {} table
+                    set shorts [list "the reordered run broke a rule: $table"]
+                } else {
+                    foreach row [::galeak::writer read_table $table $cell] {
+                        dict set values [dict get $row state] [dict get $row P_total]
+                    }
+                    set shares [::galeak::mechanisms power_shares $run $cell $vdd]
                 }
-                set shares [::galeak::mechanisms power_shares $run $cell $vdd]
             }
             foreach when [dict get $positions $off] {
                 set result [dict create chain $number state $when off $off target $target \
@@ -148,6 +162,66 @@ proc ::galeak::findings::stack_order {root kit cornerName cell options} {
         incr number
     }
     return [dict create chains $chains results $results]
+}
+
+# The states in which channels that are on at switch level join a power
+# pin to a ground pin, by design, as {when pairs}. switched holds each
+# state's on devices. A channel whose gate is unknown at switch level is
+# not counted, so a level shifter's cross-coupled pair joins nothing.
+proc ::galeak::findings::designed {description switched} {
+    set power {}
+    set ground {}
+    foreach pg [dict get $description pg_pins] {
+        switch -- [dict get $pg pg_type] {
+            primary_power - backup_power - internal_power { lappend power [dict get $pg name] }
+            primary_ground - backup_ground { lappend ground [dict get $pg name] }
+        }
+    }
+    set result {}
+    foreach state $switched {
+        set parent {}
+        foreach device [dict get $description devices] {
+            foreach terminal {drain source} {
+                dict set parent [dict get $device $terminal] [dict get $device $terminal]
+            }
+        }
+        foreach name [concat $power $ground] {
+            dict set parent $name $name
+        }
+        foreach device [dict get $description devices] {
+            if {[dict get $device name] in [dict get $state on]} {
+                ::galeak::switch::Join parent [dict get $device drain] [dict get $device source]
+            }
+        }
+        set pairs {}
+        foreach high $power {
+            foreach low $ground {
+                if {[::galeak::switch::Find parent $high] eq [::galeak::switch::Find parent $low]} {
+                    lappend pairs [list $high $low]
+                }
+            }
+        }
+        if {[llength $pairs]} {
+            lappend result [list [dict get $state when] $pairs]
+        }
+    }
+    return $result
+}
+
+# A cell's kind in the lpflow family: no logic (no input), level shifter
+# (two primary_power pins), designed path (a state joins a power pin to a
+# ground pin) or isolation and kapwr logic.
+proc ::galeak::findings::kind {description switched} {
+    set inputs [lmap pin [dict get $description pins] {
+        expr {[dict get $pin direction] eq "input" ? [dict get $pin name] : [continue]}
+    }]
+    if {[llength $inputs] == 0} { return "no logic" }
+    set powers [lmap pg [dict get $description pg_pins] {
+        expr {[dict get $pg pg_type] eq "primary_power" ? [dict get $pg name] : [continue]}
+    }]
+    if {[llength $powers] > 1} { return "level shifter" }
+    if {[llength [designed $description $switched]]} { return "designed path" }
+    return "isolation and kapwr logic"
 }
 
 # The states in which the cell with the given devices joins a power pin to
@@ -237,30 +311,91 @@ proc ::galeak::findings::which_end {chain result voltage} {
     return [list $top $rail $verdict]
 }
 
-# The findings report. cells is a list of dicts of cell, voltages, states,
-# zeros (the writer's) and stack (the result of stack_order).
-proc ::galeak::findings::report {cornerName cells command} {
+# The findings report. cells is a list of dicts of cell, kind, voltages,
+# states, zeros (the writer's), designed (designed) and stack (the result
+# of stack_order). left lists the cells left out, as dicts of cell, kind,
+# reason and shipped (the kit's cell_leakage_power in W, or empty).
+# repairs lists dicts of cell, net, port and devices.
+proc ::galeak::findings::report {cornerName cells left repairs command} {
+    variable kinds
     set lines [list "# Findings at $cornerName" ""]
     lappend lines "Generated by galeak; do not edit. Remake with `$command`." ""
     lappend lines "Cells are named without the kit prefix `sky130_fd_sc_hd__`. Values are leakage power in pW from galeak's own library and jobs at $cornerName." ""
-    lappend lines "## Worst and best states" ""
-    lappend lines "States whose values lie within the replay bound of each other (5 % of the larger value, and at least 1e-15 A times the pin's voltage) tie and are listed together. The total is the sum over the power pins." ""
+    lappend lines "## Cells by kind" ""
+    lappend lines "Each written cell is listed under its kind with its worst and best state by total, the sum over its power pins. States whose values lie within the replay bound of each other (5 % of the larger value, and at least 1e-15 A times the pin's voltage) tie and are listed together." ""
+    foreach kind $kinds {
+        set rows {}
+        foreach item $cells {
+            if {[dict get $item kind] ne $kind} { continue }
+            set totals {}
+            foreach state [dict get $item states] {
+                dict set totals [dict get $state when] [dict get $state total]
+            }
+            set found [extremes $totals [tcl::mathfunc::max {*}[dict values [dict get $item voltages]]]]
+            lappend rows "| [short_name [dict get $item cell]] | [dict size $totals] | [Names [dict get $found worst] $totals] | [Names [dict get $found best] $totals] |"
+        }
+        if {[llength $rows]} {
+            lappend lines "### [string totitle $kind 0 0]" "" "| cell | states | worst | best |" "|---|---|---|---|" {*}$rows ""
+        }
+    }
+    lappend lines "## Cells left out" ""
+    if {[llength $left] == 0} {
+        lappend lines "Every cell is written." ""
+    } else {
+        lappend lines "These cells have no library entry at $cornerName because a state of their job broke a measurement rule. Each stands in the pending list of sign-off by name. The kit's shipped `cell_leakage_power` is given beside for reference." ""
+        lappend lines "| cell | kind | rule broken | kit's cell_leakage_power |" "|---|---|---|---|"
+        set nologic 0
+        foreach item $left {
+            set shipped [dict get $item shipped]
+            if {$shipped ne ""} { set shipped [Picowatts $shipped] } else { set shipped "none" }
+            lappend lines "| [short_name [dict get $item cell]] | [dict get $item kind] | [dict get $item reason] | $shipped |"
+            if {[dict get $item kind] eq "no logic"} { incr nologic }
+        }
+        lappend lines ""
+        if {$nologic} {
+            lappend lines "A cell with no logic has one state. The device models carry no gate tunnelling and the junctions of these cells sit at zero bias, so every current lies under 1e-16 A, below what the solver resolves. The models give these cells no leakage path that galeak can resolve, while the kit ships a `cell_leakage_power` for them." ""
+        }
+    }
+    set designed {}
+    foreach item $cells {
+        set totals {}
+        foreach state [dict get $item states] {
+            dict set totals [dict get $state when] [dict get $state total]
+        }
+        foreach path [dict get $item designed] {
+            lassign $path when pairs
+            set joined [join [lmap pair $pairs {join $pair " to "}] ", "]
+            set total "not written"
+            if {[dict exists $totals $when]} { set total [Picowatts [dict get $totals $when]] }
+            lappend designed "| [short_name [dict get $item cell]] | `$when` | $joined | $total |"
+        }
+    }
+    if {[llength $designed]} {
+        lappend lines "## Designed paths" ""
+        lappend lines "In these states channels that are on at switch level join a power pin to a ground pin, as the cell is designed to do. The state is written like any other, as the kit does, but its current is a designed path and not leakage." ""
+        lappend lines "| cell | state | joined | total |" "|---|---|---|---|" {*}$designed ""
+    }
+    if {[llength $repairs]} {
+        lappend lines "## Repaired netlists" ""
+        lappend lines "The kit's extracted netlist of these cells leaves devices on a net that no port reaches, where the kit's CDL schematic ties the same devices to a port. galeak characterises and replays each such cell from the extracted netlist with the net joined to that port." ""
+        lappend lines "| cell | net | joined to | devices on the net |" "|---|---|---|---|"
+        foreach item $repairs {
+            lappend lines "| [short_name [dict get $item cell]] | `[dict get $item net]` | [dict get $item port] | [join [dict get $item devices] {, }] |"
+        }
+        lappend lines ""
+    }
+    lappend lines "## Worst and best state by pin" ""
+    lappend lines "The same ranking for each power pin's entries, with the same ties." ""
     lappend lines "| cell | pin | worst | best |" "|---|---|---|---|"
     foreach item $cells {
         set cell [short_name [dict get $item cell]]
-        set states [dict get $item states]
         set voltages [dict get $item voltages]
-        set totals {}
         set pins {}
-        foreach state $states {
-            dict set totals [dict get $state when] [dict get $state total]
+        foreach state [dict get $item states] {
             dict for {pin value} [dict get $state pins] {
                 dict set pins $pin [dict get $state when] $value
             }
         }
-        set highest [tcl::mathfunc::max {*}[dict values $voltages]]
-        set found [extremes $totals $highest]
-        lappend lines "| $cell | total | [Names [dict get $found worst] $totals] | [Names [dict get $found best] $totals] |"
         dict for {pin values} $pins {
             set found [extremes $values [dict get $voltages $pin]]
             lappend lines "| $cell | $pin | [Names [dict get $found worst] $values] | [Names [dict get $found best] $values] |"

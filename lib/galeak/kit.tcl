@@ -1,5 +1,5 @@
 namespace eval ::galeak::kit {
-    namespace export paths corner cells subcircuit area model_section
+    namespace export repairs repaired paths corner cells subcircuit area model_section
     namespace ensemble create
     variable kits {
         sky130_fd_sc_hd {pdk sky130A}
@@ -117,6 +117,83 @@ proc ::galeak::kit::subcircuit {path cell} {
         throw [list GALEAK NETLIST SYNTAX $cell] "$path: subcircuit $cell has no .ends"
     }
     throw [list GALEAK KIT CELL $cell] "cell \"$cell\" has no subcircuit in $path"
+}
+
+# The repairs of the kit's netlists: a dict from cell to a list of {net
+# port} pairs, each net to be joined to that port. Each line of the file
+# holds a cell, a net and a port.
+proc ::galeak::kit::repairs {path} {
+    Require $path "repair list"
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set result {}
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} { continue }
+        if {[llength $words] != 3 || [string index [lindex $words 0] 0] eq "#"} {
+            throw [list GALEAK KIT REPAIR LINE $path] "$path:$number: expected a cell, a net and a port, found \"[string trim $line]\""
+        }
+        lassign $words cell net port
+        if {[dict exists $result $cell] && $net in [lmap join [dict get $result $cell] {lindex $join 0}]} {
+            throw [list GALEAK KIT REPAIR LINE $path] "$path:$number: net $net of $cell is joined twice"
+        }
+        dict lappend result $cell [list $net $port]
+    }
+    return $result
+}
+
+# The cell's subcircuit from the kit's netlist with each repaired net
+# renamed to its port, as the text of a netlist that holds that one
+# subcircuit. A net that no device line of the cell names, or a port that
+# is not one, is an error.
+proc ::galeak::kit::repaired {path cell joins} {
+    set ports [dict get [subcircuit $path $cell] ports]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    set inside 0
+    foreach line [split [regsub -all {\n\+} $text " "] "\n"] {
+        set keyword [string tolower [lindex [regexp -inline {\S+} $line] 0]]
+        if {$keyword eq ".subckt" && [lindex [regexp -all -inline {\S+} $line] 1] eq $cell} {
+            set inside 1
+        }
+        if {$inside} {
+            lappend lines $line
+        }
+        if {$inside && $keyword eq ".ends"} { break }
+    }
+    foreach join $joins {
+        lassign $join net port
+        if {$port ni $ports} {
+            throw [list GALEAK KIT REPAIR PORT $cell] "$cell: $port is not a port of its subcircuit in $path"
+        }
+        if {$net in $ports} {
+            throw [list GALEAK KIT REPAIR NET $cell] "$cell: $net is a port of its subcircuit in $path, not a floating net"
+        }
+        set count 0
+        set renamed {}
+        foreach line $lines {
+            set words [regexp -all -inline {\S+} $line]
+            if {[string index [lindex $words 0] 0] in {X x M m}} {
+                set nodes [lrange $words 1 4]
+                set changed [lmap node $nodes {expr {$node eq $net ? $port : $node}}]
+                if {$changed ne $nodes} {
+                    incr count
+                    set line [join [concat [lindex $words 0] $changed [lrange $words 5 end]] " "]
+                }
+            }
+            lappend renamed $line
+        }
+        if {$count == 0} {
+            throw [list GALEAK KIT REPAIR NET $cell] "$cell: no device of its subcircuit in $path reaches net $net"
+        }
+        set lines $renamed
+    }
+    return "[join $lines "\n"]\n"
 }
 
 proc ::galeak::kit::area {path cell} {

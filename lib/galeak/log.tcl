@@ -15,6 +15,12 @@ namespace eval ::galeak::log {
     variable agreement {pin_fraction 0.05 pin_difference 1e-14 cut_fraction 0.001 cut_difference 1e-15}
 }
 
+# a cell with no input has one state, whose when string is empty
+proc ::galeak::log::Label {when} {
+    if {$when eq ""} { return "(no input)" }
+    return $when
+}
+
 proc ::galeak::log::finite {value} {
     if {![string is double -strict $value]} { return 0 }
     if {[string match -nocase *nan* $value] || [string match -nocase *inf* $value]} { return 0 }
@@ -22,7 +28,8 @@ proc ::galeak::log::finite {value} {
 }
 
 # blocks of "name = value" lines, keyed by "instance step", each headed by
-# the deck's "galeak state INSTANCE STEP WHEN" line
+# the deck's "galeak state INSTANCE STEP WHEN" line (no WHEN for a cell
+# with no input)
 proc ::galeak::log::parse {text source} {
     variable fallbacks
     variable warnings
@@ -44,7 +51,7 @@ proc ::galeak::log::parse {text source} {
     set blocks {}
     set key {}
     foreach line $lines {
-        if {[regexp {^galeak state (\S+) (\S+) (\S+)\s*$} $line - instance step when]} {
+        if {[regexp {^galeak state (\S+) (\S+)(?: (\S+))?\s*$} $line - instance step when]} {
             set key [list $instance $step]
             dict set blocks $key when $when
             dict set blocks $key values {}
@@ -66,7 +73,7 @@ proc ::galeak::log::check {blocks expected vdd source {overrides {}}} {
         set key [list [dict get $state instance] [dict get $state step]]
         set when [dict get $state when]
         if {![dict exists $blocks $key]} {
-            throw [list GALEAK LOG MISSING $when] "$source: no results for state $when"
+            throw [list GALEAK LOG MISSING $when] "$source: no results for state [Label $when]"
         }
         if {[dict get $blocks $key when] ne $when} {
             throw [list GALEAK LOG MISSING $when] "$source: state $key is [dict get $blocks $key when], expected $when"
@@ -82,17 +89,17 @@ proc ::galeak::log::check {blocks expected vdd source {overrides {}}} {
             set largest [expr {max($largest, abs($value))}]
         }
         if {abs($sum) > [dict get $settings current_sum]} {
-            throw [list GALEAK LOG SUM $when] "$source: state $when: source currents sum to [format %.3g $sum] A, more than [dict get $settings current_sum] A"
+            throw [list GALEAK LOG SUM $when] "$source: state [Label $when]: source currents sum to [format %.3g $sum] A, more than [dict get $settings current_sum] A"
         }
         if {abs($sum) > [dict get $settings sum_fraction] * $largest} {
-            throw [list GALEAK LOG SUM $when] "$source: state $when: source currents sum to [format %.3g $sum] A, more than [expr {100 * [dict get $settings sum_fraction]}] % of the largest, [format %.3g $largest] A"
+            throw [list GALEAK LOG SUM $when] "$source: state [Label $when]: source currents sum to [format %.3g $sum] A, more than [expr {100 * [dict get $settings sum_fraction]}] % of the largest, [format %.3g $largest] A"
         }
         set levels {}
         dict for {name level} [dict get $state outputs] {
             set value [Value $values $name $when $source]
             set rail [expr {$level ? $vdd : 0.0}]
             if {abs($value - $rail) > [dict get $settings rail_fraction] * $vdd} {
-                throw [list GALEAK LOG LEVEL $when $name] "$source: state $when: $name is [format %.4g $value] V, more than [expr {100 * [dict get $settings rail_fraction]}] % of VDD from [format %g $rail] V"
+                throw [list GALEAK LOG LEVEL $when $name] "$source: state [Label $when]: $name is [format %.4g $value] V, more than [expr {100 * [dict get $settings rail_fraction]}] % of VDD from [format %g $rail] V"
             }
             dict set levels $name $value
         }
@@ -115,7 +122,7 @@ proc ::galeak::log::agree {when pin branch cut source} {
     variable agreement
     set difference [Apart $when $pin $branch $cut $source [dict get $agreement pin_fraction] [dict get $agreement pin_difference] limit]
     if {$difference > $limit} {
-        throw [list GALEAK LOG AGREE $when $pin] "$source: state $when: $pin draws [format %.4g $branch] A by its source and [format %.4g $cut] A through its cut, [format %.3g $difference] A apart, more than [format %.3g $limit] A"
+        throw [list GALEAK LOG AGREE $when $pin] "$source: state [Label $when]: $pin draws [format %.4g $branch] A by its source and [format %.4g $cut] A through its cut, [format %.3g $difference] A apart, more than [format %.3g $limit] A"
     }
     return $difference
 }
@@ -125,7 +132,7 @@ proc ::galeak::log::cut {when pin terminal cut source} {
     variable agreement
     set difference [Apart $when $pin $terminal $cut $source [dict get $agreement cut_fraction] [dict get $agreement cut_difference] limit]
     if {$difference > $limit} {
-        throw [list GALEAK LOG CUT $when $pin] "$source: state $when: $pin draws [format %.6g $terminal] A summed over its device terminals and [format %.6g $cut] A through its cut, [format %.3g $difference] A apart, more than [format %.3g $limit] A"
+        throw [list GALEAK LOG CUT $when $pin] "$source: state [Label $when]: $pin draws [format %.6g $terminal] A summed over its device terminals and [format %.6g $cut] A through its cut, [format %.3g $difference] A apart, more than [format %.3g $limit] A"
     }
     return $difference
 }
@@ -134,7 +141,7 @@ proc ::galeak::log::Apart {when pin first second source fraction floor limitName
     upvar 1 $limitName limit
     foreach value [list $first $second] {
         if {![finite $value]} {
-            throw [list GALEAK LOG VALUE $pin] "$source: state $when: $pin current \"$value\" is not a finite number"
+            throw [list GALEAK LOG VALUE $pin] "$source: state [Label $when]: $pin current \"$value\" is not a finite number"
         }
     }
     set limit [expr {max($fraction * max(abs($first), abs($second)), $floor)}]
@@ -143,11 +150,11 @@ proc ::galeak::log::Apart {when pin first second source fraction floor limitName
 
 proc ::galeak::log::Value {values name when source} {
     if {![dict exists $values $name]} {
-        throw [list GALEAK LOG MISSING $name] "$source: state $when: no value for $name"
+        throw [list GALEAK LOG MISSING $name] "$source: state [Label $when]: no value for $name"
     }
     set value [dict get $values $name]
     if {![finite $value]} {
-        throw [list GALEAK LOG VALUE $name] "$source: state $when: $name is \"$value\", not a finite number"
+        throw [list GALEAK LOG VALUE $name] "$source: state [Label $when]: $name is \"$value\", not a finite number"
     }
     return $value
 }

@@ -1,7 +1,7 @@
 namespace eval ::galeak::replay {
     namespace export run library_cell parse_when evaluate power_unit states transient_phases \
         check_log check_results entry_power model_lines port_order devices vector terminal_currents \
-        read_raw compare_entry percent summary
+        read_raw compare_entry percent summary repairs repaired repaired_sentence
     namespace ensemble create
     # The replay shares no code with the characterisation below the Liberty
     # reader, so the failure rules and solver settings are restated here.
@@ -420,6 +420,95 @@ proc ::galeak::replay::devices {path cell} {
         lappend result [dict create name $name drain $drain gate $gate source $source bulk $bulk model $model type $type]
     }
     return $result
+}
+
+# The repairs of the kit's netlist, read here with the replay's own code:
+# a dict from cell to its joins, each a list of net and port. Each line
+# holds a cell, a net and a port, and a blank line is skipped.
+proc ::galeak::replay::repairs {path} {
+    if {![file readable $path]} {
+        throw [list GALEAK REPLAY REPAIRS MISSING $path] "repair list \"$path\" is missing or unreadable"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set result {}
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} { continue }
+        set named [lmap word $words {regexp {^[A-Za-z_][^=]*$} $word}]
+        if {[llength $words] != 3 || 0 in $named} {
+            throw [list GALEAK REPLAY REPAIRS LINE $path $number] "$path:$number: \"[string trim $line]\" is not a cell, a net and a port"
+        }
+        lassign $words cell net port
+        if {$net eq $port || ([dict exists $result $cell] && $net in [lmap join [dict get $result $cell] {lindex $join 0}])} {
+            throw [list GALEAK REPLAY REPAIRS LINE $path $number] "$path:$number: \"[string trim $line]\" joins $net to itself or a second time"
+        }
+        dict lappend result $cell [list $net $port]
+    }
+    return $result
+}
+
+# The cell's subcircuit from the kit netlist with each joined net renamed
+# to its port on every device terminal, as the text of a netlist that
+# holds that one subcircuit, and each join with the devices it moved.
+proc ::galeak::replay::repaired {path cell joins} {
+    set lines [Subcircuit $path $cell]
+    set ports [port_order $path $cell]
+    set moved {}
+    foreach join $joins {
+        lassign $join net port
+        if {$port ni $ports} {
+            throw [list GALEAK REPLAY REPAIR PORT $cell $port] "$path: $cell has no port $port to join $net to"
+        }
+        if {$net in $ports} {
+            throw [list GALEAK REPLAY REPAIR NET $cell $net] "$path: $cell: $net is a port, not an internal net"
+        }
+        set devices {}
+        set renamed [list [lindex $lines 0]]
+        foreach line [lrange $lines 1 end] {
+            regsub -all {\s*=\s*} $line = line
+            set words [regexp -all -inline {\S+} $line]
+            set terminals [lrange $words 1 4]
+            if {[regexp -nocase {^[xm]} [lindex $words 0]] && $net in $terminals} {
+                lappend devices [lindex $words 0]
+                set terminals [lmap terminal $terminals {expr {$terminal eq $net ? $port : $terminal}}]
+                set line [join [concat [lindex $words 0] $terminals [lrange $words 5 end]]]
+            }
+            lappend renamed $line
+        }
+        if {[llength $devices] == 0} {
+            throw [list GALEAK REPLAY REPAIR NET $cell $net] "$path: $cell: no device reaches net $net"
+        }
+        set lines $renamed
+        lappend moved [list $net $port $devices]
+    }
+    return [dict create text "[join $lines "\n"]\n.ends\n" joins $moved]
+}
+
+# one sentence naming each repaired cell and what was joined
+proc ::galeak::replay::repaired_sentence {cells} {
+    if {[dict size $cells] == 0} {
+        return "No cell was replayed from a repaired netlist."
+    }
+    set clauses {}
+    dict for {cell joins} $cells {
+        set joined [lmap join $joins {
+            lassign $join net port devices
+            string cat "net `$net` of " [expr {[llength $devices] > 1 ? "devices" : "device"}] " [Listed $devices] joined to $port"
+        }]
+        lappend clauses "for [Short $cell], with [Listed $joined]"
+    }
+    return "The replay used a repaired copy of the kit's subcircuit [Listed $clauses]."
+}
+
+proc ::galeak::replay::Listed {items} {
+    if {[llength $items] < 2} {
+        return [lindex $items 0]
+    }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
 }
 
 # The BSIM4 instance of a device in the instance of a state. An X line
@@ -862,10 +951,11 @@ proc ::galeak::replay::Short {cell} {
     return $cell
 }
 
-proc ::galeak::replay::Report {corner relative rows failures command} {
+proc ::galeak::replay::Report {corner relative rows failures repaired command} {
     set lines [list "# Replay at $corner" ""]
     lappend lines "Generated by galeak; do not edit. Remake with `$command`." ""
     lappend lines "Each `leakage_power` entry of `$relative` is compared with galeak's replay, an ngspice run of its own deck (`decks/replay.sp`) on the kit's netlist, with the pins set from the entry's `when` string. Held latch states are written through the cell by a Gear transient and then solved by an `.op` with every node preset from the transient's last point. Each pg pin's current is summed from the terminal currents of the devices on it, and the branch current of the pin's source is held to that sum within 5 % or 1e-14 A, whichever is larger. Values are in pW, and the error is replayed minus written, in percent of the larger magnitude. Cells are named without the kit prefix `sky130_fd_sc_hd__`." ""
+    lappend lines [repaired_sentence $repaired] ""
     lappend lines "An entry passes when the error is within both bounds. The specification's bound is 5 % or 1 pA times the pin's voltage, whichever is larger. The fixed floor of design review finding 18 holds every entry to 5 % or 1e-15 A times the pin's voltage. Each bound names the term that set it, `5 %` or `floor`. Where the floor set the specification's bound, that entry was decided by the floor alone there." ""
     lappend lines "## Entries" ""
     lappend lines "| cell | pin | when | written | replayed | error | error % | bound | set by | fixed-floor bound | set by | result |"
@@ -895,7 +985,10 @@ proc ::galeak::replay::Report {corner relative rows failures command} {
 }
 
 # The whole replay of a written library. It returns the report's path and
-# text, one line per miss or failed cell, and a summary line.
+# text, one line per miss or failed cell, and a summary line. A cell that
+# the repair list names is replayed from its repaired subcircuit, written
+# to netlist.sp in the cell's replay folder. The option repairs names
+# another repair list.
 proc ::galeak::replay::run {root path options} {
     set path [file normalize $path]
     set library [::galeak::liberty read $path]
@@ -916,15 +1009,31 @@ proc ::galeak::replay::run {root path options} {
     if {$output eq ""} {
         set output [file join [dict get $options build] reports $corner replay.md]
     }
+    set repair_list [file join $root cells repairs.txt]
+    if {[dict exists $options repairs]} {
+        set repair_list [dict get $options repairs]
+    }
+    set repairs [repairs $repair_list]
     set rows {}
     set failures {}
     set misses {}
+    set repaired {}
     foreach group [::galeak::liberty groups $library cell] {
         set name [lindex $group 1 0]
+        set folder [file join [dict get $options build] replay $corner $name]
         if {[catch {
             set cell [dict merge [library_cell $library $group] [dict create unit $unit]]
-            Cell $cell $template $models $netlist [dict get $settings process] $temperature \
-                [file join [dict get $options build] replay $corner $name]
+            set source $netlist
+            file delete -force [file join $folder netlist.sp]
+            if {[dict exists $repairs $name]} {
+                set repair [repaired $netlist $name [dict get $repairs $name]]
+                # ngspice runs in the folder, so the include is absolute
+                set source [file normalize [file join $folder netlist.sp]]
+                file mkdir $folder
+                Save $source "* $name from $netlist, repaired by galeak replay from $repair_list\n[dict get $repair text]"
+                dict set repaired $name [dict get $repair joins]
+            }
+            Cell $cell $template $models $source [dict get $settings process] $temperature $folder
         } result details]} {
             if {[lindex [dict get $details -errorcode] 0] ne "GALEAK"} {
                 return -options $details $result
@@ -947,7 +1056,7 @@ proc ::galeak::replay::run {root path options} {
         throw [list GALEAK REPLAY EMPTY $path] "$path has no leakage_power entry to replay"
     }
     set relative [string map [list "[file normalize $root]/" ""] $path]
-    set text [Report $corner $relative $rows $failures "make replay CORNER=$corner (bin/galeak replay $relative)"]
+    set text [Report $corner $relative $rows $failures $repaired "make replay CORNER=$corner (bin/galeak replay $relative)"]
     set passed [llength [lmap row $rows {expr {[dict get $row pass] ? 1 : [continue]}}]]
     set summary "$passed of [llength $rows] entries pass, [llength $failures] cells did not run"
     return [dict create output $output text $text rows $rows misses $misses summary $summary]

@@ -1,5 +1,5 @@
 namespace eval ::galeak::writer {
-    namespace export library read_table value_in_unit pin_currents zeros
+    namespace export library read_table value_in_unit pin_currents zeros pending left_out
     namespace ensemble create
     # A per-pin current under the replay's fixed floor (design review finding
     # 18) is written as 0, since the replay could not hold it to that floor.
@@ -33,6 +33,50 @@ proc ::galeak::writer::read_table {path cell} {
         throw [list GALEAK WRITER TABLE $cell] "$path has no states"
     }
     return $rows
+}
+
+# the "present" rows of signoff's pending list, as {cell corner reason},
+# where corner is * for every corner
+proc ::galeak::writer::pending {path} {
+    if {![file readable $path]} {
+        throw [list GALEAK WRITER PENDING $path] "pending list \"$path\" is missing or unreadable"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^galeak:liberty:([^/\s]+)/([^/\s]+)/present(?:\s+(.*))?$} $line - cell corner reason]} {
+            if {[string trim $reason] eq ""} {
+                throw [list GALEAK WRITER PENDING $path] "$path: row for $cell at $corner gives no reason"
+            }
+            lappend rows [list $cell $corner [string trim $reason]]
+        }
+    }
+    return $rows
+}
+
+# Each cell's outcome at a corner against the pending rows. A refused cell
+# must stand in a row for its corner or for every corner, and a measured
+# cell in none of them. Every mismatch is returned as a sentence.
+proc ::galeak::writer::left_out {corner outcomes rows} {
+    set problems {}
+    dict for {cell outcome} $outcomes {
+        lassign $outcome word message
+        set listed {}
+        foreach row $rows {
+            lassign $row name at
+            if {$name eq $cell && ($at eq $corner || $at eq "*")} {
+                lappend listed $at
+            }
+        }
+        if {$word eq "refused" && [llength $listed] == 0} {
+            lappend problems "$cell is left out at $corner but stands in no pending row galeak:liberty:$cell/$corner/present (its job: [lindex [split $message \n] 0])"
+        } elseif {$word eq "measured" && [llength $listed]} {
+            lappend problems "$cell is measured at $corner but still stands in the pending row galeak:liberty:$cell/[lindex $listed 0]/present"
+        }
+    }
+    return $problems
 }
 
 # a current drawn at a voltage, as power in the library's unit
@@ -137,6 +181,12 @@ proc ::galeak::writer::Cell {description rows unit scale} {
     set text "    cell (\"$cell\") \{\n"
     append text "        area : [format %.6f [dict get $description area]];\n"
     append text [Attributes "        " [dict get $description attributes]]
+    if {[dict exists $description ranges]} {
+        foreach range [dict get $description ranges] {
+            lassign $range name arguments
+            append text "        $name ([join $arguments {, }]);\n"
+        }
+    }
     set total 0.0
     foreach row $rows {
         set total [expr {$total + [dict get $row P_total]}]

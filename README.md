@@ -1,6 +1,19 @@
 # galeak
 
-galeak gives reference leakage data for the cells of sky130_fd_sc_hd, starting with the low-power (lpflow) cells. It simulates the supply current of every static input state with ngspice on the kit's own transistor netlists and device models, takes each pin's current as the sum of the device currents that cross a cut around the pin, and writes the results as Liberty `leakage_power` groups (`related_pg_pin`, `when`, `value`) with a `cell_leakage_power` per cell. The first release covers six lpflow cells at tt_025C_1v80, ff_100C_1v95 and ss_n40C_1v44. The method is described in `doc/method.rst`, the findings and the comparison with the kit's shipped Liberty in `doc/findings.rst`.
+galeak gives reference leakage data for the cells of sky130_fd_sc_hd, starting with the low-power (lpflow) cells. It simulates the supply current of every static input state with ngspice on the kit's own transistor netlists and device models, takes each pin's current as the sum of the device currents that cross a cut around the pin, and writes the results as Liberty `leakage_power` groups (`related_pg_pin`, `when`, `value`) with a `cell_leakage_power` per cell. It covers the 34 lpflow cells of the kit (`cells/lpflow.txt`) at tt_025C_1v80, ff_100C_1v95 and ss_n40C_1v44. The method is described in `doc/method.rst`, the findings and the comparison with the kit's shipped Liberty in `doc/findings.rst`.
+
+## Cells
+
+| kind | cells | how they are written |
+|---|---|---|
+| isolation and kapwr logic | inputiso0n_1, inputiso0p_1, inputiso1n_1, inputiso1p_1, inputisolatch_1, isobufsrc_1, _2, _4, _8, _16, isobufsrckapwr_16, clkinvkapwr_1, _2, _4, _8, _16, clkbufkapwr_1, _2, _4, _8, _16 | one `leakage_power` group per state and power pin, KAPWR and VPWR apart |
+| level shifters | lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, _2, _4, lsbuf_lh_hl_isowell_tap_1, _2, _4 | the second power pin (LOWLVPWR or VPWRIN) has its own groups, at the voltage of its own `voltage_map` entry |
+| designed path | bleeder_1 | `SHORT` high joins VPWR to VGND by design; the state is written like any other, as the kit does, and the findings name it a designed path, not leakage |
+| no logic | decapkapwr_3, _4, _6, _8, _12 | left out of every library, see below |
+
+The five decaps have no input and one state. The device models carry no gate tunnelling and the decaps' junctions sit at zero bias, so every current of theirs lies under 1e-16 A, below what the solver resolves, and the job's current-sum rule refuses the state. The models give these cells no leakage path that galeak can resolve, while the kit ships a `cell_leakage_power` for each (3.24 pW at tt). lpflow_clkinvkapwr_16 is left out at ss_n40C_1v44 by the same rule. Each cell left out stands in `signoff/pending` by name with its figures, and the written library of a corner requires such a row for every cell it leaves out.
+
+The kit's extracted netlist of lpflow_lsbuf_lh_isowell_4 leaves its output and input pull-downs on the net `a_424_82#`, which no port reaches, while the kit's CDL schematic ties them to VGND. galeak characterises and replays the cell with that net joined to VGND (`cells/repairs.txt`). The job writes the repaired netlist to `build/CORNER/CELL/netlist.sp`, and sign-off simulates the same file.
 
 ## Commands
 
@@ -8,12 +21,12 @@ On a fresh machine, each of these two commands does all set-up first: `bin/setup
 
 | purpose | command |
 |---|---|
-| main job: the six cells at the three corners, one library per corner in `build/lib/CORNER/` | `bin/setup && make` |
+| main job: the 34 lpflow cells at the three corners, one library per corner in `build/lib/CORNER/` | `bin/setup && make` |
 | tests: unit and simulation tests, Yosys and OpenSTA, then `signoff run` whole | `bin/setup && make test` |
 
-`make -j` runs the 18 jobs side by side, one ngspice process per cell and corner. `make CORNER=ss_n40C_1v44` narrows every goal to one corner of `corners/`. A failed job leaves no library at its corner and leaves the other corners' libraries as they were. `make benchmark` prints the wall time and peak memory of each job.
+`make -j` runs the 102 jobs side by side, one ngspice process per cell and corner. `make CORNER=ss_n40C_1v44` narrows every goal to one corner of `corners/`, and `make CELLS=cells/first.txt` to the first six cells. A job that a measurement rule refuses writes its outcome and leaves the cell out of its corner's library. A job that fails otherwise leaves no library at its corner and leaves the other corners' libraries as they were. `make benchmark` prints the wall time and peak memory of each job.
 
-`make replay` checks every `leakage_power` entry of each written library against ngspice runs of the replay's own deck, within 5 % or 1 pA times the pin's voltage and within 5 % or 1e-15 A times that voltage. Any miss fails it, and `make test` runs it. `make report` rebuilds the findings (worst and best states, stack-order savings), each state's leakage by mechanism (subthreshold, GIDL and GISL, junction, gate), the comparison with the kit's shipped Liberty, the replay and the comparison of OpenSTA's `report_power` with the state tables, and copies them to `reports/CORNER/`, with `reports/corners.md`, which sets the three corners side by side. `make peer` installs CharLib 1.0.0 from PyPI into `build/peer/` and runs it on the six cells. It takes minutes per cell and is not part of `make test`.
+`make replay` checks every `leakage_power` entry of each written library against ngspice runs of the replay's own deck, within 5 % or 1 pA times the pin's voltage and within 5 % or 1e-15 A times that voltage. Any miss fails it, and `make test` runs it. `make report` rebuilds the findings (worst and best states, stack-order savings), each state's leakage by mechanism (subthreshold, GIDL and GISL, junction, gate), the comparison with the kit's shipped Liberty, the replay and the comparison of OpenSTA's `report_power` with the state tables, and copies them to `reports/CORNER/`, with `reports/corners.md`, which sets the three corners side by side. `make peer` installs CharLib 1.0.0 from PyPI into `build/peer/` and runs it on the six cells of `cells/first.txt`. It takes minutes per cell and is not part of `make test`.
 
 The named peer, CharLib, is not served with leakage: its served release 1.0.0 has no leakage code, and with the served PySpice binding it stopped on each of the six cells before writing anything (`reports/tt_025C_1v80/peer.md`). The kit's shipped Liberty is therefore the only outside reference galeak compares with, and the leakage peer stays open in `signoff/pending`.
 

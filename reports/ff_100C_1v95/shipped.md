@@ -32,10 +32,68 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 | lpflow_inputisolatch_1 | `!D&!SLEEP_B&Q` | `!D&!SLEEP_B&Q` | 1.848e+04 | 532.2 | +3372.3 | disagrees |
 | lpflow_clkinvkapwr_4 | `A` | `A` | 1.934e+04 | 2853 | +577.9 | disagrees |
 | lpflow_clkinvkapwr_4 | `!A` | `!A` | 4779 | 200.1 | +2288.9 | disagrees |
+| lpflow_bleeder_1 | `SHORT` | `SHORT` | 1.787e+08 | 1.571e+08 | +13.8 | disagrees |
+| lpflow_bleeder_1 | `!SHORT` | `!SHORT` | 15.65 | 3.888 | +302.6 | disagrees |
+| lpflow_clkbufkapwr_1 | `A` | `A` | 8540 | 358.6 | +2281.6 | disagrees |
+| lpflow_clkbufkapwr_1 | `!A` | `!A` | 8540 | 358.6 | +2281.7 | disagrees |
+| lpflow_clkbufkapwr_2 | `A` | `A` | 8507 | 575.6 | +1378.0 | disagrees |
+| lpflow_clkbufkapwr_2 | `!A` | `!A` | 1.139e+04 | 1001 | +1037.6 | disagrees |
+| lpflow_clkbufkapwr_4 | `A` | `A` | 1.058e+04 | 675.6 | +1465.5 | disagrees |
+| lpflow_clkbufkapwr_4 | `!A` | `!A` | 1.448e+04 | 1952 | +641.9 | disagrees |
+| lpflow_clkbufkapwr_8 | `A` | `A` | 1.903e+04 | 1351 | +1308.3 | disagrees |
+| lpflow_clkbufkapwr_8 | `!A` | `!A` | 2.223e+04 | 3904 | +469.2 | disagrees |
+| lpflow_clkbufkapwr_16 | `A` | `A` | 3.583e+04 | 2702 | +1226.0 | disagrees |
+| lpflow_clkbufkapwr_16 | `!A` | `!A` | 3.622e+04 | 7809 | +363.8 | disagrees |
+| lpflow_clkinvkapwr_1 | `A` | `A` | 1.697e+04 | 713.8 | +2276.9 | disagrees |
+| lpflow_clkinvkapwr_1 | `!A` | `!A` | 697.4 | 50.01 | +1294.4 | disagrees |
+| lpflow_clkinvkapwr_2 | `A` | `A` | 1.689e+04 | 1427 | +1083.9 | disagrees |
+| lpflow_clkinvkapwr_2 | `!A` | `!A` | 1771 | 100 | +1670.5 | disagrees |
+| lpflow_clkinvkapwr_8 | `A` | `A` | 3.08e+04 | 5707 | +439.8 | disagrees |
+| lpflow_clkinvkapwr_8 | `!A` | `!A` | 1.056e+04 | 400.1 | +2539.8 | disagrees |
+| lpflow_clkinvkapwr_16 | `A` | `A` | 4.713e+04 | 1.141e+04 | +312.9 | disagrees |
+| lpflow_clkinvkapwr_16 | `!A` | `!A` | 2.361e+04 | 800.2 | +2849.9 | disagrees |
+| lpflow_inputiso0n_1 | `!SLEEP_B&A` | `A&!SLEEP_B` | 7223 | 514.6 | +1303.7 | disagrees |
+| lpflow_inputiso0n_1 | `!SLEEP_B&!A` | `!A&!SLEEP_B` | 6389 | 479.5 | +1232.3 | disagrees |
+| lpflow_inputiso0n_1 | `SLEEP_B&A` | `A&SLEEP_B` | 1e+04 | 257.2 | +3789.5 | disagrees |
+| lpflow_inputiso0n_1 | `SLEEP_B&!A` | `!A&SLEEP_B` | 7309 | 525.6 | +1290.7 | disagrees |
+| lpflow_inputiso1p_1 | `!A&SLEEP` | `!A&SLEEP` | 3893 | 143.3 | +2617.9 | disagrees |
+| lpflow_inputiso1p_1 | `!A&!SLEEP` | `!A&!SLEEP` | 1.062e+04 | 575.6 | +1745.2 | disagrees |
+| lpflow_inputiso1p_1 | `A&SLEEP` | `A&SLEEP` | 1301 | 100.1 | +1199.9 | disagrees |
+| lpflow_inputiso1p_1 | `A&!SLEEP` | `A&!SLEEP` | 6883 | 166.2 | +4042.0 | disagrees |
+| lpflow_isobufsrc_2 | `!A&SLEEP` | `!A&SLEEP` | 1101 | 97.81 | +1025.2 | disagrees |
+| lpflow_isobufsrc_2 | `!A&!SLEEP` | `!A&!SLEEP` | 1.004e+04 | 1001 | +903.0 | disagrees |
+| lpflow_isobufsrc_2 | `A&SLEEP` | `A&SLEEP` | 1.716e+04 | 639.9 | +2581.7 | disagrees |
+| lpflow_isobufsrc_2 | `A&!SLEEP` | `A&!SLEEP` | 1.649e+04 | 391.6 | +4111.7 | disagrees |
+| lpflow_isobufsrc_4 | `!A&SLEEP` | `!A&SLEEP` | 1269 | 170.8 | +643.4 | disagrees |
+| lpflow_isobufsrc_4 | `!A&!SLEEP` | `!A&!SLEEP` | 1.276e+04 | 1977 | +545.5 | disagrees |
+| lpflow_isobufsrc_4 | `A&SLEEP` | `A&SLEEP` | 2.066e+04 | 1573 | +1212.9 | disagrees |
+| lpflow_isobufsrc_4 | `A&!SLEEP` | `A&!SLEEP` | 2.521e+04 | 1077 | +2241.2 | disagrees |
+| lpflow_isobufsrc_16 | `!A&SLEEP` | `!A&SLEEP` | 7508 | 683 | +999.3 | disagrees |
+| lpflow_isobufsrc_16 | `!A&!SLEEP` | `!A&!SLEEP` | 2.363e+04 | 4691 | +403.7 | disagrees |
+| lpflow_isobufsrc_16 | `A&SLEEP` | `A&SLEEP` | 4.754e+04 | 9511 | +399.9 | disagrees |
+| lpflow_isobufsrc_16 | `A&!SLEEP` | `A&!SLEEP` | 7.823e+04 | 4307 | +1716.2 | disagrees |
+| lpflow_isobufsrckapwr_16 | `!A&SLEEP` | `!A&SLEEP` | 3.749e+04 | 7980 | +369.8 | disagrees |
+| lpflow_isobufsrckapwr_16 | `!A&!SLEEP` | `!A&!SLEEP` | 4.898e+04 | 9786 | +400.5 | disagrees |
+| lpflow_isobufsrckapwr_16 | `A&SLEEP` | `A&SLEEP` | 5.687e+04 | 9382 | +506.2 | disagrees |
+| lpflow_isobufsrckapwr_16 | `A&!SLEEP` | `A&!SLEEP` | 6.105e+04 | 3779 | +1515.3 | disagrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | `!A` | `!A` | 2.169e+04 | 1074 | +1920.1 | disagrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | `A` | 3.454e+04 | 1499 | +2203.8 | disagrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | `A` | `A` | 3.609e+04 | 1574 | +2192.1 | disagrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | `!A` | `!A` | 2.394e+04 | 1701 | +1307.3 | disagrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | `A` | 3.944e+04 | 1725 | +2186.7 | disagrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | `!A` | `!A` | 2.753e+04 | 2652 | +938.3 | disagrees |
+| lpflow_lsbuf_lh_isowell_4 | `A` | `A` | 3.944e+04 | 1725 | +2186.7 | disagrees |
+| lpflow_lsbuf_lh_isowell_4 | `!A` | `!A` | 2.753e+04 | 2652 | +938.2 | disagrees |
+| lpflow_lsbuf_lh_isowell_tap_1 | `A` | `A` | 3.454e+04 | 1499 | +2203.8 | disagrees |
+| lpflow_lsbuf_lh_isowell_tap_1 | `!A` | `!A` | 2.169e+04 | 1074 | +1920.1 | disagrees |
+| lpflow_lsbuf_lh_isowell_tap_2 | `A` | `A` | 3.609e+04 | 1574 | +2192.1 | disagrees |
+| lpflow_lsbuf_lh_isowell_tap_2 | `!A` | `!A` | 2.394e+04 | 1701 | +1307.3 | disagrees |
+| lpflow_lsbuf_lh_isowell_tap_4 | `A` | `A` | 3.944e+04 | 1725 | +2186.7 | disagrees |
+| lpflow_lsbuf_lh_isowell_tap_4 | `!A` | `!A` | 2.753e+04 | 2652 | +938.3 | disagrees |
 
 ## Disagreements
 
-24 of 24 matched entries disagree.
+82 of 82 matched entries disagree.
 
 - lpflow_isobufsrc_1 `!A&SLEEP` (+1615.2 %)
 - lpflow_isobufsrc_1 `!A&!SLEEP` (+1504.2 %)
@@ -61,10 +119,76 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 - lpflow_inputisolatch_1 `!D&!SLEEP_B&Q` (+3372.3 %)
 - lpflow_clkinvkapwr_4 `A` (+577.9 %)
 - lpflow_clkinvkapwr_4 `!A` (+2288.9 %)
+- lpflow_bleeder_1 `SHORT` (+13.8 %)
+- lpflow_bleeder_1 `!SHORT` (+302.6 %)
+- lpflow_clkbufkapwr_1 `A` (+2281.6 %)
+- lpflow_clkbufkapwr_1 `!A` (+2281.7 %)
+- lpflow_clkbufkapwr_2 `A` (+1378.0 %)
+- lpflow_clkbufkapwr_2 `!A` (+1037.6 %)
+- lpflow_clkbufkapwr_4 `A` (+1465.5 %)
+- lpflow_clkbufkapwr_4 `!A` (+641.9 %)
+- lpflow_clkbufkapwr_8 `A` (+1308.3 %)
+- lpflow_clkbufkapwr_8 `!A` (+469.2 %)
+- lpflow_clkbufkapwr_16 `A` (+1226.0 %)
+- lpflow_clkbufkapwr_16 `!A` (+363.8 %)
+- lpflow_clkinvkapwr_1 `A` (+2276.9 %)
+- lpflow_clkinvkapwr_1 `!A` (+1294.4 %)
+- lpflow_clkinvkapwr_2 `A` (+1083.9 %)
+- lpflow_clkinvkapwr_2 `!A` (+1670.5 %)
+- lpflow_clkinvkapwr_8 `A` (+439.8 %)
+- lpflow_clkinvkapwr_8 `!A` (+2539.8 %)
+- lpflow_clkinvkapwr_16 `A` (+312.9 %)
+- lpflow_clkinvkapwr_16 `!A` (+2849.9 %)
+- lpflow_inputiso0n_1 `!SLEEP_B&A` (+1303.7 %)
+- lpflow_inputiso0n_1 `!SLEEP_B&!A` (+1232.3 %)
+- lpflow_inputiso0n_1 `SLEEP_B&A` (+3789.5 %)
+- lpflow_inputiso0n_1 `SLEEP_B&!A` (+1290.7 %)
+- lpflow_inputiso1p_1 `!A&SLEEP` (+2617.9 %)
+- lpflow_inputiso1p_1 `!A&!SLEEP` (+1745.2 %)
+- lpflow_inputiso1p_1 `A&SLEEP` (+1199.9 %)
+- lpflow_inputiso1p_1 `A&!SLEEP` (+4042.0 %)
+- lpflow_isobufsrc_2 `!A&SLEEP` (+1025.2 %)
+- lpflow_isobufsrc_2 `!A&!SLEEP` (+903.0 %)
+- lpflow_isobufsrc_2 `A&SLEEP` (+2581.7 %)
+- lpflow_isobufsrc_2 `A&!SLEEP` (+4111.7 %)
+- lpflow_isobufsrc_4 `!A&SLEEP` (+643.4 %)
+- lpflow_isobufsrc_4 `!A&!SLEEP` (+545.5 %)
+- lpflow_isobufsrc_4 `A&SLEEP` (+1212.9 %)
+- lpflow_isobufsrc_4 `A&!SLEEP` (+2241.2 %)
+- lpflow_isobufsrc_16 `!A&SLEEP` (+999.3 %)
+- lpflow_isobufsrc_16 `!A&!SLEEP` (+403.7 %)
+- lpflow_isobufsrc_16 `A&SLEEP` (+399.9 %)
+- lpflow_isobufsrc_16 `A&!SLEEP` (+1716.2 %)
+- lpflow_isobufsrckapwr_16 `!A&SLEEP` (+369.8 %)
+- lpflow_isobufsrckapwr_16 `!A&!SLEEP` (+400.5 %)
+- lpflow_isobufsrckapwr_16 `A&SLEEP` (+506.2 %)
+- lpflow_isobufsrckapwr_16 `A&!SLEEP` (+1515.3 %)
+- lpflow_lsbuf_lh_hl_isowell_tap_1 `!A` (+1920.1 %)
+- lpflow_lsbuf_lh_hl_isowell_tap_1 `A` (+2203.8 %)
+- lpflow_lsbuf_lh_hl_isowell_tap_2 `A` (+2192.1 %)
+- lpflow_lsbuf_lh_hl_isowell_tap_2 `!A` (+1307.3 %)
+- lpflow_lsbuf_lh_hl_isowell_tap_4 `A` (+2186.7 %)
+- lpflow_lsbuf_lh_hl_isowell_tap_4 `!A` (+938.3 %)
+- lpflow_lsbuf_lh_isowell_4 `A` (+2186.7 %)
+- lpflow_lsbuf_lh_isowell_4 `!A` (+938.2 %)
+- lpflow_lsbuf_lh_isowell_tap_1 `A` (+2203.8 %)
+- lpflow_lsbuf_lh_isowell_tap_1 `!A` (+1920.1 %)
+- lpflow_lsbuf_lh_isowell_tap_2 `A` (+2192.1 %)
+- lpflow_lsbuf_lh_isowell_tap_2 `!A` (+1307.3 %)
+- lpflow_lsbuf_lh_isowell_tap_4 `A` (+2186.7 %)
+- lpflow_lsbuf_lh_isowell_tap_4 `!A` (+938.3 %)
+
+Cells left out of galeak's library at ff_100C_1v95, outside the median and the histogram:
+
+- lpflow_decapkapwr_3 (state (no input): source currents sum to -1.99e-17 A, more than 1.0 % of the largest, 2.08e-17 A)
+- lpflow_decapkapwr_4 (state (no input): source currents sum to -2.08e-17 A, more than 1.0 % of the largest, 2.08e-17 A)
+- lpflow_decapkapwr_6 (state (no input): source currents sum to -2.17e-17 A, more than 1.0 % of the largest, 2.08e-17 A)
+- lpflow_decapkapwr_8 (state (no input): source currents sum to -1.82e-17 A, more than 1.0 % of the largest, 2.08e-17 A)
+- lpflow_decapkapwr_12 (state (no input): source currents sum to -2.08e-17 A, more than 1.0 % of the largest, 2.08e-17 A)
 
 ## Median
 
-The median absolute error at ff_100C_1v95 is 2146.7 %, over the 24 matched entries with a finite error.
+The median absolute error at ff_100C_1v95 is 1540.4 %, over the 82 matched entries with a finite error.
 
 ## Histogram
 
@@ -74,6 +198,6 @@ Signed errors in decades of their size, one `#` per entry.
 |---|---|---|
 | -1 % to +1 % | 0 |  |
 | +1 % to +10 % | 0 |  |
-| +10 % to +100 % | 0 |  |
-| +100 % to +1000 % | 4 | #### |
-| +1000 % to +10000 % | 20 | #################### |
+| +10 % to +100 % | 1 | # |
+| +100 % to +1000 % | 22 | ###################### |
+| +1000 % to +10000 % | 59 | ########################################################### |

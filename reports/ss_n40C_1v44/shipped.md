@@ -32,10 +32,66 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 | lpflow_inputisolatch_1 | `!D&!SLEEP_B&Q` | `!D&!SLEEP_B&Q` | 0.1901 | 0.4595 | -58.6 | disagrees |
 | lpflow_clkinvkapwr_4 | `A` | `A` | 0.7006 | 0.6139 | +14.1 | disagrees |
 | lpflow_clkinvkapwr_4 | `!A` | `!A` | 0.1922 | 0.05761 | +233.6 | disagrees |
+| lpflow_bleeder_1 | `SHORT` | `SHORT` | 8.26e+07 | 2.125e+07 | +288.8 | disagrees |
+| lpflow_bleeder_1 | `!SHORT` | `!SHORT` | 0.004724 | 0.01441 | -67.2 | disagrees |
+| lpflow_clkbufkapwr_1 | `A` | `A` | 0.03506 | 0.1327 | -73.6 | disagrees |
+| lpflow_clkbufkapwr_1 | `!A` | `!A` | 0.03506 | 0.1327 | -73.6 | disagrees |
+| lpflow_clkbufkapwr_2 | `A` | `A` | 0.1997 | 0.1311 | +52.3 | disagrees |
+| lpflow_clkbufkapwr_2 | `!A` | `!A` | 0.2711 | 0.219 | +23.8 | disagrees |
+| lpflow_clkbufkapwr_4 | `A` | `A` | 0.323 | 0.1599 | +102.0 | disagrees |
+| lpflow_clkbufkapwr_4 | `!A` | `!A` | 0.5053 | 0.4237 | +19.3 | disagrees |
+| lpflow_clkbufkapwr_8 | `A` | `A` | 0.7266 | 0.3198 | +127.2 | disagrees |
+| lpflow_clkbufkapwr_8 | `!A` | `!A` | 1.029 | 0.8473 | +21.4 | disagrees |
+| lpflow_clkbufkapwr_16 | `A` | `A` | 1.583 | 0.6397 | +147.4 | disagrees |
+| lpflow_clkbufkapwr_16 | `!A` | `!A` | 2.095 | 1.695 | +23.7 | disagrees |
+| lpflow_clkinvkapwr_1 | `A` | `A` | 0.09601 | 0.2287 | -58.0 | disagrees |
+| lpflow_clkinvkapwr_1 | `!A` | `!A` | 0.02397 | 0.0144 | +66.4 | disagrees |
+| lpflow_clkinvkapwr_2 | `A` | `A` | 0.3543 | 0.3069 | +15.4 | disagrees |
+| lpflow_clkinvkapwr_2 | `!A` | `!A` | 0.0635 | 0.0288 | +120.4 | disagrees |
+| lpflow_clkinvkapwr_8 | `A` | `A` | 1.398 | 1.228 | +13.8 | disagrees |
+| lpflow_clkinvkapwr_8 | `!A` | `!A` | 0.4445 | 0.1152 | +285.8 | disagrees |
+| lpflow_inputiso0n_1 | `!SLEEP_B&A` | `A&!SLEEP_B` | 0.1554 | 0.1455 | +6.8 | disagrees |
+| lpflow_inputiso0n_1 | `!SLEEP_B&!A` | `!A&!SLEEP_B` | 0.1234 | 0.1167 | +5.7 | disagrees |
+| lpflow_inputiso0n_1 | `SLEEP_B&A` | `A&SLEEP_B` | 0.01702 | 0.4501 | -96.2 | disagrees |
+| lpflow_inputiso0n_1 | `SLEEP_B&!A` | `!A&SLEEP_B` | 0.1558 | 0.1167 | +33.5 | disagrees |
+| lpflow_inputiso1p_1 | `!A&SLEEP` | `!A&SLEEP` | 0.01519 | 0.05768 | -73.7 | disagrees |
+| lpflow_inputiso1p_1 | `!A&!SLEEP` | `!A&!SLEEP` | 0.2014 | 0.1311 | +53.6 | disagrees |
+| lpflow_inputiso1p_1 | `A&SLEEP` | `A&SLEEP` | 0.01111 | 0.2323 | -95.2 | disagrees |
+| lpflow_inputiso1p_1 | `A&!SLEEP` | `A&!SLEEP` | 0.01406 | 0.2323 | -93.9 | disagrees |
+| lpflow_isobufsrc_2 | `!A&SLEEP` | `!A&SLEEP` | 0.2549 | 0.219 | +16.4 | disagrees |
+| lpflow_isobufsrc_2 | `!A&!SLEEP` | `!A&!SLEEP` | 0.257 | 0.219 | +17.3 | disagrees |
+| lpflow_isobufsrc_2 | `A&SLEEP` | `A&SLEEP` | 0.03673 | 0.3043 | -87.9 | disagrees |
+| lpflow_isobufsrc_2 | `A&!SLEEP` | `A&!SLEEP` | 0.05567 | 0.2757 | -79.8 | disagrees |
+| lpflow_isobufsrc_4 | `!A&SLEEP` | `!A&SLEEP` | 0.4712 | 0.4237 | +11.2 | disagrees |
+| lpflow_isobufsrc_4 | `!A&!SLEEP` | `!A&!SLEEP` | 0.4731 | 0.4237 | +11.7 | disagrees |
+| lpflow_isobufsrc_4 | `A&SLEEP` | `A&SLEEP` | 0.1635 | 0.2752 | -40.6 | disagrees |
+| lpflow_isobufsrc_4 | `A&!SLEEP` | `A&!SLEEP` | 0.2268 | 0.218 | +4.0 | agrees |
+| lpflow_isobufsrc_16 | `!A&SLEEP` | `!A&SLEEP` | 1.91 | 1.695 | +12.7 | disagrees |
+| lpflow_isobufsrc_16 | `!A&!SLEEP` | `!A&!SLEEP` | 0.9229 | 0.7493 | +23.2 | disagrees |
+| lpflow_isobufsrc_16 | `A&SLEEP` | `A&SLEEP` | 2.328 | 2.046 | +13.8 | disagrees |
+| lpflow_isobufsrc_16 | `A&!SLEEP` | `A&!SLEEP` | 1.004 | 0.8722 | +15.1 | disagrees |
+| lpflow_isobufsrckapwr_16 | `!A&SLEEP` | `!A&SLEEP` | 2.565 | 2.118 | +21.1 | disagrees |
+| lpflow_isobufsrckapwr_16 | `!A&!SLEEP` | `!A&!SLEEP` | 2.567 | 2.118 | +21.2 | disagrees |
+| lpflow_isobufsrckapwr_16 | `A&SLEEP` | `A&SLEEP` | 2.257 | 1.97 | +14.6 | disagrees |
+| lpflow_isobufsrckapwr_16 | `A&!SLEEP` | `A&!SLEEP` | 1.808 | 0.8577 | +110.7 | disagrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | `!A` | `!A` | 0.08973 | 0.3234 | -72.3 | disagrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | `A` | 0.196 | 0.4113 | -52.3 | disagrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | `A` | `A` | 0.2089 | 0.4257 | -50.9 | disagrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | `!A` | `!A` | 0.322 | 0.4097 | -21.4 | disagrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | `A` | 0.2375 | 0.4547 | -47.8 | disagrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | `!A` | `!A` | 0.5557 | 0.6143 | -9.5 | disagrees |
+| lpflow_lsbuf_lh_isowell_4 | `A` | `A` | 0.2354 | 0.4547 | -48.2 | disagrees |
+| lpflow_lsbuf_lh_isowell_4 | `!A` | `!A` | 0.5536 | 0.6143 | -9.9 | disagrees |
+| lpflow_lsbuf_lh_isowell_tap_1 | `A` | `A` | 0.196 | 0.4113 | -52.3 | disagrees |
+| lpflow_lsbuf_lh_isowell_tap_1 | `!A` | `!A` | 0.08973 | 0.3234 | -72.3 | disagrees |
+| lpflow_lsbuf_lh_isowell_tap_2 | `A` | `A` | 0.2089 | 0.4257 | -50.9 | disagrees |
+| lpflow_lsbuf_lh_isowell_tap_2 | `!A` | `!A` | 0.322 | 0.4097 | -21.4 | disagrees |
+| lpflow_lsbuf_lh_isowell_tap_4 | `A` | `A` | 0.2375 | 0.4547 | -47.8 | disagrees |
+| lpflow_lsbuf_lh_isowell_tap_4 | `!A` | `!A` | 0.5557 | 0.6143 | -9.5 | disagrees |
 
 ## Disagreements
 
-22 of 24 matched entries disagree.
+77 of 80 matched entries disagree.
 
 - lpflow_isobufsrc_1 `!A&SLEEP` (+30.6 %)
 - lpflow_isobufsrc_1 `!A&!SLEEP` (+32.7 %)
@@ -59,10 +115,74 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 - lpflow_inputisolatch_1 `!D&!SLEEP_B&Q` (-58.6 %)
 - lpflow_clkinvkapwr_4 `A` (+14.1 %)
 - lpflow_clkinvkapwr_4 `!A` (+233.6 %)
+- lpflow_bleeder_1 `SHORT` (+288.8 %)
+- lpflow_bleeder_1 `!SHORT` (-67.2 %)
+- lpflow_clkbufkapwr_1 `A` (-73.6 %)
+- lpflow_clkbufkapwr_1 `!A` (-73.6 %)
+- lpflow_clkbufkapwr_2 `A` (+52.3 %)
+- lpflow_clkbufkapwr_2 `!A` (+23.8 %)
+- lpflow_clkbufkapwr_4 `A` (+102.0 %)
+- lpflow_clkbufkapwr_4 `!A` (+19.3 %)
+- lpflow_clkbufkapwr_8 `A` (+127.2 %)
+- lpflow_clkbufkapwr_8 `!A` (+21.4 %)
+- lpflow_clkbufkapwr_16 `A` (+147.4 %)
+- lpflow_clkbufkapwr_16 `!A` (+23.7 %)
+- lpflow_clkinvkapwr_1 `A` (-58.0 %)
+- lpflow_clkinvkapwr_1 `!A` (+66.4 %)
+- lpflow_clkinvkapwr_2 `A` (+15.4 %)
+- lpflow_clkinvkapwr_2 `!A` (+120.4 %)
+- lpflow_clkinvkapwr_8 `A` (+13.8 %)
+- lpflow_clkinvkapwr_8 `!A` (+285.8 %)
+- lpflow_inputiso0n_1 `!SLEEP_B&A` (+6.8 %)
+- lpflow_inputiso0n_1 `!SLEEP_B&!A` (+5.7 %)
+- lpflow_inputiso0n_1 `SLEEP_B&A` (-96.2 %)
+- lpflow_inputiso0n_1 `SLEEP_B&!A` (+33.5 %)
+- lpflow_inputiso1p_1 `!A&SLEEP` (-73.7 %)
+- lpflow_inputiso1p_1 `!A&!SLEEP` (+53.6 %)
+- lpflow_inputiso1p_1 `A&SLEEP` (-95.2 %)
+- lpflow_inputiso1p_1 `A&!SLEEP` (-93.9 %)
+- lpflow_isobufsrc_2 `!A&SLEEP` (+16.4 %)
+- lpflow_isobufsrc_2 `!A&!SLEEP` (+17.3 %)
+- lpflow_isobufsrc_2 `A&SLEEP` (-87.9 %)
+- lpflow_isobufsrc_2 `A&!SLEEP` (-79.8 %)
+- lpflow_isobufsrc_4 `!A&SLEEP` (+11.2 %)
+- lpflow_isobufsrc_4 `!A&!SLEEP` (+11.7 %)
+- lpflow_isobufsrc_4 `A&SLEEP` (-40.6 %)
+- lpflow_isobufsrc_16 `!A&SLEEP` (+12.7 %)
+- lpflow_isobufsrc_16 `!A&!SLEEP` (+23.2 %)
+- lpflow_isobufsrc_16 `A&SLEEP` (+13.8 %)
+- lpflow_isobufsrc_16 `A&!SLEEP` (+15.1 %)
+- lpflow_isobufsrckapwr_16 `!A&SLEEP` (+21.1 %)
+- lpflow_isobufsrckapwr_16 `!A&!SLEEP` (+21.2 %)
+- lpflow_isobufsrckapwr_16 `A&SLEEP` (+14.6 %)
+- lpflow_isobufsrckapwr_16 `A&!SLEEP` (+110.7 %)
+- lpflow_lsbuf_lh_hl_isowell_tap_1 `!A` (-72.3 %)
+- lpflow_lsbuf_lh_hl_isowell_tap_1 `A` (-52.3 %)
+- lpflow_lsbuf_lh_hl_isowell_tap_2 `A` (-50.9 %)
+- lpflow_lsbuf_lh_hl_isowell_tap_2 `!A` (-21.4 %)
+- lpflow_lsbuf_lh_hl_isowell_tap_4 `A` (-47.8 %)
+- lpflow_lsbuf_lh_hl_isowell_tap_4 `!A` (-9.5 %)
+- lpflow_lsbuf_lh_isowell_4 `A` (-48.2 %)
+- lpflow_lsbuf_lh_isowell_4 `!A` (-9.9 %)
+- lpflow_lsbuf_lh_isowell_tap_1 `A` (-52.3 %)
+- lpflow_lsbuf_lh_isowell_tap_1 `!A` (-72.3 %)
+- lpflow_lsbuf_lh_isowell_tap_2 `A` (-50.9 %)
+- lpflow_lsbuf_lh_isowell_tap_2 `!A` (-21.4 %)
+- lpflow_lsbuf_lh_isowell_tap_4 `A` (-47.8 %)
+- lpflow_lsbuf_lh_isowell_tap_4 `!A` (-9.5 %)
+
+Cells left out of galeak's library at ss_n40C_1v44, outside the median and the histogram:
+
+- lpflow_clkinvkapwr_16 (state !A: source currents sum to -4.26e-15 A, more than 1.0 % of the largest, 1.6e-13 A)
+- lpflow_decapkapwr_3 (state (no input): source currents sum to 1.91e-17 A, more than 1.0 % of the largest, 2.08e-17 A)
+- lpflow_decapkapwr_4 (state (no input): source currents sum to 1.91e-17 A, more than 1.0 % of the largest, 2.08e-17 A)
+- lpflow_decapkapwr_6 (state (no input): source currents sum to 1.91e-17 A, more than 1.0 % of the largest, 2.08e-17 A)
+- lpflow_decapkapwr_8 (state (no input): source currents sum to 2.17e-17 A, more than 1.0 % of the largest, 2.08e-17 A)
+- lpflow_decapkapwr_12 (state (no input): source currents sum to 2.17e-17 A, more than 1.0 % of the largest, 2.08e-17 A)
 
 ## Median
 
-The median absolute error at ss_n40C_1v44 is 42.1 %, over the 24 matched entries with a finite error.
+The median absolute error at ss_n40C_1v44 is 47.8 %, over the 80 matched entries with a finite error.
 
 ## Histogram
 
@@ -70,9 +190,9 @@ Signed errors in decades of their size, one `#` per entry.
 
 | error | entries | |
 |---|---|---|
-| -100 % to -10 % | 12 | ############ |
-| -10 % to -1 % | 0 |  |
+| -100 % to -10 % | 34 | ################################## |
+| -10 % to -1 % | 3 | ### |
 | -1 % to +1 % | 2 | ## |
-| +1 % to +10 % | 0 |  |
-| +10 % to +100 % | 9 | ######### |
-| +100 % to +1000 % | 1 | # |
+| +1 % to +10 % | 3 | ### |
+| +10 % to +100 % | 30 | ############################## |
+| +100 % to +1000 % | 8 | ######## |

@@ -32,10 +32,68 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 | lpflow_inputisolatch_1 | `!D&!SLEEP_B&Q` | `!D&!SLEEP_B&Q` | 3.479 | 7.352 | -52.7 | disagrees |
 | lpflow_clkinvkapwr_4 | `A` | `A` | 6.342 | 16.35 | -61.2 | disagrees |
 | lpflow_clkinvkapwr_4 | `!A` | `!A` | 1.895 | 0.2895 | +554.4 | disagrees |
+| lpflow_bleeder_1 | `SHORT` | `SHORT` | 1.019e+08 | 9.463e+07 | +7.6 | disagrees |
+| lpflow_bleeder_1 | `!SHORT` | `!SHORT` | 0.01581 | 0.04242 | -62.7 | disagrees |
+| lpflow_clkbufkapwr_1 | `A` | `A` | 1.181 | 2.784 | -57.6 | disagrees |
+| lpflow_clkbufkapwr_1 | `!A` | `!A` | 1.181 | 2.784 | -57.6 | disagrees |
+| lpflow_clkbufkapwr_2 | `A` | `A` | 3.659 | 2.869 | +27.5 | disagrees |
+| lpflow_clkbufkapwr_2 | `!A` | `!A` | 4.648 | 5.522 | -15.8 | disagrees |
+| lpflow_clkbufkapwr_4 | `A` | `A` | 4.325 | 3.014 | +43.5 | disagrees |
+| lpflow_clkbufkapwr_4 | `!A` | `!A` | 4.876 | 10.97 | -55.6 | disagrees |
+| lpflow_clkbufkapwr_8 | `A` | `A` | 7.514 | 6.028 | +24.6 | disagrees |
+| lpflow_clkbufkapwr_8 | `!A` | `!A` | 6.866 | 21.94 | -68.7 | disagrees |
+| lpflow_clkbufkapwr_16 | `A` | `A` | 14.17 | 12.06 | +17.5 | disagrees |
+| lpflow_clkbufkapwr_16 | `!A` | `!A` | 10.48 | 43.88 | -76.1 | disagrees |
+| lpflow_clkinvkapwr_1 | `A` | `A` | 2.899 | 5.333 | -45.6 | disagrees |
+| lpflow_clkinvkapwr_1 | `!A` | `!A` | 0.2364 | 0.07238 | +226.6 | disagrees |
+| lpflow_clkinvkapwr_2 | `A` | `A` | 7.18 | 8.174 | -12.2 | disagrees |
+| lpflow_clkinvkapwr_2 | `!A` | `!A` | 0.64 | 0.1448 | +342.1 | disagrees |
+| lpflow_clkinvkapwr_8 | `A` | `A` | 9.454 | 32.69 | -71.1 | disagrees |
+| lpflow_clkinvkapwr_8 | `!A` | `!A` | 4.33 | 0.5791 | +647.7 | disagrees |
+| lpflow_clkinvkapwr_16 | `A` | `A` | 12.8 | 65.39 | -80.4 | disagrees |
+| lpflow_clkinvkapwr_16 | `!A` | `!A` | 10.02 | 1.158 | +765.3 | disagrees |
+| lpflow_inputiso0n_1 | `!SLEEP_B&A` | `A&!SLEEP_B` | 3.17 | 2.819 | +12.5 | disagrees |
+| lpflow_inputiso0n_1 | `!SLEEP_B&!A` | `!A&!SLEEP_B` | 2.844 | 2.764 | +2.9 | agrees |
+| lpflow_inputiso0n_1 | `SLEEP_B&A` | `A&SLEEP_B` | 1.474 | 8.361 | -82.4 | disagrees |
+| lpflow_inputiso0n_1 | `SLEEP_B&!A` | `!A&SLEEP_B` | 3.172 | 2.797 | +13.4 | disagrees |
+| lpflow_inputiso1p_1 | `!A&SLEEP` | `!A&SLEEP` | 0.6548 | 0.4162 | +57.3 | disagrees |
+| lpflow_inputiso1p_1 | `!A&!SLEEP` | `!A&!SLEEP` | 5.249 | 2.869 | +82.9 | disagrees |
+| lpflow_inputiso1p_1 | `A&SLEEP` | `A&SLEEP` | 0.3472 | 4.291 | -91.9 | disagrees |
+| lpflow_inputiso1p_1 | `A&!SLEEP` | `A&!SLEEP` | 1.145 | 4.292 | -73.3 | disagrees |
+| lpflow_isobufsrc_2 | `!A&SLEEP` | `!A&SLEEP` | 0.4672 | 5.518 | -91.5 | disagrees |
+| lpflow_isobufsrc_2 | `!A&!SLEEP` | `!A&!SLEEP` | 3.908 | 5.522 | -29.2 | disagrees |
+| lpflow_isobufsrc_2 | `A&SLEEP` | `A&SLEEP` | 4.592 | 4.413 | +4.1 | agrees |
+| lpflow_isobufsrc_2 | `A&!SLEEP` | `A&!SLEEP` | 3.9 | 4.957 | -21.3 | disagrees |
+| lpflow_isobufsrc_4 | `!A&SLEEP` | `!A&SLEEP` | 0.4812 | 11.11 | -95.7 | disagrees |
+| lpflow_isobufsrc_4 | `!A&!SLEEP` | `!A&!SLEEP` | 4.105 | 11.12 | -63.1 | disagrees |
+| lpflow_isobufsrc_4 | `A&SLEEP` | `A&SLEEP` | 11.56 | 3.41 | +238.9 | disagrees |
+| lpflow_isobufsrc_4 | `A&!SLEEP` | `A&!SLEEP` | 12.88 | 4.498 | +186.4 | disagrees |
+| lpflow_isobufsrc_16 | `!A&SLEEP` | `!A&SLEEP` | 72.28 | 44.45 | +62.6 | disagrees |
+| lpflow_isobufsrc_16 | `!A&!SLEEP` | `!A&!SLEEP` | 6.96 | 3.63 | +91.7 | disagrees |
+| lpflow_isobufsrc_16 | `A&SLEEP` | `A&SLEEP` | 14.77 | 54.49 | -72.9 | disagrees |
+| lpflow_isobufsrc_16 | `A&!SLEEP` | `A&!SLEEP` | 27.36 | 17.99 | +52.0 | disagrees |
+| lpflow_isobufsrckapwr_16 | `!A&SLEEP` | `!A&SLEEP` | 10.96 | 55 | -80.1 | disagrees |
+| lpflow_isobufsrckapwr_16 | `!A&!SLEEP` | `!A&!SLEEP` | 14.58 | 55 | -73.5 | disagrees |
+| lpflow_isobufsrckapwr_16 | `A&SLEEP` | `A&SLEEP` | 22.03 | 47.29 | -53.4 | disagrees |
+| lpflow_isobufsrckapwr_16 | `A&!SLEEP` | `A&!SLEEP` | 27.04 | 16.55 | +63.3 | disagrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | `!A` | `!A` | 4.011 | 6.479 | -38.1 | disagrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | `A` | 12.89 | 9.131 | +41.2 | disagrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | `!A` | `!A` | 7.254 | 9.279 | -21.8 | disagrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | `A` | `A` | 13.39 | 9.353 | +43.1 | disagrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | `A` | 14.49 | 9.797 | +48.0 | disagrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | `!A` | `!A` | 7.984 | 14.73 | -45.8 | disagrees |
+| lpflow_lsbuf_lh_isowell_4 | `A` | `A` | 14.49 | 9.796 | +47.9 | disagrees |
+| lpflow_lsbuf_lh_isowell_4 | `!A` | `!A` | 7.981 | 14.73 | -45.8 | disagrees |
+| lpflow_lsbuf_lh_isowell_tap_1 | `A` | `A` | 12.89 | 9.131 | +41.2 | disagrees |
+| lpflow_lsbuf_lh_isowell_tap_1 | `!A` | `!A` | 4.011 | 6.479 | -38.1 | disagrees |
+| lpflow_lsbuf_lh_isowell_tap_2 | `A` | `A` | 13.39 | 9.353 | +43.1 | disagrees |
+| lpflow_lsbuf_lh_isowell_tap_2 | `!A` | `!A` | 7.254 | 9.279 | -21.8 | disagrees |
+| lpflow_lsbuf_lh_isowell_tap_4 | `A` | `A` | 14.49 | 9.797 | +48.0 | disagrees |
+| lpflow_lsbuf_lh_isowell_tap_4 | `!A` | `!A` | 7.984 | 14.73 | -45.8 | disagrees |
 
 ## Disagreements
 
-22 of 24 matched entries disagree.
+78 of 82 matched entries disagree.
 
 - lpflow_isobufsrc_1 `!A&SLEEP` (-80.4 %)
 - lpflow_isobufsrc_1 `!A&!SLEEP` (+42.5 %)
@@ -59,10 +117,74 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 - lpflow_inputisolatch_1 `!D&!SLEEP_B&Q` (-52.7 %)
 - lpflow_clkinvkapwr_4 `A` (-61.2 %)
 - lpflow_clkinvkapwr_4 `!A` (+554.4 %)
+- lpflow_bleeder_1 `SHORT` (+7.6 %)
+- lpflow_bleeder_1 `!SHORT` (-62.7 %)
+- lpflow_clkbufkapwr_1 `A` (-57.6 %)
+- lpflow_clkbufkapwr_1 `!A` (-57.6 %)
+- lpflow_clkbufkapwr_2 `A` (+27.5 %)
+- lpflow_clkbufkapwr_2 `!A` (-15.8 %)
+- lpflow_clkbufkapwr_4 `A` (+43.5 %)
+- lpflow_clkbufkapwr_4 `!A` (-55.6 %)
+- lpflow_clkbufkapwr_8 `A` (+24.6 %)
+- lpflow_clkbufkapwr_8 `!A` (-68.7 %)
+- lpflow_clkbufkapwr_16 `A` (+17.5 %)
+- lpflow_clkbufkapwr_16 `!A` (-76.1 %)
+- lpflow_clkinvkapwr_1 `A` (-45.6 %)
+- lpflow_clkinvkapwr_1 `!A` (+226.6 %)
+- lpflow_clkinvkapwr_2 `A` (-12.2 %)
+- lpflow_clkinvkapwr_2 `!A` (+342.1 %)
+- lpflow_clkinvkapwr_8 `A` (-71.1 %)
+- lpflow_clkinvkapwr_8 `!A` (+647.7 %)
+- lpflow_clkinvkapwr_16 `A` (-80.4 %)
+- lpflow_clkinvkapwr_16 `!A` (+765.3 %)
+- lpflow_inputiso0n_1 `!SLEEP_B&A` (+12.5 %)
+- lpflow_inputiso0n_1 `SLEEP_B&A` (-82.4 %)
+- lpflow_inputiso0n_1 `SLEEP_B&!A` (+13.4 %)
+- lpflow_inputiso1p_1 `!A&SLEEP` (+57.3 %)
+- lpflow_inputiso1p_1 `!A&!SLEEP` (+82.9 %)
+- lpflow_inputiso1p_1 `A&SLEEP` (-91.9 %)
+- lpflow_inputiso1p_1 `A&!SLEEP` (-73.3 %)
+- lpflow_isobufsrc_2 `!A&SLEEP` (-91.5 %)
+- lpflow_isobufsrc_2 `!A&!SLEEP` (-29.2 %)
+- lpflow_isobufsrc_2 `A&!SLEEP` (-21.3 %)
+- lpflow_isobufsrc_4 `!A&SLEEP` (-95.7 %)
+- lpflow_isobufsrc_4 `!A&!SLEEP` (-63.1 %)
+- lpflow_isobufsrc_4 `A&SLEEP` (+238.9 %)
+- lpflow_isobufsrc_4 `A&!SLEEP` (+186.4 %)
+- lpflow_isobufsrc_16 `!A&SLEEP` (+62.6 %)
+- lpflow_isobufsrc_16 `!A&!SLEEP` (+91.7 %)
+- lpflow_isobufsrc_16 `A&SLEEP` (-72.9 %)
+- lpflow_isobufsrc_16 `A&!SLEEP` (+52.0 %)
+- lpflow_isobufsrckapwr_16 `!A&SLEEP` (-80.1 %)
+- lpflow_isobufsrckapwr_16 `!A&!SLEEP` (-73.5 %)
+- lpflow_isobufsrckapwr_16 `A&SLEEP` (-53.4 %)
+- lpflow_isobufsrckapwr_16 `A&!SLEEP` (+63.3 %)
+- lpflow_lsbuf_lh_hl_isowell_tap_1 `!A` (-38.1 %)
+- lpflow_lsbuf_lh_hl_isowell_tap_1 `A` (+41.2 %)
+- lpflow_lsbuf_lh_hl_isowell_tap_2 `!A` (-21.8 %)
+- lpflow_lsbuf_lh_hl_isowell_tap_2 `A` (+43.1 %)
+- lpflow_lsbuf_lh_hl_isowell_tap_4 `A` (+48.0 %)
+- lpflow_lsbuf_lh_hl_isowell_tap_4 `!A` (-45.8 %)
+- lpflow_lsbuf_lh_isowell_4 `A` (+47.9 %)
+- lpflow_lsbuf_lh_isowell_4 `!A` (-45.8 %)
+- lpflow_lsbuf_lh_isowell_tap_1 `A` (+41.2 %)
+- lpflow_lsbuf_lh_isowell_tap_1 `!A` (-38.1 %)
+- lpflow_lsbuf_lh_isowell_tap_2 `A` (+43.1 %)
+- lpflow_lsbuf_lh_isowell_tap_2 `!A` (-21.8 %)
+- lpflow_lsbuf_lh_isowell_tap_4 `A` (+48.0 %)
+- lpflow_lsbuf_lh_isowell_tap_4 `!A` (-45.8 %)
+
+Cells left out of galeak's library at tt_025C_1v80, outside the median and the histogram:
+
+- lpflow_decapkapwr_3 (state (no input): source currents sum to 3.47e-17 A, more than 1.0 % of the largest, 3.47e-17 A)
+- lpflow_decapkapwr_4 (state (no input): source currents sum to 3.38e-17 A, more than 1.0 % of the largest, 3.47e-17 A)
+- lpflow_decapkapwr_6 (state (no input): source currents sum to 3.47e-17 A, more than 1.0 % of the largest, 3.47e-17 A)
+- lpflow_decapkapwr_8 (state (no input): source currents sum to 3.47e-17 A, more than 1.0 % of the largest, 3.47e-17 A)
+- lpflow_decapkapwr_12 (state (no input): source currents sum to 3.47e-17 A, more than 1.0 % of the largest, 3.47e-17 A)
 
 ## Median
 
-The median absolute error at tt_025C_1v80 is 54.7 %, over the 24 matched entries with a finite error.
+The median absolute error at tt_025C_1v80 is 53.4 %, over the 82 matched entries with a finite error.
 
 ## Histogram
 
@@ -70,9 +192,9 @@ Signed errors in decades of their size, one `#` per entry.
 
 | error | entries | |
 |---|---|---|
-| -100 % to -10 % | 13 | ############# |
+| -100 % to -10 % | 43 | ########################################### |
 | -10 % to -1 % | 1 | # |
 | -1 % to +1 % | 0 |  |
-| +1 % to +10 % | 1 | # |
-| +10 % to +100 % | 6 | ###### |
-| +100 % to +1000 % | 3 | ### |
+| +1 % to +10 % | 4 | #### |
+| +10 % to +100 % | 25 | ######################### |
+| +100 % to +1000 % | 9 | ######### |
