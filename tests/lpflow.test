@@ -111,6 +111,17 @@ test lpflow-3.4 {a job whose netlist is missing fails, and an old outcome does n
     list $failed [lindex [dict get $details -errorcode] 2] [file exists [file join $job outcome.txt]]
 } -result {1 FAILED 0}
 
+test lpflow-3.5 {a job folder without its switch-level states fails when read back} -body {
+    set job [file join $folder saved_half]
+    write_text [file join $job cell.tcl] "cell inverter\n"
+    galeak::characterise saved $job
+} -returnCodes error -errorCode {GALEAK JOB SAVED *} -match glob -result {*switch.tcl is missing (its job failed or did not run)}
+
+test lpflow-3.6 {the decap's saved description and one state read back as the job wrote them} -body {
+    lassign [galeak::characterise saved [file join $folder decap sky130_fd_sc_hd__lpflow_decapkapwr_3]] description switched
+    list [dict get $description cell] [llength $switched] [dict get [lindex $switched 0] when]
+} -result {sky130_fd_sc_hd__lpflow_decapkapwr_3 1 {}}
+
 # kinds and designed paths, at switch level only
 proc kind_of {cell} {
     set description [describe_kit_cell $cell]

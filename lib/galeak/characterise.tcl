@@ -1,5 +1,5 @@
 namespace eval ::galeak::characterise {
-    namespace export job outcome describe switch_states groups expected pins summed branch_rows terminal_rows tabulate
+    namespace export job outcome saved describe switch_states groups expected pins summed branch_rows terminal_rows tabulate
     namespace ensemble create
     # a state that breaks one of these rules is not measured, and its cell
     # is left out of the corner's library
@@ -419,6 +419,23 @@ proc ::galeak::characterise::job {root kit cornerName cell {options {}}} {
     }
     WriteFile $outcome "measured\n"
     return $table
+}
+
+# The description and switch-level states that a job wrote, as a list of
+# the two. A refused job has them too.
+proc ::galeak::characterise::saved {folder} {
+    set result {}
+    foreach name {cell.tcl switch.tcl} {
+        set path [file join $folder $name]
+        if {![file readable $path]} {
+            throw [list GALEAK JOB SAVED $folder] "$path is missing (its job failed or did not run)"
+        }
+        set channel [open $path r]
+        lappend result [string trim [read $channel]]
+        close $channel
+    }
+    lassign $result description switched
+    return [list $description [split $switched "\n"]]
 }
 
 # A finished job's outcome: {measured {}} or {refused MESSAGE}. A job that

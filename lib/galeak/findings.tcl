@@ -101,12 +101,9 @@ proc ::galeak::findings::stack_order {root kit cornerName cell options} {
     set corner [::galeak::kit corner [file join $root corners] $cornerName]
     set vdd [dict get $corner vdd]
     set drawnShares [::galeak::mechanisms power_shares $folder $cell $vdd]
-    # the job's own description, made from the netlist that it ran
-    set channel [open [file join $folder cell.tcl] r]
-    set description [string trim [read $channel]]
-    close $channel
+    # the job's own description and states, made from the netlist it ran
+    lassign [::galeak::characterise saved $folder] description switched
     set states [::galeak::states enumerate $description]
-    set switched [::galeak::characterise switch_states $description $states]
     set chains [::galeak::stack chains $description [::galeak::stack groups [dict get $description devices]]]
     set results {}
     set number 0
@@ -166,41 +163,16 @@ proc ::galeak::findings::stack_order {root kit cornerName cell options} {
 
 # The states in which channels that are on at switch level join a power
 # pin to a ground pin, by design, as {when pairs}. switched holds each
-# state's on devices. A channel whose gate is unknown at switch level is
-# not counted, so a level shifter's cross-coupled pair joins nothing.
+# state's nodes and on devices. Only the on devices are offered, so a
+# channel whose gate is unknown joins nothing and a level shifter's
+# cross-coupled pair makes no designed path.
 proc ::galeak::findings::designed {description switched} {
-    set power {}
-    set ground {}
-    foreach pg [dict get $description pg_pins] {
-        switch -- [dict get $pg pg_type] {
-            primary_power - backup_power - internal_power { lappend power [dict get $pg name] }
-            primary_ground - backup_ground { lappend ground [dict get $pg name] }
-        }
-    }
     set result {}
     foreach state $switched {
-        set parent {}
-        foreach device [dict get $description devices] {
-            foreach terminal {drain source} {
-                dict set parent [dict get $device $terminal] [dict get $device $terminal]
-            }
-        }
-        foreach name [concat $power $ground] {
-            dict set parent $name $name
-        }
-        foreach device [dict get $description devices] {
-            if {[dict get $device name] in [dict get $state on]} {
-                ::galeak::switch::Join parent [dict get $device drain] [dict get $device source]
-            }
-        }
-        set pairs {}
-        foreach high $power {
-            foreach low $ground {
-                if {[::galeak::switch::Find parent $high] eq [::galeak::switch::Find parent $low]} {
-                    lappend pairs [list $high $low]
-                }
-            }
-        }
+        set on [lmap device [dict get $description devices] {
+            expr {[dict get $device name] in [dict get $state on] ? $device : [continue]}
+        }]
+        set pairs [::galeak::stack shorted $description $on [dict get $state nodes]]
         if {[llength $pairs]} {
             lappend result [list [dict get $state when] $pairs]
         }
