@@ -3,9 +3,24 @@ SHELL := /bin/bash
 .DELETE_ON_ERROR:
 
 export PDK_ROOT ?= /opt/pdk
+BUILD ?= build
+
+# FAMILY picks the kit, its cells, its report folder and the name of its
+# sign-off configuration, whose pending rows list the cells left out
+FAMILY ?= hd
+ifeq ($(FAMILY),hdll)
+KIT ?= sky130_fd_sc_hdll
+CELLS ?= cells/hdll.txt
+REPORTS ?= reports/hdll
+SIGNOFF ?= galeak_hdll
+else ifeq ($(FAMILY),hd)
 KIT ?= sky130_fd_sc_hd
 CELLS ?= cells/lpflow.txt
-BUILD ?= build
+REPORTS ?= reports
+SIGNOFF ?= galeak
+else
+$(error unknown FAMILY "$(FAMILY)" (hd or hdll))
+endif
 
 # CORNER on the command line narrows every corner goal to that one corner
 CORNERS := tt_025C_1v80 ff_100C_1v95 ss_n40C_1v44
@@ -15,11 +30,11 @@ endif
 CORNER ?= tt_025C_1v80
 
 cells := $(shell cat $(CELLS))
-corner_goals := lib jobs replay reports report
+corner_goals := lib jobs replay reports report unstressed
 
-.PHONY: all $(corner_goals) corners peer test benchmark clean
+.PHONY: all $(corner_goals) corners hdll pairing peer test benchmark clean
 
-all: lib
+all: lib hdll
 
 ifeq ($(words $(CORNERS)),1)
 
@@ -32,9 +47,13 @@ endif
 galeak_sources := bin/galeak $(wildcard lib/galeak/*.tcl) decks/leakage.sp corners/$(CORNER).tcl cells/repairs.txt
 outcomes := $(addprefix $(BUILD)/$(CORNER)/,$(addsuffix /outcome.txt,$(cells)))
 library := $(BUILD)/lib/$(CORNER)/$(KIT)__$(CORNER)_galeak.lib
-report_folder := $(BUILD)/reports/$(CORNER)
+report_folder := $(BUILD)/$(REPORTS)/$(CORNER)
 reports := $(report_folder)/findings.md $(report_folder)/shipped.md $(report_folder)/replay.md \
-	$(report_folder)/consumers.md $(report_folder)/mechanisms.md
+	$(report_folder)/mechanisms.md
+# the consumer design instantiates hd cells
+ifeq ($(FAMILY),hd)
+reports += $(report_folder)/consumers.md
+endif
 
 lib: $(library)
 
@@ -48,7 +67,15 @@ $(BUILD)/$(CORNER)/%/outcome.txt: $(galeak_sources)
 	bin/galeak characterise $(CORNER) $* -kit $(KIT) -build $(BUILD)
 
 $(library): $(outcomes) $(CELLS) signoff/pending
-	bin/galeak liberty $(CORNER) -cells $(CELLS) -kit $(KIT) -build $(BUILD) -output $@
+	bin/galeak liberty $(CORNER) -cells $(CELLS) -kit $(KIT) -build $(BUILD) -output $@ -name $(SIGNOFF)
+
+# the hdll cells again with sa, sb and sd dropped, for the pairing report
+unstressed_outcomes := $(addprefix $(BUILD)/unstressed/$(CORNER)/,$(addsuffix /outcome.txt,$(cells)))
+
+unstressed: $(unstressed_outcomes)
+
+$(BUILD)/unstressed/$(CORNER)/%/outcome.txt: $(galeak_sources)
+	bin/galeak characterise $(CORNER) $* -kit $(KIT) -build $(BUILD)/unstressed -stress off
 
 # the stack-order runs of findings go to build/CORNER/CELL/reorder
 $(report_folder)/findings.md: $(library) $(galeak_sources)
@@ -74,8 +101,8 @@ reports: $(reports)
 
 # renews the committed copies that signoff compares with the fresh ones
 report: $(reports)
-	mkdir -p reports/$(CORNER)
-	cp $(reports) reports/$(CORNER)/
+	mkdir -p $(REPORTS)/$(CORNER)
+	cp $(reports) $(REPORTS)/$(CORNER)/
 
 else
 
@@ -85,7 +112,7 @@ else
 # makes build the same job at once.
 define each_corner
 $(1): $(addprefix $(1)@,$(CORNERS))
-$(1)@%: $(if $(filter-out lib jobs,$(1)),lib@%)
+$(1)@%: $(if $(filter-out lib jobs unstressed,$(1)),lib@%)
 	+$$(MAKE) --no-print-directory CORNER=$$* $(1)
 endef
 $(foreach goal,$(corner_goals),$(eval $(call each_corner,$(goal))))
@@ -95,23 +122,41 @@ $(BUILD)/reports/corners.md: lib
 
 corners: $(BUILD)/reports/corners.md
 
+ifeq ($(FAMILY),hd)
 reports: corners
 
 report: corners
 	cp $(BUILD)/reports/corners.md reports/
+endif
 
 endif
+
+# The hdll family in a make of its own, and the pairing of each hdll cell
+# with its hd twin, which reads the jobs of both families and the hdll
+# jobs without stress parameters.
+hdll:
+	+$(MAKE) --no-print-directory FAMILY=hdll lib
+
+hdll_pairs := $(BUILD)/reports/hd_hdll.md
+
+$(hdll_pairs): lib hdll
+	+$(MAKE) --no-print-directory FAMILY=hdll unstressed
+	bin/galeak pairing -cells cells/hdll.txt -build $(BUILD) -unstressed $(BUILD)/unstressed -output $@
+
+pairing: $(hdll_pairs)
 
 # CharLib, the peer, takes minutes per cell and is not part of test. It
 # runs on the first six cells, whose report is committed.
 peer:
 	bin/peer $(CORNER) cells/first.txt
 
-test: lib reports
+test: lib reports hdll pairing
+	+$(MAKE) --no-print-directory FAMILY=hdll reports
 	tclsh tests/all.tcl
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	signoff run signoff/galeak.toml
+	signoff run signoff/galeak_hdll.toml
 
 benchmark:
 	tests/benchmark.sh $(CELLS) $(CORNERS)

@@ -25,8 +25,9 @@ First review
      - With abstol 1e-18, gmin and source stepping fail and ngspice falls
        back to a transient op, exits 0 and prints currents that are no DC
        solution.
-     - abstol 1e-16, gmin 1e-18, reltol 1e-6. Any "stepping failed",
-       "Transient op" or "Timestep too small" line fails the job.
+     - abstol 1e-16, gmin 1e-18, reltol 1e-6. A "Transient op" or
+       "Timestep too small" line fails the job, and so does a "stepping
+       failed" line that no completed DC method follows (finding 22).
      - ``tests/cases/transient_op.log`` is such a log, made by running
        lpflow_isobufsrc_8 at tt with abstol 1e-18 (its ``!A&SLEEP`` state
        reads -25.7 nA from VPWR). ``log-1.2`` to ``log-1.4`` fail it and its
@@ -151,7 +152,11 @@ First review
      - low
      - hdll ships CDL that ngspice rejects.
      - Convert the CDL to the netlist that signoff simulates.
-     - Not built (``plan:hdll:comparison``).
+     - Each of the nine converted netlists is, but for its comment lines,
+       the text of the schematic netlist that ``signoff run
+       signoff/galeak_hdll.toml`` wrote for the cell, compared once by
+       ``diff``, and signoff's three leakage states of each hdll cell pass
+       at the three corners. ``hdll-1.1`` to ``1.13`` hold the conversion.
    * - 16
      - low
      - The plan's ``when`` example broke its own pin-order rule.
@@ -217,7 +222,11 @@ Review of the corners and hdll plan
        moves hdll entries up to five times at ff.
      - The replay converts the CDL with its own code, checked against a
        deck written by hand.
-     - Not built (``plan:hdll:replay_conversion``).
+     - ``conversion-1.1`` to ``1.4`` hold the job, and ``conversion-2.1``
+       to ``2.5`` the replay, to ``tests/cases/hdll_isobufsrc_16.sp`` at
+       ff_100C_1v95 within 0.1 % per state. ``conversion-3.9`` finds no
+       call of galeak's netlist code in the replay. The fault
+       ``dropped_stress`` fails the replay of isobufsrc_16 ``A&SLEEP``.
    * - 18
      - high
      - A replay floor taken from the jobs' residuals widens where the
@@ -230,7 +239,9 @@ Review of the corners and hdll plan
      - medium
      - The hdll kit Liberty ships no leakage at ss_n40C_1v44.
      - The comparison states it per cell and lists the 0.0.
-     - Not built (``plan:hdll:cold_no_leakage``).
+     - ``reports/hdll/ss_n40C_1v44/shipped.md`` names the nine cells and
+       their 0.0, and ``compare-4.1`` to ``4.8`` and ``5.1`` to ``5.3``
+       hold the rule.
    * - 20
      - medium
      - isobufsrc_8 draws half its fingers reversed, so merging on ordered
@@ -246,14 +257,19 @@ Review of the corners and hdll plan
      - The hd netlist has no ``sa``, ``sb`` or ``sd`` while the hdll
        conversion keeps them.
      - The pairing report gives hdll with and without them.
-     - Not built (``plan:hdll:pairing_stress``).
+     - ``reports/hd_hdll.md`` has both columns at each corner and says
+       which netlist convention each uses. ``pairing-5.1`` recomputes the
+       isobufsrc_16 ``A&SLEEP`` ratio at ff, 0.128, from the state
+       tables.
    * - 22
      - low
      - A stepping failure followed by a completed DC method is a DC
        solution, yet the failure rule rejects it.
      - Reject only a stepping failure that no completed DC method follows.
-     - Not built (``plan:log:stepping_completed``). Every job of the six
-       cells still fails on any stepping failure.
+     - ``tests/cases/stepping_completed.log`` is such a run and passes
+       (``log-1.5``), and ``log-1.6`` to ``1.14`` hold the rule on cut
+       and moved copies of it. The replay's own rule is held by ``replay-4.9`` to
+       ``4.12``.
 
 Review of the lpflow family plan
 --------------------------------

@@ -227,6 +227,46 @@ stay the same. A cell that a corner leaves out is marked there and is
 judged over the corners that write it. 14 of the 58 worst and best states
 change between the corners.
 
+The hdll cells
+--------------
+
+The same four reports are built for the nine hdll cells and copied to
+``reports/hdll/CORNER/`` by ``make FAMILY=hdll report``. The figures below
+come from that run at the three corners.
+
+============== ======================== ============== ======================
+corner         shipped entries that     median         stack-order rule:
+               disagree                 absolute error confirmed, tie,
+                                                       contradicted
+============== ======================== ============== ======================
+tt_025C_1v80   36 of 36                 74.6 %         14, 4, 0
+ff_100C_1v95   36 of 36                 2451.6 %       17, 1, 0
+ss_n40C_1v44   no shipped entry         none           4, 0, 14
+============== ======================== ============== ======================
+
+At ff_100C_1v95 every shipped entry lies above galeak's, by 996 % to
+4489 %. At tt_025C_1v80 the kit ships 1244 pW for isobufsrc_1 ``!A&SLEEP``
+against galeak's 0.665 pW, and isobufsrc_2 and _4 ``!A&SLEEP`` lie as far
+apart, while the replay gives galeak's values within its bound.
+
+The kit's hdll Liberty at ss_n40C_1v44 gives each of the nine cells
+``cell_leakage_power : 0.0`` and no ``leakage_power`` group (design review
+finding 19). The comparison then lists each cell as "the kit ships no
+leakage" with its 0.0 against galeak's ``cell_leakage_power`` and counts
+it as a disagreement. It gives no median and draws no histogram, and says
+so. Where some cells ship entries and others do not, the median and the
+histogram cover the shipped entries alone. A kit cell with neither a
+``cell_leakage_power`` nor a group fails the comparison.
+
+The pairing report ``reports/hd_hdll.md`` (``make pairing``) finds that
+hdll leaks less than hd in every state of every pair at tt_025C_1v80 and
+ff_100C_1v95, and at ss_n40C_1v44 in all states but three ties. The
+column without ``sa``, ``sb`` and ``sd`` makes the same choice in every
+state, though it moves the ratios at ff: isobufsrc_16 ``A&SLEEP`` is 0.128
+of hd with them and 0.0248 without. For an always-on isolation cell at
+the cold corner each pair's line names hdll, by the worst state and by the
+mean over states, at an area 1 to 1.17 times that of hd.
+
 Peer
 ----
 

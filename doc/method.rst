@@ -346,9 +346,10 @@ breaks one of the measurement rules below is not measured instead. The job
 writes ``outcome.txt`` as ``refused`` with the rule and its figures, the
 command exits 0, and the cell is left out of its corner's library:
 
-- the log has a line with "stepping failed", "Transient op" or "Timestep too
-  small" (ngspice then prints currents that are no DC solution and still
-  exits 0);
+- the log has a line with "Transient op" or "Timestep too small", or a
+  line with "stepping failed" that no completed DC method follows within
+  the same operating point (ngspice then prints currents that are no DC
+  solution and still exits 0);
 - an output is more than 10 % of VDD away from its expected rail;
 - the source currents of a state sum to more than 1e-14 A, or to more than
   1 % of the state's largest source current;
@@ -356,6 +357,18 @@ command exits 0, and the cell is left out of its corner's library:
   larger or 1e-15 A, or its branch current differs from its cut sum by
   more than 5 % of the larger or 1e-14 A, each whichever is larger. Every
   state that misses is listed with both currents.
+
+A completed DC method is one of ngspice's lines "Dynamic gmin stepping
+completed", "True gmin stepping completed", "spice3 gmin stepping
+completed" and "Source stepping completed". An operating point ends where
+its results are printed or where the next one begins ("Doing analysis at
+TEMP"), so a completion in a later state excuses no failure in an earlier
+one. A failure that such a line follows is a DC solution (design review
+finding 22). ``tests/cases/stepping_completed.log``, from the hdll
+isobufsrc_16 job at tt_025C_1v80 with gmin, abstol and reltol each ten
+times tighter, logs "Dynamic gmin stepping failed" and then "True gmin
+stepping completed" in its first state, and is accepted (``log-1.5``).
+``log-1.6`` to ``1.14`` hold the rule on cut and moved copies of it.
 
 The relative term keeps the sum check meaningful where the currents
 themselves are near 1e-14 A, as at the cold corner. A job that passes
@@ -590,8 +603,8 @@ corner                    process VDD    temperature
 ``ss_n40C_1v44``          ss      1.44 V -40 C
 ========================= ======= ====== ===========
 
-``make`` builds the libraries of the three corners, 102 jobs, and ``make
-CORNER=X`` narrows every goal to one corner. Without ``CORNER`` each goal
+``make`` builds the libraries of the three corners, 102 lpflow jobs and 27
+hdll jobs, and ``make CORNER=X`` narrows every goal to one corner. Without ``CORNER`` each goal
 runs once per corner in a make of its own, and under ``make -j`` those
 makes share the job slots. A job that runs first removes its corner's
 library, so a failed job leaves no library at its corner and leaves the
@@ -627,6 +640,78 @@ tt over ss, the order of the cells by it at each corner, and each cell's
 worst and best states at each corner with whether one state stays among
 them at all three. Test ``corners-1.1`` recomputes both ratios of
 lpflow_isobufsrc_1 from the means of the state tables.
+
+The hdll cells
+--------------
+
+sky130_fd_sc_hdll ships its isolation cells as CDL, gzip Liberty and a
+merged LEF, in a tree of its own beside sky130A. galeak characterises the
+nine of them (``cells/hdll.txt``) with the same deck, device models,
+corners, failure rules and writer as the lpflow cells. ``make FAMILY=hdll``
+takes every corner goal to them, ``make`` builds both families, and the
+libraries are written beside the lpflow ones in ``build/lib/CORNER/``.
+
+=============== =========================================== ============================================
+part            sky130_fd_sc_hd                             sky130_fd_sc_hdll
+=============== =========================================== ============================================
+netlist         extracted SPICE, ``X`` cards of the         schematic CDL, ``M`` cards of ``nfet_01v8``
+                ``sky130_fd_pr__`` models                   and ``pfet_01v8_hvt``
+device size     one card per finger                         ``m`` fingers on one card
+PMOS length     0.15 um                                     0.18 um
+stress          no ``sa``, ``sb`` or ``sd``                 ``sa``, ``sb`` and ``sd`` on every device
+Liberty         plain text                                  gzip, inflated whole
+leakage at ss   shipped per state                           ``cell_leakage_power : 0.0`` and no group
+=============== =========================================== ============================================
+
+``galeak::kit convert`` turns each ``M`` card into an ``X`` instance of
+the ``sky130_fd_pr__`` model of its name, named as the card with an ``X``
+in front, keeping ``m``, ``w``, ``l``, ``mult``, ``sa``, ``sb`` and ``sd``
+in the units the CDL gives and dropping ``topography``, ``area`` and
+``perim``, with ``+`` continuation lines joined. Any other parameter, a card
+that is no MOSFET, a card without ``w`` or ``l`` and a value that is no
+number fail the job. The job writes the converted subcircuit to
+``build/CORNER/CELL/netlist.sp`` once the cell is described, and runs
+from it. For each of the nine cells the result is, but for its comment lines, the
+text of the schematic netlist that ``signoff run
+signoff/galeak_hdll.toml`` wrote for the cell under
+``build/signoff/galeak_hdll/netlists/``, compared once by ``diff``. ``hdll-1.1`` holds the
+device count and the summed W times m per model of all nine cells to the
+CDL's, and ``hdll-1.4`` to ``1.13`` fail each kind of garbled card.
+
+The stress parameters matter. Without them hdll isobufsrc_16 ``A&SLEEP``
+at ff_100C_1v95 falls from 1216 pW to 236 pW (``make pairing``), so the
+conversion is checked against a deck of that cell written by hand from the
+CDL, ``tests/cases/hdll_isobufsrc_16.sp``. The job agrees with it within
+0.1 % on every supply in every state (``conversion-1.1`` to ``1.4``). The
+replay converts the CDL with its own code into
+``build/replay/CORNER/CELL/netlist.sp`` (design review finding 17), which
+meets the same deck within 0.1 % (``conversion-2.1`` to ``2.5``). The
+planted fault ``dropped_stress`` drops the three parameters from the
+job's conversion alone, and the replay misses isobufsrc_16 ``A&SLEEP``.
+
+A ``.gz`` Liberty is read with Tcl's ``zlib gunzip`` on the whole file.
+``zlib push gunzip`` returns a file cut to half its length with every
+hdll cell in it and no error, while ``zlib gunzip`` fails on it
+(``hdll-2.1`` to ``2.4``). A job then writes nothing, and ``galeak
+liberty`` writes no library. A CDL without the cell's subcircuit and a
+cell that the kit lacks fail the same way (``hdll-3.1`` and ``3.2``).
+
+The numerics tests of the lpflow cells run on the nine hdll cells at the
+three corners in ``numerics.test``: gmin, abstol and reltol each ten times
+tighter, the fallback lines, and the models through ``.lib`` for
+isobufsrc_16. The hdll reports go to ``reports/hdll/CORNER/`` (findings,
+shipped comparison, replay and mechanisms). The consumer report is not
+made for hdll, since its design instantiates hd cells.
+
+``make pairing`` characterises the hdll cells once more with ``-stress
+off`` into ``build/unstressed/`` and writes ``reports/hd_hdll.md`` with
+``galeak pairing``. It sets each hdll cell beside the hd lpflow cell of the
+same suffix, per state and corner, with the hd value, the hdll value with
+and without ``sa``, ``sb`` and ``sd``, both ratios to hd, the area ratio
+from the two LEFs and the library that leaks less, and it gives per pair
+the choice for an always-on isolation cell at the cold corner (design
+review finding 21). States pair by the values they give their inputs, and
+a pair whose states or inputs differ fails.
 
 Benchmark
 ---------

@@ -48,14 +48,20 @@ proc describe_kit_cell {cell {corner tt_025C_1v80}} {
 set first_cells [galeak::kit cells [file join $project_root cells first.txt]]
 
 # Run one job into a scratch folder and return its table as a list of row
-# dicts. The option corner names its corner, tt_025C_1v80 by default.
+# dicts. The option corner names its corner, tt_025C_1v80 by default, and
+# kit its kit, sky130_fd_sc_hd by default.
 proc run_job {folder cell {options {}}} {
     set corner tt_025C_1v80
     if {[dict exists $options corner]} {
         set corner [dict get $options corner]
         set options [dict remove $options corner]
     }
-    set table [galeak::characterise job $::project_root sky130_fd_sc_hd $corner $cell \
+    set kit sky130_fd_sc_hd
+    if {[dict exists $options kit]} {
+        set kit [dict get $options kit]
+        set options [dict remove $options kit]
+    }
+    set table [galeak::characterise job $::project_root $kit $corner $cell \
         [dict merge [dict create build $folder folder [file join $folder $cell]] $options]]
     return [galeak::writer read_table $table $cell]
 }

@@ -151,4 +151,149 @@ test compare-2.5 {a cell left out of galeak's library is named outside the media
         [regexp -line {^\| lpflow_decapkapwr_3 } $text]
 } -result {{0.1 0.0} 1 1 0}
 
+set kit_none [galeak::liberty read [file join $cases_folder shipped_none.lib]]
+set measured_none [galeak::liberty read [file join $cases_folder measured_none.lib]]
+
+proc item_of {name} {
+    galeak::compare cell $::kit_none $name $::measured_none
+}
+
+test compare-4.1 {a kit cell with 0.0 and no leakage_power group is compared by its cell value} -body {
+    set item [item_of quiet]
+    list [dict get $item none] [dict get $item measured] [dict get $item error] [dict get $item status] [dict exists $item rows]
+} -result {0.0 1.25e-13 -1.0 disagrees 0}
+
+test compare-4.2 {a kit cell with 0.0 and leakage_power groups is compared entry by entry} -body {
+    summary [dict get [item_of grouped_zero] rows]
+} -result {{A A disagrees} {!A !A agrees}}
+
+test compare-4.3 {a kit cell with neither cell_leakage_power nor a leakage_power group fails} -body {
+    item_of silent
+} -returnCodes error -result {silent in the kit's Liberty has neither cell_leakage_power nor a leakage_power group}
+
+test compare-4.4 {a cell value without groups 4.5 % over agrees, 5.5 % over disagrees} -body {
+    # 0.00209 nW is 2.09 pW against 2.0 pW; 0.00211 nW is 2.11 pW
+    lmap name {below_limit past_limit} {
+        set item [item_of $name]
+        list [format %.3f [dict get $item error]] [dict get $item status]
+    }
+} -result {{0.045 agrees} {0.055 disagrees}}
+
+test compare-4.5 {a garbled cell_leakage_power fails} -body {
+    item_of garbled
+} -returnCodes error -result {garbled: cell_leakage_power "zero" is not a finite number}
+
+test compare-4.6 {a cell without groups that galeak's library lacks is listed, not dropped} -body {
+    set library [galeak::liberty parse {library ("empty") { leakage_power_unit : "1pW"; }}]
+    set item [galeak::compare cell $kit_none quiet $library]
+    set text [galeak::compare report ss_n40C_1v44 kit.lib [list $item] "make report"]
+    list [dict get $item status] [regexp -line {^\| quiet \| 0\.0, the kit ships no leakage \|  \|  \| not in galeak's library \|$} $text] \
+        [regexp -line {^- quiet `cell_leakage_power` \(not in galeak's library\)$} $text]
+} -result {unmeasured 1 1}
+
+test compare-4.7 {cells with and without groups: the median and histogram cover the shipped entries only} -body {
+    set cells [list [item_of grouped] [item_of quiet]]
+    set text [galeak::compare report tt_025C_1v80 kit.lib $cells "make report"]
+    # grouped: A 1 pW against 1 pW is 0 %, !A 3 pW against 2 pW is +50 %
+    list [lmap error [galeak::compare errors $cells] {format %.6f $error}] \
+        [regexp -line {^The median absolute error at tt_025C_1v80 is 25\.0 %, over the 2 matched entries with a finite error\.$} $text] \
+        [regexp -line {^\| -1 % to \+1 % \| 1 \| # \|$} $text] [regexp -line {^\| \+10 % to \+100 % \| 1 \| # \|$} $text] \
+        [regexp -line {^\| quiet \| 0\.0, the kit ships no leakage \| 0\.125 \| -100\.0 \| disagrees \|$} $text] \
+        [regexp -line {^\| quiet \| `} $text] \
+        [regexp -line {^1 of 2 matched entries disagree\.$} $text] \
+        [regexp -line {^- quiet `cell_leakage_power`, shipped 0\.0 \(the kit ships no leakage\) against galeak's 0\.125 pW$} $text]
+} -result {{0.000000 0.500000} 1 1 1 1 0 1 1}
+
+test compare-4.8 {only cells without groups: no entry table, no median, no histogram, no plot} -body {
+    set text [galeak::compare report ss_n40C_1v44 kit.lib [list [item_of quiet]] "make report" reports/shipped.png]
+    list [galeak::compare errors [list [item_of quiet]]] \
+        [regexp -line {^\| cell \| shipped when } $text] [regexp {## Histogram} $text] [regexp {matched entries disagree} $text] \
+        [regexp -line {^The kit's Liberty has no `leakage_power` entry for any cell compared here\.$} $text] \
+        [regexp -line {^No compared cell has a shipped `leakage_power` entry, so ss_n40C_1v44 has no median and no histogram\.$} $text] \
+        [regexp -line {^The histogram `shipped\.png` is not drawn, as it would count no entry} $text]
+} -result {{} 0 0 0 1 1 1}
+
+# a kit tree holding only an hdll Liberty made of the cases
+proc hdll_kit {folder corner names} {
+    set text [read_text [file join $::cases_folder shipped_none.lib]]
+    foreach name $names {
+        set text [string map [list "(\"$name\")" "(\"sky130_fd_sc_hdll__$name\")"] $text]
+    }
+    set path [file join $folder sky130_fd_sc_hdll nldm sky130_fd_sc_hdll__$corner.lib.gz]
+    file mkdir [file dirname $path]
+    set channel [open $path wb]
+    puts -nonewline $channel [zlib gzip [encoding convertto utf-8 $text]]
+    close $channel
+}
+
+# jobs that say they measured, for the cells of measured_none.lib
+proc measured_jobs {build corner names} {
+    set text [read_text [file join $::cases_folder measured_none.lib]]
+    foreach name $names {
+        write_text [file join $build $corner sky130_fd_sc_hdll__$name outcome.txt] "measured\n"
+        write_text [file join $build $corner sky130_fd_sc_hdll__$name states.csv] "state,P_total\nA,1e-12\n"
+        set text [string map [list "(\"$name\")" "(\"sky130_fd_sc_hdll__$name\")"] $text]
+    }
+    write_text [file join $build measured.lib] $text
+}
+
+test compare-5.1 {the command plots the shipped entries of a mixed kit and lists the cell without them apart} -body {
+    set kit [file join $folder mixed_kit]
+    set build [file join $folder mixed_build]
+    hdll_kit $kit tt_025C_1v80 {grouped quiet}
+    measured_jobs $build tt_025C_1v80 {grouped quiet}
+    set cells [file join $folder mixed_cells.txt]
+    write_text $cells "sky130_fd_sc_hdll__grouped\nsky130_fd_sc_hdll__quiet\n"
+    set output [file join $folder mixed.md]
+    set plot [file join $folder mixed.png]
+    list {*}[run_galeak $kit compare tt_025C_1v80 -kit sky130_fd_sc_hdll -cells $cells -build $build \
+        -library [file join $build measured.lib] -output $output -plot $plot] \
+        [file exists $plot] [regexp -line {^\| quiet \| 0\.0, the kit ships no leakage \| 0\.125 \| -100\.0 \| disagrees \|$} [read_text $output]] \
+        [regexp -line {over the 2 matched entries} [read_text $output]]
+} -match glob -result {0 */mixed.md 1 1 1}
+
+test compare-5.2 {a kit cell with neither value fails the command and leaves no report} -body {
+    set kit [file join $folder silent_kit]
+    set build [file join $folder silent_build]
+    hdll_kit $kit tt_025C_1v80 {silent}
+    measured_jobs $build tt_025C_1v80 {silent}
+    set cells [file join $folder silent_cells.txt]
+    write_text $cells "sky130_fd_sc_hdll__silent\n"
+    set output [file join $folder silent.md]
+    list {*}[run_galeak $kit compare tt_025C_1v80 -kit sky130_fd_sc_hdll -cells $cells -build $build \
+        -library [file join $build measured.lib] -output $output] [file exists $output]
+} -result {1 {galeak: sky130_fd_sc_hdll__silent in the kit's Liberty has neither cell_leakage_power nor a leakage_power group} 0}
+
+# The kit's hdll Liberty at ss_n40C_1v44 gives each of the nine isolation
+# cells cell_leakage_power 0.0 and no leakage_power group.
+test compare-5.3 {the ss hdll report names the nine cells the kit ships no leakage for, and draws no plot} -body {
+    set build [file join $folder hdll_build]
+    set names {inputiso0n_1 inputiso0p_1 inputiso1n_1 inputiso1p_1 isobufsrc_1 isobufsrc_2 isobufsrc_4 isobufsrc_8 isobufsrc_16}
+    set cells [file join $folder hdll_cells.txt]
+    write_text $cells [join [lmap name $names {string cat sky130_fd_sc_hdll__ $name}] \n]\n
+    foreach name $names {
+        galeak::characterise job $project_root sky130_fd_sc_hdll ss_n40C_1v44 sky130_fd_sc_hdll__$name [dict create build $build]
+    }
+    set pending [file join $folder empty_pending]
+    write_text $pending ""
+    set library [file join $folder hdll_ss.lib]
+    set written [run_galeak $env(PDK_ROOT) liberty ss_n40C_1v44 -kit sky130_fd_sc_hdll -cells $cells -build $build \
+        -output $library -pending $pending]
+    set output [file join $folder hdll_ss.md]
+    set plot [file join $folder hdll_ss.png]
+    write_text $plot "a plot left by an earlier run"
+    set result [run_galeak $env(PDK_ROOT) compare ss_n40C_1v44 -kit sky130_fd_sc_hdll -cells $cells -build $build \
+        -library $library -output $output -plot $plot]
+    set text [read_text $output]
+    set rows [lmap name $names {
+        regexp -line "^\\| $name \\| 0\\.0, the kit ships no leakage \\| \[0-9.e+-\]+ \\| -100\\.0 \\| disagrees \\|\$" $text
+    }]
+    list [lindex $written 0] [lindex $result 0] $rows [file exists $plot] \
+        [regexp {sky130_fd_sc_hdll__ss_n40C_1v44\.lib\.gz} $text] \
+        [regexp -line {^9 of 9 cells without shipped entries disagree in `cell_leakage_power`\.$} $text] \
+        [regexp -line {^\| cell \| shipped when } $text] [regexp {## Histogram} $text] \
+        [regexp -line {^No compared cell has a shipped `leakage_power` entry, so ss_n40C_1v44 has no median and no histogram\.$} $text] \
+        [regexp -line {^The histogram `hdll_ss\.png` is not drawn} $text]
+} -result {0 0 {1 1 1 1 1 1 1 1 1} 0 1 1 0 0 1 1}
+
 cleanupTests

@@ -35,7 +35,7 @@ test errors-1.2 {an unknown corner fails and names it} -body {
 
 test errors-1.3 {a wrong kit name fails} -body {
     run_galeak $env(PDK_ROOT) characterise tt_025C_1v80 sky130_fd_sc_hd__lpflow_isobufsrc_1 -kit nokit -build $folder
-} -match glob -result {1 {galeak: job * failed: unknown kit "nokit" (known: sky130_fd_sc_hd)}}
+} -match glob -result {1 {galeak: job * failed: unknown kit "nokit" (known: sky130_fd_sc_hd, sky130_fd_sc_hdll)}}
 
 test errors-1.4 {a missing kit file fails and names its path} -body {
     run_galeak $missing characterise tt_025C_1v80 sky130_fd_sc_hd__lpflow_isobufsrc_1 -build $folder
@@ -131,6 +131,6 @@ test errors-2.6 {a failed job at one corner leaves no library there and the othe
 
 test errors-3.1 {a wrong subcommand prints the usage} -body {
     run_galeak $env(PDK_ROOT) characterize tt_025C_1v80
-} -match glob -result {2 {       galeak corners CORNER*}}
+} -match glob -result {2 {       galeak pairing ?-cells FILE?*}}
 
 cleanupTests

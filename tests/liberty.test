@@ -62,7 +62,7 @@ test liberty-2.7 {a missing attribute fails unless a default is given} -body {
 
 test liberty-3.1 {a wrong kit name fails} -body {
     galeak::kit paths nokit tt_025C_1v80
-} -returnCodes error -errorCode {GALEAK KIT UNKNOWN nokit} -result {unknown kit "nokit" (known: sky130_fd_sc_hd)}
+} -returnCodes error -errorCode {GALEAK KIT UNKNOWN nokit} -result {unknown kit "nokit" (known: sky130_fd_sc_hd, sky130_fd_sc_hdll)}
 
 test liberty-3.2 {the kit's Liberty gives the header and a cell's interface} -body {
     set paths [galeak::kit paths sky130_fd_sc_hd tt_025C_1v80]

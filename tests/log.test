@@ -43,6 +43,81 @@ test log-1.4 {a log with a too small time step fails} -body {
     check_case timestep.log [isobufsrc_expected]
 } -returnCodes error -errorCode {GALEAK LOG FALLBACK {Timestep too small}} -match glob -result {*timestep.log:*}
 
+# The hdll isobufsrc_16 job at tt with gmin, abstol and reltol each ten
+# times under the job's defaults. Its first op logs a dynamic gmin failure
+# at line 11 and a true gmin completion at line 13; its state lines are at
+# 16, 103, 188 and 273, and its ops begin at 7, 96, 183 and 268.
+proc stepping_lines {} {
+    return [split [read_text [file join $::cases_folder stepping_completed.log]] "\n"]
+}
+
+# the real log with its line 13 moved to just after line after, or cut
+proc stepping_moved {after} {
+    set lines [stepping_lines]
+    set completion [lindex $lines 12]
+    if {$completion ne "Note: True gmin stepping completed"} {
+        error "line 13 of stepping_completed.log is \"$completion\""
+    }
+    if {$after ne ""} {
+        set lines [linsert $lines $after $completion]
+    }
+    return [join [lreplace $lines 12 12] "\n"]
+}
+
+test log-1.5 {a stepping failure that a later method completes in its op passes and gives every state} -body {
+    set results [check_case stepping_completed.log [isobufsrc_expected]]
+    list [llength $results] [dict get [lindex $results 0] currents i(v_vpwr_0)] [dict get [lindex $results 2] levels v(x_0)]
+} -result {4 -3.45362627385e-13 1.799999999092e+00}
+
+# The tenfold jobs of the nine hdll cells and their hd twins at the three
+# corners gave no log with a stepping failure that neither a completion
+# nor a transient op follows, so this one is the real log with its
+# completion line cut.
+test log-1.6 {a stepping failure that no method completes fails} -body {
+    galeak::log parse [stepping_moved {}] stepping_completed.log
+} -returnCodes error -errorCode {GALEAK LOG FALLBACK {stepping failed}} -result {stepping_completed.log:11: ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 15 ("galeak state 0 0 !A&!SLEEP")}
+
+# the next five cases move the real log's completion line
+test log-1.7 {a completion on the line before the state's results excuses the failure} -body {
+    dict size [galeak::log parse [stepping_moved 15] stepping_completed.log]
+} -result 4
+
+test log-1.8 {a completion on the line after the state's results begin does not} -body {
+    galeak::log parse [stepping_moved 16] stepping_completed.log
+} -returnCodes error -errorCode {GALEAK LOG FALLBACK {stepping failed}} -match glob -result {*:11: * before line 15 ("galeak state 0 0 !A&!SLEEP")}
+
+test log-1.9 {a completion in the next state's op does not excuse a failure in an earlier one} -body {
+    galeak::log parse [stepping_moved 99] stepping_completed.log
+} -returnCodes error -errorCode {GALEAK LOG FALLBACK {stepping failed}} -match glob -result {*:11: * before line 15 ("galeak state 0 0 !A&!SLEEP")}
+
+# without state lines the next op's first line ends the failed op
+proc stateless {text} {
+    join [lsearch -all -inline -not -glob [split $text "\n"] {galeak state *}] "\n"
+}
+
+test log-1.10 {a completion on the line before the next op begins excuses the failure} -body {
+    galeak::log converged [stateless [stepping_moved 95]] stateless.log
+} -result {}
+
+test log-1.11 {a completion on the line after the next op begins does not} -body {
+    galeak::log converged [stateless [stepping_moved 96]] stateless.log
+} -returnCodes error -errorCode {GALEAK LOG FALLBACK {stepping failed}} -result {stateless.log:11: ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 94 ("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000")}
+
+test log-1.12 {a log cut after a stepping failure fails} -body {
+    galeak::log parse [join [lrange [stepping_lines] 0 10] "\n"] stepping_completed.log
+} -returnCodes error -errorCode {GALEAK LOG FALLBACK {stepping failed}} -match glob -result {*:11: * before the end of the log}
+
+test log-1.13 {a garbled completion line does not excuse a failure} -body {
+    set text [string map {"True gmin stepping completed" "True gmin stepping complete"} [read_text [file join $cases_folder stepping_completed.log]]]
+    galeak::log parse $text stepping_completed.log
+} -returnCodes error -errorCode {GALEAK LOG FALLBACK {stepping failed}} -match glob -result {*:11: * before line 16 *}
+
+test log-1.14 {a log cut after the completion fails on its first state's values} -body {
+    set path [file join $cases_folder stepping_completed.log]
+    set text [join [lrange [stepping_lines] 0 15] "\n"]
+    galeak::log check [galeak::log parse $text $path] [isobufsrc_expected] 1.8 $path
+} -returnCodes error -errorCode {GALEAK LOG MISSING i(v_a_0)} -match glob -result {*state !A&!SLEEP: no value for i(v_a_0)}
+
 test log-2.1 {a missing value fails and names it} -body {
     check_case missing_value.log [isobufsrc_expected]
 } -returnCodes error -errorCode {GALEAK LOG MISSING v(x_0)} -match glob -result {*state A&!SLEEP: no value for v(x_0)}

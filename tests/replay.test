@@ -189,6 +189,45 @@ test replay-4.8 {a raw file cut short fails} -body {
     galeak::replay read_raw [file join $folder cut.raw]
 } -returnCodes error -match glob -result {*cut.raw holds no whole last point}
 
+# stepping_recovered.log is ngspice 45's log of stepping_recovered.sp, a
+# chain of 6000 level 1 inverters, where dynamic gmin stepping failed and
+# true gmin stepping completed. stepping_next_analysis.log is its log of
+# stepping_next_analysis.sp, whose first operating point fails every DC
+# method with the transient op turned off and whose second completes
+# dynamic gmin stepping.
+proc stepping_log {name {map {}}} {
+    set text [string map $map [read_text [file join $::cases_folder $name]]]
+    if {[catch {galeak::replay check_log $text $name} message]} {
+        return $message
+    }
+    return passes
+}
+
+test replay-4.9 {a failed DC method followed by one that completed in the same operating point passes, whichever completed} -body {
+    lmap completion {{True gmin stepping completed} {Dynamic gmin stepping completed} {spice3 gmin stepping completed} {Source stepping completed}} {
+        stepping_log stepping_recovered.log [list {True gmin stepping completed} $completion]
+    }
+} -result {passes passes passes passes}
+
+test replay-4.10 {a completion only in the next analysis fails} -body {
+    stepping_log stepping_next_analysis.log
+} -result {stepping_next_analysis.log:15: Warning: Dynamic gmin stepping failed, and no DC method completed before the next analysis began at line 47}
+
+# the recovered log with its completion taken out, moved after the
+# results, or cut off after the failure
+test replay-4.11 {a failed DC method with no completion before the results, or before the log ends, fails} -body {
+    set completed "Note: True gmin stepping completed\n"
+    set log [read_text [file join $cases_folder stepping_recovered.log]]
+    list [stepping_log stepping_recovered.log [list $completed {}]] \
+        [stepping_log stepping_recovered.log [list $completed {} "v(out) = 2.500000e+00\n" "v(out) = 2.500000e+00\n$completed"]] \
+        [stepping_log stepping_recovered.log [list [string range $log [string first "Note: Starting true" $log] end] {}]]
+} -result {{stepping_recovered.log:11: Warning: Dynamic gmin stepping failed, and no DC method completed before its results were printed at line 14} {stepping_recovered.log:11: Warning: Dynamic gmin stepping failed, and no DC method completed before its results were printed at line 14} {stepping_recovered.log:11: Warning: Dynamic gmin stepping failed, and no DC method completed before the log ended}}
+
+test replay-4.12 {a transient op fails even after a completed DC method} -body {
+    stepping_log stepping_recovered.log {{Note: True gmin stepping completed} {Note: True gmin stepping completed
+Note: Transient op started}}
+} -result {stepping_recovered.log:14: Note: Transient op started}
+
 # the latch of the committed sample library
 set sample [galeak::liberty read [file join $project_root samples sky130_fd_sc_hd__tt_025C_1v80_galeak.lib]]
 set latch [galeak::replay library_cell $sample [galeak::liberty find_group $sample cell sky130_fd_sc_hd__lpflow_inputisolatch_1]]

@@ -96,9 +96,13 @@ foreach corner $corner_names {
     test simulation-3.$number "no job log at $corner has a fallback line" -body {
         set found {}
         foreach cell $first_cells {
-            set text [read_text [file join $folder $corner $cell leakage.log]]
-            foreach pattern {{stepping failed} {Transient op} {Timestep too small}} {
-                if {[string first $pattern $text] >= 0} { lappend found "$cell: $pattern" }
+            set path [file join $folder $corner $cell leakage.log]
+            if {[catch {galeak::log converged [read_text $path] $path} message options]} {
+                set code [dict get $options -errorcode]
+                if {[lrange $code 0 2] ne {GALEAK LOG FALLBACK}} {
+                    throw $code $message
+                }
+                lappend found "$cell: [lindex $code 3]"
             }
         }
         set found

@@ -16,13 +16,18 @@ proc ::galeak::characterise::WriteFile {path text} {
 
 # the cell's description from the kit: Liberty interface, netlist, area.
 # A netlist given in place of the kit's must hold the same cell.
-proc ::galeak::characterise::describe {kit corner cell {netlist {}}} {
+proc ::galeak::characterise::describe {kit corner cell {netlist {}} {text {}}} {
     set paths [::galeak::kit paths $kit [dict get $corner name]]
-    if {$netlist eq ""} {
-        set netlist [dict get $paths spice]
-    }
     set library [::galeak::liberty read [dict get $paths liberty] [list $cell]]
-    set subcircuit [::galeak::kit subcircuit $netlist $cell]
+    if {$text ne ""} {
+        set subcircuit [::galeak::kit subcircuit_text $text $netlist $cell]
+    } elseif {$netlist ne ""} {
+        set subcircuit [::galeak::kit subcircuit $netlist $cell]
+    } elseif {[dict exists $paths cdl]} {
+        set subcircuit [::galeak::kit subcircuit_text [::galeak::kit convert [dict get $paths cdl] $cell] [dict get $paths cdl] $cell]
+    } else {
+        set subcircuit [::galeak::kit subcircuit [dict get $paths spice] $cell]
+    }
     set area [::galeak::kit area [dict get $paths lef] $cell]
     set description [::galeak::describe cell $library $cell [dict get $subcircuit ports] \
         [dict get $subcircuit devices] $area]
@@ -363,15 +368,32 @@ proc ::galeak::characterise::job {root kit cornerName cell {options {}}} {
     file mkdir $folder
     if {[catch {
         set paths [::galeak::kit paths $kit $cornerName]
-        set netlist [dict get $paths spice]
         set repairs [::galeak::kit repairs [file join $root cells repairs.txt]]
+        set stress on
+        if {[dict exists $options stress]} {
+            set stress [dict get $options stress]
+        }
+        if {$stress ne "on" && ![dict exists $paths cdl]} {
+            throw [list GALEAK KIT STRESS $kit] "$kit has a SPICE netlist with no sa, sb or sd, so stress can only be on"
+        }
+        # a converted or repaired netlist is written once the cell is described
+        set written ""
         if {[dict exists $options netlist]} {
             set netlist [file normalize [dict get $options netlist]]
+        } elseif {[dict exists $paths cdl]} {
+            set netlist [file normalize [file join $folder netlist.sp]]
+            set note [expr {$stress eq "on" ? "" : ", with sa, sb and sd dropped"}]
+            set written "* $cell converted by galeak from [dict get $paths cdl]$note\n[::galeak::kit convert [dict get $paths cdl] $cell $stress]"
         } elseif {[dict exists $repairs $cell]} {
             set netlist [file normalize [file join $folder netlist.sp]]
-            WriteFile $netlist "* $cell from [dict get $paths spice], repaired by galeak (cells/repairs.txt)\n[::galeak::kit repaired [dict get $paths spice] $cell [dict get $repairs $cell]]"
+            set written "* $cell from [dict get $paths spice], repaired by galeak (cells/repairs.txt)\n[::galeak::kit repaired [dict get $paths spice] $cell [dict get $repairs $cell]]"
+        } else {
+            set netlist [dict get $paths spice]
         }
-        set description [describe $kit $corner $cell $netlist]
+        set description [describe $kit $corner $cell $netlist $written]
+        if {$written ne ""} {
+            WriteFile $netlist $written
+        }
         WriteFile [file join $folder cell.tcl] "$description\n"
         set states [::galeak::states enumerate $description]
         set switched [switch_states $description $states]

@@ -1,9 +1,15 @@
 namespace eval ::galeak::kit {
-    namespace export repairs repaired paths corner cells subcircuit area model_section
+    namespace export repairs repaired paths corner cells subcircuit subcircuit_text area model_section convert
     namespace ensemble create
+    # sky130_fd_sc_hd lies in the sky130A tree with a SPICE netlist.
+    # sky130_fd_sc_hdll lies in a tree of its own and ships a CDL netlist and
+    # gzip Liberty, and is simulated with sky130A's device models.
     variable kits {
-        sky130_fd_sc_hd {pdk sky130A}
+        sky130_fd_sc_hd {pdk sky130A layout reference}
+        sky130_fd_sc_hdll {pdk sky130A layout own}
     }
+    variable cdl_kept {m w l mult sa sb sd}
+    variable cdl_dropped {topography area perim}
 }
 
 proc ::galeak::kit::Root {} {
@@ -19,12 +25,21 @@ proc ::galeak::kit::paths {kit corner} {
         throw [list GALEAK KIT UNKNOWN $kit] "unknown kit \"$kit\" (known: [join [dict keys $kits] {, }])"
     }
     set pdk [file join [Root] [dict get $kits $kit pdk]]
+    set models [file join $pdk libs.tech combined sky130.lib.spice]
+    if {[dict get $kits $kit layout] eq "own"} {
+        set own [file join [Root] $kit]
+        return [dict create \
+            liberty [file join $own nldm ${kit}__${corner}.lib.gz] \
+            cdl [file join $own cdl $kit.cdl] \
+            lef [file join $own lef ${kit}_merged.lef] \
+            models $models]
+    }
     set reference [file join $pdk libs.ref $kit]
     return [dict create \
         liberty [file join $reference lib ${kit}__${corner}.lib] \
         spice [file join $reference spice $kit.spice] \
         lef [file join $reference lef $kit.lef] \
-        models [file join $pdk libs.tech combined sky130.lib.spice]]
+        models $models]
 }
 
 proc ::galeak::kit::Require {path what} {
@@ -71,9 +86,16 @@ proc ::galeak::kit::subcircuit {path cell} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return [subcircuit_text $text $path $cell]
+}
+
+# The lines of a cell's subcircuit in a netlist's text, each a list of
+# words, its .subckt line first, with continuation lines joined and
+# comments and blank lines left out. A subcircuit with no .ends fails
+# with the code and message that unended gives.
+proc ::galeak::kit::Body {text path cell unended} {
     regsub -all {\n\+} $text " " text
-    set ports {}
-    set devices {}
+    set lines {}
     set inside 0
     foreach line [split $text "\n"] {
         set words [regexp -all -inline {\S+} $line]
@@ -81,21 +103,34 @@ proc ::galeak::kit::subcircuit {path cell} {
         if {!$inside} {
             if {$keyword eq ".subckt" && [lindex $words 1] eq $cell} {
                 set inside 1
-                foreach word [lrange $words 2 end] {
-                    if {[string first = $word] >= 0} { break }
-                    lappend ports $word
-                }
+                lappend lines $words
             }
             continue
         }
         if {$keyword eq ".ends"} {
-            return [dict create ports $ports devices $devices]
+            return $lines
         }
-        if {$keyword eq "" || [string index $keyword 0] eq "*"} {
-            continue
+        if {$keyword ne "" && [string index $keyword 0] ne "*"} {
+            lappend lines $words
         }
-        if {[string index $keyword 0] ni {x m}} {
-            throw [list GALEAK NETLIST DEVICE $cell] "$path: $cell has a device line that is not a MOSFET: $line"
+    }
+    if {$inside} {
+        throw [lindex $unended 0] "$path: [lindex $unended 1]"
+    }
+    throw [list GALEAK KIT CELL $cell] "cell \"$cell\" has no subcircuit in $path"
+}
+
+proc ::galeak::kit::subcircuit_text {text path cell} {
+    set lines [Body $text $path $cell [list [list GALEAK NETLIST SYNTAX $cell] "subcircuit $cell has no .ends"]]
+    set ports {}
+    foreach word [lrange [lindex $lines 0] 2 end] {
+        if {[string first = $word] >= 0} { break }
+        lappend ports $word
+    }
+    set devices {}
+    foreach words [lrange $lines 1 end] {
+        if {[string tolower [string index [lindex $words 0] 0]] ni {x m}} {
+            throw [list GALEAK NETLIST DEVICE $cell] "$path: $cell has a device line that is not a MOSFET: [join $words]"
         }
         set parameters {}
         set nodes {}
@@ -113,10 +148,7 @@ proc ::galeak::kit::subcircuit {path cell} {
         lappend devices [dict create name [lindex $words 0] drain $drain gate $gate \
             source $source bulk $bulk model $model parameters $parameters]
     }
-    if {$inside} {
-        throw [list GALEAK NETLIST SYNTAX $cell] "$path: subcircuit $cell has no .ends"
-    }
-    throw [list GALEAK KIT CELL $cell] "cell \"$cell\" has no subcircuit in $path"
+    return [dict create ports $ports devices $devices]
 }
 
 # The repairs of the kit's netlists: a dict from cell to a list of {net
@@ -194,6 +226,68 @@ proc ::galeak::kit::repaired {path cell joins} {
         set lines $renamed
     }
     return "[join $lines "\n"]\n"
+}
+
+# The cell's subcircuit from the kit's CDL as a netlist that ngspice runs.
+# Each M card becomes an X instance of the sky130_fd_pr__ model, named as
+# the card with an X in front. m, w, l, mult, sa, sb and sd are kept in
+# the CDL's own units (um, as the models take w and l), and topography,
+# area and perim are dropped. With stress off, sa, sb and sd are dropped
+# too, as the hd SPICE netlist has none.
+proc ::galeak::kit::convert {path cell {stress on}} {
+    variable cdl_kept
+    variable cdl_dropped
+    Require $path "CDL netlist"
+    if {$stress ni {on off}} {
+        throw [list GALEAK KIT CDL $cell] "stress must be on or off, not \"$stress\""
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set body [Body $text $path $cell [list [list GALEAK KIT CDL $cell] "subcircuit $cell has no .ENDS"]]
+    set lines [list [join [concat .subckt [lrange [lindex $body 0] 1 end]] " "]]
+    foreach words [lrange $body 1 end] {
+        if {[string tolower [string index [lindex $words 0] 0]] ne "m"} {
+            throw [list GALEAK KIT CDL $cell] "$path: $cell has a device that is not a MOSFET: [join $words]"
+        }
+        set nodes {}
+        set kept {}
+        foreach word [lrange $words 1 end] {
+            if {![regexp {^([^=]+)=(.*)$} $word - key value]} {
+                if {[llength $kept]} {
+                    throw [list GALEAK KIT CDL $cell] "$path: $cell device [lindex $words 0] has \"$word\" after its parameters"
+                }
+                lappend nodes $word
+                continue
+            }
+            set key [string tolower $key]
+            if {$key in $cdl_dropped || ($stress eq "off" && $key in {sa sb sd})} {
+                continue
+            }
+            if {$key ni $cdl_kept} {
+                throw [list GALEAK KIT CDL $cell] "$path: $cell device [lindex $words 0] has a parameter galeak does not convert: $word"
+            }
+            if {![string is double -strict $value] || $value < 0} {
+                throw [list GALEAK KIT CDL $cell] "$path: $cell device [lindex $words 0] has $key \"$value\", not a number"
+            }
+            lappend kept $key=$value
+        }
+        if {[llength $nodes] != 5} {
+            throw [list GALEAK KIT CDL $cell] "$path: $cell device [lindex $words 0] has [llength $nodes] nodes, expected 4 and a model"
+        }
+        set model [lindex $nodes 4]
+        if {![regexp {^[np]fet_\w+$} $model]} {
+            throw [list GALEAK KIT CDL $cell] "$path: $cell device [lindex $words 0] has model \"$model\", not an nfet or a pfet"
+        }
+        foreach key {w l} {
+            if {[lsearch -glob $kept $key=*] < 0} {
+                throw [list GALEAK KIT CDL $cell] "$path: $cell device [lindex $words 0] has no $key"
+            }
+        }
+        lappend lines [join [concat X[lindex $words 0] [lrange $nodes 0 3] sky130_fd_pr__$model $kept] " "]
+    }
+    lappend lines ".ends $cell"
+    return "[join $lines \n]\n"
 }
 
 proc ::galeak::kit::area {path cell} {

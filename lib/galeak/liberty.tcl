@@ -6,13 +6,29 @@ namespace eval ::galeak::liberty {
 # A parsed group is a list {TYPE ARGS BODY}. BODY is an ordered list of
 # items {attribute NAME VALUE}, {complex NAME ARGS} or {group TYPE ARGS BODY}.
 
+# A .gz file is inflated whole: "zlib push gunzip" returns a file cut
+# short without error, and "zlib gunzip" fails on it.
+proc ::galeak::liberty::Text {path} {
+    if {[file extension $path] ne ".gz"} {
+        set channel [open $path r]
+        set text [::read $channel]
+        close $channel
+        return $text
+    }
+    set channel [open $path rb]
+    set data [::read $channel]
+    close $channel
+    if {[catch {zlib gunzip $data} inflated]} {
+        throw [list GALEAK LIBERTY GZIP $path] "$path is not a whole gzip file ($inflated)"
+    }
+    return [encoding convertfrom utf-8 $inflated]
+}
+
 proc ::galeak::liberty::read {path {cells {}}} {
     if {![file readable $path]} {
         throw [list GALEAK KIT MISSING $path] "Liberty file \"$path\" is missing or unreadable"
     }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
+    set text [Text $path]
     if {[llength $cells] == 0} {
         return [parse $text $path]
     }

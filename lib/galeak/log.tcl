@@ -1,8 +1,19 @@
 namespace eval ::galeak::log {
-    namespace export parse check finite agree cut
+    namespace export parse converged check finite agree cut
     namespace ensemble create
     # ngspice prints these and exits 0 with currents that are no DC solution
-    variable fallbacks {{stepping failed} {Transient op} {Timestep too small}}
+    variable fallbacks {{Transient op} {Timestep too small}}
+    # A stepping method that fails hands the op to the next method, so its
+    # line fails only when no completion below follows in the same op.
+    variable stepping {stepping failed}
+    variable completions {
+        {Note: Dynamic gmin stepping completed}
+        {Note: True gmin stepping completed}
+        {Note: spice3 gmin stepping completed}
+        {Note: Source stepping completed}
+    }
+    # an op ends where the next op begins or the deck prints its states
+    variable boundaries {{Doing analysis at TEMP} {galeak state}}
     # a nodeset that ngspice ignores leaves a held state to chance
     variable warnings {{Nodeset on non-existent node}}
     # The source currents of a state must sum to no more than current_sum,
@@ -31,23 +42,9 @@ proc ::galeak::log::finite {value} {
 # the deck's "galeak state INSTANCE STEP WHEN" line (no WHEN for a cell
 # with no input)
 proc ::galeak::log::parse {text source} {
-    variable fallbacks
     variable warnings
     set lines [split $text "\n"]
-    set number 0
-    foreach line $lines {
-        incr number
-        foreach pattern $fallbacks {
-            if {[string first $pattern $line] >= 0} {
-                throw [list GALEAK LOG FALLBACK $pattern] "$source:$number: ngspice fell back (\"[string trim $line]\")"
-            }
-        }
-        foreach pattern $warnings {
-            if {[string first $pattern $line] >= 0} {
-                throw [list GALEAK LOG WARNING $pattern] "$source:$number: [string trim $line]"
-            }
-        }
-    }
+    Scan $lines $source $warnings
     set blocks {}
     set key {}
     foreach line $lines {
@@ -60,6 +57,60 @@ proc ::galeak::log::parse {text source} {
         }
     }
     return $blocks
+}
+
+# Fails unless every op of an ngspice log ended in a DC solution. The log
+# must come from ngspice -o, whose lines keep the order they were made in;
+# through a pipe ngspice buffers its output and the order is lost.
+proc ::galeak::log::converged {text source} {
+    Scan [split $text "\n"] $source {}
+}
+
+# The first line that breaks a rule is named. A stepping failure breaks one
+# at the line that ends its op, or at a fallback line, which ngspice prints
+# only after every stepping method has failed.
+proc ::galeak::log::Scan {lines source warnings} {
+    variable fallbacks
+    variable stepping
+    variable completions
+    variable boundaries
+    set failure {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set trimmed [string trim $line]
+        set ends 0
+        foreach pattern [concat $fallbacks $boundaries] {
+            if {[string first $pattern $line] >= 0} { set ends 1 }
+        }
+        if {$ends && [llength $failure]} {
+            Unsolved $source $failure "line $number (\"$trimmed\")"
+        }
+        foreach pattern $fallbacks {
+            if {[string first $pattern $line] >= 0} {
+                throw [list GALEAK LOG FALLBACK $pattern] "$source:$number: ngspice fell back (\"$trimmed\")"
+            }
+        }
+        if {[string first $stepping $line] >= 0} {
+            if {![llength $failure]} { set failure [list $number $trimmed] }
+        } elseif {$trimmed in $completions} {
+            set failure {}
+        }
+        foreach pattern $warnings {
+            if {[string first $pattern $line] >= 0} {
+                throw [list GALEAK LOG WARNING $pattern] "$source:$number: $trimmed"
+            }
+        }
+    }
+    if {[llength $failure]} {
+        Unsolved $source $failure "the end of the log"
+    }
+}
+
+proc ::galeak::log::Unsolved {source failure end} {
+    variable stepping
+    lassign $failure number line
+    throw [list GALEAK LOG FALLBACK $stepping] "$source:$number: ngspice fell back (\"$line\") and no stepping method completed before $end"
 }
 
 # Check each expected state and return its values. expected is a list of

@@ -1,11 +1,19 @@
 namespace eval ::galeak::replay {
     namespace export run library_cell parse_when evaluate power_unit states transient_phases \
         check_log check_results entry_power model_lines port_order devices vector terminal_currents \
-        read_raw compare_entry percent summary repairs repaired repaired_sentence
+        read_raw compare_entry percent summary repairs repaired repaired_sentence converted converted_sentence
     namespace ensemble create
     # The replay shares no code with the characterisation below the Liberty
     # reader, so the failure rules and solver settings are restated here.
-    variable fallbacks {{stepping failed} {Transient op} {Timestep too small} {Nodeset on non-existent node}}
+    variable fallbacks {{Transient op} {Timestep too small} {Nodeset on non-existent node}}
+    # A DC method that failed is forgiven only when a later one completes
+    # within the same operating point (design review finding 22). These
+    # are ngspice 45's own wordings.
+    variable stepping {stepping failed}
+    variable completions {{Dynamic gmin stepping completed} {True gmin stepping completed}
+        {spice3 gmin stepping completed} {Source stepping completed}}
+    variable cdl_kept {m w l mult sa sb sd}
+    variable cdl_dropped {topography area perim}
     variable limits {current_sum 1e-14 sum_fraction 0.01 rail_fraction 0.1 agree_fraction 0.05 agree_current 1e-14}
     # BSIM4 operating-point quantities of each device, as ngspice's
     # b4v5ask.c names them; each already includes the multiplier m
@@ -355,8 +363,8 @@ proc ::galeak::replay::model_lines {path section} {
 
 # The logical lines of a cell's subcircuit in the kit netlist, its .subckt
 # line first, with comments left out and continuation lines joined.
-proc ::galeak::replay::Subcircuit {path cell} {
-    set text [Read $path NETLIST netlist]
+proc ::galeak::replay::Subcircuit {path cell {what netlist}} {
+    set text [Read $path NETLIST $what]
     set lines {}
     set inside 0
     foreach line [split $text "\n"] {
@@ -420,6 +428,73 @@ proc ::galeak::replay::devices {path cell} {
         lappend result [dict create name $name drain $drain gate $gate source $source bulk $bulk model $model type $type]
     }
     return $result
+}
+
+# The cell's subcircuit from a CDL netlist as the text of a netlist that
+# ngspice runs, converted with the replay's own code and not the
+# characterisation's. Each M card becomes an X instance of its
+# sky130_fd_pr__ model, named X and the card's name. m, w, l, mult, sa, sb
+# and sd keep the CDL's own numbers, which are in um as the model
+# subcircuits take them, and topography, area and perim are dropped.
+proc ::galeak::replay::converted {path cell} {
+    variable cdl_kept
+    variable cdl_dropped
+    set lines [Subcircuit $path $cell "CDL netlist"]
+    set result [list [join [concat .subckt [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 1 end]]]]
+    foreach line [lrange $lines 1 end] {
+        set where "$path: $cell: card \"$line\""
+        regsub -all {\s*=\s*} $line = joined
+        set words [regexp -all -inline {\S+} $joined]
+        if {![regexp -nocase {^m} [lindex $words 0]]} {
+            throw [list GALEAK REPLAY CDL $cell] "$where is not a MOSFET"
+        }
+        set nodes {}
+        set parameters {}
+        foreach word [lrange $words 1 end] {
+            if {![regexp {^([^=]+)=(.*)$} $word - key value]} {
+                if {[dict size $parameters]} {
+                    throw [list GALEAK REPLAY CDL $cell] "$where has \"$word\" after its parameters"
+                }
+                lappend nodes $word
+                continue
+            }
+            set key [string tolower $key]
+            if {[dict exists $parameters $key]} {
+                throw [list GALEAK REPLAY CDL $cell] "$where gives $key twice"
+            }
+            if {$key ni $cdl_kept && $key ni $cdl_dropped} {
+                throw [list GALEAK REPLAY CDL $cell] "$where has parameter $key, which the replay does not convert"
+            }
+            if {$key in $cdl_kept && ![regexp {^[-+]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                throw [list GALEAK REPLAY CDL $cell] "$where has $key \"$value\", which is not a number"
+            }
+            dict set parameters $key $value
+        }
+        if {[llength $nodes] != 5} {
+            throw [list GALEAK REPLAY CDL $cell] "$where has [llength $nodes] names before its parameters, not four nodes and a model"
+        }
+        set model [lindex $nodes 4]
+        if {![regexp -nocase {[np]fet} $model]} {
+            throw [list GALEAK REPLAY CDL $cell] "$where has model $model, neither an nfet nor a pfet"
+        }
+        foreach key {w l} {
+            if {![dict exists $parameters $key]} {
+                throw [list GALEAK REPLAY CDL $cell] "$where has no $key"
+            }
+        }
+        set kept [lmap {key value} $parameters {expr {$key in $cdl_kept ? "$key=$value" : [continue]}}]
+        lappend result [join [concat X[lindex $words 0] [lrange $nodes 0 3] sky130_fd_pr__$model $kept]]
+    }
+    return "[join $result "\n"]\n.ends $cell\n"
+}
+
+# one sentence on the cells converted from the kit's CDL, or none
+proc ::galeak::replay::converted_sentence {cdl cells} {
+    if {[llength $cells] == 0} {
+        return ""
+    }
+    set count [expr {[llength $cells] == 1 ? "its one cell" : "each of its [llength $cells] cells"}]
+    return "The kit ships its netlist as CDL only, so the replay converted the subcircuit of $count from `[file tail $cdl]` with its own code, not the characterisation's converter. Each M card became an X instance of its sky130_fd_pr__ model with m, w, l, mult, sa, sb and sd as the CDL gives them, and topography, area and perim were dropped. The converted subcircuit is `netlist.sp` in the cell's replay folder."
 }
 
 # The repairs of the kit's netlist, read here with the replay's own code:
@@ -628,9 +703,15 @@ proc ::galeak::replay::Ngspice {folder deck log} {
     return $text
 }
 
-# ngspice prints these and exits 0 with values that are no solution
+# ngspice prints these and exits 0 with values that are no solution. An
+# operating point ends where the next analysis begins or its results are
+# printed, and a DC method that failed in it must be followed there by
+# one that completed.
 proc ::galeak::replay::check_log {text path} {
     variable fallbacks
+    variable stepping
+    variable completions
+    set failed {}
     set number 0
     foreach line [split $text "\n"] {
         incr number
@@ -639,7 +720,31 @@ proc ::galeak::replay::check_log {text path} {
                 throw [list GALEAK REPLAY FALLBACK $pattern] "$path:$number: [string trim $line]"
             }
         }
+        if {[string first $stepping $line] >= 0} {
+            if {$failed eq ""} { set failed [list $number [string trim $line]] }
+            continue
+        }
+        if {$failed eq ""} { continue }
+        foreach completion $completions {
+            if {[string first $completion $line] >= 0} { set failed {} }
+        }
+        if {$failed eq ""} { continue }
+        if {[regexp {^Doing analysis at } $line]} {
+            Unrecovered $path $failed "the next analysis began at line $number"
+        }
+        if {[regexp {^No\. of Data Rows} $line] || [regexp {^\S+\s+=\s+\S+\s*$} $line]} {
+            Unrecovered $path $failed "its results were printed at line $number"
+        }
     }
+    if {$failed ne ""} {
+        Unrecovered $path $failed "the log ended"
+    }
+}
+
+proc ::galeak::replay::Unrecovered {path failed where} {
+    variable stepping
+    lassign $failed number line
+    throw [list GALEAK REPLAY FALLBACK $stepping] "$path:$number: $line, and no DC method completed before $where"
 }
 
 # node voltages at the last point of an ascii raw file
@@ -947,14 +1052,22 @@ proc ::galeak::replay::Row {row} {
 }
 
 proc ::galeak::replay::Short {cell} {
-    regsub {^sky130_fd_sc_hd__} $cell {} cell
+    regsub {^[a-z0-9]+_[a-z]+_[a-z]+_[a-z]+__} $cell {} cell
     return $cell
 }
 
-proc ::galeak::replay::Report {corner relative rows failures repaired command} {
+proc ::galeak::replay::Report {corner relative rows failures repaired command {conversion {}}} {
     set lines [list "# Replay at $corner" ""]
     lappend lines "Generated by galeak; do not edit. Remake with `$command`." ""
-    lappend lines "Each `leakage_power` entry of `$relative` is compared with galeak's replay, an ngspice run of its own deck (`decks/replay.sp`) on the kit's netlist, with the pins set from the entry's `when` string. Held latch states are written through the cell by a Gear transient and then solved by an `.op` with every node preset from the transient's last point. Each pg pin's current is summed from the terminal currents of the devices on it, and the branch current of the pin's source is held to that sum within 5 % or 1e-14 A, whichever is larger. Values are in pW, and the error is replayed minus written, in percent of the larger magnitude. Cells are named without the kit prefix `sky130_fd_sc_hd__`." ""
+    set prefix sky130_fd_sc_hd__
+    foreach item [concat $rows $failures] {
+        set cell [expr {[dict exists $item cell] ? [dict get $item cell] : [lindex $item 0]}]
+        if {[regexp {^[a-z0-9]+_[a-z]+_[a-z]+_[a-z]+__} $cell prefix]} { break }
+    }
+    lappend lines "Each `leakage_power` entry of `$relative` is compared with galeak's replay, an ngspice run of its own deck (`decks/replay.sp`) on the kit's netlist, with the pins set from the entry's `when` string. Held latch states are written through the cell by a Gear transient and then solved by an `.op` with every node preset from the transient's last point. Each pg pin's current is summed from the terminal currents of the devices on it, and the branch current of the pin's source is held to that sum within 5 % or 1e-14 A, whichever is larger. Values are in pW, and the error is replayed minus written, in percent of the larger magnitude. Cells are named without the kit prefix `$prefix`." ""
+    if {$conversion ne ""} {
+        lappend lines $conversion ""
+    }
     lappend lines [repaired_sentence $repaired] ""
     lappend lines "An entry passes when the error is within both bounds. The specification's bound is 5 % or 1 pA times the pin's voltage, whichever is larger. The fixed floor of design review finding 18 holds every entry to 5 % or 1e-15 A times the pin's voltage. Each bound names the term that set it, `5 %` or `floor`. Where the floor set the specification's bound, that entry was decided by the floor alone there." ""
     lappend lines "## Entries" ""
@@ -987,8 +1100,9 @@ proc ::galeak::replay::Report {corner relative rows failures repaired command} {
 # The whole replay of a written library. It returns the report's path and
 # text, one line per miss or failed cell, and a summary line. A cell that
 # the repair list names is replayed from its repaired subcircuit, written
-# to netlist.sp in the cell's replay folder. The option repairs names
-# another repair list.
+# to netlist.sp in the cell's replay folder. A kit that ships CDL only
+# has each cell converted there first. The option repairs names another
+# repair list.
 proc ::galeak::replay::run {root path options} {
     set path [file normalize $path]
     set library [::galeak::liberty read $path]
@@ -1001,7 +1115,16 @@ proc ::galeak::replay::run {root path options} {
         throw [list GALEAK REPLAY CORNER $corner] "$path is at $voltage V and $temperature C, the corner $corner at [dict get $settings vdd] V and [dict get $settings temp] C"
     }
     set paths [::galeak::kit paths [dict get $options kit] $corner]
-    set netlist [dict get $paths spice]
+    # a kit that ships CDL only is converted cell by cell below
+    set cdl {}
+    if {[dict exists $paths spice]} {
+        set netlist [dict get $paths spice]
+    } elseif {[dict exists $paths cdl]} {
+        set cdl [dict get $paths cdl]
+        set netlist $cdl
+    } else {
+        throw [list GALEAK REPLAY NETLIST [dict get $options kit]] "kit [dict get $options kit] gives neither a SPICE nor a CDL netlist"
+    }
     set models [dict create file [dict get $paths models] \
         lines [model_lines [dict get $paths models] [dict get $settings process]]]
     set template [Read [file join $root decks replay.sp] DECK "replay deck"]
@@ -1018,19 +1141,29 @@ proc ::galeak::replay::run {root path options} {
     set failures {}
     set misses {}
     set repaired {}
+    set converted {}
     foreach group [::galeak::liberty groups $library cell] {
         set name [lindex $group 1 0]
         set folder [file join [dict get $options build] replay $corner $name]
         if {[catch {
             set cell [dict merge [library_cell $library $group] [dict create unit $unit]]
             set source $netlist
-            file delete -force [file join $folder netlist.sp]
-            if {[dict exists $repairs $name]} {
-                set repair [repaired $netlist $name [dict get $repairs $name]]
-                # ngspice runs in the folder, so the include is absolute
-                set source [file normalize [file join $folder netlist.sp]]
+            # ngspice runs in the folder, so the include is absolute
+            set written [file normalize [file join $folder netlist.sp]]
+            file delete -force $written
+            if {$cdl ne ""} {
+                set text [converted $cdl $name]
                 file mkdir $folder
-                Save $source "* $name from $netlist, repaired by galeak replay from $repair_list\n[dict get $repair text]"
+                Save $written "* $name converted by galeak replay from $cdl\n$text"
+                set source $written
+                lappend converted $name
+            }
+            if {[dict exists $repairs $name]} {
+                set repair [repaired $source $name [dict get $repairs $name]]
+                set origin [expr {$cdl eq "" ? "from $netlist," : "converted by galeak replay from $cdl and"}]
+                file mkdir $folder
+                Save $written "* $name $origin repaired by galeak replay from $repair_list\n[dict get $repair text]"
+                set source $written
                 dict set repaired $name [dict get $repair joins]
             }
             Cell $cell $template $models $source [dict get $settings process] $temperature $folder
@@ -1056,7 +1189,13 @@ proc ::galeak::replay::run {root path options} {
         throw [list GALEAK REPLAY EMPTY $path] "$path has no leakage_power entry to replay"
     }
     set relative [string map [list "[file normalize $root]/" ""] $path]
-    set text [Report $corner $relative $rows $failures $repaired "make replay CORNER=$corner (bin/galeak replay $relative)"]
+    set kit [dict get $options kit]
+    set command "make replay CORNER=$corner (bin/galeak replay $relative)"
+    if {$kit ne "sky130_fd_sc_hd"} {
+        set command "make FAMILY=[string map {sky130_fd_sc_ {}} $kit] replay CORNER=$corner (bin/galeak replay $relative -kit $kit)"
+    }
+    set text [Report $corner $relative $rows $failures $repaired $command \
+        [converted_sentence $cdl $converted]]
     set passed [llength [lmap row $rows {expr {[dict get $row pass] ? 1 : [continue]}}]]
     set summary "$passed of [llength $rows] entries pass, [llength $failures] cells did not run"
     return [dict create output $output text $text rows $rows misses $misses summary $summary]

@@ -35,9 +35,10 @@ proc ::galeak::writer::read_table {path cell} {
     return $rows
 }
 
-# the "present" rows of signoff's pending list, as {cell corner reason},
-# where corner is * for every corner
-proc ::galeak::writer::pending {path} {
+# the "present" rows of signoff's pending list under the name of one
+# sign-off configuration, as {cell corner reason}, where corner is * for
+# every corner
+proc ::galeak::writer::pending {path {configuration galeak}} {
     if {![file readable $path]} {
         throw [list GALEAK WRITER PENDING $path] "pending list \"$path\" is missing or unreadable"
     }
@@ -46,7 +47,7 @@ proc ::galeak::writer::pending {path} {
     close $channel
     set rows {}
     foreach line [split $text "\n"] {
-        if {[regexp {^galeak:liberty:([^/\s]+)/([^/\s]+)/present(?:\s+(.*))?$} $line - cell corner reason]} {
+        if {[regexp "^[string map {. \\.} $configuration]:liberty:(\[^/\\s\]+)/(\[^/\\s\]+)/present(?:\\s+(.*))?\$" $line - cell corner reason]} {
             if {[string trim $reason] eq ""} {
                 throw [list GALEAK WRITER PENDING $path] "$path: row for $cell at $corner gives no reason"
             }
@@ -59,7 +60,7 @@ proc ::galeak::writer::pending {path} {
 # Each cell's outcome at a corner against the pending rows. A refused cell
 # must stand in a row for its corner or for every corner, and a measured
 # cell in none of them. Every mismatch is returned as a sentence.
-proc ::galeak::writer::left_out {corner outcomes rows} {
+proc ::galeak::writer::left_out {corner outcomes rows {configuration galeak}} {
     set problems {}
     dict for {cell outcome} $outcomes {
         lassign $outcome word message
@@ -71,9 +72,9 @@ proc ::galeak::writer::left_out {corner outcomes rows} {
             }
         }
         if {$word eq "refused" && [llength $listed] == 0} {
-            lappend problems "$cell is left out at $corner but stands in no pending row galeak:liberty:$cell/$corner/present (its job: [lindex [split $message \n] 0])"
+            lappend problems "$cell is left out at $corner but stands in no pending row $configuration:liberty:$cell/$corner/present (its job: [lindex [split $message \n] 0])"
         } elseif {$word eq "measured" && [llength $listed]} {
-            lappend problems "$cell is measured at $corner but still stands in the pending row galeak:liberty:$cell/[lindex $listed 0]/present"
+            lappend problems "$cell is measured at $corner but still stands in the pending row $configuration:liberty:$cell/[lindex $listed 0]/present"
         }
     }
     return $problems

@@ -1,6 +1,6 @@
 # galeak
 
-galeak gives reference leakage data for the cells of sky130_fd_sc_hd, starting with the low-power (lpflow) cells. It simulates the supply current of every static input state with ngspice on the kit's own transistor netlists and device models, takes each pin's current as the sum of the device currents that cross a cut around the pin, and writes the results as Liberty `leakage_power` groups (`related_pg_pin`, `when`, `value`) with a `cell_leakage_power` per cell. It covers the 34 lpflow cells of the kit (`cells/lpflow.txt`) at tt_025C_1v80, ff_100C_1v95 and ss_n40C_1v44. The method is described in `doc/method.rst`, the findings and the comparison with the kit's shipped Liberty in `doc/findings.rst`.
+galeak gives reference leakage data for the cells of sky130_fd_sc_hd, starting with the low-power (lpflow) cells. It simulates the supply current of every static input state with ngspice on the kit's own transistor netlists and device models, takes each pin's current as the sum of the device currents that cross a cut around the pin, and writes the results as Liberty `leakage_power` groups (`related_pg_pin`, `when`, `value`) with a `cell_leakage_power` per cell. It covers the 34 lpflow cells of the kit (`cells/lpflow.txt`) and, for comparison, the nine isolation cells of sky130_fd_sc_hdll (`cells/hdll.txt`), at tt_025C_1v80, ff_100C_1v95 and ss_n40C_1v44. The method is described in `doc/method.rst`, the findings and the comparison with the kit's shipped Liberty in `doc/findings.rst`.
 
 ## Cells
 
@@ -13,6 +13,8 @@ galeak gives reference leakage data for the cells of sky130_fd_sc_hd, starting w
 
 The five decaps have no input and one state. The device models carry no gate tunnelling and the decaps' junctions sit at zero bias, so every current of theirs lies under 1e-16 A, below what the solver resolves, and the job's current-sum rule refuses the state. The models give these cells no leakage path that galeak can resolve, while the kit ships a `cell_leakage_power` for each (3.24 pW at tt). lpflow_clkinvkapwr_16 is left out at ss_n40C_1v44 by the same rule. Each cell left out stands in `signoff/pending` by name with its figures, and the written library of a corner requires such a row for every cell it leaves out.
 
+The hdll cells are inputiso0n_1, inputiso0p_1, inputiso1n_1, inputiso1p_1 and isobufsrc_1, _2, _4, _8 and _16. sky130_fd_sc_hdll ships only a CDL netlist, which galeak converts into the netlist that ngspice runs, and gzip Liberty. Each hdll cell pairs with the hd lpflow cell of the same name, and `reports/hd_hdll.md` sets their leakage and areas side by side.
+
 The kit's extracted netlist of lpflow_lsbuf_lh_isowell_4 leaves its output and input pull-downs on the net `a_424_82#`, which no port reaches, while the kit's CDL schematic ties them to VGND. galeak characterises and replays the cell with that net joined to VGND (`cells/repairs.txt`). The job writes the repaired netlist to `build/CORNER/CELL/netlist.sp`, and sign-off simulates the same file.
 
 ## Commands
@@ -21,10 +23,10 @@ On a fresh machine, each of these two commands does all set-up first: `bin/setup
 
 | purpose | command |
 |---|---|
-| main job: the 34 lpflow cells at the three corners, one library per corner in `build/lib/CORNER/` | `bin/setup && make` |
+| main job: the 34 lpflow cells and the nine hdll cells at the three corners, one library per kit and corner in `build/lib/CORNER/` | `bin/setup && make` |
 | tests: unit and simulation tests, Yosys and OpenSTA, then `signoff run` whole | `bin/setup && make test` |
 
-`make -j` runs the 102 jobs side by side, one ngspice process per cell and corner. `make CORNER=ss_n40C_1v44` narrows every goal to one corner of `corners/`, and `make CELLS=cells/first.txt` to the first six cells. A job that a measurement rule refuses writes its outcome and leaves the cell out of its corner's library. A job that fails otherwise leaves no library at its corner and leaves the other corners' libraries as they were. `make benchmark` prints the wall time and peak memory of each job.
+`make -j` runs the 129 jobs side by side, one ngspice process per cell and corner. `make FAMILY=hdll` takes every goal below to the hdll cells, whose reports go to `reports/hdll/CORNER/`, and `make pairing` writes the pairing report. `make CORNER=ss_n40C_1v44` narrows every goal to one corner of `corners/`, and `make CELLS=cells/first.txt` to the first six cells. A job that a measurement rule refuses writes its outcome and leaves the cell out of its corner's library. A job that fails otherwise leaves no library at its corner and leaves the other corners' libraries as they were. `make benchmark` prints the wall time and peak memory of each job.
 
 `make replay` checks every `leakage_power` entry of each written library against ngspice runs of the replay's own deck, within 5 % or 1 pA times the pin's voltage and within 5 % or 1e-15 A times that voltage. Any miss fails it, and `make test` runs it. `make report` rebuilds the findings (worst and best states, stack-order savings), each state's leakage by mechanism (subthreshold, GIDL and GISL, junction, gate), the comparison with the kit's shipped Liberty, the replay and the comparison of OpenSTA's `report_power` with the state tables, and copies them to `reports/CORNER/`, with `reports/corners.md`, which sets the three corners side by side. `make peer` installs CharLib 1.0.0 from PyPI into `build/peer/` and runs it on the six cells of `cells/first.txt`. It takes minutes per cell and is not part of `make test`.
 
@@ -41,23 +43,23 @@ The named peer, CharLib, is not served with leakage: its served release 1.0.0 ha
 | gnuplot (Debian's gnuplot-nox) | draws the histogram of the shipped comparison under `build/reports/` |
 | python3 with venv | `make peer` only, for CharLib and PySpice from PyPI |
 | `signoff` | the project's sign-off, run whole by `make test` |
-| the kits under `$PDK_ROOT` | sky130A with sky130_fd_sc_hd (default `/opt/pdk`) |
+| the kits under `$PDK_ROOT` | sky130A with sky130_fd_sc_hd, and sky130_fd_sc_hdll (default `/opt/pdk`) |
 
 ## Sign-off
 
-`make test` ends with `signoff run signoff/galeak.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which also lists every part of the specification not built yet. `make test` prints that list before the verdict.
+`make test` ends with `signoff run signoff/galeak.toml` for the lpflow libraries and `signoff run signoff/galeak_hdll.toml` for the hdll libraries, each run whole. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which also lists every part of the specification not built yet. `make test` prints that list before the verdict.
 
 ## Layout
 
 | path | holds |
 |---|---|
-| `bin/galeak` | the command: `describe`, `characterise`, `liberty`, `findings`, `mechanisms`, `compare`, `replay`, `consumers`, `corners` |
+| `bin/galeak` | the command: `describe`, `characterise`, `liberty`, `findings`, `mechanisms`, `compare`, `replay`, `consumers`, `corners`, `pairing` |
 | `bin/peer` | the CharLib peer run behind `make peer` |
 | `lib/galeak/` | the Tcl package, one file per step |
 | `decks/` | the leakage deck and the replay deck templates |
 | `corners/`, `cells/` | corner definitions and cell lists |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `samples/` | the written libraries of the three corners, compared with each fresh build |
-| `reports/` | the committed findings, mechanisms, shipped comparison, replay, consumer and peer reports, per corner, and the comparison of the corners |
+| `samples/` | the written libraries of both kits at the three corners, compared with each fresh build |
+| `reports/` | the committed findings, mechanisms, shipped comparison, replay, consumer and peer reports, per corner, the comparison of the corners, the hdll reports under `reports/hdll/` and the hd and hdll pairing |
 | `tests/` | tcltest suites, `cases/` (inputs written here), `faults/` (planted faults) |
 | `doc/` | the reference manual |
