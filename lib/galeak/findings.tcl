@@ -230,7 +230,8 @@ proc ::galeak::findings::short_name {cell} {
 # the kit prefix of the first name that has one
 proc ::galeak::findings::prefix {names} {
     foreach name $names {
-        if {[regexp {^[a-z0-9]+_[a-z]+_[a-z]+_[a-z]+__} $name prefix]} {
+        set prefix [string range $name 0 end-[string length [short_name $name]]]
+        if {$prefix ne ""} {
             return $prefix
         }
     }
