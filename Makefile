@@ -32,7 +32,23 @@ CORNER ?= tt_025C_1v80
 cells := $(shell cat $(CELLS))
 corner_goals := lib jobs replay reports report unstressed
 
-.PHONY: all $(corner_goals) corners hdll pairing peer test benchmark clean
+.PHONY: all $(corner_goals) corners layout hdll pairing peer test benchmark clean
+
+# The layout of each hd cell, extracted with magic into build/layout/CELL/
+# and compared with its netlist by netgen. The junction view of each
+# corner runs the extractions.
+ifeq ($(FAMILY),hd)
+layout_sources := bin/galeak lib/galeak/layout.tcl lib/galeak/kit.tcl cells/repairs.txt
+layout_outcomes := $(addprefix $(BUILD)/layout/,$(addsuffix /outcome.txt,$(cells)))
+
+$(BUILD)/layout/%/outcome.txt: $(layout_sources)
+	bin/galeak extract $* -build $(BUILD)
+
+$(BUILD)/reports/layout.md: $(layout_outcomes) $(CELLS) signoff/pending $(layout_sources)
+	bin/galeak layout -cells $(CELLS) -build $(BUILD) -output $@
+
+layout: $(BUILD)/reports/layout.md
+endif
 
 all: lib hdll
 
@@ -50,9 +66,11 @@ library := $(BUILD)/lib/$(CORNER)/$(KIT)__$(CORNER)_galeak.lib
 report_folder := $(BUILD)/$(REPORTS)/$(CORNER)
 reports := $(report_folder)/findings.md $(report_folder)/shipped.md $(report_folder)/replay.md \
 	$(report_folder)/mechanisms.md
-# the consumer design instantiates hd cells
+# the consumer design instantiates hd cells, and the junction view runs
+# the hd layouts
 ifeq ($(FAMILY),hd)
-reports += $(report_folder)/consumers.md
+junction_outcomes := $(addprefix $(BUILD)/$(CORNER)/,$(addsuffix /layout/outcome.txt,$(cells)))
+reports += $(report_folder)/consumers.md $(report_folder)/junctions.md
 endif
 
 lib: $(library)
@@ -77,11 +95,18 @@ unstressed: $(unstressed_outcomes)
 $(BUILD)/unstressed/$(CORNER)/%/outcome.txt: $(galeak_sources)
 	bin/galeak characterise $(CORNER) $* -kit $(KIT) -build $(BUILD)/unstressed -stress off
 
+# a cell whose extraction failed writes an outcome that says so
+$(BUILD)/$(CORNER)/%/layout/outcome.txt: $(BUILD)/layout/%/outcome.txt $(galeak_sources)
+	bin/galeak junction $(CORNER) $* -build $(BUILD)
+
+$(report_folder)/junctions.md: $(junction_outcomes) $(outcomes) $(CELLS) signoff/pending $(galeak_sources)
+	bin/galeak junctions $(CORNER) -cells $(CELLS) -build $(BUILD) -output $@
+
 # the stack-order runs of findings go to build/CORNER/CELL/reorder
-$(report_folder)/findings.md: $(library) $(galeak_sources)
+$(report_folder)/findings.md: $(library) $(junction_outcomes) $(galeak_sources)
 	bin/galeak findings $(CORNER) -cells $(CELLS) -kit $(KIT) -build $(BUILD) -library $(library) -output $@
 
-$(report_folder)/mechanisms.md: $(library) $(galeak_sources)
+$(report_folder)/mechanisms.md: $(library) $(junction_outcomes) $(galeak_sources)
 	bin/galeak mechanisms $(CORNER) -cells $(CELLS) -kit $(KIT) -build $(BUILD) -output $@
 
 $(report_folder)/shipped.md: $(library) $(galeak_sources)
@@ -110,9 +135,10 @@ else
 # share the job slots, so the 18 jobs of the three corners run side by side.
 # Every goal of a corner waits for that corner's library, so that no two
 # makes build the same job at once.
+# The extractions are shared by the corners, so they are made first.
 define each_corner
 $(1): $(addprefix $(1)@,$(CORNERS))
-$(1)@%: $(if $(filter-out lib jobs unstressed,$(1)),lib@%)
+$(1)@%: $(if $(filter-out lib jobs unstressed,$(1)),lib@%) $(if $(filter reports report,$(1)),$(if $(filter hd,$(FAMILY)),layout))
 	+$$(MAKE) --no-print-directory CORNER=$$* $(1)
 endef
 $(foreach goal,$(corner_goals),$(eval $(call each_corner,$(goal))))
@@ -123,10 +149,10 @@ $(BUILD)/reports/corners.md: lib
 corners: $(BUILD)/reports/corners.md
 
 ifeq ($(FAMILY),hd)
-reports: corners
+reports: corners layout
 
-report: corners
-	cp $(BUILD)/reports/corners.md reports/
+report: corners layout
+	cp $(BUILD)/reports/corners.md $(BUILD)/reports/layout.md reports/
 endif
 
 endif

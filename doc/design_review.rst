@@ -335,7 +335,7 @@ holds under the current-sum rule.
 Review of the cut sums and layout netlists plan
 -----------------------------------------------
 
-Finding 28 concerns the layout netlists and is not taken up yet.
+Findings 27 and 28 concern the layout netlists, 27 in part.
 
 .. list-table::
    :header-rows: 1
@@ -361,7 +361,31 @@ Finding 28 concerns the layout netlists and is not taken up yet.
      - ``lpflow-3.1`` runs decapkapwr_3 at tt and finds it refused with
        3.47e-17 A against 3.47e-17 A, ``lpflow-3.3`` finds the five rows,
        ``lpflow-2`` tests the pending rows against the outcomes and
-       ``errors-2.2`` a refused cell that no row names.
+       ``errors-2.2`` a refused cell that no row names. On the layout
+       extractions the KAPWR inverters' ``!A`` at ss breaks the same rule
+       and is listed in the junction view (``junctions-6.3``, clkinvkapwr_4
+       with 1.11e-16 A against 9.37e-17 A).
+   * - 28
+     - high
+     - On the layout extraction of isobufsrc_1 at ss, ``!A&SLEEP``, the net
+       ``a_265_297#`` between two off PMOS devices is held only by junction
+       currents near 1e-18 A, every stepping method fails and ngspice falls
+       back to transient op. A failed state would fail the whole job. In the
+       layout latch at ss one state settles to the wrong stored value.
+     - The junction view judges each op of its log apart
+       (``galeak::log ops``), lists a failed state by name with its rule,
+       keeps the cell's other states, and solves each failed state once
+       more at gmin 1e-16 S, shown apart and not counted. The output-level
+       rule catches the flipped stored value. A corner with failed states
+       stands in ``signoff/pending`` as ``layout:junctions:CORNER/failed``.
+     - ``junctions-6.1`` finds isobufsrc_1 ``!A&SLEEP`` at ss failed with
+       no DC solution, its other three states kept and its value at gmin
+       1e-16 S present. ``junctions-6.2`` finds the latch's
+       ``!D&!SLEEP_B&!Q`` failed by the output-level rule (Q at 1.44 V).
+       ``junctions-6.5`` counts nine states of eight cells without a DC
+       solution at ss outside the latch, and ``junctions-1.1`` to ``1.7``
+       test the judging of each op on a committed log of the isobufsrc_1
+       run and copies of it.
    * - 29
      - medium
      - bleeder_1 with ``SHORT`` high: a region grown from VPWR alone
@@ -395,3 +419,10 @@ Finding 28 concerns the layout netlists and is not taken up yet.
        current columns of the seven level shifters against the kit's
        ``pg_pin`` lists, and ``shifter-3`` a LOWLVPWR or VPWRIN group for
        every state.
+
+The review's sound findings that concern the layout netlists hold in
+galeak's runs: the 1e-14 A default junction current (``junction_hand-1.3``),
+the isobufsrc_1 layout figures at ss and ff (the method's Layout netlists
+section), netgen's match of 33 of the 34 lpflow layouts (``layout-2.4``),
+and magic writing nothing into the kit's ``mag/`` folder when ``extract
+path`` is set (``layout-1.3``).

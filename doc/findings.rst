@@ -19,6 +19,11 @@ shipped.md     ``galeak compare CORNER``    the kit's entries against galeak's
 peer.md        ``make peer``                the CharLib run and what it wrote
 corners.md     ``galeak corners TT FF SS``  the three corners side by side,
                                             in ``reports/`` itself
+junctions.md   ``galeak junctions CORNER``  each entry on the kit's netlist
+                                            against the layout extraction
+layout.md      ``galeak layout``            each lpflow layout against the
+                                            kit's netlist, in ``reports/``
+                                            itself
 ============== ============================ ===================================
 
 Both commands take ``-cells``, ``-kit``, ``-build``, ``-library`` (the
@@ -266,6 +271,28 @@ state, though it moves the ratios at ff: isobufsrc_16 ``A&SLEEP`` is 0.128
 of hd with them and 0.0248 without. For an always-on isolation cell at
 the cold corner each pair's line names hdll, by the worst state and by the
 mean over states, at an area 1 to 1.17 times that of hd.
+
+Layout netlists
+---------------
+
+The kit's SPICE netlists carry no junction area or perimeter, so every
+junction of the written libraries draws the model's default saturation
+current of 1e-14 A. The mechanisms report of each corner says so with one
+entry's figure: lpflow_isobufsrc_1 ``!A&!SLEEP`` draws -1.0e-14 A through
+VNB on the kit's netlist at every corner, and -1.45e-18 A at ss, -4.89e-16
+A at tt and -9.47e-13 A at ff on the layout extraction. The findings of
+each corner give the count of entries whose layout value lies outside the
+replay bound of the written value, and the largest, from the junction
+view. In the run of ``make reports`` that made the committed reports these
+are 31 of 120 entries at tt, 21 of 120 at ff and 83 of 88 at ss. The
+largest are isobufsrc_16 ``!A&!SLEEP`` at tt (-22.6 %), isobufsrckapwr_16
+``!A&SLEEP`` at ff (+7.0 %) and isobufsrc_16 ``A&!SLEEP`` at ss
+(-59.4 %). At the cold corner the default overstates nearly every entry,
+and at the hot corner the real junctions leak more than the default. The
+written libraries stay built from the kit's SPICE netlists, which signoff
+simulates. 33 of the 34 lpflow layouts match the kit's SPICE, and the one
+that does not, lsbuf_lh_isowell_4, matches its repaired netlist
+(``reports/layout.md``).
 
 Peer
 ----

@@ -713,6 +713,152 @@ the choice for an always-on isolation cell at the cold corner (design
 review finding 21). States pair by the values they give their inputs, and
 a pair whose states or inputs differ fails.
 
+Layout netlists
+---------------
+
+The kit's SPICE netlists give each device its ``w`` and ``l`` only. The
+model wrapper's ``ad``, ``as``, ``pd`` and ``ps`` are then 0, and BSIM4
+gives each junction the default saturation current of 1e-14 A at every
+temperature, whatever its size. ngspice sets it in
+``src/spicelib/devices/bsim4v5/b4v5temp.c``, function ``BSIM4v5temp``, as
+``SourceSatCurrent = 1.0e-14;`` where the effective source area and
+perimeter are both zero, and likewise for the drain. The layout of the
+same cell, extracted with magic, carries the junction geometry. galeak
+keeps the kit's SPICE netlist for the written library, because signoff,
+the kit's users and every peer simulate it, and reports what the layout
+changes.
+
+========== ======================================== ==========================================
+step       tool and command                         writes
+========== ======================================== ==========================================
+extract    magic with the kit's ``sky130A.magicrc``, ``build/layout/CELL/CELL.spice``
+           ``galeak extract CELL``
+compare    netgen ``lvs`` with the kit's            ``build/layout/CELL/lvs.out`` and
+           ``sky130A_setup.tcl``, in the same       ``rows.tcl``, one row of
+           command                                  ``reports/layout.md`` (``galeak layout``)
+junction   the job's deck and rules on the          ``build/CORNER/CELL/layout/``
+view       extraction, ``galeak junction CORNER``
+           ``CELL``
+report     ``galeak junctions CORNER``              ``reports/CORNER/junctions.md``
+========== ======================================== ==========================================
+
+``make layout`` extracts and compares the 34 lpflow cells, and ``make
+reports`` makes the layout report and each corner's junction report. Both
+reports are ``[[rebuilt]]`` views of sign-off.
+
+Extraction
+~~~~~~~~~~
+
+magic loads the kit's ``mag/`` view of the cell with ``extract path`` set
+to the cell's run folder, then runs ``extract do local``, ``extract
+all``, ``ext2spice lvs`` and ``ext2spice scale off``. magic writes its
+``.ext`` files beside the layout it loads unless ``extract path`` names
+another folder, and the kit's folder must never be written. ``layout-1.3``
+lists the kit's ``mag/`` folder (names, sizes and times) before and after
+the 34 extractions and finds it unchanged. Every device line must carry
+``ad``, ``as``, ``pd`` and ``ps``. A missing layout (the made-up cell
+nokit), a magic that is missing or exits non-zero, and a run that writes
+no netlist, no subcircuit of the cell or a device without junction
+geometry each fail with the cell's name (``layout-3.1`` to ``3.10``). A
+failed extraction is written as the cell's outcome and becomes a row of
+the report. A cell whose extraction failed has no junction view.
+
+Comparison
+~~~~~~~~~~
+
+netgen compares each extraction with the cell's subcircuit in the kit's
+SPICE file, and a repaired cell (``cells/repairs.txt``) also with its
+repaired netlist. A comparison is a match only when netgen's last final
+result reads "Circuits match uniquely.", no property error follows, its
+JSON output lists no unmatched net, device or property, the pin lists
+agree and the net counts are equal. A result file cut short, a JSON file
+that is garbled, has a second value or lacks the cell, and a netgen that
+is missing or exits non-zero each fail (``layout-4.1`` to ``5.5``).
+
+In the run of ``make layout`` that made ``reports/layout.md``, 33 of the
+34 cells match the kit's SPICE. lsbuf_lh_isowell_4 does not: netgen finds
+its layout's VGND on five merged NMOS source and drain terminals, against
+VGND on two and ``a_424_82#`` on three in the kit's netlist. The same
+extraction matches the repaired netlist, 22 devices and 11 nets on each
+side. The layout report requires a pending row ``layout:lvs:CELL`` for
+each cell that does not match the netlist that galeak characterises (the
+repaired one where there is one), and none for a cell that does.
+
+Junction view
+~~~~~~~~~~~~~
+
+The junction view runs every state of each extraction at each corner with
+the job's own description, deck, options and rules: the failure rule, the
+current sums, the output levels and the pin agreement. The view is a study,
+so a state that breaks a rule is listed by name with the rule and the
+cell's other states are kept. ``galeak::log ops`` judges each op of the
+log apart: an op's messages come before the first state that it printed,
+and a fallback in one op fails the states of that op only
+(``junctions-1.1`` to ``1.7``). A latch's two stored values share each
+op, so a fallback fails the state of both. Each failed state is solved
+once more at gmin 1e-16 S, which can move a node's current by up to
+1e-16 S times its voltage, and that value is shown apart and not counted.
+
+Each entry is a written ``leakage_power`` group, as the current drawn from
+its power pin and the body pins charged to it. The report gives the value
+written from the kit's netlist, under the writer's floor, the value from
+the layout, their difference in A and percent, and whether the difference
+exceeds the replay bound, 5 % or 1 pA and 5 % or 1e-15 A, times the pin's
+voltage. Its summary gives the count of such entries and the largest
+difference among them. A corner with failed states needs the pending row
+``layout:junctions:CORNER/failed``, and a corner without any must have
+none.
+
+These are the figures of the run of ``make reports`` that made the
+committed reports.
+
+============== ======== ======= ============================================== ======
+corner         entries  outside largest difference outside the bound           failed
+============== ======== ======= ============================================== ======
+tt_025C_1v80   120      31      isobufsrc_16 ``!A&!SLEEP`` VPWR, -4.552e-13 A   5
+                                (-22.6 %)
+ff_100C_1v95   120      21      isobufsrckapwr_16 ``!A&SLEEP`` VPWR,             5
+                                +1.175e-11 A (+7.0 %)
+ss_n40C_1v44   88       83      isobufsrc_16 ``A&!SLEEP`` VPWR, -3.6e-13 A      28
+                                (-59.4 %)
+============== ======== ======= ============================================== ======
+
+At tt and ff only the five decaps fail, on the current-sum rule as on the
+kit's netlist. At ss 28 states fail: nine states of eight cells find no
+DC solution at gmin 1e-18 S, with an internal net between two off devices
+held only by junction currents near 1e-18 A (isobufsrc_1 ``!A&SLEEP`` on
+``a_265_297#``); the five KAPWR inverters' ``!A`` and four other states
+break the current-sum rule; and the latch loses five of its six states,
+four without a DC solution and ``!D&!SLEEP_B&!Q`` with Q at 1.44 V, which
+the output-level rule catches. The decaps and the cells left out of a
+library have no written value and no entry. The ss corner has fewer
+entries for these reasons.
+
+In isobufsrc_1 ``A&SLEEP`` the layout moves the VPB current from
+1.813e-13 A to 1.414e-13 A at ss (-22 %), from 2.351e-12 A to 2.315e-12 A
+at tt (-1.5 %) and from 5.260e-12 A to 8.420e-12 A at ff (+60 %), where
+the real junctions leak more than the default. Through VNB in
+``!A&!SLEEP`` it draws -1.0e-14 A on the kit's netlist at every corner and
+-1.45e-18 A, -4.89e-16 A and -9.47e-13 A on the layout at ss, tt and ff.
+
+``junction_hand-1.1`` computes by hand the drain junction of the output
+PMOS of isobufsrc_1 in ``!A&!SLEEP`` at tt from its ``ad`` and ``pd``,
+the card's ``jss``, ``jsws`` and ``jswgs``, their temperature scaling and
+the gmin term, -6.635e-16 A, and meets the simulated ``ibd`` within 1e-12
+relative. The same junction on the kit's netlist equals the 1e-14 A
+default within 0.1 % once the gmin term is taken off (``junction_hand-1.3``).
+``junctions-7.1`` holds the ``A&SLEEP`` entry of isobufsrc_1 at ff, on the
+layout and on the kit's netlist, and their difference, to a flat deck of
+both netlists written apart (``tests/cases/isobufsrc_1_layout_flat.sp``).
+
+Whether the library should be written from the layout extraction instead
+is decided from these figures. signoff re-simulates a layout extraction
+through its ``parasitics = "c"`` key. In one run of it on isobufsrc_1 at
+tt, made outside CI with a configuration that is not committed, its
+decks carried the same ``ad``, ``as``, ``pd`` and ``ps`` as galeak's
+extraction on every device, and parasitic capacitances besides, which
+carry no current at DC.
+
 Benchmark
 ---------
 

@@ -39,6 +39,7 @@ proc ::galeak::kit::paths {kit corner} {
         liberty [file join $reference lib ${kit}__${corner}.lib] \
         spice [file join $reference spice $kit.spice] \
         lef [file join $reference lef $kit.lef] \
+        mag [file join $reference mag] \
         models $models]
 }
 

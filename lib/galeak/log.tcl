@@ -1,5 +1,5 @@
 namespace eval ::galeak::log {
-    namespace export parse converged check finite agree cut
+    namespace export parse ops converged check finite agree cut
     namespace ensemble create
     # ngspice prints these and exits 0 with currents that are no DC solution
     variable fallbacks {{Transient op} {Timestep too small}}
@@ -44,7 +44,12 @@ proc ::galeak::log::finite {value} {
 proc ::galeak::log::parse {text source} {
     variable warnings
     set lines [split $text "\n"]
-    Scan $lines $source $warnings
+    Warn $lines $source $warnings
+    Scan $lines $source
+    return [Blocks $lines]
+}
+
+proc ::galeak::log::Blocks {lines} {
     set blocks {}
     set key {}
     foreach line $lines {
@@ -59,23 +64,71 @@ proc ::galeak::log::parse {text source} {
     return $blocks
 }
 
+# The blocks of a log whose ops are judged one by one, for a study that
+# keeps the states of the ops that solved. Each op's messages come before
+# the first state that it printed, so the piece of an op runs from the
+# last state of the op before it to its own first state. Returns a dict
+# of blocks, as parse gives, and failures, a dict from step to the message
+# of the rule that its op broke. A warning still fails the whole log.
+proc ::galeak::log::ops {text source} {
+    variable warnings
+    set lines [split $text "\n"]
+    Warn $lines $source $warnings
+    set failures {}
+    set piece {}
+    set first 1
+    set step {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[regexp {^galeak state \S+ (\S+)} $line - at] && $at ne $step} {
+            if {[catch {Scan $piece $source $first} message details]} {
+                if {[lrange [dict get $details -errorcode] 0 2] ne {GALEAK LOG FALLBACK}} {
+                    return -options $details $message
+                }
+                dict set failures $at $message
+            }
+            set step $at
+            set piece {}
+            set first [expr {$number + 1}]
+            continue
+        }
+        lappend piece $line
+    }
+    Scan $piece $source $first
+    return [dict create blocks [Blocks $lines] failures $failures]
+}
+
 # Fails unless every op of an ngspice log ended in a DC solution. The log
 # must come from ngspice -o, whose lines keep the order they were made in;
 # through a pipe ngspice buffers its output and the order is lost.
 proc ::galeak::log::converged {text source} {
-    Scan [split $text "\n"] $source {}
+    Scan [split $text "\n"] $source
+}
+
+proc ::galeak::log::Warn {lines source warnings} {
+    set number 0
+    foreach line $lines {
+        incr number
+        foreach pattern $warnings {
+            if {[string first $pattern $line] >= 0} {
+                throw [list GALEAK LOG WARNING $pattern] "$source:$number: [string trim $line]"
+            }
+        }
+    }
 }
 
 # The first line that breaks a rule is named. A stepping failure breaks one
 # at the line that ends its op, or at a fallback line, which ngspice prints
-# only after every stepping method has failed.
-proc ::galeak::log::Scan {lines source warnings} {
+# only after every stepping method has failed. first is the number of the
+# log's line that lines begins with.
+proc ::galeak::log::Scan {lines source {first 1}} {
     variable fallbacks
     variable stepping
     variable completions
     variable boundaries
     set failure {}
-    set number 0
+    set number [expr {$first - 1}]
     foreach line $lines {
         incr number
         set trimmed [string trim $line]
@@ -95,11 +148,6 @@ proc ::galeak::log::Scan {lines source warnings} {
             if {![llength $failure]} { set failure [list $number $trimmed] }
         } elseif {$trimmed in $completions} {
             set failure {}
-        }
-        foreach pattern $warnings {
-            if {[string first $pattern $line] >= 0} {
-                throw [list GALEAK LOG WARNING $pattern] "$source:$number: $trimmed"
-            }
         }
     }
     if {[llength $failure]} {

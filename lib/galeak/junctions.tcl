@@ -1,0 +1,432 @@
+namespace eval ::galeak::junctions {
+    namespace export run view entries collected largest summary table pending failures report
+    namespace ensemble create
+    # A state that breaks a rule on the extraction is solved once more at
+    # this gmin. It can move a node's current by up to gmin times the
+    # node's voltage, so that value is shown apart and kept out of the
+    # counts.
+    variable relaxed_gmin 1e-16
+    variable rules {
+        FALLBACK {no DC solution}
+        SUM {current sum}
+        LEVEL {output level}
+        AGREE {pin agreement}
+        CUT {pin agreement}
+    }
+}
+
+proc ::galeak::junctions::WriteFile {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path.tmp w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $path.tmp $path
+}
+
+proc ::galeak::junctions::WriteTable {path rows} {
+    set text ""
+    foreach row $rows {
+        append text [::csv::join $row] "\n"
+    }
+    WriteFile $path $text
+}
+
+# One deck of every state on a netlist. Returns a dict from each state's
+# when to {measured RESULT} or {refused RULE MESSAGE}. A state is judged by
+# the job's own rules, but alone: its op must have solved, and its sums,
+# levels and pin agreement must hold.
+proc ::galeak::junctions::Measure {root description corner models netlist groups switched folder settings} {
+    variable rules
+    set template [::galeak::deck read_template [file join $root decks leakage.sp]]
+    set deck [file join $folder leakage.sp]
+    set log [file join $folder leakage.log]
+    WriteFile $deck [::galeak::deck leakage $template $description $corner $models $netlist $groups $settings]
+    file delete -force $log
+    ::galeak::characterise::RunNgspice $deck $log
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set parsed [::galeak::log ops $text $log]
+    set failures [dict get $parsed failures]
+    set result {}
+    foreach expected [::galeak::characterise expected $description $groups] {
+        set when [dict get $expected when]
+        if {[dict exists $failures [dict get $expected step]]} {
+            dict set result $when [list refused FALLBACK [dict get $failures [dict get $expected step]]]
+            continue
+        }
+        set failed [catch {
+            set checked [::galeak::log check [dict get $parsed blocks] [list $expected] [dict get $corner vdd] $log]
+            set checked [::galeak::characterise summed $description $switched $checked $log]
+        } message details]
+        if {!$failed} {
+            dict set result $when [list measured [lindex $checked 0]]
+            continue
+        }
+        set code [dict get $details -errorcode]
+        if {[lrange $code 0 1] ne {GALEAK LOG} || ![dict exists $rules [lindex $code 2]]} {
+            return -options $details $message
+        }
+        dict set result $when [list refused [lindex $code 2] $message]
+    }
+    return $result
+}
+
+# The rows of a state table for the measured states alone
+proc ::galeak::junctions::Rows {description states groups measured vdd} {
+    set kept {}
+    set chosen {}
+    set results {}
+    foreach group $groups {
+        lassign $group instance members nodeset
+        set members [lmap state $members {
+            if {[lindex [dict get $measured [dict get $state when]] 0] ne "measured"} { continue }
+            lappend results [lindex [dict get $measured [dict get $state when]] 1]
+            set state
+        }]
+        lappend kept [list $instance $members $nodeset]
+    }
+    foreach state $states {
+        if {[lindex [dict get $measured [dict get $state when]] 0] eq "measured"} {
+            lappend chosen $state
+        }
+    }
+    if {[llength $chosen] == 0} {
+        return [list [lindex [::galeak::characterise tabulate $description {} {} {} $vdd] 0]]
+    }
+    set rows [::galeak::characterise tabulate $description $chosen $kept $results $vdd]
+    return [list $rows $results]
+}
+
+# The junction view of one cell at one corner: every state on the layout
+# extraction with the job's deck and rules, in folder. A state that breaks
+# a rule is listed in failed.csv with the rule, and solved once more at the
+# relaxed gmin in folder/relaxed. states.csv holds the states that passed.
+proc ::galeak::junctions::run {root kit cornerName cell netlist folder} {
+    variable relaxed_gmin
+    set corner [::galeak::kit corner [file join $root corners] $cornerName]
+    foreach name {states.csv terminals.csv branches.csv failed.csv relaxed.csv outcome.txt} {
+        file delete -force [file join $folder $name]
+    }
+    file delete -force [file join $folder relaxed]
+    file mkdir $folder
+    if {![file readable $netlist]} {
+        throw [list GALEAK JUNCTIONS NETLIST $cell] "$cell has no layout netlist $netlist (its extraction failed or did not run)"
+    }
+    set netlist [file normalize $netlist]
+    set paths [::galeak::kit paths $kit $cornerName]
+    set description [::galeak::characterise describe $kit $corner $cell $netlist]
+    WriteFile [file join $folder cell.tcl] "$description\n"
+    set states [::galeak::states enumerate $description]
+    set switched [::galeak::characterise switch_states $description $states]
+    WriteFile [file join $folder switch.tcl] "[join $switched \n]\n"
+    set groups [::galeak::characterise groups $description $states $switched]
+    set models [dict create file [dict get $paths models] \
+        lines [::galeak::kit model_section [dict get $paths models] [dict get $corner process]]]
+    set vdd [dict get $corner vdd]
+    set measured [Measure $root $description $corner $models $netlist $groups $switched $folder {}]
+    set failed [list {state rule message relaxed}]
+    set refused [dict filter $measured script {when outcome} {expr {[lindex $outcome 0] eq "refused"}}]
+    set relaxed {}
+    if {[dict size $refused]} {
+        set relaxed [Measure $root $description $corner $models $netlist $groups $switched \
+            [file join $folder relaxed] [dict create gmin $relaxed_gmin]]
+        lassign [Rows $description $states $groups $relaxed $vdd] rows
+        set chosen [list [lindex $rows 0]]
+        foreach row [lrange $rows 1 end] {
+            if {[dict exists $refused [lindex $row 0]]} { lappend chosen $row }
+        }
+        WriteTable [file join $folder relaxed.csv] $chosen
+    }
+    dict for {when outcome} $refused {
+        lassign $outcome - rule message
+        set again [lindex [dict get $relaxed $when] 0]
+        if {$again eq "refused"} {
+            set again [lindex [dict get $relaxed $when] 1]
+        }
+        regsub {^\S+\.log:(\d+:)? } $message {} message
+        lappend failed [list $when $rule $message $again]
+    }
+    lassign [Rows $description $states $groups $measured $vdd] rows results
+    WriteTable [file join $folder states.csv] $rows
+    WriteTable [file join $folder terminals.csv] [::galeak::characterise terminal_rows $description $results]
+    WriteTable [file join $folder branches.csv] [::galeak::characterise branch_rows $results]
+    WriteTable [file join $folder failed.csv] $failed
+    WriteFile [file join $folder outcome.txt] "measured\n"
+    return [file join $folder states.csv]
+}
+
+proc ::galeak::junctions::Table {path what} {
+    if {![file readable $path]} {
+        throw [list GALEAK JUNCTIONS MISSING $path] "$what $path is missing (its run failed or did not run)"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set header [::csv::split [lindex $lines 0]]
+    if {[lindex $header 0] ne "state"} {
+        throw [list GALEAK JUNCTIONS TABLE $path] "$path: the header does not begin with state"
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set fields [::csv::split $line]
+        if {[llength $fields] != [llength $header]} {
+            throw [list GALEAK JUNCTIONS TABLE $path] "$path: row \"$line\" has [llength $fields] fields, the header [llength $header]"
+        }
+        set row {}
+        foreach name $header field $fields {
+            if {$name ni {state rule message relaxed} && ![::galeak::log finite $field]} {
+                throw [list GALEAK JUNCTIONS TABLE $path] "$path: $name of [lindex $fields 0] is \"$field\", not a finite number"
+            }
+            dict set row $name $field
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# A cell's junction view as written by run: a dict of rows (the measured
+# states), failed (state, rule, message, relaxed) and relaxed (rows at the
+# relaxed gmin). A cell whose extraction failed has only unextracted, the
+# extraction's message.
+proc ::galeak::junctions::view {folder} {
+    set outcome [file join $folder outcome.txt]
+    if {![file readable $outcome]} {
+        throw [list GALEAK JUNCTIONS MISSING $outcome] "$folder has no outcome.txt (its junction run failed or did not run)"
+    }
+    set channel [open $outcome r]
+    set lines [split [string trimright [read $channel] "\n"] "\n"]
+    close $channel
+    set word [lindex $lines 0]
+    set message [string trim [join [lrange $lines 1 end] "\n"]]
+    if {$word eq "unextracted" && $message ne ""} {
+        return [dict create unextracted $message]
+    }
+    if {$word ne "measured" || [llength $lines] != 1} {
+        throw [list GALEAK JUNCTIONS OUTCOME $folder] "$outcome is neither \"measured\" nor \"unextracted\" with a reason"
+    }
+    set rows [Table [file join $folder states.csv] "state table"]
+    set failed [Table [file join $folder failed.csv] "list of failed states"]
+    set relaxed {}
+    if {[llength $failed]} {
+        set relaxed [Table [file join $folder relaxed.csv] "table at the relaxed gmin"]
+    }
+    return [dict create rows $rows failed $failed relaxed $relaxed]
+}
+
+# Per used power pin and state, the current written from the kit's netlist
+# against the layout's: a list of dicts of state, pin, voltage, written,
+# layout, difference (A), percent (of the written value, or empty when it
+# is 0) and outside (1 when the difference exceeds the replay bound). The
+# written value is the state table's, under the writer's floor.
+proc ::galeak::junctions::entries {description kit layout} {
+    set voltages {}
+    foreach pg [dict get $description pg_pins] {
+        dict set voltages [dict get $pg name] [dict get $pg voltage]
+    }
+    set measured {}
+    foreach row $layout {
+        dict set measured [dict get $row state] [::galeak::writer pin_currents $description $row]
+    }
+    set result {}
+    foreach row $kit {
+        set when [dict get $row state]
+        if {![dict exists $measured $when]} { continue }
+        dict for {pin current} [::galeak::writer pin_currents $description $row] {
+            set voltage [dict get $voltages $pin]
+            set written [expr {abs($current) < $::galeak::writer::floor ? 0.0 : $current}]
+            set value [dict get $measured $when $pin]
+            set difference [expr {$value - $written}]
+            set percent {}
+            if {$written != 0} {
+                set percent [expr {100.0 * $difference / abs($written)}]
+            }
+            set outside [expr {![::galeak::bound agree [expr {$written * $voltage}] [expr {$value * $voltage}] $voltage]}]
+            lappend result [dict create state $when pin $pin voltage $voltage written $written \
+                layout $value difference $difference percent $percent outside $outside]
+        }
+    }
+    return $result
+}
+
+# The entry outside the bound with the largest difference in A, or {} when
+# none is outside. Each entry names its cell.
+proc ::galeak::junctions::largest {entries} {
+    set found {}
+    foreach entry $entries {
+        if {![dict get $entry outside]} { continue }
+        if {$found eq "" || abs([dict get $entry difference]) > abs([dict get $found difference])} {
+            set found $entry
+        }
+    }
+    return $found
+}
+
+# the entries of every cell, each with its cell's name
+proc ::galeak::junctions::collected {cells} {
+    set result {}
+    foreach item $cells {
+        if {![dict exists $item entries]} { continue }
+        foreach entry [dict get $item entries] {
+            lappend result [dict merge $entry [dict create cell [dict get $item cell]]]
+        }
+    }
+    return $result
+}
+
+# the count of entries compared and outside the bound, and the largest
+proc ::galeak::junctions::summary {entries} {
+    set outside 0
+    foreach entry $entries {
+        incr outside [dict get $entry outside]
+    }
+    return [dict create compared [llength $entries] outside $outside largest [largest $entries]]
+}
+
+# The lines of the summary table from a summary with failed, the count of
+# failed states
+proc ::galeak::junctions::table {summary} {
+    set largest [dict get $summary largest]
+    if {$largest eq ""} {
+        set named "none"
+    } else {
+        set named "[::galeak::findings short_name [dict get $largest cell]] [State [dict get $largest state]] [dict get $largest pin], [Current [dict get $largest difference]] A"
+        if {[dict get $largest percent] ne ""} {
+            append named " ([Percent [dict get $largest percent]] %)"
+        }
+    }
+    return [list "| figure | value |" "|---|---|" \
+        "| entries compared | [dict get $summary compared] |" \
+        "| entries whose layout value lies outside the replay bound of the written value | [dict get $summary outside] |" \
+        "| largest difference outside the bound | $named |" \
+        "| states that fail on the extraction, not counted | [dict get $summary failed] |"]
+}
+
+# The failed states of the cells, a list of dicts of cell, state, rule,
+# message and relaxed
+proc ::galeak::junctions::failures {cells} {
+    set result {}
+    foreach item $cells {
+        if {![dict exists $item view]} { continue }
+        foreach row [dict get $item view failed] {
+            lappend result [dict merge [dict create cell [dict get $item cell]] $row]
+        }
+    }
+    return $result
+}
+
+# The rows of the pending list that stand for the failed states of the
+# junction view, "layout:junctions:CORNER/failed" each. A corner with a
+# failed state needs its row, and a corner with none must have none.
+proc ::galeak::junctions::pending {path corner failed} {
+    if {![file readable $path]} {
+        throw [list GALEAK JUNCTIONS PENDING $path] "pending list \"$path\" is missing or unreadable"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set key "layout:junctions:$corner/failed"
+    set listed 0
+    foreach line [split $text "\n"] {
+        set words [regexp -inline {\S+} $line]
+        if {[lindex $words 0] eq $key} {
+            if {[string trim [string range $line [string length $key] end]] eq ""} {
+                throw [list GALEAK JUNCTIONS PENDING $path] "$path: row $key gives no reason"
+            }
+            set listed 1
+        }
+    }
+    if {[llength $failed] && !$listed} {
+        set names [lmap item $failed {string cat [::galeak::findings short_name [dict get $item cell]] " " [dict get $item state]}]
+        throw [list GALEAK JUNCTIONS PENDING $path] "[llength $failed] states fail on the layout extraction at $corner ([join $names {, }]) but $path has no row $key"
+    }
+    if {![llength $failed] && $listed} {
+        throw [list GALEAK JUNCTIONS PENDING $path] "no state fails on the layout extraction at $corner, but $path still has the row $key"
+    }
+}
+
+# a cell with no input has one state, whose when string is empty
+proc ::galeak::junctions::State {when} {
+    if {$when eq ""} { return "(no input)" }
+    return "`$when`"
+}
+
+proc ::galeak::junctions::Current {value} {
+    if {$value == 0} { return 0 }
+    return [format %.4g $value]
+}
+
+proc ::galeak::junctions::Percent {value} {
+    if {$value eq ""} { return "" }
+    set text [format %+.1f $value]
+    if {$text in {-0.0 +0.0}} { return 0.0 }
+    return $text
+}
+
+# The text of junctions.md. cells is a list of dicts of cell and either
+# view (as read gives) and entries, or left (why the cell has no entries).
+proc ::galeak::junctions::report {cornerName vdd cells command} {
+    variable relaxed_gmin
+    variable rules
+    set all [collected $cells]
+    set summary [summary $all]
+    set failed [failures $cells]
+    set prefix [::galeak::findings prefix [lmap item $cells {dict get $item cell}]]
+    set lines [list "# Junction view at $cornerName" ""]
+    lappend lines "Generated by galeak; do not edit. Remake with `$command`." ""
+    lappend lines "Every state of each cell was run on the kit's SPICE netlist and on the magic extraction of the cell's layout, which gives each device its junction areas and perimeters, with the job's own deck and rules. Each entry is a written `leakage_power` group, as the current drawn from its power pin and the body pins charged to it. The written value is the job's on the kit's netlist, under the writer's floor of 1e-15 A. An entry is outside when its difference exceeds the replay bound, 5 % or 1 pA and 5 % or 1e-15 A, times the pin's voltage. Cells are named without the kit prefix `$prefix`." ""
+    lappend lines "## Summary" ""
+    lappend lines {*}[table [dict merge $summary [dict create failed [llength $failed]]]] ""
+    lappend lines "## Entries" ""
+    lappend lines "| cell | state | pin | kit netlist (A) | layout (A) | difference (A) | difference (%) | outside |" "|---|---|---|---|---|---|---|---|"
+    foreach entry $all {
+        lappend lines "| [::galeak::findings short_name [dict get $entry cell]] | [State [dict get $entry state]] | [dict get $entry pin] | [Current [dict get $entry written]] | [Current [dict get $entry layout]] | [Current [dict get $entry difference]] | [Percent [dict get $entry percent]] | [expr {[dict get $entry outside] ? "yes" : "no"}] |"
+    }
+    lappend lines ""
+    set left [lmap item $cells {expr {[dict exists $item left] ? $item : [continue]}}]
+    if {[llength $left]} {
+        lappend lines "## Cells without entries" ""
+        lappend lines "| cell | reason |" "|---|---|"
+        foreach item $left {
+            lappend lines "| [::galeak::findings short_name [dict get $item cell]] | [dict get $item left] |"
+        }
+        lappend lines ""
+    }
+    lappend lines "## States that fail on the extraction" ""
+    if {[llength $failed] == 0} {
+        lappend lines "Every state of every extraction passed the job's rules." ""
+        return [join $lines "\n"]
+    }
+    lappend lines "These states broke a rule of the job on the layout extraction at gmin 1e-18 S and have no entry above. Each was solved once more at gmin [format %g $relaxed_gmin] S, which can move a node's current by up to [format %g $relaxed_gmin] S times its voltage, [format %.3g [expr {$relaxed_gmin * $vdd}]] A at $vdd V. Those values are given here, apart, and are not counted. The pending list of sign-off holds the row `layout:junctions:$cornerName/failed`." ""
+    lappend lines "| cell | state | rule | at gmin 1e-18 S | at gmin [format %g $relaxed_gmin] S |" "|---|---|---|---|---|"
+    foreach item $failed {
+        set cell [dict get $item cell]
+        set again [dict get $item relaxed]
+        if {$again eq "measured"} {
+            set again [Relaxed $cells $cell [dict get $item state]]
+        } else {
+            set again "fails: [dict get $rules $again]"
+        }
+        lappend lines "| [::galeak::findings short_name $cell] | [State [dict get $item state]] | [dict get $rules [dict get $item rule]] | [dict get $item message] | $again |"
+    }
+    lappend lines ""
+    return [join $lines "\n"]
+}
+
+# a relaxed state's entries, as pin and current
+proc ::galeak::junctions::Relaxed {cells cell when} {
+    foreach item $cells {
+        if {[dict get $item cell] ne $cell} { continue }
+        foreach row [dict get $item view relaxed] {
+            if {[dict get $row state] ne $when} { continue }
+            set parts {}
+            dict for {pin current} [::galeak::writer pin_currents [dict get $item description] $row] {
+                lappend parts "$pin [Current $current] A"
+            }
+            return [join $parts ", "]
+        }
+    }
+    throw [list GALEAK JUNCTIONS RELAXED $cell] "$cell: state $when has no row at the relaxed gmin"
+}
+
+package provide galeak::junctions 0.1

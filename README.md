@@ -28,6 +28,8 @@ On a fresh machine, each of these two commands does all set-up first: `bin/setup
 
 `make -j` runs the 129 jobs side by side, one ngspice process per cell and corner. `make FAMILY=hdll` takes every goal below to the hdll cells, whose reports go to `reports/hdll/CORNER/`, and `make pairing` writes the pairing report. `make CORNER=ss_n40C_1v44` narrows every goal to one corner of `corners/`, and `make CELLS=cells/first.txt` to the first six cells. A job that a measurement rule refuses writes its outcome and leaves the cell out of its corner's library. A job that fails otherwise leaves no library at its corner and leaves the other corners' libraries as they were. `make benchmark` prints the wall time and peak memory of each job.
 
+`make layout` extracts each lpflow cell from the kit's layout with magic into `build/layout/CELL/` and compares it with the kit's SPICE subcircuit with netgen (`reports/layout.md`). The junction view runs every state of each extraction at each corner with the job's own deck and rules and compares each entry with the written value (`reports/CORNER/junctions.md`). The written libraries stay built from the kit's SPICE netlists, whose junctions carry the model's default current, as the findings say. `make reports` makes both.
+
 `make replay` checks every `leakage_power` entry of each written library against ngspice runs of the replay's own deck, within 5 % or 1 pA times the pin's voltage and within 5 % or 1e-15 A times that voltage. Any miss fails it, and `make test` runs it. `make report` rebuilds the findings (worst and best states, stack-order savings), each state's leakage by mechanism (subthreshold, GIDL and GISL, junction, gate), the comparison with the kit's shipped Liberty, the replay and the comparison of OpenSTA's `report_power` with the state tables, and copies them to `reports/CORNER/`, with `reports/corners.md`, which sets the three corners side by side. `make peer` installs CharLib 1.0.0 from PyPI into `build/peer/` and runs it on the six cells of `cells/first.txt`. It takes minutes per cell and is not part of `make test`.
 
 The named peer, CharLib, is not served with leakage: its served release 1.0.0 has no leakage code, and with the served PySpice binding it stopped on each of the six cells before writing anything (`reports/tt_025C_1v80/peer.md`). The kit's shipped Liberty is therefore the only outside reference galeak compares with, and the leakage peer stays open in `signoff/pending`.
@@ -37,7 +39,9 @@ The named peer, CharLib, is not served with leakage: its served release 1.0.0 ha
 | tool | use |
 |---|---|
 | ngspice 45 | every simulation |
-| tclsh 8.6 with tcllib (tcltest, csv) | galeak itself and its tests |
+| magic | extracts each lpflow cell from the kit's layout, with junction areas and perimeters |
+| netgen | compares each layout extraction with the kit's SPICE subcircuit |
+| tclsh 8.6 with tcllib (tcltest, csv, json) | galeak itself and its tests; json reads netgen's comparison |
 | Yosys | maps a small design with the written library |
 | OpenSTA (`sta`) | reads the written library and reports its leakage |
 | gnuplot (Debian's gnuplot-nox) | draws the histogram of the shipped comparison under `build/reports/` |
@@ -53,13 +57,13 @@ The named peer, CharLib, is not served with leakage: its served release 1.0.0 ha
 
 | path | holds |
 |---|---|
-| `bin/galeak` | the command: `describe`, `characterise`, `liberty`, `findings`, `mechanisms`, `compare`, `replay`, `consumers`, `corners`, `pairing` |
+| `bin/galeak` | the command: `describe`, `characterise`, `liberty`, `findings`, `mechanisms`, `compare`, `replay`, `consumers`, `corners`, `pairing`, `extract`, `layout`, `junction`, `junctions` |
 | `bin/peer` | the CharLib peer run behind `make peer` |
 | `lib/galeak/` | the Tcl package, one file per step |
 | `decks/` | the leakage deck and the replay deck templates |
 | `corners/`, `cells/` | corner definitions and cell lists |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `samples/` | the written libraries of both kits at the three corners, compared with each fresh build |
-| `reports/` | the committed findings, mechanisms, shipped comparison, replay, consumer and peer reports, per corner, the comparison of the corners, the hdll reports under `reports/hdll/` and the hd and hdll pairing |
+| `reports/` | the committed findings, mechanisms, shipped comparison, replay, consumer, junction and peer reports, per corner, the comparison of the corners, the layout comparison, the hdll reports under `reports/hdll/` and the hd and hdll pairing |
 | `tests/` | tcltest suites, `cases/` (inputs written here), `faults/` (planted faults) |
 | `doc/` | the reference manual |

@@ -82,6 +82,17 @@ The kit's extracted netlist of these cells leaves devices on a net that no port 
 |---|---|---|---|
 | lpflow_lsbuf_lh_isowell_4 | `a_424_82#` | VGND | X0, X3, X8, X10, X13, X15, X17, X18, X21 |
 
+## Layout netlists
+
+The kit's SPICE netlists give each device its w and l only, so each junction draws the model's default saturation current of 1e-14 A whatever its size. The junction view runs every state on the magic extraction of each cell's layout, which carries the junction areas and perimeters, and compares each entry with the written value in `junctions.md` of this corner.
+
+| figure | value |
+|---|---|
+| entries compared | 88 |
+| entries whose layout value lies outside the replay bound of the written value | 83 |
+| largest difference outside the bound | lpflow_isobufsrc_16 `A&!SLEEP` VPWR, -3.6e-13 A (-59.4 %) |
+| states that fail on the extraction, not counted | 28 |
+
 ## Worst and best state by pin
 
 The same ranking for each power pin's entries, with the same ties.
