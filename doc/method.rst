@@ -824,13 +824,13 @@ ss_n40C_1v44   88       83      isobufsrc_16 ``A&!SLEEP`` VPWR, -3.6e-13 A      
 ============== ======== ======= ============================================== ======
 
 At tt and ff only the five decaps fail, on the current-sum rule as on the
-kit's netlist. At ss 28 states fail: nine states of eight cells find no
-DC solution at gmin 1e-18 S, with an internal net between two off devices
-held only by junction currents near 1e-18 A (isobufsrc_1 ``!A&SLEEP`` on
-``a_265_297#``); the five KAPWR inverters' ``!A`` and four other states
-break the current-sum rule; and the latch loses five of its six states,
-four without a DC solution and ``!D&!SLEEP_B&!Q`` with Q at 1.44 V, which
-the output-level rule catches. The decaps and the cells left out of a
+kit's netlist. At ss 28 states fail. Outside the latch nine states of
+eight cells find no DC solution at gmin 1e-18 S, with an internal net
+between two off devices held only by junction currents near 1e-18 A
+(isobufsrc_1 ``!A&SLEEP`` on ``a_265_297#``). The five KAPWR inverters'
+``!A``, the five decaps and four other states break the current-sum rule.
+The latch loses five of its six states, four without a DC solution and
+``!D&!SLEEP_B&!Q`` with Q at 1.44 V, which the output-level rule catches. The decaps and the cells left out of a
 library have no written value and no entry. The ss corner has fewer
 entries for these reasons.
 

@@ -41,7 +41,7 @@ The named peer, CharLib, is not served with leakage: its served release 1.0.0 ha
 | ngspice 45 | every simulation |
 | magic | extracts each lpflow cell from the kit's layout, with junction areas and perimeters |
 | netgen | compares each layout extraction with the kit's SPICE subcircuit |
-| tclsh 8.6 with tcllib (tcltest, csv, json) | galeak itself and its tests; json reads netgen's comparison |
+| tclsh 8.6 with tcllib (tcltest, csv, json) | galeak itself and its tests, with json for netgen's comparison |
 | Yosys | maps a small design with the written library |
 | OpenSTA (`sta`) | reads the written library and reports its leakage |
 | gnuplot (Debian's gnuplot-nox) | draws the histogram of the shipped comparison under `build/reports/` |
