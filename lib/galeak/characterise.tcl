@@ -386,7 +386,7 @@ proc ::galeak::characterise::job {root kit cornerName cell {options {}}} {
             set written "* $cell converted by galeak from [dict get $paths cdl]$note\n[::galeak::kit convert [dict get $paths cdl] $cell $stress]"
         } elseif {[dict exists $repairs $cell]} {
             set netlist [file normalize [file join $folder netlist.sp]]
-            set written "* $cell from [dict get $paths spice], repaired by galeak (cells/repairs.txt)\n[::galeak::kit repaired [dict get $paths spice] $cell [dict get $repairs $cell]]"
+            set written [::galeak::kit repaired_netlist [dict get $paths spice] $cell [dict get $repairs $cell]]
         } else {
             set netlist [dict get $paths spice]
         }

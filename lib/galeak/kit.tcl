@@ -1,5 +1,5 @@
 namespace eval ::galeak::kit {
-    namespace export repairs repaired paths corner cells subcircuit subcircuit_text area model_section convert
+    namespace export repairs repaired repaired_netlist paths corner cells subcircuit subcircuit_text area model_section convert
     namespace ensemble create
     # sky130_fd_sc_hd lies in the sky130A tree with a SPICE netlist.
     # sky130_fd_sc_hdll lies in a tree of its own and ships a CDL netlist and
@@ -182,6 +182,12 @@ proc ::galeak::kit::repairs {path} {
 # renamed to its port, as the text of a netlist that holds that one
 # subcircuit. A net that no device line of the cell names, or a port that
 # is not one, is an error.
+# the repaired subcircuit as a netlist file's text, headed by a note that
+# names its source
+proc ::galeak::kit::repaired_netlist {path cell joins} {
+    return "* $cell from $path, repaired by galeak (cells/repairs.txt)\n[repaired $path $cell $joins]"
+}
+
 proc ::galeak::kit::repaired {path cell joins} {
     set ports [dict get [subcircuit $path $cell] ports]
     set channel [open $path r]

@@ -1,7 +1,7 @@
 package require json
 
 namespace eval ::galeak::layout {
-    namespace export paths script extract netlist compare verdict row pending report
+    namespace export paths script extract netlist compare verdict row compared pending report
     namespace ensemble create
     variable kit sky130_fd_sc_hd
     # junction geometry that every extracted device must carry
@@ -405,6 +405,12 @@ proc ::galeak::layout::row {cell folder reference label {name lvs}} {
     if {[catch {extract $cell $folder} layout options]} {
         return [Failed $cell $label "extraction failed" $layout $options]
     }
+    return [compared $cell $layout $reference $folder $label $name]
+}
+
+# one row of the report for a layout netlist already extracted, compared
+# with another reference
+proc ::galeak::layout::compared {cell layout reference folder label {name lvs}} {
     if {[catch {compare $cell $layout $reference $folder $name} result options]} {
         return [Failed $cell $label "comparison failed" $result $options]
     }
