@@ -3,13 +3,13 @@
 @models@
 .include @netlist@
 
-.options gmin=1e-18 abstol=1e-16 reltol=1e-6 numdgt=12 @method@
+.options gmin=1e-18 abstol=1e-16 reltol=1e-6 vntol=1e-12 numdgt=12 @method@
 .temp @temperature@
 
-* one instance per state, each with its own sources
+* one instance and its sources
 @instances@
 
-* node values at the end of the write transient, held states only
+* node values at the end of the write transient, a held state only
 @presets@
 
 .control

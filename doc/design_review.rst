@@ -378,11 +378,13 @@ Findings 27 and 28 concern the layout netlists, 27 in part.
        more at gmin 1e-16 S, shown apart and not counted. The output-level
        rule catches the flipped stored value. A corner with failed states
        stands in ``signoff/pending`` as ``layout:junctions:CORNER/failed``.
-     - ``junctions-6.1`` finds isobufsrc_1 ``!A&SLEEP`` at ss failed with
-       no DC solution, its other three states kept and its value at gmin
-       1e-16 S present. ``junctions-6.2`` finds the latch's
-       ``!D&!SLEEP_B&!Q`` failed by the output-level rule (Q at 1.44 V).
-       ``junctions-6.5`` counts nine states of eight cells without a DC
+     - With the deck's vntol of 1e-12, ``junctions-6.1`` finds
+       isobufsrc_1 ``!A&SLEEP`` and ``A&SLEEP`` at ss failed with no DC
+       solution, its other two states kept and their values at gmin
+       1e-16 S present. ``junctions-6.2`` finds every state of the latch
+       failed with no DC solution, and at gmin 1e-16 S its
+       ``D&!SLEEP_B&!Q`` failed by the output-level rule.
+       ``junctions-6.5`` counts twelve states of eight cells without a DC
        solution at ss outside the latch, and ``junctions-1.1`` to ``1.7``
        test the judging of each op on a committed log of the isobufsrc_1
        run and copies of it.
@@ -426,3 +428,70 @@ the isobufsrc_1 layout figures at ss and ff (the method's Layout netlists
 section), netgen's match of 33 of the 34 lpflow layouts (``layout-2.4``),
 and magic writing nothing into the kit's ``mag/`` folder when ``extract
 path`` is set (``layout-1.3``).
+
+Review of the kit corners and stacks study plan
+-----------------------------------------------
+
+Findings 31, 32 and 34 concern the deck and the rules and are met here.
+Findings 33 and 35 belong to the corners and the stacks study, which stand
+in ``signoff/pending`` as ``plan:corners:hd`` and ``plan:gates:stacks``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run
+   * - 31
+     - high
+     - The replay solved one ``.op`` holding one instance per state. At
+       ff_n40C_1v56 the four instances of isobufsrc_16 failed every
+       stepping method and fell back to transient op, at ff_n40C_1v56
+       and ff_n40C_1v76 the latch's ``!D&!SLEEP_B&!Q`` settled with Q at
+       VDD, and at ss_n40C_1v35 and ss_n40C_1v28 the replay's current-sum
+       rule refused isobufsrc_8 and isobufsrckapwr_16.
+     - The replay deck holds one instance. The combinational and
+       transparent states are stepped on it with ``alter``, each in its
+       own ``.op``, and each held state has its own instance, its own
+       write transient and its own ``.op``.
+     - ``replay_steps-2.1`` replays isobufsrc_16 at ff_n40C_1v56 and
+       ``replay_steps-2.2`` the latch's ``!D&!SLEEP_B&!Q`` at
+       ff_n40C_1v76, with no stepping failure, Q at its stored value and
+       each entry within the replay bound of the job.
+       ``replay_steps-1.1`` to ``1.6`` hold the new decks to the landed
+       ones at tt on the six cells of ``cells/first.txt``. The replay of
+       libraries built at the 13 other corners of the kit, run outside
+       CI, passed every entry, and no log of it holds a stepping failure.
+   * - 32
+     - high
+     - With vntol 1e-12 in the landed multi-instance replay deck,
+       isobufsrc_16 fell back to transient op at tt, while the job deck
+       converged with it at all 16 corners.
+     - vntol 1e-12 in the job deck and, once it solves one instance per
+       ``.op``, in the replay deck, and in the ``[spice] options`` of both
+       sign-off configurations.
+     - ``solver-1.1`` and ``1.2``: clkinvkapwr_2 ``!A`` at ss_n40C_1v28
+       passes the terminal-against-cut rule with the option and is
+       refused without it. The 442 jobs of the 13 other corners, run
+       outside CI, found a DC solution in every state, and the replay
+       passes at tt, ff and ss in ``make test``.
+   * - 34
+     - medium
+     - The decaps passed or failed the current-sum rule by the last bits
+       of their sources. decapkapwr_8 at ff_100C_1v65 summed to 3e-43 A
+       against 2.1e-31 A, was written with ``cell_leakage_power : 0`` and
+       groups with ``when : ""``, and the replay stopped on the empty
+       ``when``.
+     - A state whose largest source current lies under 1e-16 A is refused
+       whatever its sum, in the job and in the replay. A cell with no
+       input is written with groups that have no ``when``, and the writer
+       never writes an empty one.
+     - ``log-3.8`` to ``3.10`` and ``replay-4.13`` hold the rule just
+       under and just over 1e-16 A. ``solver-2.1`` refuses decapkapwr_3
+       at tt with its largest current, 3.47e-17 A. The job of
+       decapkapwr_8 at ff_100C_1v65, run outside CI, is refused with a
+       largest current of 2.13e-31 A. ``writer-2.4`` and ``2.5`` hold the
+       groups without ``when``, and ``replay_steps-4.1`` replays them.

@@ -61,7 +61,9 @@ out" with the rule and both figures, beside the kit's shipped
 ``cell_leakage_power``. The five decaps are left out so at every corner
 and lpflow_clkinvkapwr_16 at ss_n40C_1v44. The device models carry no gate
 tunnelling and the decaps' junctions sit at zero bias, so every current of
-a decap lies under 1e-16 A, below what the solver resolves. The models
+a decap lies under 1e-16 A, below what the solver resolves, and the
+resolution rule refuses its one state whatever its currents sum to. The
+current-sum rule refuses lpflow_clkinvkapwr_16 at ``!A``. The models
 give these cells no leakage path that galeak can resolve, while the kit
 ships 3.24 pW for each at tt.
 
@@ -284,7 +286,7 @@ A at tt and -9.47e-13 A at ff on the layout extraction. The findings of
 each corner give the count of entries whose layout value lies outside the
 replay bound of the written value, and the largest, from the junction
 view. In the run of ``make reports`` that made the committed reports these
-are 31 of 120 entries at tt, 21 of 120 at ff and 83 of 88 at ss. The
+are 31 of 120 entries at tt, 21 of 120 at ff and 79 of 84 at ss. The
 largest are isobufsrc_16 ``!A&!SLEEP`` at tt (-22.6 %), isobufsrckapwr_16
 ``!A&SLEEP`` at ff (+7.0 %) and isobufsrc_16 ``A&!SLEEP`` at ss
 (-59.4 %). At the cold corner the default overstates nearly every entry,

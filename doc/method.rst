@@ -110,13 +110,25 @@ gmin        1e-18          a larger gmin adds a junction current that is
                            seen at the cold corner
 abstol      1e-16          the solver's floor; 1e-18 forces a fallback
 reltol      1e-6           currents are compared to 5 %
+vntol       1e-12          the default of 1 uV ends the Newton loop before
+                           an on device's drain-source voltage settles
 temp        the corner's   ngspice defaults to 27 C
 numdgt      12             the current-sum check needs the digits
 num_threads 1              one core per job
 =========== ============== ===============================================
 
-Tightening gmin, abstol or reltol tenfold moves no power of the largest
-state of any of the six cells by 0.1 % or more at any of the three
+An on device carries about 1e-10 V from drain to source, far under
+ngspice's default vntol of 1 uV, so with the default the Newton loop stops
+before that voltage settles. In the job of lpflow_clkinvkapwr_2 at
+``!A`` and ss_n40C_1v28, each of the three on PMOS fingers carries
+6.665e-15 A at vntol 1e-12 V and 6.128e-15 A at the default. At the
+default the KAPWR terminal sum is 1.83848e-14 A against a cut sum of
+2.00028e-14 A, and the terminal-against-cut rule below refuses the cell.
+The job's own deck passes, and a copy of it made in the test with the
+option removed is refused (``solver-1.1`` and ``1.2``).
+
+Tightening gmin, abstol, reltol or vntol tenfold moves no power of the
+largest state of any of the six cells by 0.1 % or more at any of the three
 corners, and loading the models through ``.lib`` gives the same currents
 (tests ``simulation-2`` and ``simulation-4``). A power whose current lies
 under the write floor below is written as 0 and is not held to this.
@@ -351,6 +363,8 @@ command exits 0, and the cell is left out of its corner's library:
   the same operating point (ngspice then prints currents that are no DC
   solution and still exits 0);
 - an output is more than 10 % of VDD away from its expected rail;
+- the state's largest source current lies under 1e-16 A, the resolution
+  of the solver, whatever the currents sum to;
 - the source currents of a state sum to more than 1e-14 A, or to more than
   1 % of the state's largest source current;
 - a pin's terminal sum differs from its cut sum by more than 0.1 % of the
@@ -374,10 +388,17 @@ The relative term keeps the sum check meaningful where the currents
 themselves are near 1e-14 A, as at the cold corner. A job that passes
 writes ``outcome.txt`` as ``measured``.
 
-With these rules the five decaps are refused at every corner by the
-current-sum rule, since every current of theirs lies under 1e-16 A
-(decapkapwr_3 at tt: 3.47e-17 A against a largest of 3.47e-17 A), and
-lpflow_clkinvkapwr_16 at ss_n40C_1v44 (-4.26e-15 A against 1.6e-13 A),
+A current under 1e-16 A is below what the solver resolves, and such a
+state passes or fails the current-sum rule by the last bits of its
+sources. In its job at ff_100C_1v65, run outside CI, decapkapwr_8 draws
+2.125129467583e-31 A from VGND and -2.12512946758e-31 A from VNB, which
+sum to about 3e-43 A and would pass, while decapkapwr_3 at tt sums to
+3.47e-17 A against 3.47e-17 A (design review finding 34). The resolution rule
+refuses both whatever their sum, so the five decaps are refused at every
+corner by it (decapkapwr_3 at tt: its largest current is 3.47e-17 A,
+``solver-2.1``). ``log-3.8`` to ``3.10`` hold it just under and just over
+1e-16 A. lpflow_clkinvkapwr_16 at ss_n40C_1v44 is refused by the
+current-sum rule (-4.26e-15 A against 1.6e-13 A),
 in ``make lib`` at the three corners. A cell with no input has one
 state, whose ``when`` is empty and which messages call ``(no input)``.
 
@@ -442,26 +463,43 @@ From the written header it reads ``leakage_power_unit``, the
 the corner file that ``default_operating_conditions`` names, which must
 agree with the header on voltage and temperature.
 
-Each distinct ``when`` of a cell gets an instance with its own sources,
-and one ``.op`` in one ngspice process solves them all. A held latch state
-is first written through the cell. A Gear transient of three 5 ns phases
-makes the latch transparent with the data at the stored value, moving as
-few inputs from the state as it can, then closes the enable, then moves
-the other inputs to the state. The ``.op`` run then presets every node of
-that instance that no source drives with a ``.nodeset`` at the
-transient's last point, and the output must show the stored value. Reading
-the current at the end of the transient instead would ring at the nA
-level with trapezoidal integration and settle too slowly with Gear.
+Each distinct ``when`` of a cell is solved in its own ``.op``, with one
+instance of the cell in the deck. The combinational and transparent states
+share one instance, whose input sources are stepped from state to state
+with ``alter``, as in the job. An instance per state in one ``.op`` fails
+where one instance converges (design review finding 31): at ff_n40C_1v56
+the four instances of isobufsrc_16 fell back to transient op together,
+while the one instance solves each state directly (``replay_steps-2.1``).
+
+A held latch state has an instance of its own and is first written
+through the cell. A Gear transient of three 5 ns phases makes the latch
+transparent with the data at the stored value, moving as few inputs from
+the state as it can, then closes the enable, then moves the other inputs
+to the state. The state's own ``.op`` then presets every node that no
+source drives with a ``.nodeset`` at the transient's last point, and the
+output must show the stored value (``replay_steps-2.2`` holds the latch's
+``!D&!SLEEP_B&!Q`` at ff_n40C_1v76). Reading the current at the end of the
+transient instead would ring at the nA level with trapezoidal integration
+and settle too slowly with Gear. The replay deck sets vntol 1e-12 like
+the job's. ngspice prints a line ``galeak replay state`` after each
+``.op``, which ends that op for the fallback rule.
 
 Each cell's runs keep their files in ``build/replay/CORNER/CELL/``.
 
-============================== ==========================================
-file                           content
-============================== ==========================================
-``write.sp``, ``write.log``    the write transient, held states only
-``write.raw``                  its last points, ascii
-``replay.sp``, ``replay.log``  the ``.op`` of every state
-============================== ==========================================
+=================================== ==========================================
+file                                content
+=================================== ==========================================
+``replay.sp``, ``replay.log``       the stepped ``.op`` of each combinational
+                                    or transparent state
+``write_N.sp``, ``write_N.log``     the write transient of held state N
+``write_N.raw``                     its last points, ascii
+``held_N.sp``, ``held_N.log``       the ``.op`` of held state N
+=================================== ==========================================
+
+The one-instance decks agree with the landed multi-instance decks, kept
+in ``tests/cases/replay_multi_*.sp``, within the replay bound on every
+entry of the six cells of ``cells/first.txt`` at tt, and within 1.66e-5
+relative at most (``replay_steps-1.1`` to ``1.6``).
 
 Each pg pin's current is summed from the terminal currents of the
 devices on it, with the replay's own reading of the cell's device lines in
@@ -608,14 +646,22 @@ hdll jobs, and ``make CORNER=X`` narrows every goal to one corner. Without ``COR
 runs once per corner in a make of its own, and under ``make -j`` those
 makes share the job slots. A job that runs first removes its corner's
 library, so a failed job leaves no library at its corner and leaves the
-libraries of the other corners as they were (test ``errors-2.6``). Each
-pg pin's voltage in the kit Liberty's ``voltage_map`` must equal the
-corner's VDD or 0 V, and a corner file that disagrees fails the job
-(``errors-2.5``). An unknown corner fails both ``galeak`` and ``make``
+libraries of the other corners as they were (test ``errors-2.6``).
+
+``corners/`` holds a file for each of the 16 corners of the kit's hd
+Liberty, and the Makefile's default corners are the first three. Each job
+checks its corner file against the header of the kit's Liberty at that
+corner: ``nom_voltage`` and ``nom_temperature``, and the voltage and
+temperature of the ``operating_conditions`` group of the corner's name. A
+disagreement fails the job with both values named (``errors-2.5``, and
+``kit-6`` just past the header in voltage and in temperature). ``kit-4``
+and ``kit-5`` check every corner file against the hd and hdll headers.
+Each pg pin's voltage in the kit Liberty's ``voltage_map`` must also equal
+the corner's VDD or 0 V. An unknown corner fails both ``galeak`` and ``make``
 before any job runs (``errors-1.2``, ``2.3`` and ``2.4``).
 
-The numerics tests run at every corner: tightening gmin, abstol or reltol
-tenfold (``simulation-2``), the fallback lines (``simulation-3``), the
+The numerics tests run at every corner: tightening gmin, abstol, reltol or
+vntol tenfold (``simulation-2``), the fallback lines (``simulation-3``), the
 models through ``.lib`` (``simulation-4``) and the latch's output levels
 (``simulation-5``). The flat deck of lpflow_clkinvkapwr_4
 (``simulation-1``), the flat decks of the two level shifters
@@ -697,8 +743,8 @@ liberty`` writes no library. A CDL without the cell's subcircuit and a
 cell that the kit lacks fail the same way (``hdll-3.1`` and ``3.2``).
 
 The numerics tests of the lpflow cells run on the nine hdll cells at the
-three corners in ``numerics.test``: gmin, abstol and reltol each ten times
-tighter, the fallback lines, and the models through ``.lib`` for
+three corners in ``numerics.test``: gmin, abstol, reltol and vntol each ten
+times tighter, the fallback lines, and the models through ``.lib`` for
 isobufsrc_16. The hdll reports go to ``reports/hdll/CORNER/`` (findings,
 shipped comparison, replay and mechanisms). The consumer report is not
 made for hdll, since its design instantiates hd cells.
@@ -819,20 +865,25 @@ tt_025C_1v80   120      31      isobufsrc_16 ``!A&!SLEEP`` VPWR, -4.552e-13 A   
                                 (-22.6 %)
 ff_100C_1v95   120      21      isobufsrckapwr_16 ``!A&SLEEP`` VPWR,             5
                                 +1.175e-11 A (+7.0 %)
-ss_n40C_1v44   88       83      isobufsrc_16 ``A&!SLEEP`` VPWR, -3.6e-13 A      28
+ss_n40C_1v44   84       79      isobufsrc_16 ``A&!SLEEP`` VPWR, -3.6e-13 A      32
                                 (-59.4 %)
 ============== ======== ======= ============================================== ======
 
-At tt and ff only the five decaps fail, on the current-sum rule as on the
-kit's netlist. At ss 28 states fail. Outside the latch nine states of
+At tt and ff only the five decaps fail, on the resolution rule as on the
+kit's netlist. At ss 32 states fail. Outside the latch twelve states of
 eight cells find no DC solution at gmin 1e-18 S, with an internal net
 between two off devices held only by junction currents near 1e-18 A
-(isobufsrc_1 ``!A&SLEEP`` on ``a_265_297#``). The five KAPWR inverters'
-``!A``, the five decaps and four other states break the current-sum rule.
-The latch loses five of its six states, four without a DC solution and
-``!D&!SLEEP_B&!Q`` with Q at 1.44 V, which the output-level rule catches. The decaps and the cells left out of a
-library have no written value and no entry. The ss corner has fewer
-entries for these reasons.
+(isobufsrc_1 ``!A&SLEEP`` on ``a_265_297#``). The latch loses all six of
+its states so. Nine states lie under the resolution of 1e-16 A, among them
+the five decaps and the ``!A`` of clkinvkapwr_1, _2 and _4, and five
+break the current-sum rule. The decaps and the cells left out of a library
+have no written value and no entry. The ss corner has fewer entries for
+these reasons.
+
+The ss view made by ``make reports`` at commit c2933e1, before the deck
+set vntol, lost 28 states, and the latch kept ``D&SLEEP_B`` and failed
+``!D&!SLEEP_B&!Q`` by the output-level rule with Q at 1.44 V. With vntol 1e-12 every op of the
+latch's extraction at ss falls back to transient op at gmin 1e-18 S.
 
 In isobufsrc_1 ``A&SLEEP`` the layout moves the VPB current from
 1.813e-13 A to 1.414e-13 A at ss (-22 %), from 2.351e-12 A to 2.315e-12 A

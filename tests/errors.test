@@ -101,12 +101,12 @@ test errors-2.4 {make at an unknown corner fails before any job and writes no li
     list {*}[run_make $project $env(PDK_ROOT) CORNER=nocorner CELLS=cells.txt lib] [file exists [file join $project build]]
 } -match glob -result {2 {Makefile:*: *** unknown corner "nocorner" (no file corners/nocorner.tcl).  Stop.} 0}
 
-test errors-2.5 {a corner file whose voltage disagrees with the kit's voltage_map fails the job} -body {
+test errors-2.5 {a corner file whose voltage disagrees with the kit's header fails the job} -body {
     set project [copy_project wrong_voltage]
     write_text [file join $project corners ss_n40C_1v44.tcl] "name ss_n40C_1v44\nprocess ss\nvdd 1.60\ntemp -40\n"
     list {*}[run_with_kit $env(PDK_ROOT) [info nameofexecutable] [file join $project bin galeak] characterise \
         ss_n40C_1v44 sky130_fd_sc_hd__lpflow_isobufsrc_1 -build [file join $project build]] [file exists [file join $project build ss_n40C_1v44 sky130_fd_sc_hd__lpflow_isobufsrc_1 states.csv]]
-} -match glob -result {1 {galeak: job sky130_fd_sc_hd__lpflow_isobufsrc_1 at ss_n40C_1v44 failed: sky130_fd_sc_hd__lpflow_isobufsrc_1: pg_pin VPB is 1.4400000000 V in */sky130_fd_sc_hd__ss_n40C_1v44.lib, the corner sets 1.60 V} 0}
+} -match glob -result {1 {galeak: job sky130_fd_sc_hd__lpflow_isobufsrc_1 at ss_n40C_1v44 failed: corner ss_n40C_1v44 sets vdd 1.60 V and */sky130_fd_sc_hd__ss_n40C_1v44.lib has nom_voltage 1.44 V} 0}
 
 test errors-2.6 {a failed job at one corner leaves no library there and the other corners' libraries as they were} -body {
     set project [copy_project one_corner_fails]

@@ -213,21 +213,24 @@ proc failed_states {view} {
     lmap item [dict get $view failed] {list [dict get $item state] [dict get $item rule] [dict get $item relaxed]}
 }
 
-test junctions-6.1 {isobufsrc_1 at ss: the state on a_265_297# fails and the others are kept} -body {
+test junctions-6.1 {isobufsrc_1 at ss: the two states that find no DC solution fail and the others are kept} -body {
     set view [layout_view ss_n40C_1v44 isobufsrc_1]
     list [failed_states $view] [lmap row [dict get $view rows] {dict get $row state}] \
         [lmap row [dict get $view relaxed] {dict get $row state}]
-} -result {{{!A&SLEEP FALLBACK measured}} {!A&!SLEEP A&!SLEEP A&SLEEP} !A&SLEEP}
+} -result {{{!A&SLEEP FALLBACK measured} {A&SLEEP FALLBACK measured}} {!A&!SLEEP A&!SLEEP} {!A&SLEEP A&SLEEP}}
 
-test junctions-6.2 {the layout latch at ss settles to the wrong stored value and the level rule says so} -body {
+# With vntol 1e-12 every op of the layout latch at ss falls back, and at
+# the relaxed gmin D&!SLEEP_B&!Q settles to the wrong stored value.
+test junctions-6.2 {the layout latch at ss loses every state, and at the relaxed gmin the level rule catches the wrong stored value} -body {
     set view [layout_view ss_n40C_1v44 inputisolatch_1]
-    lsearch -inline -index 0 [failed_states $view] !D&!SLEEP_B&!Q
-} -result {!D&!SLEEP_B&!Q LEVEL measured}
+    list [llength [dict get $view rows]] [lsort -unique [lmap item [failed_states $view] {lindex $item 1}]] \
+        [lsearch -inline -index 0 [failed_states $view] D&!SLEEP_B&!Q]
+} -result {0 FALLBACK {D&!SLEEP_B&!Q FALLBACK LEVEL}}
 
-test junctions-6.3 {clkinvkapwr_4 at ss breaks the current-sum rule on the layout too} -body {
+test junctions-6.3 {clkinvkapwr_4 at ss lies under the resolution on the layout, and breaks the current-sum rule at the relaxed gmin} -body {
     set view [layout_view ss_n40C_1v44 clkinvkapwr_4]
     failed_states $view
-} -result {{!A SUM SUM}}
+} -result {{!A RESOLUTION SUM}}
 
 test junctions-6.4 {at tt and ff only the decaps fail} -body {
     set failed {}
@@ -242,7 +245,7 @@ test junctions-6.4 {at tt and ff only the decaps fail} -body {
     lsort -unique $failed
 } -result {decapkapwr_12 decapkapwr_3 decapkapwr_4 decapkapwr_6 decapkapwr_8}
 
-test junctions-6.5 {nine states of eight cells find no DC solution at ss outside the latch} -body {
+test junctions-6.5 {twelve states of eight cells find no DC solution at ss outside the latch} -body {
     set count 0
     set cells {}
     foreach cell [galeak::kit cells [file join $project_root cells lpflow.txt]] {
@@ -256,7 +259,7 @@ test junctions-6.5 {nine states of eight cells find no DC solution at ss outside
         }
     }
     list $count [llength [lsort -unique $cells]]
-} -result {9 8}
+} -result {12 8}
 
 # a second simulation of one entry: the flat deck of both netlists of
 # isobufsrc_1 at ff in A&SLEEP, where the layout's junctions leak more
@@ -308,7 +311,7 @@ test junctions-8.1 {the ss report lists the failed state and its pending row} -b
 
 test junctions-8.2 {the tt report has no failed state outside the decaps} -body {
     set text [read_text [file join $build reports tt_025C_1v80 junctions.md]]
-    set failed [regexp -all -line -inline {^\| (\S+) \| (?:`[^`]*`|\(no input\)) \| (?:no DC solution|current sum|output level|pin agreement) \|} $text]
+    set failed [regexp -all -line -inline {^\| (\S+) \| (?:`[^`]*`|\(no input\)) \| (?:no DC solution|resolution|current sum|output level|pin agreement) \|} $text]
     lsort -unique [lmap {- cell} $failed {set cell}]
 } -result {lpflow_decapkapwr_12 lpflow_decapkapwr_3 lpflow_decapkapwr_4 lpflow_decapkapwr_6 lpflow_decapkapwr_8}
 

@@ -1,6 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set small [file join $cases_folder small.lib]
+set brace_in_string [file join $cases_folder liberty_brace_in_string.lib]
 
 test liberty-1.1 {the whole small library parses into groups and attributes} -body {
     set library [galeak::liberty read $small]
@@ -97,5 +98,40 @@ test liberty-4.2 {a garbled unit fails} -body {
 test liberty-4.3 {an empty unit fails} -body {
     galeak::liberty unit_scale {} W
 } -returnCodes error -errorCode {GALEAK LIBERTY UNIT {}} -match glob -result {unit "" is not*}
+
+# a cell of a library as its name, comment, area and pins with their attributes
+proc cell_summary {library name} {
+    set cell [galeak::liberty find_group $library cell $name]
+    list $name [galeak::liberty attribute $cell comment {}] [galeak::liberty attribute $cell area] \
+        [lmap pin [galeak::liberty groups $cell pin] {list [lindex $pin 1 0] [galeak::liberty attributes $pin]}]
+}
+
+proc cell_names {library} {
+    lmap cell [galeak::liberty groups $library cell] {lindex $cell 1 0}
+}
+
+test liberty-5.1 {a closing brace inside a quoted string does not end the cell that a read by name slices} -body {
+    set library [galeak::liberty read $brace_in_string {closing}]
+    list [cell_names $library] [cell_summary $library closing]
+} -result [list closing [list closing "a \} inside a string" 1.25 {{A {direction input}}}]]
+
+test liberty-5.2 {an opening brace inside a quoted string does not carry the slice past the cell's end} -body {
+    set library [galeak::liberty read $brace_in_string {opening}]
+    list [cell_names $library] [cell_summary $library opening]
+} -result [list opening [list opening "a \{ inside a string" 2.5 {{A {direction input}}}]]
+
+test liberty-5.3 {read by name after the quoted braces, each cell is the one that the whole read gives, and the next cell is untouched} -body {
+    set whole [galeak::liberty read $brace_in_string]
+    set sliced [galeak::liberty read $brace_in_string {closing opening after}]
+    list [cell_names $sliced] [cell_summary $sliced after] \
+        [lmap name {closing opening after} {
+            expr {[galeak::liberty find_group $sliced cell $name] eq [galeak::liberty find_group $whole cell $name]}
+        }]
+} -result {{closing opening after} {after {} 3.75 {{Y {direction output function (!A)}}}} {1 1 1}}
+
+test liberty-5.4 {a string left open in a cell read by name fails} -body {
+    galeak::liberty read [file join $cases_folder liberty_open_string.lib] {open}
+} -returnCodes error -errorCode [list GALEAK LIBERTY SYNTAX [file join $cases_folder liberty_open_string.lib]] \
+  -match glob -result {*liberty_open_string.lib: unbalanced braces after offset *}
 
 cleanupTests

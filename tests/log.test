@@ -167,6 +167,19 @@ test log-3.7 {a log with one current's sign flipped fails} -body {
     check_case sign_flipped.log [isobufsrc_expected]
 } -returnCodes error -errorCode {GALEAK LOG SUM A&!SLEEP} -match glob -result {*sum to 4.52e-12 A*}
 
+test log-3.8 {a state whose largest current is 0.99e-16 A is refused though its currents sum to 0} -body {
+    check_case resolution_limits.log [sum_state 0]
+} -returnCodes error -errorCode {GALEAK LOG RESOLUTION A} -match glob -result {*largest source current is 9.9e-17 A, under the 1e-16 A*}
+
+test log-3.9 {a state whose largest current is 1.01e-16 A and whose currents sum to 0 passes} -body {
+    set result [lindex [check_case resolution_limits.log [sum_state 1]] 0]
+    list [format %.3g [dict get $result sum]] [dict get $result currents i(v_vpwr_0)]
+} -result {0 -1.010000000000e-16}
+
+test log-3.10 {a state under the resolution is refused by that rule before the current-sum rule} -body {
+    check_case resolution_limits.log [sum_state 2]
+} -returnCodes error -errorCode {GALEAK LOG RESOLUTION A} -match glob -result {*9.9e-17 A*}
+
 test log-4.1 {an output 9 % of VDD above 0 V passes} -body {
     dict get [lindex [check_case levels.log [one_state 0 A 0]] 0] levels v(y_0)
 } -result 0.162

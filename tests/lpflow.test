@@ -67,14 +67,14 @@ test lpflow-2.6 {a measured cell that still stands in a row of its corner is a p
 } -result {{cell_a is measured at ss_n40C_1v44 but still stands in the pending row galeak:liberty:cell_a/*/present} {cell_b is measured at ss_n40C_1v44 but still stands in the pending row galeak:liberty:cell_b/ss_n40C_1v44/present}}
 
 # design review finding 27: a decap's one state
-test lpflow-3.1 {decapkapwr_3 at tt: its one state is run and refused by the current-sum rule with both figures} -body {
+test lpflow-3.1 {decapkapwr_3 at tt: its one state is run and refused by the resolution rule with its largest current} -body {
     set build [file join $folder decap]
     set cell sky130_fd_sc_hd__lpflow_decapkapwr_3
     set failed [catch {run_job $build $cell} message details]
     set job [file join $build $cell]
     list $failed [lrange [dict get $details -errorcode] 0 2] [file exists [file join $job states.csv]] \
         [galeak::characterise outcome $job]
-} -match glob -result {1 {GALEAK JOB REFUSED} 0 {refused {*leakage.log: state (no input): source currents sum to 3.47e-17 A, more than 1.0 % of the largest, 3.47e-17 A}}}
+} -match glob -result {1 {GALEAK JOB REFUSED} 0 {refused {*leakage.log: state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves}}}
 
 test lpflow-3.2 {the decap's log holds its one state, every current under 1e-16 A} -body {
     set log [read_text [file join $folder decap sky130_fd_sc_hd__lpflow_decapkapwr_3 leakage.log]]
@@ -93,7 +93,7 @@ test lpflow-3.3 {the pending list names each of the five decaps for every corner
         foreach row $rows {
             lassign $row cell corner reason
             if {$cell eq "sky130_fd_sc_hd__lpflow_decapkapwr_$size" && $corner eq "*"
-                && [regexp {tt_025C_1v80 \S+ A against \S+ A} $reason]} {
+                && [regexp {resolution rule.*tt_025C_1v80 \S+ A, ff_100C_1v95 \S+ A, ss_n40C_1v44 \S+ A} $reason]} {
                 set found $size
             }
         }

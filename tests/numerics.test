@@ -36,8 +36,8 @@ set number 0
 foreach corner $corner_names {
     foreach cell $hdll_cells {
         incr number
-        test numerics-1.$number "$cell at $corner: gmin, abstol and reltol each tenfold tighter move each power under 0.1 %" -body {
-            set worst [moved $corner $cell {gmin 1e-19 abstol 1e-17 reltol 1e-7}]
+        test numerics-1.$number "$cell at $corner: gmin, abstol, reltol and vntol each tenfold tighter move each power under 0.1 %" -body {
+            set worst [moved $corner $cell {gmin 1e-19 abstol 1e-17 reltol 1e-7 vntol 1e-13}]
             expr {$worst < 0.001 ? "under" : "moved [format %.3g%% [expr {100 * $worst}]]"}
         } -result under
     }

@@ -74,6 +74,10 @@ test replay-2.4 {a when that leaves an input unset or names one twice fails} -bo
         [catch {galeak::replay parse_when A&!A&SLEEP {A SLEEP} X} second] $second
 } -result {1 {when "A" leaves input "SLEEP" unset} 1 {when "A&!A&SLEEP" names "A" twice}}
 
+test replay-2.5 {the empty when of a cell with no input is its one state} -body {
+    list [galeak::replay parse_when {} {} {}] [galeak::replay parse_when { } {} HI]
+} -result {{inputs {} outputs {}} {inputs {} outputs {}}}
+
 # the case library with one substitution, parsed
 proc case_library {{map {}}} {
     galeak::liberty parse [string map $map [read_text $::case_library]] replay.lib
@@ -108,6 +112,21 @@ test replay-3.4 {pg pin voltages come from the voltage_map} -body {
 test replay-3.5 {a voltage_name the voltage_map does not give fails} -body {
     case_cell {{voltage_map ("VPB", 1.8000000000);} {}}
 } -returnCodes error -result {sky130_fd_sc_hd__lpflow_isobufsrc_1: pg_pin VPB has voltage_name "VPB", which the voltage_map does not give}
+
+set decap_library [galeak::liberty read [file join $cases_folder replay_decap.lib]]
+set decap [galeak::replay library_cell $decap_library [lindex [galeak::liberty groups $decap_library cell] 0]]
+
+test replay-3.6 {a cell with no input is read with groups that have no when, and its one state has the empty when} -body {
+    list [lmap entry [dict get $decap entries] {list [dict get $entry pin] [dict get $entry when]}] \
+        [dict get $decap inputs] [galeak::replay states $decap]
+} -result {{{KAPWR {}} {VPWR {}}} {} {{} {inputs {} kind combinational stored {} levels {}}}}
+
+test replay-3.7 {an empty or missing when on a cell with inputs fails, naming the cell and the pin} -body {
+    lmap map {{{when : "A&SLEEP";} {when : "";}} {{when : "A&SLEEP";} {}}} {
+        catch {case_cell $map} message
+        set message
+    }
+} -result {{sky130_fd_sc_hd__lpflow_isobufsrc_1: a leakage_power group of VPWR has an empty or no when, and the cell has inputs} {sky130_fd_sc_hd__lpflow_isobufsrc_1: a leakage_power group of VPWR has an empty or no when, and the cell has inputs}}
 
 # a cell dict for the power rules, as library_cell gives it, with one
 # NMOS per pg pin whose drain alone is on the pin
@@ -227,6 +246,16 @@ test replay-4.12 {a transient op fails even after a completed DC method} -body {
     stepping_log stepping_recovered.log {{Note: True gmin stepping completed} {Note: True gmin stepping completed
 Note: Transient op started}}
 } -result {stepping_recovered.log:14: Note: Transient op started}
+
+# The largest source current on VGND, then on VPWR drawing, just under
+# and just over 1e-16 A. VNB balances each state, so its sum is 0 and
+# passes the current-sum rule.
+test replay-4.13 {a state whose largest source current is just under 1e-16 A is refused with its figure, just over passes, on either pin} -body {
+    lmap largest {0.99e-16 1.01e-16} {
+        list [check [dict create i(v1_kapwr) 0 i(v1_vpwr) -0.5e-16 i(v1_vgnd) $largest i(v1_vnb) [expr {0.5e-16 - $largest}]]] \
+            [check [dict create i(v1_kapwr) 0 i(v1_vpwr) [expr {-$largest}] i(v1_vgnd) 0.5e-16 i(v1_vnb) [expr {$largest - 0.5e-16}]]]
+    }
+} -result {{{kapwr !A: the largest source current is 9.9e-17 A, under the 1e-16 A that the solver resolves} {kapwr !A: the largest source current is 9.9e-17 A, under the 1e-16 A that the solver resolves}} {pass pass}}
 
 # the latch of the committed sample library
 set sample [galeak::liberty read [file join $project_root samples sky130_fd_sc_hd__tt_025C_1v80_galeak.lib]]
@@ -526,5 +555,19 @@ test replay-12.2 {the written library's lsbuf_lh_isowell_4 replays from its repa
     list $rows [regexp -line {^The replay used a repaired copy of the kit's subcircuit for lpflow_lsbuf_lh_isowell_4, with net `a_424_82#` of devices X0, X3, X8, X10, X13, X15, X17, X18 and X21 joined to VGND\.$} \
         [read_text [file join $folder replay.md]]]
 } -result {{1 1 1 1} 1}
+
+# bin/galeak replay with no -output, on the case library and on a cut of
+# the hdll sample library holding isobufsrc_1
+test replay-13.1 {with no -output the report goes to the build's report folder of its kit, reports/hdll for hdll} -body {
+    set build [file join $folder defaults]
+    set text [read_text [file join $project_root samples sky130_fd_sc_hdll__tt_025C_1v80_galeak.lib]]
+    regexp {^.*?\n(?=    cell \()} $text header
+    regexp {\n    cell \("sky130_fd_sc_hdll__isobufsrc_1"\) \{\n.*?\n    \}\n} $text group
+    write_text [file join $build hdll.lib] "$header[string range $group 1 end]\}\n"
+    set hdll [run_galeak $env(PDK_ROOT) replay [file join $build hdll.lib] -kit sky130_fd_sc_hdll -build $build]
+    set hd [run_galeak $env(PDK_ROOT) replay $case_library -build $build]
+    list [string map [list $build BUILD] $hdll] [file exists [file join $build reports hdll tt_025C_1v80 replay.md]] \
+        [string map [list $build BUILD] $hd] [file exists [file join $build reports tt_025C_1v80 replay.md]]
+} -result {{0 {BUILD/reports/hdll/tt_025C_1v80/replay.md: 4 of 4 entries pass, 0 cells did not run}} 1 {0 {BUILD/reports/tt_025C_1v80/replay.md: 4 of 4 entries pass, 0 cells did not run}} 1}
 
 cleanupTests

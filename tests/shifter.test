@@ -69,25 +69,51 @@ proc fill {text values} {
 }
 
 # A flat deck of tests/cases filled with the tt section's lines and each
-# supply's voltage, run in its own folder. Returns ngspice's output.
+# supply's voltage, run in its own folder. Returns the log that ngspice
+# wrote.
 proc flat_run {name supplies} {
     set values [list @models@ [join [section $::model_file tt] "\n"]]
     dict for {supply voltage} $supplies {
         lappend values @$supply@ $voltage
     }
     set path [file join $::folder flat $name.sp]
+    set log [file join $::folder flat $name.log]
     write_text $path [fill [read_text [file join $::cases_folder $name.sp]] $values]
+    file delete -force $log
     set ::env(OMP_NUM_THREADS) 1
-    converged $name.sp [run_ngspice $path]
+    run_ngspice $path -o $log
+    solved $log
 }
 
-proc converged {name output} {
-    foreach pattern {{stepping failed} {Transient op} {Timestep too small}} {
-        if {[string first $pattern $output] >= 0} {
-            error "$name: ngspice printed \"$pattern\""
-        }
+# Piped, ngspice's stdout and stderr interleave out of order, so a run is
+# judged from the log that ngspice wrote itself, by the job's log rules.
+proc solved {log} {
+    set text [read_text $log]
+    galeak::log converged $text $log
+    return $text
+}
+
+# the lines of a real op that fell back to transient op
+proc fallback_lines {} {
+    set lines [split [read_text [file join $::cases_folder transient_op.log]] "\n"]
+    set first [lsearch -exact $lines {Note: Starting dynamic gmin stepping}]
+    set last [lsearch -exact $lines {Note: Transient op finished successfully}]
+    if {$first < 0 || $last < $first} {
+        error "transient_op.log holds no op that fell back to transient op"
     }
-    return $output
+    lrange $lines $first $last
+}
+
+# a copy of a flat log with lines put into its op, before its results
+proc flat_copy {text name lines} {
+    set all [split $text "\n"]
+    set results [lsearch -glob $all {No. of Data Rows*}]
+    if {$results < 0} {
+        error "the flat log has no results"
+    }
+    set path [file join $::folder flat $name]
+    write_text $path [join [linsert $all $results {*}$lines] "\n"]
+    return $path
 }
 
 proc printed {output name} {
@@ -284,8 +310,8 @@ test shifter-1.10 {a flat run that printed a garbled LOWLVPWR current fails} -bo
 } -returnCodes error -result {the flat deck printed i(vlowlvpwr) = nan}
 
 test shifter-1.11 {a flat run that fell back to transient op fails} -body {
-    converged lsbuf_lh_isowell_tap_1_flat.sp "$flat_low\nWarning: Transient op started\n"
-} -returnCodes error -result {lsbuf_lh_isowell_tap_1_flat.sp: ngspice printed "Transient op"}
+    solved [flat_copy $flat_low fallback.log [fallback_lines]]
+} -returnCodes error -errorCode {GALEAK LOG FALLBACK {stepping failed}} -match glob -result {*/fallback.log:*: ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line * ("Note: Transient op started")}
 
 test shifter-1.12 {a supply that the voltage map lacks leaves a placeholder, which fails} -body {
     flat_run lsbuf_lh_isowell_tap_1_flat [dict remove $supplies LOWLVPWR]
@@ -318,6 +344,17 @@ test shifter-1.18 {lsbuf_lh_hl_isowell_tap_1 at A: P_VPWRIN of the table equals 
     set table [dict get [row_of [dict get $tables $hl_tap_1] A] P_VPWRIN]
     list [format %.4g $table] [format %.4g $flat] [agrees $table $flat]
 } -match glob -result {* * 1}
+
+test shifter-1.19 {a flat run whose stepping failed fails, and one whose next method completed in the same op does not} -body {
+    set failed {{Note: Starting dynamic gmin stepping} {Warning: Dynamic gmin stepping failed}}
+    set completed [concat $failed {{Note: Starting true gmin stepping} {Note: True gmin stepping completed}}]
+    list [catch {solved [flat_copy $flat_low failed.log $failed]}] \
+        [expr {[solved [flat_copy $flat_low completed.log $completed]] ne ""}]
+} -result {1 1}
+
+test shifter-1.20 {a flat run that wrote no log fails} -body {
+    solved [file join $folder flat nothing.log]
+} -returnCodes error -match glob -result {couldn't open "*/nothing.log": no such file or directory}
 
 set number 0
 foreach cell $shifters {

@@ -80,7 +80,7 @@ proc moved {corner cell settings} {
 set number 0
 foreach corner $corner_names {
     foreach cell $first_cells {
-        foreach settings {{gmin 1e-19} {abstol 1e-17} {reltol 1e-7}} {
+        foreach settings {{gmin 1e-19} {abstol 1e-17} {reltol 1e-7} {vntol 1e-13}} {
             incr number
             test simulation-2.$number "$cell at $corner: [lindex $settings 0] tenfold tighter moves each power under 0.1 %" -body {
                 set worst [moved $corner $cell $settings]

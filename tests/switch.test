@@ -63,14 +63,13 @@ test switch-2.2 {the nodeset of each stored value holds only nodes common to its
     }
 } -result {{0 3 {Q 0 a_381_369# 1 a_476_47# 1 a_560_413# 1 a_629_21# 0}} {1 3 {Q 1 a_381_47# 0 a_476_47# 0 a_575_47# 0 a_629_21# 1}}}
 
-
-test switch-2.1 {a device of unknown gate leaves a driven node against held charge} -body {
+test switch-3.1 {a device of unknown gate leaves a driven node against held charge} -body {
     set devices [list [device MP n1 G VDD VDD pfet] [device MN n1 U n2 VSS nfet]]
     set values [galeak::switch evaluate $devices {VDD 1 VSS 0 G 0}]
     list [dict get $values n1] [dict get $values n2]
 } -result {1 X}
 
-test switch-2.2 {a device of unknown gate between two driven levels leaves both unknown} -body {
+test switch-3.2 {a device of unknown gate between two driven levels leaves both unknown} -body {
     set devices [list [device MP n1 G VDD VDD pfet] [device MN n2 H VSS VSS nfet] [device MX n1 U n2 VSS nfet]]
     set values [galeak::switch evaluate $devices {VDD 1 VSS 0 G 0 H 1}]
     list [dict get $values n1] [dict get $values n2]

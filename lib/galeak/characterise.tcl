@@ -3,7 +3,7 @@ namespace eval ::galeak::characterise {
     namespace ensemble create
     # a state that breaks one of these rules is not measured, and its cell
     # is left out of the corner's library
-    variable refusals {FALLBACK SUM LEVEL AGREE CUT}
+    variable refusals {FALLBACK RESOLUTION SUM LEVEL AGREE CUT}
 }
 
 proc ::galeak::characterise::WriteFile {path text} {
@@ -19,6 +19,7 @@ proc ::galeak::characterise::WriteFile {path text} {
 proc ::galeak::characterise::describe {kit corner cell {netlist {}} {text {}}} {
     set paths [::galeak::kit paths $kit [dict get $corner name]]
     set library [::galeak::liberty read [dict get $paths liberty] [list $cell]]
+    ::galeak::kit check_header $corner $library [dict get $paths liberty]
     if {$text ne ""} {
         set subcircuit [::galeak::kit subcircuit_text $text $netlist $cell]
     } elseif {$netlist ne ""} {

@@ -1,7 +1,9 @@
 namespace eval ::galeak::deck {
     namespace export render read_template leakage source_name node_name
     namespace ensemble create
-    variable options {gmin 1e-18 abstol 1e-16 reltol 1e-6}
+    # ngspice's default vntol of 1 uV ends the Newton loop before the
+    # drain-source voltage of an on device, about 1e-10 V, settles.
+    variable options {gmin 1e-18 abstol 1e-16 reltol 1e-6 vntol 1e-12}
 }
 
 proc ::galeak::deck::read_template {path} {
@@ -110,6 +112,7 @@ proc ::galeak::deck::leakage {template description corner models netlist groups 
         model_file [dict get $models file] models [join [dict get $models lines] "\n"] \
         netlist $netlist temp [dict get $corner temp] \
         gmin [dict get $settings gmin] abstol [dict get $settings abstol] reltol [dict get $settings reltol] \
+        vntol [dict get $settings vntol] \
         instances [join $instances "\n"] nodesets [join $nodesets "\n"] steps [join $steps "\n"]]]
 }
 

@@ -8,6 +8,7 @@ namespace eval ::galeak::junctions {
     variable relaxed_gmin 1e-16
     variable rules {
         FALLBACK {no DC solution}
+        RESOLUTION {resolution}
         SUM {current sum}
         LEVEL {output level}
         AGREE {pin agreement}
@@ -91,8 +92,9 @@ proc ::galeak::junctions::Rows {description states groups measured vdd} {
             lappend chosen $state
         }
     }
+    # a cell whose every state failed keeps the header alone
     if {[llength $chosen] == 0} {
-        return [list [lindex [::galeak::characterise tabulate $description {} {} {} $vdd] 0]]
+        return [list [lrange [::galeak::characterise tabulate $description {} {} {} $vdd] 0 0] {}]
     }
     set rows [::galeak::characterise tabulate $description $chosen $kept $results $vdd]
     return [list $rows $results]

@@ -1,5 +1,5 @@
 namespace eval ::galeak::kit {
-    namespace export repairs repaired repaired_netlist paths corner cells subcircuit subcircuit_text area model_section convert
+    namespace export repairs repaired repaired_netlist paths corner check_header cells subcircuit subcircuit_text area model_section convert
     namespace ensemble create
     # sky130_fd_sc_hd lies in the sky130A tree with a SPICE netlist.
     # sky130_fd_sc_hdll lies in a tree of its own and ships a CDL netlist and
@@ -66,6 +66,35 @@ proc ::galeak::kit::corner {directory name} {
         throw [list GALEAK CORNER FIELD name] "corner file $path names \"[dict get $corner name]\""
     }
     return $corner
+}
+
+# The corner file against the header of the kit's Liberty at that corner:
+# nom_voltage, nom_temperature and the operating_conditions group of the
+# corner's name.
+proc ::galeak::kit::check_header {corner library path} {
+    set name [dict get $corner name]
+    set conditions {}
+    foreach group [::galeak::liberty groups $library operating_conditions] {
+        if {[lindex $group 1 0] eq $name} { set conditions [linsert $group 0 group] }
+    }
+    if {$conditions eq ""} {
+        throw [list GALEAK CORNER HEADER operating_conditions] "$path has no operating_conditions group \"$name\""
+    }
+    set conditions [lrange $conditions 1 end]
+    foreach {group attribute key unit} [list $library nom_voltage vdd V $library nom_temperature temp C \
+        $conditions voltage vdd V $conditions temperature temp C] {
+        set value [::galeak::liberty attribute $group $attribute {}]
+        set where [expr {$group eq $library ? $attribute : "operating_conditions $name $attribute"}]
+        if {$value eq ""} {
+            throw [list GALEAK CORNER HEADER $attribute] "$path has no $where"
+        }
+        if {![string is double -strict $value]} {
+            throw [list GALEAK CORNER HEADER $attribute] "$path has $where \"$value\", not a number"
+        }
+        if {abs($value - [dict get $corner $key]) > 1e-9} {
+            throw [list GALEAK CORNER HEADER $attribute] "corner $name sets $key [dict get $corner $key] $unit and $path has $where [format %g $value] $unit"
+        }
+    }
 }
 
 proc ::galeak::kit::cells {path} {

@@ -18,7 +18,9 @@ namespace eval ::galeak::log {
     variable warnings {{Nodeset on non-existent node}}
     # The source currents of a state must sum to no more than current_sum,
     # and to no more than sum_fraction of the state's largest source current.
-    variable limits {current_sum 1e-14 sum_fraction 0.01 rail_fraction 0.1}
+    # A state whose largest source current lies under resolution is below
+    # what the solver resolves, and its sum decides nothing.
+    variable limits {current_sum 1e-14 sum_fraction 0.01 rail_fraction 0.1 resolution 1e-16}
     # A pin's branch current must agree with its current through the cut
     # within pin_fraction of the larger, or within pin_difference, and the
     # sum of the terminal currents on it within cut_fraction or
@@ -186,6 +188,9 @@ proc ::galeak::log::check {blocks expected vdd source {overrides {}}} {
             dict set currents $name $value
             set sum [expr {$sum + $value}]
             set largest [expr {max($largest, abs($value))}]
+        }
+        if {$largest < [dict get $settings resolution]} {
+            throw [list GALEAK LOG RESOLUTION $when] "$source: state [Label $when]: the largest source current is [format %.3g $largest] A, under the [dict get $settings resolution] A that the solver resolves"
         }
         if {abs($sum) > [dict get $settings current_sum]} {
             throw [list GALEAK LOG SUM $when] "$source: state [Label $when]: source currents sum to [format %.3g $sum] A, more than [dict get $settings current_sum] A"

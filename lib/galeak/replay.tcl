@@ -14,7 +14,10 @@ namespace eval ::galeak::replay {
         {spice3 gmin stepping completed} {Source stepping completed}}
     variable cdl_kept {m w l mult sa sb sd}
     variable cdl_dropped {topography area perim}
-    variable limits {current_sum 1e-14 sum_fraction 0.01 rail_fraction 0.1 agree_fraction 0.05 agree_current 1e-14}
+    # A state whose largest source current lies under resolution is below
+    # what the solver resolves, and its sum decides nothing.
+    variable limits {current_sum 1e-14 sum_fraction 0.01 rail_fraction 0.1 agree_fraction 0.05 agree_current 1e-14
+        resolution 1e-16}
     # BSIM4 operating-point quantities of each device, as ngspice's
     # b4v5ask.c names them; each already includes the multiplier m
     variable quantities {id vds ibd ibs igidl igisl isub igs igd igb igcs igcd}
@@ -137,9 +140,13 @@ proc ::galeak::replay::Factor {tokens positionVar values function} {
 }
 
 # A when string of one state: pins joined by &, each perhaps inverted.
-# Every input is named once; an output names a stored value.
+# Every input is named once; an output names a stored value. A cell with
+# no input has one state, whose when is empty.
 proc ::galeak::replay::parse_when {text inputs outputs} {
     set state [dict create inputs {} outputs {}]
+    if {[string trim $text] eq "" && [llength $inputs] == 0} {
+        return $state
+    }
     if {[string trim $text] eq ""} {
         throw [list GALEAK REPLAY WHEN $text] "when \"$text\" is not pins joined by &"
     }
@@ -216,8 +223,12 @@ proc ::galeak::replay::library_cell {library group} {
         if {![dict exists $supplies $pin] || [dict get $supplies $pin type] ni $power_types} {
             throw [list GALEAK REPLAY PIN $name] "$name: related_pg_pin \"$pin\" is no power pin of the cell"
         }
-        lappend entries [dict create pin $pin when [::galeak::liberty attribute $item when] \
-            value [::galeak::liberty attribute $item value]]
+        # the writer gives the groups of a cell with no input no when
+        set when [::galeak::liberty attribute $item when {}]
+        if {$when eq "" && [llength $inputs]} {
+            throw [list GALEAK REPLAY WHEN $name] "$name: a leakage_power group of $pin has an empty or no when, and the cell has inputs"
+        }
+        lappend entries [dict create pin $pin when $when value [::galeak::liberty attribute $item value]]
     }
     return [dict create name $name inputs $inputs outputs $outputs supplies $supplies latch $latch entries $entries]
 }
@@ -268,6 +279,11 @@ proc ::galeak::replay::states {cell} {
             levels [Levels $cell $values $stored]]
     }
     return $result
+}
+
+proc ::galeak::replay::Label {when} {
+    if {$when eq ""} { return "(no input)" }
+    return $when
 }
 
 proc ::galeak::replay::Levels {cell values stored} {
@@ -732,7 +748,8 @@ proc ::galeak::replay::check_log {text path} {
         if {[regexp {^Doing analysis at } $line]} {
             Unrecovered $path $failed "the next analysis began at line $number"
         }
-        if {[regexp {^No\. of Data Rows} $line] || [regexp {^\S+\s+=\s+\S+\s*$} $line]} {
+        if {[regexp {^No\. of Data Rows} $line] || [regexp {^galeak replay state } $line]
+            || [regexp {^\S+\s+=\s+\S+\s*$} $line]} {
             Unrecovered $path $failed "its results were printed at line $number"
         }
     }
@@ -778,15 +795,6 @@ proc ::galeak::replay::read_raw {path} {
     return $result
 }
 
-# name = value lines of the log
-proc ::galeak::replay::Printed {text} {
-    set values {}
-    foreach {- name value} [regexp -all -inline -line {^(\S+)\s+=\s+(\S+)\s*$} $text] {
-        dict set values [string tolower $name] $value
-    }
-    return $values
-}
-
 # Apply the failure rules to one state and return the current drawn from
 # each pg pin (positive out of the supply), summed over the terminals of
 # the devices on it, each pin's branch current and its distance from that
@@ -802,23 +810,26 @@ proc ::galeak::replay::check_results {cell ports index state printed} {
     foreach port $ports {
         if {![dict exists $cell supplies $port] && $port ni [dict get $cell inputs]} { continue }
         set vector "i([Source $index $port])"
-        set current [Finite $printed $vector "$name $when"]
+        set current [Finite $printed $vector "$name [Label $when]"]
         set sum [expr {$sum + $current}]
         set largest [expr {max($largest, abs($current))}]
         if {[dict exists $cell supplies $port]} {
             dict set branches $port [expr {-$current}]
         }
     }
+    if {$largest < [dict get $limits resolution]} {
+        throw [list GALEAK REPLAY RESOLUTION $name $when] "$name [Label $when]: the largest source current is [format %.3g $largest] A, under the [dict get $limits resolution] A that the solver resolves"
+    }
     if {abs($sum) > [dict get $limits current_sum] || abs($sum) > [dict get $limits sum_fraction] * $largest} {
-        throw [list GALEAK REPLAY SUM $name $when] "$name $when: the source currents sum to [format %.3g $sum] A against a largest of [format %.3g $largest] A"
+        throw [list GALEAK REPLAY SUM $name $when] "$name [Label $when]: the source currents sum to [format %.3g $sum] A against a largest of [format %.3g $largest] A"
     }
     set levels {}
     dict for {output level} [dict get $state levels] {
         set supply [dict get $cell outputs $output power]
         set vdd [dict get $cell supplies $supply voltage]
-        set value [Finite $printed "v([Node $index $output])" "$name $when"]
+        set value [Finite $printed "v([Node $index $output])" "$name [Label $when]"]
         if {abs($value - ($level ? $vdd : 0.0)) > [dict get $limits rail_fraction] * $vdd} {
-            throw [list GALEAK REPLAY LEVEL $name $when $output] "$name $when: $output is [format %.4g $value] V where it should show $level"
+            throw [list GALEAK REPLAY LEVEL $name $when $output] "$name [Label $when]: $output is [format %.4g $value] V where it should show $level"
         }
         dict set levels $output $value
     }
@@ -827,7 +838,7 @@ proc ::galeak::replay::check_results {cell ports index state printed} {
     foreach device [dict get $cell devices] {
         set values {}
         foreach quantity $quantities {
-            dict set values $quantity [Finite $printed [vector $index $device $quantity] "$name $when"]
+            dict set values $quantity [Finite $printed [vector $index $device $quantity] "$name [Label $when]"]
         }
         dict for {terminal current} [terminal_currents $device $values] {
             set net [dict get $device $terminal]
@@ -843,7 +854,7 @@ proc ::galeak::replay::check_results {cell ports index state printed} {
         set difference [expr {abs($branch - $summed)}]
         set limit [expr {max([dict get $limits agree_fraction] * max(abs($branch), abs($summed)), [dict get $limits agree_current])}]
         if {$difference > $limit} {
-            throw [list GALEAK REPLAY AGREE $name $when $pin] "$name $when: $pin draws [format %.4g $branch] A by its source and [format %.4g $summed] A summed over its devices, [format %.3g $difference] A apart, more than [format %.3g $limit] A"
+            throw [list GALEAK REPLAY AGREE $name $when $pin] "$name [Label $when]: $pin draws [format %.4g $branch] A by its source and [format %.4g $summed] A summed over its devices, [format %.3g $difference] A apart, more than [format %.3g $limit] A"
         }
         dict set differences $pin $difference
     }
@@ -883,10 +894,10 @@ proc ::galeak::replay::compare_entry {written replayed voltage} {
     return [dict create error [expr {$replayed - $written}] terms $terms pass $pass]
 }
 
-# Replay one cell: a write transient for its held states, then one .op
-# with every state in an instance of its own.
+# Replay one cell. Its combinational and transparent states are stepped
+# on one instance, each in its own .op. Each held state has an instance of
+# its own, written by its own transient and solved by its own .op.
 proc ::galeak::replay::Cell {cell template models netlist process temperature folder} {
-    variable quantities
     file mkdir $folder
     set ports [port_order $netlist [dict get $cell name]]
     dict set cell devices [devices $netlist [dict get $cell name]]
@@ -904,75 +915,28 @@ proc ::galeak::replay::Cell {cell template models netlist process temperature fo
     }
     set common [dict create cell [dict get $cell name] process $process model_file [dict get $models file] \
         models [join [dict get $models lines] "\n"] netlist $netlist temperature $temperature]
-    set written {}
-    set index 0
-    set held {}
+    foreach old [glob -nocomplain -directory $folder write*.* held_*.* replay.*] {
+        file delete -force $old
+    }
+    set stepped [dict filter $states script {when state} {expr {[dict get $state kind] ne "held"}}]
+    set results {}
+    if {[dict size $stepped]} {
+        set results [Stepped $cell $ports $stepped $template $common $vdd $folder]
+    }
+    set number 0
     dict for {when state} $states {
-        incr index
-        dict set states $when index $index
         if {[dict get $state kind] eq "held"} {
-            lappend written {*}[Instance $cell $ports $index [transient_phases $cell $state] $vdd]
-            lappend held $index
+            incr number
+            dict set results $when [Held $cell $ports $when $state $number $template $common $vdd $folder]
         }
     }
-    set presets {}
-    if {[llength $held]} {
-        variable phase
-        variable edge
-        set deck [Render $template [dict merge $common [dict create analysis "write transient of the held states" \
-            method method=gear instances [join $written "\n"] presets "* none" \
-            analysis_commands "tran 10p [expr {3 * $phase}] [expr {3 * $phase - $edge}]\nset filetype=ascii\nwrite write.raw"]]]
-        Save [file join $folder write.sp] $deck
-        file delete -force [file join $folder write.raw]
-        Ngspice $folder write.sp write.log
-        set nodes [read_raw [file join $folder write.raw]]
-        # every node but those a source drives
-        foreach index $held {
-            set driven [lmap port $ports {
-                expr {[dict exists $cell supplies $port] || $port in [dict get $cell inputs] ? [Node $index $port] : [continue]}
-            }]
-            dict for {node value} $nodes {
-                if {[string match "xs$index.*" $node] || ([string match "s${index}_*" $node] && $node ni $driven)} {
-                    lappend presets ".nodeset v($node)=$value"
-                }
-            }
-        }
-    }
-    set instances {}
-    set commands [list op]
-    dict for {when state} $states {
-        set index [dict get $state index]
-        lappend instances {*}[Instance $cell $ports $index [list [dict get $state inputs]] $vdd]
-        foreach port $ports {
-            if {[dict exists $cell supplies $port] || $port in [dict get $cell inputs]} {
-                lappend commands "print i([Source $index $port])"
-            }
-        }
-        foreach output [dict keys [dict get $state levels]] {
-            lappend commands "print v([Node $index $output])"
-        }
-        foreach device [dict get $cell devices] {
-            lappend commands "print [join [lmap quantity $quantities {vector $index $device $quantity}] { }]"
-        }
-    }
-    if {[llength $presets] == 0} { set presets [list "* none"] }
-    set deck [Render $template [dict merge $common [dict create analysis "one .op of every state" \
-        method "" instances [join $instances "\n"] presets [join $presets "\n"] \
-        analysis_commands [join $commands "\n"]]]]
-    Save [file join $folder replay.sp] $deck
-    set printed [Printed [Ngspice $folder replay.sp replay.log]]
     set unit [dict get $cell unit]
     set rows {}
-    set results {}
-    dict for {when state} $states {
-        dict set results $when [check_results $cell $ports [dict get $state index] \
-            [dict merge $state [dict create when $when]] $printed]
-    }
     foreach entry [dict get $cell entries] {
         set pin [dict get $entry pin]
         set when [dict get $entry when]
         if {![string is double -strict [dict get $entry value]]} {
-            throw [list GALEAK REPLAY VALUE [dict get $cell name]] "[dict get $cell name] $pin $when: value \"[dict get $entry value]\" is not a number"
+            throw [list GALEAK REPLAY VALUE [dict get $cell name]] "[dict get $cell name] $pin [Label $when]: value \"[dict get $entry value]\" is not a number"
         }
         set value [expr {[dict get $entry value] * $unit}]
         set replayed [entry_power $cell $pin [dict get $results $when drawn]]
@@ -984,6 +948,111 @@ proc ::galeak::replay::Cell {cell template models netlist process temperature fo
             [compare_entry $value $replayed $voltage]]
     }
     return $rows
+}
+
+# The prints of one state's .op, headed by a line that names its step,
+# which ends the op in check_log and starts its block in Blocks.
+proc ::galeak::replay::Prints {cell ports step when state} {
+    variable quantities
+    set commands [list "echo \"[string trimright "galeak replay state $step $when"]\""]
+    foreach port $ports {
+        if {[dict exists $cell supplies $port] || $port in [dict get $cell inputs]} {
+            lappend commands "print i([Source 1 $port])"
+        }
+    }
+    foreach output [dict keys [dict get $state levels]] {
+        lappend commands "print v([Node 1 $output])"
+    }
+    foreach device [dict get $cell devices] {
+        lappend commands "print [join [lmap quantity $quantities {vector 1 $device $quantity}] { }]"
+    }
+    return $commands
+}
+
+# the name = value lines of a log, one block per step
+proc ::galeak::replay::Blocks {text} {
+    set blocks {}
+    set step {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^galeak replay state (\d+)} $line - step]} {
+            dict set blocks $step {}
+        } elseif {$step ne "" && [regexp {^(\S+)\s+=\s+(\S+)\s*$} $line - name value]} {
+            dict set blocks $step [string tolower $name] $value
+        }
+    }
+    return $blocks
+}
+
+proc ::galeak::replay::Block {blocks step cell when path} {
+    if {![dict exists $blocks $step]} {
+        throw [list GALEAK REPLAY MISSING $step] "[dict get $cell name] [Label $when]: $path has no results for step $step"
+    }
+    return [dict get $blocks $step]
+}
+
+# The states that need no write, stepped on one instance: the inputs move
+# to each state by alter, and each state has its own .op.
+proc ::galeak::replay::Stepped {cell ports states template common vdd folder} {
+    set first [dict get [lindex [dict values $states] 0] inputs]
+    set instance [Instance $cell $ports 1 [list $first] $vdd]
+    set commands {}
+    set step 0
+    dict for {when state} $states {
+        incr step
+        if {$step > 1} {
+            foreach port [dict get $cell inputs] {
+                lappend commands "alter [Source 1 $port] dc=[expr {[dict get $state inputs $port] ? $vdd : 0}]"
+            }
+        }
+        lappend commands op {*}[Prints $cell $ports $step $when $state]
+    }
+    set deck [Render $template [dict merge $common [dict create analysis "one instance stepped through each state, an .op each" \
+        method "" instances [join $instance "\n"] presets "* none" analysis_commands [join $commands "\n"]]]]
+    Save [file join $folder replay.sp] $deck
+    set path [file join $folder replay.log]
+    set blocks [Blocks [Ngspice $folder replay.sp replay.log]]
+    set results {}
+    set step 0
+    dict for {when state} $states {
+        incr step
+        dict set results $when [check_results $cell $ports 1 [dict merge $state [dict create when $when]] \
+            [Block $blocks $step $cell $when $path]]
+    }
+    return $results
+}
+
+# One held state: its own write transient, then its own .op with every
+# node that no source drives preset at the transient's last point.
+proc ::galeak::replay::Held {cell ports when state number template common vdd folder} {
+    variable phase
+    variable edge
+    set writing [Instance $cell $ports 1 [transient_phases $cell $state] $vdd]
+    set raw write_$number.raw
+    set deck [Render $template [dict merge $common [dict create analysis "write transient of held state $when" \
+        method method=gear instances [join $writing "\n"] presets "* none" \
+        analysis_commands "tran 10p [expr {3 * $phase}] [expr {3 * $phase - $edge}]\nset filetype=ascii\nwrite $raw"]]]
+    Save [file join $folder write_$number.sp] $deck
+    Ngspice $folder write_$number.sp write_$number.log
+    set driven [lmap port $ports {
+        expr {[dict exists $cell supplies $port] || $port in [dict get $cell inputs] ? [Node 1 $port] : [continue]}
+    }]
+    set presets {}
+    dict for {node value} [read_raw [file join $folder $raw]] {
+        if {[string match "xs1.*" $node] || ([string match "s1_*" $node] && $node ni $driven)} {
+            lappend presets ".nodeset v($node)=$value"
+        }
+    }
+    if {[llength $presets] == 0} {
+        throw [list GALEAK REPLAY RAW [dict get $cell name]] "[dict get $cell name] $when: [file join $folder $raw] gives no node to preset"
+    }
+    set instance [Instance $cell $ports 1 [list [dict get $state inputs]] $vdd]
+    set deck [Render $template [dict merge $common [dict create analysis "held state $when" \
+        method "" instances [join $instance "\n"] presets [join $presets "\n"] \
+        analysis_commands [join [concat op [Prints $cell $ports 1 $when $state]] "\n"]]]]
+    Save [file join $folder held_$number.sp] $deck
+    set path [file join $folder held_$number.log]
+    set blocks [Blocks [Ngspice $folder held_$number.sp held_$number.log]]
+    return [check_results $cell $ports 1 [dict merge $state [dict create when $when]] [Block $blocks 1 $cell $when $path]]
 }
 
 proc ::galeak::replay::Save {path text} {
@@ -1064,7 +1133,7 @@ proc ::galeak::replay::Report {corner relative rows failures repaired command {c
         set cell [expr {[dict exists $item cell] ? [dict get $item cell] : [lindex $item 0]}]
         if {[regexp {^[a-z0-9]+_[a-z]+_[a-z]+_[a-z]+__} $cell prefix]} { break }
     }
-    lappend lines "Each `leakage_power` entry of `$relative` is compared with galeak's replay, an ngspice run of its own deck (`decks/replay.sp`) on the kit's netlist, with the pins set from the entry's `when` string. Held latch states are written through the cell by a Gear transient and then solved by an `.op` with every node preset from the transient's last point. Each pg pin's current is summed from the terminal currents of the devices on it, and the branch current of the pin's source is held to that sum within 5 % or 1e-14 A, whichever is larger. Values are in pW, and the error is replayed minus written, in percent of the larger magnitude. Cells are named without the kit prefix `$prefix`." ""
+    lappend lines "Each `leakage_power` entry of `$relative` is compared with galeak's replay, an ngspice run of its own deck (`decks/replay.sp`) on the kit's netlist, with the pins set from the entry's `when` string. Each state is solved in its own `.op`, with one instance of the cell in the deck. The combinational and transparent states share one instance whose inputs are stepped from state to state. Each held latch state has an instance of its own, written through the cell by a Gear transient and then solved with every node preset from the transient's last point. Each pg pin's current is summed from the terminal currents of the devices on it, and the branch current of the pin's source is held to that sum within 5 % or 1e-14 A, whichever is larger. Values are in pW, and the error is replayed minus written, in percent of the larger magnitude. Cells are named without the kit prefix `$prefix`." ""
     if {$conversion ne ""} {
         lappend lines $conversion ""
     }
@@ -1128,9 +1197,14 @@ proc ::galeak::replay::run {root path options} {
     set models [dict create file [dict get $paths models] \
         lines [model_lines [dict get $paths models] [dict get $settings process]]]
     set template [Read [file join $root decks replay.sp] DECK "replay deck"]
+    # the report folder of each kit, as the Makefile's REPORTS gives it
     set output [dict get $options output]
     if {$output eq ""} {
-        set output [file join [dict get $options build] reports $corner replay.md]
+        set reports reports
+        if {[dict get $options kit] ne "sky130_fd_sc_hd"} {
+            set reports [file join reports [string map {sky130_fd_sc_ {}} [dict get $options kit]]]
+        }
+        set output [file join [dict get $options build] $reports $corner replay.md]
     }
     set repair_list [file join $root cells repairs.txt]
     if {[dict exists $options repairs]} {

@@ -206,11 +206,19 @@ proc ::galeak::writer::Cell {description rows unit scale} {
     foreach pg [dict get $description pg_pins] {
         dict set voltages [dict get $pg name] [dict get $pg voltage]
     }
+    # a cell with no input has one state and its groups have no when
+    set inputs [::galeak::states inputs $description]
     foreach row $rows {
+        set when [dict get $row state]
+        if {$when eq "" && [llength $inputs]} {
+            throw [list GALEAK WRITER WHEN $cell] "$cell: a state of a cell with inputs has an empty when"
+        }
         dict for {pin current} [pin_currents $description $row] {
             append text "        leakage_power () \{\n"
             append text "            related_pg_pin : \"$pin\";\n"
-            append text "            when : \"[dict get $row state]\";\n"
+            if {$when ne ""} {
+                append text "            when : \"$when\";\n"
+            }
             append text "            value : [value_in_unit $current [dict get $voltages $pin] $unit];\n"
             append text "        \}\n"
         }

@@ -1,6 +1,6 @@
 * lpflow_clkinvkapwr_4 written flat, with its own sources, in state !A
 .lib @model_file@ tt
-.options gmin=1e-18 abstol=1e-16 reltol=1e-6
+.options gmin=1e-18 abstol=1e-16 reltol=1e-6 vntol=1e-12
 .temp 25
 vkapwr kapwr 0 dc 1.8
 vvpwr vpwr 0 dc 1.8

@@ -21,7 +21,7 @@
 .include rescap/res_typical__cap_typical.spice
 .include rescap/res_typical__cap_typical__lin.spice
 
-.options gmin=1e-18 abstol=1e-16 reltol=1e-6 numdgt=12
+.options gmin=1e-18 abstol=1e-16 reltol=1e-6 vntol=1e-12 numdgt=12
 .temp 100
 
 * supplies, and the inputs that each state sets below

@@ -1,6 +1,6 @@
 * two-transistor stack of lpflow_inputiso0p_1, devices X7 and X3, as drawn and reordered
 @models@
-.options gmin=1e-18 abstol=1e-16 reltol=1e-6 numdgt=12
+.options gmin=1e-18 abstol=1e-16 reltol=1e-6 vntol=1e-12 numdgt=12
 .temp @temp@
 
 * drawn: X7 gated by A next to VGND, X3 gated by a_27_413# next to a_207_413#

@@ -1,6 +1,6 @@
 * lpflow_isobufsrc_1 written flat twice, from its layout and from the kit's netlist, in state A&SLEEP
 @models@
-.options gmin=1e-18 abstol=1e-16 reltol=1e-6
+.options gmin=1e-18 abstol=1e-16 reltol=1e-6 vntol=1e-12
 .temp @temp@
 * the layout's six devices with the junction areas and perimeters that
 * magic extracts

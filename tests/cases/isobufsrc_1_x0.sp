@@ -1,6 +1,6 @@
 * lpflow_isobufsrc_1 device X0 alone, at its terminal voltages in state A&SLEEP
 .lib @model_file@ tt
-.options gmin=1e-18 abstol=1e-16 reltol=1e-6 numdgt=12
+.options gmin=1e-18 abstol=1e-16 reltol=1e-6 vntol=1e-12 numdgt=12
 .temp 25
 vd d 0 dc @drain@
 vg g 0 dc 1.8

@@ -1,6 +1,6 @@
 * lpflow_lsbuf_lh_isowell_tap_1 written flat, with its own sources, in state A
 @models@
-.options gmin=1e-18 abstol=1e-16 reltol=1e-6
+.options gmin=1e-18 abstol=1e-16 reltol=1e-6 vntol=1e-12
 .temp 25
 vlowlvpwr lowlvpwr 0 dc @LOWLVPWR@
 vvpwr vpwr 0 dc @VPWR@

@@ -1,6 +1,6 @@
 * one NMOS and one PMOS, each terminal on its own source, in five bias states
 .lib @model_file@ tt
-.options gmin=1e-18 abstol=1e-16 reltol=1e-6 numdgt=12
+.options gmin=1e-18 abstol=1e-16 reltol=1e-6 vntol=1e-12 numdgt=12
 .temp 25
 vnd nd 0 dc 0
 vng ng 0 dc 0

@@ -11,7 +11,7 @@ galeak gives reference leakage data for the cells of sky130_fd_sc_hd, starting w
 | designed path | bleeder_1 | `SHORT` high joins VPWR to VGND by design; the state is written like any other, as the kit does, and the findings name it a designed path, not leakage |
 | no logic | decapkapwr_3, _4, _6, _8, _12 | left out of every library, see below |
 
-The five decaps have no input and one state. The device models carry no gate tunnelling and the decaps' junctions sit at zero bias, so every current of theirs lies under 1e-16 A, below what the solver resolves, and the job's current-sum rule refuses the state. The models give these cells no leakage path that galeak can resolve, while the kit ships a `cell_leakage_power` for each (3.24 pW at tt). lpflow_clkinvkapwr_16 is left out at ss_n40C_1v44 by the same rule. Each cell left out stands in `signoff/pending` by name with its figures, and the written library of a corner requires such a row for every cell it leaves out.
+The five decaps have no input and one state. The device models carry no gate tunnelling and the decaps' junctions sit at zero bias, so every current of theirs lies under 1e-16 A, below what the solver resolves, and the job's resolution rule refuses the state whatever its currents sum to. The models give these cells no leakage path that galeak can resolve, while the kit ships a `cell_leakage_power` for each (3.24 pW at tt). lpflow_clkinvkapwr_16 is left out at ss_n40C_1v44 by the current-sum rule, its sources summing to more than 1 % of its largest current. Each cell left out stands in `signoff/pending` by name with its figures, and the written library of a corner requires such a row for every cell it leaves out.
 
 The hdll cells are inputiso0n_1, inputiso0p_1, inputiso1n_1, inputiso1p_1 and isobufsrc_1, _2, _4, _8 and _16. sky130_fd_sc_hdll ships only a CDL netlist, which galeak converts into the netlist that ngspice runs, and gzip Liberty. Each hdll cell pairs with the hd lpflow cell of the same name, and `reports/hd_hdll.md` sets their leakage and areas side by side.
 
@@ -23,8 +23,8 @@ On a fresh machine, each of these two commands does all set-up first: `bin/setup
 
 | purpose | command |
 |---|---|
-| main job: the 34 lpflow cells and the nine hdll cells at the three corners, one library per kit and corner in `build/lib/CORNER/` | `bin/setup && make` |
-| tests: unit and simulation tests, Yosys and OpenSTA, then `signoff run` whole | `bin/setup && make test` |
+| main job: the 34 lpflow cells and the nine hdll cells at the three corners, one library per kit and corner in `build/lib/CORNER/` | `bin/setup && make -j"$(nproc)"` |
+| tests: unit and simulation tests, Yosys and OpenSTA, then `signoff run` whole | `bin/setup && make -j"$(nproc)" test` |
 
 `make -j` runs the 129 jobs side by side, one ngspice process per cell and corner. `make FAMILY=hdll` takes every goal below to the hdll cells, whose reports go to `reports/hdll/CORNER/`, and `make pairing` writes the pairing report. `make CORNER=ss_n40C_1v44` narrows every goal to one corner of `corners/`, and `make CELLS=cells/first.txt` to the first six cells. A job that a measurement rule refuses writes its outcome and leaves the cell out of its corner's library. A job that fails otherwise leaves no library at its corner and leaves the other corners' libraries as they were. `make benchmark` prints the wall time and peak memory of each job.
 
@@ -61,7 +61,7 @@ The named peer, CharLib, is not served with leakage: its served release 1.0.0 ha
 | `bin/peer` | the CharLib peer run behind `make peer` |
 | `lib/galeak/` | the Tcl package, one file per step |
 | `decks/` | the leakage deck and the replay deck templates |
-| `corners/`, `cells/` | corner definitions and cell lists |
+| `corners/`, `cells/` | a definition of each of the 16 corners of the kit's hd Liberty, each checked against the kit's header by every job, and the cell lists |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `samples/` | the written libraries of both kits at the three corners, compared with each fresh build |
 | `reports/` | the committed findings, mechanisms, shipped comparison, replay, consumer, junction and peer reports, per corner, the comparison of the corners, the layout comparison, the hdll reports under `reports/hdll/` and the hd and hdll pairing |

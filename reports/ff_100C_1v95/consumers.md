@@ -27,7 +27,7 @@ The hand value of an instance is the sum over the states of its cell's table `bu
 | _5_ | lpflow_isobufsrc_1 | A=data[1], SLEEP=sleep | 333.8 | 333.8 | -3.836e-05 | 0.000 | agrees |
 | _6_ | lpflow_isobufsrc_1 | A=data[0], SLEEP=sleep | 333.8 | 333.8 | -3.836e-05 | 0.000 | agrees |
 | keeper | lpflow_clkbufkapwr_1 | A=clock | 8.427 | 358.6 | -350.2 | -97.650 | The rule drops the groups at KAPWR. It matches OpenSTA. |
-| shifter | lpflow_lsbuf_lh_isowell_tap_1 | A=data[3] | 1329 | 1329 | +0.002094 | 0.000 | agrees |
+| shifter | lpflow_lsbuf_lh_isowell_tap_1 | A=data[3] | 1329 | 1329 | +0.002097 | 0.000 | agrees |
 | all | | | 3585 | 4014 | -429.5 | -10.700 | OpenSTA's Total line |
 
 ## Cells

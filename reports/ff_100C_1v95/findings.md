@@ -58,11 +58,11 @@ These cells have no library entry at ff_100C_1v95 because a state of their job b
 
 | cell | kind | rule broken | kit's cell_leakage_power |
 |---|---|---|---|
-| lpflow_decapkapwr_3 | no logic | state (no input): source currents sum to -1.99e-17 A, more than 1.0 % of the largest, 2.08e-17 A | 4.379 |
-| lpflow_decapkapwr_4 | no logic | state (no input): source currents sum to -2.08e-17 A, more than 1.0 % of the largest, 2.08e-17 A | 4.477 |
-| lpflow_decapkapwr_6 | no logic | state (no input): source currents sum to -2.17e-17 A, more than 1.0 % of the largest, 2.08e-17 A | 4.672 |
-| lpflow_decapkapwr_8 | no logic | state (no input): source currents sum to -1.82e-17 A, more than 1.0 % of the largest, 2.08e-17 A | 4.868 |
-| lpflow_decapkapwr_12 | no logic | state (no input): source currents sum to -2.08e-17 A, more than 1.0 % of the largest, 2.08e-17 A | 5.259 |
+| lpflow_decapkapwr_3 | no logic | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | 4.379 |
+| lpflow_decapkapwr_4 | no logic | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | 4.477 |
+| lpflow_decapkapwr_6 | no logic | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | 4.672 |
+| lpflow_decapkapwr_8 | no logic | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | 4.868 |
+| lpflow_decapkapwr_12 | no logic | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | 5.259 |
 
 A cell with no logic has one state. The device models carry no gate tunnelling and the junctions of these cells sit at zero bias, so every current lies under 1e-16 A, below what the solver resolves. The models give these cells no leakage path that galeak can resolve, while the kit ships a `cell_leakage_power` for them.
 

@@ -142,11 +142,11 @@ Every state of each cell was run on the kit's SPICE netlist and on the magic ext
 
 | cell | reason |
 |---|---|
-| lpflow_decapkapwr_3 | left out of the library: state (no input): source currents sum to -1.99e-17 A, more than 1.0 % of the largest, 2.08e-17 A |
-| lpflow_decapkapwr_4 | left out of the library: state (no input): source currents sum to -2.08e-17 A, more than 1.0 % of the largest, 2.08e-17 A |
-| lpflow_decapkapwr_6 | left out of the library: state (no input): source currents sum to -2.17e-17 A, more than 1.0 % of the largest, 2.08e-17 A |
-| lpflow_decapkapwr_8 | left out of the library: state (no input): source currents sum to -1.82e-17 A, more than 1.0 % of the largest, 2.08e-17 A |
-| lpflow_decapkapwr_12 | left out of the library: state (no input): source currents sum to -2.08e-17 A, more than 1.0 % of the largest, 2.08e-17 A |
+| lpflow_decapkapwr_3 | left out of the library: state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
+| lpflow_decapkapwr_4 | left out of the library: state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
+| lpflow_decapkapwr_6 | left out of the library: state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
+| lpflow_decapkapwr_8 | left out of the library: state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
+| lpflow_decapkapwr_12 | left out of the library: state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
 
 ## States that fail on the extraction
 
@@ -154,8 +154,8 @@ These states broke a rule of the job on the layout extraction at gmin 1e-18 S an
 
 | cell | state | rule | at gmin 1e-18 S | at gmin 1e-16 S |
 |---|---|---|---|---|
-| lpflow_decapkapwr_3 | (no input) | current sum | state (no input): source currents sum to -1.3e-17 A, more than 1.0 % of the largest, 1.39e-17 A | fails: current sum |
-| lpflow_decapkapwr_4 | (no input) | current sum | state (no input): source currents sum to -1.21e-17 A, more than 1.0 % of the largest, 1.39e-17 A | fails: current sum |
-| lpflow_decapkapwr_6 | (no input) | current sum | state (no input): source currents sum to -1.39e-17 A, more than 1.0 % of the largest, 1.39e-17 A | fails: current sum |
-| lpflow_decapkapwr_8 | (no input) | current sum | state (no input): source currents sum to -1.3e-17 A, more than 1.0 % of the largest, 1.39e-17 A | fails: current sum |
-| lpflow_decapkapwr_12 | (no input) | current sum | state (no input): source currents sum to -1.39e-17 A, more than 1.0 % of the largest, 1.39e-17 A | fails: current sum |
+| lpflow_decapkapwr_3 | (no input) | resolution | state (no input): the largest source current is 1.39e-17 A, under the 1e-16 A that the solver resolves | fails: resolution |
+| lpflow_decapkapwr_4 | (no input) | resolution | state (no input): the largest source current is 1.39e-17 A, under the 1e-16 A that the solver resolves | fails: resolution |
+| lpflow_decapkapwr_6 | (no input) | resolution | state (no input): the largest source current is 1.39e-17 A, under the 1e-16 A that the solver resolves | fails: resolution |
+| lpflow_decapkapwr_8 | (no input) | resolution | state (no input): the largest source current is 1.39e-17 A, under the 1e-16 A that the solver resolves | fails: resolution |
+| lpflow_decapkapwr_12 | (no input) | resolution | state (no input): the largest source current is 1.39e-17 A, under the 1e-16 A that the solver resolves | fails: resolution |

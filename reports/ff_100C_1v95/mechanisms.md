@@ -12,11 +12,11 @@ These cells have no library entry at ff_100C_1v95, and no state of theirs is spl
 
 | cell | rule broken |
 |---|---|
-| lpflow_decapkapwr_3 | state (no input): source currents sum to -1.99e-17 A, more than 1.0 % of the largest, 2.08e-17 A |
-| lpflow_decapkapwr_4 | state (no input): source currents sum to -2.08e-17 A, more than 1.0 % of the largest, 2.08e-17 A |
-| lpflow_decapkapwr_6 | state (no input): source currents sum to -2.17e-17 A, more than 1.0 % of the largest, 2.08e-17 A |
-| lpflow_decapkapwr_8 | state (no input): source currents sum to -1.82e-17 A, more than 1.0 % of the largest, 2.08e-17 A |
-| lpflow_decapkapwr_12 | state (no input): source currents sum to -2.08e-17 A, more than 1.0 % of the largest, 2.08e-17 A |
+| lpflow_decapkapwr_3 | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
+| lpflow_decapkapwr_4 | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
+| lpflow_decapkapwr_6 | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
+| lpflow_decapkapwr_8 | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
+| lpflow_decapkapwr_12 | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
 
 ## Over all written entries
 
@@ -436,8 +436,8 @@ Each pin's branch current, from its voltage source, must agree with its current 
 | lpflow_inputiso0p_1 | 7.4e-17 | `A&SLEEP` | VPB | 9.8483e-12 | 9.84823e-12 |
 | lpflow_inputiso1n_1 | 1.38e-16 | `A&!SLEEP_B` | VPB | 4.78582e-12 | 4.78569e-12 |
 | lpflow_inputisolatch_1 | 3.21e-16 | `!D&!SLEEP_B&!Q` | VPB | 1.26336e-11 | 1.26339e-11 |
-| lpflow_clkinvkapwr_4 | 1.09e-16 | `A` | VPB | 3.04632e-11 | 3.04631e-11 |
-| lpflow_bleeder_1 | 6.9e-22 | `!SHORT` | VPWR | 1.99397e-12 | 1.99397e-12 |
+| lpflow_clkinvkapwr_4 | 1.5e-16 | `A` | VPB | 3.04632e-11 | 3.04631e-11 |
+| lpflow_bleeder_1 | 0 | `!SHORT` | VGND | -1.935e-12 | -1.935e-12 |
 | lpflow_clkbufkapwr_1 | 3.12e-17 | `A` | VPB | 4.32131e-12 | 4.32135e-12 |
 | lpflow_clkbufkapwr_2 | 1.17e-16 | `A` | VPB | 5.0773e-12 | 5.07718e-12 |
 | lpflow_clkbufkapwr_4 | 1.55e-16 | `!A` | VPB | 2.03089e-11 | 2.03087e-11 |
@@ -446,9 +446,9 @@ Each pin's branch current, from its voltage source, must agree with its current 
 | lpflow_clkinvkapwr_1 | 3.37e-17 | `A` | VPB | 9.00349e-12 | 9.00346e-12 |
 | lpflow_clkinvkapwr_2 | 1.39e-16 | `!A` | VPB | 1.38778e-16 | 4.31249e-20 |
 | lpflow_clkinvkapwr_8 | 6.04e-16 | `!A` | VPB | 6.03684e-16 | 1.725e-19 |
-| lpflow_clkinvkapwr_16 | 7.46e-16 | `A` | VPB | 1.21853e-10 | 1.21852e-10 |
+| lpflow_clkinvkapwr_16 | 8.64e-16 | `A` | VPB | 1.21853e-10 | 1.21852e-10 |
 | lpflow_inputiso0n_1 | 1.35e-16 | `A&SLEEP_B` | VPB | 9.54221e-12 | 9.54207e-12 |
-| lpflow_inputiso1p_1 | 1.22e-16 | `!A&!SLEEP` | VPB | 5.07729e-12 | 5.07717e-12 |
+| lpflow_inputiso1p_1 | 1.15e-16 | `!A&!SLEEP` | VPB | 5.07729e-12 | 5.07717e-12 |
 | lpflow_isobufsrc_2 | 1.66e-16 | `A&!SLEEP` | VPB | 4.77121e-12 | 4.77104e-12 |
 | lpflow_isobufsrc_4 | 3.02e-16 | `!A&SLEEP` | VPB | 2.03751e-11 | 2.03748e-11 |
 | lpflow_isobufsrc_16 | 6.83e-15 | `!A&SLEEP` | VPB | 8.15059e-11 | 8.14991e-11 |
@@ -472,27 +472,27 @@ The sum of the terminal currents of the devices on each pin must agree with its 
 | lpflow_inputiso0p_1 | 2.62e-18 | `!A&SLEEP` | VPWR | 2.82732e-10 | 2.82732e-10 |
 | lpflow_inputiso1n_1 | 3.03e-18 | `A&!SLEEP_B` | VPWR | 7.21752e-11 | 7.21752e-11 |
 | lpflow_inputisolatch_1 | 8.96e-16 | `D&!SLEEP_B&!Q` | VGND | -8.31844e-10 | -8.31845e-10 |
-| lpflow_clkinvkapwr_4 | 9.52e-17 | `A` | VGND | -1.46323e-09 | -1.46323e-09 |
+| lpflow_clkinvkapwr_4 | 1.61e-17 | `!A` | KAPWR | 1.02592e-10 | 1.02592e-10 |
 | lpflow_bleeder_1 | 0 | `!SHORT` | VGND | -1.935e-12 | -1.935e-12 |
-| lpflow_clkbufkapwr_1 | 3.16e-18 | `!A` | KAPWR | 1.79565e-10 | 1.79565e-10 |
-| lpflow_clkbufkapwr_2 | 3.64e-18 | `A` | KAPWR | 2.90091e-10 | 2.90091e-10 |
-| lpflow_clkbufkapwr_4 | 1.72e-18 | `A` | KAPWR | 3.41388e-10 | 3.41388e-10 |
+| lpflow_clkbufkapwr_1 | 2.93e-18 | `!A` | KAPWR | 1.79565e-10 | 1.79565e-10 |
+| lpflow_clkbufkapwr_2 | 5.24e-18 | `A` | KAPWR | 2.90091e-10 | 2.90091e-10 |
+| lpflow_clkbufkapwr_4 | 6.64e-18 | `A` | KAPWR | 3.41388e-10 | 3.41388e-10 |
 | lpflow_clkbufkapwr_8 | 1.29e-17 | `A` | KAPWR | 6.82776e-10 | 6.82776e-10 |
 | lpflow_clkbufkapwr_16 | 1.89e-16 | `A` | KAPWR | 1.36555e-09 | 1.36555e-09 |
 | lpflow_clkinvkapwr_1 | 6.87e-19 | `!A` | KAPWR | 2.56481e-11 | 2.56481e-11 |
-| lpflow_clkinvkapwr_2 | 4.69e-17 | `A` | VGND | -7.31614e-10 | -7.31614e-10 |
-| lpflow_clkinvkapwr_8 | 1.9e-16 | `A` | VGND | -2.92646e-09 | -2.92646e-09 |
-| lpflow_clkinvkapwr_16 | 3.81e-16 | `A` | VGND | -5.85291e-09 | -5.85291e-09 |
-| lpflow_inputiso0n_1 | 2.12e-18 | `!A&SLEEP_B` | VPWR | 2.64444e-10 | 2.64444e-10 |
-| lpflow_inputiso1p_1 | 2.98e-18 | `A&SLEEP` | VPWR | 4.65271e-11 | 4.65271e-11 |
-| lpflow_isobufsrc_2 | 2.94e-18 | `!A&!SLEEP` | VPWR | 5.03228e-10 | 5.03228e-10 |
+| lpflow_clkinvkapwr_2 | 7.71e-18 | `!A` | KAPWR | 5.12962e-11 | 5.12962e-11 |
+| lpflow_clkinvkapwr_8 | 2.43e-17 | `!A` | KAPWR | 2.05185e-10 | 2.05185e-10 |
+| lpflow_clkinvkapwr_16 | 2.11e-16 | `!A` | KAPWR | 4.10369e-10 | 4.10369e-10 |
+| lpflow_inputiso0n_1 | 1.9e-18 | `A&!SLEEP_B` | VPWR | 2.5881e-10 | 2.5881e-10 |
+| lpflow_inputiso1p_1 | 2.36e-18 | `A&SLEEP` | VPWR | 4.65271e-11 | 4.65271e-11 |
+| lpflow_isobufsrc_2 | 1.3e-18 | `!A&!SLEEP` | VPWR | 5.03228e-10 | 5.03228e-10 |
 | lpflow_isobufsrc_4 | 4.11e-17 | `A&!SLEEP` | VPWR | 5.47107e-10 | 5.47107e-10 |
 | lpflow_isobufsrc_16 | 2.96e-16 | `A&!SLEEP` | VPWR | 2.18843e-09 | 2.18843e-09 |
-| lpflow_isobufsrckapwr_16 | 1.21e-16 | `A&!SLEEP` | KAPWR | 1.36556e-09 | 1.36556e-09 |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | 3.2e-18 | `!A` | VPWRIN | 2.56481e-11 | 2.56481e-11 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | 3.2e-18 | `!A` | VPWRIN | 2.56481e-11 | 2.56481e-11 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | 3.2e-18 | `!A` | VPWRIN | 2.56481e-11 | 2.56481e-11 |
-| lpflow_lsbuf_lh_isowell_4 | 3.2e-18 | `!A` | LOWLVPWR | 2.56481e-11 | 2.56481e-11 |
-| lpflow_lsbuf_lh_isowell_tap_1 | 3.2e-18 | `!A` | LOWLVPWR | 2.56481e-11 | 2.56481e-11 |
-| lpflow_lsbuf_lh_isowell_tap_2 | 3.2e-18 | `!A` | LOWLVPWR | 2.56481e-11 | 2.56481e-11 |
-| lpflow_lsbuf_lh_isowell_tap_4 | 3.2e-18 | `!A` | LOWLVPWR | 2.56481e-11 | 2.56481e-11 |
+| lpflow_isobufsrckapwr_16 | 4.33e-17 | `A&!SLEEP` | KAPWR | 1.36556e-09 | 1.36556e-09 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | 1.64e-18 | `!A` | VPWRIN | 2.56481e-11 | 2.56481e-11 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | 1.64e-18 | `!A` | VPWRIN | 2.56481e-11 | 2.56481e-11 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | 1.64e-18 | `!A` | VPWRIN | 2.56481e-11 | 2.56481e-11 |
+| lpflow_lsbuf_lh_isowell_4 | 1.64e-18 | `!A` | LOWLVPWR | 2.56481e-11 | 2.56481e-11 |
+| lpflow_lsbuf_lh_isowell_tap_1 | 1.64e-18 | `!A` | LOWLVPWR | 2.56481e-11 | 2.56481e-11 |
+| lpflow_lsbuf_lh_isowell_tap_2 | 1.64e-18 | `!A` | LOWLVPWR | 2.56481e-11 | 2.56481e-11 |
+| lpflow_lsbuf_lh_isowell_tap_4 | 1.64e-18 | `!A` | LOWLVPWR | 2.56481e-11 | 2.56481e-11 |

@@ -180,11 +180,11 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 
 Cells left out of galeak's library at ff_100C_1v95, outside the median and the histogram:
 
-- lpflow_decapkapwr_3 (state (no input): source currents sum to -1.99e-17 A, more than 1.0 % of the largest, 2.08e-17 A)
-- lpflow_decapkapwr_4 (state (no input): source currents sum to -2.08e-17 A, more than 1.0 % of the largest, 2.08e-17 A)
-- lpflow_decapkapwr_6 (state (no input): source currents sum to -2.17e-17 A, more than 1.0 % of the largest, 2.08e-17 A)
-- lpflow_decapkapwr_8 (state (no input): source currents sum to -1.82e-17 A, more than 1.0 % of the largest, 2.08e-17 A)
-- lpflow_decapkapwr_12 (state (no input): source currents sum to -2.08e-17 A, more than 1.0 % of the largest, 2.08e-17 A)
+- lpflow_decapkapwr_3 (state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves)
+- lpflow_decapkapwr_4 (state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves)
+- lpflow_decapkapwr_6 (state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves)
+- lpflow_decapkapwr_8 (state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves)
+- lpflow_decapkapwr_12 (state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves)
 
 ## Median
 

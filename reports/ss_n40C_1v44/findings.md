@@ -58,11 +58,11 @@ These cells have no library entry at ss_n40C_1v44 because a state of their job b
 | cell | kind | rule broken | kit's cell_leakage_power |
 |---|---|---|---|
 | lpflow_clkinvkapwr_16 | isolation and kapwr logic | state !A: source currents sum to -4.26e-15 A, more than 1.0 % of the largest, 1.6e-13 A | 1.917 |
-| lpflow_decapkapwr_3 | no logic | state (no input): source currents sum to 1.91e-17 A, more than 1.0 % of the largest, 2.08e-17 A | 2.074 |
-| lpflow_decapkapwr_4 | no logic | state (no input): source currents sum to 1.91e-17 A, more than 1.0 % of the largest, 2.08e-17 A | 2.074 |
-| lpflow_decapkapwr_6 | no logic | state (no input): source currents sum to 1.91e-17 A, more than 1.0 % of the largest, 2.08e-17 A | 2.074 |
-| lpflow_decapkapwr_8 | no logic | state (no input): source currents sum to 2.17e-17 A, more than 1.0 % of the largest, 2.08e-17 A | 2.074 |
-| lpflow_decapkapwr_12 | no logic | state (no input): source currents sum to 2.17e-17 A, more than 1.0 % of the largest, 2.08e-17 A | 2.074 |
+| lpflow_decapkapwr_3 | no logic | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | 2.074 |
+| lpflow_decapkapwr_4 | no logic | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | 2.074 |
+| lpflow_decapkapwr_6 | no logic | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | 2.074 |
+| lpflow_decapkapwr_8 | no logic | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | 2.074 |
+| lpflow_decapkapwr_12 | no logic | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | 2.074 |
 
 A cell with no logic has one state. The device models carry no gate tunnelling and the junctions of these cells sit at zero bias, so every current lies under 1e-16 A, below what the solver resolves. The models give these cells no leakage path that galeak can resolve, while the kit ships a `cell_leakage_power` for them.
 
@@ -88,10 +88,10 @@ The kit's SPICE netlists give each device its w and l only, so each junction dra
 
 | figure | value |
 |---|---|
-| entries compared | 88 |
-| entries whose layout value lies outside the replay bound of the written value | 83 |
+| entries compared | 84 |
+| entries whose layout value lies outside the replay bound of the written value | 79 |
 | largest difference outside the bound | lpflow_isobufsrc_16 `A&!SLEEP` VPWR, -3.6e-13 A (-59.4 %) |
-| states that fail on the extraction, not counted | 28 |
+| states that fail on the extraction, not counted | 32 |
 
 ## Worst and best state by pin
 
@@ -187,7 +187,7 @@ The source paper's stack and ordering analysis concerns subthreshold current onl
 | lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&Q` | a_27_47# | 0.4595 | 0.2849 | 0.1746 | 38.0 | 0.0 / 74.9 / 25.1 / 0.0 | 0.0 / 49.4 / 50.5 / 0.0 |
 | lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `!D&SLEEP_B` | D | 0.4318 | 0.403 | 0.0288 | 6.7 | 0.0 / 73.3 / 26.7 / 0.0 | 0.0 / 78.6 / 21.4 / 0.0 |
 | lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&!Q` | a_193_47# | 0.4318 | 0.4606 | -0.0288 | -6.7 | 0.0 / 73.3 / 26.7 / 0.0 | 0.0 / 68.7 / 31.3 / 0.0 |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&Q` | a_193_47# | 0.4595 | 0.4595 | 1.9e-11 | 0.0 | 0.0 / 74.9 / 25.1 / 0.0 | 0.0 / 74.9 / 25.1 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&Q` | a_193_47# | 0.4595 | 0.4595 | 1.1e-11 | 0.0 | 0.0 / 74.9 / 25.1 / 0.0 | 0.0 / 74.9 / 25.1 / 0.0 |
 | lpflow_clkinvkapwr_4 | no chain of two or more groups | | | | | | | | |
 | lpflow_bleeder_1 | no chain of two or more groups | | | | | | | | |
 | lpflow_clkbufkapwr_1 | no chain of two or more groups | | | | | | | | |
@@ -208,8 +208,8 @@ The source paper's stack and ordering analysis concerns subthreshold current onl
 | lpflow_isobufsrc_4 | VPWR - SLEEP (4 fingers) - a_419_21# (4 fingers) - X | `!A&!SLEEP` | a_419_21# | 0.4237 | 0.1873 | 0.2364 | 55.8 | 0.0 / 83.0 / 17.0 / 0.0 | 0.0 / 0.0 / 99.9 / 0.0 |
 | lpflow_isobufsrc_16 | VPWR - a_143_297# (16 fingers) - SLEEP (16 fingers) - X | `!A&!SLEEP` | a_143_297# | 0.7493 | 1.695 | -0.9456 | -126.2 | 0.0 / 0.0 / 99.9 / 0.0 | 0.0 / 83.0 / 17.0 / 0.0 |
 | lpflow_isobufsrc_16 | VPWR - a_143_297# (16 fingers) - SLEEP (16 fingers) - X | `A&SLEEP` | SLEEP | 2.046 | 1.101 | 0.9456 | 46.2 | 0.0 / 85.9 / 14.1 / 0.0 | 0.0 / 32.0 / 68.0 / 0.0 |
-| lpflow_isobufsrckapwr_16 | VPWR - SLEEP (4 fingers) - a_147_47# (4 fingers) - a_341_47# | `A&SLEEP` | SLEEP | 1.97 | refused: the reordered run broke a rule: state A&SLEEP: VPWR draws -3.55001e-15 A summed over its device terminals and 3.36022e-20 A through its cut, 3.55e-15 A apart, more than 1e-15 A | | | 0.0 / 75.9 / 24.1 / 0.0 | |
-| lpflow_isobufsrckapwr_16 | VPWR - SLEEP (4 fingers) - a_147_47# (4 fingers) - a_341_47# | `!A&!SLEEP` | a_147_47# | 2.118 | refused: the reordered run broke a rule: state A&SLEEP: VPWR draws -3.55001e-15 A summed over its device terminals and 3.36022e-20 A through its cut, 3.55e-15 A apart, more than 1e-15 A | | | 0.0 / 83.0 / 17.0 / 0.0 | |
+| lpflow_isobufsrckapwr_16 | VPWR - SLEEP (4 fingers) - a_147_47# (4 fingers) - a_341_47# | `A&SLEEP` | SLEEP | 1.97 | 2.206 | -0.2364 | -12.0 | 0.0 / 75.9 / 24.1 / 0.0 | 0.0 / 83.7 / 16.3 / 0.0 |
+| lpflow_isobufsrckapwr_16 | VPWR - SLEEP (4 fingers) - a_147_47# (4 fingers) - a_341_47# | `!A&!SLEEP` | a_147_47# | 2.118 | 1.882 | 0.2364 | 11.2 | 0.0 / 83.0 / 17.0 / 0.0 | 0.0 / 74.7 / 25.3 / 0.0 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | no chain of two or more groups | | | | | | | | |
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | no chain of two or more groups | | | | | | | | |
 | lpflow_lsbuf_lh_hl_isowell_tap_4 | no chain of two or more groups | | | | | | | | |
@@ -254,3 +254,5 @@ The source paper states that a single off device leaks more next to the output. 
 | lpflow_isobufsrc_4 | VPWR - SLEEP (4 fingers) - a_419_21# (4 fingers) - X | `!A&!SLEEP` | 0.4237 | 0.1873 | confirmed |
 | lpflow_isobufsrc_16 | VPWR - a_143_297# (16 fingers) - SLEEP (16 fingers) - X | `!A&!SLEEP` | 1.695 | 0.7493 | confirmed |
 | lpflow_isobufsrc_16 | VPWR - a_143_297# (16 fingers) - SLEEP (16 fingers) - X | `A&SLEEP` | 2.046 | 1.101 | confirmed |
+| lpflow_isobufsrckapwr_16 | VPWR - SLEEP (4 fingers) - a_147_47# (4 fingers) - a_341_47# | `A&SLEEP` | 2.206 | 1.97 | confirmed |
+| lpflow_isobufsrckapwr_16 | VPWR - SLEEP (4 fingers) - a_147_47# (4 fingers) - a_341_47# | `!A&!SLEEP` | 2.118 | 1.882 | confirmed |

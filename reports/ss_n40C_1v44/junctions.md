@@ -8,10 +8,10 @@ Every state of each cell was run on the kit's SPICE netlist and on the magic ext
 
 | figure | value |
 |---|---|
-| entries compared | 88 |
-| entries whose layout value lies outside the replay bound of the written value | 83 |
+| entries compared | 84 |
+| entries whose layout value lies outside the replay bound of the written value | 79 |
 | largest difference outside the bound | lpflow_isobufsrc_16 `A&!SLEEP` VPWR, -3.6e-13 A (-59.4 %) |
-| states that fail on the extraction, not counted | 28 |
+| states that fail on the extraction, not counted | 32 |
 
 ## Entries
 
@@ -19,7 +19,6 @@ Every state of each cell was run on the kit's SPICE netlist and on the magic ext
 |---|---|---|---|---|---|---|---|
 | lpflow_isobufsrc_1 | `!A&!SLEEP` | VPWR | 8.105e-14 | 6.105e-14 | -2e-14 | -24.7 | yes |
 | lpflow_isobufsrc_1 | `A&!SLEEP` | VPWR | 1.714e-13 | 1.414e-13 | -3e-14 | -17.5 | yes |
-| lpflow_isobufsrc_1 | `A&SLEEP` | VPWR | 1.813e-13 | 1.414e-13 | -3.992e-14 | -22.0 | yes |
 | lpflow_isobufsrc_8 | `A&SLEEP` | VPWR | 7.105e-13 | 6.105e-13 | -1e-13 | -14.1 | yes |
 | lpflow_inputiso0p_1 | `!A&SLEEP` | VPWR | 2.323e-13 | 2.023e-13 | -3e-14 | -12.9 | yes |
 | lpflow_inputiso0p_1 | `A&!SLEEP` | VPWR | 3.226e-13 | 2.826e-13 | -4e-14 | -12.4 | yes |
@@ -28,10 +27,8 @@ Every state of each cell was run on the kit's SPICE netlist and on the magic ext
 | lpflow_inputiso1n_1 | `!A&SLEEP_B` | VPWR | 2.423e-13 | 2.023e-13 | -4e-14 | -16.5 | yes |
 | lpflow_inputiso1n_1 | `A&!SLEEP_B` | VPWR | 1.713e-13 | 1.413e-13 | -3e-14 | -17.5 | yes |
 | lpflow_inputiso1n_1 | `A&SLEEP_B` | VPWR | 1.913e-13 | 1.414e-13 | -4.99e-14 | -26.1 | yes |
-| lpflow_inputisolatch_1 | `!D&!SLEEP_B&Q` | VPWR | 3.191e-13 | 2.392e-13 | -7.99e-14 | -25.0 | yes |
 | lpflow_clkinvkapwr_4 | `A` | KAPWR | 0 | 4.03e-20 | 4.03e-20 |  | no |
 | lpflow_clkinvkapwr_4 | `A` | VPWR | 4.263e-13 | 3.663e-13 | -6e-14 | -14.1 | yes |
-| lpflow_bleeder_1 | `!SHORT` | VPWR | 1e-14 | 1.66e-18 | -1e-14 | -100.0 | yes |
 | lpflow_bleeder_1 | `SHORT` | VPWR | 1.475e-05 | 1.475e-05 | -5.17e-14 | 0.0 | no |
 | lpflow_clkbufkapwr_1 | `!A` | KAPWR | 1.001e-14 | 9.609e-18 | -1e-14 | -99.9 | yes |
 | lpflow_clkbufkapwr_1 | `!A` | VPWR | 8.216e-14 | 7.216e-14 | -1e-14 | -12.2 | yes |
@@ -70,7 +67,6 @@ Every state of each cell was run on the kit's SPICE netlist and on the magic ext
 | lpflow_isobufsrc_2 | `A&SLEEP` | VPWR | 2.113e-13 | 1.415e-13 | -6.983e-14 | -33.1 | yes |
 | lpflow_isobufsrc_4 | `!A&!SLEEP` | VPWR | 2.943e-13 | 2.443e-13 | -5e-14 | -17.0 | yes |
 | lpflow_isobufsrc_4 | `A&!SLEEP` | VPWR | 1.514e-13 | 6.142e-14 | -9e-14 | -59.4 | yes |
-| lpflow_isobufsrc_4 | `A&SLEEP` | VPWR | 1.911e-13 | 6.142e-14 | -1.297e-13 | -67.9 | yes |
 | lpflow_isobufsrc_16 | `A&!SLEEP` | VPWR | 6.057e-13 | 2.457e-13 | -3.6e-13 | -59.4 | yes |
 | lpflow_isobufsrc_16 | `A&SLEEP` | VPWR | 1.421e-12 | 1.221e-12 | -2e-13 | -14.1 | yes |
 | lpflow_isobufsrckapwr_16 | `!A&!SLEEP` | KAPWR | 4.001e-14 | 6.493e-18 | -4e-14 | -100.0 | yes |
@@ -111,11 +107,11 @@ Every state of each cell was run on the kit's SPICE netlist and on the magic ext
 | cell | reason |
 |---|---|
 | lpflow_clkinvkapwr_16 | left out of the library: state !A: source currents sum to -4.26e-15 A, more than 1.0 % of the largest, 1.6e-13 A |
-| lpflow_decapkapwr_3 | left out of the library: state (no input): source currents sum to 1.91e-17 A, more than 1.0 % of the largest, 2.08e-17 A |
-| lpflow_decapkapwr_4 | left out of the library: state (no input): source currents sum to 1.91e-17 A, more than 1.0 % of the largest, 2.08e-17 A |
-| lpflow_decapkapwr_6 | left out of the library: state (no input): source currents sum to 1.91e-17 A, more than 1.0 % of the largest, 2.08e-17 A |
-| lpflow_decapkapwr_8 | left out of the library: state (no input): source currents sum to 2.17e-17 A, more than 1.0 % of the largest, 2.08e-17 A |
-| lpflow_decapkapwr_12 | left out of the library: state (no input): source currents sum to 2.17e-17 A, more than 1.0 % of the largest, 2.08e-17 A |
+| lpflow_decapkapwr_3 | left out of the library: state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
+| lpflow_decapkapwr_4 | left out of the library: state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
+| lpflow_decapkapwr_6 | left out of the library: state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
+| lpflow_decapkapwr_8 | left out of the library: state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
+| lpflow_decapkapwr_12 | left out of the library: state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
 
 ## States that fail on the extraction
 
@@ -124,30 +120,34 @@ These states broke a rule of the job on the layout extraction at gmin 1e-18 S an
 | cell | state | rule | at gmin 1e-18 S | at gmin 1e-16 S |
 |---|---|---|---|---|
 | lpflow_isobufsrc_1 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 107 ("Note: Transient op started") | VPWR 6.134e-14 A |
+| lpflow_isobufsrc_1 | `A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 291 ("Note: Transient op started") | VPWR 1.418e-13 A |
 | lpflow_isobufsrc_8 | `!A&!SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 16 ("Note: Transient op started") | fails: current sum |
 | lpflow_isobufsrc_8 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 469 ("Note: Transient op started") | fails: no DC solution |
 | lpflow_isobufsrc_8 | `A&!SLEEP` | current sum | state A&!SLEEP: source currents sum to -1.47e-15 A, more than 1.0 % of the largest, 1.24e-13 A | fails: current sum |
 | lpflow_inputiso0p_1 | `!A&!SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 25 ("Note: Transient op started") | VPWR 6.169e-14 A |
-| lpflow_inputisolatch_1 | `!D&!SLEEP_B&!Q` | output level | state !D&!SLEEP_B&!Q: v(q_0) is 1.44 V, more than 10.0 % of VDD from 0 V | VPWR 2.209e-13 A |
-| lpflow_inputisolatch_1 | `!D&SLEEP_B` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 459 ("Note: Transient op started") | VPWR 2.209e-13 A |
-| lpflow_inputisolatch_1 | `D&!SLEEP_B&!Q` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 890 ("Note: Transient op started") | VPWR 2.209e-13 A |
-| lpflow_inputisolatch_1 | `D&!SLEEP_B&Q` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 459 ("Note: Transient op started") | VPWR 2.402e-13 A |
-| lpflow_inputisolatch_1 | `D&SLEEP_B` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 890 ("Note: Transient op started") | VPWR 2.402e-13 A |
-| lpflow_clkinvkapwr_4 | `!A` | current sum | state !A: source currents sum to 1.11e-16 A, more than 1.0 % of the largest, 9.37e-17 A | fails: current sum |
-| lpflow_clkinvkapwr_1 | `!A` | current sum | state !A: source currents sum to -7.94e-18 A, more than 1.0 % of the largest, 6.94e-18 A | fails: current sum |
-| lpflow_clkinvkapwr_2 | `!A` | current sum | state !A: source currents sum to -1.76e-17 A, more than 1.0 % of the largest, 2.08e-17 A | fails: current sum |
+| lpflow_inputisolatch_1 | `!D&!SLEEP_B&!Q` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 34 ("Note: Transient op started") | VPWR 2.209e-13 A |
+| lpflow_inputisolatch_1 | `!D&SLEEP_B` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 465 ("Note: Transient op started") | fails: no DC solution |
+| lpflow_inputisolatch_1 | `D&!SLEEP_B&!Q` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 896 ("Note: Transient op started") | fails: output level |
+| lpflow_inputisolatch_1 | `!D&!SLEEP_B&Q` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 34 ("Note: Transient op started") | VPWR 2.402e-13 A |
+| lpflow_inputisolatch_1 | `D&!SLEEP_B&Q` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 465 ("Note: Transient op started") | fails: no DC solution |
+| lpflow_inputisolatch_1 | `D&SLEEP_B` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 896 ("Note: Transient op started") | VPWR 2.402e-13 A |
+| lpflow_clkinvkapwr_4 | `!A` | resolution | state !A: the largest source current is 9.37e-17 A, under the 1e-16 A that the solver resolves | fails: current sum |
+| lpflow_bleeder_1 | `!SHORT` | resolution | state !SHORT: the largest source current is 1.66e-18 A, under the 1e-16 A that the solver resolves | VPWR 1.456e-16 A |
+| lpflow_clkinvkapwr_1 | `!A` | resolution | state !A: the largest source current is 6.94e-18 A, under the 1e-16 A that the solver resolves | fails: current sum |
+| lpflow_clkinvkapwr_2 | `!A` | resolution | state !A: the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | fails: current sum |
 | lpflow_clkinvkapwr_8 | `!A` | current sum | state !A: source currents sum to 2.14e-16 A, more than 1.0 % of the largest, 2.01e-16 A | fails: current sum |
 | lpflow_clkinvkapwr_16 | `!A` | current sum | state !A: source currents sum to -4.12e-15 A, more than 1.0 % of the largest, 4.24e-15 A | fails: current sum |
-| lpflow_decapkapwr_3 | (no input) | current sum | state (no input): source currents sum to -2.17e-17 A, more than 1.0 % of the largest, 2.08e-17 A | fails: current sum |
-| lpflow_decapkapwr_4 | (no input) | current sum | state (no input): source currents sum to -2.17e-17 A, more than 1.0 % of the largest, 2.08e-17 A | fails: current sum |
-| lpflow_decapkapwr_6 | (no input) | current sum | state (no input): source currents sum to -2.26e-17 A, more than 1.0 % of the largest, 2.08e-17 A | fails: current sum |
-| lpflow_decapkapwr_8 | (no input) | current sum | state (no input): source currents sum to -2.08e-17 A, more than 1.0 % of the largest, 2.08e-17 A | fails: current sum |
-| lpflow_decapkapwr_12 | (no input) | current sum | state (no input): source currents sum to -1.99e-17 A, more than 1.0 % of the largest, 2.08e-17 A | fails: current sum |
+| lpflow_decapkapwr_3 | (no input) | resolution | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | fails: resolution |
+| lpflow_decapkapwr_4 | (no input) | resolution | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | fails: resolution |
+| lpflow_decapkapwr_6 | (no input) | resolution | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | fails: resolution |
+| lpflow_decapkapwr_8 | (no input) | resolution | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | fails: resolution |
+| lpflow_decapkapwr_12 | (no input) | resolution | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | fails: resolution |
 | lpflow_inputiso0n_1 | `A&!SLEEP_B` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 204 ("Note: Transient op started") | VPWR 6.155e-14 A |
 | lpflow_inputiso1p_1 | `!A&SLEEP` | current sum | state !A&SLEEP: source currents sum to -4.37e-17 A, more than 1.0 % of the largest, 1.6e-16 A | fails: current sum |
 | lpflow_isobufsrc_2 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 155 ("Note: Transient op started") | VPWR 1.225e-13 A |
 | lpflow_isobufsrc_4 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 245 ("Note: Transient op started") | VPWR 2.45e-13 A |
-| lpflow_isobufsrc_16 | `!A&!SLEEP` | current sum | state !A&!SLEEP: source currents sum to -7.89e-17 A, more than 1.0 % of the largest, 1.62e-15 A | fails: no DC solution |
-| lpflow_isobufsrc_16 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 895 ("Note: Transient op started") | fails: current sum |
+| lpflow_isobufsrc_4 | `A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 711 ("Note: Transient op started") | VPWR 6.277e-14 A |
+| lpflow_isobufsrc_16 | `!A&!SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 16 ("Note: Transient op started") | fails: current sum |
+| lpflow_isobufsrc_16 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 901 ("Note: Transient op started") | VPWR 9.801e-13 A |
 | lpflow_isobufsrckapwr_16 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 846 ("Note: Transient op started") | KAPWR 5.767e-16 A, VPWR 1.224e-12 A |
-| lpflow_isobufsrckapwr_16 | `A&!SLEEP` | current sum | state A&!SLEEP: source currents sum to -3.25e-15 A, more than 1.0 % of the largest, 3.08e-13 A | KAPWR 2.307e-15 A, VPWR 3.075e-13 A |
+| lpflow_isobufsrckapwr_16 | `A&!SLEEP` | current sum | state A&!SLEEP: source currents sum to -3.3e-15 A, more than 1.0 % of the largest, 3.08e-13 A | KAPWR 2.307e-15 A, VPWR 3.075e-13 A |

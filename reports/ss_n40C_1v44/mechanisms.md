@@ -13,11 +13,11 @@ These cells have no library entry at ss_n40C_1v44, and no state of theirs is spl
 | cell | rule broken |
 |---|---|
 | lpflow_clkinvkapwr_16 | state !A: source currents sum to -4.26e-15 A, more than 1.0 % of the largest, 1.6e-13 A |
-| lpflow_decapkapwr_3 | state (no input): source currents sum to 1.91e-17 A, more than 1.0 % of the largest, 2.08e-17 A |
-| lpflow_decapkapwr_4 | state (no input): source currents sum to 1.91e-17 A, more than 1.0 % of the largest, 2.08e-17 A |
-| lpflow_decapkapwr_6 | state (no input): source currents sum to 1.91e-17 A, more than 1.0 % of the largest, 2.08e-17 A |
-| lpflow_decapkapwr_8 | state (no input): source currents sum to 2.17e-17 A, more than 1.0 % of the largest, 2.08e-17 A |
-| lpflow_decapkapwr_12 | state (no input): source currents sum to 2.17e-17 A, more than 1.0 % of the largest, 2.08e-17 A |
+| lpflow_decapkapwr_3 | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
+| lpflow_decapkapwr_4 | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
+| lpflow_decapkapwr_6 | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
+| lpflow_decapkapwr_8 | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
+| lpflow_decapkapwr_12 | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
 
 ## Over all written entries
 
@@ -168,7 +168,7 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 | lpflow_clkinvkapwr_4 | `A` | VNB | -5.058e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_4 | `A` | VPB | 4.263e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_4 | `A` | VPWR | 0 |  |  |  |  |  |  |
-| lpflow_bleeder_1 | `!SHORT` | VGND | -2.08e-50 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_bleeder_1 | `!SHORT` | VGND | -2.119e-50 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_bleeder_1 | `!SHORT` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_bleeder_1 | `!SHORT` | VPB | 0 |  |  |  |  |  |  |
 | lpflow_bleeder_1 | `!SHORT` | VPWR | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
@@ -425,13 +425,13 @@ Each pin's branch current, from its voltage source, must agree with its current 
 | lpflow_isobufsrc_8 | 1.34e-15 | `A&!SLEEP` | VPB | 1.43448e-13 | 1.42105e-13 |
 | lpflow_inputiso0p_1 | 6.76e-17 | `!A&!SLEEP` | VPB | 7.09849e-14 | 7.10525e-14 |
 | lpflow_inputiso1n_1 | 6.95e-17 | `!A&!SLEEP_B` | VPB | 1.51202e-13 | 1.51271e-13 |
-| lpflow_inputisolatch_1 | 1.35e-16 | `D&!SLEEP_B&Q` | VPB | 2.89171e-13 | 2.89036e-13 |
+| lpflow_inputisolatch_1 | 1.35e-16 | `!D&!SLEEP_B&!Q` | VPB | 2.49724e-13 | 2.49859e-13 |
 | lpflow_clkinvkapwr_4 | 1.8e-16 | `!A` | VPB | -1.80411e-16 | 1.22122e-22 |
-| lpflow_bleeder_1 | 4.1e-36 | `!SHORT` | VGND | -4.09855e-36 | -2.08e-50 |
+| lpflow_bleeder_1 | 9.64e-38 | `!SHORT` | VGND | -9.64397e-38 | -2.11852e-50 |
 | lpflow_clkbufkapwr_1 | 9.27e-18 | `!A` | VPB | 8.21704e-14 | 8.21611e-14 |
 | lpflow_clkbufkapwr_2 | 3.29e-17 | `A` | VPB | 7.10196e-14 | 7.10525e-14 |
-| lpflow_clkbufkapwr_4 | 1.02e-16 | `A` | VPB | 7.09502e-14 | 7.10525e-14 |
-| lpflow_clkbufkapwr_8 | 2.16e-16 | `!A` | VPB | 5.68635e-13 | 5.6842e-13 |
+| lpflow_clkbufkapwr_4 | 1.08e-16 | `!A` | VPB | 2.84318e-13 | 2.8421e-13 |
+| lpflow_clkbufkapwr_8 | 2.19e-16 | `!A` | VPB | 5.68639e-13 | 5.6842e-13 |
 | lpflow_clkbufkapwr_16 | 1.9e-15 | `A` | VPB | 2.86111e-13 | 2.8421e-13 |
 | lpflow_clkinvkapwr_1 | 2.78e-17 | `!A` | VPB | -2.77556e-17 | 3.72677e-23 |
 | lpflow_clkinvkapwr_2 | 4.86e-17 | `!A` | VPB | -4.85723e-17 | 6.10651e-23 |
@@ -459,22 +459,22 @@ The sum of the terminal currents of the devices on each pin must agree with its 
 | lpflow_isobufsrc_1 | 4.25e-18 | `A&!SLEEP` | VPWR | 2.00954e-14 | 2.00911e-14 |
 | lpflow_isobufsrc_8 | 1.31e-16 | `A&!SLEEP` | VPWR | 1.60598e-13 | 1.60729e-13 |
 | lpflow_inputiso0p_1 | 1.99e-18 | `!A&!SLEEP` | VPWR | 4.0003e-14 | 4.0005e-14 |
-| lpflow_inputiso1n_1 | 1.1e-16 | `!A&SLEEP_B` | VGND | -2.22214e-13 | -2.22324e-13 |
-| lpflow_inputisolatch_1 | 1.65e-18 | `D&!SLEEP_B&Q` | VPWR | 3.00944e-14 | 3.00927e-14 |
+| lpflow_inputiso1n_1 | 1.44e-18 | `A&!SLEEP_B` | VPWR | 2.00457e-14 | 2.00472e-14 |
+| lpflow_inputisolatch_1 | 1.91e-18 | `!D&!SLEEP_B&Q` | VPWR | 3.00946e-14 | 3.00927e-14 |
 | lpflow_clkinvkapwr_4 | 1.73e-17 | `!A` | KAPWR | 3.9989e-14 | 4.00064e-14 |
-| lpflow_bleeder_1 | 0 | `!SHORT` | VGND | -2.08e-50 | -2.08e-50 |
-| lpflow_clkbufkapwr_1 | 5.12e-16 | `A` | KAPWR | 9.49763e-15 | 1.00096e-14 |
-| lpflow_clkbufkapwr_2 | 9.91e-18 | `A` | KAPWR | 1.99933e-14 | 2.00032e-14 |
-| lpflow_clkbufkapwr_4 | 1.79e-17 | `A` | KAPWR | 3.99884e-14 | 4.00064e-14 |
+| lpflow_bleeder_1 | 0 | `!SHORT` | VGND | -2.11852e-50 | -2.11852e-50 |
+| lpflow_clkbufkapwr_1 | 6.86e-19 | `!A` | KAPWR | 1.00089e-14 | 1.00096e-14 |
+| lpflow_clkbufkapwr_2 | 6.01e-18 | `A` | KAPWR | 1.99972e-14 | 2.00032e-14 |
+| lpflow_clkbufkapwr_4 | 1.53e-17 | `A` | KAPWR | 3.99911e-14 | 4.00064e-14 |
 | lpflow_clkbufkapwr_8 | 2.89e-17 | `A` | KAPWR | 7.99838e-14 | 8.00127e-14 |
-| lpflow_clkbufkapwr_16 | 4.54e-17 | `!A` | VGND | -1.1368e-12 | -1.13684e-12 |
+| lpflow_clkbufkapwr_16 | 4.23e-17 | `A` | KAPWR | 1.59983e-13 | 1.60025e-13 |
 | lpflow_clkinvkapwr_1 | 2.24e-18 | `!A` | KAPWR | 9.99935e-15 | 1.00016e-14 |
 | lpflow_clkinvkapwr_2 | 7.54e-18 | `!A` | KAPWR | 1.99956e-14 | 2.00032e-14 |
-| lpflow_clkinvkapwr_8 | 2.22e-17 | `A` | VGND | -8.52608e-13 | -8.5263e-13 |
-| lpflow_inputiso0n_1 | 1.35e-18 | `!A&SLEEP_B` | VPWR | 1.00003e-14 | 1.00016e-14 |
+| lpflow_clkinvkapwr_8 | 2.11e-17 | `!A` | KAPWR | 7.99916e-14 | 8.00127e-14 |
+| lpflow_inputiso0n_1 | 1.31e-18 | `!A&SLEEP_B` | VPWR | 1.00003e-14 | 1.00016e-14 |
 | lpflow_inputiso1p_1 | 1.82e-18 | `A&!SLEEP` | VPWR | 1.00437e-14 | 1.00456e-14 |
-| lpflow_isobufsrc_2 | 3.64e-18 | `!A&!SLEEP` | VGND | -1.42101e-13 | -1.42105e-13 |
-| lpflow_isobufsrc_4 | 1.1e-17 | `A&!SLEEP` | VPWR | 8.03755e-14 | 8.03645e-14 |
+| lpflow_isobufsrc_2 | 5.15e-18 | `A&!SLEEP` | VPWR | 4.01874e-14 | 4.01823e-14 |
+| lpflow_isobufsrc_4 | 8.01e-18 | `!A&!SLEEP` | VPWR | 1.00536e-14 | 1.00456e-14 |
 | lpflow_isobufsrc_16 | 4e-16 | `A&!SLEEP` | VPWR | 3.21858e-13 | 3.21458e-13 |
 | lpflow_isobufsrckapwr_16 | 8.2e-17 | `A&!SLEEP` | KAPWR | 1.60107e-13 | 1.60025e-13 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | 2.35e-18 | `!A` | VPWRIN | 9.99924e-15 | 1.00016e-14 |

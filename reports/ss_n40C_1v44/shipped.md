@@ -12,7 +12,7 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 | lpflow_isobufsrc_1 | `!A&!SLEEP` | `!A&!SLEEP` | 0.1549 | 0.1167 | +32.7 | disagrees |
 | lpflow_isobufsrc_1 | `A&SLEEP` | `A&SLEEP` | 0.01887 | 0.261 | -92.8 | disagrees |
 | lpflow_isobufsrc_1 | `A&!SLEEP` | `A&!SLEEP` | 0.02388 | 0.2468 | -90.3 | disagrees |
-| lpflow_isobufsrc_8 | `!A&SLEEP` | `!A&SLEEP` | 0.9551 | 0.8474 | +12.7 | disagrees |
+| lpflow_isobufsrc_8 | `!A&SLEEP` | `!A&SLEEP` | 0.9551 | 0.8475 | +12.7 | disagrees |
 | lpflow_isobufsrc_8 | `!A&!SLEEP` | `!A&!SLEEP` | 0.4712 | 0.3746 | +25.8 | disagrees |
 | lpflow_isobufsrc_8 | `A&SLEEP` | `A&SLEEP` | 1.169 | 1.023 | +14.3 | disagrees |
 | lpflow_isobufsrc_8 | `A&!SLEEP` | `A&!SLEEP` | 0.4857 | 0.4361 | +11.4 | disagrees |
@@ -174,11 +174,11 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 Cells left out of galeak's library at ss_n40C_1v44, outside the median and the histogram:
 
 - lpflow_clkinvkapwr_16 (state !A: source currents sum to -4.26e-15 A, more than 1.0 % of the largest, 1.6e-13 A)
-- lpflow_decapkapwr_3 (state (no input): source currents sum to 1.91e-17 A, more than 1.0 % of the largest, 2.08e-17 A)
-- lpflow_decapkapwr_4 (state (no input): source currents sum to 1.91e-17 A, more than 1.0 % of the largest, 2.08e-17 A)
-- lpflow_decapkapwr_6 (state (no input): source currents sum to 1.91e-17 A, more than 1.0 % of the largest, 2.08e-17 A)
-- lpflow_decapkapwr_8 (state (no input): source currents sum to 2.17e-17 A, more than 1.0 % of the largest, 2.08e-17 A)
-- lpflow_decapkapwr_12 (state (no input): source currents sum to 2.17e-17 A, more than 1.0 % of the largest, 2.08e-17 A)
+- lpflow_decapkapwr_3 (state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves)
+- lpflow_decapkapwr_4 (state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves)
+- lpflow_decapkapwr_6 (state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves)
+- lpflow_decapkapwr_8 (state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves)
+- lpflow_decapkapwr_12 (state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves)
 
 ## Median
 

@@ -70,7 +70,7 @@ Every state of each cell was run on the kit's SPICE netlist and on the magic ext
 | lpflow_clkinvkapwr_1 | `A` | KAPWR | 1.046e-14 | 1.046e-14 | -9.4e-24 | 0.0 | no |
 | lpflow_clkinvkapwr_1 | `A` | VPWR | 2.952e-12 | 2.932e-12 | -1.976e-14 | -0.7 | no |
 | lpflow_clkinvkapwr_2 | `!A` | KAPWR | 8.043e-14 | 6.078e-14 | -1.965e-14 | -24.4 | yes |
-| lpflow_clkinvkapwr_2 | `!A` | VPWR | 0 | 2.366e-24 | 2.366e-24 |  | no |
+| lpflow_clkinvkapwr_2 | `!A` | VPWR | 0 | 2.387e-24 | 2.387e-24 |  | no |
 | lpflow_clkinvkapwr_2 | `A` | KAPWR | 1.371e-14 | 1.371e-14 | -1.55e-23 | 0.0 | no |
 | lpflow_clkinvkapwr_2 | `A` | VPWR | 4.527e-12 | 4.498e-12 | -2.909e-14 | -0.6 | no |
 | lpflow_clkinvkapwr_8 | `!A` | KAPWR | 3.217e-13 | 2.431e-13 | -7.858e-14 | -24.4 | yes |
@@ -142,11 +142,11 @@ Every state of each cell was run on the kit's SPICE netlist and on the magic ext
 
 | cell | reason |
 |---|---|
-| lpflow_decapkapwr_3 | left out of the library: state (no input): source currents sum to 3.47e-17 A, more than 1.0 % of the largest, 3.47e-17 A |
-| lpflow_decapkapwr_4 | left out of the library: state (no input): source currents sum to 3.38e-17 A, more than 1.0 % of the largest, 3.47e-17 A |
-| lpflow_decapkapwr_6 | left out of the library: state (no input): source currents sum to 3.47e-17 A, more than 1.0 % of the largest, 3.47e-17 A |
-| lpflow_decapkapwr_8 | left out of the library: state (no input): source currents sum to 3.47e-17 A, more than 1.0 % of the largest, 3.47e-17 A |
-| lpflow_decapkapwr_12 | left out of the library: state (no input): source currents sum to 3.47e-17 A, more than 1.0 % of the largest, 3.47e-17 A |
+| lpflow_decapkapwr_3 | left out of the library: state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves |
+| lpflow_decapkapwr_4 | left out of the library: state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves |
+| lpflow_decapkapwr_6 | left out of the library: state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves |
+| lpflow_decapkapwr_8 | left out of the library: state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves |
+| lpflow_decapkapwr_12 | left out of the library: state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves |
 
 ## States that fail on the extraction
 
@@ -154,8 +154,8 @@ These states broke a rule of the job on the layout extraction at gmin 1e-18 S an
 
 | cell | state | rule | at gmin 1e-18 S | at gmin 1e-16 S |
 |---|---|---|---|---|
-| lpflow_decapkapwr_3 | (no input) | current sum | state (no input): source currents sum to -1.73e-18 A, more than 1.0 % of the largest, 1.73e-18 A | fails: current sum |
-| lpflow_decapkapwr_4 | (no input) | current sum | state (no input): source currents sum to 1.37e-28 A, more than 1.0 % of the largest, 1.37e-28 A | fails: current sum |
-| lpflow_decapkapwr_6 | (no input) | current sum | state (no input): source currents sum to -8.67e-19 A, more than 1.0 % of the largest, 8.67e-19 A | fails: current sum |
-| lpflow_decapkapwr_8 | (no input) | current sum | state (no input): source currents sum to -1.07e-32 A, more than 1.0 % of the largest, 1.28e-32 A | fails: current sum |
-| lpflow_decapkapwr_12 | (no input) | current sum | state (no input): source currents sum to 8.67e-19 A, more than 1.0 % of the largest, 8.67e-19 A | fails: current sum |
+| lpflow_decapkapwr_3 | (no input) | resolution | state (no input): the largest source current is 9.27e-32 A, under the 1e-16 A that the solver resolves | fails: resolution |
+| lpflow_decapkapwr_4 | (no input) | resolution | state (no input): the largest source current is 8.67e-19 A, under the 1e-16 A that the solver resolves | fails: resolution |
+| lpflow_decapkapwr_6 | (no input) | resolution | state (no input): the largest source current is 8.67e-19 A, under the 1e-16 A that the solver resolves | fails: resolution |
+| lpflow_decapkapwr_8 | (no input) | resolution | state (no input): the largest source current is 1.73e-18 A, under the 1e-16 A that the solver resolves | fails: resolution |
+| lpflow_decapkapwr_12 | (no input) | resolution | state (no input): the largest source current is 8.67e-19 A, under the 1e-16 A that the solver resolves | fails: resolution |

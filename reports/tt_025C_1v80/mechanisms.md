@@ -12,11 +12,11 @@ These cells have no library entry at tt_025C_1v80, and no state of theirs is spl
 
 | cell | rule broken |
 |---|---|
-| lpflow_decapkapwr_3 | state (no input): source currents sum to 3.47e-17 A, more than 1.0 % of the largest, 3.47e-17 A |
-| lpflow_decapkapwr_4 | state (no input): source currents sum to 3.38e-17 A, more than 1.0 % of the largest, 3.47e-17 A |
-| lpflow_decapkapwr_6 | state (no input): source currents sum to 3.47e-17 A, more than 1.0 % of the largest, 3.47e-17 A |
-| lpflow_decapkapwr_8 | state (no input): source currents sum to 3.47e-17 A, more than 1.0 % of the largest, 3.47e-17 A |
-| lpflow_decapkapwr_12 | state (no input): source currents sum to 3.47e-17 A, more than 1.0 % of the largest, 3.47e-17 A |
+| lpflow_decapkapwr_3 | state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves |
+| lpflow_decapkapwr_4 | state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves |
+| lpflow_decapkapwr_6 | state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves |
+| lpflow_decapkapwr_8 | state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves |
+| lpflow_decapkapwr_12 | state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves |
 
 ## Over all written entries
 
@@ -330,7 +330,7 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 | lpflow_isobufsrc_4 | `A&SLEEP` | VNB | -9.599e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_4 | `A&SLEEP` | VPB | 1.877e-12 | 0.0 | 93.1 | 6.9 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_4 | `A&SLEEP` | VPWR | 1.747e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_16 | `!A&!SLEEP` | VGND | -1.977e-12 | 25.5 | 50.2 | 24.3 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_16 | `!A&!SLEEP` | VGND | -1.976e-12 | 25.5 | 50.2 | 24.3 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_16 | `!A&!SLEEP` | VNB | -4.033e-14 | 0.0 | 0.0 | 99.2 | 0.8 | 0.0 | 0.0 |
 | lpflow_isobufsrc_16 | `!A&!SLEEP` | VPB | 1.472e-12 | 0.0 | 67.4 | 32.6 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_16 | `!A&!SLEEP` | VPWR | 5.444e-13 | 92.6 | 0.0 | 7.3 | 0.1 | 0.0 | 0.0 |
@@ -437,17 +437,17 @@ Each pin's branch current, from its voltage source, must agree with its current 
 | lpflow_inputiso1n_1 | 1.2e-16 | `!A&!SLEEP_B` | VPB | 2.2585e-12 | 2.25862e-12 |
 | lpflow_inputisolatch_1 | 5.48e-16 | `!D&SLEEP_B` | VPB | 4.44103e-12 | 4.44158e-12 |
 | lpflow_clkinvkapwr_4 | 3.75e-16 | `!A` | VPB | -3.747e-16 | 2.07766e-22 |
-| lpflow_bleeder_1 | 5e-25 | `!SHORT` | VPWR | 2.35669e-14 | 2.35669e-14 |
-| lpflow_clkbufkapwr_1 | 7.37e-17 | `A` | VPB | 1.46612e-12 | 1.46619e-12 |
-| lpflow_clkbufkapwr_2 | 9.21e-17 | `!A` | VPB | 3.01825e-12 | 3.01816e-12 |
-| lpflow_clkbufkapwr_4 | 1.27e-16 | `A` | VPB | 1.50895e-12 | 1.50908e-12 |
+| lpflow_bleeder_1 | 1e-25 | `!SHORT` | VPWR | 2.35669e-14 | 2.35669e-14 |
+| lpflow_clkbufkapwr_1 | 5.29e-17 | `A` | VPB | 1.46614e-12 | 1.46619e-12 |
+| lpflow_clkbufkapwr_2 | 8.52e-17 | `!A` | VPB | 3.01825e-12 | 3.01816e-12 |
+| lpflow_clkbufkapwr_4 | 1.56e-16 | `!A` | VPB | 6.03616e-12 | 6.03632e-12 |
 | lpflow_clkbufkapwr_8 | 4.98e-16 | `A` | VPB | 3.01766e-12 | 3.01816e-12 |
 | lpflow_clkbufkapwr_16 | 1.81e-15 | `A` | VPB | 6.03813e-12 | 6.03632e-12 |
 | lpflow_clkinvkapwr_1 | 4.16e-17 | `!A` | VPB | -4.16334e-17 | 6.23356e-23 |
-| lpflow_clkinvkapwr_2 | 2.08e-17 | `!A` | VPB | 2.08167e-17 | 1.03879e-22 |
-| lpflow_clkinvkapwr_8 | 9.23e-17 | `A` | VPB | 1.81089e-11 | 1.8109e-11 |
+| lpflow_clkinvkapwr_2 | 2.14e-17 | `A` | VPB | 4.52722e-12 | 4.52724e-12 |
+| lpflow_clkinvkapwr_8 | 1.13e-16 | `A` | VPB | 1.81088e-11 | 1.8109e-11 |
 | lpflow_clkinvkapwr_16 | 3.96e-15 | `!A` | VPB | 3.96211e-15 | 8.30704e-22 |
-| lpflow_inputiso0n_1 | 3.06e-17 | `A&SLEEP_B` | VPB | 4.51727e-12 | 4.51724e-12 |
+| lpflow_inputiso0n_1 | 1.1e-17 | `A&SLEEP_B` | VPB | 4.51723e-12 | 4.51724e-12 |
 | lpflow_inputiso1p_1 | 4.91e-17 | `!A&SLEEP` | VPB | 1.0629e-13 | 1.06241e-13 |
 | lpflow_isobufsrc_2 | 2.45e-16 | `A&!SLEEP` | VPB | 2.25837e-12 | 2.25862e-12 |
 | lpflow_isobufsrc_4 | 7.17e-16 | `A&!SLEEP` | VPB | 1.50836e-12 | 1.50908e-12 |
@@ -467,32 +467,32 @@ The sum of the terminal currents of the devices on each pin must agree with its 
 
 | cell | difference | state | pin | terminal sum | cut |
 |---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | 1.32e-17 | `A&!SLEEP` | VPWR | 2.48753e-13 | 2.4874e-13 |
+| lpflow_isobufsrc_1 | 1.16e-17 | `A&!SLEEP` | VPWR | 2.48752e-13 | 2.4874e-13 |
 | lpflow_isobufsrc_8 | 2.14e-17 | `A&!SLEEP` | VPWR | 1.9802e-12 | 1.98018e-12 |
 | lpflow_inputiso0p_1 | 2.6e-18 | `!A&!SLEEP` | VPWR | 9.70392e-14 | 9.70418e-14 |
-| lpflow_inputiso1n_1 | 2.65e-17 | `!A&SLEEP_B` | VGND | -3.83498e-12 | -3.83501e-12 |
+| lpflow_inputiso1n_1 | 4.02e-18 | `A&SLEEP_B` | VPWR | 1.27352e-13 | 1.27348e-13 |
 | lpflow_inputisolatch_1 | 6.7e-18 | `D&SLEEP_B` | VPWR | 2.96498e-13 | 2.96491e-13 |
-| lpflow_clkinvkapwr_4 | 5.14e-18 | `A` | VGND | -9.08191e-12 | -9.08191e-12 |
+| lpflow_clkinvkapwr_4 | 3.14e-18 | `!A` | KAPWR | 1.60858e-13 | 1.60855e-13 |
 | lpflow_bleeder_1 | 0 | `!SHORT` | VGND | -3.29399e-18 | -3.29399e-18 |
-| lpflow_clkbufkapwr_1 | 1.16e-17 | `A` | KAPWR | 8.06672e-14 | 8.06789e-14 |
-| lpflow_clkbufkapwr_2 | 6.64e-18 | `A` | KAPWR | 8.49918e-14 | 8.49985e-14 |
-| lpflow_clkbufkapwr_4 | 4.89e-18 | `A` | KAPWR | 1.65421e-13 | 1.65426e-13 |
-| lpflow_clkbufkapwr_8 | 1.38e-17 | `A` | KAPWR | 3.30838e-13 | 3.30852e-13 |
+| lpflow_clkbufkapwr_1 | 3.68e-19 | `A` | KAPWR | 8.06785e-14 | 8.06789e-14 |
+| lpflow_clkbufkapwr_2 | 3.45e-18 | `A` | KAPWR | 8.4995e-14 | 8.49985e-14 |
+| lpflow_clkbufkapwr_4 | 3.41e-18 | `!A` | KAPWR | 5.84938e-14 | 5.84972e-14 |
+| lpflow_clkbufkapwr_8 | 1.36e-17 | `A` | KAPWR | 3.30866e-13 | 3.30852e-13 |
 | lpflow_clkbufkapwr_16 | 5.41e-17 | `A` | KAPWR | 6.6165e-13 | 6.61705e-13 |
 | lpflow_clkinvkapwr_1 | 3.73e-18 | `!A` | KAPWR | 4.02101e-14 | 4.02138e-14 |
-| lpflow_clkinvkapwr_2 | 2.57e-18 | `A` | VGND | -4.54096e-12 | -4.54095e-12 |
-| lpflow_clkinvkapwr_8 | 1.03e-17 | `A` | VGND | -1.81638e-11 | -1.81638e-11 |
+| lpflow_clkinvkapwr_2 | 1.96e-18 | `!A` | KAPWR | 8.04257e-14 | 8.04276e-14 |
+| lpflow_clkinvkapwr_8 | 6.72e-18 | `!A` | KAPWR | 3.21704e-13 | 3.21711e-13 |
 | lpflow_clkinvkapwr_16 | 2.63e-16 | `!A` | KAPWR | 6.43158e-13 | 6.43421e-13 |
-| lpflow_inputiso0n_1 | 1.85e-16 | `A&SLEEP_B` | VPWR | 1.27726e-13 | 1.27911e-13 |
+| lpflow_inputiso0n_1 | 3.74e-18 | `A&SLEEP_B` | VPWR | 1.27915e-13 | 1.27911e-13 |
 | lpflow_inputiso1p_1 | 4.82e-18 | `!A&SLEEP` | VPWR | 1.24992e-13 | 1.24988e-13 |
 | lpflow_isobufsrc_2 | 2.3e-17 | `A&!SLEEP` | VPWR | 4.95142e-13 | 4.95119e-13 |
 | lpflow_isobufsrc_4 | 6.74e-17 | `A&!SLEEP` | VPWR | 9.90156e-13 | 9.90089e-13 |
 | lpflow_isobufsrc_16 | 1.64e-16 | `A&!SLEEP` | VPWR | 3.96052e-12 | 3.96035e-12 |
 | lpflow_isobufsrckapwr_16 | 3.46e-17 | `A&!SLEEP` | KAPWR | 6.61739e-13 | 6.61705e-13 |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | 1.24e-18 | `!A` | VPWRIN | 4.02126e-14 | 4.02138e-14 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | 1.24e-18 | `!A` | VPWRIN | 4.02126e-14 | 4.02138e-14 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | 1.24e-18 | `!A` | VPWRIN | 4.02126e-14 | 4.02138e-14 |
-| lpflow_lsbuf_lh_isowell_4 | 1.24e-18 | `!A` | LOWLVPWR | 4.02126e-14 | 4.02138e-14 |
-| lpflow_lsbuf_lh_isowell_tap_1 | 1.24e-18 | `!A` | LOWLVPWR | 4.02126e-14 | 4.02138e-14 |
-| lpflow_lsbuf_lh_isowell_tap_2 | 1.24e-18 | `!A` | LOWLVPWR | 4.02126e-14 | 4.02138e-14 |
-| lpflow_lsbuf_lh_isowell_tap_4 | 1.24e-18 | `!A` | LOWLVPWR | 4.02126e-14 | 4.02138e-14 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | 2.79e-18 | `!A` | VPWRIN | 4.0211e-14 | 4.02138e-14 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | 2.79e-18 | `!A` | VPWRIN | 4.0211e-14 | 4.02138e-14 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | 2.79e-18 | `!A` | VPWRIN | 4.0211e-14 | 4.02138e-14 |
+| lpflow_lsbuf_lh_isowell_4 | 2.79e-18 | `!A` | LOWLVPWR | 4.0211e-14 | 4.02138e-14 |
+| lpflow_lsbuf_lh_isowell_tap_1 | 2.79e-18 | `!A` | LOWLVPWR | 4.0211e-14 | 4.02138e-14 |
+| lpflow_lsbuf_lh_isowell_tap_2 | 2.79e-18 | `!A` | LOWLVPWR | 4.0211e-14 | 4.02138e-14 |
+| lpflow_lsbuf_lh_isowell_tap_4 | 2.79e-18 | `!A` | LOWLVPWR | 4.0211e-14 | 4.02138e-14 |

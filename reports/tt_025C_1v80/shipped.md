@@ -176,11 +176,11 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 
 Cells left out of galeak's library at tt_025C_1v80, outside the median and the histogram:
 
-- lpflow_decapkapwr_3 (state (no input): source currents sum to 3.47e-17 A, more than 1.0 % of the largest, 3.47e-17 A)
-- lpflow_decapkapwr_4 (state (no input): source currents sum to 3.38e-17 A, more than 1.0 % of the largest, 3.47e-17 A)
-- lpflow_decapkapwr_6 (state (no input): source currents sum to 3.47e-17 A, more than 1.0 % of the largest, 3.47e-17 A)
-- lpflow_decapkapwr_8 (state (no input): source currents sum to 3.47e-17 A, more than 1.0 % of the largest, 3.47e-17 A)
-- lpflow_decapkapwr_12 (state (no input): source currents sum to 3.47e-17 A, more than 1.0 % of the largest, 3.47e-17 A)
+- lpflow_decapkapwr_3 (state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves)
+- lpflow_decapkapwr_4 (state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves)
+- lpflow_decapkapwr_6 (state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves)
+- lpflow_decapkapwr_8 (state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves)
+- lpflow_decapkapwr_12 (state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves)
 
 ## Median
 

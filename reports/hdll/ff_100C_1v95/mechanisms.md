@@ -205,8 +205,8 @@ The sum of the terminal currents of the devices on each pin must agree with its 
 | inputiso0p_1 | 5.17e-18 | `!A&!SLEEP` | VPWR | 5.52407e-11 | 5.52408e-11 |
 | inputiso1n_1 | 2.1e-18 | `!A&SLEEP_B` | VPWR | 8.55445e-11 | 8.55445e-11 |
 | inputiso1p_1 | 2.15e-18 | `A&SLEEP` | VPWR | 2.62318e-11 | 2.62318e-11 |
-| isobufsrc_1 | 4.42e-18 | `A&!SLEEP` | VPWR | 6.47511e-11 | 6.47511e-11 |
-| isobufsrc_2 | 8.83e-18 | `A&!SLEEP` | VPWR | 1.02452e-10 | 1.02452e-10 |
-| isobufsrc_4 | 1.73e-17 | `A&!SLEEP` | VPWR | 1.80415e-10 | 1.80415e-10 |
-| isobufsrc_8 | 6.38e-18 | `A&SLEEP` | VPWR | 2.961e-10 | 2.961e-10 |
-| isobufsrc_16 | 1.28e-17 | `A&SLEEP` | VPWR | 5.922e-10 | 5.922e-10 |
+| isobufsrc_1 | 3.08e-18 | `A&!SLEEP` | VPWR | 6.47511e-11 | 6.47511e-11 |
+| isobufsrc_2 | 6.16e-18 | `A&!SLEEP` | VPWR | 1.02452e-10 | 1.02452e-10 |
+| isobufsrc_4 | 8.4e-18 | `A&!SLEEP` | VPWR | 1.80415e-10 | 1.80415e-10 |
+| isobufsrc_8 | 1.61e-17 | `A&!SLEEP` | VPWR | 3.60831e-10 | 3.60831e-10 |
+| isobufsrc_16 | 3.22e-17 | `A&!SLEEP` | VPWR | 7.21661e-10 | 7.21661e-10 |

@@ -18,7 +18,7 @@ Each written cell is listed under its kind with its worst and best state by tota
 | inputiso1p_1 | 4 | `A&!SLEEP` 0.1842, `A&SLEEP` 0.1842 (tie) | `!A&!SLEEP` 0.05336 |
 | isobufsrc_1 | 4 | `A&SLEEP` 0.213 | `!A&!SLEEP` 0.03896, `!A&SLEEP` 0.03896 (tie) |
 | isobufsrc_2 | 4 | `A&SLEEP` 0.2562 | `!A&!SLEEP` 0.06352, `!A&SLEEP` 0.06352 (tie) |
-| isobufsrc_4 | 4 | `A&SLEEP` 0.1974 | `!A&SLEEP` 0.1127, `!A&!SLEEP` 0.1127 (tie) |
+| isobufsrc_4 | 4 | `A&SLEEP` 0.1974 | `!A&SLEEP` 0.1126, `!A&!SLEEP` 0.1127 (tie) |
 | isobufsrc_8 | 4 | `!A&!SLEEP` 0.3745 | `!A&SLEEP` 0.2253 |
 | isobufsrc_16 | 4 | `!A&!SLEEP` 0.749 | `!A&SLEEP` 0.4506 |
 
@@ -38,7 +38,7 @@ The same ranking for each power pin's entries, with the same ties.
 | inputiso1p_1 | VPWR | `A&!SLEEP` 0.1842, `A&SLEEP` 0.1842 (tie) | `!A&!SLEEP` 0.05336 |
 | isobufsrc_1 | VPWR | `A&SLEEP` 0.213 | `!A&!SLEEP` 0.03896, `!A&SLEEP` 0.03896 (tie) |
 | isobufsrc_2 | VPWR | `A&SLEEP` 0.2562 | `!A&!SLEEP` 0.06352, `!A&SLEEP` 0.06352 (tie) |
-| isobufsrc_4 | VPWR | `A&SLEEP` 0.1974 | `!A&SLEEP` 0.1127, `!A&!SLEEP` 0.1127 (tie) |
+| isobufsrc_4 | VPWR | `A&SLEEP` 0.1974 | `!A&SLEEP` 0.1126, `!A&!SLEEP` 0.1127 (tie) |
 | isobufsrc_8 | VPWR | `!A&!SLEEP` 0.3745 | `!A&SLEEP` 0.2253 |
 | isobufsrc_16 | VPWR | `!A&!SLEEP` 0.749 | `!A&SLEEP` 0.4506 |
 

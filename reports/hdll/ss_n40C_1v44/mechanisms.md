@@ -136,7 +136,7 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 | isobufsrc_4 | `!A&!SLEEP` | VPWR | 1.001e-14 | 0.1 | 0.0 | 99.9 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_4 | `!A&SLEEP` | VGND | -6.823e-14 | 0.0 | 41.3 | 58.6 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_4 | `!A&SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `!A&SLEEP` | VPB | 6.822e-14 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `!A&SLEEP` | VPB | 6.821e-14 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_4 | `!A&SLEEP` | VPWR | 1.001e-14 | 0.1 | 0.0 | 99.9 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_4 | `A&!SLEEP` | VGND | -1.716e-14 | 0.6 | 41.1 | 58.3 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_4 | `A&!SLEEP` | VNB | -8.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
@@ -201,12 +201,12 @@ The sum of the terminal currents of the devices on each pin must agree with its 
 
 | cell | difference | state | pin | terminal sum | cut |
 |---|---|---|---|---|---|
-| inputiso0n_1 | 1.9e-18 | `A&!SLEEP_B` | VPWR | 3.00054e-14 | 3.00035e-14 |
-| inputiso0p_1 | 5.45e-17 | `A&!SLEEP` | VPWR | 2.00704e-14 | 2.00159e-14 |
-| inputiso1n_1 | 1.25e-17 | `!A&SLEEP_B` | VGND | -1.34957e-13 | -1.34969e-13 |
+| inputiso0n_1 | 9.44e-19 | `!A&SLEEP_B` | VPWR | 1.00007e-14 | 1.00017e-14 |
+| inputiso0p_1 | 1.82e-18 | `!A&!SLEEP` | VPWR | 4.00031e-14 | 4.0005e-14 |
+| inputiso1n_1 | 1.62e-18 | `A&!SLEEP_B` | VPWR | 2.00142e-14 | 2.00158e-14 |
 | inputiso1p_1 | 2.23e-18 | `!A&SLEEP` | VPWR | 1.00121e-14 | 1.00143e-14 |
-| isobufsrc_1 | 1.82e-18 | `!A&!SLEEP` | VGND | -1.70523e-14 | -1.70541e-14 |
-| isobufsrc_2 | 3.64e-18 | `!A&!SLEEP` | VGND | -3.41045e-14 | -3.41081e-14 |
+| isobufsrc_1 | 1.63e-18 | `A&!SLEEP` | VPWR | 2.0027e-14 | 2.00286e-14 |
+| isobufsrc_2 | 3.27e-18 | `A&!SLEEP` | VPWR | 4.0054e-14 | 4.00572e-14 |
 | isobufsrc_4 | 1.3e-17 | `A&!SLEEP` | VPWR | 8.01016e-14 | 8.01145e-14 |
 | isobufsrc_8 | 1.79e-17 | `A&!SLEEP` | VPWR | 1.60211e-13 | 1.60229e-13 |
 | isobufsrc_16 | 3.58e-17 | `A&!SLEEP` | VPWR | 3.20422e-13 | 3.20458e-13 |

@@ -185,10 +185,10 @@ Each pin's branch current, from its voltage source, must agree with its current 
 
 | cell | difference | state | pin | branch | cut |
 |---|---|---|---|---|---|
-| inputiso0n_1 | 4.41e-17 | `A&SLEEP_B` | VPB | 3.61784e-12 | 3.61779e-12 |
+| inputiso0n_1 | 2.34e-17 | `!A&SLEEP_B` | VPB | 3.38819e-13 | 3.38843e-13 |
 | inputiso0p_1 | 1.09e-16 | `A&SLEEP` | VPB | 2.14763e-12 | 2.14774e-12 |
-| inputiso1n_1 | 1.37e-16 | `!A&SLEEP_B` | VPB | 2.1476e-12 | 2.14774e-12 |
-| inputiso1p_1 | 8.84e-17 | `!A&SLEEP` | VPB | 1.04458e-13 | 1.0437e-13 |
+| inputiso1n_1 | 1.48e-16 | `!A&!SLEEP_B` | VPB | 1.80875e-12 | 1.8089e-12 |
+| inputiso1p_1 | 4.4e-17 | `A&!SLEEP` | VPB | 1.80885e-12 | 1.8089e-12 |
 | isobufsrc_1 | 8.51e-17 | `A&SLEEP` | VPB | 1.85796e-12 | 1.85787e-12 |
 | isobufsrc_2 | 6.86e-17 | `A&SLEEP` | VPB | 1.90692e-12 | 1.90685e-12 |
 | isobufsrc_4 | 2.8e-16 | `A&!SLEEP` | VPB | 3.38563e-13 | 3.38843e-13 |
@@ -201,12 +201,12 @@ The sum of the terminal currents of the devices on each pin must agree with its 
 
 | cell | difference | state | pin | terminal sum | cut |
 |---|---|---|---|---|---|
-| inputiso0n_1 | 4.36e-17 | `A&SLEEP_B` | VPWR | 6.41989e-14 | 6.41553e-14 |
+| inputiso0n_1 | 3.12e-18 | `!A&!SLEEP_B` | VPWR | 2.75012e-14 | 2.75044e-14 |
 | inputiso0p_1 | 4.07e-18 | `!A&!SLEEP` | VPWR | 7.37397e-14 | 7.37438e-14 |
-| inputiso1n_1 | 5.26e-17 | `!A&!SLEEP_B` | VPWR | 8.32186e-14 | 8.32712e-14 |
-| inputiso1p_1 | 1.38e-18 | `!A&SLEEP` | VPWR | 5.83845e-14 | 5.83831e-14 |
-| isobufsrc_1 | 1.29e-18 | `!A&SLEEP` | VPWR | 2.49178e-14 | 2.4919e-14 |
-| isobufsrc_2 | 1.29e-18 | `!A&SLEEP` | VPWR | 2.57617e-14 | 2.5763e-14 |
-| isobufsrc_4 | 1.35e-17 | `A&!SLEEP` | VPWR | 4.4343e-13 | 4.43417e-13 |
+| inputiso1n_1 | 9.41e-19 | `!A&SLEEP_B` | VPWR | 6.26302e-14 | 6.26311e-14 |
+| inputiso1p_1 | 1.44e-18 | `!A&SLEEP` | VPWR | 5.83846e-14 | 5.83831e-14 |
+| isobufsrc_1 | 1.65e-18 | `!A&!SLEEP` | VPWR | 3.35952e-14 | 3.35968e-14 |
+| isobufsrc_2 | 2.49e-18 | `A&!SLEEP` | VPWR | 2.21909e-13 | 2.21907e-13 |
+| isobufsrc_4 | 8.92e-18 | `A&!SLEEP` | VPWR | 4.43426e-13 | 4.43417e-13 |
 | isobufsrc_8 | 9.51e-18 | `A&!SLEEP` | VPWR | 8.86843e-13 | 8.86834e-13 |
 | isobufsrc_16 | 1.9e-17 | `A&!SLEEP` | VPWR | 1.77369e-12 | 1.77367e-12 |
