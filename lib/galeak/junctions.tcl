@@ -163,28 +163,12 @@ proc ::galeak::junctions::Table {path what} {
         throw [list GALEAK JUNCTIONS MISSING $path] "$what $path is missing (its run failed or did not run)"
     }
     set channel [open $path r]
-    set lines [split [string trim [read $channel]] "\n"]
+    set text [read $channel]
     close $channel
-    set header [::csv::split [lindex $lines 0]]
-    if {[lindex $header 0] ne "state"} {
+    if {[lindex [::csv::split [lindex [split [string trim $text] "\n"] 0]] 0] ne "state"} {
         throw [list GALEAK JUNCTIONS TABLE $path] "$path: the header does not begin with state"
     }
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        set fields [::csv::split $line]
-        if {[llength $fields] != [llength $header]} {
-            throw [list GALEAK JUNCTIONS TABLE $path] "$path: row \"$line\" has [llength $fields] fields, the header [llength $header]"
-        }
-        set row {}
-        foreach name $header field $fields {
-            if {$name ni {state rule message relaxed} && ![::galeak::log finite $field]} {
-                throw [list GALEAK JUNCTIONS TABLE $path] "$path: $name of [lindex $fields 0] is \"$field\", not a finite number"
-            }
-            dict set row $name $field
-        }
-        lappend rows $row
-    }
-    return $rows
+    return [::galeak::writer table_rows $text $path [list GALEAK JUNCTIONS TABLE $path] {state rule message relaxed}]
 }
 
 # A cell's junction view as written by run: a dict of rows (the measured

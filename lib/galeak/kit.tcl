@@ -75,24 +75,22 @@ proc ::galeak::kit::check_header {corner library path} {
     set name [dict get $corner name]
     set conditions {}
     foreach group [::galeak::liberty groups $library operating_conditions] {
-        if {[lindex $group 1 0] eq $name} { set conditions [linsert $group 0 group] }
+        if {[lindex $group 1 0] eq $name} { set conditions $group }
     }
     if {$conditions eq ""} {
         throw [list GALEAK CORNER HEADER operating_conditions] "$path has no operating_conditions group \"$name\""
     }
-    set conditions [lrange $conditions 1 end]
-    foreach {group attribute key unit} [list $library nom_voltage vdd V $library nom_temperature temp C \
-        $conditions voltage vdd V $conditions temperature temp C] {
+    foreach {group prefix attribute key unit} [list $library "" nom_voltage vdd V $library "" nom_temperature temp C \
+        $conditions "operating_conditions $name " voltage vdd V $conditions "operating_conditions $name " temperature temp C] {
         set value [::galeak::liberty attribute $group $attribute {}]
-        set where [expr {$group eq $library ? $attribute : "operating_conditions $name $attribute"}]
         if {$value eq ""} {
-            throw [list GALEAK CORNER HEADER $attribute] "$path has no $where"
+            throw [list GALEAK CORNER HEADER $attribute] "$path has no $prefix$attribute"
         }
         if {![string is double -strict $value]} {
-            throw [list GALEAK CORNER HEADER $attribute] "$path has $where \"$value\", not a number"
+            throw [list GALEAK CORNER HEADER $attribute] "$path has $prefix$attribute \"$value\", not a number"
         }
         if {abs($value - [dict get $corner $key]) > 1e-9} {
-            throw [list GALEAK CORNER HEADER $attribute] "corner $name sets $key [dict get $corner $key] $unit and $path has $where [format %g $value] $unit"
+            throw [list GALEAK CORNER HEADER $attribute] "corner $name sets $key [dict get $corner $key] $unit and $path has $prefix$attribute [format %g $value] $unit"
         }
     }
 }

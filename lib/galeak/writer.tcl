@@ -1,5 +1,5 @@
 namespace eval ::galeak::writer {
-    namespace export library read_table value_in_unit pin_currents zeros pending left_out
+    namespace export library read_table table_rows value_in_unit pin_currents zeros pending left_out
     namespace ensemble create
     # A per-pin current under the replay's fixed floor (design review finding
     # 18) is written as 0, since the replay could not hold it to that floor.
@@ -11,26 +11,35 @@ proc ::galeak::writer::read_table {path cell} {
         throw [list GALEAK WRITER TABLE $cell] "$cell has no state table $path (its job failed or did not run)"
     }
     set channel [open $path r]
-    set lines [split [string trim [read $channel]] "\n"]
+    set text [read $channel]
     close $channel
+    set rows [table_rows $text $path [list GALEAK WRITER TABLE $cell]]
+    if {[llength $rows] == 0} {
+        throw [list GALEAK WRITER TABLE $cell] "$path has no states"
+    }
+    return $rows
+}
+
+# The rows of a CSV table as dicts keyed by its header. Every field but
+# those of the named text columns must be a finite number, and a row that
+# breaks the table throws the error code given.
+proc ::galeak::writer::table_rows {text path code {words state}} {
+    set lines [split [string trim $text] "\n"]
     set header [::csv::split [lindex $lines 0]]
     set rows {}
     foreach line [lrange $lines 1 end] {
         set fields [::csv::split $line]
         if {[llength $fields] != [llength $header]} {
-            throw [list GALEAK WRITER TABLE $cell] "$path: row \"$line\" has [llength $fields] fields, the header [llength $header]"
+            throw $code "$path: row \"$line\" has [llength $fields] fields, the header [llength $header]"
         }
         set row {}
         foreach name $header field $fields {
-            if {$name ne "state" && ![::galeak::log finite $field]} {
-                throw [list GALEAK WRITER TABLE $cell] "$path: $name of [lindex $fields 0] is \"$field\", not a finite number"
+            if {$name ni $words && ![::galeak::log finite $field]} {
+                throw $code "$path: $name of [lindex $fields 0] is \"$field\", not a finite number"
             }
             dict set row $name $field
         }
         lappend rows $row
-    }
-    if {[llength $rows] == 0} {
-        throw [list GALEAK WRITER TABLE $cell] "$path has no states"
     }
     return $rows
 }
