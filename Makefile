@@ -22,8 +22,21 @@ else
 $(error unknown FAMILY "$(FAMILY)" (hd or hdll))
 endif
 
+# The first three corners keep committed reports and are signed off by
+# the family's configuration. The hd family also runs the kit's 13 other
+# corners, whose libraries and reports are built and not committed, and
+# whose pending rows stand under galeak_corners.
+first_corners := tt_025C_1v80 ff_100C_1v95 ss_n40C_1v44
+other_corners := ff_100C_1v65 ff_n40C_1v56 ff_n40C_1v65 ff_n40C_1v76 ff_n40C_1v95 \
+	ss_100C_1v40 ss_100C_1v60 ss_n40C_1v28 ss_n40C_1v35 ss_n40C_1v40 ss_n40C_1v60 \
+	ss_n40C_1v76 tt_100C_1v80
+ifeq ($(FAMILY),hd)
+CORNERS := $(first_corners) $(other_corners)
+else
+CORNERS := $(first_corners)
+endif
+
 # CORNER on the command line narrows every corner goal to that one corner
-CORNERS := tt_025C_1v80 ff_100C_1v95 ss_n40C_1v44
 ifeq ($(origin CORNER),command line)
 override CORNERS := $(CORNER)
 endif
@@ -58,6 +71,14 @@ CORNER := $(CORNERS)
 
 ifeq ($(wildcard corners/$(CORNER).tcl),)
 $(error unknown corner "$(CORNER)" (no file corners/$(CORNER).tcl))
+endif
+
+ifeq ($(filter $(CORNER),$(first_corners)),)
+ifeq ($(FAMILY),hd)
+SIGNOFF := galeak_corners
+else
+$(error $(FAMILY) is characterised at $(first_corners) only)
+endif
 endif
 
 galeak_sources := bin/galeak $(wildcard lib/galeak/*.tcl) decks/leakage.sp corners/$(CORNER).tcl cells/repairs.txt
@@ -125,14 +146,19 @@ replay: $(report_folder)/replay.md
 reports: $(reports)
 
 # renews the committed copies that signoff compares with the fresh ones
+ifneq ($(filter $(CORNER),$(first_corners)),)
 report: $(reports)
 	mkdir -p $(REPORTS)/$(CORNER)
 	cp $(reports) $(REPORTS)/$(CORNER)/
+else
+# the reports of the other 13 corners are built and not committed
+report: $(reports)
+endif
 
 else
 
 # Each corner goal runs once per corner in a make of its own. Under -j they
-# share the job slots, so the 18 jobs of the three corners run side by side.
+# share the job slots, so the jobs of all corners run side by side.
 # Every goal of a corner waits for that corner's library, so that no two
 # makes build the same job at once.
 # The extractions are shared by the corners, so they are made first.
@@ -143,7 +169,8 @@ $(1)@%: $(if $(filter-out lib jobs unstressed,$(1)),lib@%) $(if $(filter reports
 endef
 $(foreach goal,$(corner_goals),$(eval $(call each_corner,$(goal))))
 
-$(BUILD)/reports/corners.md: lib
+# the replay and the shipped comparison of every corner are read too
+$(BUILD)/reports/corners.md: $(addprefix reports@,$(CORNERS))
 	bin/galeak corners $(CORNERS) -cells $(CELLS) -kit $(KIT) -build $(BUILD) -output $@
 
 corners: $(BUILD)/reports/corners.md
@@ -182,6 +209,7 @@ test: lib reports hdll pairing
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	signoff run signoff/galeak.toml
+	signoff run signoff/galeak_corners.toml
 	signoff run signoff/galeak_hdll.toml
 
 benchmark:

@@ -432,9 +432,9 @@ path`` is set (``layout-1.3``).
 Review of the kit corners and stacks study plan
 -----------------------------------------------
 
-Findings 31, 32 and 34 concern the deck and the rules and are met here.
-Findings 33 and 35 belong to the corners and the stacks study, which stand
-in ``signoff/pending`` as ``plan:corners:hd`` and ``plan:gates:stacks``.
+Findings 31, 32 and 34 concern the deck and the rules, and finding 33 the
+sign-off of the kit's other 13 corners. Finding 35 belongs to the stacks
+study, which stands in ``signoff/pending`` as ``plan:gates:stacks``.
 
 .. list-table::
    :header-rows: 1
@@ -462,9 +462,8 @@ in ``signoff/pending`` as ``plan:corners:hd`` and ``plan:gates:stacks``.
        ff_n40C_1v76, with no stepping failure, Q at its stored value and
        each entry within the replay bound of the job.
        ``replay_steps-1.1`` to ``1.6`` hold the new decks to the landed
-       ones at tt on the six cells of ``cells/first.txt``. The replay of
-       libraries built at the 13 other corners of the kit, run outside
-       CI, passed every entry, and no log of it holds a stepping failure.
+       ones at tt on the six cells of ``cells/first.txt``. ``make test``
+       replays the libraries of all 16 corners, and every entry passes.
    * - 32
      - high
      - With vntol 1e-12 in the landed multi-instance replay deck,
@@ -475,9 +474,26 @@ in ``signoff/pending`` as ``plan:corners:hd`` and ``plan:gates:stacks``.
        sign-off configurations.
      - ``solver-1.1`` and ``1.2``: clkinvkapwr_2 ``!A`` at ss_n40C_1v28
        passes the terminal-against-cut rule with the option and is
-       refused without it. The 442 jobs of the 13 other corners, run
-       outside CI, found a DC solution in every state, and the replay
-       passes at tt, ff and ss in ``make test``.
+       refused without it. In ``make test`` the 442 jobs of the 13 other
+       corners find a DC solution in every state, and the replay passes
+       at all 16 corners.
+   * - 33
+     - high
+     - signoff applies a pending row only to the configuration whose name
+       begins it, so rows keyed ``galeak:`` for the 13 other corners left
+       ``galeak_corners`` failing on every cell they leave out and made
+       ``galeak`` fail on rows with nothing under them.
+     - The rows of the 13 corners are keyed
+       ``galeak_corners:liberty:CELL/CORNER/present``, the decaps have a
+       row under ``galeak`` and one under ``galeak_corners``, and the
+       writer checks the rows of its corner's configuration: ``make``
+       passes ``-name galeak`` at the first three corners and ``-name
+       galeak_corners`` at the others.
+     - ``corners_flat-4.2`` to ``4.4`` fail the library step of a refused
+       cell at ss_n40C_1v28 with no row, with a row under ``galeak`` only
+       and with a row for another corner, each naming the row it needs.
+       ``signoff run signoff/galeak_corners.toml`` in ``make test`` is
+       OPEN only on the 74 liberty items of those rows.
    * - 34
      - medium
      - The decaps passed or failed the current-sum rule by the last bits
@@ -491,7 +507,7 @@ in ``signoff/pending`` as ``plan:corners:hd`` and ``plan:gates:stacks``.
        never writes an empty one.
      - ``log-3.8`` to ``3.10`` and ``replay-4.13`` hold the rule just
        under and just over 1e-16 A. ``solver-2.1`` refuses decapkapwr_3
-       at tt with its largest current, 3.47e-17 A. The job of
-       decapkapwr_8 at ff_100C_1v65, run outside CI, is refused with a
-       largest current of 2.13e-31 A. ``writer-2.4`` and ``2.5`` hold the
+       at tt with its largest current, 3.47e-17 A. In ``make`` the job
+       of decapkapwr_8 at ff_100C_1v65 is refused with a largest current
+       of 2.13e-31 A. ``writer-2.4`` and ``2.5`` hold the
        groups without ``when``, and ``replay_steps-4.1`` replays them.

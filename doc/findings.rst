@@ -17,7 +17,7 @@ findings.md    ``galeak findings CORNER``   cells by kind with their worst and
                                             entries written as 0, stack order
 shipped.md     ``galeak compare CORNER``    the kit's entries against galeak's
 peer.md        ``make peer``                the CharLib run and what it wrote
-corners.md     ``galeak corners TT FF SS``  the three corners side by side,
+corners.md     ``galeak corners CORNER...`` the 16 corners side by side,
                                             in ``reports/`` itself
 junctions.md   ``galeak junctions CORNER``  each entry on the kit's netlist
                                             against the layout extraction
@@ -203,8 +203,9 @@ An error of -100 %, a shipped zero, falls in the lowest bin.
 Across corners
 --------------
 
-The reports exist at tt_025C_1v80, ff_100C_1v95 and ss_n40C_1v44. The
-figures below come from ``make report`` at the three corners.
+The reports are committed at tt_025C_1v80, ff_100C_1v95 and
+ss_n40C_1v44, and built and not committed at the other 13 corners. The
+figures below come from ``make report`` at the first three corners.
 
 ============== ======================== ============== ======================
 corner         shipped entries that     median         stack-order rule:
@@ -226,13 +227,24 @@ one reordered run of lpflow_isobufsrckapwr_16 at ss the VPWR terminal sum
 misses its cut sum by 3.55e-15 A, so that run is refused and its two
 rows give the rule instead of a saving.
 
-``reports/corners.md`` compares the corners as the source paper compares
-technologies in its Tables 1 and 2: each cell's ``cell_leakage_power`` at
-the three corners with the ratios ff over tt and tt over ss, the order of
-the cells at each corner, and whether each cell's worst and best states
-stay the same. A cell that a corner leaves out is marked there and is
-judged over the corners that write it. 14 of the 58 worst and best states
-change between the corners.
+``reports/corners.md`` sets the 16 corners side by side, with each
+cell's ``cell_leakage_power``, its worst and best states where they
+differ from tt_025C_1v80, the cells left out, and each corner's replay and
+shipped median. In ``make corners`` every replay entry passes at every
+corner. Against tt_025C_1v80 the worst state changes at some corner for 14
+of the 29 cells written, and the best for 14. Both stay at every corner
+for lpflow_bleeder_1, the ten KAPWR buffers and inverters, and the level
+shifters of drive 1 and 2.
+
+The shipped median error lies between 39.7 % and 53.7 % at the ten
+corners at -40 C and at tt_025C_1v80. At the 100 C corners the kit's
+entries lie far above galeak's, with medians of 1540.4 % at
+ff_100C_1v95, 1594.4 % at ff_100C_1v65 and 1955.2 % at tt_100C_1v80. At
+ss_100C_1v60 and ss_100C_1v40 the medians are 85705.3 % and 100899.2 %.
+There the kit ships more than at tt_100C_1v80, for lpflow_isobufsrc_1
+``!A&!SLEEP`` 4358 pW at ss_100C_1v60 against 1186 pW, while galeak
+gives 1.301 pW against 18.43 pW and the replay holds galeak's entries at
+both corners.
 
 The hdll cells
 --------------

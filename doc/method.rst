@@ -390,16 +390,19 @@ writes ``outcome.txt`` as ``measured``.
 
 A current under 1e-16 A is below what the solver resolves, and such a
 state passes or fails the current-sum rule by the last bits of its
-sources. In its job at ff_100C_1v65, run outside CI, decapkapwr_8 draws
+sources. In its job at ff_100C_1v65, decapkapwr_8 draws
 2.125129467583e-31 A from VGND and -2.12512946758e-31 A from VNB, which
 sum to about 3e-43 A and would pass, while decapkapwr_3 at tt sums to
 3.47e-17 A against 3.47e-17 A (design review finding 34). The resolution rule
 refuses both whatever their sum, so the five decaps are refused at every
 corner by it (decapkapwr_3 at tt: its largest current is 3.47e-17 A,
 ``solver-2.1``). ``log-3.8`` to ``3.10`` hold it just under and just over
-1e-16 A. lpflow_clkinvkapwr_16 at ss_n40C_1v44 is refused by the
-current-sum rule (-4.26e-15 A against 1.6e-13 A),
-in ``make lib`` at the three corners. A cell with no input has one
+1e-16 A. In ``make lib`` the current-sum rule refuses
+lpflow_clkinvkapwr_16 at ss_n40C_1v44 (-4.26e-15 A against 1.6e-13 A)
+and nine cells and corners among the other 13 corners, each at ``!A``,
+``A`` or ``A&!SLEEP`` of a large KAPWR or isolation cell at -40 C, with
+sums of 0.89e-15 to 8.5e-15 A against largest currents of 8e-14 to
+3.22e-13 A. ``reports/corners.md`` lists each with its figures. A cell with no input has one
 state, whose ``when`` is empty and which messages call ``(no input)``.
 
 Written library
@@ -423,8 +426,10 @@ A level shifter also carries the kit's ``is_level_shifter``,
 
 The library holds every cell of the list whose job measured. A refused cell
 is left out, and ``galeak liberty`` requires a row
-``galeak:liberty:CELL/CORNER/present``, or ``CELL/*/present`` for every
-corner, with a reason in ``signoff/pending`` for each cell it leaves out.
+``NAME:liberty:CELL/CORNER/present``, or ``CELL/*/present`` for every
+corner, with a reason in ``signoff/pending`` for each cell it leaves out,
+where NAME is the sign-off configuration given by ``-name`` (``galeak``
+by default).
 A cell left out without such a row, a measured cell that still stands in
 one, a job with no ``outcome.txt`` and a list with no measured cell each
 fail the command and leave no library (tests ``lpflow-2``, ``errors-2.2``
@@ -633,25 +638,54 @@ and each cell's interface come from. Everything else, the deck, its
 options, the failure rules, the write floor and both replay bounds, is the
 same at every corner.
 
-========================= ======= ====== ===========
-corner                    process VDD    temperature
-========================= ======= ====== ===========
-``tt_025C_1v80``          tt      1.80 V 25 C
-``ff_100C_1v95``          ff      1.95 V 100 C
-``ss_n40C_1v44``          ss      1.44 V -40 C
-========================= ======= ====== ===========
+======================= ======= ====== =========== ====================
+corner                  process VDD    temperature sign-off
+======================= ======= ====== =========== ====================
+``tt_025C_1v80``        tt      1.80 V 25 C        ``galeak``
+``ff_100C_1v95``        ff      1.95 V 100 C       ``galeak``
+``ss_n40C_1v44``        ss      1.44 V -40 C       ``galeak``
+``ff_100C_1v65``        ff      1.65 V 100 C       ``galeak_corners``
+``ff_n40C_1v56``        ff      1.56 V -40 C       ``galeak_corners``
+``ff_n40C_1v65``        ff      1.65 V -40 C       ``galeak_corners``
+``ff_n40C_1v76``        ff      1.76 V -40 C       ``galeak_corners``
+``ff_n40C_1v95``        ff      1.95 V -40 C       ``galeak_corners``
+``ss_100C_1v40``        ss      1.40 V 100 C       ``galeak_corners``
+``ss_100C_1v60``        ss      1.60 V 100 C       ``galeak_corners``
+``ss_n40C_1v28``        ss      1.28 V -40 C       ``galeak_corners``
+``ss_n40C_1v35``        ss      1.35 V -40 C       ``galeak_corners``
+``ss_n40C_1v40``        ss      1.40 V -40 C       ``galeak_corners``
+``ss_n40C_1v60``        ss      1.60 V -40 C       ``galeak_corners``
+``ss_n40C_1v76``        ss      1.76 V -40 C       ``galeak_corners``
+``tt_100C_1v80``        tt      1.80 V 100 C       ``galeak_corners``
+======================= ======= ====== =========== ====================
 
-``make`` builds the libraries of the three corners, 102 lpflow jobs and 27
-hdll jobs, and ``make CORNER=X`` narrows every goal to one corner. Without ``CORNER`` each goal
-runs once per corner in a make of its own, and under ``make -j`` those
-makes share the job slots. A job that runs first removes its corner's
-library, so a failed job leaves no library at its corner and leaves the
-libraries of the other corners as they were (test ``errors-2.6``).
+``make`` builds the libraries of all 16 corners, 544 lpflow jobs, and
+those of the hdll cells at the first three, 27 jobs. ``make CORNER=X``
+narrows every goal to one corner. Without ``CORNER`` each goal runs once
+per corner in a make of its own, and under ``make -j`` those makes share
+the job slots. A job that runs first removes its corner's library, so a
+failed job leaves no library at its corner and leaves the libraries of
+the other corners as they were (test ``errors-2.6``).
 
-``corners/`` holds a file for each of the 16 corners of the kit's hd
-Liberty, and the Makefile's default corners are the first three. Each job
-checks its corner file against the header of the kit's Liberty at that
-corner: ``nom_voltage`` and ``nom_temperature``, and the voltage and
+The first three corners keep the committed samples and reports, the
+planted faults and the hdll comparison, and ``signoff/galeak.toml`` signs
+their libraries off. At the other 13 corners the jobs, the library, the
+replay, the shipped comparison, the findings, the mechanisms, the junction
+view and the consumers are built under ``build/`` as at the first three
+and are not committed. A replay miss fails ``make`` there as it does at
+the first three. ``signoff/galeak_corners.toml`` signs those 13 libraries
+off with the same ``[spice] options`` and the same repaired netlist of
+lpflow_lsbuf_lh_isowell_4, and has no faults of its own. signoff applies a
+pending row only to the configuration whose name begins it (design review
+finding 33). A cell left out at one of the 13 corners therefore stands
+under ``galeak_corners:liberty:CELL/CORNER/present``, and the decaps have
+a row under each configuration. The library step checks the rows of its
+corner's configuration, ``-name galeak`` at the first three corners and
+``-name galeak_corners`` at the others, and fails a refused cell with no
+such row, naming the row it needs (``corners_flat-4.2`` to ``4.4``).
+
+Each job checks its corner file against the header of the kit's Liberty at
+that corner: ``nom_voltage`` and ``nom_temperature``, and the voltage and
 temperature of the ``operating_conditions`` group of the corner's name. A
 disagreement fails the job with both values named (``errors-2.5``, and
 ``kit-6`` just past the header in voltage and in temperature). ``kit-4``
@@ -660,13 +694,25 @@ Each pg pin's voltage in the kit Liberty's ``voltage_map`` must also equal
 the corner's VDD or 0 V. An unknown corner fails both ``galeak`` and ``make``
 before any job runs (``errors-1.2``, ``2.3`` and ``2.4``).
 
-The numerics tests run at every corner: tightening gmin, abstol, reltol or
+The numerics tests run at each of the first three corners: tightening gmin, abstol, reltol or
 vntol tenfold (``simulation-2``), the fallback lines (``simulation-3``), the
 models through ``.lib`` (``simulation-4``) and the latch's output levels
 (``simulation-5``). The flat deck of lpflow_clkinvkapwr_4
 (``simulation-1``), the flat decks of the two level shifters
 (``shifter-1``), the two-transistor stack deck (``findings-2.1`` and
 ``2.2``), the OpenSTA tests and ``make peer`` run at tt_025C_1v80 only.
+
+Two second simulations hold one written entry at each of two of the other
+corners to a flat deck written apart (``tests/cases/``), within 1e-3
+relative. lpflow_isobufsrc_1's VPWR entry of ``A&!SLEEP`` at tt_100C_1v80
+agrees within 6.9e-7 (``corners_flat-1.5``), and
+lpflow_lsbuf_lh_isowell_tap_1's LOWLVPWR entry of ``A`` at ss_n40C_1v28
+within 9.6e-4 (``corners_flat-2.5``). Each deck also fails the other
+states' entries and its own value doubled or halved. The same cell's
+LOWLVPWR entry of ``!A`` misses the bound by 1.31e-3 (``corners_flat-2.7``,
+listed in ``signoff/pending``). The written entry is the cut sum around
+the pin and the flat deck reads the source current, and at this corner
+the two differ by 1.3e-17 A, under the resolution of 1e-16 A.
 
 At ss_n40C_1v44 every per-pin current but the bleeder's designed path is
 under 1 pA, so the specification's replay bound is set by its 1 pA floor
@@ -678,14 +724,23 @@ planted faults also run at that corner, where each fails its own entry by
 the 5 % term. ``reports/CORNER/replay.md`` gives the term that set each bound and
 the largest replay-against-characterisation spread of the corner.
 
-``galeak corners`` (``make report``) writes ``reports/corners.md`` from the
-three written libraries. In the way the source paper compares
-technologies in its Tables 1 and 2, it gives each cell's
-``cell_leakage_power`` at the three corners with the ratios ff over tt and
-tt over ss, the order of the cells by it at each corner, and each cell's
-worst and best states at each corner with whether one state stays among
-them at all three. Test ``corners-1.1`` recomputes both ratios of
-lpflow_isobufsrc_1 from the means of the state tables.
+``galeak corners`` (``make corners``) writes ``reports/corners.md`` from
+the written libraries, the state tables and outcomes of the jobs, the
+replay reports and the shipped comparisons of the 16 corners, with
+tt_025C_1v80 as the reference. It gives each cell's
+``cell_leakage_power`` at every corner, in the way the source paper
+compares technologies in its Tables 1 and 2. It gives each cell's worst
+and best states by ``P_total`` at tt_025C_1v80, and at another corner only
+where no state is among the tied extremes at both. It lists each cell
+left out at a corner with the first line of its job's refusal, and per
+corner the replay's count of passed entries, its largest spread and the
+median error of the shipped comparison. A missing or garbled state table,
+replay report or shipped report fails the command. Test ``corners-1.1``
+recomputes the printed ``cell_leakage_power`` of lpflow_isobufsrc_1 at
+ff_n40C_1v56 by hand from its state table. ``corners-2`` holds the worst
+and best states to unequal totals given in both orders, to ties within
+the replay bound and just outside it, and fails a missing or garbled
+state table.
 
 The hdll cells
 --------------
@@ -913,29 +968,36 @@ carry no current at DC.
 Benchmark
 ---------
 
-``make benchmark`` ran each job of the 34 lpflow cells at the three
-corners on its own, then ``make -j8 lib`` of each corner and of the three
-corners together, each in an empty build folder, on this 8-core machine.
-Memory is the peak resident size of the largest single process. Cells are
-named without the kit prefix. The table gives each corner's sum over its
-34 single jobs with the fastest and the slowest of them.
+One run of ``make benchmark`` at the 16 corners ran each job of the 34
+lpflow cells on its own, then ``make -j8 lib`` of each corner and of the
+16 corners together, each in an empty build folder, on this 8-core
+machine. Cells are named without the kit prefix. The table gives each
+corner's sum over its 34 single jobs, the fastest and the slowest of
+them, and the wall time of its ``make -j8 lib``.
 
-============= ======================================= ======== ================
-corner        run                                     wall (s) peak memory (MB)
-============= ======================================= ======== ================
-tt_025C_1v80  34 jobs one by one                      23.15    88
-tt_025C_1v80  fastest, lpflow_bleeder_1               0.47
-tt_025C_1v80  slowest, lpflow_isobufsrckapwr_16       1.29
-ff_100C_1v95  34 jobs one by one                      23.89    88
-ff_100C_1v95  fastest, lpflow_clkinvkapwr_1           0.51
-ff_100C_1v95  slowest, lpflow_isobufsrc_16            1.43
-ss_n40C_1v44  34 jobs one by one                      26.15    88
-ss_n40C_1v44  fastest, lpflow_clkbufkapwr_4           0.60
-ss_n40C_1v44  slowest, lpflow_isobufsrc_16            1.41
-tt_025C_1v80  ``make -j8 lib``, 34 jobs               3.71     88
-ff_100C_1v95  ``make -j8 lib``, 34 jobs               3.43     88
-ss_n40C_1v44  ``make -j8 lib``, 34 jobs               3.73     88
-all three     ``make -j8 lib``, 102 jobs              10.63    88
-============= ======================================= ======== ================
+============== ========= ============================= ================================= =========
+corner         34 jobs   fastest job (s)               slowest job (s)                   make -j8
+               one by                                                                    lib
+               one (s)                                                                   (s)
+============== ========= ============================= ================================= =========
+tt_025C_1v80   27.85     lpflow_clkinvkapwr_1 0.58     lpflow_isobufsrc_16 1.60          3.55
+ff_100C_1v95   31.21     lpflow_decapkapwr_3 0.73      lpflow_isobufsrc_16 1.65          3.82
+ss_n40C_1v44   30.76     lpflow_bleeder_1 0.64         lpflow_isobufsrc_16 1.43          4.12
+ff_100C_1v65   30.93     lpflow_bleeder_1 0.68         lpflow_isobufsrc_16 1.70          3.68
+ff_n40C_1v56   29.39     lpflow_clkinvkapwr_1 0.58     lpflow_isobufsrc_16 1.67          3.94
+ff_n40C_1v65   30.16     lpflow_decapkapwr_4 0.63      lpflow_isobufsrc_16 1.72          3.89
+ff_n40C_1v76   29.78     lpflow_decapkapwr_12 0.61     lpflow_isobufsrc_16 1.75          3.52
+ff_n40C_1v95   30.70     lpflow_bleeder_1 0.69         lpflow_isobufsrc_16 1.54          3.70
+ss_100C_1v40   29.51     lpflow_decapkapwr_3 0.67      lpflow_isobufsrc_16 1.51          3.61
+ss_100C_1v60   31.34     lpflow_decapkapwr_4 0.63      lpflow_isobufsrc_16 1.53          4.20
+ss_n40C_1v28   33.12     lpflow_decapkapwr_6 0.75      lpflow_isobufsrc_16 1.85          4.02
+ss_n40C_1v35   32.44     lpflow_decapkapwr_8 0.74      lpflow_isobufsrc_16 1.74          3.74
+ss_n40C_1v40   31.85     lpflow_clkbufkapwr_2 0.70     lpflow_isobufsrc_16 1.68          3.88
+ss_n40C_1v60   28.90     lpflow_isobufsrc_2 0.61       lpflow_isobufsrckapwr_16 1.48     3.68
+ss_n40C_1v76   29.41     lpflow_decapkapwr_8 0.55      lpflow_isobufsrc_16 1.68          3.67
+tt_100C_1v80   24.83     lpflow_decapkapwr_6 0.52      lpflow_isobufsrc_16 1.35          3.50
+============== ========= ============================= ================================= =========
 
-The largest process at each corner is the job of lpflow_isobufsrc_16.
+``make -j8 lib`` of the 16 corners together, 544 jobs, took 51.82 s.
+The peak resident size of the largest single process was 88 MB at every
+corner. The largest process at each corner is the job of lpflow_isobufsrc_16.

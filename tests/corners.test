@@ -1,7 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set folder [scratch corners]
-set corner_names {tt_025C_1v80 ff_100C_1v95 ss_n40C_1v44}
 
 # the mean of a state table's P_total column, read without galeak's reader
 proc hand_mean {corner cell} {
@@ -14,56 +13,77 @@ proc hand_mean {corner cell} {
     expr {$sum / ([llength $lines] - 1)}
 }
 
-test corners-1.1 {isobufsrc_1: both ratios of the report equal the ratios of the state tables' means} -body {
-    set output [file join $folder corners.md]
-    run_galeak $env(PDK_ROOT) corners {*}$corner_names -output $output
+proc case_path {name} {
+    file join $::cases_folder $name
+}
+
+test corners-1.1 {isobufsrc_1 at ff_n40C_1v56: the printed average equals the mean of its state table by hand} -body {
+    set output [file join $folder hand.md]
+    set run [run_galeak $env(PDK_ROOT) corners tt_025C_1v80 ff_n40C_1v56 -output $output]
+    if {[lindex $run 0]} {
+        return $run
+    }
     set cell sky130_fd_sc_hd__lpflow_isobufsrc_1
-    regexp -line {^\| lpflow_isobufsrc_1 \|.* \| (\S+) \| (\S+) \|$} [read_text $output] - hot cold
-    set tt [hand_mean tt_025C_1v80 $cell]
-    list [expr {$hot eq [format %.1f [expr {[hand_mean ff_100C_1v95 $cell] / $tt}]]}] \
-        [expr {$cold eq [format %.1f [expr {$tt / [hand_mean ss_n40C_1v44 $cell]}]]}] [expr {$hot > 1 && $cold > 1}]
-} -result {1 1 1}
+    set states [llength [lrange [split [string trim [read_text [file join $project_root build ff_n40C_1v56 $cell states.csv]]] "\n"] 1 end]]
+    regexp -line {^\| lpflow_isobufsrc_1 \| (\S+) \| (\S+) \|$} [read_text $output] - typical printed
+    list [lindex $run 0] [expr {$states > 2}] [expr {$printed eq [format %.4g [expr {[hand_mean ff_n40C_1v56 $cell] * 1e12}]]}] \
+        [expr {$typical eq [format %.4g [expr {[hand_mean tt_025C_1v80 $cell] * 1e12}]]}]
+} -result {0 1 1 1}
 
-test corners-2.1 {a ratio is the first over the second} -body {
-    list [galeak::corners ratio 6e-12 2e-12] [galeak::corners ratio 2e-12 6e-12]
-} -result {3.0 0.3333333333333333}
+test corners-2.1 {worst and best of unequal totals, rows given rising and falling} -body {
+    lmap name {corners_rising.csv corners_falling.csv} {
+        set found [galeak::corners extremes [case_path $name] cell 1.8]
+        list [dict get $found worst] [dict get $found best]
+    }
+} -result {{!A&!B A&B} {!A&!B A&B}}
 
-test corners-2.2 {a zero or negative denominator fails} -body {
-    list [catch {galeak::corners ratio 1e-12 0} one] $one [catch {galeak::corners ratio 1e-12 -1e-15} two] $two
-} -result {1 {no ratio of 1e-12 to 0 W} 1 {no ratio of 1e-12 to -1e-15 W}}
+test corners-2.2 {ties within the replay bound, and states just outside it, at 5 % and at the floor} -body {
+    set found [galeak::corners extremes [case_path corners_ties.csv] cell 1.8]
+    list [dict get $found worst] [dict get $found best] [dict get $found totals W3]
+} -result {{W1 W2} {B1 B2} 9.49e-12}
 
-test corners-2.3 {a garbled value fails} -body {
-    galeak::corners ratio abc 1e-12
-} -returnCodes error -result {"abc" is not a number}
+test corners-2.3 {a missing state table fails and names the path} -body {
+    galeak::corners extremes [case_path corners_none.csv] cell 1.8
+} -returnCodes error -match glob -result {cell has no state table */tests/cases/corners_none.csv (its job failed or did not run)}
 
-test corners-3.1 {a state among the extremes at every corner stays the same, whatever the order} -body {
-    list [galeak::corners same {{A B} {B} {C B}}] [galeak::corners same {{C B} {B} {A B}}] \
-        [galeak::corners same {{A} {B} {A}}] [galeak::corners same {{A}}]
-} -result {B B {} A}
+test corners-2.4 {a garbled P_total fails and names the path} -body {
+    galeak::corners extremes [case_path corners_garbled.csv] cell 1.8
+} -returnCodes error -match glob -result {*/tests/cases/corners_garbled.csv: P_total of !A is "abc", not a finite number}
 
-test corners-3.2 {no corners fail} -body {
-    galeak::corners same {}
-} -returnCodes error -result {no corners to compare}
+test corners-2.5 {a table without a P_total column fails and names the path} -body {
+    galeak::corners extremes [case_path corners_no_total.csv] cell 1.8
+} -returnCodes error -match glob -result {*/tests/cases/corners_no_total.csv has no P_total column}
+
+test corners-2.6 {a state listed twice fails} -body {
+    galeak::corners table [case_path corners_twice.csv] cell
+} -returnCodes error -match glob -result {*/tests/cases/corners_twice.csv: state "A" is listed twice}
+
+test corners-3.1 {an extreme differs only where no state is tied at both corners, in either order} -body {
+    list [galeak::corners differs {A B} {C B}] [galeak::corners differs {C B} {A B}] \
+        [galeak::corners differs {A} {B}] [galeak::corners differs {B} {A}] [galeak::corners differs {} {A}]
+} -result {0 0 1 1 1}
 
 test corners-4.1 {the order of cells by average, given in either order} -body {
     list [galeak::corners order {a 1e-12 b 3e-12 c 2e-12}] [galeak::corners order {c 2e-12 b 3e-12 a 1e-12}]
 } -result {{b c a} {b c a}}
 
-test corners-5.1 {a report without a cold corner fails} -body {
-    galeak::corners report {tt tt_025C_1v80 ff ff_100C_1v95} {} {} "make report"
-} -returnCodes error -result {no ss corner among tt_025C_1v80, ff_100C_1v95}
+test corners-5.1 {corners need the reference, at least one corner and none twice} -body {
+    lmap names {{ff_100C_1v95 ss_n40C_1v44} {} {tt_025C_1v80 ff_100C_1v95 tt_025C_1v80} {tt_025C_1v80}} {
+        list [catch {galeak::corners names $names} message] $message
+    }
+} -result {{1 {tt_025C_1v80 is the reference corner and must be among the corners, not only ff_100C_1v95, ss_n40C_1v44}} {1 {no corners to compare}} {1 {corner tt_025C_1v80 is given twice}} {0 tt_025C_1v80}}
 
-test corners-5.2 {two corners of one process fail and write nothing} -body {
+test corners-5.2 {a corner given twice fails and writes nothing} -body {
     set output [file join $folder twice.md]
-    list {*}[run_galeak $env(PDK_ROOT) corners tt_025C_1v80 tt_025C_1v80 ss_n40C_1v44 -output $output] [file exists $output]
-} -result {1 {galeak: two tt corners: tt_025C_1v80 and tt_025C_1v80} 0}
+    list {*}[run_galeak $env(PDK_ROOT) corners tt_025C_1v80 ss_n40C_1v44 tt_025C_1v80 -output $output] [file exists $output]
+} -result {1 {galeak: corner tt_025C_1v80 is given twice} 0}
 
 test corners-5.3 {an unknown corner fails} -body {
     run_galeak $env(PDK_ROOT) corners tt_025C_1v80 nocorner ss_n40C_1v44 -output [file join $folder unknown.md]
 } -match glob -result {1 {galeak: unknown corner "nocorner" (no file */corners/nocorner.tcl)}}
 
 test corners-5.4 {a corner without its written library fails and names the file} -body {
-    run_galeak $env(PDK_ROOT) corners {*}$corner_names -build [file join $folder empty] -output [file join $folder none.md]
+    run_galeak $env(PDK_ROOT) corners tt_025C_1v80 ff_n40C_1v56 -build [file join $folder empty] -output [file join $folder none.md]
 } -match glob -result {1 {galeak: *empty/lib/tt_025C_1v80/sky130_fd_sc_hd__tt_025C_1v80_galeak.lib*}}
 
 test corners-5.5 {a garbled cell_leakage_power fails} -body {
@@ -73,21 +93,60 @@ test corners-5.5 {a garbled cell_leakage_power fails} -body {
     galeak::corners cell $library c
 } -returnCodes error -result {c: cell_leakage_power "abc" is not a number}
 
-# a cell written at two corners and one written nowhere
-proc value_of {average} {
-    dict create average $average totals [dict create A $average !A [expr {$average / 2}]] voltage 1.8
+test corners-5.6 {corners without the reference fail, and no corner at all prints the usage} -body {
+    list [run_galeak $env(PDK_ROOT) corners ff_100C_1v95 -output [file join $folder alone.md]] \
+        [lindex [run_galeak $env(PDK_ROOT) corners -cells cells/first.txt] 0]
+} -result {{1 {galeak: tt_025C_1v80 is the reference corner and must be among the corners, not only ff_100C_1v95}} 2}
+
+test corners-6.1 {a replay report gives its count of entries passed, its largest spread and its worst error} -body {
+    galeak::corners replay [case_path corners_replay.md] tt_025C_1v80
+} -result {passed 2 entries 2 spread 5.56e-16 spread_at {cell_a VPWR `A`} worst 0.005 worst_at {cell_a VPWR `A`}}
+
+test corners-6.2 {a replay report with its spread garbled, missing or of another corner fails and names the file} -body {
+    list [catch {galeak::corners replay [case_path corners_replay_garbled.md] tt_025C_1v80} one] $one \
+        [catch {galeak::corners replay [case_path corners_replay_missing.md] tt_025C_1v80} two] $two \
+        [catch {galeak::corners replay [case_path corners_replay.md] ff_100C_1v95} three] $three \
+        [catch {galeak::corners replay [case_path corners_none.md] tt_025C_1v80} four] $four
+} -match glob -result {1 {*/corners_replay_garbled.md: largest spread "5.5.6e-16" is not a number} 1 {*/corners_replay_missing.md has no single line of the largest spread at tt_025C_1v80} 1 {*/corners_replay.md has no single line of the largest spread at ff_100C_1v95} 1 {replay report */corners_none.md is missing or unreadable}}
+
+test corners-6.3 {a shipped comparison gives its median absolute error} -body {
+    galeak::corners shipped [case_path corners_shipped.md] tt_025C_1v80
+} -result {median 37.5 entries 2}
+
+test corners-6.4 {a shipped comparison with its median garbled or missing fails and names the file} -body {
+    list [catch {galeak::corners shipped [case_path corners_shipped_garbled.md] tt_025C_1v80} one] $one \
+        [catch {galeak::corners shipped [case_path corners_shipped_missing.md] tt_025C_1v80} two] $two
+} -match glob -result {1 {*/corners_shipped_garbled.md: median absolute error "37,5" is not a number} 1 {*/corners_shipped_missing.md has no single line of the median absolute error at tt_025C_1v80}}
+
+# made-up figures of one corner: averages, extremes and totals per cell,
+# refusals, replay and shipped summaries
+proc corner_of {written {left {}}} {
+    set cells {}
+    foreach {cell average worst best} $written {
+        dict set cells $cell [dict create average $average voltage 1.8 worst $worst best $best \
+            totals [dict create A [expr {$average * 1.5}] !A [expr {$average / 2}] B $average]]
+    }
+    dict create written $cells left $left \
+        replay {passed 4 entries 4 spread 1e-15 spread_at {cell_a VPWR `A`} worst 0.01 worst_at {cell_a VPWR `A`}} \
+        shipped {median 12.5 entries 4}
 }
 
-test corners-6.1 {a cell missing at one corner is marked there, has no ratio that needs it, and stays out of the order} -body {
-    set values [dict create tt_025C_1v80 [dict create cell_a [value_of 2e-12] cell_b [value_of 4e-12]] \
-        ff_100C_1v95 [dict create cell_a [value_of 2e-10] cell_b [value_of 4e-10]] \
-        ss_n40C_1v44 [dict create cell_a [value_of 1e-13]]]
-    set text [galeak::corners report {tt tt_025C_1v80 ff ff_100C_1v95 ss ss_n40C_1v44} {cell_a cell_b cell_c} $values "make report"]
-    list [regexp -line {^\| cell_b \| 4 \| 400 \| left out \| 100.0 \| \|$} $text] \
-        [regexp -line {^- ss_n40C_1v44: cell_a$} $text] \
-        [regexp {No library holds cell_c, so these cells appear nowhere below.} $text] \
-        [regexp -line {^\| cell_b \| worst \| `A` 4 \| `A` 400 \| left out \| yes, `A` \|$} $text] \
-        [regexp -line {^\| cell_c } $text]
-} -result {1 1 1 1 0}
+test corners-7.1 {the report marks a cell left out, lists a corner only where an extreme differs, and gives refusals, replay and median} -body {
+    set values [dict create \
+        tt_025C_1v80 [corner_of {cell_a 2e-12 A !A cell_b 4e-12 A !A} {cell_c {state A: source currents sum to 1e-15 A}}] \
+        ff_100C_1v95 [corner_of {cell_a 2e-10 {B A} !A cell_b 4e-10 B !A} {cell_c {state A: rule one}}] \
+        ss_n40C_1v44 [corner_of {cell_a 1e-13 A {B !A}} {cell_b {state !A: rule two} cell_c {state A: rule three}}]]
+    set text [galeak::corners report {tt_025C_1v80 ff_100C_1v95 ss_n40C_1v44} {cell_a cell_b cell_c} $values "make corners"]
+    list [regexp -line {^\| cell_b \| 4 \| 400 \| left out \|$} $text] \
+        [regexp {No library holds cell_c, so these cells stand only among the cells left out.} $text] \
+        [regexp -line {^\| cell_a \| worst \| ff_100C_1v95 } $text] \
+        [regexp -line {^\| cell_b \| worst \| ff_100C_1v95 \| `B` 400 \|$} $text] \
+        [regexp -line {^\| cell_a \| best \| ss_n40C_1v44 } $text] \
+        [regexp -line {^\| cell_b \| best \| tt_025C_1v80 \| `!A` 2 \|$} $text] \
+        [regexp -line {^\| cell_b \| ss_n40C_1v44 \| state !A: rule two \|$} $text] \
+        [regexp -line {^\| ff_100C_1v95 \| 4 of 4 \| 1e-15 \| cell_a VPWR `A` \| 0.01 \|$} $text] \
+        [regexp -line {^\| ss_n40C_1v44 \| 12.5 \| 4 \|$} $text] \
+        [regexp -line {^\| cell_c \| (worst|best|left)} $text]
+} -result {1 1 0 1 0 1 1 1 1 0}
 
 cleanupTests

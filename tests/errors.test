@@ -129,6 +129,25 @@ test errors-2.6 {a failed job at one corner leaves no library there and the othe
     list [lindex $first 0] [lindex $second 0] $kept
 } -result {0 2 {tt_025C_1v80 1 ff_100C_1v95 1 ss_n40C_1v44 0}}
 
+test errors-2.7 {make checks the rows of galeak at the first three corners and those of galeak_corners at the other 13} -body {
+    lmap corner {tt_025C_1v80 ss_n40C_1v28} {
+        set text [exec make -C $project_root --no-print-directory -n -B CORNER=$corner CELLS=cells/first.txt \
+            BUILD=[file join $folder dry] lib]
+        lindex [regexp -inline {bin/galeak liberty .* -name (\S+)} $text] 1
+    }
+} -result {galeak galeak_corners}
+
+test errors-2.8 {make runs the hd family at 16 corners and the hdll family at the first three} -body {
+    lmap family {hd hdll} {
+        set text [exec make -C $project_root --no-print-directory -n FAMILY=$family BUILD=[file join $folder dry] jobs]
+        llength [regexp -all -inline -line {^make --no-print-directory CORNER=\S+ jobs$} $text]
+    }
+} -result {16 3}
+
+test errors-2.9 {the hdll family at a corner other than the first three fails before any job} -body {
+    run_make $project_root $env(PDK_ROOT) -n FAMILY=hdll CORNER=tt_100C_1v80 lib
+} -match glob -result {2 {Makefile:*: *** hdll is characterised at tt_025C_1v80 ff_100C_1v95 ss_n40C_1v44 only.  Stop.}}
+
 test errors-3.1 {a wrong subcommand prints the usage} -body {
     run_galeak $env(PDK_ROOT) characterize tt_025C_1v80
 } -match glob -result {2 {       galeak pairing ?-cells FILE?*}}

@@ -101,6 +101,21 @@ test lpflow-3.3 {the pending list names each of the five decaps for every corner
     }
 } -result {3 4 6 8 12}
 
+test lpflow-3.7 {the pending list names each of the five decaps under galeak_corners too, for every corner, with its figures} -body {
+    set rows [galeak::writer pending [file join $project_root signoff pending] galeak_corners]
+    lmap size {3 4 6 8 12} {
+        set found {}
+        foreach row $rows {
+            lassign $row cell corner reason
+            if {$cell eq "sky130_fd_sc_hd__lpflow_decapkapwr_$size" && $corner eq "*"
+                && [regexp {resolution rule.*from \S+ A at \S+ to \S+ A at \S+ over the 13 corners} $reason]} {
+                set found $size
+            }
+        }
+        set found
+    }
+} -result {3 4 6 8 12}
+
 # a job that fails for a reason other than a measurement rule leaves no outcome
 test lpflow-3.4 {a job whose netlist is missing fails, and an old outcome does not survive it} -body {
     set build [file join $folder no_netlist]

@@ -1,11 +1,33 @@
 namespace eval ::galeak::corners {
-    namespace export cell ratio same order report
+    namespace export names cell table extremes differs replay shipped order report
     namespace ensemble create
+    # every other corner is set against the typical one
+    variable reference tt_025C_1v80
+}
+
+# The corners to set side by side: at least one, none twice, and the
+# reference among them.
+proc ::galeak::corners::names {names} {
+    variable reference
+    if {[llength $names] == 0} {
+        throw {GALEAK CORNERS EMPTY} "no corners to compare"
+    }
+    set seen {}
+    foreach name $names {
+        if {$name in $seen} {
+            throw [list GALEAK CORNERS TWICE $name] "corner $name is given twice"
+        }
+        lappend seen $name
+    }
+    if {$reference ni $names} {
+        throw [list GALEAK CORNERS REFERENCE $reference] "$reference is the reference corner and must be among the corners, not only [join $names {, }]"
+    }
+    return $names
 }
 
 # One cell of a written library at one corner: a dict of average
-# (cell_leakage_power in W), totals (when to total in W, in library order)
-# and voltage (the highest pg pin voltage, which the tie bound uses).
+# (cell_leakage_power in W) and voltage (the highest pg pin voltage, which
+# the tie bound uses).
 proc ::galeak::corners::cell {library name} {
     set cell [::galeak::liberty find_group $library cell $name]
     set average [::galeak::liberty attribute $cell cell_leakage_power {}]
@@ -13,38 +35,112 @@ proc ::galeak::corners::cell {library name} {
         throw [list GALEAK CORNERS VALUE $name] "$name: cell_leakage_power \"$average\" is not a number"
     }
     set scale [::galeak::liberty unit_scale [::galeak::liberty attribute $library leakage_power_unit] W]
-    set totals {}
-    foreach state [::galeak::findings states $library $cell] {
-        dict set totals [dict get $state when] [dict get $state total]
-    }
     set voltages [::galeak::findings voltages $library $cell]
-    return [dict create average [expr {$average * $scale}] totals $totals \
+    return [dict create average [expr {$average * $scale}] \
         voltage [tcl::mathfunc::max {*}[dict values $voltages]]]
 }
 
-proc ::galeak::corners::ratio {numerator denominator} {
-    foreach value [list $numerator $denominator] {
-        if {![::galeak::log finite $value]} {
-            throw [list GALEAK CORNERS VALUE $value] "\"$value\" is not a number"
+# a job's state table as a dict of state to P_total in W
+proc ::galeak::corners::table {path cell} {
+    set rows [::galeak::writer read_table $path $cell]
+    foreach column {state P_total} {
+        if {![dict exists [lindex $rows 0] $column]} {
+            throw [list GALEAK CORNERS TABLE $cell] "$path has no $column column"
         }
     }
-    if {$denominator <= 0 || $numerator < 0} {
-        throw [list GALEAK CORNERS RATIO $numerator $denominator] "no ratio of $numerator to $denominator W"
+    set totals {}
+    foreach row $rows {
+        set state [dict get $row state]
+        if {[dict exists $totals $state]} {
+            throw [list GALEAK CORNERS TABLE $cell] "$path: state \"$state\" is listed twice"
+        }
+        dict set totals $state [dict get $row P_total]
     }
-    return [expr {double($numerator) / $denominator}]
+    return $totals
 }
 
-# The states that are among the tied extremes at every corner, given one
-# list of tied states per corner. Empty when the extreme state changes.
-proc ::galeak::corners::same {lists} {
-    if {[llength $lists] == 0} {
-        throw {GALEAK CORNERS EMPTY} "no corners to compare"
+# The worst and the best states of a job's state table, each a list of
+# the states tied within the replay bound at the given pin voltage, and
+# the table's totals.
+proc ::galeak::corners::extremes {path cell voltage} {
+    set totals [table $path $cell]
+    return [dict merge [::galeak::findings extremes $totals $voltage] [dict create totals $totals]]
+}
+
+# whether no state is among the tied extremes at both corners
+proc ::galeak::corners::differs {reference other} {
+    foreach state $other {
+        if {$state in $reference} {
+            return 0
+        }
     }
-    set common [lindex $lists 0]
-    foreach list [lrange $lists 1 end] {
-        set common [lmap name $common {expr {$name in $list ? $name : [continue]}}]
+    return 1
+}
+
+proc ::galeak::corners::Read {path what} {
+    if {![file readable $path]} {
+        throw [list GALEAK CORNERS MISSING $path] "$what $path is missing or unreadable"
     }
-    return $common
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# The groups of the one line of a report that matches the pattern. A
+# report without such a line, or with two, fails.
+proc ::galeak::corners::Line {text pattern path what} {
+    if {[regexp -all -line -- $pattern $text] != 1} {
+        throw [list GALEAK CORNERS REPORT $path] "$path has no single line of $what"
+    }
+    return [lrange [regexp -inline -line -- $pattern $text] 1 end]
+}
+
+proc ::galeak::corners::Number {value path what} {
+    if {![::galeak::log finite $value]} {
+        throw [list GALEAK CORNERS REPORT $path] "$path: $what \"$value\" is not a number"
+    }
+    return $value
+}
+
+proc ::galeak::corners::Quote {text} {
+    regsub -all {[][\\.*+?(){}|^$]} $text {\\&}
+}
+
+# The summary of a corner's replay report: entries passed and entries,
+# the largest replay-against-characterisation spread in A with the entry
+# it lies at, and the worst error as a fraction of the tighter bound.
+proc ::galeak::corners::replay {path corner} {
+    set text [Read $path "replay report"]
+    lassign [Line $text {^(\S+) of (\S+) entries pass\. } $path "entries passed"] passed entries
+    foreach value [list $passed $entries] {
+        if {![string is digit -strict $value]} {
+            throw [list GALEAK CORNERS REPORT $path] "$path: count of entries \"$value\" is not a whole number"
+        }
+    }
+    if {$passed > $entries} {
+        throw [list GALEAK CORNERS REPORT $path] "$path: $passed of $entries entries pass"
+    }
+    set quoted [Quote $corner]
+    lassign [Line $text "^The largest replay-against-characterisation spread at $quoted is (\\S+) A, at (.+)\\.\$" \
+        $path "the largest spread at $corner"] spread spread_at
+    lassign [Line $text {^The worst error against the tighter bound is (\S+) of it, at (.+) \((\S+) pW\)\.$} \
+        $path "the worst error against the bound"] worst worst_at
+    return [dict create passed $passed entries $entries \
+        spread [Number $spread $path "largest spread"] spread_at $spread_at \
+        worst [Number $worst $path "worst error against the bound"] worst_at $worst_at]
+}
+
+# the median absolute error in percent of a corner's shipped comparison
+# and the count of entries it is taken over
+proc ::galeak::corners::shipped {path corner} {
+    set text [Read $path "shipped comparison"]
+    lassign [Line $text "^The median absolute error at [Quote $corner] is (\\S+) %, over the (\\S+) matched entries with a finite error\\.\$" \
+        $path "the median absolute error at $corner"] median entries
+    if {![string is digit -strict $entries]} {
+        throw [list GALEAK CORNERS REPORT $path] "$path: count of entries \"$entries\" is not a whole number"
+    }
+    return [dict create median [Number $median $path "median absolute error"] entries $entries]
 }
 
 # cell names from the highest average to the lowest
@@ -54,34 +150,36 @@ proc ::galeak::corners::order {averages} {
     }]
 }
 
-proc ::galeak::corners::Ratio {value} {
-    return [format %.1f $value]
-}
-
-proc ::galeak::corners::Names {names {totals {}}} {
+# a cell with no input has one state, whose when is empty
+proc ::galeak::corners::Names {names totals} {
     return [join [lmap name $names {
-        expr {[dict exists $totals $name] ? "`$name` [::galeak::findings::Picowatts [dict get $totals $name]]" : "`$name`"}
+        set label [expr {$name eq "" ? "(no input)" : "`$name`"}]
+        string cat $label " " [::galeak::findings::Picowatts [dict get $totals $name]]
     }] {, }]
 }
 
-# The report. corners is a dict of tt, ff and ss to corner names, cells a
-# list of cell names, values a dict of corner name to cell name to the
-# result of cell, for the cells that the corner's library writes. A cell
-# missing at a corner is named and left out of that corner's figures.
-proc ::galeak::corners::report {corners cells values command} {
-    foreach process {tt ff ss} {
-        if {![dict exists $corners $process]} {
-            throw [list GALEAK CORNERS PROCESS $process] "no $process corner among [join [dict values $corners] {, }]"
-        }
-        set name($process) [dict get $corners $process]
+proc ::galeak::corners::Listed {items} {
+    if {[llength $items] < 2} {
+        return [join $items]
     }
-    set names [list $name(tt) $name(ff) $name(ss)]
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
+# The report. names are the corners in the order of the columns, cells
+# the cell names, values a dict of corner to a dict of written (cell to
+# the result of cell merged with that of extremes), left (cell to the
+# first line of its refusal), replay and shipped (the results of those
+# procs).
+proc ::galeak::corners::report {names cells values command} {
+    variable reference
+    names $names
+    set others [lsearch -all -inline -not -exact $names $reference]
     set everywhere {}
     set nowhere {}
     set written {}
     foreach cell $cells {
-        set present [lmap corner $names {expr {[dict exists $values $corner $cell] ? $corner : [continue]}}]
-        if {[llength $present] == 3} {
+        set present [lmap corner $names {expr {[dict exists $values $corner written $cell] ? $corner : [continue]}}]
+        if {[llength $present] == [llength $names]} {
             lappend everywhere $cell
         }
         if {[llength $present] == 0} {
@@ -90,83 +188,113 @@ proc ::galeak::corners::report {corners cells values command} {
             lappend written $cell
         }
     }
+    set prefix [::galeak::findings prefix $cells]
     set lines [list "# Leakage across corners" ""]
     lappend lines "Generated by galeak; do not edit. Remake with `$command`." ""
-    lappend lines "Each value is read from galeak's written library of its corner, built by `make lib` at $name(tt), $name(ff) and $name(ss). Cells are named without the kit prefix `sky130_fd_sc_hd__`. Powers are in pW." ""
+    lappend lines "galeak's build at [llength $names] corners side by side, each corner in a column of its own in the order given, with $reference as the reference. The figures of each corner are read from its written library, the state tables and outcomes of its jobs, its replay report and its comparison with the kit's shipped Liberty. Cells are named without the kit prefix `$prefix`. Powers are in pW." ""
     if {[llength $nowhere]} {
-        lappend lines "No library holds [join $nowhere {, }], so these cells appear nowhere below." ""
+        lappend lines "No library holds [Listed $nowhere], so these cells stand only among the cells left out." ""
     }
+
     lappend lines "## Average leakage" ""
-    lappend lines "The average is the cell's `cell_leakage_power`, the mean of its state totals over the power pins. The ratios are taken between the averages of the hot and the typical corner, and of the typical and the cold corner. A cell that a corner's library leaves out is marked so there, and has no ratio that needs that corner." ""
-    lappend lines "| cell | $name(tt) | $name(ff) | $name(ss) | ff / tt | tt / ss |" "|---|---|---|---|---|---|"
+    lappend lines "The average is the cell's `cell_leakage_power` in its corner's written library, the mean of its state totals over the power pins. A cell that a corner's library leaves out is marked `left out` there." ""
+    lappend lines "| cell | [join $names { | }] |" "|---[string repeat |--- [llength $names]]|"
     foreach cell $written {
-        foreach process {tt ff ss} {
-            set average($process) ""
-            if {[dict exists $values $name($process) $cell]} {
-                set average($process) [dict get $values $name($process) $cell average]
-            }
-        }
         set row "| [::galeak::findings short_name $cell] |"
-        foreach process {tt ff ss} {
-            append row [expr {$average($process) eq "" ? " left out |" : " [::galeak::findings::Picowatts $average($process)] |"}]
-        }
-        foreach {high low} {ff tt tt ss} {
-            if {$average($high) eq "" || $average($low) eq ""} {
-                append row " |"
+        foreach corner $names {
+            if {[dict exists $values $corner written $cell]} {
+                append row " [::galeak::findings::Picowatts [dict get $values $corner written $cell average]] |"
             } else {
-                append row " [Ratio [ratio $average($high) $average($low)]] |"
+                append row " left out |"
             }
         }
         lappend lines $row
     }
-    lappend lines "" "The cells written at all three corners from the highest average to the lowest:" ""
     set orders {}
     foreach corner $names {
         set averages {}
         foreach cell $everywhere {
-            dict set averages [::galeak::findings short_name $cell] [dict get $values $corner $cell average]
+            dict set averages $cell [dict get $values $corner written $cell average]
         }
-        set order [order $averages]
-        lappend orders $order
-        lappend lines "- $corner: [join $order {, }]"
+        dict set orders $corner [order $averages]
     }
+    set reordered [lmap corner $others {expr {[dict get $orders $corner] ne [dict get $orders $reference] ? $corner : [continue]}}]
     lappend lines ""
-    if {[llength [lsort -unique $orders]] == 1} {
-        lappend lines "The order is the same at the three corners."
+    if {[llength $reordered] == 0} {
+        lappend lines "Ordered by average from the highest to the lowest, the [llength $everywhere] cells written at every corner stand in the same order at every corner."
+    } elseif {[llength $reordered] == [llength $others]} {
+        lappend lines "Ordered by average from the highest to the lowest, the [llength $everywhere] cells written at every corner stand in another order at each other corner than at $reference."
     } else {
-        lappend lines "The order changes between the corners."
+        lappend lines "Ordered by average from the highest to the lowest, the [llength $everywhere] cells written at every corner stand in the order of $reference at [expr {[llength $others] - [llength $reordered]}] of the [llength $others] other corners, and in another order at [Listed $reordered]."
     }
+
     lappend lines "" "## Worst and best states" ""
-    lappend lines "The worst and the best state of each cell by its total, at each corner. States within the replay bound of each other (5 % of the larger value, and at least 1e-15 A times the cell's highest pin voltage) tie and are listed together. A worst or best state stays the same when one state is among them at every corner that writes the cell." ""
-    lappend lines "| cell | extreme | $name(tt) | $name(ff) | $name(ss) | stays the same |" "|---|---|---|---|---|---|"
-    set changed {}
+    lappend lines "The worst and the best state of each cell by its total, the `P_total` of its job's state table. States within the replay bound of each other (5 % of the larger value, and at least 1e-15 A times the cell's highest pin voltage) tie and are listed together. Each cell's extremes are given at $reference, and at another corner only where they differ from those of $reference, that is where no state is among the tied extremes at both corners. A cell that $reference leaves out is given at every corner that writes it." ""
+    lappend lines "| cell | extreme | corner | states |" "|---|---|---|---|"
+    set changed [dict create worst {} best {}]
     foreach cell $written {
-        set present [lmap corner $names {expr {[dict exists $values $corner $cell] ? $corner : [continue]}}]
-        set found {}
-        foreach corner $present {
-            set item [dict get $values $corner $cell]
-            dict set found $corner [::galeak::findings extremes [dict get $item totals] [dict get $item voltage]]
-        }
+        set short [::galeak::findings short_name $cell]
         foreach extreme {worst best} {
-            set lists [lmap corner $present {dict get $found $corner $extreme}]
-            set listed [lmap corner $names {
-                expr {$corner in $present ? [Names [dict get $found $corner $extreme] [dict get $values $corner $cell totals]] : "left out"}
-            }]
-            set common [same $lists]
-            if {[llength $common]} {
-                set verdict "yes, [Names $common]"
+            set base {}
+            if {[dict exists $values $reference written $cell]} {
+                set item [dict get $values $reference written $cell]
+                set base [dict get $item $extreme]
+                lappend lines "| $short | $extreme | $reference | [Names $base [dict get $item totals]] |"
             } else {
-                set verdict "no"
-                lappend changed "[::galeak::findings short_name $cell] $extreme"
+                lappend lines "| $short | $extreme | $reference | left out |"
             }
-            lappend lines "| [::galeak::findings short_name $cell] | $extreme | [join $listed { | }] | $verdict |"
+            foreach corner $others {
+                if {![dict exists $values $corner written $cell]} { continue }
+                set item [dict get $values $corner written $cell]
+                if {[differs $base [dict get $item $extreme]]} {
+                    lappend lines "| $short | $extreme | $corner | [Names [dict get $item $extreme] [dict get $item totals]] |"
+                    if {$short ni [dict get $changed $extreme]} {
+                        dict lappend changed $extreme $short
+                    }
+                }
+            }
         }
     }
+    set steady [lmap cell $written {
+        set short [::galeak::findings short_name $cell]
+        expr {$short in [dict get $changed worst] || $short in [dict get $changed best] ? [continue] : $short}
+    }]
     lappend lines ""
-    if {[llength $changed]} {
-        lappend lines "The extreme state changes across the corners for [join $changed {, }]."
+    lappend lines "The worst state differs from that of $reference at some corner for [llength [dict get $changed worst]] of the [llength $written] cells written, the best for [llength [dict get $changed best]]."
+    if {[llength $steady]} {
+        lappend lines "Both stay those of $reference at every corner for [Listed $steady]."
+    }
+
+    lappend lines "" "## Cells left out" ""
+    set left {}
+    foreach cell $cells {
+        foreach corner $names {
+            if {[dict exists $values $corner left $cell]} {
+                lappend left "| [::galeak::findings short_name $cell] | $corner | [dict get $values $corner left $cell] |"
+            }
+        }
+    }
+    if {[llength $left]} {
+        lappend lines "Each cell that a corner's library leaves out, with the rule its job broke and the figures, as the first line of the job's refusal." ""
+        lappend lines "| cell | corner | refusal |" "|---|---|---|" {*}$left
     } else {
-        lappend lines "Every worst and best state stays the same across the corners."
+        lappend lines "No library leaves a cell out."
+    }
+
+    lappend lines "" "## Replay" ""
+    lappend lines "From each corner's replay report: the entries of the written library within the replay bound of their replay, out of all entries, the largest spread between a replayed and a written entry as a current (their difference over the pin's voltage) with the entry it lies at, and the worst error as a fraction of the tighter of the two bounds." ""
+    lappend lines "| corner | entries passed | largest spread A | at | worst error / bound |" "|---|---|---|---|---|"
+    foreach corner $names {
+        set replay [dict get $values $corner replay]
+        lappend lines "| $corner | [dict get $replay passed] of [dict get $replay entries] | [dict get $replay spread] | [dict get $replay spread_at] | [dict get $replay worst] |"
+    }
+
+    lappend lines "" "## Shipped comparison" ""
+    lappend lines "From each corner's comparison with the kit's shipped Liberty: the median of the absolute error, (shipped - measured) / measured, over the matched entries with a finite error." ""
+    lappend lines "| corner | median absolute error % | entries |" "|---|---|---|"
+    foreach corner $names {
+        set shipped [dict get $values $corner shipped]
+        lappend lines "| $corner | [dict get $shipped median] | [dict get $shipped entries] |"
     }
     return "[join $lines \n]\n"
 }

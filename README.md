@@ -1,6 +1,6 @@
 # galeak
 
-galeak gives reference leakage data for the cells of sky130_fd_sc_hd, starting with the low-power (lpflow) cells. It simulates the supply current of every static input state with ngspice on the kit's own transistor netlists and device models, takes each pin's current as the sum of the device currents that cross a cut around the pin, and writes the results as Liberty `leakage_power` groups (`related_pg_pin`, `when`, `value`) with a `cell_leakage_power` per cell. It covers the 34 lpflow cells of the kit (`cells/lpflow.txt`) and, for comparison, the nine isolation cells of sky130_fd_sc_hdll (`cells/hdll.txt`), at tt_025C_1v80, ff_100C_1v95 and ss_n40C_1v44. The method is described in `doc/method.rst`, the findings and the comparison with the kit's shipped Liberty in `doc/findings.rst`.
+galeak gives reference leakage data for the cells of sky130_fd_sc_hd, starting with the low-power (lpflow) cells. It simulates the supply current of every static input state with ngspice on the kit's own transistor netlists and device models, takes each pin's current as the sum of the device currents that cross a cut around the pin, and writes the results as Liberty `leakage_power` groups (`related_pg_pin`, `when`, `value`) with a `cell_leakage_power` per cell. It covers the 34 lpflow cells of the kit (`cells/lpflow.txt`) at all 16 corners of the kit's hd Liberty and, for comparison, the nine isolation cells of sky130_fd_sc_hdll (`cells/hdll.txt`) at tt_025C_1v80, ff_100C_1v95 and ss_n40C_1v44. The method is described in `doc/method.rst`, the findings and the comparison with the kit's shipped Liberty in `doc/findings.rst`.
 
 ## Cells
 
@@ -11,7 +11,7 @@ galeak gives reference leakage data for the cells of sky130_fd_sc_hd, starting w
 | designed path | bleeder_1 | `SHORT` high joins VPWR to VGND by design; the state is written like any other, as the kit does, and the findings name it a designed path, not leakage |
 | no logic | decapkapwr_3, _4, _6, _8, _12 | left out of every library, see below |
 
-The five decaps have no input and one state. The device models carry no gate tunnelling and the decaps' junctions sit at zero bias, so every current of theirs lies under 1e-16 A, below what the solver resolves, and the job's resolution rule refuses the state whatever its currents sum to. The models give these cells no leakage path that galeak can resolve, while the kit ships a `cell_leakage_power` for each (3.24 pW at tt). lpflow_clkinvkapwr_16 is left out at ss_n40C_1v44 by the current-sum rule, its sources summing to more than 1 % of its largest current. Each cell left out stands in `signoff/pending` by name with its figures, and the written library of a corner requires such a row for every cell it leaves out.
+The five decaps have no input and one state. The device models carry no gate tunnelling and the decaps' junctions sit at zero bias, so every current of theirs lies under 1e-16 A, below what the solver resolves, and the job's resolution rule refuses the state whatever its currents sum to. The models give these cells no leakage path that galeak can resolve, while the kit ships a `cell_leakage_power` for each (3.24 pW at tt). The current-sum rule leaves out a large KAPWR or isolation cell at some cold corners, where its sources sum to more than 1 % of its largest current: lpflow_clkinvkapwr_16 at ss_n40C_1v44, and nine cells and corners among the other 13 corners, which `reports/corners.md` lists with their figures. Each cell left out stands in `signoff/pending` by name and corner with its figures, and the written library of a corner requires such a row for every cell it leaves out.
 
 The hdll cells are inputiso0n_1, inputiso0p_1, inputiso1n_1, inputiso1p_1 and isobufsrc_1, _2, _4, _8 and _16. sky130_fd_sc_hdll ships only a CDL netlist, which galeak converts into the netlist that ngspice runs, and gzip Liberty. Each hdll cell pairs with the hd lpflow cell of the same name, and `reports/hd_hdll.md` sets their leakage and areas side by side.
 
@@ -23,14 +23,14 @@ On a fresh machine, each of these two commands does all set-up first: `bin/setup
 
 | purpose | command |
 |---|---|
-| main job: the 34 lpflow cells and the nine hdll cells at the three corners, one library per kit and corner in `build/lib/CORNER/` | `bin/setup && make -j"$(nproc)"` |
+| main job: the 34 lpflow cells at the 16 corners and the nine hdll cells at the three corners, one library per kit and corner in `build/lib/CORNER/` | `bin/setup && make -j"$(nproc)"` |
 | tests: unit and simulation tests, Yosys and OpenSTA, then `signoff run` whole | `bin/setup && make -j"$(nproc)" test` |
 
-`make -j` runs the 129 jobs side by side, one ngspice process per cell and corner. `make FAMILY=hdll` takes every goal below to the hdll cells, whose reports go to `reports/hdll/CORNER/`, and `make pairing` writes the pairing report. `make CORNER=ss_n40C_1v44` narrows every goal to one corner of `corners/`, and `make CELLS=cells/first.txt` to the first six cells. A job that a measurement rule refuses writes its outcome and leaves the cell out of its corner's library. A job that fails otherwise leaves no library at its corner and leaves the other corners' libraries as they were. `make benchmark` prints the wall time and peak memory of each job.
+`make -j` runs the 571 jobs side by side, one ngspice process per cell and corner. `make FAMILY=hdll` takes every goal below to the hdll cells, whose reports go to `reports/hdll/CORNER/`, and `make pairing` writes the pairing report. `make CORNER=ss_n40C_1v44` narrows every goal to one corner of `corners/`, and `make CELLS=cells/first.txt` to the first six cells. A job that a measurement rule refuses writes its outcome and leaves the cell out of its corner's library. A job that fails otherwise leaves no library at its corner and leaves the other corners' libraries as they were. `make benchmark` prints the wall time and peak memory of each job.
 
 `make layout` extracts each lpflow cell from the kit's layout with magic into `build/layout/CELL/` and compares it with the kit's SPICE subcircuit with netgen (`reports/layout.md`). The junction view runs every state of each extraction at each corner with the job's own deck and rules and compares each entry with the written value (`reports/CORNER/junctions.md`). The written libraries stay built from the kit's SPICE netlists, whose junctions carry the model's default current, as the findings say. `make reports` makes both.
 
-`make replay` checks every `leakage_power` entry of each written library against ngspice runs of the replay's own deck, within 5 % or 1 pA times the pin's voltage and within 5 % or 1e-15 A times that voltage. Any miss fails it, and `make test` runs it. `make report` rebuilds the findings (worst and best states, stack-order savings), each state's leakage by mechanism (subthreshold, GIDL and GISL, junction, gate), the comparison with the kit's shipped Liberty, the replay and the comparison of OpenSTA's `report_power` with the state tables, and copies them to `reports/CORNER/`, with `reports/corners.md`, which sets the three corners side by side. `make peer` installs CharLib 1.0.0 from PyPI into `build/peer/` and runs it on the six cells of `cells/first.txt`. It takes minutes per cell and is not part of `make test`.
+`make replay` checks every `leakage_power` entry of each written library against ngspice runs of the replay's own deck, within 5 % or 1 pA times the pin's voltage and within 5 % or 1e-15 A times that voltage. Any miss fails it, and `make test` runs it. `make report` rebuilds the findings (worst and best states, stack-order savings), each state's leakage by mechanism (subthreshold, GIDL and GISL, junction, gate), the comparison with the kit's shipped Liberty, the replay and the comparison of OpenSTA's `report_power` with the state tables, and copies those of the first three corners to `reports/CORNER/`. At the other 13 corners the same reports are built under `build/reports/CORNER/` and not committed. `make corners` writes `reports/corners.md`, which sets the 16 corners side by side, and `make report` copies it too. `make peer` installs CharLib 1.0.0 from PyPI into `build/peer/` and runs it on the six cells of `cells/first.txt`. It takes minutes per cell and is not part of `make test`.
 
 The named peer, CharLib, is not served with leakage: its served release 1.0.0 has no leakage code, and with the served PySpice binding it stopped on each of the six cells before writing anything (`reports/tt_025C_1v80/peer.md`). The kit's shipped Liberty is therefore the only outside reference galeak compares with, and the leakage peer stays open in `signoff/pending`.
 
@@ -51,7 +51,7 @@ The named peer, CharLib, is not served with leakage: its served release 1.0.0 ha
 
 ## Sign-off
 
-`make test` ends with `signoff run signoff/galeak.toml` for the lpflow libraries and `signoff run signoff/galeak_hdll.toml` for the hdll libraries, each run whole. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which also lists every part of the specification not built yet. `make test` prints that list before the verdict.
+`make test` ends with three sign-off runs, each run whole: `signoff run signoff/galeak.toml` for the lpflow libraries at the first three corners, `signoff run signoff/galeak_corners.toml` for those at the other 13 corners, and `signoff run signoff/galeak_hdll.toml` for the hdll libraries. signoff applies a pending row only to the configuration whose name begins it, so a cell left out at one of the 13 corners stands under `galeak_corners:liberty:CELL/CORNER/present`, and the decaps have a row under each configuration. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which also lists every part of the specification not built yet. `make test` prints that list before the verdict.
 
 ## Layout
 
@@ -63,7 +63,7 @@ The named peer, CharLib, is not served with leakage: its served release 1.0.0 ha
 | `decks/` | the leakage deck and the replay deck templates |
 | `corners/`, `cells/` | a definition of each of the 16 corners of the kit's hd Liberty, each checked against the kit's header by every job, and the cell lists |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `samples/` | the written libraries of both kits at the three corners, compared with each fresh build |
-| `reports/` | the committed findings, mechanisms, shipped comparison, replay, consumer, junction and peer reports, per corner, the comparison of the corners, the layout comparison, the hdll reports under `reports/hdll/` and the hd and hdll pairing |
+| `samples/` | the written libraries of both kits at the first three corners, compared with each fresh build |
+| `reports/` | the committed findings, mechanisms, shipped comparison, replay, consumer, junction and peer reports, per corner at the first three corners, the comparison of the 16 corners, the layout comparison, the hdll reports under `reports/hdll/` and the hd and hdll pairing |
 | `tests/` | tcltest suites, `cases/` (inputs written here), `faults/` (planted faults) |
 | `doc/` | the reference manual |
