@@ -402,8 +402,9 @@ lpflow_clkinvkapwr_16 at ss_n40C_1v44 (-4.26e-15 A against 1.6e-13 A)
 and nine cells and corners among the other 13 corners, each at ``!A``,
 ``A`` or ``A&!SLEEP`` of a large KAPWR or isolation cell at -40 C, with
 sums of 0.89e-15 to 8.5e-15 A against largest currents of 8e-14 to
-3.22e-13 A. ``reports/corners.md`` lists each with its figures. A cell with no input has one
-state, whose ``when`` is empty and which messages call ``(no input)``.
+3.22e-13 A. ``reports/corners.md`` lists each with its figures. A cell
+with no input has one state, whose ``when`` is empty and which messages
+call ``(no input)``.
 
 Written library
 ---------------
@@ -694,8 +695,8 @@ Each pg pin's voltage in the kit Liberty's ``voltage_map`` must also equal
 the corner's VDD or 0 V. An unknown corner fails both ``galeak`` and ``make``
 before any job runs (``errors-1.2``, ``2.3`` and ``2.4``).
 
-The numerics tests run at each of the first three corners: tightening gmin, abstol, reltol or
-vntol tenfold (``simulation-2``), the fallback lines (``simulation-3``), the
+The numerics tests run at each of the first three corners: tightening
+gmin, abstol, reltol or vntol tenfold (``simulation-2``), the fallback lines (``simulation-3``), the
 models through ``.lib`` (``simulation-4``) and the latch's output levels
 (``simulation-5``). The flat deck of lpflow_clkinvkapwr_4
 (``simulation-1``), the flat decks of the two level shifters
