@@ -172,4 +172,8 @@ test findings-5.2 {a report with no entry written as 0 says so} -body {
     zero_report {}
 } -result {{No entry is written as 0.}}
 
+test findings-6.1 {names joined as in a sentence, for none, one, two and three names} -body {
+    list [galeak::findings series {}] [galeak::findings series {a}] [galeak::findings series {a b}] [galeak::findings series {a b c}]
+} -result {{} a {a and b} {a, b and c}}
+
 cleanupTests

@@ -1,5 +1,5 @@
 namespace eval ::galeak::findings {
-    namespace export prefix states extremes voltages refusals stack_order which_end report short_name kind designed kinds
+    namespace export prefix states extremes voltages refusals stack_order which_end report short_name kind designed kinds series
     namespace ensemble create
     # the kinds of the lpflow family, in the order of the report
     variable kinds {{isolation and kapwr logic} {level shifter} {designed path} {no logic}}
@@ -212,6 +212,12 @@ proc ::galeak::findings::refusals {description devices states} {
 }
 
 # a value in W as pW with four significant digits
+# names joined as in a sentence, "a, b and c"
+proc ::galeak::findings::series {names} {
+    if {[llength $names] < 2} { return [join $names] }
+    return "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
+}
+
 proc ::galeak::findings::Picowatts {value} {
     return [format %.4g [expr {$value * 1e12}]]
 }

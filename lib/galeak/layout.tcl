@@ -293,11 +293,6 @@ proc ::galeak::layout::Parse {cell json} {
 }
 
 # "A", "A and B", "A, B and C"
-proc ::galeak::layout::Join {words} {
-    if {[llength $words] < 2} { return [join $words] }
-    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
-}
-
 # One side of a group: the names of one circuit with their connections,
 # leaving out netgen's "(no matching ...)" fillers.
 proc ::galeak::layout::Side {role kind items} {
@@ -308,7 +303,7 @@ proc ::galeak::layout::Side {role kind items} {
     if {[llength $named] == 1} {
         return "$role $kind [lindex $named 0]"
     }
-    return "$role ${kind}s [Join $named]"
+    return "$role ${kind}s [::galeak::findings series $named]"
 }
 
 # a net with its fanout, such as "VGND (5 sky130_fd_pr__nfet_01v8 source/drain terminals)"
@@ -491,7 +486,7 @@ proc ::galeak::layout::report {rows command} {
     }
     set paragraph "Each cell's layout in the kit was extracted with magic and the kit's sky130A.magicrc into build/layout/CELL/, with junction areas and perimeters on every device. netgen lvs, with the kit's sky130A_setup.tcl, compared each extraction with the cell's subcircuit in the kit's SPICE netlist (kit SPICE), or with that subcircuit after galeak's repair (repaired). Devices are counted by galeak's reader, one per device line of each subcircuit, and nets as netgen counts them. Cells are named without the kit prefix `$prefix`."
     if {[llength $tallies]} {
-        append paragraph " [Join $tallies]."
+        append paragraph " [::galeak::findings series $tallies]."
     }
     lappend lines $paragraph ""
     lappend lines "| cell | reference | devices layout | devices reference | nets layout | nets reference | result | differences |"
