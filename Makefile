@@ -6,8 +6,11 @@ export PDK_ROOT ?= /opt/pdk
 BUILD ?= build
 
 # FAMILY picks the kit, its cells, its report folder and the name of its
-# sign-off configuration, whose pending rows list the cells left out
+# sign-off configuration, whose pending rows list the cells left out. The
+# gates family holds the kit's NAND and NOR gates in a library of its own,
+# whose name ends in galeak_gates, for the stacks report.
 FAMILY ?= hd
+SUFFIX ?= galeak
 ifeq ($(FAMILY),hdll)
 KIT ?= sky130_fd_sc_hdll
 CELLS ?= cells/hdll.txt
@@ -18,8 +21,14 @@ KIT ?= sky130_fd_sc_hd
 CELLS ?= cells/lpflow.txt
 REPORTS ?= reports
 SIGNOFF ?= galeak
+else ifeq ($(FAMILY),gates)
+KIT ?= sky130_fd_sc_hd
+CELLS ?= cells/gates.txt
+REPORTS ?= reports/gates
+SIGNOFF ?= galeak_gates
+SUFFIX := galeak_gates
 else
-$(error unknown FAMILY "$(FAMILY)" (hd or hdll))
+$(error unknown FAMILY "$(FAMILY)" (hd, hdll or gates))
 endif
 
 # The first three corners keep committed reports and are signed off by
@@ -45,7 +54,7 @@ CORNER ?= tt_025C_1v80
 cells := $(shell cat $(CELLS))
 corner_goals := lib jobs replay reports report unstressed
 
-.PHONY: all $(corner_goals) corners layout hdll pairing peer test benchmark clean
+.PHONY: all $(corner_goals) corners layout hdll gates stacks pairing peer test benchmark clean
 
 # The layout of each hd cell, extracted with magic into build/layout/CELL/
 # and compared with its netlist by netgen. The junction view of each
@@ -63,7 +72,7 @@ $(BUILD)/reports/layout.md: $(layout_outcomes) $(CELLS) signoff/pending $(layout
 layout: $(BUILD)/reports/layout.md
 endif
 
-all: lib hdll
+all: lib hdll gates
 
 ifeq ($(words $(CORNERS)),1)
 
@@ -83,10 +92,20 @@ endif
 
 galeak_sources := bin/galeak $(wildcard lib/galeak/*.tcl) decks/leakage.sp corners/$(CORNER).tcl cells/repairs.txt
 outcomes := $(addprefix $(BUILD)/$(CORNER)/,$(addsuffix /outcome.txt,$(cells)))
-library := $(BUILD)/lib/$(CORNER)/$(KIT)__$(CORNER)_galeak.lib
+library := $(BUILD)/lib/$(CORNER)/$(KIT)__$(CORNER)_$(SUFFIX).lib
 report_folder := $(BUILD)/$(REPORTS)/$(CORNER)
+# The gates keep the stacks report beside the hd reports of the corner,
+# and map a design of their own.
+ifeq ($(FAMILY),gates)
+reports := $(report_folder)/shipped.md $(report_folder)/replay.md $(report_folder)/consumers.md
+stacks_report := $(BUILD)/reports/$(CORNER)/stacks.md
+design := gates
+else
 reports := $(report_folder)/findings.md $(report_folder)/shipped.md $(report_folder)/replay.md \
 	$(report_folder)/mechanisms.md
+stacks_report :=
+design := isolation
+endif
 # the consumer design instantiates hd cells, and the junction view runs
 # the hd layouts
 ifeq ($(FAMILY),hd)
@@ -138,18 +157,27 @@ $(report_folder)/shipped.md: $(library) $(galeak_sources)
 $(report_folder)/replay.md: $(library) $(galeak_sources) decks/replay.sp
 	bin/galeak replay $(library) -kit $(KIT) -build $(BUILD) -output $@
 
-$(report_folder)/consumers.md: $(library) $(galeak_sources) tests/cases/isolation.v
-	bin/galeak consumers $(CORNER) -cells $(CELLS) -kit $(KIT) -build $(BUILD) -library $(library) -output $@
+$(report_folder)/consumers.md: $(library) $(galeak_sources) tests/cases/$(design).v
+	bin/galeak consumers $(CORNER) -cells $(CELLS) -kit $(KIT) -build $(BUILD) -library $(library) -output $@ \
+		-design $(design)
+
+# the stacks report reads the jobs of a library that passed its replay
+$(BUILD)/reports/$(CORNER)/stacks.md: $(report_folder)/replay.md $(galeak_sources)
+	bin/galeak stacks $(CORNER) -cells $(CELLS) -kit $(KIT) -build $(BUILD) -output $@
 
 replay: $(report_folder)/replay.md
 
-reports: $(reports)
+reports: $(reports) $(stacks_report)
 
 # renews the committed copies that signoff compares with the fresh ones
 ifneq ($(filter $(CORNER),$(first_corners)),)
-report: $(reports)
+report: $(reports) $(stacks_report)
 	mkdir -p $(REPORTS)/$(CORNER)
 	cp $(reports) $(REPORTS)/$(CORNER)/
+ifneq ($(stacks_report),)
+	mkdir -p reports/$(CORNER)
+	cp $(stacks_report) reports/$(CORNER)/
+endif
 else
 # the reports of the other 13 corners are built and not committed
 report: $(reports)
@@ -190,6 +218,14 @@ endif
 hdll:
 	+$(MAKE) --no-print-directory FAMILY=hdll lib
 
+# The NAND and NOR gates in a make of their own: their libraries, and
+# with stacks their replays, consumers runs and stacks reports
+gates:
+	+$(MAKE) --no-print-directory FAMILY=gates lib
+
+stacks:
+	+$(MAKE) --no-print-directory FAMILY=gates reports
+
 hdll_pairs := $(BUILD)/reports/hd_hdll.md
 
 $(hdll_pairs): lib hdll
@@ -203,7 +239,7 @@ pairing: $(hdll_pairs)
 peer:
 	bin/peer $(CORNER) cells/first.txt
 
-test: lib reports hdll pairing
+test: lib reports hdll pairing stacks
 	+$(MAKE) --no-print-directory FAMILY=hdll reports
 	tclsh tests/all.tcl
 	@echo "signoff/pending:"
@@ -211,6 +247,7 @@ test: lib reports hdll pairing
 	signoff run signoff/galeak.toml
 	signoff run signoff/galeak_corners.toml
 	signoff run signoff/galeak_hdll.toml
+	signoff run signoff/galeak_gates.toml
 
 benchmark:
 	tests/benchmark.sh $(CELLS) $(CORNERS)

@@ -432,9 +432,9 @@ path`` is set (``layout-1.3``).
 Review of the kit corners and stacks study plan
 -----------------------------------------------
 
-Findings 31, 32 and 34 concern the deck and the rules, and finding 33 the
-sign-off of the kit's other 13 corners. Finding 35 belongs to the stacks
-study, which stands in ``signoff/pending`` as ``plan:gates:stacks``.
+Findings 31, 32 and 34 concern the deck and the rules, finding 33 the
+sign-off of the kit's other 13 corners and finding 35 the library of the
+NAND and NOR gates.
 
 .. list-table::
    :header-rows: 1
@@ -511,3 +511,25 @@ study, which stands in ``signoff/pending`` as ``plan:gates:stacks``.
        of decapkapwr_8 at ff_100C_1v65 is refused with a largest current
        of 2.13e-31 A. ``writer-2.4`` and ``2.5`` hold the
        groups without ``when``, and ``replay_steps-4.1`` replays them.
+   * - 35
+     - medium
+     - The gates library was named like the lpflow library of the same
+       corner, and OpenSTA warns "library ... already exists" when it
+       reads both. The consumers design instantiates lpflow cells, which
+       the gates library lacks (Yosys exits 1). A plain-logic design maps
+       wrongly with no error, since ABC finds no inverter and writes
+       ``z = ~a`` as ``assign z = a``.
+     - ``galeak liberty`` names a library after its file, so the gates
+       library is ``sky130_fd_sc_hd__CORNER_galeak_gates``. The gates
+       library maps a design of its own, ``tests/cases/gates.v``, of 2-
+       to 4-input NAND and NOR functions. Every consumers run proves the
+       mapped netlist equal to its source with Yosys's ``equiv_make``,
+       ``equiv_simple`` and ``equiv_status -assert``, so a wrong mapping
+       fails.
+     - ``consumers-5.2`` proves the mapped gates design, ``consumers-5.3``
+       fails the proof of ``z = ~a`` mapped onto the gates library and
+       ``consumers-5.9`` stops the consumers run of that design at the
+       proof. The planted fault ``unproven_mapping`` drops the proof from
+       the run and ``consumers-5.9`` fails. ``signoff run
+       signoff/galeak_gates.toml`` in ``make test`` reads the three gates
+       libraries, whose OpenSTA check passes with no warning.

@@ -24,6 +24,8 @@ junctions.md   ``galeak junctions CORNER``  each entry on the kit's netlist
 layout.md      ``galeak layout``            each lpflow layout against the
                                             kit's netlist, in ``reports/``
                                             itself
+stacks.md      ``galeak stacks CORNER``     the source paper's three claims
+                                            on the NAND and NOR gates
 ============== ============================ ===================================
 
 Both commands take ``-cells``, ``-kit``, ``-build``, ``-library`` (the
@@ -307,6 +309,64 @@ written libraries stay built from the kit's SPICE netlists, which signoff
 simulates. 33 of the 34 lpflow layouts match the kit's SPICE, and the one
 that does not, lsbuf_lh_isowell_4, matches its repaired netlist
 (``reports/layout.md``).
+
+Stacks in NAND and NOR gates
+----------------------------
+
+``reports/CORNER/stacks.md`` tests three claims of the source paper on
+nand2_1 to nand4_1 and nor2_1 to nor4_1 (the method's Stacks in NAND and
+NOR gates section). The counts below are from the run of ``make stacks``
+that made the committed reports. Each cell gives how many comparisons
+were confirmed, contradicted and tied within the replay bound.
+
+============== ========= ============= =========== ==========
+corner         judged on input pattern stack depth position
+============== ========= ============= =========== ==========
+tt_025C_1v80   channel   6, 0, 0       6, 0, 2     6, 0, 0
+tt_025C_1v80   total     6, 0, 0       2, 0, 6     4, 2, 0
+ff_100C_1v95   channel   6, 0, 0       8, 0, 0     6, 0, 0
+ff_100C_1v95   total     6, 0, 0       8, 0, 0     6, 0, 0
+ss_n40C_1v44   channel   6, 0, 0       4, 0, 4     0, 0, 6
+ss_n40C_1v44   total     6, 0, 0       2, 2, 4     2, 3, 1
+============== ========= ============= =========== ==========
+
+At ff_100C_1v95 subthreshold current decides every comparison, and every
+claim holds on both quantities. With the whole stack off, nand2_1, nand3_1
+and nand4_1 leak 5.991, 3.004 and 2.011 pW, and with one device off
+nand4_1 leaks 75.15 pW when A, next to Y, is off and 55.98 pW when D, next
+to VGND, is off.
+
+Wherever the channel current through the stack lies above the bound's
+floor, it follows the paper at all three corners. At tt_025C_1v80 the
+whole-stack-off channel currents of the NOR gates, 1.038e-4 pA and less,
+lie under the floor and tie, and at ss_n40C_1v44 the channel currents of
+the states with one or more stack devices off lie under it or under the
+solver's resolution of 1e-16 A.
+
+The totals depart from the paper at the two colder corners, for two
+reasons that the paper's subthreshold analysis leaves out.
+
+- The kit's netlists give no junction area, so every reverse-biased
+  junction draws the model's default current (see Layout netlists). With
+  the whole stack off, the NAND totals at tt are 0.05869, 0.05586 and
+  0.05568 pW and tie, since the junctions at the output outweigh the stack
+  current of 7.348e-3 to 4.445e-4 pA. At ss they are 0.01447 pW at every
+  depth. With one device off, the internal nodes above an off device near
+  the rail sit close to VDD and their junctions draw the default current,
+  so the total of nand4_1 at tt rises from 0.2217 pW with A off to 0.2718
+  pW with D off while its channel current falls from 0.1131 to 0.08099 pA.
+  The position claim on the total is therefore contradicted for nand3_1 and
+  nand4_1 at tt and for all three NAND gates at ss, and at ss the mean of
+  the NOR gates rises with depth, from 0.06919 to 0.08088 pW.
+- GIDL of the PMOS whose drain sits at 0 V against the n-well decides the
+  input pattern at tt and ss and the NOR position claim on the total. At
+  tt nor2_1 leaks 2.725 pW with B, next to Y, high and 0.1715 pW with A
+  high, while the channel currents of the two states differ only by a
+  factor of 1.42.
+
+On the kit's netlists the paper's claims thus hold for the current that it
+models, and for the state's total only where subthreshold current
+dominates, which is the hot and fast corner.
 
 Peer
 ----

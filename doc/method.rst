@@ -590,6 +590,20 @@ branch current is 2.351 pA and the wrong sum -2.147 pA. In the ``!A`` states the
 whose terminal at 0 V is its netlist source, so its current is GISL,
 which the patch leaves alone.
 
+``signoff/galeak_gates.toml`` has three faults of its own, each run by a
+test file on the patched copy.
+
+==================== ============================================ ==================
+fault                patched step                                 test that fails
+==================== ============================================ ==================
+``named_order``      the stack is ordered by its inputs' names,   ``gates-1.3``
+                     not by the series chain
+``reversed_verdict`` a claim is confirmed where the value it      ``gates-2.1``
+                     expects to be larger is the smaller
+``unproven_mapping`` the consumers run maps its design and goes   ``consumers-5.9``
+                     on without the equivalence proof
+==================== ============================================ ==================
+
 OpenSTA and the state tables
 ----------------------------
 
@@ -814,6 +828,109 @@ from the two LEFs and the library that leaks less, and it gives per pair
 the choice for an always-on isolation cell at the cold corner (design
 review finding 21). States pair by the values they give their inputs, and
 a pair whose states or inputs differ fails.
+
+Stacks in NAND and NOR gates
+----------------------------
+
+The gates family tests the claims of "Leakage Power Analysis and
+Comparison of Deep Submicron Logic Gates" on six gates of the kit outside
+the lpflow family, nand2_1, nand3_1, nand4_1, nor2_1, nor3_1 and nor4_1
+(``cells/gates.txt``). ``make FAMILY=gates`` runs their jobs at the first
+three corners with the same deck, rules and writer as every other job,
+and writes ``build/lib/CORNER/sky130_fd_sc_hd__CORNER_galeak_gates.lib``.
+``galeak liberty`` names a library after its file, so this one is
+``sky130_fd_sc_hd__CORNER_galeak_gates`` and OpenSTA reads it beside the
+lpflow library of the same corner with no warning. ``make stacks``
+replays each gates library under both bounds, compares it with the kit's
+Liberty, runs its consumers design and writes ``galeak stacks``'s report.
+``make`` builds the libraries and ``make test`` the rest.
+
+========================= ===============================================
+file                      content
+========================= ===============================================
+``reports/CORNER/``       ``stacks.md``, the three claims
+``reports/gates/CORNER/`` ``replay.md``, ``shipped.md`` and
+                          ``consumers.md`` of the gates library
+``samples/``              each corner's gates library
+========================= ===============================================
+
+``signoff/galeak_gates.toml`` includes the locked
+``signoff/galeak_gates.limits.toml`` and names the three libraries, and
+these files are its rebuilt views.
+
+The consumers run of the gates library maps ``tests/cases/gates.v``,
+which holds a 2-, 3- and 4-input NAND and NOR function of the ports a, b,
+c and d, at the duties 0.6, 0.3, 0.8 and 0.45. A library without an
+inverter maps ``z = ~a`` to a plain wire and Yosys exits 0 (design review
+finding 35). Every consumers run therefore proves the mapped netlist equal
+to its source before OpenSTA reads it. Yosys reads the library without
+``-lib`` on both sides, so that each cell has its function, flattens both
+and runs ``equiv_make``, ``equiv_simple`` and ``equiv_status -assert``.
+The lpflow design goes through the same proof. A design that needs an
+inverter fails it (``consumers-5.3`` and ``5.9``), and so does the mapped
+lpflow netlist with the two inputs of an isolation buffer swapped
+(``consumers-5.4``).
+
+``galeak stacks CORNER`` reads each gate's stack from its netlist.
+Parallel fingers are merged as in the stack-order runs of the findings:
+devices of one model with the same gate and bulk between the same two
+nets. The stack is the one series chain that starts at a pg pin, passes
+only through nodes that are no port, drive no gate and join exactly two
+devices of one kind, ends at the output, and holds one device of each
+input. A gate with no such chain, or with two, fails with its name
+(``gates-1.4``, where a device gated by A lies across the middle device of
+nand3_1). The place of a device in the stack is its place along the
+chain, counted from the output to the rail, never its pin's name.
+nand3_1 gives A, B and C (``gates-1.1``), nor3_1 gives C, B and A
+(``gates-1.2``), and a nand3_1 netlist whose stack runs the other way
+gives C, B and A (``gates-1.3``).
+
+Each claim is judged on two quantities of a state.
+
+============== ============================================================
+quantity       definition
+============== ============================================================
+total          ``P_total`` of the job's state table, the value that the
+               library's VPWR group holds
+channel        BSIM4's channel current of the stack's device at the rail,
+               summed over its fingers, into VGND for a NAND and out of
+               VPWR for a NOR
+============== ============================================================
+
+The channel current is what the document models. It is checked against a
+deck written apart, ``tests/cases/nand2_1_stack_pair.sp``, which holds the
+two NMOS of nand2_1 and reads the current of a zero-volt source at VGND.
+For ``!A&B`` at ff_100C_1v95 the job's figure lies within 1 % of the
+deck's (``stacks_pair-1.1``), and the same deck with A on and B off lies
+outside (``stacks_pair-1.2``). The total is split by mechanism as the
+mechanisms report splits it. The channel current counts as subthreshold
+current in a state with a device of the stack off, and as an on path where
+the whole stack conducts and carries what the other network leaks.
+
+A claim expects one value to exceed another. It is confirmed where that
+value is larger by more than the replay bound, contradicted where the
+other is larger by more than the bound, and tied otherwise
+(``gates-2.1`` to ``2.3``). A channel current is compared as its power at
+VDD, and one under the solver's resolution of 1e-16 A is reported as such.
+Each verdict names the mechanism whose power differs most between the
+two sides in the direction of the verdict, or either way for a tie
+(``gates-3.1`` to ``3.4``).
+
+=================== ==================== ===========================================
+claim               document             states compared
+=================== ==================== ===========================================
+input pattern       section 2            each gate's largest state against its
+                                         smallest
+stack depth         section 4, Table 2   each gate against the next deeper gate of
+                                         its function, on the state with the whole
+                                         stack off and on the mean over all states
+position            section 5, Table 3   the states with exactly one device of the
+                                         stack off, from the output to the rail,
+                                         the first against the last
+=================== ==================== ===========================================
+
+A state that a claim needs and the job's table lacks fails the report
+(``gates-4.3``, ``4.5`` and ``5.1``).
 
 Layout netlists
 ---------------

@@ -293,4 +293,111 @@ test consumers-3.12 {the hand column of the all row is the sum of the instances'
     expr {[relative $sum $total] < 1e-3 ? "agree" : "all row $total W, by hand $sum W"}
 } -result agree
 
+
+set gates_library [file join $project_root build lib tt_025C_1v80 sky130_fd_sc_hd__tt_025C_1v80_galeak_gates.lib]
+
+proc require_gates_library {} {
+    if {![file readable $::gates_library]} {
+        error "no written gates library at $::gates_library; run make first"
+    }
+}
+
+# a case mapped onto a library into its own folder under the scratch folder
+proc mapped_case {name library} {
+    file mkdir [file join $::folder $name]
+    galeak::consumers map_design $library [file join $::cases_folder $name.v] $name [file join $::folder $name $name.v]
+}
+
+test consumers-5.1 {Yosys maps the gates design onto the six cells of the gates library} -body {
+    require_gates_library
+    set cells {}
+    foreach {- cell} [regexp -all -inline -line {^\s+(\S+) \S+ \($} [read_text [mapped_case gates $gates_library]]] {
+        dict incr cells $cell
+    }
+    lsort [dict keys $cells]
+} -result {sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__nand4_1 sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__nor3_1 sky130_fd_sc_hd__nor4_1}
+
+test consumers-5.2 {the mapped gates design is proved equal to its source, one $equiv cell for each output} -body {
+    require_gates_library
+    galeak::consumers prove $gates_library [file join $cases_folder gates.v] gates [mapped_case gates $gates_library]
+} -result 6
+
+test consumers-5.3 {a design that needs an inverter, which ABC maps onto the gates library as a wire, fails the proof} -body {
+    require_gates_library
+    set mapped [mapped_case inverter $gates_library]
+    set status [catch {galeak::consumers prove $gates_library [file join $cases_folder inverter.v] inverter $mapped} message options]
+    list $status [dict get $options -errorcode] [string match {design inverter: the mapped netlist is not proved equal to its source, Yosys found 1 unproven $equiv cells (log */inverter/equiv.log)} $message] \
+        [regexp -line {^\s*assign z = a;$} [read_text $mapped]]
+} -result {1 {GALEAK CONSUMERS EQUIVALENCE} 1 1}
+
+test consumers-5.4 {the isolation netlist with an isolation buffer's two inputs swapped fails the proof} -body {
+    require_library
+    set mapped [mapped_case isolation $library]
+    set text [read_text $mapped]
+    if {![regsub {(lpflow_isobufsrc_1 \S+ \(\s+\.A\()([^()]+)(\),\s+\.SLEEP\()([^()]+)\)} $text {\1\4\3\2)} text]} {
+        error "no isolation buffer with A before SLEEP in $mapped"
+    }
+    write_text $mapped $text
+    galeak::consumers prove $library [file join $cases_folder isolation.v] isolation $mapped
+} -returnCodes error -match glob -result {design isolation: the mapped netlist is not proved equal to its source, Yosys found 1 unproven $equiv cells (log */isolation/equiv.log)}
+
+test consumers-5.5 {a missing mapped netlist fails the proof} -body {
+    require_gates_library
+    galeak::consumers prove $gates_library [file join $cases_folder gates.v] gates [file join $folder absent gates.v]
+} -returnCodes error -match glob -result {design gates: */absent/gates.v is missing, so the mapping is not proved}
+
+test consumers-5.6 {a design whose file is missing fails} -setup {
+    set saved $galeak::consumers::designs
+    dict set galeak::consumers::designs absent {path tests/cases/absent.v top absent duties {a 0.6} kept {}}
+} -body {
+    require_gates_library
+    galeak::consumers measure $project_root tt_025C_1v80 [consumer_options design absent \
+        cells [file join $project_root cells gates.txt] library $gates_library folder [file join $folder absent_design]]
+} -cleanup {
+    set galeak::consumers::designs $saved
+} -returnCodes error -match glob -result {design absent: its file */tests/cases/absent.v is missing}
+
+test consumers-5.7 {an unknown design name fails with the known names} -body {
+    galeak::consumers measure $project_root tt_025C_1v80 [consumer_options design gate folder [file join $folder unknown]]
+} -returnCodes error -result {unknown design "gate"; the designs are gates, isolation}
+
+test consumers-5.8 {the gates design's report at tt gives every instance in agreement with OpenSTA} -body {
+    require_gates_library
+    set text [galeak::consumers run $project_root tt_025C_1v80 [consumer_options design gates \
+        cells [file join $project_root cells gates.txt] library $gates_library folder [file join $folder gates_report]]]
+    set rows [lsearch -all -inline -regexp [split $text \n] {^\| _[0-9]+_ \|}]
+    set cells [lsort [lmap row $rows {string trim [lindex [split $row |] 2]}]]
+    set remarks [lsort -unique [lmap row $rows {string trim [lindex [split $row |] 8]}]]
+    list $cells $remarks [string match {*`make FAMILY=gates report CORNER=tt_025C_1v80 (bin/galeak consumers tt_025C_1v80 -cells cells/gates.txt -design gates)`.*} $text] \
+        [string match {*Yosys proves the mapped netlist equal to the source with `equiv_make`, `equiv_simple` and `equiv_status -assert`*} $text]
+} -result {{nand2_1 nand3_1 nand4_1 nor2_1 nor3_1 nor4_1} agrees 1 1}
+
+test consumers-5.9 {the consumers run of a design that needs an inverter stops at the proof} -setup {
+    set saved $galeak::consumers::designs
+    dict set galeak::consumers::designs inverter {path tests/cases/inverter.v top inverter duties {a 0.6} kept {}}
+} -body {
+    require_gates_library
+    galeak::consumers measure $project_root tt_025C_1v80 [consumer_options design inverter \
+        cells [file join $project_root cells gates.txt] library $gates_library folder [file join $folder inverter_run]]
+} -cleanup {
+    set galeak::consumers::designs $saved
+} -returnCodes error -match glob -result {design inverter: the mapped netlist is not proved equal to its source, Yosys found 1 unproven $equiv cells (log *)}
+
+test consumers-5.10 {OpenSTA reads the gates library beside the lpflow library of the same corner with no warning} -body {
+    require_library
+    require_gates_library
+    set script [file join $folder both.tcl]
+    write_text $script "read_liberty $library\nread_liberty $gates_library\nputs \"libraries \[llength \[get_libs *\]\] cells \[llength \[get_lib_cells */*\]\]\"\n"
+    string trim [galeak::consumers quiet [exec sta -no_splash -exit $script 2>@1] $script]
+} -result {libraries 2 cells 35}
+
+test consumers-5.11 {two libraries of one name make OpenSTA warn, and the run fails on it} -body {
+    require_library
+    set copy [file join $folder same_name.lib]
+    write_text $copy [read_text $library]
+    set script [file join $folder same.tcl]
+    write_text $script "read_liberty $library\nread_liberty $copy\n"
+    galeak::consumers quiet [exec sta -no_splash -exit $script 2>@1] $script
+} -returnCodes error -match glob -result {OpenSTA printed 1 warning in *same.tcl, the first: Warning*}
+
 cleanupTests

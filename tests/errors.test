@@ -137,16 +137,33 @@ test errors-2.7 {make checks the rows of galeak at the first three corners and t
     }
 } -result {galeak galeak_corners}
 
-test errors-2.8 {make runs the hd family at 16 corners and the hdll family at the first three} -body {
-    lmap family {hd hdll} {
+test errors-2.8 {make runs the hd family at 16 corners and the hdll and gates families at the first three} -body {
+    lmap family {hd hdll gates} {
         set text [exec make -C $project_root --no-print-directory -n FAMILY=$family BUILD=[file join $folder dry] jobs]
         llength [regexp -all -inline -line {^make --no-print-directory CORNER=\S+ jobs$} $text]
     }
-} -result {16 3}
+} -result {16 3 3}
 
 test errors-2.9 {the hdll family at a corner other than the first three fails before any job} -body {
     run_make $project_root $env(PDK_ROOT) -n FAMILY=hdll CORNER=tt_100C_1v80 lib
 } -match glob -result {2 {Makefile:*: *** hdll is characterised at tt_025C_1v80 ff_100C_1v95 ss_n40C_1v44 only.  Stop.}}
+
+test errors-2.10 {the gates family at a corner other than the first three fails before any job} -body {
+    run_make $project_root $env(PDK_ROOT) -n FAMILY=gates CORNER=tt_100C_1v80 lib
+} -match glob -result {2 {Makefile:*: *** gates is characterised at tt_025C_1v80 ff_100C_1v95 ss_n40C_1v44 only.  Stop.}}
+
+test errors-2.11 {the gates library is named galeak_gates and checks the rows of galeak_gates, and its consumers map the gates design} -body {
+    set text [exec make -C $project_root --no-print-directory -n -B FAMILY=gates CORNER=tt_025C_1v80 \
+        BUILD=[file join $folder dry] lib reports]
+    regexp {bin/galeak liberty .* -output (\S+) -name (\S+)} $text - output name
+    regexp {bin/galeak consumers [^\n]*\n[^\n]*-design (\S+)} $text - design
+    regexp -line {^bin/galeak stacks .* -output (\S+)$} $text - stacks
+    list [file tail $output] $name $design [lrange [file split $stacks] end-2 end]
+} -result {sky130_fd_sc_hd__tt_025C_1v80_galeak_gates.lib galeak_gates gates {reports tt_025C_1v80 stacks.md}}
+
+test errors-2.12 {an unknown family fails and names the three} -body {
+    run_make $project_root $env(PDK_ROOT) -n FAMILY=nokit lib
+} -match glob -result {2 {Makefile:*: *** unknown FAMILY "nokit" (hd, hdll or gates).  Stop.}}
 
 test errors-3.1 {a wrong subcommand prints the usage} -body {
     run_galeak $env(PDK_ROOT) characterize tt_025C_1v80

@@ -1,10 +1,22 @@
 namespace eval ::galeak::consumers {
-    namespace export run measure map_design netlist drivers probabilities hand opensta_rule parse_power quiet report
+    namespace export run measure design map_design prove netlist drivers probabilities hand opensta_rule parse_power quiet report
     namespace ensemble create
-    variable design {path tests/cases/isolation.v top isolation}
     # No duty is 0.5, the duty OpenSTA gives an input without activity, so
     # a port whose activity OpenSTA did not take shows as a difference.
-    variable duties {data 0.6 sleep 0.2 sleep_b 0.7 clock 0.4}
+    # The gates design's duties differ from each other, so that a swap of
+    # two pins of a cell shows as well.
+    variable designs {
+        isolation {
+            path tests/cases/isolation.v top isolation
+            duties {data 0.6 sleep 0.2 sleep_b 0.7 clock 0.4}
+            kept {its level shifter and its kapwr clock buffer}
+        }
+        gates {
+            path tests/cases/gates.v top gates
+            duties {a 0.6 b 0.3 c 0.8 d 0.45}
+            kept {}
+        }
+    }
     variable period 10
     # The library holds the state tables to six significant digits, so
     # OpenSTA and the hand sum agree to about 1e-6 where its rule changes
@@ -79,6 +91,43 @@ proc ::galeak::consumers::map_design {library design top netlist} {
         throw {GALEAK CONSUMERS YOSYS} "yosys exited 0 but wrote no netlist $netlist"
     }
     return $netlist
+}
+
+# The proof that the mapped netlist equals its source, with Yosys's log
+# in the netlist's folder. ABC maps an inverter onto a library without one
+# as a plain wire and Yosys still exits 0, so only the proof catches it.
+# Each side reads the library without -lib, so that every cell has its
+# function, and is flattened, since the proof does not look into cells.
+# Returns the count of proven $equiv cells.
+proc ::galeak::consumers::prove {library source top netlist} {
+    set log [file join [file dirname $netlist] equiv.log]
+    foreach path [list $source $netlist] {
+        if {![file readable $path]} {
+            throw [list GALEAK CONSUMERS MISSING $path] "design $top: $path is missing, so the mapping is not proved"
+        }
+    }
+    set script [join [list \
+        "read_liberty $library" "read_verilog $source" "prep -top $top" flatten "rename $top gold" "design -stash gold" \
+        "read_liberty $library" "read_verilog $netlist" "prep -top $top" flatten "rename $top gate" "design -stash gate" \
+        "design -copy-from gold -as gold gold" "design -copy-from gate -as gate gate" \
+        "equiv_make gold gate equiv" "hierarchy -top equiv" equiv_simple "equiv_status -assert"] "; "]
+    if {[catch {Execute yosys $log [list -p $script]} output options]} {
+        set code [dict get $options -errorcode]
+        if {$code eq {GALEAK CONSUMERS YOSYS} && [file readable $log]} {
+            set channel [open $log r]
+            set text [read $channel]
+            close $channel
+            if {[regexp -line {^ERROR: Found ([0-9]+) unproven \$equiv cells} $text - count]} {
+                throw {GALEAK CONSUMERS EQUIVALENCE} "design $top: the mapped netlist is not proved equal to its source, Yosys found $count unproven \$equiv cells (log $log)"
+            }
+        }
+        return -options $options $output
+    }
+    if {![regexp -line {^\s*Of those cells ([0-9]+) are proven and 0 are unproven\.$} $output - proven]
+        || $proven == 0 || ![regexp -line {^\s*Equivalence successfully proven!$} $output]} {
+        throw {GALEAK CONSUMERS EQUIVALENCE} "design $top: equiv_status printed no proof over at least one \$equiv cell (log $log)"
+    }
+    return $proven
 }
 
 # The input ports and instances of a flat structural netlist as written by
@@ -373,16 +422,30 @@ proc ::galeak::consumers::Port {net} {
     return $port
 }
 
-# Maps the design, runs OpenSTA on it and works out the hand sum and
-# OpenSTA's rule for each instance. Options are those of run; folder, when
-# given, replaces build/consumers/CORNER.
+# the design of that name from the table of designs
+proc ::galeak::consumers::design {name} {
+    variable designs
+    if {![dict exists $designs $name]} {
+        throw [list GALEAK CONSUMERS DESIGN $name] "unknown design \"$name\"; the designs are [join [lsort [dict keys $designs]] {, }]"
+    }
+    return [dict get $designs $name]
+}
+
+# Maps the design, proves the mapping, runs OpenSTA on it and works out
+# the hand sum and OpenSTA's rule for each instance. Options are those of
+# run; design names the design, isolation when absent, and folder, when
+# given, replaces build/consumers/CORNER/DESIGN.
 proc ::galeak::consumers::measure {root cornerName options} {
-    variable design
-    variable duties
     variable period
+    set designName isolation
+    if {[dict exists $options design]} {
+        set designName [dict get $options design]
+    }
+    set design [design $designName]
+    set duties [dict get $design duties]
     foreach tool {yosys sta} { Require $tool }
     set build [dict get $options build]
-    set folder [file join $build consumers $cornerName]
+    set folder [file join $build consumers $cornerName $designName]
     if {[dict exists $options folder]} {
         set folder [dict get $options folder]
     }
@@ -392,9 +455,13 @@ proc ::galeak::consumers::measure {root cornerName options} {
     set listed [::galeak::kit cells [dict get $options cells]]
     set source [file join $root [dict get $design path]]
     set top [dict get $design top]
+    if {![file readable $source]} {
+        throw [list GALEAK CONSUMERS DESIGN $designName] "design $designName: its file $source is missing"
+    }
 
-    # map and read the netlist
+    # map, prove and read the netlist
     set mapped [map_design $library $source $top [file join $folder $top.v]]
+    prove $library $source $top $mapped
     set channel [open $mapped r]
     set structure [netlist [read $channel]]
     close $channel
@@ -445,7 +512,7 @@ proc ::galeak::consumers::measure {root cornerName options} {
             hand [hand [dict get $tables $cell] $pins $cell] \
             rule [opensta_rule $parsed $group $pins]]
     }
-    return [dict create library $library design $source top $top netlist $mapped folder $folder \
+    return [dict create name $designName library $library design $source top $top netlist $mapped proved 1 folder $folder \
         tables [file join $build $cornerName] \
         duties $duties period $period total [dict get $power total] instances $results \
         yosys [Version yosys -V {^Yosys \S+}] sta [Version sta -version {^\S+$}]]
@@ -513,10 +580,19 @@ proc ::galeak::consumers::report {root cornerName kit measured command} {
     variable agreement
     variable precision
     set prefix ${kit}__
+    set kept [dict get [design [expr {[dict exists $measured name] ? [dict get $measured name] : "isolation"}]] kept]
     set lines [list "# OpenSTA leakage at $cornerName" ""]
     lappend lines "Generated by galeak; do not edit. Remake with `$command`." ""
-    lappend lines "[dict get $measured yosys] maps `[Relative $root [dict get $measured design]]` (top `[dict get $measured top]`) onto galeak's library `[Relative $root [dict get $measured library]]` with ABC's classic mapper, into `[Relative $root [dict get $measured netlist]]`. ABC's mapper places no buffer, so the design instantiates its level shifter and its kapwr clock buffer as library cells, which Yosys reads from the same library as black boxes and keeps. OpenSTA [dict get $measured sta] reads the same library, with no warning, and the netlist, and reports the leakage of each instance at the input duties below, under a virtual clock of period [dict get $measured period] ns and with no toggling. Cells are named without the kit prefix `$prefix`." ""
-    lappend lines "The hand value of an instance is the sum over the states of its cell's table `[Relative $root [dict get $measured tables]]/CELL/states.csv` of the state's probability times its P_total. P_total holds the power of every supply, so a level shifter's LOWLVPWR or VPWRIN and a kapwr cell's KAPWR are in the hand value. Every cell input in the netlist is driven by an input port bit, so the probability of a state is the product over the cell's inputs of the port's duty where the input is 1 and of one less the duty where it is 0. The difference is OpenSTA less the hand value, relative to the hand value. An instance agrees when the two lie within a relative $agreement of each other, since the library holds the tables to six significant digits. This report gates nothing." ""
+    set mapping "[dict get $measured yosys] maps `[Relative $root [dict get $measured design]]` (top `[dict get $measured top]`) onto galeak's library `[Relative $root [dict get $measured library]]` with ABC's classic mapper, into `[Relative $root [dict get $measured netlist]]`."
+    if {$kept ne ""} {
+        append mapping " ABC's mapper places no buffer, so the design instantiates $kept as library cells, which Yosys reads from the same library as black boxes and keeps."
+    }
+    if {[dict exists $measured proved] && [dict get $measured proved]} {
+        append mapping " Yosys proves the mapped netlist equal to the source with `equiv_make`, `equiv_simple` and `equiv_status -assert`, each side flattened over the functions of the library's cells."
+    }
+    lappend lines "$mapping OpenSTA [dict get $measured sta] reads the same library, with no warning, and the netlist, and reports the leakage of each instance at the input duties below, under a virtual clock of period [dict get $measured period] ns and with no toggling. Cells are named without the kit prefix `$prefix`." ""
+    set supplies [expr {$kept ne "" ? "P_total holds the power of every supply, so a level shifter's LOWLVPWR or VPWRIN and a kapwr cell's KAPWR are in the hand value. " : ""}]
+    lappend lines "The hand value of an instance is the sum over the states of its cell's table `[Relative $root [dict get $measured tables]]/CELL/states.csv` of the state's probability times its P_total. ${supplies}Every cell input in the netlist is driven by an input port bit, so the probability of a state is the product over the cell's inputs of the port's duty where the input is 1 and of one less the duty where it is 0. The difference is OpenSTA less the hand value, relative to the hand value. An instance agrees when the two lie within a relative $agreement of each other, since the library holds the tables to six significant digits. This report gates nothing." ""
     lappend lines "## Input duties" "" "| port | duty |" "|---|---|"
     dict for {port duty} [dict get $measured duties] {
         lappend lines "| $port | $duty |"
@@ -588,11 +664,14 @@ proc ::galeak::consumers::report {root cornerName kit measured command} {
 }
 
 # The consumers report for one corner. Options are the dict of cells, kit,
-# build, library and output from bin/galeak.
+# build, library, output and design from bin/galeak.
 proc ::galeak::consumers::run {root cornerName options} {
     set measured [measure $root $cornerName $options]
-    return [report $root $cornerName [dict get $options kit] $measured \
-        "make report CORNER=$cornerName (bin/galeak consumers $cornerName)"]
+    set command "make report CORNER=$cornerName (bin/galeak consumers $cornerName)"
+    if {[dict get $measured name] eq "gates"} {
+        set command "make FAMILY=gates report CORNER=$cornerName (bin/galeak consumers $cornerName -cells cells/gates.txt -design gates)"
+    }
+    return [report $root $cornerName [dict get $options kit] $measured $command]
 }
 
 package provide galeak::consumers 0.1

@@ -1265,7 +1265,9 @@ proc ::galeak::replay::run {root path options} {
     set relative [string map [list "[file normalize $root]/" ""] $path]
     set kit [dict get $options kit]
     set command "make replay CORNER=$corner (bin/galeak replay $relative)"
-    if {$kit ne "sky130_fd_sc_hd"} {
+    if {[string match *_galeak_gates.lib $relative]} {
+        set command "make FAMILY=gates replay CORNER=$corner (bin/galeak replay $relative)"
+    } elseif {$kit ne "sky130_fd_sc_hd"} {
         set command "make FAMILY=[string map {sky130_fd_sc_ {}} $kit] replay CORNER=$corner (bin/galeak replay $relative -kit $kit)"
     }
     set text [Report $corner $relative $rows $failures $repaired $command \

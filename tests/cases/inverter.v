@@ -1,0 +1,5 @@
+module inverter (a, z);
+  input a;
+  output z;
+  assign z = ~a;
+endmodule

@@ -1,6 +1,6 @@
 # galeak
 
-galeak gives reference leakage data for the cells of sky130_fd_sc_hd, starting with the low-power (lpflow) cells. It simulates the supply current of every static input state with ngspice on the kit's own transistor netlists and device models, takes each pin's current as the sum of the device currents that cross a cut around the pin, and writes the results as Liberty `leakage_power` groups (`related_pg_pin`, `when`, `value`) with a `cell_leakage_power` per cell. It covers the 34 lpflow cells of the kit (`cells/lpflow.txt`) at all 16 corners of the kit's hd Liberty and, for comparison, the nine isolation cells of sky130_fd_sc_hdll (`cells/hdll.txt`) at tt_025C_1v80, ff_100C_1v95 and ss_n40C_1v44. The method is described in `doc/method.rst`, the findings and the comparison with the kit's shipped Liberty in `doc/findings.rst`.
+galeak gives reference leakage data for the cells of sky130_fd_sc_hd, starting with the low-power (lpflow) cells. It simulates the supply current of every static input state with ngspice on the kit's own transistor netlists and device models, takes each pin's current as the sum of the device currents that cross a cut around the pin, and writes the results as Liberty `leakage_power` groups (`related_pg_pin`, `when`, `value`) with a `cell_leakage_power` per cell. It covers the 34 lpflow cells of the kit (`cells/lpflow.txt`) at all 16 corners of the kit's hd Liberty and, for comparison, the nine isolation cells of sky130_fd_sc_hdll (`cells/hdll.txt`) at tt_025C_1v80, ff_100C_1v95 and ss_n40C_1v44. At those three corners it also writes a library of the kit's nand2_1 to nand4_1 and nor2_1 to nor4_1 (`cells/gates.txt`) and tests on them the claims of "Leakage Power Analysis and Comparison of Deep Submicron Logic Gates" about stacks. The method is described in `doc/method.rst`, the findings and the comparison with the kit's shipped Liberty in `doc/findings.rst`.
 
 ## Cells
 
@@ -23,10 +23,10 @@ On a fresh machine, each of these two commands does all set-up first: `bin/setup
 
 | purpose | command |
 |---|---|
-| main job: the 34 lpflow cells at the 16 corners and the nine hdll cells at the three corners, one library per kit and corner in `build/lib/CORNER/` | `bin/setup && make -j"$(nproc)"` |
+| main job: the 34 lpflow cells at the 16 corners, and the nine hdll cells and the six gates at the three corners, one library per family and corner in `build/lib/CORNER/` | `bin/setup && make -j"$(nproc)"` |
 | tests: unit and simulation tests, Yosys and OpenSTA, then `signoff run` whole | `bin/setup && make -j"$(nproc)" test` |
 
-`make -j` runs the 571 jobs side by side, one ngspice process per cell and corner. `make FAMILY=hdll` takes every goal below to the hdll cells, whose reports go to `reports/hdll/CORNER/`, and `make pairing` writes the pairing report. `make CORNER=ss_n40C_1v44` narrows every goal to one corner of `corners/`, and `make CELLS=cells/first.txt` to the first six cells. A job that a measurement rule refuses writes its outcome and leaves the cell out of its corner's library. A job that fails otherwise leaves no library at its corner and leaves the other corners' libraries as they were. `make benchmark` prints the wall time and peak memory of each job.
+`make -j` runs the 589 jobs side by side, one ngspice process per cell and corner. `make FAMILY=hdll` takes every goal below to the hdll cells, whose reports go to `reports/hdll/CORNER/`, and `make pairing` writes the pairing report. `make FAMILY=gates` does the same for the six gates, whose library is named `sky130_fd_sc_hd__CORNER_galeak_gates` so that OpenSTA reads it beside the lpflow library, and `make stacks` replays it, compares it with the kit's Liberty, maps its own design of NAND and NOR functions and writes the stacks report, which `make FAMILY=gates report` copies to `reports/CORNER/stacks.md`. `make CORNER=ss_n40C_1v44` narrows every goal to one corner of `corners/`, and `make CELLS=cells/first.txt` to the first six cells. A job that a measurement rule refuses writes its outcome and leaves the cell out of its corner's library. A job that fails otherwise leaves no library at its corner and leaves the other corners' libraries as they were. `make benchmark` prints the wall time and peak memory of each job.
 
 `make layout` extracts each lpflow cell from the kit's layout with magic into `build/layout/CELL/` and compares it with the kit's SPICE subcircuit with netgen (`reports/layout.md`). The junction view runs every state of each extraction at each corner with the job's own deck and rules and compares each entry with the written value (`reports/CORNER/junctions.md`). The written libraries stay built from the kit's SPICE netlists, whose junctions carry the model's default current, as the findings say. `make reports` makes both.
 
@@ -42,7 +42,7 @@ The named peer, CharLib, is not served with leakage: its served release 1.0.0 ha
 | magic | extracts each lpflow cell from the kit's layout, with junction areas and perimeters |
 | netgen | compares each layout extraction with the kit's SPICE subcircuit |
 | tclsh 8.6 with tcllib (tcltest, csv, json) | galeak itself and its tests, with json for netgen's comparison |
-| Yosys | maps a small design with the written library |
+| Yosys | maps a small design with the written library and proves the mapping equal to the design |
 | OpenSTA (`sta`) | reads the written library and reports its leakage |
 | gnuplot (Debian's gnuplot-nox) | draws the histogram of the shipped comparison under `build/reports/` |
 | python3 with venv | `make peer` only, for CharLib and PySpice from PyPI |
@@ -51,19 +51,19 @@ The named peer, CharLib, is not served with leakage: its served release 1.0.0 ha
 
 ## Sign-off
 
-`make test` ends with three sign-off runs, each run whole: `signoff run signoff/galeak.toml` for the lpflow libraries at the first three corners, `signoff run signoff/galeak_corners.toml` for those at the other 13 corners, and `signoff run signoff/galeak_hdll.toml` for the hdll libraries. signoff applies a pending row only to the configuration whose name begins it, so a cell left out at one of the 13 corners stands under `galeak_corners:liberty:CELL/CORNER/present`, and the decaps have a row under each configuration. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which also lists every part of the specification not built yet. `make test` prints that list before the verdict.
+`make test` ends with four sign-off runs, each run whole: `signoff run signoff/galeak.toml` for the lpflow libraries at the first three corners, `signoff run signoff/galeak_corners.toml` for those at the other 13 corners, `signoff run signoff/galeak_hdll.toml` for the hdll libraries and `signoff run signoff/galeak_gates.toml` for the gates libraries. signoff applies a pending row only to the configuration whose name begins it, so a cell left out at one of the 13 corners stands under `galeak_corners:liberty:CELL/CORNER/present`, and the decaps have a row under each configuration. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which also lists every part of the specification not built yet. `make test` prints that list before the verdict.
 
 ## Layout
 
 | path | holds |
 |---|---|
-| `bin/galeak` | the command: `describe`, `characterise`, `liberty`, `findings`, `mechanisms`, `compare`, `replay`, `consumers`, `corners`, `pairing`, `extract`, `layout`, `junction`, `junctions` |
+| `bin/galeak` | the command: `describe`, `characterise`, `liberty`, `findings`, `mechanisms`, `compare`, `replay`, `consumers`, `corners`, `stacks`, `pairing`, `extract`, `layout`, `junction`, `junctions` |
 | `bin/peer` | the CharLib peer run behind `make peer` |
 | `lib/galeak/` | the Tcl package, one file per step |
 | `decks/` | the leakage deck and the replay deck templates |
 | `corners/`, `cells/` | a definition of each of the 16 corners of the kit's hd Liberty, each checked against the kit's header by every job, and the cell lists |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `samples/` | the written libraries of both kits at the first three corners, compared with each fresh build |
-| `reports/` | the committed findings, mechanisms, shipped comparison, replay, consumer, junction and peer reports, per corner at the first three corners, the comparison of the 16 corners, the layout comparison, the hdll reports under `reports/hdll/` and the hd and hdll pairing |
+| `samples/` | the written lpflow, hdll and gates libraries at the first three corners, compared with each fresh build |
+| `reports/` | the committed findings, mechanisms, shipped comparison, replay, consumer, junction and peer reports, per corner at the first three corners, the comparison of the 16 corners, the layout comparison, the stacks report per corner, the hdll reports under `reports/hdll/`, the gates library's replay, shipped comparison and consumers under `reports/gates/`, and the hd and hdll pairing |
 | `tests/` | tcltest suites, `cases/` (inputs written here), `faults/` (planted faults) |
 | `doc/` | the reference manual |
