@@ -879,7 +879,8 @@ only through nodes that are no port, drive no gate and join exactly two
 devices of one kind, ends at the output, and holds one device of each
 input. A gate with no such chain, or with two, fails with its name
 (``gates-1.4``, where a device gated by A lies across the middle device of
-nand3_1). The place of a device in the stack is its place along the
+nand3_1, and ``gates-1.6``, where nand2_1 has a second stack beside its
+own). The place of a device in the stack is its place along the
 chain, counted from the output to the rail, never its pin's name.
 nand3_1 gives A, B and C (``gates-1.1``), nor3_1 gives C, B and A
 (``gates-1.2``), and a nand3_1 netlist whose stack runs the other way

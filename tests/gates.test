@@ -51,6 +51,10 @@ test gates-1.5 {the two-input gates: nand2_1 A next to Y, nor2_1 B next to Y} -b
     list [order [described nand2_1]] [order [described nor2_1]]
 } -result {{VGND Y {A B}} {VPWR Y {B A}}}
 
+test gates-1.6 {a gate with two series chains through every input fails with the gate named} -body {
+    order [described nand2_1 nand2_1_two_stacks.sp]
+} -returnCodes error -result {sky130_fd_sc_hd__nand2_1: 2 series chains from a rail to Y through a device of each input A, B, where the stack analysis needs exactly one}
+
 test gates-2.1 {unequal values in both orders} -body {
     list [galeak::gates verdict 3e-12 1e-12 1.8] [galeak::gates verdict 1e-12 3e-12 1.8]
 } -result {confirmed contradicted}
@@ -140,6 +144,15 @@ test gates-4.6 {two gates of one function and depth fail} -body {
     set other [gate nand2_2 NAND 2 {{!A&!B 4e-13 4e-13 {0 1}}}]
     galeak::gates depth [list $one $other] 1.0
 } -returnCodes error -result {nand2 and nand2_2 both have a stack of 2}
+
+test gates-4.7 {the mean over states weights each state alike: (1 + 2 + 3 + 6) / 4 = 3 against (2 + 4) / 2 = 3 on the total} -body {
+    set two [gate nand2 NAND 2 {{!A&!B 1e-13 1e-14 {0 1}} {!A&B 2e-13 4e-14 0} {A&!B 3e-13 3e-14 1} {A&B 6e-13 5e-14 {}}}]
+    set three [gate nand3 NAND 3 {{!A&!B&!C 2e-13 1e-14 {0 1 2}} {A&B&C 4e-13 1e-14 {}}}]
+    lmap row [galeak::gates depth [list $two $three] 1.0] {
+        if {[dict get $row compared] ne "mean"} { continue }
+        list [dict get $row quantity] [format %.4g [dict get $row high]] [format %.4g [dict get $row low]] [dict get $row verdict]
+    }
+} -result {{total 3e-13 3e-13 tied} {channel 3.25e-14 1e-14 confirmed}}
 
 test gates-5.1 {a job whose state table lacks a state fails with the state named} -body {
     set source [file join $build tt_025C_1v80 ${kit}__nand2_1]
