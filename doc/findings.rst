@@ -368,6 +368,11 @@ On the kit's netlists the paper's claims thus hold for the current that it
 models, and for the state's total only where subthreshold current
 dominates, which is the hot and fast corner.
 
+Every entry of the three gates libraries passes the replay, 56 at each
+corner. The kit's shipped entries of the six gates differ from galeak's by
+a median absolute error of 58.1 % at tt_025C_1v80, 1152.1 % at
+ff_100C_1v95 and 68.1 % at ss_n40C_1v44 (``reports/gates/CORNER/``).
+
 Peer
 ----
 
