@@ -95,3 +95,39 @@ proc run_with_kit {pdk args} {
 proc run_galeak {pdk args} {
     run_with_kit $pdk [info nameofexecutable] [file join $::project_root bin galeak] {*}$args
 }
+
+# a finite double, as a hand deck prints it
+proc finite {value} {
+    expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}
+}
+
+# the .param and .include lines of one section of the combined model
+# file, each include with its absolute path
+proc section {path name} {
+    set folder [file dirname $path]
+    set inside 0
+    set lines {}
+    foreach line [split [read_text $path] "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq ".lib" && [lindex $words 1] eq $name && [llength $words] == 2} {
+            set inside 1
+            continue
+        }
+        if {!$inside} { continue }
+        switch -- [lindex $words 0] {
+            .endl { return $lines }
+            .param { lappend lines $line }
+            .include { lappend lines ".include [file join $folder [string trim [lindex $words 1] {"'}]]" }
+        }
+    }
+    error "$path has no whole section $name"
+}
+
+# a deck template with every @name@ filled in
+proc fill {text values} {
+    set text [string map $values $text]
+    if {[regexp {@\w+@} $text placeholder]} {
+        error "placeholder $placeholder has no value"
+    }
+    return $text
+}

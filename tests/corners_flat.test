@@ -13,46 +13,12 @@ set tap_1 ${kit}__lpflow_lsbuf_lh_isowell_tap_1
 # close to this limit.
 set limit 1e-3
 
-proc finite {value} {
-    expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}
-}
-
 proc kit_liberty {corner} {
     file join $::env(PDK_ROOT) sky130A libs.ref $::kit lib ${::kit}__$corner.lib
 }
 
 proc written_library {corner} {
     file join $::build lib $corner ${::kit}__${corner}_galeak.lib
-}
-
-# the .param and .include lines of one section of the combined model
-# file, each include with its absolute path
-proc section {path name} {
-    set folder [file dirname $path]
-    set inside 0
-    set lines {}
-    foreach line [split [read_text $path] "\n"] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] eq ".lib" && [lindex $words 1] eq $name && [llength $words] == 2} {
-            set inside 1
-            continue
-        }
-        if {!$inside} { continue }
-        switch -- [lindex $words 0] {
-            .endl { return $lines }
-            .param { lappend lines $line }
-            .include { lappend lines ".include [file join $folder [string trim [lindex $words 1] {"'}]]" }
-        }
-    }
-    error "$path has no whole section $name"
-}
-
-proc fill {text values} {
-    set text [string map $values $text]
-    if {[regexp {@\w+@} $text placeholder]} {
-        error "placeholder $placeholder has no value"
-    }
-    return $text
 }
 
 # every voltage_map entry of a Liberty text and its nom_temperature, read

@@ -19,10 +19,6 @@ set low_side {
 # state lies about 40 times away.
 set limit 0.01
 
-proc finite {value} {
-    expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}
-}
-
 # every voltage_map entry of a Liberty text, read with this file's own code
 proc voltage_map {text source} {
     set result {}
@@ -36,36 +32,6 @@ proc voltage_map {text source} {
         error "$source has no voltage_map"
     }
     return $result
-}
-
-# the .param and .include lines of one section of the combined model
-# file, each include with its absolute path
-proc section {path name} {
-    set folder [file dirname $path]
-    set inside 0
-    set lines {}
-    foreach line [split [read_text $path] "\n"] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] eq ".lib" && [lindex $words 1] eq $name && [llength $words] == 2} {
-            set inside 1
-            continue
-        }
-        if {!$inside} { continue }
-        switch -- [lindex $words 0] {
-            .endl { return $lines }
-            .param { lappend lines $line }
-            .include { lappend lines ".include [file join $folder [string trim [lindex $words 1] {"'}]]" }
-        }
-    }
-    error "$path has no whole section $name"
-}
-
-proc fill {text values} {
-    set text [string map $values $text]
-    if {[regexp {@\w+@} $text placeholder]} {
-        error "placeholder $placeholder has no value"
-    }
-    return $text
 }
 
 # A flat deck of tests/cases filled with the tt section's lines and each

@@ -106,11 +106,7 @@ proc ::galeak::gates::gate {folder cell vdd} {
     }
     set split {}
     foreach state [::galeak::mechanisms cell $job $vdd] {
-        set parts {}
-        dict for {key value} [dict get $state power] {
-            dict set parts [lindex $key 0] [expr {[Part $parts [lindex $key 0]] + $value}]
-        }
-        dict set split [dict get $state when] $parts
+        dict set split [dict get $state when] [::galeak::mechanisms::ByMechanism [dict get $state power]]
     }
     set states {}
     foreach line $switched {
