@@ -188,26 +188,33 @@ else
 # Each corner goal runs once per corner in a make of its own. Under -j they
 # share the job slots, so the jobs of all corners run side by side.
 # Every goal of a corner waits for that corner's library, so that no two
-# makes build the same job at once.
+# makes build the same job at once. The corners report needs each
+# corner's reports, so report waits for them too and then only copies.
 # The extractions are shared by the corners, so they are made first.
 define each_corner
 $(1): $(addprefix $(1)@,$(CORNERS))
-$(1)@%: $(if $(filter-out lib jobs unstressed,$(1)),lib@%) $(if $(filter reports report,$(1)),$(if $(filter hd,$(FAMILY)),layout))
+$(1)@%: $(if $(filter report,$(1)),reports@%,$(if $(filter-out lib jobs unstressed,$(1)),lib@%)) $(if $(filter reports report,$(1)),$(if $(filter hd,$(FAMILY)),layout))
 	+$$(MAKE) --no-print-directory CORNER=$$* $(1)
 endef
 $(foreach goal,$(corner_goals),$(eval $(call each_corner,$(goal))))
 
 # the replay and the shipped comparison of every corner are read too
-$(BUILD)/reports/corners.md: $(addprefix reports@,$(CORNERS))
-	bin/galeak corners $(CORNERS) -cells $(CELLS) -kit $(KIT) -build $(BUILD) -output $@
+$(BUILD)/$(REPORTS)/corners.md: $(addprefix reports@,$(CORNERS))
+	bin/galeak corners $(CORNERS) -cells $(CELLS) -kit $(KIT) -build $(BUILD) -reports $(BUILD)/$(REPORTS) \
+		-suffix $(SUFFIX) -output $@
 
-corners: $(BUILD)/reports/corners.md
+corners: $(BUILD)/$(REPORTS)/corners.md
 
 ifeq ($(FAMILY),hd)
 reports: corners layout
 
-report: corners layout
-	cp $(BUILD)/reports/corners.md $(BUILD)/reports/layout.md reports/
+report: corners layout pairing
+	cp $(BUILD)/reports/corners.md $(BUILD)/reports/layout.md $(BUILD)/reports/hd_hdll.md reports/
+else ifeq ($(FAMILY),hdll)
+reports: corners
+
+report: corners
+	cp $(BUILD)/$(REPORTS)/corners.md $(REPORTS)/
 endif
 
 endif
@@ -226,13 +233,18 @@ gates:
 stacks:
 	+$(MAKE) --no-print-directory FAMILY=gates reports
 
-hdll_pairs := $(BUILD)/reports/hd_hdll.md
-
-$(hdll_pairs): lib hdll
+# Only the hd family's lib goal builds the hd libraries that the pairing
+# reads, so another family hands the pairing to it.
+ifeq ($(FAMILY),hd)
+$(BUILD)/reports/hd_hdll.md: lib hdll
 	+$(MAKE) --no-print-directory FAMILY=hdll unstressed
 	bin/galeak pairing -cells cells/hdll.txt -build $(BUILD) -unstressed $(BUILD)/unstressed -output $@
 
-pairing: $(hdll_pairs)
+pairing: $(BUILD)/reports/hd_hdll.md
+else
+pairing:
+	+$(MAKE) --no-print-directory FAMILY=hd pairing
+endif
 
 # CharLib, the peer, takes minutes per cell and is not part of test. It
 # runs on the first six cells, whose report is committed.

@@ -277,11 +277,15 @@ leakage" with its 0.0 against galeak's ``cell_leakage_power`` and counts
 it as a disagreement. It gives no median and draws no histogram, and says
 so. Where some cells ship entries and others do not, the median and the
 histogram cover the shipped entries alone. A kit cell with neither a
-``cell_leakage_power`` nor a group fails the comparison.
+``cell_leakage_power`` nor a group fails the comparison. The corners
+report of the hdll cells, ``reports/hdll/corners.md``, gives that corner's
+median as ``none`` with this reason and the other two corners' medians as
+in the table above.
 
-The pairing report ``reports/hd_hdll.md`` (``make pairing``) finds that
-hdll leaks less than hd in every state of every pair at tt_025C_1v80 and
-ff_100C_1v95, and at ss_n40C_1v44 in all states but three ties. The
+The pairing report ``reports/hd_hdll.md`` (``make pairing``, copied by
+``make report``) finds that hdll leaks less than hd in every state of
+every pair at tt_025C_1v80 and ff_100C_1v95, and at ss_n40C_1v44 in all
+states but three ties. The
 column without ``sa``, ``sb`` and ``sd`` makes the same choice in every
 state, though it moves the ratios at ff: isobufsrc_16 ``A&SLEEP`` is 0.128
 of hd with them and 0.0248 without. For an always-on isolation cell at

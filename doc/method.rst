@@ -749,13 +749,23 @@ and best states by ``P_total`` at tt_025C_1v80, and at another corner only
 where no state is among the tied extremes at both. It lists each cell
 left out at a corner with the first line of its job's refusal, and per
 corner the replay's count of passed entries, its largest spread and the
-median error of the shipped comparison. A missing or garbled state table,
-replay report or shipped report fails the command. Test ``corners-1.1``
+median error of the shipped comparison. A corner whose shipped comparison
+has no median, as the hdll kit's ss_n40C_1v44 where the kit ships no
+``leakage_power`` group, stands in that table as ``none`` and is named
+with the comparison's reason. A missing or garbled state table, replay
+report or shipped report fails the command, and so does a library that
+leaves out a cell whose job says measured. Test ``corners-1.1``
 recomputes the printed ``cell_leakage_power`` of lpflow_isobufsrc_1 at
 ff_n40C_1v56 by hand from its state table. ``corners-2`` holds the worst
 and best states to unequal totals given in both orders, to ties within
 the replay bound and just outside it, and fails a missing or garbled
 state table.
+
+``make FAMILY=hdll corners`` writes the same report of the hdll cells at
+the first three corners to ``reports/hdll/corners.md``, and ``make
+FAMILY=gates corners`` that of the gates to ``build/reports/gates/``, with
+``-reports`` naming the family's report folder and ``-suffix`` the end of
+its libraries' names.
 
 The hdll cells
 --------------
@@ -820,8 +830,9 @@ shipped comparison, replay and mechanisms). The consumer report is not
 made for hdll, since its design instantiates hd cells.
 
 ``make pairing`` characterises the hdll cells once more with ``-stress
-off`` into ``build/unstressed/`` and writes ``reports/hd_hdll.md`` with
-``galeak pairing``. It sets each hdll cell beside the hd lpflow cell of the
+off`` into ``build/unstressed/`` and writes ``build/reports/hd_hdll.md``
+with ``galeak pairing``, which ``make report`` copies to
+``reports/hd_hdll.md``. It sets each hdll cell beside the hd lpflow cell of the
 same suffix, per state and corner, with the hd value, the hdll value with
 and without ``sa``, ``sb`` and ``sd``, both ratios to hd, the area ratio
 from the two LEFs and the library that leaks less, and it gives per pair

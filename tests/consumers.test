@@ -147,6 +147,15 @@ test consumers-3.9 {report_power without a Total line fails} -body {
     galeak::consumers parse_power $text
 } -returnCodes error -result {report_power printed no Total line}
 
+test consumers-3.13 {an instance table with its header and dashes and no row fails} -body {
+    set original [read_text [file join $cases_folder report_power.txt]]
+    set row {^ \S+ \S+ \S+ \S+ _\d+_$}
+    set text [regsub -all -line "$row\n?" $original {}]
+    list [regexp -all -line $row $original] [regexp -all -line $row $text] \
+        [regexp -line {^\s*Internal\s+Switching\s+Leakage\s+Total\s*\n[^\n]*\n-+$} $text] \
+        [catch {galeak::consumers parse_power $text} message] $message
+} -result {7 0 1 1 {report_power printed no instance table}}
+
 test consumers-3.10 {a missing tool fails} -body {
     set saved $env(PATH)
     set env(PATH) [file join $folder nothing]
@@ -279,6 +288,34 @@ proc small_measured {} {
         netlist [file join $::folder small isolation.v] tables $::tables duties {data 0.6 sleep 0.2} \
         period 10 total 21.1e-12 instances $instances yosys {} sta {}
 }
+
+# the cell lines of a report, keyed by cell name without the kit prefix
+proc cell_lines {text} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp {^- (\S+), } $line - cell]} {
+            dict set result $cell $line
+        }
+    }
+    return $result
+}
+
+test consumers-3.14 {the cell sentence says every group is at the primary_power pin only where the rule drops and leaves uncovered none} -body {
+    set measured [small_measured]
+    set instances [dict get $measured instances]
+    set dropped [dict create dropped KAPWR uncovered {} primary VPWR value 2.6e-12 without 2.6e-12]
+    set uncovered [dict create dropped {} primary VPWR value 7.3e-12 without 7.0e-12 cell_leakage 1e-12 \
+        uncovered [list [dict create when !A pin VPWR value -1e-15 probability 0.4]]]
+    lset instances 0 [dict replace [lindex $instances 0] cell sky130_fd_sc_hd__lpflow_clkbufkapwr_1 rule $dropped]
+    lset instances 1 [dict replace [lindex $instances 1] cell sky130_fd_sc_hd__lpflow_inputiso0p_1 rule $uncovered]
+    dict set measured instances $instances
+    set lines [cell_lines [galeak::consumers report $project_root tt_025C_1v80 sky130_fd_sc_hd $measured {make report}]]
+    lmap cell {lpflow_clkbufkapwr_1 lpflow_inputiso0p_1 lpflow_isobufsrc_1} {
+        set line [dict get $lines $cell]
+        list [string match {* Every group is at VPWR, *} $line] [string match {* The rule drops the groups at KAPWR, *} $line] \
+            [string match {* `!A` at VPWR holds *} $line]
+    }
+} -result {{0 1 0} {0 0 1} {1 0 0}}
 
 # The report writes four significant digits.
 test consumers-3.12 {the hand column of the all row is the sum of the instances' hand values} -body {

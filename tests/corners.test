@@ -98,6 +98,30 @@ test corners-5.6 {corners without the reference fail, and no corner at all print
         [lindex [run_galeak $env(PDK_ROOT) corners -cells cells/first.txt] 0]
 } -result {{1 {galeak: tt_025C_1v80 is the reference corner and must be among the corners, not only ff_100C_1v95}} 2}
 
+test corners-5.7 {a library that leaves out a cell whose job says measured fails and names both} -setup {
+    set build [file join $folder left]
+    file delete -force $build
+    file mkdir [file join $build lib tt_025C_1v80]
+    file copy [case_path corners_left.lib] [file join $build lib tt_025C_1v80 sky130_fd_sc_hd__tt_025C_1v80_galeak.lib]
+    foreach cell {cell_a cell_b} {
+        file mkdir [file join $build tt_025C_1v80 $cell]
+        file copy [case_path corners_rising.csv] [file join $build tt_025C_1v80 $cell states.csv]
+        write_text [file join $build tt_025C_1v80 $cell outcome.txt] "measured\n"
+    }
+    write_text [file join $build cells.txt] "cell_a\ncell_b\n"
+} -body {
+    set output [file join $folder left.md]
+    list {*}[run_galeak $env(PDK_ROOT) corners tt_025C_1v80 -cells [file join $build cells.txt] -build $build \
+        -output $output] [file exists $output]
+} -match glob -result {1 {galeak: */left/lib/tt_025C_1v80/sky130_fd_sc_hd__tt_025C_1v80_galeak.lib leaves out cell_b, whose job at tt_025C_1v80 is measured} 0}
+
+test corners-5.8 {the same library with cell_b refused passes the libraries and stops at the missing replay report} -setup {
+    write_text [file join $build tt_025C_1v80 cell_b outcome.txt] "refused\nstate A: made-up rule\n"
+} -body {
+    run_galeak $env(PDK_ROOT) corners tt_025C_1v80 -cells [file join $build cells.txt] -build $build \
+        -output [file join $folder left.md]
+} -match glob -result {1 {galeak: replay report */left/reports/tt_025C_1v80/replay.md is missing or unreadable}}
+
 test corners-6.1 {a replay report gives its count of entries passed, its largest spread and its worst error} -body {
     galeak::corners replay [case_path corners_replay.md] tt_025C_1v80
 } -result {passed 2 entries 2 spread 5.56e-16 spread_at {cell_a VPWR `A`} worst 0.005 worst_at {cell_a VPWR `A`}}
@@ -111,12 +135,21 @@ test corners-6.2 {a replay report with its spread garbled, missing or of another
 
 test corners-6.3 {a shipped comparison gives its median absolute error} -body {
     galeak::corners shipped [case_path corners_shipped.md] tt_025C_1v80
-} -result {median 37.5 entries 2}
+} -result {median 37.5 entries 2 reason {}}
 
 test corners-6.4 {a shipped comparison with its median garbled or missing fails and names the file} -body {
     list [catch {galeak::corners shipped [case_path corners_shipped_garbled.md] tt_025C_1v80} one] $one \
         [catch {galeak::corners shipped [case_path corners_shipped_missing.md] tt_025C_1v80} two] $two
 } -match glob -result {1 {*/corners_shipped_garbled.md: median absolute error "37,5" is not a number} 1 {*/corners_shipped_missing.md has no single line of the median absolute error at tt_025C_1v80}}
+
+test corners-6.5 {a shipped comparison with no median gives its reason} -body {
+    galeak::corners shipped [case_path corners_shipped_none.md] tt_025C_1v80
+} -result {median {} entries 0 reason {no compared cell has a shipped `leakage_power` entry}}
+
+test corners-6.6 {a comparison with no median at another corner, or with a median and none, fails} -body {
+    list [catch {galeak::corners shipped [case_path corners_shipped_none.md] ss_n40C_1v44} one] $one \
+        [catch {galeak::corners shipped [case_path corners_shipped_both.md] tt_025C_1v80} two] $two
+} -match glob -result {1 {*/corners_shipped_none.md has no single line of the median absolute error at ss_n40C_1v44} 1 {*/corners_shipped_both.md has no single line of the median absolute error at tt_025C_1v80}}
 
 # made-up figures of one corner: averages, extremes and totals per cell,
 # refusals, replay and shipped summaries
@@ -148,5 +181,30 @@ test corners-7.1 {the report marks a cell left out, lists a corner only where an
         [regexp -line {^\| ss_n40C_1v44 \| 12.5 \| 4 \|$} $text] \
         [regexp -line {^\| cell_c \| (worst|best|left)} $text]
 } -result {1 1 0 1 0 1 1 1 1 0}
+
+test corners-7.2 {a corner with no median stands in the shipped table and is named with its reason} -body {
+    set lacking [dict replace [corner_of {cell_a 1e-13 A !A}] shipped {median {} entries 0 reason {no cell is compared}}]
+    set values [dict create tt_025C_1v80 [corner_of {cell_a 2e-12 A !A}] ss_n40C_1v44 $lacking]
+    set text [galeak::corners report {tt_025C_1v80 ss_n40C_1v44} {cell_a} $values "make corners"]
+    list [regexp -line {^\| tt_025C_1v80 \| 12.5 \| 4 \|$} $text] \
+        [regexp -line {^\| ss_n40C_1v44 \| none \| 0 \|$} $text] \
+        [regexp -line {^At ss_n40C_1v44 no cell is compared, so that corner has no median\.$} $text] \
+        [regexp -line {^At tt_025C_1v80 } $text]
+} -result {1 1 1 0}
+
+test corners-8.1 {the hdll corners report gives the three corners and says that the ss comparison has no median} -body {
+    set output [file join $folder hdll.md]
+    set run [run_galeak $env(PDK_ROOT) corners tt_025C_1v80 ff_100C_1v95 ss_n40C_1v44 -cells cells/hdll.txt \
+        -kit sky130_fd_sc_hdll -output $output]
+    if {[lindex $run 0]} {
+        return $run
+    }
+    set text [read_text $output]
+    list [regexp -line {^\| cell \| tt_025C_1v80 \| ff_100C_1v95 \| ss_n40C_1v44 \|$} $text] \
+        [llength [regexp -all -inline -line {^\| isobufsrc_16 \| \S+ \| \S+ \| \S+ \|$} $text]] \
+        [regexp -line {^\| tt_025C_1v80 \| [0-9.]+ \| 36 \|$} $text] \
+        [regexp -line {^\| ss_n40C_1v44 \| none \| 0 \|$} $text] \
+        [regexp -line {^At ss_n40C_1v44 no compared cell has a shipped `leakage_power` entry, so that corner has no median\.$} $text]
+} -result {1 1 1 1 1}
 
 cleanupTests

@@ -165,6 +165,36 @@ test errors-2.12 {an unknown family fails and names the three} -body {
     run_make $project_root $env(PDK_ROOT) -n FAMILY=nokit lib
 } -match glob -result {2 {Makefile:*: *** unknown FAMILY "nokit" (hd, hdll or gates).  Stop.}}
 
+test errors-2.13 {each family's corners report goes to its own report folder and reads its own libraries and reports} -body {
+    lmap family {hd hdll gates} {
+        set text [exec make -C $project_root --no-print-directory -n FAMILY=$family BUILD=dry corners]
+        regexp {bin/galeak corners [^\n]*\n?[^\n]*-reports (\S+)\s+(?:\\\s+)?-suffix (\S+) -output (\S+)} $text - reports suffix output
+        list $reports $suffix $output
+    }
+} -result {{dry/reports galeak dry/reports/corners.md} {dry/reports/hdll galeak dry/reports/hdll/corners.md} {dry/reports/gates galeak_gates dry/reports/gates/corners.md}}
+
+test errors-2.14 {make report renews the pairing report and copies it beside the corners report, and the hdll report copies the hdll corners report} -body {
+    set hd [exec make -C $project_root --no-print-directory -n BUILD=dry report]
+    set hdll [exec make -C $project_root --no-print-directory -n FAMILY=hdll BUILD=dry report]
+    list [regexp -line {^bin/galeak pairing .* -output dry/reports/hd_hdll.md$} $hd] \
+        [regexp -line {^cp dry/reports/corners.md dry/reports/layout.md dry/reports/hd_hdll.md reports/$} $hd] \
+        [regexp -line {^cp dry/reports/hdll/corners.md reports/hdll/$} $hdll]
+} -result {1 1 1}
+
+test errors-2.15 {the pairing asked of the hdll family is the hd family's pairing} -body {
+    set text [exec make -C $project_root --no-print-directory -n FAMILY=hdll BUILD=dry pairing]
+    regexp -line {^bin/galeak pairing .* -output dry/reports/hd_hdll.md$} $text
+} -result 1
+
+test errors-2.16 {make report makes each corner's reports before its report, so that no two makes build one report at once} -body {
+    lmap family {hd hdll} {
+        set lines [split [exec make -C $project_root --no-print-directory -n FAMILY=$family BUILD=dry report] \n]
+        set reports [lsearch -exact $lines "make --no-print-directory CORNER=ss_n40C_1v44 reports"]
+        set report [lsearch -exact $lines "make --no-print-directory CORNER=ss_n40C_1v44 report"]
+        expr {$reports >= 0 && $report > $reports}
+    }
+} -result {1 1}
+
 test errors-3.1 {a wrong subcommand prints the usage} -body {
     run_galeak $env(PDK_ROOT) characterize tt_025C_1v80
 } -match glob -result {2 {       galeak pairing ?-cells FILE?*}}

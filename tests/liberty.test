@@ -134,4 +134,12 @@ test liberty-5.4 {a string left open in a cell read by name fails} -body {
 } -returnCodes error -errorCode [list GALEAK LIBERTY SYNTAX [file join $cases_folder liberty_open_string.lib]] \
   -match glob -result {*liberty_open_string.lib: unbalanced braces after offset *}
 
+test liberty-5.5 {a comment that opens with /*/ ends at its */, so the brace inside it does not end the cell that a read by name slices} -body {
+    set path [file join $cases_folder liberty_comment_slash.lib]
+    set whole [galeak::liberty read $path]
+    set sliced [galeak::liberty read $path {commented}]
+    list [cell_names $sliced] [cell_summary $sliced commented] \
+        [expr {[galeak::liberty find_group $sliced cell commented] eq [galeak::liberty find_group $whole cell commented]}]
+} -result {commented {commented {} 1.25 {{A {direction input}}}} 1}
+
 cleanupTests

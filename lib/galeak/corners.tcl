@@ -131,16 +131,28 @@ proc ::galeak::corners::replay {path corner} {
         worst [Number $worst $path "worst error against the bound"] worst_at $worst_at]
 }
 
-# the median absolute error in percent of a corner's shipped comparison
-# and the count of entries it is taken over
+# The median absolute error in percent of a corner's shipped comparison
+# and the count of entries it is taken over. A comparison with no median
+# gives its reason instead, as a clause, with an empty median and no entry.
 proc ::galeak::corners::shipped {path corner} {
     set text [Read $path "shipped comparison"]
-    lassign [Line $text "^The median absolute error at [Quote $corner] is (\\S+) %, over the (\\S+) matched entries with a finite error\\.\$" \
-        $path "the median absolute error at $corner"] median entries
+    set quoted [Quote $corner]
+    set median "^The median absolute error at $quoted is (\\S+) %, over the (\\S+) matched entries with a finite error\\.\$"
+    set none "^(No matched entry has a finite error|No compared cell has a shipped `leakage_power` entry|No cell is compared), so $quoted has no median and no histogram\\.\$"
+    set found [regexp -all -line -- $median $text]
+    set lacking [regexp -all -line -- $none $text]
+    if {$found + $lacking != 1} {
+        throw [list GALEAK CORNERS REPORT $path] "$path has no single line of the median absolute error at $corner"
+    }
+    if {$lacking} {
+        lassign [Line $text $none $path "the missing median at $corner"] reason
+        return [dict create median {} entries 0 reason "[string tolower [string index $reason 0]][string range $reason 1 end]"]
+    }
+    lassign [Line $text $median $path "the median absolute error at $corner"] value entries
     if {![string is digit -strict $entries]} {
         throw [list GALEAK CORNERS REPORT $path] "$path: count of entries \"$entries\" is not a whole number"
     }
-    return [dict create median [Number $median $path "median absolute error"] entries $entries]
+    return [dict create median [Number $value $path "median absolute error"] entries $entries reason {}]
 }
 
 # cell names from the highest average to the lowest
@@ -285,9 +297,18 @@ proc ::galeak::corners::report {names cells values command} {
     lappend lines "" "## Shipped comparison" ""
     lappend lines "From each corner's comparison with the kit's shipped Liberty: the median of the absolute error, (shipped - measured) / measured, over the matched entries with a finite error." ""
     lappend lines "| corner | median absolute error % | entries |" "|---|---|---|"
+    set lacking {}
     foreach corner $names {
         set shipped [dict get $values $corner shipped]
-        lappend lines "| $corner | [dict get $shipped median] | [dict get $shipped entries] |"
+        if {[dict get $shipped median] eq ""} {
+            lappend lines "| $corner | none | 0 |"
+            lappend lacking "At $corner [dict get $shipped reason], so that corner has no median."
+        } else {
+            lappend lines "| $corner | [dict get $shipped median] | [dict get $shipped entries] |"
+        }
+    }
+    if {[llength $lacking]} {
+        lappend lines "" {*}$lacking
     }
     return "[join $lines \n]\n"
 }

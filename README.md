@@ -30,7 +30,7 @@ On a fresh machine, each of these two commands does all set-up first: `bin/setup
 
 `make layout` extracts each lpflow cell from the kit's layout with magic into `build/layout/CELL/` and compares it with the kit's SPICE subcircuit with netgen (`reports/layout.md`). The junction view runs every state of each extraction at each corner with the job's own deck and rules and compares each entry with the written value (`reports/CORNER/junctions.md`). The written libraries stay built from the kit's SPICE netlists, whose junctions carry the model's default current, as the findings say. `make reports` makes both.
 
-`make replay` checks every `leakage_power` entry of each written library against ngspice runs of the replay's own deck, within 5 % or 1 pA times the pin's voltage and within 5 % or 1e-15 A times that voltage. Any miss fails it, and `make test` runs it. `make report` rebuilds the findings (worst and best states, stack-order savings), each state's leakage by mechanism (subthreshold, GIDL and GISL, junction, gate), the comparison with the kit's shipped Liberty, the replay and the comparison of OpenSTA's `report_power` with the state tables, and copies those of the first three corners to `reports/CORNER/`. At the other 13 corners the same reports are built under `build/reports/CORNER/` and not committed. `make corners` writes `reports/corners.md`, which sets the 16 corners side by side, and `make report` copies it too. `make peer` installs CharLib 1.0.0 from PyPI into `build/peer/` and runs it on the six cells of `cells/first.txt`. It takes minutes per cell and is not part of `make test`.
+`make replay` checks every `leakage_power` entry of each written library against ngspice runs of the replay's own deck, within 5 % or 1 pA times the pin's voltage and within 5 % or 1e-15 A times that voltage. Any miss fails it, and `make test` runs it. `make report` rebuilds the findings (worst and best states, stack-order savings), each state's leakage by mechanism (subthreshold, GIDL and GISL, junction, gate), the comparison with the kit's shipped Liberty, the replay and the comparison of OpenSTA's `report_power` with the state tables, and copies those of the first three corners to `reports/CORNER/`. At the other 13 corners the same reports are built under `build/reports/CORNER/` and not committed. `make corners` writes `reports/corners.md`, which sets the 16 corners side by side, and `make report` copies it and the pairing report too. `make FAMILY=hdll report` copies the hdll corners report to `reports/hdll/corners.md`. `make peer` installs CharLib 1.0.0 from PyPI into `build/peer/` and runs it on the six cells of `cells/first.txt`. It takes minutes per cell and is not part of `make test`.
 
 The named peer, CharLib, is not served with leakage: its served release 1.0.0 has no leakage code, and with the served PySpice binding it stopped on each of the six cells before writing anything (`reports/tt_025C_1v80/peer.md`). The kit's shipped Liberty is therefore the only outside reference galeak compares with, and the leakage peer stays open in `signoff/pending`.
 
