@@ -98,8 +98,9 @@ test corners-5.6 {corners without the reference fail, and no corner at all print
         [lindex [run_galeak $env(PDK_ROOT) corners -cells cells/first.txt] 0]
 } -result {{1 {galeak: tt_025C_1v80 is the reference corner and must be among the corners, not only ff_100C_1v95}} 2}
 
-test corners-5.7 {a library that leaves out a cell whose job says measured fails and names both} -setup {
-    set build [file join $folder left]
+# a build at tt whose library holds cell_a only, with cell_b's outcome
+proc left_build {outcome} {
+    set build [file join $::folder left]
     file delete -force $build
     file mkdir [file join $build lib tt_025C_1v80]
     file copy [case_path corners_left.lib] [file join $build lib tt_025C_1v80 sky130_fd_sc_hd__tt_025C_1v80_galeak.lib]
@@ -108,7 +109,13 @@ test corners-5.7 {a library that leaves out a cell whose job says measured fails
         file copy [case_path corners_rising.csv] [file join $build tt_025C_1v80 $cell states.csv]
         write_text [file join $build tt_025C_1v80 $cell outcome.txt] "measured\n"
     }
+    write_text [file join $build tt_025C_1v80 cell_b outcome.txt] $outcome
     write_text [file join $build cells.txt] "cell_a\ncell_b\n"
+    return $build
+}
+
+test corners-5.7 {a library that leaves out a cell whose job says measured fails and names both} -setup {
+    set build [left_build "measured\n"]
 } -body {
     set output [file join $folder left.md]
     list {*}[run_galeak $env(PDK_ROOT) corners tt_025C_1v80 -cells [file join $build cells.txt] -build $build \
@@ -116,7 +123,7 @@ test corners-5.7 {a library that leaves out a cell whose job says measured fails
 } -match glob -result {1 {galeak: */left/lib/tt_025C_1v80/sky130_fd_sc_hd__tt_025C_1v80_galeak.lib leaves out cell_b, whose job at tt_025C_1v80 is measured} 0}
 
 test corners-5.8 {the same library with cell_b refused passes the libraries and stops at the missing replay report} -setup {
-    write_text [file join $build tt_025C_1v80 cell_b outcome.txt] "refused\nstate A: made-up rule\n"
+    set build [left_build "refused\nstate A: made-up rule\n"]
 } -body {
     run_galeak $env(PDK_ROOT) corners tt_025C_1v80 -cells [file join $build cells.txt] -build $build \
         -output [file join $folder left.md]
