@@ -324,9 +324,9 @@ holds under the current-sum rule.
        solver, the write floor and the current-sum rule are kept.
      - ``terminals-1`` and ``terminals-2`` check the signs, ``terminals-3``
        the hand check on isobufsrc_1, ``terminals-4`` both solvers on
-       clkinvkapwr_16 ``!A`` at ss (KAPWR misses by 9.4e-17 A, listed as
-       ``case:terminals-4.3``), ``terminals-5.1`` the residuals of
-       isobufsrc_16, ``log-5`` the agreement rule, ``replay-9`` and
+       clkinvkapwr_16 ``!A`` at ss (KAPWR misses by 5.05e-17 A with body
+       sources, listed as ``case:terminals-4.3``), ``terminals-5.1`` the
+       residuals of isobufsrc_16, ``log-5`` the agreement rule, ``replay-9`` and
        ``replay-10`` the replay's own sums. The planted fault
        ``gidl_sign`` fails the agreement. The written current is now the
        cut sum of finding 29, which ``cut-6`` holds within 1e-18 A over
@@ -378,14 +378,14 @@ Findings 27 and 28 concern the layout netlists, 27 in part.
        more at gmin 1e-16 S, shown apart and not counted. The output-level
        rule catches the flipped stored value. A corner with failed states
        stands in ``signoff/pending`` as ``layout:junctions:CORNER/failed``.
-     - With the deck's vntol of 1e-12, ``junctions-6.1`` finds
-       isobufsrc_1 ``!A&SLEEP`` and ``A&SLEEP`` at ss failed with no DC
-       solution, its other two states kept and their values at gmin
-       1e-16 S present. ``junctions-6.2`` finds every state of the latch
+     - With the deck's vntol of 1e-12 and the body sources,
+       ``junctions-6.1`` finds isobufsrc_1 ``!A&SLEEP`` at ss failed with
+       no DC solution, its other three states kept and its value at gmin
+       1e-16 S present. With one source per pin ``A&SLEEP`` failed too. ``junctions-6.2`` finds every state of the latch
        failed with no DC solution, and at gmin 1e-16 S its
        ``D&!SLEEP_B&!Q`` failed by the output-level rule.
-       ``junctions-6.5`` counts twelve states of eight cells without a DC
-       solution at ss outside the latch, and ``junctions-1.1`` to ``1.7``
+       ``junctions-6.5`` counts ten states of eight cells without a DC
+       solution at ss outside the latch, twelve before the body sources, and ``junctions-1.1`` to ``1.7``
        test the judging of each op on a committed log of the isobufsrc_1
        run and copies of it.
    * - 29
@@ -505,11 +505,12 @@ NAND and NOR gates.
        whatever its sum, in the job and in the replay. A cell with no
        input is written with groups that have no ``when``, and the writer
        never writes an empty one.
-     - ``log-3.8`` to ``3.10`` and ``replay-4.13`` hold the rule just
-       under and just over 1e-16 A. ``solver-2.1`` refuses decapkapwr_3
-       at tt with its largest current, 3.47e-17 A. In ``make`` the job
-       of decapkapwr_8 at ff_100C_1v65 is refused with a largest current
-       of 2.13e-31 A. ``writer-2.4`` and ``2.5`` hold the
+     - The refusal held until the body sources. Since findings 37 and 38
+       such a state is written as 0 under resolution instead, once each
+       pin's terminal and cut sums lie under 1e-16 A too. ``log-3.8`` to
+       ``3.12`` and ``replay-4.13`` to ``4.16`` now hold that rule just
+       under and just over 1e-16 A, and ``solver-2.1`` writes
+       decapkapwr_3 at tt as 0. ``writer-2.4`` and ``2.5`` hold the
        groups without ``when``, and ``replay_steps-4.1`` replays them.
    * - 35
      - medium
@@ -533,3 +534,62 @@ NAND and NOR gates.
        the run and ``consumers-5.9`` fails. ``signoff run
        signoff/galeak_gates.toml`` in ``make test`` reads the three gates
        libraries, whose OpenSTA check passes with no warning.
+
+Review of the body sources and layout library plan
+---------------------------------------------------
+
+Findings 37 and 38 concern the states written under the solver's
+resolution. Finding 36 concerns the library written from the layouts,
+which is not built yet and stands in ``signoff/pending`` as
+``plan:layout:library``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run
+   * - 37
+     - medium
+     - decapkapwr_3 at tt, written as 0 under resolution against a shipped
+       ``cell_leakage_power`` of 3.24e-3 nW: the relative error of a zero
+       measurement was empty, so the entry disagreed with no figure and
+       fell out of the median and the histogram, and the largest
+       disagreement of the library went unreported.
+     - A state under resolution has a measured value of at most the write
+       floor times the corner's VDD (1.8e-15 W at tt), so its error is a
+       bound, (shipped - bound) / bound. It is reported as more than that
+       bound, falls in the top decade of its sign in the histogram, and
+       counts in the median as larger than every finite error. A shipped
+       value from 0 up to the bound agrees with error 0.
+     - ``compare-6.1`` gives the bound against 3.24e-3 nW, ``compare-6.2``
+       agrees with a shipped 0, ``compare-6.7`` and ``6.9`` hold the median
+       and the top bin with the errors in both orders, and ``compare-7.1``
+       reads the states under resolution from the state tables.
+       ``reports/tt_025C_1v80/shipped.md`` from ``make report`` gives
+       decapkapwr_3 as more than +179902.1 %.
+   * - 38
+     - low
+     - On the layout extractions at ss_n40C_1v44 with body sources,
+       ``!A`` of clkinvkapwr_16, _8, _4 and _2 and bleeder_1 ``!SHORT``
+       have every current under 1e-16 A, while the plan said the rule takes
+       only the decaps and counted clkinvkapwr_4 ``!A`` as a current-sum
+       failure there.
+     - The junction view lists such states by name as under resolution,
+       with their largest source current, apart from the measured values
+       and out of the counts of entries and failed states. The rows
+       ``layout:junctions:CORNER/failed`` are counted again from the runs
+       with body sources.
+     - ``junctions-9.1`` and ``9.2`` run clkinvkapwr_4 and bleeder_1 on
+       their extractions at ss_n40C_1v44: each state is written as 0 with
+       its note and every source current lies under 1e-16 A (largest
+       1.73e-17 A and 1.66e-18 A). ``junctions-9.3`` and ``10.1`` to
+       ``10.5`` hold the report. In ``make report`` no state fails at the
+       six corners at 25 C and 100 C, where only the decaps lie under
+       resolution, so those corners lost their rows. At ss_n40C_1v44 18
+       states of 10 extractions fail and 11 states lie under resolution
+       (``reports/ss_n40C_1v44/junctions.md``), and the rows of the ten
+       -40 C corners give the counts of that run.

@@ -12,6 +12,7 @@ report         command                      holds
 ============== ============================ ===================================
 findings.md    ``galeak findings CORNER``   cells by kind with their worst and
                                             best states, cells left out,
+                                            states under resolution,
                                             designed paths, repaired netlists,
                                             worst and best states by pin,
                                             entries written as 0, stack order
@@ -60,14 +61,19 @@ shares over all written entries.
 
 A cell whose job a measurement rule refuses is listed under "Cells left
 out" with the rule and both figures, beside the kit's shipped
-``cell_leakage_power``. The five decaps are left out so at every corner
-and lpflow_clkinvkapwr_16 at ss_n40C_1v44. The device models carry no gate
-tunnelling and the decaps' junctions sit at zero bias, so every current of
-a decap lies under 1e-16 A, below what the solver resolves, and the
-resolution rule refuses its one state whatever its currents sum to. The
-current-sum rule refuses lpflow_clkinvkapwr_16 at ``!A``. The models
-give these cells no leakage path that galeak can resolve, while the kit
-ships 3.24 pW for each at tt.
+``cell_leakage_power``. In the run of ``make report`` that made the
+committed reports no cell is left out at the three corners, and in
+``make corners`` no library leaves a cell out at any of the 16 corners,
+lpflow_clkinvkapwr_16 at ss_n40C_1v44 included.
+
+A state whose every source current lies under 1e-16 A, below what the
+solver resolves, is written as 0 on every pin and listed under "States
+under resolution", beside the kit's shipped ``cell_leakage_power``. On
+the kit's netlists these are the one state of each of the five decaps, at
+every corner. The zero comes from the models. They carry no gate
+tunnelling (``igcmod = 0``, ``igbmod = 0``), and the decaps' junctions sit
+at zero bias, so the models give these cells no leakage path that galeak
+can resolve, while the kit ships 3.24 pW for each at tt.
 
 A cell characterised from a repaired netlist is listed under "Repaired
 netlists" with the net, the port it is joined to and the devices on it.
@@ -100,7 +106,8 @@ Entries written as 0
 The writer writes a per-pin current under 1e-15 A as 0. The findings list
 each such entry with the current that its job measured, read from the
 job's state table, so a zero in the library is never taken for a measured
-zero.
+zero. The states under resolution are listed in their own section and
+not among these entries.
 
 Stack order
 -----------
@@ -143,24 +150,24 @@ Mechanisms
 
 ``reports/CORNER/mechanisms.md`` splits each state's pin currents by
 mechanism, as the method's Mechanisms section describes. Over all written
-entries of the 29 written cells (28 at ss_n40C_1v44), the bleeder's
-``SHORT`` state left out, the power divides as follows (``make report`` at
-each corner).
+entries of the 34 written cells, the bleeder's ``SHORT`` state left
+out, the power divides as follows (``make report`` at each corner).
 
 ============== ============ ============= ======== ======================
 corner         subthreshold GIDL and GISL junction impact, gate, on path
 ============== ============ ============= ======== ======================
 tt_025C_1v80   5.2 %        93.4 %        1.3 %    0.0 %
 ff_100C_1v95   98.0 %       2.0 %         0.0 %    0.0 %
-ss_n40C_1v44   3.1 %        73.1 %        23.9 %   0.0 %
+ss_n40C_1v44   2.9 %        73.4 %        23.7 %   0.0 %
 ============== ============ ============= ======== ======================
 
 At tt and ss most of the leakage of these cells is GIDL of PMOS devices
 that are off, which the n-well supplies. At tt the dominant device of
-every cell but the bleeder is such a PMOS. X0 of lpflow_isobufsrc_1, the PMOS of the A
-inverter, carries 56.7 % of that cell's mean power, and in state
-``A&SLEEP`` its GIDL alone is 2.25 pA of the 2.35 pA drawn through VPB
-(test ``terminals-3``). Only at ff does subthreshold current lead.
+every cell but the bleeder and the five decaps, which are written as 0, is
+such a PMOS. X0 of lpflow_isobufsrc_1, the PMOS of the A inverter,
+carries 56.7 % of that cell's mean power, and in state ``A&SLEEP`` its
+GIDL alone is 2.25 pA of the 2.35 pA drawn through VPB (test
+``terminals-3``). Only at ff does subthreshold current lead.
 
 The source paper's stack and ordering rule concerns subthreshold current.
 At ss the subthreshold share of every state that contradicts it rounds to
@@ -189,7 +196,8 @@ result              meaning
 =================== ==========================================================
 agrees              the error is 5 % or less either way
 disagrees           the error exceeds 5 %, or the measured value is 0 and the
-                    shipped one is not
+                    shipped one is not, unless the state is under
+                    resolution (below)
 no measured twin    a shipped entry that no galeak state matches
 not shipped         a galeak state that no shipped entry matches
 not in the kit      a listed cell that the kit's Liberty lacks
@@ -202,6 +210,23 @@ histogram of the signed errors in decades of their size: under 1 % either
 way, 1 to 10 %, 10 to 100 %, and so on, each bin including its lower edge.
 An error of -100 %, a shipped zero, falls in the lowest bin.
 
+A kit cell with a ``cell_leakage_power`` and no ``leakage_power`` group is
+compared as one value with galeak's ``cell_leakage_power``, under the same
+5 % limit. Such a cell stays outside the median and the histogram unless
+every one of its states is under resolution.
+
+A state under resolution has a measured value of at most the write floor
+times VDD, 0.0018 pW at tt_025C_1v80, so its error is a bound. Where the
+kit ships more than the bound, the error is at least (shipped - bound) /
+bound, the report gives it after ``>``, and the entry disagrees.
+lpflow_decapkapwr_3 at tt disagrees by more than +179902.1 %. Where the
+kit ships from 0 up to the bound, the entry agrees with an error of 0. An
+entry past its bound stands in the outermost decade of its sign that any
+entry reaches, and it counts in the median as larger than every finite
+error, so the largest disagreements are never the ones left out. Where
+such an entry is the middle one, the median is itself a bound and the
+report gives it as more than its figure.
+
 Across corners
 --------------
 
@@ -209,40 +234,47 @@ The reports are committed at tt_025C_1v80, ff_100C_1v95 and
 ss_n40C_1v44, and built and not committed at the other 13 corners. The
 figures below come from ``make report`` at the first three corners.
 
-============== ======================== ============== ======================
-corner         shipped entries that     median         stack-order rule:
-               disagree                 absolute error confirmed, tie,
-                                                       contradicted
-============== ======================== ============== ======================
-tt_025C_1v80   78 of 82                 53.4 %         20, 12, 0
-ff_100C_1v95   82 of 82                 1540.4 %       18, 12, 2
-ss_n40C_1v44   77 of 80                 47.8 %         18, 4, 8
-============== ======================== ============== ======================
+============== ============== ============== ============== ==================
+corner         shipped        decaps that    median         stack-order rule:
+               entries that   disagree       absolute error confirmed, tie,
+               disagree                                     contradicted
+============== ============== ============== ============== ==================
+tt_025C_1v80   78 of 82       5 of 5         56.0 %         20, 12, 0
+ff_100C_1v95   82 of 82       5 of 5         1670.5 %       18, 12, 2
+ss_n40C_1v44   79 of 82       5 of 5         50.9 %         20, 4, 8
+============== ============== ============== ============== ==================
 
-The cells left out of a corner's library are named in its report and
-stay outside the median and the histogram. At ff_100C_1v95 every shipped
-entry lies above galeak's, by 13.8 % to 6320 %. At ss_n40C_1v44 the NMOS
+The kit ships only a ``cell_leakage_power`` for the decaps, and each
+median covers the 82 matched entries with a finite error and the five
+decaps under resolution. A cell left out of a corner's library is named in
+its report and stays outside the median and the histogram, and no cell is
+left out at these corners. At ff_100C_1v95 every shipped entry lies above
+galeak's, by 13.8 % to 6320 %. At ss_n40C_1v44 the NMOS
 stacks of lpflow_inputiso0p_1, lpflow_inputiso0n_1 and
 lpflow_inputisolatch_1 leak more with the off group next to the rail,
-against the source paper's rule, where at tt the two ends tie. In the
-one reordered run of lpflow_isobufsrckapwr_16 at ss the VPWR terminal sum
-misses its cut sum by 3.55e-15 A, so that run is refused and its two
-rows give the rule instead of a saving.
+against the source paper's rule, where at tt the two ends tie.
 
 ``reports/corners.md`` sets the 16 corners side by side, with each
 cell's ``cell_leakage_power``, its worst and best states where they
-differ from tt_025C_1v80, the cells left out, and each corner's replay and
-shipped median. In ``make corners`` every replay entry passes at every
-corner. Against tt_025C_1v80 the worst state changes at some corner for 14
-of the 29 cells written, and the best for 14. Both stay at every corner
-for lpflow_bleeder_1, the ten KAPWR buffers and inverters, and the level
-shifters of drive 1 and 2.
+differ from tt_025C_1v80, the current sums, the cells left out, and each
+corner's replay and shipped median. In ``make corners`` every library
+holds all 34 cells, and every replay entry passes at every corner, 130 of
+130. Against tt_025C_1v80 the worst state changes at some corner for 14
+of the 34 cells, and the best for 14. Both stay at every corner for
+lpflow_bleeder_1, the ten KAPWR buffers and inverters, the five decaps,
+and the level shifters of drive 1 and 2. The section "Current sums" gives
+for each corner the largest share of a state's largest source current
+that the state's source currents sum to and the largest such sum, which
+over the 16 corners are 0.341 %, at lpflow_isobufsrckapwr_16
+``A&!SLEEP`` and ss_n40C_1v28, and 1.17e-15 A, at lpflow_isobufsrc_16
+``A&!SLEEP`` and ff_n40C_1v95.
 
-The shipped median error lies between 39.7 % and 53.7 % at the ten
-corners at -40 C and at tt_025C_1v80. At the 100 C corners the kit's
-entries lie far above galeak's, with medians of 1540.4 % at
-ff_100C_1v95, 1594.4 % at ff_100C_1v65 and 1955.2 % at tt_100C_1v80. At
-ss_100C_1v60 and ss_100C_1v40 the medians are 85705.3 % and 100899.2 %.
+Each corner's shipped median covers 82 entries and the five decaps under
+resolution. It lies between 42.5 % and 56.4 % at tt_025C_1v80 and at the
+ten corners at -40 C. At the 100 C corners the kit's entries lie far
+above galeak's, with medians of 1670.5 % at ff_100C_1v95, 1751.7 % at
+ff_100C_1v65 and 2052.0 % at tt_100C_1v80. At ss_100C_1v60 and
+ss_100C_1v40 the medians are 101014.9 % and 116885.8 %.
 There the kit ships more than at tt_100C_1v80, for lpflow_isobufsrc_1
 ``!A&!SLEEP`` 4358 pW at ss_100C_1v60 against 1186 pW, while galeak
 gives 1.301 pW against 18.43 pW and the replay holds galeak's entries at
@@ -276,11 +308,13 @@ finding 19). The comparison then lists each cell as "the kit ships no
 leakage" with its 0.0 against galeak's ``cell_leakage_power`` and counts
 it as a disagreement. It gives no median and draws no histogram, and says
 so. Where some cells ship entries and others do not, the median and the
-histogram cover the shipped entries alone. A kit cell with neither a
-``cell_leakage_power`` nor a group fails the comparison. The corners
+histogram cover the shipped entries alone, together with any cell whose
+every state is under resolution, as the lpflow decaps. A kit cell with
+neither a ``cell_leakage_power`` nor a group fails the comparison. The corners
 report of the hdll cells, ``reports/hdll/corners.md``, gives that corner's
 median as ``none`` with this reason and the other two corners' medians as
-in the table above.
+in the table above. Its "Current sums" section finds no hdll state under
+resolution at the three corners.
 
 The pairing report ``reports/hd_hdll.md`` (``make pairing``, copied by
 ``make report``) finds that hdll leaks less than hd in every state of
@@ -303,16 +337,23 @@ VNB on the kit's netlist at every corner, and -1.45e-18 A at ss, -4.89e-16
 A at tt and -9.47e-13 A at ff on the layout extraction. The findings of
 each corner give the count of entries whose layout value lies outside the
 replay bound of the written value, and the largest, from the junction
-view. In the run of ``make reports`` that made the committed reports these
-are 31 of 120 entries at tt, 21 of 120 at ff and 79 of 84 at ss. The
+view. In the run of ``make report`` that made the committed reports these
+are 31 of 120 entries at tt, 21 of 120 at ff and 84 of 90 at ss. The
 largest are isobufsrc_16 ``!A&!SLEEP`` at tt (-22.6 %), isobufsrckapwr_16
 ``!A&SLEEP`` at ff (+7.0 %) and isobufsrc_16 ``A&!SLEEP`` at ss
-(-59.4 %). At the cold corner the default overstates nearly every entry,
-and at the hot corner the real junctions leak more than the default. The
-written libraries stay built from the kit's SPICE netlists, which signoff
-simulates. 33 of the 34 lpflow layouts match the kit's SPICE, and the one
-that does not, lsbuf_lh_isowell_4, matches its repaired netlist
-(``reports/layout.md``).
+(-59.4 %). The junction view lists apart, and does not count, the states
+whose every source current on the extraction lies under 1e-16 A. These
+are the one state of each decap at all three corners, and at ss also
+``!A`` of clkinvkapwr_1, _2, _4, _8 and _16 and ``!SHORT`` of bleeder_1,
+11 states in all. The kit's netlist gives those six states measured
+values, which are left uncompared. At ss a further 18 states fail a rule
+of the job on the extraction and are not counted either, while at tt and
+ff every state of every extraction passes. At the cold corner the default
+overstates nearly every entry, and at the hot corner the real junctions
+leak more than the default. The written libraries stay built from the
+kit's SPICE netlists, which signoff simulates. 33 of the 34 lpflow
+layouts match the kit's SPICE, and the one that does not,
+lsbuf_lh_isowell_4, matches its repaired netlist (``reports/layout.md``).
 
 Stacks in NAND and NOR gates
 ----------------------------

@@ -98,8 +98,9 @@ paths, so ngspice loads one section instead of parsing the whole file.
 A combinational cell has one instance. A latch has one instance per stored
 value, and every node whose switch-level value is the same in all states of
 that stored value gets a ``.nodeset``. Each input and each pg pin has its own
-voltage source. Power pins and the n-well sit at the corner's VDD, ground
-and the p-well at 0 V. A ``.control`` block steps the inputs through the
+voltage source, and so has the body of each device whose body is a pg pin
+(see Body sources). Power pins and the n-well sit at the corner's VDD,
+ground and the p-well at 0 V. A ``.control`` block steps the inputs through the
 states with ``alter`` and solves an ``.op`` for each, so the models load
 once per cell.
 
@@ -122,7 +123,7 @@ ngspice's default vntol of 1 uV, so with the default the Newton loop stops
 before that voltage settles. In the job of lpflow_clkinvkapwr_2 at
 ``!A`` and ss_n40C_1v28, each of the three on PMOS fingers carries
 6.665e-15 A at vntol 1e-12 V and 6.128e-15 A at the default. At the
-default the KAPWR terminal sum is 1.83848e-14 A against a cut sum of
+default the KAPWR terminal sum is 1.83854e-14 A against a cut sum of
 2.00028e-14 A, and the terminal-against-cut rule below refuses the cell.
 The job's own deck passes, and a copy of it made in the test with the
 option removed is refused (``solver-1.1`` and ``1.2``).
@@ -183,22 +184,53 @@ states (off with the drain or the source at the far rail, on in both
 directions, and forward-biased junctions) and holds every drain, source
 and bulk current of at least 1e-13 A to its branch current within 0.01 %.
 
-The figures that show the branch error were measured again with the
-present deck, each in the run named. Currents are drawn currents,
-positive into the cell.
+The figures that show the branch error, each from the run named.
+Currents are drawn currents, positive into the cell.
 
-- lpflow_clkinvkapwr_16 at ``!A`` and ss_n40C_1v44: the VPB branch
-  current is 4.1e-15 A with the default solver and -5.9e-16 A with KLU,
-  while the summed VPB current is 4.9e-22 A under both (``terminals-4``,
-  the job's deck and a copy with ``.options klu``). That job fails its
-  current-sum rule at ``!A``, with the source currents summing to
-  -4.26e-15 A against a largest of 1.6e-13 A.
-- lpflow_clkinvkapwr_4 at ``!A`` and tt_025C_1v80: the VPB branch current
-  is -3.75e-16 A and the summed VPB current is 2.1e-22 A (the job's
-  ``branches.csv`` from ``make lib``).
-- lpflow_isobufsrc_16 at tt_025C_1v80: the branch currents of its worst
-  state sum to 7.7e-15 A with the default solver and to 1.0e-14 A with
-  KLU (``terminals-5.1``).
+- lpflow_clkinvkapwr_16 at ``!A`` and ss_n40C_1v44 with every body on
+  its pin's one source, as the deck had it before the body sources: the
+  source currents sum to -4.26e-15 A against a largest of 1.6e-13 A, and
+  the current-sum rule refuses the state (``solver-3.2``, on the deck
+  ``tests/cases/clkinvkapwr_16_one_body_source.sp``).
+- lpflow_isobufsrc_16 at tt_025C_1v80 with body sources: the source
+  currents of its worst state sum to 8.3e-16 A with the default solver and
+  to 1.1e-15 A with KLU (``terminals-5.1``).
+
+Body sources
+~~~~~~~~~~~~
+
+The error comes from the body networks of the kit's BSIM4 cards. They set
+``rbodymod = 1`` with ``rbpb`` and ``rbdb`` of 50 ohm, so each device adds
+internal body nodes tied to its body pin through about 0.02 S, and a body
+source's branch current is the difference of large and nearly equal
+terms. Its rounding grows with the number of devices on one source.
+
+The job therefore writes ``bodies.sp``, a copy of the cell's subcircuit in
+which each device whose body is a pg pin has a body port of its own,
+named ``PIN_body_DEVICE`` (``VPB_body_X0``) and added to the ports in the
+order of the devices. The deck drives each body port from its own source
+at that pin's voltage, and a pin's branch current is the sum of its own
+source and its devices' body sources. The rest of the copy is the
+netlist's, line for line, and a body on an internal net is left as it is.
+A net that already bears a body port's name fails the job. The copy is a
+file of its own, so the repaired netlist of lsbuf_lh_isowell_4 that
+sign-off simulates keeps the kit's ports. The replay splits the bodies of
+its own deck with its own code, and the junction view's decks of the
+layout extractions take the same copy as the job's.
+
+==================== ===========================================================
+test                 holds
+==================== ===========================================================
+``bodies-1.1``       the copy of clkinvkapwr_16 equals the kit's subcircuit
+                     line for line apart from its 40 body ports
+``bodies-1.2``       a body on an internal net keeps its net and has no port
+``bodies-1.3``       a net with a body port's name fails
+``deck-2.2``, ``2.5`` each body source sits at its pin's voltage and is printed
+``solver-3.1``       clkinvkapwr_16 at ss_n40C_1v44 is measured, KAPWR at
+                     ``!A`` 1.60025e-13 A
+``solver-3.3`` to    gmin, abstol, reltol and vntol each tenfold tighter move no
+``3.6``              written power of clkinvkapwr_16 at ss_n40C_1v44 by 0.1 %
+==================== ===========================================================
 
 Cut around each pin
 ~~~~~~~~~~~~~~~~~~~
@@ -243,8 +275,8 @@ are the job's deck under Sparse and KLU, each at abstol 1e-16, 1e-18 and
 =================================== ==========================================
 pin and sum                         over the six runs
 =================================== ==========================================
-KAPWR, terminal sum                 1.5981116e-13 to 1.6011958e-13 A
-                                    (3.1e-16 A apart)
+KAPWR, terminal sum                 1.5981116e-13 to 1.6004075e-13 A
+                                    (2.3e-16 A apart)
 KAPWR, cut sum                      1.6002545203e-13 A in all six
 VNB, cut sum                        -1.6002304000e-13 A in all six
 VGND, cut sum                       -2.4125192299e-18 A in all six
@@ -252,7 +284,7 @@ VGND, cut sum                       -2.4125192299e-18 A in all six
 
 ``cut-6`` holds every pin's cut sum within 1e-18 A across the six runs.
 ``terminals-4.3`` still holds the KAPWR terminal sum under the two solvers
-to 1e-18 A and misses by 9.4e-17 A. It stays a listed miss, because the
+to 1e-18 A and misses by 5.05e-17 A. It stays a listed miss, because the
 terminal sum is now the check and not the written value.
 
 Each pin's cut sum is held to two other figures of the same state, and a
@@ -276,8 +308,12 @@ Each job writes, beside ``states.csv``:
 ================= ==========================================================
 file              content
 ================= ==========================================================
+``bodies.sp``     the cell's subcircuit with a body port per device on a pg pin
 ``terminals.csv`` each device's twelve quantities in each state
 ``branches.csv``  each pin's branch current, terminal sum and cut sum in each state
+``sums.csv``      each state's sum of all source currents and its largest
+                  source current, as the current-sum rule judged them, and
+                  its note
 ================= ==========================================================
 
 ``states.csv`` has one row per state.
@@ -292,6 +328,8 @@ column                       unit  meaning
 ``P_``\ *power pin*          W     power charged to each power pin
 ``P_total``                  W     sum of V times I over all pg pins
 ``V_``\ *output*             V     each output's level
+``note``                           ``under resolution`` for a state written
+                                   as 0 (see Failure rules), else empty
 ============================ ===== =========================================
 
 The current into an n-well is charged to the power pin whose
@@ -340,7 +378,9 @@ difference between a branch current and a cut sum, and between a terminal
 sum and a cut sum. The stack-order
 table of the findings gives the same split for the drawn and the
 reordered run of each state it compares, because the source paper's stack
-and ordering analysis concerns subthreshold current only.
+and ordering analysis concerns subthreshold current only. A state under
+resolution, written as 0, is split into no parts, since its device
+currents are rounding, so a decap has no dominant device.
 
 Failure rules
 -------------
@@ -363,10 +403,12 @@ command exits 0, and the cell is left out of its corner's library:
   the same operating point (ngspice then prints currents that are no DC
   solution and still exits 0);
 - an output is more than 10 % of VDD away from its expected rail;
-- the state's largest source current lies under 1e-16 A, the resolution
-  of the solver, whatever the currents sum to;
-- the source currents of a state sum to more than 1e-14 A, or to more than
-  1 % of the state's largest source current;
+- the source currents of a state, the pins' own sources, the body sources
+  and the input sources, sum to more than 1e-14 A, or to more than 1 % of
+  the state's largest single source current, unless every source current
+  lies under 1e-16 A (below);
+- every source current of a state lies under 1e-16 A, but the terminal
+  sum or the cut sum of one of its pins does not;
 - a pin's terminal sum differs from its cut sum by more than 0.1 % of the
   larger or 1e-15 A, or its branch current differs from its cut sum by
   more than 5 % of the larger or 1e-14 A, each whichever is larger. Every
@@ -388,23 +430,55 @@ The relative term keeps the sum check meaningful where the currents
 themselves are near 1e-14 A, as at the cold corner. A job that passes
 writes ``outcome.txt`` as ``measured``.
 
-A current under 1e-16 A is below what the solver resolves, and such a
-state passes or fails the current-sum rule by the last bits of its
-sources. In its job at ff_100C_1v65, decapkapwr_8 draws
-2.125129467583e-31 A from VGND and -2.12512946758e-31 A from VNB, which
-sum to about 3e-43 A and would pass, while decapkapwr_3 at tt sums to
-3.47e-17 A against 3.47e-17 A (design review finding 34). The resolution rule
-refuses both whatever their sum, so the five decaps are refused at every
-corner by it (decapkapwr_3 at tt: its largest current is 3.47e-17 A,
-``solver-2.1``). ``log-3.8`` to ``3.10`` hold it just under and just over
-1e-16 A. In ``make lib`` the current-sum rule refuses
-lpflow_clkinvkapwr_16 at ss_n40C_1v44 (-4.26e-15 A against 1.6e-13 A)
-and nine cells and corners among the other 13 corners, each at ``!A``,
-``A`` or ``A&!SLEEP`` of a large KAPWR or isolation cell at -40 C, with
-sums of 0.89e-15 to 8.5e-15 A against largest currents of 8e-14 to
-3.22e-13 A. ``reports/corners.md`` lists each with its figures. A cell
-with no input has one state, whose ``when`` is empty and which messages
-call ``(no input)``.
+A current under 1e-16 A is below what the solver resolves, and a state
+whose every source current lies under it would pass or fail the
+current-sum rule by the last bits of its sources. In the job of
+decapkapwr_8 at ff_100C_1v65 with one source per pin, VGND drew
+2.125129467583e-31 A and VNB -2.12512946758e-31 A, which summed to about
+3e-43 A and passed, while decapkapwr_3 at tt summed to 3.47e-17 A against
+3.47e-17 A and failed (design review finding 34). Such a state is
+therefore not judged by the current-sum rule. Its power drawn from the
+supplies is at most the sum of those currents times the pin voltages,
+under the write floor below, so each of its pins is written as 0 and its
+``note`` says ``under resolution``. Its terminal and cut sums must lie
+under 1e-16 A as well, or the rule refuses it, and every other rule
+applies. A state with one source current at or above 1e-16 A is judged by
+the current-sum rule, so the decision never turns on a sum's last bits.
+
+=================== =========================================================
+test                holds
+=================== =========================================================
+``log-3.8``         a largest source current of 0.99e-16 A is under
+                    resolution, whatever the sum
+``log-3.9``,        one of 1.01e-16 A is judged by the current-sum rule, and
+``3.11``            passes or fails by it
+``log-3.12``        a garbled current fails
+``log-7.1``         a state with every current scaled under 1e-16 A is
+                    written as 0 on every pin with its note
+``log-7.3``,        a cut sum of 1.01e-16 A fails such a state, 0.99e-16 A
+``7.4``, ``7.5``    passes
+``solver-2.1`` to   decapkapwr_3 at tt is written as 0 under resolution, and a
+``2.3``             flat deck of its two devices with every terminal on a
+                    source of its own draws under 1e-16 A at each of them
+=================== =========================================================
+
+On the kit's netlists this takes the one state of each decap at every
+corner, and no other state. The models carry no gate tunnelling
+(``igcmod = 0``, ``igbmod = 0``), and the decaps' junctions sit at zero
+bias, so the models give the decaps no leakage that galeak can resolve.
+The kit ships a ``cell_leakage_power`` for each (3.24 pW for
+decapkapwr_3 at tt), which the shipped comparison gives with a bound.
+
+With the body sources every job of the 34 lpflow cells at the 16 corners
+is measured. The largest share of a state's largest source current that
+its sources sum to is 0.341 %, at isobufsrckapwr_16 ``A&!SLEEP`` and
+ss_n40C_1v28, and the largest sum is 1.17e-15 A, at isobufsrc_16
+``A&!SLEEP`` and ff_n40C_1v95 (``make corners``, the Current sums
+section of ``reports/corners.md``). With one source per pin the same
+rule had refused clkinvkapwr_16 at ss_n40C_1v44 and nine cells and
+corners among the other 13 corners, each a large KAPWR or isolation cell
+at -40 C. A cell with no input has one state, whose ``when`` is empty and
+which messages call ``(no input)``.
 
 Written library
 ---------------
@@ -441,10 +515,12 @@ floor (design review finding 18), is written as 0, and the findings list
 each such entry with the current its job measured. At tt the VPWR current
 of lpflow_clkinvkapwr_4 at ``!A`` is one. VPWR reaches no device terminal
 in that cell, and its n-well VPB reaches only PMOS devices with no voltage
-across their junctions, so its cut sum is 2.1e-22 A. Its branch
-currents read -3.75e-16 A, the floating-point error that the sums avoid
-(``make lib`` at tt_025C_1v80). ``cell_leakage_power`` is still the mean
-of the measured state totals.
+across their junctions, so its cut sum is 2.1e-22 A. The branch currents
+of its body sources sum to -1.39e-16 A, the floating-point error that the
+cut sums avoid (``branches.csv`` of ``make report`` at tt_025C_1v80). ``cell_leakage_power`` is still the mean
+of the measured state totals. A state under resolution is written as 0 on
+every pin like such an entry, and the findings list it in a section of
+its own with the kit's ``cell_leakage_power`` beside it.
 Values have six significant digits. No timing,
 capacitance or internal power is written yet. The library is written to a
 temporary file and renamed, and a job that did not finish removes the
@@ -462,8 +538,13 @@ the corner's model section, each with code of its own, and it restates the
 well rule and the failure rules. It includes the kit's netlist file whole,
 except for a cell that ``cells/repairs.txt`` names: the replay reads that
 list and rebuilds the cell's repaired subcircuit from the kit's file with
-code of its own, writes it to ``build/replay/CORNER/CELL/netlist.sp`` and
-includes that file instead (tests ``repair-2`` and ``repair-6``).
+code of its own and writes it to ``build/replay/CORNER/CELL/netlist.sp``
+(tests ``repair-2`` and ``repair-6``). From that text, the kit's or the
+repaired one, the replay writes ``bodies.sp`` with code of its own, the
+subcircuit with a body port per device whose body is a supply pin, and
+includes it. Each body port has its own source at its pin's voltage in
+every instance, and a pin's branch current is the sum of its own source
+and its devices' body sources (``replay-14.1`` to ``14.7``).
 From the written header it reads ``leakage_power_unit``, the
 ``voltage_map`` and ``nom_temperature``. The process section comes from
 the corner file that ``default_operating_conditions`` names, which must
@@ -495,6 +576,7 @@ Each cell's runs keep their files in ``build/replay/CORNER/CELL/``.
 =================================== ==========================================
 file                                content
 =================================== ==========================================
+``bodies.sp``                       the subcircuit with its bodies split
 ``replay.sp``, ``replay.log``       the stepped ``.op`` of each combinational
                                     or transparent state
 ``write_N.sp``, ``write_N.log``     the write transient of held state N
@@ -516,8 +598,14 @@ by different arithmetic. The replay
 keeps its own branch currents and holds each to its sum by the job's
 rule, and the report gives the largest difference of the corner.
 
-Every replay run is held to the failure rules above. A cell whose run
-fails is reported as not run, and the command exits 1.
+Every replay run is held to the failure rules above. A state whose every
+source current lies under 1e-16 A is replayed under resolution: each pin's
+terminal sum must lie under 1e-16 A as well, and its entries are compared
+like every other, so a written 0 agrees under the fixed floor
+(``replay-4.13`` to ``4.16``, ``replay-15.1`` on decapkapwr_3 and
+clkinvkapwr_16 at ss_n40C_1v44). The report counts such entries per
+corner. A cell whose run fails is reported as not run, and the command
+exits 1.
 
 The power of an entry is the current drawn from its ``related_pg_pin``
 times that pin's voltage, plus the current of the n-well whose related
@@ -692,9 +780,9 @@ the first three. ``signoff/galeak_corners.toml`` signs those 13 libraries
 off with the same ``[spice] options`` and the same repaired netlist of
 lpflow_lsbuf_lh_isowell_4, and has no faults of its own. signoff applies a
 pending row only to the configuration whose name begins it (design review
-finding 33). A cell left out at one of the 13 corners therefore stands
-under ``galeak_corners:liberty:CELL/CORNER/present``, and the decaps have
-a row under each configuration. The library step checks the rows of its
+finding 33). A cell left out at one of the 13 corners would therefore
+stand under ``galeak_corners:liberty:CELL/CORNER/present``. With the
+body sources no lpflow cell is left out at any corner. The library step checks the rows of its
 corner's configuration, ``-name galeak`` at the first three corners and
 ``-name galeak_corners`` at the others, and fails a refused cell with no
 such row, naming the row it needs (``corners_flat-4.2`` to ``4.4``).
@@ -748,8 +836,10 @@ compares technologies in its Tables 1 and 2. It gives each cell's worst
 and best states by ``P_total`` at tt_025C_1v80, and at another corner only
 where no state is among the tied extremes at both. It lists each cell
 left out at a corner with the first line of its job's refusal, and per
-corner the replay's count of passed entries, its largest spread and the
-median error of the shipped comparison. A corner whose shipped comparison
+corner the largest share and the largest sum of the current-sum rule over
+its measured states, with the count of states under resolution, the
+replay's count of passed entries, its largest spread and the median error
+of the shipped comparison. A corner whose shipped comparison
 has no median, as the hdll kit's ss_n40C_1v44 where the kit ships no
 ``leakage_power`` group, stands in that table as ``none`` and is named
 with the comparison's reason. A missing or garbled state table, replay
@@ -759,7 +849,9 @@ recomputes the printed ``cell_leakage_power`` of lpflow_isobufsrc_1 at
 ff_n40C_1v56 by hand from its state table. ``corners-2`` holds the worst
 and best states to unequal totals given in both orders, to ties within
 the replay bound and just outside it, and fails a missing or garbled
-state table.
+state table. ``corners-9`` finds the largest share and the largest sum
+at different states of tables given in both orders, and fails a missing
+table of current sums, a garbled sum and an unknown note.
 
 ``make FAMILY=hdll corners`` writes the same report of the hdll cells at
 the first three corners to ``reports/hdll/corners.md``, and ``make
@@ -1036,34 +1128,40 @@ written from the kit's netlist, under the writer's floor, the value from
 the layout, their difference in A and percent, and whether the difference
 exceeds the replay bound, 5 % or 1 pA and 5 % or 1e-15 A, times the pin's
 voltage. Its summary gives the count of such entries and the largest
-difference among them. A corner with failed states needs the pending row
-``layout:junctions:CORNER/failed``, and a corner without any must have
-none.
+difference among them. A state of an extraction whose every source
+current lies under 1e-16 A is written as 0 under resolution, as on the
+kit's netlist. The report lists each such state by name with its largest
+source current, apart from the entries and out of their counts, and it
+is no failed state either. A corner with failed states needs the pending
+row ``layout:junctions:CORNER/failed``, and a corner without any must
+have none.
 
 These are the figures of the run of ``make reports`` that made the
 committed reports.
 
-============== ======== ======= ============================================== ======
-corner         entries  outside largest difference outside the bound           failed
-============== ======== ======= ============================================== ======
-tt_025C_1v80   120      31      isobufsrc_16 ``!A&!SLEEP`` VPWR, -4.552e-13 A   5
+============== ======== ======= ============================================== ===== ======
+corner         entries  outside largest difference outside the bound           under failed
+============== ======== ======= ============================================== ===== ======
+tt_025C_1v80   120      31      isobufsrc_16 ``!A&!SLEEP`` VPWR, -4.552e-13 A   5     0
                                 (-22.6 %)
-ff_100C_1v95   120      21      isobufsrckapwr_16 ``!A&SLEEP`` VPWR,             5
+ff_100C_1v95   120      21      isobufsrckapwr_16 ``!A&SLEEP`` VPWR,             5     0
                                 +1.175e-11 A (+7.0 %)
-ss_n40C_1v44   84       79      isobufsrc_16 ``A&!SLEEP`` VPWR, -3.6e-13 A      32
+ss_n40C_1v44   90       84      isobufsrc_16 ``A&!SLEEP`` VPWR, -3.6e-13 A      11    18
                                 (-59.4 %)
-============== ======== ======= ============================================== ======
+============== ======== ======= ============================================== ===== ======
 
-At tt and ff only the five decaps fail, on the resolution rule as on the
-kit's netlist. At ss 32 states fail. Outside the latch twelve states of
-eight cells find no DC solution at gmin 1e-18 S, with an internal net
-between two off devices held only by junction currents near 1e-18 A
-(isobufsrc_1 ``!A&SLEEP`` on ``a_265_297#``). The latch loses all six of
-its states so. Nine states lie under the resolution of 1e-16 A, among them
-the five decaps and the ``!A`` of clkinvkapwr_1, _2 and _4, and five
-break the current-sum rule. The decaps and the cells left out of a library
-have no written value and no entry. The ss corner has fewer entries for
-these reasons.
+At tt and ff no state fails, and only the five decaps lie under the
+resolution, as on the kit's netlist. At ss 18 states fail. Outside the
+latch ten states of eight cells find no DC solution at gmin 1e-18 S,
+with an internal net between two off devices held only by junction
+currents near 1e-18 A (isobufsrc_1 ``!A&SLEEP`` on ``a_265_297#``). The
+latch loses all six of its states so, and two states break the
+current-sum rule. Eleven states lie under the resolution: the five
+decaps, the ``!A`` of clkinvkapwr_1, _2, _4, _8 and _16, and bleeder_1
+``!SHORT`` (``junctions-9.1`` and ``9.2``). The cells left out of a
+library have no written value and no entry. With one source per pin the
+same view had lost 32 states, twelve of them outside the latch without a
+DC solution.
 
 The ss view made by ``make reports`` at commit c2933e1, before the deck
 set vntol, lost 28 states, and the latch kept ``D&SLEEP_B`` and failed

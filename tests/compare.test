@@ -112,7 +112,7 @@ test compare-3.3 {kit cells without galeak entries, and a cell the kit lacks, ar
     foreach cell {inv_1 nocell_1} {
         set job [file join $folder build tt_025C_1v80 sky130_fd_sc_hd__$cell]
         write_text [file join $job outcome.txt] "measured\n"
-        write_text [file join $job states.csv] "state,I_VPWR\nA,1e-12\n"
+        write_text [file join $job states.csv] "state,I_VPWR,note\nA,1e-12,\n"
     }
     set output [file join $folder unmeasured.md]
     run_galeak $env(PDK_ROOT) compare tt_025C_1v80 -cells $cells -library $library -output $output -build [file join $folder build]
@@ -231,7 +231,7 @@ proc measured_jobs {build corner names} {
     set text [read_text [file join $::cases_folder measured_none.lib]]
     foreach name $names {
         write_text [file join $build $corner sky130_fd_sc_hdll__$name outcome.txt] "measured\n"
-        write_text [file join $build $corner sky130_fd_sc_hdll__$name states.csv] "state,P_total\nA,1e-12\n"
+        write_text [file join $build $corner sky130_fd_sc_hdll__$name states.csv] "state,P_total,note\nA,1e-12,\n"
         set text [string map [list "(\"$name\")" "(\"sky130_fd_sc_hdll__$name\")"] $text]
     }
     write_text [file join $build measured.lib] $text
@@ -295,5 +295,198 @@ test compare-5.3 {the ss hdll report names the nine cells the kit ships no leaka
         [regexp -line {^No compared cell has a shipped `leakage_power` entry, so ss_n40C_1v44 has no median and no histogram\.$} $text] \
         [regexp -line {^The histogram `hdll_ss\.png` is not drawn} $text]
 } -result {0 0 {1 1 1 1 1 1 1 1 1} 0 1 1 0 0 1 1}
+
+# The bound of a state under resolution at tt is the write floor, 1e-15 A,
+# times VDD, 1.8 V: 1.8e-15 W, printed as 0.0018 pW. The kit ships
+# decapkapwr_3 at tt as 3.24e-3 nW to three digits, 3.24e-12 W, so its
+# error is past (3.24e-12 - 1.8e-15) / 1.8e-15 = 1800 - 1 = 1799, that is
+# +179900.0 %.
+set kit_resolution [galeak::liberty read [file join $cases_folder compare_resolution_shipped.lib]]
+set measured_resolution [galeak::liberty read [file join $cases_folder compare_resolution_measured.lib]]
+
+proc resolved_item {name {under A}} {
+    galeak::compare cell $::kit_resolution $name $::measured_resolution $under 1.8e-15
+}
+
+proc bound_of {error} {
+    if {[lindex $error 0] eq "beyond"} {
+        return [list beyond [format %.6g [lindex $error 1]]]
+    }
+    format %.6g $error
+}
+
+test compare-6.1 {a zero entry under resolution against a shipped 3.24e-3 nW gives the bound} -body {
+    set item [resolved_item decap {{}}]
+    set row [lindex [dict get [resolved_item gate] rows] 0]
+    list [bound_of [galeak::compare bounded_error 3.24e-12 1.8e-15]] \
+        [bound_of [dict get $item error]] [dict get $item status] [dict get $item bound] \
+        [dict get $row shipped] [bound_of [dict get $row error]] [dict get $row status]
+} -result {{beyond 1799} {beyond 1799} disagrees 1.8e-15 A {beyond 1799} disagrees}
+
+test compare-6.2 {a shipped 0 against an entry under resolution agrees with error 0} -body {
+    set item [resolved_item decap_zero {{}}]
+    set row [lindex [dict get [resolved_item gate_zero] rows] 0]
+    list [galeak::compare bounded_error 0 1.8e-15] [dict get $item error] [dict get $item status] \
+        [dict get $row error] [dict get $row status]
+} -result {0.0 0.0 agrees 0.0 agrees}
+
+test compare-6.3 {a shipped value under the bound agrees, at the bound agrees, just past it disagrees} -body {
+    # 1e-15 W gives (1e-15 - 1.8e-15) / 1.8e-15 = -0.444, a negative bound;
+    # 1.80018e-15 W is 1.0001 times the bound, an error past 1e-4
+    set item [resolved_item decap_within {{}}]
+    list [galeak::compare bounded_error 1e-15 1.8e-15] [galeak::compare bounded_error 1.8e-15 1.8e-15] \
+        [format %.3g [lindex [galeak::compare bounded_error 1.80018e-15 1.8e-15] 1]] \
+        [dict get $item error] [dict get $item status]
+} -result {0.0 0.0 0.0001 0.0 agrees}
+
+test compare-6.4 {a shipped value under 0 against an entry under resolution lies below its bound and disagrees} -body {
+    # (-1e-12 - 1.8e-15) / 1.8e-15 = -555.556 - 1 = -556.556, shown as -55655.6 %
+    set row [lindex [dict get [resolved_item gate_negative] rows] 0]
+    set text [galeak::compare report tt_025C_1v80 kit.lib [list [resolved_item gate_negative]] "make report"]
+    list [bound_of [dict get $row error]] [dict get $row status] \
+        [regexp -line {^\| gate_negative \| `A` \| `A` \| -1 \| under 0\.0018 \| < -55655\.6 \| disagrees, under resolution \|$} $text] \
+        [regexp -line {^Where the kit ships less than 0, the error is negative} $text]
+} -result {{beyond -556.556} disagrees 1 1}
+
+test compare-6.5 {a garbled bound fails, in the cell and in the error} -body {
+    list [catch {resolved_item gate} one] [catch {galeak::compare cell $kit_resolution gate $measured_resolution A abc} two] $two \
+        [catch {galeak::compare cell $kit_resolution gate $measured_resolution A 0} three] $three \
+        [catch {galeak::compare cell $kit_resolution gate $measured_resolution A} four] $four \
+        [catch {galeak::compare bounded_error 3.24e-12 abc} five] $five \
+        [catch {galeak::compare bounded_error 3.24e-12 -1.8e-15} six] $six
+} -result {0 1 {gate: bound "abc" is not a finite number above 0} 1 {gate: bound "0" is not a finite number above 0} 1 {gate: bound "" is not a finite number above 0} 1 {"abc" is not a finite number} 1 {bound -1.8e-15 is not above 0}}
+
+test compare-6.6 {a state under resolution that galeak's library lacks or holds above the bound fails} -body {
+    # decap_loud holds 0.5 pW, 5e-13 W, above 1.8e-15 W
+    list [catch {resolved_item gate B} one] $one [catch {resolved_item decap_loud {{}}} two] $two \
+        [catch {galeak::compare cell $kit_resolution gate [galeak::liberty parse {library ("empty") { leakage_power_unit : "1pW"; }}] A 1.8e-15} three] $three
+} -result {1 {gate: state "B" is under resolution in its state table but not in galeak's library} 1 {decap_loud: state (no input) is under resolution but galeak's library gives it 5e-13 W, more than the bound 1.8e-15 W} 1 {gate has states under resolution in its state table but is not in galeak's library}}
+
+test compare-6.7 {the median moves up when an entry under resolution joins finite errors, in either order} -body {
+    # sorted 0.05 0.1 0.2 0.3 give 0.15; the bound after them makes 0.2 the middle
+    list [galeak::compare median {0.1 0.3 0.2 0.05}] \
+        [galeak::compare median {0.1 0.3 0.2 0.05 {beyond 1799}}] [galeak::compare median {{beyond 1799} 0.1 0.3 0.2 0.05}]
+} -result {0.15000000000000002 0.2 0.2}
+
+test compare-6.8 {the median is a bound where a middle entry is under resolution} -body {
+    # 0.1 0.2 and a bound: 0.2 is the middle; 0.1 and two bounds: the
+    # middle is a bound, raised to 0.1 as it counts above every finite
+    # error whether the 0.05 bound comes first or last; 0.3 and 1799 give
+    # (0.3 + 1799) / 2 = 899.65
+    list [galeak::compare median {0.1 0.2 {beyond 1799}}] [galeak::compare median {0.1 {beyond 1799} {beyond 1799}}] \
+        [galeak::compare median {0.1 {beyond 1799} {beyond 0.05}}] [galeak::compare median {{beyond 0.05} {beyond 1799} 0.1}] \
+        [bound_of [galeak::compare median {0.3 {beyond 1799}}]]
+} -result {0.2 {beyond 1799} {beyond 0.1} {beyond 0.1} {beyond 899.65}}
+
+test compare-6.9 {an entry under resolution falls in the top bin of its sign, or in its own bin where that is higher} -body {
+    # 5.5 is bin 3 and a bound of 0.2 bin 2, so the bound joins bin 3;
+    # 0.04 is bin 1 and 1799 bin 6, its own; 0.5 and 0.2 share bin 2;
+    # -556.556 is bin -2, the lowest
+    list [galeak::compare histogram {5.5 {beyond 0.2}}] [galeak::compare histogram {{beyond 0.2} 5.5}] \
+        [galeak::compare histogram {0.04 {beyond 1799}}] [galeak::compare histogram {{beyond 1799} 0.04}] \
+        [galeak::compare histogram {0.5 {beyond 0.2}}] \
+        [galeak::compare histogram {5.5 {beyond -556.556}}] [galeak::compare histogram {{beyond -556.556} 5.5}]
+} -result {{0 0 1 0 2 0 3 2} {0 0 1 0 2 0 3 2} {0 0 1 1 2 0 3 0 4 0 5 0 6 1} {0 0 1 1 2 0 3 0 4 0 5 0 6 1} {0 0 1 0 2 2} {-2 1 -1 0 0 0 1 0 2 0 3 1} {-2 1 -1 0 0 0 1 0 2 0 3 1}}
+
+test compare-6.10 {a garbled bound fails the median and the histogram} -body {
+    list [catch {galeak::compare median {0.1 {beyond abc}}} one] $one [catch {galeak::compare histogram {0.1 {beyond abc}}} two] $two \
+        [catch {galeak::compare histogram {{beyond 0}}} three] $three
+} -result {1 {"beyond abc" is not a bound away from zero} 1 {"beyond abc" is not a bound away from zero} 1 {"beyond 0" is not a bound away from zero}}
+
+test compare-6.11 {the report gives the bound, the top bin and the entries under resolution in the median} -body {
+    # gate: A past 1799, !A 3 pW against 2 pW is +50 %; gate_zero: 0 and 0;
+    # decap past 1799; partial has one state under resolution and stays
+    # outside. Sorted 0 0 0.5 and two bounds: the middle is 0.5. 0 twice in
+    # bin 0, 0.5 in bin 2, both bounds in bin 6 (1799 is +179900 %).
+    set cells [list [resolved_item gate] [resolved_item gate_zero] [resolved_item decap {{}}] [resolved_item partial]]
+    set text [galeak::compare report tt_025C_1v80 kit.lib $cells "make report"]
+    list [regexp -line {^\| gate \| `A` \| `A` \| 3\.24 \| under 0\.0018 \| > \+179900\.0 \| disagrees, under resolution \|$} $text] \
+        [regexp -line {^\| gate_zero \| `A` \| `A` \| 0 \| under 0\.0018 \| \+0\.0 \| agrees, under resolution \|$} $text] \
+        [regexp -line {^\| decap \| 3\.24 \| under 0\.0018 \| > \+179900\.0 \| disagrees, under resolution \|$} $text] \
+        [regexp -line {^\| partial \| 2 \| 2 \| \+0\.0 \| agrees \|$} $text] \
+        [regexp -line {^- gate `A` \(> \+179900\.0 %\)$} $text] \
+        [regexp -line {^- decap `cell_leakage_power`, shipped 3\.24 pW against galeak's under 0\.0018 pW \(> \+179900\.0 %\)$} $text] \
+        [regexp -line {^The median absolute error at tt_025C_1v80 is 50\.0 %, over the 3 matched entries with a finite error and 2 entries under resolution\.$} $text] \
+        [regexp -line {^\| -1 % to \+1 % \| 2 \| ## \|$} $text] [regexp -line {^\| \+10 % to \+100 % \| 1 \| # \|$} $text] \
+        [regexp -line {^\| \+100000 % to \+1000000 % \| 2 \| ## \|$} $text] \
+        [regexp -line {^A state under resolution is one that galeak writes as 0.* 0\.0018 pW at tt_025C_1v80, } $text]
+} -result {1 1 1 1 1 1 1 1 1 1 1}
+
+test compare-6.12 {a median whose middle entry is under resolution is given as more than the bound} -body {
+    # 0.5 and two bounds of 1799: the middle is a bound, +179900 %
+    set text [galeak::compare report tt_025C_1v80 kit.lib [list [resolved_item gate] [resolved_item decap {{}}]] "make report"]
+    list [regexp -line {^The median absolute error at tt_025C_1v80 is more than 179900\.0 %, over the 1 matched entries with a finite error and 2 entries under resolution\.$} $text] \
+        [regexp -line {^A middle entry is under resolution, so the median is itself a bound\.$} $text]
+} -result {1 1}
+
+test compare-6.13 {a shipped value within the bound agrees and the report says why} -body {
+    set text [galeak::compare report tt_025C_1v80 kit.lib [list [resolved_item decap_within {{}}] [resolved_item decap_zero {{}}]] "make report"]
+    list [regexp -line {^\| decap_within \| 0\.001 \| under 0\.0018 \| \+0\.0 \| agrees, shipped within the bound \|$} $text] \
+        [regexp -line {^\| decap_zero \| 0\.0, the kit ships no leakage \| under 0\.0018 \| \+0\.0 \| agrees, under resolution \|$} $text] \
+        [regexp -line {^The median absolute error at tt_025C_1v80 is 0\.0 %, over the 2 matched entries with a finite error\.$} $text] \
+        [regexp {Where the kit ships from 0 up to the bound, galeak's value could equal the kit's, so the entry agrees with an error of 0} $text]
+} -result {1 1 1 1}
+
+# a kit tree at tt holding the resolution cases under the hd prefix, and
+# jobs that say they measured with the given state tables
+proc resolution_run {folder tables args} {
+    set kit [file join $folder kit]
+    set build [file join $folder build]
+    set names [dict keys $tables]
+    set shipped [read_text [file join $::cases_folder compare_resolution_shipped.lib]]
+    set measured [read_text [file join $::cases_folder compare_resolution_measured.lib]]
+    foreach name $names {
+        set shipped [string map [list "(\"$name\")" "(\"sky130_fd_sc_hd__$name\")"] $shipped]
+        set measured [string map [list "(\"$name\")" "(\"sky130_fd_sc_hd__$name\")"] $measured]
+        set job [file join $build tt_025C_1v80 sky130_fd_sc_hd__$name]
+        write_text [file join $job outcome.txt] "measured\n"
+        if {[dict get $tables $name] ne ""} {
+            write_text [file join $job states.csv] [dict get $tables $name]
+        }
+    }
+    write_text [file join $kit sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib] $shipped
+    write_text [file join $build measured.lib] $measured
+    write_text [file join $folder cells.txt] [join [lmap name $names {string cat sky130_fd_sc_hd__ $name}] \n]\n
+    run_galeak $kit compare tt_025C_1v80 -cells [file join $folder cells.txt] -build $build \
+        -library [file join $build measured.lib] {*}$args
+}
+
+test compare-7.1 {the command reads the states under resolution from the state tables and plots their bounds} -body {
+    set run [file join $folder resolution]
+    set output [file join $run shipped.md]
+    set plot [file join $run shipped.png]
+    set result [resolution_run $run [dict create \
+        decap "state,P_total,note\n,0,under resolution\n" \
+        gate "state,P_total,note\nA,0,under resolution\n!A,2e-12,\n"] -output $output -plot $plot]
+    set text [read_text $output]
+    list {*}$result [file exists $plot] \
+        [regexp -line {^\| \+100000 % to \+1000000 % \| 2 \| ## \|$} $text] \
+        [regexp -line {^\| decap \| 3\.24 \| under 0\.0018 \| > \+179900\.0 \| disagrees, under resolution \|$} $text] \
+        [regexp -line {^\| gate \| `A` \| `A` \| 3\.24 \| under 0\.0018 \| > \+179900\.0 \| disagrees, under resolution \|$} $text] \
+        [regexp -line {^The median absolute error at tt_025C_1v80 is more than 179900\.0 %, over the 1 matched entries with a finite error and 2 entries under resolution\.$} $text]
+} -match glob -result {0 */resolution/shipped.md 1 1 1 1 1}
+
+test compare-7.2 {a state table without the note column, from an older galeak, fails and writes no report} -body {
+    set run [file join $folder no_note]
+    set output [file join $run shipped.md]
+    set result [resolution_run $run [dict create gate "state,P_total\nA,0\n!A,2e-12\n"] -output $output]
+    list {*}$result [file exists $output]
+} -match glob -result {1 {galeak: *__gate/states.csv has no note column (a state table of an older galeak)} 0}
+
+test compare-7.3 {a measured job without its state table fails and writes no report} -body {
+    set run [file join $folder no_table]
+    set output [file join $run shipped.md]
+    list {*}[resolution_run $run [dict create decap "state,P_total,note\n,0,under resolution\n" gate ""] -output $output] \
+        [file exists $output]
+} -match glob -result {1 {galeak: */no_table/build/tt_025C_1v80/sky130_fd_sc_hd__gate/outcome.txt says measured, but */sky130_fd_sc_hd__gate has no states.csv} 0}
+
+test compare-7.4 {a garbled note or a table with no states fails and writes no report} -body {
+    set garbled [file join $folder garbled_note]
+    set empty [file join $folder empty_table]
+    list {*}[resolution_run $garbled [dict create gate "state,P_total,note\nA,0,under resolutoin\n!A,2e-12,\n"] \
+        -output [file join $garbled shipped.md]] [file exists [file join $garbled shipped.md]] \
+        {*}[resolution_run $empty [dict create gate "state,P_total,note\n"] -output [file join $empty shipped.md]] \
+        [file exists [file join $empty shipped.md]]
+} -match glob -result {1 {galeak: */garbled_note/build/tt_025C_1v80/sky130_fd_sc_hd__gate/states.csv: note of state "A" is "under resolutoin", neither empty nor under resolution} 0 1 {galeak: */empty_table/build/tt_025C_1v80/sky130_fd_sc_hd__gate/states.csv has no states} 0}
 
 cleanupTests

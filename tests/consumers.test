@@ -251,13 +251,13 @@ test consumers-4.4 {a cell with no group at a primary_power pin is charged cell_
         [expr {[relative [dict get $rule value] $reported] < 1e-6}]
 } -result {KAPWR 1 1}
 
-test consumers-4.5 {OpenSTA reads all 29 cells of the written library with no warning} -body {
+test consumers-4.5 {OpenSTA reads all 34 cells of the written library with no warning} -body {
     require_library
     set script [file join $folder whole.tcl]
     write_text $script "read_liberty $library\nputs \"cells \[llength \[get_lib_cells */*\]\]\"\n"
     set output [galeak::consumers quiet [exec sta -no_splash -exit $script 2>@1] $script]
     list [string trim $output] [llength [galeak::liberty groups [galeak::liberty read $library] cell]]
-} -result {{cells 29} 29}
+} -result {{cells 34} 34}
 
 test consumers-4.6 {a library on which OpenSTA warns fails the run} -body {
     require_library
@@ -426,7 +426,7 @@ test consumers-5.10 {OpenSTA reads the gates library beside the lpflow library o
     set script [file join $folder both.tcl]
     write_text $script "read_liberty $library\nread_liberty $gates_library\nputs \"libraries \[llength \[get_libs *\]\] cells \[llength \[get_lib_cells */*\]\]\"\n"
     string trim [galeak::consumers quiet [exec sta -no_splash -exit $script 2>@1] $script]
-} -result {libraries 2 cells 35}
+} -result {libraries 2 cells 40}
 
 test consumers-5.11 {two libraries of one name make OpenSTA warn, and the run fails on it} -body {
     require_library

@@ -137,15 +137,16 @@ foreach state $states {
     } -result {VGND 1 VNB 1 VPB 1 VPWR 1}
 }
 
-test conversion-2.5 {the replay ran from its own converted netlist, which names the CDL it came from} -body {
+test conversion-2.5 {the replay ran from the body copy of its own converted netlist, which names the CDL it came from} -body {
     replay_rows
     set replay_folder [file join $folder replay $corner $cell]
     set netlist [file normalize [file join $replay_folder netlist.sp]]
     list [lindex [split [read_text $netlist] "\n"] 0] \
-        [regexp -line "^\\.include [string map {. \\.} $netlist]\$" [read_text [file join $replay_folder replay.sp]]] \
+        [regexp -line "^\\.include [string map {. \\.} [file join $replay_folder bodies.sp]]\$" [read_text [file join $replay_folder replay.sp]]] \
+        [string match "* from $netlist, *" [read_text [file join $replay_folder bodies.sp]]] \
         [regexp {The kit ships its netlist as CDL only, so the replay converted the subcircuit of its one cell from `sky130_fd_sc_hdll\.cdl` with its own code} \
             [read_text [file join $folder one.md]]]
-} -result [list "* $cell converted by galeak replay from $cdl" 1 1]
+} -result [list "* $cell converted by galeak replay from $cdl" 1 1 1]
 
 # The device count and the summed w times m times mult of each model, read
 # from the text of a subcircuit; a card in the CDL begins with M and one

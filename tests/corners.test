@@ -107,6 +107,7 @@ proc left_build {outcome} {
     foreach cell {cell_a cell_b} {
         file mkdir [file join $build tt_025C_1v80 $cell]
         file copy [case_path corners_rising.csv] [file join $build tt_025C_1v80 $cell states.csv]
+        file copy [case_path corners_sums.csv] [file join $build tt_025C_1v80 $cell sums.csv]
         write_text [file join $build tt_025C_1v80 $cell outcome.txt] "measured\n"
     }
     write_text [file join $build tt_025C_1v80 cell_b outcome.txt] $outcome
@@ -142,7 +143,7 @@ test corners-6.2 {a replay report with its spread garbled, missing or of another
 
 test corners-6.3 {a shipped comparison gives its median absolute error} -body {
     galeak::corners shipped [case_path corners_shipped.md] tt_025C_1v80
-} -result {median 37.5 entries 2 reason {}}
+} -result {median 37.5 entries 2 under 0 more 0 reason {}}
 
 test corners-6.4 {a shipped comparison with its median garbled or missing fails and names the file} -body {
     list [catch {galeak::corners shipped [case_path corners_shipped_garbled.md] tt_025C_1v80} one] $one \
@@ -151,12 +152,40 @@ test corners-6.4 {a shipped comparison with its median garbled or missing fails 
 
 test corners-6.5 {a shipped comparison with no median gives its reason} -body {
     galeak::corners shipped [case_path corners_shipped_none.md] tt_025C_1v80
-} -result {median {} entries 0 reason {no compared cell has a shipped `leakage_power` entry}}
+} -result {median {} entries 0 under 0 more 0 reason {no compared cell has a shipped `leakage_power` entry}}
 
 test corners-6.6 {a comparison with no median at another corner, or with a median and none, fails} -body {
     list [catch {galeak::corners shipped [case_path corners_shipped_none.md] ss_n40C_1v44} one] $one \
         [catch {galeak::corners shipped [case_path corners_shipped_both.md] tt_025C_1v80} two] $two
 } -match glob -result {1 {*/corners_shipped_none.md has no single line of the median absolute error at ss_n40C_1v44} 1 {*/corners_shipped_both.md has no single line of the median absolute error at tt_025C_1v80}}
+
+# Comparison reports written by the comparison module from its cases of
+# states under resolution, each bound 1.8e-15 W
+proc resolution_report {name cells} {
+    set kit [galeak::liberty read [case_path compare_resolution_shipped.lib]]
+    set library [galeak::liberty read [case_path compare_resolution_measured.lib]]
+    set items [lmap {cell under} $cells {galeak::compare cell $kit $cell $library $under 1.8e-15}]
+    set path [file join $::folder $name.md]
+    write_text $path [galeak::compare report tt_025C_1v80 kit.lib $items "make report"]
+    return $path
+}
+
+test corners-6.7 {a shipped comparison with entries under resolution gives their count, with a finite median or a bound} -body {
+    # gate: past 1799 and +50 %; gate_zero: 0 and 0; decap: past 1799.
+    # Sorted 0 0 0.5 and two bounds give 50 %; gate_zero and decap give
+    # 0 0 and one bound, 0 %; 0.5 and two bounds give more than 179900 %.
+    list [galeak::corners shipped [resolution_report finite {gate A gate_zero A decap {{}}}] tt_025C_1v80] \
+        [galeak::corners shipped [resolution_report single {gate_zero A decap {{}}}] tt_025C_1v80] \
+        [galeak::corners shipped [resolution_report bound {gate A decap {{}}}] tt_025C_1v80]
+} -result {{median 50.0 entries 3 under 2 more 0 reason {}} {median 0.0 entries 2 under 1 more 0 reason {}} {median 179900.0 entries 1 under 2 more 1 reason {}}}
+
+test corners-6.8 {a shipped comparison with its count under resolution or its bound garbled fails and names the file} -body {
+    set count [file join $folder count_garbled.md]
+    write_text $count [string map {{2 entries under resolution} {two entries under resolution}} [read_text [resolution_report count {gate A decap {{}}}]]]
+    set bound [file join $folder bound_garbled.md]
+    write_text $bound [string map {{more than 179900.0 %} {more than 1799OO.0 %}} [read_text [resolution_report bound {gate A decap {{}}}]]]
+    list [catch {galeak::corners shipped $count tt_025C_1v80} one] $one [catch {galeak::corners shipped $bound tt_025C_1v80} two] $two
+} -match glob -result {1 {*/count_garbled.md: count of entries "two" is not a whole number} 1 {*/bound_garbled.md: median absolute error "1799OO.0" is not a number}}
 
 # made-up figures of one corner: averages, extremes and totals per cell,
 # refusals, replay and shipped summaries
@@ -168,7 +197,8 @@ proc corner_of {written {left {}}} {
     }
     dict create written $cells left $left \
         replay {passed 4 entries 4 spread 1e-15 spread_at {cell_a VPWR `A`} worst 0.01 worst_at {cell_a VPWR `A`}} \
-        shipped {median 12.5 entries 4}
+        shipped {median 12.5 entries 4 under 0 more 0} \
+        sums {share 0.003 share_at {cell_a !A} sum 5e-16 sum_at {cell_a A} under 1 states 6}
 }
 
 test corners-7.1 {the report marks a cell left out, lists a corner only where an extreme differs, and gives refusals, replay and median} -body {
@@ -190,13 +220,24 @@ test corners-7.1 {the report marks a cell left out, lists a corner only where an
 } -result {1 1 0 1 0 1 1 1 1 0}
 
 test corners-7.2 {a corner with no median stands in the shipped table and is named with its reason} -body {
-    set lacking [dict replace [corner_of {cell_a 1e-13 A !A}] shipped {median {} entries 0 reason {no cell is compared}}]
+    set lacking [dict replace [corner_of {cell_a 1e-13 A !A}] shipped {median {} entries 0 under 0 more 0 reason {no cell is compared}}]
     set values [dict create tt_025C_1v80 [corner_of {cell_a 2e-12 A !A}] ss_n40C_1v44 $lacking]
     set text [galeak::corners report {tt_025C_1v80 ss_n40C_1v44} {cell_a} $values "make corners"]
     list [regexp -line {^\| tt_025C_1v80 \| 12.5 \| 4 \|$} $text] \
         [regexp -line {^\| ss_n40C_1v44 \| none \| 0 \|$} $text] \
         [regexp -line {^At ss_n40C_1v44 no cell is compared, so that corner has no median\.$} $text] \
         [regexp -line {^At tt_025C_1v80 } $text]
+} -result {1 1 1 0}
+
+test corners-7.3 {a median that is a bound and the entries under resolution stand in the shipped table} -body {
+    set bounded [dict replace [corner_of {cell_a 1e-13 A !A}] shipped {median 179900.0 entries 1 under 2 more 1 reason {}}]
+    set values [dict create tt_025C_1v80 [corner_of {cell_a 2e-12 A !A}] ss_n40C_1v44 $bounded]
+    set text [galeak::corners report {tt_025C_1v80 ss_n40C_1v44} {cell_a} $values "make corners"]
+    set plain [galeak::corners report {tt_025C_1v80} {cell_a} [dict create tt_025C_1v80 [corner_of {cell_a 2e-12 A !A}]] "make corners"]
+    list [regexp -line {^\| tt_025C_1v80 \| 12.5 \| 4 \|$} $text] \
+        [regexp -line {^\| ss_n40C_1v44 \| more than 179900\.0 \| 1 and 2 under resolution \|$} $text] \
+        [regexp {The entries under resolution, counted apart in the entries column,} $text] \
+        [regexp {The entries under resolution, counted apart} $plain]
 } -result {1 1 1 0}
 
 test corners-8.1 {the hdll corners report gives the three corners and says that the ss comparison has no median} -body {
@@ -213,5 +254,45 @@ test corners-8.1 {the hdll corners report gives the three corners and says that 
         [regexp -line {^\| ss_n40C_1v44 \| none \| 0 \|$} $text] \
         [regexp -line {^At ss_n40C_1v44 no compared cell has a shipped `leakage_power` entry, so that corner has no median\.$} $text]
 } -result {1 1 1 1 1}
+
+# corners_sums.csv: A&B sums to 0.2 % of its largest, A&!B to 5e-16 A,
+# !A&B to 0.3 %, and !A&!B lies under resolution. In corners_sums_other.csv
+# A sums to 0.4 % and !A to 9e-16 A.
+test corners-9.1 {the largest share and the largest sum are found apart, in either order of the tables} -body {
+    set one [case_path corners_sums.csv]
+    set other [case_path corners_sums_other.csv]
+    set result {}
+    foreach tables [list [list cell_a $one cell_b $other] [list cell_b $other cell_a $one]] {
+        set sums [galeak::corners sums $tables]
+        lappend result [format %.3g [dict get $sums share]] [dict get $sums share_at] [format %.3g [dict get $sums sum]] \
+            [dict get $sums sum_at] [dict get $sums under] [dict get $sums states]
+    }
+    set result
+} -result {0.004 {cell_b A} 9e-16 {cell_b !A} 1 6 0.004 {cell_b A} 9e-16 {cell_b !A} 1 6}
+
+test corners-9.2 {within one table the share and the sum lie at different states, and a state under resolution is not judged} -body {
+    set sums [galeak::corners sums [list cell_a [case_path corners_sums.csv]]]
+    list [format %.3g [dict get $sums share]] [dict get $sums share_at] [format %.3g [dict get $sums sum]] [dict get $sums sum_at] [dict get $sums under]
+} -result {0.003 {cell_a !A&B} 5e-16 {cell_a A&!B} 1}
+
+test corners-9.3 {a missing table of current sums fails} -body {
+    galeak::corners sums [list cell_a [case_path no_such_sums.csv]]
+} -returnCodes error -errorCode {GALEAK CORNERS SUMS cell_a} -match glob -result {cell_a has no table of current sums *no_such_sums.csv*}
+
+test corners-9.4 {a note other than under resolution fails} -body {
+    galeak::corners sums [list cell_a [case_path corners_sums_garbled.csv]]
+} -returnCodes error -errorCode {GALEAK CORNERS SUMS cell_a} -match glob -result {*the note of state "!A" is "refused"}
+
+test corners-9.5 {a table with a garbled sum fails} -body {
+    set path [file join $folder sums_garbled.csv]
+    write_text $path "state,sum,largest,note\nA,1e-16x,1e-13,\n"
+    galeak::corners sums [list cell_a $path]
+} -returnCodes error -errorCode {GALEAK CORNERS SUMS cell_a} -match glob -result {*sum of A is "1e-16x", not a finite number}
+
+test corners-9.6 {the report gives each corner's current sums} -body {
+    set values [dict create tt_025C_1v80 [corner_of {cell_a 2e-12 A !A}] ss_n40C_1v44 [corner_of {cell_a 1e-13 A !A}]]
+    set text [galeak::corners report {tt_025C_1v80 ss_n40C_1v44} {cell_a} $values "make corners"]
+    regexp -all -inline -line {^\| \S+_\S+ \| 0.3 \| .*$} $text
+} -result {{| tt_025C_1v80 | 0.3 | cell_a `!A` | 5e-16 | cell_a `A` | 6 | 1 |} {| ss_n40C_1v44 | 0.3 | cell_a `!A` | 5e-16 | cell_a `A` | 6 | 1 |}}
 
 cleanupTests

@@ -242,7 +242,7 @@ proc setup {text} {
         dict set kept $key [dict get $options $key]
     }
     set models [lmap line [split $text "\n"] {
-        expr {[regexp {^\.(param|include) } $line] && ![string match *$::kit.spice $line] ? [string trim $line] : [continue]}
+        expr {[regexp {^\.(param|include) } $line] && ![string match *$::kit.spice $line] && ![string match */bodies.sp $line] ? [string trim $line] : [continue]}
     }]
     list $kept $models
 }
@@ -394,7 +394,9 @@ test corners_flat-3.11 {a deck that sets no vntol fails} -body {
 
 # A scratch build at ss_n40C_1v28 with one refused and one measured job,
 # each copied from the real build, and bin/galeak liberty run on it under
-# the configuration of the 13 other corners.
+# the configuration of the 13 other corners. Every job of the real build
+# is measured since the body sources, so the test writes the refusal of
+# clkinvkapwr_16 itself and takes its state table away.
 set refused ${kit}__lpflow_clkinvkapwr_16
 set measured ${kit}__lpflow_clkinvkapwr_4
 set scratch_build [file join $folder refused build]
@@ -405,6 +407,8 @@ foreach cell [list $refused $measured] {
         file copy [file join $build ss_n40C_1v28 $cell] [file join $scratch_build ss_n40C_1v28 $cell]
     }
 }
+write_text [file join $scratch_build ss_n40C_1v28 $refused outcome.txt] "refused\nstate !A: a refusal written by the test\n"
+file delete [file join $scratch_build ss_n40C_1v28 $refused states.csv]
 write_text $scratch_cells "$refused\n$measured\n"
 
 proc liberty_with {name rows} {
@@ -419,7 +423,7 @@ proc liberty_with {name rows} {
 
 set other "plan:corners:hd  another row\ngaleak_corners:liberty:${kit}__lpflow_decapkapwr_3/*/present  no input and one state\n"
 
-test corners_flat-4.1 {the scratch build holds the refused clkinvkapwr_16 and the measured clkinvkapwr_4 at ss_n40C_1v28} -body {
+test corners_flat-4.1 {the scratch build holds clkinvkapwr_16 refused by the test and the measured clkinvkapwr_4 at ss_n40C_1v28} -body {
     list [lindex [galeak::characterise outcome [file join $scratch_build ss_n40C_1v28 $refused]] 0] \
         [lindex [galeak::characterise outcome [file join $scratch_build ss_n40C_1v28 $measured]] 0]
 } -result {refused measured}

@@ -29,11 +29,19 @@ test deck-2.1 {a combinational deck has one instance, the options and one op per
         [regexp -inline -line {^\.options.*$} $deck] [regexp -inline -line {^\.temp.*$} $deck] \
         [regexp -all -line {^set num_threads=1$} $deck] [regexp -all -line {^\.include /models/fet.spice$} $deck] \
         [regexp -inline -line {^x0 .*$} $deck]
-} -result {1 4 {{.options gmin=1e-18 abstol=1e-16 reltol=1e-6 vntol=1e-12 numdgt=12}} {{.temp 25}} 1 1 {{x0 a_0 sleep_0 vgnd_0 vnb_0 vpb_0 vpwr_0 x_0 sky130_fd_sc_hd__lpflow_isobufsrc_1}}}
+} -result {1 4 {{.options gmin=1e-18 abstol=1e-16 reltol=1e-6 vntol=1e-12 numdgt=12}} {{.temp 25}} 1 1 {{x0 a_0 sleep_0 vgnd_0 vnb_0 vpb_0 vpwr_0 x_0 vpb_body_x0_0 vnb_body_x1_0 vnb_body_x2_0 vnb_body_x3_0 vpb_body_x4_0 vpb_body_x5_0 sky130_fd_sc_hd__lpflow_isobufsrc_1}}}
 
-test deck-2.2 {the supplies and the wells sit at their rails} -body {
+# The kit's clkinvkapwr_4 has its PMOS on VPB as X0, X1, X5, X7, X8 and
+# X9, and its NMOS on VNB as X2, X3, X4 and X6.
+test deck-2.2 {the supplies, the wells and each device's body source sit at their rails} -body {
     regexp -all -inline -line {^v_v\S+ .*$} [kit_deck lpflow_clkinvkapwr_4]
-} -result {{v_vgnd_0 vgnd_0 0 dc 0} {v_vnb_0 vnb_0 0 dc 0} {v_vpb_0 vpb_0 0 dc 1.80} {v_vpwr_0 vpwr_0 0 dc 1.80}}
+} -result {{v_vgnd_0 vgnd_0 0 dc 0} {v_vnb_0 vnb_0 0 dc 0} {v_vpb_0 vpb_0 0 dc 1.80} {v_vpwr_0 vpwr_0 0 dc 1.80} {v_vpb_body_x0_0 vpb_body_x0_0 0 dc 1.80} {v_vpb_body_x1_0 vpb_body_x1_0 0 dc 1.80} {v_vnb_body_x2_0 vnb_body_x2_0 0 dc 0} {v_vnb_body_x3_0 vnb_body_x3_0 0 dc 0} {v_vnb_body_x4_0 vnb_body_x4_0 0 dc 0} {v_vpb_body_x5_0 vpb_body_x5_0 0 dc 1.80} {v_vnb_body_x6_0 vnb_body_x6_0 0 dc 0} {v_vpb_body_x7_0 vpb_body_x7_0 0 dc 1.80} {v_vpb_body_x8_0 vpb_body_x8_0 0 dc 1.80} {v_vpb_body_x9_0 vpb_body_x9_0 0 dc 1.80}}
+
+test deck-2.5 {each state prints every pin source and every body source} -body {
+    set deck [kit_deck lpflow_clkinvkapwr_4]
+    regexp -line {^print i\(.*$} $deck line
+    list [regexp -all {i\(v_v[a-z]+_0\)} $line] [regexp -all {i\(v_vpb_body_x\d_0\)} $line] [regexp -all {i\(v_vnb_body_x\d_0\)} $line]
+} -result {4 6 4}
 
 test deck-2.3 {the latch deck has one instance per stored value with nodesets} -body {
     set deck [kit_deck lpflow_inputisolatch_1]

@@ -55,6 +55,14 @@ test findings-1.3 {a group without when fails} -body {
     galeak::findings states $library [case_cell no_when]
 } -returnCodes error -result {no_when: a leakage_power group has no when}
 
+test findings-1.3.1 {a cell with no input pin has one state from its groups without when} -body {
+    set decap [galeak::liberty read [file join $cases_folder replay_decap.lib]]
+    set cell [galeak::liberty find_group $decap cell sky130_fd_sc_hd__lpflow_decapkapwr_3]
+    lmap state [galeak::findings states $decap $cell] {
+        list [dict get $state when] [dict get $state tree] [lsort [dict keys [dict get $state pins]]] [dict get $state total]
+    }
+} -result {{{} {} {KAPWR VPWR} 0.0}}
+
 test findings-1.4 {a garbled value fails} -body {
     galeak::findings states $library [case_cell garbled_value]
 } -returnCodes error -result {garbled_value: leakage_power value "abc" is not a number}
@@ -175,5 +183,38 @@ test findings-5.2 {a report with no entry written as 0 says so} -body {
 test findings-6.1 {names joined as in a sentence, for none, one, two and three names} -body {
     list [galeak::findings series {}] [galeak::findings series {a}] [galeak::findings series {a b}] [galeak::findings series {a b c}]
 } -result {{} a {a and b} {a, b and c}}
+
+# a report of a decap written under resolution beside an inverter
+proc under_report {under shipped} {
+    set inverter [dict create cell sky130_fd_sc_hd__inverter kind {isolation and kapwr logic} voltages {VPWR 1.8} \
+        states [list [dict create when A tree {} pins {VPWR 1e-12} total 1e-12]] zeros {} designed {} \
+        stack {chains {} results {}}]
+    set decap [dict create cell sky130_fd_sc_hd__lpflow_decapkapwr_3 kind {no logic} voltages {KAPWR 1.8 VPWR 1.8} \
+        states [list [dict create when {} tree {} pins {KAPWR 0 VPWR 0} total 0]] zeros {} designed {} \
+        under $under shipped $shipped stack {chains {} results {}}]
+    return [galeak::findings report tt_025C_1v80 [list $inverter $decap] {} {} "make report"]
+}
+
+proc section_lines {text heading} {
+    set start [string first "## $heading" $text]
+    if {$start < 0} { return {} }
+    set end [string first "\n## " $text $start+3]
+    lsearch -all -inline -not [split [string range $text $start $end] "\n"] {}
+}
+
+test findings-7.1 {a state under resolution stands in its own section with the kit's cell_leakage_power} -body {
+    set lines [section_lines [under_report {{}} 3.24e-12] "States under resolution"]
+    list [lrange $lines 2 end-1] [string match "The zero of a cell with no logic comes from the models.*" [lindex $lines end]]
+} -result {{{| cell | kind | state | kit's cell_leakage_power |} |---|---|---|---| {| lpflow_decapkapwr_3 | no logic | (no input) | 3.24 |}} 1}
+
+test findings-7.2 {a report with no state under resolution has no such section, and the decap's one state is named (no input)} -body {
+    set text [under_report {} {}]
+    list [section_lines $text "States under resolution"] [regexp -line {^\| lpflow_decapkapwr_3 \| 1 \| \(no input\) 0 \| \(no input\) 0 \|$} $text]
+} -result {{} 1}
+
+test findings-7.3 {the entries written as 0 point to the states under resolution only where there are some} -body {
+    list [string match "*listed in their own section and not here.*" [under_report {{}} 3.24e-12]] \
+        [string match "*listed in their own section and not here.*" [under_report {} {}]]
+} -result {1 0}
 
 cleanupTests

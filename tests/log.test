@@ -167,18 +167,28 @@ test log-3.7 {a log with one current's sign flipped fails} -body {
     check_case sign_flipped.log [isobufsrc_expected]
 } -returnCodes error -errorCode {GALEAK LOG SUM A&!SLEEP} -match glob -result {*sum to 4.52e-12 A*}
 
-test log-3.8 {a state whose largest current is 0.99e-16 A is refused though its currents sum to 0} -body {
-    check_case resolution_limits.log [sum_state 0]
-} -returnCodes error -errorCode {GALEAK LOG RESOLUTION A} -match glob -result {*largest source current is 9.9e-17 A, under the 1e-16 A*}
+test log-3.8 {a state whose largest current is 0.99e-16 A is kept under the resolution} -body {
+    set result [lindex [check_case resolution_limits.log [sum_state 0]] 0]
+    list [dict get $result under] [format %.3g [dict get $result largest]]
+} -result {1 9.9e-17}
 
-test log-3.9 {a state whose largest current is 1.01e-16 A and whose currents sum to 0 passes} -body {
+test log-3.9 {a state whose largest current is 1.01e-16 A and whose currents sum to 0 passes the current-sum rule} -body {
     set result [lindex [check_case resolution_limits.log [sum_state 1]] 0]
-    list [format %.3g [dict get $result sum]] [dict get $result currents i(v_vpwr_0)]
-} -result {0 -1.010000000000e-16}
+    list [dict get $result under] [format %.3g [dict get $result sum]] [dict get $result currents i(v_vpwr_0)]
+} -result {0 0 -1.010000000000e-16}
 
-test log-3.10 {a state under the resolution is refused by that rule before the current-sum rule} -body {
-    check_case resolution_limits.log [sum_state 2]
-} -returnCodes error -errorCode {GALEAK LOG RESOLUTION A} -match glob -result {*9.9e-17 A*}
+test log-3.10 {a state under the resolution is not judged by the current-sum rule} -body {
+    set result [lindex [check_case resolution_limits.log [sum_state 2]] 0]
+    list [dict get $result under] [format %.3g [dict get $result sum]]
+} -result {1 -9e-17}
+
+test log-3.11 {a state whose largest current is 1.01e-16 A is judged by the current-sum rule and fails it} -body {
+    check_case resolution_limits.log [sum_state 3]
+} -returnCodes error -errorCode {GALEAK LOG SUM A} -match glob -result {*source currents sum to -9.2e-17 A, more than 1.0 % of the largest, 1.01e-16 A}
+
+test log-3.12 {a garbled current of a state under the resolution fails} -body {
+    check_case resolution_limits.log [sum_state 4]
+} -returnCodes error -errorCode {GALEAK LOG VALUE i(v_vgnd_0)} -match glob -result {*i(v_vgnd_0) is "nan", not a finite number}
 
 test log-4.1 {an output 9 % of VDD above 0 V passes} -body {
     dict get [lindex [check_case levels.log [one_state 0 A 0]] 0] levels v(y_0)
@@ -261,7 +271,9 @@ test log-5.10 {every state whose branch current misses its cut sum is listed wit
     set changed {}
     foreach result $results {
         if {[dict get $result when] in {!A&SLEEP A&SLEEP}} {
-            dict set result currents i(v_vpb_0) [expr {1.2 * [dict get $result currents i(v_vpb_0)]}]
+            foreach name [dict keys [dict get $result currents] i(v_vpb_*)] {
+                dict set result currents $name [expr {1.2 * [dict get $result currents $name]}]
+            }
         }
         lappend changed $result
     }
@@ -325,5 +337,74 @@ test log-6.8 {a state whose terminal sum misses its cut sum is listed with both 
     }]
     galeak::characterise summed $description $switched $changed devices.log
 } -returnCodes error -errorCode {GALEAK LOG AGREE} -match regexp -result {^devices.log: state A&SLEEP: VGND draws -2.36623e-12 A summed over its device terminals and -2.35623e-12 A through its cut, 1e-14 A apart, more than 2.37e-15 A$}
+
+# The committed log with every current of the state A&SLEEP times factor,
+# its node voltages and vds kept, through the job's rules. change adds a
+# current to one quantity of one device, as {device quantity added}.
+proc scaled_state {factor {change {}}} {
+    lassign [device_expected] description groups expected switched
+    set blocks [galeak::log parse [read_text [file join $::cases_folder devices.log]] devices.log]
+    set key {0 3}
+    set values [dict get $blocks $key values]
+    dict for {name value} $values {
+        if {![string match v(* $name] && ![string match {*\[vds\]} $name]} {
+            dict set values $name [expr {$factor * $value}]
+        }
+    }
+    if {[llength $change]} {
+        lassign $change name quantity added
+        foreach device [dict get $description devices] {
+            if {[dict get $device name] eq $name} {
+                set vector [galeak::terminals vector 0 $device $quantity]
+                dict set values $vector [expr {[dict get $values $vector] + $added}]
+            }
+        }
+    }
+    dict set blocks $key values $values
+    set results [galeak::log check $blocks $expected 1.8 devices.log]
+    set checked [galeak::characterise summed $description $switched $results devices.log]
+    return [list $description [galeak::states enumerate $description] $groups $checked]
+}
+
+test log-7.1 {a state whose sources all lie under 1e-16 A is written as 0 on every pin and marked} -body {
+    lassign [scaled_state 1e-5] description states groups checked
+    set rows [galeak::characterise tabulate $description $states $groups $checked 1.8]
+    set row [lindex $rows [expr {1 + [lsearch -exact [lmap state $states {dict get $state when}] A&SLEEP]}]]
+    list [lindex [lindex $rows 0] end] [lrange $row 1 end-2] [lindex $row end] \
+        [format %.4g [dict get [lindex $checked 3] cut VPB]]
+} -result {note {0 0 0 0 0 0 0} {under resolution} 2.351e-17}
+
+test log-7.2 {the same state at 1e-4 of its currents is judged by the current-sum rule and written} -body {
+    lassign [scaled_state 1e-4] description states groups checked
+    list [dict get [lindex $checked 3] under] [format %.4g [dict get [lindex $checked 3] drawn VPB]]
+} -result {0 2.351e-16}
+
+# X0 is a PMOS on VPB. ibd flows from the bulk into the drain and is
+# stamped times -1, so adding to it takes as much from VPB's terminal sum
+# and brings it to the cut of the region that holds the drain, VGND's in
+# this state, whose cut is checked first.
+test log-7.3 {under the resolution, a junction current that takes VGND's cut sum to -1.01e-16 A fails the state} -body {
+    set before [dict get [lindex [scaled_state 1e-5] 3 3] terminal VPB]
+    scaled_state 1e-5 [list X0 ibd [expr {$before - 1.01e-16}]]
+} -returnCodes error -errorCode {GALEAK LOG RESOLUTION A&SLEEP VGND} -match glob -result {*but VGND draws -1.01e-16 A summed over its cut, not under it}
+
+test log-7.4 {the same junction current at 0.99e-16 A passes, with VPB's terminal sum at 0.99e-16 A} -body {
+    set before [dict get [lindex [scaled_state 1e-5] 3 3] terminal VPB]
+    set checked [lindex [scaled_state 1e-5 [list X0 ibd [expr {$before - 0.99e-16}]]] 3]
+    list [dict get [lindex $checked 3] under] [format %.3g [dict get [lindex $checked 3] terminal VPB]] \
+        [format %.3g [dict get [lindex $checked 3] cut VGND]]
+} -result {1 9.9e-17 -9.91e-17}
+
+test log-7.5 {a terminal or cut sum under the resolution passes at 0.99e-16 A and fails at 1.01e-16 A of either sign} -body {
+    set result {}
+    foreach current {9.9e-17 -9.9e-17 1.01e-16 -1.01e-16} {
+        lappend result [catch {galeak::log resolved A VPB "through its cut" $current test}]
+    }
+    set result
+} -result {0 0 1 1}
+
+test log-7.6 {a garbled terminal sum under the resolution fails} -body {
+    galeak::log resolved A VPB "summed over its device terminals" 1e-17x test
+} -returnCodes error -errorCode {GALEAK LOG VALUE VPB} -match glob -result {*current "1e-17x" is not a finite number}
 
 cleanupTests

@@ -67,14 +67,14 @@ test lpflow-2.6 {a measured cell that still stands in a row of its corner is a p
 } -result {{cell_a is measured at ss_n40C_1v44 but still stands in the pending row galeak:liberty:cell_a/*/present} {cell_b is measured at ss_n40C_1v44 but still stands in the pending row galeak:liberty:cell_b/ss_n40C_1v44/present}}
 
 # design review finding 27: a decap's one state
-test lpflow-3.1 {decapkapwr_3 at tt: its one state is run and refused by the resolution rule with its largest current} -body {
+test lpflow-3.1 {decapkapwr_3 at tt: its one state is run and written as 0 under resolution} -body {
     set build [file join $folder decap]
     set cell sky130_fd_sc_hd__lpflow_decapkapwr_3
-    set failed [catch {run_job $build $cell} message details]
+    set rows [run_job $build $cell]
     set job [file join $build $cell]
-    list $failed [lrange [dict get $details -errorcode] 0 2] [file exists [file join $job states.csv]] \
-        [galeak::characterise outcome $job]
-} -match glob -result {1 {GALEAK JOB REFUSED} 0 {refused {*leakage.log: state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves}}}
+    list [galeak::characterise outcome $job] [llength $rows] [dict get [lindex $rows 0] state] \
+        [dict get [lindex $rows 0] note] [dict get [lindex $rows 0] P_total]
+} -result {{measured {}} 1 {} {under resolution} 0}
 
 test lpflow-3.2 {the decap's log holds its one state, every current under 1e-16 A} -body {
     set log [read_text [file join $folder decap sky130_fd_sc_hd__lpflow_decapkapwr_3 leakage.log]]
@@ -86,35 +86,11 @@ test lpflow-3.2 {the decap's log holds its one state, every current under 1e-16 
     list [dict keys $blocks] [dict get $blocks {0 0} when] [expr {$largest > 0 && $largest < 1e-16}]
 } -result {{{0 0}} {} 1}
 
-test lpflow-3.3 {the pending list names each of the five decaps for every corner, with its figures} -body {
-    set rows [galeak::writer pending [file join $project_root signoff pending]]
-    lmap size {3 4 6 8 12} {
-        set found {}
-        foreach row $rows {
-            lassign $row cell corner reason
-            if {$cell eq "sky130_fd_sc_hd__lpflow_decapkapwr_$size" && $corner eq "*"
-                && [regexp {resolution rule.*tt_025C_1v80 \S+ A, ff_100C_1v95 \S+ A, ss_n40C_1v44 \S+ A} $reason]} {
-                set found $size
-            }
-        }
-        set found
+test lpflow-3.3 {the pending list names no decap and no other lpflow cell under galeak or galeak_corners} -body {
+    lmap configuration {galeak galeak_corners} {
+        galeak::writer pending [file join $project_root signoff pending] $configuration
     }
-} -result {3 4 6 8 12}
-
-test lpflow-3.7 {the pending list names each of the five decaps under galeak_corners too, for every corner, with its figures} -body {
-    set rows [galeak::writer pending [file join $project_root signoff pending] galeak_corners]
-    lmap size {3 4 6 8 12} {
-        set found {}
-        foreach row $rows {
-            lassign $row cell corner reason
-            if {$cell eq "sky130_fd_sc_hd__lpflow_decapkapwr_$size" && $corner eq "*"
-                && [regexp {resolution rule.*from \S+ A at \S+ to \S+ A at \S+ over the 13 corners} $reason]} {
-                set found $size
-            }
-        }
-        set found
-    }
-} -result {3 4 6 8 12}
+} -result {{} {}}
 
 # a job that fails for a reason other than a measurement rule leaves no outcome
 test lpflow-3.4 {a job whose netlist is missing fails, and an old outcome does not survive it} -body {

@@ -292,15 +292,16 @@ test repair-6.1 {the replay of isowell_4 at tt from the repaired netlist passes 
     list [dict get $result misses] [dict get $result summary]
 } -result {{} {4 of 4 entries pass, 0 cells did not run}}
 
-test repair-6.2 {the replay writes the repaired subcircuit into its own folder, includes it in place of the kit's file and says so} -body {
+test repair-6.2 {the replay writes the repaired subcircuit into its own folder, includes its body copy in place of the kit's file and says so} -body {
     set result [replay_of repaired [file join $project_root cells repairs.txt]]
     set cell_folder [file join $folder repaired replay tt_025C_1v80 $isowell]
     set deck [read_text [file join $cell_folder replay.sp]]
     set netlist [read_text [file join $cell_folder netlist.sp]]
     list [string match "* $isowell from $kit_spice, repaired by galeak replay from *cells/repairs.txt\n.subckt $isowell *" $netlist] \
-        [regexp -line "^\\.include [file join $cell_folder netlist.sp]\$" $deck] [string first $kit_spice $deck] \
+        [regexp -line "^\\.include [file join $cell_folder bodies.sp]\$" $deck] [string first $kit_spice $deck] \
+        [string match "* $isowell from [file join $cell_folder netlist.sp], *" [read_text [file join $cell_folder bodies.sp]]] \
         [regexp -line "^The replay used a repaired copy of the kit's subcircuit for lpflow_lsbuf_lh_isowell_4, with net `a_424_82#` of devices X0, X3, X8, X10, X13, X15, X17, X18 and X21 joined to VGND\\.\$" [dict get $result text]]
-} -result {1 1 -1 1}
+} -result {1 1 -1 1 1}
 
 test repair-6.3 {the replay of the same library from the kit's unrepaired netlist does not pass} -body {
     set result [replay_of unrepaired $no_repairs]

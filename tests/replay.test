@@ -247,15 +247,47 @@ test replay-4.12 {a transient op fails even after a completed DC method} -body {
 Note: Transient op started}}
 } -result {stepping_recovered.log:14: Note: Transient op started}
 
-# The largest source current on VGND, then on VPWR drawing, just under
-# and just over 1e-16 A. VNB balances each state, so its sum is 0 and
-# passes the current-sum rule.
-test replay-4.13 {a state whose largest source current is just under 1e-16 A is refused with its figure, just over passes, on either pin} -body {
-    lmap largest {0.99e-16 1.01e-16} {
-        list [check [dict create i(v1_kapwr) 0 i(v1_vpwr) -0.5e-16 i(v1_vgnd) $largest i(v1_vnb) [expr {0.5e-16 - $largest}]]] \
-            [check [dict create i(v1_kapwr) 0 i(v1_vpwr) [expr {-$largest}] i(v1_vgnd) 0.5e-16 i(v1_vnb) [expr {$largest - 0.5e-16}]]]
+# A state's result under the resolution rule: its flag and the drawn
+# VPWR and VGND currents, or the message of the rule it broke. garbled
+# replaces printed values after the devices' quantities are set.
+proc judged {changes {summed {}} {garbled {}}} {
+    set state [dict create when !A levels [dict create Y 1]]
+    set values [dict merge [printed $changes $summed] $garbled]
+    if {[catch {galeak::replay check_results $::kapwr_cell {A KAPWR VGND VNB VPB VPWR Y} 1 $state $values} result]} {
+        return $result
     }
-} -result {{{kapwr !A: the largest source current is 9.9e-17 A, under the 1e-16 A that the solver resolves} {kapwr !A: the largest source current is 9.9e-17 A, under the 1e-16 A that the solver resolves}} {pass pass}}
+    list [dict get $result under_resolution] [dict get $result drawn VPWR] [dict get $result drawn VGND]
+}
+
+# The largest source current on VGND, then on VPWR drawing, with the
+# other at 0.5e-16 A and no source to balance them, so that their sum is
+# far past 1 % of the largest.
+proc unbalanced {largest} {
+    list [dict create i(v1_kapwr) 0 i(v1_vpwr) -0.5e-16 i(v1_vgnd) $largest] \
+        [dict create i(v1_kapwr) 0 i(v1_vpwr) [expr {-$largest}] i(v1_vgnd) 0.5e-16]
+}
+
+test replay-4.13 {a state whose largest source current is just under 1e-16 A is kept under resolution with its terminal sums as measured, the current-sum rule not applied, on either pin} -body {
+    lmap changes [unbalanced 0.99e-16] {judged $changes}
+} -result {{1 5e-17 -9.9e-17} {1 9.9e-17 -5e-17}}
+
+test replay-4.14 {a state whose largest source current is just over 1e-16 A is judged by the current-sum rule, on either pin} -body {
+    list [lmap changes [unbalanced 1.01e-16] {judged $changes}] \
+        [lmap changes [unbalanced 1.01e-16] {judged [dict merge $changes [dict create i(v1_vnb) [expr {-[dict get $changes i(v1_vpwr)] - [dict get $changes i(v1_vgnd)]}]]]}]
+} -result {{{kapwr !A: the source currents sum to 5.1e-17 A against a largest of 1.01e-16 A} {kapwr !A: the source currents sum to -5.1e-17 A against a largest of 1.01e-16 A}} {{0 5e-17 -1.01e-16} {0 1.01e-16 -5e-17}}}
+
+test replay-4.15 {under resolution, a pin's terminal sum just past 1e-16 A fails, naming the pin and its sum, and just inside passes, of either sign} -body {
+    set under [lindex [unbalanced 0.99e-16] 0]
+    lmap summed {{VPWR 1.01e-16} {VPWR -1.01e-16} {VGND -1.01e-16} {VPWR 0.99e-16} {VGND -0.99e-16}} {
+        judged $under $summed
+    }
+} -result {{kapwr !A: every source current lies under the 1e-16 A that the solver resolves, but the terminal currents of VPWR sum to 1.01e-16 A} {kapwr !A: every source current lies under the 1e-16 A that the solver resolves, but the terminal currents of VPWR sum to -1.01e-16 A} {kapwr !A: every source current lies under the 1e-16 A that the solver resolves, but the terminal currents of VGND sum to -1.01e-16 A} {1 9.9e-17 -9.9e-17} {1 5e-17 -9.9e-17}}
+
+test replay-4.16 {under resolution, a garbled source current or device quantity fails, and so does an output off its level} -body {
+    set under [lindex [unbalanced 0.99e-16] 0]
+    list [judged $under {} {i(v1_vnb) nan}] [judged $under {} {i(v1_vpb) small}] \
+        [judged $under {} {@m.xs1.x4.msky130_fd_pr__nfet_01v8[ibs] nan}] [judged [dict merge $under {v(s1_y) 1.619}]]
+} -result {{kapwr !A: i(v1_vnb) is "nan", not a finite number} {kapwr !A: i(v1_vpb) is "small", not a finite number} {kapwr !A: @m.xs1.x4.msky130_fd_pr__nfet_01v8[ibs] is "nan", not a finite number} {kapwr !A: Y is 1.619 V where it should show 1}}
 
 # the latch of the committed sample library
 set sample [galeak::liberty read [file join $project_root samples sky130_fd_sc_hd__tt_025C_1v80_galeak.lib]]
@@ -340,7 +372,7 @@ proc replayed_row {cell pin when} {
 
 test replay-6.1 {every entry of the written library replays within the bound} -body {
     list [dict get [replayed] misses] [dict get [replayed] summary]
-} -result {{} {120 of 120 entries pass, 0 cells did not run}}
+} -result {{} {130 of 130 entries pass, 0 cells did not run}}
 
 test replay-6.2 {the four held latch states replay within 0.1 pA of the characterisation, Q at the stored value} -body {
     set rows [galeak::writer read_table [file join $project_root build tt_025C_1v80 sky130_fd_sc_hd__lpflow_inputisolatch_1 states.csv] latch]
@@ -363,9 +395,10 @@ test replay-6.4 {the report names each entry, the term that set each bound and t
     set text [read_text [file join $folder replay.md]]
     list [regexp -line {^\| lpflow_clkinvkapwr_4 \| VPWR \| `A` \| 16\.3 \| 16\.3 \| .* \| 1\.8 \| floor \| 0\.8149 \| 5 % \| passes \|$} $text] \
         [regexp {The worst error against the tighter bound} $text] [regexp {largest replay-against-characterisation spread at tt_025C_1v80 is \S+ A} $text] \
-        [regexp {pg pin's current is summed from the terminal currents of the devices on it, and the branch current of the pin's source is held to that sum} $text] \
-        [regexp -line {^The largest difference between a pin's branch current and the sum of its device currents is \S+ A, at lpflow_\S+ [A-Z]+ `[^`]+`\.$} $text]
-} -result {1 1 1 1 1}
+        [regexp {pg pin's current is summed from the terminal currents of the devices on it, and the pin's branch current is held to that sum} $text] \
+        [regexp -line {^The largest difference between a pin's branch current and the sum of its device currents is \S+ A, at lpflow_\S+ [A-Z]+ `[^`]+`\.$} $text] \
+        [regexp -line {^At tt_025C_1v80, 10 entries were replayed from states under resolution\.$} $text]
+} -result {1 1 1 1 1 1}
 
 test replay-6.5 {the deck prints every device's twelve quantities in every state, and each entry's power comes from the summed currents} -body {
     set log [read_text [file join $folder replay tt_025C_1v80 sky130_fd_sc_hd__lpflow_isobufsrc_1 replay.log]]
@@ -457,6 +490,14 @@ test replay-8.5 {the largest branch-against-sum difference is found over every p
     }
 } -result {{second VPB !A 3.1e-15} {second VPB !A 3.1e-15}}
 
+test replay-8.6 {the summary counts the entries replayed from states under resolution} -body {
+    set under [dict merge [summary_row under 0 1e-19] {under_resolution 1}]
+    set judged [dict merge [summary_row judged 1e-12 1e-12] {under_resolution 0}]
+    lmap rows [list [list $under $judged $under] [list $judged $under] [list $judged]] {
+        dict get [galeak::replay summary $rows] under
+    }
+} -result {2 1 0}
+
 # One device's terminal currents from hand-made quantities, each a
 # different power of ten so that a wrong sign or terminal shows.
 proc terminals {type vds} {
@@ -541,12 +582,15 @@ test replay-11.1 {a source over three phases holds its first level from time 0 a
     }
 } -result {{{v2_a s2_a 0 pwl(0 0 5e-9 0 5.1e-9 1.8 1e-8 1.8 1.01e-8 1.8)} {v2_b s2_b 0 pwl(0 1.8 5e-9 1.8 5.1e-9 0 1e-8 0 1.01e-8 1.8)}} {{v2_a s2_a 0 pwl(0 1.8 5e-9 1.8 5.1e-9 1.8 1e-8 1.8 1.01e-8 0)} {v2_b s2_b 0 pwl(0 1.8 5e-9 1.8 5.1e-9 0 1e-8 0 1.01e-8 1.8)}}}
 
-test replay-12.1 {a cell that the repair list does not name is replayed from the kit's file, and the report says no cell was repaired} -body {
-    set deck [read_text [file join $folder clean replay tt_025C_1v80 sky130_fd_sc_hd__lpflow_isobufsrc_1 replay.sp]]
-    list [regexp -line "^\\.include [dict get [galeak::kit paths sky130_fd_sc_hd tt_025C_1v80] spice]\$" $deck] \
-        [file exists [file join $folder clean replay tt_025C_1v80 sky130_fd_sc_hd__lpflow_isobufsrc_1 netlist.sp]] \
+test replay-12.1 {a cell that the repair list does not name is replayed from its body copy of the kit's file, and the report says no cell was repaired} -body {
+    set cell_folder [file join $folder clean replay tt_025C_1v80 sky130_fd_sc_hd__lpflow_isobufsrc_1]
+    set deck [read_text [file join $cell_folder replay.sp]]
+    set kit_spice [dict get [galeak::kit paths sky130_fd_sc_hd tt_025C_1v80] spice]
+    list [regexp -line "^\\.include [file join $cell_folder bodies.sp]\$" $deck] [string first $kit_spice $deck] \
+        [string match "* sky130_fd_sc_hd__lpflow_isobufsrc_1 from $kit_spice, *" [read_text [file join $cell_folder bodies.sp]]] \
+        [file exists [file join $cell_folder netlist.sp]] \
         [regexp -line {^No cell was replayed from a repaired netlist\.$} [read_text [file join $folder clean.md]]]
-} -result {1 0 1}
+} -result {1 -1 1 0 1}
 
 test replay-12.2 {the written library's lsbuf_lh_isowell_4 replays from its repaired netlist within the bound, and the report says what was joined} -body {
     set rows [lmap row [dict get [replayed] rows] {
@@ -569,5 +613,128 @@ test replay-13.1 {with no -output the report goes to the build's report folder o
     list [string map [list $build BUILD] $hdll] [file exists [file join $build reports hdll tt_025C_1v80 replay.md]] \
         [string map [list $build BUILD] $hd] [file exists [file join $build reports tt_025C_1v80 replay.md]]
 } -result {{0 {BUILD/reports/hdll/tt_025C_1v80/replay.md: 4 of 4 entries pass, 0 cells did not run}} 1 {0 {BUILD/reports/tt_025C_1v80/replay.md: 4 of 4 entries pass, 0 cells did not run}} 1}
+
+set body_case [file join $cases_folder replay_internal_body.sp]
+
+# A body copy written to the scratch folder and set against its source:
+# the count of logical lines of each, whether the copy's .subckt line
+# opens with the source's, the ports it appends, each word that differs
+# on a device line as device, place, the source's word and the copy's,
+# and the bodies.
+proc split_against {path cell supplies} {
+    set split [galeak::replay body_split $path $cell $supplies]
+    set copy [file join $::folder body_$cell.sp]
+    write_text $copy [dict get $split text]
+    set before [galeak::replay::Subcircuit $path $cell]
+    set after [galeak::replay::Subcircuit $copy $cell]
+    set header [regexp -all -inline {\S+} [lindex $before 0]]
+    set copied [regexp -all -inline {\S+} [lindex $after 0]]
+    set changed {}
+    foreach source [lrange $before 1 end] line [lrange $after 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        set place 0
+        foreach word [regexp -all -inline {\S+} $source] {
+            if {$word ne [lindex $words $place]} {
+                lappend changed [list [lindex $words 0] $place $word [lindex $words $place]]
+            }
+            incr place
+        }
+        if {[llength $words] != $place} {
+            lappend changed [list [lindex $words 0] length]
+        }
+    }
+    list [llength $before] [llength $after] [expr {[lrange $copied 0 [llength $header]-1] eq $header}] \
+        [lrange $copied [llength $header] end] $changed [dict get $split bodies]
+}
+
+test replay-14.1 {the body copy of a kit cell gives its VPB and its VNB body a port each and is otherwise the kit's subcircuit line for line} -body {
+    split_against [dict get [galeak::kit paths sky130_fd_sc_hd tt_025C_1v80] spice] sky130_fd_sc_hd__lpflow_decapkapwr_3 [dict get $decap supplies]
+} -result {3 3 1 {VPB_body_X0 VNB_body_X1} {{X0 4 VPB VPB_body_X0} {X1 4 VNB VNB_body_X1}} {{VPB_body_X0 VPB X0} {VNB_body_X1 VNB X1}}}
+
+test replay-14.2 {a body on an internal net is left as it is, and the copy is its source line for line} -body {
+    split_against $body_case replay_internal_body [dict get $decap supplies]
+} -result {2 2 1 {} {} {}}
+
+test replay-14.3 {a body port whose name is already a net fails, on a device terminal or on the .subckt line in another case} -body {
+    lmap cell {replay_body_collision replay_body_port_collision} {
+        catch {galeak::replay body_split $body_case $cell [dict get $decap supplies]} message options
+        list [dict get $options -errorcode] [string map [list $body_case CASE] $message]
+    }
+} -result {{{GALEAK REPLAY BODY replay_body_collision VPB_body_X0} {CASE: replay_body_collision already has a net VPB_body_X0, the name of the body port of X0}} {{GALEAK REPLAY BODY replay_body_port_collision VNB_body_X1} {CASE: replay_body_port_collision already has a net VNB_body_X1, the name of the body port of X1}}}
+
+test replay-14.4 {the body copy of a missing file or subcircuit, or of a garbled device line, fails} -body {
+    list [catch {galeak::replay body_split [file join $folder nofile.sp] replay_internal_body {}} first] [string match {netlist "*nofile.sp" is missing or unreadable} $first] \
+        [catch {galeak::replay body_split $body_case replay_nocell {}} second] [string match {*replay_internal_body.sp has no subcircuit replay_nocell} $second] \
+        [catch {galeak::replay body_split $devices_case replay_three_nets {VGND {}}} third] [string match {*replay_three_nets: "X0 Y A VGND sky130_fd_pr__nfet_01v8 w=420000u l=150000u" is not a device with four nets and a model} $third]
+} -result {1 1 1 1 1 1}
+
+test replay-14.5 {each body port has a source at its pin's voltage in a stepped and in a written instance, its node after the cell's ports} -body {
+    set cell [dict replace $step_cell bodies {{VPWR_body_X0 VPWR X0} {VGND_body_X1 VGND X1}}]
+    list [galeak::replay::Instance $cell {A B VGND VPWR Y} 1 {{A 1 B 1}} 1.8] \
+        [lrange [galeak::replay::Instance $cell {A B VGND VPWR Y} 2 {{A 0 B 1} {A 1 B 1}} 1.8] 2 end]
+} -result {{{v1_a s1_a 0 dc 1.8} {v1_b s1_b 0 dc 1.8} {v1_vgnd s1_vgnd 0 dc 0} {v1_vpwr s1_vpwr 0 dc 1.8} {v1_vpwr_body_x0 s1_vpwr_body_x0 0 dc 1.8} {v1_vgnd_body_x1 s1_vgnd_body_x1 0 dc 0} {xs1 s1_a s1_b s1_vgnd s1_vpwr s1_y s1_vpwr_body_x0 s1_vgnd_body_x1 step}} {{v2_vgnd s2_vgnd 0 dc 0} {v2_vpwr s2_vpwr 0 dc 1.8} {v2_vpwr_body_x0 s2_vpwr_body_x0 0 dc 1.8} {v2_vgnd_body_x1 s2_vgnd_body_x1 0 dc 0} {xs2 s2_a s2_b s2_vgnd s2_vpwr s2_y s2_vpwr_body_x0 s2_vgnd_body_x1 step}}}
+
+# The KAPWR cell with two PMOS whose bodies are on VPB, each on a body
+# source of its own and drawing through its body alone
+set body_cell [dict replace $kapwr_cell bodies {{VPB_body_X6 VPB X6} {VPB_body_X7 VPB X7}} \
+    devices [concat [dict get $kapwr_cell devices] [lmap number {6 7} {
+        dict create name X$number drain n$number gate A source n$number bulk VPB model sky130_fd_pr__pfet_01v8_hvt type -1
+    }]]]
+
+# One state of it, its body sources drawing first and second, which VGND
+# returns. garbled replaces printed values at the end.
+proc body_check {first second {garbled {}}} {
+    set values [printed [dict create i(v1_vgnd) [expr {3e-12 + $first + $second}] \
+        i(v1_vpb_body_x6) [expr {-$first}] i(v1_vpb_body_x7) [expr {-$second}]]]
+    foreach device [lrange [dict get $::body_cell devices] 5 6] current [list $first $second] {
+        foreach quantity {id vds ibd ibs igidl igisl isub igs igd igb igcs igcd} value [list 0 0 [expr {-$current}] 0 0 0 0 0 0 0 0 0] {
+            dict set values [galeak::replay vector 1 $device $quantity] $value
+        }
+    }
+    set values [dict merge $values $garbled]
+    dict for {vector value} $garbled {
+        if {$value eq "missing"} { dict unset values $vector }
+    }
+    if {[catch {galeak::replay check_results $::body_cell {A KAPWR VGND VNB VPB VPWR Y} 1 [dict create when !A levels {Y 1}] $values} result]} {
+        return $result
+    }
+    lmap key {bodies branches drawn} {
+        dict map {pin current} [dict get $result $key] {format %.4g $current}
+    }
+}
+
+test replay-14.6 {a pin's branch current is its own source's and its body sources' sum, with the two body sources in both orders of size} -body {
+    lmap pair {{1e-13 3e-13} {3e-13 1e-13}} {
+        lassign [body_check {*}$pair] bodies branches drawn
+        list $bodies [dict get $branches VPB] [dict get $drawn VPB]
+    }
+} -result {{{VPB_body_X6 1e-13 VPB_body_X7 3e-13} 4e-13 4e-13} {{VPB_body_X6 3e-13 VPB_body_X7 1e-13} 4e-13 4e-13}}
+
+test replay-14.7 {the current sum counts the body sources, and a body source missing from the log or garbled fails} -body {
+    list [body_check 1e-13 3e-13 {i(v1_vgnd) 3e-12}] [body_check 1e-13 3e-13 {i(v1_vpb_body_x7) missing}] \
+        [body_check 1e-13 3e-13 {i(v1_vpb_body_x6) nan}]
+} -result {{kapwr !A: the source currents sum to -4e-13 A against a largest of 3e-12 A} {kapwr !A: the log has no value for i(v1_vpb_body_x7)} {kapwr !A: i(v1_vpb_body_x6) is "nan", not a finite number}}
+
+# The replay of replay_resolution.lib at ss_n40C_1v44, the corner where
+# one VPB source broke the current-sum rule on clkinvkapwr_16 at !A. The
+# bodies of its 24 PMOS at !A and of its 16 NMOS at A have no junction
+# bias, and each draws under 1e-16 A.
+test replay-15.1 {decapkapwr_3 at ss_n40C_1v44 replays under resolution with each body source under 1e-16 A, and clkinvkapwr_16 is judged by the current-sum rule and passes} -body {
+    set result [galeak::replay run $project_root [file join $cases_folder replay_resolution.lib] \
+        [dict create kit sky130_fd_sc_hd build [file join $folder resolution] output [file join $folder resolution.md]]]
+    set decap_folder [file join $folder resolution replay ss_n40C_1v44 sky130_fd_sc_hd__lpflow_decapkapwr_3]
+    set deck [read_text [file join $decap_folder replay.sp]]
+    set rows [lmap row [dict get $result rows] {
+        regsub {^sky130_fd_sc_hd__lpflow_} [dict get $row cell] {} cell
+        set bodies [dict values [dict get $row bodies]]
+        set under [llength [lmap current $bodies {expr {abs($current) < 1e-16 ? 1 : [continue]}}]]
+        puts "replay-15.1 $cell [dict get $row pin] `[dict get $row when]`: source currents sum to [format %.3g [dict get $row sum]] A against a largest of [format %.3g [dict get $row largest]] A, largest body source [format %.3g [tcl::mathfunc::max {*}[lmap current $bodies {expr {abs($current)}}]]] A"
+        list $cell [dict get $row pin] [dict get $row when] [dict get $row under_resolution] [llength $bodies] $under [dict get $row pass]
+    }]
+    list [dict get $result summary] [dict get $result misses] $rows \
+        [regexp -line "^\\.include [file join $decap_folder bodies.sp]\$" $deck] \
+        [regexp -all -inline -line {^(?:v1_\S+_body_.*|print i\(v1_\S+_body_\S+\))$} $deck] \
+        [regexp -line {^At ss_n40C_1v44, 2 entries were replayed from states under resolution\.$} [dict get $result text]]
+} -result {{6 of 6 entries pass, 0 cells did not run} {} {{decapkapwr_3 KAPWR {} 1 2 2 1} {decapkapwr_3 VPWR {} 1 2 2 1} {clkinvkapwr_16 KAPWR !A 0 40 24 1} {clkinvkapwr_16 VPWR !A 0 40 24 1} {clkinvkapwr_16 KAPWR A 0 40 16 1} {clkinvkapwr_16 VPWR A 0 40 16 1}} 1 {{v1_vpb_body_x0 s1_vpb_body_x0 0 dc 1.4400000000} {v1_vnb_body_x1 s1_vnb_body_x1 0 dc 0.0000000000} {print i(v1_vpb_body_x0)} {print i(v1_vnb_body_x1)}} 1}
 
 cleanupTests

@@ -177,7 +177,7 @@ test replay_steps-3.1 {a combinational cell is one instance stepped by alter, an
     list [llength [regexp -all -inline -line {^xs\S* } $deck]] [llength [regexp -all -inline -line {^op$} $deck]] \
         [regexp -all -inline -line {^alter .*$} $deck] [regexp -all -inline -line {^echo .*$} $deck] \
         [lsort [lmap path [glob -directory $cell_folder *] {file tail $path}]]
-} -result {1 4 {{alter v1_a dc=0} {alter v1_sleep dc=1.8} {alter v1_a dc=1.8} {alter v1_sleep dc=0} {alter v1_a dc=1.8} {alter v1_sleep dc=1.8}} {{echo "galeak replay state 1 !A&!SLEEP"} {echo "galeak replay state 2 !A&SLEEP"} {echo "galeak replay state 3 A&!SLEEP"} {echo "galeak replay state 4 A&SLEEP"}} {replay.log replay.sp}}
+} -result {1 4 {{alter v1_a dc=0} {alter v1_sleep dc=1.8} {alter v1_a dc=1.8} {alter v1_sleep dc=0} {alter v1_a dc=1.8} {alter v1_sleep dc=1.8}} {{echo "galeak replay state 1 !A&!SLEEP"} {echo "galeak replay state 2 !A&SLEEP"} {echo "galeak replay state 3 A&!SLEEP"} {echo "galeak replay state 4 A&SLEEP"}} {bodies.sp replay.log replay.sp}}
 
 test replay_steps-3.2 {the latch steps its transparent states, and each held state has its own Gear write and its own preset .op on one instance} -body {
     replayed_first
@@ -196,7 +196,8 @@ test replay_steps-3.2 {the latch steps its transparent states, and each held sta
 
 test replay_steps-3.3 {every deck of the replay sets vntol to 1e-12} -body {
     replayed_first
-    set decks [glob -directory [file join $folder first replay $corner sky130_fd_sc_hd__lpflow_inputisolatch_1] *.sp]
+    # bodies.sp holds the cell's subcircuit, not a deck
+    set decks [lsearch -all -inline -not [glob -directory [file join $folder first replay $corner sky130_fd_sc_hd__lpflow_inputisolatch_1] *.sp] */bodies.sp]
     lsort -unique [lmap deck [concat [file join $project_root decks replay.sp] $decks] {
         regexp -line {^\.options .*\mvntol=1e-12\M} [read_text $deck]
     }]
@@ -227,11 +228,11 @@ test replay_steps-3.4 {each op of the stepped log is judged apart: a failure is 
     list [stepped_log 1 0] [stepped_log 1 2] [stepped_log 1 1] [stepped_log 3 3] [stepped_log 3 2]
 } -match glob -result {{Warning: Dynamic gmin stepping failed, and no DC method completed before its results were printed at line *} {Warning: Dynamic gmin stepping failed, and no DC method completed before its results were printed at line *} passes passes {Warning: Dynamic gmin stepping failed, and no DC method completed before its results were printed at line *}}
 
-test replay_steps-4.1 {a cell with no input replays its one state, and the resolution rule refuses it with its figure} -body {
+test replay_steps-4.1 {a cell with no input replays its one state, under the resolution, and its written 0 passes} -body {
     set result [galeak::replay run $project_root [file join $cases_folder replay_decap.lib] \
         [dict create kit sky130_fd_sc_hd build [file join $folder decap] output [file join $folder decap.md]]]
     set deck [read_text [file join $folder decap replay $corner sky130_fd_sc_hd__lpflow_decapkapwr_3 replay.sp]]
     list [regexp -all -inline -line {^(?:op|alter .*|echo .*)$} $deck] [dict get $result summary] [dict get $result misses]
-} -match glob -result {{op {echo "galeak replay state 1"}} {0 of 0 entries pass, 1 cells did not run} {{failed sky130_fd_sc_hd__lpflow_decapkapwr_3: sky130_fd_sc_hd__lpflow_decapkapwr_3 (no input): the largest source current is *e-17 A, under the 1e-16 A that the solver resolves}}}
+} -result {{op {echo "galeak replay state 1"}} {2 of 2 entries pass, 0 cells did not run} {}}
 
 cleanupTests

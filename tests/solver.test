@@ -31,19 +31,99 @@ test solver-1.1 {clkinvkapwr_2 !A at ss_n40C_1v28: the job's deck with vntol 1e-
 test solver-1.2 {the same deck with the vntol option removed is refused by the terminal-against-cut rule} -body {
     rerun_without [file join $folder $kapwr] vntol default_vntol
 } -returnCodes error -errorCode {GALEAK LOG AGREE} \
-    -match glob -result {*state !A: KAPWR draws 1.83848e-14 A summed over its device terminals and 2.00028e-14 A through its cut*}
+    -match glob -result {*state !A: KAPWR draws 1.83854e-14 A summed over its device terminals and 2.00028e-14 A through its cut*}
 
 test solver-1.3 {the rerun of the unchanged deck passes, so only the option decides} -body {
     rerun_without [file join $folder $kapwr] numdgt same_options
 } -result passes
 
-test solver-2.1 {decapkapwr_3 at tt is refused by the resolution rule with its largest current named} -body {
-    run_job $folder sky130_fd_sc_hd__lpflow_decapkapwr_3
-} -returnCodes error -errorCode {GALEAK JOB REFUSED sky130_fd_sc_hd__lpflow_decapkapwr_3 tt_025C_1v80} \
-    -match glob -result {*state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves}
+set decap sky130_fd_sc_hd__lpflow_decapkapwr_3
+set decap_rows [run_job $folder $decap]
 
-test solver-2.2 {the refused decap's outcome gives the rule and its figure} -body {
-    lindex [galeak::characterise outcome [file join $folder sky130_fd_sc_hd__lpflow_decapkapwr_3]] 0
-} -result refused
+test solver-2.1 {decapkapwr_3 at tt is measured, its one state written as 0 on every pin and marked under resolution} -body {
+    set row [lindex $decap_rows 0]
+    list [read_text [file join $folder $decap outcome.txt]] [dict get $row note] \
+        [lsort -unique [lmap name [dict keys $row I_*] {dict get $row $name}]] [dict get $row P_total]
+} -result [list "measured\n" {under resolution} 0 0]
+
+test solver-2.2 {every source current of the decap's job lies under 1e-16 A} -body {
+    set log [file join $folder $decap leakage.log]
+    set block [lindex [dict values [galeak::log parse [read_text $log] $log]] 0]
+    set over {}
+    set count 0
+    dict for {name value} [dict get $block values] {
+        if {![string match i(* $name]} { continue }
+        incr count
+        if {abs($value) >= 1e-16} { lappend over $name $value }
+    }
+    list $count $over
+} -result {7 {}}
+
+# The second deck gives each terminal of the two devices a source of its
+# own, with no subcircuit and none of galeak's code.
+test solver-2.3 {the decap's two devices written flat draw under 1e-16 A at every terminal, as the written 0 says} -body {
+    set deck [string map [list @model_file@ [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]] \
+        [read_text [file join $cases_folder decapkapwr_3_flat.sp]]]
+    write_text [file join $folder decap_flat.sp] $deck
+    set output [run_ngspice [file join $folder decap_flat.sp]]
+    set count 0
+    set over {}
+    foreach line [split $output "\n"] {
+        if {[regexp {^(i\(\S+\)|@m\S+) = (\S+)$} $line - name value]} {
+            incr count
+            if {![finite $value] || abs($value) >= 1e-16} { lappend over $name $value }
+        }
+    }
+    list $count $over
+} -result {20 {}}
+
+set x16 sky130_fd_sc_hd__lpflow_clkinvkapwr_16
+set x16_rows [run_job $folder $x16 [dict create corner ss_n40C_1v44]]
+
+test solver-3.1 {clkinvkapwr_16 at ss_n40C_1v44 is measured with a body source per device} -body {
+    list [read_text [file join $folder $x16 outcome.txt]] [format %.6g [dict get [row_of $x16_rows !A] I_KAPWR]] \
+        [dict get [row_of $x16_rows !A] note]
+} -result [list "measured\n" 1.60025e-13 {}]
+
+# The same state with every body on its pin's one source, as the job ran
+# it before the body sources, judged by the job's own rules.
+test solver-3.2 {clkinvkapwr_16 !A at ss_n40C_1v44 with one VPB source is refused by the current-sum rule} -body {
+    set spice [dict get [galeak::kit paths sky130_fd_sc_hd ss_n40C_1v44] spice]
+    set models [galeak::kit model_section [dict get [galeak::kit paths sky130_fd_sc_hd ss_n40C_1v44] models] ss]
+    set deck [fill [read_text [file join $cases_folder clkinvkapwr_16_one_body_source.sp]] \
+        [list @models@ [join $models "\n"] @netlist@ $spice]]
+    set path [file join $folder one_body_source.sp]
+    write_text $path $deck
+    run_ngspice $path -o [file join $folder one_body_source.log]
+    set log [file join $folder one_body_source.log]
+    galeak::log converged [read_text $log] $log
+    galeak::log check [galeak::log parse [read_text $log] $log] \
+        [list [dict create instance 0 step 0 when !A outputs {v(y_0) 1} \
+            currents {i(v_a_0) i(v_kapwr_0) i(v_vgnd_0) i(v_vnb_0) i(v_vpb_0) i(v_vpwr_0)}]] 1.44 $log
+} -returnCodes error -errorCode {GALEAK LOG SUM !A} -match glob -result {*state !A: source currents sum to -4.26e-15 A, more than 1.0 % of the largest, 1.6e-13 A}
+
+# the largest relative move of a power of clkinvkapwr_16 written above the floor
+proc x16_moved {settings} {
+    set rows [run_job [file join $::folder tight [join $settings _]] $::x16 [dict create corner ss_n40C_1v44 settings $settings]]
+    set worst 0.0
+    foreach base $::x16_rows {
+        set row [row_of $rows [dict get $base state]]
+        dict for {name value} $base {
+            if {[string match P_* $name] && abs($value) / 1.44 >= $::galeak::writer::floor} {
+                set worst [expr {max($worst, [relative $value [dict get $row $name]])}]
+            }
+        }
+    }
+    return $worst
+}
+
+set number 2
+foreach settings {{gmin 1e-19} {abstol 1e-17} {reltol 1e-7} {vntol 1e-13}} {
+    incr number
+    test solver-3.$number "clkinvkapwr_16 at ss_n40C_1v44: [lindex $settings 0] tenfold tighter moves each written power under 0.1 %" -body {
+        set worst [x16_moved $settings]
+        expr {$worst < 0.001 ? "under" : "moved [format %.3g%% [expr {100 * $worst}]]"}
+    } -result under
+}
 
 cleanupTests

@@ -212,8 +212,10 @@ proc largest_residual {log} {
     return [format %.2g $largest]
 }
 
-test terminals-5.1 {isobufsrc_16 at tt: the largest branch residual is 7.7e-15 A under Sparse and 1e-14 A under KLU} -body {
+# With one source per pin the residuals were 7.7e-15 A and 1.0e-14 A; the
+# body sources took the rounding of the body networks out of them.
+test terminals-5.1 {isobufsrc_16 at tt: the largest branch residual is 8.3e-16 A under Sparse and 1.1e-15 A under KLU} -body {
     list [largest_residual [file join $residuals $cell leakage.log]] [largest_residual [file join $residuals $cell klu.log]]
-} -result {7.7e-15 1e-14}
+} -result {8.3e-16 1.1e-15}
 
 cleanupTests

@@ -1,5 +1,5 @@
 namespace eval ::galeak::characterise {
-    namespace export job outcome saved describe switch_states groups expected pins summed branch_rows terminal_rows tabulate
+    namespace export job outcome saved describe switch_states groups expected pins summed branch_rows sum_rows terminal_rows tabulate
     namespace ensemble create
     # a state that breaks one of these rules is not measured, and its cell
     # is left out of the corner's library
@@ -158,6 +158,9 @@ proc ::galeak::characterise::expected {description groups} {
                     lappend currents "i([::galeak::deck source_name $port $instance])"
                 }
             }
+            foreach body [::galeak::bodies ports $description] {
+                lappend currents "i([::galeak::deck source_name [lindex $body 0] $instance])"
+            }
             set outputs {}
             dict for {name level} [dict get $state outputs] {
                 dict set outputs "v([::galeak::deck node_name $name $instance])" $level
@@ -188,9 +191,11 @@ proc ::galeak::characterise::pins {description} {
 
 # Each result with the current drawn from every pg pin and input through
 # the cut around its region, held to the sum of the terminal currents on
-# the pin and to the branch current of its source. switched gives the
-# devices that are on in each state. Every state that fails either
-# agreement is listed.
+# the pin and to the branch current of its sources, its own and its
+# devices' body sources. switched gives the devices that are on in each
+# state. Every state that fails either agreement is listed. A state whose
+# sources all lie under the resolution is drawn as 0 on every pin, once
+# each pin's terminal and cut sums lie under it too.
 proc ::galeak::characterise::summed {description switched results source} {
     set on {}
     foreach item $switched {
@@ -198,6 +203,14 @@ proc ::galeak::characterise::summed {description switched results source} {
     }
     set pins [pins $description]
     set devices [dict get $description devices]
+    set sources {}
+    foreach pin $pins {
+        dict set sources $pin [list $pin]
+    }
+    foreach body [::galeak::bodies ports $description] {
+        lassign $body port pin
+        dict lappend sources $pin $port
+    }
     set checked {}
     set failures {}
     foreach result $results {
@@ -208,9 +221,19 @@ proc ::galeak::characterise::summed {description switched results source} {
         set terminal [::galeak::terminals pins $devices [dict get $result devices] $pins]
         set cut [::galeak::cut sums $devices [dict get $result devices] $pins [dict get $on $when]]
         set branches {}
+        set under [expr {[dict exists $result under] && [dict get $result under]}]
         foreach pin $pins {
             # ngspice gives the current into the source's positive node
-            set branch [expr {-[dict get $result currents "i([::galeak::deck source_name $pin [dict get $result instance]])"]}]
+            set branch 0.0
+            foreach port [dict get $sources $pin] {
+                set branch [expr {$branch - [dict get $result currents "i([::galeak::deck source_name $port [dict get $result instance]])"]}]
+            }
+            if {$under} {
+                foreach what {terminal cut} {
+                    ::galeak::log resolved $when $pin "summed over its [dict get {terminal {device terminals} cut cut} $what]" \
+                        [dict get [set $what] $pin] $source
+                }
+            }
             foreach check [list [list cut $when $pin [dict get $terminal $pin] [dict get $cut $pin] $source] \
                 [list agree $when $pin $branch [dict get $cut $pin] $source]] {
                 if {[catch {::galeak::log {*}$check} difference details]} {
@@ -223,7 +246,11 @@ proc ::galeak::characterise::summed {description switched results source} {
             }
             dict set branches $pin $branch
         }
-        lappend checked [dict merge $result [dict create drawn $cut terminal $terminal branches $branches]]
+        set drawn $cut
+        if {$under} {
+            set drawn [dict map {pin current} $cut {expr {0.0}}]
+        }
+        lappend checked [dict merge $result [dict create drawn $drawn cut $cut terminal $terminal branches $branches under $under]]
     }
     if {[llength $failures]} {
         throw {GALEAK LOG AGREE} [join $failures "\n"]
@@ -238,8 +265,19 @@ proc ::galeak::characterise::branch_rows {results} {
     foreach result $results {
         dict for {pin branch} [dict get $result branches] {
             lappend rows [list [dict get $result when] $pin [Number $branch] \
-                [Number [dict get $result terminal $pin]] [Number [dict get $result drawn $pin]]]
+                [Number [dict get $result terminal $pin]] [Number [dict get $result cut $pin]]]
         }
+    }
+    return $rows
+}
+
+# rows of sums.csv: the sum of every source current of each state and the
+# largest of them, by which the current-sum rule judged it
+proc ::galeak::characterise::sum_rows {results} {
+    set rows [list {state sum largest note}]
+    foreach result $results {
+        lappend rows [list [dict get $result when] [Number [dict get $result sum]] [Number [dict get $result largest]] \
+            [expr {[dict get $result under] ? "under resolution" : ""}]]
     }
     return $rows
 }
@@ -259,7 +297,8 @@ proc ::galeak::characterise::terminal_rows {description results} {
     return $rows
 }
 
-# rows of states.csv from checked results, in the order of enumeration
+# rows of states.csv from checked results, in the order of enumeration,
+# with a note on each state written as 0 under the resolution
 proc ::galeak::characterise::tabulate {description states groups results vdd} {
     set inputs [::galeak::states inputs $description]
     set header [list state]
@@ -278,6 +317,7 @@ proc ::galeak::characterise::tabulate {description states groups results vdd} {
     foreach {name tree} $outputs {
         lappend header V_$name
     }
+    lappend header note
     set order [lmap state $states {dict get $state when}]
     set body {}
     set index 0
@@ -311,6 +351,7 @@ proc ::galeak::characterise::tabulate {description states groups results vdd} {
             foreach {name tree} $outputs {
                 lappend row [Number [dict get $result levels "v([::galeak::deck node_name $name $instance])"]]
             }
+            lappend row [expr {[dict exists $result under] && [dict get $result under] ? "under resolution" : ""}]
             dict set body [dict get $state when] $row
         }
     }
@@ -365,7 +406,8 @@ proc ::galeak::characterise::job {root kit cornerName cell {options {}}} {
     }
     set table [file join $folder states.csv]
     set outcome [file join $folder outcome.txt]
-    file delete -force $table [file join $folder terminals.csv] [file join $folder branches.csv] $outcome
+    file delete -force $table [file join $folder terminals.csv] [file join $folder branches.csv] \
+        [file join $folder sums.csv] [file join $folder bodies.sp] $outcome
     file mkdir $folder
     if {[catch {
         set paths [::galeak::kit paths $kit $cornerName]
@@ -412,7 +454,8 @@ proc ::galeak::characterise::job {root kit cornerName cell {options {}}} {
         }
         set deck [file join $folder leakage.sp]
         set log [file join $folder leakage.log]
-        WriteFile $deck [::galeak::deck leakage $template $description $corner $models $netlist $groups $settings]
+        set bodies [::galeak::bodies write $folder $netlist $description]
+        WriteFile $deck [::galeak::deck leakage $template $description $corner $models $bodies $groups $settings]
         file delete -force $log
         RunNgspice $deck $log
         set channel [open $log r]
@@ -424,6 +467,7 @@ proc ::galeak::characterise::job {root kit cornerName cell {options {}}} {
         set rows [tabulate $description $states $groups $results [dict get $corner vdd]]
         set terminals [terminal_rows $description $results]
         set branches [branch_rows $results]
+        set sums [sum_rows $results]
     } message details]} {
         set code [dict get $details -errorcode]
         if {[lrange $code 0 1] eq {GALEAK LOG} && [lindex $code 2] in $refusals} {
@@ -433,7 +477,7 @@ proc ::galeak::characterise::job {root kit cornerName cell {options {}}} {
         throw [list GALEAK JOB FAILED $cell $cornerName] "job $cell at $cornerName failed: $message"
     }
     foreach {path content} [list [file join $folder terminals.csv] $terminals \
-        [file join $folder branches.csv] $branches $table $rows] {
+        [file join $folder branches.csv] $branches [file join $folder sums.csv] $sums $table $rows] {
         set text ""
         foreach row $content {
             append text [::csv::join $row] "\n"

@@ -1,5 +1,5 @@
 namespace eval ::galeak::corners {
-    namespace export names cell table extremes differs replay shipped order report
+    namespace export names cell table extremes differs replay shipped sums order report
     namespace ensemble create
     # every other corner is set against the typical one
     variable reference tt_025C_1v80
@@ -131,13 +131,15 @@ proc ::galeak::corners::replay {path corner} {
         worst [Number $worst $path "worst error against the bound"] worst_at $worst_at]
 }
 
-# The median absolute error in percent of a corner's shipped comparison
-# and the count of entries it is taken over. A comparison with no median
-# gives its reason instead, as a clause, with an empty median and no entry.
+# The median absolute error in percent of a corner's shipped comparison,
+# the count of entries with a finite error and the count under resolution
+# it is taken over, and whether it is a bound (more is 1 where the median
+# is more than its figure). A comparison with no median gives its reason
+# instead, as a clause, with an empty median and no entry.
 proc ::galeak::corners::shipped {path corner} {
     set text [Read $path "shipped comparison"]
     set quoted [Quote $corner]
-    set median "^The median absolute error at $quoted is (\\S+) %, over the (\\S+) matched entries with a finite error\\.\$"
+    set median "^The median absolute error at $quoted is (more than )?(\\S+) %, over the (\\S+) matched entries with a finite error(?: and (\\S+) entr(?:y|ies) under resolution)?\\.\$"
     set none "^(No matched entry has a finite error|No compared cell has a shipped `leakage_power` entry|No cell is compared), so $quoted has no median and no histogram\\.\$"
     set found [regexp -all -line -- $median $text]
     set lacking [regexp -all -line -- $none $text]
@@ -146,13 +148,64 @@ proc ::galeak::corners::shipped {path corner} {
     }
     if {$lacking} {
         lassign [Line $text $none $path "the missing median at $corner"] reason
-        return [dict create median {} entries 0 reason "[string tolower [string index $reason 0]][string range $reason 1 end]"]
+        return [dict create median {} entries 0 under 0 more 0 reason "[string tolower [string index $reason 0]][string range $reason 1 end]"]
     }
-    lassign [Line $text $median $path "the median absolute error at $corner"] value entries
-    if {![string is digit -strict $entries]} {
-        throw [list GALEAK CORNERS REPORT $path] "$path: count of entries \"$entries\" is not a whole number"
+    lassign [Line $text $median $path "the median absolute error at $corner"] more value entries under
+    if {$under eq ""} {
+        set under 0
     }
-    return [dict create median [Number $value $path "median absolute error"] entries $entries reason {}]
+    foreach count [list $entries $under] {
+        if {![string is digit -strict $count]} {
+            throw [list GALEAK CORNERS REPORT $path] "$path: count of entries \"$count\" is not a whole number"
+        }
+    }
+    return [dict create median [Number $value $path "median absolute error"] entries $entries under $under \
+        more [expr {$more ne ""}] reason {}]
+}
+
+# The current sums of a corner's jobs, from the sums.csv of each cell in
+# tables, a dict of cell to path: the largest share of a state's largest
+# source current that its sources sum to and the largest sum in A, each
+# with the cell and state it lies at, and the count of states under
+# resolution, which the current-sum rule does not judge.
+proc ::galeak::corners::sums {tables} {
+    set result [dict create share 0.0 share_at {} sum 0.0 sum_at {} under 0 states 0]
+    dict for {cell path} $tables {
+        if {![file readable $path]} {
+            throw [list GALEAK CORNERS SUMS $cell] "$cell has no table of current sums $path (its job failed or did not run)"
+        }
+        set rows [::galeak::writer table_rows [Read $path "table of current sums"] $path [list GALEAK CORNERS SUMS $cell]]
+        if {[llength $rows] == 0} {
+            throw [list GALEAK CORNERS SUMS $cell] "$path has no states"
+        }
+        foreach row $rows {
+            foreach name {state sum largest note} {
+                if {![dict exists $row $name]} {
+                    throw [list GALEAK CORNERS SUMS $cell] "$path has no column $name"
+                }
+            }
+            dict incr result states
+            if {[dict get $row note] eq "under resolution"} {
+                dict incr result under
+                continue
+            }
+            if {[dict get $row note] ne ""} {
+                throw [list GALEAK CORNERS SUMS $cell] "$path: the note of state \"[dict get $row state]\" is \"[dict get $row note]\""
+            }
+            set at [list $cell [dict get $row state]]
+            set sum [expr {abs([dict get $row sum])}]
+            set share [expr {$sum / [dict get $row largest]}]
+            if {$share > [dict get $result share]} {
+                dict set result share $share
+                dict set result share_at $at
+            }
+            if {$sum > [dict get $result sum]} {
+                dict set result sum $sum
+                dict set result sum_at $at
+            }
+        }
+    }
+    return $result
 }
 
 # cell names from the highest average to the lowest
@@ -160,6 +213,12 @@ proc ::galeak::corners::order {averages} {
     return [lmap pair [lsort -real -decreasing -index 1 [lmap {name value} $averages {list $name $value}]] {
         lindex $pair 0
     }]
+}
+
+proc ::galeak::corners::At {at} {
+    if {[llength $at] == 0} { return none }
+    lassign $at cell state
+    return "[::galeak::findings short_name $cell] [::galeak::findings::State $state]"
 }
 
 # a cell with no input has one state, whose when is empty
@@ -270,6 +329,14 @@ proc ::galeak::corners::report {names cells values command} {
         lappend lines "Both stay those of $reference at every corner for [::galeak::findings series $steady]."
     }
 
+    lappend lines "" "## Current sums" ""
+    lappend lines "From the current sums of each corner's measured jobs: the largest share of a state's largest source current that the state's source currents sum to, and the largest sum itself, each with the state it lies at. The current-sum rule refuses a state above 1 % or 1e-14 A. A state whose every source current lies under 1e-16 A is written as 0 under resolution, counted apart and not judged by the rule." ""
+    lappend lines "| corner | largest share % | at | largest sum A | at | states | under resolution |" "|---|---|---|---|---|---|---|"
+    foreach corner $names {
+        set sums [dict get $values $corner sums]
+        lappend lines "| $corner | [format %.3g [expr {100 * [dict get $sums share]}]] | [At [dict get $sums share_at]] | [format %.3g [dict get $sums sum]] | [At [dict get $sums sum_at]] | [dict get $sums states] | [dict get $sums under] |"
+    }
+
     lappend lines "" "## Cells left out" ""
     set left {}
     foreach cell $cells {
@@ -295,7 +362,11 @@ proc ::galeak::corners::report {names cells values command} {
     }
 
     lappend lines "" "## Shipped comparison" ""
-    lappend lines "From each corner's comparison with the kit's shipped Liberty: the median of the absolute error, (shipped - measured) / measured, over the matched entries with a finite error." ""
+    set resolution ""
+    if {[llength [lmap corner $names {expr {[dict get $values $corner shipped under] ? $corner : [continue]}}]]} {
+        set resolution " The entries under resolution, counted apart in the entries column, have only a bound on their error and count as larger than every finite error. Where one of them is a middle entry, the median is itself a bound and is given as more than its figure."
+    }
+    lappend lines "From each corner's comparison with the kit's shipped Liberty: the median of the absolute error, (shipped - measured) / measured, over the matched entries with a finite error.$resolution" ""
     lappend lines "| corner | median absolute error % | entries |" "|---|---|---|"
     set lacking {}
     foreach corner $names {
@@ -304,7 +375,15 @@ proc ::galeak::corners::report {names cells values command} {
             lappend lines "| $corner | none | 0 |"
             lappend lacking "At $corner [dict get $shipped reason], so that corner has no median."
         } else {
-            lappend lines "| $corner | [dict get $shipped median] | [dict get $shipped entries] |"
+            set median [dict get $shipped median]
+            if {[dict get $shipped more]} {
+                set median "more than $median"
+            }
+            set entries [dict get $shipped entries]
+            if {[dict get $shipped under]} {
+                append entries " and [dict get $shipped under] under resolution"
+            }
+            lappend lines "| $corner | $median | $entries |"
         }
     }
     if {[llength $lacking]} {

@@ -38,7 +38,8 @@ proc ::galeak::deck::node_name {port instance} {
 }
 
 # The deck for one job. groups is a list of {instance states nodeset}, one
-# per stored value; each state is stepped in its own .op.
+# per stored value; each state is stepped in its own .op. The netlist is
+# the copy that bodies writes, whose body ports follow the cell's ports.
 proc ::galeak::deck::leakage {template description corner models netlist groups {overrides {}}} {
     variable options
     set settings [dict merge $options $overrides]
@@ -67,6 +68,12 @@ proc ::galeak::deck::leakage {template description corner models netlist groups 
                 lappend instances "[source_name $port $instance] $node 0 dc [expr {[dict get $first $port] ? $vdd : 0}]"
             }
         }
+        foreach body [::galeak::bodies ports $description] {
+            lassign $body port pin
+            set node [node_name $port $instance]
+            lappend nodes $node
+            lappend instances "[source_name $port $instance] $node 0 dc [dict get $pg_pins $pin]"
+        }
         lappend instances "x$instance [join $nodes { }] $cell"
         dict for {node value} $nodeset {
             if {$node in [dict get $description ports]} {
@@ -91,6 +98,9 @@ proc ::galeak::deck::leakage {template description corner models netlist groups 
                 if {[dict exists $pg_pins $port] || $port in $inputs} {
                     lappend vectors "i([source_name $port $instance])"
                 }
+            }
+            foreach body [::galeak::bodies ports $description] {
+                lappend vectors "i([source_name [lindex $body 0] $instance])"
             }
             foreach output [dict keys [dict get $state outputs]] {
                 lappend vectors "v([node_name $output $instance])"

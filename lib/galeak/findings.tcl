@@ -7,21 +7,31 @@ namespace eval ::galeak::findings {
 
 # The states of a cell in a library, entries of equal logic joined: a list
 # of dicts of when, tree, pins (pin to W) and total (W), in library order.
-# A shipped entry without related_pg_pin is kept under the pin name "".
+# A shipped entry without related_pg_pin is kept under the pin name "". A
+# cell with no input pin has one state, whose groups have no when and whose
+# tree is empty.
 proc ::galeak::findings::states {library cell} {
     set name [lindex $cell 1 0]
+    set inputs [lmap pin [::galeak::liberty groups $cell pin] {
+        expr {[::galeak::liberty attribute $pin direction {}] eq "input" ? [lindex $pin 1 0] : [continue]}
+    }]
     set result {}
     foreach entry [::galeak::liberty leakage $library $cell] {
         set when [dict get $entry when]
-        if {$when eq ""} {
+        if {$when eq "" && [llength $inputs]} {
             throw [list GALEAK FINDINGS WHEN $name] "$name: a leakage_power group has no when"
         }
-        set tree [::galeak::logic parse $when]
+        set tree [expr {$when eq "" ? {} : [::galeak::logic parse $when]}]
         set pin [dict get $entry related_pg_pin]
         set index -1
         set position 0
         foreach state $result {
-            if {[::galeak::logic equivalent [dict get $state tree] $tree]} {
+            if {$when eq "" || [dict get $state when] eq ""} {
+                set same [expr {$when eq [dict get $state when]}]
+            } else {
+                set same [::galeak::logic equivalent [dict get $state tree] $tree]
+            }
+            if {$same} {
                 set index $position
                 break
             }
@@ -244,8 +254,14 @@ proc ::galeak::findings::prefix {names} {
     return sky130_fd_sc_hd__
 }
 
+# a cell with no input has one state, whose when is empty
+proc ::galeak::findings::State {when} {
+    if {$when eq ""} { return "(no input)" }
+    return `$when`
+}
+
 proc ::galeak::findings::Names {names values} {
-    set text [join [lmap name $names {string cat `$name` " " [Picowatts [dict get $values $name]]}] {, }]
+    set text [join [lmap name $names {string cat [State $name] " " [Picowatts [dict get $values $name]]}] {, }]
     if {[llength $names] > 1} { append text " (tie)" }
     return $text
 }
@@ -348,6 +364,25 @@ proc ::galeak::findings::report {cornerName cells left repairs command {layout {
             lappend lines "A cell with no logic has one state. The device models carry no gate tunnelling and the junctions of these cells sit at zero bias, so every current lies under 1e-16 A, below what the solver resolves. The models give these cells no leakage path that galeak can resolve, while the kit ships a `cell_leakage_power` for them." ""
         }
     }
+    set under {}
+    set nologic 0
+    foreach item $cells {
+        if {![dict exists $item under] || [llength [dict get $item under]] == 0} { continue }
+        set shipped [dict get $item shipped]
+        if {$shipped ne ""} { set shipped [Picowatts $shipped] } else { set shipped "none" }
+        foreach when [dict get $item under] {
+            lappend under "| [short_name [dict get $item cell]] | [dict get $item kind] | [State $when] | $shipped |"
+        }
+        if {[dict get $item kind] eq "no logic"} { incr nologic }
+    }
+    if {[llength $under]} {
+        lappend lines "## States under resolution" ""
+        lappend lines "Every source current of these states lies under 1e-16 A, below what the solver resolves, and so does the sum of the device currents on each pin. Each pin of such a state is written as 0, and its state table marks it `under resolution`. The kit's shipped `cell_leakage_power` is given beside for reference." ""
+        lappend lines "| cell | kind | state | kit's cell_leakage_power |" "|---|---|---|---|" {*}$under ""
+        if {$nologic} {
+            lappend lines "The zero of a cell with no logic comes from the models. They carry no gate tunnelling (`igcmod = 0`, `igbmod = 0`), and the junctions of these cells sit at zero bias, so the models give them no leakage that galeak can resolve, while the kit ships a `cell_leakage_power` for them." ""
+        }
+    }
     set designed {}
     foreach item $cells {
         set totals {}
@@ -399,7 +434,11 @@ proc ::galeak::findings::report {cornerName cells left repairs command {layout {
         }
     }
     lappend lines "" "## Entries written as 0" ""
-    lappend lines "A per-pin current whose magnitude is under 1e-15 A, the replay's fixed floor, is written as 0. Each such entry is listed with the current that its job measured." ""
+    set sentence "A per-pin current whose magnitude is under 1e-15 A, the replay's fixed floor, is written as 0. Each such entry is listed with the current that its job measured."
+    if {[llength $under]} {
+        append sentence " The states under resolution are listed in their own section and not here."
+    }
+    lappend lines $sentence ""
     set zeros {}
     foreach item $cells {
         foreach zero [dict get $item zeros] {

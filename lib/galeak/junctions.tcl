@@ -1,5 +1,5 @@
 namespace eval ::galeak::junctions {
-    namespace export run view entries collected largest summary table pending failures report
+    namespace export run view entries collected largest summary table pending failures unresolved report
     namespace ensemble create
     # A state that breaks a rule on the extraction is solved once more at
     # this gmin. It can move a node's current by up to gmin times the
@@ -41,7 +41,8 @@ proc ::galeak::junctions::Measure {root description corner models netlist groups
     set template [::galeak::deck read_template [file join $root decks leakage.sp]]
     set deck [file join $folder leakage.sp]
     set log [file join $folder leakage.log]
-    WriteFile $deck [::galeak::deck leakage $template $description $corner $models $netlist $groups $settings]
+    set bodies [::galeak::bodies write $folder $netlist $description]
+    WriteFile $deck [::galeak::deck leakage $template $description $corner $models $bodies $groups $settings]
     file delete -force $log
     ::galeak::characterise::RunNgspice $deck $log
     set channel [open $log r]
@@ -103,11 +104,12 @@ proc ::galeak::junctions::Rows {description states groups measured vdd} {
 # The junction view of one cell at one corner: every state on the layout
 # extraction with the job's deck and rules, in folder. A state that breaks
 # a rule is listed in failed.csv with the rule, and solved once more at the
-# relaxed gmin in folder/relaxed. states.csv holds the states that passed.
+# relaxed gmin in folder/relaxed. states.csv holds the states that passed,
+# those under the resolution written as 0 with their note.
 proc ::galeak::junctions::run {root kit cornerName cell netlist folder} {
     variable relaxed_gmin
     set corner [::galeak::kit corner [file join $root corners] $cornerName]
-    foreach name {states.csv terminals.csv branches.csv failed.csv relaxed.csv outcome.txt} {
+    foreach name {states.csv terminals.csv branches.csv sums.csv failed.csv relaxed.csv outcome.txt} {
         file delete -force [file join $folder $name]
     }
     file delete -force [file join $folder relaxed]
@@ -153,11 +155,15 @@ proc ::galeak::junctions::run {root kit cornerName cell netlist folder} {
     WriteTable [file join $folder states.csv] $rows
     WriteTable [file join $folder terminals.csv] [::galeak::characterise terminal_rows $description $results]
     WriteTable [file join $folder branches.csv] [::galeak::characterise branch_rows $results]
+    WriteTable [file join $folder sums.csv] [::galeak::characterise sum_rows $results]
     WriteTable [file join $folder failed.csv] $failed
     WriteFile [file join $folder outcome.txt] "measured\n"
     return [file join $folder states.csv]
 }
 
+# A table of the view as row dicts. The text columns are those of every
+# table the view reads, and a state table's note is empty or under
+# resolution.
 proc ::galeak::junctions::Table {path what} {
     if {![file readable $path]} {
         throw [list GALEAK JUNCTIONS MISSING $path] "$what $path is missing (its run failed or did not run)"
@@ -168,13 +174,74 @@ proc ::galeak::junctions::Table {path what} {
     if {[lindex [::csv::split [lindex [split [string trim $text] "\n"] 0]] 0] ne "state"} {
         throw [list GALEAK JUNCTIONS TABLE $path] "$path: the header does not begin with state"
     }
-    return [::galeak::writer table_rows $text $path [list GALEAK JUNCTIONS TABLE $path] {state rule message relaxed}]
+    set rows [::galeak::writer table_rows $text $path [list GALEAK JUNCTIONS TABLE $path] {state rule message relaxed note pin}]
+    foreach row $rows {
+        if {[dict exists $row note] && [dict get $row note] ni {{} {under resolution}}} {
+            throw [list GALEAK JUNCTIONS TABLE $path] "$path: note of state \"[dict get $row state]\" is \"[dict get $row note]\", neither empty nor under resolution"
+        }
+    }
+    return $rows
 }
 
-# A cell's junction view as written by run: a dict of rows (the measured
-# states), failed (state, rule, message, relaxed) and relaxed (rows at the
-# relaxed gmin). A cell whose extraction failed has only unextracted, the
-# extraction's message.
+# Whether a state table's row is written as 0 under the resolution. A
+# table written before the note column existed has no such row.
+proc ::galeak::junctions::Under {row} {
+    expr {[dict exists $row note] && [dict get $row note] eq "under resolution"}
+}
+
+# Each state of rows under the resolution, as a dict of state, pin and
+# current, the pin whose branch current in branches is the largest, and
+# largest, the state's largest source current in sums. Its pins must be
+# written as 0, and their terminal and cut sums must lie under the
+# resolution, as the job's rules hold them.
+proc ::galeak::junctions::Unresolved {rows branches sums path} {
+    set resolution [dict get $::galeak::log::limits resolution]
+    set result {}
+    foreach row $rows {
+        if {![Under $row]} { continue }
+        set when [dict get $row state]
+        dict for {name value} $row {
+            if {[regexp {^[IP]_} $name] && $value != 0} {
+                throw [list GALEAK JUNCTIONS TABLE $path] "$path: state \"$when\" is under resolution but its $name is $value, not 0"
+            }
+        }
+        set found {}
+        foreach branch $branches {
+            if {[dict keys $branch] ne {state pin branch terminal cut}} {
+                throw [list GALEAK JUNCTIONS TABLE $path] "$path: the header is not state, pin, branch, terminal and cut"
+            }
+            if {[dict get $branch state] ne $when} { continue }
+            foreach what {terminal cut} {
+                if {abs([dict get $branch $what]) >= $resolution} {
+                    throw [list GALEAK JUNCTIONS TABLE $path] "$path: state \"$when\" is under resolution but [dict get $branch pin] draws [dict get $branch $what] A summed over its [dict get {terminal {device terminals} cut cut} $what], not under $resolution A"
+                }
+            }
+            if {$found eq "" || abs([dict get $branch branch]) > abs([dict get $found current])} {
+                set found [dict create state $when pin [dict get $branch pin] current [dict get $branch branch]]
+            }
+        }
+        if {$found eq ""} {
+            throw [list GALEAK JUNCTIONS TABLE $path] "$path has no branch current of state \"$when\", which is under resolution"
+        }
+        set sum [lsearch -inline -exact -index 1 $sums $when]
+        if {$sum eq "" || ![dict exists $sum largest]} {
+            throw [list GALEAK JUNCTIONS TABLE $path] "the table of current sums beside $path has no largest source current of state \"$when\""
+        }
+        if {abs([dict get $sum largest]) >= $resolution} {
+            throw [list GALEAK JUNCTIONS TABLE $path] "state \"$when\" is under resolution but its largest source current is [dict get $sum largest] A, not under $resolution A"
+        }
+        dict set found largest [dict get $sum largest]
+        lappend result $found
+    }
+    return $result
+}
+
+# A cell's junction view as written by run: a dict of rows (the states
+# that passed, those under the resolution among them with their note),
+# under (each state under the resolution with its largest branch current,
+# as state, pin and current), failed (state, rule, message, relaxed) and
+# relaxed (rows at the relaxed gmin). A cell whose extraction failed has
+# only unextracted, the extraction's message.
 proc ::galeak::junctions::view {folder} {
     set outcome [file join $folder outcome.txt]
     if {![file readable $outcome]} {
@@ -192,31 +259,57 @@ proc ::galeak::junctions::view {folder} {
         throw [list GALEAK JUNCTIONS OUTCOME $folder] "$outcome is neither \"measured\" nor \"unextracted\" with a reason"
     }
     set rows [Table [file join $folder states.csv] "state table"]
+    set under {}
+    foreach row $rows {
+        if {[Under $row]} {
+            set path [file join $folder branches.csv]
+            set under [Unresolved $rows [Table $path "table of branch currents"] \
+                [Table [file join $folder sums.csv] "table of current sums"] $path]
+            break
+        }
+    }
     set failed [Table [file join $folder failed.csv] "list of failed states"]
     set relaxed {}
     if {[llength $failed]} {
         set relaxed [Table [file join $folder relaxed.csv] "table at the relaxed gmin"]
     }
-    return [dict create rows $rows failed $failed relaxed $relaxed]
+    return [dict create rows $rows under $under failed $failed relaxed $relaxed]
 }
 
 # Per used power pin and state, the current written from the kit's netlist
 # against the layout's: a list of dicts of state, pin, voltage, written,
 # layout, difference (A), percent (of the written value, or empty when it
-# is 0) and outside (1 when the difference exceeds the replay bound). The
-# written value is the state table's, under the writer's floor.
+# is 0), outside (1 when the difference exceeds the replay bound) and
+# under (0). The written value is the state table's, under the writer's
+# floor. A state under the resolution on the layout is not compared: its
+# entries have under 1, no layout value or difference, outside 0, and
+# twin, which is measured or under resolution as the kit's state is.
 proc ::galeak::junctions::entries {description kit layout} {
     set voltages {}
     foreach pg [dict get $description pg_pins] {
         dict set voltages [dict get $pg name] [dict get $pg voltage]
     }
     set measured {}
+    set unresolved {}
     foreach row $layout {
+        if {[Under $row]} {
+            lappend unresolved [dict get $row state]
+            continue
+        }
         dict set measured [dict get $row state] [::galeak::writer pin_currents $description $row]
     }
     set result {}
     foreach row $kit {
         set when [dict get $row state]
+        if {$when in $unresolved} {
+            set twin [expr {[Under $row] ? "under resolution" : "measured"}]
+            dict for {pin current} [::galeak::writer pin_currents $description $row] {
+                set written [expr {abs($current) < $::galeak::writer::floor ? 0.0 : $current}]
+                lappend result [dict create state $when pin $pin voltage [dict get $voltages $pin] written $written \
+                    layout {} difference {} percent {} outside 0 under 1 twin $twin]
+            }
+            continue
+        }
         if {![dict exists $measured $when]} { continue }
         dict for {pin current} [::galeak::writer pin_currents $description $row] {
             set voltage [dict get $voltages $pin]
@@ -229,7 +322,7 @@ proc ::galeak::junctions::entries {description kit layout} {
             }
             set outside [expr {![::galeak::bound agree [expr {$written * $voltage}] [expr {$value * $voltage}] $voltage]}]
             lappend result [dict create state $when pin $pin voltage $voltage written $written \
-                layout $value difference $difference percent $percent outside $outside]
+                layout $value difference $difference percent $percent outside $outside under 0]
         }
     }
     return $result
@@ -248,25 +341,52 @@ proc ::galeak::junctions::largest {entries} {
     return $found
 }
 
-# the entries of every cell, each with its cell's name
+# The entries of every cell, each with its cell's name. A state under the
+# resolution on an extraction whose kit twin has no entries, as in a cell
+# left out of the library, adds one entry of state, under 1 and twin none.
 proc ::galeak::junctions::collected {cells} {
     set result {}
     foreach item $cells {
-        if {![dict exists $item entries]} { continue }
-        foreach entry [dict get $item entries] {
-            lappend result [dict merge $entry [dict create cell [dict get $item cell]]]
+        set cell [dict get $item cell]
+        set covered {}
+        if {[dict exists $item entries]} {
+            foreach entry [dict get $item entries] {
+                lappend result [dict merge $entry [dict create cell $cell]]
+                if {![Compared $entry]} { lappend covered [dict get $entry state] }
+            }
+        }
+        if {![dict exists $item view under]} { continue }
+        foreach found [dict get $item view under] {
+            if {[dict get $found state] in $covered} { continue }
+            lappend result [dict create cell $cell state [dict get $found state] under 1 twin none outside 0]
         }
     }
     return $result
 }
 
-# the count of entries compared and outside the bound, and the largest
+proc ::galeak::junctions::Compared {entry} {
+    expr {![dict exists $entry under] || ![dict get $entry under]}
+}
+
+# The count of entries compared and outside the bound, the largest, and
+# the count of states under the resolution on the extraction, which are
+# not compared
 proc ::galeak::junctions::summary {entries} {
-    set outside 0
+    set compared {}
+    set unresolved {}
     foreach entry $entries {
+        if {[Compared $entry]} {
+            lappend compared $entry
+        } else {
+            dict set unresolved [list [dict get $entry cell] [dict get $entry state]] 1
+        }
+    }
+    set outside 0
+    foreach entry $compared {
         incr outside [dict get $entry outside]
     }
-    return [dict create compared [llength $entries] outside $outside largest [largest $entries]]
+    return [dict create compared [llength $compared] outside $outside largest [largest $compared] \
+        under [dict size $unresolved]]
 }
 
 # The lines of the summary table from a summary with failed, the count of
@@ -285,17 +405,44 @@ proc ::galeak::junctions::table {summary} {
         "| entries compared | [dict get $summary compared] |" \
         "| entries whose layout value lies outside the replay bound of the written value | [dict get $summary outside] |" \
         "| largest difference outside the bound | $named |" \
+        "| states under resolution on the extraction, not counted | [dict get $summary under] |" \
         "| states that fail on the extraction, not counted | [dict get $summary failed] |"]
 }
 
 # The failed states of the cells, a list of dicts of cell, state, rule,
-# message and relaxed
+# message and relaxed. A state under the resolution is none of them.
 proc ::galeak::junctions::failures {cells} {
     set result {}
     foreach item $cells {
         if {![dict exists $item view]} { continue }
         foreach row [dict get $item view failed] {
             lappend result [dict merge [dict create cell [dict get $item cell]] $row]
+        }
+    }
+    return $result
+}
+
+# The states under the resolution on the extractions of the cells, a list
+# of dicts of cell, state, pin and current (the largest branch current),
+# and twin: measured, under resolution or none, as the kit's netlist gives
+# the state. written holds the written value of each pin of a measured
+# twin.
+proc ::galeak::junctions::unresolved {cells} {
+    set result {}
+    foreach item $cells {
+        if {![dict exists $item view under]} { continue }
+        foreach found [dict get $item view under] {
+            set twin none
+            set written {}
+            if {[dict exists $item entries]} {
+                foreach entry [dict get $item entries] {
+                    if {[Compared $entry] || [dict get $entry state] ne [dict get $found state]} { continue }
+                    set twin [dict get $entry twin]
+                    dict set written [dict get $entry pin] [dict get $entry written]
+                }
+            }
+            lappend result [dict merge [dict create cell [dict get $item cell]] $found \
+                [dict create twin $twin written $written]]
         }
     }
     return $result
@@ -357,6 +504,7 @@ proc ::galeak::junctions::report {cornerName vdd cells command} {
     set all [collected $cells]
     set summary [summary $all]
     set failed [failures $cells]
+    set unresolved [unresolved $cells]
     set prefix [::galeak::findings prefix [lmap item $cells {dict get $item cell}]]
     set lines [list "# Junction view at $cornerName" ""]
     lappend lines "Generated by galeak; do not edit. Remake with `$command`." ""
@@ -366,6 +514,7 @@ proc ::galeak::junctions::report {cornerName vdd cells command} {
     lappend lines "## Entries" ""
     lappend lines "| cell | state | pin | kit netlist (A) | layout (A) | difference (A) | difference (%) | outside |" "|---|---|---|---|---|---|---|---|"
     foreach entry $all {
+        if {![Compared $entry]} { continue }
         lappend lines "| [::galeak::findings short_name [dict get $entry cell]] | [State [dict get $entry state]] | [dict get $entry pin] | [Current [dict get $entry written]] | [Current [dict get $entry layout]] | [Current [dict get $entry difference]] | [Percent [dict get $entry percent]] | [expr {[dict get $entry outside] ? "yes" : "no"}] |"
     }
     lappend lines ""
@@ -375,6 +524,18 @@ proc ::galeak::junctions::report {cornerName vdd cells command} {
         lappend lines "| cell | reason |" "|---|---|"
         foreach item $left {
             lappend lines "| [::galeak::findings short_name [dict get $item cell]] | [dict get $item left] |"
+        }
+        lappend lines ""
+    }
+    lappend lines "## States under resolution" ""
+    set resolution [dict get $::galeak::log::limits resolution]
+    if {[llength $unresolved] == 0} {
+        lappend lines "No state of any extraction lies under the resolution of [format %g $resolution] A." ""
+    } else {
+        lappend lines "Every source current of these states on the layout extraction lies under [format %g $resolution] A, what the solver resolves, and so does each pin's current summed over its device terminals and over its cut. The job writes each of their pin currents as 0 with the note `under resolution`. They are neither measured values nor failed states, so they have no entry above and are not counted. The largest source current is that of one voltage source, a pin's own or a device's body source. The largest branch current is a pin's, the sum of its own source and its devices' body sources, and can exceed 1e-16 A where many sources each carry a little rounding. Where the kit's netlist gives such a state a measured value, that written value is left uncompared." ""
+        lappend lines "| cell | state | largest source current A | largest branch current | kit netlist |" "|---|---|---|---|---|"
+        foreach item $unresolved {
+            lappend lines "| [::galeak::findings short_name [dict get $item cell]] | [State [dict get $item state]] | [Current [dict get $item largest]] | [dict get $item pin] [Current [dict get $item current]] A | [Twin $item] |"
         }
         lappend lines ""
     }
@@ -399,12 +560,29 @@ proc ::galeak::junctions::report {cornerName vdd cells command} {
     return [join $lines "\n"]
 }
 
-# a relaxed state's entries, as pin and current
+# what the kit's netlist gives a state under the resolution on the layout
+proc ::galeak::junctions::Twin {item} {
+    switch -- [dict get $item twin] {
+        measured {
+            set parts {}
+            dict for {pin current} [dict get $item written] {
+                lappend parts "$pin [Current $current] A"
+            }
+            return "written [join $parts {, }], left uncompared"
+        }
+        "under resolution" { return "under resolution too" }
+        none { return "no written value" }
+    }
+    throw [list GALEAK JUNCTIONS TWIN [dict get $item cell]] "[dict get $item cell]: state [dict get $item state] has twin \"[dict get $item twin]\", neither measured, under resolution nor none"
+}
+
+# a relaxed state's entries, as pin and current, or under resolution
 proc ::galeak::junctions::Relaxed {cells cell when} {
     foreach item $cells {
         if {[dict get $item cell] ne $cell} { continue }
         foreach row [dict get $item view relaxed] {
             if {[dict get $row state] ne $when} { continue }
+            if {[Under $row]} { return "under resolution" }
             set parts {}
             dict for {pin current} [::galeak::writer pin_currents [dict get $item description] $row] {
                 lappend parts "$pin [Current $current] A"

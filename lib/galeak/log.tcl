@@ -1,5 +1,5 @@
 namespace eval ::galeak::log {
-    namespace export parse ops converged check finite agree cut
+    namespace export parse ops converged check finite agree cut resolved
     namespace ensemble create
     # ngspice prints these and exits 0 with currents that are no DC solution
     variable fallbacks {{Transient op} {Timestep too small}}
@@ -18,8 +18,9 @@ namespace eval ::galeak::log {
     variable warnings {{Nodeset on non-existent node}}
     # The source currents of a state must sum to no more than current_sum,
     # and to no more than sum_fraction of the state's largest source current.
-    # A state whose largest source current lies under resolution is below
-    # what the solver resolves, and its sum decides nothing.
+    # A state whose every source current lies under resolution is below
+    # what the solver resolves. Its sum decides nothing, and its pins are
+    # written as 0 once their terminal and cut sums lie under it too.
     variable limits {current_sum 1e-14 sum_fraction 0.01 rail_fraction 0.1 resolution 1e-16}
     # A pin's branch current must agree with its current through the cut
     # within pin_fraction of the larger, or within pin_difference, and the
@@ -165,7 +166,8 @@ proc ::galeak::log::Unsolved {source failure end} {
 
 # Check each expected state and return its values. expected is a list of
 # dicts: instance, step, when, currents (vector names of every source),
-# outputs (vector name and expected level).
+# outputs (vector name and expected level). A result's under is 1 where
+# every source current lies under the resolution.
 proc ::galeak::log::check {blocks expected vdd source {overrides {}}} {
     variable limits
     set settings [dict merge $limits $overrides]
@@ -189,13 +191,11 @@ proc ::galeak::log::check {blocks expected vdd source {overrides {}}} {
             set sum [expr {$sum + $value}]
             set largest [expr {max($largest, abs($value))}]
         }
-        if {$largest < [dict get $settings resolution]} {
-            throw [list GALEAK LOG RESOLUTION $when] "$source: state [Label $when]: the largest source current is [format %.3g $largest] A, under the [dict get $settings resolution] A that the solver resolves"
-        }
-        if {abs($sum) > [dict get $settings current_sum]} {
+        set under [expr {$largest < [dict get $settings resolution]}]
+        if {!$under && abs($sum) > [dict get $settings current_sum]} {
             throw [list GALEAK LOG SUM $when] "$source: state [Label $when]: source currents sum to [format %.3g $sum] A, more than [dict get $settings current_sum] A"
         }
-        if {abs($sum) > [dict get $settings sum_fraction] * $largest} {
+        if {!$under && abs($sum) > [dict get $settings sum_fraction] * $largest} {
             throw [list GALEAK LOG SUM $when] "$source: state [Label $when]: source currents sum to [format %.3g $sum] A, more than [expr {100 * [dict get $settings sum_fraction]}] % of the largest, [format %.3g $largest] A"
         }
         set levels {}
@@ -216,7 +216,7 @@ proc ::galeak::log::check {blocks expected vdd source {overrides {}}} {
             }
         }
         lappend results [dict create instance [dict get $state instance] when $when currents $currents \
-            levels $levels sum $sum devices $devices]
+            levels $levels sum $sum largest $largest under $under devices $devices]
     }
     return $results
 }
@@ -239,6 +239,18 @@ proc ::galeak::log::cut {when pin terminal cut source} {
         throw [list GALEAK LOG CUT $when $pin] "$source: state [Label $when]: $pin draws [format %.6g $terminal] A summed over its device terminals and [format %.6g $cut] A through its cut, [format %.3g $difference] A apart, more than [format %.3g $limit] A"
     }
     return $difference
+}
+
+# a pin's terminal or cut sum in a state whose sources all lie under the
+# resolution
+proc ::galeak::log::resolved {when pin what current source} {
+    variable limits
+    if {![finite $current]} {
+        throw [list GALEAK LOG VALUE $pin] "$source: state [Label $when]: $pin current \"$current\" is not a finite number"
+    }
+    if {abs($current) >= [dict get $limits resolution]} {
+        throw [list GALEAK LOG RESOLUTION $when $pin] "$source: state [Label $when]: every source current lies under the [dict get $limits resolution] A that the solver resolves, but $pin draws [format %.3g $current] A $what, not under it"
+    }
 }
 
 proc ::galeak::log::Apart {when pin first second source fraction floor limitName} {

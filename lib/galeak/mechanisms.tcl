@@ -104,7 +104,7 @@ proc ::galeak::mechanisms::parts {description measured on} {
 
 # Every state of a job split by mechanism. Each state gives its pins'
 # currents and their parts, and the power charged to the power pins by
-# each {mechanism device}.
+# each {mechanism device}. A state under resolution has no parts.
 proc ::galeak::mechanisms::cell {job vdd} {
     set description [dict get $job description]
     set ports [dict get $description ports]
@@ -128,6 +128,10 @@ proc ::galeak::mechanisms::cell {job vdd} {
             }
         }
         set parts [parts $description [dict get $job measured $when] [dict get $job on $when]]
+        # a state under resolution is written as 0, and its parts are rounding
+        if {[dict exists $row note] && [dict get $row note] eq "under resolution"} {
+            set parts [dict map {pin crossing} $parts {list}]
+        }
         # the power pins with the wells charged to them
         set power {}
         dict for {pin charge} [dict get $description power] {
@@ -228,7 +232,7 @@ proc ::galeak::mechanisms::report {cornerName cells command {left {}} {designed 
             dict for {pin current} [dict get $state drawn] {
                 if {$pin in $inputs} { continue }
                 set sums [ByMechanism [dict get $state parts $pin]]
-                set row "| $cell | `$when` | $pin | [format %.4g $current] |"
+                set row "| $cell | [::galeak::findings::State $when] | $pin | [format %.4g $current] |"
                 foreach name [names] {
                     append row " [Share [dict get $sums $name] $current] |"
                 }
@@ -268,7 +272,7 @@ proc ::galeak::mechanisms::report {cornerName cells command {left {}} {designed 
         }
         foreach {kind column} {branch 2 terminal 3} {
             lassign [Largest [dict get $item branches] $column] difference when pin other cut
-            dict lappend differences $kind "| $cell | [format %.3g $difference] | `$when` | $pin | [format %.6g $other] | [format %.6g $cut] |"
+            dict lappend differences $kind "| $cell | [format %.3g $difference] | [::galeak::findings::State $when] | $pin | [format %.6g $other] | [format %.6g $cut] |"
         }
     }
 
@@ -289,7 +293,7 @@ proc ::galeak::mechanisms::report {cornerName cells command {left {}} {designed 
     set whole [tcl::mathop::+ {*}[dict values $total]]
     lappend lines $header $rule "| [join [lmap name [names] {Share [dict get $total $name] $whole}] { | }] |" ""
     lappend lines "## Dominant device" ""
-    lappend lines "The device whose paths carry the largest part of the cell's mean power over its states, the mean that `cell_leakage_power` gives, and the mechanism that carries most of its part. Parallel fingers, devices of one model with the same gate and bulk between the same two nets, count as one device." ""
+    lappend lines "The device whose paths carry the largest part of the cell's mean power over its states, the mean that `cell_leakage_power` gives, and the mechanism that carries most of its part. Parallel fingers, devices of one model with the same gate and bulk between the same two nets, count as one device. A state under resolution, written as 0, has no parts, so a cell whose every state lies under resolution has no dominant device." ""
     lappend lines "| cell | device | model | gate | between | share % | mechanism |" "|---|---|---|---|---|---|---|" {*}$dominant ""
     lappend lines "## Pin currents by state" ""
     lappend lines "Each pg pin's current through its cut in A, positive into the cell, and the share of each mechanism in percent. The input pins draw gate current only, which is 0, and are not listed." ""

@@ -1,7 +1,8 @@
 namespace eval ::galeak::replay {
     namespace export run library_cell parse_when evaluate power_unit states transient_phases \
         check_log check_results entry_power model_lines port_order devices vector terminal_currents \
-        read_raw compare_entry percent summary repairs repaired repaired_sentence converted converted_sentence
+        read_raw compare_entry percent summary repairs repaired repaired_sentence converted converted_sentence \
+        body_split
     namespace ensemble create
     # The replay shares no code with the characterisation below the Liberty
     # reader, so the failure rules and solver settings are restated here.
@@ -14,8 +15,9 @@ namespace eval ::galeak::replay {
         {spice3 gmin stepping completed} {Source stepping completed}}
     variable cdl_kept {m w l mult sa sb sd}
     variable cdl_dropped {topography area perim}
-    # A state whose largest source current lies under resolution is below
-    # what the solver resolves, and its sum decides nothing.
+    # A state whose every source current lies under resolution is below
+    # what the solver resolves, and its sum decides nothing. Each pin's
+    # terminal sum must then lie under it too.
     variable limits {current_sum 1e-14 sum_fraction 0.01 rail_fraction 0.1 agree_fraction 0.05 agree_current 1e-14
         resolution 1e-16}
     # BSIM4 operating-point quantities of each device, as ngspice's
@@ -279,6 +281,12 @@ proc ::galeak::replay::states {cell} {
             levels [Levels $cell $values $stored]]
     }
     return $result
+}
+
+# a when in a report, with a cell of no input named so
+proc ::galeak::replay::Quoted {when} {
+    if {$when eq ""} { return "(no input)" }
+    return `$when`
 }
 
 proc ::galeak::replay::Label {when} {
@@ -602,6 +610,63 @@ proc ::galeak::replay::Listed {items} {
     return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
 }
 
+# The cell's subcircuit with a body port of its own, PIN_body_DEVICE, for
+# each device whose body is a supply pin, appended to the .subckt line's
+# ports in device order, as the text of a netlist that holds that one
+# subcircuit. Every other line is the netlist's, and a body on an
+# internal net is left as it is. Returns the text and the bodies, each a
+# list of port, pin and device.
+proc ::galeak::replay::body_split {path cell supplies} {
+    set lines [Subcircuit $path $cell]
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    # the ports end where the parameters begin
+    set end [llength $header]
+    for {set index 2} {$index < [llength $header]} {incr index} {
+        set word [lindex $header $index]
+        if {[string first = $word] >= 0 || [string equal -nocase $word params:]} {
+            set end $index
+            break
+        }
+    }
+    set nets {}
+    foreach net [lrange $header 2 $end-1] {
+        dict set nets [string tolower $net] 1
+    }
+    set bodies {}
+    set body {}
+    foreach line [lrange $lines 1 end] device [devices $path $cell] {
+        foreach terminal {drain gate source bulk} {
+            dict set nets [string tolower [dict get $device $terminal]] 1
+        }
+        set pin [dict get $device bulk]
+        if {[dict exists $supplies $pin]} {
+            set port ${pin}_body_[dict get $device name]
+            lappend bodies [list $port $pin [dict get $device name]]
+            regsub -all {\s*=\s*} $line = line
+            set line [join [lreplace [regexp -all -inline {\S+} $line] 4 4 $port]]
+        }
+        lappend body $line
+    }
+    # SPICE names are case-blind, so vpb_body_x0 would be the same net
+    foreach item $bodies {
+        lassign $item port pin device
+        if {[dict exists $nets [string tolower $port]]} {
+            throw [list GALEAK REPLAY BODY $cell $port] "$path: $cell already has a net $port, the name of the body port of $device"
+        }
+    }
+    set subckt [join [concat [lrange $header 0 $end-1] [lmap item $bodies {lindex $item 0}] [lrange $header $end end]]]
+    return [dict create text "[join [concat [list $subckt] $body] "\n"]\n.ends\n" bodies $bodies]
+}
+
+# the bodies of a cell, each a list of port, pin and device; a cell read
+# without its netlist has none
+proc ::galeak::replay::Bodies {cell} {
+    if {![dict exists $cell bodies]} {
+        return {}
+    }
+    return [dict get $cell bodies]
+}
+
 # The BSIM4 instance of a device in the instance of a state. An X line
 # calls the kit's subcircuit of the model, whose one MOSFET is the model
 # name with an m in front.
@@ -684,7 +749,12 @@ proc ::galeak::replay::Instance {cell ports index phases vdd} {
             }
         }
     }
-    lappend lines "xs$index [join [lmap port $ports {Node $index $port}] { }] [dict get $cell name]"
+    foreach body [Bodies $cell] {
+        lassign $body port pin
+        lappend lines "[Source $index $port] [Node $index $port] 0 dc [dict get $cell supplies $pin voltage]"
+    }
+    set nodes [lmap port [concat $ports [lmap body [Bodies $cell] {lindex $body 0}]] {Node $index $port}]
+    lappend lines "xs$index [join $nodes { }] [dict get $cell name]"
     return $lines
 }
 
@@ -797,39 +867,49 @@ proc ::galeak::replay::read_raw {path} {
 
 # Apply the failure rules to one state and return the current drawn from
 # each pg pin (positive out of the supply), summed over the terminals of
-# the devices on it, each pin's branch current and its distance from that
-# sum, and each output level.
+# the devices on it, each pin's branch current (its own source and its
+# devices' body sources) and its distance from that sum, each body
+# source's current, each output level, and whether every source current
+# lies under the resolution.
 proc ::galeak::replay::check_results {cell ports index state printed} {
     variable limits
     variable quantities
     set name [dict get $cell name]
     set when [dict get $state when]
+    set where "$name [Label $when]"
+    set resolution [dict get $limits resolution]
     set branches {}
+    set bodies {}
     set sum 0.0
     set largest 0.0
     foreach port $ports {
         if {![dict exists $cell supplies $port] && $port ni [dict get $cell inputs]} { continue }
-        set vector "i([Source $index $port])"
-        set current [Finite $printed $vector "$name [Label $when]"]
+        set current [Finite $printed "i([Source $index $port])" $where]
         set sum [expr {$sum + $current}]
         set largest [expr {max($largest, abs($current))}]
         if {[dict exists $cell supplies $port]} {
             dict set branches $port [expr {-$current}]
         }
     }
-    if {$largest < [dict get $limits resolution]} {
-        throw [list GALEAK REPLAY RESOLUTION $name $when] "$name [Label $when]: the largest source current is [format %.3g $largest] A, under the [dict get $limits resolution] A that the solver resolves"
+    foreach body [Bodies $cell] {
+        lassign $body port pin
+        set current [Finite $printed "i([Source $index $port])" $where]
+        set sum [expr {$sum + $current}]
+        set largest [expr {max($largest, abs($current))}]
+        dict set bodies $port [expr {-$current}]
+        dict set branches $pin [expr {[dict get $branches $pin] - $current}]
     }
-    if {abs($sum) > [dict get $limits current_sum] || abs($sum) > [dict get $limits sum_fraction] * $largest} {
-        throw [list GALEAK REPLAY SUM $name $when] "$name [Label $when]: the source currents sum to [format %.3g $sum] A against a largest of [format %.3g $largest] A"
+    set under [expr {$largest < $resolution}]
+    if {!$under && (abs($sum) > [dict get $limits current_sum] || abs($sum) > [dict get $limits sum_fraction] * $largest)} {
+        throw [list GALEAK REPLAY SUM $name $when] "$where: the source currents sum to [format %.3g $sum] A against a largest of [format %.3g $largest] A"
     }
     set levels {}
     dict for {output level} [dict get $state levels] {
         set supply [dict get $cell outputs $output power]
         set vdd [dict get $cell supplies $supply voltage]
-        set value [Finite $printed "v([Node $index $output])" "$name [Label $when]"]
+        set value [Finite $printed "v([Node $index $output])" $where]
         if {abs($value - ($level ? $vdd : 0.0)) > [dict get $limits rail_fraction] * $vdd} {
-            throw [list GALEAK REPLAY LEVEL $name $when $output] "$name [Label $when]: $output is [format %.4g $value] V where it should show $level"
+            throw [list GALEAK REPLAY LEVEL $name $when $output] "$where: $output is [format %.4g $value] V where it should show $level"
         }
         dict set levels $output $value
     }
@@ -838,12 +918,20 @@ proc ::galeak::replay::check_results {cell ports index state printed} {
     foreach device [dict get $cell devices] {
         set values {}
         foreach quantity $quantities {
-            dict set values $quantity [Finite $printed [vector $index $device $quantity] "$name [Label $when]"]
+            dict set values $quantity [Finite $printed [vector $index $device $quantity] $where]
         }
         dict for {terminal current} [terminal_currents $device $values] {
             set net [dict get $device $terminal]
             if {[dict exists $drawn $net]} {
                 dict set drawn $net [expr {[dict get $drawn $net] + $current}]
+            }
+        }
+    }
+    # each pin's sum under the resolution too
+    if {$under} {
+        dict for {pin summed} $drawn {
+            if {abs($summed) >= $resolution} {
+                throw [list GALEAK REPLAY RESOLUTION $name $when $pin] "$where: every source current lies under the $resolution A that the solver resolves, but the terminal currents of $pin sum to [format %.3g $summed] A"
             }
         }
     }
@@ -854,11 +942,12 @@ proc ::galeak::replay::check_results {cell ports index state printed} {
         set difference [expr {abs($branch - $summed)}]
         set limit [expr {max([dict get $limits agree_fraction] * max(abs($branch), abs($summed)), [dict get $limits agree_current])}]
         if {$difference > $limit} {
-            throw [list GALEAK REPLAY AGREE $name $when $pin] "$name [Label $when]: $pin draws [format %.4g $branch] A by its source and [format %.4g $summed] A summed over its devices, [format %.3g $difference] A apart, more than [format %.3g $limit] A"
+            throw [list GALEAK REPLAY AGREE $name $when $pin] "$where: $pin draws [format %.4g $branch] A by its source and [format %.4g $summed] A summed over its devices, [format %.3g $difference] A apart, more than [format %.3g $limit] A"
         }
         dict set differences $pin $difference
     }
-    return [dict create drawn $drawn branches $branches differences $differences levels $levels sum $sum]
+    return [dict create drawn $drawn branches $branches bodies $bodies differences $differences levels $levels \
+        sum $sum largest $largest under_resolution $under]
 }
 
 proc ::galeak::replay::Finite {printed vector where} {
@@ -896,7 +985,9 @@ proc ::galeak::replay::compare_entry {written replayed voltage} {
 
 # Replay one cell. Its combinational and transparent states are stepped
 # on one instance, each in its own .op. Each held state has an instance of
-# its own, written by its own transient and solved by its own .op.
+# its own, written by its own transient and solved by its own .op. The
+# deck includes bodies.sp, the cell's subcircuit with its bodies split,
+# written to the folder from the netlist.
 proc ::galeak::replay::Cell {cell template models netlist process temperature folder} {
     file mkdir $folder
     set ports [port_order $netlist [dict get $cell name]]
@@ -905,6 +996,10 @@ proc ::galeak::replay::Cell {cell template models netlist process temperature fo
     if {[lsort $ports] ne [lsort $pins]} {
         throw [list GALEAK REPLAY NETLIST [dict get $cell name]] "[dict get $cell name]: the netlist ports {$ports} are not the library's pins {$pins}"
     }
+    set split [body_split $netlist [dict get $cell name] [dict get $cell supplies]]
+    dict set cell bodies [dict get $split bodies]
+    set copy [file normalize [file join $folder bodies.sp]]
+    Save $copy "* [dict get $cell name] from $netlist, with a body port for each device whose body is a supply pin, by galeak replay\n[dict get $split text]"
     set states [states $cell]
     set vdd {}
     foreach supply [dict values [dict get $cell supplies]] {
@@ -914,7 +1009,7 @@ proc ::galeak::replay::Cell {cell template models netlist process temperature fo
         throw [list GALEAK REPLAY PIN [dict get $cell name]] "[dict get $cell name] has no primary_power pin"
     }
     set common [dict create cell [dict get $cell name] process $process model_file [dict get $models file] \
-        models [join [dict get $models lines] "\n"] netlist $netlist temperature $temperature]
+        models [join [dict get $models lines] "\n"] netlist $copy temperature $temperature]
     foreach old [glob -nocomplain -directory $folder write*.* held_*.* replay.*] {
         file delete -force $old
     }
@@ -944,7 +1039,9 @@ proc ::galeak::replay::Cell {cell template models netlist process temperature fo
         lappend rows [dict merge [dict create cell [dict get $cell name] pin $pin when $when \
             kind [dict get $states $when kind] written $value replayed $replayed voltage $voltage \
             drawn [dict get $results $when drawn] branches [dict get $results $when branches] \
-            differences [dict get $results $when differences] levels [dict get $results $when levels]] \
+            bodies [dict get $results $when bodies] differences [dict get $results $when differences] \
+            levels [dict get $results $when levels] sum [dict get $results $when sum] \
+            largest [dict get $results $when largest] under_resolution [dict get $results $when under_resolution]] \
             [compare_entry $value $replayed $voltage]]
     }
     return $rows
@@ -959,6 +1056,9 @@ proc ::galeak::replay::Prints {cell ports step when state} {
         if {[dict exists $cell supplies $port] || $port in [dict get $cell inputs]} {
             lappend commands "print i([Source 1 $port])"
         }
+    }
+    foreach body [Bodies $cell] {
+        lappend commands "print i([Source 1 [lindex $body 0]])"
     }
     foreach output [dict keys [dict get $state levels]] {
         lappend commands "print v([Node 1 $output])"
@@ -1036,6 +1136,9 @@ proc ::galeak::replay::Held {cell ports when state number template common vdd fo
     set driven [lmap port $ports {
         expr {[dict exists $cell supplies $port] || $port in [dict get $cell inputs] ? [Node 1 $port] : [continue]}
     }]
+    foreach body [Bodies $cell] {
+        lappend driven [Node 1 [lindex $body 0]]
+    }
     set presets {}
     dict for {node value} [read_raw [file join $folder $raw]] {
         if {[string match "xs1.*" $node] || ([string match "s1_*" $node] && $node ni $driven)} {
@@ -1075,13 +1178,15 @@ proc ::galeak::replay::percent {written replayed} {
     return [format %+.3f [expr {100.0 * ($replayed - $written) / $reference}]]
 }
 
-# The count of rows that pass and of those whose specification bound its
-# floor set, the row of the worst error against the tighter bound, the
-# row of the largest spread in A, and the row and pin of the largest
-# difference between a branch current and its summed device currents.
+# The count of rows that pass, of those whose specification bound its
+# floor set and of those replayed from states under resolution, the row
+# of the worst error against the tighter bound, the row of the largest
+# spread in A, and the row and pin of the largest difference between a
+# branch current and its summed device currents.
 proc ::galeak::replay::summary {rows} {
     set passed 0
     set floor 0
+    set under 0
     set worst {}
     set spread {}
     set difference {}
@@ -1094,6 +1199,7 @@ proc ::galeak::replay::summary {rows} {
             }
         }
         if {[dict get $row pass]} { incr passed }
+        if {[dict exists $row under_resolution] && [dict get $row under_resolution]} { incr under }
         if {[dict get [lindex [dict get $row terms] 0] term] eq "floor"} { incr floor }
         set ratio [expr {abs([dict get $row error]) / [dict get [lindex [dict get $row terms] 1] limit]}]
         if {$worst eq "" || $ratio > [dict get $worst ratio]} {
@@ -1104,14 +1210,14 @@ proc ::galeak::replay::summary {rows} {
             set spread [dict create current $current row $row]
         }
     }
-    return [dict create passed $passed floor $floor worst $worst spread $spread difference $difference]
+    return [dict create passed $passed floor $floor under $under worst $worst spread $spread difference $difference]
 }
 
 proc ::galeak::replay::Row {row} {
     set error [dict get $row error]
     set percent [percent [dict get $row written] [dict get $row replayed]]
     lassign [dict get $row terms] specification fixed
-    set cells [list [Short [dict get $row cell]] [dict get $row pin] "`[dict get $row when]`" \
+    set cells [list [Short [dict get $row cell]] [dict get $row pin] [Quoted [dict get $row when]] \
         [Picowatts [dict get $row written]] [Picowatts [dict get $row replayed]] [Picowatts $error] $percent]
     foreach term [list $specification $fixed] {
         lappend cells [Picowatts [dict get $term limit]] [dict get $term term]
@@ -1133,7 +1239,7 @@ proc ::galeak::replay::Report {corner relative rows failures repaired command {c
         set cell [expr {[dict exists $item cell] ? [dict get $item cell] : [lindex $item 0]}]
         if {[regexp {^[a-z0-9]+_[a-z]+_[a-z]+_[a-z]+__} $cell prefix]} { break }
     }
-    lappend lines "Each `leakage_power` entry of `$relative` is compared with galeak's replay, an ngspice run of its own deck (`decks/replay.sp`) on the kit's netlist, with the pins set from the entry's `when` string. Each state is solved in its own `.op`, with one instance of the cell in the deck. The combinational and transparent states share one instance whose inputs are stepped from state to state. Each held latch state has an instance of its own, written through the cell by a Gear transient and then solved with every node preset from the transient's last point. Each pg pin's current is summed from the terminal currents of the devices on it, and the branch current of the pin's source is held to that sum within 5 % or 1e-14 A, whichever is larger. Values are in pW, and the error is replayed minus written, in percent of the larger magnitude. Cells are named without the kit prefix `$prefix`." ""
+    lappend lines "Each `leakage_power` entry of `$relative` is compared with galeak's replay, an ngspice run of its own deck (`decks/replay.sp`) on the kit's netlist, with the pins set from the entry's `when` string. Each state is solved in its own `.op`, with one instance of the cell in the deck. The combinational and transparent states share one instance whose inputs are stepped from state to state. Each held latch state has an instance of its own, written through the cell by a Gear transient and then solved with every node preset from the transient's last point. The deck includes a copy of the cell's subcircuit (`bodies.sp` in the cell's replay folder) in which each device whose body is a pg pin has a body port of its own, driven by its own source at the pin's voltage, and a pin's branch current is the sum of its own source and its devices' body sources. Each pg pin's current is summed from the terminal currents of the devices on it, and the pin's branch current is held to that sum within 5 % or 1e-14 A, whichever is larger. A state whose every source current lies under 1e-16 A, what the solver resolves, is not held to the sum of its source currents. It is replayed under resolution when each pin's summed current also lies under 1e-16 A, and its entries are compared like every other. Values are in pW, and the error is replayed minus written, in percent of the larger magnitude. Cells are named without the kit prefix `$prefix`." ""
     if {$conversion ne ""} {
         lappend lines $conversion ""
     }
@@ -1150,15 +1256,22 @@ proc ::galeak::replay::Report {corner relative rows failures repaired command {c
     set figures [summary $rows]
     dict with figures {}
     lappend lines "$passed of [llength $rows] entries pass. The specification's bound was set by its 1 pA floor for $floor of them."
+    if {$under == 0} {
+        lappend lines "At $corner, no entry was replayed from a state under resolution."
+    } elseif {$under == 1} {
+        lappend lines "At $corner, 1 entry was replayed from a state under resolution."
+    } else {
+        lappend lines "At $corner, $under entries were replayed from states under resolution."
+    }
     if {$worst ne ""} {
         set row [dict get $worst row]
-        lappend lines "The worst error against the tighter bound is [format %.3g [dict get $worst ratio]] of it, at [Short [dict get $row cell]] [dict get $row pin] `[dict get $row when]` ([Picowatts [dict get $row error]] pW)."
+        lappend lines "The worst error against the tighter bound is [format %.3g [dict get $worst ratio]] of it, at [Short [dict get $row cell]] [dict get $row pin] [Quoted [dict get $row when]] ([Picowatts [dict get $row error]] pW)."
         set row [dict get $spread row]
-        lappend lines "The largest replay-against-characterisation spread at $corner is [format %.3g [dict get $spread current]] A, at [Short [dict get $row cell]] [dict get $row pin] `[dict get $row when]`."
+        lappend lines "The largest replay-against-characterisation spread at $corner is [format %.3g [dict get $spread current]] A, at [Short [dict get $row cell]] [dict get $row pin] [Quoted [dict get $row when]]."
     }
     if {$difference ne ""} {
         set row [dict get $difference row]
-        lappend lines "The largest difference between a pin's branch current and the sum of its device currents is [format %.3g [dict get $difference current]] A, at [Short [dict get $row cell]] [dict get $difference pin] `[dict get $row when]`."
+        lappend lines "The largest difference between a pin's branch current and the sum of its device currents is [format %.3g [dict get $difference current]] A, at [Short [dict get $row cell]] [dict get $difference pin] [Quoted [dict get $row when]]."
     }
     foreach failure $failures {
         lappend lines "" "The replay of [Short [lindex $failure 0]] did not run to a result: [lindex $failure 1]"

@@ -22,8 +22,9 @@ proc ::galeak::writer::read_table {path cell} {
 
 # The rows of a CSV table as dicts keyed by its header. Every field but
 # those of the named text columns must be a finite number, and a row that
-# breaks the table throws the error code given.
-proc ::galeak::writer::table_rows {text path code {words state}} {
+# breaks the table throws the error code given. A state table's note
+# column says `under resolution` for a state written as 0.
+proc ::galeak::writer::table_rows {text path code {words {state note}}} {
     set lines [split [string trim $text] "\n"]
     set header [::csv::split [lindex $lines 0]]
     set rows {}

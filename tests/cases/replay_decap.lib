@@ -1,4 +1,4 @@
-/* The header of replay.lib and lpflow_decapkapwr_3 as the writer writes a cell with no input: its groups have no when. The values are 0, as the writer writes a current under 1e-15 A, and the replay refuses the state before it compares them. */
+/* The header of replay.lib and lpflow_decapkapwr_3 as the writer writes a cell with no input: its groups have no when. The values are 0, as the writer writes a state under the resolution of 1e-16 A, and the replay compares them with its own run of the state. */
 library ("sky130_fd_sc_hd__tt_025C_1v80_galeak") {
     technology ("cmos");
     delay_model : "table_lookup";

@@ -9,9 +9,9 @@ galeak gives reference leakage data for the cells of sky130_fd_sc_hd, starting w
 | isolation and kapwr logic | inputiso0n_1, inputiso0p_1, inputiso1n_1, inputiso1p_1, inputisolatch_1, isobufsrc_1, _2, _4, _8, _16, isobufsrckapwr_16, clkinvkapwr_1, _2, _4, _8, _16, clkbufkapwr_1, _2, _4, _8, _16 | one `leakage_power` group per state and power pin, KAPWR and VPWR apart |
 | level shifters | lsbuf_lh_isowell_4, lsbuf_lh_isowell_tap_1, _2, _4, lsbuf_lh_hl_isowell_tap_1, _2, _4 | the second power pin (LOWLVPWR or VPWRIN) has its own groups, at the voltage of its own `voltage_map` entry |
 | designed path | bleeder_1 | `SHORT` high joins VPWR to VGND by design; the state is written like any other, as the kit does, and the findings name it a designed path, not leakage |
-| no logic | decapkapwr_3, _4, _6, _8, _12 | left out of every library, see below |
+| no logic | decapkapwr_3, _4, _6, _8, _12 | one state with no `when`, written as 0 under the solver's resolution, see below |
 
-The five decaps have no input and one state. The device models carry no gate tunnelling and the decaps' junctions sit at zero bias, so every current of theirs lies under 1e-16 A, below what the solver resolves, and the job's resolution rule refuses the state whatever its currents sum to. The models give these cells no leakage path that galeak can resolve, while the kit ships a `cell_leakage_power` for each (3.24 pW at tt). The current-sum rule leaves out a large KAPWR or isolation cell at some cold corners, where its sources sum to more than 1 % of its largest current: lpflow_clkinvkapwr_16 at ss_n40C_1v44, and nine cells and corners among the other 13 corners, which `reports/corners.md` lists with their figures. Each cell left out stands in `signoff/pending` by name and corner with its figures, and the written library of a corner requires such a row for every cell it leaves out.
+The five decaps have no input and one state. Every current of that state lies under 1e-16 A, below what the solver resolves, so the job writes each of its pins as 0 and marks the state `under resolution` in its state table. The zero comes from the models: they carry no gate tunnelling (`igcmod = 0`, `igbmod = 0`), and the decaps' junctions sit at zero bias, so the models give these cells no leakage that galeak can resolve. The kit ships a `cell_leakage_power` for each, 3.24 pW for decapkapwr_3 at tt_025C_1v80, and the shipped comparison gives that entry as a bound, more than +1.8e5 % (`reports/tt_025C_1v80/shipped.md`). Each device whose body is a pg pin has a body source of its own in the job's deck, so that no branch current sums the body networks of many devices, and with it every lpflow cell is written at all 16 corners. A cell that a measurement rule refuses stands in `signoff/pending` by name and corner with its figures, and the written library of a corner requires such a row for every cell it leaves out.
 
 The hdll cells are inputiso0n_1, inputiso0p_1, inputiso1n_1, inputiso1p_1 and isobufsrc_1, _2, _4, _8 and _16. sky130_fd_sc_hdll ships only a CDL netlist, which galeak converts into the netlist that ngspice runs, and gzip Liberty. Each hdll cell pairs with the hd lpflow cell of the same name, and `reports/hd_hdll.md` sets their leakage and areas side by side.
 
@@ -51,7 +51,7 @@ The named peer, CharLib, is not served with leakage: its served release 1.0.0 ha
 
 ## Sign-off
 
-`make test` ends with four sign-off runs, each run whole: `signoff run signoff/galeak.toml` for the lpflow libraries at the first three corners, `signoff run signoff/galeak_corners.toml` for those at the other 13 corners, `signoff run signoff/galeak_hdll.toml` for the hdll libraries and `signoff run signoff/galeak_gates.toml` for the gates libraries. signoff applies a pending row only to the configuration whose name begins it, so a cell left out at one of the 13 corners stands under `galeak_corners:liberty:CELL/CORNER/present`, and the decaps have a row under each configuration. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which also lists every part of the specification not built yet. `make test` prints that list before the verdict.
+`make test` ends with four sign-off runs, each run whole: `signoff run signoff/galeak.toml` for the lpflow libraries at the first three corners, `signoff run signoff/galeak_corners.toml` for those at the other 13 corners, `signoff run signoff/galeak_hdll.toml` for the hdll libraries and `signoff run signoff/galeak_gates.toml` for the gates libraries. signoff applies a pending row only to the configuration whose name begins it, so a cell left out at one of the 13 corners would stand under `galeak_corners:liberty:CELL/CORNER/present`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which also lists every part of the specification not built yet. `make test` prints that list before the verdict.
 
 ## Layout
 

@@ -161,7 +161,7 @@ Areas are the SIZE of each cell's MACRO in its kit's LEF, in square micrometres.
 | isobufsrc_4 | `A&!SLEEP` | 0.218 | 0.1399 | 0.1403 | 0.642 | 0.643 | hdll |
 | isobufsrc_4 | `A&SLEEP` | 0.2752 | 0.1974 | 0.1974 | 0.717 | 0.717 | hdll |
 | isobufsrc_8 | `!A&!SLEEP` | 0.3746 | 0.3745 | 0.3746 | 1 | 1 | tie |
-| isobufsrc_8 | `!A&SLEEP` | 0.8475 | 0.2253 | 0.2254 | 0.266 | 0.266 | hdll |
+| isobufsrc_8 | `!A&SLEEP` | 0.8474 | 0.2253 | 0.2254 | 0.266 | 0.266 | hdll |
 | isobufsrc_8 | `A&!SLEEP` | 0.4361 | 0.2798 | 0.2806 | 0.642 | 0.643 | hdll |
 | isobufsrc_8 | `A&SLEEP` | 1.023 | 0.2456 | 0.2456 | 0.24 | 0.24 | hdll |
 | isobufsrc_16 | `!A&!SLEEP` | 0.7493 | 0.749 | 0.7491 | 1 | 1 | tie |

@@ -52,19 +52,33 @@ Each written cell is listed under its kind with its worst and best state by tota
 |---|---|---|---|
 | lpflow_bleeder_1 | 2 | `SHORT` 1.571e+08 | `!SHORT` 3.888 |
 
+### No logic
+
+| cell | states | worst | best |
+|---|---|---|---|
+| lpflow_decapkapwr_3 | 1 | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_4 | 1 | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_6 | 1 | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_8 | 1 | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_12 | 1 | (no input) 0 | (no input) 0 |
+
 ## Cells left out
 
-These cells have no library entry at ff_100C_1v95 because a state of their job broke a measurement rule. Each stands in the pending list of sign-off by name. The kit's shipped `cell_leakage_power` is given beside for reference.
+Every cell is written.
 
-| cell | kind | rule broken | kit's cell_leakage_power |
+## States under resolution
+
+Every source current of these states lies under 1e-16 A, below what the solver resolves, and so does the sum of the device currents on each pin. Each pin of such a state is written as 0, and its state table marks it `under resolution`. The kit's shipped `cell_leakage_power` is given beside for reference.
+
+| cell | kind | state | kit's cell_leakage_power |
 |---|---|---|---|
-| lpflow_decapkapwr_3 | no logic | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | 4.379 |
-| lpflow_decapkapwr_4 | no logic | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | 4.477 |
-| lpflow_decapkapwr_6 | no logic | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | 4.672 |
-| lpflow_decapkapwr_8 | no logic | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | 4.868 |
-| lpflow_decapkapwr_12 | no logic | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | 5.259 |
+| lpflow_decapkapwr_3 | no logic | (no input) | 4.379 |
+| lpflow_decapkapwr_4 | no logic | (no input) | 4.477 |
+| lpflow_decapkapwr_6 | no logic | (no input) | 4.672 |
+| lpflow_decapkapwr_8 | no logic | (no input) | 4.868 |
+| lpflow_decapkapwr_12 | no logic | (no input) | 5.259 |
 
-A cell with no logic has one state. The device models carry no gate tunnelling and the junctions of these cells sit at zero bias, so every current lies under 1e-16 A, below what the solver resolves. The models give these cells no leakage path that galeak can resolve, while the kit ships a `cell_leakage_power` for them.
+The zero of a cell with no logic comes from the models. They carry no gate tunnelling (`igcmod = 0`, `igbmod = 0`), and the junctions of these cells sit at zero bias, so the models give them no leakage that galeak can resolve, while the kit ships a `cell_leakage_power` for them.
 
 ## Designed paths
 
@@ -91,7 +105,8 @@ The kit's SPICE netlists give each device its w and l only, so each junction dra
 | entries compared | 120 |
 | entries whose layout value lies outside the replay bound of the written value | 21 |
 | largest difference outside the bound | lpflow_isobufsrckapwr_16 `!A&SLEEP` VPWR, 1.175e-11 A (+7.0 %) |
-| states that fail on the extraction, not counted | 5 |
+| states under resolution on the extraction, not counted | 5 |
+| states that fail on the extraction, not counted | 0 |
 
 ## Worst and best state by pin
 
@@ -125,6 +140,16 @@ The same ranking for each power pin's entries, with the same ties.
 | lpflow_clkinvkapwr_8 | VPWR | `A` 118.8 | `!A` 0 |
 | lpflow_clkinvkapwr_16 | KAPWR | `A` 1.118e+04 | `!A` 800.2 |
 | lpflow_clkinvkapwr_16 | VPWR | `A` 237.6 | `!A` 0 |
+| lpflow_decapkapwr_3 | KAPWR | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_3 | VPWR | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_4 | KAPWR | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_4 | VPWR | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_6 | KAPWR | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_6 | VPWR | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_8 | KAPWR | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_8 | VPWR | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_12 | KAPWR | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_12 | VPWR | (no input) 0 | (no input) 0 |
 | lpflow_inputiso0n_1 | VPWR | `!A&SLEEP_B` 525.6, `A&!SLEEP_B` 514.6 (tie) | `A&SLEEP_B` 257.2 |
 | lpflow_inputiso1p_1 | VPWR | `!A&!SLEEP` 575.6 | `A&SLEEP` 100.1 |
 | lpflow_isobufsrc_2 | VPWR | `!A&!SLEEP` 1001 | `!A&SLEEP` 97.81 |
@@ -149,7 +174,7 @@ The same ranking for each power pin's entries, with the same ties.
 
 ## Entries written as 0
 
-A per-pin current whose magnitude is under 1e-15 A, the replay's fixed floor, is written as 0. Each such entry is listed with the current that its job measured.
+A per-pin current whose magnitude is under 1e-15 A, the replay's fixed floor, is written as 0. Each such entry is listed with the current that its job measured. The states under resolution are listed in their own section and not here.
 
 | cell | pin | state | measured current (A) |
 |---|---|---|---|
@@ -182,11 +207,11 @@ The source paper's stack and ordering analysis concerns subthreshold current onl
 | lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&!SLEEP_B&!Q` | a_629_21# | 1623 | 1676 | -53.32 | -3.3 | 98.4 / 1.5 / 0.0 / 0.0 | 98.5 / 1.5 / 0.0 / 0.0 |
 | lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&SLEEP_B` | a_27_47# | 559.9 | 559.9 | 0 | 0.0 | 97.3 / 2.7 / 0.0 / 0.0 | 97.3 / 2.7 / 0.0 / 0.0 |
 | lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `D&SLEEP_B` | D | 559.9 | 489 | 70.9 | 12.7 | 97.3 / 2.7 / 0.0 / 0.0 | 95.2 / 4.8 / 0.0 / 0.0 |
-| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&!Q` | a_27_47# | 1376 | 1376 | -7e-08 | 0.0 | 98.2 / 1.8 / 0.0 / 0.0 | 98.2 / 1.8 / 0.0 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&!Q` | a_27_47# | 1376 | 1376 | 1.9e-07 | 0.0 | 98.2 / 1.8 / 0.0 / 0.0 | 98.2 / 1.8 / 0.0 / 0.0 |
 | lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&Q` | a_27_47# | 532.2 | 603.1 | -70.9 | -13.3 | 97.1 / 2.9 / 0.0 / 0.0 | 98.8 / 1.1 / 0.0 / 0.0 |
 | lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `!D&SLEEP_B` | D | 1233 | 1442 | -209.1 | -17.0 | 98.0 / 2.0 / 0.0 / 0.0 | 98.3 / 1.7 / 0.0 / 0.0 |
 | lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&!Q` | a_193_47# | 1623 | 1414 | 209.1 | 12.9 | 98.4 / 1.5 / 0.0 / 0.0 | 98.2 / 1.7 / 0.0 / 0.0 |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&Q` | a_193_47# | 468.2 | 468.2 | -1.4e-07 | 0.0 | 96.7 / 3.3 / 0.0 / 0.0 | 96.7 / 3.3 / 0.0 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&Q` | a_193_47# | 468.2 | 468.2 | -1.43e-07 | 0.0 | 96.7 / 3.3 / 0.0 / 0.0 | 96.7 / 3.3 / 0.0 / 0.0 |
 | lpflow_clkinvkapwr_4 | no chain of two or more groups | | | | | | | | |
 | lpflow_bleeder_1 | no chain of two or more groups | | | | | | | | |
 | lpflow_clkbufkapwr_1 | no chain of two or more groups | | | | | | | | |
@@ -198,6 +223,11 @@ The source paper's stack and ordering analysis concerns subthreshold current onl
 | lpflow_clkinvkapwr_2 | no chain of two or more groups | | | | | | | | |
 | lpflow_clkinvkapwr_8 | no chain of two or more groups | | | | | | | | |
 | lpflow_clkinvkapwr_16 | no chain of two or more groups | | | | | | | | |
+| lpflow_decapkapwr_3 | no chain of two or more groups | | | | | | | | |
+| lpflow_decapkapwr_4 | no chain of two or more groups | | | | | | | | |
+| lpflow_decapkapwr_6 | no chain of two or more groups | | | | | | | | |
+| lpflow_decapkapwr_8 | no chain of two or more groups | | | | | | | | |
+| lpflow_decapkapwr_12 | no chain of two or more groups | | | | | | | | |
 | lpflow_inputiso0n_1 | VGND - SLEEP_B (X4) - A (X2) - a_59_75# | `A&!SLEEP_B` | SLEEP_B | 514.6 | 525.6 | -10.99 | -2.1 | 98.1 / 1.9 / 0.0 / 0.0 | 98.1 / 1.9 / 0.0 / 0.0 |
 | lpflow_inputiso0n_1 | VGND - SLEEP_B (X4) - A (X2) - a_59_75# | `!A&SLEEP_B` | A | 525.6 | 514.6 | 10.99 | 2.1 | 98.1 / 1.9 / 0.0 / 0.0 | 98.1 / 1.9 / 0.0 / 0.0 |
 | lpflow_inputiso1p_1 | VPWR - SLEEP (X0) - A (X4) - a_68_297# | `!A&SLEEP` | SLEEP | 143.3 | 166.2 | -22.92 | -16.0 | 99.1 / 0.8 / 0.1 / 0.0 | 94.4 / 5.6 / 0.0 / 0.0 |

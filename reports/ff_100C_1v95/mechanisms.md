@@ -6,18 +6,6 @@ Cells are named without the kit prefix `sky130_fd_sc_hd__`. Each device's curren
 
 The kit's SPICE netlists give each device its w and l only, with no junction area or perimeter, so BSIM4 gives every junction the default saturation current of 1e-14 A at every temperature, and the junction parts below are that default, not the junctions of the layout. lpflow_isobufsrc_1 `!A&!SLEEP` draws -1e-14 A through VNB on the kit's netlist and -9.467e-13 A on the magic extraction of its layout, which carries the junction geometry (`junctions.md` of this corner).
 
-## Cells left out
-
-These cells have no library entry at ff_100C_1v95, and no state of theirs is split here.
-
-| cell | rule broken |
-|---|---|
-| lpflow_decapkapwr_3 | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
-| lpflow_decapkapwr_4 | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
-| lpflow_decapkapwr_6 | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
-| lpflow_decapkapwr_8 | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
-| lpflow_decapkapwr_12 | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
-
 ## Over all written entries
 
 The share of each mechanism in the power of every power pin of every state of every cell, with the n-well current charged to its power pin as the library charges it. A power pin or n-well that takes current back adds nothing here.
@@ -30,7 +18,7 @@ States that carry a designed path from a power pin to a ground pin are left out 
 
 ## Dominant device
 
-The device whose paths carry the largest part of the cell's mean power over its states, the mean that `cell_leakage_power` gives, and the mechanism that carries most of its part. Parallel fingers, devices of one model with the same gate and bulk between the same two nets, count as one device.
+The device whose paths carry the largest part of the cell's mean power over its states, the mean that `cell_leakage_power` gives, and the mechanism that carries most of its part. Parallel fingers, devices of one model with the same gate and bulk between the same two nets, count as one device. A state under resolution, written as 0, has no parts, so a cell whose every state lies under resolution has no dominant device.
 
 | cell | device | model | gate | between | share % | mechanism |
 |---|---|---|---|---|---|---|
@@ -50,6 +38,11 @@ The device whose paths carry the largest part of the cell's mean power over its 
 | lpflow_clkinvkapwr_2 | X0 and 2 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | A | KAPWR, Y | 93.4 | subthreshold |
 | lpflow_clkinvkapwr_8 | X0 and 11 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | A | KAPWR, Y | 93.4 | subthreshold |
 | lpflow_clkinvkapwr_16 | X0 and 23 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | A | KAPWR, Y | 93.4 | subthreshold |
+| lpflow_decapkapwr_3 | none | | | | | |
+| lpflow_decapkapwr_4 | none | | | | | |
+| lpflow_decapkapwr_6 | none | | | | | |
+| lpflow_decapkapwr_8 | none | | | | | |
+| lpflow_decapkapwr_12 | none | | | | | |
 | lpflow_inputiso0n_1 | X5 | sky130_fd_pr__pfet_01v8_hvt | a_59_75# | VPWR, X | 80.3 | subthreshold |
 | lpflow_inputiso1p_1 | X5 | sky130_fd_pr__pfet_01v8_hvt | a_68_297# | VPWR, X | 48.3 | subthreshold |
 | lpflow_isobufsrc_2 | X2 and 1 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | a_251_21# | X, a_27_297# | 45.6 | subthreshold |
@@ -266,6 +259,31 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 | lpflow_clkinvkapwr_16 | `A` | VNB | -3.091e-18 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_16 | `A` | VPB | 1.219e-10 | 0.0 | 99.8 | 0.2 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_16 | `A` | VPWR | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_3 | (no input) | KAPWR | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_3 | (no input) | VGND | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_3 | (no input) | VNB | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_3 | (no input) | VPB | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_3 | (no input) | VPWR | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_4 | (no input) | KAPWR | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_4 | (no input) | VGND | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_4 | (no input) | VNB | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_4 | (no input) | VPB | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_4 | (no input) | VPWR | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_6 | (no input) | KAPWR | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_6 | (no input) | VGND | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_6 | (no input) | VNB | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_6 | (no input) | VPB | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_6 | (no input) | VPWR | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_8 | (no input) | KAPWR | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_8 | (no input) | VGND | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_8 | (no input) | VNB | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_8 | (no input) | VPB | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_8 | (no input) | VPWR | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_12 | (no input) | KAPWR | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_12 | (no input) | VGND | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_12 | (no input) | VNB | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_12 | (no input) | VPB | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_12 | (no input) | VPWR | 0 |  |  |  |  |  |  |
 | lpflow_inputiso0n_1 | `!A&!SLEEP_B` | VGND | -2.459e-10 | 97.9 | 2.1 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso0n_1 | `!A&!SLEEP_B` | VNB | -2.796e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso0n_1 | `!A&!SLEEP_B` | VPB | 5.077e-12 | 0.0 | 99.8 | 0.2 | 0.0 | 0.0 | 0.0 |
@@ -431,35 +449,40 @@ Each pin's branch current, from its voltage source, must agree with its current 
 
 | cell | difference | state | pin | branch | cut |
 |---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | 1.22e-16 | `!A&!SLEEP` | VPB | 5.07731e-12 | 5.07718e-12 |
-| lpflow_isobufsrc_8 | 1.05e-15 | `A&!SLEEP` | VPB | 1.01554e-11 | 1.01544e-11 |
-| lpflow_inputiso0p_1 | 7.4e-17 | `A&SLEEP` | VPB | 9.8483e-12 | 9.84823e-12 |
-| lpflow_inputiso1n_1 | 1.38e-16 | `A&!SLEEP_B` | VPB | 4.78582e-12 | 4.78569e-12 |
-| lpflow_inputisolatch_1 | 3.21e-16 | `!D&!SLEEP_B&!Q` | VPB | 1.26336e-11 | 1.26339e-11 |
-| lpflow_clkinvkapwr_4 | 1.5e-16 | `A` | VPB | 3.04632e-11 | 3.04631e-11 |
+| lpflow_isobufsrc_1 | 2.08e-17 | `A&!SLEEP` | VPB | 4.77107e-12 | 4.77104e-12 |
+| lpflow_isobufsrc_8 | 3.45e-16 | `A&!SLEEP` | VPB | 1.01547e-11 | 1.01544e-11 |
+| lpflow_inputiso0p_1 | 4.24e-17 | `A&!SLEEP` | VPB | 9.54211e-12 | 9.54207e-12 |
+| lpflow_inputiso1n_1 | 4.06e-17 | `A&!SLEEP_B` | VPB | 4.78573e-12 | 4.78569e-12 |
+| lpflow_inputisolatch_1 | 1.35e-16 | `!D&SLEEP_B` | VPB | 1.26341e-11 | 1.26339e-11 |
+| lpflow_clkinvkapwr_4 | 9.71e-17 | `!A` | VPB | 9.71445e-17 | 8.62498e-20 |
 | lpflow_bleeder_1 | 0 | `!SHORT` | VGND | -1.935e-12 | -1.935e-12 |
-| lpflow_clkbufkapwr_1 | 3.12e-17 | `A` | VPB | 4.32131e-12 | 4.32135e-12 |
-| lpflow_clkbufkapwr_2 | 1.17e-16 | `A` | VPB | 5.0773e-12 | 5.07718e-12 |
-| lpflow_clkbufkapwr_4 | 1.55e-16 | `!A` | VPB | 2.03089e-11 | 2.03087e-11 |
-| lpflow_clkbufkapwr_8 | 2.13e-16 | `!A` | VPB | 4.06177e-11 | 4.06174e-11 |
-| lpflow_clkbufkapwr_16 | 1.02e-15 | `A` | VPB | 2.03098e-11 | 2.03087e-11 |
+| lpflow_clkbufkapwr_1 | 1.73e-17 | `A` | VPB | 4.32133e-12 | 4.32135e-12 |
+| lpflow_clkbufkapwr_2 | 5.42e-17 | `A` | VPB | 5.07724e-12 | 5.07718e-12 |
+| lpflow_clkbufkapwr_4 | 9.58e-17 | `A` | VPB | 5.07728e-12 | 5.07718e-12 |
+| lpflow_clkbufkapwr_8 | 1.92e-16 | `A` | VPB | 1.01546e-11 | 1.01544e-11 |
+| lpflow_clkbufkapwr_16 | 3.83e-16 | `A` | VPB | 2.03091e-11 | 2.03087e-11 |
 | lpflow_clkinvkapwr_1 | 3.37e-17 | `A` | VPB | 9.00349e-12 | 9.00346e-12 |
-| lpflow_clkinvkapwr_2 | 1.39e-16 | `!A` | VPB | 1.38778e-16 | 4.31249e-20 |
-| lpflow_clkinvkapwr_8 | 6.04e-16 | `!A` | VPB | 6.03684e-16 | 1.725e-19 |
-| lpflow_clkinvkapwr_16 | 8.64e-16 | `A` | VPB | 1.21853e-10 | 1.21852e-10 |
-| lpflow_inputiso0n_1 | 1.35e-16 | `A&SLEEP_B` | VPB | 9.54221e-12 | 9.54207e-12 |
-| lpflow_inputiso1p_1 | 1.15e-16 | `!A&!SLEEP` | VPB | 5.07729e-12 | 5.07717e-12 |
-| lpflow_isobufsrc_2 | 1.66e-16 | `A&!SLEEP` | VPB | 4.77121e-12 | 4.77104e-12 |
-| lpflow_isobufsrc_4 | 3.02e-16 | `!A&SLEEP` | VPB | 2.03751e-11 | 2.03748e-11 |
-| lpflow_isobufsrc_16 | 6.83e-15 | `!A&SLEEP` | VPB | 8.15059e-11 | 8.14991e-11 |
-| lpflow_isobufsrckapwr_16 | 2.32e-15 | `!A&SLEEP` | VPB | 1.01612e-10 | 1.0161e-10 |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | 1.34e-16 | `A` | VPB | 8.64281e-12 | 8.64267e-12 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | 1.62e-16 | `!A` | VPB | 1.44759e-11 | 1.44757e-11 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | 4.81e-16 | `A` | VPWR | 6.31922e-10 | 6.31921e-10 |
-| lpflow_lsbuf_lh_isowell_4 | 4.75e-16 | `A` | VPWR | 6.31922e-10 | 6.31921e-10 |
-| lpflow_lsbuf_lh_isowell_tap_1 | 1.34e-16 | `A` | VPB | 8.64281e-12 | 8.64267e-12 |
-| lpflow_lsbuf_lh_isowell_tap_2 | 1.62e-16 | `!A` | VPB | 1.44759e-11 | 1.44757e-11 |
-| lpflow_lsbuf_lh_isowell_tap_4 | 4.81e-16 | `A` | VPWR | 6.31922e-10 | 6.31921e-10 |
+| lpflow_clkinvkapwr_2 | 2.77e-17 | `!A` | VPB | 2.77556e-17 | 4.3125e-20 |
+| lpflow_clkinvkapwr_8 | 1.66e-16 | `!A` | VPB | 1.66533e-16 | 1.725e-19 |
+| lpflow_clkinvkapwr_16 | 4.71e-16 | `!A` | VPB | 4.71845e-16 | 3.44999e-19 |
+| lpflow_decapkapwr_3 | 2.08e-17 | (no input) | VPB | 2.08167e-17 | 1.11023e-28 |
+| lpflow_decapkapwr_4 | 2.08e-17 | (no input) | VPB | 2.08167e-17 | 0 |
+| lpflow_decapkapwr_6 | 2.08e-17 | (no input) | VPB | 2.08167e-17 | 5.55114e-29 |
+| lpflow_decapkapwr_8 | 6.94e-18 | (no input) | VPB | -6.93889e-18 | 1.65424e-28 |
+| lpflow_decapkapwr_12 | 2.08e-17 | (no input) | VPB | 2.08167e-17 | 5.55114e-29 |
+| lpflow_inputiso0n_1 | 3.12e-17 | `A&SLEEP_B` | VPB | 9.5421e-12 | 9.54207e-12 |
+| lpflow_inputiso1p_1 | 4.33e-17 | `A&SLEEP` | VPB | 4.78573e-12 | 4.78569e-12 |
+| lpflow_isobufsrc_2 | 1.05e-16 | `!A&!SLEEP` | VPB | 1.01545e-11 | 1.01544e-11 |
+| lpflow_isobufsrc_4 | 1.45e-16 | `A&!SLEEP` | VPB | 5.07733e-12 | 5.07719e-12 |
+| lpflow_isobufsrc_16 | 6.89e-16 | `A&!SLEEP` | VPB | 2.03094e-11 | 2.03088e-11 |
+| lpflow_isobufsrckapwr_16 | 4.55e-16 | `A&!SLEEP` | VPB | 2.53863e-11 | 2.53859e-11 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | 5.53e-17 | `!A` | VPB | 8.64274e-12 | 8.64268e-12 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | 2.46e-16 | `A` | VPWR | 5.54844e-10 | 5.54843e-10 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | 4.82e-16 | `A` | VPWR | 6.31922e-10 | 6.31921e-10 |
+| lpflow_lsbuf_lh_isowell_4 | 4.83e-16 | `A` | VPWR | 6.31922e-10 | 6.31921e-10 |
+| lpflow_lsbuf_lh_isowell_tap_1 | 5.53e-17 | `!A` | VPB | 8.64274e-12 | 8.64268e-12 |
+| lpflow_lsbuf_lh_isowell_tap_2 | 2.46e-16 | `A` | VPWR | 5.54844e-10 | 5.54843e-10 |
+| lpflow_lsbuf_lh_isowell_tap_4 | 4.82e-16 | `A` | VPWR | 6.31922e-10 | 6.31921e-10 |
 
 ## Terminal sum against cut
 
@@ -467,32 +490,37 @@ The sum of the terminal currents of the devices on each pin must agree with its 
 
 | cell | difference | state | pin | terminal sum | cut |
 |---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | 2.95e-18 | `A&!SLEEP` | VPWR | 1.18982e-10 | 1.18982e-10 |
-| lpflow_isobufsrc_8 | 1.84e-17 | `A&!SLEEP` | VPWR | 1.09421e-09 | 1.09421e-09 |
-| lpflow_inputiso0p_1 | 2.62e-18 | `!A&SLEEP` | VPWR | 2.82732e-10 | 2.82732e-10 |
-| lpflow_inputiso1n_1 | 3.03e-18 | `A&!SLEEP_B` | VPWR | 7.21752e-11 | 7.21752e-11 |
+| lpflow_isobufsrc_1 | 4.1e-18 | `A&!SLEEP` | VPWR | 1.18982e-10 | 1.18982e-10 |
+| lpflow_isobufsrc_8 | 2.01e-17 | `A&!SLEEP` | VPWR | 1.09421e-09 | 1.09421e-09 |
+| lpflow_inputiso0p_1 | 4.83e-18 | `!A&!SLEEP` | VPWR | 2.84458e-10 | 2.84458e-10 |
+| lpflow_inputiso1n_1 | 2.99e-18 | `A&SLEEP_B` | VPWR | 1.14713e-10 | 1.14713e-10 |
 | lpflow_inputisolatch_1 | 8.96e-16 | `D&!SLEEP_B&!Q` | VGND | -8.31844e-10 | -8.31845e-10 |
-| lpflow_clkinvkapwr_4 | 1.61e-17 | `!A` | KAPWR | 1.02592e-10 | 1.02592e-10 |
+| lpflow_clkinvkapwr_4 | 1.54e-17 | `!A` | KAPWR | 1.02592e-10 | 1.02592e-10 |
 | lpflow_bleeder_1 | 0 | `!SHORT` | VGND | -1.935e-12 | -1.935e-12 |
 | lpflow_clkbufkapwr_1 | 2.93e-18 | `!A` | KAPWR | 1.79565e-10 | 1.79565e-10 |
-| lpflow_clkbufkapwr_2 | 5.24e-18 | `A` | KAPWR | 2.90091e-10 | 2.90091e-10 |
-| lpflow_clkbufkapwr_4 | 6.64e-18 | `A` | KAPWR | 3.41388e-10 | 3.41388e-10 |
-| lpflow_clkbufkapwr_8 | 1.29e-17 | `A` | KAPWR | 6.82776e-10 | 6.82776e-10 |
-| lpflow_clkbufkapwr_16 | 1.89e-16 | `A` | KAPWR | 1.36555e-09 | 1.36555e-09 |
-| lpflow_clkinvkapwr_1 | 6.87e-19 | `!A` | KAPWR | 2.56481e-11 | 2.56481e-11 |
-| lpflow_clkinvkapwr_2 | 7.71e-18 | `!A` | KAPWR | 5.12962e-11 | 5.12962e-11 |
-| lpflow_clkinvkapwr_8 | 2.43e-17 | `!A` | KAPWR | 2.05185e-10 | 2.05185e-10 |
-| lpflow_clkinvkapwr_16 | 2.11e-16 | `!A` | KAPWR | 4.10369e-10 | 4.10369e-10 |
-| lpflow_inputiso0n_1 | 1.9e-18 | `A&!SLEEP_B` | VPWR | 2.5881e-10 | 2.5881e-10 |
-| lpflow_inputiso1p_1 | 2.36e-18 | `A&SLEEP` | VPWR | 4.65271e-11 | 4.65271e-11 |
-| lpflow_isobufsrc_2 | 1.3e-18 | `!A&!SLEEP` | VPWR | 5.03228e-10 | 5.03228e-10 |
-| lpflow_isobufsrc_4 | 4.11e-17 | `A&!SLEEP` | VPWR | 5.47107e-10 | 5.47107e-10 |
-| lpflow_isobufsrc_16 | 2.96e-16 | `A&!SLEEP` | VPWR | 2.18843e-09 | 2.18843e-09 |
-| lpflow_isobufsrckapwr_16 | 4.33e-17 | `A&!SLEEP` | KAPWR | 1.36556e-09 | 1.36556e-09 |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | 1.64e-18 | `!A` | VPWRIN | 2.56481e-11 | 2.56481e-11 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | 1.64e-18 | `!A` | VPWRIN | 2.56481e-11 | 2.56481e-11 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | 1.64e-18 | `!A` | VPWRIN | 2.56481e-11 | 2.56481e-11 |
-| lpflow_lsbuf_lh_isowell_4 | 1.64e-18 | `!A` | LOWLVPWR | 2.56481e-11 | 2.56481e-11 |
-| lpflow_lsbuf_lh_isowell_tap_1 | 1.64e-18 | `!A` | LOWLVPWR | 2.56481e-11 | 2.56481e-11 |
-| lpflow_lsbuf_lh_isowell_tap_2 | 1.64e-18 | `!A` | LOWLVPWR | 2.56481e-11 | 2.56481e-11 |
-| lpflow_lsbuf_lh_isowell_tap_4 | 1.64e-18 | `!A` | LOWLVPWR | 2.56481e-11 | 2.56481e-11 |
+| lpflow_clkbufkapwr_2 | 4.19e-18 | `A` | KAPWR | 2.90091e-10 | 2.90091e-10 |
+| lpflow_clkbufkapwr_4 | 2.88e-18 | `A` | KAPWR | 3.41388e-10 | 3.41388e-10 |
+| lpflow_clkbufkapwr_8 | 8.68e-18 | `A` | KAPWR | 6.82776e-10 | 6.82776e-10 |
+| lpflow_clkbufkapwr_16 | 1.1e-16 | `A` | KAPWR | 1.36555e-09 | 1.36555e-09 |
+| lpflow_clkinvkapwr_1 | 1.95e-18 | `!A` | KAPWR | 2.56481e-11 | 2.56481e-11 |
+| lpflow_clkinvkapwr_2 | 1.52e-16 | `!A` | KAPWR | 5.12963e-11 | 5.12962e-11 |
+| lpflow_clkinvkapwr_8 | 1.78e-17 | `!A` | KAPWR | 2.05185e-10 | 2.05185e-10 |
+| lpflow_clkinvkapwr_16 | 1.2e-16 | `!A` | KAPWR | 4.10369e-10 | 4.10369e-10 |
+| lpflow_decapkapwr_3 | 0 | (no input) | KAPWR | -1.11023e-28 | -1.11023e-28 |
+| lpflow_decapkapwr_4 | 0 | (no input) | KAPWR | 0 | 0 |
+| lpflow_decapkapwr_6 | 3.33e-37 | (no input) | KAPWR | -5.55114e-29 | -5.55114e-29 |
+| lpflow_decapkapwr_8 | 6.04e-37 | (no input) | KAPWR | -1.65424e-28 | -1.65424e-28 |
+| lpflow_decapkapwr_12 | 4.3e-38 | (no input) | KAPWR | -5.55114e-29 | -5.55114e-29 |
+| lpflow_inputiso0n_1 | 1.5e-18 | `!A&!SLEEP_B` | VPWR | 2.40827e-10 | 2.40827e-10 |
+| lpflow_inputiso1p_1 | 3.14e-18 | `A&SLEEP` | VPWR | 4.65271e-11 | 4.65271e-11 |
+| lpflow_isobufsrc_2 | 7.28e-19 | `!A&!SLEEP` | VPWR | 5.03228e-10 | 5.03228e-10 |
+| lpflow_isobufsrc_4 | 5.96e-17 | `A&!SLEEP` | VPWR | 5.47107e-10 | 5.47107e-10 |
+| lpflow_isobufsrc_16 | 2.27e-16 | `A&!SLEEP` | VPWR | 2.18843e-09 | 2.18843e-09 |
+| lpflow_isobufsrckapwr_16 | 1.81e-17 | `!A&!SLEEP` | KAPWR | 3.92331e-09 | 3.92331e-09 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | 2.59e-18 | `!A` | VPWRIN | 2.56481e-11 | 2.56481e-11 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | 2.59e-18 | `!A` | VPWRIN | 2.56481e-11 | 2.56481e-11 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | 2.59e-18 | `!A` | VPWRIN | 2.56481e-11 | 2.56481e-11 |
+| lpflow_lsbuf_lh_isowell_4 | 2.59e-18 | `!A` | LOWLVPWR | 2.56481e-11 | 2.56481e-11 |
+| lpflow_lsbuf_lh_isowell_tap_1 | 2.59e-18 | `!A` | LOWLVPWR | 2.56481e-11 | 2.56481e-11 |
+| lpflow_lsbuf_lh_isowell_tap_2 | 2.59e-18 | `!A` | LOWLVPWR | 2.56481e-11 | 2.56481e-11 |
+| lpflow_lsbuf_lh_isowell_tap_4 | 2.59e-18 | `!A` | LOWLVPWR | 2.56481e-11 | 2.56481e-11 |

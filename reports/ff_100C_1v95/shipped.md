@@ -91,6 +91,20 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 | lpflow_lsbuf_lh_isowell_tap_4 | `A` | `A` | 3.944e+04 | 1725 | +2186.7 | disagrees |
 | lpflow_lsbuf_lh_isowell_tap_4 | `!A` | `!A` | 2.753e+04 | 2652 | +938.3 | disagrees |
 
+A state under resolution is one that galeak writes as 0, since every source current in it lies below what the solver resolves. Its measured value is then at most the write floor times VDD, 0.00195 pW at ff_100C_1v95, and is shown as under that figure. The error of such an entry is a bound. Where the kit ships more than the bound, the error is positive and at least (shipped - bound) / bound, shown after `>`, so the kit's value exceeds galeak's by more than that figure and the entry disagrees. Where the kit ships from 0 up to the bound, galeak's value could equal the kit's, so the entry agrees with an error of 0 and counts with that error among the finite ones. An entry past its bound counts in the median as larger than every finite error.
+
+## Cells without shipped entries
+
+The kit's Liberty gives these cells a `cell_leakage_power` and no `leakage_power` group. Each is compared as one value with the `cell_leakage_power` of galeak's library, the mean of its states' totals, under the same limit. Where the kit's value is 0.0 the kit ships no leakage for the cell. These cells stay outside the median and the histogram, apart from those whose every state is under resolution, which count in both.
+
+| cell | shipped cell_leakage_power pW | galeak cell_leakage_power pW | error % | result |
+|---|---|---|---|---|
+| lpflow_decapkapwr_3 | 4.379 | under 0.00195 | > +224466.4 | disagrees, under resolution |
+| lpflow_decapkapwr_4 | 4.477 | under 0.00195 | > +229479.2 | disagrees, under resolution |
+| lpflow_decapkapwr_6 | 4.672 | under 0.00195 | > +239504.8 | disagrees, under resolution |
+| lpflow_decapkapwr_8 | 4.868 | under 0.00195 | > +249530.5 | disagrees, under resolution |
+| lpflow_decapkapwr_12 | 5.259 | under 0.00195 | > +269581.8 | disagrees, under resolution |
+
 ## Disagreements
 
 82 of 82 matched entries disagree.
@@ -178,21 +192,21 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 - lpflow_lsbuf_lh_isowell_tap_4 `A` (+2186.7 %)
 - lpflow_lsbuf_lh_isowell_tap_4 `!A` (+938.3 %)
 
-Cells left out of galeak's library at ff_100C_1v95, outside the median and the histogram:
+5 of 5 cells without shipped entries disagree in `cell_leakage_power`.
 
-- lpflow_decapkapwr_3 (state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves)
-- lpflow_decapkapwr_4 (state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves)
-- lpflow_decapkapwr_6 (state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves)
-- lpflow_decapkapwr_8 (state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves)
-- lpflow_decapkapwr_12 (state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves)
+- lpflow_decapkapwr_3 `cell_leakage_power`, shipped 4.379 pW against galeak's under 0.00195 pW (> +224466.4 %)
+- lpflow_decapkapwr_4 `cell_leakage_power`, shipped 4.477 pW against galeak's under 0.00195 pW (> +229479.2 %)
+- lpflow_decapkapwr_6 `cell_leakage_power`, shipped 4.672 pW against galeak's under 0.00195 pW (> +239504.8 %)
+- lpflow_decapkapwr_8 `cell_leakage_power`, shipped 4.868 pW against galeak's under 0.00195 pW (> +249530.5 %)
+- lpflow_decapkapwr_12 `cell_leakage_power`, shipped 5.259 pW against galeak's under 0.00195 pW (> +269581.8 %)
 
 ## Median
 
-The median absolute error at ff_100C_1v95 is 1540.4 %, over the 82 matched entries with a finite error.
+The median absolute error at ff_100C_1v95 is 1670.5 %, over the 82 matched entries with a finite error and 5 entries under resolution.
 
 ## Histogram
 
-Signed errors in decades of their size, one `#` per entry.
+Signed errors in decades of their size, one `#` per entry. An entry under resolution past its bound stands in the outermost decade of its sign that any entry reaches, as its error lies further out than its figure.
 
 | error | entries | |
 |---|---|---|
@@ -201,3 +215,5 @@ Signed errors in decades of their size, one `#` per entry.
 | +10 % to +100 % | 1 | # |
 | +100 % to +1000 % | 22 | ###################### |
 | +1000 % to +10000 % | 59 | ########################################################### |
+| +10000 % to +100000 % | 0 |  |
+| +100000 % to +1000000 % | 5 | ##### |

@@ -66,6 +66,16 @@ The worst and the best state of each cell by its total, the `P_total` of its job
 The worst state differs from that of tt_025C_1v80 at some corner for 5 of the 9 cells written, the best for 4.
 Both stay those of tt_025C_1v80 at every corner for inputiso0n_1, inputiso0p_1, inputiso1n_1 and isobufsrc_1.
 
+## Current sums
+
+From the current sums of each corner's measured jobs: the largest share of a state's largest source current that the state's source currents sum to, and the largest sum itself, each with the state it lies at. The current-sum rule refuses a state above 1 % or 1e-14 A. A state whose every source current lies under 1e-16 A is written as 0 under resolution, counted apart and not judged by the rule.
+
+| corner | largest share % | at | largest sum A | at | states | under resolution |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.036 | isobufsrc_4 `A&!SLEEP` | 9.71e-16 | isobufsrc_16 `A&!SLEEP` | 36 | 0 |
+| ff_100C_1v95 | 0.000138 | isobufsrc_2 `!A&!SLEEP` | 6.66e-16 | isobufsrc_16 `A&!SLEEP` | 36 | 0 |
+| ss_n40C_1v44 | 0.162 | inputiso0n_1 `!A&SLEEP_B` | 2.44e-16 | isobufsrc_16 `!A&SLEEP` | 36 | 0 |
+
 ## Cells left out
 
 No library leaves a cell out.
@@ -76,9 +86,9 @@ From each corner's replay report: the entries of the written library within the 
 
 | corner | entries passed | largest spread A | at | worst error / bound |
 |---|---|---|---|---|
-| tt_025C_1v80 | 36 of 36 | 1.79e-17 | isobufsrc_16 VPWR `A&!SLEEP` | 0.000286 |
-| ff_100C_1v95 | 36 of 36 | 2.2e-15 | isobufsrc_16 VPWR `A&!SLEEP` | 6.83e-05 |
-| ss_n40C_1v44 | 36 of 36 | 3.58e-17 | isobufsrc_16 VPWR `A&!SLEEP` | 0.00274 |
+| tt_025C_1v80 | 36 of 36 | 2.09e-17 | isobufsrc_16 VPWR `A&!SLEEP` | 0.000306 |
+| ff_100C_1v95 | 36 of 36 | 2.23e-15 | isobufsrc_16 VPWR `A&!SLEEP` | 6.83e-05 |
+| ss_n40C_1v44 | 36 of 36 | 3.4e-17 | isobufsrc_16 VPWR `A&SLEEP` | 0.00331 |
 
 ## Shipped comparison
 

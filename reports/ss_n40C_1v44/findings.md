@@ -12,7 +12,7 @@ Each written cell is listed under its kind with its worst and best state by tota
 
 | cell | states | worst | best |
 |---|---|---|---|
-| lpflow_isobufsrc_1 | 4 | `A&SLEEP` 0.261 | `!A&SLEEP` 0.1167, `!A&!SLEEP` 0.1167 (tie) |
+| lpflow_isobufsrc_1 | 4 | `A&SLEEP` 0.261 | `!A&!SLEEP` 0.1167, `!A&SLEEP` 0.1167 (tie) |
 | lpflow_isobufsrc_8 | 4 | `A&SLEEP` 1.023 | `!A&!SLEEP` 0.3746 |
 | lpflow_inputiso0p_1 | 4 | `A&!SLEEP` 0.4645 | `!A&!SLEEP` 0.1599 |
 | lpflow_inputiso1n_1 | 4 | `!A&SLEEP_B` 0.349 | `A&!SLEEP_B` 0.2467, `!A&!SLEEP_B` 0.2467 (tie) |
@@ -26,10 +26,11 @@ Each written cell is listed under its kind with its worst and best state by tota
 | lpflow_clkinvkapwr_1 | 2 | `A` 0.2287 | `!A` 0.0144 |
 | lpflow_clkinvkapwr_2 | 2 | `A` 0.3069 | `!A` 0.0288 |
 | lpflow_clkinvkapwr_8 | 2 | `A` 1.228 | `!A` 0.1152 |
+| lpflow_clkinvkapwr_16 | 2 | `A` 2.456 | `!A` 0.2304 |
 | lpflow_inputiso0n_1 | 4 | `A&SLEEP_B` 0.4501 | `!A&SLEEP_B` 0.1167, `!A&!SLEEP_B` 0.1167 (tie) |
 | lpflow_inputiso1p_1 | 4 | `A&!SLEEP` 0.2323, `A&SLEEP` 0.2323 (tie) | `!A&SLEEP` 0.05768 |
-| lpflow_isobufsrc_2 | 4 | `A&SLEEP` 0.3043 | `!A&!SLEEP` 0.219, `!A&SLEEP` 0.219 (tie) |
-| lpflow_isobufsrc_4 | 4 | `!A&!SLEEP` 0.4237, `!A&SLEEP` 0.4237 (tie) | `A&!SLEEP` 0.218 |
+| lpflow_isobufsrc_2 | 4 | `A&SLEEP` 0.3043 | `!A&SLEEP` 0.219, `!A&!SLEEP` 0.219 (tie) |
+| lpflow_isobufsrc_4 | 4 | `!A&SLEEP` 0.4237, `!A&!SLEEP` 0.4237 (tie) | `A&!SLEEP` 0.218 |
 | lpflow_isobufsrc_16 | 4 | `A&SLEEP` 2.046 | `!A&!SLEEP` 0.7493 |
 | lpflow_isobufsrckapwr_16 | 4 | `!A&!SLEEP` 2.118, `!A&SLEEP` 2.118 (tie) | `A&!SLEEP` 0.8577 |
 
@@ -51,20 +52,33 @@ Each written cell is listed under its kind with its worst and best state by tota
 |---|---|---|---|
 | lpflow_bleeder_1 | 2 | `SHORT` 2.125e+07 | `!SHORT` 0.01441 |
 
+### No logic
+
+| cell | states | worst | best |
+|---|---|---|---|
+| lpflow_decapkapwr_3 | 1 | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_4 | 1 | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_6 | 1 | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_8 | 1 | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_12 | 1 | (no input) 0 | (no input) 0 |
+
 ## Cells left out
 
-These cells have no library entry at ss_n40C_1v44 because a state of their job broke a measurement rule. Each stands in the pending list of sign-off by name. The kit's shipped `cell_leakage_power` is given beside for reference.
+Every cell is written.
 
-| cell | kind | rule broken | kit's cell_leakage_power |
+## States under resolution
+
+Every source current of these states lies under 1e-16 A, below what the solver resolves, and so does the sum of the device currents on each pin. Each pin of such a state is written as 0, and its state table marks it `under resolution`. The kit's shipped `cell_leakage_power` is given beside for reference.
+
+| cell | kind | state | kit's cell_leakage_power |
 |---|---|---|---|
-| lpflow_clkinvkapwr_16 | isolation and kapwr logic | state !A: source currents sum to -4.26e-15 A, more than 1.0 % of the largest, 1.6e-13 A | 1.917 |
-| lpflow_decapkapwr_3 | no logic | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | 2.074 |
-| lpflow_decapkapwr_4 | no logic | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | 2.074 |
-| lpflow_decapkapwr_6 | no logic | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | 2.074 |
-| lpflow_decapkapwr_8 | no logic | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | 2.074 |
-| lpflow_decapkapwr_12 | no logic | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | 2.074 |
+| lpflow_decapkapwr_3 | no logic | (no input) | 2.074 |
+| lpflow_decapkapwr_4 | no logic | (no input) | 2.074 |
+| lpflow_decapkapwr_6 | no logic | (no input) | 2.074 |
+| lpflow_decapkapwr_8 | no logic | (no input) | 2.074 |
+| lpflow_decapkapwr_12 | no logic | (no input) | 2.074 |
 
-A cell with no logic has one state. The device models carry no gate tunnelling and the junctions of these cells sit at zero bias, so every current lies under 1e-16 A, below what the solver resolves. The models give these cells no leakage path that galeak can resolve, while the kit ships a `cell_leakage_power` for them.
+The zero of a cell with no logic comes from the models. They carry no gate tunnelling (`igcmod = 0`, `igbmod = 0`), and the junctions of these cells sit at zero bias, so the models give them no leakage that galeak can resolve, while the kit ships a `cell_leakage_power` for them.
 
 ## Designed paths
 
@@ -88,10 +102,11 @@ The kit's SPICE netlists give each device its w and l only, so each junction dra
 
 | figure | value |
 |---|---|
-| entries compared | 84 |
-| entries whose layout value lies outside the replay bound of the written value | 79 |
+| entries compared | 90 |
+| entries whose layout value lies outside the replay bound of the written value | 84 |
 | largest difference outside the bound | lpflow_isobufsrc_16 `A&!SLEEP` VPWR, -3.6e-13 A (-59.4 %) |
-| states that fail on the extraction, not counted | 32 |
+| states under resolution on the extraction, not counted | 11 |
+| states that fail on the extraction, not counted | 18 |
 
 ## Worst and best state by pin
 
@@ -99,7 +114,7 @@ The same ranking for each power pin's entries, with the same ties.
 
 | cell | pin | worst | best |
 |---|---|---|---|
-| lpflow_isobufsrc_1 | VPWR | `A&SLEEP` 0.261 | `!A&SLEEP` 0.1167, `!A&!SLEEP` 0.1167 (tie) |
+| lpflow_isobufsrc_1 | VPWR | `A&SLEEP` 0.261 | `!A&!SLEEP` 0.1167, `!A&SLEEP` 0.1167 (tie) |
 | lpflow_isobufsrc_8 | VPWR | `A&SLEEP` 1.023 | `!A&!SLEEP` 0.3746 |
 | lpflow_inputiso0p_1 | VPWR | `A&!SLEEP` 0.4645 | `!A&!SLEEP` 0.1599 |
 | lpflow_inputiso1n_1 | VPWR | `!A&SLEEP_B` 0.349 | `A&!SLEEP_B` 0.2467, `!A&!SLEEP_B` 0.2467 (tie) |
@@ -123,31 +138,43 @@ The same ranking for each power pin's entries, with the same ties.
 | lpflow_clkinvkapwr_2 | VPWR | `A` 0.3069 | `!A` 0 |
 | lpflow_clkinvkapwr_8 | KAPWR | `!A` 0.1152 | `A` 0 |
 | lpflow_clkinvkapwr_8 | VPWR | `A` 1.228 | `!A` 0 |
+| lpflow_clkinvkapwr_16 | KAPWR | `!A` 0.2304 | `A` 0 |
+| lpflow_clkinvkapwr_16 | VPWR | `A` 2.456 | `!A` 0 |
+| lpflow_decapkapwr_3 | KAPWR | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_3 | VPWR | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_4 | KAPWR | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_4 | VPWR | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_6 | KAPWR | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_6 | VPWR | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_8 | KAPWR | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_8 | VPWR | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_12 | KAPWR | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_12 | VPWR | (no input) 0 | (no input) 0 |
 | lpflow_inputiso0n_1 | VPWR | `A&SLEEP_B` 0.4501 | `!A&SLEEP_B` 0.1167, `!A&!SLEEP_B` 0.1167 (tie) |
 | lpflow_inputiso1p_1 | VPWR | `A&!SLEEP` 0.2323, `A&SLEEP` 0.2323 (tie) | `!A&SLEEP` 0.05768 |
-| lpflow_isobufsrc_2 | VPWR | `A&SLEEP` 0.3043 | `!A&!SLEEP` 0.219, `!A&SLEEP` 0.219 (tie) |
-| lpflow_isobufsrc_4 | VPWR | `!A&!SLEEP` 0.4237, `!A&SLEEP` 0.4237 (tie) | `A&!SLEEP` 0.218 |
+| lpflow_isobufsrc_2 | VPWR | `A&SLEEP` 0.3043 | `!A&SLEEP` 0.219, `!A&!SLEEP` 0.219 (tie) |
+| lpflow_isobufsrc_4 | VPWR | `!A&SLEEP` 0.4237, `!A&!SLEEP` 0.4237 (tie) | `A&!SLEEP` 0.218 |
 | lpflow_isobufsrc_16 | VPWR | `A&SLEEP` 2.046 | `!A&!SLEEP` 0.7493 |
 | lpflow_isobufsrckapwr_16 | KAPWR | `A&!SLEEP` 0.2304 | `A&SLEEP` 0.05761, `!A&SLEEP` 0.05761, `!A&!SLEEP` 0.05761 (tie) |
 | lpflow_isobufsrckapwr_16 | VPWR | `!A&!SLEEP` 2.061, `!A&SLEEP` 2.061 (tie) | `A&!SLEEP` 0.6273 |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWR | `!A` 0.309, `A` 0.309 (tie) | `A` 0.309, `!A` 0.309 (tie) |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWR | `!A` 0.309, `A` 0.3089 (tie) | `A` 0.3089, `!A` 0.309 (tie) |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWRIN | `A` 0.1023 | `!A` 0.0144 |
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWR | `!A` 0.3953 | `A` 0.3234 |
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWRIN | `A` 0.1023 | `!A` 0.0144 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWR | `!A` 0.5999 | `A` 0.3523 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWR | `!A` 0.5999 | `A` 0.3524 |
 | lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWRIN | `A` 0.1023 | `!A` 0.0144 |
 | lpflow_lsbuf_lh_isowell_4 | LOWLVPWR | `A` 0.1023 | `!A` 0.0144 |
 | lpflow_lsbuf_lh_isowell_4 | VPWR | `!A` 0.5999 | `A` 0.3524 |
 | lpflow_lsbuf_lh_isowell_tap_1 | LOWLVPWR | `A` 0.1023 | `!A` 0.0144 |
-| lpflow_lsbuf_lh_isowell_tap_1 | VPWR | `!A` 0.309, `A` 0.309 (tie) | `A` 0.309, `!A` 0.309 (tie) |
+| lpflow_lsbuf_lh_isowell_tap_1 | VPWR | `!A` 0.309, `A` 0.3089 (tie) | `A` 0.3089, `!A` 0.309 (tie) |
 | lpflow_lsbuf_lh_isowell_tap_2 | LOWLVPWR | `A` 0.1023 | `!A` 0.0144 |
 | lpflow_lsbuf_lh_isowell_tap_2 | VPWR | `!A` 0.3953 | `A` 0.3234 |
 | lpflow_lsbuf_lh_isowell_tap_4 | LOWLVPWR | `A` 0.1023 | `!A` 0.0144 |
-| lpflow_lsbuf_lh_isowell_tap_4 | VPWR | `!A` 0.5999 | `A` 0.3523 |
+| lpflow_lsbuf_lh_isowell_tap_4 | VPWR | `!A` 0.5999 | `A` 0.3524 |
 
 ## Entries written as 0
 
-A per-pin current whose magnitude is under 1e-15 A, the replay's fixed floor, is written as 0. Each such entry is listed with the current that its job measured.
+A per-pin current whose magnitude is under 1e-15 A, the replay's fixed floor, is written as 0. Each such entry is listed with the current that its job measured. The states under resolution are listed in their own section and not here.
 
 | cell | pin | state | measured current (A) |
 |---|---|---|---|
@@ -159,6 +186,8 @@ A per-pin current whose magnitude is under 1e-15 A, the replay's fixed floor, is
 | lpflow_clkinvkapwr_2 | KAPWR | `A` | 2.01e-20 |
 | lpflow_clkinvkapwr_8 | VPWR | `!A` | 2.44e-22 |
 | lpflow_clkinvkapwr_8 | KAPWR | `A` | 8.06e-20 |
+| lpflow_clkinvkapwr_16 | VPWR | `!A` | 4.89e-22 |
+| lpflow_clkinvkapwr_16 | KAPWR | `A` | 1.61e-19 |
 
 ## Stack order
 
@@ -187,7 +216,7 @@ The source paper's stack and ordering analysis concerns subthreshold current onl
 | lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&Q` | a_27_47# | 0.4595 | 0.2849 | 0.1746 | 38.0 | 0.0 / 74.9 / 25.1 / 0.0 | 0.0 / 49.4 / 50.5 / 0.0 |
 | lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `!D&SLEEP_B` | D | 0.4318 | 0.403 | 0.0288 | 6.7 | 0.0 / 73.3 / 26.7 / 0.0 | 0.0 / 78.6 / 21.4 / 0.0 |
 | lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&!Q` | a_193_47# | 0.4318 | 0.4606 | -0.0288 | -6.7 | 0.0 / 73.3 / 26.7 / 0.0 | 0.0 / 68.7 / 31.3 / 0.0 |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&Q` | a_193_47# | 0.4595 | 0.4595 | 1.1e-11 | 0.0 | 0.0 / 74.9 / 25.1 / 0.0 | 0.0 / 74.9 / 25.1 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&Q` | a_193_47# | 0.4595 | 0.4595 | 1.5e-11 | 0.0 | 0.0 / 74.9 / 25.1 / 0.0 | 0.0 / 74.9 / 25.1 / 0.0 |
 | lpflow_clkinvkapwr_4 | no chain of two or more groups | | | | | | | | |
 | lpflow_bleeder_1 | no chain of two or more groups | | | | | | | | |
 | lpflow_clkbufkapwr_1 | no chain of two or more groups | | | | | | | | |
@@ -198,6 +227,12 @@ The source paper's stack and ordering analysis concerns subthreshold current onl
 | lpflow_clkinvkapwr_1 | no chain of two or more groups | | | | | | | | |
 | lpflow_clkinvkapwr_2 | no chain of two or more groups | | | | | | | | |
 | lpflow_clkinvkapwr_8 | no chain of two or more groups | | | | | | | | |
+| lpflow_clkinvkapwr_16 | no chain of two or more groups | | | | | | | | |
+| lpflow_decapkapwr_3 | no chain of two or more groups | | | | | | | | |
+| lpflow_decapkapwr_4 | no chain of two or more groups | | | | | | | | |
+| lpflow_decapkapwr_6 | no chain of two or more groups | | | | | | | | |
+| lpflow_decapkapwr_8 | no chain of two or more groups | | | | | | | | |
+| lpflow_decapkapwr_12 | no chain of two or more groups | | | | | | | | |
 | lpflow_inputiso0n_1 | VGND - SLEEP_B (X4) - A (X2) - a_59_75# | `A&!SLEEP_B` | SLEEP_B | 0.1455 | 0.1167 | 0.0288 | 19.8 | 0.0 / 60.4 / 39.6 / 0.0 | 0.0 / 75.3 / 24.7 / 0.0 |
 | lpflow_inputiso0n_1 | VGND - SLEEP_B (X4) - A (X2) - a_59_75# | `!A&SLEEP_B` | A | 0.1167 | 0.1455 | -0.0288 | -24.7 | 0.0 / 75.3 / 24.7 / 0.0 | 0.0 / 60.4 / 39.6 / 0.0 |
 | lpflow_inputiso1p_1 | VPWR - SLEEP (X0) - A (X4) - a_68_297# | `!A&SLEEP` | SLEEP | 0.05768 | 0.2323 | -0.1746 | -302.7 | 0.1 / 0.0 / 99.9 / 0.0 | 0.0 / 87.6 / 12.4 / 0.0 |

@@ -8,10 +8,11 @@ Every state of each cell was run on the kit's SPICE netlist and on the magic ext
 
 | figure | value |
 |---|---|
-| entries compared | 84 |
-| entries whose layout value lies outside the replay bound of the written value | 79 |
+| entries compared | 90 |
+| entries whose layout value lies outside the replay bound of the written value | 84 |
 | largest difference outside the bound | lpflow_isobufsrc_16 `A&!SLEEP` VPWR, -3.6e-13 A (-59.4 %) |
-| states that fail on the extraction, not counted | 32 |
+| states under resolution on the extraction, not counted | 11 |
+| states that fail on the extraction, not counted | 18 |
 
 ## Entries
 
@@ -19,6 +20,8 @@ Every state of each cell was run on the kit's SPICE netlist and on the magic ext
 |---|---|---|---|---|---|---|---|
 | lpflow_isobufsrc_1 | `!A&!SLEEP` | VPWR | 8.105e-14 | 6.105e-14 | -2e-14 | -24.7 | yes |
 | lpflow_isobufsrc_1 | `A&!SLEEP` | VPWR | 1.714e-13 | 1.414e-13 | -3e-14 | -17.5 | yes |
+| lpflow_isobufsrc_1 | `A&SLEEP` | VPWR | 1.813e-13 | 1.414e-13 | -3.992e-14 | -22.0 | yes |
+| lpflow_isobufsrc_8 | `A&!SLEEP` | VPWR | 3.028e-13 | 1.228e-13 | -1.8e-13 | -59.4 | yes |
 | lpflow_isobufsrc_8 | `A&SLEEP` | VPWR | 7.105e-13 | 6.105e-13 | -1e-13 | -14.1 | yes |
 | lpflow_inputiso0p_1 | `!A&SLEEP` | VPWR | 2.323e-13 | 2.023e-13 | -3e-14 | -12.9 | yes |
 | lpflow_inputiso0p_1 | `A&!SLEEP` | VPWR | 3.226e-13 | 2.826e-13 | -4e-14 | -12.4 | yes |
@@ -56,6 +59,8 @@ Every state of each cell was run on the kit's SPICE netlist and on the magic ext
 | lpflow_clkinvkapwr_2 | `A` | VPWR | 2.132e-13 | 1.832e-13 | -3e-14 | -14.1 | yes |
 | lpflow_clkinvkapwr_8 | `A` | KAPWR | 0 | 8.059e-20 | 8.059e-20 |  | no |
 | lpflow_clkinvkapwr_8 | `A` | VPWR | 8.526e-13 | 7.326e-13 | -1.2e-13 | -14.1 | yes |
+| lpflow_clkinvkapwr_16 | `A` | KAPWR | 0 | 1.612e-19 | 1.612e-19 |  | no |
+| lpflow_clkinvkapwr_16 | `A` | VPWR | 1.705e-12 | 1.465e-12 | -2.4e-13 | -14.1 | yes |
 | lpflow_inputiso0n_1 | `!A&!SLEEP_B` | VPWR | 8.105e-14 | 6.105e-14 | -2e-14 | -24.7 | yes |
 | lpflow_inputiso0n_1 | `!A&SLEEP_B` | VPWR | 8.105e-14 | 6.105e-14 | -2e-14 | -24.7 | yes |
 | lpflow_inputiso0n_1 | `A&SLEEP_B` | VPWR | 3.126e-13 | 2.826e-13 | -3e-14 | -9.6 | yes |
@@ -71,11 +76,13 @@ Every state of each cell was run on the kit's SPICE netlist and on the magic ext
 | lpflow_isobufsrc_16 | `A&SLEEP` | VPWR | 1.421e-12 | 1.221e-12 | -2e-13 | -14.1 | yes |
 | lpflow_isobufsrckapwr_16 | `!A&!SLEEP` | KAPWR | 4.001e-14 | 6.493e-18 | -4e-14 | -100.0 | yes |
 | lpflow_isobufsrckapwr_16 | `!A&!SLEEP` | VPWR | 1.431e-12 | 1.221e-12 | -2.1e-13 | -14.7 | yes |
+| lpflow_isobufsrckapwr_16 | `A&!SLEEP` | KAPWR | 1.6e-13 | 2.557e-17 | -1.6e-13 | -100.0 | yes |
+| lpflow_isobufsrckapwr_16 | `A&!SLEEP` | VPWR | 4.356e-13 | 3.056e-13 | -1.3e-13 | -29.8 | yes |
 | lpflow_isobufsrckapwr_16 | `A&SLEEP` | KAPWR | 4.001e-14 | 6.493e-18 | -4e-14 | -100.0 | yes |
 | lpflow_isobufsrckapwr_16 | `A&SLEEP` | VPWR | 1.328e-12 | 1.038e-12 | -2.897e-13 | -21.8 | yes |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | `!A` | VPWR | 2.146e-13 | 1.446e-13 | -7.001e-14 | -32.6 | yes |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | `!A` | VPWRIN | 1e-14 | 1.606e-18 | -1e-14 | -100.0 | yes |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | VPWR | 2.145e-13 | 1.446e-13 | -7e-14 | -32.6 | yes |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | VPWR | 2.145e-13 | 1.445e-13 | -7e-14 | -32.6 | yes |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | VPWRIN | 7.105e-14 | 6.105e-14 | -1e-14 | -14.1 | yes |
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | `!A` | VPWR | 2.745e-13 | 1.945e-13 | -8.001e-14 | -29.1 | yes |
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | `!A` | VPWRIN | 1e-14 | 1.606e-18 | -1e-14 | -100.0 | yes |
@@ -92,7 +99,7 @@ Every state of each cell was run on the kit's SPICE netlist and on the magic ext
 | lpflow_lsbuf_lh_isowell_tap_1 | `!A` | LOWLVPWR | 1e-14 | 1.606e-18 | -1e-14 | -100.0 | yes |
 | lpflow_lsbuf_lh_isowell_tap_1 | `!A` | VPWR | 2.146e-13 | 1.446e-13 | -7.001e-14 | -32.6 | yes |
 | lpflow_lsbuf_lh_isowell_tap_1 | `A` | LOWLVPWR | 7.105e-14 | 6.105e-14 | -1e-14 | -14.1 | yes |
-| lpflow_lsbuf_lh_isowell_tap_1 | `A` | VPWR | 2.145e-13 | 1.446e-13 | -7e-14 | -32.6 | yes |
+| lpflow_lsbuf_lh_isowell_tap_1 | `A` | VPWR | 2.145e-13 | 1.445e-13 | -7e-14 | -32.6 | yes |
 | lpflow_lsbuf_lh_isowell_tap_2 | `!A` | LOWLVPWR | 1e-14 | 1.606e-18 | -1e-14 | -100.0 | yes |
 | lpflow_lsbuf_lh_isowell_tap_2 | `!A` | VPWR | 2.745e-13 | 1.945e-13 | -8.001e-14 | -29.1 | yes |
 | lpflow_lsbuf_lh_isowell_tap_2 | `A` | LOWLVPWR | 7.105e-14 | 6.105e-14 | -1e-14 | -14.1 | yes |
@@ -102,16 +109,23 @@ Every state of each cell was run on the kit's SPICE netlist and on the magic ext
 | lpflow_lsbuf_lh_isowell_tap_4 | `A` | LOWLVPWR | 7.105e-14 | 6.105e-14 | -1e-14 | -14.1 | yes |
 | lpflow_lsbuf_lh_isowell_tap_4 | `A` | VPWR | 2.447e-13 | 1.447e-13 | -1e-13 | -40.9 | yes |
 
-## Cells without entries
+## States under resolution
 
-| cell | reason |
-|---|---|
-| lpflow_clkinvkapwr_16 | left out of the library: state !A: source currents sum to -4.26e-15 A, more than 1.0 % of the largest, 1.6e-13 A |
-| lpflow_decapkapwr_3 | left out of the library: state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
-| lpflow_decapkapwr_4 | left out of the library: state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
-| lpflow_decapkapwr_6 | left out of the library: state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
-| lpflow_decapkapwr_8 | left out of the library: state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
-| lpflow_decapkapwr_12 | left out of the library: state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
+Every source current of these states on the layout extraction lies under 1e-16 A, what the solver resolves, and so does each pin's current summed over its device terminals and over its cut. The job writes each of their pin currents as 0 with the note `under resolution`. They are neither measured values nor failed states, so they have no entry above and are not counted. The largest source current is that of one voltage source, a pin's own or a device's body source. The largest branch current is a pin's, the sum of its own source and its devices' body sources, and can exceed 1e-16 A where many sources each carry a little rounding. Where the kit's netlist gives such a state a measured value, that written value is left uncompared.
+
+| cell | state | largest source current A | largest branch current | kit netlist |
+|---|---|---|---|---|
+| lpflow_clkinvkapwr_4 | `!A` | 1.735e-17 | VPB 9.368e-17 A | written KAPWR 4.001e-14 A, VPWR 0 A, left uncompared |
+| lpflow_bleeder_1 | `!SHORT` | 1.66e-18 | VPWR 1.66e-18 A | written VPWR 1e-14 A, left uncompared |
+| lpflow_clkinvkapwr_1 | `!A` | 1.735e-17 | VPB 2.429e-17 A | written KAPWR 1e-14 A, VPWR 0 A, left uncompared |
+| lpflow_clkinvkapwr_2 | `!A` | 1.735e-17 | VPB 3.123e-17 A | written KAPWR 2e-14 A, VPWR 0 A, left uncompared |
+| lpflow_clkinvkapwr_8 | `!A` | 1.735e-17 | VPB 1.978e-16 A | written KAPWR 8.001e-14 A, VPWR 0 A, left uncompared |
+| lpflow_clkinvkapwr_16 | `!A` | 3.123e-17 | VPB 3.747e-16 A | written KAPWR 1.6e-13 A, VPWR 0 A, left uncompared |
+| lpflow_decapkapwr_3 | (no input) | 1.735e-17 | VPB 1.735e-17 A | under resolution too |
+| lpflow_decapkapwr_4 | (no input) | 1.735e-17 | VPB 1.735e-17 A | under resolution too |
+| lpflow_decapkapwr_6 | (no input) | 1.735e-17 | VPB 1.735e-17 A | under resolution too |
+| lpflow_decapkapwr_8 | (no input) | 1.735e-17 | VPB 1.735e-17 A | under resolution too |
+| lpflow_decapkapwr_12 | (no input) | 1.735e-17 | VPB 1.735e-17 A | under resolution too |
 
 ## States that fail on the extraction
 
@@ -119,35 +133,21 @@ These states broke a rule of the job on the layout extraction at gmin 1e-18 S an
 
 | cell | state | rule | at gmin 1e-18 S | at gmin 1e-16 S |
 |---|---|---|---|---|
-| lpflow_isobufsrc_1 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 107 ("Note: Transient op started") | VPWR 6.134e-14 A |
-| lpflow_isobufsrc_1 | `A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 291 ("Note: Transient op started") | VPWR 1.418e-13 A |
-| lpflow_isobufsrc_8 | `!A&!SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 16 ("Note: Transient op started") | fails: current sum |
-| lpflow_isobufsrc_8 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 469 ("Note: Transient op started") | fails: no DC solution |
-| lpflow_isobufsrc_8 | `A&!SLEEP` | current sum | state A&!SLEEP: source currents sum to -1.47e-15 A, more than 1.0 % of the largest, 1.24e-13 A | fails: current sum |
+| lpflow_isobufsrc_1 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 113 ("Note: Transient op started") | VPWR 6.134e-14 A |
+| lpflow_isobufsrc_8 | `!A&!SLEEP` | current sum | state !A&!SLEEP: source currents sum to -2.27e-16 A, more than 1.0 % of the largest, 8.37e-16 A | fails: current sum |
+| lpflow_isobufsrc_8 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 501 ("Note: Transient op started") | fails: no DC solution |
 | lpflow_inputiso0p_1 | `!A&!SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 25 ("Note: Transient op started") | VPWR 6.169e-14 A |
 | lpflow_inputisolatch_1 | `!D&!SLEEP_B&!Q` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 34 ("Note: Transient op started") | VPWR 2.209e-13 A |
-| lpflow_inputisolatch_1 | `!D&SLEEP_B` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 465 ("Note: Transient op started") | fails: no DC solution |
-| lpflow_inputisolatch_1 | `D&!SLEEP_B&!Q` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 896 ("Note: Transient op started") | fails: output level |
+| lpflow_inputisolatch_1 | `!D&SLEEP_B` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 497 ("Note: Transient op started") | fails: no DC solution |
+| lpflow_inputisolatch_1 | `D&!SLEEP_B&!Q` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 960 ("Note: Transient op started") | fails: output level |
 | lpflow_inputisolatch_1 | `!D&!SLEEP_B&Q` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 34 ("Note: Transient op started") | VPWR 2.402e-13 A |
-| lpflow_inputisolatch_1 | `D&!SLEEP_B&Q` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 465 ("Note: Transient op started") | fails: no DC solution |
-| lpflow_inputisolatch_1 | `D&SLEEP_B` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 896 ("Note: Transient op started") | VPWR 2.402e-13 A |
-| lpflow_clkinvkapwr_4 | `!A` | resolution | state !A: the largest source current is 9.37e-17 A, under the 1e-16 A that the solver resolves | fails: current sum |
-| lpflow_bleeder_1 | `!SHORT` | resolution | state !SHORT: the largest source current is 1.66e-18 A, under the 1e-16 A that the solver resolves | VPWR 1.456e-16 A |
-| lpflow_clkinvkapwr_1 | `!A` | resolution | state !A: the largest source current is 6.94e-18 A, under the 1e-16 A that the solver resolves | fails: current sum |
-| lpflow_clkinvkapwr_2 | `!A` | resolution | state !A: the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | fails: current sum |
-| lpflow_clkinvkapwr_8 | `!A` | current sum | state !A: source currents sum to 2.14e-16 A, more than 1.0 % of the largest, 2.01e-16 A | fails: current sum |
-| lpflow_clkinvkapwr_16 | `!A` | current sum | state !A: source currents sum to -4.12e-15 A, more than 1.0 % of the largest, 4.24e-15 A | fails: current sum |
-| lpflow_decapkapwr_3 | (no input) | resolution | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | fails: resolution |
-| lpflow_decapkapwr_4 | (no input) | resolution | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | fails: resolution |
-| lpflow_decapkapwr_6 | (no input) | resolution | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | fails: resolution |
-| lpflow_decapkapwr_8 | (no input) | resolution | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | fails: resolution |
-| lpflow_decapkapwr_12 | (no input) | resolution | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves | fails: resolution |
-| lpflow_inputiso0n_1 | `A&!SLEEP_B` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 204 ("Note: Transient op started") | VPWR 6.155e-14 A |
-| lpflow_inputiso1p_1 | `!A&SLEEP` | current sum | state !A&SLEEP: source currents sum to -4.37e-17 A, more than 1.0 % of the largest, 1.6e-16 A | fails: current sum |
-| lpflow_isobufsrc_2 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 155 ("Note: Transient op started") | VPWR 1.225e-13 A |
-| lpflow_isobufsrc_4 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 245 ("Note: Transient op started") | VPWR 2.45e-13 A |
-| lpflow_isobufsrc_4 | `A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 711 ("Note: Transient op started") | VPWR 6.277e-14 A |
-| lpflow_isobufsrc_16 | `!A&!SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 16 ("Note: Transient op started") | fails: current sum |
-| lpflow_isobufsrc_16 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 901 ("Note: Transient op started") | VPWR 9.801e-13 A |
-| lpflow_isobufsrckapwr_16 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 846 ("Note: Transient op started") | KAPWR 5.767e-16 A, VPWR 1.224e-12 A |
-| lpflow_isobufsrckapwr_16 | `A&!SLEEP` | current sum | state A&!SLEEP: source currents sum to -3.3e-15 A, more than 1.0 % of the largest, 3.08e-13 A | KAPWR 2.307e-15 A, VPWR 3.075e-13 A |
+| lpflow_inputisolatch_1 | `D&!SLEEP_B&Q` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 497 ("Note: Transient op started") | fails: no DC solution |
+| lpflow_inputisolatch_1 | `D&SLEEP_B` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 960 ("Note: Transient op started") | VPWR 2.402e-13 A |
+| lpflow_inputiso0n_1 | `A&!SLEEP_B` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 216 ("Note: Transient op started") | VPWR 6.155e-14 A |
+| lpflow_inputiso1p_1 | `!A&SLEEP` | current sum | state !A&SLEEP: source currents sum to -4.89e-17 A, more than 1.0 % of the largest, 1.59e-16 A | fails: current sum |
+| lpflow_isobufsrc_2 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 165 ("Note: Transient op started") | fails: no DC solution |
+| lpflow_isobufsrc_4 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 263 ("Note: Transient op started") | VPWR 2.45e-13 A |
+| lpflow_isobufsrc_4 | `A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 765 ("Note: Transient op started") | VPWR 6.277e-14 A |
+| lpflow_isobufsrc_16 | `!A&!SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 16 ("Note: Transient op started") | fails: no DC solution |
+| lpflow_isobufsrc_16 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 973 ("Note: Transient op started") | fails: current sum |
+| lpflow_isobufsrckapwr_16 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 904 ("Note: Transient op started") | KAPWR 5.767e-16 A, VPWR 1.224e-12 A |

@@ -6,19 +6,6 @@ Cells are named without the kit prefix `sky130_fd_sc_hd__`. Each device's curren
 
 The kit's SPICE netlists give each device its w and l only, with no junction area or perimeter, so BSIM4 gives every junction the default saturation current of 1e-14 A at every temperature, and the junction parts below are that default, not the junctions of the layout. lpflow_isobufsrc_1 `!A&!SLEEP` draws -1e-14 A through VNB on the kit's netlist and -1.455e-18 A on the magic extraction of its layout, which carries the junction geometry (`junctions.md` of this corner).
 
-## Cells left out
-
-These cells have no library entry at ss_n40C_1v44, and no state of theirs is split here.
-
-| cell | rule broken |
-|---|---|
-| lpflow_clkinvkapwr_16 | state !A: source currents sum to -4.26e-15 A, more than 1.0 % of the largest, 1.6e-13 A |
-| lpflow_decapkapwr_3 | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
-| lpflow_decapkapwr_4 | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
-| lpflow_decapkapwr_6 | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
-| lpflow_decapkapwr_8 | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
-| lpflow_decapkapwr_12 | state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves |
-
 ## Over all written entries
 
 The share of each mechanism in the power of every power pin of every state of every cell, with the n-well current charged to its power pin as the library charges it. A power pin or n-well that takes current back adds nothing here.
@@ -27,11 +14,11 @@ States that carry a designed path from a power pin to a ground pin are left out 
 
 | subthreshold | GIDL and GISL | junction | impact ionisation | gate | on path |
 |---|---|---|---|---|---|
-| 3.1 | 73.1 | 23.9 | 0.0 | 0.0 | 0.0 |
+| 2.9 | 73.4 | 23.7 | 0.0 | 0.0 | 0.0 |
 
 ## Dominant device
 
-The device whose paths carry the largest part of the cell's mean power over its states, the mean that `cell_leakage_power` gives, and the mechanism that carries most of its part. Parallel fingers, devices of one model with the same gate and bulk between the same two nets, count as one device.
+The device whose paths carry the largest part of the cell's mean power over its states, the mean that `cell_leakage_power` gives, and the mechanism that carries most of its part. Parallel fingers, devices of one model with the same gate and bulk between the same two nets, count as one device. A state under resolution, written as 0, has no parts, so a cell whose every state lies under resolution has no dominant device.
 
 | cell | device | model | gate | between | share % | mechanism |
 |---|---|---|---|---|---|---|
@@ -50,6 +37,12 @@ The device whose paths carry the largest part of the cell's mean power over its 
 | lpflow_clkinvkapwr_1 | X0 and 1 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | A | KAPWR, Y | 94.1 | GIDL and GISL |
 | lpflow_clkinvkapwr_2 | X0 and 2 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | A | KAPWR, Y | 91.4 | GIDL and GISL |
 | lpflow_clkinvkapwr_8 | X0 and 11 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | A | KAPWR, Y | 91.4 | GIDL and GISL |
+| lpflow_clkinvkapwr_16 | X0 and 23 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | A | KAPWR, Y | 91.4 | GIDL and GISL |
+| lpflow_decapkapwr_3 | none | | | | | |
+| lpflow_decapkapwr_4 | none | | | | | |
+| lpflow_decapkapwr_6 | none | | | | | |
+| lpflow_decapkapwr_8 | none | | | | | |
+| lpflow_decapkapwr_12 | none | | | | | |
 | lpflow_inputiso0n_1 | X5 | sky130_fd_pr__pfet_01v8_hvt | a_59_75# | VPWR, X | 37.0 | GIDL and GISL |
 | lpflow_inputiso1p_1 | X4 | sky130_fd_pr__pfet_01v8_hvt | A | a_150_297#, a_68_297# | 71.1 | GIDL and GISL |
 | lpflow_isobufsrc_2 | X2 and 1 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | a_251_21# | X, a_27_297# | 45.9 | GIDL and GISL |
@@ -168,7 +161,7 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 | lpflow_clkinvkapwr_4 | `A` | VNB | -5.058e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_4 | `A` | VPB | 4.263e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_4 | `A` | VPWR | 0 |  |  |  |  |  |  |
-| lpflow_bleeder_1 | `!SHORT` | VGND | -2.119e-50 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_bleeder_1 | `!SHORT` | VGND | -2.09e-50 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_bleeder_1 | `!SHORT` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_bleeder_1 | `!SHORT` | VPB | 0 |  |  |  |  |  |  |
 | lpflow_bleeder_1 | `!SHORT` | VPWR | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
@@ -229,7 +222,7 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 | lpflow_clkinvkapwr_1 | `!A` | KAPWR | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_1 | `!A` | VGND | -1.508e-19 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_1 | `!A` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkinvkapwr_1 | `!A` | VPB | 3.727e-23 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_1 | `!A` | VPB | 3.728e-23 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_1 | `!A` | VPWR | 0 |  |  |  |  |  |  |
 | lpflow_clkinvkapwr_1 | `A` | KAPWR | 1.47e-20 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_1 | `A` | VGND | -1.588e-13 | 0.0 | 87.4 | 12.6 | 0.0 | 0.0 | 0.0 |
@@ -249,13 +242,48 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 | lpflow_clkinvkapwr_8 | `!A` | KAPWR | 8.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_8 | `!A` | VGND | -1.206e-18 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_8 | `!A` | VNB | -8.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkinvkapwr_8 | `!A` | VPB | 2.443e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_8 | `!A` | VPB | 2.445e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_8 | `!A` | VPWR | 0 |  |  |  |  |  |  |
 | lpflow_clkinvkapwr_8 | `A` | KAPWR | 8.06e-20 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_8 | `A` | VGND | -8.526e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_8 | `A` | VNB | -1.012e-21 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_8 | `A` | VPB | 8.526e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_8 | `A` | VPWR | 0 |  |  |  |  |  |  |
+| lpflow_clkinvkapwr_16 | `!A` | KAPWR | 1.6e-13 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_16 | `!A` | VGND | -2.413e-18 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_16 | `!A` | VNB | -1.6e-13 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_16 | `!A` | VPB | 4.885e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_16 | `!A` | VPWR | 0 |  |  |  |  |  |  |
+| lpflow_clkinvkapwr_16 | `A` | KAPWR | 1.612e-19 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_16 | `A` | VGND | -1.705e-12 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_16 | `A` | VNB | -2.023e-21 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_16 | `A` | VPB | 1.705e-12 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_16 | `A` | VPWR | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_3 | (no input) | KAPWR | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_3 | (no input) | VGND | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_3 | (no input) | VNB | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_3 | (no input) | VPB | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_3 | (no input) | VPWR | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_4 | (no input) | KAPWR | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_4 | (no input) | VGND | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_4 | (no input) | VNB | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_4 | (no input) | VPB | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_4 | (no input) | VPWR | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_6 | (no input) | KAPWR | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_6 | (no input) | VGND | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_6 | (no input) | VNB | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_6 | (no input) | VPB | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_6 | (no input) | VPWR | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_8 | (no input) | KAPWR | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_8 | (no input) | VGND | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_8 | (no input) | VNB | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_8 | (no input) | VPB | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_8 | (no input) | VPWR | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_12 | (no input) | KAPWR | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_12 | (no input) | VGND | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_12 | (no input) | VNB | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_12 | (no input) | VPB | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_12 | (no input) | VPWR | 0 |  |  |  |  |  |  |
 | lpflow_inputiso0n_1 | `!A&!SLEEP_B` | VGND | -7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso0n_1 | `!A&!SLEEP_B` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso0n_1 | `!A&!SLEEP_B` | VPB | 7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
@@ -363,7 +391,7 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | VGND | -2.856e-13 | 28.8 | 46.6 | 24.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | VPB | 1.643e-13 | 0.0 | 87.8 | 12.2 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | VPWRIN | 7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | VPWR | 5.023e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | VPWR | 5.022e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | `!A` | VGND | -2.845e-13 | 50.0 | 25.4 | 24.6 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | `!A` | VPB | 2.243e-13 | 0.0 | 86.6 | 13.4 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | `!A` | VPWRIN | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
@@ -379,7 +407,7 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 | lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VGND | -3.157e-13 | 26.1 | 42.2 | 31.7 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VPB | 1.643e-13 | 0.0 | 87.8 | 12.2 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VPWRIN | 7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VPWR | 8.036e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VPWR | 8.037e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_4 | `!A` | LOWLVPWR | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_4 | `!A` | VGND | -3.666e-13 | 77.6 | 19.7 | 2.7 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_4 | `!A` | VNB | -6.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
@@ -397,7 +425,7 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 | lpflow_lsbuf_lh_isowell_tap_1 | `A` | LOWLVPWR | 7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_tap_1 | `A` | VGND | -2.856e-13 | 28.8 | 46.6 | 24.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_tap_1 | `A` | VPB | 1.643e-13 | 0.0 | 87.8 | 12.2 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_isowell_tap_1 | `A` | VPWR | 5.023e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_isowell_tap_1 | `A` | VPWR | 5.022e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_tap_2 | `!A` | LOWLVPWR | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_tap_2 | `!A` | VGND | -2.845e-13 | 50.0 | 25.4 | 24.6 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_tap_2 | `!A` | VPB | 2.243e-13 | 0.0 | 86.6 | 13.4 | 0.0 | 0.0 | 0.0 |
@@ -413,7 +441,7 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 | lpflow_lsbuf_lh_isowell_tap_4 | `A` | LOWLVPWR | 7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_tap_4 | `A` | VGND | -3.157e-13 | 26.1 | 42.2 | 31.7 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_tap_4 | `A` | VPB | 1.643e-13 | 0.0 | 87.8 | 12.2 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_isowell_tap_4 | `A` | VPWR | 8.036e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_isowell_tap_4 | `A` | VPWR | 8.037e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 
 ## Branch against cut
 
@@ -421,34 +449,40 @@ Each pin's branch current, from its voltage source, must agree with its current 
 
 | cell | difference | state | pin | branch | cut |
 |---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | 7.37e-17 | `A&SLEEP` | VPB | 1.81355e-13 | 1.81281e-13 |
-| lpflow_isobufsrc_8 | 1.34e-15 | `A&!SLEEP` | VPB | 1.43448e-13 | 1.42105e-13 |
-| lpflow_inputiso0p_1 | 6.76e-17 | `!A&!SLEEP` | VPB | 7.09849e-14 | 7.10525e-14 |
-| lpflow_inputiso1n_1 | 6.95e-17 | `!A&!SLEEP_B` | VPB | 1.51202e-13 | 1.51271e-13 |
-| lpflow_inputisolatch_1 | 1.35e-16 | `!D&!SLEEP_B&!Q` | VPB | 2.49724e-13 | 2.49859e-13 |
-| lpflow_clkinvkapwr_4 | 1.8e-16 | `!A` | VPB | -1.80411e-16 | 1.22122e-22 |
-| lpflow_bleeder_1 | 9.64e-38 | `!SHORT` | VGND | -9.64397e-38 | -2.11852e-50 |
-| lpflow_clkbufkapwr_1 | 9.27e-18 | `!A` | VPB | 8.21704e-14 | 8.21611e-14 |
-| lpflow_clkbufkapwr_2 | 3.29e-17 | `A` | VPB | 7.10196e-14 | 7.10525e-14 |
-| lpflow_clkbufkapwr_4 | 1.08e-16 | `!A` | VPB | 2.84318e-13 | 2.8421e-13 |
-| lpflow_clkbufkapwr_8 | 2.19e-16 | `!A` | VPB | 5.68639e-13 | 5.6842e-13 |
-| lpflow_clkbufkapwr_16 | 1.9e-15 | `A` | VPB | 2.86111e-13 | 2.8421e-13 |
-| lpflow_clkinvkapwr_1 | 2.78e-17 | `!A` | VPB | -2.77556e-17 | 3.72677e-23 |
-| lpflow_clkinvkapwr_2 | 4.86e-17 | `!A` | VPB | -4.85723e-17 | 6.10651e-23 |
-| lpflow_clkinvkapwr_8 | 3.3e-16 | `A` | VPB | 8.5296e-13 | 8.5263e-13 |
-| lpflow_inputiso0n_1 | 1.56e-17 | `A&!SLEEP_B` | VPB | 7.10369e-14 | 7.10525e-14 |
-| lpflow_inputiso1p_1 | 6.23e-17 | `!A&SLEEP` | VPB | 3.00732e-14 | 3.00109e-14 |
-| lpflow_isobufsrc_2 | 8.85e-17 | `A&SLEEP` | VPB | 2.1138e-13 | 2.11291e-13 |
-| lpflow_isobufsrc_4 | 1.65e-16 | `A&SLEEP` | VPB | 1.91257e-13 | 1.91092e-13 |
-| lpflow_isobufsrc_16 | 2.04e-15 | `A&SLEEP` | VPB | 1.42309e-12 | 1.42105e-12 |
-| lpflow_isobufsrckapwr_16 | 2.13e-15 | `A&!SLEEP` | VPB | 3.57388e-13 | 3.55262e-13 |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | 7.86e-17 | `A` | VPB | 1.64244e-13 | 1.64322e-13 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | 4.74e-17 | `A` | VPB | 1.64275e-13 | 1.64322e-13 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | 1.06e-16 | `A` | VPB | 1.64216e-13 | 1.64322e-13 |
-| lpflow_lsbuf_lh_isowell_4 | 8.55e-17 | `A` | VPB | 1.64237e-13 | 1.64322e-13 |
-| lpflow_lsbuf_lh_isowell_tap_1 | 7.86e-17 | `A` | VPB | 1.64244e-13 | 1.64322e-13 |
-| lpflow_lsbuf_lh_isowell_tap_2 | 4.74e-17 | `A` | VPB | 1.64275e-13 | 1.64322e-13 |
-| lpflow_lsbuf_lh_isowell_tap_4 | 1.06e-16 | `A` | VPB | 1.64216e-13 | 1.64322e-13 |
+| lpflow_isobufsrc_1 | 1.82e-17 | `A&SLEEP` | VPB | 1.81299e-13 | 1.81281e-13 |
+| lpflow_isobufsrc_8 | 2.77e-16 | `A&!SLEEP` | VPB | 1.41828e-13 | 1.42105e-13 |
+| lpflow_inputiso0p_1 | 2.61e-17 | `A&SLEEP` | VPB | 2.22298e-13 | 2.22324e-13 |
+| lpflow_inputiso1n_1 | 3.3e-17 | `!A&SLEEP_B` | VPB | 2.22291e-13 | 2.22324e-13 |
+| lpflow_inputisolatch_1 | 7.95e-17 | `D&!SLEEP_B&!Q` | VPB | 2.49779e-13 | 2.49859e-13 |
+| lpflow_clkinvkapwr_4 | 4.16e-17 | `!A` | VPB | -4.16334e-17 | 1.2213e-22 |
+| lpflow_bleeder_1 | 9.5e-38 | `!SHORT` | VGND | -9.49873e-38 | -2.08963e-50 |
+| lpflow_clkbufkapwr_1 | 2.32e-17 | `!A` | VPB | 8.21843e-14 | 8.21611e-14 |
+| lpflow_clkbufkapwr_2 | 4.68e-17 | `A` | VPB | 7.10057e-14 | 7.10525e-14 |
+| lpflow_clkbufkapwr_4 | 5.03e-17 | `A` | VPB | 7.10022e-14 | 7.10525e-14 |
+| lpflow_clkbufkapwr_8 | 1.35e-16 | `A` | VPB | 1.4197e-13 | 1.42105e-13 |
+| lpflow_clkbufkapwr_16 | 2.5e-16 | `A` | VPB | 2.8396e-13 | 2.8421e-13 |
+| lpflow_clkinvkapwr_1 | 1.04e-17 | `!A` | VPB | -1.04083e-17 | 3.72751e-23 |
+| lpflow_clkinvkapwr_2 | 2.08e-17 | `!A` | VPB | -2.08167e-17 | 6.10694e-23 |
+| lpflow_clkinvkapwr_8 | 1.73e-16 | `!A` | VPB | -1.73472e-16 | 2.44469e-22 |
+| lpflow_clkinvkapwr_16 | 2.84e-16 | `!A` | VPB | -2.84495e-16 | 4.88545e-22 |
+| lpflow_decapkapwr_3 | 6.94e-18 | (no input) | VPB | 6.93889e-18 | 8.77078e-29 |
+| lpflow_decapkapwr_4 | 1.39e-17 | (no input) | VPB | 1.38778e-17 | 0 |
+| lpflow_decapkapwr_6 | 6.94e-18 | (no input) | VPB | 6.93889e-18 | 8.77078e-29 |
+| lpflow_decapkapwr_8 | 6.94e-18 | (no input) | VPB | 6.93889e-18 | 8.77078e-29 |
+| lpflow_decapkapwr_12 | 6.94e-18 | (no input) | VPB | 6.93889e-18 | 0 |
+| lpflow_inputiso0n_1 | 2.25e-17 | `!A&SLEEP_B` | VPB | 7.103e-14 | 7.10525e-14 |
+| lpflow_inputiso1p_1 | 1.22e-17 | `!A&!SLEEP` | VPB | 7.10647e-14 | 7.10525e-14 |
+| lpflow_isobufsrc_2 | 6.95e-17 | `A&!SLEEP` | VPB | 1.51202e-13 | 1.51271e-13 |
+| lpflow_isobufsrc_4 | 1.13e-16 | `A&!SLEEP` | VPB | 7.09398e-14 | 7.10525e-14 |
+| lpflow_isobufsrc_16 | 5.41e-16 | `A&!SLEEP` | VPB | 2.83669e-13 | 2.8421e-13 |
+| lpflow_isobufsrckapwr_16 | 3.41e-16 | `A&!SLEEP` | VPB | 3.54921e-13 | 3.55262e-13 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | 1.85e-17 | `A` | VPB | 1.64341e-13 | 1.64322e-13 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | 1.98e-17 | `!A` | VPB | 2.24286e-13 | 2.24266e-13 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | 6.12e-17 | `A` | VPB | 1.64261e-13 | 1.64322e-13 |
+| lpflow_lsbuf_lh_isowell_4 | 4.04e-17 | `A` | VPB | 1.64282e-13 | 1.64322e-13 |
+| lpflow_lsbuf_lh_isowell_tap_1 | 1.85e-17 | `A` | VPB | 1.64341e-13 | 1.64322e-13 |
+| lpflow_lsbuf_lh_isowell_tap_2 | 1.98e-17 | `!A` | VPB | 2.24286e-13 | 2.24266e-13 |
+| lpflow_lsbuf_lh_isowell_tap_4 | 6.12e-17 | `A` | VPB | 1.64261e-13 | 1.64322e-13 |
 
 ## Terminal sum against cut
 
@@ -456,31 +490,37 @@ The sum of the terminal currents of the devices on each pin must agree with its 
 
 | cell | difference | state | pin | terminal sum | cut |
 |---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | 4.25e-18 | `A&!SLEEP` | VPWR | 2.00954e-14 | 2.00911e-14 |
-| lpflow_isobufsrc_8 | 1.31e-16 | `A&!SLEEP` | VPWR | 1.60598e-13 | 1.60729e-13 |
-| lpflow_inputiso0p_1 | 1.99e-18 | `!A&!SLEEP` | VPWR | 4.0003e-14 | 4.0005e-14 |
-| lpflow_inputiso1n_1 | 1.44e-18 | `A&!SLEEP_B` | VPWR | 2.00457e-14 | 2.00472e-14 |
-| lpflow_inputisolatch_1 | 1.91e-18 | `!D&!SLEEP_B&Q` | VPWR | 3.00946e-14 | 3.00927e-14 |
-| lpflow_clkinvkapwr_4 | 1.73e-17 | `!A` | KAPWR | 3.9989e-14 | 4.00064e-14 |
-| lpflow_bleeder_1 | 0 | `!SHORT` | VGND | -2.11852e-50 | -2.11852e-50 |
+| lpflow_isobufsrc_1 | 2.67e-18 | `A&!SLEEP` | VPWR | 2.00938e-14 | 2.00911e-14 |
+| lpflow_isobufsrc_8 | 1.08e-16 | `A&!SLEEP` | VPWR | 1.60621e-13 | 1.60729e-13 |
+| lpflow_inputiso0p_1 | 2.2e-18 | `!A&!SLEEP` | VPWR | 4.00028e-14 | 4.0005e-14 |
+| lpflow_inputiso1n_1 | 1.5e-18 | `!A&!SLEEP_B` | VPWR | 2.00457e-14 | 2.00472e-14 |
+| lpflow_inputisolatch_1 | 1.75e-18 | `D&SLEEP_B` | VPWR | 3.00945e-14 | 3.00927e-14 |
+| lpflow_clkinvkapwr_4 | 1.52e-17 | `!A` | KAPWR | 3.99912e-14 | 4.00064e-14 |
+| lpflow_bleeder_1 | 0 | `!SHORT` | VGND | -2.08963e-50 | -2.08963e-50 |
 | lpflow_clkbufkapwr_1 | 6.86e-19 | `!A` | KAPWR | 1.00089e-14 | 1.00096e-14 |
-| lpflow_clkbufkapwr_2 | 6.01e-18 | `A` | KAPWR | 1.99972e-14 | 2.00032e-14 |
-| lpflow_clkbufkapwr_4 | 1.53e-17 | `A` | KAPWR | 3.99911e-14 | 4.00064e-14 |
-| lpflow_clkbufkapwr_8 | 2.89e-17 | `A` | KAPWR | 7.99838e-14 | 8.00127e-14 |
-| lpflow_clkbufkapwr_16 | 4.23e-17 | `A` | KAPWR | 1.59983e-13 | 1.60025e-13 |
-| lpflow_clkinvkapwr_1 | 2.24e-18 | `!A` | KAPWR | 9.99935e-15 | 1.00016e-14 |
-| lpflow_clkinvkapwr_2 | 7.54e-18 | `!A` | KAPWR | 1.99956e-14 | 2.00032e-14 |
-| lpflow_clkinvkapwr_8 | 2.11e-17 | `!A` | KAPWR | 7.99916e-14 | 8.00127e-14 |
-| lpflow_inputiso0n_1 | 1.31e-18 | `!A&SLEEP_B` | VPWR | 1.00003e-14 | 1.00016e-14 |
-| lpflow_inputiso1p_1 | 1.82e-18 | `A&!SLEEP` | VPWR | 1.00437e-14 | 1.00456e-14 |
-| lpflow_isobufsrc_2 | 5.15e-18 | `A&!SLEEP` | VPWR | 4.01874e-14 | 4.01823e-14 |
-| lpflow_isobufsrc_4 | 8.01e-18 | `!A&!SLEEP` | VPWR | 1.00536e-14 | 1.00456e-14 |
-| lpflow_isobufsrc_16 | 4e-16 | `A&!SLEEP` | VPWR | 3.21858e-13 | 3.21458e-13 |
-| lpflow_isobufsrckapwr_16 | 8.2e-17 | `A&!SLEEP` | KAPWR | 1.60107e-13 | 1.60025e-13 |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | 2.35e-18 | `!A` | VPWRIN | 9.99924e-15 | 1.00016e-14 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | 2.35e-18 | `!A` | VPWRIN | 9.99924e-15 | 1.00016e-14 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | 2.35e-18 | `!A` | VPWRIN | 9.99924e-15 | 1.00016e-14 |
-| lpflow_lsbuf_lh_isowell_4 | 2.35e-18 | `!A` | LOWLVPWR | 9.99924e-15 | 1.00016e-14 |
-| lpflow_lsbuf_lh_isowell_tap_1 | 2.35e-18 | `!A` | LOWLVPWR | 9.99924e-15 | 1.00016e-14 |
-| lpflow_lsbuf_lh_isowell_tap_2 | 2.35e-18 | `!A` | LOWLVPWR | 9.99924e-15 | 1.00016e-14 |
-| lpflow_lsbuf_lh_isowell_tap_4 | 2.35e-18 | `!A` | LOWLVPWR | 9.99924e-15 | 1.00016e-14 |
+| lpflow_clkbufkapwr_2 | 5.08e-18 | `A` | KAPWR | 1.99981e-14 | 2.00032e-14 |
+| lpflow_clkbufkapwr_4 | 1.03e-17 | `A` | KAPWR | 3.99961e-14 | 4.00064e-14 |
+| lpflow_clkbufkapwr_8 | 3.25e-17 | `A` | KAPWR | 7.99803e-14 | 8.00127e-14 |
+| lpflow_clkbufkapwr_16 | 3.2e-17 | `A` | KAPWR | 1.60058e-13 | 1.60025e-13 |
+| lpflow_clkinvkapwr_1 | 2.89e-19 | `!A` | KAPWR | 1.00013e-14 | 1.00016e-14 |
+| lpflow_clkinvkapwr_2 | 6.09e-18 | `!A` | KAPWR | 1.99971e-14 | 2.00032e-14 |
+| lpflow_clkinvkapwr_8 | 3.85e-17 | `!A` | KAPWR | 8.00512e-14 | 8.00127e-14 |
+| lpflow_clkinvkapwr_16 | 5.06e-17 | `!A` | KAPWR | 1.59975e-13 | 1.60025e-13 |
+| lpflow_decapkapwr_3 | 2.3e-37 | (no input) | KAPWR | -8.77078e-29 | -8.77078e-29 |
+| lpflow_decapkapwr_4 | 0 | (no input) | KAPWR | 0 | 0 |
+| lpflow_decapkapwr_6 | 1.46e-37 | (no input) | KAPWR | -8.77078e-29 | -8.77078e-29 |
+| lpflow_decapkapwr_8 | 4.23e-38 | (no input) | KAPWR | -8.77078e-29 | -8.77078e-29 |
+| lpflow_decapkapwr_12 | 0 | (no input) | KAPWR | 0 | 0 |
+| lpflow_inputiso0n_1 | 1.01e-18 | `!A&!SLEEP_B` | VPWR | 1.00006e-14 | 1.00016e-14 |
+| lpflow_inputiso1p_1 | 2.23e-18 | `A&!SLEEP` | VPWR | 1.00433e-14 | 1.00456e-14 |
+| lpflow_isobufsrc_2 | 1.78e-18 | `!A&!SLEEP` | VPWR | 9.99983e-15 | 1.00016e-14 |
+| lpflow_isobufsrc_4 | 6.8e-18 | `!A&!SLEEP` | VPWR | 1.00524e-14 | 1.00456e-14 |
+| lpflow_isobufsrc_16 | 4.91e-16 | `A&!SLEEP` | VPWR | 3.21949e-13 | 3.21458e-13 |
+| lpflow_isobufsrckapwr_16 | 9.19e-17 | `A&!SLEEP` | KAPWR | 1.60117e-13 | 1.60025e-13 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | 2.14e-18 | `!A` | VPWRIN | 9.99945e-15 | 1.00016e-14 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | 2.14e-18 | `!A` | VPWRIN | 9.99945e-15 | 1.00016e-14 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | 2.14e-18 | `!A` | VPWRIN | 9.99945e-15 | 1.00016e-14 |
+| lpflow_lsbuf_lh_isowell_4 | 2.14e-18 | `!A` | LOWLVPWR | 9.99945e-15 | 1.00016e-14 |
+| lpflow_lsbuf_lh_isowell_tap_1 | 2.14e-18 | `!A` | LOWLVPWR | 9.99945e-15 | 1.00016e-14 |
+| lpflow_lsbuf_lh_isowell_tap_2 | 2.14e-18 | `!A` | LOWLVPWR | 9.99945e-15 | 1.00016e-14 |
+| lpflow_lsbuf_lh_isowell_tap_4 | 2.14e-18 | `!A` | LOWLVPWR | 9.99945e-15 | 1.00016e-14 |

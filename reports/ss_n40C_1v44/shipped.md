@@ -12,7 +12,7 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 | lpflow_isobufsrc_1 | `!A&!SLEEP` | `!A&!SLEEP` | 0.1549 | 0.1167 | +32.7 | disagrees |
 | lpflow_isobufsrc_1 | `A&SLEEP` | `A&SLEEP` | 0.01887 | 0.261 | -92.8 | disagrees |
 | lpflow_isobufsrc_1 | `A&!SLEEP` | `A&!SLEEP` | 0.02388 | 0.2468 | -90.3 | disagrees |
-| lpflow_isobufsrc_8 | `!A&SLEEP` | `!A&SLEEP` | 0.9551 | 0.8475 | +12.7 | disagrees |
+| lpflow_isobufsrc_8 | `!A&SLEEP` | `!A&SLEEP` | 0.9551 | 0.8474 | +12.7 | disagrees |
 | lpflow_isobufsrc_8 | `!A&!SLEEP` | `!A&!SLEEP` | 0.4712 | 0.3746 | +25.8 | disagrees |
 | lpflow_isobufsrc_8 | `A&SLEEP` | `A&SLEEP` | 1.169 | 1.023 | +14.3 | disagrees |
 | lpflow_isobufsrc_8 | `A&!SLEEP` | `A&!SLEEP` | 0.4857 | 0.4361 | +11.4 | disagrees |
@@ -50,6 +50,8 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 | lpflow_clkinvkapwr_2 | `!A` | `!A` | 0.0635 | 0.0288 | +120.4 | disagrees |
 | lpflow_clkinvkapwr_8 | `A` | `A` | 1.398 | 1.228 | +13.8 | disagrees |
 | lpflow_clkinvkapwr_8 | `!A` | `!A` | 0.4445 | 0.1152 | +285.8 | disagrees |
+| lpflow_clkinvkapwr_16 | `A` | `A` | 2.79 | 2.456 | +13.6 | disagrees |
+| lpflow_clkinvkapwr_16 | `!A` | `!A` | 1.044 | 0.2304 | +353.3 | disagrees |
 | lpflow_inputiso0n_1 | `!SLEEP_B&A` | `A&!SLEEP_B` | 0.1554 | 0.1455 | +6.8 | disagrees |
 | lpflow_inputiso0n_1 | `!SLEEP_B&!A` | `!A&!SLEEP_B` | 0.1234 | 0.1167 | +5.7 | disagrees |
 | lpflow_inputiso0n_1 | `SLEEP_B&A` | `A&SLEEP_B` | 0.01702 | 0.4501 | -96.2 | disagrees |
@@ -89,9 +91,23 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 | lpflow_lsbuf_lh_isowell_tap_4 | `A` | `A` | 0.2375 | 0.4547 | -47.8 | disagrees |
 | lpflow_lsbuf_lh_isowell_tap_4 | `!A` | `!A` | 0.5557 | 0.6143 | -9.5 | disagrees |
 
+A state under resolution is one that galeak writes as 0, since every source current in it lies below what the solver resolves. Its measured value is then at most the write floor times VDD, 0.00144 pW at ss_n40C_1v44, and is shown as under that figure. The error of such an entry is a bound. Where the kit ships more than the bound, the error is positive and at least (shipped - bound) / bound, shown after `>`, so the kit's value exceeds galeak's by more than that figure and the entry disagrees. Where the kit ships from 0 up to the bound, galeak's value could equal the kit's, so the entry agrees with an error of 0 and counts with that error among the finite ones. An entry past its bound counts in the median as larger than every finite error.
+
+## Cells without shipped entries
+
+The kit's Liberty gives these cells a `cell_leakage_power` and no `leakage_power` group. Each is compared as one value with the `cell_leakage_power` of galeak's library, the mean of its states' totals, under the same limit. Where the kit's value is 0.0 the kit ships no leakage for the cell. These cells stay outside the median and the histogram, apart from those whose every state is under resolution, which count in both.
+
+| cell | shipped cell_leakage_power pW | galeak cell_leakage_power pW | error % | result |
+|---|---|---|---|---|
+| lpflow_decapkapwr_3 | 2.074 | under 0.00144 | > +143900.0 | disagrees, under resolution |
+| lpflow_decapkapwr_4 | 2.074 | under 0.00144 | > +143900.0 | disagrees, under resolution |
+| lpflow_decapkapwr_6 | 2.074 | under 0.00144 | > +143900.0 | disagrees, under resolution |
+| lpflow_decapkapwr_8 | 2.074 | under 0.00144 | > +143900.0 | disagrees, under resolution |
+| lpflow_decapkapwr_12 | 2.074 | under 0.00144 | > +143900.0 | disagrees, under resolution |
+
 ## Disagreements
 
-77 of 80 matched entries disagree.
+79 of 82 matched entries disagree.
 
 - lpflow_isobufsrc_1 `!A&SLEEP` (+30.6 %)
 - lpflow_isobufsrc_1 `!A&!SLEEP` (+32.7 %)
@@ -133,6 +149,8 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 - lpflow_clkinvkapwr_2 `!A` (+120.4 %)
 - lpflow_clkinvkapwr_8 `A` (+13.8 %)
 - lpflow_clkinvkapwr_8 `!A` (+285.8 %)
+- lpflow_clkinvkapwr_16 `A` (+13.6 %)
+- lpflow_clkinvkapwr_16 `!A` (+353.3 %)
 - lpflow_inputiso0n_1 `!SLEEP_B&A` (+6.8 %)
 - lpflow_inputiso0n_1 `!SLEEP_B&!A` (+5.7 %)
 - lpflow_inputiso0n_1 `SLEEP_B&A` (-96.2 %)
@@ -171,22 +189,21 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 - lpflow_lsbuf_lh_isowell_tap_4 `A` (-47.8 %)
 - lpflow_lsbuf_lh_isowell_tap_4 `!A` (-9.5 %)
 
-Cells left out of galeak's library at ss_n40C_1v44, outside the median and the histogram:
+5 of 5 cells without shipped entries disagree in `cell_leakage_power`.
 
-- lpflow_clkinvkapwr_16 (state !A: source currents sum to -4.26e-15 A, more than 1.0 % of the largest, 1.6e-13 A)
-- lpflow_decapkapwr_3 (state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves)
-- lpflow_decapkapwr_4 (state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves)
-- lpflow_decapkapwr_6 (state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves)
-- lpflow_decapkapwr_8 (state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves)
-- lpflow_decapkapwr_12 (state (no input): the largest source current is 2.08e-17 A, under the 1e-16 A that the solver resolves)
+- lpflow_decapkapwr_3 `cell_leakage_power`, shipped 2.074 pW against galeak's under 0.00144 pW (> +143900.0 %)
+- lpflow_decapkapwr_4 `cell_leakage_power`, shipped 2.074 pW against galeak's under 0.00144 pW (> +143900.0 %)
+- lpflow_decapkapwr_6 `cell_leakage_power`, shipped 2.074 pW against galeak's under 0.00144 pW (> +143900.0 %)
+- lpflow_decapkapwr_8 `cell_leakage_power`, shipped 2.074 pW against galeak's under 0.00144 pW (> +143900.0 %)
+- lpflow_decapkapwr_12 `cell_leakage_power`, shipped 2.074 pW against galeak's under 0.00144 pW (> +143900.0 %)
 
 ## Median
 
-The median absolute error at ss_n40C_1v44 is 47.8 %, over the 80 matched entries with a finite error.
+The median absolute error at ss_n40C_1v44 is 50.9 %, over the 82 matched entries with a finite error and 5 entries under resolution.
 
 ## Histogram
 
-Signed errors in decades of their size, one `#` per entry.
+Signed errors in decades of their size, one `#` per entry. An entry under resolution past its bound stands in the outermost decade of its sign that any entry reaches, as its error lies further out than its figure.
 
 | error | entries | |
 |---|---|---|
@@ -194,5 +211,8 @@ Signed errors in decades of their size, one `#` per entry.
 | -10 % to -1 % | 3 | ### |
 | -1 % to +1 % | 2 | ## |
 | +1 % to +10 % | 3 | ### |
-| +10 % to +100 % | 30 | ############################## |
-| +100 % to +1000 % | 8 | ######## |
+| +10 % to +100 % | 31 | ############################### |
+| +100 % to +1000 % | 9 | ######### |
+| +1000 % to +10000 % | 0 |  |
+| +10000 % to +100000 % | 0 |  |
+| +100000 % to +1000000 % | 5 | ##### |

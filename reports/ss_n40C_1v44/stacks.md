@@ -42,12 +42,12 @@ The document's section 2 states that leakage depends on the input pattern. The l
 | nand3_1 | channel pA | 0.2132 | `A&B&C` | under 0.0001 | `!A&!B&C` |  | confirmed | on path |
 | nand4_1 | total pW | 0.4093 | `A&B&C&D` | 0.01447 | `!A&!B&!C&!D` | 28.3 | confirmed | GIDL and GISL |
 | nand4_1 | channel pA | 0.2842 | `A&B&C&D` | under 0.0001 | `!A&!B&!C&D` |  | confirmed | on path |
-| nor2_1 | total pW | 0.1023 | `A&B` | 0.02893 | `!A&!B` | 3.54 | confirmed | GIDL and GISL |
-| nor2_1 | channel pA | 0.0201 | `!A&!B` | under 0.0001 | `!A&B` |  | confirmed | on path |
+| nor2_1 | total pW | 0.1023 | `!A&B` | 0.02893 | `!A&!B` | 3.54 | confirmed | GIDL and GISL |
+| nor2_1 | channel pA | 0.02009 | `!A&!B` | under 0.0001 | `!A&B` |  | confirmed | on path |
 | nor3_1 | total pW | 0.1023 | `!A&!B&C` | 0.04321 | `A&B&!C` | 2.37 | confirmed | GIDL and GISL |
-| nor3_1 | channel pA | 0.03014 | `!A&!B&!C` | under 0.0001 | `!A&B&!C` |  | confirmed | on path |
-| nor4_1 | total pW | 0.1023 | `A&B&!C&D` | 0.04321 | `A&B&C&!D` | 2.37 | confirmed | GIDL and GISL |
-| nor4_1 | channel pA | 0.04018 | `!A&!B&!C&!D` | under 0.0001 | `!A&!B&C&D` |  | confirmed | on path |
+| nor3_1 | channel pA | 0.03014 | `!A&!B&!C` | under 0.0001 | `!A&!B&C` |  | confirmed | on path |
+| nor4_1 | total pW | 0.1023 | `A&B&!C&D` | 0.04321 | `A&!B&C&!D` | 2.37 | confirmed | GIDL and GISL |
+| nor4_1 | channel pA | 0.04018 | `!A&!B&!C&!D` | under 0.0001 | `!A&!B&!C&D` |  | confirmed | on path |
 
 ## Stack depth
 
@@ -66,11 +66,11 @@ The document's section 4 and its Table 2 state that a deeper stack leaks less. E
 | nor2_1 | nor3_1 | whole stack off | total pW | 0.1023 | 0.1023 | 1 | tied | junction |
 | nor2_1 | nor3_1 | whole stack off | channel pA | under 0.0001 | under 0.0001 |  | tied | subthreshold |
 | nor2_1 | nor3_1 | mean over states | total pW | 0.06919 | 0.07639 | 0.906 | contradicted | junction |
-| nor2_1 | nor3_1 | mean over states | channel pA | 0.005024 | 0.003767 | 1.33 | confirmed | on path |
+| nor2_1 | nor3_1 | mean over states | channel pA | 0.005023 | 0.003768 | 1.33 | confirmed | on path |
 | nor3_1 | nor4_1 | whole stack off | total pW | 0.1023 | 0.1023 | 1 | tied | junction |
 | nor3_1 | nor4_1 | whole stack off | channel pA | under 0.0001 | under 0.0001 |  | tied | subthreshold |
 | nor3_1 | nor4_1 | mean over states | total pW | 0.07639 | 0.08088 | 0.944 | contradicted | junction |
-| nor3_1 | nor4_1 | mean over states | channel pA | 0.003767 | 0.002511 | 1.5 | confirmed | on path |
+| nor3_1 | nor4_1 | mean over states | channel pA | 0.003768 | 0.002511 | 1.5 | confirmed | on path |
 
 ## Position in the stack
 

@@ -40,11 +40,11 @@ Each written cell is listed under its kind with its worst and best state by tota
 |---|---|---|---|
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | 2 | `A` 9.131 | `!A` 6.479 |
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | 2 | `A` 9.353, `!A` 9.279 (tie) | `!A` 9.279, `A` 9.353 (tie) |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | 2 | `!A` 14.73 | `A` 9.797 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | 2 | `!A` 14.73 | `A` 9.796 |
 | lpflow_lsbuf_lh_isowell_4 | 2 | `!A` 14.73 | `A` 9.796 |
 | lpflow_lsbuf_lh_isowell_tap_1 | 2 | `A` 9.131 | `!A` 6.479 |
 | lpflow_lsbuf_lh_isowell_tap_2 | 2 | `A` 9.353, `!A` 9.279 (tie) | `!A` 9.279, `A` 9.353 (tie) |
-| lpflow_lsbuf_lh_isowell_tap_4 | 2 | `!A` 14.73 | `A` 9.797 |
+| lpflow_lsbuf_lh_isowell_tap_4 | 2 | `!A` 14.73 | `A` 9.796 |
 
 ### Designed path
 
@@ -52,19 +52,33 @@ Each written cell is listed under its kind with its worst and best state by tota
 |---|---|---|---|
 | lpflow_bleeder_1 | 2 | `SHORT` 9.463e+07 | `!SHORT` 0.04242 |
 
+### No logic
+
+| cell | states | worst | best |
+|---|---|---|---|
+| lpflow_decapkapwr_3 | 1 | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_4 | 1 | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_6 | 1 | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_8 | 1 | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_12 | 1 | (no input) 0 | (no input) 0 |
+
 ## Cells left out
 
-These cells have no library entry at tt_025C_1v80 because a state of their job broke a measurement rule. Each stands in the pending list of sign-off by name. The kit's shipped `cell_leakage_power` is given beside for reference.
+Every cell is written.
 
-| cell | kind | rule broken | kit's cell_leakage_power |
+## States under resolution
+
+Every source current of these states lies under 1e-16 A, below what the solver resolves, and so does the sum of the device currents on each pin. Each pin of such a state is written as 0, and its state table marks it `under resolution`. The kit's shipped `cell_leakage_power` is given beside for reference.
+
+| cell | kind | state | kit's cell_leakage_power |
 |---|---|---|---|
-| lpflow_decapkapwr_3 | no logic | state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves | 3.24 |
-| lpflow_decapkapwr_4 | no logic | state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves | 3.24 |
-| lpflow_decapkapwr_6 | no logic | state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves | 3.24 |
-| lpflow_decapkapwr_8 | no logic | state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves | 3.24 |
-| lpflow_decapkapwr_12 | no logic | state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves | 3.24 |
+| lpflow_decapkapwr_3 | no logic | (no input) | 3.24 |
+| lpflow_decapkapwr_4 | no logic | (no input) | 3.24 |
+| lpflow_decapkapwr_6 | no logic | (no input) | 3.24 |
+| lpflow_decapkapwr_8 | no logic | (no input) | 3.24 |
+| lpflow_decapkapwr_12 | no logic | (no input) | 3.24 |
 
-A cell with no logic has one state. The device models carry no gate tunnelling and the junctions of these cells sit at zero bias, so every current lies under 1e-16 A, below what the solver resolves. The models give these cells no leakage path that galeak can resolve, while the kit ships a `cell_leakage_power` for them.
+The zero of a cell with no logic comes from the models. They carry no gate tunnelling (`igcmod = 0`, `igbmod = 0`), and the junctions of these cells sit at zero bias, so the models give them no leakage that galeak can resolve, while the kit ships a `cell_leakage_power` for them.
 
 ## Designed paths
 
@@ -91,7 +105,8 @@ The kit's SPICE netlists give each device its w and l only, so each junction dra
 | entries compared | 120 |
 | entries whose layout value lies outside the replay bound of the written value | 31 |
 | largest difference outside the bound | lpflow_isobufsrc_16 `!A&!SLEEP` VPWR, -4.552e-13 A (-22.6 %) |
-| states that fail on the extraction, not counted | 5 |
+| states under resolution on the extraction, not counted | 5 |
+| states that fail on the extraction, not counted | 0 |
 
 ## Worst and best state by pin
 
@@ -125,6 +140,16 @@ The same ranking for each power pin's entries, with the same ties.
 | lpflow_clkinvkapwr_8 | VPWR | `A` 32.6 | `!A` 0 |
 | lpflow_clkinvkapwr_16 | KAPWR | `!A` 1.158 | `A` 0.1975 |
 | lpflow_clkinvkapwr_16 | VPWR | `A` 65.19 | `!A` 0 |
+| lpflow_decapkapwr_3 | KAPWR | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_3 | VPWR | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_4 | KAPWR | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_4 | VPWR | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_6 | KAPWR | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_6 | VPWR | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_8 | KAPWR | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_8 | VPWR | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_12 | KAPWR | (no input) 0 | (no input) 0 |
+| lpflow_decapkapwr_12 | VPWR | (no input) 0 | (no input) 0 |
 | lpflow_inputiso0n_1 | VPWR | `A&SLEEP_B` 8.361 | `!A&!SLEEP_B` 2.764, `!A&SLEEP_B` 2.797, `A&!SLEEP_B` 2.819 (tie) |
 | lpflow_inputiso1p_1 | VPWR | `A&!SLEEP` 4.292, `A&SLEEP` 4.291 (tie) | `!A&SLEEP` 0.4162 |
 | lpflow_isobufsrc_2 | VPWR | `!A&!SLEEP` 5.522, `!A&SLEEP` 5.518 (tie) | `A&SLEEP` 4.413 |
@@ -149,7 +174,7 @@ The same ranking for each power pin's entries, with the same ties.
 
 ## Entries written as 0
 
-A per-pin current whose magnitude is under 1e-15 A, the replay's fixed floor, is written as 0. Each such entry is listed with the current that its job measured.
+A per-pin current whose magnitude is under 1e-15 A, the replay's fixed floor, is written as 0. Each such entry is listed with the current that its job measured. The states under resolution are listed in their own section and not here.
 
 | cell | pin | state | measured current (A) |
 |---|---|---|---|
@@ -182,11 +207,11 @@ The source paper's stack and ordering analysis concerns subthreshold current onl
 | lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&!SLEEP_B&!Q` | a_629_21# | 8.294 | 8.276 | 0.01771 | 0.2 | 2.5 / 95.7 / 1.7 / 0.0 | 2.7 / 96.0 / 1.3 / 0.0 |
 | lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&SLEEP_B` | a_27_47# | 7.312 | 7.312 | 0 | 0.0 | 6.6 / 91.4 / 2.0 / 0.0 | 6.6 / 91.4 / 2.0 / 0.0 |
 | lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `D&SLEEP_B` | D | 7.312 | 11.23 | -3.915 | -53.5 | 6.6 / 91.4 / 2.0 / 0.0 | 4.2 / 94.8 / 1.0 / 0.0 |
-| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&!Q` | a_27_47# | 8.245 | 8.245 | 0 | 0.0 | 1.9 / 96.3 / 1.7 / 0.0 | 1.9 / 96.3 / 1.7 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&!Q` | a_27_47# | 8.245 | 8.245 | -1.573e-08 | 0.0 | 1.9 / 96.3 / 1.7 / 0.0 | 1.9 / 96.3 / 1.7 / 0.0 |
 | lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&Q` | a_27_47# | 7.352 | 3.438 | 3.915 | 53.2 | 6.5 / 91.5 / 2.0 / 0.0 | 14.0 / 80.7 / 5.2 / 0.0 |
 | lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `!D&SLEEP_B` | D | 8.231 | 8.228 | 0.003836 | 0.0 | 1.8 / 96.5 / 1.7 / 0.0 | 2.2 / 96.5 / 1.3 / 0.0 |
 | lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&!Q` | a_193_47# | 8.294 | 8.298 | -0.003836 | 0.0 | 2.5 / 95.7 / 1.7 / 0.0 | 2.1 / 95.7 / 2.2 / 0.0 |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&Q` | a_193_47# | 7.352 | 7.352 | -2.145e-08 | 0.0 | 6.5 / 91.5 / 2.0 / 0.0 | 6.5 / 91.5 / 2.0 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&Q` | a_193_47# | 7.352 | 7.352 | 2.635e-07 | 0.0 | 6.5 / 91.5 / 2.0 / 0.0 | 6.5 / 91.5 / 2.0 / 0.0 |
 | lpflow_clkinvkapwr_4 | no chain of two or more groups | | | | | | | | |
 | lpflow_bleeder_1 | no chain of two or more groups | | | | | | | | |
 | lpflow_clkbufkapwr_1 | no chain of two or more groups | | | | | | | | |
@@ -198,6 +223,11 @@ The source paper's stack and ordering analysis concerns subthreshold current onl
 | lpflow_clkinvkapwr_2 | no chain of two or more groups | | | | | | | | |
 | lpflow_clkinvkapwr_8 | no chain of two or more groups | | | | | | | | |
 | lpflow_clkinvkapwr_16 | no chain of two or more groups | | | | | | | | |
+| lpflow_decapkapwr_3 | no chain of two or more groups | | | | | | | | |
+| lpflow_decapkapwr_4 | no chain of two or more groups | | | | | | | | |
+| lpflow_decapkapwr_6 | no chain of two or more groups | | | | | | | | |
+| lpflow_decapkapwr_8 | no chain of two or more groups | | | | | | | | |
+| lpflow_decapkapwr_12 | no chain of two or more groups | | | | | | | | |
 | lpflow_inputiso0n_1 | VGND - SLEEP_B (X4) - A (X2) - a_59_75# | `A&!SLEEP_B` | SLEEP_B | 2.819 | 2.797 | 0.02168 | 0.8 | 1.7 / 95.7 / 2.6 / 0.0 | 2.2 / 96.5 / 1.3 / 0.0 |
 | lpflow_inputiso0n_1 | VGND - SLEEP_B (X4) - A (X2) - a_59_75# | `!A&SLEEP_B` | A | 2.797 | 2.819 | -0.02168 | -0.8 | 2.2 / 96.5 / 1.3 / 0.0 | 1.7 / 95.7 / 2.6 / 0.0 |
 | lpflow_inputiso1p_1 | VPWR - SLEEP (X0) - A (X4) - a_68_297# | `!A&SLEEP` | SLEEP | 0.4162 | 4.292 | -3.875 | -931.1 | 49.7 / 33.0 / 17.3 / 0.0 | 4.8 / 94.3 / 0.8 / 0.0 |
@@ -206,7 +236,7 @@ The source paper's stack and ordering analysis concerns subthreshold current onl
 | lpflow_isobufsrc_2 | VPWR - SLEEP (2 fingers) - a_251_21# (2 fingers) - X | `!A&!SLEEP` | a_251_21# | 5.522 | 0.4153 | 5.106 | 92.5 | 1.3 / 97.7 / 1.0 / 0.0 | 15.9 / 53.8 / 30.3 / 0.0 |
 | lpflow_isobufsrc_4 | VPWR - SLEEP (4 fingers) - a_419_21# (4 fingers) - X | `A&SLEEP` | SLEEP | 3.41 | 13.62 | -10.21 | -299.5 | 0.9 / 92.2 / 6.9 / 0.0 | 0.3 / 99.0 / 0.7 / 0.0 |
 | lpflow_isobufsrc_4 | VPWR - SLEEP (4 fingers) - a_419_21# (4 fingers) - X | `!A&!SLEEP` | a_419_21# | 11.12 | 0.9076 | 10.21 | 91.8 | 2.1 / 97.1 / 0.8 / 0.0 | 25.0 / 49.2 / 25.8 / 0.0 |
-| lpflow_isobufsrc_16 | VPWR - a_143_297# (16 fingers) - SLEEP (16 fingers) - X | `!A&!SLEEP` | a_143_297# | 3.63 | 44.48 | -40.85 | -1125.2 | 25.0 / 49.2 / 25.8 / 0.0 | 2.1 / 97.1 / 0.8 / 0.0 |
+| lpflow_isobufsrc_16 | VPWR - a_143_297# (16 fingers) - SLEEP (16 fingers) - X | `!A&!SLEEP` | a_143_297# | 3.63 | 44.48 | -40.85 | -1125.3 | 25.0 / 49.2 / 25.8 / 0.0 | 2.1 / 97.1 / 0.8 / 0.0 |
 | lpflow_isobufsrc_16 | VPWR - a_143_297# (16 fingers) - SLEEP (16 fingers) - X | `A&SLEEP` | SLEEP | 54.49 | 13.64 | 40.85 | 75.0 | 0.3 / 99.0 / 0.7 / 0.0 | 0.9 / 92.2 / 6.9 / 0.0 |
 | lpflow_isobufsrckapwr_16 | VPWR - SLEEP (4 fingers) - a_147_47# (4 fingers) - a_341_47# | `A&SLEEP` | SLEEP | 47.29 | 57.51 | -10.21 | -21.6 | 0.8 / 97.9 / 1.3 / 0.0 | 0.7 / 98.5 / 0.8 / 0.0 |
 | lpflow_isobufsrckapwr_16 | VPWR - SLEEP (4 fingers) - a_147_47# (4 fingers) - a_341_47# | `!A&!SLEEP` | a_147_47# | 55 | 44.79 | 10.21 | 18.6 | 1.1 / 98.1 / 0.8 / 0.0 | 1.3 / 97.4 / 1.3 / 0.0 |

@@ -11,7 +11,8 @@ Every state of each cell was run on the kit's SPICE netlist and on the magic ext
 | entries compared | 120 |
 | entries whose layout value lies outside the replay bound of the written value | 31 |
 | largest difference outside the bound | lpflow_isobufsrc_16 `!A&!SLEEP` VPWR, -4.552e-13 A (-22.6 %) |
-| states that fail on the extraction, not counted | 5 |
+| states under resolution on the extraction, not counted | 5 |
+| states that fail on the extraction, not counted | 0 |
 
 ## Entries
 
@@ -21,7 +22,7 @@ Every state of each cell was run on the kit's SPICE netlist and on the magic ext
 | lpflow_isobufsrc_1 | `!A&SLEEP` | VPWR | 1.553e-12 | 1.531e-12 | -2.186e-14 | -1.4 | no |
 | lpflow_isobufsrc_1 | `A&!SLEEP` | VPWR | 2.507e-12 | 2.478e-12 | -2.916e-14 | -1.2 | no |
 | lpflow_isobufsrc_1 | `A&SLEEP` | VPWR | 2.356e-12 | 2.321e-12 | -3.515e-14 | -1.5 | no |
-| lpflow_isobufsrc_8 | `!A&!SLEEP` | VPWR | 1.008e-12 | 7.812e-13 | -2.272e-13 | -22.5 | yes |
+| lpflow_isobufsrc_8 | `!A&!SLEEP` | VPWR | 1.008e-12 | 7.813e-13 | -2.272e-13 | -22.5 | yes |
 | lpflow_isobufsrc_8 | `!A&SLEEP` | VPWR | 1.235e-11 | 1.223e-11 | -1.215e-13 | -1.0 | no |
 | lpflow_isobufsrc_8 | `A&!SLEEP` | VPWR | 4.998e-12 | 4.822e-12 | -1.763e-13 | -3.5 | no |
 | lpflow_isobufsrc_8 | `A&SLEEP` | VPWR | 1.514e-11 | 1.504e-11 | -9.881e-14 | -0.7 | no |
@@ -66,11 +67,11 @@ Every state of each cell was run on the kit's SPICE netlist and on the magic ext
 | lpflow_clkbufkapwr_16 | `A` | KAPWR | 6.617e-13 | 5.045e-13 | -1.572e-13 | -23.8 | yes |
 | lpflow_clkbufkapwr_16 | `A` | VPWR | 6.036e-12 | 5.997e-12 | -3.951e-14 | -0.7 | no |
 | lpflow_clkinvkapwr_1 | `!A` | KAPWR | 4.021e-14 | 3.068e-14 | -9.535e-15 | -23.7 | yes |
-| lpflow_clkinvkapwr_1 | `!A` | VPWR | 0 | 7.095e-25 | 7.095e-25 |  | no |
+| lpflow_clkinvkapwr_1 | `!A` | VPWR | 0 | 7.094e-25 | 7.094e-25 |  | no |
 | lpflow_clkinvkapwr_1 | `A` | KAPWR | 1.046e-14 | 1.046e-14 | -9.4e-24 | 0.0 | no |
 | lpflow_clkinvkapwr_1 | `A` | VPWR | 2.952e-12 | 2.932e-12 | -1.976e-14 | -0.7 | no |
 | lpflow_clkinvkapwr_2 | `!A` | KAPWR | 8.043e-14 | 6.078e-14 | -1.965e-14 | -24.4 | yes |
-| lpflow_clkinvkapwr_2 | `!A` | VPWR | 0 | 2.387e-24 | 2.387e-24 |  | no |
+| lpflow_clkinvkapwr_2 | `!A` | VPWR | 0 | 2.386e-24 | 2.386e-24 |  | no |
 | lpflow_clkinvkapwr_2 | `A` | KAPWR | 1.371e-14 | 1.371e-14 | -1.55e-23 | 0.0 | no |
 | lpflow_clkinvkapwr_2 | `A` | VPWR | 4.527e-12 | 4.498e-12 | -2.909e-14 | -0.6 | no |
 | lpflow_clkinvkapwr_8 | `!A` | KAPWR | 3.217e-13 | 2.431e-13 | -7.858e-14 | -24.4 | yes |
@@ -94,11 +95,11 @@ Every state of each cell was run on the kit's SPICE netlist and on the magic ext
 | lpflow_isobufsrc_2 | `A&!SLEEP` | VPWR | 2.754e-12 | 2.705e-12 | -4.872e-14 | -1.8 | no |
 | lpflow_isobufsrc_2 | `A&SLEEP` | VPWR | 2.451e-12 | 2.391e-12 | -6.083e-14 | -2.5 | no |
 | lpflow_isobufsrc_4 | `!A&!SLEEP` | VPWR | 6.178e-12 | 6.129e-12 | -4.887e-14 | -0.8 | no |
-| lpflow_isobufsrc_4 | `!A&SLEEP` | VPWR | 6.174e-12 | 6.114e-12 | -5.995e-14 | -1.0 | no |
+| lpflow_isobufsrc_4 | `!A&SLEEP` | VPWR | 6.174e-12 | 6.114e-12 | -5.996e-14 | -1.0 | no |
 | lpflow_isobufsrc_4 | `A&!SLEEP` | VPWR | 2.499e-12 | 2.412e-12 | -8.759e-14 | -3.5 | no |
 | lpflow_isobufsrc_4 | `A&SLEEP` | VPWR | 1.895e-12 | 1.782e-12 | -1.127e-13 | -5.9 | yes |
 | lpflow_isobufsrc_16 | `!A&!SLEEP` | VPWR | 2.017e-12 | 1.562e-12 | -4.552e-13 | -22.6 | yes |
-| lpflow_isobufsrc_16 | `!A&SLEEP` | VPWR | 2.47e-11 | 2.445e-11 | -2.437e-13 | -1.0 | no |
+| lpflow_isobufsrc_16 | `!A&SLEEP` | VPWR | 2.47e-11 | 2.445e-11 | -2.438e-13 | -1.0 | no |
 | lpflow_isobufsrc_16 | `A&!SLEEP` | VPWR | 9.997e-12 | 9.644e-12 | -3.526e-13 | -3.5 | no |
 | lpflow_isobufsrc_16 | `A&SLEEP` | VPWR | 3.027e-11 | 3.008e-11 | -1.976e-13 | -0.7 | no |
 | lpflow_isobufsrckapwr_16 | `!A&!SLEEP` | KAPWR | 2.34e-13 | 1.947e-13 | -3.929e-14 | -16.8 | yes |
@@ -111,7 +112,7 @@ Every state of each cell was run on the kit's SPICE netlist and on the magic ext
 | lpflow_isobufsrckapwr_16 | `A&SLEEP` | VPWR | 2.604e-11 | 2.577e-11 | -2.707e-13 | -1.0 | no |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | `!A` | VPWR | 3.559e-12 | 3.492e-12 | -6.731e-14 | -1.9 | no |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | `!A` | VPWRIN | 4.021e-14 | 3.069e-14 | -9.528e-15 | -23.7 | yes |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | VPWR | 3.559e-12 | 3.492e-12 | -6.727e-14 | -1.9 | no |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | VPWR | 3.559e-12 | 3.492e-12 | -6.726e-14 | -1.9 | no |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | VPWRIN | 1.514e-12 | 1.504e-12 | -9.325e-15 | -0.6 | no |
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | `!A` | VPWR | 5.115e-12 | 5.037e-12 | -7.757e-14 | -1.5 | no |
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | `!A` | VPWRIN | 4.021e-14 | 3.069e-14 | -9.528e-15 | -23.7 | yes |
@@ -119,7 +120,7 @@ Every state of each cell was run on the kit's SPICE netlist and on the magic ext
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | `A` | VPWRIN | 1.514e-12 | 1.504e-12 | -9.325e-15 | -0.6 | no |
 | lpflow_lsbuf_lh_hl_isowell_tap_4 | `!A` | VPWR | 8.142e-12 | 8.045e-12 | -9.732e-14 | -1.2 | no |
 | lpflow_lsbuf_lh_hl_isowell_tap_4 | `!A` | VPWRIN | 4.021e-14 | 3.069e-14 | -9.528e-15 | -23.7 | yes |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VPWR | 3.929e-12 | 3.832e-12 | -9.69e-14 | -2.5 | no |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VPWR | 3.929e-12 | 3.832e-12 | -9.688e-14 | -2.5 | no |
 | lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VPWRIN | 1.514e-12 | 1.504e-12 | -9.325e-15 | -0.6 | no |
 | lpflow_lsbuf_lh_isowell_4 | `!A` | LOWLVPWR | 4.021e-14 | 3.069e-14 | -9.528e-15 | -23.7 | yes |
 | lpflow_lsbuf_lh_isowell_4 | `!A` | VPWR | 8.142e-12 | 8.045e-12 | -9.732e-14 | -1.2 | no |
@@ -128,7 +129,7 @@ Every state of each cell was run on the kit's SPICE netlist and on the magic ext
 | lpflow_lsbuf_lh_isowell_tap_1 | `!A` | LOWLVPWR | 4.021e-14 | 3.069e-14 | -9.528e-15 | -23.7 | yes |
 | lpflow_lsbuf_lh_isowell_tap_1 | `!A` | VPWR | 3.559e-12 | 3.492e-12 | -6.731e-14 | -1.9 | no |
 | lpflow_lsbuf_lh_isowell_tap_1 | `A` | LOWLVPWR | 1.514e-12 | 1.504e-12 | -9.325e-15 | -0.6 | no |
-| lpflow_lsbuf_lh_isowell_tap_1 | `A` | VPWR | 3.559e-12 | 3.492e-12 | -6.727e-14 | -1.9 | no |
+| lpflow_lsbuf_lh_isowell_tap_1 | `A` | VPWR | 3.559e-12 | 3.492e-12 | -6.726e-14 | -1.9 | no |
 | lpflow_lsbuf_lh_isowell_tap_2 | `!A` | LOWLVPWR | 4.021e-14 | 3.069e-14 | -9.528e-15 | -23.7 | yes |
 | lpflow_lsbuf_lh_isowell_tap_2 | `!A` | VPWR | 5.115e-12 | 5.037e-12 | -7.757e-14 | -1.5 | no |
 | lpflow_lsbuf_lh_isowell_tap_2 | `A` | LOWLVPWR | 1.514e-12 | 1.504e-12 | -9.325e-15 | -0.6 | no |
@@ -136,26 +137,20 @@ Every state of each cell was run on the kit's SPICE netlist and on the magic ext
 | lpflow_lsbuf_lh_isowell_tap_4 | `!A` | LOWLVPWR | 4.021e-14 | 3.069e-14 | -9.528e-15 | -23.7 | yes |
 | lpflow_lsbuf_lh_isowell_tap_4 | `!A` | VPWR | 8.142e-12 | 8.045e-12 | -9.732e-14 | -1.2 | no |
 | lpflow_lsbuf_lh_isowell_tap_4 | `A` | LOWLVPWR | 1.514e-12 | 1.504e-12 | -9.325e-15 | -0.6 | no |
-| lpflow_lsbuf_lh_isowell_tap_4 | `A` | VPWR | 3.929e-12 | 3.832e-12 | -9.69e-14 | -2.5 | no |
+| lpflow_lsbuf_lh_isowell_tap_4 | `A` | VPWR | 3.929e-12 | 3.832e-12 | -9.688e-14 | -2.5 | no |
 
-## Cells without entries
+## States under resolution
 
-| cell | reason |
-|---|---|
-| lpflow_decapkapwr_3 | left out of the library: state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves |
-| lpflow_decapkapwr_4 | left out of the library: state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves |
-| lpflow_decapkapwr_6 | left out of the library: state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves |
-| lpflow_decapkapwr_8 | left out of the library: state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves |
-| lpflow_decapkapwr_12 | left out of the library: state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves |
+Every source current of these states on the layout extraction lies under 1e-16 A, what the solver resolves, and so does each pin's current summed over its device terminals and over its cut. The job writes each of their pin currents as 0 with the note `under resolution`. They are neither measured values nor failed states, so they have no entry above and are not counted. The largest source current is that of one voltage source, a pin's own or a device's body source. The largest branch current is a pin's, the sum of its own source and its devices' body sources, and can exceed 1e-16 A where many sources each carry a little rounding. Where the kit's netlist gives such a state a measured value, that written value is left uncompared.
+
+| cell | state | largest source current A | largest branch current | kit netlist |
+|---|---|---|---|---|
+| lpflow_decapkapwr_3 | (no input) | 1.388e-17 | VPB -1.388e-17 A | under resolution too |
+| lpflow_decapkapwr_4 | (no input) | 1.388e-17 | VPB -1.388e-17 A | under resolution too |
+| lpflow_decapkapwr_6 | (no input) | 1.388e-17 | VPB -1.388e-17 A | under resolution too |
+| lpflow_decapkapwr_8 | (no input) | 1.388e-17 | VPB -1.388e-17 A | under resolution too |
+| lpflow_decapkapwr_12 | (no input) | 1.388e-17 | VPB -1.388e-17 A | under resolution too |
 
 ## States that fail on the extraction
 
-These states broke a rule of the job on the layout extraction at gmin 1e-18 S and have no entry above. Each was solved once more at gmin 1e-16 S, which can move a node's current by up to 1e-16 S times its voltage, 1.8e-16 A at 1.80 V. Those values are given here, apart, and are not counted. The pending list of sign-off holds the row `layout:junctions:tt_025C_1v80/failed`.
-
-| cell | state | rule | at gmin 1e-18 S | at gmin 1e-16 S |
-|---|---|---|---|---|
-| lpflow_decapkapwr_3 | (no input) | resolution | state (no input): the largest source current is 9.27e-32 A, under the 1e-16 A that the solver resolves | fails: resolution |
-| lpflow_decapkapwr_4 | (no input) | resolution | state (no input): the largest source current is 8.67e-19 A, under the 1e-16 A that the solver resolves | fails: resolution |
-| lpflow_decapkapwr_6 | (no input) | resolution | state (no input): the largest source current is 8.67e-19 A, under the 1e-16 A that the solver resolves | fails: resolution |
-| lpflow_decapkapwr_8 | (no input) | resolution | state (no input): the largest source current is 1.73e-18 A, under the 1e-16 A that the solver resolves | fails: resolution |
-| lpflow_decapkapwr_12 | (no input) | resolution | state (no input): the largest source current is 8.67e-19 A, under the 1e-16 A that the solver resolves | fails: resolution |
+Every state of every extraction passed the job's rules.

@@ -6,18 +6,6 @@ Cells are named without the kit prefix `sky130_fd_sc_hd__`. Each device's curren
 
 The kit's SPICE netlists give each device its w and l only, with no junction area or perimeter, so BSIM4 gives every junction the default saturation current of 1e-14 A at every temperature, and the junction parts below are that default, not the junctions of the layout. lpflow_isobufsrc_1 `!A&!SLEEP` draws -1.002e-14 A through VNB on the kit's netlist and -4.888e-16 A on the magic extraction of its layout, which carries the junction geometry (`junctions.md` of this corner).
 
-## Cells left out
-
-These cells have no library entry at tt_025C_1v80, and no state of theirs is split here.
-
-| cell | rule broken |
-|---|---|
-| lpflow_decapkapwr_3 | state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves |
-| lpflow_decapkapwr_4 | state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves |
-| lpflow_decapkapwr_6 | state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves |
-| lpflow_decapkapwr_8 | state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves |
-| lpflow_decapkapwr_12 | state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves |
-
 ## Over all written entries
 
 The share of each mechanism in the power of every power pin of every state of every cell, with the n-well current charged to its power pin as the library charges it. A power pin or n-well that takes current back adds nothing here.
@@ -30,7 +18,7 @@ States that carry a designed path from a power pin to a ground pin are left out 
 
 ## Dominant device
 
-The device whose paths carry the largest part of the cell's mean power over its states, the mean that `cell_leakage_power` gives, and the mechanism that carries most of its part. Parallel fingers, devices of one model with the same gate and bulk between the same two nets, count as one device.
+The device whose paths carry the largest part of the cell's mean power over its states, the mean that `cell_leakage_power` gives, and the mechanism that carries most of its part. Parallel fingers, devices of one model with the same gate and bulk between the same two nets, count as one device. A state under resolution, written as 0, has no parts, so a cell whose every state lies under resolution has no dominant device.
 
 | cell | device | model | gate | between | share % | mechanism |
 |---|---|---|---|---|---|---|
@@ -50,6 +38,11 @@ The device whose paths carry the largest part of the cell's mean power over its 
 | lpflow_clkinvkapwr_2 | X0 and 2 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | A | KAPWR, Y | 98.3 | GIDL and GISL |
 | lpflow_clkinvkapwr_8 | X0 and 11 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | A | KAPWR, Y | 98.3 | GIDL and GISL |
 | lpflow_clkinvkapwr_16 | X0 and 23 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | A | KAPWR, Y | 98.3 | GIDL and GISL |
+| lpflow_decapkapwr_3 | none | | | | | |
+| lpflow_decapkapwr_4 | none | | | | | |
+| lpflow_decapkapwr_6 | none | | | | | |
+| lpflow_decapkapwr_8 | none | | | | | |
+| lpflow_decapkapwr_12 | none | | | | | |
 | lpflow_inputiso0n_1 | X5 | sky130_fd_pr__pfet_01v8_hvt | a_59_75# | VPWR, X | 48.8 | GIDL and GISL |
 | lpflow_inputiso1p_1 | X4 | sky130_fd_pr__pfet_01v8_hvt | A | a_150_297#, a_68_297# | 68.9 | GIDL and GISL |
 | lpflow_isobufsrc_2 | X2 and 1 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | a_251_21# | X, a_27_297# | 53.7 | GIDL and GISL |
@@ -249,7 +242,7 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 | lpflow_clkinvkapwr_8 | `!A` | KAPWR | 3.217e-13 | 75.1 | 0.0 | 24.9 | 0.1 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_8 | `!A` | VGND | -2.415e-13 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_8 | `!A` | VNB | -8.019e-14 | 0.0 | 0.0 | 99.8 | 0.2 | 0.0 | 0.0 |
-| lpflow_clkinvkapwr_8 | `!A` | VPB | 4.155e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_8 | `!A` | VPB | 4.156e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_8 | `!A` | VPWR | 0 |  |  |  |  |  |  |
 | lpflow_clkinvkapwr_8 | `A` | KAPWR | 5.485e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_8 | `A` | VGND | -1.816e-11 | 0.3 | 99.0 | 0.7 | 0.0 | 0.0 | 0.0 |
@@ -259,13 +252,38 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 | lpflow_clkinvkapwr_16 | `!A` | KAPWR | 6.434e-13 | 75.1 | 0.0 | 24.9 | 0.1 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_16 | `!A` | VGND | -4.83e-13 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_16 | `!A` | VNB | -1.604e-13 | 0.0 | 0.0 | 99.8 | 0.2 | 0.0 | 0.0 |
-| lpflow_clkinvkapwr_16 | `!A` | VPB | 8.307e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_16 | `!A` | VPB | 8.309e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_16 | `!A` | VPWR | 0 |  |  |  |  |  |  |
 | lpflow_clkinvkapwr_16 | `A` | KAPWR | 1.097e-13 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_16 | `A` | VGND | -3.633e-11 | 0.3 | 99.0 | 0.7 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_16 | `A` | VNB | -2.512e-20 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_16 | `A` | VPB | 3.622e-11 | 0.0 | 99.3 | 0.7 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_16 | `A` | VPWR | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_3 | (no input) | KAPWR | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_3 | (no input) | VGND | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_3 | (no input) | VNB | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_3 | (no input) | VPB | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_3 | (no input) | VPWR | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_4 | (no input) | KAPWR | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_4 | (no input) | VGND | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_4 | (no input) | VNB | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_4 | (no input) | VPB | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_4 | (no input) | VPWR | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_6 | (no input) | KAPWR | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_6 | (no input) | VGND | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_6 | (no input) | VNB | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_6 | (no input) | VPB | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_6 | (no input) | VPWR | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_8 | (no input) | KAPWR | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_8 | (no input) | VGND | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_8 | (no input) | VNB | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_8 | (no input) | VPB | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_8 | (no input) | VPWR | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_12 | (no input) | KAPWR | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_12 | (no input) | VGND | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_12 | (no input) | VNB | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_12 | (no input) | VPB | 0 |  |  |  |  |  |  |
+| lpflow_decapkapwr_12 | (no input) | VPWR | 0 |  |  |  |  |  |  |
 | lpflow_inputiso0n_1 | `!A&!SLEEP_B` | VGND | -1.515e-12 | 0.4 | 99.0 | 0.7 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso0n_1 | `!A&!SLEEP_B` | VNB | -2.077e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso0n_1 | `!A&!SLEEP_B` | VPB | 1.509e-12 | 0.0 | 99.3 | 0.7 | 0.0 | 0.0 | 0.0 |
@@ -389,7 +407,7 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 | lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VGND | -5.442e-12 | 43.9 | 54.3 | 1.8 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VPB | 2.932e-12 | 0.0 | 99.3 | 0.7 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VPWRIN | 1.514e-12 | 0.3 | 99.0 | 0.7 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VPWR | 9.965e-13 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VPWR | 9.964e-13 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_4 | `!A` | LOWLVPWR | 4.021e-14 | 75.1 | 0.0 | 24.9 | 0.1 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_4 | `!A` | VGND | -8.122e-12 | 81.9 | 17.9 | 0.1 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_4 | `!A` | VNB | -6.044e-14 | 0.0 | 0.0 | 99.3 | 0.7 | 0.0 | 0.0 |
@@ -423,7 +441,7 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 | lpflow_lsbuf_lh_isowell_tap_4 | `A` | LOWLVPWR | 1.514e-12 | 0.3 | 99.0 | 0.7 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_tap_4 | `A` | VGND | -5.442e-12 | 43.9 | 54.3 | 1.8 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_tap_4 | `A` | VPB | 2.932e-12 | 0.0 | 99.3 | 0.7 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_isowell_tap_4 | `A` | VPWR | 9.965e-13 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_isowell_tap_4 | `A` | VPWR | 9.964e-13 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 
 ## Branch against cut
 
@@ -431,35 +449,40 @@ Each pin's branch current, from its voltage source, must agree with its current 
 
 | cell | difference | state | pin | branch | cut |
 |---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | 7.55e-17 | `A&SLEEP` | VPB | 2.35072e-12 | 2.35065e-12 |
-| lpflow_isobufsrc_8 | 1.39e-15 | `!A&SLEEP` | VPB | 1.21019e-11 | 1.21006e-11 |
-| lpflow_inputiso0p_1 | 2.32e-16 | `!A&!SLEEP` | VPB | 1.50885e-12 | 1.50908e-12 |
-| lpflow_inputiso1n_1 | 1.2e-16 | `!A&!SLEEP_B` | VPB | 2.2585e-12 | 2.25862e-12 |
-| lpflow_inputisolatch_1 | 5.48e-16 | `!D&SLEEP_B` | VPB | 4.44103e-12 | 4.44158e-12 |
-| lpflow_clkinvkapwr_4 | 3.75e-16 | `!A` | VPB | -3.747e-16 | 2.07766e-22 |
+| lpflow_isobufsrc_1 | 7.86e-17 | `A&!SLEEP` | VPB | 2.25854e-12 | 2.25862e-12 |
+| lpflow_isobufsrc_8 | 4.98e-16 | `A&!SLEEP` | VPB | 3.01766e-12 | 3.01816e-12 |
+| lpflow_inputiso0p_1 | 1.14e-16 | `!A&!SLEEP` | VPB | 1.50897e-12 | 1.50908e-12 |
+| lpflow_inputiso1n_1 | 6.03e-17 | `!A&SLEEP_B` | VPB | 3.76764e-12 | 3.7677e-12 |
+| lpflow_inputisolatch_1 | 2.01e-16 | `!D&SLEEP_B` | VPB | 4.44138e-12 | 4.44158e-12 |
+| lpflow_clkinvkapwr_4 | 1.39e-16 | `!A` | VPB | -1.38778e-16 | 2.0776e-22 |
 | lpflow_bleeder_1 | 1e-25 | `!SHORT` | VPWR | 2.35669e-14 | 2.35669e-14 |
-| lpflow_clkbufkapwr_1 | 5.29e-17 | `A` | VPB | 1.46614e-12 | 1.46619e-12 |
-| lpflow_clkbufkapwr_2 | 8.52e-17 | `!A` | VPB | 3.01825e-12 | 3.01816e-12 |
-| lpflow_clkbufkapwr_4 | 1.56e-16 | `!A` | VPB | 6.03616e-12 | 6.03632e-12 |
-| lpflow_clkbufkapwr_8 | 4.98e-16 | `A` | VPB | 3.01766e-12 | 3.01816e-12 |
-| lpflow_clkbufkapwr_16 | 1.81e-15 | `A` | VPB | 6.03813e-12 | 6.03632e-12 |
-| lpflow_clkinvkapwr_1 | 4.16e-17 | `!A` | VPB | -4.16334e-17 | 6.23356e-23 |
-| lpflow_clkinvkapwr_2 | 2.14e-17 | `A` | VPB | 4.52722e-12 | 4.52724e-12 |
-| lpflow_clkinvkapwr_8 | 1.13e-16 | `A` | VPB | 1.81088e-11 | 1.8109e-11 |
-| lpflow_clkinvkapwr_16 | 3.96e-15 | `!A` | VPB | 3.96211e-15 | 8.30704e-22 |
-| lpflow_inputiso0n_1 | 1.1e-17 | `A&SLEEP_B` | VPB | 4.51723e-12 | 4.51724e-12 |
-| lpflow_inputiso1p_1 | 4.91e-17 | `!A&SLEEP` | VPB | 1.0629e-13 | 1.06241e-13 |
-| lpflow_isobufsrc_2 | 2.45e-16 | `A&!SLEEP` | VPB | 2.25837e-12 | 2.25862e-12 |
-| lpflow_isobufsrc_4 | 7.17e-16 | `A&!SLEEP` | VPB | 1.50836e-12 | 1.50908e-12 |
-| lpflow_isobufsrc_16 | 7.48e-15 | `A&!SLEEP` | VPB | 6.0438e-12 | 6.03632e-12 |
-| lpflow_isobufsrckapwr_16 | 6.13e-15 | `!A&!SLEEP` | VPB | 3.01877e-11 | 3.01816e-11 |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | 2.45e-16 | `A` | VPB | 2.93214e-12 | 2.93239e-12 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | 2.65e-16 | `A` | VPB | 2.93212e-12 | 2.93239e-12 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | 2.65e-16 | `A` | VPB | 2.93212e-12 | 2.93239e-12 |
-| lpflow_lsbuf_lh_isowell_4 | 3.27e-16 | `!A` | VPB | 7.50219e-12 | 7.50251e-12 |
-| lpflow_lsbuf_lh_isowell_tap_1 | 2.45e-16 | `A` | VPB | 2.93214e-12 | 2.93239e-12 |
-| lpflow_lsbuf_lh_isowell_tap_2 | 2.65e-16 | `A` | VPB | 2.93212e-12 | 2.93239e-12 |
-| lpflow_lsbuf_lh_isowell_tap_4 | 2.65e-16 | `A` | VPB | 2.93212e-12 | 2.93239e-12 |
+| lpflow_clkbufkapwr_1 | 4.6e-17 | `A` | VPB | 1.46615e-12 | 1.46619e-12 |
+| lpflow_clkbufkapwr_2 | 7.88e-17 | `A` | VPB | 1.509e-12 | 1.50908e-12 |
+| lpflow_clkbufkapwr_4 | 1.07e-16 | `A` | VPB | 1.50897e-12 | 1.50908e-12 |
+| lpflow_clkbufkapwr_8 | 2.55e-16 | `A` | VPB | 3.01791e-12 | 3.01816e-12 |
+| lpflow_clkbufkapwr_16 | 4.82e-16 | `A` | VPB | 6.03584e-12 | 6.03632e-12 |
+| lpflow_clkinvkapwr_1 | 5.55e-17 | `!A` | VPB | -5.55112e-17 | 6.23406e-23 |
+| lpflow_clkinvkapwr_2 | 6.94e-17 | `!A` | VPB | -6.93889e-17 | 1.0388e-22 |
+| lpflow_clkinvkapwr_8 | 3.68e-16 | `!A` | VPB | -3.67761e-16 | 4.15555e-22 |
+| lpflow_clkinvkapwr_16 | 6.04e-16 | `!A` | VPB | -6.03684e-16 | 8.30873e-22 |
+| lpflow_decapkapwr_3 | 3.47e-17 | (no input) | VPB | -3.46945e-17 | 2.75336e-28 |
+| lpflow_decapkapwr_4 | 3.47e-17 | (no input) | VPB | -3.46945e-17 | 2.75336e-28 |
+| lpflow_decapkapwr_6 | 3.47e-17 | (no input) | VPB | -3.46945e-17 | 4.13004e-28 |
+| lpflow_decapkapwr_8 | 3.47e-17 | (no input) | VPB | -3.46945e-17 | 2.06502e-28 |
+| lpflow_decapkapwr_12 | 4.16e-17 | (no input) | VPB | -4.16334e-17 | 3.4417e-28 |
+| lpflow_inputiso0n_1 | 8.04e-17 | `A&SLEEP_B` | VPB | 4.51716e-12 | 4.51724e-12 |
+| lpflow_inputiso1p_1 | 8.58e-17 | `!A&!SLEEP` | VPB | 1.50899e-12 | 1.50908e-12 |
+| lpflow_isobufsrc_2 | 1.34e-16 | `A&!SLEEP` | VPB | 2.25849e-12 | 2.25862e-12 |
+| lpflow_isobufsrc_4 | 2.52e-16 | `A&!SLEEP` | VPB | 1.50883e-12 | 1.50908e-12 |
+| lpflow_isobufsrc_16 | 1e-15 | `A&!SLEEP` | VPB | 6.03532e-12 | 6.03632e-12 |
+| lpflow_isobufsrckapwr_16 | 7.13e-16 | `A&!SLEEP` | VPB | 7.54469e-12 | 7.5454e-12 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | 6.42e-17 | `!A` | VPB | 2.93232e-12 | 2.93239e-12 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | 1.13e-16 | `A` | VPB | 2.93227e-12 | 2.93239e-12 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | 1.75e-16 | `A` | VPB | 2.93221e-12 | 2.93239e-12 |
+| lpflow_lsbuf_lh_isowell_4 | 1.82e-16 | `A` | VPB | 2.9322e-12 | 2.93239e-12 |
+| lpflow_lsbuf_lh_isowell_tap_1 | 6.42e-17 | `!A` | VPB | 2.93232e-12 | 2.93239e-12 |
+| lpflow_lsbuf_lh_isowell_tap_2 | 1.13e-16 | `A` | VPB | 2.93227e-12 | 2.93239e-12 |
+| lpflow_lsbuf_lh_isowell_tap_4 | 1.75e-16 | `A` | VPB | 2.93221e-12 | 2.93239e-12 |
 
 ## Terminal sum against cut
 
@@ -467,32 +490,37 @@ The sum of the terminal currents of the devices on each pin must agree with its 
 
 | cell | difference | state | pin | terminal sum | cut |
 |---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | 1.16e-17 | `A&!SLEEP` | VPWR | 2.48752e-13 | 2.4874e-13 |
-| lpflow_isobufsrc_8 | 2.14e-17 | `A&!SLEEP` | VPWR | 1.9802e-12 | 1.98018e-12 |
-| lpflow_inputiso0p_1 | 2.6e-18 | `!A&!SLEEP` | VPWR | 9.70392e-14 | 9.70418e-14 |
-| lpflow_inputiso1n_1 | 4.02e-18 | `A&SLEEP_B` | VPWR | 1.27352e-13 | 1.27348e-13 |
-| lpflow_inputisolatch_1 | 6.7e-18 | `D&SLEEP_B` | VPWR | 2.96498e-13 | 2.96491e-13 |
-| lpflow_clkinvkapwr_4 | 3.14e-18 | `!A` | KAPWR | 1.60858e-13 | 1.60855e-13 |
+| lpflow_isobufsrc_1 | 1.2e-17 | `A&!SLEEP` | VPWR | 2.48752e-13 | 2.4874e-13 |
+| lpflow_isobufsrc_8 | 7.54e-17 | `A&!SLEEP` | VPWR | 1.98025e-12 | 1.98018e-12 |
+| lpflow_inputiso0p_1 | 2.44e-18 | `!A&!SLEEP` | VPWR | 9.70393e-14 | 9.70418e-14 |
+| lpflow_inputiso1n_1 | 2.59e-18 | `A&!SLEEP_B` | VPWR | 1.63474e-13 | 1.63471e-13 |
+| lpflow_inputisolatch_1 | 8.5e-18 | `D&SLEEP_B` | VPWR | 2.96499e-13 | 2.96491e-13 |
+| lpflow_clkinvkapwr_4 | 1.19e-18 | `!A` | KAPWR | 1.60854e-13 | 1.60855e-13 |
 | lpflow_bleeder_1 | 0 | `!SHORT` | VGND | -3.29399e-18 | -3.29399e-18 |
 | lpflow_clkbufkapwr_1 | 3.68e-19 | `A` | KAPWR | 8.06785e-14 | 8.06789e-14 |
-| lpflow_clkbufkapwr_2 | 3.45e-18 | `A` | KAPWR | 8.4995e-14 | 8.49985e-14 |
-| lpflow_clkbufkapwr_4 | 3.41e-18 | `!A` | KAPWR | 5.84938e-14 | 5.84972e-14 |
-| lpflow_clkbufkapwr_8 | 1.36e-17 | `A` | KAPWR | 3.30866e-13 | 3.30852e-13 |
-| lpflow_clkbufkapwr_16 | 5.41e-17 | `A` | KAPWR | 6.6165e-13 | 6.61705e-13 |
-| lpflow_clkinvkapwr_1 | 3.73e-18 | `!A` | KAPWR | 4.02101e-14 | 4.02138e-14 |
-| lpflow_clkinvkapwr_2 | 1.96e-18 | `!A` | KAPWR | 8.04257e-14 | 8.04276e-14 |
-| lpflow_clkinvkapwr_8 | 6.72e-18 | `!A` | KAPWR | 3.21704e-13 | 3.21711e-13 |
-| lpflow_clkinvkapwr_16 | 2.63e-16 | `!A` | KAPWR | 6.43158e-13 | 6.43421e-13 |
-| lpflow_inputiso0n_1 | 3.74e-18 | `A&SLEEP_B` | VPWR | 1.27915e-13 | 1.27911e-13 |
-| lpflow_inputiso1p_1 | 4.82e-18 | `!A&SLEEP` | VPWR | 1.24992e-13 | 1.24988e-13 |
-| lpflow_isobufsrc_2 | 2.3e-17 | `A&!SLEEP` | VPWR | 4.95142e-13 | 4.95119e-13 |
-| lpflow_isobufsrc_4 | 6.74e-17 | `A&!SLEEP` | VPWR | 9.90156e-13 | 9.90089e-13 |
-| lpflow_isobufsrc_16 | 1.64e-16 | `A&!SLEEP` | VPWR | 3.96052e-12 | 3.96035e-12 |
-| lpflow_isobufsrckapwr_16 | 3.46e-17 | `A&!SLEEP` | KAPWR | 6.61739e-13 | 6.61705e-13 |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | 2.79e-18 | `!A` | VPWRIN | 4.0211e-14 | 4.02138e-14 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | 2.79e-18 | `!A` | VPWRIN | 4.0211e-14 | 4.02138e-14 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | 2.79e-18 | `!A` | VPWRIN | 4.0211e-14 | 4.02138e-14 |
-| lpflow_lsbuf_lh_isowell_4 | 2.79e-18 | `!A` | LOWLVPWR | 4.0211e-14 | 4.02138e-14 |
-| lpflow_lsbuf_lh_isowell_tap_1 | 2.79e-18 | `!A` | LOWLVPWR | 4.0211e-14 | 4.02138e-14 |
-| lpflow_lsbuf_lh_isowell_tap_2 | 2.79e-18 | `!A` | LOWLVPWR | 4.0211e-14 | 4.02138e-14 |
-| lpflow_lsbuf_lh_isowell_tap_4 | 2.79e-18 | `!A` | LOWLVPWR | 4.0211e-14 | 4.02138e-14 |
+| lpflow_clkbufkapwr_2 | 7.39e-18 | `A` | KAPWR | 8.49911e-14 | 8.49985e-14 |
+| lpflow_clkbufkapwr_4 | 5.36e-18 | `A` | KAPWR | 1.65421e-13 | 1.65426e-13 |
+| lpflow_clkbufkapwr_8 | 7.99e-18 | `A` | KAPWR | 3.30844e-13 | 3.30852e-13 |
+| lpflow_clkbufkapwr_16 | 8.25e-17 | `A` | KAPWR | 6.61622e-13 | 6.61705e-13 |
+| lpflow_clkinvkapwr_1 | 9.3e-19 | `!A` | KAPWR | 4.02129e-14 | 4.02138e-14 |
+| lpflow_clkinvkapwr_2 | 6.9e-19 | `!A` | KAPWR | 8.0427e-14 | 8.04276e-14 |
+| lpflow_clkinvkapwr_8 | 2.44e-17 | `!A` | KAPWR | 3.21735e-13 | 3.21711e-13 |
+| lpflow_clkinvkapwr_16 | 1.36e-16 | `!A` | KAPWR | 6.43285e-13 | 6.43421e-13 |
+| lpflow_decapkapwr_3 | 0 | (no input) | KAPWR | -2.75336e-28 | -2.75336e-28 |
+| lpflow_decapkapwr_4 | 0 | (no input) | KAPWR | -2.75336e-28 | -2.75336e-28 |
+| lpflow_decapkapwr_6 | 0 | (no input) | KAPWR | -4.13004e-28 | -4.13004e-28 |
+| lpflow_decapkapwr_8 | 5.56e-37 | (no input) | KAPWR | -2.06502e-28 | -2.06502e-28 |
+| lpflow_decapkapwr_12 | 1.75e-37 | (no input) | KAPWR | -3.4417e-28 | -3.4417e-28 |
+| lpflow_inputiso0n_1 | 4.82e-18 | `A&SLEEP_B` | VPWR | 1.27916e-13 | 1.27911e-13 |
+| lpflow_inputiso1p_1 | 3.37e-18 | `!A&SLEEP` | VPWR | 1.24991e-13 | 1.24988e-13 |
+| lpflow_isobufsrc_2 | 2.21e-17 | `A&!SLEEP` | VPWR | 4.95141e-13 | 4.95119e-13 |
+| lpflow_isobufsrc_4 | 7.12e-17 | `A&!SLEEP` | VPWR | 9.9016e-13 | 9.90089e-13 |
+| lpflow_isobufsrc_16 | 1.16e-16 | `A&!SLEEP` | VPWR | 3.96047e-12 | 3.96035e-12 |
+| lpflow_isobufsrckapwr_16 | 2.93e-17 | `A&!SLEEP` | VPWR | 9.90118e-13 | 9.90089e-13 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | 1.15e-18 | `!A` | VPWRIN | 4.02127e-14 | 4.02138e-14 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | 1.15e-18 | `!A` | VPWRIN | 4.02127e-14 | 4.02138e-14 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | 1.15e-18 | `!A` | VPWRIN | 4.02127e-14 | 4.02138e-14 |
+| lpflow_lsbuf_lh_isowell_4 | 1.15e-18 | `!A` | LOWLVPWR | 4.02127e-14 | 4.02138e-14 |
+| lpflow_lsbuf_lh_isowell_tap_1 | 1.15e-18 | `!A` | LOWLVPWR | 4.02127e-14 | 4.02138e-14 |
+| lpflow_lsbuf_lh_isowell_tap_2 | 1.15e-18 | `!A` | LOWLVPWR | 4.02127e-14 | 4.02138e-14 |
+| lpflow_lsbuf_lh_isowell_tap_4 | 1.15e-18 | `!A` | LOWLVPWR | 4.02127e-14 | 4.02138e-14 |

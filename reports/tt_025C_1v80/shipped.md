@@ -80,7 +80,7 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | `A` | 12.89 | 9.131 | +41.2 | disagrees |
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | `!A` | `!A` | 7.254 | 9.279 | -21.8 | disagrees |
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | `A` | `A` | 13.39 | 9.353 | +43.1 | disagrees |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | `A` | 14.49 | 9.797 | +48.0 | disagrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | `A` | 14.49 | 9.796 | +48.0 | disagrees |
 | lpflow_lsbuf_lh_hl_isowell_tap_4 | `!A` | `!A` | 7.984 | 14.73 | -45.8 | disagrees |
 | lpflow_lsbuf_lh_isowell_4 | `A` | `A` | 14.49 | 9.796 | +47.9 | disagrees |
 | lpflow_lsbuf_lh_isowell_4 | `!A` | `!A` | 7.981 | 14.73 | -45.8 | disagrees |
@@ -88,8 +88,22 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 | lpflow_lsbuf_lh_isowell_tap_1 | `!A` | `!A` | 4.011 | 6.479 | -38.1 | disagrees |
 | lpflow_lsbuf_lh_isowell_tap_2 | `A` | `A` | 13.39 | 9.353 | +43.1 | disagrees |
 | lpflow_lsbuf_lh_isowell_tap_2 | `!A` | `!A` | 7.254 | 9.279 | -21.8 | disagrees |
-| lpflow_lsbuf_lh_isowell_tap_4 | `A` | `A` | 14.49 | 9.797 | +48.0 | disagrees |
+| lpflow_lsbuf_lh_isowell_tap_4 | `A` | `A` | 14.49 | 9.796 | +48.0 | disagrees |
 | lpflow_lsbuf_lh_isowell_tap_4 | `!A` | `!A` | 7.984 | 14.73 | -45.8 | disagrees |
+
+A state under resolution is one that galeak writes as 0, since every source current in it lies below what the solver resolves. Its measured value is then at most the write floor times VDD, 0.0018 pW at tt_025C_1v80, and is shown as under that figure. The error of such an entry is a bound. Where the kit ships more than the bound, the error is positive and at least (shipped - bound) / bound, shown after `>`, so the kit's value exceeds galeak's by more than that figure and the entry disagrees. Where the kit ships from 0 up to the bound, galeak's value could equal the kit's, so the entry agrees with an error of 0 and counts with that error among the finite ones. An entry past its bound counts in the median as larger than every finite error.
+
+## Cells without shipped entries
+
+The kit's Liberty gives these cells a `cell_leakage_power` and no `leakage_power` group. Each is compared as one value with the `cell_leakage_power` of galeak's library, the mean of its states' totals, under the same limit. Where the kit's value is 0.0 the kit ships no leakage for the cell. These cells stay outside the median and the histogram, apart from those whose every state is under resolution, which count in both.
+
+| cell | shipped cell_leakage_power pW | galeak cell_leakage_power pW | error % | result |
+|---|---|---|---|---|
+| lpflow_decapkapwr_3 | 3.24 | under 0.0018 | > +179902.1 | disagrees, under resolution |
+| lpflow_decapkapwr_4 | 3.24 | under 0.0018 | > +179902.4 | disagrees, under resolution |
+| lpflow_decapkapwr_6 | 3.24 | under 0.0018 | > +179903.1 | disagrees, under resolution |
+| lpflow_decapkapwr_8 | 3.24 | under 0.0018 | > +179903.8 | disagrees, under resolution |
+| lpflow_decapkapwr_12 | 3.24 | under 0.0018 | > +179905.2 | disagrees, under resolution |
 
 ## Disagreements
 
@@ -174,21 +188,21 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 - lpflow_lsbuf_lh_isowell_tap_4 `A` (+48.0 %)
 - lpflow_lsbuf_lh_isowell_tap_4 `!A` (-45.8 %)
 
-Cells left out of galeak's library at tt_025C_1v80, outside the median and the histogram:
+5 of 5 cells without shipped entries disagree in `cell_leakage_power`.
 
-- lpflow_decapkapwr_3 (state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves)
-- lpflow_decapkapwr_4 (state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves)
-- lpflow_decapkapwr_6 (state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves)
-- lpflow_decapkapwr_8 (state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves)
-- lpflow_decapkapwr_12 (state (no input): the largest source current is 3.47e-17 A, under the 1e-16 A that the solver resolves)
+- lpflow_decapkapwr_3 `cell_leakage_power`, shipped 3.24 pW against galeak's under 0.0018 pW (> +179902.1 %)
+- lpflow_decapkapwr_4 `cell_leakage_power`, shipped 3.24 pW against galeak's under 0.0018 pW (> +179902.4 %)
+- lpflow_decapkapwr_6 `cell_leakage_power`, shipped 3.24 pW against galeak's under 0.0018 pW (> +179903.1 %)
+- lpflow_decapkapwr_8 `cell_leakage_power`, shipped 3.24 pW against galeak's under 0.0018 pW (> +179903.8 %)
+- lpflow_decapkapwr_12 `cell_leakage_power`, shipped 3.24 pW against galeak's under 0.0018 pW (> +179905.2 %)
 
 ## Median
 
-The median absolute error at tt_025C_1v80 is 53.4 %, over the 82 matched entries with a finite error.
+The median absolute error at tt_025C_1v80 is 56.0 %, over the 82 matched entries with a finite error and 5 entries under resolution.
 
 ## Histogram
 
-Signed errors in decades of their size, one `#` per entry.
+Signed errors in decades of their size, one `#` per entry. An entry under resolution past its bound stands in the outermost decade of its sign that any entry reaches, as its error lies further out than its figure.
 
 | error | entries | |
 |---|---|---|
@@ -198,3 +212,6 @@ Signed errors in decades of their size, one `#` per entry.
 | +1 % to +10 % | 4 | #### |
 | +10 % to +100 % | 25 | ######################### |
 | +100 % to +1000 % | 9 | ######### |
+| +1000 % to +10000 % | 0 |  |
+| +10000 % to +100000 % | 0 |  |
+| +100000 % to +1000000 % | 5 | ##### |

@@ -59,7 +59,7 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 | nor4_1 | `A&!B&!C&D` | `A&!B&!C&D` | 0.1183 | 0.1023 | +15.6 | disagrees |
 | nor4_1 | `A&!B&!C&!D` | `A&!B&!C&!D` | 0.01623 | 0.1008 | -83.9 | disagrees |
 | nor4_1 | `A&!B&C&D` | `A&!B&C&D` | 0.1182 | 0.1023 | +15.5 | disagrees |
-| nor4_1 | `A&!B&C&!D` | `A&!B&C&!D` | 0.01235 | 0.04322 | -71.4 | disagrees |
+| nor4_1 | `A&!B&C&!D` | `A&!B&C&!D` | 0.01235 | 0.04321 | -71.4 | disagrees |
 | nor4_1 | `A&B&!C&D` | `A&B&!C&D` | 0.1182 | 0.1023 | +15.5 | disagrees |
 | nor4_1 | `A&B&!C&!D` | `A&B&!C&!D` | 0.01325 | 0.07201 | -81.6 | disagrees |
 | nor4_1 | `A&B&C&D` | `A&B&C&D` | 0.1182 | 0.1023 | +15.5 | disagrees |

@@ -14,7 +14,7 @@ The share of each mechanism in the power of every power pin of every state of ev
 
 ## Dominant device
 
-The device whose paths carry the largest part of the cell's mean power over its states, the mean that `cell_leakage_power` gives, and the mechanism that carries most of its part. Parallel fingers, devices of one model with the same gate and bulk between the same two nets, count as one device.
+The device whose paths carry the largest part of the cell's mean power over its states, the mean that `cell_leakage_power` gives, and the mechanism that carries most of its part. Parallel fingers, devices of one model with the same gate and bulk between the same two nets, count as one device. A state under resolution, written as 0, has no parts, so a cell whose every state lies under resolution has no dominant device.
 
 | cell | device | model | gate | between | share % | mechanism |
 |---|---|---|---|---|---|---|
@@ -185,15 +185,15 @@ Each pin's branch current, from its voltage source, must agree with its current 
 
 | cell | difference | state | pin | branch | cut |
 |---|---|---|---|---|---|
-| inputiso0n_1 | 1.33e-16 | `!A&SLEEP_B` | VPB | 1.57253e-12 | 1.57239e-12 |
-| inputiso0p_1 | 5.75e-17 | `!A&SLEEP` | VPB | 5.59078e-12 | 5.59084e-12 |
-| inputiso1n_1 | 1.12e-16 | `!A&SLEEP_B` | VPB | 5.59095e-12 | 5.59084e-12 |
-| inputiso1p_1 | 1.29e-16 | `A&!SLEEP` | VPB | 4.01858e-12 | 4.01845e-12 |
-| isobufsrc_1 | 1.42e-16 | `!A&SLEEP` | VPB | 1.58577e-12 | 1.58563e-12 |
-| isobufsrc_2 | 1.71e-16 | `A&!SLEEP` | VPB | 4.01862e-12 | 4.01845e-12 |
-| isobufsrc_4 | 2.29e-16 | `A&SLEEP` | VPB | 2.41315e-12 | 2.41292e-12 |
-| isobufsrc_8 | 3.1e-16 | `A&SLEEP` | VPB | 1.57243e-11 | 1.57239e-11 |
-| isobufsrc_16 | 6.19e-16 | `A&SLEEP` | VPB | 3.14485e-11 | 3.14479e-11 |
+| inputiso0n_1 | 3.93e-17 | `A&SLEEP_B` | VPB | 8.03693e-12 | 8.03689e-12 |
+| inputiso0p_1 | 3.36e-17 | `!A&!SLEEP` | VPB | 1.57236e-12 | 1.57239e-12 |
+| inputiso1n_1 | 4.67e-17 | `A&!SLEEP_B` | VPB | 4.03145e-12 | 4.0314e-12 |
+| inputiso1p_1 | 3.44e-17 | `!A&SLEEP` | VPB | 5.17399e-13 | 5.17364e-13 |
+| isobufsrc_1 | 6.37e-17 | `!A&!SLEEP` | VPB | 1.57246e-12 | 1.57239e-12 |
+| isobufsrc_2 | 1.07e-16 | `!A&!SLEEP` | VPB | 3.14489e-12 | 3.14479e-12 |
+| isobufsrc_4 | 1.73e-16 | `A&!SLEEP` | VPB | 1.57257e-12 | 1.5724e-12 |
+| isobufsrc_8 | 3.47e-16 | `A&!SLEEP` | VPB | 3.14514e-12 | 3.14479e-12 |
+| isobufsrc_16 | 6.94e-16 | `A&!SLEEP` | VPB | 6.29027e-12 | 6.28958e-12 |
 
 ## Terminal sum against cut
 
@@ -201,12 +201,12 @@ The sum of the terminal currents of the devices on each pin must agree with its 
 
 | cell | difference | state | pin | terminal sum | cut |
 |---|---|---|---|---|---|
-| inputiso0n_1 | 3.29e-18 | `A&!SLEEP_B` | VPWR | 4.07986e-11 | 4.07986e-11 |
-| inputiso0p_1 | 5.17e-18 | `!A&!SLEEP` | VPWR | 5.52407e-11 | 5.52408e-11 |
-| inputiso1n_1 | 2.1e-18 | `!A&SLEEP_B` | VPWR | 8.55445e-11 | 8.55445e-11 |
-| inputiso1p_1 | 2.15e-18 | `A&SLEEP` | VPWR | 2.62318e-11 | 2.62318e-11 |
-| isobufsrc_1 | 3.08e-18 | `A&!SLEEP` | VPWR | 6.47511e-11 | 6.47511e-11 |
-| isobufsrc_2 | 6.16e-18 | `A&!SLEEP` | VPWR | 1.02452e-10 | 1.02452e-10 |
-| isobufsrc_4 | 8.4e-18 | `A&!SLEEP` | VPWR | 1.80415e-10 | 1.80415e-10 |
-| isobufsrc_8 | 1.61e-17 | `A&!SLEEP` | VPWR | 3.60831e-10 | 3.60831e-10 |
-| isobufsrc_16 | 3.22e-17 | `A&!SLEEP` | VPWR | 7.21661e-10 | 7.21661e-10 |
+| inputiso0n_1 | 3.34e-18 | `A&!SLEEP_B` | VPWR | 4.07986e-11 | 4.07986e-11 |
+| inputiso0p_1 | 1.89e-18 | `!A&SLEEP` | VPWR | 5.7784e-11 | 5.7784e-11 |
+| inputiso1n_1 | 2.46e-18 | `!A&SLEEP_B` | VPWR | 8.55445e-11 | 8.55445e-11 |
+| inputiso1p_1 | 1.66e-18 | `A&SLEEP` | VPWR | 2.62318e-11 | 2.62318e-11 |
+| isobufsrc_1 | 1.06e-18 | `!A&!SLEEP` | VPWR | 4.40522e-11 | 4.40522e-11 |
+| isobufsrc_2 | 1.17e-18 | `!A&!SLEEP` | VPWR | 7.36623e-11 | 7.36623e-11 |
+| isobufsrc_4 | 1.04e-17 | `A&!SLEEP` | VPWR | 1.80415e-10 | 1.80415e-10 |
+| isobufsrc_8 | 1.1e-17 | `A&!SLEEP` | VPWR | 3.60831e-10 | 3.60831e-10 |
+| isobufsrc_16 | 2.21e-17 | `A&!SLEEP` | VPWR | 7.21661e-10 | 7.21661e-10 |

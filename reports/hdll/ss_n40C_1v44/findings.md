@@ -16,8 +16,8 @@ Each written cell is listed under its kind with its worst and best state by tota
 | inputiso0p_1 | 4 | `A&!SLEEP` 0.3684 | `!A&!SLEEP` 0.08216 |
 | inputiso1n_1 | 4 | `A&SLEEP_B` 0.2275, `!A&SLEEP_B` 0.2232 (tie) | `A&!SLEEP_B` 0.1986, `!A&!SLEEP_B` 0.1986 (tie) |
 | inputiso1p_1 | 4 | `A&!SLEEP` 0.1842, `A&SLEEP` 0.1842 (tie) | `!A&!SLEEP` 0.05336 |
-| isobufsrc_1 | 4 | `A&SLEEP` 0.213 | `!A&!SLEEP` 0.03896, `!A&SLEEP` 0.03896 (tie) |
-| isobufsrc_2 | 4 | `A&SLEEP` 0.2562 | `!A&!SLEEP` 0.06352, `!A&SLEEP` 0.06352 (tie) |
+| isobufsrc_1 | 4 | `A&SLEEP` 0.213 | `!A&SLEEP` 0.03896, `!A&!SLEEP` 0.03896 (tie) |
+| isobufsrc_2 | 4 | `A&SLEEP` 0.2562 | `!A&SLEEP` 0.06352, `!A&!SLEEP` 0.06352 (tie) |
 | isobufsrc_4 | 4 | `A&SLEEP` 0.1974 | `!A&SLEEP` 0.1126, `!A&!SLEEP` 0.1127 (tie) |
 | isobufsrc_8 | 4 | `!A&!SLEEP` 0.3745 | `!A&SLEEP` 0.2253 |
 | isobufsrc_16 | 4 | `!A&!SLEEP` 0.749 | `!A&SLEEP` 0.4506 |
@@ -36,8 +36,8 @@ The same ranking for each power pin's entries, with the same ties.
 | inputiso0p_1 | VPWR | `A&!SLEEP` 0.3684 | `!A&!SLEEP` 0.08216 |
 | inputiso1n_1 | VPWR | `A&SLEEP_B` 0.2275, `!A&SLEEP_B` 0.2232 (tie) | `A&!SLEEP_B` 0.1986, `!A&!SLEEP_B` 0.1986 (tie) |
 | inputiso1p_1 | VPWR | `A&!SLEEP` 0.1842, `A&SLEEP` 0.1842 (tie) | `!A&!SLEEP` 0.05336 |
-| isobufsrc_1 | VPWR | `A&SLEEP` 0.213 | `!A&!SLEEP` 0.03896, `!A&SLEEP` 0.03896 (tie) |
-| isobufsrc_2 | VPWR | `A&SLEEP` 0.2562 | `!A&!SLEEP` 0.06352, `!A&SLEEP` 0.06352 (tie) |
+| isobufsrc_1 | VPWR | `A&SLEEP` 0.213 | `!A&SLEEP` 0.03896, `!A&!SLEEP` 0.03896 (tie) |
+| isobufsrc_2 | VPWR | `A&SLEEP` 0.2562 | `!A&SLEEP` 0.06352, `!A&!SLEEP` 0.06352 (tie) |
 | isobufsrc_4 | VPWR | `A&SLEEP` 0.1974 | `!A&SLEEP` 0.1126, `!A&!SLEEP` 0.1127 (tie) |
 | isobufsrc_8 | VPWR | `!A&!SLEEP` 0.3745 | `!A&SLEEP` 0.2253 |
 | isobufsrc_16 | VPWR | `!A&!SLEEP` 0.749 | `!A&SLEEP` 0.4506 |

@@ -14,11 +14,11 @@ The share of each mechanism in the power of every power pin of every state of ev
 
 ## Dominant device
 
-The device whose paths carry the largest part of the cell's mean power over its states, the mean that `cell_leakage_power` gives, and the mechanism that carries most of its part. Parallel fingers, devices of one model with the same gate and bulk between the same two nets, count as one device.
+The device whose paths carry the largest part of the cell's mean power over its states, the mean that `cell_leakage_power` gives, and the mechanism that carries most of its part. Parallel fingers, devices of one model with the same gate and bulk between the same two nets, count as one device. A state under resolution, written as 0, has no parts, so a cell whose every state lies under resolution has no dominant device.
 
 | cell | device | model | gate | between | share % | mechanism |
 |---|---|---|---|---|---|---|
-| inputiso0n_1 | XMI17 | sky130_fd_pr__pfet_01v8_hvt | A | VPWR, net36 | 34.0 | GIDL and GISL |
+| inputiso0n_1 | XMMP1 | sky130_fd_pr__pfet_01v8_hvt | SLEEP_B | VPWR, net36 | 34.0 | GIDL and GISL |
 | inputiso0p_1 | XMI19 | sky130_fd_pr__pfet_01v8_hvt | SLEEP | VPWR, sleepb | 39.1 | GIDL and GISL |
 | inputiso1n_1 | XMI7 | sky130_fd_pr__pfet_01v8_hvt | net56 | net44, sndPA | 43.5 | GIDL and GISL |
 | inputiso1p_1 | XMI7 | sky130_fd_pr__pfet_01v8_hvt | A | net36, sndPA | 76.8 | GIDL and GISL |
@@ -185,15 +185,15 @@ Each pin's branch current, from its voltage source, must agree with its current 
 
 | cell | difference | state | pin | branch | cut |
 |---|---|---|---|---|---|
-| inputiso0n_1 | 5.02e-17 | `A&SLEEP_B` | VPB | 2.35881e-13 | 2.35831e-13 |
-| inputiso0p_1 | 6.05e-17 | `!A&!SLEEP` | VPB | 1.69934e-14 | 1.70539e-14 |
-| inputiso1n_1 | 5.37e-17 | `A&SLEEP_B` | VPB | 1.48e-13 | 1.47946e-13 |
-| inputiso1p_1 | 2.35e-17 | `A&!SLEEP` | VPB | 1.17892e-13 | 1.17915e-13 |
-| isobufsrc_1 | 5.02e-17 | `A&SLEEP` | VPB | 1.47972e-13 | 1.47922e-13 |
-| isobufsrc_2 | 1.1e-16 | `A&SLEEP` | VPB | 1.78038e-13 | 1.77928e-13 |
-| isobufsrc_4 | 2.62e-16 | `A&!SLEEP` | VPB | 1.67921e-14 | 1.70539e-14 |
-| isobufsrc_8 | 4.12e-16 | `A&!SLEEP` | VPB | 3.36953e-14 | 3.41078e-14 |
-| isobufsrc_16 | 8.25e-16 | `A&!SLEEP` | VPB | 6.73905e-14 | 6.82155e-14 |
+| inputiso0n_1 | 2.58e-17 | `!A&SLEEP_B` | VPB | 1.7028e-14 | 1.70539e-14 |
+| inputiso0p_1 | 2.7e-17 | `!A&SLEEP` | VPB | 1.34996e-13 | 1.34969e-13 |
+| inputiso1n_1 | 1.66e-17 | `!A&SLEEP_B` | VPB | 1.34986e-13 | 1.34969e-13 |
+| inputiso1p_1 | 1.47e-17 | `A&!SLEEP` | VPB | 1.1793e-13 | 1.17915e-13 |
+| isobufsrc_1 | 1.47e-17 | `A&!SLEEP` | VPB | 1.1793e-13 | 1.17915e-13 |
+| isobufsrc_2 | 2.86e-17 | `A&!SLEEP` | VPB | 1.17944e-13 | 1.17915e-13 |
+| isobufsrc_4 | 6.09e-17 | `A&!SLEEP` | VPB | 1.71148e-14 | 1.70539e-14 |
+| isobufsrc_8 | 1.37e-16 | `A&SLEEP` | VPB | 1.70676e-13 | 1.70539e-13 |
+| isobufsrc_16 | 2.74e-16 | `A&SLEEP` | VPB | 3.41352e-13 | 3.41078e-13 |
 
 ## Terminal sum against cut
 
@@ -201,12 +201,12 @@ The sum of the terminal currents of the devices on each pin must agree with its 
 
 | cell | difference | state | pin | terminal sum | cut |
 |---|---|---|---|---|---|
-| inputiso0n_1 | 9.44e-19 | `!A&SLEEP_B` | VPWR | 1.00007e-14 | 1.00017e-14 |
-| inputiso0p_1 | 1.82e-18 | `!A&!SLEEP` | VPWR | 4.00031e-14 | 4.0005e-14 |
-| inputiso1n_1 | 1.62e-18 | `A&!SLEEP_B` | VPWR | 2.00142e-14 | 2.00158e-14 |
-| inputiso1p_1 | 2.23e-18 | `!A&SLEEP` | VPWR | 1.00121e-14 | 1.00143e-14 |
-| isobufsrc_1 | 1.63e-18 | `A&!SLEEP` | VPWR | 2.0027e-14 | 2.00286e-14 |
-| isobufsrc_2 | 3.27e-18 | `A&!SLEEP` | VPWR | 4.0054e-14 | 4.00572e-14 |
-| isobufsrc_4 | 1.3e-17 | `A&!SLEEP` | VPWR | 8.01016e-14 | 8.01145e-14 |
-| isobufsrc_8 | 1.79e-17 | `A&!SLEEP` | VPWR | 1.60211e-13 | 1.60229e-13 |
-| isobufsrc_16 | 3.58e-17 | `A&!SLEEP` | VPWR | 3.20422e-13 | 3.20458e-13 |
+| inputiso0n_1 | 1.34e-18 | `!A&SLEEP_B` | VPWR | 1.00003e-14 | 1.00017e-14 |
+| inputiso0p_1 | 2.12e-18 | `!A&!SLEEP` | VPWR | 4.00028e-14 | 4.0005e-14 |
+| inputiso1n_1 | 1.55e-18 | `A&!SLEEP_B` | VPWR | 2.00142e-14 | 2.00158e-14 |
+| inputiso1p_1 | 8.35e-19 | `!A&SLEEP` | VPWR | 1.00135e-14 | 1.00143e-14 |
+| isobufsrc_1 | 3.93e-18 | `A&!SLEEP` | VPWR | 2.00247e-14 | 2.00286e-14 |
+| isobufsrc_2 | 7.87e-18 | `A&!SLEEP` | VPWR | 4.00494e-14 | 4.00572e-14 |
+| isobufsrc_4 | 1.57e-17 | `A&!SLEEP` | VPWR | 8.00988e-14 | 8.01145e-14 |
+| isobufsrc_8 | 1.69e-17 | `A&SLEEP` | VPWR | -1.5199e-17 | 1.66642e-18 |
+| isobufsrc_16 | 3.37e-17 | `A&SLEEP` | VPWR | -3.0398e-17 | 3.33285e-18 |

@@ -14,11 +14,11 @@ The share of each mechanism in the power of every power pin of every state of ev
 
 ## Dominant device
 
-The device whose paths carry the largest part of the cell's mean power over its states, the mean that `cell_leakage_power` gives, and the mechanism that carries most of its part. Parallel fingers, devices of one model with the same gate and bulk between the same two nets, count as one device.
+The device whose paths carry the largest part of the cell's mean power over its states, the mean that `cell_leakage_power` gives, and the mechanism that carries most of its part. Parallel fingers, devices of one model with the same gate and bulk between the same two nets, count as one device. A state under resolution, written as 0, has no parts, so a cell whose every state lies under resolution has no dominant device.
 
 | cell | device | model | gate | between | share % | mechanism |
 |---|---|---|---|---|---|---|
-| inputiso0n_1 | XMI17 | sky130_fd_pr__pfet_01v8_hvt | A | VPWR, net36 | 37.7 | GIDL and GISL |
+| inputiso0n_1 | XMMP1 | sky130_fd_pr__pfet_01v8_hvt | SLEEP_B | VPWR, net36 | 37.7 | GIDL and GISL |
 | inputiso0p_1 | XMI19 | sky130_fd_pr__pfet_01v8_hvt | SLEEP | VPWR, sleepb | 42.8 | GIDL and GISL |
 | inputiso1n_1 | XMI7 | sky130_fd_pr__pfet_01v8_hvt | net56 | net44, sndPA | 45.7 | GIDL and GISL |
 | inputiso1p_1 | XMI7 | sky130_fd_pr__pfet_01v8_hvt | A | net36, sndPA | 84.9 | GIDL and GISL |
@@ -185,14 +185,14 @@ Each pin's branch current, from its voltage source, must agree with its current 
 
 | cell | difference | state | pin | branch | cut |
 |---|---|---|---|---|---|
-| inputiso0n_1 | 2.34e-17 | `!A&SLEEP_B` | VPB | 3.38819e-13 | 3.38843e-13 |
-| inputiso0p_1 | 1.09e-16 | `A&SLEEP` | VPB | 2.14763e-12 | 2.14774e-12 |
-| inputiso1n_1 | 1.48e-16 | `!A&!SLEEP_B` | VPB | 1.80875e-12 | 1.8089e-12 |
-| inputiso1p_1 | 4.4e-17 | `A&!SLEEP` | VPB | 1.80885e-12 | 1.8089e-12 |
-| isobufsrc_1 | 8.51e-17 | `A&SLEEP` | VPB | 1.85796e-12 | 1.85787e-12 |
-| isobufsrc_2 | 6.86e-17 | `A&SLEEP` | VPB | 1.90692e-12 | 1.90685e-12 |
-| isobufsrc_4 | 2.8e-16 | `A&!SLEEP` | VPB | 3.38563e-13 | 3.38843e-13 |
-| isobufsrc_8 | 5.05e-16 | `A&!SLEEP` | VPB | 6.77181e-13 | 6.77685e-13 |
+| inputiso0n_1 | 9.47e-17 | `A&SLEEP_B` | VPB | 3.6177e-12 | 3.61779e-12 |
+| inputiso0p_1 | 9.47e-17 | `A&!SLEEP` | VPB | 3.6177e-12 | 3.61779e-12 |
+| inputiso1n_1 | 1.13e-16 | `!A&!SLEEP_B` | VPB | 1.80878e-12 | 1.8089e-12 |
+| inputiso1p_1 | 8.57e-17 | `A&!SLEEP` | VPB | 1.80881e-12 | 1.8089e-12 |
+| isobufsrc_1 | 9.96e-17 | `A&!SLEEP` | VPB | 1.8088e-12 | 1.8089e-12 |
+| isobufsrc_2 | 1.69e-16 | `A&!SLEEP` | VPB | 1.80873e-12 | 1.8089e-12 |
+| isobufsrc_4 | 2.52e-16 | `A&!SLEEP` | VPB | 3.3859e-13 | 3.38843e-13 |
+| isobufsrc_8 | 5.44e-16 | `!A&SLEEP` | VPB | 2.75384e-12 | 2.75438e-12 |
 | isobufsrc_16 | 1.01e-15 | `A&!SLEEP` | VPB | 1.35436e-12 | 1.35537e-12 |
 
 ## Terminal sum against cut
@@ -201,12 +201,12 @@ The sum of the terminal currents of the devices on each pin must agree with its 
 
 | cell | difference | state | pin | terminal sum | cut |
 |---|---|---|---|---|---|
-| inputiso0n_1 | 3.12e-18 | `!A&!SLEEP_B` | VPWR | 2.75012e-14 | 2.75044e-14 |
-| inputiso0p_1 | 4.07e-18 | `!A&!SLEEP` | VPWR | 7.37397e-14 | 7.37438e-14 |
-| inputiso1n_1 | 9.41e-19 | `!A&SLEEP_B` | VPWR | 6.26302e-14 | 6.26311e-14 |
-| inputiso1p_1 | 1.44e-18 | `!A&SLEEP` | VPWR | 5.83846e-14 | 5.83831e-14 |
-| isobufsrc_1 | 1.65e-18 | `!A&!SLEEP` | VPWR | 3.35952e-14 | 3.35968e-14 |
-| isobufsrc_2 | 2.49e-18 | `A&!SLEEP` | VPWR | 2.21909e-13 | 2.21907e-13 |
-| isobufsrc_4 | 8.92e-18 | `A&!SLEEP` | VPWR | 4.43426e-13 | 4.43417e-13 |
-| isobufsrc_8 | 9.51e-18 | `A&!SLEEP` | VPWR | 8.86843e-13 | 8.86834e-13 |
-| isobufsrc_16 | 1.9e-17 | `A&!SLEEP` | VPWR | 1.77369e-12 | 1.77367e-12 |
+| inputiso0n_1 | 2.82e-18 | `!A&SLEEP_B` | VPWR | 3.3594e-14 | 3.35968e-14 |
+| inputiso0p_1 | 3.01e-18 | `!A&!SLEEP` | VPWR | 7.37408e-14 | 7.37438e-14 |
+| inputiso1n_1 | 5.16e-19 | `!A&SLEEP_B` | VPWR | 6.26306e-14 | 6.26311e-14 |
+| inputiso1p_1 | 2.2e-18 | `A&SLEEP` | VPWR | 5.46316e-14 | 5.46294e-14 |
+| isobufsrc_1 | 1.93e-18 | `!A&!SLEEP` | VPWR | 3.35949e-14 | 3.35968e-14 |
+| isobufsrc_2 | 2.43e-18 | `!A&!SLEEP` | VPWR | 4.31162e-14 | 4.31186e-14 |
+| isobufsrc_4 | 5.97e-18 | `!A&!SLEEP` | VPWR | 9.23299e-14 | 9.23239e-14 |
+| isobufsrc_8 | 1.28e-17 | `A&SLEEP` | VPWR | 9.52047e-14 | 9.52176e-14 |
+| isobufsrc_16 | 2.57e-17 | `A&SLEEP` | VPWR | 1.90409e-13 | 1.90435e-13 |

@@ -24,19 +24,19 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130_fd_sc_hdll/nld
 | inputiso1p_1 | `!A&!SLEEP` | `!A&!SLEEP` | 1.617 | 0.7137 | +126.6 | disagrees |
 | inputiso1p_1 | `A&SLEEP` | `A&SLEEP` | 403.3 | 3.361 | +11901.7 | disagrees |
 | inputiso1p_1 | `A&!SLEEP` | `A&!SLEEP` | 0.6814 | 3.363 | -79.7 | disagrees |
-| isobufsrc_1 | `!A&SLEEP` | `!A&SLEEP` | 1244 | 0.6646 | +187129.4 | disagrees |
+| isobufsrc_1 | `!A&SLEEP` | `!A&SLEEP` | 1244 | 0.6646 | +187130.0 | disagrees |
 | isobufsrc_1 | `!A&!SLEEP` | `!A&!SLEEP` | 1.069 | 0.6704 | +59.5 | disagrees |
 | isobufsrc_1 | `A&SLEEP` | `A&SLEEP` | 0.85 | 3.368 | -74.8 | disagrees |
 | isobufsrc_1 | `A&!SLEEP` | `A&!SLEEP` | 1.079 | 3.46 | -68.8 | disagrees |
-| isobufsrc_2 | `!A&SLEEP` | `!A&SLEEP` | 2143 | 1.286 | +166578.9 | disagrees |
+| isobufsrc_2 | `!A&SLEEP` | `!A&SLEEP` | 2143 | 1.286 | +166580.1 | disagrees |
 | isobufsrc_2 | `!A&!SLEEP` | `!A&!SLEEP` | 1.008 | 1.297 | -22.3 | disagrees |
 | isobufsrc_2 | `A&SLEEP` | `A&SLEEP` | 1.582 | 3.47 | -54.4 | disagrees |
 | isobufsrc_2 | `A&!SLEEP` | `A&!SLEEP` | 2.528 | 3.655 | -30.8 | disagrees |
-| isobufsrc_4 | `!A&SLEEP` | `!A&SLEEP` | 4456 | 2.583 | +172439.1 | disagrees |
+| isobufsrc_4 | `!A&SLEEP` | `!A&SLEEP` | 4456 | 2.583 | +172439.7 | disagrees |
 | isobufsrc_4 | `!A&!SLEEP` | `!A&!SLEEP` | 1.092 | 2.606 | -58.1 | disagrees |
 | isobufsrc_4 | `A&SLEEP` | `A&SLEEP` | 2.459 | 1.037 | +137.0 | disagrees |
 | isobufsrc_4 | `A&!SLEEP` | `A&!SLEEP` | 5.65 | 1.408 | +301.3 | disagrees |
-| isobufsrc_8 | `!A&SLEEP` | `!A&SLEEP` | 2875 | 5.165 | +55561.0 | disagrees |
+| isobufsrc_8 | `!A&SLEEP` | `!A&SLEEP` | 2875 | 5.165 | +55561.2 | disagrees |
 | isobufsrc_8 | `!A&!SLEEP` | `!A&!SLEEP` | 2.035 | 1.016 | +100.3 | disagrees |
 | isobufsrc_8 | `A&SLEEP` | `A&SLEEP` | 2.516 | 6.271 | -59.9 | disagrees |
 | isobufsrc_8 | `A&!SLEEP` | `A&!SLEEP` | 10.86 | 2.816 | +285.5 | disagrees |
@@ -65,19 +65,19 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130_fd_sc_hdll/nld
 - inputiso1p_1 `!A&!SLEEP` (+126.6 %)
 - inputiso1p_1 `A&SLEEP` (+11901.7 %)
 - inputiso1p_1 `A&!SLEEP` (-79.7 %)
-- isobufsrc_1 `!A&SLEEP` (+187129.4 %)
+- isobufsrc_1 `!A&SLEEP` (+187130.0 %)
 - isobufsrc_1 `!A&!SLEEP` (+59.5 %)
 - isobufsrc_1 `A&SLEEP` (-74.8 %)
 - isobufsrc_1 `A&!SLEEP` (-68.8 %)
-- isobufsrc_2 `!A&SLEEP` (+166578.9 %)
+- isobufsrc_2 `!A&SLEEP` (+166580.1 %)
 - isobufsrc_2 `!A&!SLEEP` (-22.3 %)
 - isobufsrc_2 `A&SLEEP` (-54.4 %)
 - isobufsrc_2 `A&!SLEEP` (-30.8 %)
-- isobufsrc_4 `!A&SLEEP` (+172439.1 %)
+- isobufsrc_4 `!A&SLEEP` (+172439.7 %)
 - isobufsrc_4 `!A&!SLEEP` (-58.1 %)
 - isobufsrc_4 `A&SLEEP` (+137.0 %)
 - isobufsrc_4 `A&!SLEEP` (+301.3 %)
-- isobufsrc_8 `!A&SLEEP` (+55561.0 %)
+- isobufsrc_8 `!A&SLEEP` (+55561.2 %)
 - isobufsrc_8 `!A&!SLEEP` (+100.3 %)
 - isobufsrc_8 `A&SLEEP` (-59.9 %)
 - isobufsrc_8 `A&!SLEEP` (+285.5 %)
