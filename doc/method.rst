@@ -225,7 +225,8 @@ test                 holds
                      line for line apart from its 40 body ports
 ``bodies-1.2``       a body on an internal net keeps its net and has no port
 ``bodies-1.3``       a net with a body port's name fails
-``deck-2.2``, ``2.5`` each body source sits at its pin's voltage and is printed
+``deck-2.2``,        each body source sits at its pin's voltage and is printed
+``2.5``
 ``solver-3.1``       clkinvkapwr_16 at ss_n40C_1v44 is measured, KAPWR at
                      ``!A`` 1.60025e-13 A
 ``solver-3.3`` to    gmin, abstol, reltol and vntol each tenfold tighter move no
@@ -1054,7 +1055,8 @@ changes.
 ========== ======================================== ==========================================
 step       tool and command                         writes
 ========== ======================================== ==========================================
-extract    magic with the kit's ``sky130A.magicrc``, ``build/layout/CELL/CELL.spice``
+extract    magic with the kit's                     ``build/layout/CELL/CELL.spice``
+           ``sky130A.magicrc``,
            ``galeak extract CELL``
 compare    netgen ``lvs`` with the kit's            ``build/layout/CELL/lvs.out`` and
            ``sky130A_setup.tcl``, in the same       ``rows.tcl``, one row of
