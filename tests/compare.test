@@ -471,7 +471,7 @@ test compare-7.2 {a state table without the note column, from an older galeak, f
     set output [file join $run shipped.md]
     set result [resolution_run $run [dict create gate "state,P_total\nA,0\n!A,2e-12\n"] -output $output]
     list {*}$result [file exists $output]
-} -match glob -result {1 {galeak: *__gate/states.csv has no note column (a state table of an older galeak)} 0}
+} -match glob -result {1 {galeak: *__gate/states.csv has no note column (a table of an older galeak)} 0}
 
 test compare-7.3 {a measured job without its state table fails and writes no report} -body {
     set run [file join $folder no_table]

@@ -281,7 +281,7 @@ test corners-9.3 {a missing table of current sums fails} -body {
 
 test corners-9.4 {a note other than under resolution fails} -body {
     galeak::corners sums [list cell_a [case_path corners_sums_garbled.csv]]
-} -returnCodes error -errorCode {GALEAK CORNERS SUMS cell_a} -match glob -result {*the note of state "!A" is "refused"}
+} -returnCodes error -errorCode {GALEAK CORNERS SUMS cell_a} -match glob -result {*note of state "!A" is "refused", neither empty nor under resolution}
 
 test corners-9.5 {a table with a garbled sum fails} -body {
     set path [file join $folder sums_garbled.csv]

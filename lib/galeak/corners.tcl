@@ -178,19 +178,17 @@ proc ::galeak::corners::sums {tables} {
         if {[llength $rows] == 0} {
             throw [list GALEAK CORNERS SUMS $cell] "$path has no states"
         }
+        set under [::galeak::writer under $rows $path [list GALEAK CORNERS SUMS $cell]]
         foreach row $rows {
-            foreach name {state sum largest note} {
+            foreach name {sum largest} {
                 if {![dict exists $row $name]} {
                     throw [list GALEAK CORNERS SUMS $cell] "$path has no column $name"
                 }
             }
             dict incr result states
-            if {[dict get $row note] eq "under resolution"} {
+            if {[dict get $row state] in $under} {
                 dict incr result under
                 continue
-            }
-            if {[dict get $row note] ne ""} {
-                throw [list GALEAK CORNERS SUMS $cell] "$path: the note of state \"[dict get $row state]\" is \"[dict get $row note]\""
             }
             set at [list $cell [dict get $row state]]
             set sum [expr {abs([dict get $row sum])}]

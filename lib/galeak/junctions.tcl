@@ -175,10 +175,8 @@ proc ::galeak::junctions::Table {path what} {
         throw [list GALEAK JUNCTIONS TABLE $path] "$path: the header does not begin with state"
     }
     set rows [::galeak::writer table_rows $text $path [list GALEAK JUNCTIONS TABLE $path] {state rule message relaxed note pin}]
-    foreach row $rows {
-        if {[dict exists $row note] && [dict get $row note] ni {{} {under resolution}}} {
-            throw [list GALEAK JUNCTIONS TABLE $path] "$path: note of state \"[dict get $row state]\" is \"[dict get $row note]\", neither empty nor under resolution"
-        }
+    if {[llength $rows] && [dict exists [lindex $rows 0] note]} {
+        ::galeak::writer under $rows $path [list GALEAK JUNCTIONS TABLE $path]
     }
     return $rows
 }

@@ -1,5 +1,5 @@
 namespace eval ::galeak::writer {
-    namespace export library read_table table_rows value_in_unit pin_currents zeros pending left_out
+    namespace export library read_table table_rows under value_in_unit pin_currents zeros pending left_out
     namespace ensemble create
     # A per-pin current under the replay's fixed floor (design review finding
     # 18) is written as 0, since the replay could not hold it to that floor.
@@ -43,6 +43,25 @@ proc ::galeak::writer::table_rows {text path code {words {state note}}} {
         lappend rows $row
     }
     return $rows
+}
+
+# The states of a table's rows whose note says `under resolution`. A row
+# with no note column, from an older galeak, or with another note throws
+# the error code given.
+proc ::galeak::writer::under {rows path code} {
+    set states {}
+    foreach row $rows {
+        if {![dict exists $row note]} {
+            throw $code "$path has no note column (a table of an older galeak)"
+        }
+        set note [dict get $row note]
+        if {$note eq "under resolution"} {
+            lappend states [dict get $row state]
+        } elseif {$note ne ""} {
+            throw $code "$path: note of state \"[dict get $row state]\" is \"$note\", neither empty nor under resolution"
+        }
+    }
+    return $states
 }
 
 # the "present" rows of signoff's pending list under the name of one
