@@ -1,0 +1,130 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set folder [scratch compatibility]
+set kit sky130_fd_sc_hd
+set corner_name ff_100C_1v95
+set corner [galeak::kit corner [file join $project_root corners] $corner_name]
+set paths [galeak::kit paths $kit $corner_name]
+set spinit [file join $env(PDK_ROOT) sky130A libs.tech combined spinit]
+set clkinvkapwr_16 ${kit}__lpflow_clkinvkapwr_16
+
+# The kit draws most lpflow PMOS at exactly W = 1 um, where a bin of
+# pfet_01v8_hvt ends and the next begins. Under the kit's ngbehavior=hsa
+# such a device takes the bin that starts there and draws within a few
+# percent of one at W = 1.01 um. Without it ngspice takes the bin below,
+# which at ff and 100 C draws about a third more.
+proc edge_deck {name width} {
+    set path [file join $::folder $name $name.sp]
+    write_text $path [fill [read_text [file join $::cases_folder pfet_bin_edge.sp]] [list \
+        @model_file@ [dict get $::paths models] @process@ [dict get $::corner process] \
+        @temp@ [dict get $::corner temp] @vdd@ [dict get $::corner vdd] @width@ $width]]
+    return $path
+}
+
+proc drain_current {text source} {
+    if {![regexp -line {^i\(vd\) = (\S+)$} $text - current] || ![finite $current]} {
+        error "$source prints no drain current"
+    }
+    return $current
+}
+
+proc job_runner {width} {
+    set deck [edge_deck job_$width $width]
+    set log [file rootname $deck].log
+    galeak::characterise::RunNgspice $deck $log
+    drain_current [read_text $log] $log
+}
+
+proc replay_runner {width} {
+    set deck [edge_deck replay_$width $width]
+    set run [file dirname $deck]
+    drain_current [galeak::replay::Ngspice $run [file tail $deck] replay.log] [file join $run replay.log]
+}
+
+proc bench_runner {width} {
+    set deck [edge_deck bench_$width $width]
+    set log [file rootname $deck].log
+    run_ngspice $deck -o $log
+    drain_current [read_text $log] $log
+}
+
+proc edge_agrees {runner} {
+    set edge [$runner 1]
+    set beside [$runner 1.01]
+    if {[relative $edge $beside] <= 0.05} {
+        return agrees
+    }
+    format {%.4g A at W = 1 um against %.4g A at W = 1.01 um} $edge $beside
+}
+
+test compatibility-1.1 {the job's ngspice runner gives a PMOS on the bin edge W = 1 um the current of one at 1.01 um within 5 %} -body {
+    edge_agrees job_runner
+} -result agrees
+
+test compatibility-1.2 {the replay's ngspice runner does the same} -body {
+    edge_agrees replay_runner
+} -result agrees
+
+test compatibility-1.3 {the tests' own ngspice runner does the same} -body {
+    edge_agrees bench_runner
+} -result agrees
+
+# the flat deck in a folder of its own, with or without the kit's spinit
+# beside it as .spiceinit, run here by exec and no runner of the project
+proc kit_deck_kapwr {name init} {
+    set run [file join $::folder $name]
+    file delete -force $run
+    set path [file join $run $name.sp]
+    write_text $path [fill [read_text [file join $::cases_folder clkinvkapwr_16_kit.sp]] [list \
+        @model_file@ [dict get $::paths models] @process@ [dict get $::corner process] \
+        @netlist@ [dict get $::paths spice] @temp@ [dict get $::corner temp] @vdd@ [dict get $::corner vdd]]]
+    if {$init} {
+        file copy $::spinit [file join $run .spiceinit]
+    }
+    set log [file join $run $name.log]
+    set caller [pwd]
+    cd $run
+    set ::env(OMP_NUM_THREADS) 1
+    exec ngspice -b $path -o $log 2>@1
+    cd $caller
+    set text [read_text $log]
+    if {![regexp -line {^i\(vkapwr\) = (\S+)$} $text - current] || ![finite $current]} {
+        error "$log prints no KAPWR current"
+    }
+    expr {abs($current) * [dict get $::corner vdd]}
+}
+
+proc written_kapwr {} {
+    set path [file join $::project_root build lib $::corner_name ${::kit}__${::corner_name}_galeak.lib]
+    set library [galeak::liberty read $path [list $::clkinvkapwr_16]]
+    set unit [galeak::liberty attribute $library leakage_power_unit]
+    if {![regexp {^([0-9.]+)([munpf]?)W$} $unit - count prefix]} {
+        error "$path: leakage_power_unit \"$unit\""
+    }
+    set scale [expr {$count * [dict get {{} 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} $prefix]}]
+    set found {}
+    foreach group [galeak::liberty groups [galeak::liberty find_group $library cell $::clkinvkapwr_16] leakage_power] {
+        if {[galeak::liberty attribute $group related_pg_pin {}] eq "KAPWR" && [galeak::liberty attribute $group when {}] eq "A"} {
+            lappend found [expr {[galeak::liberty attribute $group value] * $scale}]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$path holds [llength $found] KAPWR entries of $::clkinvkapwr_16 at A"
+    }
+    lindex $found 0
+}
+
+test compatibility-2.1 {the written clkinvkapwr_16 KAPWR entry at A and ff_100C_1v95 against the kit's netlist run flat with the kit's spinit, within 1 %} -body {
+    set written [written_kapwr]
+    set flat [kit_deck_kapwr with_spinit 1]
+    if {[relative $written $flat] <= 0.01} {
+        return agrees
+    }
+    format {written %.6g W, flat %.6g W} $written $flat
+} -result agrees
+
+test compatibility-2.2 {the same flat deck without the spinit lies more than 10 % away, so the deck tells the two modes apart} -body {
+    expr {[relative [kit_deck_kapwr with_spinit 1] [kit_deck_kapwr without_spinit 0]] > 0.10}
+} -result 1
+
+cleanupTests
