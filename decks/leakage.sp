@@ -3,7 +3,7 @@
 @models@
 .include @netlist@
 
-.options gmin=@gmin@ abstol=@abstol@ reltol=@reltol@ vntol=@vntol@ numdgt=12
+.options gmin=@gmin@ abstol=@abstol@ reltol=@reltol@ vntol=@vntol@ numdgt=12 itl1=1000
 .temp @temp@
 
 * one instance per stored value, each with its own sources

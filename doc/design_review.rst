@@ -2,9 +2,10 @@ Design review findings
 ======================
 
 These tables hold the findings of the design review of the galeak
-architecture, the cases of the second review of the plan and the findings
-of the later reviews of the plan, with what the project did about each and
-the test or run that covers it. Tests are named
+architecture, the cases of the second review of the plan, the findings of
+the later reviews of the plan and the defects reported against the built
+libraries, with what the project did about each and the test or run
+that covers it. Tests are named
 as in ``tests/``. A part that is not built yet stands in
 ``signoff/pending`` under the key given.
 
@@ -93,9 +94,10 @@ First review
        well, the replay report marks the term that set each bound, and the
        faults run at the cold corner too.
      - ``reports/CORNER/replay.md`` names the term that set each bound. The
-       1 pA floor sets the specification's bound of all 26 entries at tt
-       and at ss_n40C_1v44. The fixed floor's 5 % term decides 24 of the
-       26 at ss_n40C_1v44, the two others being written as 0. The three
+       1 pA floor sets the specification's bound of 122 of the 130 entries
+       at tt and of 129 at ss_n40C_1v44. The fixed floor's 5 % term decides
+       97 of the 130 at ss_n40C_1v44, and its floor the 33 others, among
+       them the 20 written as 0. The three
        planted faults each fail their own entry at tt and, as
        ``when_swap_cold``, ``pw_as_nw_cold`` and ``doubled_length_cold``,
        at ss_n40C_1v44 under ``signoff run``.
@@ -105,13 +107,13 @@ First review
      - Swap whole states, and claim pW as nW only above 1.8 fW.
      - The ``[[fault]]`` entries ``when_swap``, ``pw_as_nw`` and
        ``doubled_length`` name the entry or summary that the replay must
-       print. pW as nW fails every entry that is not written as 0, so 25
-       of 26 entries miss, and the line named is the 49 fW KAPWR ``A``
+       print. pW as nW fails every entry that is not written as 0, 115
+       of the 130 at tt, and the line named is the 49 fW KAPWR ``A``
        entry of clkinvkapwr_4.
    * - 10
      - medium
      - A replay without the n-well rule reads isobufsrc_1 ``!A&!SLEEP`` as
-       0.084 pW against 2.80 pW.
+       0.081 pW against 2.80 pW.
      - The writer charges VPB to VPWR, and the replay restates the rule in
        its own code.
      - ``writer-2.1`` and ``replay-4.1`` check each rule by hand.
@@ -142,7 +144,7 @@ First review
        written as 0.
      - ``writer-1.2`` and ``writer-1.3`` test both signs on each side of
        the floor. The clkinvkapwr_4 ``!A`` VPWR current sums to
-       2.1e-22 A over its devices, against -3.75e-16 A by its branch
+       2.1e-22 A over its devices, against -1.39e-16 A by its branch
        currents, and is written as 0 (``writer-4.1``). The findings list it.
        The mapped design now holds clkinvkapwr_1 instead, whose ``!A``
        VPWR entry is 0 too, and ``reports/tt_025C_1v80/consumers.md``
@@ -180,12 +182,13 @@ Both cases held for the plan.
    * - 1
      - The 1 pA replay floor passes values wrong by large factors, and the
        1e-14 A current-sum limit is as large as the currents at the cold
-       corner. The measured sums at tt, ff and ss reach 1.4e-15 A, and at
-       the cold corner the largest source currents are 4e-14 to 7e-13 A.
+       corner. The measured sums at tt, ff and ss reach 1.01e-15 A, and at
+       the cold corner the largest source currents of every cell but the
+       decaps and the bleeder are 1e-14 to 1.7e-12 A.
      - The sum must also stay within 1 % of the state's largest source
-       current; the largest seen is 0.75 % (isobufsrc_8 ``A&!SLEEP`` at
-       the cold corner). The replay holds every entry to 5 % or 1e-15 A
-       times the pin's voltage as well.
+       current; the largest at tt, ff and ss is 0.169 % (isobufsrc_8
+       ``A&!SLEEP`` at the cold corner). The replay holds every entry to
+       5 % or 1e-15 A times the pin's voltage as well.
      - ``log-3.3``, ``log-3.4`` and ``log-3.6``, and the planted fault
        ``absolute_sum_only``, which ``log-3.4`` catches. The replay's
        fixed floor: ``bound-2.3``. The planted faults run at
@@ -219,7 +222,7 @@ Review of the corners and hdll plan
      - high
      - The hdll kit ships CDL only, so a replay that shares galeak's
        converter shares its errors, and dropping ``sa``, ``sb`` and ``sd``
-       moves hdll entries up to five times at ff.
+       moves hdll entries up to 6.8 times at ff.
      - The replay converts the CDL with its own code, checked against a
        deck written by hand.
      - ``conversion-1.1`` to ``1.4`` hold the job, and ``conversion-2.1``
@@ -259,7 +262,7 @@ Review of the corners and hdll plan
      - The pairing report gives hdll with and without them.
      - ``reports/hd_hdll.md`` has both columns at each corner and says
        which netlist convention each uses. ``pairing-5.1`` recomputes the
-       isobufsrc_16 ``A&SLEEP`` ratio at ff, 0.128, from the state
+       isobufsrc_16 ``A&SLEEP`` ratio at ff, 0.208, from the state
        tables.
    * - 22
      - low
@@ -324,7 +327,7 @@ holds under the current-sum rule.
        solver, the write floor and the current-sum rule are kept.
      - ``terminals-1`` and ``terminals-2`` check the signs, ``terminals-3``
        the hand check on isobufsrc_1, ``terminals-4`` both solvers on
-       clkinvkapwr_16 ``!A`` at ss (KAPWR misses by 5.05e-17 A with body
+       clkinvkapwr_16 ``!A`` at ss (KAPWR misses by 3.73e-17 A with body
        sources, listed as ``case:terminals-4.3``), ``terminals-5.1`` the
        residuals of isobufsrc_16, ``log-5`` the agreement rule, ``replay-9`` and
        ``replay-10`` the replay's own sums. The planted fault
@@ -362,9 +365,8 @@ Findings 27 and 28 concern the layout netlists, 27 in part.
        3.47e-17 A against 3.47e-17 A, ``lpflow-3.3`` finds the five rows,
        ``lpflow-2`` tests the pending rows against the outcomes and
        ``errors-2.2`` a refused cell that no row names. On the layout
-       extractions the KAPWR inverters' ``!A`` at ss breaks the same rule
-       and is listed in the junction view (``junctions-6.3``, clkinvkapwr_4
-       with 1.11e-16 A against 9.37e-17 A).
+       extraction at ss clkinvkapwr_4 ``!A`` lies under the resolution and
+       is listed apart in the junction view (``junctions-6.3``).
    * - 28
      - high
      - On the layout extraction of isobufsrc_1 at ss, ``!A&SLEEP``, the net
@@ -381,11 +383,13 @@ Findings 27 and 28 concern the layout netlists, 27 in part.
      - With the deck's vntol of 1e-12 and the body sources,
        ``junctions-6.1`` finds isobufsrc_1 ``!A&SLEEP`` at ss failed with
        no DC solution, its other three states kept and its value at gmin
-       1e-16 S present. With one source per pin ``A&SLEEP`` failed too. ``junctions-6.2`` finds every state of the latch
-       failed with no DC solution, and at gmin 1e-16 S its
-       ``D&!SLEEP_B&!Q`` failed by the output-level rule.
-       ``junctions-6.5`` counts ten states of eight cells without a DC
-       solution at ss outside the latch, twelve before the body sources, and ``junctions-1.1`` to ``1.7``
+       1e-16 S present. ``junctions-6.2`` holds that every state of the
+       latch fails and that at gmin 1e-16 S its ``D&!SLEEP_B&!Q`` fails by
+       the output-level rule. It is a listed miss, since in the runs
+       ``!D&!SLEEP_B&Q`` is measured and ``!D&!SLEEP_B&!Q`` breaks the
+       output-level rule at gmin 1e-18 S. ``junctions-6.5`` counts seven
+       states of seven cells without a DC solution at ss outside the
+       latch, and ``junctions-1.1`` to ``1.7``
        test the judging of each op on a committed log of the isobufsrc_1
        run and copies of it.
    * - 29
@@ -574,7 +578,7 @@ which is not built yet and stands in ``signoff/pending`` as
    * - 38
      - low
      - On the layout extractions at ss_n40C_1v44 with body sources,
-       ``!A`` of clkinvkapwr_16, _8, _4 and _2 and bleeder_1 ``!SHORT``
+       ``!A`` of clkinvkapwr_8, _4, _2 and _1 and bleeder_1 ``!SHORT``
        have every current under 1e-16 A, while the plan said the rule takes
        only the decaps and counted clkinvkapwr_4 ``!A`` as a current-sum
        failure there.
@@ -589,7 +593,27 @@ which is not built yet and stands in ``signoff/pending`` as
        1.73e-17 A and 1.66e-18 A). ``junctions-9.3`` and ``10.1`` to
        ``10.5`` hold the report. In ``make report`` no state fails at the
        six corners at 25 C and 100 C, where only the decaps lie under
-       resolution, so those corners lost their rows. At ss_n40C_1v44 18
-       states of 10 extractions fail and 11 states lie under resolution
+       resolution, so those corners lost their rows. At ss_n40C_1v44 16
+       states of 10 extractions fail and 10 states lie under resolution
        (``reports/ss_n40C_1v44/junctions.md``), and the rows of the ten
        -40 C corners give the counts of that run.
+
+Reported defects
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run
+   * - 39
+     - high
+     - ngspice ran without the kit's spinit, so a PMOS drawn on the bin
+       edge W = 1 um took the bin below.
+     - Every run copies the spinit as ``.spiceinit`` and fails a log
+       without mode hsa.
+     - ``compatibility-1.1`` to ``3.6``

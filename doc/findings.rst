@@ -157,8 +157,8 @@ out, the power divides as follows (``make report`` at each corner).
 corner         subthreshold GIDL and GISL junction impact, gate, on path
 ============== ============ ============= ======== ======================
 tt_025C_1v80   5.2 %        93.4 %        1.3 %    0.0 %
-ff_100C_1v95   98.0 %       2.0 %         0.0 %    0.0 %
-ss_n40C_1v44   2.9 %        73.4 %        23.7 %   0.0 %
+ff_100C_1v95   97.6 %       2.4 %         0.0 %    0.0 %
+ss_n40C_1v44   2.9 %        72.8 %        24.3 %   0.0 %
 ============== ============ ============= ======== ======================
 
 At tt and ss most of the leakage of these cells is GIDL of PMOS devices
@@ -240,8 +240,8 @@ corner         shipped        decaps that    median         stack-order rule:
                disagree                                     contradicted
 ============== ============== ============== ============== ==================
 tt_025C_1v80   78 of 82       5 of 5         56.0 %         20, 12, 0
-ff_100C_1v95   82 of 82       5 of 5         1670.5 %       18, 12, 2
-ss_n40C_1v44   79 of 82       5 of 5         50.9 %         20, 4, 8
+ff_100C_1v95   82 of 82       5 of 5         1908.0 %       18, 12, 2
+ss_n40C_1v44   82 of 82       5 of 5         50.5 %         20, 4, 8
 ============== ============== ============== ============== ==================
 
 The kit ships only a ``cell_leakage_power`` for the decaps, and each
@@ -260,24 +260,24 @@ differ from tt_025C_1v80, the current sums, the cells left out, and each
 corner's replay and shipped median. In ``make corners`` every library
 holds all 34 cells, and every replay entry passes at every corner, 130 of
 130. Against tt_025C_1v80 the worst state changes at some corner for 14
-of the 34 cells, and the best for 14. Both stay at every corner for
+of the 34 cells, and the best for 13. Both stay at every corner for
 lpflow_bleeder_1, the ten KAPWR buffers and inverters, the five decaps,
 and the level shifters of drive 1 and 2. The section "Current sums" gives
 for each corner the largest share of a state's largest source current
 that the state's source currents sum to and the largest such sum, which
-over the 16 corners are 0.341 %, at lpflow_isobufsrckapwr_16
-``A&!SLEEP`` and ss_n40C_1v28, and 1.17e-15 A, at lpflow_isobufsrc_16
-``A&!SLEEP`` and ff_n40C_1v95.
+over the 16 corners are 0.308 %, at lpflow_isobufsrckapwr_16
+``A&!SLEEP`` and ss_n40C_1v35, and 1.56e-15 A, at lpflow_isobufsrc_16
+``!A&SLEEP`` and ss_n40C_1v60.
 
 Each corner's shipped median covers 82 entries and the five decaps under
-resolution. It lies between 42.5 % and 56.4 % at tt_025C_1v80 and at the
+resolution. It lies between 40.5 % and 56.0 % at tt_025C_1v80 and at the
 ten corners at -40 C. At the 100 C corners the kit's entries lie far
-above galeak's, with medians of 1670.5 % at ff_100C_1v95, 1751.7 % at
+above galeak's, with medians of 1908.0 % at ff_100C_1v95, 1836.9 % at
 ff_100C_1v65 and 2052.0 % at tt_100C_1v80. At ss_100C_1v60 and
-ss_100C_1v40 the medians are 101014.9 % and 116885.8 %.
+ss_100C_1v40 the medians are 103575.2 % and 118998.2 %.
 There the kit ships more than at tt_100C_1v80, for lpflow_isobufsrc_1
 ``!A&!SLEEP`` 4358 pW at ss_100C_1v60 against 1186 pW, while galeak
-gives 1.301 pW against 18.43 pW and the replay holds galeak's entries at
+gives 1.273 pW against 18.43 pW and the replay holds galeak's entries at
 both corners.
 
 The hdll cells
@@ -293,13 +293,13 @@ corner         shipped entries that     median         stack-order rule:
                                                        contradicted
 ============== ======================== ============== ======================
 tt_025C_1v80   36 of 36                 74.6 %         14, 4, 0
-ff_100C_1v95   36 of 36                 2451.6 %       17, 1, 0
+ff_100C_1v95   36 of 36                 2198.1 %       16, 2, 0
 ss_n40C_1v44   no shipped entry         none           4, 0, 14
 ============== ======================== ============== ======================
 
-At ff_100C_1v95 every shipped entry lies above galeak's, by 996 % to
-4489 %. At tt_025C_1v80 the kit ships 1244 pW for isobufsrc_1 ``!A&SLEEP``
-against galeak's 0.665 pW, and isobufsrc_2 and _4 ``!A&SLEEP`` lie as far
+At ff_100C_1v95 every shipped entry lies above galeak's, by 765 % to
+4288 %. At tt_025C_1v80 the kit ships 1244 pW for isobufsrc_1 ``!A&SLEEP``
+against galeak's 0.666 pW, and isobufsrc_2 and _4 ``!A&SLEEP`` lie as far
 apart, while the replay gives galeak's values within its bound.
 
 The kit's hdll Liberty at ss_n40C_1v44 gives each of the nine cells
@@ -321,8 +321,8 @@ The pairing report ``reports/hd_hdll.md`` (``make pairing``, copied by
 every pair at tt_025C_1v80 and ff_100C_1v95, and at ss_n40C_1v44 in all
 states but three ties. The
 column without ``sa``, ``sb`` and ``sd`` makes the same choice in every
-state, though it moves the ratios at ff: isobufsrc_16 ``A&SLEEP`` is 0.128
-of hd with them and 0.0248 without. For an always-on isolation cell at
+state, though it moves the ratios at ff: isobufsrc_16 ``A&SLEEP`` is 0.208
+of hd with them and 0.0349 without. For an always-on isolation cell at
 the cold corner each pair's line names hdll, by the worst state and by the
 mean over states, at an area 1 to 1.17 times that of hd.
 
@@ -338,15 +338,15 @@ A at tt and -9.47e-13 A at ff on the layout extraction. The findings of
 each corner give the count of entries whose layout value lies outside the
 replay bound of the written value, and the largest, from the junction
 view. In the run of ``make report`` that made the committed reports these
-are 31 of 120 entries at tt, 21 of 120 at ff and 84 of 90 at ss. The
+are 31 of 120 entries at tt, 21 of 120 at ff and 87 of 93 at ss. The
 largest are isobufsrc_16 ``!A&!SLEEP`` at tt (-22.6 %), isobufsrckapwr_16
-``!A&SLEEP`` at ff (+7.0 %) and isobufsrc_16 ``A&!SLEEP`` at ss
-(-59.4 %). The junction view lists apart, and does not count, the states
+``!A&SLEEP`` at ff (+7.1 %) and isobufsrc_16 ``A&!SLEEP`` at ss
+(-60.4 %). The junction view lists apart, and does not count, the states
 whose every source current on the extraction lies under 1e-16 A. These
 are the one state of each decap at all three corners, and at ss also
-``!A`` of clkinvkapwr_1, _2, _4, _8 and _16 and ``!SHORT`` of bleeder_1,
-11 states in all. The kit's netlist gives those six states measured
-values, which are left uncompared. At ss a further 18 states fail a rule
+``!A`` of clkinvkapwr_1, _2, _4 and _8 and ``!SHORT`` of bleeder_1,
+10 states in all. The kit's netlist gives those five states measured
+values, which are left uncompared. At ss a further 16 states fail a rule
 of the job on the extraction and are not counted either, while at tt and
 ff every state of every extraction passes. At the cold corner the default
 overstates nearly every entry, and at the hot corner the real junctions
@@ -372,14 +372,14 @@ tt_025C_1v80   total     6, 0, 0       2, 0, 6     4, 2, 0
 ff_100C_1v95   channel   6, 0, 0       8, 0, 0     6, 0, 0
 ff_100C_1v95   total     6, 0, 0       8, 0, 0     6, 0, 0
 ss_n40C_1v44   channel   6, 0, 0       4, 0, 4     0, 0, 6
-ss_n40C_1v44   total     6, 0, 0       2, 2, 4     2, 3, 1
+ss_n40C_1v44   total     6, 0, 0       1, 2, 5     2, 3, 1
 ============== ========= ============= =========== ==========
 
-At ff_100C_1v95 subthreshold current decides every comparison, and every
-claim holds on both quantities. With the whole stack off, nand2_1, nand3_1
-and nand4_1 leak 5.991, 3.004 and 2.011 pW, and with one device off
-nand4_1 leaks 75.15 pW when A, next to Y, is off and 55.98 pW when D, next
-to VGND, is off.
+At ff_100C_1v95 subthreshold current decides every comparison of the
+totals, and every claim holds on both quantities. With the whole stack
+off, nand2_1, nand3_1 and nand4_1 leak 5.991, 3.004 and 2.011 pW, and
+with one device off nand4_1 leaks 75.15 pW when A, next to Y, is off and
+55.98 pW when D, next to VGND, is off.
 
 Wherever the channel current through the stack lies above the bound's
 floor, it follows the paper at all three corners. At tt_025C_1v80 the
@@ -402,12 +402,13 @@ reasons that the paper's subthreshold analysis leaves out.
   pW with D off while its channel current falls from 0.1131 to 0.08099 pA.
   The position claim on the total is therefore contradicted for nand3_1 and
   nand4_1 at tt and for all three NAND gates at ss, and at ss the mean of
-  the NOR gates rises with depth, from 0.06919 to 0.08088 pW.
+  the NOR gates rises with depth, from 0.06754 to 0.07923 pW.
 - GIDL of the PMOS whose drain sits at 0 V against the n-well decides the
-  input pattern at tt and ss and the NOR position claim on the total. At
-  tt nor2_1 leaks 2.725 pW with B, next to Y, high and 0.1715 pW with A
-  high, while the channel currents of the two states differ only by a
-  factor of 1.42.
+  input pattern at tt, and at ss for every gate but nor4_1, whose
+  junctions decide it. It also decides the NOR position claim on the
+  total wherever that claim is confirmed. At tt nor2_1 leaks 2.725 pW
+  with B, next to Y, high and 0.1715 pW with A high, while the channel
+  currents of the two states differ only by a factor of 1.42.
 
 On the kit's netlists the paper's claims thus hold for the current that it
 models, and for the state's total only where subthreshold current
@@ -415,7 +416,7 @@ dominates, which is the hot and fast corner.
 
 Every entry of the three gates libraries passes the replay, 56 at each
 corner. The kit's shipped entries of the six gates differ from galeak's by
-a median absolute error of 58.1 % at tt_025C_1v80, 1152.1 % at
+a median absolute error of 58.1 % at tt_025C_1v80, 1167.6 % at
 ff_100C_1v95 and 68.1 % at ss_n40C_1v44 (``reports/gates/CORNER/``).
 
 Peer

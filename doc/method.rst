@@ -14,9 +14,8 @@ Flow
 One job is one cell at one corner. Jobs are independent, each with its own
 folder ``build/CORNER/CELL/`` and one single-threaded ngspice process, so
 ``make -j`` runs them side by side. ngspice runs with the job's folder as its
-working directory, because it writes side files there. In a run of
-``make -j CORNER=ff_100C_1v95`` the BSIM4 model check wrote ``bsim4v5.out``
-in each of the six job folders.
+working directory, because it reads its initialisation from there (see
+Deck) and writes any side file there.
 
 ========== ============================================== ==============================
 step       reads                                          writes
@@ -94,6 +93,10 @@ Deck
 the ``.param`` and ``.include`` lines of the corner's section of
 ``libs.tech/combined/sky130.lib.spice``, written into the deck with absolute
 paths, so ngspice loads one section instead of parsing the whole file.
+The compatibility mode is no deck option. ngspice reads it from
+``.spiceinit`` in the folder where it runs, so every run of the project,
+in the job, the replay, the junction view and the tests, first copies the
+kit's ``libs.tech/combined/spinit`` there.
 
 A combinational cell has one instance. A latch has one instance per stored
 value, and every node whose switch-level value is the same in all states of
@@ -107,6 +110,9 @@ once per cell.
 =========== ============== ===============================================
 option      value          reason
 =========== ============== ===============================================
+ngbehavior  hsa            a device drawn on a bin edge of the kit's
+                           models, such as a PMOS at W = 1 um, takes the
+                           bin that starts there, as the kit prescribes
 gmin        1e-18          a larger gmin adds a junction current that is
                            seen at the cold corner
 abstol      1e-16          the solver's floor; 1e-18 forces a fallback
@@ -115,6 +121,12 @@ vntol       1e-12          the default of 1 uV ends the Newton loop before
                            an on device's drain-source voltage settles
 temp        the corner's   ngspice defaults to 27 C
 numdgt      12             the current-sum check needs the digits
+itl1        1000           each ``.op`` starts from the solution of the
+                           state before it, and from there a held state
+                           of the inputisolatch_1 layout extraction at tt
+                           needs more than 190 Newton iterations. After
+                           the default of 100, gmin stepping loses the
+                           stored value.
 num_threads 1              one core per job
 =========== ============== ===============================================
 
@@ -123,7 +135,7 @@ ngspice's default vntol of 1 uV, so with the default the Newton loop stops
 before that voltage settles. In the job of lpflow_clkinvkapwr_2 at
 ``!A`` and ss_n40C_1v28, each of the three on PMOS fingers carries
 6.665e-15 A at vntol 1e-12 V and 6.128e-15 A at the default. At the
-default the KAPWR terminal sum is 1.83854e-14 A against a cut sum of
+default the KAPWR terminal sum is 1.83735e-14 A against a cut sum of
 2.00028e-14 A, and the terminal-against-cut rule below refuses the cell.
 The job's own deck passes, and a copy of it made in the test with the
 option removed is refused (``solver-1.1`` and ``1.2``).
@@ -189,12 +201,12 @@ Currents are drawn currents, positive into the cell.
 
 - lpflow_clkinvkapwr_16 at ``!A`` and ss_n40C_1v44 with every body on
   its pin's one source, as the deck had it before the body sources: the
-  source currents sum to -4.26e-15 A against a largest of 1.6e-13 A, and
+  source currents sum to -4.19e-15 A against a largest of 1.6e-13 A, and
   the current-sum rule refuses the state (``solver-3.2``, on the deck
   ``tests/cases/clkinvkapwr_16_one_body_source.sp``).
 - lpflow_isobufsrc_16 at tt_025C_1v80 with body sources: the source
-  currents of its worst state sum to 8.3e-16 A with the default solver and
-  to 1.1e-15 A with KLU (``terminals-5.1``).
+  currents of its worst state sum to 1e-15 A with the default solver and
+  to 8.5e-16 A with KLU (``terminals-5.1``).
 
 Body sources
 ~~~~~~~~~~~~
@@ -276,17 +288,18 @@ are the job's deck under Sparse and KLU, each at abstol 1e-16, 1e-18 and
 =================================== ==========================================
 pin and sum                         over the six runs
 =================================== ==========================================
-KAPWR, terminal sum                 1.5981116e-13 to 1.6004075e-13 A
-                                    (2.3e-16 A apart)
+KAPWR, terminal sum                 1.6000588948e-13 to 1.6007314302e-13 A
+                                    (6.73e-17 A apart)
 KAPWR, cut sum                      1.6002545203e-13 A in all six
 VNB, cut sum                        -1.6002304000e-13 A in all six
 VGND, cut sum                       -2.4125192299e-18 A in all six
 =================================== ==========================================
 
 ``cut-6`` holds every pin's cut sum within 1e-18 A across the six runs.
-``terminals-4.3`` still holds the KAPWR terminal sum under the two solvers
-to 1e-18 A and misses by 5.05e-17 A. It stays a listed miss, because the
-terminal sum is now the check and not the written value.
+``cut-6.7`` holds the KAPWR terminal sum to a spread of more than 1e-16 A
+and ``terminals-4.3`` holds it under the two solvers to 1e-18 A, which
+misses by 3.73e-17 A. Both stay listed misses, because the terminal sum
+is the check and not the written value.
 
 Each pin's cut sum is held to two other figures of the same state, and a
 miss fails the job and names the state, the pin and both currents.
@@ -390,6 +403,7 @@ A job that breaks a rule names its cell and corner, keeps its deck and log,
 and writes no state table. It fails outright when any of these holds:
 
 - ngspice or a kit file is missing, or ngspice exits with an error;
+- the log does not show the compatibility mode hsa;
 - the log has a nodeset that ngspice ignored;
 - an expected ``name = value`` line is missing or its value is not a finite
   number.
@@ -472,9 +486,9 @@ decapkapwr_3 at tt), which the shipped comparison gives with a bound.
 
 With the body sources every job of the 34 lpflow cells at the 16 corners
 is measured. The largest share of a state's largest source current that
-its sources sum to is 0.341 %, at isobufsrckapwr_16 ``A&!SLEEP`` and
-ss_n40C_1v28, and the largest sum is 1.17e-15 A, at isobufsrc_16
-``A&!SLEEP`` and ff_n40C_1v95 (``make corners``, the Current sums
+its sources sum to is 0.308 %, at isobufsrckapwr_16 ``A&!SLEEP`` and
+ss_n40C_1v35, and the largest sum is 1.56e-15 A, at isobufsrc_16
+``!A&SLEEP`` and ss_n40C_1v60 (``make corners``, the Current sums
 section of ``reports/corners.md``). With one source per pin the same
 rule had refused clkinvkapwr_16 at ss_n40C_1v44 and nine cells and
 corners among the other 13 corners, each a large KAPWR or isolation cell
@@ -622,12 +636,13 @@ fixed floor       5 % of the larger value, or 1e-15 A times the pin's
                   voltage, whichever is larger
 ================= =========================================================
 
-At tt the 5 % term of every entry is under 1 pA times 1.8 V, so the
-specification's bound alone would pass a value wrong by a large factor
-there. The fixed floor is a constant, because a floor taken from each
-run's residuals would widen where a solution is worse (design review
-finding 18). A miss of either bound prints a ``miss`` line and the
-command exits 1, so ``make test`` and CI fail.
+At tt the 5 % term of 122 of the 130 entries is under 1 pA times 1.8 V,
+so the specification's bound alone would pass a value wrong by a large
+factor there (``make replay`` at tt_025C_1v80). The fixed floor is a
+constant, because a floor taken from each run's residuals would widen
+where a solution is worse (design review finding 18). A miss of either
+bound prints a ``miss`` line and the command exits 1, so ``make test``
+and CI fail.
 ``reports/CORNER/replay.md`` gives, per entry, the written and
 replayed values, the error, each bound with the term that set it, and
 the result, then the worst error against the tighter bound and the
@@ -659,13 +674,14 @@ fault              patched step                  line named at tt_025C_1v80     
 ================== ============================= =============================== ===============================
 
 ``pw_as_nw`` moves every entry that is not written as 0. Each line it must
-print names the smallest entry that it moves at that corner: 49 fW at tt
-and 57.6 fW at ss. At tt one entry passes under it (VPWR ``!A`` of
-lpflow_clkinvkapwr_4), at ss two (that entry and KAPWR ``A``). At ss the
-swapped VPWR ``A`` entry of ``when_swap`` reads 0 against 614 fW
-replayed, and ``doubled_length`` writes 34.5 fW for VPWR ``!A&!SLEEP``
-against 116.7 fW replayed. Both errors lie within the specification's
-bound of 1 pA times 1.44 V, and each fails the fixed floor's 5 % term
+print names the smallest entry of lpflow_clkinvkapwr_4 that it moves at
+that corner: 49 fW at tt and 57.6 fW at ss. Of that cell's entries one
+passes under it at tt (VPWR ``!A``), and two at ss (that entry and KAPWR
+``A``). At ss the swapped VPWR ``A`` entry of ``when_swap`` reads 0
+against 594 fW replayed, and ``doubled_length`` writes 32.1 fW for VPWR
+``!A&!SLEEP`` against 113.4 fW replayed. Both errors lie within the
+specification's bound of 1 pA times 1.44 V, and each fails the fixed
+floor's 5 % term
 (``make CORNER=ss_n40C_1v44 lib`` and ``bin/galeak replay`` on a patched
 copy of the project).
 
@@ -809,21 +825,21 @@ models through ``.lib`` (``simulation-4``) and the latch's output levels
 Two second simulations hold one written entry at each of two of the other
 corners to a flat deck written apart (``tests/cases/``), within 1e-3
 relative. lpflow_isobufsrc_1's VPWR entry of ``A&!SLEEP`` at tt_100C_1v80
-agrees within 6.9e-7 (``corners_flat-1.5``), and
-lpflow_lsbuf_lh_isowell_tap_1's LOWLVPWR entry of ``A`` at ss_n40C_1v28
-within 9.6e-4 (``corners_flat-2.5``). Each deck also fails the other
-states' entries and its own value doubled or halved. The same cell's
-LOWLVPWR entry of ``!A`` misses the bound by 1.31e-3 (``corners_flat-2.7``,
-listed in ``signoff/pending``). The written entry is the cut sum around
-the pin and the flat deck reads the source current, and at this corner
-the two differ by 1.3e-17 A, under the resolution of 1e-16 A.
+agrees within 6.5e-7 (``corners_flat-1.5``). Each deck also fails the
+other states' entries and its own value doubled or halved.
+lpflow_lsbuf_lh_isowell_tap_1's LOWLVPWR entries at ss_n40C_1v28 miss
+the bound, by 1.25e-3 at ``A`` and 1.31e-3 at ``!A`` (``corners_flat-2.5``
+and ``2.7``, listed in ``signoff/pending``). The written entry is the
+cut sum around the pin and the flat deck reads the source current, and
+at this corner the two differ by 2.5e-17 A and 1.3e-17 A, under the
+resolution of 1e-16 A.
 
 At ss_n40C_1v44 every per-pin current but the bleeder's designed path is
 under 1 pA, so the specification's replay bound is set by its 1 pA floor
-for 115 of the 116 entries and would pass a value wrong by a large factor
+for 129 of the 130 entries and would pass a value wrong by a large factor
 there (design review finding 8). The fixed floor decides instead. Its 5 %
-term sets the bound of 95 entries, and its floor that of 21, among them
-the 8 entries written as 0 (``make replay`` at ss_n40C_1v44). The three
+term sets the bound of 97 entries, and its floor that of 33, among them
+the 20 entries written as 0 (``make replay`` at ss_n40C_1v44). The three
 planted faults also run at that corner, where each fails its own entry by
 the 5 % term. ``reports/CORNER/replay.md`` gives the term that set each bound and
 the largest replay-against-characterisation spread of the corner.
@@ -898,7 +914,7 @@ device count and the summed W times m per model of all nine cells to the
 CDL's, and ``hdll-1.4`` to ``1.13`` fail each kind of garbled card.
 
 The stress parameters matter. Without them hdll isobufsrc_16 ``A&SLEEP``
-at ff_100C_1v95 falls from 1216 pW to 236 pW (``make pairing``), so the
+at ff_100C_1v95 falls from 1542 pW to 258 pW (``make pairing``), so the
 conversion is checked against a deck of that cell written by hand from the
 CDL, ``tests/cases/hdll_isobufsrc_16.sp``. The job agrees with it within
 0.1 % on every supply in every state (``conversion-1.1`` to ``1.4``). The
@@ -1147,32 +1163,34 @@ corner         entries  outside largest difference outside the bound           u
 tt_025C_1v80   120      31      isobufsrc_16 ``!A&!SLEEP`` VPWR, -4.552e-13 A   5     0
                                 (-22.6 %)
 ff_100C_1v95   120      21      isobufsrckapwr_16 ``!A&SLEEP`` VPWR,             5     0
-                                +1.175e-11 A (+7.0 %)
-ss_n40C_1v44   90       84      isobufsrc_16 ``A&!SLEEP`` VPWR, -3.6e-13 A      11    18
-                                (-59.4 %)
+                                +1.17e-11 A (+7.1 %)
+ss_n40C_1v44   93       87      isobufsrc_16 ``A&!SLEEP`` VPWR, -3.6e-13 A      10    16
+                                (-60.4 %)
 ============== ======== ======= ============================================== ===== ======
 
 At tt and ff no state fails, and only the five decaps lie under the
-resolution, as on the kit's netlist. At ss 18 states fail. Outside the
-latch ten states of eight cells find no DC solution at gmin 1e-18 S,
+resolution, as on the kit's netlist. At ss 16 states fail. Outside the
+latch seven states of seven cells find no DC solution at gmin 1e-18 S,
 with an internal net between two off devices held only by junction
 currents near 1e-18 A (isobufsrc_1 ``!A&SLEEP`` on ``a_265_297#``). The
-latch loses all six of its states so, and two states break the
-current-sum rule. Eleven states lie under the resolution: the five
-decaps, the ``!A`` of clkinvkapwr_1, _2, _4, _8 and _16, and bleeder_1
-``!SHORT`` (``junctions-9.1`` and ``9.2``). The cells left out of a
-library have no written value and no entry. With one source per pin the
-same view had lost 32 states, twelve of them outside the latch without a
-DC solution.
+latch loses five of its six states, four of them so and one by the
+output-level rule, and four states break the current-sum rule. Ten
+states lie under the resolution: the five decaps, the ``!A`` of
+clkinvkapwr_1, _2, _4 and _8, and bleeder_1 ``!SHORT`` (``junctions-9.1``
+and ``9.2``). The cells left out of a library have no written value and
+no entry. With one source per pin the same view had lost 32 states,
+twelve of them outside the latch without a DC solution.
 
 The ss view made by ``make reports`` at commit c2933e1, before the deck
 set vntol, lost 28 states, and the latch kept ``D&SLEEP_B`` and failed
-``!D&!SLEEP_B&!Q`` by the output-level rule with Q at 1.44 V. With vntol 1e-12 every op of the
-latch's extraction at ss falls back to transient op at gmin 1e-18 S.
+``!D&!SLEEP_B&!Q`` by the output-level rule with Q at 1.44 V. With vntol
+1e-12 two of the three ops of the latch's extraction at ss fall back to
+transient op at gmin 1e-18 S. In the first, which converges,
+``!D&!SLEEP_B&!Q`` fails the same way and ``!D&!SLEEP_B&Q`` is measured.
 
 In isobufsrc_1 ``A&SLEEP`` the layout moves the VPB current from
 1.813e-13 A to 1.414e-13 A at ss (-22 %), from 2.351e-12 A to 2.315e-12 A
-at tt (-1.5 %) and from 5.260e-12 A to 8.420e-12 A at ff (+60 %), where
+at tt (-1.5 %) and from 5.265e-12 A to 8.424e-12 A at ff (+60 %), where
 the real junctions leak more than the default. Through VNB in
 ``!A&!SLEEP`` it draws -1.0e-14 A on the kit's netlist at every corner and
 -1.45e-18 A, -4.89e-16 A and -9.47e-13 A on the layout at ss, tt and ff.

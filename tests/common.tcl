@@ -28,14 +28,25 @@ proc scratch {name} {
     return $folder
 }
 
-# ngspice in the deck's own folder, where it leaves its side files
+# ngspice in the deck's own folder, where it leaves its side files, with
+# the kit's spinit beside the deck as .spiceinit for its ngbehavior=hsa
 proc run_ngspice {deck args} {
+    set folder [file dirname [file normalize $deck]]
+    file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech combined spinit] [file join $folder .spiceinit]
     set caller [pwd]
-    cd [file dirname [file normalize $deck]]
+    cd $folder
     set failed [catch {exec ngspice -b [file normalize $deck] {*}$args 2>@1} output options]
     cd $caller
     if {$failed} {
         return -options $options $output
+    }
+    set text $output
+    set log [lsearch -exact $args -o]
+    if {$log >= 0} {
+        set text [read_text [lindex $args $log+1]]
+    }
+    if {![regexp -line {^Note: Compatibility modes selected: hs a\s*$} $text]} {
+        error "ngspice ran $deck without the kit's compatibility mode hsa"
     }
     return $output
 }

@@ -31,14 +31,14 @@ proc drain_current {text source} {
 proc job_runner {width} {
     set deck [edge_deck job_$width $width]
     set log [file rootname $deck].log
-    galeak::characterise::RunNgspice $deck $log
+    galeak::characterise::RunNgspice $deck $log $::spinit
     drain_current [read_text $log] $log
 }
 
 proc replay_runner {width} {
     set deck [edge_deck replay_$width $width]
     set run [file dirname $deck]
-    drain_current [galeak::replay::Ngspice $run [file tail $deck] replay.log] [file join $run replay.log]
+    drain_current [galeak::replay::Ngspice $run [file tail $deck] replay.log $::spinit] [file join $run replay.log]
 }
 
 proc bench_runner {width} {
@@ -126,5 +126,40 @@ test compatibility-2.1 {the written clkinvkapwr_16 KAPWR entry at A and ff_100C_
 test compatibility-2.2 {the same flat deck without the spinit lies more than 10 % away, so the deck tells the two modes apart} -body {
     expr {[relative [kit_deck_kapwr with_spinit 1] [kit_deck_kapwr without_spinit 0]] > 0.10}
 } -result 1
+
+# runners given another initialisation than the kit's
+proc job_with {spinit} {
+    set deck [edge_deck job_init 1]
+    galeak::characterise::RunNgspice $deck [file rootname $deck].log $spinit
+}
+
+proc replay_with {spinit} {
+    set deck [edge_deck replay_init 1]
+    galeak::replay::Ngspice [file dirname $deck] [file tail $deck] replay.log $spinit
+}
+
+test compatibility-3.1 {the job's runner fails when the kit's spinit is missing} -body {
+    job_with [file join $folder nokit spinit]
+} -returnCodes error -errorCode [list GALEAK KIT MISSING [file join $folder nokit spinit]] -match glob -result {*initialisation*missing*}
+
+test compatibility-3.2 {the job's runner fails on a log that shows no compatibility mode} -body {
+    job_with [file join $cases_folder spinit_no_mode]
+} -returnCodes error -errorCode {GALEAK JOB MODE} -match glob -result {*without the kit's compatibility mode hsa}
+
+test compatibility-3.3 {the job's runner fails on a log that shows the mode hs without a} -body {
+    job_with [file join $cases_folder spinit_hs_only]
+} -returnCodes error -errorCode {GALEAK JOB MODE} -match glob -result {*without the kit's compatibility mode hsa}
+
+test compatibility-3.4 {the replay's runner fails when the kit's spinit is missing} -body {
+    replay_with [file join $folder nokit spinit]
+} -returnCodes error -errorCode [list GALEAK REPLAY SPINIT [file join $folder nokit spinit]] -match glob -result {*initialisation*missing*}
+
+test compatibility-3.5 {the replay's runner fails on a log that shows no compatibility mode} -body {
+    replay_with [file join $cases_folder spinit_no_mode]
+} -returnCodes error -errorCode {GALEAK REPLAY MODE replay_init.sp} -match glob -result {*without the kit's compatibility mode hsa}
+
+test compatibility-3.6 {the replay's runner fails on a log that shows the mode hs without a} -body {
+    replay_with [file join $cases_folder spinit_hs_only]
+} -returnCodes error -errorCode {GALEAK REPLAY MODE replay_init.sp} -match glob -result {*without the kit's compatibility mode hsa}
 
 cleanupTests

@@ -8,9 +8,10 @@ set build [file join $project_root build]
 set isobufsrc_1 ${kit}__lpflow_isobufsrc_1
 set tap_1 ${kit}__lpflow_lsbuf_lh_isowell_tap_1
 # The written value is the job's cut sum of device terminal currents, the
-# flat figure a source current. For the LOWLVPWR entry of
-# lsbuf_lh_isowell_tap_1 at A and ss_n40C_1v28 the two lie 9.6e-4 apart,
-# close to this limit.
+# flat figure a source current. For the LOWLVPWR entries of
+# lsbuf_lh_isowell_tap_1 at ss_n40C_1v28 the two lie 1.25e-3 apart at A
+# and 1.31e-3 at !A, over this limit, and both cases stand in
+# signoff/pending.
 set limit 1e-3
 
 proc kit_liberty {corner} {

@@ -265,6 +265,8 @@ foreach pin {VPWR KAPWR VPB VGND VNB} {
     } -result same
 }
 
+# The case holds the KAPWR terminal sum to a spread over 1e-16 A, and in
+# the runs it spreads 6.73e-17 A. It stands in signoff/pending.
 test cut-6.7 {clkinvkapwr_16 !A at ss: KAPWR's terminal sum, which runs through the on PMOS devices, spreads wider than 1e-16 A over the six runs} -body {
     expr {[spread terminal KAPWR] > 1e-16}
 } -result 1

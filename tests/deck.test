@@ -29,7 +29,7 @@ test deck-2.1 {a combinational deck has one instance, the options and one op per
         [regexp -inline -line {^\.options.*$} $deck] [regexp -inline -line {^\.temp.*$} $deck] \
         [regexp -all -line {^set num_threads=1$} $deck] [regexp -all -line {^\.include /models/fet.spice$} $deck] \
         [regexp -inline -line {^x0 .*$} $deck]
-} -result {1 4 {{.options gmin=1e-18 abstol=1e-16 reltol=1e-6 vntol=1e-12 numdgt=12}} {{.temp 25}} 1 1 {{x0 a_0 sleep_0 vgnd_0 vnb_0 vpb_0 vpwr_0 x_0 vpb_body_x0_0 vnb_body_x1_0 vnb_body_x2_0 vnb_body_x3_0 vpb_body_x4_0 vpb_body_x5_0 sky130_fd_sc_hd__lpflow_isobufsrc_1}}}
+} -result {1 4 {{.options gmin=1e-18 abstol=1e-16 reltol=1e-6 vntol=1e-12 numdgt=12 itl1=1000}} {{.temp 25}} 1 1 {{x0 a_0 sleep_0 vgnd_0 vnb_0 vpb_0 vpwr_0 x_0 vpb_body_x0_0 vnb_body_x1_0 vnb_body_x2_0 vnb_body_x3_0 vpb_body_x4_0 vpb_body_x5_0 sky130_fd_sc_hd__lpflow_isobufsrc_1}}}
 
 # The kit's clkinvkapwr_4 has its PMOS on VPB as X0, X1, X5, X7, X8 and
 # X9, and its NMOS on VNB as X2, X3, X4 and X6.
@@ -55,6 +55,6 @@ test deck-2.4 {tighter options reach the deck} -body {
     set states [galeak::states enumerate $description]
     set deck [galeak::deck leakage $template $description $corner {file m lines {}} n [list [list 0 $states {}]] {abstol 1e-17}]
     regexp -inline -line {^\.options.*$} $deck
-} -result {{.options gmin=1e-18 abstol=1e-17 reltol=1e-6 vntol=1e-12 numdgt=12}}
+} -result {{.options gmin=1e-18 abstol=1e-17 reltol=1e-6 vntol=1e-12 numdgt=12 itl1=1000}}
 
 cleanupTests

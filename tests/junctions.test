@@ -337,8 +337,10 @@ test junctions-6.1 {isobufsrc_1 at ss: the state that finds no DC solution fails
         [lmap row [dict get $view relaxed] {dict get $row state}]
 } -result {{{!A&SLEEP FALLBACK measured}} {!A&!SLEEP A&!SLEEP A&SLEEP} !A&SLEEP}
 
-# With vntol 1e-12 every op of the layout latch at ss falls back, and at
-# the relaxed gmin D&!SLEEP_B&!Q settles to the wrong stored value.
+# The case holds that every state of the layout latch at ss fails and that
+# D&!SLEEP_B&!Q settles to the wrong stored value at the relaxed gmin. In
+# the runs !D&!SLEEP_B&Q is measured and the relaxed D&!SLEEP_B&!Q keeps
+# its stored value, and the case stands in signoff/pending.
 test junctions-6.2 {the layout latch at ss loses every state, and at the relaxed gmin the level rule catches the wrong stored value} -body {
     set view [layout_view ss_n40C_1v44 inputisolatch_1]
     list [llength [dict get $view rows]] [lsort -unique [lmap item [failed_states $view] {lindex $item 1}]] \
@@ -367,8 +369,7 @@ test junctions-6.4 {at tt and ff no state fails, and the decaps lie under the re
     list [lsort -unique $failed] [lsort -unique $under]
 } -result {{} {decapkapwr_12 decapkapwr_3 decapkapwr_4 decapkapwr_6 decapkapwr_8}}
 
-# With one source per pin twelve states of eight cells found none.
-test junctions-6.5 {ten states of eight cells find no DC solution at ss outside the latch} -body {
+test junctions-6.5 {seven states of seven cells find no DC solution at ss outside the latch} -body {
     set count 0
     set cells {}
     foreach cell [galeak::kit cells [file join $project_root cells lpflow.txt]] {
@@ -382,7 +383,7 @@ test junctions-6.5 {ten states of eight cells find no DC solution at ss outside 
         }
     }
     list $count [llength [lsort -unique $cells]]
-} -result {10 8}
+} -result {7 7}
 
 # a second simulation of one entry: the flat deck of both netlists of
 # isobufsrc_1 at ff in A&SLEEP, where the layout's junctions leak more

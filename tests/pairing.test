@@ -175,6 +175,6 @@ test pairing-5.1 {isobufsrc_16 A&SLEEP at ff in the built report is hdll over hd
     lassign $totals hd_total hdll_total
     list [format %.3g [expr {$hdll_total / $hd_total}]] [string trim $ratio] \
         [format %.4g [expr {$hd_total * 1e12}]] [string trim $hd]
-} -result {0.128 0.128 9511 9511}
+} -result {0.208 0.208 7397 7397}
 
 cleanupTests

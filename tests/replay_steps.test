@@ -100,6 +100,8 @@ foreach name $first_cells {
     } -result [list $count $count]
 }
 
+# Run with the kit's spinit, the write deck ends 1.93e-6 V away from the
+# landed preset of xs2.a_381_47#, and the case stands in signoff/pending.
 test replay_steps-1.7 {the landed latch deck's presets are the last point of its committed write deck} -body {
     set run [file join $folder landed write]
     landed_deck replay_multi_inputisolatch_1_write.sp [file join $run write.sp]

@@ -146,7 +146,9 @@ foreach corner $corner_names {
     } -result {!D&!SLEEP_B&!Q 1 !D&!SLEEP_B&Q 1 !D&SLEEP_B 1 D&!SLEEP_B&!Q 1 D&!SLEEP_B&Q 1 D&SLEEP_B 1}
 }
 
-# isobufsrc_8 at ff is a job whose BSIM4 model check writes bsim4v5.out
+# The case holds that the BSIM4 model check of isobufsrc_8 at ff writes
+# bsim4v5.out into the job's folder. The kit's spinit sets ng_nomodcheck,
+# so ngspice writes none, and the case stands in signoff/pending.
 test simulation-6.1 {a job run from another working directory leaves nothing there outside its build folder} -body {
     set folder [scratch elsewhere]
     set caller [pwd]

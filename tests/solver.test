@@ -31,7 +31,7 @@ test solver-1.1 {clkinvkapwr_2 !A at ss_n40C_1v28: the job's deck with vntol 1e-
 test solver-1.2 {the same deck with the vntol option removed is refused by the terminal-against-cut rule} -body {
     rerun_without [file join $folder $kapwr] vntol default_vntol
 } -returnCodes error -errorCode {GALEAK LOG AGREE} \
-    -match glob -result {*state !A: KAPWR draws 1.83854e-14 A summed over its device terminals and 2.00028e-14 A through its cut*}
+    -match glob -result {*state !A: KAPWR draws 1.83735e-14 A summed over its device terminals and 2.00028e-14 A through its cut*}
 
 test solver-1.3 {the rerun of the unchanged deck passes, so only the option decides} -body {
     rerun_without [file join $folder $kapwr] numdgt same_options
@@ -100,7 +100,7 @@ test solver-3.2 {clkinvkapwr_16 !A at ss_n40C_1v44 with one VPB source is refuse
     galeak::log check [galeak::log parse [read_text $log] $log] \
         [list [dict create instance 0 step 0 when !A outputs {v(y_0) 1} \
             currents {i(v_a_0) i(v_kapwr_0) i(v_vgnd_0) i(v_vnb_0) i(v_vpb_0) i(v_vpwr_0)}]] 1.44 $log
-} -returnCodes error -errorCode {GALEAK LOG SUM !A} -match glob -result {*state !A: source currents sum to -4.26e-15 A, more than 1.0 % of the largest, 1.6e-13 A}
+} -returnCodes error -errorCode {GALEAK LOG SUM !A} -match glob -result {*state !A: source currents sum to -4.19e-15 A, more than 1.0 % of the largest, 1.6e-13 A}
 
 # the largest relative move of a power of clkinvkapwr_16 written above the floor
 proc x16_moved {settings} {
@@ -125,5 +125,41 @@ foreach settings {{gmin 1e-19} {abstol 1e-17} {reltol 1e-7} {vntol 1e-13}} {
         expr {$worst < 0.001 ? "under" : "moved [format %.3g%% [expr {100 * $worst}]]"}
     } -result under
 }
+
+# The junction view's deck of the latch's extraction at tt, as make wrote
+# it, run again in a folder of its own with or without its itl1 option.
+# Its third op moves instance 0 from !D&SLEEP_B to D&!SLEEP_B&!Q.
+proc held_q {name keep} {
+    set latch sky130_fd_sc_hd__lpflow_inputisolatch_1
+    set source [file join $::project_root build tt_025C_1v80 $latch layout]
+    set text [read_text [file join $source leakage.sp]]
+    if {![regexp { itl1=\S+} $text found]} {
+        error "[file join $source leakage.sp] sets no itl1"
+    }
+    if {!$keep} {
+        set text [string map [list $found ""] $text]
+    }
+    set run [file join $::folder held $name]
+    file delete -force $run
+    write_text [file join $run leakage.sp] $text
+    run_ngspice [file join $run leakage.sp] -o [file join $run leakage.log]
+    set log [file join $run leakage.log]
+    set blocks [galeak::log parse [read_text $log] $log]
+    format %.3g [dict get $blocks {0 2} values v(q_0)]
+}
+
+test solver-4.1 {the latch's extraction at tt: the job's deck holds Q low in D&!SLEEP_B&!Q} -body {
+    held_q kept 1
+} -result 2.11e-09
+
+test solver-4.2 {the same deck with itl1 removed falls to gmin stepping and loses the stored value} -body {
+    held_q removed 0
+} -result 1.8
+
+test solver-4.3 {the junction view at tt measures that state and fails none} -body {
+    set folder [file join $project_root build tt_025C_1v80 sky130_fd_sc_hd__lpflow_inputisolatch_1 layout]
+    list [llength [split [string trim [read_text [file join $folder failed.csv]]] "\n"]] \
+        [string match "*D&!SLEEP_B&!Q,*" [read_text [file join $folder states.csv]]]
+} -result {1 1}
 
 cleanupTests

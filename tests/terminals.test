@@ -214,8 +214,8 @@ proc largest_residual {log} {
 
 # With one source per pin the residuals were 7.7e-15 A and 1.0e-14 A; the
 # body sources took the rounding of the body networks out of them.
-test terminals-5.1 {isobufsrc_16 at tt: the largest branch residual is 8.3e-16 A under Sparse and 1.1e-15 A under KLU} -body {
+test terminals-5.1 {isobufsrc_16 at tt: the largest branch residual is 1e-15 A under Sparse and 8.5e-16 A under KLU} -body {
     list [largest_residual [file join $residuals $cell leakage.log]] [largest_residual [file join $residuals $cell klu.log]]
-} -result {8.3e-16 1.1e-15}
+} -result {1e-15 8.5e-16}
 
 cleanupTests

@@ -367,15 +367,21 @@ proc ::galeak::characterise::Number {value} {
     return [format %.12g $value]
 }
 
-proc ::galeak::characterise::RunNgspice {deck log} {
+# ngspice reads .spiceinit from the folder it runs in, so each run works
+# in its own deck's folder with the kit's spinit there, for its
+# ngbehavior=hsa. Without that mode a device drawn on a bin edge of the
+# kit's models, such as a PMOS at W = 1 um, takes the bin below.
+proc ::galeak::characterise::RunNgspice {deck log spinit} {
     if {[auto_execok ngspice] eq ""} {
         throw {GALEAK TOOL MISSING ngspice} "ngspice is not on PATH"
     }
+    if {![file readable $spinit]} {
+        throw [list GALEAK KIT MISSING $spinit] "the kit's ngspice initialisation \"$spinit\" is missing or unreadable"
+    }
     set ::env(OMP_NUM_THREADS) 1
-    # ngspice writes side files such as bsim4v5.out into its working
-    # directory, so each run works in its own deck's folder
     set deck [file normalize $deck]
     set log [file normalize $log]
+    file copy -force $spinit [file join [file dirname $deck] .spiceinit]
     set caller [pwd]
     cd [file dirname $deck]
     set failed [catch {exec ngspice -b $deck -o $log 2>@1} output options]
@@ -388,6 +394,12 @@ proc ::galeak::characterise::RunNgspice {deck log} {
         if {[lindex $code 0] ne "NONE"} {
             throw [list GALEAK JOB NGSPICE] "ngspice failed on $deck: $output"
         }
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^Note: Compatibility modes selected: hs a\s*$} $text]} {
+        throw [list GALEAK JOB MODE] "$log: ngspice ran without the kit's compatibility mode hsa"
     }
 }
 
@@ -457,7 +469,7 @@ proc ::galeak::characterise::job {root kit cornerName cell {options {}}} {
         set bodies [::galeak::bodies write $folder $netlist $description]
         WriteFile $deck [::galeak::deck leakage $template $description $corner $models $bodies $groups $settings]
         file delete -force $log
-        RunNgspice $deck $log
+        RunNgspice $deck $log [dict get $paths spinit]
         set channel [open $log r]
         set text [read $channel]
         close $channel

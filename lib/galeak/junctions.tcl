@@ -36,7 +36,7 @@ proc ::galeak::junctions::WriteTable {path rows} {
 # when to {measured RESULT} or {refused RULE MESSAGE}. A state is judged by
 # the job's own rules, but alone: its op must have solved, and its sums,
 # levels and pin agreement must hold.
-proc ::galeak::junctions::Measure {root description corner models netlist groups switched folder settings} {
+proc ::galeak::junctions::Measure {root description corner models spinit netlist groups switched folder settings} {
     variable rules
     set template [::galeak::deck read_template [file join $root decks leakage.sp]]
     set deck [file join $folder leakage.sp]
@@ -44,7 +44,7 @@ proc ::galeak::junctions::Measure {root description corner models netlist groups
     set bodies [::galeak::bodies write $folder $netlist $description]
     WriteFile $deck [::galeak::deck leakage $template $description $corner $models $bodies $groups $settings]
     file delete -force $log
-    ::galeak::characterise::RunNgspice $deck $log
+    ::galeak::characterise::RunNgspice $deck $log $spinit
     set channel [open $log r]
     set text [read $channel]
     close $channel
@@ -128,12 +128,12 @@ proc ::galeak::junctions::run {root kit cornerName cell netlist folder} {
     set models [dict create file [dict get $paths models] \
         lines [::galeak::kit model_section [dict get $paths models] [dict get $corner process]]]
     set vdd [dict get $corner vdd]
-    set measured [Measure $root $description $corner $models $netlist $groups $switched $folder {}]
+    set measured [Measure $root $description $corner $models [dict get $paths spinit] $netlist $groups $switched $folder {}]
     set failed [list {state rule message relaxed}]
     set refused [dict filter $measured script {when outcome} {expr {[lindex $outcome 0] eq "refused"}}]
     set relaxed {}
     if {[dict size $refused]} {
-        set relaxed [Measure $root $description $corner $models $netlist $groups $switched \
+        set relaxed [Measure $root $description $corner $models [dict get $paths spinit] $netlist $groups $switched \
             [file join $folder relaxed] [dict create gmin $relaxed_gmin]]
         lassign [Rows $description $states $groups $relaxed $vdd] rows
         set chosen [list [lindex $rows 0]]

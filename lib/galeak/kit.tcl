@@ -26,13 +26,14 @@ proc ::galeak::kit::paths {kit corner} {
     }
     set pdk [file join [Root] [dict get $kits $kit pdk]]
     set models [file join $pdk libs.tech combined sky130.lib.spice]
+    set spinit [file join $pdk libs.tech combined spinit]
     if {[dict get $kits $kit layout] eq "own"} {
         set own [file join [Root] $kit]
         return [dict create \
             liberty [file join $own nldm ${kit}__${corner}.lib.gz] \
             cdl [file join $own cdl $kit.cdl] \
             lef [file join $own lef ${kit}_merged.lef] \
-            models $models]
+            models $models spinit $spinit]
     }
     set reference [file join $pdk libs.ref $kit]
     return [dict create \
@@ -40,7 +41,7 @@ proc ::galeak::kit::paths {kit corner} {
         spice [file join $reference spice $kit.spice] \
         lef [file join $reference lef $kit.lef] \
         mag [file join $reference mag] \
-        models $models]
+        models $models spinit $spinit]
 }
 
 proc ::galeak::kit::Require {path what} {

@@ -770,12 +770,19 @@ proc ::galeak::replay::Render {template values} {
     return $text
 }
 
-proc ::galeak::replay::Ngspice {folder deck log} {
+# The kit's spinit goes beside the deck as .spiceinit, where ngspice reads
+# it, for its ngbehavior=hsa. Without that mode a device on a bin edge of
+# the kit's models takes the bin below.
+proc ::galeak::replay::Ngspice {folder deck log spinit} {
     if {[auto_execok ngspice] eq ""} {
         throw {GALEAK TOOL MISSING ngspice} "ngspice is not on PATH"
     }
+    if {![file readable $spinit]} {
+        throw [list GALEAK REPLAY SPINIT $spinit] "the kit's ngspice initialisation \"$spinit\" is missing or unreadable"
+    }
     set ::env(OMP_NUM_THREADS) 1
     file delete -force [file join $folder $log]
+    file copy -force $spinit [file join $folder .spiceinit]
     set caller [pwd]
     cd $folder
     set failed [catch {exec ngspice -b $deck -o $log 2>@1} output options]
@@ -785,6 +792,9 @@ proc ::galeak::replay::Ngspice {folder deck log} {
     }
     set path [file join $folder $log]
     set text [Read $path NGSPICE "ngspice log"]
+    if {![regexp -line {^Note: Compatibility modes selected: hs a\s*$} $text]} {
+        throw [list GALEAK REPLAY MODE $deck] "$path: ngspice ran without the kit's compatibility mode hsa"
+    }
     check_log $text $path
     return $text
 }
@@ -1009,7 +1019,8 @@ proc ::galeak::replay::Cell {cell template models netlist process temperature fo
         throw [list GALEAK REPLAY PIN [dict get $cell name]] "[dict get $cell name] has no primary_power pin"
     }
     set common [dict create cell [dict get $cell name] process $process model_file [dict get $models file] \
-        models [join [dict get $models lines] "\n"] netlist $copy temperature $temperature]
+        models [join [dict get $models lines] "\n"] netlist $copy temperature $temperature \
+        spinit [dict get $models spinit]]
     foreach old [glob -nocomplain -directory $folder write*.* held_*.* replay.*] {
         file delete -force $old
     }
@@ -1110,7 +1121,7 @@ proc ::galeak::replay::Stepped {cell ports states template common vdd folder} {
         method "" instances [join $instance "\n"] presets "* none" analysis_commands [join $commands "\n"]]]]
     Save [file join $folder replay.sp] $deck
     set path [file join $folder replay.log]
-    set blocks [Blocks [Ngspice $folder replay.sp replay.log]]
+    set blocks [Blocks [Ngspice $folder replay.sp replay.log [dict get $common spinit]]]
     set results {}
     set step 0
     dict for {when state} $states {
@@ -1132,7 +1143,7 @@ proc ::galeak::replay::Held {cell ports when state number template common vdd fo
         method method=gear instances [join $writing "\n"] presets "* none" \
         analysis_commands "tran 10p [expr {3 * $phase}] [expr {3 * $phase - $edge}]\nset filetype=ascii\nwrite $raw"]]]
     Save [file join $folder write_$number.sp] $deck
-    Ngspice $folder write_$number.sp write_$number.log
+    Ngspice $folder write_$number.sp write_$number.log [dict get $common spinit]
     set driven [lmap port $ports {
         expr {[dict exists $cell supplies $port] || $port in [dict get $cell inputs] ? [Node 1 $port] : [continue]}
     }]
@@ -1154,7 +1165,7 @@ proc ::galeak::replay::Held {cell ports when state number template common vdd fo
         analysis_commands [join [concat op [Prints $cell $ports 1 $when $state]] "\n"]]]]
     Save [file join $folder held_$number.sp] $deck
     set path [file join $folder held_$number.log]
-    set blocks [Blocks [Ngspice $folder held_$number.sp held_$number.log]]
+    set blocks [Blocks [Ngspice $folder held_$number.sp held_$number.log [dict get $common spinit]]]
     return [check_results $cell $ports 1 [dict merge $state [dict create when $when]] [Block $blocks 1 $cell $when $path]]
 }
 
@@ -1307,7 +1318,7 @@ proc ::galeak::replay::run {root path options} {
     } else {
         throw [list GALEAK REPLAY NETLIST [dict get $options kit]] "kit [dict get $options kit] gives neither a SPICE nor a CDL netlist"
     }
-    set models [dict create file [dict get $paths models] \
+    set models [dict create file [dict get $paths models] spinit [dict get $paths spinit] \
         lines [model_lines [dict get $paths models] [dict get $settings process]]]
     set template [Read [file join $root decks replay.sp] DECK "replay deck"]
     # the report folder of each kit, as the Makefile's REPORTS gives it

@@ -38,7 +38,7 @@ The named peer, CharLib, is not served with leakage: its served release 1.0.0 ha
 
 | tool | use |
 |---|---|
-| ngspice 45 | every simulation |
+| ngspice 45 | every simulation, each started with the kit's `libs.tech/combined/spinit` as `.spiceinit` for its compatibility mode `ngbehavior=hsa` |
 | magic | extracts each lpflow cell from the kit's layout, with junction areas and perimeters |
 | netgen | compares each layout extraction with the kit's SPICE subcircuit |
 | tclsh 8.6 with tcllib (tcltest, csv, json) | galeak itself and its tests, with json for netgen's comparison |

@@ -10,40 +10,40 @@ The average is the cell's `cell_leakage_power` in its corner's written library, 
 
 | cell | tt_025C_1v80 | ff_100C_1v95 | ss_n40C_1v44 | ff_100C_1v65 | ff_n40C_1v56 | ff_n40C_1v65 | ff_n40C_1v76 | ff_n40C_1v95 | ss_100C_1v40 | ss_100C_1v60 | ss_n40C_1v28 | ss_n40C_1v35 | ss_n40C_1v40 | ss_n40C_1v60 | ss_n40C_1v76 | tt_100C_1v80 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | 3.587 | 301.6 | 0.1853 | 175 | 0.5476 | 1.152 | 2.68 | 9.696 | 2.162 | 3.487 | 0.05747 | 0.09033 | 0.133 | 0.7241 | 2.528 | 20.17 |
-| lpflow_isobufsrc_8 | 15.07 | 2399 | 0.6703 | 1338 | 2.858 | 5.983 | 13.88 | 50.19 | 19.76 | 28.58 | 0.2722 | 0.3767 | 0.5092 | 2.309 | 7.769 | 139.8 |
-| lpflow_inputiso0p_1 | 6.256 | 514.7 | 0.3234 | 291.2 | 0.9346 | 1.983 | 4.631 | 16.77 | 1.659 | 3.235 | 0.08914 | 0.149 | 0.2271 | 1.317 | 4.65 | 25.79 |
-| lpflow_inputiso1n_1 | 5.038 | 316.8 | 0.2795 | 192.3 | 0.6788 | 1.421 | 3.296 | 11.9 | 2.993 | 4.948 | 0.08245 | 0.133 | 0.1987 | 1.112 | 3.903 | 27.27 |
-| lpflow_inputisolatch_1 | 7.798 | 965.4 | 0.4457 | 575.3 | 1.154 | 2.379 | 5.469 | 19.64 | 4.952 | 7.942 | 0.1529 | 0.2287 | 0.3262 | 1.671 | 5.766 | 53.79 |
-| lpflow_clkinvkapwr_4 | 8.318 | 1527 | 0.3358 | 821.3 | 1.632 | 3.492 | 8.19 | 29.73 | 2.125 | 3.734 | 0.1043 | 0.1638 | 0.241 | 1.311 | 4.576 | 49.77 |
+| lpflow_isobufsrc_1 | 3.587 | 262.5 | 0.1837 | 156.8 | 0.5362 | 1.127 | 2.621 | 9.477 | 2.156 | 3.473 | 0.05722 | 0.08973 | 0.1319 | 0.7164 | 2.5 | 20.17 |
+| lpflow_isobufsrc_8 | 15.07 | 1981 | 0.6538 | 1143 | 2.745 | 5.734 | 13.29 | 48.01 | 19.7 | 28.44 | 0.2696 | 0.3707 | 0.4985 | 2.232 | 7.488 | 139.8 |
+| lpflow_inputiso0p_1 | 6.256 | 435.5 | 0.3209 | 254.5 | 0.9176 | 1.946 | 4.542 | 16.44 | 1.65 | 3.214 | 0.08876 | 0.1481 | 0.2255 | 1.306 | 4.608 | 25.79 |
+| lpflow_inputiso1n_1 | 5.038 | 290.4 | 0.2786 | 180.1 | 0.6731 | 1.409 | 3.267 | 11.79 | 2.99 | 4.941 | 0.08233 | 0.1326 | 0.1981 | 1.109 | 3.889 | 27.27 |
+| lpflow_inputisolatch_1 | 7.798 | 862.9 | 0.4267 | 524.2 | 1.23 | 2.547 | 5.868 | 21.1 | 5.002 | 7.937 | 0.15 | 0.2218 | 0.314 | 1.582 | 5.443 | 53.79 |
+| lpflow_clkinvkapwr_4 | 8.318 | 1210 | 0.3258 | 674.4 | 1.564 | 3.342 | 7.835 | 28.43 | 2.091 | 3.65 | 0.1028 | 0.1602 | 0.2345 | 1.265 | 4.408 | 49.77 |
 | lpflow_bleeder_1 | 4.731e+07 | 7.854e+07 | 1.062e+07 | 4.52e+07 | 4.922e+07 | 6.08e+07 | 7.667e+07 | 1.084e+08 | 7.267e+06 | 1.395e+07 | 4.968e+06 | 7.136e+06 | 8.974e+06 | 1.888e+07 | 2.993e+07 | 4.142e+07 |
 | lpflow_clkbufkapwr_1 | 2.784 | 358.6 | 0.1327 | 208.6 | 0.4718 | 0.9999 | 2.333 | 8.444 | 1.784 | 2.769 | 0.04148 | 0.06494 | 0.09537 | 0.5171 | 1.804 | 22.99 |
-| lpflow_clkbufkapwr_2 | 4.195 | 788.3 | 0.1751 | 427.2 | 0.8243 | 1.755 | 4.105 | 14.88 | 1.125 | 1.951 | 0.05854 | 0.08864 | 0.1275 | 0.6636 | 2.297 | 27.65 |
-| lpflow_clkbufkapwr_4 | 6.992 | 1314 | 0.2918 | 712.1 | 1.374 | 2.925 | 6.841 | 24.79 | 1.875 | 3.252 | 0.09756 | 0.1477 | 0.2125 | 1.106 | 3.828 | 46.08 |
-| lpflow_clkbufkapwr_8 | 13.98 | 2628 | 0.5836 | 1424 | 2.748 | 5.849 | 13.68 | 49.59 | 3.751 | 6.503 | 0.1951 | 0.2955 | 0.4249 | 2.212 | 7.657 | 92.17 |
-| lpflow_clkbufkapwr_16 | 27.97 | 5256 | 1.167 | 2848 | 5.495 | 11.7 | 27.36 | 99.18 | 7.501 | 13.01 | 0.3903 | 0.5909 | 0.8499 | 4.424 | 15.31 | 184.3 |
+| lpflow_clkbufkapwr_2 | 4.195 | 629.8 | 0.1701 | 353.8 | 0.7903 | 1.68 | 3.927 | 14.23 | 1.109 | 1.909 | 0.05778 | 0.08683 | 0.1243 | 0.6404 | 2.213 | 27.65 |
+| lpflow_clkbufkapwr_4 | 6.992 | 1050 | 0.2835 | 589.7 | 1.317 | 2.8 | 6.545 | 23.71 | 1.848 | 3.182 | 0.0963 | 0.1447 | 0.2071 | 1.067 | 3.688 | 46.08 |
+| lpflow_clkbufkapwr_8 | 13.98 | 2099 | 0.5671 | 1179 | 2.634 | 5.601 | 13.09 | 47.43 | 3.695 | 6.364 | 0.1926 | 0.2894 | 0.4142 | 2.135 | 7.376 | 92.17 |
+| lpflow_clkbufkapwr_16 | 27.97 | 4199 | 1.134 | 2359 | 5.269 | 11.2 | 26.18 | 94.85 | 7.391 | 12.73 | 0.3852 | 0.5789 | 0.8285 | 4.27 | 14.75 | 184.3 |
 | lpflow_clkinvkapwr_1 | 2.703 | 381.9 | 0.1216 | 217 | 0.4824 | 1.032 | 2.42 | 8.786 | 0.6851 | 1.26 | 0.03446 | 0.05674 | 0.0858 | 0.4906 | 1.728 | 15.79 |
-| lpflow_clkinvkapwr_2 | 4.159 | 763.3 | 0.1679 | 410.6 | 0.8159 | 1.746 | 4.095 | 14.87 | 1.062 | 1.867 | 0.05214 | 0.08189 | 0.1205 | 0.6556 | 2.288 | 24.88 |
-| lpflow_clkinvkapwr_8 | 16.64 | 3053 | 0.6715 | 1643 | 3.263 | 6.983 | 16.38 | 59.46 | 4.249 | 7.468 | 0.2086 | 0.3276 | 0.4819 | 2.622 | 9.153 | 99.54 |
-| lpflow_clkinvkapwr_16 | 33.27 | 6107 | 1.343 | 3285 | 6.527 | 13.97 | 32.76 | 118.9 | 8.499 | 14.94 | 0.4171 | 0.6551 | 0.9639 | 5.245 | 18.31 | 199.1 |
+| lpflow_clkinvkapwr_2 | 4.159 | 604.8 | 0.1629 | 337.2 | 0.7819 | 1.671 | 3.918 | 14.22 | 1.046 | 1.825 | 0.05138 | 0.08008 | 0.1173 | 0.6324 | 2.204 | 24.88 |
+| lpflow_clkinvkapwr_8 | 16.64 | 2419 | 0.6517 | 1349 | 3.128 | 6.685 | 15.67 | 56.87 | 4.183 | 7.3 | 0.2055 | 0.3203 | 0.4691 | 2.53 | 8.816 | 99.54 |
+| lpflow_clkinvkapwr_16 | 33.27 | 4838 | 1.303 | 2697 | 6.255 | 13.37 | 31.34 | 113.7 | 8.366 | 14.6 | 0.411 | 0.6407 | 0.9382 | 5.06 | 17.63 | 199.1 |
 | lpflow_decapkapwr_3 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | lpflow_decapkapwr_4 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | lpflow_decapkapwr_6 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | lpflow_decapkapwr_8 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | lpflow_decapkapwr_12 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| lpflow_inputiso0n_1 | 4.185 | 444.2 | 0.2073 | 245.7 | 0.6753 | 1.432 | 3.344 | 12.11 | 1.479 | 2.614 | 0.06081 | 0.09834 | 0.1472 | 0.8266 | 2.902 | 19.56 |
-| lpflow_inputiso1p_1 | 2.967 | 246.3 | 0.1633 | 146.8 | 0.4195 | 0.8704 | 2.009 | 7.237 | 2.813 | 4.327 | 0.05412 | 0.08232 | 0.1187 | 0.6216 | 2.155 | 21.05 |
-| lpflow_isobufsrc_2 | 5.102 | 532.6 | 0.2545 | 304.6 | 0.8359 | 1.754 | 4.073 | 14.73 | 4.144 | 6.353 | 0.0866 | 0.13 | 0.186 | 0.9574 | 3.308 | 34.13 |
-| lpflow_isobufsrc_4 | 7.535 | 1200 | 0.3352 | 669 | 1.429 | 2.992 | 6.942 | 25.09 | 9.88 | 14.29 | 0.1361 | 0.1884 | 0.2546 | 1.154 | 3.885 | 69.88 |
-| lpflow_isobufsrc_16 | 30.14 | 4798 | 1.341 | 2676 | 5.716 | 11.97 | 27.77 | 100.4 | 39.52 | 57.16 | 0.5443 | 0.7535 | 1.019 | 4.618 | 15.54 | 279.5 |
-| lpflow_isobufsrckapwr_16 | 43.46 | 7732 | 1.766 | 4172 | 8.472 | 18.09 | 42.4 | 153.9 | 18.88 | 30.19 | 0.5666 | 0.8756 | 1.275 | 6.809 | 23.69 | 276.3 |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | 7.805 | 1286 | 0.3673 | 764.1 | 1.28 | 2.651 | 6.108 | 21.93 | 18.01 | 25.64 | 0.1411 | 0.2002 | 0.2755 | 1.304 | 4.426 | 111.4 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | 9.316 | 1638 | 0.4177 | 948 | 1.594 | 3.322 | 7.679 | 27.63 | 19.96 | 28.44 | 0.1594 | 0.2268 | 0.3129 | 1.488 | 5.056 | 125.4 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | 12.26 | 2188 | 0.5345 | 1250 | 2.146 | 4.494 | 10.42 | 37.55 | 23.87 | 34.1 | 0.1984 | 0.286 | 0.3979 | 1.93 | 6.587 | 153.5 |
-| lpflow_lsbuf_lh_isowell_4 | 12.26 | 2188 | 0.5345 | 1250 | 2.146 | 4.494 | 10.42 | 37.55 | 23.87 | 34.1 | 0.1985 | 0.286 | 0.3979 | 1.93 | 6.587 | 153.5 |
-| lpflow_lsbuf_lh_isowell_tap_1 | 7.805 | 1286 | 0.3673 | 764.1 | 1.28 | 2.651 | 6.108 | 21.93 | 18.01 | 25.64 | 0.1411 | 0.2002 | 0.2755 | 1.304 | 4.426 | 111.4 |
-| lpflow_lsbuf_lh_isowell_tap_2 | 9.316 | 1638 | 0.4177 | 948 | 1.594 | 3.322 | 7.679 | 27.63 | 19.96 | 28.44 | 0.1594 | 0.2268 | 0.3129 | 1.488 | 5.056 | 125.4 |
-| lpflow_lsbuf_lh_isowell_tap_4 | 12.26 | 2188 | 0.5345 | 1250 | 2.146 | 4.494 | 10.42 | 37.55 | 23.87 | 34.1 | 0.1984 | 0.286 | 0.3979 | 1.93 | 6.587 | 153.5 |
+| lpflow_inputiso0n_1 | 4.185 | 364.9 | 0.2048 | 209 | 0.6583 | 1.395 | 3.255 | 11.78 | 1.471 | 2.593 | 0.06043 | 0.09743 | 0.1456 | 0.815 | 2.859 | 19.56 |
+| lpflow_inputiso1p_1 | 2.967 | 219.8 | 0.1625 | 134.6 | 0.4139 | 0.8579 | 1.979 | 7.129 | 2.811 | 4.32 | 0.054 | 0.08202 | 0.1182 | 0.6177 | 2.141 | 21.05 |
+| lpflow_isobufsrc_2 | 5.102 | 454.5 | 0.2512 | 268.1 | 0.8132 | 1.704 | 3.954 | 14.29 | 4.133 | 6.325 | 0.0861 | 0.1288 | 0.1838 | 0.942 | 3.252 | 34.13 |
+| lpflow_isobufsrc_4 | 7.535 | 990.4 | 0.3269 | 571.5 | 1.372 | 2.867 | 6.644 | 24 | 9.852 | 14.22 | 0.1348 | 0.1854 | 0.2493 | 1.116 | 3.744 | 69.88 |
+| lpflow_isobufsrc_16 | 30.14 | 3962 | 1.308 | 2286 | 5.489 | 11.47 | 26.58 | 96.01 | 39.41 | 56.88 | 0.5393 | 0.7415 | 0.9971 | 4.464 | 14.98 | 279.5 |
+| lpflow_isobufsrckapwr_16 | 43.46 | 6149 | 1.715 | 3438 | 8.121 | 17.32 | 40.56 | 147.2 | 18.71 | 29.76 | 0.5588 | 0.8569 | 1.242 | 6.57 | 22.81 | 276.3 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | 7.805 | 1234 | 0.3657 | 739.6 | 1.268 | 2.627 | 6.049 | 21.72 | 18 | 25.63 | 0.1406 | 0.1996 | 0.2744 | 1.296 | 4.398 | 111.4 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | 9.316 | 1479 | 0.4128 | 874.5 | 1.56 | 3.247 | 7.501 | 26.98 | 19.95 | 28.4 | 0.1586 | 0.225 | 0.3095 | 1.465 | 4.972 | 125.4 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | 12.26 | 1924 | 0.5262 | 1127 | 2.089 | 4.37 | 10.12 | 36.47 | 23.84 | 34.03 | 0.1972 | 0.283 | 0.3923 | 1.892 | 6.447 | 153.5 |
+| lpflow_lsbuf_lh_isowell_4 | 12.26 | 1924 | 0.5262 | 1127 | 2.089 | 4.37 | 10.12 | 36.47 | 23.84 | 34.03 | 0.1972 | 0.283 | 0.3923 | 1.892 | 6.447 | 153.5 |
+| lpflow_lsbuf_lh_isowell_tap_1 | 7.805 | 1234 | 0.3657 | 739.6 | 1.268 | 2.627 | 6.049 | 21.72 | 18 | 25.63 | 0.1406 | 0.1996 | 0.2744 | 1.296 | 4.398 | 111.4 |
+| lpflow_lsbuf_lh_isowell_tap_2 | 9.316 | 1479 | 0.4128 | 874.5 | 1.56 | 3.247 | 7.501 | 26.98 | 19.95 | 28.4 | 0.1586 | 0.225 | 0.3095 | 1.465 | 4.972 | 125.4 |
+| lpflow_lsbuf_lh_isowell_tap_4 | 12.26 | 1924 | 0.5262 | 1127 | 2.089 | 4.37 | 10.12 | 36.47 | 23.84 | 34.03 | 0.1972 | 0.283 | 0.3923 | 1.892 | 6.447 | 153.5 |
 
 Ordered by average from the highest to the lowest, the 34 cells written at every corner stand in another order at each other corner than at tt_025C_1v80.
 
@@ -54,33 +54,29 @@ The worst and the best state of each cell by its total, the `P_total` of its job
 | cell | extreme | corner | states |
 |---|---|---|---|
 | lpflow_isobufsrc_1 | worst | tt_025C_1v80 | `A&!SLEEP` 4.513 |
-| lpflow_isobufsrc_1 | worst | ff_100C_1v95 | `!A&!SLEEP` 525.6 |
+| lpflow_isobufsrc_1 | worst | ff_100C_1v95 | `!A&!SLEEP` 419.9 |
 | lpflow_isobufsrc_1 | worst | ss_n40C_1v44 | `A&SLEEP` 0.261 |
-| lpflow_isobufsrc_1 | worst | ff_100C_1v65 | `!A&!SLEEP` 284.8 |
-| lpflow_isobufsrc_1 | worst | ff_n40C_1v76 | `!A&!SLEEP` 2.736, `!A&SLEEP` 2.736, `A&SLEEP` 2.649 |
-| lpflow_isobufsrc_1 | worst | ff_n40C_1v95 | `!A&SLEEP` 9.918, `!A&!SLEEP` 9.918, `A&SLEEP` 9.593 |
+| lpflow_isobufsrc_1 | worst | ff_100C_1v65 | `!A&!SLEEP` 235.9 |
 | lpflow_isobufsrc_1 | worst | ss_n40C_1v28 | `A&SLEEP` 0.08226 |
 | lpflow_isobufsrc_1 | worst | ss_n40C_1v35 | `A&SLEEP` 0.1283 |
 | lpflow_isobufsrc_1 | worst | ss_n40C_1v40 | `A&SLEEP` 0.1879 |
 | lpflow_isobufsrc_1 | best | tt_025C_1v80 | `!A&SLEEP` 2.795, `!A&!SLEEP` 2.797 |
-| lpflow_isobufsrc_1 | best | ff_n40C_1v76 | `A&!SLEEP` 2.599, `A&SLEEP` 2.649 |
-| lpflow_isobufsrc_1 | best | ff_n40C_1v95 | `A&!SLEEP` 9.354, `A&SLEEP` 9.593 |
 | lpflow_isobufsrc_8 | worst | tt_025C_1v80 | `A&SLEEP` 27.25 |
-| lpflow_isobufsrc_8 | worst | ss_100C_1v40 | `A&!SLEEP` 53.71 |
-| lpflow_isobufsrc_8 | worst | ss_100C_1v60 | `A&!SLEEP` 74.63 |
+| lpflow_isobufsrc_8 | worst | ss_100C_1v40 | `A&!SLEEP` 53.69 |
+| lpflow_isobufsrc_8 | worst | ss_100C_1v60 | `A&!SLEEP` 74.58 |
 | lpflow_isobufsrc_8 | worst | ss_n40C_1v28 | `!A&!SLEEP` 0.3329 |
 | lpflow_isobufsrc_8 | worst | tt_100C_1v80 | `A&!SLEEP` 269.5 |
 | lpflow_isobufsrc_8 | best | tt_025C_1v80 | `!A&!SLEEP` 1.815 |
-| lpflow_isobufsrc_8 | best | ff_100C_1v95 | `!A&SLEEP` 341.5 |
-| lpflow_isobufsrc_8 | best | ff_100C_1v65 | `!A&SLEEP` 199.5 |
-| lpflow_isobufsrc_8 | best | ss_100C_1v40 | `A&SLEEP` 6.244 |
-| lpflow_isobufsrc_8 | best | ss_100C_1v60 | `A&SLEEP` 11.33 |
-| lpflow_isobufsrc_8 | best | ss_n40C_1v28 | `!A&SLEEP` 0.2355 |
-| lpflow_isobufsrc_8 | best | ss_n40C_1v35 | `A&!SLEEP` 0.3081 |
+| lpflow_isobufsrc_8 | best | ff_100C_1v95 | `!A&SLEEP` 335.6 |
+| lpflow_isobufsrc_8 | best | ff_100C_1v65 | `!A&SLEEP` 197.6 |
+| lpflow_isobufsrc_8 | best | ss_100C_1v40 | `A&SLEEP` 6.133 |
+| lpflow_isobufsrc_8 | best | ss_100C_1v60 | `A&SLEEP` 11.05 |
+| lpflow_isobufsrc_8 | best | ss_n40C_1v28 | `!A&SLEEP` 0.2314 |
+| lpflow_isobufsrc_8 | best | ss_n40C_1v35 | `A&!SLEEP` 0.3056 |
 | lpflow_isobufsrc_8 | best | tt_100C_1v80 | `!A&SLEEP` 63.94 |
 | lpflow_inputiso0p_1 | worst | tt_025C_1v80 | `A&!SLEEP` 8.434 |
-| lpflow_inputiso0p_1 | worst | ff_100C_1v95 | `A&SLEEP` 616.6 |
-| lpflow_inputiso0p_1 | worst | ff_100C_1v65 | `A&SLEEP` 342.6 |
+| lpflow_inputiso0p_1 | worst | ff_100C_1v95 | `A&SLEEP` 510.9 |
+| lpflow_inputiso0p_1 | worst | ff_100C_1v65 | `A&SLEEP` 293.7 |
 | lpflow_inputiso0p_1 | best | tt_025C_1v80 | `!A&!SLEEP` 2.891 |
 | lpflow_inputiso0p_1 | best | ff_100C_1v95 | `A&!SLEEP` 307.2 |
 | lpflow_inputiso0p_1 | best | ff_100C_1v65 | `A&!SLEEP` 198.9 |
@@ -89,23 +85,25 @@ The worst and the best state of each cell by its total, the `P_total` of its job
 | lpflow_inputiso1n_1 | worst | ss_100C_1v40 | `!A&!SLEEP_B` 3.638, `A&SLEEP_B` 3.635, `A&!SLEEP_B` 3.589 |
 | lpflow_inputiso1n_1 | worst | ss_100C_1v60 | `A&SLEEP_B` 5.783, `!A&!SLEEP_B` 5.766, `A&!SLEEP_B` 5.702 |
 | lpflow_inputiso1n_1 | best | tt_025C_1v80 | `A&!SLEEP_B` 4.363, `!A&!SLEEP_B` 4.364, `A&SLEEP_B` 4.486 |
-| lpflow_inputiso1n_1 | best | ss_100C_1v40 | `!A&SLEEP_B` 1.109 |
-| lpflow_inputiso1n_1 | best | ss_100C_1v60 | `!A&SLEEP_B` 2.543 |
+| lpflow_inputiso1n_1 | best | ss_100C_1v40 | `!A&SLEEP_B` 1.098 |
+| lpflow_inputiso1n_1 | best | ss_100C_1v60 | `!A&SLEEP_B` 2.515 |
 | lpflow_inputisolatch_1 | worst | tt_025C_1v80 | `D&!SLEEP_B&!Q` 8.294, `!D&!SLEEP_B&!Q` 8.245, `!D&SLEEP_B` 8.231 |
-| lpflow_inputisolatch_1 | worst | ss_n40C_1v44 | `!D&!SLEEP_B&Q` 0.4595, `D&!SLEEP_B&Q` 0.4595, `D&SLEEP_B` 0.4595 |
-| lpflow_inputisolatch_1 | worst | ss_100C_1v40 | `D&SLEEP_B` 7.788, `!D&!SLEEP_B&Q` 7.51, `D&!SLEEP_B&Q` 7.483 |
-| lpflow_inputisolatch_1 | worst | ss_100C_1v60 | `D&SLEEP_B` 11.95, `!D&!SLEEP_B&Q` 11.61, `D&!SLEEP_B&Q` 11.58 |
-| lpflow_inputisolatch_1 | worst | ss_n40C_1v40 | `D&!SLEEP_B&Q` 0.3352, `!D&!SLEEP_B&Q` 0.3352, `D&SLEEP_B` 0.3352 |
-| lpflow_inputisolatch_1 | worst | ss_n40C_1v60 | `D&!SLEEP_B&Q` 1.735, `!D&!SLEEP_B&Q` 1.735, `D&SLEEP_B` 1.735 |
-| lpflow_inputisolatch_1 | worst | ss_n40C_1v76 | `!D&!SLEEP_B&Q` 6.003, `D&!SLEEP_B&Q` 6.003, `D&SLEEP_B` 6.001 |
+| lpflow_inputisolatch_1 | worst | ss_n40C_1v44 | `!D&!SLEEP_B&Q` 0.4439, `D&!SLEEP_B&Q` 0.4439, `D&SLEEP_B` 0.4439 |
+| lpflow_inputisolatch_1 | worst | ss_100C_1v40 | `D&SLEEP_B` 7.85, `!D&!SLEEP_B&Q` 7.571, `D&!SLEEP_B&Q` 7.544 |
+| lpflow_inputisolatch_1 | worst | ss_100C_1v60 | `D&SLEEP_B` 11.97, `!D&!SLEEP_B&Q` 11.64, `D&!SLEEP_B&Q` 11.6 |
+| lpflow_inputisolatch_1 | worst | ss_n40C_1v35 | `!D&!SLEEP_B&Q` 0.2281, `D&!SLEEP_B&Q` 0.2281, `D&SLEEP_B` 0.2281 |
+| lpflow_inputisolatch_1 | worst | ss_n40C_1v40 | `!D&!SLEEP_B&Q` 0.3251, `D&!SLEEP_B&Q` 0.3251, `D&SLEEP_B` 0.3251 |
+| lpflow_inputisolatch_1 | worst | ss_n40C_1v60 | `!D&!SLEEP_B&Q` 1.662, `D&!SLEEP_B&Q` 1.662, `D&SLEEP_B` 1.662 |
+| lpflow_inputisolatch_1 | worst | ss_n40C_1v76 | `!D&!SLEEP_B&Q` 5.737, `D&!SLEEP_B&Q` 5.737, `D&SLEEP_B` 5.735 |
 | lpflow_inputisolatch_1 | worst | tt_100C_1v80 | `D&SLEEP_B` 59.57, `!D&!SLEEP_B&Q` 56.62 |
 | lpflow_inputisolatch_1 | best | tt_025C_1v80 | `D&SLEEP_B` 7.312, `D&!SLEEP_B&Q` 7.352, `!D&!SLEEP_B&Q` 7.352 |
-| lpflow_inputisolatch_1 | best | ss_n40C_1v44 | `!D&SLEEP_B` 0.4318, `!D&!SLEEP_B&!Q` 0.4318, `D&!SLEEP_B&!Q` 0.4318 |
-| lpflow_inputisolatch_1 | best | ss_100C_1v40 | `!D&SLEEP_B` 2.08 |
-| lpflow_inputisolatch_1 | best | ss_100C_1v60 | `!D&SLEEP_B` 3.864 |
-| lpflow_inputisolatch_1 | best | ss_n40C_1v40 | `!D&SLEEP_B` 0.3172, `!D&!SLEEP_B&!Q` 0.3172, `D&!SLEEP_B&!Q` 0.3172 |
-| lpflow_inputisolatch_1 | best | ss_n40C_1v60 | `!D&SLEEP_B` 1.606, `!D&!SLEEP_B&!Q` 1.606, `D&!SLEEP_B&!Q` 1.606 |
-| lpflow_inputisolatch_1 | best | ss_n40C_1v76 | `!D&SLEEP_B` 5.529, `!D&!SLEEP_B&!Q` 5.529, `D&!SLEEP_B&!Q` 5.529 |
+| lpflow_inputisolatch_1 | best | ss_n40C_1v44 | `!D&SLEEP_B` 0.4096, `!D&!SLEEP_B&!Q` 0.4096, `D&!SLEEP_B&!Q` 0.4096 |
+| lpflow_inputisolatch_1 | best | ss_100C_1v40 | `!D&SLEEP_B` 2.119 |
+| lpflow_inputisolatch_1 | best | ss_100C_1v60 | `!D&SLEEP_B` 3.832 |
+| lpflow_inputisolatch_1 | best | ss_n40C_1v35 | `!D&SLEEP_B` 0.2155, `!D&!SLEEP_B&!Q` 0.2155, `D&!SLEEP_B&!Q` 0.2155 |
+| lpflow_inputisolatch_1 | best | ss_n40C_1v40 | `!D&SLEEP_B` 0.3028, `!D&!SLEEP_B&!Q` 0.3028, `D&!SLEEP_B&!Q` 0.3028 |
+| lpflow_inputisolatch_1 | best | ss_n40C_1v60 | `!D&SLEEP_B` 1.502, `!D&!SLEEP_B&!Q` 1.502, `D&!SLEEP_B&!Q` 1.502 |
+| lpflow_inputisolatch_1 | best | ss_n40C_1v76 | `!D&SLEEP_B` 5.15, `!D&!SLEEP_B&!Q` 5.15, `D&!SLEEP_B&!Q` 5.15 |
 | lpflow_inputisolatch_1 | best | tt_100C_1v80 | `!D&SLEEP_B` 47.48, `!D&!SLEEP_B&!Q` 48.69 |
 | lpflow_clkinvkapwr_4 | worst | tt_025C_1v80 | `A` 16.35 |
 | lpflow_clkinvkapwr_4 | best | tt_025C_1v80 | `!A` 0.2895 |
@@ -140,24 +138,20 @@ The worst and the best state of each cell by its total, the `P_total` of its job
 | lpflow_decapkapwr_12 | worst | tt_025C_1v80 | (no input) 0 |
 | lpflow_decapkapwr_12 | best | tt_025C_1v80 | (no input) 0 |
 | lpflow_inputiso0n_1 | worst | tt_025C_1v80 | `A&SLEEP_B` 8.361 |
-| lpflow_inputiso0n_1 | worst | ff_100C_1v95 | `!A&SLEEP_B` 525.6, `A&!SLEEP_B` 514.6 |
-| lpflow_inputiso0n_1 | worst | ff_100C_1v65 | `!A&SLEEP_B` 284.8, `A&!SLEEP_B` 277.4 |
+| lpflow_inputiso0n_1 | worst | ff_100C_1v95 | `!A&SLEEP_B` 419.9, `A&!SLEEP_B` 408.9 |
+| lpflow_inputiso0n_1 | worst | ff_100C_1v65 | `!A&SLEEP_B` 235.9, `A&!SLEEP_B` 228.5 |
 | lpflow_inputiso0n_1 | best | tt_025C_1v80 | `!A&!SLEEP_B` 2.764, `!A&SLEEP_B` 2.797, `A&!SLEEP_B` 2.819 |
 | lpflow_inputiso0n_1 | best | ff_100C_1v95 | `A&SLEEP_B` 257.2 |
 | lpflow_inputiso0n_1 | best | ff_100C_1v65 | `A&SLEEP_B` 165.7 |
 | lpflow_inputiso1p_1 | worst | tt_025C_1v80 | `A&!SLEEP` 4.292, `A&SLEEP` 4.291 |
-| lpflow_inputiso1p_1 | worst | ff_100C_1v95 | `!A&!SLEEP` 575.6 |
-| lpflow_inputiso1p_1 | worst | ff_100C_1v65 | `!A&!SLEEP` 318.1 |
-| lpflow_inputiso1p_1 | worst | ff_n40C_1v56 | `!A&!SLEEP` 0.5664 |
-| lpflow_inputiso1p_1 | worst | ff_n40C_1v65 | `!A&!SLEEP` 1.188 |
-| lpflow_inputiso1p_1 | worst | ff_n40C_1v76 | `!A&!SLEEP` 2.756 |
-| lpflow_inputiso1p_1 | worst | ff_n40C_1v95 | `!A&!SLEEP` 9.94 |
+| lpflow_inputiso1p_1 | worst | ff_100C_1v95 | `!A&!SLEEP` 469.9 |
+| lpflow_inputiso1p_1 | worst | ff_100C_1v65 | `!A&!SLEEP` 269.1 |
 | lpflow_inputiso1p_1 | worst | tt_100C_1v80 | `!A&!SLEEP` 23.97 |
 | lpflow_inputiso1p_1 | best | tt_025C_1v80 | `!A&SLEEP` 0.4162 |
 | lpflow_inputiso1p_1 | best | ff_100C_1v95 | `A&SLEEP` 100.1 |
 | lpflow_inputiso1p_1 | best | ff_100C_1v65 | `A&SLEEP` 63.89 |
-| lpflow_inputiso1p_1 | best | ss_100C_1v40 | `!A&!SLEEP` 0.8758 |
-| lpflow_inputiso1p_1 | best | ss_100C_1v60 | `!A&!SLEEP` 1.469 |
+| lpflow_inputiso1p_1 | best | ss_100C_1v40 | `!A&!SLEEP` 0.8648 |
+| lpflow_inputiso1p_1 | best | ss_100C_1v60 | `!A&!SLEEP` 1.441 |
 | lpflow_isobufsrc_2 | worst | tt_025C_1v80 | `!A&!SLEEP` 5.522, `!A&SLEEP` 5.518 |
 | lpflow_isobufsrc_2 | worst | ss_n40C_1v44 | `A&SLEEP` 0.3043 |
 | lpflow_isobufsrc_2 | worst | ss_100C_1v40 | `A&!SLEEP` 13.35 |
@@ -166,94 +160,94 @@ The worst and the best state of each cell by its total, the `P_total` of its job
 | lpflow_isobufsrc_2 | worst | ss_n40C_1v35 | `A&SLEEP` 0.1688 |
 | lpflow_isobufsrc_2 | worst | ss_n40C_1v40 | `A&SLEEP` 0.2299 |
 | lpflow_isobufsrc_2 | worst | ss_n40C_1v60 | `A&SLEEP` 1.062, `A&!SLEEP` 1.03 |
-| lpflow_isobufsrc_2 | worst | ss_n40C_1v76 | `A&SLEEP` 3.592, `A&!SLEEP` 3.551 |
+| lpflow_isobufsrc_2 | worst | ss_n40C_1v76 | `A&SLEEP` 3.591, `A&!SLEEP` 3.551 |
 | lpflow_isobufsrc_2 | worst | tt_100C_1v80 | `A&!SLEEP` 67.85 |
 | lpflow_isobufsrc_2 | best | tt_025C_1v80 | `A&SLEEP` 4.413 |
-| lpflow_isobufsrc_2 | best | ff_100C_1v95 | `!A&SLEEP` 97.81 |
-| lpflow_isobufsrc_2 | best | ss_n40C_1v44 | `!A&SLEEP` 0.219, `!A&!SLEEP` 0.219 |
-| lpflow_isobufsrc_2 | best | ff_100C_1v65 | `!A&SLEEP` 58.04 |
-| lpflow_isobufsrc_2 | best | ss_100C_1v40 | `!A&SLEEP` 0.5859 |
-| lpflow_isobufsrc_2 | best | ss_100C_1v60 | `!A&SLEEP` 1.396 |
-| lpflow_isobufsrc_2 | best | ss_n40C_1v28 | `!A&SLEEP` 0.06525, `!A&!SLEEP` 0.06525 |
-| lpflow_isobufsrc_2 | best | ss_n40C_1v35 | `!A&SLEEP` 0.1047, `!A&!SLEEP` 0.1047 |
-| lpflow_isobufsrc_2 | best | ss_n40C_1v40 | `!A&SLEEP` 0.156, `!A&!SLEEP` 0.156 |
-| lpflow_isobufsrc_2 | best | ss_n40C_1v60 | `!A&SLEEP` 0.8688, `!A&!SLEEP` 0.8688 |
-| lpflow_isobufsrc_2 | best | ss_n40C_1v76 | `!A&SLEEP` 3.045, `!A&!SLEEP` 3.045 |
+| lpflow_isobufsrc_2 | best | ff_100C_1v95 | `!A&SLEEP` 96.34 |
+| lpflow_isobufsrc_2 | best | ss_n40C_1v44 | `!A&!SLEEP` 0.2124, `!A&SLEEP` 0.2124 |
+| lpflow_isobufsrc_2 | best | ff_100C_1v65 | `!A&SLEEP` 57.57 |
+| lpflow_isobufsrc_2 | best | ss_100C_1v40 | `!A&SLEEP` 0.5779 |
+| lpflow_isobufsrc_2 | best | ss_100C_1v60 | `!A&SLEEP` 1.361 |
+| lpflow_isobufsrc_2 | best | ss_n40C_1v28 | `!A&!SLEEP` 0.06424, `!A&SLEEP` 0.06424 |
+| lpflow_isobufsrc_2 | best | ss_n40C_1v35 | `!A&!SLEEP` 0.1023, `!A&SLEEP` 0.1023 |
+| lpflow_isobufsrc_2 | best | ss_n40C_1v40 | `!A&SLEEP` 0.1517, `!A&!SLEEP` 0.1517 |
+| lpflow_isobufsrc_2 | best | ss_n40C_1v60 | `!A&SLEEP` 0.8379, `!A&!SLEEP` 0.8379 |
+| lpflow_isobufsrc_2 | best | ss_n40C_1v76 | `!A&!SLEEP` 2.933, `!A&SLEEP` 2.933 |
 | lpflow_isobufsrc_2 | best | tt_100C_1v80 | `!A&SLEEP` 13.9 |
 | lpflow_isobufsrc_4 | worst | tt_025C_1v80 | `!A&!SLEEP` 11.12, `!A&SLEEP` 11.11 |
-| lpflow_isobufsrc_4 | worst | ss_100C_1v40 | `A&!SLEEP` 26.86 |
-| lpflow_isobufsrc_4 | worst | ss_100C_1v60 | `A&!SLEEP` 37.32 |
-| lpflow_isobufsrc_4 | worst | ss_n40C_1v28 | `A&SLEEP` 0.1798 |
-| lpflow_isobufsrc_4 | worst | ss_n40C_1v35 | `A&SLEEP` 0.2076 |
+| lpflow_isobufsrc_4 | worst | ss_100C_1v40 | `A&!SLEEP` 26.84 |
+| lpflow_isobufsrc_4 | worst | ss_100C_1v60 | `A&!SLEEP` 37.29 |
+| lpflow_isobufsrc_4 | worst | ss_n40C_1v28 | `A&SLEEP` 0.1793 |
+| lpflow_isobufsrc_4 | worst | ss_n40C_1v35 | `A&SLEEP` 0.2064 |
 | lpflow_isobufsrc_4 | worst | tt_100C_1v80 | `A&!SLEEP` 134.8 |
 | lpflow_isobufsrc_4 | best | tt_025C_1v80 | `A&SLEEP` 3.41 |
-| lpflow_isobufsrc_4 | best | ff_100C_1v95 | `!A&SLEEP` 170.8 |
-| lpflow_isobufsrc_4 | best | ss_n40C_1v44 | `A&!SLEEP` 0.218 |
-| lpflow_isobufsrc_4 | best | ff_100C_1v65 | `!A&SLEEP` 99.75 |
-| lpflow_isobufsrc_4 | best | ff_n40C_1v56 | `A&!SLEEP` 0.683 |
-| lpflow_isobufsrc_4 | best | ff_n40C_1v65 | `A&!SLEEP` 1.314 |
-| lpflow_isobufsrc_4 | best | ff_n40C_1v76 | `A&!SLEEP` 2.894 |
-| lpflow_isobufsrc_4 | best | ff_n40C_1v95 | `A&!SLEEP` 10.1 |
-| lpflow_isobufsrc_4 | best | ss_n40C_1v28 | `!A&SLEEP` 0.1177, `!A&!SLEEP` 0.1177 |
-| lpflow_isobufsrc_4 | best | ss_n40C_1v35 | `A&!SLEEP` 0.154 |
-| lpflow_isobufsrc_4 | best | ss_n40C_1v40 | `A&!SLEEP` 0.1835 |
-| lpflow_isobufsrc_4 | best | ss_n40C_1v60 | `A&!SLEEP` 0.5551 |
+| lpflow_isobufsrc_4 | best | ff_100C_1v95 | `!A&SLEEP` 167.8 |
+| lpflow_isobufsrc_4 | best | ss_n40C_1v44 | `A&!SLEEP` 0.2147 |
+| lpflow_isobufsrc_4 | best | ff_100C_1v65 | `!A&SLEEP` 98.81 |
+| lpflow_isobufsrc_4 | best | ff_n40C_1v56 | `A&!SLEEP` 0.6604 |
+| lpflow_isobufsrc_4 | best | ff_n40C_1v65 | `A&!SLEEP` 1.264 |
+| lpflow_isobufsrc_4 | best | ff_n40C_1v76 | `A&!SLEEP` 2.776 |
+| lpflow_isobufsrc_4 | best | ff_n40C_1v95 | `A&!SLEEP` 9.668 |
+| lpflow_isobufsrc_4 | best | ss_n40C_1v28 | `!A&SLEEP` 0.1157, `!A&!SLEEP` 0.1157 |
+| lpflow_isobufsrc_4 | best | ss_n40C_1v35 | `A&!SLEEP` 0.1528 |
+| lpflow_isobufsrc_4 | best | ss_n40C_1v40 | `A&!SLEEP` 0.1813 |
+| lpflow_isobufsrc_4 | best | ss_n40C_1v60 | `A&!SLEEP` 0.5397 |
 | lpflow_isobufsrc_4 | best | tt_100C_1v80 | `!A&SLEEP` 31.97 |
 | lpflow_isobufsrc_16 | worst | tt_025C_1v80 | `A&SLEEP` 54.49 |
 | lpflow_isobufsrc_16 | worst | ss_100C_1v40 | `A&!SLEEP` 107.4 |
-| lpflow_isobufsrc_16 | worst | ss_100C_1v60 | `A&!SLEEP` 149.3 |
+| lpflow_isobufsrc_16 | worst | ss_100C_1v60 | `A&!SLEEP` 149.2 |
 | lpflow_isobufsrc_16 | worst | ss_n40C_1v28 | `!A&!SLEEP` 0.6658 |
 | lpflow_isobufsrc_16 | worst | tt_100C_1v80 | `A&!SLEEP` 539.1 |
 | lpflow_isobufsrc_16 | best | tt_025C_1v80 | `!A&!SLEEP` 3.63 |
-| lpflow_isobufsrc_16 | best | ff_100C_1v95 | `!A&SLEEP` 683 |
-| lpflow_isobufsrc_16 | best | ff_100C_1v65 | `!A&SLEEP` 399 |
-| lpflow_isobufsrc_16 | best | ss_100C_1v40 | `A&SLEEP` 12.49 |
-| lpflow_isobufsrc_16 | best | ss_100C_1v60 | `A&SLEEP` 22.65 |
-| lpflow_isobufsrc_16 | best | ss_n40C_1v28 | `!A&SLEEP` 0.471 |
-| lpflow_isobufsrc_16 | best | ss_n40C_1v35 | `A&!SLEEP` 0.6161 |
+| lpflow_isobufsrc_16 | best | ff_100C_1v95 | `!A&SLEEP` 671.2 |
+| lpflow_isobufsrc_16 | best | ff_100C_1v65 | `!A&SLEEP` 395.2 |
+| lpflow_isobufsrc_16 | best | ss_100C_1v40 | `A&SLEEP` 12.27 |
+| lpflow_isobufsrc_16 | best | ss_100C_1v60 | `A&SLEEP` 22.09 |
+| lpflow_isobufsrc_16 | best | ss_n40C_1v28 | `!A&SLEEP` 0.463 |
+| lpflow_isobufsrc_16 | best | ss_n40C_1v35 | `A&!SLEEP` 0.6113 |
 | lpflow_isobufsrc_16 | best | tt_100C_1v80 | `!A&SLEEP` 127.9 |
 | lpflow_isobufsrckapwr_16 | worst | tt_025C_1v80 | `!A&!SLEEP` 55, `!A&SLEEP` 55 |
-| lpflow_isobufsrckapwr_16 | worst | ss_100C_1v40 | `A&!SLEEP` 31.36 |
-| lpflow_isobufsrckapwr_16 | worst | ss_100C_1v60 | `A&!SLEEP` 44.54 |
-| lpflow_isobufsrckapwr_16 | worst | ss_n40C_1v28 | `A&SLEEP` 0.6506 |
+| lpflow_isobufsrckapwr_16 | worst | ss_100C_1v40 | `A&!SLEEP` 31.31 |
+| lpflow_isobufsrckapwr_16 | worst | ss_100C_1v60 | `A&!SLEEP` 44.4 |
+| lpflow_isobufsrckapwr_16 | worst | ss_n40C_1v28 | `A&SLEEP` 0.6421 |
 | lpflow_isobufsrckapwr_16 | best | tt_025C_1v80 | `A&!SLEEP` 16.55 |
-| lpflow_isobufsrckapwr_16 | best | ss_100C_1v40 | `A&SLEEP` 13.18 |
-| lpflow_isobufsrckapwr_16 | best | ss_100C_1v60 | `A&SLEEP` 22.61 |
+| lpflow_isobufsrckapwr_16 | best | ss_100C_1v40 | `A&SLEEP` 12.97 |
+| lpflow_isobufsrckapwr_16 | best | ss_100C_1v60 | `A&SLEEP` 22.09 |
 | lpflow_isobufsrckapwr_16 | best | tt_100C_1v80 | `!A&SLEEP` 260.5 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | worst | tt_025C_1v80 | `A` 9.131 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | best | tt_025C_1v80 | `!A` 6.479 |
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | worst | tt_025C_1v80 | `A` 9.353, `!A` 9.279 |
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | best | tt_025C_1v80 | `!A` 9.279, `A` 9.353 |
 | lpflow_lsbuf_lh_hl_isowell_tap_4 | worst | tt_025C_1v80 | `!A` 14.73 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | worst | ss_100C_1v40 | `A` 28.09 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | worst | ss_100C_1v60 | `A` 39.69 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | worst | ss_100C_1v40 | `A` 28.08 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | worst | ss_100C_1v60 | `A` 39.67 |
 | lpflow_lsbuf_lh_hl_isowell_tap_4 | worst | tt_100C_1v80 | `A` 160.8 |
 | lpflow_lsbuf_lh_hl_isowell_tap_4 | best | tt_025C_1v80 | `A` 9.796 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | best | ss_100C_1v40 | `!A` 19.64 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | best | ss_100C_1v60 | `!A` 28.5 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | best | ss_100C_1v40 | `!A` 19.59 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | best | ss_100C_1v60 | `!A` 28.39 |
 | lpflow_lsbuf_lh_hl_isowell_tap_4 | best | tt_100C_1v80 | `!A` 146.3 |
 | lpflow_lsbuf_lh_isowell_4 | worst | tt_025C_1v80 | `!A` 14.73 |
-| lpflow_lsbuf_lh_isowell_4 | worst | ss_100C_1v40 | `A` 28.09 |
-| lpflow_lsbuf_lh_isowell_4 | worst | ss_100C_1v60 | `A` 39.69 |
+| lpflow_lsbuf_lh_isowell_4 | worst | ss_100C_1v40 | `A` 28.08 |
+| lpflow_lsbuf_lh_isowell_4 | worst | ss_100C_1v60 | `A` 39.67 |
 | lpflow_lsbuf_lh_isowell_4 | worst | tt_100C_1v80 | `A` 160.8 |
 | lpflow_lsbuf_lh_isowell_4 | best | tt_025C_1v80 | `A` 9.796 |
-| lpflow_lsbuf_lh_isowell_4 | best | ss_100C_1v40 | `!A` 19.64 |
-| lpflow_lsbuf_lh_isowell_4 | best | ss_100C_1v60 | `!A` 28.5 |
+| lpflow_lsbuf_lh_isowell_4 | best | ss_100C_1v40 | `!A` 19.59 |
+| lpflow_lsbuf_lh_isowell_4 | best | ss_100C_1v60 | `!A` 28.39 |
 | lpflow_lsbuf_lh_isowell_4 | best | tt_100C_1v80 | `!A` 146.3 |
 | lpflow_lsbuf_lh_isowell_tap_1 | worst | tt_025C_1v80 | `A` 9.131 |
 | lpflow_lsbuf_lh_isowell_tap_1 | best | tt_025C_1v80 | `!A` 6.479 |
 | lpflow_lsbuf_lh_isowell_tap_2 | worst | tt_025C_1v80 | `A` 9.353, `!A` 9.279 |
 | lpflow_lsbuf_lh_isowell_tap_2 | best | tt_025C_1v80 | `!A` 9.279, `A` 9.353 |
 | lpflow_lsbuf_lh_isowell_tap_4 | worst | tt_025C_1v80 | `!A` 14.73 |
-| lpflow_lsbuf_lh_isowell_tap_4 | worst | ss_100C_1v40 | `A` 28.09 |
-| lpflow_lsbuf_lh_isowell_tap_4 | worst | ss_100C_1v60 | `A` 39.69 |
+| lpflow_lsbuf_lh_isowell_tap_4 | worst | ss_100C_1v40 | `A` 28.08 |
+| lpflow_lsbuf_lh_isowell_tap_4 | worst | ss_100C_1v60 | `A` 39.67 |
 | lpflow_lsbuf_lh_isowell_tap_4 | worst | tt_100C_1v80 | `A` 160.8 |
 | lpflow_lsbuf_lh_isowell_tap_4 | best | tt_025C_1v80 | `A` 9.796 |
-| lpflow_lsbuf_lh_isowell_tap_4 | best | ss_100C_1v40 | `!A` 19.64 |
-| lpflow_lsbuf_lh_isowell_tap_4 | best | ss_100C_1v60 | `!A` 28.5 |
+| lpflow_lsbuf_lh_isowell_tap_4 | best | ss_100C_1v40 | `!A` 19.59 |
+| lpflow_lsbuf_lh_isowell_tap_4 | best | ss_100C_1v60 | `!A` 28.39 |
 | lpflow_lsbuf_lh_isowell_tap_4 | best | tt_100C_1v80 | `!A` 146.3 |
 
-The worst state differs from that of tt_025C_1v80 at some corner for 14 of the 34 cells written, the best for 14.
+The worst state differs from that of tt_025C_1v80 at some corner for 14 of the 34 cells written, the best for 13.
 Both stay those of tt_025C_1v80 at every corner for lpflow_clkinvkapwr_4, lpflow_bleeder_1, lpflow_clkbufkapwr_1, lpflow_clkbufkapwr_2, lpflow_clkbufkapwr_4, lpflow_clkbufkapwr_8, lpflow_clkbufkapwr_16, lpflow_clkinvkapwr_1, lpflow_clkinvkapwr_2, lpflow_clkinvkapwr_8, lpflow_clkinvkapwr_16, lpflow_decapkapwr_3, lpflow_decapkapwr_4, lpflow_decapkapwr_6, lpflow_decapkapwr_8, lpflow_decapkapwr_12, lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_1 and lpflow_lsbuf_lh_isowell_tap_2.
 
 ## Current sums
@@ -262,22 +256,22 @@ From the current sums of each corner's measured jobs: the largest share of a sta
 
 | corner | largest share % | at | largest sum A | at | states | under resolution |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.137 | lpflow_clkinvkapwr_1 `!A` | 8.34e-16 | lpflow_isobufsrc_16 `A&!SLEEP` | 87 | 5 |
-| ff_100C_1v95 | 0.000186 | lpflow_isobufsrc_16 `!A&SLEEP` | 9.21e-16 | lpflow_isobufsrc_16 `A&!SLEEP` | 87 | 5 |
-| ss_n40C_1v44 | 0.244 | lpflow_isobufsrc_8 `A&!SLEEP` | 3.92e-16 | lpflow_isobufsrc_8 `A&!SLEEP` | 87 | 5 |
-| ff_100C_1v65 | 0.000242 | lpflow_isobufsrc_8 `!A&SLEEP` | 5.32e-16 | lpflow_isobufsrc_16 `A&SLEEP` | 87 | 5 |
-| ff_n40C_1v56 | 0.0945 | lpflow_inputiso1p_1 `!A&SLEEP` | 6.41e-16 | lpflow_isobufsrc_16 `!A&SLEEP` | 87 | 5 |
-| ff_n40C_1v65 | 0.135 | lpflow_clkinvkapwr_1 `!A` | 6.39e-16 | lpflow_isobufsrc_16 `!A&SLEEP` | 87 | 5 |
-| ff_n40C_1v76 | 0.199 | lpflow_clkinvkapwr_1 `!A` | 6.96e-16 | lpflow_isobufsrc_16 `!A&SLEEP` | 87 | 5 |
-| ff_n40C_1v95 | 0.19 | lpflow_clkinvkapwr_8 `!A` | 1.17e-15 | lpflow_isobufsrc_16 `A&!SLEEP` | 87 | 5 |
-| ss_100C_1v40 | 0.0344 | lpflow_clkinvkapwr_1 `!A` | 3.7e-16 | lpflow_isobufsrc_16 `!A&SLEEP` | 87 | 5 |
-| ss_100C_1v60 | 0.0179 | lpflow_clkinvkapwr_2 `!A` | 8.15e-16 | lpflow_isobufsrc_16 `A&SLEEP` | 87 | 5 |
-| ss_n40C_1v28 | 0.341 | lpflow_isobufsrckapwr_16 `A&!SLEEP` | 7.45e-16 | lpflow_isobufsrc_16 `!A&!SLEEP` | 87 | 5 |
-| ss_n40C_1v35 | 0.265 | lpflow_clkinvkapwr_16 `!A` | 8.28e-16 | lpflow_isobufsrc_16 `!A&SLEEP` | 87 | 5 |
-| ss_n40C_1v40 | 0.187 | lpflow_clkinvkapwr_8 `!A` | 2.82e-16 | lpflow_clkinvkapwr_16 `A` | 87 | 5 |
-| ss_n40C_1v60 | 0.258 | lpflow_clkinvkapwr_1 `!A` | 1.04e-15 | lpflow_isobufsrc_16 `A&!SLEEP` | 87 | 5 |
-| ss_n40C_1v76 | 0.14 | lpflow_clkinvkapwr_16 `!A` | 6.68e-16 | lpflow_isobufsrc_16 `!A&SLEEP` | 87 | 5 |
-| tt_100C_1v80 | 0.0011 | lpflow_clkinvkapwr_1 `!A` | 5.18e-16 | lpflow_isobufsrc_16 `!A&SLEEP` | 87 | 5 |
+| tt_025C_1v80 | 0.137 | lpflow_clkinvkapwr_1 `!A` | 1.01e-15 | lpflow_isobufsrc_16 `A&!SLEEP` | 87 | 5 |
+| ff_100C_1v95 | 0.000273 | lpflow_isobufsrc_2 `!A&SLEEP` | 9.23e-16 | lpflow_isobufsrc_16 `A&!SLEEP` | 87 | 5 |
+| ss_n40C_1v44 | 0.169 | lpflow_isobufsrc_8 `A&!SLEEP` | 2.71e-16 | lpflow_isobufsrc_8 `A&!SLEEP` | 87 | 5 |
+| ff_100C_1v65 | 0.000439 | lpflow_isobufsrc_16 `!A&SLEEP` | 1.05e-15 | lpflow_isobufsrc_16 `!A&SLEEP` | 87 | 5 |
+| ff_n40C_1v56 | 0.104 | lpflow_inputiso1p_1 `!A&SLEEP` | 5.79e-16 | lpflow_isobufsrc_16 `A&SLEEP` | 87 | 5 |
+| ff_n40C_1v65 | 0.135 | lpflow_clkinvkapwr_1 `!A` | 6.4e-16 | lpflow_isobufsrc_16 `A&!SLEEP` | 87 | 5 |
+| ff_n40C_1v76 | 0.199 | lpflow_clkinvkapwr_1 `!A` | 7.04e-16 | lpflow_isobufsrc_16 `!A&SLEEP` | 87 | 5 |
+| ff_n40C_1v95 | 0.183 | lpflow_clkinvkapwr_8 `!A` | 9.58e-16 | lpflow_isobufsrc_16 `A&!SLEEP` | 87 | 5 |
+| ss_100C_1v40 | 0.0344 | lpflow_clkinvkapwr_1 `!A` | 7.04e-16 | lpflow_isobufsrc_16 `!A&SLEEP` | 87 | 5 |
+| ss_100C_1v60 | 0.0414 | lpflow_clkinvkapwr_2 `!A` | 8.19e-16 | lpflow_isobufsrc_16 `!A&SLEEP` | 87 | 5 |
+| ss_n40C_1v28 | 0.305 | lpflow_isobufsrckapwr_16 `A&!SLEEP` | 7.45e-16 | lpflow_isobufsrc_16 `!A&!SLEEP` | 87 | 5 |
+| ss_n40C_1v35 | 0.308 | lpflow_isobufsrckapwr_16 `A&!SLEEP` | 8.39e-16 | lpflow_isobufsrc_16 `!A&SLEEP` | 87 | 5 |
+| ss_n40C_1v40 | 0.165 | lpflow_clkinvkapwr_1 `!A` | 2.17e-16 | lpflow_isobufsrc_16 `A&SLEEP` | 87 | 5 |
+| ss_n40C_1v60 | 0.258 | lpflow_clkinvkapwr_1 `!A` | 1.56e-15 | lpflow_isobufsrc_16 `!A&SLEEP` | 87 | 5 |
+| ss_n40C_1v76 | 0.161 | lpflow_clkinvkapwr_2 `!A` | 2.39e-16 | lpflow_isobufsrc_16 `A&SLEEP` | 87 | 5 |
+| tt_100C_1v80 | 0.0011 | lpflow_clkinvkapwr_1 `!A` | 3.99e-16 | lpflow_isobufsrc_16 `A&!SLEEP` | 87 | 5 |
 
 ## Cells left out
 
@@ -289,22 +283,22 @@ From each corner's replay report: the entries of the written library within the 
 
 | corner | entries passed | largest spread A | at | worst error / bound |
 |---|---|---|---|---|
-| tt_025C_1v80 | 130 of 130 | 5.89e-12 | lpflow_bleeder_1 VPWR `SHORT` | 0.00427 |
-| ff_100C_1v95 | 130 of 130 | 2.05e-10 | lpflow_bleeder_1 VPWR `SHORT` | 0.000345 |
+| tt_025C_1v80 | 130 of 130 | 5.89e-12 | lpflow_bleeder_1 VPWR `SHORT` | 0.00483 |
+| ff_100C_1v95 | 130 of 130 | 2.05e-10 | lpflow_bleeder_1 VPWR `SHORT` | 0.000346 |
 | ss_n40C_1v44 | 130 of 130 | 9.14e-12 | lpflow_bleeder_1 VPWR `SHORT` | 0.0162 |
-| ff_100C_1v65 | 130 of 130 | 2.19e-11 | lpflow_bleeder_1 VPWR `SHORT` | 0.00032 |
-| ff_n40C_1v56 | 130 of 130 | 7.77e-13 | lpflow_bleeder_1 VPWR `SHORT` | 0.436 |
-| ff_n40C_1v65 | 130 of 130 | 9.35e-11 | lpflow_bleeder_1 VPWR `SHORT` | 0.536 |
-| ff_n40C_1v76 | 130 of 130 | 2.25e-10 | lpflow_bleeder_1 VPWR `SHORT` | 0.689 |
-| ff_n40C_1v95 | 130 of 130 | 1.99e-10 | lpflow_bleeder_1 VPWR `SHORT` | 0.527 |
+| ff_100C_1v65 | 130 of 130 | 2.19e-11 | lpflow_bleeder_1 VPWR `SHORT` | 0.000322 |
+| ff_n40C_1v56 | 130 of 130 | 7.77e-13 | lpflow_bleeder_1 VPWR `SHORT` | 0.354 |
+| ff_n40C_1v65 | 130 of 130 | 9.35e-11 | lpflow_bleeder_1 VPWR `SHORT` | 0.428 |
+| ff_n40C_1v76 | 130 of 130 | 2.25e-10 | lpflow_bleeder_1 VPWR `SHORT` | 0.537 |
+| ff_n40C_1v95 | 130 of 130 | 1.99e-10 | lpflow_bleeder_1 VPWR `SHORT` | 0.788 |
 | ss_100C_1v40 | 130 of 130 | 3.37e-11 | lpflow_bleeder_1 VPWR `SHORT` | 0.0364 |
 | ss_100C_1v60 | 130 of 130 | 1.57e-11 | lpflow_bleeder_1 VPWR `SHORT` | 0.0027 |
-| ss_n40C_1v28 | 130 of 130 | 1.55e-12 | lpflow_bleeder_1 VPWR `SHORT` | 0.0113 |
-| ss_n40C_1v35 | 130 of 130 | 3.31e-11 | lpflow_bleeder_1 VPWR `SHORT` | 0.0104 |
-| ss_n40C_1v40 | 130 of 130 | 2.41e-11 | lpflow_bleeder_1 VPWR `SHORT` | 0.0135 |
-| ss_n40C_1v60 | 130 of 130 | 2.72e-11 | lpflow_bleeder_1 VPWR `SHORT` | 0.0108 |
-| ss_n40C_1v76 | 130 of 130 | 7.52e-12 | lpflow_bleeder_1 VPWR `SHORT` | 0.0134 |
-| tt_100C_1v80 | 130 of 130 | 1.71e-11 | lpflow_bleeder_1 VPWR `SHORT` | 9.92e-05 |
+| ss_n40C_1v28 | 130 of 130 | 1.55e-12 | lpflow_bleeder_1 VPWR `SHORT` | 0.00946 |
+| ss_n40C_1v35 | 130 of 130 | 3.31e-11 | lpflow_bleeder_1 VPWR `SHORT` | 0.0115 |
+| ss_n40C_1v40 | 130 of 130 | 2.41e-11 | lpflow_bleeder_1 VPWR `SHORT` | 0.0141 |
+| ss_n40C_1v60 | 130 of 130 | 2.72e-11 | lpflow_bleeder_1 VPWR `SHORT` | 0.0143 |
+| ss_n40C_1v76 | 130 of 130 | 7.52e-12 | lpflow_bleeder_1 VPWR `SHORT` | 0.0153 |
+| tt_100C_1v80 | 130 of 130 | 1.71e-11 | lpflow_bleeder_1 VPWR `SHORT` | 9.41e-05 |
 
 ## Shipped comparison
 
@@ -313,18 +307,18 @@ From each corner's comparison with the kit's shipped Liberty: the median of the 
 | corner | median absolute error % | entries |
 |---|---|---|
 | tt_025C_1v80 | 56.0 | 82 and 5 under resolution |
-| ff_100C_1v95 | 1670.5 | 82 and 5 under resolution |
-| ss_n40C_1v44 | 50.9 | 82 and 5 under resolution |
-| ff_100C_1v65 | 1751.7 | 82 and 5 under resolution |
-| ff_n40C_1v56 | 42.5 | 82 and 5 under resolution |
-| ff_n40C_1v65 | 45.6 | 82 and 5 under resolution |
-| ff_n40C_1v76 | 45.6 | 82 and 5 under resolution |
-| ff_n40C_1v95 | 48.0 | 82 and 5 under resolution |
-| ss_100C_1v40 | 116885.8 | 82 and 5 under resolution |
-| ss_100C_1v60 | 101014.9 | 82 and 5 under resolution |
-| ss_n40C_1v28 | 44.4 | 82 and 5 under resolution |
-| ss_n40C_1v35 | 47.8 | 82 and 5 under resolution |
-| ss_n40C_1v40 | 49.2 | 82 and 5 under resolution |
-| ss_n40C_1v60 | 56.4 | 82 and 5 under resolution |
-| ss_n40C_1v76 | 45.9 | 82 and 5 under resolution |
+| ff_100C_1v95 | 1908.0 | 82 and 5 under resolution |
+| ss_n40C_1v44 | 50.5 | 82 and 5 under resolution |
+| ff_100C_1v65 | 1836.9 | 82 and 5 under resolution |
+| ff_n40C_1v56 | 40.5 | 82 and 5 under resolution |
+| ff_n40C_1v65 | 49.4 | 82 and 5 under resolution |
+| ff_n40C_1v76 | 43.6 | 82 and 5 under resolution |
+| ff_n40C_1v95 | 46.1 | 82 and 5 under resolution |
+| ss_100C_1v40 | 118998.2 | 82 and 5 under resolution |
+| ss_100C_1v60 | 103575.2 | 82 and 5 under resolution |
+| ss_n40C_1v28 | 44.2 | 82 and 5 under resolution |
+| ss_n40C_1v35 | 47.5 | 82 and 5 under resolution |
+| ss_n40C_1v40 | 48.8 | 82 and 5 under resolution |
+| ss_n40C_1v60 | 55.9 | 82 and 5 under resolution |
+| ss_n40C_1v76 | 50.7 | 82 and 5 under resolution |
 | tt_100C_1v80 | 2052.0 | 82 and 5 under resolution |

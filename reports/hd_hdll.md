@@ -20,15 +20,15 @@ The library that leaks less is chosen by the hdll column. Two values tie when th
 
 An always-on isolation cell leaks in every state it holds while its domain is off. Each pair is chosen at the cold corner, ss_n40C_1v44, by the worst state and by the mean over states, hdll first in each figure.
 
-- lpflow_inputiso0n_1 and inputiso0n_1: use hdll, which leaks less at ss_n40C_1v44 by the worst state (0.354 against 0.4501 pW) and by the mean over states (0.1249 against 0.2073 pW) at an area ratio of 1. This rests on the hdll netlist with sa, sb and sd as the kit draws them and the hd netlist without them. The hdll netlist without them gives the same choice.
-- lpflow_inputiso0p_1 and inputiso0p_1: use hdll, which leaks less at ss_n40C_1v44 by the worst state (0.3684 against 0.4645 pW) and by the mean over states (0.217 against 0.3234 pW) at an area ratio of 1.17. This rests on the hdll netlist with sa, sb and sd as the kit draws them and the hd netlist without them. The hdll netlist without them gives the same choice.
-- lpflow_inputiso1n_1 and inputiso1n_1: use hdll, which leaks less at ss_n40C_1v44 by the worst state (0.2275 against 0.349 pW) and by the mean over states (0.212 against 0.2795 pW) at an area ratio of 1.17. This rests on the hdll netlist with sa, sb and sd as the kit draws them and the hd netlist without them. The hdll netlist without them gives the same choice.
-- lpflow_inputiso1p_1 and inputiso1p_1: use hdll, which leaks less at ss_n40C_1v44 by the worst state (0.1842 against 0.2323 pW) and by the mean over states (0.1199 against 0.1633 pW) at an area ratio of 1. This rests on the hdll netlist with sa, sb and sd as the kit draws them and the hd netlist without them. The hdll netlist without them gives the same choice.
-- lpflow_isobufsrc_1 and isobufsrc_1: use hdll, which leaks less at ss_n40C_1v44 by the worst state (0.213 against 0.261 pW) and by the mean over states (0.1224 against 0.1853 pW) at an area ratio of 1. This rests on the hdll netlist with sa, sb and sd as the kit draws them and the hd netlist without them. The hdll netlist without them gives the same choice.
-- lpflow_isobufsrc_2 and isobufsrc_2: use hdll, which leaks less at ss_n40C_1v44 by the worst state (0.2562 against 0.3043 pW) and by the mean over states (0.1527 against 0.2545 pW) at an area ratio of 1.14. This rests on the hdll netlist with sa, sb and sd as the kit draws them and the hd netlist without them. The hdll netlist without them gives the same choice.
-- lpflow_isobufsrc_4 and isobufsrc_4: use hdll, which leaks less at ss_n40C_1v44 by the worst state (0.1974 against 0.4237 pW) and by the mean over states (0.1407 against 0.3352 pW) at an area ratio of 1.09. This rests on the hdll netlist with sa, sb and sd as the kit draws them and the hd netlist without them. The hdll netlist without them gives the same choice.
-- lpflow_isobufsrc_8 and isobufsrc_8: use hdll, which leaks less at ss_n40C_1v44 by the worst state (0.3745 against 1.023 pW) and by the mean over states (0.2813 against 0.6703 pW) at an area ratio of 1.11. This rests on the hdll netlist with sa, sb and sd as the kit draws them and the hd netlist without them. The hdll netlist without them gives the same choice.
-- lpflow_isobufsrc_16 and isobufsrc_16: use hdll, which leaks less at ss_n40C_1v44 by the worst state (0.749 against 2.046 pW) and by the mean over states (0.5626 against 1.341 pW) at an area ratio of 1.11. This rests on the hdll netlist with sa, sb and sd as the kit draws them and the hd netlist without them. The hdll netlist without them gives the same choice.
+- lpflow_inputiso0n_1 and inputiso0n_1: use hdll, which leaks less at ss_n40C_1v44 by the worst state (0.386 against 0.4501 pW) and by the mean over states (0.1353 against 0.2048 pW) at an area ratio of 1. This rests on the hdll netlist with sa, sb and sd as the kit draws them and the hd netlist without them. The hdll netlist without them gives the same choice.
+- lpflow_inputiso0p_1 and inputiso0p_1: use hdll, which leaks less at ss_n40C_1v44 by the worst state (0.4004 against 0.4645 pW) and by the mean over states (0.2353 against 0.3209 pW) at an area ratio of 1.17. This rests on the hdll netlist with sa, sb and sd as the kit draws them and the hd netlist without them. The hdll netlist without them gives the same choice.
+- lpflow_inputiso1n_1 and inputiso1n_1: use hdll, which leaks less at ss_n40C_1v44 by the worst state (0.2434 against 0.3456 pW) and by the mean over states (0.2287 against 0.2786 pW) at an area ratio of 1.17. This rests on the hdll netlist with sa, sb and sd as the kit draws them and the hd netlist without them. The hdll netlist without them gives the same choice.
+- lpflow_inputiso1p_1 and inputiso1p_1: use hdll, which leaks less at ss_n40C_1v44 by the worst state (0.2002 against 0.2323 pW) and by the mean over states (0.1286 against 0.1625 pW) at an area ratio of 1. This rests on the hdll netlist with sa, sb and sd as the kit draws them and the hd netlist without them. The hdll netlist without them gives the same choice.
+- lpflow_isobufsrc_1 and isobufsrc_1: use hdll, which leaks less at ss_n40C_1v44 by the worst state (0.229 against 0.261 pW) and by the mean over states (0.1319 against 0.1837 pW) at an area ratio of 1. This rests on the hdll netlist with sa, sb and sd as the kit draws them and the hd netlist without them. The hdll netlist without them gives the same choice.
+- lpflow_isobufsrc_2 and isobufsrc_2: use hdll, which leaks less at ss_n40C_1v44 by the worst state (0.2722 against 0.3043 pW) and by the mean over states (0.1638 against 0.2512 pW) at an area ratio of 1.14. This rests on the hdll netlist with sa, sb and sd as the kit draws them and the hd netlist without them. The hdll netlist without them gives the same choice.
+- lpflow_isobufsrc_4 and isobufsrc_4: use hdll, which leaks less at ss_n40C_1v44 by the worst state (0.2005 against 0.4105 pW) and by the mean over states (0.1485 against 0.3269 pW) at an area ratio of 1.09. This rests on the hdll netlist with sa, sb and sd as the kit draws them and the hd netlist without them. The hdll netlist without them gives the same choice.
+- lpflow_isobufsrc_8 and isobufsrc_8: use hdll, which leaks less at ss_n40C_1v44 by the worst state (0.3745 against 0.9901 pW) and by the mean over states (0.297 against 0.6538 pW) at an area ratio of 1.11. This rests on the hdll netlist with sa, sb and sd as the kit draws them and the hd netlist without them. The hdll netlist without them gives the same choice.
+- lpflow_isobufsrc_16 and isobufsrc_16: use hdll, which leaks less at ss_n40C_1v44 by the worst state (0.749 against 1.98 pW) and by the mean over states (0.594 against 1.308 pW) at an area ratio of 1.11. This rests on the hdll netlist with sa, sb and sd as the kit draws them and the hd netlist without them. The hdll netlist without them gives the same choice.
 
 ## Pairs
 
@@ -50,124 +50,124 @@ Areas are the SIZE of each cell's MACRO in its kit's LEF, in square micrometres.
 
 | hdll | state | hd | hdll | hdll without stress | hdll/hd | without stress hdll/hd | leaks less |
 |---|---|---|---|---|---|---|---|
-| inputiso0n_1 | `!A&!SLEEP_B` | 2.764 | 0.6594 | 0.6511 | 0.239 | 0.236 | hdll |
-| inputiso0n_1 | `!A&SLEEP_B` | 2.797 | 0.6704 | 0.6838 | 0.24 | 0.244 | hdll |
-| inputiso0n_1 | `A&!SLEEP_B` | 2.819 | 0.6993 | 0.7055 | 0.248 | 0.25 | hdll |
+| inputiso0n_1 | `!A&!SLEEP_B` | 2.764 | 0.6615 | 0.6511 | 0.239 | 0.236 | hdll |
+| inputiso0n_1 | `!A&SLEEP_B` | 2.797 | 0.6724 | 0.6838 | 0.24 | 0.244 | hdll |
+| inputiso0n_1 | `A&!SLEEP_B` | 2.819 | 0.7014 | 0.7055 | 0.249 | 0.25 | hdll |
 | inputiso0n_1 | `A&SLEEP_B` | 8.361 | 6.628 | 6.737 | 0.793 | 0.806 | hdll |
-| inputiso0p_1 | `!A&!SLEEP` | 2.891 | 0.7427 | 0.7779 | 0.257 | 0.269 | hdll |
-| inputiso0p_1 | `!A&SLEEP` | 6.834 | 3.924 | 3.909 | 0.574 | 0.572 | hdll |
+| inputiso0p_1 | `!A&!SLEEP` | 2.891 | 0.7447 | 0.7779 | 0.258 | 0.269 | hdll |
+| inputiso0p_1 | `!A&SLEEP` | 6.834 | 3.926 | 3.909 | 0.575 | 0.572 | hdll |
 | inputiso0p_1 | `A&!SLEEP` | 8.434 | 6.671 | 6.809 | 0.791 | 0.807 | hdll |
-| inputiso0p_1 | `A&SLEEP` | 6.867 | 3.935 | 3.941 | 0.573 | 0.574 | hdll |
+| inputiso0p_1 | `A&SLEEP` | 6.867 | 3.937 | 3.941 | 0.573 | 0.574 | hdll |
 | inputiso1n_1 | `!A&!SLEEP_B` | 4.364 | 3.406 | 3.552 | 0.78 | 0.814 | hdll |
-| inputiso1n_1 | `!A&SLEEP_B` | 6.939 | 3.979 | 4.014 | 0.573 | 0.578 | hdll |
+| inputiso1n_1 | `!A&SLEEP_B` | 6.939 | 3.981 | 4.014 | 0.574 | 0.578 | hdll |
 | inputiso1n_1 | `A&!SLEEP_B` | 4.363 | 3.404 | 3.551 | 0.78 | 0.814 | hdll |
 | inputiso1n_1 | `A&SLEEP_B` | 4.486 | 3.558 | 3.617 | 0.793 | 0.806 | hdll |
-| inputiso1p_1 | `!A&!SLEEP` | 2.869 | 0.7137 | 0.7562 | 0.249 | 0.264 | hdll |
+| inputiso1p_1 | `!A&!SLEEP` | 2.869 | 0.7158 | 0.7562 | 0.249 | 0.264 | hdll |
 | inputiso1p_1 | `!A&SLEEP` | 0.4162 | 0.293 | 0.3598 | 0.704 | 0.864 | hdll |
 | inputiso1p_1 | `A&!SLEEP` | 4.292 | 3.363 | 3.479 | 0.784 | 0.811 | hdll |
 | inputiso1p_1 | `A&SLEEP` | 4.291 | 3.361 | 3.479 | 0.783 | 0.811 | hdll |
-| isobufsrc_1 | `!A&!SLEEP` | 2.797 | 0.6704 | 0.6838 | 0.24 | 0.244 | hdll |
-| isobufsrc_1 | `!A&SLEEP` | 2.795 | 0.6646 | 0.6837 | 0.238 | 0.245 | hdll |
+| isobufsrc_1 | `!A&!SLEEP` | 2.797 | 0.6724 | 0.6838 | 0.24 | 0.244 | hdll |
+| isobufsrc_1 | `!A&SLEEP` | 2.795 | 0.6655 | 0.6837 | 0.238 | 0.245 | hdll |
 | isobufsrc_1 | `A&!SLEEP` | 4.513 | 3.46 | 3.701 | 0.767 | 0.82 | hdll |
-| isobufsrc_1 | `A&SLEEP` | 4.241 | 3.368 | 3.331 | 0.794 | 0.785 | hdll |
-| isobufsrc_2 | `!A&!SLEEP` | 5.522 | 1.297 | 1.295 | 0.235 | 0.235 | hdll |
-| isobufsrc_2 | `!A&SLEEP` | 5.518 | 1.286 | 1.295 | 0.233 | 0.235 | hdll |
+| isobufsrc_1 | `A&SLEEP` | 4.241 | 3.37 | 3.331 | 0.795 | 0.785 | hdll |
+| isobufsrc_2 | `!A&!SLEEP` | 5.522 | 1.302 | 1.295 | 0.236 | 0.235 | hdll |
+| isobufsrc_2 | `!A&SLEEP` | 5.518 | 1.288 | 1.295 | 0.233 | 0.235 | hdll |
 | isobufsrc_2 | `A&!SLEEP` | 4.957 | 3.655 | 4.144 | 0.737 | 0.836 | hdll |
-| isobufsrc_2 | `A&SLEEP` | 4.413 | 3.47 | 3.405 | 0.786 | 0.772 | hdll |
-| isobufsrc_4 | `!A&!SLEEP` | 11.12 | 2.606 | 2.667 | 0.234 | 0.24 | hdll |
-| isobufsrc_4 | `!A&SLEEP` | 11.11 | 2.583 | 2.667 | 0.232 | 0.24 | hdll |
-| isobufsrc_4 | `A&!SLEEP` | 4.499 | 1.408 | 2.385 | 0.313 | 0.53 | hdll |
-| isobufsrc_4 | `A&SLEEP` | 3.41 | 1.037 | 0.9061 | 0.304 | 0.266 | hdll |
-| isobufsrc_8 | `!A&!SLEEP` | 1.815 | 1.016 | 1.033 | 0.56 | 0.569 | hdll |
-| isobufsrc_8 | `!A&SLEEP` | 22.23 | 5.165 | 5.334 | 0.232 | 0.24 | hdll |
-| isobufsrc_8 | `A&!SLEEP` | 8.997 | 2.816 | 4.771 | 0.313 | 0.53 | hdll |
-| isobufsrc_8 | `A&SLEEP` | 27.25 | 6.271 | 6.114 | 0.23 | 0.224 | hdll |
-| isobufsrc_16 | `!A&!SLEEP` | 3.63 | 2.032 | 2.066 | 0.56 | 0.569 | hdll |
-| isobufsrc_16 | `!A&SLEEP` | 44.45 | 10.33 | 10.67 | 0.232 | 0.24 | hdll |
-| isobufsrc_16 | `A&!SLEEP` | 17.99 | 5.632 | 9.541 | 0.313 | 0.53 | hdll |
-| isobufsrc_16 | `A&SLEEP` | 54.49 | 12.54 | 12.23 | 0.23 | 0.224 | hdll |
+| isobufsrc_2 | `A&SLEEP` | 4.413 | 3.475 | 3.405 | 0.788 | 0.772 | hdll |
+| isobufsrc_4 | `!A&!SLEEP` | 11.12 | 2.614 | 2.667 | 0.235 | 0.24 | hdll |
+| isobufsrc_4 | `!A&SLEEP` | 11.11 | 2.586 | 2.667 | 0.233 | 0.24 | hdll |
+| isobufsrc_4 | `A&!SLEEP` | 4.499 | 1.41 | 2.385 | 0.313 | 0.53 | hdll |
+| isobufsrc_4 | `A&SLEEP` | 3.41 | 1.05 | 0.9061 | 0.308 | 0.266 | hdll |
+| isobufsrc_8 | `!A&!SLEEP` | 1.815 | 1.037 | 1.033 | 0.571 | 0.569 | hdll |
+| isobufsrc_8 | `!A&SLEEP` | 22.23 | 5.173 | 5.334 | 0.233 | 0.24 | hdll |
+| isobufsrc_8 | `A&!SLEEP` | 8.997 | 2.82 | 4.771 | 0.313 | 0.53 | hdll |
+| isobufsrc_8 | `A&SLEEP` | 27.25 | 6.291 | 6.114 | 0.231 | 0.224 | hdll |
+| isobufsrc_16 | `!A&!SLEEP` | 3.63 | 2.074 | 2.066 | 0.571 | 0.569 | hdll |
+| isobufsrc_16 | `!A&SLEEP` | 44.45 | 10.35 | 10.67 | 0.233 | 0.24 | hdll |
+| isobufsrc_16 | `A&!SLEEP` | 17.99 | 5.64 | 9.541 | 0.313 | 0.53 | hdll |
+| isobufsrc_16 | `A&SLEEP` | 54.49 | 12.58 | 12.23 | 0.231 | 0.224 | hdll |
 
 ## States at ff_100C_1v95
 
 | hdll | state | hd | hdll | hdll without stress | hdll/hd | without stress hdll/hd | leaks less |
 |---|---|---|---|---|---|---|---|
-| inputiso0n_1 | `!A&!SLEEP_B` | 479.5 | 63 | 15.77 | 0.131 | 0.0329 | hdll |
-| inputiso0n_1 | `!A&SLEEP_B` | 525.6 | 88.97 | 61.82 | 0.169 | 0.118 | hdll |
-| inputiso0n_1 | `A&!SLEEP_B` | 514.6 | 82.62 | 50.83 | 0.161 | 0.0988 | hdll |
-| inputiso0n_1 | `A&SLEEP_B` | 257.2 | 157.9 | 116 | 0.614 | 0.451 | hdll |
-| inputiso0p_1 | `!A&!SLEEP` | 564.6 | 110.8 | 100.8 | 0.196 | 0.179 | hdll |
-| inputiso0p_1 | `!A&SLEEP` | 570.5 | 123.6 | 36.2 | 0.217 | 0.0635 | hdll |
-| inputiso0p_1 | `A&!SLEEP` | 307.2 | 186.1 | 166 | 0.606 | 0.54 | hdll |
-| inputiso0p_1 | `A&SLEEP` | 616.6 | 149.6 | 82.25 | 0.243 | 0.133 | hdll |
-| inputiso1n_1 | `!A&!SLEEP_B` | 216.2 | 125.5 | 145.6 | 0.581 | 0.674 | hdll |
-| inputiso1n_1 | `!A&SLEEP_B` | 666.6 | 177.7 | 132.3 | 0.267 | 0.198 | hdll |
-| inputiso1n_1 | `A&!SLEEP_B` | 150.1 | 87.18 | 136.4 | 0.581 | 0.909 | hdll |
-| inputiso1n_1 | `A&SLEEP_B` | 234.3 | 144 | 107.4 | 0.615 | 0.458 | hdll |
-| inputiso1p_1 | `!A&!SLEEP` | 575.6 | 117.1 | 111.8 | 0.203 | 0.194 | hdll |
-| inputiso1p_1 | `!A&SLEEP` | 143.3 | 83.42 | 86.95 | 0.582 | 0.607 | hdll |
-| inputiso1p_1 | `A&!SLEEP` | 166.2 | 97.34 | 95.59 | 0.586 | 0.575 | hdll |
-| inputiso1p_1 | `A&SLEEP` | 100.1 | 59.01 | 86.38 | 0.59 | 0.863 | hdll |
-| isobufsrc_1 | `!A&!SLEEP` | 525.6 | 88.97 | 61.82 | 0.169 | 0.118 | hdll |
-| isobufsrc_1 | `!A&SLEEP` | 73.91 | 45.65 | 55.24 | 0.618 | 0.747 | hdll |
-| isobufsrc_1 | `A&!SLEEP` | 241.3 | 134.1 | 170.7 | 0.556 | 0.708 | hdll |
-| isobufsrc_1 | `A&SLEEP` | 365.4 | 111.3 | 28.4 | 0.305 | 0.0777 | hdll |
-| isobufsrc_2 | `!A&!SLEEP` | 1001 | 149.8 | 73.62 | 0.15 | 0.0735 | hdll |
-| isobufsrc_2 | `!A&SLEEP` | 97.81 | 63.13 | 60.47 | 0.645 | 0.618 | hdll |
-| isobufsrc_2 | `A&!SLEEP` | 391.6 | 207.6 | 321 | 0.53 | 0.82 | hdll |
-| isobufsrc_2 | `A&SLEEP` | 639.9 | 162 | 36.36 | 0.253 | 0.0568 | hdll |
-| isobufsrc_4 | `!A&!SLEEP` | 1977 | 280 | 122.4 | 0.142 | 0.0619 | hdll |
-| isobufsrc_4 | `!A&SLEEP` | 170.8 | 106.7 | 96.07 | 0.625 | 0.563 | hdll |
-| isobufsrc_4 | `A&!SLEEP` | 1077 | 354.9 | 613 | 0.33 | 0.569 | hdll |
-| isobufsrc_4 | `A&SLEEP` | 1573 | 263.7 | 43.65 | 0.168 | 0.0277 | hdll |
-| isobufsrc_8 | `!A&!SLEEP` | 2346 | 479.2 | 214 | 0.204 | 0.0912 | hdll |
-| isobufsrc_8 | `!A&SLEEP` | 341.5 | 213.4 | 192.1 | 0.625 | 0.563 | hdll |
-| isobufsrc_8 | `A&!SLEEP` | 2154 | 709.8 | 1226 | 0.33 | 0.569 | hdll |
-| isobufsrc_8 | `A&SLEEP` | 4755 | 608.1 | 118 | 0.128 | 0.0248 | hdll |
-| isobufsrc_16 | `!A&!SLEEP` | 4691 | 958.5 | 428 | 0.204 | 0.0912 | hdll |
-| isobufsrc_16 | `!A&SLEEP` | 683 | 426.8 | 384.3 | 0.625 | 0.563 | hdll |
-| isobufsrc_16 | `A&!SLEEP` | 4307 | 1420 | 2452 | 0.33 | 0.569 | hdll |
-| isobufsrc_16 | `A&SLEEP` | 9511 | 1216 | 236 | 0.128 | 0.0248 | hdll |
+| inputiso0n_1 | `!A&!SLEEP_B` | 373.8 | 79.27 | 16.88 | 0.212 | 0.0452 | hdll |
+| inputiso0n_1 | `!A&SLEEP_B` | 419.9 | 105.2 | 62.93 | 0.251 | 0.15 | hdll |
+| inputiso0n_1 | `A&!SLEEP_B` | 408.9 | 98.9 | 51.94 | 0.242 | 0.127 | hdll |
+| inputiso0n_1 | `A&SLEEP_B` | 257.2 | 163.1 | 116.6 | 0.634 | 0.453 | hdll |
+| inputiso0p_1 | `!A&!SLEEP` | 458.9 | 127.1 | 102 | 0.277 | 0.222 | hdll |
+| inputiso0p_1 | `!A&SLEEP` | 464.8 | 142.4 | 37.62 | 0.306 | 0.0809 | hdll |
+| inputiso0p_1 | `A&!SLEEP` | 307.2 | 191.2 | 166.6 | 0.622 | 0.542 | hdll |
+| inputiso0p_1 | `A&SLEEP` | 510.9 | 168.4 | 83.67 | 0.33 | 0.164 | hdll |
+| inputiso1n_1 | `!A&!SLEEP_B` | 216.2 | 128.1 | 145.9 | 0.592 | 0.675 | hdll |
+| inputiso1n_1 | `!A&SLEEP_B` | 560.9 | 196.6 | 133.7 | 0.35 | 0.238 | hdll |
+| inputiso1n_1 | `A&!SLEEP_B` | 150.1 | 87.71 | 136.2 | 0.584 | 0.908 | hdll |
+| inputiso1n_1 | `A&SLEEP_B` | 234.3 | 149.1 | 108.3 | 0.637 | 0.462 | hdll |
+| inputiso1p_1 | `!A&!SLEEP` | 469.9 | 133.4 | 112.9 | 0.284 | 0.24 | hdll |
+| inputiso1p_1 | `!A&SLEEP` | 143.3 | 85.99 | 87.55 | 0.6 | 0.611 | hdll |
+| inputiso1p_1 | `A&!SLEEP` | 166.2 | 99.91 | 95.89 | 0.601 | 0.577 | hdll |
+| inputiso1p_1 | `A&SLEEP` | 100.1 | 59.55 | 86.18 | 0.595 | 0.861 | hdll |
+| isobufsrc_1 | `!A&!SLEEP` | 419.9 | 105.2 | 62.93 | 0.251 | 0.15 | hdll |
+| isobufsrc_1 | `!A&SLEEP` | 73.18 | 48.74 | 55.17 | 0.666 | 0.754 | hdll |
+| isobufsrc_1 | `A&!SLEEP` | 241.3 | 136.7 | 171 | 0.566 | 0.709 | hdll |
+| isobufsrc_1 | `A&SLEEP` | 315.6 | 128.5 | 29.98 | 0.407 | 0.095 | hdll |
+| isobufsrc_2 | `!A&!SLEEP` | 789.7 | 182.3 | 75.85 | 0.231 | 0.096 | hdll |
+| isobufsrc_2 | `!A&SLEEP` | 96.34 | 69.33 | 60.34 | 0.72 | 0.626 | hdll |
+| isobufsrc_2 | `A&!SLEEP` | 391.6 | 210.2 | 321.3 | 0.537 | 0.821 | hdll |
+| isobufsrc_2 | `A&SLEEP` | 540.3 | 193.8 | 39.21 | 0.359 | 0.0726 | hdll |
+| isobufsrc_4 | `!A&!SLEEP` | 1555 | 345.1 | 126.8 | 0.222 | 0.0816 | hdll |
+| isobufsrc_4 | `!A&SLEEP` | 167.8 | 119.1 | 95.79 | 0.71 | 0.571 | hdll |
+| isobufsrc_4 | `A&!SLEEP` | 971.1 | 371.2 | 614.1 | 0.382 | 0.632 | hdll |
+| isobufsrc_4 | `A&SLEEP` | 1268 | 338.5 | 49.86 | 0.267 | 0.0393 | hdll |
+| isobufsrc_8 | `!A&!SLEEP` | 1947 | 596.3 | 224.2 | 0.306 | 0.115 | hdll |
+| isobufsrc_8 | `!A&SLEEP` | 335.6 | 238.2 | 191.6 | 0.71 | 0.571 | hdll |
+| isobufsrc_8 | `A&!SLEEP` | 1942 | 742.3 | 1228 | 0.382 | 0.632 | hdll |
+| isobufsrc_8 | `A&SLEEP` | 3698 | 770.8 | 129.2 | 0.208 | 0.0349 | hdll |
+| isobufsrc_16 | `!A&!SLEEP` | 3895 | 1193 | 448.4 | 0.306 | 0.115 | hdll |
+| isobufsrc_16 | `!A&SLEEP` | 671.2 | 476.3 | 383.2 | 0.71 | 0.571 | hdll |
+| isobufsrc_16 | `A&!SLEEP` | 3884 | 1485 | 2456 | 0.382 | 0.632 | hdll |
+| isobufsrc_16 | `A&SLEEP` | 7397 | 1542 | 258.3 | 0.208 | 0.0349 | hdll |
 
 ## States at ss_n40C_1v44
 
 | hdll | state | hd | hdll | hdll without stress | hdll/hd | without stress hdll/hd | leaks less |
 |---|---|---|---|---|---|---|---|
-| inputiso0n_1 | `!A&!SLEEP_B` | 0.1167 | 0.03896 | 0.03896 | 0.334 | 0.334 | hdll |
-| inputiso0n_1 | `!A&SLEEP_B` | 0.1167 | 0.03896 | 0.03896 | 0.334 | 0.334 | hdll |
-| inputiso0n_1 | `A&!SLEEP_B` | 0.1455 | 0.06776 | 0.06776 | 0.466 | 0.466 | hdll |
-| inputiso0n_1 | `A&SLEEP_B` | 0.4501 | 0.354 | 0.3541 | 0.786 | 0.787 | hdll |
-| inputiso0p_1 | `!A&!SLEEP` | 0.1599 | 0.08216 | 0.08216 | 0.514 | 0.514 | hdll |
-| inputiso0p_1 | `!A&SLEEP` | 0.3345 | 0.2088 | 0.2088 | 0.624 | 0.624 | hdll |
-| inputiso0p_1 | `A&!SLEEP` | 0.4645 | 0.3684 | 0.3685 | 0.793 | 0.793 | hdll |
-| inputiso0p_1 | `A&SLEEP` | 0.3345 | 0.2088 | 0.2088 | 0.624 | 0.624 | hdll |
-| inputiso1n_1 | `!A&!SLEEP_B` | 0.2467 | 0.1986 | 0.1987 | 0.805 | 0.805 | hdll |
-| inputiso1n_1 | `!A&SLEEP_B` | 0.349 | 0.2232 | 0.2232 | 0.64 | 0.64 | hdll |
-| inputiso1n_1 | `A&!SLEEP_B` | 0.2467 | 0.1986 | 0.1987 | 0.805 | 0.805 | hdll |
-| inputiso1n_1 | `A&SLEEP_B` | 0.2755 | 0.2275 | 0.2275 | 0.826 | 0.826 | hdll |
-| inputiso1p_1 | `!A&!SLEEP` | 0.1311 | 0.05336 | 0.05336 | 0.407 | 0.407 | hdll |
+| inputiso0n_1 | `!A&!SLEEP_B` | 0.1134 | 0.04209 | 0.04209 | 0.371 | 0.371 | hdll |
+| inputiso0n_1 | `!A&SLEEP_B` | 0.1134 | 0.04209 | 0.04209 | 0.371 | 0.371 | hdll |
+| inputiso0n_1 | `A&!SLEEP_B` | 0.1422 | 0.0709 | 0.0709 | 0.499 | 0.499 | hdll |
+| inputiso0n_1 | `A&SLEEP_B` | 0.4501 | 0.386 | 0.386 | 0.857 | 0.858 | hdll |
+| inputiso0p_1 | `!A&!SLEEP` | 0.1566 | 0.0853 | 0.0853 | 0.545 | 0.545 | hdll |
+| inputiso0p_1 | `!A&SLEEP` | 0.3312 | 0.2279 | 0.2279 | 0.688 | 0.688 | hdll |
+| inputiso0p_1 | `A&!SLEEP` | 0.4645 | 0.4004 | 0.4004 | 0.862 | 0.862 | hdll |
+| inputiso0p_1 | `A&SLEEP` | 0.3312 | 0.2279 | 0.2279 | 0.688 | 0.688 | hdll |
+| inputiso1n_1 | `!A&!SLEEP_B` | 0.2467 | 0.2146 | 0.2146 | 0.87 | 0.87 | hdll |
+| inputiso1n_1 | `!A&SLEEP_B` | 0.3456 | 0.2423 | 0.2423 | 0.701 | 0.701 | hdll |
+| inputiso1n_1 | `A&!SLEEP_B` | 0.2467 | 0.2146 | 0.2146 | 0.87 | 0.87 | hdll |
+| inputiso1n_1 | `A&SLEEP_B` | 0.2755 | 0.2434 | 0.2434 | 0.884 | 0.884 | hdll |
+| inputiso1p_1 | `!A&!SLEEP` | 0.1278 | 0.0565 | 0.0565 | 0.442 | 0.442 | hdll |
 | inputiso1p_1 | `!A&SLEEP` | 0.05768 | 0.05766 | 0.05768 | 1 | 1 | tie |
-| inputiso1p_1 | `A&!SLEEP` | 0.2323 | 0.1842 | 0.1843 | 0.793 | 0.793 | hdll |
-| inputiso1p_1 | `A&SLEEP` | 0.2323 | 0.1842 | 0.1843 | 0.793 | 0.793 | hdll |
-| isobufsrc_1 | `!A&!SLEEP` | 0.1167 | 0.03896 | 0.03896 | 0.334 | 0.334 | hdll |
-| isobufsrc_1 | `!A&SLEEP` | 0.1167 | 0.03896 | 0.03896 | 0.334 | 0.334 | hdll |
-| isobufsrc_1 | `A&!SLEEP` | 0.2468 | 0.1986 | 0.1987 | 0.805 | 0.805 | hdll |
-| isobufsrc_1 | `A&SLEEP` | 0.261 | 0.213 | 0.213 | 0.816 | 0.816 | hdll |
-| isobufsrc_2 | `!A&!SLEEP` | 0.219 | 0.06352 | 0.06352 | 0.29 | 0.29 | hdll |
-| isobufsrc_2 | `!A&SLEEP` | 0.219 | 0.06352 | 0.06352 | 0.29 | 0.29 | hdll |
-| isobufsrc_2 | `A&!SLEEP` | 0.2757 | 0.2275 | 0.2277 | 0.825 | 0.826 | hdll |
-| isobufsrc_2 | `A&SLEEP` | 0.3043 | 0.2562 | 0.2562 | 0.842 | 0.842 | hdll |
-| isobufsrc_4 | `!A&!SLEEP` | 0.4237 | 0.1127 | 0.1127 | 0.266 | 0.266 | hdll |
-| isobufsrc_4 | `!A&SLEEP` | 0.4237 | 0.1126 | 0.1127 | 0.266 | 0.266 | hdll |
-| isobufsrc_4 | `A&!SLEEP` | 0.218 | 0.1399 | 0.1403 | 0.642 | 0.643 | hdll |
-| isobufsrc_4 | `A&SLEEP` | 0.2752 | 0.1974 | 0.1974 | 0.717 | 0.717 | hdll |
+| inputiso1p_1 | `A&!SLEEP` | 0.2323 | 0.2002 | 0.2002 | 0.862 | 0.862 | hdll |
+| inputiso1p_1 | `A&SLEEP` | 0.2323 | 0.2002 | 0.2002 | 0.862 | 0.862 | hdll |
+| isobufsrc_1 | `!A&!SLEEP` | 0.1134 | 0.04209 | 0.04209 | 0.371 | 0.371 | hdll |
+| isobufsrc_1 | `!A&SLEEP` | 0.1134 | 0.04209 | 0.04209 | 0.371 | 0.371 | hdll |
+| isobufsrc_1 | `A&!SLEEP` | 0.2468 | 0.2146 | 0.2147 | 0.87 | 0.87 | hdll |
+| isobufsrc_1 | `A&SLEEP` | 0.261 | 0.229 | 0.229 | 0.877 | 0.877 | hdll |
+| isobufsrc_2 | `!A&!SLEEP` | 0.2124 | 0.06979 | 0.06979 | 0.329 | 0.329 | hdll |
+| isobufsrc_2 | `!A&SLEEP` | 0.2124 | 0.06978 | 0.06978 | 0.329 | 0.329 | hdll |
+| isobufsrc_2 | `A&!SLEEP` | 0.2757 | 0.2434 | 0.2436 | 0.883 | 0.884 | hdll |
+| isobufsrc_2 | `A&SLEEP` | 0.3043 | 0.2722 | 0.2722 | 0.895 | 0.895 | hdll |
+| isobufsrc_4 | `!A&!SLEEP` | 0.4105 | 0.1252 | 0.1252 | 0.305 | 0.305 | hdll |
+| isobufsrc_4 | `!A&SLEEP` | 0.4105 | 0.1252 | 0.1252 | 0.305 | 0.305 | hdll |
+| isobufsrc_4 | `A&!SLEEP` | 0.2147 | 0.1431 | 0.1434 | 0.666 | 0.668 | hdll |
+| isobufsrc_4 | `A&SLEEP` | 0.2719 | 0.2005 | 0.2005 | 0.738 | 0.738 | hdll |
 | isobufsrc_8 | `!A&!SLEEP` | 0.3746 | 0.3745 | 0.3746 | 1 | 1 | tie |
-| isobufsrc_8 | `!A&SLEEP` | 0.8474 | 0.2253 | 0.2254 | 0.266 | 0.266 | hdll |
-| isobufsrc_8 | `A&!SLEEP` | 0.4361 | 0.2798 | 0.2806 | 0.642 | 0.643 | hdll |
-| isobufsrc_8 | `A&SLEEP` | 1.023 | 0.2456 | 0.2456 | 0.24 | 0.24 | hdll |
+| isobufsrc_8 | `!A&SLEEP` | 0.821 | 0.2504 | 0.2505 | 0.305 | 0.305 | hdll |
+| isobufsrc_8 | `A&!SLEEP` | 0.4295 | 0.2861 | 0.2868 | 0.666 | 0.668 | hdll |
+| isobufsrc_8 | `A&SLEEP` | 0.9901 | 0.2769 | 0.2769 | 0.28 | 0.28 | hdll |
 | isobufsrc_16 | `!A&!SLEEP` | 0.7493 | 0.749 | 0.7491 | 1 | 1 | tie |
-| isobufsrc_16 | `!A&SLEEP` | 1.695 | 0.4506 | 0.4508 | 0.266 | 0.266 | hdll |
-| isobufsrc_16 | `A&!SLEEP` | 0.8722 | 0.5597 | 0.5611 | 0.642 | 0.643 | hdll |
-| isobufsrc_16 | `A&SLEEP` | 2.046 | 0.4912 | 0.4912 | 0.24 | 0.24 | hdll |
+| isobufsrc_16 | `!A&SLEEP` | 1.642 | 0.5008 | 0.5009 | 0.305 | 0.305 | hdll |
+| isobufsrc_16 | `A&!SLEEP` | 0.8589 | 0.5722 | 0.5737 | 0.666 | 0.668 | hdll |
+| isobufsrc_16 | `A&SLEEP` | 1.98 | 0.5538 | 0.5538 | 0.28 | 0.28 | hdll |
 
 ## Where stress changes the choice
 

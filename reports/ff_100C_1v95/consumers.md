@@ -19,16 +19,16 @@ The hand value of an instance is the sum over the states of its cell's table `bu
 
 | instance | cell | inputs | OpenSTA pW | by hand pW | difference pW | difference % | remark |
 |---|---|---|---|---|---|---|---|
-| _0_ | lpflow_inputiso1n_1 | A=data[1], SLEEP_B=sleep_b | 338 | 338 | +0.000328 | 0.000 | agrees |
-| _1_ | lpflow_isobufsrc_1 | A=data[3], SLEEP=sleep | 333.8 | 333.8 | -3.837e-05 | 0.000 | agrees |
+| _0_ | lpflow_inputiso1n_1 | A=data[1], SLEEP_B=sleep_b | 308.4 | 308.4 | +0.0003187 | 0.000 | agrees |
+| _1_ | lpflow_isobufsrc_1 | A=data[3], SLEEP=sleep | 293.9 | 293.9 | +2.567e-05 | 0.000 | agrees |
 | _2_ | lpflow_clkinvkapwr_1 | A=clock | 236.2 | 315.5 | -79.36 | -25.152 | The rule drops the groups at KAPWR and charges `!A`, at or below zero at VPWR, at cell_leakage_power. It matches OpenSTA. |
-| _3_ | lpflow_inputiso1n_1 | A=data[0], SLEEP_B=sleep_b | 338 | 338 | +0.000328 | 0.000 | agrees |
-| _4_ | lpflow_isobufsrc_1 | A=data[2], SLEEP=sleep | 333.8 | 333.8 | -3.837e-05 | 0.000 | agrees |
-| _5_ | lpflow_isobufsrc_1 | A=data[1], SLEEP=sleep | 333.8 | 333.8 | -3.837e-05 | 0.000 | agrees |
-| _6_ | lpflow_isobufsrc_1 | A=data[0], SLEEP=sleep | 333.8 | 333.8 | -3.837e-05 | 0.000 | agrees |
+| _3_ | lpflow_inputiso1n_1 | A=data[0], SLEEP_B=sleep_b | 308.4 | 308.4 | +0.0003187 | 0.000 | agrees |
+| _4_ | lpflow_isobufsrc_1 | A=data[2], SLEEP=sleep | 293.9 | 293.9 | +2.567e-05 | 0.000 | agrees |
+| _5_ | lpflow_isobufsrc_1 | A=data[1], SLEEP=sleep | 293.9 | 293.9 | +2.567e-05 | 0.000 | agrees |
+| _6_ | lpflow_isobufsrc_1 | A=data[0], SLEEP=sleep | 293.9 | 293.9 | +2.567e-05 | 0.000 | agrees |
 | keeper | lpflow_clkbufkapwr_1 | A=clock | 8.427 | 358.6 | -350.2 | -97.650 | The rule drops the groups at KAPWR. It matches OpenSTA. |
-| shifter | lpflow_lsbuf_lh_isowell_tap_1 | A=data[3] | 1329 | 1329 | +0.002099 | 0.000 | agrees |
-| all | | | 3585 | 4014 | -429.5 | -10.700 | OpenSTA's Total line |
+| shifter | lpflow_lsbuf_lh_isowell_tap_1 | A=data[3] | 1266 | 1266 | +0.002406 | 0.000 | agrees |
+| all | | | 3303 | 3732 | -429.5 | -11.508 | OpenSTA's Total line |
 
 ## Cells
 

@@ -12,39 +12,39 @@ Each written cell is listed under its kind with its worst and best state by tota
 
 | cell | states | worst | best |
 |---|---|---|---|
-| lpflow_isobufsrc_1 | 4 | `!A&!SLEEP` 525.6 | `!A&SLEEP` 73.91 |
-| lpflow_isobufsrc_8 | 4 | `A&SLEEP` 4755 | `!A&SLEEP` 341.5 |
-| lpflow_inputiso0p_1 | 4 | `A&SLEEP` 616.6 | `A&!SLEEP` 307.2 |
-| lpflow_inputiso1n_1 | 4 | `!A&SLEEP_B` 666.6 | `A&!SLEEP_B` 150.1 |
-| lpflow_inputisolatch_1 | 6 | `D&!SLEEP_B&!Q` 1623 | `D&!SLEEP_B&Q` 468.2 |
-| lpflow_clkinvkapwr_4 | 2 | `A` 2853 | `!A` 200.1 |
+| lpflow_isobufsrc_1 | 4 | `!A&!SLEEP` 419.9 | `!A&SLEEP` 73.18 |
+| lpflow_isobufsrc_8 | 4 | `A&SLEEP` 3698 | `!A&SLEEP` 335.6 |
+| lpflow_inputiso0p_1 | 4 | `A&SLEEP` 510.9 | `A&!SLEEP` 307.2 |
+| lpflow_inputiso1n_1 | 4 | `!A&SLEEP_B` 560.9 | `A&!SLEEP_B` 150.1 |
+| lpflow_inputisolatch_1 | 6 | `D&!SLEEP_B&!Q` 1414 | `D&!SLEEP_B&Q` 471.5 |
+| lpflow_clkinvkapwr_4 | 2 | `A` 2219 | `!A` 200.1 |
 | lpflow_clkbufkapwr_1 | 2 | `!A` 358.6, `A` 358.6 (tie) | `A` 358.6, `!A` 358.6 (tie) |
-| lpflow_clkbufkapwr_2 | 2 | `!A` 1001 | `A` 575.6 |
-| lpflow_clkbufkapwr_4 | 2 | `!A` 1952 | `A` 675.6 |
-| lpflow_clkbufkapwr_8 | 2 | `!A` 3904 | `A` 1351 |
-| lpflow_clkbufkapwr_16 | 2 | `!A` 7809 | `A` 2702 |
+| lpflow_clkbufkapwr_2 | 2 | `!A` 789.7 | `A` 469.9 |
+| lpflow_clkbufkapwr_4 | 2 | `!A` 1529 | `A` 569.9 |
+| lpflow_clkbufkapwr_8 | 2 | `!A` 3059 | `A` 1140 |
+| lpflow_clkbufkapwr_16 | 2 | `!A` 6118 | `A` 2280 |
 | lpflow_clkinvkapwr_1 | 2 | `A` 713.8 | `!A` 50.01 |
-| lpflow_clkinvkapwr_2 | 2 | `A` 1427 | `!A` 100 |
-| lpflow_clkinvkapwr_8 | 2 | `A` 5707 | `!A` 400.1 |
-| lpflow_clkinvkapwr_16 | 2 | `A` 1.141e+04 | `!A` 800.2 |
-| lpflow_inputiso0n_1 | 4 | `!A&SLEEP_B` 525.6, `A&!SLEEP_B` 514.6 (tie) | `A&SLEEP_B` 257.2 |
-| lpflow_inputiso1p_1 | 4 | `!A&!SLEEP` 575.6 | `A&SLEEP` 100.1 |
-| lpflow_isobufsrc_2 | 4 | `!A&!SLEEP` 1001 | `!A&SLEEP` 97.81 |
-| lpflow_isobufsrc_4 | 4 | `!A&!SLEEP` 1977 | `!A&SLEEP` 170.8 |
-| lpflow_isobufsrc_16 | 4 | `A&SLEEP` 9511 | `!A&SLEEP` 683 |
-| lpflow_isobufsrckapwr_16 | 4 | `!A&!SLEEP` 9786, `A&SLEEP` 9382 (tie) | `A&!SLEEP` 3779 |
+| lpflow_clkinvkapwr_2 | 2 | `A` 1110 | `!A` 100 |
+| lpflow_clkinvkapwr_8 | 2 | `A` 4438 | `!A` 400.1 |
+| lpflow_clkinvkapwr_16 | 2 | `A` 8876 | `!A` 800.2 |
+| lpflow_inputiso0n_1 | 4 | `!A&SLEEP_B` 419.9, `A&!SLEEP_B` 408.9 (tie) | `A&SLEEP_B` 257.2 |
+| lpflow_inputiso1p_1 | 4 | `!A&!SLEEP` 469.9 | `A&SLEEP` 100.1 |
+| lpflow_isobufsrc_2 | 4 | `!A&!SLEEP` 789.7 | `!A&SLEEP` 96.34 |
+| lpflow_isobufsrc_4 | 4 | `!A&!SLEEP` 1555 | `!A&SLEEP` 167.8 |
+| lpflow_isobufsrc_16 | 4 | `A&SLEEP` 7397 | `!A&SLEEP` 671.2 |
+| lpflow_isobufsrckapwr_16 | 4 | `!A&!SLEEP` 7672, `A&SLEEP` 7386 (tie) | `A&!SLEEP` 3251 |
 
 ### Level shifter
 
 | cell | states | worst | best |
 |---|---|---|---|
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | 2 | `A` 1499 | `!A` 1074 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | 2 | `!A` 1701 | `A` 1574 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | 2 | `!A` 2652 | `A` 1725 |
-| lpflow_lsbuf_lh_isowell_4 | 2 | `!A` 2652 | `A` 1725 |
-| lpflow_lsbuf_lh_isowell_tap_1 | 2 | `A` 1499 | `!A` 1074 |
-| lpflow_lsbuf_lh_isowell_tap_2 | 2 | `!A` 1701 | `A` 1574 |
-| lpflow_lsbuf_lh_isowell_tap_4 | 2 | `!A` 2652 | `A` 1725 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | 2 | `A` 1394 | `!A` 1074 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | 2 | `!A` 1489, `A` 1469 (tie) | `A` 1469, `!A` 1489 (tie) |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | 2 | `!A` 2229 | `A` 1619 |
+| lpflow_lsbuf_lh_isowell_4 | 2 | `!A` 2229 | `A` 1619 |
+| lpflow_lsbuf_lh_isowell_tap_1 | 2 | `A` 1394 | `!A` 1074 |
+| lpflow_lsbuf_lh_isowell_tap_2 | 2 | `!A` 1489, `A` 1469 (tie) | `A` 1469, `!A` 1489 (tie) |
+| lpflow_lsbuf_lh_isowell_tap_4 | 2 | `!A` 2229 | `A` 1619 |
 
 ### Designed path
 
@@ -104,7 +104,7 @@ The kit's SPICE netlists give each device its w and l only, so each junction dra
 |---|---|
 | entries compared | 120 |
 | entries whose layout value lies outside the replay bound of the written value | 21 |
-| largest difference outside the bound | lpflow_isobufsrckapwr_16 `!A&SLEEP` VPWR, 1.175e-11 A (+7.0 %) |
+| largest difference outside the bound | lpflow_isobufsrckapwr_16 `!A&SLEEP` VPWR, 1.17e-11 A (+7.1 %) |
 | states under resolution on the extraction, not counted | 5 |
 | states that fail on the extraction, not counted | 0 |
 
@@ -114,32 +114,32 @@ The same ranking for each power pin's entries, with the same ties.
 
 | cell | pin | worst | best |
 |---|---|---|---|
-| lpflow_isobufsrc_1 | VPWR | `!A&!SLEEP` 525.6 | `!A&SLEEP` 73.91 |
-| lpflow_isobufsrc_8 | VPWR | `A&SLEEP` 4755 | `!A&SLEEP` 341.5 |
-| lpflow_inputiso0p_1 | VPWR | `A&SLEEP` 616.6 | `A&!SLEEP` 307.2 |
-| lpflow_inputiso1n_1 | VPWR | `!A&SLEEP_B` 666.6 | `A&!SLEEP_B` 150.1 |
-| lpflow_inputisolatch_1 | VPWR | `D&!SLEEP_B&!Q` 1623 | `D&!SLEEP_B&Q` 468.2 |
-| lpflow_clkinvkapwr_4 | KAPWR | `A` 2794 | `!A` 200.1 |
-| lpflow_clkinvkapwr_4 | VPWR | `A` 59.4 | `!A` 0 |
+| lpflow_isobufsrc_1 | VPWR | `!A&!SLEEP` 419.9 | `!A&SLEEP` 73.18 |
+| lpflow_isobufsrc_8 | VPWR | `A&SLEEP` 3698 | `!A&SLEEP` 335.6 |
+| lpflow_inputiso0p_1 | VPWR | `A&SLEEP` 510.9 | `A&!SLEEP` 307.2 |
+| lpflow_inputiso1n_1 | VPWR | `!A&SLEEP_B` 560.9 | `A&!SLEEP_B` 150.1 |
+| lpflow_inputisolatch_1 | VPWR | `D&!SLEEP_B&!Q` 1414 | `D&!SLEEP_B&Q` 471.5 |
+| lpflow_clkinvkapwr_4 | KAPWR | `A` 2162 | `!A` 200.1 |
+| lpflow_clkinvkapwr_4 | VPWR | `A` 56.8 | `!A` 0 |
 | lpflow_bleeder_1 | VPWR | `SHORT` 1.571e+08 | `!SHORT` 3.888 |
 | lpflow_clkbufkapwr_1 | KAPWR | `!A` 350.2, `A` 350.2 (tie) | `A` 350.2, `!A` 350.2 (tie) |
 | lpflow_clkbufkapwr_1 | VPWR | `!A` 8.427, `A` 8.427 (tie) | `A` 8.427, `!A` 8.427 (tie) |
-| lpflow_clkbufkapwr_2 | KAPWR | `!A` 981.3 | `A` 565.7 |
-| lpflow_clkbufkapwr_2 | VPWR | `!A` 19.8 | `A` 9.901 |
-| lpflow_clkbufkapwr_4 | KAPWR | `!A` 1913 | `A` 665.7 |
-| lpflow_clkbufkapwr_4 | VPWR | `!A` 39.6 | `A` 9.901 |
-| lpflow_clkbufkapwr_8 | KAPWR | `!A` 3825 | `A` 1331 |
-| lpflow_clkbufkapwr_8 | VPWR | `!A` 79.2 | `A` 19.8 |
-| lpflow_clkbufkapwr_16 | KAPWR | `!A` 7650 | `A` 2663 |
-| lpflow_clkbufkapwr_16 | VPWR | `!A` 158.4 | `A` 39.6 |
+| lpflow_clkbufkapwr_2 | KAPWR | `!A` 770.8 | `A` 460.4 |
+| lpflow_clkbufkapwr_2 | VPWR | `!A` 18.93 | `A` 9.467 |
+| lpflow_clkbufkapwr_4 | KAPWR | `!A` 1492 | `A` 560.4 |
+| lpflow_clkbufkapwr_4 | VPWR | `!A` 37.87 | `A` 9.467 |
+| lpflow_clkbufkapwr_8 | KAPWR | `!A` 2983 | `A` 1121 |
+| lpflow_clkbufkapwr_8 | VPWR | `!A` 75.73 | `A` 18.93 |
+| lpflow_clkbufkapwr_16 | KAPWR | `!A` 5966 | `A` 2242 |
+| lpflow_clkbufkapwr_16 | VPWR | `!A` 151.5 | `A` 37.87 |
 | lpflow_clkinvkapwr_1 | KAPWR | `A` 696.2 | `!A` 50.01 |
 | lpflow_clkinvkapwr_1 | VPWR | `A` 17.56 | `!A` 0 |
-| lpflow_clkinvkapwr_2 | KAPWR | `A` 1397 | `!A` 100 |
-| lpflow_clkinvkapwr_2 | VPWR | `A` 29.7 | `!A` 0 |
-| lpflow_clkinvkapwr_8 | KAPWR | `A` 5588 | `!A` 400.1 |
-| lpflow_clkinvkapwr_8 | VPWR | `A` 118.8 | `!A` 0 |
-| lpflow_clkinvkapwr_16 | KAPWR | `A` 1.118e+04 | `!A` 800.2 |
-| lpflow_clkinvkapwr_16 | VPWR | `A` 237.6 | `!A` 0 |
+| lpflow_clkinvkapwr_2 | KAPWR | `A` 1081 | `!A` 100 |
+| lpflow_clkinvkapwr_2 | VPWR | `A` 28.4 | `!A` 0 |
+| lpflow_clkinvkapwr_8 | KAPWR | `A` 4325 | `!A` 400.1 |
+| lpflow_clkinvkapwr_8 | VPWR | `A` 113.6 | `!A` 0 |
+| lpflow_clkinvkapwr_16 | KAPWR | `A` 8649 | `!A` 800.2 |
+| lpflow_clkinvkapwr_16 | VPWR | `A` 227.2 | `!A` 0 |
 | lpflow_decapkapwr_3 | KAPWR | (no input) 0 | (no input) 0 |
 | lpflow_decapkapwr_3 | VPWR | (no input) 0 | (no input) 0 |
 | lpflow_decapkapwr_4 | KAPWR | (no input) 0 | (no input) 0 |
@@ -150,27 +150,27 @@ The same ranking for each power pin's entries, with the same ties.
 | lpflow_decapkapwr_8 | VPWR | (no input) 0 | (no input) 0 |
 | lpflow_decapkapwr_12 | KAPWR | (no input) 0 | (no input) 0 |
 | lpflow_decapkapwr_12 | VPWR | (no input) 0 | (no input) 0 |
-| lpflow_inputiso0n_1 | VPWR | `!A&SLEEP_B` 525.6, `A&!SLEEP_B` 514.6 (tie) | `A&SLEEP_B` 257.2 |
-| lpflow_inputiso1p_1 | VPWR | `!A&!SLEEP` 575.6 | `A&SLEEP` 100.1 |
-| lpflow_isobufsrc_2 | VPWR | `!A&!SLEEP` 1001 | `!A&SLEEP` 97.81 |
-| lpflow_isobufsrc_4 | VPWR | `!A&!SLEEP` 1977 | `!A&SLEEP` 170.8 |
-| lpflow_isobufsrc_16 | VPWR | `A&SLEEP` 9511 | `!A&SLEEP` 683 |
-| lpflow_isobufsrckapwr_16 | KAPWR | `!A&!SLEEP` 7650, `A&SLEEP` 7650, `!A&SLEEP` 7650 (tie) | `A&!SLEEP` 2663 |
-| lpflow_isobufsrckapwr_16 | VPWR | `!A&!SLEEP` 2136 | `!A&SLEEP` 329.2 |
+| lpflow_inputiso0n_1 | VPWR | `!A&SLEEP_B` 419.9, `A&!SLEEP_B` 408.9 (tie) | `A&SLEEP_B` 257.2 |
+| lpflow_inputiso1p_1 | VPWR | `!A&!SLEEP` 469.9 | `A&SLEEP` 100.1 |
+| lpflow_isobufsrc_2 | VPWR | `!A&!SLEEP` 789.7 | `!A&SLEEP` 96.34 |
+| lpflow_isobufsrc_4 | VPWR | `!A&!SLEEP` 1555 | `!A&SLEEP` 167.8 |
+| lpflow_isobufsrc_16 | VPWR | `A&SLEEP` 7397 | `!A&SLEEP` 671.2 |
+| lpflow_isobufsrckapwr_16 | KAPWR | `!A&!SLEEP` 5966, `!A&SLEEP` 5966, `A&SLEEP` 5966 (tie) | `A&!SLEEP` 2242 |
+| lpflow_isobufsrckapwr_16 | VPWR | `!A&!SLEEP` 1706 | `!A&SLEEP` 319.3 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWR | `A` 1024, `!A` 1024 (tie) | `!A` 1024, `A` 1024 (tie) |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWRIN | `A` 475.5 | `!A` 50.01 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWR | `!A` 1651 | `A` 1099 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWRIN | `A` 475.5 | `!A` 50.01 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWR | `!A` 2602 | `A` 1249 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWRIN | `A` 475.5 | `!A` 50.01 |
-| lpflow_lsbuf_lh_isowell_4 | LOWLVPWR | `A` 475.5 | `!A` 50.01 |
-| lpflow_lsbuf_lh_isowell_4 | VPWR | `!A` 2602 | `A` 1249 |
-| lpflow_lsbuf_lh_isowell_tap_1 | LOWLVPWR | `A` 475.5 | `!A` 50.01 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWRIN | `A` 369.9 | `!A` 50.01 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWR | `!A` 1439 | `A` 1099 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWRIN | `A` 369.9 | `!A` 50.01 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWR | `!A` 2179 | `A` 1249 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWRIN | `A` 369.9 | `!A` 50.01 |
+| lpflow_lsbuf_lh_isowell_4 | LOWLVPWR | `A` 369.9 | `!A` 50.01 |
+| lpflow_lsbuf_lh_isowell_4 | VPWR | `!A` 2179 | `A` 1249 |
+| lpflow_lsbuf_lh_isowell_tap_1 | LOWLVPWR | `A` 369.9 | `!A` 50.01 |
 | lpflow_lsbuf_lh_isowell_tap_1 | VPWR | `A` 1024, `!A` 1024 (tie) | `!A` 1024, `A` 1024 (tie) |
-| lpflow_lsbuf_lh_isowell_tap_2 | LOWLVPWR | `A` 475.5 | `!A` 50.01 |
-| lpflow_lsbuf_lh_isowell_tap_2 | VPWR | `!A` 1651 | `A` 1099 |
-| lpflow_lsbuf_lh_isowell_tap_4 | LOWLVPWR | `A` 475.5 | `!A` 50.01 |
-| lpflow_lsbuf_lh_isowell_tap_4 | VPWR | `!A` 2602 | `A` 1249 |
+| lpflow_lsbuf_lh_isowell_tap_2 | LOWLVPWR | `A` 369.9 | `!A` 50.01 |
+| lpflow_lsbuf_lh_isowell_tap_2 | VPWR | `!A` 1439 | `A` 1099 |
+| lpflow_lsbuf_lh_isowell_tap_4 | LOWLVPWR | `A` 369.9 | `!A` 50.01 |
+| lpflow_lsbuf_lh_isowell_tap_4 | VPWR | `!A` 2179 | `A` 1249 |
 
 ## Entries written as 0
 
@@ -178,11 +178,11 @@ A per-pin current whose magnitude is under 1e-15 A, the replay's fixed floor, is
 
 | cell | pin | state | measured current (A) |
 |---|---|---|---|
-| lpflow_clkinvkapwr_4 | VPWR | `!A` | 8.62e-20 |
+| lpflow_clkinvkapwr_4 | VPWR | `!A` | 8.66e-20 |
 | lpflow_clkinvkapwr_1 | VPWR | `!A` | 2.58e-20 |
-| lpflow_clkinvkapwr_2 | VPWR | `!A` | 4.31e-20 |
-| lpflow_clkinvkapwr_8 | VPWR | `!A` | 1.72e-19 |
-| lpflow_clkinvkapwr_16 | VPWR | `!A` | 3.45e-19 |
+| lpflow_clkinvkapwr_2 | VPWR | `!A` | 4.33e-20 |
+| lpflow_clkinvkapwr_8 | VPWR | `!A` | 1.73e-19 |
+| lpflow_clkinvkapwr_16 | VPWR | `!A` | 3.46e-19 |
 
 ## Stack order
 
@@ -192,26 +192,26 @@ The source paper's stack and ordering analysis concerns subthreshold current onl
 
 | cell | chain | state | off group | drawn | reordered | saving | saving % | drawn by mechanism | reordered by mechanism |
 |---|---|---|---|---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `A&SLEEP` | SLEEP | 365.4 | 566.6 | -201.1 | -55.0 | 97.2 / 2.8 / 0.0 / 0.0 | 96.6 / 3.4 / 0.0 / 0.0 |
-| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `!A&!SLEEP` | a_74_47# | 525.6 | 324.4 | 201.1 | 38.3 | 98.1 / 1.9 / 0.0 / 0.0 | 99.7 / 0.3 / 0.0 / 0.0 |
-| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `!A&!SLEEP` | a_123_297# | 2346 | 3955 | -1609 | -68.6 | 99.7 / 0.3 / 0.0 / 0.0 | 98.0 / 2.0 / 0.0 / 0.0 |
-| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `A&SLEEP` | SLEEP | 4755 | 3146 | 1609 | 33.8 | 97.9 / 2.1 / 0.0 / 0.0 | 99.1 / 0.9 / 0.0 / 0.0 |
-| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `!A&!SLEEP` | A | 564.6 | 575.6 | -10.99 | -1.9 | 98.2 / 1.7 / 0.0 / 0.0 | 98.3 / 1.7 / 0.0 / 0.0 |
-| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `A&SLEEP` | a_27_413# | 616.6 | 605.6 | 10.99 | 1.8 | 96.9 / 3.1 / 0.0 / 0.0 | 96.8 / 3.2 / 0.0 / 0.0 |
+| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `A&SLEEP` | SLEEP | 315.6 | 460.9 | -145.2 | -46.0 | 96.7 / 3.2 / 0.0 / 0.0 | 95.9 / 4.1 / 0.0 / 0.0 |
+| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `!A&!SLEEP` | a_74_47# | 419.9 | 274.6 | 145.2 | 34.6 | 97.7 / 2.2 / 0.0 / 0.0 | 99.6 / 0.3 / 0.0 / 0.0 |
+| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `!A&!SLEEP` | a_123_297# | 1947 | 3109 | -1162 | -59.7 | 99.6 / 0.4 / 0.0 / 0.0 | 97.6 / 2.4 / 0.0 / 0.0 |
+| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `A&SLEEP` | SLEEP | 3698 | 2537 | 1162 | 31.4 | 97.4 / 2.6 / 0.0 / 0.0 | 98.9 / 1.0 / 0.0 / 0.0 |
+| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `!A&!SLEEP` | A | 458.9 | 469.9 | -10.99 | -2.4 | 97.9 / 2.1 / 0.0 / 0.0 | 98.0 / 2.0 / 0.0 / 0.0 |
+| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `A&SLEEP` | a_27_413# | 510.9 | 499.9 | 10.99 | 2.2 | 96.3 / 3.7 / 0.0 / 0.0 | 96.2 / 3.7 / 0.0 / 0.0 |
 | lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `A&SLEEP_B` | A | 234.3 | 257.2 | -22.92 | -9.8 | 95.5 / 4.5 / 0.0 / 0.0 | 92.8 / 7.2 / 0.0 / 0.0 |
 | lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `!A&!SLEEP_B` | a_27_53# | 216.2 | 193.3 | 22.92 | 10.6 | 95.7 / 4.3 / 0.0 / 0.0 | 99.3 / 0.6 / 0.1 / 0.0 |
-| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&!SLEEP_B&Q` | a_629_21# | 532.2 | 555.1 | -22.92 | -4.3 | 97.1 / 2.9 / 0.0 / 0.0 | 95.8 / 4.2 / 0.0 / 0.0 |
-| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `D&!SLEEP_B&Q` | a_629_21# | 468.2 | 491.1 | -22.92 | -4.9 | 96.7 / 3.3 / 0.0 / 0.0 | 95.2 / 4.8 / 0.0 / 0.0 |
-| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&SLEEP_B` | a_193_47# | 1233 | 1233 | 0 | 0.0 | 98.0 / 2.0 / 0.0 / 0.0 | 98.0 / 2.0 / 0.0 / 0.0 |
-| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `!D&!SLEEP_B&!Q` | a_629_21# | 1376 | 1430 | -53.32 | -3.9 | 98.2 / 1.8 / 0.0 / 0.0 | 98.2 / 1.7 / 0.0 / 0.0 |
-| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&!SLEEP_B&!Q` | a_629_21# | 1623 | 1676 | -53.32 | -3.3 | 98.4 / 1.5 / 0.0 / 0.0 | 98.5 / 1.5 / 0.0 / 0.0 |
-| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&SLEEP_B` | a_27_47# | 559.9 | 559.9 | 0 | 0.0 | 97.3 / 2.7 / 0.0 / 0.0 | 97.3 / 2.7 / 0.0 / 0.0 |
-| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `D&SLEEP_B` | D | 559.9 | 489 | 70.9 | 12.7 | 97.3 / 2.7 / 0.0 / 0.0 | 95.2 / 4.8 / 0.0 / 0.0 |
-| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&!Q` | a_27_47# | 1376 | 1376 | 1.9e-07 | 0.0 | 98.2 / 1.8 / 0.0 / 0.0 | 98.2 / 1.8 / 0.0 / 0.0 |
-| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&Q` | a_27_47# | 532.2 | 603.1 | -70.9 | -13.3 | 97.1 / 2.9 / 0.0 / 0.0 | 98.8 / 1.1 / 0.0 / 0.0 |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `!D&SLEEP_B` | D | 1233 | 1442 | -209.1 | -17.0 | 98.0 / 2.0 / 0.0 / 0.0 | 98.3 / 1.7 / 0.0 / 0.0 |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&!Q` | a_193_47# | 1623 | 1414 | 209.1 | 12.9 | 98.4 / 1.5 / 0.0 / 0.0 | 98.2 / 1.7 / 0.0 / 0.0 |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&Q` | a_193_47# | 468.2 | 468.2 | -1.43e-07 | 0.0 | 96.7 / 3.3 / 0.0 / 0.0 | 96.7 / 3.3 / 0.0 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&!SLEEP_B&Q` | a_629_21# | 535.4 | 558.4 | -22.92 | -4.3 | 96.8 / 3.2 / 0.0 / 0.0 | 95.5 / 4.5 / 0.0 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `D&!SLEEP_B&Q` | a_629_21# | 471.5 | 494.4 | -22.92 | -4.9 | 96.3 / 3.6 / 0.0 / 0.0 | 94.9 / 5.1 / 0.0 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&SLEEP_B` | a_193_47# | 1025 | 1025 | 0 | 0.0 | 97.5 / 2.5 / 0.0 / 0.0 | 97.5 / 2.5 / 0.0 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `!D&!SLEEP_B&!Q` | a_629_21# | 1168 | 1222 | -53.32 | -4.6 | 97.8 / 2.2 / 0.0 / 0.0 | 97.9 / 2.1 / 0.0 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&!SLEEP_B&!Q` | a_629_21# | 1414 | 1468 | -53.32 | -3.8 | 98.1 / 1.8 / 0.0 / 0.0 | 98.2 / 1.7 / 0.0 / 0.1 |
+| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&SLEEP_B` | a_27_47# | 563.1 | 563.1 | 0 | 0.0 | 97.0 / 3.0 / 0.0 / 0.0 | 97.0 / 3.0 / 0.0 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `D&SLEEP_B` | D | 563.1 | 492.2 | 70.9 | 12.6 | 97.0 / 3.0 / 0.0 / 0.0 | 94.8 / 5.1 / 0.0 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&!Q` | a_27_47# | 1168 | 1168 | 1.4e-07 | 0.0 | 97.8 / 2.2 / 0.0 / 0.0 | 97.8 / 2.2 / 0.0 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&Q` | a_27_47# | 535.4 | 606.3 | -70.9 | -13.2 | 96.8 / 3.2 / 0.0 / 0.0 | 98.5 / 1.4 / 0.0 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `!D&SLEEP_B` | D | 1025 | 1234 | -209 | -20.4 | 97.5 / 2.5 / 0.0 / 0.0 | 97.9 / 2.1 / 0.0 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&!Q` | a_193_47# | 1414 | 1205 | 209.1 | 14.8 | 98.1 / 1.8 / 0.0 / 0.0 | 97.9 / 2.1 / 0.0 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&Q` | a_193_47# | 471.5 | 471.5 | 1.35e-07 | 0.0 | 96.3 / 3.6 / 0.0 / 0.0 | 96.3 / 3.6 / 0.0 / 0.0 |
 | lpflow_clkinvkapwr_4 | no chain of two or more groups | | | | | | | | |
 | lpflow_bleeder_1 | no chain of two or more groups | | | | | | | | |
 | lpflow_clkbufkapwr_1 | no chain of two or more groups | | | | | | | | |
@@ -228,18 +228,18 @@ The source paper's stack and ordering analysis concerns subthreshold current onl
 | lpflow_decapkapwr_6 | no chain of two or more groups | | | | | | | | |
 | lpflow_decapkapwr_8 | no chain of two or more groups | | | | | | | | |
 | lpflow_decapkapwr_12 | no chain of two or more groups | | | | | | | | |
-| lpflow_inputiso0n_1 | VGND - SLEEP_B (X4) - A (X2) - a_59_75# | `A&!SLEEP_B` | SLEEP_B | 514.6 | 525.6 | -10.99 | -2.1 | 98.1 / 1.9 / 0.0 / 0.0 | 98.1 / 1.9 / 0.0 / 0.0 |
-| lpflow_inputiso0n_1 | VGND - SLEEP_B (X4) - A (X2) - a_59_75# | `!A&SLEEP_B` | A | 525.6 | 514.6 | 10.99 | 2.1 | 98.1 / 1.9 / 0.0 / 0.0 | 98.1 / 1.9 / 0.0 / 0.0 |
+| lpflow_inputiso0n_1 | VGND - SLEEP_B (X4) - A (X2) - a_59_75# | `A&!SLEEP_B` | SLEEP_B | 408.9 | 419.9 | -10.99 | -2.7 | 97.7 / 2.3 / 0.0 / 0.0 | 97.7 / 2.2 / 0.0 / 0.0 |
+| lpflow_inputiso0n_1 | VGND - SLEEP_B (X4) - A (X2) - a_59_75# | `!A&SLEEP_B` | A | 419.9 | 408.9 | 10.99 | 2.6 | 97.7 / 2.2 / 0.0 / 0.0 | 97.7 / 2.3 / 0.0 / 0.0 |
 | lpflow_inputiso1p_1 | VPWR - SLEEP (X0) - A (X4) - a_68_297# | `!A&SLEEP` | SLEEP | 143.3 | 166.2 | -22.92 | -16.0 | 99.1 / 0.8 / 0.1 / 0.0 | 94.4 / 5.6 / 0.0 / 0.0 |
 | lpflow_inputiso1p_1 | VPWR - SLEEP (X0) - A (X4) - a_68_297# | `A&!SLEEP` | A | 166.2 | 143.3 | 22.92 | 13.8 | 94.4 / 5.6 / 0.0 / 0.0 | 99.1 / 0.8 / 0.1 / 0.0 |
-| lpflow_isobufsrc_2 | VPWR - SLEEP (2 fingers) - a_251_21# (2 fingers) - X | `A&SLEEP` | SLEEP | 639.9 | 1042 | -402.2 | -62.9 | 98.2 / 1.7 / 0.0 / 0.0 | 97.2 / 2.8 / 0.0 / 0.0 |
-| lpflow_isobufsrc_2 | VPWR - SLEEP (2 fingers) - a_251_21# (2 fingers) - X | `!A&!SLEEP` | a_251_21# | 1001 | 598.9 | 402.2 | 40.2 | 98.0 / 2.0 / 0.0 / 0.0 | 99.7 / 0.3 / 0.0 / 0.0 |
-| lpflow_isobufsrc_4 | VPWR - SLEEP (4 fingers) - a_419_21# (4 fingers) - X | `A&SLEEP` | SLEEP | 1573 | 2378 | -804.5 | -51.1 | 99.1 / 0.9 / 0.0 / 0.0 | 97.9 / 2.1 / 0.0 / 0.0 |
-| lpflow_isobufsrc_4 | VPWR - SLEEP (4 fingers) - a_419_21# (4 fingers) - X | `!A&!SLEEP` | a_419_21# | 1977 | 1173 | 804.5 | 40.7 | 98.0 / 2.0 / 0.0 / 0.0 | 99.7 / 0.3 / 0.0 / 0.0 |
-| lpflow_isobufsrc_16 | VPWR - a_143_297# (16 fingers) - SLEEP (16 fingers) - X | `!A&!SLEEP` | a_143_297# | 4691 | 7909 | -3218 | -68.6 | 99.7 / 0.3 / 0.0 / 0.0 | 98.0 / 2.0 / 0.0 / 0.0 |
-| lpflow_isobufsrc_16 | VPWR - a_143_297# (16 fingers) - SLEEP (16 fingers) - X | `A&SLEEP` | SLEEP | 9511 | 6293 | 3218 | 33.8 | 97.9 / 2.1 / 0.0 / 0.0 | 99.1 / 0.9 / 0.0 / 0.0 |
-| lpflow_isobufsrckapwr_16 | VPWR - SLEEP (4 fingers) - a_147_47# (4 fingers) - a_341_47# | `A&SLEEP` | SLEEP | 9382 | 1.019e+04 | -804.5 | -8.6 | 98.2 / 1.8 / 0.0 / 0.0 | 98.0 / 2.0 / 0.0 / 0.0 |
-| lpflow_isobufsrckapwr_16 | VPWR - SLEEP (4 fingers) - a_147_47# (4 fingers) - a_341_47# | `!A&!SLEEP` | a_147_47# | 9786 | 8982 | 804.5 | 8.2 | 98.0 / 2.0 / 0.0 / 0.0 | 98.2 / 1.8 / 0.0 / 0.0 |
+| lpflow_isobufsrc_2 | VPWR - SLEEP (2 fingers) - a_251_21# (2 fingers) - X | `A&SLEEP` | SLEEP | 540.3 | 830.7 | -290.5 | -53.8 | 97.9 / 2.1 / 0.0 / 0.0 | 96.6 / 3.4 / 0.0 / 0.0 |
+| lpflow_isobufsrc_2 | VPWR - SLEEP (2 fingers) - a_251_21# (2 fingers) - X | `!A&!SLEEP` | a_251_21# | 789.7 | 499.3 | 290.5 | 36.8 | 97.6 / 2.4 / 0.0 / 0.0 | 99.6 / 0.4 / 0.0 / 0.0 |
+| lpflow_isobufsrc_4 | VPWR - SLEEP (4 fingers) - a_419_21# (4 fingers) - X | `A&SLEEP` | SLEEP | 1268 | 1849 | -580.9 | -45.8 | 98.9 / 1.0 / 0.0 / 0.0 | 97.4 / 2.6 / 0.0 / 0.0 |
+| lpflow_isobufsrc_4 | VPWR - SLEEP (4 fingers) - a_419_21# (4 fingers) - X | `!A&!SLEEP` | a_419_21# | 1555 | 973.6 | 580.9 | 37.4 | 97.6 / 2.4 / 0.0 / 0.0 | 99.6 / 0.4 / 0.0 / 0.0 |
+| lpflow_isobufsrc_16 | VPWR - a_143_297# (16 fingers) - SLEEP (16 fingers) - X | `!A&!SLEEP` | a_143_297# | 3895 | 6218 | -2324 | -59.7 | 99.6 / 0.4 / 0.0 / 0.0 | 97.6 / 2.4 / 0.0 / 0.0 |
+| lpflow_isobufsrc_16 | VPWR - a_143_297# (16 fingers) - SLEEP (16 fingers) - X | `A&SLEEP` | SLEEP | 7397 | 5073 | 2324 | 31.4 | 97.4 / 2.6 / 0.0 / 0.0 | 98.9 / 1.0 / 0.0 / 0.0 |
+| lpflow_isobufsrckapwr_16 | VPWR - SLEEP (4 fingers) - a_147_47# (4 fingers) - a_341_47# | `A&SLEEP` | SLEEP | 7386 | 7967 | -580.9 | -7.9 | 97.8 / 2.2 / 0.0 / 0.0 | 97.5 / 2.5 / 0.0 / 0.0 |
+| lpflow_isobufsrckapwr_16 | VPWR - SLEEP (4 fingers) - a_147_47# (4 fingers) - a_341_47# | `!A&!SLEEP` | a_147_47# | 7672 | 7091 | 580.9 | 7.6 | 97.5 / 2.5 / 0.0 / 0.0 | 97.8 / 2.2 / 0.0 / 0.0 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | no chain of two or more groups | | | | | | | | |
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | no chain of two or more groups | | | | | | | | |
 | lpflow_lsbuf_lh_hl_isowell_tap_4 | no chain of two or more groups | | | | | | | | |
@@ -254,35 +254,35 @@ The source paper states that a single off device leaks more next to the output. 
 
 | cell | chain | state | off next to the top | off next to the rail | rule |
 |---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `A&SLEEP` | 566.6 | 365.4 | confirmed |
-| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `!A&!SLEEP` | 525.6 | 324.4 | confirmed |
-| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `!A&!SLEEP` | 3955 | 2346 | confirmed |
-| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `A&SLEEP` | 4755 | 3146 | confirmed |
-| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `!A&!SLEEP` | 575.6 | 564.6 | tie |
-| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `A&SLEEP` | 616.6 | 605.6 | tie |
+| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `A&SLEEP` | 460.9 | 315.6 | confirmed |
+| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `!A&!SLEEP` | 419.9 | 274.6 | confirmed |
+| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `!A&!SLEEP` | 3109 | 1947 | confirmed |
+| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `A&SLEEP` | 3698 | 2537 | confirmed |
+| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `!A&!SLEEP` | 469.9 | 458.9 | tie |
+| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `A&SLEEP` | 510.9 | 499.9 | tie |
 | lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `A&SLEEP_B` | 257.2 | 234.3 | confirmed |
 | lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `!A&!SLEEP_B` | 216.2 | 193.3 | confirmed |
-| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&!SLEEP_B&Q` | 555.1 | 532.2 | tie |
-| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `D&!SLEEP_B&Q` | 491.1 | 468.2 | tie |
-| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&SLEEP_B` | 1233 | 1233 | tie |
-| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `!D&!SLEEP_B&!Q` | 1430 | 1376 | tie |
-| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&!SLEEP_B&!Q` | 1676 | 1623 | tie |
-| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&SLEEP_B` | 559.9 | 559.9 | tie |
-| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `D&SLEEP_B` | 489 | 559.9 | contradicted |
-| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&!Q` | 1376 | 1376 | tie |
-| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&Q` | 532.2 | 603.1 | contradicted |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `!D&SLEEP_B` | 1442 | 1233 | confirmed |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&!Q` | 1623 | 1414 | confirmed |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&Q` | 468.2 | 468.2 | tie |
-| lpflow_inputiso0n_1 | VGND - SLEEP_B (X4) - A (X2) - a_59_75# | `A&!SLEEP_B` | 525.6 | 514.6 | tie |
-| lpflow_inputiso0n_1 | VGND - SLEEP_B (X4) - A (X2) - a_59_75# | `!A&SLEEP_B` | 525.6 | 514.6 | tie |
+| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&!SLEEP_B&Q` | 558.4 | 535.4 | tie |
+| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `D&!SLEEP_B&Q` | 494.4 | 471.5 | tie |
+| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&SLEEP_B` | 1025 | 1025 | tie |
+| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `!D&!SLEEP_B&!Q` | 1222 | 1168 | tie |
+| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&!SLEEP_B&!Q` | 1468 | 1414 | tie |
+| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&SLEEP_B` | 563.1 | 563.1 | tie |
+| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `D&SLEEP_B` | 492.2 | 563.1 | contradicted |
+| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&!Q` | 1168 | 1168 | tie |
+| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&Q` | 535.4 | 606.3 | contradicted |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `!D&SLEEP_B` | 1234 | 1025 | confirmed |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&!Q` | 1414 | 1205 | confirmed |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&Q` | 471.5 | 471.5 | tie |
+| lpflow_inputiso0n_1 | VGND - SLEEP_B (X4) - A (X2) - a_59_75# | `A&!SLEEP_B` | 419.9 | 408.9 | tie |
+| lpflow_inputiso0n_1 | VGND - SLEEP_B (X4) - A (X2) - a_59_75# | `!A&SLEEP_B` | 419.9 | 408.9 | tie |
 | lpflow_inputiso1p_1 | VPWR - SLEEP (X0) - A (X4) - a_68_297# | `!A&SLEEP` | 166.2 | 143.3 | confirmed |
 | lpflow_inputiso1p_1 | VPWR - SLEEP (X0) - A (X4) - a_68_297# | `A&!SLEEP` | 166.2 | 143.3 | confirmed |
-| lpflow_isobufsrc_2 | VPWR - SLEEP (2 fingers) - a_251_21# (2 fingers) - X | `A&SLEEP` | 1042 | 639.9 | confirmed |
-| lpflow_isobufsrc_2 | VPWR - SLEEP (2 fingers) - a_251_21# (2 fingers) - X | `!A&!SLEEP` | 1001 | 598.9 | confirmed |
-| lpflow_isobufsrc_4 | VPWR - SLEEP (4 fingers) - a_419_21# (4 fingers) - X | `A&SLEEP` | 2378 | 1573 | confirmed |
-| lpflow_isobufsrc_4 | VPWR - SLEEP (4 fingers) - a_419_21# (4 fingers) - X | `!A&!SLEEP` | 1977 | 1173 | confirmed |
-| lpflow_isobufsrc_16 | VPWR - a_143_297# (16 fingers) - SLEEP (16 fingers) - X | `!A&!SLEEP` | 7909 | 4691 | confirmed |
-| lpflow_isobufsrc_16 | VPWR - a_143_297# (16 fingers) - SLEEP (16 fingers) - X | `A&SLEEP` | 9511 | 6293 | confirmed |
-| lpflow_isobufsrckapwr_16 | VPWR - SLEEP (4 fingers) - a_147_47# (4 fingers) - a_341_47# | `A&SLEEP` | 1.019e+04 | 9382 | confirmed |
-| lpflow_isobufsrckapwr_16 | VPWR - SLEEP (4 fingers) - a_147_47# (4 fingers) - a_341_47# | `!A&!SLEEP` | 9786 | 8982 | confirmed |
+| lpflow_isobufsrc_2 | VPWR - SLEEP (2 fingers) - a_251_21# (2 fingers) - X | `A&SLEEP` | 830.7 | 540.3 | confirmed |
+| lpflow_isobufsrc_2 | VPWR - SLEEP (2 fingers) - a_251_21# (2 fingers) - X | `!A&!SLEEP` | 789.7 | 499.3 | confirmed |
+| lpflow_isobufsrc_4 | VPWR - SLEEP (4 fingers) - a_419_21# (4 fingers) - X | `A&SLEEP` | 1849 | 1268 | confirmed |
+| lpflow_isobufsrc_4 | VPWR - SLEEP (4 fingers) - a_419_21# (4 fingers) - X | `!A&!SLEEP` | 1555 | 973.6 | confirmed |
+| lpflow_isobufsrc_16 | VPWR - a_143_297# (16 fingers) - SLEEP (16 fingers) - X | `!A&!SLEEP` | 6218 | 3895 | confirmed |
+| lpflow_isobufsrc_16 | VPWR - a_143_297# (16 fingers) - SLEEP (16 fingers) - X | `A&SLEEP` | 7397 | 5073 | confirmed |
+| lpflow_isobufsrckapwr_16 | VPWR - SLEEP (4 fingers) - a_147_47# (4 fingers) - a_341_47# | `A&SLEEP` | 7967 | 7386 | confirmed |
+| lpflow_isobufsrckapwr_16 | VPWR - SLEEP (4 fingers) - a_147_47# (4 fingers) - a_341_47# | `!A&!SLEEP` | 7672 | 7091 | confirmed |

@@ -10,7 +10,7 @@ Every state of each cell was run on the kit's SPICE netlist and on the magic ext
 |---|---|
 | entries compared | 120 |
 | entries whose layout value lies outside the replay bound of the written value | 21 |
-| largest difference outside the bound | lpflow_isobufsrckapwr_16 `!A&SLEEP` VPWR, 1.175e-11 A (+7.0 %) |
+| largest difference outside the bound | lpflow_isobufsrckapwr_16 `!A&SLEEP` VPWR, 1.17e-11 A (+7.1 %) |
 | states under resolution on the extraction, not counted | 5 |
 | states that fail on the extraction, not counted | 0 |
 
@@ -18,126 +18,126 @@ Every state of each cell was run on the kit's SPICE netlist and on the magic ext
 
 | cell | state | pin | kit netlist (A) | layout (A) | difference (A) | difference (%) | outside |
 |---|---|---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | `!A&!SLEEP` | VPWR | 2.695e-10 | 2.721e-10 | 2.614e-12 | +1.0 | no |
-| lpflow_isobufsrc_1 | `!A&SLEEP` | VPWR | 3.79e-11 | 4.09e-11 | 2.995e-12 | +7.9 | yes |
+| lpflow_isobufsrc_1 | `!A&!SLEEP` | VPWR | 2.153e-10 | 2.179e-10 | 2.614e-12 | +1.2 | no |
+| lpflow_isobufsrc_1 | `!A&SLEEP` | VPWR | 3.753e-11 | 4.052e-11 | 2.99e-12 | +8.0 | yes |
 | lpflow_isobufsrc_1 | `A&!SLEEP` | VPWR | 1.238e-10 | 1.256e-10 | 1.895e-12 | +1.5 | no |
-| lpflow_isobufsrc_1 | `A&SLEEP` | VPWR | 1.874e-10 | 1.905e-10 | 3.138e-12 | +1.7 | no |
-| lpflow_isobufsrc_8 | `!A&!SLEEP` | VPWR | 1.203e-09 | 1.213e-09 | 1.035e-11 | +0.9 | no |
-| lpflow_isobufsrc_8 | `!A&SLEEP` | VPWR | 1.751e-10 | 1.847e-10 | 9.553e-12 | +5.5 | yes |
-| lpflow_isobufsrc_8 | `A&!SLEEP` | VPWR | 1.104e-09 | 1.112e-09 | 7.492e-12 | +0.7 | no |
-| lpflow_isobufsrc_8 | `A&SLEEP` | VPWR | 2.439e-09 | 2.442e-09 | 2.923e-12 | +0.1 | no |
-| lpflow_inputiso0p_1 | `!A&!SLEEP` | VPWR | 2.895e-10 | 2.937e-10 | 4.133e-12 | +1.4 | no |
-| lpflow_inputiso0p_1 | `!A&SLEEP` | VPWR | 2.926e-10 | 2.967e-10 | 4.105e-12 | +1.4 | no |
+| lpflow_isobufsrc_1 | `A&SLEEP` | VPWR | 1.619e-10 | 1.65e-10 | 3.139e-12 | +1.9 | no |
+| lpflow_isobufsrc_8 | `!A&!SLEEP` | VPWR | 9.986e-10 | 1.009e-09 | 1.038e-11 | +1.0 | no |
+| lpflow_isobufsrc_8 | `!A&SLEEP` | VPWR | 1.721e-10 | 1.816e-10 | 9.48e-12 | +5.5 | yes |
+| lpflow_isobufsrc_8 | `A&!SLEEP` | VPWR | 9.96e-10 | 1.003e-09 | 7.492e-12 | +0.8 | no |
+| lpflow_isobufsrc_8 | `A&SLEEP` | VPWR | 1.897e-09 | 1.9e-09 | 2.923e-12 | +0.2 | no |
+| lpflow_inputiso0p_1 | `!A&!SLEEP` | VPWR | 2.353e-10 | 2.395e-10 | 4.133e-12 | +1.8 | no |
+| lpflow_inputiso0p_1 | `!A&SLEEP` | VPWR | 2.384e-10 | 2.425e-10 | 4.105e-12 | +1.7 | no |
 | lpflow_inputiso0p_1 | `A&!SLEEP` | VPWR | 1.575e-10 | 1.604e-10 | 2.829e-12 | +1.8 | no |
-| lpflow_inputiso0p_1 | `A&SLEEP` | VPWR | 3.162e-10 | 3.198e-10 | 3.646e-12 | +1.2 | no |
+| lpflow_inputiso0p_1 | `A&SLEEP` | VPWR | 2.62e-10 | 2.656e-10 | 3.646e-12 | +1.4 | no |
 | lpflow_inputiso1n_1 | `!A&!SLEEP_B` | VPWR | 1.109e-10 | 1.141e-10 | 3.269e-12 | +2.9 | no |
-| lpflow_inputiso1n_1 | `!A&SLEEP_B` | VPWR | 3.418e-10 | 3.453e-10 | 3.453e-12 | +1.0 | no |
+| lpflow_inputiso1n_1 | `!A&SLEEP_B` | VPWR | 2.876e-10 | 2.911e-10 | 3.453e-12 | +1.2 | no |
 | lpflow_inputiso1n_1 | `A&!SLEEP_B` | VPWR | 7.696e-11 | 8.05e-11 | 3.543e-12 | +4.6 | no |
 | lpflow_inputiso1n_1 | `A&SLEEP_B` | VPWR | 1.201e-10 | 1.24e-10 | 3.844e-12 | +3.2 | no |
-| lpflow_inputisolatch_1 | `!D&!SLEEP_B&!Q` | VPWR | 7.059e-10 | 7.133e-10 | 7.481e-12 | +1.1 | no |
-| lpflow_inputisolatch_1 | `!D&!SLEEP_B&Q` | VPWR | 2.729e-10 | 2.789e-10 | 5.956e-12 | +2.2 | no |
-| lpflow_inputisolatch_1 | `!D&SLEEP_B` | VPWR | 6.322e-10 | 6.396e-10 | 7.457e-12 | +1.2 | no |
-| lpflow_inputisolatch_1 | `D&!SLEEP_B&!Q` | VPWR | 8.321e-10 | 8.389e-10 | 6.768e-12 | +0.8 | no |
-| lpflow_inputisolatch_1 | `D&!SLEEP_B&Q` | VPWR | 2.401e-10 | 2.466e-10 | 6.484e-12 | +2.7 | no |
-| lpflow_inputisolatch_1 | `D&SLEEP_B` | VPWR | 2.871e-10 | 2.937e-10 | 6.597e-12 | +2.3 | no |
+| lpflow_inputisolatch_1 | `!D&!SLEEP_B&!Q` | VPWR | 5.991e-10 | 6.066e-10 | 7.481e-12 | +1.2 | no |
+| lpflow_inputisolatch_1 | `!D&!SLEEP_B&Q` | VPWR | 2.746e-10 | 2.805e-10 | 5.956e-12 | +2.2 | no |
+| lpflow_inputisolatch_1 | `!D&SLEEP_B` | VPWR | 5.254e-10 | 5.329e-10 | 7.456e-12 | +1.4 | no |
+| lpflow_inputisolatch_1 | `D&!SLEEP_B&!Q` | VPWR | 7.254e-10 | 7.321e-10 | 6.768e-12 | +0.9 | no |
+| lpflow_inputisolatch_1 | `D&!SLEEP_B&Q` | VPWR | 2.418e-10 | 2.483e-10 | 6.484e-12 | +2.7 | no |
+| lpflow_inputisolatch_1 | `D&SLEEP_B` | VPWR | 2.888e-10 | 2.954e-10 | 6.597e-12 | +2.3 | no |
 | lpflow_clkinvkapwr_4 | `!A` | KAPWR | 1.026e-10 | 1.04e-10 | 1.404e-12 | +1.4 | no |
-| lpflow_clkinvkapwr_4 | `!A` | VPWR | 0 | 3.079e-18 | 3.079e-18 |  | no |
-| lpflow_clkinvkapwr_4 | `A` | KAPWR | 1.433e-09 | 1.433e-09 | -9.69e-18 | 0.0 | no |
-| lpflow_clkinvkapwr_4 | `A` | VPWR | 3.046e-11 | 3.228e-11 | 1.821e-12 | +6.0 | yes |
+| lpflow_clkinvkapwr_4 | `!A` | VPWR | 0 | 3.089e-18 | 3.089e-18 |  | no |
+| lpflow_clkinvkapwr_4 | `A` | KAPWR | 1.109e-09 | 1.109e-09 | -7.34e-18 | 0.0 | no |
+| lpflow_clkinvkapwr_4 | `A` | VPWR | 2.913e-11 | 3.095e-11 | 1.821e-12 | +6.3 | yes |
 | lpflow_bleeder_1 | `!SHORT` | VPWR | 1.994e-12 | 3.539e-12 | 1.545e-12 | +77.5 | yes |
 | lpflow_bleeder_1 | `SHORT` | VPWR | 8.056e-05 | 8.056e-05 | 1.65e-12 | 0.0 | no |
 | lpflow_clkbufkapwr_1 | `!A` | KAPWR | 1.796e-10 | 1.806e-10 | 1.081e-12 | +0.6 | no |
 | lpflow_clkbufkapwr_1 | `!A` | VPWR | 4.321e-12 | 5.765e-12 | 1.444e-12 | +33.4 | yes |
 | lpflow_clkbufkapwr_1 | `A` | KAPWR | 1.796e-10 | 1.806e-10 | 1.081e-12 | +0.6 | no |
 | lpflow_clkbufkapwr_1 | `A` | VPWR | 4.321e-12 | 5.765e-12 | 1.444e-12 | +33.4 | yes |
-| lpflow_clkbufkapwr_2 | `!A` | KAPWR | 5.032e-10 | 5.042e-10 | 9.496e-13 | +0.2 | no |
-| lpflow_clkbufkapwr_2 | `!A` | VPWR | 1.015e-11 | 1.074e-11 | 5.846e-13 | +5.8 | yes |
-| lpflow_clkbufkapwr_2 | `A` | KAPWR | 2.901e-10 | 2.908e-10 | 6.764e-13 | +0.2 | no |
-| lpflow_clkbufkapwr_2 | `A` | VPWR | 5.077e-12 | 6.766e-12 | 1.688e-12 | +33.3 | yes |
-| lpflow_clkbufkapwr_4 | `!A` | KAPWR | 9.808e-10 | 9.818e-10 | 9.496e-13 | +0.1 | no |
-| lpflow_clkbufkapwr_4 | `!A` | VPWR | 2.031e-11 | 2.152e-11 | 1.214e-12 | +6.0 | yes |
-| lpflow_clkbufkapwr_4 | `A` | KAPWR | 3.414e-10 | 3.428e-10 | 1.404e-12 | +0.4 | no |
-| lpflow_clkbufkapwr_4 | `A` | VPWR | 5.077e-12 | 6.766e-12 | 1.689e-12 | +33.3 | yes |
-| lpflow_clkbufkapwr_8 | `!A` | KAPWR | 1.962e-09 | 1.962e-09 | 7.023e-13 | 0.0 | no |
-| lpflow_clkbufkapwr_8 | `!A` | VPWR | 4.062e-11 | 4.305e-11 | 2.428e-12 | +6.0 | yes |
-| lpflow_clkbufkapwr_8 | `A` | KAPWR | 6.828e-10 | 6.856e-10 | 2.809e-12 | +0.4 | no |
-| lpflow_clkbufkapwr_8 | `A` | VPWR | 1.015e-11 | 1.076e-11 | 6.07e-13 | +6.0 | yes |
-| lpflow_clkbufkapwr_16 | `!A` | KAPWR | 3.923e-09 | 3.925e-09 | 1.405e-12 | 0.0 | no |
-| lpflow_clkbufkapwr_16 | `!A` | VPWR | 8.123e-11 | 8.609e-11 | 4.856e-12 | +6.0 | yes |
-| lpflow_clkbufkapwr_16 | `A` | KAPWR | 1.366e-09 | 1.371e-09 | 5.618e-12 | +0.4 | no |
-| lpflow_clkbufkapwr_16 | `A` | VPWR | 2.031e-11 | 2.152e-11 | 1.214e-12 | +6.0 | yes |
+| lpflow_clkbufkapwr_2 | `!A` | KAPWR | 3.953e-10 | 3.962e-10 | 9.496e-13 | +0.2 | no |
+| lpflow_clkbufkapwr_2 | `!A` | VPWR | 9.71e-12 | 1.029e-11 | 5.846e-13 | +6.0 | yes |
+| lpflow_clkbufkapwr_2 | `A` | KAPWR | 2.361e-10 | 2.368e-10 | 6.764e-13 | +0.3 | no |
+| lpflow_clkbufkapwr_2 | `A` | VPWR | 4.855e-12 | 6.543e-12 | 1.688e-12 | +34.8 | yes |
+| lpflow_clkbufkapwr_4 | `!A` | KAPWR | 7.649e-10 | 7.659e-10 | 9.496e-13 | +0.1 | no |
+| lpflow_clkbufkapwr_4 | `!A` | VPWR | 1.942e-11 | 2.063e-11 | 1.214e-12 | +6.3 | yes |
+| lpflow_clkbufkapwr_4 | `A` | KAPWR | 2.874e-10 | 2.888e-10 | 1.404e-12 | +0.5 | no |
+| lpflow_clkbufkapwr_4 | `A` | VPWR | 4.855e-12 | 6.543e-12 | 1.689e-12 | +34.8 | yes |
+| lpflow_clkbufkapwr_8 | `!A` | KAPWR | 1.53e-09 | 1.531e-09 | 7.023e-13 | 0.0 | no |
+| lpflow_clkbufkapwr_8 | `!A` | VPWR | 3.884e-11 | 4.127e-11 | 2.428e-12 | +6.3 | yes |
+| lpflow_clkbufkapwr_8 | `A` | KAPWR | 5.748e-10 | 5.776e-10 | 2.809e-12 | +0.5 | no |
+| lpflow_clkbufkapwr_8 | `A` | VPWR | 9.71e-12 | 1.032e-11 | 6.07e-13 | +6.3 | yes |
+| lpflow_clkbufkapwr_16 | `!A` | KAPWR | 3.06e-09 | 3.061e-09 | 1.405e-12 | 0.0 | no |
+| lpflow_clkbufkapwr_16 | `!A` | VPWR | 7.768e-11 | 8.253e-11 | 4.856e-12 | +6.3 | yes |
+| lpflow_clkbufkapwr_16 | `A` | KAPWR | 1.15e-09 | 1.155e-09 | 5.618e-12 | +0.5 | no |
+| lpflow_clkbufkapwr_16 | `A` | VPWR | 1.942e-11 | 2.063e-11 | 1.214e-12 | +6.3 | yes |
 | lpflow_clkinvkapwr_1 | `!A` | KAPWR | 2.565e-11 | 2.658e-11 | 9.366e-13 | +3.7 | no |
 | lpflow_clkinvkapwr_1 | `!A` | VPWR | 0 | 1.064e-18 | 1.064e-18 |  | no |
 | lpflow_clkinvkapwr_1 | `A` | KAPWR | 3.57e-10 | 3.57e-10 | -4.917e-18 | 0.0 | no |
 | lpflow_clkinvkapwr_1 | `A` | VPWR | 9.003e-12 | 9.587e-12 | 5.834e-13 | +6.5 | yes |
 | lpflow_clkinvkapwr_2 | `!A` | KAPWR | 5.13e-11 | 5.2e-11 | 7.022e-13 | +1.4 | no |
-| lpflow_clkinvkapwr_2 | `!A` | VPWR | 0 | 3.389e-18 | 3.389e-18 |  | no |
-| lpflow_clkinvkapwr_2 | `A` | KAPWR | 7.164e-10 | 7.164e-10 | -6.356e-18 | 0.0 | no |
-| lpflow_clkinvkapwr_2 | `A` | VPWR | 1.523e-11 | 1.753e-11 | 2.296e-12 | +15.1 | yes |
+| lpflow_clkinvkapwr_2 | `!A` | VPWR | 0 | 3.402e-18 | 3.402e-18 |  | no |
+| lpflow_clkinvkapwr_2 | `A` | KAPWR | 5.544e-10 | 5.544e-10 | -4.724e-18 | 0.0 | no |
+| lpflow_clkinvkapwr_2 | `A` | VPWR | 1.456e-11 | 1.686e-11 | 2.296e-12 | +15.8 | yes |
 | lpflow_clkinvkapwr_8 | `!A` | KAPWR | 2.052e-10 | 2.08e-10 | 2.809e-12 | +1.4 | no |
-| lpflow_clkinvkapwr_8 | `!A` | VPWR | 0 | 5.596e-18 | 5.596e-18 |  | no |
-| lpflow_clkinvkapwr_8 | `A` | KAPWR | 2.866e-09 | 2.866e-09 | -1.397e-17 | 0.0 | no |
-| lpflow_clkinvkapwr_8 | `A` | VPWR | 6.093e-11 | 6.443e-11 | 3.508e-12 | +5.8 | yes |
+| lpflow_clkinvkapwr_8 | `!A` | VPWR | 0 | 5.616e-18 | 5.616e-18 |  | no |
+| lpflow_clkinvkapwr_8 | `A` | KAPWR | 2.218e-09 | 2.218e-09 | -1.051e-17 | 0.0 | no |
+| lpflow_clkinvkapwr_8 | `A` | VPWR | 5.826e-11 | 6.177e-11 | 3.508e-12 | +6.0 | yes |
 | lpflow_clkinvkapwr_16 | `!A` | KAPWR | 4.104e-10 | 4.164e-10 | 6.018e-12 | +1.5 | no |
-| lpflow_clkinvkapwr_16 | `!A` | VPWR | 0 | 1.176e-17 | 1.176e-17 |  | no |
-| lpflow_clkinvkapwr_16 | `A` | KAPWR | 5.731e-09 | 5.731e-09 | -2.499e-17 | 0.0 | no |
-| lpflow_clkinvkapwr_16 | `A` | VPWR | 1.219e-10 | 1.295e-10 | 7.631e-12 | +6.3 | yes |
-| lpflow_inputiso0n_1 | `!A&!SLEEP_B` | VPWR | 2.459e-10 | 2.496e-10 | 3.664e-12 | +1.5 | no |
-| lpflow_inputiso0n_1 | `!A&SLEEP_B` | VPWR | 2.695e-10 | 2.727e-10 | 3.147e-12 | +1.2 | no |
-| lpflow_inputiso0n_1 | `A&!SLEEP_B` | VPWR | 2.639e-10 | 2.677e-10 | 3.804e-12 | +1.4 | no |
+| lpflow_clkinvkapwr_16 | `!A` | VPWR | 0 | 1.181e-17 | 1.181e-17 |  | no |
+| lpflow_clkinvkapwr_16 | `A` | KAPWR | 4.436e-09 | 4.436e-09 | -1.869e-17 | 0.0 | no |
+| lpflow_clkinvkapwr_16 | `A` | VPWR | 1.165e-10 | 1.241e-10 | 7.631e-12 | +6.5 | yes |
+| lpflow_inputiso0n_1 | `!A&!SLEEP_B` | VPWR | 1.917e-10 | 1.954e-10 | 3.664e-12 | +1.9 | no |
+| lpflow_inputiso0n_1 | `!A&SLEEP_B` | VPWR | 2.153e-10 | 2.185e-10 | 3.147e-12 | +1.5 | no |
+| lpflow_inputiso0n_1 | `A&!SLEEP_B` | VPWR | 2.097e-10 | 2.135e-10 | 3.804e-12 | +1.8 | no |
 | lpflow_inputiso0n_1 | `A&SLEEP_B` | VPWR | 1.319e-10 | 1.338e-10 | 1.913e-12 | +1.5 | no |
-| lpflow_inputiso1p_1 | `!A&!SLEEP` | VPWR | 2.952e-10 | 2.977e-10 | 2.533e-12 | +0.9 | no |
+| lpflow_inputiso1p_1 | `!A&!SLEEP` | VPWR | 2.41e-10 | 2.435e-10 | 2.533e-12 | +1.1 | no |
 | lpflow_inputiso1p_1 | `!A&SLEEP` | VPWR | 7.346e-11 | 7.62e-11 | 2.735e-12 | +3.7 | no |
 | lpflow_inputiso1p_1 | `A&!SLEEP` | VPWR | 8.521e-11 | 8.751e-11 | 2.3e-12 | +2.7 | no |
 | lpflow_inputiso1p_1 | `A&SLEEP` | VPWR | 5.131e-11 | 5.389e-11 | 2.573e-12 | +5.0 | no |
-| lpflow_isobufsrc_2 | `!A&!SLEEP` | VPWR | 5.134e-10 | 5.149e-10 | 1.521e-12 | +0.3 | no |
-| lpflow_isobufsrc_2 | `!A&SLEEP` | VPWR | 5.016e-11 | 5.505e-11 | 4.886e-12 | +9.7 | yes |
+| lpflow_isobufsrc_2 | `!A&!SLEEP` | VPWR | 4.05e-10 | 4.065e-10 | 1.521e-12 | +0.4 | no |
+| lpflow_isobufsrc_2 | `!A&SLEEP` | VPWR | 4.941e-11 | 5.425e-11 | 4.842e-12 | +9.8 | yes |
 | lpflow_isobufsrc_2 | `A&!SLEEP` | VPWR | 2.008e-10 | 2.036e-10 | 2.759e-12 | +1.4 | no |
-| lpflow_isobufsrc_2 | `A&SLEEP` | VPWR | 3.281e-10 | 3.335e-10 | 5.409e-12 | +1.6 | no |
-| lpflow_isobufsrc_4 | `!A&!SLEEP` | VPWR | 1.014e-09 | 1.017e-09 | 2.503e-12 | +0.2 | no |
-| lpflow_isobufsrc_4 | `!A&SLEEP` | VPWR | 8.756e-11 | 9.446e-11 | 6.895e-12 | +7.9 | yes |
-| lpflow_isobufsrc_4 | `A&!SLEEP` | VPWR | 5.522e-10 | 5.573e-10 | 5.154e-12 | +0.9 | no |
-| lpflow_isobufsrc_4 | `A&SLEEP` | VPWR | 8.068e-10 | 8.146e-10 | 7.817e-12 | +1.0 | no |
-| lpflow_isobufsrc_16 | `!A&!SLEEP` | VPWR | 2.406e-09 | 2.424e-09 | 1.801e-11 | +0.7 | no |
-| lpflow_isobufsrc_16 | `!A&SLEEP` | VPWR | 3.503e-10 | 3.67e-10 | 1.671e-11 | +4.8 | no |
-| lpflow_isobufsrc_16 | `A&!SLEEP` | VPWR | 2.209e-09 | 2.224e-09 | 1.498e-11 | +0.7 | no |
-| lpflow_isobufsrc_16 | `A&SLEEP` | VPWR | 4.877e-09 | 4.883e-09 | 5.846e-12 | +0.1 | no |
-| lpflow_isobufsrckapwr_16 | `!A&!SLEEP` | KAPWR | 3.923e-09 | 3.925e-09 | 1.405e-12 | 0.0 | no |
-| lpflow_isobufsrckapwr_16 | `!A&!SLEEP` | VPWR | 1.095e-09 | 1.103e-09 | 7.359e-12 | +0.7 | no |
-| lpflow_isobufsrckapwr_16 | `!A&SLEEP` | KAPWR | 3.923e-09 | 3.925e-09 | 1.405e-12 | 0.0 | no |
-| lpflow_isobufsrckapwr_16 | `!A&SLEEP` | VPWR | 1.688e-10 | 1.806e-10 | 1.175e-11 | +7.0 | yes |
-| lpflow_isobufsrckapwr_16 | `A&!SLEEP` | KAPWR | 1.366e-09 | 1.371e-09 | 5.618e-12 | +0.4 | no |
-| lpflow_isobufsrckapwr_16 | `A&!SLEEP` | VPWR | 5.725e-10 | 5.789e-10 | 6.368e-12 | +1.1 | no |
-| lpflow_isobufsrckapwr_16 | `A&SLEEP` | KAPWR | 3.923e-09 | 3.925e-09 | 1.405e-12 | 0.0 | no |
-| lpflow_isobufsrckapwr_16 | `A&SLEEP` | VPWR | 8.88e-10 | 9.007e-10 | 1.267e-11 | +1.4 | no |
+| lpflow_isobufsrc_2 | `A&SLEEP` | VPWR | 2.771e-10 | 2.825e-10 | 5.424e-12 | +2.0 | no |
+| lpflow_isobufsrc_4 | `!A&!SLEEP` | VPWR | 7.972e-10 | 7.997e-10 | 2.503e-12 | +0.3 | no |
+| lpflow_isobufsrc_4 | `!A&SLEEP` | VPWR | 8.606e-11 | 9.29e-11 | 6.842e-12 | +8.0 | yes |
+| lpflow_isobufsrc_4 | `A&!SLEEP` | VPWR | 4.98e-10 | 5.031e-10 | 5.154e-12 | +1.0 | no |
+| lpflow_isobufsrc_4 | `A&SLEEP` | VPWR | 6.504e-10 | 6.583e-10 | 7.836e-12 | +1.2 | no |
+| lpflow_isobufsrc_16 | `!A&!SLEEP` | VPWR | 1.997e-09 | 2.015e-09 | 1.805e-11 | +0.9 | no |
+| lpflow_isobufsrc_16 | `!A&SLEEP` | VPWR | 3.442e-10 | 3.608e-10 | 1.659e-11 | +4.8 | no |
+| lpflow_isobufsrc_16 | `A&!SLEEP` | VPWR | 1.992e-09 | 2.007e-09 | 1.498e-11 | +0.8 | no |
+| lpflow_isobufsrc_16 | `A&SLEEP` | VPWR | 3.793e-09 | 3.799e-09 | 5.846e-12 | +0.2 | no |
+| lpflow_isobufsrckapwr_16 | `!A&!SLEEP` | KAPWR | 3.06e-09 | 3.061e-09 | 1.405e-12 | 0.0 | no |
+| lpflow_isobufsrckapwr_16 | `!A&!SLEEP` | VPWR | 8.749e-10 | 8.822e-10 | 7.359e-12 | +0.8 | no |
+| lpflow_isobufsrckapwr_16 | `!A&SLEEP` | KAPWR | 3.06e-09 | 3.061e-09 | 1.405e-12 | 0.0 | no |
+| lpflow_isobufsrckapwr_16 | `!A&SLEEP` | VPWR | 1.637e-10 | 1.754e-10 | 1.17e-11 | +7.1 | yes |
+| lpflow_isobufsrckapwr_16 | `A&!SLEEP` | KAPWR | 1.15e-09 | 1.155e-09 | 5.618e-12 | +0.5 | no |
+| lpflow_isobufsrckapwr_16 | `A&!SLEEP` | VPWR | 5.174e-10 | 5.238e-10 | 6.368e-12 | +1.2 | no |
+| lpflow_isobufsrckapwr_16 | `A&SLEEP` | KAPWR | 3.06e-09 | 3.061e-09 | 1.405e-12 | 0.0 | no |
+| lpflow_isobufsrckapwr_16 | `A&SLEEP` | VPWR | 7.281e-10 | 7.408e-10 | 1.269e-11 | +1.7 | no |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | `!A` | VPWR | 5.249e-10 | 5.31e-10 | 6.031e-12 | +1.1 | no |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | `!A` | VPWRIN | 2.565e-11 | 2.66e-11 | 9.495e-13 | +3.7 | no |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | VPWR | 5.249e-10 | 5.31e-10 | 6.085e-12 | +1.2 | no |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | VPWRIN | 2.439e-10 | 2.456e-10 | 1.711e-12 | +0.7 | no |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | `!A` | VPWR | 8.466e-10 | 8.519e-10 | 5.362e-12 | +0.6 | no |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | VPWRIN | 1.897e-10 | 1.914e-10 | 1.711e-12 | +0.9 | no |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | `!A` | VPWR | 7.382e-10 | 7.435e-10 | 5.362e-12 | +0.7 | no |
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | `!A` | VPWRIN | 2.565e-11 | 2.66e-11 | 9.495e-13 | +3.7 | no |
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | `A` | VPWR | 5.635e-10 | 5.694e-10 | 5.926e-12 | +1.1 | no |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | `A` | VPWRIN | 2.439e-10 | 2.456e-10 | 1.711e-12 | +0.7 | no |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | `!A` | VPWR | 1.334e-09 | 1.34e-09 | 5.97e-12 | +0.4 | no |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | `A` | VPWRIN | 1.897e-10 | 1.914e-10 | 1.711e-12 | +0.9 | no |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | `!A` | VPWR | 1.117e-09 | 1.123e-09 | 5.969e-12 | +0.5 | no |
 | lpflow_lsbuf_lh_hl_isowell_tap_4 | `!A` | VPWRIN | 2.565e-11 | 2.66e-11 | 9.495e-13 | +3.7 | no |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VPWR | 6.406e-10 | 6.474e-10 | 6.823e-12 | +1.1 | no |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VPWRIN | 2.439e-10 | 2.456e-10 | 1.711e-12 | +0.7 | no |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VPWR | 6.406e-10 | 6.474e-10 | 6.822e-12 | +1.1 | no |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VPWRIN | 1.897e-10 | 1.914e-10 | 1.711e-12 | +0.9 | no |
 | lpflow_lsbuf_lh_isowell_4 | `!A` | LOWLVPWR | 2.565e-11 | 2.66e-11 | 9.495e-13 | +3.7 | no |
-| lpflow_lsbuf_lh_isowell_4 | `!A` | VPWR | 1.334e-09 | 1.34e-09 | 5.97e-12 | +0.4 | no |
-| lpflow_lsbuf_lh_isowell_4 | `A` | LOWLVPWR | 2.439e-10 | 2.456e-10 | 1.711e-12 | +0.7 | no |
-| lpflow_lsbuf_lh_isowell_4 | `A` | VPWR | 6.406e-10 | 6.474e-10 | 6.823e-12 | +1.1 | no |
+| lpflow_lsbuf_lh_isowell_4 | `!A` | VPWR | 1.117e-09 | 1.123e-09 | 5.969e-12 | +0.5 | no |
+| lpflow_lsbuf_lh_isowell_4 | `A` | LOWLVPWR | 1.897e-10 | 1.914e-10 | 1.711e-12 | +0.9 | no |
+| lpflow_lsbuf_lh_isowell_4 | `A` | VPWR | 6.406e-10 | 6.474e-10 | 6.822e-12 | +1.1 | no |
 | lpflow_lsbuf_lh_isowell_tap_1 | `!A` | LOWLVPWR | 2.565e-11 | 2.66e-11 | 9.495e-13 | +3.7 | no |
 | lpflow_lsbuf_lh_isowell_tap_1 | `!A` | VPWR | 5.249e-10 | 5.31e-10 | 6.031e-12 | +1.1 | no |
-| lpflow_lsbuf_lh_isowell_tap_1 | `A` | LOWLVPWR | 2.439e-10 | 2.456e-10 | 1.711e-12 | +0.7 | no |
+| lpflow_lsbuf_lh_isowell_tap_1 | `A` | LOWLVPWR | 1.897e-10 | 1.914e-10 | 1.711e-12 | +0.9 | no |
 | lpflow_lsbuf_lh_isowell_tap_1 | `A` | VPWR | 5.249e-10 | 5.31e-10 | 6.085e-12 | +1.2 | no |
 | lpflow_lsbuf_lh_isowell_tap_2 | `!A` | LOWLVPWR | 2.565e-11 | 2.66e-11 | 9.495e-13 | +3.7 | no |
-| lpflow_lsbuf_lh_isowell_tap_2 | `!A` | VPWR | 8.466e-10 | 8.519e-10 | 5.362e-12 | +0.6 | no |
-| lpflow_lsbuf_lh_isowell_tap_2 | `A` | LOWLVPWR | 2.439e-10 | 2.456e-10 | 1.711e-12 | +0.7 | no |
+| lpflow_lsbuf_lh_isowell_tap_2 | `!A` | VPWR | 7.382e-10 | 7.435e-10 | 5.362e-12 | +0.7 | no |
+| lpflow_lsbuf_lh_isowell_tap_2 | `A` | LOWLVPWR | 1.897e-10 | 1.914e-10 | 1.711e-12 | +0.9 | no |
 | lpflow_lsbuf_lh_isowell_tap_2 | `A` | VPWR | 5.635e-10 | 5.694e-10 | 5.926e-12 | +1.1 | no |
 | lpflow_lsbuf_lh_isowell_tap_4 | `!A` | LOWLVPWR | 2.565e-11 | 2.66e-11 | 9.495e-13 | +3.7 | no |
-| lpflow_lsbuf_lh_isowell_tap_4 | `!A` | VPWR | 1.334e-09 | 1.34e-09 | 5.97e-12 | +0.4 | no |
-| lpflow_lsbuf_lh_isowell_tap_4 | `A` | LOWLVPWR | 2.439e-10 | 2.456e-10 | 1.711e-12 | +0.7 | no |
-| lpflow_lsbuf_lh_isowell_tap_4 | `A` | VPWR | 6.406e-10 | 6.474e-10 | 6.823e-12 | +1.1 | no |
+| lpflow_lsbuf_lh_isowell_tap_4 | `!A` | VPWR | 1.117e-09 | 1.123e-09 | 5.969e-12 | +0.5 | no |
+| lpflow_lsbuf_lh_isowell_tap_4 | `A` | LOWLVPWR | 1.897e-10 | 1.914e-10 | 1.711e-12 | +0.9 | no |
+| lpflow_lsbuf_lh_isowell_tap_4 | `A` | VPWR | 6.406e-10 | 6.474e-10 | 6.822e-12 | +1.1 | no |
 
 ## States under resolution
 

@@ -12,70 +12,70 @@ An entry passes when the error is within both bounds. The specification's bound 
 
 | cell | pin | when | written | replayed | error | error % | bound | set by | fixed-floor bound | set by | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | VPWR | `!A&!SLEEP` | 525.6 | 525.6 | -0.0004084 | -0.000 | 26.28 | 5 % | 26.28 | 5 % | passes |
-| lpflow_isobufsrc_1 | VPWR | `!A&SLEEP` | 73.91 | 73.91 | -2.996e-05 | -0.000 | 3.696 | 5 % | 3.696 | 5 % | passes |
-| lpflow_isobufsrc_1 | VPWR | `A&!SLEEP` | 241.3 | 241.3 | 0.0002227 | +0.000 | 12.07 | 5 % | 12.07 | 5 % | passes |
-| lpflow_isobufsrc_1 | VPWR | `A&SLEEP` | 365.4 | 365.4 | 0.0004886 | +0.000 | 18.27 | 5 % | 18.27 | 5 % | passes |
-| lpflow_isobufsrc_8 | VPWR | `!A&!SLEEP` | 2346 | 2346 | 0.002719 | +0.000 | 117.3 | 5 % | 117.3 | 5 % | passes |
-| lpflow_isobufsrc_8 | VPWR | `!A&SLEEP` | 341.5 | 341.5 | -0.0003743 | -0.000 | 17.08 | 5 % | 17.08 | 5 % | passes |
-| lpflow_isobufsrc_8 | VPWR | `A&!SLEEP` | 2154 | 2154 | -0.001777 | -0.000 | 107.7 | 5 % | 107.7 | 5 % | passes |
-| lpflow_isobufsrc_8 | VPWR | `A&SLEEP` | 4755 | 4755 | -0.002259 | -0.000 | 237.8 | 5 % | 237.8 | 5 % | passes |
-| lpflow_inputiso0p_1 | VPWR | `!A&!SLEEP` | 564.6 | 564.6 | 0.0001275 | +0.000 | 28.23 | 5 % | 28.23 | 5 % | passes |
-| lpflow_inputiso0p_1 | VPWR | `!A&SLEEP` | 570.5 | 570.5 | 9.617e-06 | +0.000 | 28.53 | 5 % | 28.53 | 5 % | passes |
-| lpflow_inputiso0p_1 | VPWR | `A&!SLEEP` | 307.2 | 307.2 | 7.531e-05 | +0.000 | 15.36 | 5 % | 15.36 | 5 % | passes |
-| lpflow_inputiso0p_1 | VPWR | `A&SLEEP` | 616.6 | 616.6 | -5.242e-05 | -0.000 | 30.83 | 5 % | 30.83 | 5 % | passes |
-| lpflow_inputiso1n_1 | VPWR | `!A&!SLEEP_B` | 216.2 | 216.2 | -0.0003578 | -0.000 | 10.81 | 5 % | 10.81 | 5 % | passes |
-| lpflow_inputiso1n_1 | VPWR | `!A&SLEEP_B` | 666.6 | 666.6 | -0.0004527 | -0.000 | 33.33 | 5 % | 33.33 | 5 % | passes |
-| lpflow_inputiso1n_1 | VPWR | `A&!SLEEP_B` | 150.1 | 150.1 | -0.0002356 | -0.000 | 7.504 | 5 % | 7.504 | 5 % | passes |
-| lpflow_inputiso1n_1 | VPWR | `A&SLEEP_B` | 234.3 | 234.3 | -0.0003872 | -0.000 | 11.71 | 5 % | 11.71 | 5 % | passes |
-| lpflow_inputisolatch_1 | VPWR | `!D&!SLEEP_B&!Q` | 1376 | 1376 | -0.0002307 | -0.000 | 68.82 | 5 % | 68.82 | 5 % | passes |
-| lpflow_inputisolatch_1 | VPWR | `!D&!SLEEP_B&Q` | 532.2 | 532.2 | 0.0003983 | +0.000 | 26.61 | 5 % | 26.61 | 5 % | passes |
-| lpflow_inputisolatch_1 | VPWR | `!D&SLEEP_B` | 1233 | 1233 | -0.003689 | -0.000 | 61.64 | 5 % | 61.64 | 5 % | passes |
-| lpflow_inputisolatch_1 | VPWR | `D&!SLEEP_B&!Q` | 1623 | 1623 | 0.001606 | +0.000 | 81.13 | 5 % | 81.13 | 5 % | passes |
-| lpflow_inputisolatch_1 | VPWR | `D&!SLEEP_B&Q` | 468.2 | 468.2 | 0.0004521 | +0.000 | 23.41 | 5 % | 23.41 | 5 % | passes |
-| lpflow_inputisolatch_1 | VPWR | `D&SLEEP_B` | 559.9 | 559.9 | 6.249e-05 | +0.000 | 28 | 5 % | 28 | 5 % | passes |
-| lpflow_clkinvkapwr_4 | KAPWR | `!A` | 200.1 | 200.1 | 8.21e-05 | +0.000 | 10 | 5 % | 10 | 5 % | passes |
-| lpflow_clkinvkapwr_4 | VPWR | `!A` | 0 | 1.682e-07 | 1.682e-07 | +100.000 | 1.95 | floor | 0.00195 | floor | passes |
-| lpflow_clkinvkapwr_4 | KAPWR | `A` | 2794 | 2794 | 0.003043 | +0.000 | 139.7 | 5 % | 139.7 | 5 % | passes |
-| lpflow_clkinvkapwr_4 | VPWR | `A` | 59.4 | 59.4 | 4.992e-05 | +0.000 | 2.97 | 5 % | 2.97 | 5 % | passes |
+| lpflow_isobufsrc_1 | VPWR | `!A&!SLEEP` | 419.9 | 419.9 | -0.0003071 | -0.000 | 20.99 | 5 % | 20.99 | 5 % | passes |
+| lpflow_isobufsrc_1 | VPWR | `!A&SLEEP` | 73.18 | 73.18 | 4.119e-05 | +0.000 | 3.659 | 5 % | 3.659 | 5 % | passes |
+| lpflow_isobufsrc_1 | VPWR | `A&!SLEEP` | 241.3 | 241.3 | 0.0002297 | +0.000 | 12.07 | 5 % | 12.07 | 5 % | passes |
+| lpflow_isobufsrc_1 | VPWR | `A&SLEEP` | 315.6 | 315.6 | -0.0004723 | -0.000 | 15.78 | 5 % | 15.78 | 5 % | passes |
+| lpflow_isobufsrc_8 | VPWR | `!A&!SLEEP` | 1947 | 1947 | -0.002119 | -0.000 | 97.36 | 5 % | 97.36 | 5 % | passes |
+| lpflow_isobufsrc_8 | VPWR | `!A&SLEEP` | 335.6 | 335.6 | -0.0004089 | -0.000 | 16.78 | 5 % | 16.78 | 5 % | passes |
+| lpflow_isobufsrc_8 | VPWR | `A&!SLEEP` | 1942 | 1942 | -0.004284 | -0.000 | 97.11 | 5 % | 97.11 | 5 % | passes |
+| lpflow_isobufsrc_8 | VPWR | `A&SLEEP` | 3698 | 3698 | -0.005032 | -0.000 | 184.9 | 5 % | 184.9 | 5 % | passes |
+| lpflow_inputiso0p_1 | VPWR | `!A&!SLEEP` | 458.9 | 458.9 | -9.878e-05 | -0.000 | 22.94 | 5 % | 22.94 | 5 % | passes |
+| lpflow_inputiso0p_1 | VPWR | `!A&SLEEP` | 464.8 | 464.8 | 0.0001591 | +0.000 | 23.24 | 5 % | 23.24 | 5 % | passes |
+| lpflow_inputiso0p_1 | VPWR | `A&!SLEEP` | 307.2 | 307.2 | 7.118e-05 | +0.000 | 15.36 | 5 % | 15.36 | 5 % | passes |
+| lpflow_inputiso0p_1 | VPWR | `A&SLEEP` | 510.9 | 510.9 | -0.0003901 | -0.000 | 25.54 | 5 % | 25.54 | 5 % | passes |
+| lpflow_inputiso1n_1 | VPWR | `!A&!SLEEP_B` | 216.2 | 216.2 | -0.0003588 | -0.000 | 10.81 | 5 % | 10.81 | 5 % | passes |
+| lpflow_inputiso1n_1 | VPWR | `!A&SLEEP_B` | 560.9 | 560.9 | -0.0003122 | -0.000 | 28.05 | 5 % | 28.05 | 5 % | passes |
+| lpflow_inputiso1n_1 | VPWR | `A&!SLEEP_B` | 150.1 | 150.1 | -0.000234 | -0.000 | 7.504 | 5 % | 7.504 | 5 % | passes |
+| lpflow_inputiso1n_1 | VPWR | `A&SLEEP_B` | 234.3 | 234.3 | -0.0003866 | -0.000 | 11.71 | 5 % | 11.71 | 5 % | passes |
+| lpflow_inputisolatch_1 | VPWR | `!D&!SLEEP_B&!Q` | 1168 | 1168 | -0.002436 | -0.000 | 58.41 | 5 % | 58.41 | 5 % | passes |
+| lpflow_inputisolatch_1 | VPWR | `!D&!SLEEP_B&Q` | 535.4 | 535.4 | 0.0003672 | +0.000 | 26.77 | 5 % | 26.77 | 5 % | passes |
+| lpflow_inputisolatch_1 | VPWR | `!D&SLEEP_B` | 1025 | 1025 | 0.000637 | +0.000 | 51.23 | 5 % | 51.23 | 5 % | passes |
+| lpflow_inputisolatch_1 | VPWR | `D&!SLEEP_B&!Q` | 1414 | 1414 | -0.0005732 | -0.000 | 70.72 | 5 % | 70.72 | 5 % | passes |
+| lpflow_inputisolatch_1 | VPWR | `D&!SLEEP_B&Q` | 471.5 | 471.5 | 0.000432 | +0.000 | 23.57 | 5 % | 23.57 | 5 % | passes |
+| lpflow_inputisolatch_1 | VPWR | `D&SLEEP_B` | 563.1 | 563.1 | 4.606e-05 | +0.000 | 28.16 | 5 % | 28.16 | 5 % | passes |
+| lpflow_clkinvkapwr_4 | KAPWR | `!A` | 200.1 | 200.1 | 7.865e-05 | +0.000 | 10 | 5 % | 10 | 5 % | passes |
+| lpflow_clkinvkapwr_4 | VPWR | `!A` | 0 | 1.688e-07 | 1.688e-07 | +100.000 | 1.95 | floor | 0.00195 | floor | passes |
+| lpflow_clkinvkapwr_4 | KAPWR | `A` | 2162 | 2162 | 0.0009195 | +0.000 | 108.1 | 5 % | 108.1 | 5 % | passes |
+| lpflow_clkinvkapwr_4 | VPWR | `A` | 56.8 | 56.8 | -9.023e-07 | -0.000 | 2.84 | 5 % | 2.84 | 5 % | passes |
 | lpflow_bleeder_1 | VPWR | `!SHORT` | 3.888 | 3.888 | 3.259e-06 | +0.000 | 1.95 | floor | 0.1944 | 5 % | passes |
 | lpflow_bleeder_1 | VPWR | `SHORT` | 1.571e+08 | 1.571e+08 | 400.1 | +0.000 | 7.854e+06 | 5 % | 7.854e+06 | 5 % | passes |
 | lpflow_clkbufkapwr_1 | KAPWR | `!A` | 350.2 | 350.2 | 0.0001788 | +0.000 | 17.51 | 5 % | 17.51 | 5 % | passes |
 | lpflow_clkbufkapwr_1 | VPWR | `!A` | 8.427 | 8.427 | 6.014e-07 | +0.000 | 1.95 | floor | 0.4213 | 5 % | passes |
 | lpflow_clkbufkapwr_1 | KAPWR | `A` | 350.2 | 350.2 | -0.0001437 | -0.000 | 17.51 | 5 % | 17.51 | 5 % | passes |
 | lpflow_clkbufkapwr_1 | VPWR | `A` | 8.427 | 8.427 | 3.335e-06 | +0.000 | 1.95 | floor | 0.4213 | 5 % | passes |
-| lpflow_clkbufkapwr_2 | KAPWR | `!A` | 981.3 | 981.3 | -0.0003205 | -0.000 | 49.07 | 5 % | 49.07 | 5 % | passes |
-| lpflow_clkbufkapwr_2 | VPWR | `!A` | 19.8 | 19.8 | 6.48e-06 | +0.000 | 1.95 | floor | 0.9901 | 5 % | passes |
-| lpflow_clkbufkapwr_2 | KAPWR | `A` | 565.7 | 565.7 | -0.0003439 | -0.000 | 28.28 | 5 % | 28.28 | 5 % | passes |
-| lpflow_clkbufkapwr_2 | VPWR | `A` | 9.901 | 9.901 | -3.054e-06 | -0.000 | 1.95 | floor | 0.495 | 5 % | passes |
-| lpflow_clkbufkapwr_4 | KAPWR | `!A` | 1913 | 1913 | 0.003588 | +0.000 | 95.63 | 5 % | 95.63 | 5 % | passes |
-| lpflow_clkbufkapwr_4 | VPWR | `!A` | 39.6 | 39.6 | 1.292e-05 | +0.000 | 1.98 | 5 % | 1.98 | 5 % | passes |
-| lpflow_clkbufkapwr_4 | KAPWR | `A` | 665.7 | 665.7 | 0.0003014 | +0.000 | 33.29 | 5 % | 33.29 | 5 % | passes |
-| lpflow_clkbufkapwr_4 | VPWR | `A` | 9.901 | 9.901 | -2.97e-06 | -0.000 | 1.95 | floor | 0.495 | 5 % | passes |
-| lpflow_clkbufkapwr_8 | KAPWR | `!A` | 3825 | 3825 | -0.002823 | -0.000 | 191.3 | 5 % | 191.3 | 5 % | passes |
-| lpflow_clkbufkapwr_8 | VPWR | `!A` | 79.2 | 79.2 | 2.584e-05 | +0.000 | 3.96 | 5 % | 3.96 | 5 % | passes |
-| lpflow_clkbufkapwr_8 | KAPWR | `A` | 1331 | 1331 | 0.002599 | +0.000 | 66.57 | 5 % | 66.57 | 5 % | passes |
-| lpflow_clkbufkapwr_8 | VPWR | `A` | 19.8 | 19.8 | 1.406e-05 | +0.000 | 1.95 | floor | 0.9901 | 5 % | passes |
-| lpflow_clkbufkapwr_16 | KAPWR | `!A` | 7650 | 7650 | 0.004352 | +0.000 | 382.5 | 5 % | 382.5 | 5 % | passes |
-| lpflow_clkbufkapwr_16 | VPWR | `!A` | 158.4 | 158.4 | 5.167e-05 | +0.000 | 7.92 | 5 % | 7.92 | 5 % | passes |
-| lpflow_clkbufkapwr_16 | KAPWR | `A` | 2663 | 2663 | -0.00503 | -0.000 | 133.1 | 5 % | 133.1 | 5 % | passes |
-| lpflow_clkbufkapwr_16 | VPWR | `A` | 39.6 | 39.6 | 2.812e-05 | +0.000 | 1.98 | 5 % | 1.98 | 5 % | passes |
+| lpflow_clkbufkapwr_2 | KAPWR | `!A` | 770.8 | 770.8 | 6.558e-05 | +0.000 | 38.54 | 5 % | 38.54 | 5 % | passes |
+| lpflow_clkbufkapwr_2 | VPWR | `!A` | 18.93 | 18.93 | -1.797e-05 | -0.000 | 1.95 | floor | 0.9467 | 5 % | passes |
+| lpflow_clkbufkapwr_2 | KAPWR | `A` | 460.4 | 460.4 | 0.0003128 | +0.000 | 23.02 | 5 % | 23.02 | 5 % | passes |
+| lpflow_clkbufkapwr_2 | VPWR | `A` | 9.467 | 9.467 | 4.577e-06 | +0.000 | 1.95 | floor | 0.4733 | 5 % | passes |
+| lpflow_clkbufkapwr_4 | KAPWR | `!A` | 1492 | 1492 | 0.004357 | +0.000 | 74.58 | 5 % | 74.58 | 5 % | passes |
+| lpflow_clkbufkapwr_4 | VPWR | `!A` | 37.87 | 37.87 | -3.598e-05 | -0.000 | 1.95 | floor | 1.893 | 5 % | passes |
+| lpflow_clkbufkapwr_4 | KAPWR | `A` | 560.4 | 560.4 | -0.0002971 | -0.000 | 28.02 | 5 % | 28.02 | 5 % | passes |
+| lpflow_clkbufkapwr_4 | VPWR | `A` | 9.467 | 9.467 | 4.661e-06 | +0.000 | 1.95 | floor | 0.4733 | 5 % | passes |
+| lpflow_clkbufkapwr_8 | KAPWR | `!A` | 2983 | 2983 | -0.001292 | -0.000 | 149.2 | 5 % | 149.2 | 5 % | passes |
+| lpflow_clkbufkapwr_8 | VPWR | `!A` | 75.73 | 75.73 | 2.803e-05 | +0.000 | 3.787 | 5 % | 3.787 | 5 % | passes |
+| lpflow_clkbufkapwr_8 | KAPWR | `A` | 1121 | 1121 | -0.002603 | -0.000 | 56.04 | 5 % | 56.04 | 5 % | passes |
+| lpflow_clkbufkapwr_8 | VPWR | `A` | 18.93 | 18.93 | -1.068e-05 | -0.000 | 1.95 | floor | 0.9467 | 5 % | passes |
+| lpflow_clkbufkapwr_16 | KAPWR | `!A` | 5966 | 5966 | -0.002561 | -0.000 | 298.3 | 5 % | 298.3 | 5 % | passes |
+| lpflow_clkbufkapwr_16 | VPWR | `!A` | 151.5 | 151.5 | 0.0004561 | +0.000 | 7.573 | 5 % | 7.573 | 5 % | passes |
+| lpflow_clkbufkapwr_16 | KAPWR | `A` | 2242 | 2242 | 0.004922 | +0.000 | 112.1 | 5 % | 112.1 | 5 % | passes |
+| lpflow_clkbufkapwr_16 | VPWR | `A` | 37.87 | 37.87 | -2.135e-05 | -0.000 | 1.95 | floor | 1.893 | 5 % | passes |
 | lpflow_clkinvkapwr_1 | KAPWR | `!A` | 50.01 | 50.01 | -1.86e-05 | -0.000 | 2.501 | 5 % | 2.501 | 5 % | passes |
 | lpflow_clkinvkapwr_1 | VPWR | `!A` | 0 | 5.022e-08 | 5.022e-08 | +100.000 | 1.95 | floor | 0.00195 | floor | passes |
 | lpflow_clkinvkapwr_1 | KAPWR | `A` | 696.2 | 696.2 | -0.0001959 | -0.000 | 34.81 | 5 % | 34.81 | 5 % | passes |
 | lpflow_clkinvkapwr_1 | VPWR | `A` | 17.56 | 17.56 | 4.455e-05 | +0.000 | 1.95 | floor | 0.8778 | 5 % | passes |
-| lpflow_clkinvkapwr_2 | KAPWR | `!A` | 100 | 100 | -0.0001481 | -0.000 | 5.001 | 5 % | 5.001 | 5 % | passes |
-| lpflow_clkinvkapwr_2 | VPWR | `!A` | 0 | 8.409e-08 | 8.409e-08 | +100.000 | 1.95 | floor | 0.00195 | floor | passes |
-| lpflow_clkinvkapwr_2 | KAPWR | `A` | 1397 | 1397 | -0.003479 | -0.000 | 69.85 | 5 % | 69.85 | 5 % | passes |
-| lpflow_clkinvkapwr_2 | VPWR | `A` | 29.7 | 29.7 | -2.504e-05 | -0.000 | 1.95 | floor | 1.485 | 5 % | passes |
-| lpflow_clkinvkapwr_8 | KAPWR | `!A` | 400.1 | 400.1 | 0.0001916 | +0.000 | 20.01 | 5 % | 20.01 | 5 % | passes |
-| lpflow_clkinvkapwr_8 | VPWR | `!A` | 0 | 3.364e-07 | 3.364e-07 | +100.000 | 1.95 | floor | 0.00195 | floor | passes |
-| lpflow_clkinvkapwr_8 | KAPWR | `A` | 5588 | 5588 | -0.003914 | -0.000 | 279.4 | 5 % | 279.4 | 5 % | passes |
-| lpflow_clkinvkapwr_8 | VPWR | `A` | 118.8 | 118.8 | -0.0001002 | -0.000 | 5.94 | 5 % | 5.94 | 5 % | passes |
-| lpflow_clkinvkapwr_16 | KAPWR | `!A` | 800.2 | 800.2 | 0.0001871 | +0.000 | 40.01 | 5 % | 40.01 | 5 % | passes |
-| lpflow_clkinvkapwr_16 | VPWR | `!A` | 0 | 6.727e-07 | 6.727e-07 | +100.000 | 1.95 | floor | 0.00195 | floor | passes |
-| lpflow_clkinvkapwr_16 | KAPWR | `A` | 1.118e+04 | 1.118e+04 | -0.02783 | -0.000 | 558.8 | 5 % | 558.8 | 5 % | passes |
-| lpflow_clkinvkapwr_16 | VPWR | `A` | 237.6 | 237.6 | -0.0002003 | -0.000 | 11.88 | 5 % | 11.88 | 5 % | passes |
+| lpflow_clkinvkapwr_2 | KAPWR | `!A` | 100 | 100 | -0.0003006 | -0.000 | 5.001 | 5 % | 5.001 | 5 % | passes |
+| lpflow_clkinvkapwr_2 | VPWR | `!A` | 0 | 8.441e-08 | 8.441e-08 | +100.000 | 1.95 | floor | 0.00195 | floor | passes |
+| lpflow_clkinvkapwr_2 | KAPWR | `A` | 1081 | 1081 | 0.0004597 | +0.000 | 54.06 | 5 % | 54.06 | 5 % | passes |
+| lpflow_clkinvkapwr_2 | VPWR | `A` | 28.4 | 28.4 | -4.511e-07 | -0.000 | 1.95 | floor | 1.42 | 5 % | passes |
+| lpflow_clkinvkapwr_8 | KAPWR | `!A` | 400.1 | 400.1 | 0.0001471 | +0.000 | 20.01 | 5 % | 20.01 | 5 % | passes |
+| lpflow_clkinvkapwr_8 | VPWR | `!A` | 0 | 3.377e-07 | 3.377e-07 | +100.000 | 1.95 | floor | 0.00195 | floor | passes |
+| lpflow_clkinvkapwr_8 | KAPWR | `A` | 4325 | 4325 | 0.001839 | +0.000 | 216.2 | 5 % | 216.2 | 5 % | passes |
+| lpflow_clkinvkapwr_8 | VPWR | `A` | 113.6 | 113.6 | -1.805e-06 | -0.000 | 5.68 | 5 % | 5.68 | 5 % | passes |
+| lpflow_clkinvkapwr_16 | KAPWR | `!A` | 800.2 | 800.2 | 0.0002094 | +0.000 | 40.01 | 5 % | 40.01 | 5 % | passes |
+| lpflow_clkinvkapwr_16 | VPWR | `!A` | 0 | 6.753e-07 | 6.753e-07 | +100.000 | 1.95 | floor | 0.00195 | floor | passes |
+| lpflow_clkinvkapwr_16 | KAPWR | `A` | 8649 | 8649 | 0.003678 | +0.000 | 432.5 | 5 % | 432.5 | 5 % | passes |
+| lpflow_clkinvkapwr_16 | VPWR | `A` | 227.2 | 227.2 | -3.609e-06 | -0.000 | 11.36 | 5 % | 11.36 | 5 % | passes |
 | lpflow_decapkapwr_3 | KAPWR | (no input) | 0 | -2.165e-16 | -2.165e-16 | -100.000 | 1.95 | floor | 0.00195 | floor | passes |
 | lpflow_decapkapwr_3 | VPWR | (no input) | 0 | 2.165e-16 | 2.165e-16 | +100.000 | 1.95 | floor | 0.00195 | floor | passes |
 | lpflow_decapkapwr_4 | KAPWR | (no input) | 0 | -2.165e-16 | -2.165e-16 | -100.000 | 1.95 | floor | 0.00195 | floor | passes |
@@ -86,67 +86,67 @@ An entry passes when the error is within both bounds. The specification's bound 
 | lpflow_decapkapwr_8 | VPWR | (no input) | 0 | 5.369e-16 | 5.369e-16 | +100.000 | 1.95 | floor | 0.00195 | floor | passes |
 | lpflow_decapkapwr_12 | KAPWR | (no input) | 0 | -3.226e-16 | -3.226e-16 | -100.000 | 1.95 | floor | 0.00195 | floor | passes |
 | lpflow_decapkapwr_12 | VPWR | (no input) | 0 | 3.226e-16 | 3.226e-16 | +100.000 | 1.95 | floor | 0.00195 | floor | passes |
-| lpflow_inputiso0n_1 | VPWR | `!A&!SLEEP_B` | 479.5 | 479.5 | -0.0001995 | -0.000 | 23.98 | 5 % | 23.98 | 5 % | passes |
-| lpflow_inputiso0n_1 | VPWR | `!A&SLEEP_B` | 525.6 | 525.6 | -0.0003611 | -0.000 | 26.28 | 5 % | 26.28 | 5 % | passes |
-| lpflow_inputiso0n_1 | VPWR | `A&!SLEEP_B` | 514.6 | 514.6 | 0.0003604 | +0.000 | 25.73 | 5 % | 25.73 | 5 % | passes |
-| lpflow_inputiso0n_1 | VPWR | `A&SLEEP_B` | 257.2 | 257.2 | -9.389e-05 | -0.000 | 12.86 | 5 % | 12.86 | 5 % | passes |
-| lpflow_inputiso1p_1 | VPWR | `!A&!SLEEP` | 575.6 | 575.6 | 0.0002358 | +0.000 | 28.78 | 5 % | 28.78 | 5 % | passes |
-| lpflow_inputiso1p_1 | VPWR | `!A&SLEEP` | 143.3 | 143.3 | 0.0004132 | +0.000 | 7.163 | 5 % | 7.163 | 5 % | passes |
-| lpflow_inputiso1p_1 | VPWR | `A&!SLEEP` | 166.2 | 166.2 | 0.0004803 | +0.000 | 8.308 | 5 % | 8.308 | 5 % | passes |
-| lpflow_inputiso1p_1 | VPWR | `A&SLEEP` | 100.1 | 100.1 | -1.139e-05 | -0.000 | 5.003 | 5 % | 5.003 | 5 % | passes |
-| lpflow_isobufsrc_2 | VPWR | `!A&!SLEEP` | 1001 | 1001 | -0.004598 | -0.000 | 50.06 | 5 % | 50.06 | 5 % | passes |
-| lpflow_isobufsrc_2 | VPWR | `!A&SLEEP` | 97.81 | 97.81 | -3.127e-05 | -0.000 | 4.891 | 5 % | 4.891 | 5 % | passes |
-| lpflow_isobufsrc_2 | VPWR | `A&!SLEEP` | 391.6 | 391.6 | 0.000237 | +0.000 | 19.58 | 5 % | 19.58 | 5 % | passes |
-| lpflow_isobufsrc_2 | VPWR | `A&SLEEP` | 639.9 | 639.9 | -0.0002286 | -0.000 | 31.99 | 5 % | 31.99 | 5 % | passes |
-| lpflow_isobufsrc_4 | VPWR | `!A&!SLEEP` | 1977 | 1977 | 0.000741 | +0.000 | 98.87 | 5 % | 98.87 | 5 % | passes |
-| lpflow_isobufsrc_4 | VPWR | `!A&SLEEP` | 170.8 | 170.8 | 0.0001528 | +0.000 | 8.538 | 5 % | 8.538 | 5 % | passes |
-| lpflow_isobufsrc_4 | VPWR | `A&!SLEEP` | 1077 | 1077 | -0.000753 | -0.000 | 53.84 | 5 % | 53.84 | 5 % | passes |
-| lpflow_isobufsrc_4 | VPWR | `A&SLEEP` | 1573 | 1573 | -0.003503 | -0.000 | 78.66 | 5 % | 78.66 | 5 % | passes |
-| lpflow_isobufsrc_16 | VPWR | `!A&!SLEEP` | 4691 | 4691 | -0.00457 | -0.000 | 234.6 | 5 % | 234.6 | 5 % | passes |
-| lpflow_isobufsrc_16 | VPWR | `!A&SLEEP` | 683 | 683 | 0.000264 | +0.000 | 34.15 | 5 % | 34.15 | 5 % | passes |
-| lpflow_isobufsrc_16 | VPWR | `A&!SLEEP` | 4307 | 4307 | -0.003254 | -0.000 | 215.4 | 5 % | 215.4 | 5 % | passes |
-| lpflow_isobufsrc_16 | VPWR | `A&SLEEP` | 9511 | 9511 | -0.004118 | -0.000 | 475.5 | 5 % | 475.5 | 5 % | passes |
-| lpflow_isobufsrckapwr_16 | KAPWR | `!A&!SLEEP` | 7650 | 7650 | -0.004303 | -0.000 | 382.5 | 5 % | 382.5 | 5 % | passes |
-| lpflow_isobufsrckapwr_16 | VPWR | `!A&!SLEEP` | 2136 | 2136 | -0.001243 | -0.000 | 106.8 | 5 % | 106.8 | 5 % | passes |
-| lpflow_isobufsrckapwr_16 | KAPWR | `!A&SLEEP` | 7650 | 7650 | 0.004368 | +0.000 | 382.5 | 5 % | 382.5 | 5 % | passes |
-| lpflow_isobufsrckapwr_16 | VPWR | `!A&SLEEP` | 329.2 | 329.2 | 0.0002053 | +0.000 | 16.46 | 5 % | 16.46 | 5 % | passes |
-| lpflow_isobufsrckapwr_16 | KAPWR | `A&!SLEEP` | 2663 | 2663 | -0.002426 | -0.000 | 133.1 | 5 % | 133.1 | 5 % | passes |
-| lpflow_isobufsrckapwr_16 | VPWR | `A&!SLEEP` | 1116 | 1116 | 0.00105 | +0.000 | 55.82 | 5 % | 55.82 | 5 % | passes |
-| lpflow_isobufsrckapwr_16 | KAPWR | `A&SLEEP` | 7650 | 7650 | -0.004824 | -0.000 | 382.5 | 5 % | 382.5 | 5 % | passes |
-| lpflow_isobufsrckapwr_16 | VPWR | `A&SLEEP` | 1732 | 1732 | 0.004549 | +0.000 | 86.58 | 5 % | 86.58 | 5 % | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWR | `!A` | 1024 | 1024 | 5.219e-05 | +0.000 | 51.18 | 5 % | 51.18 | 5 % | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWRIN | `!A` | 50.01 | 50.01 | -2.808e-05 | -0.000 | 2.501 | 5 % | 2.501 | 5 % | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWR | `A` | 1024 | 1024 | -0.002935 | -0.000 | 51.18 | 5 % | 51.18 | 5 % | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWRIN | `A` | 475.5 | 475.5 | -0.0004684 | -0.000 | 23.78 | 5 % | 23.78 | 5 % | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWR | `!A` | 1651 | 1651 | 0.002137 | +0.000 | 82.54 | 5 % | 82.54 | 5 % | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWRIN | `!A` | 50.01 | 50.01 | -2.808e-05 | -0.000 | 2.501 | 5 % | 2.501 | 5 % | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWR | `A` | 1099 | 1099 | -0.002091 | -0.000 | 54.94 | 5 % | 54.94 | 5 % | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWRIN | `A` | 475.5 | 475.5 | -0.0004684 | -0.000 | 23.78 | 5 % | 23.78 | 5 % | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWR | `!A` | 2602 | 2602 | -0.004965 | -0.000 | 130.1 | 5 % | 130.1 | 5 % | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWRIN | `!A` | 50.01 | 50.01 | -2.808e-05 | -0.000 | 2.501 | 5 % | 2.501 | 5 % | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWR | `A` | 1249 | 1249 | 1.22e-05 | +0.000 | 62.46 | 5 % | 62.46 | 5 % | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWRIN | `A` | 475.5 | 475.5 | -0.0004684 | -0.000 | 23.78 | 5 % | 23.78 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_4 | LOWLVPWR | `!A` | 50.01 | 50.01 | -2.808e-05 | -0.000 | 2.501 | 5 % | 2.501 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_4 | VPWR | `!A` | 2602 | 2602 | -0.004962 | -0.000 | 130.1 | 5 % | 130.1 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_4 | LOWLVPWR | `A` | 475.5 | 475.5 | -0.0004684 | -0.000 | 23.78 | 5 % | 23.78 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_4 | VPWR | `A` | 1249 | 1249 | 2.393e-05 | +0.000 | 62.46 | 5 % | 62.46 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_tap_1 | LOWLVPWR | `!A` | 50.01 | 50.01 | -2.808e-05 | -0.000 | 2.501 | 5 % | 2.501 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_tap_1 | VPWR | `!A` | 1024 | 1024 | 5.219e-05 | +0.000 | 51.18 | 5 % | 51.18 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_tap_1 | LOWLVPWR | `A` | 475.5 | 475.5 | -0.0004684 | -0.000 | 23.78 | 5 % | 23.78 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_tap_1 | VPWR | `A` | 1024 | 1024 | -0.002935 | -0.000 | 51.18 | 5 % | 51.18 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_tap_2 | LOWLVPWR | `!A` | 50.01 | 50.01 | -2.808e-05 | -0.000 | 2.501 | 5 % | 2.501 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_tap_2 | VPWR | `!A` | 1651 | 1651 | 0.002137 | +0.000 | 82.54 | 5 % | 82.54 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_tap_2 | LOWLVPWR | `A` | 475.5 | 475.5 | -0.0004684 | -0.000 | 23.78 | 5 % | 23.78 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_tap_2 | VPWR | `A` | 1099 | 1099 | -0.002091 | -0.000 | 54.94 | 5 % | 54.94 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_tap_4 | LOWLVPWR | `!A` | 50.01 | 50.01 | -2.808e-05 | -0.000 | 2.501 | 5 % | 2.501 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_tap_4 | VPWR | `!A` | 2602 | 2602 | -0.004965 | -0.000 | 130.1 | 5 % | 130.1 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_tap_4 | LOWLVPWR | `A` | 475.5 | 475.5 | -0.0004684 | -0.000 | 23.78 | 5 % | 23.78 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_tap_4 | VPWR | `A` | 1249 | 1249 | 1.22e-05 | +0.000 | 62.46 | 5 % | 62.46 | 5 % | passes |
+| lpflow_inputiso0n_1 | VPWR | `!A&!SLEEP_B` | 373.8 | 373.8 | -5.001e-05 | -0.000 | 18.69 | 5 % | 18.69 | 5 % | passes |
+| lpflow_inputiso0n_1 | VPWR | `!A&SLEEP_B` | 419.9 | 419.9 | 0.0003012 | +0.000 | 20.99 | 5 % | 20.99 | 5 % | passes |
+| lpflow_inputiso0n_1 | VPWR | `A&!SLEEP_B` | 408.9 | 408.9 | 0.0001341 | +0.000 | 20.44 | 5 % | 20.44 | 5 % | passes |
+| lpflow_inputiso0n_1 | VPWR | `A&SLEEP_B` | 257.2 | 257.2 | -9.477e-05 | -0.000 | 12.86 | 5 % | 12.86 | 5 % | passes |
+| lpflow_inputiso1p_1 | VPWR | `!A&!SLEEP` | 469.9 | 469.9 | 0.0003763 | +0.000 | 23.49 | 5 % | 23.49 | 5 % | passes |
+| lpflow_inputiso1p_1 | VPWR | `!A&SLEEP` | 143.3 | 143.3 | 0.0004152 | +0.000 | 7.163 | 5 % | 7.163 | 5 % | passes |
+| lpflow_inputiso1p_1 | VPWR | `A&!SLEEP` | 166.2 | 166.2 | 0.0004804 | +0.000 | 8.308 | 5 % | 8.308 | 5 % | passes |
+| lpflow_inputiso1p_1 | VPWR | `A&SLEEP` | 100.1 | 100.1 | -1.111e-05 | -0.000 | 5.003 | 5 % | 5.003 | 5 % | passes |
+| lpflow_isobufsrc_2 | VPWR | `!A&!SLEEP` | 789.7 | 789.7 | -0.000382 | -0.000 | 39.49 | 5 % | 39.49 | 5 % | passes |
+| lpflow_isobufsrc_2 | VPWR | `!A&SLEEP` | 96.34 | 96.34 | 1.226e-05 | +0.000 | 4.817 | 5 % | 4.817 | 5 % | passes |
+| lpflow_isobufsrc_2 | VPWR | `A&!SLEEP` | 391.6 | 391.6 | 0.0002208 | +0.000 | 19.58 | 5 % | 19.58 | 5 % | passes |
+| lpflow_isobufsrc_2 | VPWR | `A&SLEEP` | 540.3 | 540.3 | -0.0001505 | -0.000 | 27.01 | 5 % | 27.01 | 5 % | passes |
+| lpflow_isobufsrc_4 | VPWR | `!A&!SLEEP` | 1555 | 1555 | 0.003929 | +0.000 | 77.73 | 5 % | 77.73 | 5 % | passes |
+| lpflow_isobufsrc_4 | VPWR | `!A&SLEEP` | 167.8 | 167.8 | -0.0003602 | -0.000 | 8.391 | 5 % | 8.391 | 5 % | passes |
+| lpflow_isobufsrc_4 | VPWR | `A&!SLEEP` | 971.1 | 971.1 | -0.0001034 | -0.000 | 48.55 | 5 % | 48.55 | 5 % | passes |
+| lpflow_isobufsrc_4 | VPWR | `A&SLEEP` | 1268 | 1268 | -0.001026 | -0.000 | 63.42 | 5 % | 63.42 | 5 % | passes |
+| lpflow_isobufsrc_16 | VPWR | `!A&!SLEEP` | 3895 | 3895 | -0.004255 | -0.000 | 194.7 | 5 % | 194.7 | 5 % | passes |
+| lpflow_isobufsrc_16 | VPWR | `!A&SLEEP` | 671.2 | 671.2 | 0.0001665 | +0.000 | 33.56 | 5 % | 33.56 | 5 % | passes |
+| lpflow_isobufsrc_16 | VPWR | `A&!SLEEP` | 3884 | 3884 | 0.003114 | +0.000 | 194.2 | 5 % | 194.2 | 5 % | passes |
+| lpflow_isobufsrc_16 | VPWR | `A&SLEEP` | 7397 | 7397 | 0.0005561 | +0.000 | 369.8 | 5 % | 369.8 | 5 % | passes |
+| lpflow_isobufsrckapwr_16 | KAPWR | `!A&!SLEEP` | 5966 | 5966 | -0.001528 | -0.000 | 298.3 | 5 % | 298.3 | 5 % | passes |
+| lpflow_isobufsrckapwr_16 | VPWR | `!A&!SLEEP` | 1706 | 1706 | 0.003392 | +0.000 | 85.3 | 5 % | 85.3 | 5 % | passes |
+| lpflow_isobufsrckapwr_16 | KAPWR | `!A&SLEEP` | 5966 | 5966 | -0.002525 | -0.000 | 298.3 | 5 % | 298.3 | 5 % | passes |
+| lpflow_isobufsrckapwr_16 | VPWR | `!A&SLEEP` | 319.3 | 319.3 | 9.384e-05 | +0.000 | 15.96 | 5 % | 15.96 | 5 % | passes |
+| lpflow_isobufsrckapwr_16 | KAPWR | `A&!SLEEP` | 2242 | 2242 | 0.002566 | +0.000 | 112.1 | 5 % | 112.1 | 5 % | passes |
+| lpflow_isobufsrckapwr_16 | VPWR | `A&!SLEEP` | 1009 | 1009 | 0.0001282 | +0.000 | 50.45 | 5 % | 50.45 | 5 % | passes |
+| lpflow_isobufsrckapwr_16 | KAPWR | `A&SLEEP` | 5966 | 5966 | -0.001911 | -0.000 | 298.3 | 5 % | 298.3 | 5 % | passes |
+| lpflow_isobufsrckapwr_16 | VPWR | `A&SLEEP` | 1420 | 1420 | -0.00157 | -0.000 | 70.99 | 5 % | 70.99 | 5 % | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWR | `!A` | 1024 | 1024 | 5.35e-05 | +0.000 | 51.18 | 5 % | 51.18 | 5 % | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWRIN | `!A` | 50.01 | 50.01 | -2.861e-05 | -0.000 | 2.501 | 5 % | 2.501 | 5 % | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWR | `A` | 1024 | 1024 | -0.003679 | -0.000 | 51.18 | 5 % | 51.18 | 5 % | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWRIN | `A` | 369.9 | 369.9 | -0.0002344 | -0.000 | 18.49 | 5 % | 18.49 | 5 % | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWR | `!A` | 1439 | 1439 | -0.0003153 | -0.000 | 71.97 | 5 % | 71.97 | 5 % | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWRIN | `!A` | 50.01 | 50.01 | -2.861e-05 | -0.000 | 2.501 | 5 % | 2.501 | 5 % | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWR | `A` | 1099 | 1099 | -0.002361 | -0.000 | 54.94 | 5 % | 54.94 | 5 % | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWRIN | `A` | 369.9 | 369.9 | -0.0002344 | -0.000 | 18.49 | 5 % | 18.49 | 5 % | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWR | `!A` | 2179 | 2179 | 0.000132 | +0.000 | 109 | 5 % | 109 | 5 % | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWRIN | `!A` | 50.01 | 50.01 | -2.861e-05 | -0.000 | 2.501 | 5 % | 2.501 | 5 % | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWR | `A` | 1249 | 1249 | 0.0001923 | +0.000 | 62.46 | 5 % | 62.46 | 5 % | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWRIN | `A` | 369.9 | 369.9 | -0.0002344 | -0.000 | 18.49 | 5 % | 18.49 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_4 | LOWLVPWR | `!A` | 50.01 | 50.01 | -2.861e-05 | -0.000 | 2.501 | 5 % | 2.501 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_4 | VPWR | `!A` | 2179 | 2179 | 0.0001292 | +0.000 | 109 | 5 % | 109 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_4 | LOWLVPWR | `A` | 369.9 | 369.9 | -0.0002344 | -0.000 | 18.49 | 5 % | 18.49 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_4 | VPWR | `A` | 1249 | 1249 | 0.0001877 | +0.000 | 62.46 | 5 % | 62.46 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_tap_1 | LOWLVPWR | `!A` | 50.01 | 50.01 | -2.861e-05 | -0.000 | 2.501 | 5 % | 2.501 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_tap_1 | VPWR | `!A` | 1024 | 1024 | 5.35e-05 | +0.000 | 51.18 | 5 % | 51.18 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_tap_1 | LOWLVPWR | `A` | 369.9 | 369.9 | -0.0002344 | -0.000 | 18.49 | 5 % | 18.49 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_tap_1 | VPWR | `A` | 1024 | 1024 | -0.003679 | -0.000 | 51.18 | 5 % | 51.18 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_tap_2 | LOWLVPWR | `!A` | 50.01 | 50.01 | -2.861e-05 | -0.000 | 2.501 | 5 % | 2.501 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_tap_2 | VPWR | `!A` | 1439 | 1439 | -0.0003153 | -0.000 | 71.97 | 5 % | 71.97 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_tap_2 | LOWLVPWR | `A` | 369.9 | 369.9 | -0.0002344 | -0.000 | 18.49 | 5 % | 18.49 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_tap_2 | VPWR | `A` | 1099 | 1099 | -0.002361 | -0.000 | 54.94 | 5 % | 54.94 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_tap_4 | LOWLVPWR | `!A` | 50.01 | 50.01 | -2.861e-05 | -0.000 | 2.501 | 5 % | 2.501 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_tap_4 | VPWR | `!A` | 2179 | 2179 | 0.000132 | +0.000 | 109 | 5 % | 109 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_tap_4 | LOWLVPWR | `A` | 369.9 | 369.9 | -0.0002344 | -0.000 | 18.49 | 5 % | 18.49 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_tap_4 | VPWR | `A` | 1249 | 1249 | 0.0001923 | +0.000 | 62.46 | 5 % | 62.46 | 5 % | passes |
 
 ## Summary
 
-130 of 130 entries pass. The specification's bound was set by its 1 pA floor for 24 of them.
+130 of 130 entries pass. The specification's bound was set by its 1 pA floor for 26 of them.
 At ff_100C_1v95, 10 entries were replayed from states under resolution.
-The worst error against the tighter bound is 0.000345 of it, at lpflow_clkinvkapwr_16 VPWR `!A` (6.727e-07 pW).
+The worst error against the tighter bound is 0.000346 of it, at lpflow_clkinvkapwr_16 VPWR `!A` (6.753e-07 pW).
 The largest replay-against-characterisation spread at ff_100C_1v95 is 2.05e-10 A, at lpflow_bleeder_1 VPWR `SHORT`.
-The largest difference between a pin's branch current and the sum of its device currents is 4.98e-16 A, at lpflow_isobufsrc_16 VPB `!A&SLEEP`.
+The largest difference between a pin's branch current and the sum of its device currents is 5.1e-16 A, at lpflow_isobufsrc_16 VPB `!A&!SLEEP`.

@@ -8,88 +8,88 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 
 | cell | shipped when | galeak when | shipped pW | measured pW | error % | result |
 |---|---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | `!A&SLEEP` | `!A&SLEEP` | 1268 | 73.91 | +1615.2 | disagrees |
-| lpflow_isobufsrc_1 | `!A&!SLEEP` | `!A&!SLEEP` | 8431 | 525.6 | +1504.2 | disagrees |
-| lpflow_isobufsrc_1 | `A&SLEEP` | `A&SLEEP` | 9930 | 365.4 | +2617.2 | disagrees |
+| lpflow_isobufsrc_1 | `!A&SLEEP` | `!A&SLEEP` | 1268 | 73.18 | +1632.4 | disagrees |
+| lpflow_isobufsrc_1 | `!A&!SLEEP` | `!A&!SLEEP` | 8431 | 419.9 | +1908.0 | disagrees |
+| lpflow_isobufsrc_1 | `A&SLEEP` | `A&SLEEP` | 9930 | 315.6 | +3045.9 | disagrees |
 | lpflow_isobufsrc_1 | `A&!SLEEP` | `A&!SLEEP` | 8170 | 241.3 | +3285.6 | disagrees |
-| lpflow_isobufsrc_8 | `!A&SLEEP` | `!A&SLEEP` | 3506 | 341.5 | +926.6 | disagrees |
-| lpflow_isobufsrc_8 | `!A&!SLEEP` | `!A&!SLEEP` | 1.354e+04 | 2346 | +477.1 | disagrees |
-| lpflow_isobufsrc_8 | `A&SLEEP` | `A&SLEEP` | 3.33e+04 | 4755 | +600.3 | disagrees |
-| lpflow_isobufsrc_8 | `A&!SLEEP` | `A&!SLEEP` | 4.343e+04 | 2154 | +1916.8 | disagrees |
+| lpflow_isobufsrc_8 | `!A&SLEEP` | `!A&SLEEP` | 3506 | 335.6 | +944.6 | disagrees |
+| lpflow_isobufsrc_8 | `!A&!SLEEP` | `!A&!SLEEP` | 1.354e+04 | 1947 | +595.1 | disagrees |
+| lpflow_isobufsrc_8 | `A&SLEEP` | `A&SLEEP` | 3.33e+04 | 3698 | +800.4 | disagrees |
+| lpflow_isobufsrc_8 | `A&!SLEEP` | `A&!SLEEP` | 4.343e+04 | 1942 | +2136.4 | disagrees |
 | lpflow_inputiso0p_1 | `!SLEEP&A` | `A&!SLEEP` | 7728 | 307.2 | +2415.5 | disagrees |
-| lpflow_inputiso0p_1 | `!SLEEP&!A` | `!A&!SLEEP` | 1.167e+04 | 564.6 | +1967.5 | disagrees |
-| lpflow_inputiso0p_1 | `SLEEP&A` | `A&SLEEP` | 1.647e+04 | 616.6 | +2571.4 | disagrees |
-| lpflow_inputiso0p_1 | `SLEEP&!A` | `!A&SLEEP` | 1.558e+04 | 570.5 | +2631.6 | disagrees |
-| lpflow_inputiso1n_1 | `!A&SLEEP_B` | `!A&SLEEP_B` | 2.377e+04 | 666.6 | +3466.1 | disagrees |
+| lpflow_inputiso0p_1 | `!SLEEP&!A` | `!A&!SLEEP` | 1.167e+04 | 458.9 | +2443.7 | disagrees |
+| lpflow_inputiso0p_1 | `SLEEP&A` | `A&SLEEP` | 1.647e+04 | 510.9 | +3124.1 | disagrees |
+| lpflow_inputiso0p_1 | `SLEEP&!A` | `!A&SLEEP` | 1.558e+04 | 464.8 | +3252.7 | disagrees |
+| lpflow_inputiso1n_1 | `!A&SLEEP_B` | `!A&SLEEP_B` | 2.377e+04 | 560.9 | +4138.1 | disagrees |
 | lpflow_inputiso1n_1 | `!A&!SLEEP_B` | `!A&!SLEEP_B` | 8027 | 216.2 | +3613.3 | disagrees |
 | lpflow_inputiso1n_1 | `A&SLEEP_B` | `A&SLEEP_B` | 1.504e+04 | 234.3 | +6320.1 | disagrees |
 | lpflow_inputiso1n_1 | `A&!SLEEP_B` | `A&!SLEEP_B` | 2376 | 150.1 | +1483.5 | disagrees |
-| lpflow_inputisolatch_1 | `D&SLEEP_B&Q` | `D&SLEEP_B` | 1.699e+04 | 559.9 | +2934.3 | disagrees |
-| lpflow_inputisolatch_1 | `!D&!SLEEP_B&!Q` | `!D&!SLEEP_B&!Q` | 2.592e+04 | 1376 | +1783.4 | disagrees |
-| lpflow_inputisolatch_1 | `!D&SLEEP_B&!Q` | `!D&SLEEP_B` | 2.594e+04 | 1233 | +2004.5 | disagrees |
-| lpflow_inputisolatch_1 | `D&!SLEEP_B&Q` | `D&!SLEEP_B&Q` | 1.549e+04 | 468.2 | +3207.4 | disagrees |
-| lpflow_inputisolatch_1 | `D&!SLEEP_B&!Q` | `D&!SLEEP_B&!Q` | 2.703e+04 | 1623 | +1565.5 | disagrees |
-| lpflow_inputisolatch_1 | `!D&!SLEEP_B&Q` | `!D&!SLEEP_B&Q` | 1.848e+04 | 532.2 | +3372.3 | disagrees |
-| lpflow_clkinvkapwr_4 | `A` | `A` | 1.934e+04 | 2853 | +577.9 | disagrees |
+| lpflow_inputisolatch_1 | `D&SLEEP_B&Q` | `D&SLEEP_B` | 1.699e+04 | 563.1 | +2916.9 | disagrees |
+| lpflow_inputisolatch_1 | `!D&!SLEEP_B&!Q` | `!D&!SLEEP_B&!Q` | 2.592e+04 | 1168 | +2118.9 | disagrees |
+| lpflow_inputisolatch_1 | `!D&SLEEP_B&!Q` | `!D&SLEEP_B` | 2.594e+04 | 1025 | +2432.1 | disagrees |
+| lpflow_inputisolatch_1 | `D&!SLEEP_B&Q` | `D&!SLEEP_B&Q` | 1.549e+04 | 471.5 | +3184.7 | disagrees |
+| lpflow_inputisolatch_1 | `D&!SLEEP_B&!Q` | `D&!SLEEP_B&!Q` | 2.703e+04 | 1414 | +1810.7 | disagrees |
+| lpflow_inputisolatch_1 | `!D&!SLEEP_B&Q` | `!D&!SLEEP_B&Q` | 1.848e+04 | 535.4 | +3351.3 | disagrees |
+| lpflow_clkinvkapwr_4 | `A` | `A` | 1.934e+04 | 2219 | +771.6 | disagrees |
 | lpflow_clkinvkapwr_4 | `!A` | `!A` | 4779 | 200.1 | +2288.9 | disagrees |
 | lpflow_bleeder_1 | `SHORT` | `SHORT` | 1.787e+08 | 1.571e+08 | +13.8 | disagrees |
 | lpflow_bleeder_1 | `!SHORT` | `!SHORT` | 15.65 | 3.888 | +302.6 | disagrees |
 | lpflow_clkbufkapwr_1 | `A` | `A` | 8540 | 358.6 | +2281.6 | disagrees |
 | lpflow_clkbufkapwr_1 | `!A` | `!A` | 8540 | 358.6 | +2281.7 | disagrees |
-| lpflow_clkbufkapwr_2 | `A` | `A` | 8507 | 575.6 | +1378.0 | disagrees |
-| lpflow_clkbufkapwr_2 | `!A` | `!A` | 1.139e+04 | 1001 | +1037.6 | disagrees |
-| lpflow_clkbufkapwr_4 | `A` | `A` | 1.058e+04 | 675.6 | +1465.5 | disagrees |
-| lpflow_clkbufkapwr_4 | `!A` | `!A` | 1.448e+04 | 1952 | +641.9 | disagrees |
-| lpflow_clkbufkapwr_8 | `A` | `A` | 1.903e+04 | 1351 | +1308.3 | disagrees |
-| lpflow_clkbufkapwr_8 | `!A` | `!A` | 2.223e+04 | 3904 | +469.2 | disagrees |
-| lpflow_clkbufkapwr_16 | `A` | `A` | 3.583e+04 | 2702 | +1226.0 | disagrees |
-| lpflow_clkbufkapwr_16 | `!A` | `!A` | 3.622e+04 | 7809 | +363.8 | disagrees |
+| lpflow_clkbufkapwr_2 | `A` | `A` | 8507 | 469.9 | +1710.5 | disagrees |
+| lpflow_clkbufkapwr_2 | `!A` | `!A` | 1.139e+04 | 789.7 | +1342.1 | disagrees |
+| lpflow_clkbufkapwr_4 | `A` | `A` | 1.058e+04 | 569.9 | +1755.8 | disagrees |
+| lpflow_clkbufkapwr_4 | `!A` | `!A` | 1.448e+04 | 1529 | +847.0 | disagrees |
+| lpflow_clkbufkapwr_8 | `A` | `A` | 1.903e+04 | 1140 | +1569.5 | disagrees |
+| lpflow_clkbufkapwr_8 | `!A` | `!A` | 2.223e+04 | 3059 | +626.6 | disagrees |
+| lpflow_clkbufkapwr_16 | `A` | `A` | 3.583e+04 | 2280 | +1471.9 | disagrees |
+| lpflow_clkbufkapwr_16 | `!A` | `!A` | 3.622e+04 | 6118 | +492.0 | disagrees |
 | lpflow_clkinvkapwr_1 | `A` | `A` | 1.697e+04 | 713.8 | +2276.9 | disagrees |
 | lpflow_clkinvkapwr_1 | `!A` | `!A` | 697.4 | 50.01 | +1294.4 | disagrees |
-| lpflow_clkinvkapwr_2 | `A` | `A` | 1.689e+04 | 1427 | +1083.9 | disagrees |
+| lpflow_clkinvkapwr_2 | `A` | `A` | 1.689e+04 | 1110 | +1422.2 | disagrees |
 | lpflow_clkinvkapwr_2 | `!A` | `!A` | 1771 | 100 | +1670.5 | disagrees |
-| lpflow_clkinvkapwr_8 | `A` | `A` | 3.08e+04 | 5707 | +439.8 | disagrees |
+| lpflow_clkinvkapwr_8 | `A` | `A` | 3.08e+04 | 4438 | +594.1 | disagrees |
 | lpflow_clkinvkapwr_8 | `!A` | `!A` | 1.056e+04 | 400.1 | +2539.8 | disagrees |
-| lpflow_clkinvkapwr_16 | `A` | `A` | 4.713e+04 | 1.141e+04 | +312.9 | disagrees |
+| lpflow_clkinvkapwr_16 | `A` | `A` | 4.713e+04 | 8876 | +430.9 | disagrees |
 | lpflow_clkinvkapwr_16 | `!A` | `!A` | 2.361e+04 | 800.2 | +2849.9 | disagrees |
-| lpflow_inputiso0n_1 | `!SLEEP_B&A` | `A&!SLEEP_B` | 7223 | 514.6 | +1303.7 | disagrees |
-| lpflow_inputiso0n_1 | `!SLEEP_B&!A` | `!A&!SLEEP_B` | 6389 | 479.5 | +1232.3 | disagrees |
+| lpflow_inputiso0n_1 | `!SLEEP_B&A` | `A&!SLEEP_B` | 7223 | 408.9 | +1666.6 | disagrees |
+| lpflow_inputiso0n_1 | `!SLEEP_B&!A` | `!A&!SLEEP_B` | 6389 | 373.8 | +1609.0 | disagrees |
 | lpflow_inputiso0n_1 | `SLEEP_B&A` | `A&SLEEP_B` | 1e+04 | 257.2 | +3789.5 | disagrees |
-| lpflow_inputiso0n_1 | `SLEEP_B&!A` | `!A&SLEEP_B` | 7309 | 525.6 | +1290.7 | disagrees |
+| lpflow_inputiso0n_1 | `SLEEP_B&!A` | `!A&SLEEP_B` | 7309 | 419.9 | +1640.8 | disagrees |
 | lpflow_inputiso1p_1 | `!A&SLEEP` | `!A&SLEEP` | 3893 | 143.3 | +2617.9 | disagrees |
-| lpflow_inputiso1p_1 | `!A&!SLEEP` | `!A&!SLEEP` | 1.062e+04 | 575.6 | +1745.2 | disagrees |
+| lpflow_inputiso1p_1 | `!A&!SLEEP` | `!A&!SLEEP` | 1.062e+04 | 469.9 | +2160.3 | disagrees |
 | lpflow_inputiso1p_1 | `A&SLEEP` | `A&SLEEP` | 1301 | 100.1 | +1199.9 | disagrees |
 | lpflow_inputiso1p_1 | `A&!SLEEP` | `A&!SLEEP` | 6883 | 166.2 | +4042.0 | disagrees |
-| lpflow_isobufsrc_2 | `!A&SLEEP` | `!A&SLEEP` | 1101 | 97.81 | +1025.2 | disagrees |
-| lpflow_isobufsrc_2 | `!A&!SLEEP` | `!A&!SLEEP` | 1.004e+04 | 1001 | +903.0 | disagrees |
-| lpflow_isobufsrc_2 | `A&SLEEP` | `A&SLEEP` | 1.716e+04 | 639.9 | +2581.7 | disagrees |
+| lpflow_isobufsrc_2 | `!A&SLEEP` | `!A&SLEEP` | 1101 | 96.34 | +1042.3 | disagrees |
+| lpflow_isobufsrc_2 | `!A&!SLEEP` | `!A&!SLEEP` | 1.004e+04 | 789.7 | +1171.5 | disagrees |
+| lpflow_isobufsrc_2 | `A&SLEEP` | `A&SLEEP` | 1.716e+04 | 540.3 | +3076.1 | disagrees |
 | lpflow_isobufsrc_2 | `A&!SLEEP` | `A&!SLEEP` | 1.649e+04 | 391.6 | +4111.7 | disagrees |
-| lpflow_isobufsrc_4 | `!A&SLEEP` | `!A&SLEEP` | 1269 | 170.8 | +643.4 | disagrees |
-| lpflow_isobufsrc_4 | `!A&!SLEEP` | `!A&!SLEEP` | 1.276e+04 | 1977 | +545.5 | disagrees |
-| lpflow_isobufsrc_4 | `A&SLEEP` | `A&SLEEP` | 2.066e+04 | 1573 | +1212.9 | disagrees |
-| lpflow_isobufsrc_4 | `A&!SLEEP` | `A&!SLEEP` | 2.521e+04 | 1077 | +2241.2 | disagrees |
-| lpflow_isobufsrc_16 | `!A&SLEEP` | `!A&SLEEP` | 7508 | 683 | +999.3 | disagrees |
-| lpflow_isobufsrc_16 | `!A&!SLEEP` | `!A&!SLEEP` | 2.363e+04 | 4691 | +403.7 | disagrees |
-| lpflow_isobufsrc_16 | `A&SLEEP` | `A&SLEEP` | 4.754e+04 | 9511 | +399.9 | disagrees |
-| lpflow_isobufsrc_16 | `A&!SLEEP` | `A&!SLEEP` | 7.823e+04 | 4307 | +1716.2 | disagrees |
-| lpflow_isobufsrckapwr_16 | `!A&SLEEP` | `!A&SLEEP` | 3.749e+04 | 7980 | +369.8 | disagrees |
-| lpflow_isobufsrckapwr_16 | `!A&!SLEEP` | `!A&!SLEEP` | 4.898e+04 | 9786 | +400.5 | disagrees |
-| lpflow_isobufsrckapwr_16 | `A&SLEEP` | `A&SLEEP` | 5.687e+04 | 9382 | +506.2 | disagrees |
-| lpflow_isobufsrckapwr_16 | `A&!SLEEP` | `A&!SLEEP` | 6.105e+04 | 3779 | +1515.3 | disagrees |
+| lpflow_isobufsrc_4 | `!A&SLEEP` | `!A&SLEEP` | 1269 | 167.8 | +656.4 | disagrees |
+| lpflow_isobufsrc_4 | `!A&!SLEEP` | `!A&!SLEEP` | 1.276e+04 | 1555 | +721.1 | disagrees |
+| lpflow_isobufsrc_4 | `A&SLEEP` | `A&SLEEP` | 2.066e+04 | 1268 | +1528.5 | disagrees |
+| lpflow_isobufsrc_4 | `A&!SLEEP` | `A&!SLEEP` | 2.521e+04 | 971.1 | +2496.0 | disagrees |
+| lpflow_isobufsrc_16 | `!A&SLEEP` | `!A&SLEEP` | 7508 | 671.2 | +1018.5 | disagrees |
+| lpflow_isobufsrc_16 | `!A&!SLEEP` | `!A&!SLEEP` | 2.363e+04 | 3895 | +506.7 | disagrees |
+| lpflow_isobufsrc_16 | `A&SLEEP` | `A&SLEEP` | 4.754e+04 | 7397 | +542.7 | disagrees |
+| lpflow_isobufsrc_16 | `A&!SLEEP` | `A&!SLEEP` | 7.823e+04 | 3884 | +1913.9 | disagrees |
+| lpflow_isobufsrckapwr_16 | `!A&SLEEP` | `!A&SLEEP` | 3.749e+04 | 6286 | +496.4 | disagrees |
+| lpflow_isobufsrckapwr_16 | `!A&!SLEEP` | `!A&!SLEEP` | 4.898e+04 | 7672 | +538.5 | disagrees |
+| lpflow_isobufsrckapwr_16 | `A&SLEEP` | `A&SLEEP` | 5.687e+04 | 7386 | +670.0 | disagrees |
+| lpflow_isobufsrckapwr_16 | `A&!SLEEP` | `A&!SLEEP` | 6.105e+04 | 3251 | +1777.9 | disagrees |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | `!A` | `!A` | 2.169e+04 | 1074 | +1920.1 | disagrees |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | `A` | 3.454e+04 | 1499 | +2203.8 | disagrees |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | `A` | `A` | 3.609e+04 | 1574 | +2192.1 | disagrees |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | `!A` | `!A` | 2.394e+04 | 1701 | +1307.3 | disagrees |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | `A` | 3.944e+04 | 1725 | +2186.7 | disagrees |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | `!A` | `!A` | 2.753e+04 | 2652 | +938.3 | disagrees |
-| lpflow_lsbuf_lh_isowell_4 | `A` | `A` | 3.944e+04 | 1725 | +2186.7 | disagrees |
-| lpflow_lsbuf_lh_isowell_4 | `!A` | `!A` | 2.753e+04 | 2652 | +938.2 | disagrees |
-| lpflow_lsbuf_lh_isowell_tap_1 | `A` | `A` | 3.454e+04 | 1499 | +2203.8 | disagrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | `A` | 3.454e+04 | 1394 | +2378.5 | disagrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | `A` | `A` | 3.609e+04 | 1469 | +2357.0 | disagrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | `!A` | `!A` | 2.394e+04 | 1489 | +1507.1 | disagrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | `A` | 3.944e+04 | 1619 | +2336.0 | disagrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | `!A` | `!A` | 2.753e+04 | 2229 | +1135.2 | disagrees |
+| lpflow_lsbuf_lh_isowell_4 | `A` | `A` | 3.944e+04 | 1619 | +2336.0 | disagrees |
+| lpflow_lsbuf_lh_isowell_4 | `!A` | `!A` | 2.753e+04 | 2229 | +1135.2 | disagrees |
+| lpflow_lsbuf_lh_isowell_tap_1 | `A` | `A` | 3.454e+04 | 1394 | +2378.5 | disagrees |
 | lpflow_lsbuf_lh_isowell_tap_1 | `!A` | `!A` | 2.169e+04 | 1074 | +1920.1 | disagrees |
-| lpflow_lsbuf_lh_isowell_tap_2 | `A` | `A` | 3.609e+04 | 1574 | +2192.1 | disagrees |
-| lpflow_lsbuf_lh_isowell_tap_2 | `!A` | `!A` | 2.394e+04 | 1701 | +1307.3 | disagrees |
-| lpflow_lsbuf_lh_isowell_tap_4 | `A` | `A` | 3.944e+04 | 1725 | +2186.7 | disagrees |
-| lpflow_lsbuf_lh_isowell_tap_4 | `!A` | `!A` | 2.753e+04 | 2652 | +938.3 | disagrees |
+| lpflow_lsbuf_lh_isowell_tap_2 | `A` | `A` | 3.609e+04 | 1469 | +2357.0 | disagrees |
+| lpflow_lsbuf_lh_isowell_tap_2 | `!A` | `!A` | 2.394e+04 | 1489 | +1507.1 | disagrees |
+| lpflow_lsbuf_lh_isowell_tap_4 | `A` | `A` | 3.944e+04 | 1619 | +2336.0 | disagrees |
+| lpflow_lsbuf_lh_isowell_tap_4 | `!A` | `!A` | 2.753e+04 | 2229 | +1135.2 | disagrees |
 
 A state under resolution is one that galeak writes as 0, since every source current in it lies below what the solver resolves. Its measured value is then at most the write floor times VDD, 0.00195 pW at ff_100C_1v95, and is shown as under that figure. The error of such an entry is a bound. Where the kit ships more than the bound, the error is positive and at least (shipped - bound) / bound, shown after `>`, so the kit's value exceeds galeak's by more than that figure and the entry disagrees. Where the kit ships from 0 up to the bound, galeak's value could equal the kit's, so the entry agrees with an error of 0 and counts with that error among the finite ones. An entry past its bound counts in the median as larger than every finite error.
 
@@ -109,88 +109,88 @@ The kit's Liberty gives these cells a `cell_leakage_power` and no `leakage_power
 
 82 of 82 matched entries disagree.
 
-- lpflow_isobufsrc_1 `!A&SLEEP` (+1615.2 %)
-- lpflow_isobufsrc_1 `!A&!SLEEP` (+1504.2 %)
-- lpflow_isobufsrc_1 `A&SLEEP` (+2617.2 %)
+- lpflow_isobufsrc_1 `!A&SLEEP` (+1632.4 %)
+- lpflow_isobufsrc_1 `!A&!SLEEP` (+1908.0 %)
+- lpflow_isobufsrc_1 `A&SLEEP` (+3045.9 %)
 - lpflow_isobufsrc_1 `A&!SLEEP` (+3285.6 %)
-- lpflow_isobufsrc_8 `!A&SLEEP` (+926.6 %)
-- lpflow_isobufsrc_8 `!A&!SLEEP` (+477.1 %)
-- lpflow_isobufsrc_8 `A&SLEEP` (+600.3 %)
-- lpflow_isobufsrc_8 `A&!SLEEP` (+1916.8 %)
+- lpflow_isobufsrc_8 `!A&SLEEP` (+944.6 %)
+- lpflow_isobufsrc_8 `!A&!SLEEP` (+595.1 %)
+- lpflow_isobufsrc_8 `A&SLEEP` (+800.4 %)
+- lpflow_isobufsrc_8 `A&!SLEEP` (+2136.4 %)
 - lpflow_inputiso0p_1 `!SLEEP&A` (+2415.5 %)
-- lpflow_inputiso0p_1 `!SLEEP&!A` (+1967.5 %)
-- lpflow_inputiso0p_1 `SLEEP&A` (+2571.4 %)
-- lpflow_inputiso0p_1 `SLEEP&!A` (+2631.6 %)
-- lpflow_inputiso1n_1 `!A&SLEEP_B` (+3466.1 %)
+- lpflow_inputiso0p_1 `!SLEEP&!A` (+2443.7 %)
+- lpflow_inputiso0p_1 `SLEEP&A` (+3124.1 %)
+- lpflow_inputiso0p_1 `SLEEP&!A` (+3252.7 %)
+- lpflow_inputiso1n_1 `!A&SLEEP_B` (+4138.1 %)
 - lpflow_inputiso1n_1 `!A&!SLEEP_B` (+3613.3 %)
 - lpflow_inputiso1n_1 `A&SLEEP_B` (+6320.1 %)
 - lpflow_inputiso1n_1 `A&!SLEEP_B` (+1483.5 %)
-- lpflow_inputisolatch_1 `D&SLEEP_B&Q` (+2934.3 %)
-- lpflow_inputisolatch_1 `!D&!SLEEP_B&!Q` (+1783.4 %)
-- lpflow_inputisolatch_1 `!D&SLEEP_B&!Q` (+2004.5 %)
-- lpflow_inputisolatch_1 `D&!SLEEP_B&Q` (+3207.4 %)
-- lpflow_inputisolatch_1 `D&!SLEEP_B&!Q` (+1565.5 %)
-- lpflow_inputisolatch_1 `!D&!SLEEP_B&Q` (+3372.3 %)
-- lpflow_clkinvkapwr_4 `A` (+577.9 %)
+- lpflow_inputisolatch_1 `D&SLEEP_B&Q` (+2916.9 %)
+- lpflow_inputisolatch_1 `!D&!SLEEP_B&!Q` (+2118.9 %)
+- lpflow_inputisolatch_1 `!D&SLEEP_B&!Q` (+2432.1 %)
+- lpflow_inputisolatch_1 `D&!SLEEP_B&Q` (+3184.7 %)
+- lpflow_inputisolatch_1 `D&!SLEEP_B&!Q` (+1810.7 %)
+- lpflow_inputisolatch_1 `!D&!SLEEP_B&Q` (+3351.3 %)
+- lpflow_clkinvkapwr_4 `A` (+771.6 %)
 - lpflow_clkinvkapwr_4 `!A` (+2288.9 %)
 - lpflow_bleeder_1 `SHORT` (+13.8 %)
 - lpflow_bleeder_1 `!SHORT` (+302.6 %)
 - lpflow_clkbufkapwr_1 `A` (+2281.6 %)
 - lpflow_clkbufkapwr_1 `!A` (+2281.7 %)
-- lpflow_clkbufkapwr_2 `A` (+1378.0 %)
-- lpflow_clkbufkapwr_2 `!A` (+1037.6 %)
-- lpflow_clkbufkapwr_4 `A` (+1465.5 %)
-- lpflow_clkbufkapwr_4 `!A` (+641.9 %)
-- lpflow_clkbufkapwr_8 `A` (+1308.3 %)
-- lpflow_clkbufkapwr_8 `!A` (+469.2 %)
-- lpflow_clkbufkapwr_16 `A` (+1226.0 %)
-- lpflow_clkbufkapwr_16 `!A` (+363.8 %)
+- lpflow_clkbufkapwr_2 `A` (+1710.5 %)
+- lpflow_clkbufkapwr_2 `!A` (+1342.1 %)
+- lpflow_clkbufkapwr_4 `A` (+1755.8 %)
+- lpflow_clkbufkapwr_4 `!A` (+847.0 %)
+- lpflow_clkbufkapwr_8 `A` (+1569.5 %)
+- lpflow_clkbufkapwr_8 `!A` (+626.6 %)
+- lpflow_clkbufkapwr_16 `A` (+1471.9 %)
+- lpflow_clkbufkapwr_16 `!A` (+492.0 %)
 - lpflow_clkinvkapwr_1 `A` (+2276.9 %)
 - lpflow_clkinvkapwr_1 `!A` (+1294.4 %)
-- lpflow_clkinvkapwr_2 `A` (+1083.9 %)
+- lpflow_clkinvkapwr_2 `A` (+1422.2 %)
 - lpflow_clkinvkapwr_2 `!A` (+1670.5 %)
-- lpflow_clkinvkapwr_8 `A` (+439.8 %)
+- lpflow_clkinvkapwr_8 `A` (+594.1 %)
 - lpflow_clkinvkapwr_8 `!A` (+2539.8 %)
-- lpflow_clkinvkapwr_16 `A` (+312.9 %)
+- lpflow_clkinvkapwr_16 `A` (+430.9 %)
 - lpflow_clkinvkapwr_16 `!A` (+2849.9 %)
-- lpflow_inputiso0n_1 `!SLEEP_B&A` (+1303.7 %)
-- lpflow_inputiso0n_1 `!SLEEP_B&!A` (+1232.3 %)
+- lpflow_inputiso0n_1 `!SLEEP_B&A` (+1666.6 %)
+- lpflow_inputiso0n_1 `!SLEEP_B&!A` (+1609.0 %)
 - lpflow_inputiso0n_1 `SLEEP_B&A` (+3789.5 %)
-- lpflow_inputiso0n_1 `SLEEP_B&!A` (+1290.7 %)
+- lpflow_inputiso0n_1 `SLEEP_B&!A` (+1640.8 %)
 - lpflow_inputiso1p_1 `!A&SLEEP` (+2617.9 %)
-- lpflow_inputiso1p_1 `!A&!SLEEP` (+1745.2 %)
+- lpflow_inputiso1p_1 `!A&!SLEEP` (+2160.3 %)
 - lpflow_inputiso1p_1 `A&SLEEP` (+1199.9 %)
 - lpflow_inputiso1p_1 `A&!SLEEP` (+4042.0 %)
-- lpflow_isobufsrc_2 `!A&SLEEP` (+1025.2 %)
-- lpflow_isobufsrc_2 `!A&!SLEEP` (+903.0 %)
-- lpflow_isobufsrc_2 `A&SLEEP` (+2581.7 %)
+- lpflow_isobufsrc_2 `!A&SLEEP` (+1042.3 %)
+- lpflow_isobufsrc_2 `!A&!SLEEP` (+1171.5 %)
+- lpflow_isobufsrc_2 `A&SLEEP` (+3076.1 %)
 - lpflow_isobufsrc_2 `A&!SLEEP` (+4111.7 %)
-- lpflow_isobufsrc_4 `!A&SLEEP` (+643.4 %)
-- lpflow_isobufsrc_4 `!A&!SLEEP` (+545.5 %)
-- lpflow_isobufsrc_4 `A&SLEEP` (+1212.9 %)
-- lpflow_isobufsrc_4 `A&!SLEEP` (+2241.2 %)
-- lpflow_isobufsrc_16 `!A&SLEEP` (+999.3 %)
-- lpflow_isobufsrc_16 `!A&!SLEEP` (+403.7 %)
-- lpflow_isobufsrc_16 `A&SLEEP` (+399.9 %)
-- lpflow_isobufsrc_16 `A&!SLEEP` (+1716.2 %)
-- lpflow_isobufsrckapwr_16 `!A&SLEEP` (+369.8 %)
-- lpflow_isobufsrckapwr_16 `!A&!SLEEP` (+400.5 %)
-- lpflow_isobufsrckapwr_16 `A&SLEEP` (+506.2 %)
-- lpflow_isobufsrckapwr_16 `A&!SLEEP` (+1515.3 %)
+- lpflow_isobufsrc_4 `!A&SLEEP` (+656.4 %)
+- lpflow_isobufsrc_4 `!A&!SLEEP` (+721.1 %)
+- lpflow_isobufsrc_4 `A&SLEEP` (+1528.5 %)
+- lpflow_isobufsrc_4 `A&!SLEEP` (+2496.0 %)
+- lpflow_isobufsrc_16 `!A&SLEEP` (+1018.5 %)
+- lpflow_isobufsrc_16 `!A&!SLEEP` (+506.7 %)
+- lpflow_isobufsrc_16 `A&SLEEP` (+542.7 %)
+- lpflow_isobufsrc_16 `A&!SLEEP` (+1913.9 %)
+- lpflow_isobufsrckapwr_16 `!A&SLEEP` (+496.4 %)
+- lpflow_isobufsrckapwr_16 `!A&!SLEEP` (+538.5 %)
+- lpflow_isobufsrckapwr_16 `A&SLEEP` (+670.0 %)
+- lpflow_isobufsrckapwr_16 `A&!SLEEP` (+1777.9 %)
 - lpflow_lsbuf_lh_hl_isowell_tap_1 `!A` (+1920.1 %)
-- lpflow_lsbuf_lh_hl_isowell_tap_1 `A` (+2203.8 %)
-- lpflow_lsbuf_lh_hl_isowell_tap_2 `A` (+2192.1 %)
-- lpflow_lsbuf_lh_hl_isowell_tap_2 `!A` (+1307.3 %)
-- lpflow_lsbuf_lh_hl_isowell_tap_4 `A` (+2186.7 %)
-- lpflow_lsbuf_lh_hl_isowell_tap_4 `!A` (+938.3 %)
-- lpflow_lsbuf_lh_isowell_4 `A` (+2186.7 %)
-- lpflow_lsbuf_lh_isowell_4 `!A` (+938.2 %)
-- lpflow_lsbuf_lh_isowell_tap_1 `A` (+2203.8 %)
+- lpflow_lsbuf_lh_hl_isowell_tap_1 `A` (+2378.5 %)
+- lpflow_lsbuf_lh_hl_isowell_tap_2 `A` (+2357.0 %)
+- lpflow_lsbuf_lh_hl_isowell_tap_2 `!A` (+1507.1 %)
+- lpflow_lsbuf_lh_hl_isowell_tap_4 `A` (+2336.0 %)
+- lpflow_lsbuf_lh_hl_isowell_tap_4 `!A` (+1135.2 %)
+- lpflow_lsbuf_lh_isowell_4 `A` (+2336.0 %)
+- lpflow_lsbuf_lh_isowell_4 `!A` (+1135.2 %)
+- lpflow_lsbuf_lh_isowell_tap_1 `A` (+2378.5 %)
 - lpflow_lsbuf_lh_isowell_tap_1 `!A` (+1920.1 %)
-- lpflow_lsbuf_lh_isowell_tap_2 `A` (+2192.1 %)
-- lpflow_lsbuf_lh_isowell_tap_2 `!A` (+1307.3 %)
-- lpflow_lsbuf_lh_isowell_tap_4 `A` (+2186.7 %)
-- lpflow_lsbuf_lh_isowell_tap_4 `!A` (+938.3 %)
+- lpflow_lsbuf_lh_isowell_tap_2 `A` (+2357.0 %)
+- lpflow_lsbuf_lh_isowell_tap_2 `!A` (+1507.1 %)
+- lpflow_lsbuf_lh_isowell_tap_4 `A` (+2336.0 %)
+- lpflow_lsbuf_lh_isowell_tap_4 `!A` (+1135.2 %)
 
 5 of 5 cells without shipped entries disagree in `cell_leakage_power`.
 
@@ -202,7 +202,7 @@ The kit's Liberty gives these cells a `cell_leakage_power` and no `leakage_power
 
 ## Median
 
-The median absolute error at ff_100C_1v95 is 1670.5 %, over the 82 matched entries with a finite error and 5 entries under resolution.
+The median absolute error at ff_100C_1v95 is 1908.0 %, over the 82 matched entries with a finite error and 5 entries under resolution.
 
 ## Histogram
 
@@ -213,7 +213,7 @@ Signed errors in decades of their size, one `#` per entry. An entry under resolu
 | -1 % to +1 % | 0 |  |
 | +1 % to +10 % | 0 |  |
 | +10 % to +100 % | 1 | # |
-| +100 % to +1000 % | 22 | ###################### |
-| +1000 % to +10000 % | 59 | ########################################################### |
+| +100 % to +1000 % | 17 | ################# |
+| +1000 % to +10000 % | 64 | ################################################################ |
 | +10000 % to +100000 % | 0 |  |
 | +100000 % to +1000000 % | 5 | ##### |

@@ -36,18 +36,18 @@ The document's section 2 states that leakage depends on the input pattern. The l
 
 | gate | judged on | largest | state | smallest | state | ratio | verdict | mechanism |
 |---|---|---|---|---|---|---|---|---|
-| nand2_1 | total pW | 951.1 | `A&B` | 5.991 | `!A&!B` | 159 | confirmed | subthreshold |
-| nand2_1 | channel pA | 487.7 | `A&B` | 3.044 | `!A&!B` | 160 | confirmed | on path |
-| nand3_1 | total pW | 1427 | `A&B&C` | 3.004 | `!A&!B&!C` | 475 | confirmed | subthreshold |
-| nand3_1 | channel pA | 731.6 | `A&B&C` | 1.502 | `!A&!B&!C` | 487 | confirmed | on path |
-| nand4_1 | total pW | 1902 | `A&B&C&D` | 2.011 | `!A&!B&!C&!D` | 946 | confirmed | subthreshold |
-| nand4_1 | channel pA | 975.5 | `A&B&C&D` | 0.9831 | `!A&!B&!C&!D` | 992 | confirmed | on path |
-| nor2_1 | total pW | 475.5 | `!A&B` | 23.9 | `A&B` | 19.9 | confirmed | subthreshold |
-| nor2_1 | channel pA | 238.8 | `!A&B` | 7.163 | `A&B` | 33.3 | confirmed | subthreshold |
-| nor3_1 | total pW | 475.5 | `!A&!B&C` | 15.27 | `A&B&!C` | 31.1 | confirmed | subthreshold |
-| nor3_1 | channel pA | 238.8 | `!A&!B&C` | 3.385 | `A&B&C` | 70.5 | confirmed | subthreshold |
-| nor4_1 | total pW | 475.5 | `!A&!B&!C&D` | 8.641 | `A&B&C&!D` | 55 | confirmed | subthreshold |
-| nor4_1 | channel pA | 238.8 | `!A&!B&!C&D` | 2.19 | `A&B&C&D` | 109 | confirmed | subthreshold |
+| nand2_1 | total pW | 739.7 | `A&B` | 5.991 | `!A&!B` | 123 | confirmed | subthreshold |
+| nand2_1 | channel pA | 379.3 | `A&B` | 3.044 | `!A&!B` | 125 | confirmed | on path |
+| nand3_1 | total pW | 1110 | `A&B&C` | 3.004 | `!A&!B&!C` | 369 | confirmed | subthreshold |
+| nand3_1 | channel pA | 569 | `A&B&C` | 1.502 | `!A&!B&!C` | 379 | confirmed | on path |
+| nand4_1 | total pW | 1479 | `A&B&C&D` | 2.011 | `!A&!B&!C&!D` | 736 | confirmed | subthreshold |
+| nand4_1 | channel pA | 758.7 | `A&B&C&D` | 0.9831 | `!A&!B&!C&!D` | 772 | confirmed | on path |
+| nor2_1 | total pW | 369.8 | `!A&B` | 23.17 | `A&B` | 16 | confirmed | subthreshold |
+| nor2_1 | channel pA | 184.8 | `!A&B` | 7.008 | `A&B` | 26.4 | confirmed | subthreshold |
+| nor3_1 | total pW | 369.8 | `!A&!B&C` | 14.98 | `A&B&!C` | 24.7 | confirmed | subthreshold |
+| nor3_1 | channel pA | 184.8 | `!A&!B&C` | 3.388 | `A&B&C` | 54.5 | confirmed | subthreshold |
+| nor4_1 | total pW | 369.8 | `!A&!B&!C&D` | 8.584 | `A&B&C&!D` | 43.1 | confirmed | subthreshold |
+| nor4_1 | channel pA | 184.8 | `!A&!B&!C&D` | 2.209 | `A&B&C&D` | 83.6 | confirmed | subthreshold |
 
 ## Stack depth
 
@@ -57,20 +57,20 @@ The document's section 4 and its Table 2 state that a deeper stack leaks less. E
 |---|---|---|---|---|---|---|---|---|
 | nand2_1 | nand3_1 | whole stack off | total pW | 5.991 | 3.004 | 1.99 | confirmed | subthreshold |
 | nand2_1 | nand3_1 | whole stack off | channel pA | 3.044 | 1.502 | 2.03 | confirmed | subthreshold |
-| nand2_1 | nand3_1 | mean over states | total pW | 272.8 | 204.8 | 1.33 | confirmed | subthreshold |
-| nand2_1 | nand3_1 | mean over states | channel pA | 139.9 | 105 | 1.33 | confirmed | on path |
+| nand2_1 | nand3_1 | mean over states | total pW | 220 | 165.2 | 1.33 | confirmed | subthreshold |
+| nand2_1 | nand3_1 | mean over states | channel pA | 112.8 | 84.69 | 1.33 | confirmed | on path |
 | nand3_1 | nand4_1 | whole stack off | total pW | 3.004 | 2.011 | 1.49 | confirmed | subthreshold |
 | nand3_1 | nand4_1 | whole stack off | channel pA | 1.502 | 0.9831 | 1.53 | confirmed | subthreshold |
-| nand3_1 | nand4_1 | mean over states | total pW | 204.8 | 137.4 | 1.49 | confirmed | subthreshold |
-| nand3_1 | nand4_1 | mean over states | channel pA | 105 | 70.44 | 1.49 | confirmed | on path |
-| nor2_1 | nor3_1 | whole stack off | total pW | 23.9 | 16.55 | 1.44 | confirmed | subthreshold |
-| nor2_1 | nor3_1 | whole stack off | channel pA | 7.163 | 3.385 | 2.12 | confirmed | subthreshold |
-| nor2_1 | nor3_1 | mean over states | total pW | 231 | 164 | 1.41 | confirmed | subthreshold |
-| nor2_1 | nor3_1 | mean over states | channel pA | 115.8 | 81.31 | 1.42 | confirmed | subthreshold |
-| nor3_1 | nor4_1 | whole stack off | total pW | 16.55 | 14.24 | 1.16 | confirmed | subthreshold |
-| nor3_1 | nor4_1 | whole stack off | channel pA | 3.385 | 2.19 | 1.55 | confirmed | subthreshold |
-| nor3_1 | nor4_1 | mean over states | total pW | 164 | 109.1 | 1.5 | confirmed | subthreshold |
-| nor3_1 | nor4_1 | mean over states | channel pA | 81.31 | 53.09 | 1.53 | confirmed | subthreshold |
+| nand3_1 | nand4_1 | mean over states | total pW | 165.2 | 111 | 1.49 | confirmed | subthreshold |
+| nand3_1 | nand4_1 | mean over states | channel pA | 84.69 | 56.89 | 1.49 | confirmed | on path |
+| nor2_1 | nor3_1 | whole stack off | total pW | 23.17 | 16.13 | 1.44 | confirmed | subthreshold |
+| nor2_1 | nor3_1 | whole stack off | channel pA | 7.008 | 3.388 | 2.07 | confirmed | subthreshold |
+| nor2_1 | nor3_1 | mean over states | total pW | 192 | 138.7 | 1.38 | confirmed | subthreshold |
+| nor2_1 | nor3_1 | mean over states | channel pA | 95.9 | 68.44 | 1.4 | confirmed | subthreshold |
+| nor3_1 | nor4_1 | whole stack off | total pW | 16.13 | 13.85 | 1.16 | confirmed | subthreshold |
+| nor3_1 | nor4_1 | whole stack off | channel pA | 3.388 | 2.209 | 1.53 | confirmed | subthreshold |
+| nor3_1 | nor4_1 | mean over states | total pW | 138.7 | 93.63 | 1.48 | confirmed | subthreshold |
+| nor3_1 | nor4_1 | mean over states | channel pA | 68.44 | 45.26 | 1.51 | confirmed | subthreshold |
 
 ## Position in the stack
 
@@ -84,9 +84,9 @@ The document's section 5 and its Table 3 state that a single off device of the s
 | nand3_1 | channel pA | `!A&B&C`, `A&!B&C`, `A&B&!C` | 38.53, 30.28, 29.15 | 1.32 | confirmed | subthreshold |
 | nand4_1 | total pW | `!A&B&C&D`, `A&!B&C&D`, `A&B&!C&D`, `A&B&C&!D` | 75.15, 59.1, 56.95, 55.98 | 1.34 | confirmed | subthreshold |
 | nand4_1 | channel pA | `!A&B&C&D`, `A&!B&C&D`, `A&B&!C&D`, `A&B&C&!D` | 38.53, 30.28, 29.15, 28.64 | 1.35 | confirmed | subthreshold |
-| nor2_1 | total pW | `!A&B`, `A&!B` | 475.5, 274.4 | 1.73 | confirmed | subthreshold |
-| nor2_1 | channel pA | `!A&B`, `A&!B` | 238.8, 140.2 | 1.7 | confirmed | subthreshold |
-| nor3_1 | total pW | `!A&!B&C`, `!A&B&!C`, `A&!B&!C` | 475.5, 274.4, 256.7 | 1.85 | confirmed | subthreshold |
-| nor3_1 | channel pA | `!A&!B&C`, `!A&B&!C`, `A&!B&!C` | 238.8, 140.2, 131.3 | 1.82 | confirmed | subthreshold |
-| nor4_1 | total pW | `!A&!B&!C&D`, `!A&!B&C&!D`, `!A&B&!C&!D`, `A&!B&!C&!D` | 475.5, 274.4, 256.7, 249.1 | 1.91 | confirmed | subthreshold |
-| nor4_1 | channel pA | `!A&!B&!C&D`, `!A&!B&C&!D`, `!A&B&!C&!D`, `A&!B&!C&!D` | 238.8, 140.2, 131.3, 127.4 | 1.87 | confirmed | subthreshold |
+| nor2_1 | total pW | `!A&B`, `A&!B` | 369.8, 224.6 | 1.65 | confirmed | subthreshold |
+| nor2_1 | channel pA | `!A&B`, `A&!B` | 184.8, 114.7 | 1.61 | confirmed | subthreshold |
+| nor3_1 | total pW | `!A&!B&C`, `!A&B&!C`, `A&!B&!C` | 369.8, 224.6, 211.8 | 1.75 | confirmed | subthreshold |
+| nor3_1 | channel pA | `!A&!B&C`, `!A&B&!C`, `A&!B&!C` | 184.8, 114.7, 108.2 | 1.71 | confirmed | subthreshold |
+| nor4_1 | total pW | `!A&!B&!C&D`, `!A&!B&C&!D`, `!A&B&!C&!D`, `A&!B&!C&!D` | 369.8, 224.6, 211.8, 206.2 | 1.79 | confirmed | subthreshold |
+| nor4_1 | channel pA | `!A&!B&!C&D`, `!A&!B&C&!D`, `!A&B&!C&!D`, `A&!B&!C&!D` | 184.8, 114.7, 108.2, 105.4 | 1.75 | confirmed | subthreshold |

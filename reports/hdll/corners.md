@@ -10,15 +10,15 @@ The average is the cell's `cell_leakage_power` in its corner's written library, 
 
 | cell | tt_025C_1v80 | ff_100C_1v95 | ss_n40C_1v44 |
 |---|---|---|---|
-| inputiso0n_1 | 2.164 | 98.13 | 0.1249 |
-| inputiso0p_1 | 3.818 | 142.5 | 0.217 |
-| inputiso1n_1 | 3.587 | 133.6 | 0.212 |
-| inputiso1p_1 | 1.932 | 89.23 | 0.1199 |
-| isobufsrc_1 | 2.041 | 95 | 0.1224 |
-| isobufsrc_2 | 2.427 | 145.6 | 0.1527 |
-| isobufsrc_4 | 1.909 | 251.3 | 0.1407 |
-| isobufsrc_8 | 3.817 | 502.6 | 0.2813 |
-| isobufsrc_16 | 7.634 | 1005 | 0.5626 |
+| inputiso0n_1 | 2.166 | 111.6 | 0.1353 |
+| inputiso0p_1 | 3.82 | 157.3 | 0.2353 |
+| inputiso1n_1 | 3.587 | 140.4 | 0.2287 |
+| inputiso1p_1 | 1.933 | 94.71 | 0.1286 |
+| isobufsrc_1 | 2.042 | 104.8 | 0.1319 |
+| isobufsrc_2 | 2.43 | 163.9 | 0.1638 |
+| isobufsrc_4 | 1.915 | 293.4 | 0.1485 |
+| isobufsrc_8 | 3.83 | 586.9 | 0.297 |
+| isobufsrc_16 | 7.66 | 1174 | 0.594 |
 
 Ordered by average from the highest to the lowest, the 9 cells written at every corner stand in another order at each other corner than at tt_025C_1v80.
 
@@ -29,42 +29,38 @@ The worst and the best state of each cell by its total, the `P_total` of its job
 | cell | extreme | corner | states |
 |---|---|---|---|
 | inputiso0n_1 | worst | tt_025C_1v80 | `A&SLEEP_B` 6.628 |
-| inputiso0n_1 | best | tt_025C_1v80 | `!A&!SLEEP_B` 0.6594, `!A&SLEEP_B` 0.6704 |
+| inputiso0n_1 | best | tt_025C_1v80 | `!A&!SLEEP_B` 0.6615, `!A&SLEEP_B` 0.6724 |
 | inputiso0p_1 | worst | tt_025C_1v80 | `A&!SLEEP` 6.671 |
-| inputiso0p_1 | best | tt_025C_1v80 | `!A&!SLEEP` 0.7427 |
-| inputiso1n_1 | worst | tt_025C_1v80 | `!A&SLEEP_B` 3.979 |
+| inputiso0p_1 | best | tt_025C_1v80 | `!A&!SLEEP` 0.7447 |
+| inputiso1n_1 | worst | tt_025C_1v80 | `!A&SLEEP_B` 3.981 |
 | inputiso1n_1 | best | tt_025C_1v80 | `A&!SLEEP_B` 3.404, `!A&!SLEEP_B` 3.406, `A&SLEEP_B` 3.558 |
 | inputiso1p_1 | worst | tt_025C_1v80 | `A&!SLEEP` 3.363, `A&SLEEP` 3.361 |
-| inputiso1p_1 | worst | ff_100C_1v95 | `!A&!SLEEP` 117.1 |
+| inputiso1p_1 | worst | ff_100C_1v95 | `!A&!SLEEP` 133.4 |
 | inputiso1p_1 | best | tt_025C_1v80 | `!A&SLEEP` 0.293 |
-| inputiso1p_1 | best | ff_100C_1v95 | `A&SLEEP` 59.01 |
-| inputiso1p_1 | best | ss_n40C_1v44 | `!A&!SLEEP` 0.05336 |
-| isobufsrc_1 | worst | tt_025C_1v80 | `A&!SLEEP` 3.46, `A&SLEEP` 3.368 |
-| isobufsrc_1 | best | tt_025C_1v80 | `!A&SLEEP` 0.6646, `!A&!SLEEP` 0.6704 |
-| isobufsrc_2 | worst | tt_025C_1v80 | `A&!SLEEP` 3.655 |
-| isobufsrc_2 | worst | ss_n40C_1v44 | `A&SLEEP` 0.2562 |
-| isobufsrc_2 | best | tt_025C_1v80 | `!A&SLEEP` 1.286, `!A&!SLEEP` 1.297 |
-| isobufsrc_4 | worst | tt_025C_1v80 | `!A&!SLEEP` 2.606, `!A&SLEEP` 2.583 |
-| isobufsrc_4 | worst | ff_100C_1v95 | `A&!SLEEP` 354.9 |
-| isobufsrc_4 | worst | ss_n40C_1v44 | `A&SLEEP` 0.1974 |
-| isobufsrc_4 | best | tt_025C_1v80 | `A&SLEEP` 1.037 |
-| isobufsrc_4 | best | ff_100C_1v95 | `!A&SLEEP` 106.7 |
-| isobufsrc_4 | best | ss_n40C_1v44 | `!A&SLEEP` 0.1126, `!A&!SLEEP` 0.1127 |
-| isobufsrc_8 | worst | tt_025C_1v80 | `A&SLEEP` 6.271 |
-| isobufsrc_8 | worst | ff_100C_1v95 | `A&!SLEEP` 709.8 |
+| inputiso1p_1 | best | ff_100C_1v95 | `A&SLEEP` 59.55 |
+| isobufsrc_1 | worst | tt_025C_1v80 | `A&!SLEEP` 3.46, `A&SLEEP` 3.37 |
+| isobufsrc_1 | best | tt_025C_1v80 | `!A&SLEEP` 0.6655, `!A&!SLEEP` 0.6724 |
+| isobufsrc_2 | worst | tt_025C_1v80 | `A&!SLEEP` 3.655, `A&SLEEP` 3.475 |
+| isobufsrc_2 | best | tt_025C_1v80 | `!A&SLEEP` 1.288, `!A&!SLEEP` 1.302 |
+| isobufsrc_4 | worst | tt_025C_1v80 | `!A&!SLEEP` 2.614, `!A&SLEEP` 2.586 |
+| isobufsrc_4 | worst | ff_100C_1v95 | `A&!SLEEP` 371.2 |
+| isobufsrc_4 | worst | ss_n40C_1v44 | `A&SLEEP` 0.2005 |
+| isobufsrc_4 | best | tt_025C_1v80 | `A&SLEEP` 1.05 |
+| isobufsrc_4 | best | ff_100C_1v95 | `!A&SLEEP` 119.1 |
+| isobufsrc_4 | best | ss_n40C_1v44 | `!A&SLEEP` 0.1252, `!A&!SLEEP` 0.1252 |
+| isobufsrc_8 | worst | tt_025C_1v80 | `A&SLEEP` 6.291 |
 | isobufsrc_8 | worst | ss_n40C_1v44 | `!A&!SLEEP` 0.3745 |
-| isobufsrc_8 | best | tt_025C_1v80 | `!A&!SLEEP` 1.016 |
-| isobufsrc_8 | best | ff_100C_1v95 | `!A&SLEEP` 213.4 |
-| isobufsrc_8 | best | ss_n40C_1v44 | `!A&SLEEP` 0.2253 |
-| isobufsrc_16 | worst | tt_025C_1v80 | `A&SLEEP` 12.54 |
-| isobufsrc_16 | worst | ff_100C_1v95 | `A&!SLEEP` 1420 |
+| isobufsrc_8 | best | tt_025C_1v80 | `!A&!SLEEP` 1.037 |
+| isobufsrc_8 | best | ff_100C_1v95 | `!A&SLEEP` 238.2 |
+| isobufsrc_8 | best | ss_n40C_1v44 | `!A&SLEEP` 0.2504 |
+| isobufsrc_16 | worst | tt_025C_1v80 | `A&SLEEP` 12.58 |
 | isobufsrc_16 | worst | ss_n40C_1v44 | `!A&!SLEEP` 0.749 |
-| isobufsrc_16 | best | tt_025C_1v80 | `!A&!SLEEP` 2.032 |
-| isobufsrc_16 | best | ff_100C_1v95 | `!A&SLEEP` 426.8 |
-| isobufsrc_16 | best | ss_n40C_1v44 | `!A&SLEEP` 0.4506 |
+| isobufsrc_16 | best | tt_025C_1v80 | `!A&!SLEEP` 2.074 |
+| isobufsrc_16 | best | ff_100C_1v95 | `!A&SLEEP` 476.3 |
+| isobufsrc_16 | best | ss_n40C_1v44 | `!A&SLEEP` 0.5008 |
 
-The worst state differs from that of tt_025C_1v80 at some corner for 5 of the 9 cells written, the best for 4.
-Both stay those of tt_025C_1v80 at every corner for inputiso0n_1, inputiso0p_1, inputiso1n_1 and isobufsrc_1.
+The worst state differs from that of tt_025C_1v80 at some corner for 4 of the 9 cells written, the best for 4.
+Both stay those of tt_025C_1v80 at every corner for inputiso0n_1, inputiso0p_1, inputiso1n_1, isobufsrc_1 and isobufsrc_2.
 
 ## Current sums
 
@@ -72,9 +68,9 @@ From the current sums of each corner's measured jobs: the largest share of a sta
 
 | corner | largest share % | at | largest sum A | at | states | under resolution |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.036 | isobufsrc_4 `A&!SLEEP` | 9.71e-16 | isobufsrc_16 `A&!SLEEP` | 36 | 0 |
-| ff_100C_1v95 | 0.000138 | isobufsrc_2 `!A&!SLEEP` | 6.66e-16 | isobufsrc_16 `A&!SLEEP` | 36 | 0 |
-| ss_n40C_1v44 | 0.162 | inputiso0n_1 `!A&SLEEP_B` | 2.44e-16 | isobufsrc_16 `!A&SLEEP` | 36 | 0 |
+| tt_025C_1v80 | 0.0341 | isobufsrc_16 `A&!SLEEP` | 9.58e-16 | isobufsrc_16 `A&!SLEEP` | 36 | 0 |
+| ff_100C_1v95 | 0.000443 | isobufsrc_2 `!A&SLEEP` | 4.36e-16 | isobufsrc_16 `!A&SLEEP` | 36 | 0 |
+| ss_n40C_1v44 | 0.273 | isobufsrc_8 `!A&SLEEP` | 6.75e-16 | isobufsrc_16 `!A&SLEEP` | 36 | 0 |
 
 ## Cells left out
 
@@ -86,9 +82,9 @@ From each corner's replay report: the entries of the written library within the 
 
 | corner | entries passed | largest spread A | at | worst error / bound |
 |---|---|---|---|---|
-| tt_025C_1v80 | 36 of 36 | 2.09e-17 | isobufsrc_16 VPWR `A&!SLEEP` | 0.000306 |
-| ff_100C_1v95 | 36 of 36 | 2.23e-15 | isobufsrc_16 VPWR `A&!SLEEP` | 6.83e-05 |
-| ss_n40C_1v44 | 36 of 36 | 3.4e-17 | isobufsrc_16 VPWR `A&SLEEP` | 0.00331 |
+| tt_025C_1v80 | 36 of 36 | 5.59e-17 | isobufsrc_16 VPWR `A&!SLEEP` | 0.000398 |
+| ff_100C_1v95 | 36 of 36 | 1.64e-15 | isobufsrc_16 VPWR `A&SLEEP` | 7.21e-05 |
+| ss_n40C_1v44 | 36 of 36 | 5.59e-17 | isobufsrc_16 VPWR `A&!SLEEP` | 0.00285 |
 
 ## Shipped comparison
 
@@ -97,7 +93,7 @@ From each corner's comparison with the kit's shipped Liberty: the median of the 
 | corner | median absolute error % | entries |
 |---|---|---|
 | tt_025C_1v80 | 74.6 | 36 |
-| ff_100C_1v95 | 2451.6 | 36 |
+| ff_100C_1v95 | 2198.1 | 36 |
 | ss_n40C_1v44 | none | 0 |
 
 At ss_n40C_1v44 no compared cell has a shipped `leakage_power` entry, so that corner has no median.

@@ -19,16 +19,16 @@ The hand value of an instance is the sum over the states of its cell's table `bu
 
 | instance | cell | inputs | OpenSTA pW | by hand pW | difference pW | difference % | remark |
 |---|---|---|---|---|---|---|---|
-| _0_ | lpflow_inputiso1n_1 | A=data[1], SLEEP_B=sleep_b | 0.2874 | 0.2874 | -9.525e-08 | 0.000 | agrees |
-| _1_ | lpflow_isobufsrc_1 | A=data[3], SLEEP=sleep | 0.1965 | 0.1965 | -1.983e-08 | 0.000 | agrees |
+| _0_ | lpflow_inputiso1n_1 | A=data[1], SLEEP_B=sleep_b | 0.2865 | 0.2865 | -3.734e-08 | 0.000 | agrees |
+| _1_ | lpflow_isobufsrc_1 | A=data[3], SLEEP=sleep | 0.1951 | 0.1951 | -6.334e-08 | 0.000 | agrees |
 | _2_ | lpflow_clkinvkapwr_1 | A=clock | 0.1644 | 0.1001 | +0.0643 | +64.213 | The rule drops the groups at KAPWR and charges `!A`, at or below zero at VPWR, at cell_leakage_power. It matches OpenSTA. |
-| _3_ | lpflow_inputiso1n_1 | A=data[0], SLEEP_B=sleep_b | 0.2874 | 0.2874 | -9.525e-08 | 0.000 | agrees |
-| _4_ | lpflow_isobufsrc_1 | A=data[2], SLEEP=sleep | 0.1965 | 0.1965 | -1.983e-08 | 0.000 | agrees |
-| _5_ | lpflow_isobufsrc_1 | A=data[1], SLEEP=sleep | 0.1965 | 0.1965 | -1.983e-08 | 0.000 | agrees |
-| _6_ | lpflow_isobufsrc_1 | A=data[0], SLEEP=sleep | 0.1965 | 0.1965 | -1.983e-08 | 0.000 | agrees |
+| _3_ | lpflow_inputiso1n_1 | A=data[0], SLEEP_B=sleep_b | 0.2865 | 0.2865 | -3.734e-08 | 0.000 | agrees |
+| _4_ | lpflow_isobufsrc_1 | A=data[2], SLEEP=sleep | 0.1951 | 0.1951 | -6.334e-08 | 0.000 | agrees |
+| _5_ | lpflow_isobufsrc_1 | A=data[1], SLEEP=sleep | 0.1951 | 0.1951 | -6.334e-08 | 0.000 | agrees |
+| _6_ | lpflow_isobufsrc_1 | A=data[0], SLEEP=sleep | 0.1951 | 0.1951 | -6.334e-08 | 0.000 | agrees |
 | keeper | lpflow_clkbufkapwr_1 | A=clock | 0.1183 | 0.1327 | -0.01441 | -10.860 | The rule drops the groups at KAPWR. It matches OpenSTA. |
-| shifter | lpflow_lsbuf_lh_isowell_tap_1 | A=data[3] | 0.3761 | 0.3761 | +3.049e-07 | 0.000 | agrees |
-| all | | | 2.02 | 1.97 | +0.04989 | +2.533 | OpenSTA's Total line |
+| shifter | lpflow_lsbuf_lh_isowell_tap_1 | A=data[3] | 0.3741 | 0.3741 | -1.486e-07 | 0.000 | agrees |
+| all | | | 2.01 | 1.961 | +0.04989 | +2.544 | OpenSTA's Total line |
 
 ## Cells
 

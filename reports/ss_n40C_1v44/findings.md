@@ -12,39 +12,39 @@ Each written cell is listed under its kind with its worst and best state by tota
 
 | cell | states | worst | best |
 |---|---|---|---|
-| lpflow_isobufsrc_1 | 4 | `A&SLEEP` 0.261 | `!A&!SLEEP` 0.1167, `!A&SLEEP` 0.1167 (tie) |
-| lpflow_isobufsrc_8 | 4 | `A&SLEEP` 1.023 | `!A&!SLEEP` 0.3746 |
-| lpflow_inputiso0p_1 | 4 | `A&!SLEEP` 0.4645 | `!A&!SLEEP` 0.1599 |
-| lpflow_inputiso1n_1 | 4 | `!A&SLEEP_B` 0.349 | `A&!SLEEP_B` 0.2467, `!A&!SLEEP_B` 0.2467 (tie) |
-| lpflow_inputisolatch_1 | 6 | `!D&!SLEEP_B&Q` 0.4595, `D&!SLEEP_B&Q` 0.4595, `D&SLEEP_B` 0.4595 (tie) | `!D&SLEEP_B` 0.4318, `D&!SLEEP_B&!Q` 0.4318, `!D&!SLEEP_B&!Q` 0.4318 (tie) |
-| lpflow_clkinvkapwr_4 | 2 | `A` 0.6139 | `!A` 0.05761 |
+| lpflow_isobufsrc_1 | 4 | `A&SLEEP` 0.261 | `!A&SLEEP` 0.1134, `!A&!SLEEP` 0.1134 (tie) |
+| lpflow_isobufsrc_8 | 4 | `A&SLEEP` 0.9901 | `!A&!SLEEP` 0.3746 |
+| lpflow_inputiso0p_1 | 4 | `A&!SLEEP` 0.4645 | `!A&!SLEEP` 0.1566 |
+| lpflow_inputiso1n_1 | 4 | `!A&SLEEP_B` 0.3456 | `A&!SLEEP_B` 0.2467, `!A&!SLEEP_B` 0.2467 (tie) |
+| lpflow_inputisolatch_1 | 6 | `!D&!SLEEP_B&Q` 0.4439, `D&!SLEEP_B&Q` 0.4439, `D&SLEEP_B` 0.4439 (tie) | `!D&SLEEP_B` 0.4096, `D&!SLEEP_B&!Q` 0.4096, `!D&!SLEEP_B&!Q` 0.4096 (tie) |
+| lpflow_clkinvkapwr_4 | 2 | `A` 0.5941 | `!A` 0.05761 |
 | lpflow_clkbufkapwr_1 | 2 | `!A` 0.1327, `A` 0.1327 (tie) | `A` 0.1327, `!A` 0.1327 (tie) |
-| lpflow_clkbufkapwr_2 | 2 | `!A` 0.219 | `A` 0.1311 |
-| lpflow_clkbufkapwr_4 | 2 | `!A` 0.4237 | `A` 0.1599 |
-| lpflow_clkbufkapwr_8 | 2 | `!A` 0.8473 | `A` 0.3198 |
-| lpflow_clkbufkapwr_16 | 2 | `!A` 1.695 | `A` 0.6397 |
+| lpflow_clkbufkapwr_2 | 2 | `!A` 0.2124 | `A` 0.1278 |
+| lpflow_clkbufkapwr_4 | 2 | `!A` 0.4104 | `A` 0.1566 |
+| lpflow_clkbufkapwr_8 | 2 | `!A` 0.8209 | `A` 0.3132 |
+| lpflow_clkbufkapwr_16 | 2 | `!A` 1.642 | `A` 0.6265 |
 | lpflow_clkinvkapwr_1 | 2 | `A` 0.2287 | `!A` 0.0144 |
-| lpflow_clkinvkapwr_2 | 2 | `A` 0.3069 | `!A` 0.0288 |
-| lpflow_clkinvkapwr_8 | 2 | `A` 1.228 | `!A` 0.1152 |
-| lpflow_clkinvkapwr_16 | 2 | `A` 2.456 | `!A` 0.2304 |
-| lpflow_inputiso0n_1 | 4 | `A&SLEEP_B` 0.4501 | `!A&SLEEP_B` 0.1167, `!A&!SLEEP_B` 0.1167 (tie) |
+| lpflow_clkinvkapwr_2 | 2 | `A` 0.297 | `!A` 0.0288 |
+| lpflow_clkinvkapwr_8 | 2 | `A` 1.188 | `!A` 0.1152 |
+| lpflow_clkinvkapwr_16 | 2 | `A` 2.376 | `!A` 0.2304 |
+| lpflow_inputiso0n_1 | 4 | `A&SLEEP_B` 0.4501 | `!A&SLEEP_B` 0.1134, `!A&!SLEEP_B` 0.1134 (tie) |
 | lpflow_inputiso1p_1 | 4 | `A&!SLEEP` 0.2323, `A&SLEEP` 0.2323 (tie) | `!A&SLEEP` 0.05768 |
-| lpflow_isobufsrc_2 | 4 | `A&SLEEP` 0.3043 | `!A&SLEEP` 0.219, `!A&!SLEEP` 0.219 (tie) |
-| lpflow_isobufsrc_4 | 4 | `!A&SLEEP` 0.4237, `!A&!SLEEP` 0.4237 (tie) | `A&!SLEEP` 0.218 |
-| lpflow_isobufsrc_16 | 4 | `A&SLEEP` 2.046 | `!A&!SLEEP` 0.7493 |
-| lpflow_isobufsrckapwr_16 | 4 | `!A&!SLEEP` 2.118, `!A&SLEEP` 2.118 (tie) | `A&!SLEEP` 0.8577 |
+| lpflow_isobufsrc_2 | 4 | `A&SLEEP` 0.3043 | `!A&!SLEEP` 0.2124, `!A&SLEEP` 0.2124 (tie) |
+| lpflow_isobufsrc_4 | 4 | `!A&!SLEEP` 0.4105, `!A&SLEEP` 0.4105 (tie) | `A&!SLEEP` 0.2147 |
+| lpflow_isobufsrc_16 | 4 | `A&SLEEP` 1.98 | `!A&!SLEEP` 0.7493 |
+| lpflow_isobufsrckapwr_16 | 4 | `!A&!SLEEP` 2.052, `!A&SLEEP` 2.052 (tie) | `A&!SLEEP` 0.8412 |
 
 ### Level shifter
 
 | cell | states | worst | best |
 |---|---|---|---|
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | 2 | `A` 0.4113 | `!A` 0.3234 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | 2 | `A` 0.4257, `!A` 0.4097 (tie) | `!A` 0.4097, `A` 0.4257 (tie) |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | 2 | `!A` 0.6143 | `A` 0.4547 |
-| lpflow_lsbuf_lh_isowell_4 | 2 | `!A` 0.6143 | `A` 0.4547 |
-| lpflow_lsbuf_lh_isowell_tap_1 | 2 | `A` 0.4113 | `!A` 0.3234 |
-| lpflow_lsbuf_lh_isowell_tap_2 | 2 | `A` 0.4257, `!A` 0.4097 (tie) | `!A` 0.4097, `A` 0.4257 (tie) |
-| lpflow_lsbuf_lh_isowell_tap_4 | 2 | `!A` 0.6143 | `A` 0.4547 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | 2 | `A` 0.408 | `!A` 0.3234 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | 2 | `A` 0.4224, `!A` 0.4031 (tie) | `!A` 0.4031, `A` 0.4224 (tie) |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | 2 | `!A` 0.6011 | `A` 0.4514 |
+| lpflow_lsbuf_lh_isowell_4 | 2 | `!A` 0.6011 | `A` 0.4514 |
+| lpflow_lsbuf_lh_isowell_tap_1 | 2 | `A` 0.408 | `!A` 0.3234 |
+| lpflow_lsbuf_lh_isowell_tap_2 | 2 | `A` 0.4224, `!A` 0.4031 (tie) | `!A` 0.4031, `A` 0.4224 (tie) |
+| lpflow_lsbuf_lh_isowell_tap_4 | 2 | `!A` 0.6011 | `A` 0.4514 |
 
 ### Designed path
 
@@ -102,11 +102,11 @@ The kit's SPICE netlists give each device its w and l only, so each junction dra
 
 | figure | value |
 |---|---|
-| entries compared | 90 |
-| entries whose layout value lies outside the replay bound of the written value | 84 |
-| largest difference outside the bound | lpflow_isobufsrc_16 `A&!SLEEP` VPWR, -3.6e-13 A (-59.4 %) |
-| states under resolution on the extraction, not counted | 11 |
-| states that fail on the extraction, not counted | 18 |
+| entries compared | 93 |
+| entries whose layout value lies outside the replay bound of the written value | 87 |
+| largest difference outside the bound | lpflow_isobufsrc_16 `A&!SLEEP` VPWR, -3.6e-13 A (-60.4 %) |
+| states under resolution on the extraction, not counted | 10 |
+| states that fail on the extraction, not counted | 16 |
 
 ## Worst and best state by pin
 
@@ -114,32 +114,32 @@ The same ranking for each power pin's entries, with the same ties.
 
 | cell | pin | worst | best |
 |---|---|---|---|
-| lpflow_isobufsrc_1 | VPWR | `A&SLEEP` 0.261 | `!A&!SLEEP` 0.1167, `!A&SLEEP` 0.1167 (tie) |
-| lpflow_isobufsrc_8 | VPWR | `A&SLEEP` 1.023 | `!A&!SLEEP` 0.3746 |
-| lpflow_inputiso0p_1 | VPWR | `A&!SLEEP` 0.4645 | `!A&!SLEEP` 0.1599 |
-| lpflow_inputiso1n_1 | VPWR | `!A&SLEEP_B` 0.349 | `A&!SLEEP_B` 0.2467, `!A&!SLEEP_B` 0.2467 (tie) |
-| lpflow_inputisolatch_1 | VPWR | `!D&!SLEEP_B&Q` 0.4595, `D&!SLEEP_B&Q` 0.4595, `D&SLEEP_B` 0.4595 (tie) | `!D&SLEEP_B` 0.4318, `D&!SLEEP_B&!Q` 0.4318, `!D&!SLEEP_B&!Q` 0.4318 (tie) |
+| lpflow_isobufsrc_1 | VPWR | `A&SLEEP` 0.261 | `!A&SLEEP` 0.1134, `!A&!SLEEP` 0.1134 (tie) |
+| lpflow_isobufsrc_8 | VPWR | `A&SLEEP` 0.9901 | `!A&!SLEEP` 0.3746 |
+| lpflow_inputiso0p_1 | VPWR | `A&!SLEEP` 0.4645 | `!A&!SLEEP` 0.1566 |
+| lpflow_inputiso1n_1 | VPWR | `!A&SLEEP_B` 0.3456 | `A&!SLEEP_B` 0.2467, `!A&!SLEEP_B` 0.2467 (tie) |
+| lpflow_inputisolatch_1 | VPWR | `!D&!SLEEP_B&Q` 0.4439, `D&!SLEEP_B&Q` 0.4439, `D&SLEEP_B` 0.4439 (tie) | `!D&SLEEP_B` 0.4096, `D&!SLEEP_B&!Q` 0.4096, `!D&!SLEEP_B&!Q` 0.4096 (tie) |
 | lpflow_clkinvkapwr_4 | KAPWR | `!A` 0.05761 | `A` 0 |
-| lpflow_clkinvkapwr_4 | VPWR | `A` 0.6139 | `!A` 0 |
+| lpflow_clkinvkapwr_4 | VPWR | `A` 0.5941 | `!A` 0 |
 | lpflow_bleeder_1 | VPWR | `SHORT` 2.125e+07 | `!SHORT` 0.01441 |
 | lpflow_clkbufkapwr_1 | KAPWR | `!A` 0.01441, `A` 0.01441 (tie) | `A` 0.01441, `!A` 0.01441 (tie) |
 | lpflow_clkbufkapwr_1 | VPWR | `!A` 0.1183, `A` 0.1183 (tie) | `A` 0.1183, `!A` 0.1183 (tie) |
 | lpflow_clkbufkapwr_2 | KAPWR | `A` 0.0288 | `!A` 0.0144 |
-| lpflow_clkbufkapwr_2 | VPWR | `!A` 0.2046 | `A` 0.1023 |
+| lpflow_clkbufkapwr_2 | VPWR | `!A` 0.198 | `A` 0.09901 |
 | lpflow_clkbufkapwr_4 | KAPWR | `A` 0.05761 | `!A` 0.0144 |
-| lpflow_clkbufkapwr_4 | VPWR | `!A` 0.4093 | `A` 0.1023 |
+| lpflow_clkbufkapwr_4 | VPWR | `!A` 0.396 | `A` 0.09901 |
 | lpflow_clkbufkapwr_8 | KAPWR | `A` 0.1152 | `!A` 0.0288 |
-| lpflow_clkbufkapwr_8 | VPWR | `!A` 0.8185 | `A` 0.2046 |
+| lpflow_clkbufkapwr_8 | VPWR | `!A` 0.7921 | `A` 0.198 |
 | lpflow_clkbufkapwr_16 | KAPWR | `A` 0.2304 | `!A` 0.05761 |
-| lpflow_clkbufkapwr_16 | VPWR | `!A` 1.637 | `A` 0.4093 |
+| lpflow_clkbufkapwr_16 | VPWR | `!A` 1.584 | `A` 0.396 |
 | lpflow_clkinvkapwr_1 | KAPWR | `!A` 0.0144 | `A` 0 |
 | lpflow_clkinvkapwr_1 | VPWR | `A` 0.2287 | `!A` 0 |
 | lpflow_clkinvkapwr_2 | KAPWR | `!A` 0.0288 | `A` 0 |
-| lpflow_clkinvkapwr_2 | VPWR | `A` 0.3069 | `!A` 0 |
+| lpflow_clkinvkapwr_2 | VPWR | `A` 0.297 | `!A` 0 |
 | lpflow_clkinvkapwr_8 | KAPWR | `!A` 0.1152 | `A` 0 |
-| lpflow_clkinvkapwr_8 | VPWR | `A` 1.228 | `!A` 0 |
+| lpflow_clkinvkapwr_8 | VPWR | `A` 1.188 | `!A` 0 |
 | lpflow_clkinvkapwr_16 | KAPWR | `!A` 0.2304 | `A` 0 |
-| lpflow_clkinvkapwr_16 | VPWR | `A` 2.456 | `!A` 0 |
+| lpflow_clkinvkapwr_16 | VPWR | `A` 2.376 | `!A` 0 |
 | lpflow_decapkapwr_3 | KAPWR | (no input) 0 | (no input) 0 |
 | lpflow_decapkapwr_3 | VPWR | (no input) 0 | (no input) 0 |
 | lpflow_decapkapwr_4 | KAPWR | (no input) 0 | (no input) 0 |
@@ -150,27 +150,27 @@ The same ranking for each power pin's entries, with the same ties.
 | lpflow_decapkapwr_8 | VPWR | (no input) 0 | (no input) 0 |
 | lpflow_decapkapwr_12 | KAPWR | (no input) 0 | (no input) 0 |
 | lpflow_decapkapwr_12 | VPWR | (no input) 0 | (no input) 0 |
-| lpflow_inputiso0n_1 | VPWR | `A&SLEEP_B` 0.4501 | `!A&SLEEP_B` 0.1167, `!A&!SLEEP_B` 0.1167 (tie) |
+| lpflow_inputiso0n_1 | VPWR | `A&SLEEP_B` 0.4501 | `!A&SLEEP_B` 0.1134, `!A&!SLEEP_B` 0.1134 (tie) |
 | lpflow_inputiso1p_1 | VPWR | `A&!SLEEP` 0.2323, `A&SLEEP` 0.2323 (tie) | `!A&SLEEP` 0.05768 |
-| lpflow_isobufsrc_2 | VPWR | `A&SLEEP` 0.3043 | `!A&SLEEP` 0.219, `!A&!SLEEP` 0.219 (tie) |
-| lpflow_isobufsrc_4 | VPWR | `!A&SLEEP` 0.4237, `!A&!SLEEP` 0.4237 (tie) | `A&!SLEEP` 0.218 |
-| lpflow_isobufsrc_16 | VPWR | `A&SLEEP` 2.046 | `!A&!SLEEP` 0.7493 |
+| lpflow_isobufsrc_2 | VPWR | `A&SLEEP` 0.3043 | `!A&!SLEEP` 0.2124, `!A&SLEEP` 0.2124 (tie) |
+| lpflow_isobufsrc_4 | VPWR | `!A&!SLEEP` 0.4105, `!A&SLEEP` 0.4105 (tie) | `A&!SLEEP` 0.2147 |
+| lpflow_isobufsrc_16 | VPWR | `A&SLEEP` 1.98 | `!A&!SLEEP` 0.7493 |
 | lpflow_isobufsrckapwr_16 | KAPWR | `A&!SLEEP` 0.2304 | `A&SLEEP` 0.05761, `!A&SLEEP` 0.05761, `!A&!SLEEP` 0.05761 (tie) |
-| lpflow_isobufsrckapwr_16 | VPWR | `!A&!SLEEP` 2.061, `!A&SLEEP` 2.061 (tie) | `A&!SLEEP` 0.6273 |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWR | `!A` 0.309, `A` 0.3089 (tie) | `A` 0.3089, `!A` 0.309 (tie) |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWRIN | `A` 0.1023 | `!A` 0.0144 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWR | `!A` 0.3953 | `A` 0.3234 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWRIN | `A` 0.1023 | `!A` 0.0144 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWR | `!A` 0.5999 | `A` 0.3524 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWRIN | `A` 0.1023 | `!A` 0.0144 |
-| lpflow_lsbuf_lh_isowell_4 | LOWLVPWR | `A` 0.1023 | `!A` 0.0144 |
-| lpflow_lsbuf_lh_isowell_4 | VPWR | `!A` 0.5999 | `A` 0.3524 |
-| lpflow_lsbuf_lh_isowell_tap_1 | LOWLVPWR | `A` 0.1023 | `!A` 0.0144 |
-| lpflow_lsbuf_lh_isowell_tap_1 | VPWR | `!A` 0.309, `A` 0.3089 (tie) | `A` 0.3089, `!A` 0.309 (tie) |
-| lpflow_lsbuf_lh_isowell_tap_2 | LOWLVPWR | `A` 0.1023 | `!A` 0.0144 |
-| lpflow_lsbuf_lh_isowell_tap_2 | VPWR | `!A` 0.3953 | `A` 0.3234 |
-| lpflow_lsbuf_lh_isowell_tap_4 | LOWLVPWR | `A` 0.1023 | `!A` 0.0144 |
-| lpflow_lsbuf_lh_isowell_tap_4 | VPWR | `!A` 0.5999 | `A` 0.3524 |
+| lpflow_isobufsrckapwr_16 | VPWR | `!A&!SLEEP` 1.995, `!A&SLEEP` 1.995 (tie) | `A&!SLEEP` 0.6108 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWR | `!A` 0.309, `A` 0.309 (tie) | `A` 0.309, `!A` 0.309 (tie) |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWRIN | `A` 0.09901 | `!A` 0.0144 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWR | `!A` 0.3887 | `A` 0.3234 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWRIN | `A` 0.09901 | `!A` 0.0144 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWR | `!A` 0.5867 | `A` 0.3524 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWRIN | `A` 0.09901 | `!A` 0.0144 |
+| lpflow_lsbuf_lh_isowell_4 | LOWLVPWR | `A` 0.09901 | `!A` 0.0144 |
+| lpflow_lsbuf_lh_isowell_4 | VPWR | `!A` 0.5867 | `A` 0.3523 |
+| lpflow_lsbuf_lh_isowell_tap_1 | LOWLVPWR | `A` 0.09901 | `!A` 0.0144 |
+| lpflow_lsbuf_lh_isowell_tap_1 | VPWR | `!A` 0.309, `A` 0.309 (tie) | `A` 0.309, `!A` 0.309 (tie) |
+| lpflow_lsbuf_lh_isowell_tap_2 | LOWLVPWR | `A` 0.09901 | `!A` 0.0144 |
+| lpflow_lsbuf_lh_isowell_tap_2 | VPWR | `!A` 0.3887 | `A` 0.3234 |
+| lpflow_lsbuf_lh_isowell_tap_4 | LOWLVPWR | `A` 0.09901 | `!A` 0.0144 |
+| lpflow_lsbuf_lh_isowell_tap_4 | VPWR | `!A` 0.5867 | `A` 0.3524 |
 
 ## Entries written as 0
 
@@ -179,15 +179,15 @@ A per-pin current whose magnitude is under 1e-15 A, the replay's fixed floor, is
 | cell | pin | state | measured current (A) |
 |---|---|---|---|
 | lpflow_clkinvkapwr_4 | VPWR | `!A` | 1.22e-22 |
-| lpflow_clkinvkapwr_4 | KAPWR | `A` | 4.03e-20 |
+| lpflow_clkinvkapwr_4 | KAPWR | `A` | 3.77e-20 |
 | lpflow_clkinvkapwr_1 | VPWR | `!A` | 3.73e-23 |
 | lpflow_clkinvkapwr_1 | KAPWR | `A` | 1.47e-20 |
-| lpflow_clkinvkapwr_2 | VPWR | `!A` | 6.11e-23 |
-| lpflow_clkinvkapwr_2 | KAPWR | `A` | 2.01e-20 |
-| lpflow_clkinvkapwr_8 | VPWR | `!A` | 2.44e-22 |
-| lpflow_clkinvkapwr_8 | KAPWR | `A` | 8.06e-20 |
-| lpflow_clkinvkapwr_16 | VPWR | `!A` | 4.89e-22 |
-| lpflow_clkinvkapwr_16 | KAPWR | `A` | 1.61e-19 |
+| lpflow_clkinvkapwr_2 | VPWR | `!A` | 6.12e-23 |
+| lpflow_clkinvkapwr_2 | KAPWR | `A` | 1.88e-20 |
+| lpflow_clkinvkapwr_8 | VPWR | `!A` | 2.45e-22 |
+| lpflow_clkinvkapwr_8 | KAPWR | `A` | 7.53e-20 |
+| lpflow_clkinvkapwr_16 | VPWR | `!A` | 4.9e-22 |
+| lpflow_clkinvkapwr_16 | KAPWR | `A` | 1.51e-19 |
 
 ## Stack order
 
@@ -197,26 +197,26 @@ The source paper's stack and ordering analysis concerns subthreshold current onl
 
 | cell | chain | state | off group | drawn | reordered | saving | saving % | drawn by mechanism | reordered by mechanism |
 |---|---|---|---|---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `A&SLEEP` | SLEEP | 0.261 | 0.3201 | -0.0591 | -22.6 | 0.0 / 77.9 / 22.1 / 0.0 | 0.0 / 91.0 / 9.0 / 0.0 |
-| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `!A&!SLEEP` | a_74_47# | 0.1167 | 0.05762 | 0.0591 | 50.6 | 0.0 / 75.3 / 24.7 / 0.0 | 0.0 / 0.0 / 100.0 / 0.0 |
-| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `!A&!SLEEP` | a_123_297# | 0.3746 | 0.8475 | -0.4728 | -126.2 | 0.0 / 0.0 / 99.9 / 0.0 | 0.0 / 83.0 / 17.0 / 0.0 |
-| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `A&SLEEP` | SLEEP | 1.023 | 0.5503 | 0.4728 | 46.2 | 0.0 / 85.9 / 14.1 / 0.0 | 0.0 / 32.0 / 68.0 / 0.0 |
-| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `!A&!SLEEP` | A | 0.1599 | 0.1311 | 0.0288 | 18.0 | 0.0 / 55.0 / 45.0 / 0.0 | 0.0 / 67.0 / 33.0 / 0.0 |
-| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `A&SLEEP` | a_27_413# | 0.3345 | 0.3634 | -0.0288 | -8.6 | 0.0 / 87.1 / 12.9 / 0.0 | 0.0 / 80.2 / 19.8 / 0.0 |
+| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `A&SLEEP` | SLEEP | 0.261 | 0.3168 | -0.0558 | -21.4 | 0.0 / 77.9 / 22.1 / 0.0 | 0.0 / 90.9 / 9.1 / 0.0 |
+| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `!A&!SLEEP` | a_74_47# | 0.1134 | 0.05762 | 0.0558 | 49.2 | 0.0 / 74.6 / 25.4 / 0.0 | 0.0 / 0.0 / 100.0 / 0.0 |
+| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `!A&!SLEEP` | a_123_297# | 0.3746 | 0.821 | -0.4464 | -119.2 | 0.0 / 0.0 / 99.9 / 0.0 | 0.0 / 82.4 / 17.5 / 0.0 |
+| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `A&SLEEP` | SLEEP | 0.9901 | 0.5437 | 0.4464 | 45.1 | 0.0 / 85.5 / 14.5 / 0.0 | 0.0 / 31.1 / 68.9 / 0.0 |
+| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `!A&!SLEEP` | A | 0.1566 | 0.1278 | 0.0288 | 18.4 | 0.0 / 54.0 / 46.0 / 0.0 | 0.0 / 66.2 / 33.8 / 0.0 |
+| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `A&SLEEP` | a_27_413# | 0.3312 | 0.36 | -0.0288 | -8.7 | 0.0 / 87.0 / 13.0 / 0.0 | 0.0 / 80.0 / 20.0 / 0.0 |
 | lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `A&SLEEP_B` | A | 0.2755 | 0.4501 | -0.1746 | -63.4 | 0.0 / 73.8 / 26.1 / 0.0 | 0.0 / 90.4 / 9.6 / 0.0 |
 | lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `!A&!SLEEP_B` | a_27_53# | 0.2467 | 0.07208 | 0.1746 | 70.8 | 0.0 / 82.5 / 17.5 / 0.0 | 0.1 / 0.0 / 99.9 / 0.0 |
-| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&!SLEEP_B&Q` | a_629_21# | 0.4595 | 0.6342 | -0.1746 | -38.0 | 0.0 / 74.9 / 25.1 / 0.0 | 0.0 / 86.4 / 13.6 / 0.0 |
-| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `D&!SLEEP_B&Q` | a_629_21# | 0.4595 | 0.6342 | -0.1746 | -38.0 | 0.0 / 74.9 / 25.1 / 0.0 | 0.0 / 86.4 / 13.6 / 0.0 |
-| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&SLEEP_B` | a_193_47# | 0.4318 | 0.4318 | 0 | 0.0 | 0.0 / 73.3 / 26.7 / 0.0 | 0.0 / 73.3 / 26.7 / 0.0 |
-| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `!D&!SLEEP_B&!Q` | a_629_21# | 0.4318 | 0.403 | 0.0288 | 6.7 | 0.0 / 73.3 / 26.7 / 0.0 | 0.0 / 78.6 / 21.4 / 0.0 |
-| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&!SLEEP_B&!Q` | a_629_21# | 0.4318 | 0.403 | 0.0288 | 6.7 | 0.0 / 73.3 / 26.7 / 0.0 | 0.0 / 78.6 / 21.4 / 0.0 |
-| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&SLEEP_B` | a_27_47# | 0.4595 | 0.4595 | 0 | 0.0 | 0.0 / 74.9 / 25.1 / 0.0 | 0.0 / 74.9 / 25.1 / 0.0 |
-| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `D&SLEEP_B` | D | 0.4595 | 0.6342 | -0.1746 | -38.0 | 0.0 / 74.9 / 25.1 / 0.0 | 0.0 / 86.4 / 13.6 / 0.0 |
-| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&!Q` | a_27_47# | 0.4318 | 0.4318 | 0 | 0.0 | 0.0 / 73.3 / 26.7 / 0.0 | 0.0 / 73.3 / 26.7 / 0.0 |
-| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&Q` | a_27_47# | 0.4595 | 0.2849 | 0.1746 | 38.0 | 0.0 / 74.9 / 25.1 / 0.0 | 0.0 / 49.4 / 50.5 / 0.0 |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `!D&SLEEP_B` | D | 0.4318 | 0.403 | 0.0288 | 6.7 | 0.0 / 73.3 / 26.7 / 0.0 | 0.0 / 78.6 / 21.4 / 0.0 |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&!Q` | a_193_47# | 0.4318 | 0.4606 | -0.0288 | -6.7 | 0.0 / 73.3 / 26.7 / 0.0 | 0.0 / 68.7 / 31.3 / 0.0 |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&Q` | a_193_47# | 0.4595 | 0.4595 | 1.5e-11 | 0.0 | 0.0 / 74.9 / 25.1 / 0.0 | 0.0 / 74.9 / 25.1 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&!SLEEP_B&Q` | a_629_21# | 0.4439 | 0.6185 | -0.1746 | -39.3 | 0.0 / 74.0 / 26.0 / 0.0 | 0.0 / 86.0 / 14.0 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `D&!SLEEP_B&Q` | a_629_21# | 0.4439 | 0.6185 | -0.1746 | -39.3 | 0.0 / 74.0 / 26.0 / 0.0 | 0.0 / 86.0 / 14.0 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&SLEEP_B` | a_193_47# | 0.4096 | 0.4096 | 0 | 0.0 | 0.0 / 71.9 / 28.1 / 0.0 | 0.0 / 71.9 / 28.1 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `!D&!SLEEP_B&!Q` | a_629_21# | 0.4096 | 0.3808 | 0.0288 | 7.0 | 0.0 / 71.9 / 28.1 / 0.0 | 0.0 / 77.3 / 22.7 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&!SLEEP_B&!Q` | a_629_21# | 0.4096 | 0.3808 | 0.0288 | 7.0 | 0.0 / 71.9 / 28.1 / 0.0 | 0.0 / 77.3 / 22.7 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&SLEEP_B` | a_27_47# | 0.4439 | 0.4439 | 0 | 0.0 | 0.0 / 74.0 / 26.0 / 0.0 | 0.0 / 74.0 / 26.0 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `D&SLEEP_B` | D | 0.4439 | 0.6185 | -0.1746 | -39.3 | 0.0 / 74.0 / 26.0 / 0.0 | 0.0 / 86.0 / 14.0 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&!Q` | a_27_47# | 0.4096 | 0.4096 | 0 | 0.0 | 0.0 / 71.9 / 28.1 / 0.0 | 0.0 / 71.9 / 28.1 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&Q` | a_27_47# | 0.4439 | 0.2693 | 0.1746 | 39.3 | 0.0 / 74.0 / 26.0 / 0.0 | 0.0 / 46.5 / 53.5 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `!D&SLEEP_B` | D | 0.4096 | 0.3808 | 0.0288 | 7.0 | 0.0 / 71.9 / 28.1 / 0.0 | 0.0 / 77.3 / 22.7 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&!Q` | a_193_47# | 0.4096 | 0.4384 | -0.0288 | -7.0 | 0.0 / 71.9 / 28.1 / 0.0 | 0.0 / 67.1 / 32.9 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&Q` | a_193_47# | 0.4439 | 0.4439 | -3.1e-11 | 0.0 | 0.0 / 74.0 / 26.0 / 0.0 | 0.0 / 74.0 / 26.0 / 0.0 |
 | lpflow_clkinvkapwr_4 | no chain of two or more groups | | | | | | | | |
 | lpflow_bleeder_1 | no chain of two or more groups | | | | | | | | |
 | lpflow_clkbufkapwr_1 | no chain of two or more groups | | | | | | | | |
@@ -233,18 +233,18 @@ The source paper's stack and ordering analysis concerns subthreshold current onl
 | lpflow_decapkapwr_6 | no chain of two or more groups | | | | | | | | |
 | lpflow_decapkapwr_8 | no chain of two or more groups | | | | | | | | |
 | lpflow_decapkapwr_12 | no chain of two or more groups | | | | | | | | |
-| lpflow_inputiso0n_1 | VGND - SLEEP_B (X4) - A (X2) - a_59_75# | `A&!SLEEP_B` | SLEEP_B | 0.1455 | 0.1167 | 0.0288 | 19.8 | 0.0 / 60.4 / 39.6 / 0.0 | 0.0 / 75.3 / 24.7 / 0.0 |
-| lpflow_inputiso0n_1 | VGND - SLEEP_B (X4) - A (X2) - a_59_75# | `!A&SLEEP_B` | A | 0.1167 | 0.1455 | -0.0288 | -24.7 | 0.0 / 75.3 / 24.7 / 0.0 | 0.0 / 60.4 / 39.6 / 0.0 |
+| lpflow_inputiso0n_1 | VGND - SLEEP_B (X4) - A (X2) - a_59_75# | `A&!SLEEP_B` | SLEEP_B | 0.1422 | 0.1134 | 0.0288 | 20.3 | 0.0 / 59.5 / 40.5 / 0.0 | 0.0 / 74.6 / 25.4 / 0.0 |
+| lpflow_inputiso0n_1 | VGND - SLEEP_B (X4) - A (X2) - a_59_75# | `!A&SLEEP_B` | A | 0.1134 | 0.1422 | -0.0288 | -25.4 | 0.0 / 74.6 / 25.4 / 0.0 | 0.0 / 59.5 / 40.5 / 0.0 |
 | lpflow_inputiso1p_1 | VPWR - SLEEP (X0) - A (X4) - a_68_297# | `!A&SLEEP` | SLEEP | 0.05768 | 0.2323 | -0.1746 | -302.7 | 0.1 / 0.0 / 99.9 / 0.0 | 0.0 / 87.6 / 12.4 / 0.0 |
 | lpflow_inputiso1p_1 | VPWR - SLEEP (X0) - A (X4) - a_68_297# | `A&!SLEEP` | A | 0.2323 | 0.05768 | 0.1746 | 75.2 | 0.0 / 87.6 / 12.4 / 0.0 | 0.1 / 0.0 / 99.9 / 0.0 |
-| lpflow_isobufsrc_2 | VPWR - SLEEP (2 fingers) - a_251_21# (2 fingers) - X | `A&SLEEP` | SLEEP | 0.3043 | 0.4225 | -0.1182 | -38.8 | 0.0 / 66.9 / 33.1 / 0.0 | 0.0 / 89.8 / 10.2 / 0.0 |
-| lpflow_isobufsrc_2 | VPWR - SLEEP (2 fingers) - a_251_21# (2 fingers) - X | `!A&!SLEEP` | a_251_21# | 0.219 | 0.1008 | 0.1182 | 54.0 | 0.0 / 80.3 / 19.7 / 0.0 | 0.0 / 0.0 / 100.0 / 0.0 |
-| lpflow_isobufsrc_4 | VPWR - SLEEP (4 fingers) - a_419_21# (4 fingers) - X | `A&SLEEP` | SLEEP | 0.2752 | 0.5116 | -0.2364 | -85.9 | 0.0 / 32.0 / 68.0 / 0.0 | 0.0 / 85.9 / 14.1 / 0.0 |
-| lpflow_isobufsrc_4 | VPWR - SLEEP (4 fingers) - a_419_21# (4 fingers) - X | `!A&!SLEEP` | a_419_21# | 0.4237 | 0.1873 | 0.2364 | 55.8 | 0.0 / 83.0 / 17.0 / 0.0 | 0.0 / 0.0 / 99.9 / 0.0 |
-| lpflow_isobufsrc_16 | VPWR - a_143_297# (16 fingers) - SLEEP (16 fingers) - X | `!A&!SLEEP` | a_143_297# | 0.7493 | 1.695 | -0.9456 | -126.2 | 0.0 / 0.0 / 99.9 / 0.0 | 0.0 / 83.0 / 17.0 / 0.0 |
-| lpflow_isobufsrc_16 | VPWR - a_143_297# (16 fingers) - SLEEP (16 fingers) - X | `A&SLEEP` | SLEEP | 2.046 | 1.101 | 0.9456 | 46.2 | 0.0 / 85.9 / 14.1 / 0.0 | 0.0 / 32.0 / 68.0 / 0.0 |
-| lpflow_isobufsrckapwr_16 | VPWR - SLEEP (4 fingers) - a_147_47# (4 fingers) - a_341_47# | `A&SLEEP` | SLEEP | 1.97 | 2.206 | -0.2364 | -12.0 | 0.0 / 75.9 / 24.1 / 0.0 | 0.0 / 83.7 / 16.3 / 0.0 |
-| lpflow_isobufsrckapwr_16 | VPWR - SLEEP (4 fingers) - a_147_47# (4 fingers) - a_341_47# | `!A&!SLEEP` | a_147_47# | 2.118 | 1.882 | 0.2364 | 11.2 | 0.0 / 83.0 / 17.0 / 0.0 | 0.0 / 74.7 / 25.3 / 0.0 |
+| lpflow_isobufsrc_2 | VPWR - SLEEP (2 fingers) - a_251_21# (2 fingers) - X | `A&SLEEP` | SLEEP | 0.3043 | 0.4159 | -0.1116 | -36.7 | 0.0 / 66.9 / 33.1 / 0.0 | 0.0 / 89.6 / 10.4 / 0.0 |
+| lpflow_isobufsrc_2 | VPWR - SLEEP (2 fingers) - a_251_21# (2 fingers) - X | `!A&!SLEEP` | a_251_21# | 0.2124 | 0.1008 | 0.1116 | 52.5 | 0.0 / 79.7 / 20.3 / 0.0 | 0.0 / 0.0 / 100.0 / 0.0 |
+| lpflow_isobufsrc_4 | VPWR - SLEEP (4 fingers) - a_419_21# (4 fingers) - X | `A&SLEEP` | SLEEP | 0.2719 | 0.4951 | -0.2232 | -82.1 | 0.0 / 31.1 / 68.9 / 0.0 | 0.0 / 85.5 / 14.5 / 0.0 |
+| lpflow_isobufsrc_4 | VPWR - SLEEP (4 fingers) - a_419_21# (4 fingers) - X | `!A&!SLEEP` | a_419_21# | 0.4105 | 0.1873 | 0.2232 | 54.4 | 0.0 / 82.4 / 17.5 / 0.0 | 0.0 / 0.0 / 99.9 / 0.0 |
+| lpflow_isobufsrc_16 | VPWR - a_143_297# (16 fingers) - SLEEP (16 fingers) - X | `!A&!SLEEP` | a_143_297# | 0.7493 | 1.642 | -0.8928 | -119.2 | 0.0 / 0.0 / 99.9 / 0.0 | 0.0 / 82.4 / 17.5 / 0.0 |
+| lpflow_isobufsrc_16 | VPWR - a_143_297# (16 fingers) - SLEEP (16 fingers) - X | `A&SLEEP` | SLEEP | 1.98 | 1.087 | 0.8928 | 45.1 | 0.0 / 85.5 / 14.5 / 0.0 | 0.0 / 31.1 / 68.9 / 0.0 |
+| lpflow_isobufsrckapwr_16 | VPWR - SLEEP (4 fingers) - a_147_47# (4 fingers) - a_341_47# | `A&SLEEP` | SLEEP | 1.914 | 2.137 | -0.2232 | -11.7 | 0.0 / 75.2 / 24.8 / 0.0 | 0.0 / 83.2 / 16.8 / 0.0 |
+| lpflow_isobufsrckapwr_16 | VPWR - SLEEP (4 fingers) - a_147_47# (4 fingers) - a_341_47# | `!A&!SLEEP` | a_147_47# | 2.052 | 1.829 | 0.2232 | 10.9 | 0.0 / 82.5 / 17.5 / 0.0 | 0.0 / 74.0 / 26.0 / 0.0 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | no chain of two or more groups | | | | | | | | |
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | no chain of two or more groups | | | | | | | | |
 | lpflow_lsbuf_lh_hl_isowell_tap_4 | no chain of two or more groups | | | | | | | | |
@@ -259,35 +259,35 @@ The source paper states that a single off device leaks more next to the output. 
 
 | cell | chain | state | off next to the top | off next to the rail | rule |
 |---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `A&SLEEP` | 0.3201 | 0.261 | confirmed |
-| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `!A&!SLEEP` | 0.1167 | 0.05762 | confirmed |
-| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `!A&!SLEEP` | 0.8475 | 0.3746 | confirmed |
-| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `A&SLEEP` | 1.023 | 0.5503 | confirmed |
-| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `!A&!SLEEP` | 0.1311 | 0.1599 | contradicted |
-| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `A&SLEEP` | 0.3345 | 0.3634 | contradicted |
+| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `A&SLEEP` | 0.3168 | 0.261 | confirmed |
+| lpflow_isobufsrc_1 | VPWR - SLEEP (X4) - a_74_47# (X5) - X | `!A&!SLEEP` | 0.1134 | 0.05762 | confirmed |
+| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `!A&!SLEEP` | 0.821 | 0.3746 | confirmed |
+| lpflow_isobufsrc_8 | VPWR - a_123_297# (8 fingers) - SLEEP (8 fingers) - X | `A&SLEEP` | 0.9901 | 0.5437 | confirmed |
+| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `!A&!SLEEP` | 0.1278 | 0.1566 | contradicted |
+| lpflow_inputiso0p_1 | VGND - A (X7) - a_27_413# (X3) - a_207_413# | `A&SLEEP` | 0.3312 | 0.36 | contradicted |
 | lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `A&SLEEP_B` | 0.4501 | 0.2755 | confirmed |
 | lpflow_inputiso1n_1 | VPWR - A (X5) - a_27_53# (X4) - a_219_297# | `!A&!SLEEP_B` | 0.2467 | 0.07208 | confirmed |
-| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&!SLEEP_B&Q` | 0.6342 | 0.4595 | confirmed |
-| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `D&!SLEEP_B&Q` | 0.6342 | 0.4595 | confirmed |
-| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&SLEEP_B` | 0.4318 | 0.4318 | tie |
-| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `!D&!SLEEP_B&!Q` | 0.403 | 0.4318 | contradicted |
-| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&!SLEEP_B&!Q` | 0.403 | 0.4318 | contradicted |
-| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&SLEEP_B` | 0.4595 | 0.4595 | tie |
-| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `D&SLEEP_B` | 0.6342 | 0.4595 | confirmed |
-| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&!Q` | 0.4318 | 0.4318 | tie |
-| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&Q` | 0.4595 | 0.2849 | confirmed |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `!D&SLEEP_B` | 0.403 | 0.4318 | contradicted |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&!Q` | 0.4318 | 0.4606 | contradicted |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&Q` | 0.4595 | 0.4595 | tie |
-| lpflow_inputiso0n_1 | VGND - SLEEP_B (X4) - A (X2) - a_59_75# | `A&!SLEEP_B` | 0.1167 | 0.1455 | contradicted |
-| lpflow_inputiso0n_1 | VGND - SLEEP_B (X4) - A (X2) - a_59_75# | `!A&SLEEP_B` | 0.1167 | 0.1455 | contradicted |
+| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&!SLEEP_B&Q` | 0.6185 | 0.4439 | confirmed |
+| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `D&!SLEEP_B&Q` | 0.6185 | 0.4439 | confirmed |
+| lpflow_inputisolatch_1 | VPWR - a_629_21# (X0) - a_193_47# (X3) - a_476_47# | `!D&SLEEP_B` | 0.4096 | 0.4096 | tie |
+| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `!D&!SLEEP_B&!Q` | 0.3808 | 0.4096 | contradicted |
+| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&!SLEEP_B&!Q` | 0.3808 | 0.4096 | contradicted |
+| lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&SLEEP_B` | 0.4439 | 0.4439 | tie |
+| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `D&SLEEP_B` | 0.6185 | 0.4439 | confirmed |
+| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&!Q` | 0.4096 | 0.4096 | tie |
+| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&Q` | 0.4439 | 0.2693 | confirmed |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `!D&SLEEP_B` | 0.3808 | 0.4096 | contradicted |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&!Q` | 0.4096 | 0.4384 | contradicted |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&Q` | 0.4439 | 0.4439 | tie |
+| lpflow_inputiso0n_1 | VGND - SLEEP_B (X4) - A (X2) - a_59_75# | `A&!SLEEP_B` | 0.1134 | 0.1422 | contradicted |
+| lpflow_inputiso0n_1 | VGND - SLEEP_B (X4) - A (X2) - a_59_75# | `!A&SLEEP_B` | 0.1134 | 0.1422 | contradicted |
 | lpflow_inputiso1p_1 | VPWR - SLEEP (X0) - A (X4) - a_68_297# | `!A&SLEEP` | 0.2323 | 0.05768 | confirmed |
 | lpflow_inputiso1p_1 | VPWR - SLEEP (X0) - A (X4) - a_68_297# | `A&!SLEEP` | 0.2323 | 0.05768 | confirmed |
-| lpflow_isobufsrc_2 | VPWR - SLEEP (2 fingers) - a_251_21# (2 fingers) - X | `A&SLEEP` | 0.4225 | 0.3043 | confirmed |
-| lpflow_isobufsrc_2 | VPWR - SLEEP (2 fingers) - a_251_21# (2 fingers) - X | `!A&!SLEEP` | 0.219 | 0.1008 | confirmed |
-| lpflow_isobufsrc_4 | VPWR - SLEEP (4 fingers) - a_419_21# (4 fingers) - X | `A&SLEEP` | 0.5116 | 0.2752 | confirmed |
-| lpflow_isobufsrc_4 | VPWR - SLEEP (4 fingers) - a_419_21# (4 fingers) - X | `!A&!SLEEP` | 0.4237 | 0.1873 | confirmed |
-| lpflow_isobufsrc_16 | VPWR - a_143_297# (16 fingers) - SLEEP (16 fingers) - X | `!A&!SLEEP` | 1.695 | 0.7493 | confirmed |
-| lpflow_isobufsrc_16 | VPWR - a_143_297# (16 fingers) - SLEEP (16 fingers) - X | `A&SLEEP` | 2.046 | 1.101 | confirmed |
-| lpflow_isobufsrckapwr_16 | VPWR - SLEEP (4 fingers) - a_147_47# (4 fingers) - a_341_47# | `A&SLEEP` | 2.206 | 1.97 | confirmed |
-| lpflow_isobufsrckapwr_16 | VPWR - SLEEP (4 fingers) - a_147_47# (4 fingers) - a_341_47# | `!A&!SLEEP` | 2.118 | 1.882 | confirmed |
+| lpflow_isobufsrc_2 | VPWR - SLEEP (2 fingers) - a_251_21# (2 fingers) - X | `A&SLEEP` | 0.4159 | 0.3043 | confirmed |
+| lpflow_isobufsrc_2 | VPWR - SLEEP (2 fingers) - a_251_21# (2 fingers) - X | `!A&!SLEEP` | 0.2124 | 0.1008 | confirmed |
+| lpflow_isobufsrc_4 | VPWR - SLEEP (4 fingers) - a_419_21# (4 fingers) - X | `A&SLEEP` | 0.4951 | 0.2719 | confirmed |
+| lpflow_isobufsrc_4 | VPWR - SLEEP (4 fingers) - a_419_21# (4 fingers) - X | `!A&!SLEEP` | 0.4105 | 0.1873 | confirmed |
+| lpflow_isobufsrc_16 | VPWR - a_143_297# (16 fingers) - SLEEP (16 fingers) - X | `!A&!SLEEP` | 1.642 | 0.7493 | confirmed |
+| lpflow_isobufsrc_16 | VPWR - a_143_297# (16 fingers) - SLEEP (16 fingers) - X | `A&SLEEP` | 1.98 | 1.087 | confirmed |
+| lpflow_isobufsrckapwr_16 | VPWR - SLEEP (4 fingers) - a_147_47# (4 fingers) - a_341_47# | `A&SLEEP` | 2.137 | 1.914 | confirmed |
+| lpflow_isobufsrckapwr_16 | VPWR - SLEEP (4 fingers) - a_147_47# (4 fingers) - a_341_47# | `!A&!SLEEP` | 2.052 | 1.829 | confirmed |

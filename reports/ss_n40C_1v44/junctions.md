@@ -8,105 +8,108 @@ Every state of each cell was run on the kit's SPICE netlist and on the magic ext
 
 | figure | value |
 |---|---|
-| entries compared | 90 |
-| entries whose layout value lies outside the replay bound of the written value | 84 |
-| largest difference outside the bound | lpflow_isobufsrc_16 `A&!SLEEP` VPWR, -3.6e-13 A (-59.4 %) |
-| states under resolution on the extraction, not counted | 11 |
-| states that fail on the extraction, not counted | 18 |
+| entries compared | 93 |
+| entries whose layout value lies outside the replay bound of the written value | 87 |
+| largest difference outside the bound | lpflow_isobufsrc_16 `A&!SLEEP` VPWR, -3.6e-13 A (-60.4 %) |
+| states under resolution on the extraction, not counted | 10 |
+| states that fail on the extraction, not counted | 16 |
 
 ## Entries
 
 | cell | state | pin | kit netlist (A) | layout (A) | difference (A) | difference (%) | outside |
 |---|---|---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | `!A&!SLEEP` | VPWR | 8.105e-14 | 6.105e-14 | -2e-14 | -24.7 | yes |
+| lpflow_isobufsrc_1 | `!A&!SLEEP` | VPWR | 7.876e-14 | 5.876e-14 | -2e-14 | -25.4 | yes |
 | lpflow_isobufsrc_1 | `A&!SLEEP` | VPWR | 1.714e-13 | 1.414e-13 | -3e-14 | -17.5 | yes |
 | lpflow_isobufsrc_1 | `A&SLEEP` | VPWR | 1.813e-13 | 1.414e-13 | -3.992e-14 | -22.0 | yes |
-| lpflow_isobufsrc_8 | `A&!SLEEP` | VPWR | 3.028e-13 | 1.228e-13 | -1.8e-13 | -59.4 | yes |
-| lpflow_isobufsrc_8 | `A&SLEEP` | VPWR | 7.105e-13 | 6.105e-13 | -1e-13 | -14.1 | yes |
-| lpflow_inputiso0p_1 | `!A&SLEEP` | VPWR | 2.323e-13 | 2.023e-13 | -3e-14 | -12.9 | yes |
+| lpflow_isobufsrc_8 | `A&!SLEEP` | VPWR | 2.982e-13 | 1.182e-13 | -1.8e-13 | -60.4 | yes |
+| lpflow_isobufsrc_8 | `A&SLEEP` | VPWR | 6.876e-13 | 5.876e-13 | -1e-13 | -14.5 | yes |
+| lpflow_inputiso0p_1 | `!A&SLEEP` | VPWR | 2.3e-13 | 2e-13 | -3e-14 | -13.0 | yes |
 | lpflow_inputiso0p_1 | `A&!SLEEP` | VPWR | 3.226e-13 | 2.826e-13 | -4e-14 | -12.4 | yes |
-| lpflow_inputiso0p_1 | `A&SLEEP` | VPWR | 2.323e-13 | 2.023e-13 | -3e-14 | -12.9 | yes |
+| lpflow_inputiso0p_1 | `A&SLEEP` | VPWR | 2.3e-13 | 2e-13 | -3e-14 | -13.0 | yes |
 | lpflow_inputiso1n_1 | `!A&!SLEEP_B` | VPWR | 1.713e-13 | 1.413e-13 | -3e-14 | -17.5 | yes |
-| lpflow_inputiso1n_1 | `!A&SLEEP_B` | VPWR | 2.423e-13 | 2.023e-13 | -4e-14 | -16.5 | yes |
+| lpflow_inputiso1n_1 | `!A&SLEEP_B` | VPWR | 2.4e-13 | 2e-13 | -4e-14 | -16.7 | yes |
 | lpflow_inputiso1n_1 | `A&!SLEEP_B` | VPWR | 1.713e-13 | 1.413e-13 | -3e-14 | -17.5 | yes |
 | lpflow_inputiso1n_1 | `A&SLEEP_B` | VPWR | 1.913e-13 | 1.414e-13 | -4.99e-14 | -26.1 | yes |
-| lpflow_clkinvkapwr_4 | `A` | KAPWR | 0 | 4.03e-20 | 4.03e-20 |  | no |
-| lpflow_clkinvkapwr_4 | `A` | VPWR | 4.263e-13 | 3.663e-13 | -6e-14 | -14.1 | yes |
+| lpflow_inputisolatch_1 | `!D&!SLEEP_B&Q` | VPWR | 3.083e-13 | 2.284e-13 | -7.99e-14 | -25.9 | yes |
+| lpflow_clkinvkapwr_4 | `A` | KAPWR | 0 | 3.766e-20 | 3.766e-20 |  | no |
+| lpflow_clkinvkapwr_4 | `A` | VPWR | 4.125e-13 | 3.525e-13 | -6e-14 | -14.5 | yes |
 | lpflow_bleeder_1 | `SHORT` | VPWR | 1.475e-05 | 1.475e-05 | -5.17e-14 | 0.0 | no |
 | lpflow_clkbufkapwr_1 | `!A` | KAPWR | 1.001e-14 | 9.609e-18 | -1e-14 | -99.9 | yes |
 | lpflow_clkbufkapwr_1 | `!A` | VPWR | 8.216e-14 | 7.216e-14 | -1e-14 | -12.2 | yes |
 | lpflow_clkbufkapwr_1 | `A` | KAPWR | 1.001e-14 | 9.609e-18 | -1e-14 | -99.9 | yes |
 | lpflow_clkbufkapwr_1 | `A` | VPWR | 8.216e-14 | 7.216e-14 | -1e-14 | -12.2 | yes |
-| lpflow_clkbufkapwr_2 | `!A` | KAPWR | 1e-14 | 1.619e-18 | -1e-14 | -100.0 | yes |
-| lpflow_clkbufkapwr_2 | `!A` | VPWR | 1.421e-13 | 1.221e-13 | -2e-14 | -14.1 | yes |
+| lpflow_clkbufkapwr_2 | `!A` | KAPWR | 1e-14 | 1.618e-18 | -1e-14 | -100.0 | yes |
+| lpflow_clkbufkapwr_2 | `!A` | VPWR | 1.375e-13 | 1.175e-13 | -2e-14 | -14.5 | yes |
 | lpflow_clkbufkapwr_2 | `A` | KAPWR | 2e-14 | 3.199e-18 | -2e-14 | -100.0 | yes |
-| lpflow_clkbufkapwr_2 | `A` | VPWR | 7.105e-14 | 6.105e-14 | -1e-14 | -14.1 | yes |
-| lpflow_clkbufkapwr_4 | `!A` | KAPWR | 1e-14 | 1.633e-18 | -1e-14 | -100.0 | yes |
-| lpflow_clkbufkapwr_4 | `!A` | VPWR | 2.842e-13 | 2.442e-13 | -4e-14 | -14.1 | yes |
+| lpflow_clkbufkapwr_2 | `A` | VPWR | 6.876e-14 | 5.876e-14 | -1e-14 | -14.5 | yes |
+| lpflow_clkbufkapwr_4 | `!A` | KAPWR | 1e-14 | 1.631e-18 | -1e-14 | -100.0 | yes |
+| lpflow_clkbufkapwr_4 | `!A` | VPWR | 2.75e-13 | 2.35e-13 | -4e-14 | -14.5 | yes |
 | lpflow_clkbufkapwr_4 | `A` | KAPWR | 4.001e-14 | 6.392e-18 | -4e-14 | -100.0 | yes |
-| lpflow_clkbufkapwr_4 | `A` | VPWR | 7.105e-14 | 6.105e-14 | -1e-14 | -14.1 | yes |
-| lpflow_clkbufkapwr_8 | `!A` | KAPWR | 2e-14 | 3.247e-18 | -2e-14 | -100.0 | yes |
-| lpflow_clkbufkapwr_8 | `!A` | VPWR | 5.684e-13 | 4.884e-13 | -8e-14 | -14.1 | yes |
+| lpflow_clkbufkapwr_4 | `A` | VPWR | 6.876e-14 | 5.876e-14 | -1e-14 | -14.5 | yes |
+| lpflow_clkbufkapwr_8 | `!A` | KAPWR | 2e-14 | 3.243e-18 | -2e-14 | -100.0 | yes |
+| lpflow_clkbufkapwr_8 | `!A` | VPWR | 5.501e-13 | 4.701e-13 | -8e-14 | -14.5 | yes |
 | lpflow_clkbufkapwr_8 | `A` | KAPWR | 8.001e-14 | 1.278e-17 | -8e-14 | -100.0 | yes |
-| lpflow_clkbufkapwr_8 | `A` | VPWR | 1.421e-13 | 1.221e-13 | -2e-14 | -14.1 | yes |
-| lpflow_clkbufkapwr_16 | `!A` | KAPWR | 4.001e-14 | 6.493e-18 | -4e-14 | -100.0 | yes |
-| lpflow_clkbufkapwr_16 | `!A` | VPWR | 1.137e-12 | 9.768e-13 | -1.6e-13 | -14.1 | yes |
+| lpflow_clkbufkapwr_8 | `A` | VPWR | 1.375e-13 | 1.175e-13 | -2e-14 | -14.5 | yes |
+| lpflow_clkbufkapwr_16 | `!A` | KAPWR | 4.001e-14 | 6.486e-18 | -4e-14 | -100.0 | yes |
+| lpflow_clkbufkapwr_16 | `!A` | VPWR | 1.1e-12 | 9.401e-13 | -1.6e-13 | -14.5 | yes |
 | lpflow_clkbufkapwr_16 | `A` | KAPWR | 1.6e-13 | 2.557e-17 | -1.6e-13 | -100.0 | yes |
-| lpflow_clkbufkapwr_16 | `A` | VPWR | 2.842e-13 | 2.442e-13 | -4e-14 | -14.1 | yes |
+| lpflow_clkbufkapwr_16 | `A` | VPWR | 2.75e-13 | 2.35e-13 | -4e-14 | -14.5 | yes |
 | lpflow_clkinvkapwr_1 | `A` | KAPWR | 0 | 1.47e-20 | 1.47e-20 |  | no |
 | lpflow_clkinvkapwr_1 | `A` | VPWR | 1.588e-13 | 1.388e-13 | -2e-14 | -12.6 | yes |
-| lpflow_clkinvkapwr_2 | `A` | KAPWR | 0 | 2.015e-20 | 2.015e-20 |  | no |
-| lpflow_clkinvkapwr_2 | `A` | VPWR | 2.132e-13 | 1.832e-13 | -3e-14 | -14.1 | yes |
-| lpflow_clkinvkapwr_8 | `A` | KAPWR | 0 | 8.059e-20 | 8.059e-20 |  | no |
-| lpflow_clkinvkapwr_8 | `A` | VPWR | 8.526e-13 | 7.326e-13 | -1.2e-13 | -14.1 | yes |
-| lpflow_clkinvkapwr_16 | `A` | KAPWR | 0 | 1.612e-19 | 1.612e-19 |  | no |
-| lpflow_clkinvkapwr_16 | `A` | VPWR | 1.705e-12 | 1.465e-12 | -2.4e-13 | -14.1 | yes |
-| lpflow_inputiso0n_1 | `!A&!SLEEP_B` | VPWR | 8.105e-14 | 6.105e-14 | -2e-14 | -24.7 | yes |
-| lpflow_inputiso0n_1 | `!A&SLEEP_B` | VPWR | 8.105e-14 | 6.105e-14 | -2e-14 | -24.7 | yes |
+| lpflow_clkinvkapwr_2 | `A` | KAPWR | 0 | 1.883e-20 | 1.883e-20 |  | no |
+| lpflow_clkinvkapwr_2 | `A` | VPWR | 2.063e-13 | 1.763e-13 | -3e-14 | -14.5 | yes |
+| lpflow_clkinvkapwr_8 | `A` | KAPWR | 0 | 7.532e-20 | 7.532e-20 |  | no |
+| lpflow_clkinvkapwr_8 | `A` | VPWR | 8.251e-13 | 7.051e-13 | -1.2e-13 | -14.5 | yes |
+| lpflow_clkinvkapwr_16 | `A` | KAPWR | 0 | 1.506e-19 | 1.506e-19 |  | no |
+| lpflow_clkinvkapwr_16 | `A` | VPWR | 1.65e-12 | 1.41e-12 | -2.4e-13 | -14.5 | yes |
+| lpflow_inputiso0n_1 | `!A&!SLEEP_B` | VPWR | 7.876e-14 | 5.876e-14 | -2e-14 | -25.4 | yes |
+| lpflow_inputiso0n_1 | `!A&SLEEP_B` | VPWR | 7.876e-14 | 5.876e-14 | -2e-14 | -25.4 | yes |
+| lpflow_inputiso0n_1 | `A&!SLEEP_B` | VPWR | 9.876e-14 | 5.876e-14 | -4e-14 | -40.5 | yes |
 | lpflow_inputiso0n_1 | `A&SLEEP_B` | VPWR | 3.126e-13 | 2.826e-13 | -3e-14 | -9.6 | yes |
-| lpflow_inputiso1p_1 | `!A&!SLEEP` | VPWR | 9.106e-14 | 6.106e-14 | -3e-14 | -32.9 | yes |
+| lpflow_inputiso1p_1 | `!A&!SLEEP` | VPWR | 8.876e-14 | 5.876e-14 | -3e-14 | -33.8 | yes |
 | lpflow_inputiso1p_1 | `A&!SLEEP` | VPWR | 1.613e-13 | 1.413e-13 | -2e-14 | -12.4 | yes |
 | lpflow_inputiso1p_1 | `A&SLEEP` | VPWR | 1.613e-13 | 1.413e-13 | -2e-14 | -12.4 | yes |
-| lpflow_isobufsrc_2 | `!A&!SLEEP` | VPWR | 1.521e-13 | 1.221e-13 | -3e-14 | -19.7 | yes |
+| lpflow_isobufsrc_2 | `!A&!SLEEP` | VPWR | 1.475e-13 | 1.175e-13 | -3e-14 | -20.3 | yes |
 | lpflow_isobufsrc_2 | `A&!SLEEP` | VPWR | 1.915e-13 | 1.415e-13 | -5e-14 | -26.1 | yes |
-| lpflow_isobufsrc_2 | `A&SLEEP` | VPWR | 2.113e-13 | 1.415e-13 | -6.983e-14 | -33.1 | yes |
-| lpflow_isobufsrc_4 | `!A&!SLEEP` | VPWR | 2.943e-13 | 2.443e-13 | -5e-14 | -17.0 | yes |
-| lpflow_isobufsrc_4 | `A&!SLEEP` | VPWR | 1.514e-13 | 6.142e-14 | -9e-14 | -59.4 | yes |
-| lpflow_isobufsrc_16 | `A&!SLEEP` | VPWR | 6.057e-13 | 2.457e-13 | -3.6e-13 | -59.4 | yes |
-| lpflow_isobufsrc_16 | `A&SLEEP` | VPWR | 1.421e-12 | 1.221e-12 | -2e-13 | -14.1 | yes |
-| lpflow_isobufsrckapwr_16 | `!A&!SLEEP` | KAPWR | 4.001e-14 | 6.493e-18 | -4e-14 | -100.0 | yes |
-| lpflow_isobufsrckapwr_16 | `!A&!SLEEP` | VPWR | 1.431e-12 | 1.221e-12 | -2.1e-13 | -14.7 | yes |
+| lpflow_isobufsrc_2 | `A&SLEEP` | VPWR | 2.113e-13 | 1.415e-13 | -6.984e-14 | -33.1 | yes |
+| lpflow_isobufsrc_4 | `!A&!SLEEP` | VPWR | 2.851e-13 | 2.351e-13 | -5e-14 | -17.5 | yes |
+| lpflow_isobufsrc_4 | `A&!SLEEP` | VPWR | 1.491e-13 | 5.912e-14 | -9e-14 | -60.4 | yes |
+| lpflow_isobufsrc_4 | `A&SLEEP` | VPWR | 1.888e-13 | 5.911e-14 | -1.297e-13 | -68.7 | yes |
+| lpflow_isobufsrc_16 | `A&!SLEEP` | VPWR | 5.965e-13 | 2.365e-13 | -3.6e-13 | -60.4 | yes |
+| lpflow_isobufsrc_16 | `A&SLEEP` | VPWR | 1.375e-12 | 1.175e-12 | -2e-13 | -14.5 | yes |
+| lpflow_isobufsrckapwr_16 | `!A&!SLEEP` | KAPWR | 4.001e-14 | 6.486e-18 | -4e-14 | -100.0 | yes |
+| lpflow_isobufsrckapwr_16 | `!A&!SLEEP` | VPWR | 1.385e-12 | 1.175e-12 | -2.1e-13 | -15.2 | yes |
 | lpflow_isobufsrckapwr_16 | `A&!SLEEP` | KAPWR | 1.6e-13 | 2.557e-17 | -1.6e-13 | -100.0 | yes |
-| lpflow_isobufsrckapwr_16 | `A&!SLEEP` | VPWR | 4.356e-13 | 3.056e-13 | -1.3e-13 | -29.8 | yes |
-| lpflow_isobufsrckapwr_16 | `A&SLEEP` | KAPWR | 4.001e-14 | 6.493e-18 | -4e-14 | -100.0 | yes |
-| lpflow_isobufsrckapwr_16 | `A&SLEEP` | VPWR | 1.328e-12 | 1.038e-12 | -2.897e-13 | -21.8 | yes |
+| lpflow_isobufsrckapwr_16 | `A&!SLEEP` | VPWR | 4.242e-13 | 2.942e-13 | -1.3e-13 | -30.6 | yes |
+| lpflow_isobufsrckapwr_16 | `A&SLEEP` | KAPWR | 4.001e-14 | 6.486e-18 | -4e-14 | -100.0 | yes |
+| lpflow_isobufsrckapwr_16 | `A&SLEEP` | VPWR | 1.289e-12 | 9.992e-13 | -2.897e-13 | -22.5 | yes |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | `!A` | VPWR | 2.146e-13 | 1.446e-13 | -7.001e-14 | -32.6 | yes |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | `!A` | VPWRIN | 1e-14 | 1.606e-18 | -1e-14 | -100.0 | yes |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | VPWR | 2.145e-13 | 1.445e-13 | -7e-14 | -32.6 | yes |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | VPWRIN | 7.105e-14 | 6.105e-14 | -1e-14 | -14.1 | yes |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | `!A` | VPWR | 2.745e-13 | 1.945e-13 | -8.001e-14 | -29.1 | yes |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | VPWR | 2.146e-13 | 1.446e-13 | -7e-14 | -32.6 | yes |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | VPWRIN | 6.876e-14 | 5.876e-14 | -1e-14 | -14.5 | yes |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | `!A` | VPWR | 2.699e-13 | 1.899e-13 | -8.001e-14 | -29.6 | yes |
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | `!A` | VPWRIN | 1e-14 | 1.606e-18 | -1e-14 | -100.0 | yes |
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | `A` | VPWR | 2.246e-13 | 1.446e-13 | -8e-14 | -35.6 | yes |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | `A` | VPWRIN | 7.105e-14 | 6.105e-14 | -1e-14 | -14.1 | yes |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | `!A` | VPWR | 4.166e-13 | 3.166e-13 | -1e-13 | -24.0 | yes |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | `A` | VPWRIN | 6.876e-14 | 5.876e-14 | -1e-14 | -14.5 | yes |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | `!A` | VPWR | 4.074e-13 | 3.074e-13 | -1e-13 | -24.5 | yes |
 | lpflow_lsbuf_lh_hl_isowell_tap_4 | `!A` | VPWRIN | 1e-14 | 1.606e-18 | -1e-14 | -100.0 | yes |
 | lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VPWR | 2.447e-13 | 1.447e-13 | -1e-13 | -40.9 | yes |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VPWRIN | 7.105e-14 | 6.105e-14 | -1e-14 | -14.1 | yes |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VPWRIN | 6.876e-14 | 5.876e-14 | -1e-14 | -14.5 | yes |
 | lpflow_lsbuf_lh_isowell_4 | `!A` | LOWLVPWR | 1e-14 | 1.606e-18 | -1e-14 | -100.0 | yes |
-| lpflow_lsbuf_lh_isowell_4 | `!A` | VPWR | 4.166e-13 | 3.166e-13 | -1e-13 | -24.0 | yes |
-| lpflow_lsbuf_lh_isowell_4 | `A` | LOWLVPWR | 7.105e-14 | 6.105e-14 | -1e-14 | -14.1 | yes |
+| lpflow_lsbuf_lh_isowell_4 | `!A` | VPWR | 4.074e-13 | 3.074e-13 | -1e-13 | -24.5 | yes |
+| lpflow_lsbuf_lh_isowell_4 | `A` | LOWLVPWR | 6.876e-14 | 5.876e-14 | -1e-14 | -14.5 | yes |
 | lpflow_lsbuf_lh_isowell_4 | `A` | VPWR | 2.447e-13 | 1.447e-13 | -1e-13 | -40.9 | yes |
 | lpflow_lsbuf_lh_isowell_tap_1 | `!A` | LOWLVPWR | 1e-14 | 1.606e-18 | -1e-14 | -100.0 | yes |
 | lpflow_lsbuf_lh_isowell_tap_1 | `!A` | VPWR | 2.146e-13 | 1.446e-13 | -7.001e-14 | -32.6 | yes |
-| lpflow_lsbuf_lh_isowell_tap_1 | `A` | LOWLVPWR | 7.105e-14 | 6.105e-14 | -1e-14 | -14.1 | yes |
-| lpflow_lsbuf_lh_isowell_tap_1 | `A` | VPWR | 2.145e-13 | 1.445e-13 | -7e-14 | -32.6 | yes |
+| lpflow_lsbuf_lh_isowell_tap_1 | `A` | LOWLVPWR | 6.876e-14 | 5.876e-14 | -1e-14 | -14.5 | yes |
+| lpflow_lsbuf_lh_isowell_tap_1 | `A` | VPWR | 2.146e-13 | 1.446e-13 | -7e-14 | -32.6 | yes |
 | lpflow_lsbuf_lh_isowell_tap_2 | `!A` | LOWLVPWR | 1e-14 | 1.606e-18 | -1e-14 | -100.0 | yes |
-| lpflow_lsbuf_lh_isowell_tap_2 | `!A` | VPWR | 2.745e-13 | 1.945e-13 | -8.001e-14 | -29.1 | yes |
-| lpflow_lsbuf_lh_isowell_tap_2 | `A` | LOWLVPWR | 7.105e-14 | 6.105e-14 | -1e-14 | -14.1 | yes |
+| lpflow_lsbuf_lh_isowell_tap_2 | `!A` | VPWR | 2.699e-13 | 1.899e-13 | -8.001e-14 | -29.6 | yes |
+| lpflow_lsbuf_lh_isowell_tap_2 | `A` | LOWLVPWR | 6.876e-14 | 5.876e-14 | -1e-14 | -14.5 | yes |
 | lpflow_lsbuf_lh_isowell_tap_2 | `A` | VPWR | 2.246e-13 | 1.446e-13 | -8e-14 | -35.6 | yes |
 | lpflow_lsbuf_lh_isowell_tap_4 | `!A` | LOWLVPWR | 1e-14 | 1.606e-18 | -1e-14 | -100.0 | yes |
-| lpflow_lsbuf_lh_isowell_tap_4 | `!A` | VPWR | 4.166e-13 | 3.166e-13 | -1e-13 | -24.0 | yes |
-| lpflow_lsbuf_lh_isowell_tap_4 | `A` | LOWLVPWR | 7.105e-14 | 6.105e-14 | -1e-14 | -14.1 | yes |
+| lpflow_lsbuf_lh_isowell_tap_4 | `!A` | VPWR | 4.074e-13 | 3.074e-13 | -1e-13 | -24.5 | yes |
+| lpflow_lsbuf_lh_isowell_tap_4 | `A` | LOWLVPWR | 6.876e-14 | 5.876e-14 | -1e-14 | -14.5 | yes |
 | lpflow_lsbuf_lh_isowell_tap_4 | `A` | VPWR | 2.447e-13 | 1.447e-13 | -1e-13 | -40.9 | yes |
 
 ## States under resolution
@@ -120,7 +123,6 @@ Every source current of these states on the layout extraction lies under 1e-16 A
 | lpflow_clkinvkapwr_1 | `!A` | 1.735e-17 | VPB 2.429e-17 A | written KAPWR 1e-14 A, VPWR 0 A, left uncompared |
 | lpflow_clkinvkapwr_2 | `!A` | 1.735e-17 | VPB 3.123e-17 A | written KAPWR 2e-14 A, VPWR 0 A, left uncompared |
 | lpflow_clkinvkapwr_8 | `!A` | 1.735e-17 | VPB 1.978e-16 A | written KAPWR 8.001e-14 A, VPWR 0 A, left uncompared |
-| lpflow_clkinvkapwr_16 | `!A` | 3.123e-17 | VPB 3.747e-16 A | written KAPWR 1.6e-13 A, VPWR 0 A, left uncompared |
 | lpflow_decapkapwr_3 | (no input) | 1.735e-17 | VPB 1.735e-17 A | under resolution too |
 | lpflow_decapkapwr_4 | (no input) | 1.735e-17 | VPB 1.735e-17 A | under resolution too |
 | lpflow_decapkapwr_6 | (no input) | 1.735e-17 | VPB 1.735e-17 A | under resolution too |
@@ -133,21 +135,19 @@ These states broke a rule of the job on the layout extraction at gmin 1e-18 S an
 
 | cell | state | rule | at gmin 1e-18 S | at gmin 1e-16 S |
 |---|---|---|---|---|
-| lpflow_isobufsrc_1 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 113 ("Note: Transient op started") | VPWR 6.134e-14 A |
-| lpflow_isobufsrc_8 | `!A&!SLEEP` | current sum | state !A&!SLEEP: source currents sum to -2.27e-16 A, more than 1.0 % of the largest, 8.37e-16 A | fails: current sum |
-| lpflow_isobufsrc_8 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 501 ("Note: Transient op started") | fails: no DC solution |
-| lpflow_inputiso0p_1 | `!A&!SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 25 ("Note: Transient op started") | VPWR 6.169e-14 A |
-| lpflow_inputisolatch_1 | `!D&!SLEEP_B&!Q` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 34 ("Note: Transient op started") | VPWR 2.209e-13 A |
-| lpflow_inputisolatch_1 | `!D&SLEEP_B` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 497 ("Note: Transient op started") | fails: no DC solution |
-| lpflow_inputisolatch_1 | `D&!SLEEP_B&!Q` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 960 ("Note: Transient op started") | fails: output level |
-| lpflow_inputisolatch_1 | `!D&!SLEEP_B&Q` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 34 ("Note: Transient op started") | VPWR 2.402e-13 A |
-| lpflow_inputisolatch_1 | `D&!SLEEP_B&Q` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 497 ("Note: Transient op started") | fails: no DC solution |
-| lpflow_inputisolatch_1 | `D&SLEEP_B` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 960 ("Note: Transient op started") | VPWR 2.402e-13 A |
-| lpflow_inputiso0n_1 | `A&!SLEEP_B` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 216 ("Note: Transient op started") | VPWR 6.155e-14 A |
-| lpflow_inputiso1p_1 | `!A&SLEEP` | current sum | state !A&SLEEP: source currents sum to -4.89e-17 A, more than 1.0 % of the largest, 1.59e-16 A | fails: current sum |
-| lpflow_isobufsrc_2 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 165 ("Note: Transient op started") | fails: no DC solution |
-| lpflow_isobufsrc_4 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 263 ("Note: Transient op started") | VPWR 2.45e-13 A |
-| lpflow_isobufsrc_4 | `A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 765 ("Note: Transient op started") | VPWR 6.277e-14 A |
-| lpflow_isobufsrc_16 | `!A&!SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 16 ("Note: Transient op started") | fails: no DC solution |
-| lpflow_isobufsrc_16 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 973 ("Note: Transient op started") | fails: current sum |
-| lpflow_isobufsrckapwr_16 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 904 ("Note: Transient op started") | KAPWR 5.767e-16 A, VPWR 1.224e-12 A |
+| lpflow_isobufsrc_1 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 111 ("Note: Transient op started") | VPWR 5.905e-14 A |
+| lpflow_isobufsrc_8 | `!A&!SLEEP` | current sum | state !A&!SLEEP: source currents sum to -2.59e-16 A, more than 1.0 % of the largest, 8.04e-16 A | fails: current sum |
+| lpflow_isobufsrc_8 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 503 ("Note: Transient op started") | fails: no DC solution |
+| lpflow_inputiso0p_1 | `!A&!SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 20 ("Note: Transient op started") | VPWR 5.94e-14 A |
+| lpflow_inputisolatch_1 | `!D&!SLEEP_B&!Q` | output level | state !D&!SLEEP_B&!Q: v(q_0) is 1.44 V, more than 10.0 % of VDD from 0 V | VPWR 2.055e-13 A |
+| lpflow_inputisolatch_1 | `!D&SLEEP_B` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 459 ("Note: Transient op started") | VPWR 2.055e-13 A |
+| lpflow_inputisolatch_1 | `D&!SLEEP_B&!Q` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 904 ("Note: Transient op started") | VPWR 2.055e-13 A |
+| lpflow_inputisolatch_1 | `D&!SLEEP_B&Q` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 459 ("Note: Transient op started") | VPWR 2.294e-13 A |
+| lpflow_inputisolatch_1 | `D&SLEEP_B` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 904 ("Note: Transient op started") | VPWR 2.294e-13 A |
+| lpflow_clkinvkapwr_16 | `!A` | current sum | state !A: source currents sum to -4.78e-16 A, more than 1.0 % of the largest, 1.28e-16 A | fails: current sum |
+| lpflow_inputiso1p_1 | `!A&SLEEP` | current sum | state !A&SLEEP: source currents sum to -4.81e-17 A, more than 1.0 % of the largest, 1.59e-16 A | fails: current sum |
+| lpflow_isobufsrc_2 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 163 ("Note: Transient op started") | fails: no DC solution |
+| lpflow_isobufsrc_4 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 267 ("Note: Transient op started") | VPWR 2.358e-13 A |
+| lpflow_isobufsrc_16 | `!A&!SLEEP` | current sum | state !A&!SLEEP: source currents sum to -6.36e-16 A, more than 1.0 % of the largest, 1.55e-15 A | fails: current sum |
+| lpflow_isobufsrc_16 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 971 ("Note: Transient op started") | VPWR 9.433e-13 A |
+| lpflow_isobufsrckapwr_16 | `!A&SLEEP` | no DC solution | ngspice fell back ("Warning: Dynamic gmin stepping failed") and no stepping method completed before line 788 ("Note: Transient op started") | KAPWR 5.767e-16 A, VPWR 1.178e-12 A |

@@ -14,7 +14,7 @@ States that carry a designed path from a power pin to a ground pin are left out 
 
 | subthreshold | GIDL and GISL | junction | impact ionisation | gate | on path |
 |---|---|---|---|---|---|
-| 2.9 | 73.4 | 23.7 | 0.0 | 0.0 | 0.0 |
+| 2.9 | 72.8 | 24.3 | 0.0 | 0.0 | 0.0 |
 
 ## Dominant device
 
@@ -22,40 +22,40 @@ The device whose paths carry the largest part of the cell's mean power over its 
 
 | cell | device | model | gate | between | share % | mechanism |
 |---|---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | X0 | sky130_fd_pr__pfet_01v8_hvt | A | VPWR, a_74_47# | 58.8 | GIDL and GISL |
-| lpflow_isobufsrc_8 | X0 and 7 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | SLEEP | X, a_321_297# | 69.6 | GIDL and GISL |
-| lpflow_inputiso0p_1 | X4 | sky130_fd_pr__pfet_01v8_hvt | SLEEP | VPWR, a_27_413# | 33.7 | GIDL and GISL |
-| lpflow_inputiso1n_1 | X4 | sky130_fd_pr__pfet_01v8_hvt | a_27_53# | a_219_297#, a_301_297# | 41.5 | GIDL and GISL |
-| lpflow_inputisolatch_1 | X9 | sky130_fd_pr__pfet_01v8_hvt | a_27_47# | VPWR, a_193_47# | 23.2 | GIDL and GISL |
-| lpflow_clkinvkapwr_4 | X0 and 5 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | A | KAPWR, Y | 91.4 | GIDL and GISL |
+| lpflow_isobufsrc_1 | X0 | sky130_fd_pr__pfet_01v8_hvt | A | VPWR, a_74_47# | 59.3 | GIDL and GISL |
+| lpflow_isobufsrc_8 | X0 and 7 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | SLEEP | X, a_321_297# | 69.4 | GIDL and GISL |
+| lpflow_inputiso0p_1 | X4 | sky130_fd_pr__pfet_01v8_hvt | SLEEP | VPWR, a_27_413# | 33.9 | GIDL and GISL |
+| lpflow_inputiso1n_1 | X4 | sky130_fd_pr__pfet_01v8_hvt | a_27_53# | a_219_297#, a_301_297# | 41.7 | GIDL and GISL |
+| lpflow_inputisolatch_1 | X9 | sky130_fd_pr__pfet_01v8_hvt | a_27_47# | VPWR, a_193_47# | 21.8 | GIDL and GISL |
+| lpflow_clkinvkapwr_4 | X0 and 5 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | A | KAPWR, Y | 91.2 | GIDL and GISL |
 | lpflow_bleeder_1 | X1 | sky130_fd_pr__special_nfet_01v8 | SHORT | a_219_105#, a_291_105# | 100.0 | on path |
 | lpflow_clkbufkapwr_1 | X3 | sky130_fd_pr__pfet_01v8_hvt | A | KAPWR, a_75_212# | 44.6 | GIDL and GISL |
-| lpflow_clkbufkapwr_2 | X2 and 1 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | a_27_47# | KAPWR, X | 58.4 | GIDL and GISL |
-| lpflow_clkbufkapwr_4 | X0 and 3 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | a_27_47# | KAPWR, X | 70.1 | GIDL and GISL |
-| lpflow_clkbufkapwr_8 | X7 and 7 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | a_110_47# | KAPWR, X | 70.1 | GIDL and GISL |
-| lpflow_clkbufkapwr_16 | X0 and 15 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | a_110_47# | KAPWR, X | 70.1 | GIDL and GISL |
+| lpflow_clkbufkapwr_2 | X2 and 1 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | a_27_47# | KAPWR, X | 58.2 | GIDL and GISL |
+| lpflow_clkbufkapwr_4 | X0 and 3 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | a_27_47# | KAPWR, X | 69.8 | GIDL and GISL |
+| lpflow_clkbufkapwr_8 | X7 and 7 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | a_110_47# | KAPWR, X | 69.8 | GIDL and GISL |
+| lpflow_clkbufkapwr_16 | X0 and 15 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | a_110_47# | KAPWR, X | 69.8 | GIDL and GISL |
 | lpflow_clkinvkapwr_1 | X0 and 1 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | A | KAPWR, Y | 94.1 | GIDL and GISL |
-| lpflow_clkinvkapwr_2 | X0 and 2 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | A | KAPWR, Y | 91.4 | GIDL and GISL |
-| lpflow_clkinvkapwr_8 | X0 and 11 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | A | KAPWR, Y | 91.4 | GIDL and GISL |
-| lpflow_clkinvkapwr_16 | X0 and 23 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | A | KAPWR, Y | 91.4 | GIDL and GISL |
+| lpflow_clkinvkapwr_2 | X0 and 2 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | A | KAPWR, Y | 91.2 | GIDL and GISL |
+| lpflow_clkinvkapwr_8 | X0 and 11 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | A | KAPWR, Y | 91.2 | GIDL and GISL |
+| lpflow_clkinvkapwr_16 | X0 and 23 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | A | KAPWR, Y | 91.2 | GIDL and GISL |
 | lpflow_decapkapwr_3 | none | | | | | |
 | lpflow_decapkapwr_4 | none | | | | | |
 | lpflow_decapkapwr_6 | none | | | | | |
 | lpflow_decapkapwr_8 | none | | | | | |
 | lpflow_decapkapwr_12 | none | | | | | |
-| lpflow_inputiso0n_1 | X5 | sky130_fd_pr__pfet_01v8_hvt | a_59_75# | VPWR, X | 37.0 | GIDL and GISL |
-| lpflow_inputiso1p_1 | X4 | sky130_fd_pr__pfet_01v8_hvt | A | a_150_297#, a_68_297# | 71.1 | GIDL and GISL |
-| lpflow_isobufsrc_2 | X2 and 1 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | a_251_21# | X, a_27_297# | 45.9 | GIDL and GISL |
-| lpflow_isobufsrc_4 | X0 and 3 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | a_419_21# | X, a_27_297# | 69.6 | GIDL and GISL |
-| lpflow_isobufsrc_16 | X0 and 15 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | SLEEP | X, a_505_297# | 69.6 | GIDL and GISL |
-| lpflow_isobufsrckapwr_16 | X2 and 15 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | a_1122_47# | KAPWR, X | 69.5 | GIDL and GISL |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | X2 | sky130_fd_pr__pfet_01v8_hvt | a_620_911# | VPWR, a_714_58# | 24.0 | GIDL and GISL |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | X1 and 1 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | a_1032_911# | VPWR, X | 28.0 | GIDL and GISL |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | X1 and 3 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | a_1032_911# | VPWR, X | 43.7 | GIDL and GISL |
-| lpflow_lsbuf_lh_isowell_4 | X1 and 3 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | a_1032_911# | VPWR, X | 43.7 | GIDL and GISL |
-| lpflow_lsbuf_lh_isowell_tap_1 | X2 | sky130_fd_pr__pfet_01v8_hvt | a_620_911# | VPWR, a_714_58# | 24.0 | GIDL and GISL |
-| lpflow_lsbuf_lh_isowell_tap_2 | X1 and 1 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | a_1032_911# | VPWR, X | 28.0 | GIDL and GISL |
-| lpflow_lsbuf_lh_isowell_tap_4 | X1 and 3 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | a_1032_911# | VPWR, X | 43.7 | GIDL and GISL |
+| lpflow_inputiso0n_1 | X5 | sky130_fd_pr__pfet_01v8_hvt | a_59_75# | VPWR, X | 36.3 | GIDL and GISL |
+| lpflow_inputiso1p_1 | X4 | sky130_fd_pr__pfet_01v8_hvt | A | a_150_297#, a_68_297# | 71.4 | GIDL and GISL |
+| lpflow_isobufsrc_2 | X2 and 1 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | a_251_21# | X, a_27_297# | 45.1 | GIDL and GISL |
+| lpflow_isobufsrc_4 | X0 and 3 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | a_419_21# | X, a_27_297# | 69.4 | GIDL and GISL |
+| lpflow_isobufsrc_16 | X0 and 15 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | SLEEP | X, a_505_297# | 69.4 | GIDL and GISL |
+| lpflow_isobufsrckapwr_16 | X2 and 15 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | a_1122_47# | KAPWR, X | 69.3 | GIDL and GISL |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | X2 | sky130_fd_pr__pfet_01v8_hvt | a_620_911# | VPWR, a_714_58# | 24.1 | GIDL and GISL |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | X1 and 1 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | a_1032_911# | VPWR, X | 27.5 | GIDL and GISL |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | X1 and 3 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | a_1032_911# | VPWR, X | 43.1 | GIDL and GISL |
+| lpflow_lsbuf_lh_isowell_4 | X1 and 3 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | a_1032_911# | VPWR, X | 43.1 | GIDL and GISL |
+| lpflow_lsbuf_lh_isowell_tap_1 | X2 | sky130_fd_pr__pfet_01v8_hvt | a_620_911# | VPWR, a_714_58# | 24.1 | GIDL and GISL |
+| lpflow_lsbuf_lh_isowell_tap_2 | X1 and 1 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | a_1032_911# | VPWR, X | 27.5 | GIDL and GISL |
+| lpflow_lsbuf_lh_isowell_tap_4 | X1 and 3 parallel fingers | sky130_fd_pr__pfet_01v8_hvt | a_1032_911# | VPWR, X | 43.1 | GIDL and GISL |
 
 ## Pin currents by state
 
@@ -63,13 +63,13 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 
 | cell | state | pin | current | subthreshold | GIDL and GISL | junction | impact ionisation | gate | on path |
 |---|---|---|---|---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | `!A&!SLEEP` | VGND | -7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_1 | `!A&!SLEEP` | VGND | -6.876e-14 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_1 | `!A&!SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_1 | `!A&!SLEEP` | VPB | 7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_1 | `!A&!SLEEP` | VPB | 6.876e-14 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_1 | `!A&!SLEEP` | VPWR | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_1 | `!A&SLEEP` | VGND | -7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_1 | `!A&SLEEP` | VGND | -6.876e-14 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_1 | `!A&SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_1 | `!A&SLEEP` | VPB | 7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_1 | `!A&SLEEP` | VPB | 6.876e-14 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_1 | `!A&SLEEP` | VPWR | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_1 | `A&!SLEEP` | VGND | -1.514e-13 | 0.1 | 93.3 | 6.6 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_1 | `A&!SLEEP` | VNB | -2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
@@ -78,46 +78,46 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 | lpflow_isobufsrc_1 | `A&SLEEP` | VGND | -1.813e-13 | 0.0 | 77.9 | 22.1 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_1 | `A&SLEEP` | VNB | -2.202e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_1 | `A&SLEEP` | VPB | 1.813e-13 | 0.0 | 77.9 | 22.1 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_1 | `A&SLEEP` | VPWR | 7.875e-21 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_1 | `A&SLEEP` | VPWR | 7.629e-21 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_8 | `!A&!SLEEP` | VGND | -2.402e-13 | 0.0 | 0.0 | 99.9 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_8 | `!A&!SLEEP` | VNB | -2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_8 | `!A&!SLEEP` | VPB | 2.401e-13 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_8 | `!A&!SLEEP` | VPWR | 2.009e-14 | 0.4 | 0.0 | 99.6 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_8 | `!A&SLEEP` | VGND | -5.685e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_8 | `!A&SLEEP` | VGND | -5.502e-13 | 0.0 | 85.4 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_8 | `!A&SLEEP` | VNB | -2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_8 | `!A&SLEEP` | VPB | 5.684e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_8 | `!A&SLEEP` | VPB | 5.501e-13 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_8 | `!A&SLEEP` | VPWR | 2.009e-14 | 0.4 | 0.0 | 99.6 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_8 | `A&!SLEEP` | VGND | -1.428e-13 | 0.5 | 85.5 | 14.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_8 | `A&!SLEEP` | VGND | -1.382e-13 | 0.5 | 85.0 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_8 | `A&!SLEEP` | VNB | -1.6e-13 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_8 | `A&!SLEEP` | VPB | 1.421e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_8 | `A&!SLEEP` | VPB | 1.375e-13 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_8 | `A&!SLEEP` | VPWR | 1.607e-13 | 0.4 | 0.0 | 99.6 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_8 | `A&SLEEP` | VGND | -7.105e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_8 | `A&SLEEP` | VNB | -8.669e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_8 | `A&SLEEP` | VPB | 7.105e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_8 | `A&SLEEP` | VPWR | 6.716e-20 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_inputiso0p_1 | `!A&!SLEEP` | VGND | -7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_8 | `A&SLEEP` | VGND | -6.876e-13 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_8 | `A&SLEEP` | VNB | -8.389e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_8 | `A&SLEEP` | VPB | 6.876e-13 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_8 | `A&SLEEP` | VPWR | 6.277e-20 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_inputiso0p_1 | `!A&!SLEEP` | VGND | -6.876e-14 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso0p_1 | `!A&!SLEEP` | VNB | -4e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_inputiso0p_1 | `!A&!SLEEP` | VPB | 7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_inputiso0p_1 | `!A&!SLEEP` | VPB | 6.876e-14 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso0p_1 | `!A&!SLEEP` | VPWR | 4.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_inputiso0p_1 | `!A&SLEEP` | VGND | -2.223e-13 | 0.0 | 91.0 | 9.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_inputiso0p_1 | `!A&SLEEP` | VGND | -2.2e-13 | 0.0 | 90.9 | 9.1 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso0p_1 | `!A&SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_inputiso0p_1 | `!A&SLEEP` | VPB | 2.223e-13 | 0.0 | 91.0 | 9.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_inputiso0p_1 | `!A&SLEEP` | VPB | 2.2e-13 | 0.0 | 90.9 | 9.1 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso0p_1 | `!A&SLEEP` | VPWR | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso0p_1 | `A&!SLEEP` | VGND | -3.026e-13 | 0.0 | 93.4 | 6.6 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso0p_1 | `A&!SLEEP` | VNB | -2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso0p_1 | `A&!SLEEP` | VPB | 3.025e-13 | 0.0 | 93.4 | 6.6 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso0p_1 | `A&!SLEEP` | VPWR | 2.005e-14 | 0.2 | 0.0 | 99.8 | 0.0 | 0.0 | 0.0 |
-| lpflow_inputiso0p_1 | `A&SLEEP` | VGND | -2.223e-13 | 0.0 | 91.0 | 9.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_inputiso0p_1 | `A&SLEEP` | VGND | -2.2e-13 | 0.0 | 90.9 | 9.1 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso0p_1 | `A&SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_inputiso0p_1 | `A&SLEEP` | VPB | 2.223e-13 | 0.0 | 91.0 | 9.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_inputiso0p_1 | `A&SLEEP` | VPB | 2.2e-13 | 0.0 | 90.9 | 9.1 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso0p_1 | `A&SLEEP` | VPWR | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso1n_1 | `!A&!SLEEP_B` | VGND | -1.513e-13 | 0.0 | 93.4 | 6.6 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso1n_1 | `!A&!SLEEP_B` | VNB | -2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso1n_1 | `!A&!SLEEP_B` | VPB | 1.513e-13 | 0.0 | 93.4 | 6.6 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso1n_1 | `!A&!SLEEP_B` | VPWR | 2.005e-14 | 0.2 | 0.0 | 99.8 | 0.0 | 0.0 | 0.0 |
-| lpflow_inputiso1n_1 | `!A&SLEEP_B` | VGND | -2.223e-13 | 0.0 | 91.0 | 9.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_inputiso1n_1 | `!A&SLEEP_B` | VGND | -2.2e-13 | 0.0 | 90.9 | 9.1 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso1n_1 | `!A&SLEEP_B` | VNB | -2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_inputiso1n_1 | `!A&SLEEP_B` | VPB | 2.223e-13 | 0.0 | 91.0 | 9.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_inputiso1n_1 | `!A&SLEEP_B` | VPB | 2.2e-13 | 0.0 | 90.9 | 9.1 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso1n_1 | `!A&SLEEP_B` | VPWR | 2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso1n_1 | `A&!SLEEP_B` | VGND | -1.513e-13 | 0.0 | 93.4 | 6.6 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso1n_1 | `A&!SLEEP_B` | VNB | -2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
@@ -127,39 +127,39 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 | lpflow_inputiso1n_1 | `A&SLEEP_B` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso1n_1 | `A&SLEEP_B` | VPB | 1.813e-13 | 0.0 | 77.9 | 22.1 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso1n_1 | `A&SLEEP_B` | VPWR | 1.005e-14 | 0.4 | 0.0 | 99.6 | 0.0 | 0.0 | 0.0 |
-| lpflow_inputisolatch_1 | `!D&!SLEEP_B&!Q` | VGND | -2.499e-13 | 0.0 | 88.0 | 12.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_inputisolatch_1 | `!D&!SLEEP_B&!Q` | VGND | -2.344e-13 | 0.0 | 87.2 | 12.8 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputisolatch_1 | `!D&!SLEEP_B&!Q` | VNB | -5.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_inputisolatch_1 | `!D&!SLEEP_B&!Q` | VPB | 2.499e-13 | 0.0 | 88.0 | 12.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_inputisolatch_1 | `!D&!SLEEP_B&!Q` | VPB | 2.344e-13 | 0.0 | 87.2 | 12.8 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputisolatch_1 | `!D&!SLEEP_B&!Q` | VPWR | 5.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_inputisolatch_1 | `!D&!SLEEP_B&Q` | VGND | -2.891e-13 | 0.0 | 82.7 | 17.3 | 0.0 | 0.0 | 0.0 |
+| lpflow_inputisolatch_1 | `!D&!SLEEP_B&Q` | VGND | -2.783e-13 | 0.0 | 82.0 | 18.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputisolatch_1 | `!D&!SLEEP_B&Q` | VNB | -3e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_inputisolatch_1 | `!D&!SLEEP_B&Q` | VPB | 2.89e-13 | 0.0 | 82.7 | 17.3 | 0.0 | 0.0 | 0.0 |
+| lpflow_inputisolatch_1 | `!D&!SLEEP_B&Q` | VPB | 2.782e-13 | 0.0 | 82.0 | 18.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputisolatch_1 | `!D&!SLEEP_B&Q` | VPWR | 3.009e-14 | 0.3 | 0.0 | 99.7 | 0.0 | 0.0 | 0.0 |
-| lpflow_inputisolatch_1 | `!D&SLEEP_B` | VGND | -2.499e-13 | 0.0 | 88.0 | 12.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_inputisolatch_1 | `!D&SLEEP_B` | VGND | -2.344e-13 | 0.0 | 87.2 | 12.8 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputisolatch_1 | `!D&SLEEP_B` | VNB | -5.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_inputisolatch_1 | `!D&SLEEP_B` | VPB | 2.499e-13 | 0.0 | 88.0 | 12.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_inputisolatch_1 | `!D&SLEEP_B` | VPB | 2.344e-13 | 0.0 | 87.2 | 12.8 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputisolatch_1 | `!D&SLEEP_B` | VPWR | 5.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_inputisolatch_1 | `D&!SLEEP_B&!Q` | VGND | -2.499e-13 | 0.0 | 88.0 | 12.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_inputisolatch_1 | `D&!SLEEP_B&!Q` | VGND | -2.344e-13 | 0.0 | 87.2 | 12.8 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputisolatch_1 | `D&!SLEEP_B&!Q` | VNB | -5.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_inputisolatch_1 | `D&!SLEEP_B&!Q` | VPB | 2.499e-13 | 0.0 | 88.0 | 12.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_inputisolatch_1 | `D&!SLEEP_B&!Q` | VPB | 2.344e-13 | 0.0 | 87.2 | 12.8 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputisolatch_1 | `D&!SLEEP_B&!Q` | VPWR | 5.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_inputisolatch_1 | `D&!SLEEP_B&Q` | VGND | -2.891e-13 | 0.0 | 82.7 | 17.3 | 0.0 | 0.0 | 0.0 |
+| lpflow_inputisolatch_1 | `D&!SLEEP_B&Q` | VGND | -2.783e-13 | 0.0 | 82.0 | 18.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputisolatch_1 | `D&!SLEEP_B&Q` | VNB | -3e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_inputisolatch_1 | `D&!SLEEP_B&Q` | VPB | 2.89e-13 | 0.0 | 82.7 | 17.3 | 0.0 | 0.0 | 0.0 |
+| lpflow_inputisolatch_1 | `D&!SLEEP_B&Q` | VPB | 2.782e-13 | 0.0 | 82.0 | 18.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputisolatch_1 | `D&!SLEEP_B&Q` | VPWR | 3.009e-14 | 0.3 | 0.0 | 99.7 | 0.0 | 0.0 | 0.0 |
-| lpflow_inputisolatch_1 | `D&SLEEP_B` | VGND | -2.891e-13 | 0.0 | 82.7 | 17.3 | 0.0 | 0.0 | 0.0 |
+| lpflow_inputisolatch_1 | `D&SLEEP_B` | VGND | -2.783e-13 | 0.0 | 82.0 | 18.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputisolatch_1 | `D&SLEEP_B` | VNB | -3e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_inputisolatch_1 | `D&SLEEP_B` | VPB | 2.89e-13 | 0.0 | 82.7 | 17.3 | 0.0 | 0.0 | 0.0 |
+| lpflow_inputisolatch_1 | `D&SLEEP_B` | VPB | 2.782e-13 | 0.0 | 82.0 | 18.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputisolatch_1 | `D&SLEEP_B` | VPWR | 3.009e-14 | 0.3 | 0.0 | 99.7 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_4 | `!A` | KAPWR | 4.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_4 | `!A` | VGND | -6.031e-19 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_4 | `!A` | VNB | -4.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkinvkapwr_4 | `!A` | VPB | 1.221e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_4 | `!A` | VPB | 1.224e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_4 | `!A` | VPWR | 0 |  |  |  |  |  |  |
-| lpflow_clkinvkapwr_4 | `A` | KAPWR | 4.03e-20 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkinvkapwr_4 | `A` | VGND | -4.263e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkinvkapwr_4 | `A` | VNB | -5.058e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkinvkapwr_4 | `A` | VPB | 4.263e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_4 | `A` | KAPWR | 3.766e-20 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_4 | `A` | VGND | -4.125e-13 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_4 | `A` | VNB | -4.895e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_4 | `A` | VPB | 4.125e-13 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_4 | `A` | VPWR | 0 |  |  |  |  |  |  |
 | lpflow_bleeder_1 | `!SHORT` | VGND | -2.09e-50 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_bleeder_1 | `!SHORT` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
@@ -180,44 +180,44 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 | lpflow_clkbufkapwr_1 | `A` | VPB | 8.216e-14 | 0.0 | 87.8 | 12.2 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkbufkapwr_1 | `A` | VPWR | 0 |  |  |  |  |  |  |
 | lpflow_clkbufkapwr_2 | `!A` | KAPWR | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkbufkapwr_2 | `!A` | VGND | -1.421e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkbufkapwr_2 | `!A` | VGND | -1.375e-13 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkbufkapwr_2 | `!A` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkbufkapwr_2 | `!A` | VPB | 1.421e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkbufkapwr_2 | `!A` | VPB | 1.375e-13 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkbufkapwr_2 | `!A` | VPWR | 0 |  |  |  |  |  |  |
 | lpflow_clkbufkapwr_2 | `A` | KAPWR | 2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkbufkapwr_2 | `A` | VGND | -7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkbufkapwr_2 | `A` | VGND | -6.876e-14 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkbufkapwr_2 | `A` | VNB | -2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkbufkapwr_2 | `A` | VPB | 7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkbufkapwr_2 | `A` | VPB | 6.876e-14 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkbufkapwr_2 | `A` | VPWR | 0 |  |  |  |  |  |  |
 | lpflow_clkbufkapwr_4 | `!A` | KAPWR | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkbufkapwr_4 | `!A` | VGND | -2.842e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkbufkapwr_4 | `!A` | VGND | -2.75e-13 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkbufkapwr_4 | `!A` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkbufkapwr_4 | `!A` | VPB | 2.842e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkbufkapwr_4 | `!A` | VPB | 2.75e-13 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkbufkapwr_4 | `!A` | VPWR | 0 |  |  |  |  |  |  |
 | lpflow_clkbufkapwr_4 | `A` | KAPWR | 4.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkbufkapwr_4 | `A` | VGND | -7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkbufkapwr_4 | `A` | VGND | -6.876e-14 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkbufkapwr_4 | `A` | VNB | -4.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkbufkapwr_4 | `A` | VPB | 7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkbufkapwr_4 | `A` | VPB | 6.876e-14 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkbufkapwr_4 | `A` | VPWR | 0 |  |  |  |  |  |  |
 | lpflow_clkbufkapwr_8 | `!A` | KAPWR | 2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkbufkapwr_8 | `!A` | VGND | -5.684e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkbufkapwr_8 | `!A` | VGND | -5.501e-13 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkbufkapwr_8 | `!A` | VNB | -2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkbufkapwr_8 | `!A` | VPB | 5.684e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkbufkapwr_8 | `!A` | VPB | 5.501e-13 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkbufkapwr_8 | `!A` | VPWR | 0 |  |  |  |  |  |  |
 | lpflow_clkbufkapwr_8 | `A` | KAPWR | 8.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkbufkapwr_8 | `A` | VGND | -1.421e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkbufkapwr_8 | `A` | VGND | -1.375e-13 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkbufkapwr_8 | `A` | VNB | -8.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkbufkapwr_8 | `A` | VPB | 1.421e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkbufkapwr_8 | `A` | VPB | 1.375e-13 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkbufkapwr_8 | `A` | VPWR | 0 |  |  |  |  |  |  |
 | lpflow_clkbufkapwr_16 | `!A` | KAPWR | 4.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkbufkapwr_16 | `!A` | VGND | -1.137e-12 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkbufkapwr_16 | `!A` | VGND | -1.1e-12 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkbufkapwr_16 | `!A` | VNB | -4.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkbufkapwr_16 | `!A` | VPB | 1.137e-12 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkbufkapwr_16 | `!A` | VPB | 1.1e-12 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkbufkapwr_16 | `!A` | VPWR | 0 |  |  |  |  |  |  |
 | lpflow_clkbufkapwr_16 | `A` | KAPWR | 1.6e-13 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkbufkapwr_16 | `A` | VGND | -2.842e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkbufkapwr_16 | `A` | VGND | -2.75e-13 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkbufkapwr_16 | `A` | VNB | -1.6e-13 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkbufkapwr_16 | `A` | VPB | 2.842e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkbufkapwr_16 | `A` | VPB | 2.75e-13 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkbufkapwr_16 | `A` | VPWR | 0 |  |  |  |  |  |  |
 | lpflow_clkinvkapwr_1 | `!A` | KAPWR | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_1 | `!A` | VGND | -1.508e-19 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
@@ -232,32 +232,32 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 | lpflow_clkinvkapwr_2 | `!A` | KAPWR | 2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_2 | `!A` | VGND | -3.016e-19 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_2 | `!A` | VNB | -2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkinvkapwr_2 | `!A` | VPB | 6.107e-23 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_2 | `!A` | VPB | 6.12e-23 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_2 | `!A` | VPWR | 0 |  |  |  |  |  |  |
-| lpflow_clkinvkapwr_2 | `A` | KAPWR | 2.015e-20 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkinvkapwr_2 | `A` | VGND | -2.132e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkinvkapwr_2 | `A` | VNB | -2.529e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkinvkapwr_2 | `A` | VPB | 2.132e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_2 | `A` | KAPWR | 1.883e-20 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_2 | `A` | VGND | -2.063e-13 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_2 | `A` | VNB | -2.448e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_2 | `A` | VPB | 2.063e-13 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_2 | `A` | VPWR | 0 |  |  |  |  |  |  |
 | lpflow_clkinvkapwr_8 | `!A` | KAPWR | 8.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_8 | `!A` | VGND | -1.206e-18 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_8 | `!A` | VNB | -8.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkinvkapwr_8 | `!A` | VPB | 2.445e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_8 | `!A` | VPB | 2.449e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_8 | `!A` | VPWR | 0 |  |  |  |  |  |  |
-| lpflow_clkinvkapwr_8 | `A` | KAPWR | 8.06e-20 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkinvkapwr_8 | `A` | VGND | -8.526e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkinvkapwr_8 | `A` | VNB | -1.012e-21 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkinvkapwr_8 | `A` | VPB | 8.526e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_8 | `A` | KAPWR | 7.532e-20 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_8 | `A` | VGND | -8.251e-13 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_8 | `A` | VNB | -9.79e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_8 | `A` | VPB | 8.251e-13 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_8 | `A` | VPWR | 0 |  |  |  |  |  |  |
 | lpflow_clkinvkapwr_16 | `!A` | KAPWR | 1.6e-13 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_16 | `!A` | VGND | -2.413e-18 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_16 | `!A` | VNB | -1.6e-13 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkinvkapwr_16 | `!A` | VPB | 4.885e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_16 | `!A` | VPB | 4.899e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_16 | `!A` | VPWR | 0 |  |  |  |  |  |  |
-| lpflow_clkinvkapwr_16 | `A` | KAPWR | 1.612e-19 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkinvkapwr_16 | `A` | VGND | -1.705e-12 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkinvkapwr_16 | `A` | VNB | -2.023e-21 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_clkinvkapwr_16 | `A` | VPB | 1.705e-12 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_16 | `A` | KAPWR | 1.506e-19 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_16 | `A` | VGND | -1.65e-12 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_16 | `A` | VNB | -1.958e-21 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_16 | `A` | VPB | 1.65e-12 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_16 | `A` | VPWR | 0 |  |  |  |  |  |  |
 | lpflow_decapkapwr_3 | (no input) | KAPWR | 0 |  |  |  |  |  |  |
 | lpflow_decapkapwr_3 | (no input) | VGND | 0 |  |  |  |  |  |  |
@@ -284,25 +284,25 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 | lpflow_decapkapwr_12 | (no input) | VNB | 0 |  |  |  |  |  |  |
 | lpflow_decapkapwr_12 | (no input) | VPB | 0 |  |  |  |  |  |  |
 | lpflow_decapkapwr_12 | (no input) | VPWR | 0 |  |  |  |  |  |  |
-| lpflow_inputiso0n_1 | `!A&!SLEEP_B` | VGND | -7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_inputiso0n_1 | `!A&!SLEEP_B` | VGND | -6.876e-14 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso0n_1 | `!A&!SLEEP_B` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_inputiso0n_1 | `!A&!SLEEP_B` | VPB | 7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_inputiso0n_1 | `!A&!SLEEP_B` | VPB | 6.876e-14 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso0n_1 | `!A&!SLEEP_B` | VPWR | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_inputiso0n_1 | `!A&SLEEP_B` | VGND | -7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_inputiso0n_1 | `!A&SLEEP_B` | VGND | -6.876e-14 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso0n_1 | `!A&SLEEP_B` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_inputiso0n_1 | `!A&SLEEP_B` | VPB | 7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_inputiso0n_1 | `!A&SLEEP_B` | VPB | 6.876e-14 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso0n_1 | `!A&SLEEP_B` | VPWR | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_inputiso0n_1 | `A&!SLEEP_B` | VGND | -7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_inputiso0n_1 | `A&!SLEEP_B` | VGND | -6.876e-14 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso0n_1 | `A&!SLEEP_B` | VNB | -3e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_inputiso0n_1 | `A&!SLEEP_B` | VPB | 7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_inputiso0n_1 | `A&!SLEEP_B` | VPB | 6.876e-14 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso0n_1 | `A&!SLEEP_B` | VPWR | 3e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso0n_1 | `A&SLEEP_B` | VGND | -3.026e-13 | 0.0 | 93.4 | 6.6 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso0n_1 | `A&SLEEP_B` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso0n_1 | `A&SLEEP_B` | VPB | 3.025e-13 | 0.0 | 93.4 | 6.6 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso0n_1 | `A&SLEEP_B` | VPWR | 1.005e-14 | 0.4 | 0.0 | 99.6 | 0.0 | 0.0 | 0.0 |
-| lpflow_inputiso1p_1 | `!A&!SLEEP` | VGND | -7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_inputiso1p_1 | `!A&!SLEEP` | VGND | -6.876e-14 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso1p_1 | `!A&!SLEEP` | VNB | -2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_inputiso1p_1 | `!A&!SLEEP` | VPB | 7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_inputiso1p_1 | `!A&!SLEEP` | VPB | 6.876e-14 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso1p_1 | `!A&!SLEEP` | VPWR | 2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso1p_1 | `!A&SLEEP` | VGND | -3.005e-14 | 0.1 | 0.0 | 99.8 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso1p_1 | `!A&SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
@@ -316,13 +316,13 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 | lpflow_inputiso1p_1 | `A&SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso1p_1 | `A&SLEEP` | VPB | 1.513e-13 | 0.0 | 93.4 | 6.6 | 0.0 | 0.0 | 0.0 |
 | lpflow_inputiso1p_1 | `A&SLEEP` | VPWR | 1.005e-14 | 0.4 | 0.0 | 99.6 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_2 | `!A&!SLEEP` | VGND | -1.421e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_2 | `!A&!SLEEP` | VGND | -1.375e-13 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_2 | `!A&!SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_2 | `!A&!SLEEP` | VPB | 1.421e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_2 | `!A&!SLEEP` | VPB | 1.375e-13 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_2 | `!A&!SLEEP` | VPWR | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_2 | `!A&SLEEP` | VGND | -1.421e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_2 | `!A&SLEEP` | VGND | -1.375e-13 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_2 | `!A&SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_2 | `!A&SLEEP` | VPB | 1.421e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_2 | `!A&SLEEP` | VPB | 1.375e-13 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_2 | `!A&SLEEP` | VPWR | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_2 | `A&!SLEEP` | VGND | -1.514e-13 | 0.1 | 93.3 | 6.6 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_2 | `A&!SLEEP` | VNB | -4.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
@@ -331,115 +331,115 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 | lpflow_isobufsrc_2 | `A&SLEEP` | VGND | -2.113e-13 | 0.0 | 66.9 | 33.1 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_2 | `A&SLEEP` | VNB | -2.609e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_2 | `A&SLEEP` | VPB | 2.113e-13 | 0.0 | 66.9 | 33.1 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_2 | `A&SLEEP` | VPWR | 1.212e-20 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_4 | `!A&!SLEEP` | VGND | -2.843e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_2 | `A&SLEEP` | VPWR | 1.162e-20 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_4 | `!A&!SLEEP` | VGND | -2.751e-13 | 0.0 | 85.4 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_4 | `!A&!SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_4 | `!A&!SLEEP` | VPB | 2.842e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_4 | `!A&!SLEEP` | VPB | 2.75e-13 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_4 | `!A&!SLEEP` | VPWR | 1.005e-14 | 0.4 | 0.0 | 99.6 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_4 | `!A&SLEEP` | VGND | -2.843e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_4 | `!A&SLEEP` | VGND | -2.751e-13 | 0.0 | 85.4 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_4 | `!A&SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_4 | `!A&SLEEP` | VPB | 2.842e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_4 | `!A&SLEEP` | VPB | 2.75e-13 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_4 | `!A&SLEEP` | VPWR | 1.005e-14 | 0.4 | 0.0 | 99.6 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_4 | `A&!SLEEP` | VGND | -7.141e-14 | 0.5 | 85.5 | 14.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_4 | `A&!SLEEP` | VGND | -6.911e-14 | 0.5 | 85.0 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_4 | `A&!SLEEP` | VNB | -8.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_4 | `A&!SLEEP` | VPB | 7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_4 | `A&!SLEEP` | VPB | 6.876e-14 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_4 | `A&!SLEEP` | VPWR | 8.036e-14 | 0.4 | 0.0 | 99.6 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_4 | `A&SLEEP` | VGND | -1.911e-13 | 0.0 | 32.0 | 68.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_4 | `A&SLEEP` | VNB | -2.109e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_4 | `A&SLEEP` | VPB | 1.911e-13 | 0.0 | 32.0 | 68.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_4 | `A&SLEEP` | VPWR | 2.368e-20 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_4 | `A&SLEEP` | VGND | -1.888e-13 | 0.0 | 31.1 | 68.9 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_4 | `A&SLEEP` | VNB | -2.093e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_4 | `A&SLEEP` | VPB | 1.888e-13 | 0.0 | 31.1 | 68.9 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_4 | `A&SLEEP` | VPWR | 2.226e-20 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_16 | `!A&!SLEEP` | VGND | -4.803e-13 | 0.0 | 0.0 | 99.9 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_16 | `!A&!SLEEP` | VNB | -4.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_16 | `!A&!SLEEP` | VPB | 4.802e-13 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_16 | `!A&!SLEEP` | VPWR | 4.018e-14 | 0.4 | 0.0 | 99.6 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_16 | `!A&SLEEP` | VGND | -1.137e-12 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_16 | `!A&SLEEP` | VGND | -1.1e-12 | 0.0 | 85.4 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_16 | `!A&SLEEP` | VNB | -4.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_16 | `!A&SLEEP` | VPB | 1.137e-12 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_16 | `!A&SLEEP` | VPB | 1.1e-12 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_16 | `!A&SLEEP` | VPWR | 4.018e-14 | 0.4 | 0.0 | 99.6 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_16 | `A&!SLEEP` | VGND | -2.856e-13 | 0.5 | 85.5 | 14.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_16 | `A&!SLEEP` | VGND | -2.764e-13 | 0.5 | 85.0 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_16 | `A&!SLEEP` | VNB | -3.2e-13 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_16 | `A&!SLEEP` | VPB | 2.842e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_16 | `A&!SLEEP` | VPB | 2.75e-13 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrc_16 | `A&!SLEEP` | VPWR | 3.215e-13 | 0.4 | 0.0 | 99.6 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_16 | `A&SLEEP` | VGND | -1.421e-12 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_16 | `A&SLEEP` | VNB | -1.734e-21 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_16 | `A&SLEEP` | VPB | 1.421e-12 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrc_16 | `A&SLEEP` | VPWR | 1.343e-19 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_16 | `A&SLEEP` | VGND | -1.375e-12 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_16 | `A&SLEEP` | VNB | -1.678e-21 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_16 | `A&SLEEP` | VPB | 1.375e-12 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrc_16 | `A&SLEEP` | VPWR | 1.255e-19 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrckapwr_16 | `!A&!SLEEP` | KAPWR | 4.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrckapwr_16 | `!A&!SLEEP` | VGND | -1.421e-12 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrckapwr_16 | `!A&!SLEEP` | VGND | -1.375e-12 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrckapwr_16 | `!A&!SLEEP` | VNB | -5.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrckapwr_16 | `!A&!SLEEP` | VPB | 1.421e-12 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrckapwr_16 | `!A&!SLEEP` | VPB | 1.375e-12 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrckapwr_16 | `!A&!SLEEP` | VPWR | 1.005e-14 | 0.4 | 0.0 | 99.6 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrckapwr_16 | `!A&SLEEP` | KAPWR | 4.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrckapwr_16 | `!A&SLEEP` | VGND | -1.421e-12 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrckapwr_16 | `!A&SLEEP` | VGND | -1.375e-12 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrckapwr_16 | `!A&SLEEP` | VNB | -5.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrckapwr_16 | `!A&SLEEP` | VPB | 1.421e-12 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrckapwr_16 | `!A&SLEEP` | VPB | 1.375e-12 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrckapwr_16 | `!A&SLEEP` | VPWR | 1.005e-14 | 0.4 | 0.0 | 99.6 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrckapwr_16 | `A&!SLEEP` | KAPWR | 1.6e-13 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrckapwr_16 | `A&!SLEEP` | VGND | -3.556e-13 | 0.1 | 85.8 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrckapwr_16 | `A&!SLEEP` | VGND | -3.441e-13 | 0.1 | 85.4 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrckapwr_16 | `A&!SLEEP` | VNB | -2.4e-13 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrckapwr_16 | `A&!SLEEP` | VPB | 3.553e-13 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrckapwr_16 | `A&!SLEEP` | VPB | 3.438e-13 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrckapwr_16 | `A&!SLEEP` | VPWR | 8.036e-14 | 0.4 | 0.0 | 99.6 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrckapwr_16 | `A&SLEEP` | KAPWR | 4.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrckapwr_16 | `A&SLEEP` | VGND | -1.328e-12 | 0.0 | 78.2 | 21.8 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrckapwr_16 | `A&SLEEP` | VGND | -1.289e-12 | 0.0 | 77.5 | 22.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_isobufsrckapwr_16 | `A&SLEEP` | VNB | -4.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrckapwr_16 | `A&SLEEP` | VPB | 1.328e-12 | 0.0 | 78.2 | 21.8 | 0.0 | 0.0 | 0.0 |
-| lpflow_isobufsrckapwr_16 | `A&SLEEP` | VPWR | 2.368e-20 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrckapwr_16 | `A&SLEEP` | VPB | 1.289e-12 | 0.0 | 77.5 | 22.5 | 0.0 | 0.0 | 0.0 |
+| lpflow_isobufsrckapwr_16 | `A&SLEEP` | VPWR | 2.226e-20 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | `!A` | VGND | -2.246e-13 | 36.7 | 32.1 | 31.2 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | `!A` | VPB | 1.643e-13 | 0.0 | 87.8 | 12.2 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | `!A` | VPWRIN | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | `!A` | VPWR | 5.024e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | VGND | -2.856e-13 | 28.8 | 46.6 | 24.5 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | VGND | -2.833e-13 | 29.1 | 46.2 | 24.7 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | VPB | 1.643e-13 | 0.0 | 87.8 | 12.2 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | VPWRIN | 7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | VPWR | 5.022e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | `!A` | VGND | -2.845e-13 | 50.0 | 25.4 | 24.6 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | `!A` | VPB | 2.243e-13 | 0.0 | 86.6 | 13.4 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | VPWRIN | 6.876e-14 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | VPWR | 5.023e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | `!A` | VGND | -2.799e-13 | 49.2 | 25.8 | 25.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | `!A` | VPB | 2.197e-13 | 0.0 | 86.3 | 13.7 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | `!A` | VPWRIN | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | `!A` | VPWR | 5.024e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | `A` | VGND | -2.956e-13 | 27.9 | 45.1 | 27.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | `A` | VGND | -2.934e-13 | 28.1 | 44.6 | 27.3 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | `A` | VPB | 1.643e-13 | 0.0 | 87.8 | 12.2 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | `A` | VPWRIN | 7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | `A` | VPWRIN | 6.876e-14 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | `A` | VPWR | 6.028e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | `!A` | VGND | -4.266e-13 | 66.7 | 16.9 | 16.4 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | `!A` | VPB | 3.664e-13 | 0.0 | 86.4 | 13.6 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | `!A` | VGND | -4.174e-13 | 65.9 | 17.3 | 16.8 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | `!A` | VPB | 3.572e-13 | 0.0 | 86.0 | 14.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_hl_isowell_tap_4 | `!A` | VPWRIN | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_hl_isowell_tap_4 | `!A` | VPWR | 5.024e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VGND | -3.157e-13 | 26.1 | 42.2 | 31.7 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VGND | -3.134e-13 | 26.3 | 41.8 | 31.9 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VPB | 1.643e-13 | 0.0 | 87.8 | 12.2 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VPWRIN | 7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VPWRIN | 6.876e-14 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VPWR | 8.037e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_4 | `!A` | LOWLVPWR | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_isowell_4 | `!A` | VGND | -3.666e-13 | 77.6 | 19.7 | 2.7 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_isowell_4 | `!A` | VGND | -3.574e-13 | 77.0 | 20.2 | 2.8 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_4 | `!A` | VNB | -6.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_isowell_4 | `!A` | VPB | 3.664e-13 | 0.0 | 86.4 | 13.6 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_isowell_4 | `!A` | VPB | 3.572e-13 | 0.0 | 86.0 | 14.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_4 | `!A` | VPWR | 5.024e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_isowell_4 | `A` | LOWLVPWR | 7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_isowell_4 | `A` | VGND | -2.357e-13 | 35.0 | 56.5 | 8.5 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_isowell_4 | `A` | LOWLVPWR | 6.876e-14 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_isowell_4 | `A` | VGND | -2.334e-13 | 35.3 | 56.1 | 8.6 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_4 | `A` | VNB | -8.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_4 | `A` | VPB | 1.643e-13 | 0.0 | 87.8 | 12.2 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_isowell_4 | `A` | VPWR | 8.037e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_isowell_4 | `A` | VPWR | 8.036e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_tap_1 | `!A` | LOWLVPWR | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_tap_1 | `!A` | VGND | -2.246e-13 | 36.7 | 32.1 | 31.2 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_tap_1 | `!A` | VPB | 1.643e-13 | 0.0 | 87.8 | 12.2 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_tap_1 | `!A` | VPWR | 5.024e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_isowell_tap_1 | `A` | LOWLVPWR | 7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_isowell_tap_1 | `A` | VGND | -2.856e-13 | 28.8 | 46.6 | 24.5 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_isowell_tap_1 | `A` | LOWLVPWR | 6.876e-14 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_isowell_tap_1 | `A` | VGND | -2.833e-13 | 29.1 | 46.2 | 24.7 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_tap_1 | `A` | VPB | 1.643e-13 | 0.0 | 87.8 | 12.2 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_isowell_tap_1 | `A` | VPWR | 5.022e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_isowell_tap_1 | `A` | VPWR | 5.023e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_tap_2 | `!A` | LOWLVPWR | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_isowell_tap_2 | `!A` | VGND | -2.845e-13 | 50.0 | 25.4 | 24.6 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_isowell_tap_2 | `!A` | VPB | 2.243e-13 | 0.0 | 86.6 | 13.4 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_isowell_tap_2 | `!A` | VGND | -2.799e-13 | 49.2 | 25.8 | 25.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_isowell_tap_2 | `!A` | VPB | 2.197e-13 | 0.0 | 86.3 | 13.7 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_tap_2 | `!A` | VPWR | 5.024e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_isowell_tap_2 | `A` | LOWLVPWR | 7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_isowell_tap_2 | `A` | VGND | -2.956e-13 | 27.9 | 45.1 | 27.1 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_isowell_tap_2 | `A` | LOWLVPWR | 6.876e-14 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_isowell_tap_2 | `A` | VGND | -2.934e-13 | 28.1 | 44.6 | 27.3 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_tap_2 | `A` | VPB | 1.643e-13 | 0.0 | 87.8 | 12.2 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_tap_2 | `A` | VPWR | 6.028e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_tap_4 | `!A` | LOWLVPWR | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_isowell_tap_4 | `!A` | VGND | -4.266e-13 | 66.7 | 16.9 | 16.4 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_isowell_tap_4 | `!A` | VPB | 3.664e-13 | 0.0 | 86.4 | 13.6 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_isowell_tap_4 | `!A` | VGND | -4.174e-13 | 65.9 | 17.3 | 16.8 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_isowell_tap_4 | `!A` | VPB | 3.572e-13 | 0.0 | 86.0 | 14.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_tap_4 | `!A` | VPWR | 5.024e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_isowell_tap_4 | `A` | LOWLVPWR | 7.105e-14 | 0.0 | 85.9 | 14.1 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_isowell_tap_4 | `A` | VGND | -3.157e-13 | 26.1 | 42.2 | 31.7 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_isowell_tap_4 | `A` | LOWLVPWR | 6.876e-14 | 0.0 | 85.5 | 14.5 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_isowell_tap_4 | `A` | VGND | -3.134e-13 | 26.3 | 41.8 | 31.9 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_tap_4 | `A` | VPB | 1.643e-13 | 0.0 | 87.8 | 12.2 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_tap_4 | `A` | VPWR | 8.037e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 
@@ -449,40 +449,40 @@ Each pin's branch current, from its voltage source, must agree with its current 
 
 | cell | difference | state | pin | branch | cut |
 |---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | 1.82e-17 | `A&SLEEP` | VPB | 1.81299e-13 | 1.81281e-13 |
-| lpflow_isobufsrc_8 | 2.77e-16 | `A&!SLEEP` | VPB | 1.41828e-13 | 1.42105e-13 |
-| lpflow_inputiso0p_1 | 2.61e-17 | `A&SLEEP` | VPB | 2.22298e-13 | 2.22324e-13 |
-| lpflow_inputiso1n_1 | 3.3e-17 | `!A&SLEEP_B` | VPB | 2.22291e-13 | 2.22324e-13 |
-| lpflow_inputisolatch_1 | 7.95e-17 | `D&!SLEEP_B&!Q` | VPB | 2.49779e-13 | 2.49859e-13 |
-| lpflow_clkinvkapwr_4 | 4.16e-17 | `!A` | VPB | -4.16334e-17 | 1.2213e-22 |
+| lpflow_isobufsrc_1 | 1.99e-17 | `!A&SLEEP` | VPB | 6.87783e-14 | 6.87584e-14 |
+| lpflow_isobufsrc_8 | 1.57e-16 | `A&!SLEEP` | VPB | 1.37359e-13 | 1.37516e-13 |
+| lpflow_inputiso0p_1 | 3.18e-17 | `A&SLEEP` | VPB | 2.19998e-13 | 2.20029e-13 |
+| lpflow_inputiso1n_1 | 2.75e-17 | `A&!SLEEP_B` | VPB | 1.51299e-13 | 1.51272e-13 |
+| lpflow_inputisolatch_1 | 9.12e-17 | `D&!SLEEP_B&!Q` | VPB | 2.34323e-13 | 2.34414e-13 |
+| lpflow_clkinvkapwr_4 | 2.85e-17 | `A` | VPB | 4.12576e-13 | 4.12548e-13 |
 | lpflow_bleeder_1 | 9.5e-38 | `!SHORT` | VGND | -9.49873e-38 | -2.08963e-50 |
 | lpflow_clkbufkapwr_1 | 2.32e-17 | `!A` | VPB | 8.21843e-14 | 8.21611e-14 |
-| lpflow_clkbufkapwr_2 | 4.68e-17 | `A` | VPB | 7.10057e-14 | 7.10525e-14 |
-| lpflow_clkbufkapwr_4 | 5.03e-17 | `A` | VPB | 7.10022e-14 | 7.10525e-14 |
-| lpflow_clkbufkapwr_8 | 1.35e-16 | `A` | VPB | 1.4197e-13 | 1.42105e-13 |
-| lpflow_clkbufkapwr_16 | 2.5e-16 | `A` | VPB | 2.8396e-13 | 2.8421e-13 |
+| lpflow_clkbufkapwr_2 | 4.21e-17 | `A` | VPB | 6.87159e-14 | 6.8758e-14 |
+| lpflow_clkbufkapwr_4 | 3.65e-17 | `!A` | VPB | 2.74995e-13 | 2.75032e-13 |
+| lpflow_clkbufkapwr_8 | 4.25e-17 | `A` | VPB | 1.37473e-13 | 1.37516e-13 |
+| lpflow_clkbufkapwr_16 | 8.36e-17 | `!A` | VPB | 1.10004e-12 | 1.10013e-12 |
 | lpflow_clkinvkapwr_1 | 1.04e-17 | `!A` | VPB | -1.04083e-17 | 3.72751e-23 |
-| lpflow_clkinvkapwr_2 | 2.08e-17 | `!A` | VPB | -2.08167e-17 | 6.10694e-23 |
-| lpflow_clkinvkapwr_8 | 1.73e-16 | `!A` | VPB | -1.73472e-16 | 2.44469e-22 |
-| lpflow_clkinvkapwr_16 | 2.84e-16 | `!A` | VPB | -2.84495e-16 | 4.88545e-22 |
+| lpflow_clkinvkapwr_2 | 2.08e-17 | `!A` | VPB | 2.08167e-17 | 6.12027e-23 |
+| lpflow_clkinvkapwr_8 | 1.11e-16 | `!A` | VPB | -1.11022e-16 | 2.44931e-22 |
+| lpflow_clkinvkapwr_16 | 1.26e-16 | `A` | KAPWR | 1.26635e-16 | 1.50647e-19 |
 | lpflow_decapkapwr_3 | 6.94e-18 | (no input) | VPB | 6.93889e-18 | 8.77078e-29 |
 | lpflow_decapkapwr_4 | 1.39e-17 | (no input) | VPB | 1.38778e-17 | 0 |
 | lpflow_decapkapwr_6 | 6.94e-18 | (no input) | VPB | 6.93889e-18 | 8.77078e-29 |
 | lpflow_decapkapwr_8 | 6.94e-18 | (no input) | VPB | 6.93889e-18 | 8.77078e-29 |
 | lpflow_decapkapwr_12 | 6.94e-18 | (no input) | VPB | 6.93889e-18 | 0 |
-| lpflow_inputiso0n_1 | 2.25e-17 | `!A&SLEEP_B` | VPB | 7.103e-14 | 7.10525e-14 |
-| lpflow_inputiso1p_1 | 1.22e-17 | `!A&!SLEEP` | VPB | 7.10647e-14 | 7.10525e-14 |
-| lpflow_isobufsrc_2 | 6.95e-17 | `A&!SLEEP` | VPB | 1.51202e-13 | 1.51271e-13 |
-| lpflow_isobufsrc_4 | 1.13e-16 | `A&!SLEEP` | VPB | 7.09398e-14 | 7.10525e-14 |
-| lpflow_isobufsrc_16 | 5.41e-16 | `A&!SLEEP` | VPB | 2.83669e-13 | 2.8421e-13 |
-| lpflow_isobufsrckapwr_16 | 3.41e-16 | `A&!SLEEP` | VPB | 3.54921e-13 | 3.55262e-13 |
+| lpflow_inputiso0n_1 | 2.82e-17 | `!A&SLEEP_B` | VPB | 6.87297e-14 | 6.8758e-14 |
+| lpflow_inputiso1p_1 | 2.42e-17 | `A&!SLEEP` | VPB | 1.51296e-13 | 1.51271e-13 |
+| lpflow_isobufsrc_2 | 4.95e-17 | `!A&!SLEEP` | VPB | 1.37466e-13 | 1.37516e-13 |
+| lpflow_isobufsrc_4 | 8.03e-17 | `A&!SLEEP` | VPB | 6.86777e-14 | 6.8758e-14 |
+| lpflow_isobufsrc_16 | 5.19e-16 | `A&!SLEEP` | VPWR | 3.21977e-13 | 3.21458e-13 |
+| lpflow_isobufsrckapwr_16 | 1.79e-16 | `A&!SLEEP` | VPB | 3.43611e-13 | 3.4379e-13 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | 1.85e-17 | `A` | VPB | 1.64341e-13 | 1.64322e-13 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | 1.98e-17 | `!A` | VPB | 2.24286e-13 | 2.24266e-13 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | 6.12e-17 | `A` | VPB | 1.64261e-13 | 1.64322e-13 |
-| lpflow_lsbuf_lh_isowell_4 | 4.04e-17 | `A` | VPB | 1.64282e-13 | 1.64322e-13 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | 2.22e-17 | `!A` | VPB | 2.19699e-13 | 2.19677e-13 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | 3.35e-17 | `A` | VPB | 1.64289e-13 | 1.64322e-13 |
+| lpflow_lsbuf_lh_isowell_4 | 2.72e-17 | `!A` | VPB | 3.57166e-13 | 3.57193e-13 |
 | lpflow_lsbuf_lh_isowell_tap_1 | 1.85e-17 | `A` | VPB | 1.64341e-13 | 1.64322e-13 |
-| lpflow_lsbuf_lh_isowell_tap_2 | 1.98e-17 | `!A` | VPB | 2.24286e-13 | 2.24266e-13 |
-| lpflow_lsbuf_lh_isowell_tap_4 | 6.12e-17 | `A` | VPB | 1.64261e-13 | 1.64322e-13 |
+| lpflow_lsbuf_lh_isowell_tap_2 | 2.22e-17 | `!A` | VPB | 2.19699e-13 | 2.19677e-13 |
+| lpflow_lsbuf_lh_isowell_tap_4 | 3.35e-17 | `A` | VPB | 1.64289e-13 | 1.64322e-13 |
 
 ## Terminal sum against cut
 
@@ -490,37 +490,37 @@ The sum of the terminal currents of the devices on each pin must agree with its 
 
 | cell | difference | state | pin | terminal sum | cut |
 |---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | 2.67e-18 | `A&!SLEEP` | VPWR | 2.00938e-14 | 2.00911e-14 |
-| lpflow_isobufsrc_8 | 1.08e-16 | `A&!SLEEP` | VPWR | 1.60621e-13 | 1.60729e-13 |
+| lpflow_isobufsrc_1 | 2.75e-18 | `A&!SLEEP` | VPWR | 2.00939e-14 | 2.00911e-14 |
+| lpflow_isobufsrc_8 | 1.09e-16 | `A&!SLEEP` | VPWR | 1.6062e-13 | 1.60729e-13 |
 | lpflow_inputiso0p_1 | 2.2e-18 | `!A&!SLEEP` | VPWR | 4.00028e-14 | 4.0005e-14 |
-| lpflow_inputiso1n_1 | 1.5e-18 | `!A&!SLEEP_B` | VPWR | 2.00457e-14 | 2.00472e-14 |
-| lpflow_inputisolatch_1 | 1.75e-18 | `D&SLEEP_B` | VPWR | 3.00945e-14 | 3.00927e-14 |
-| lpflow_clkinvkapwr_4 | 1.52e-17 | `!A` | KAPWR | 3.99912e-14 | 4.00064e-14 |
+| lpflow_inputiso1n_1 | 7.2e-19 | `!A&SLEEP_B` | VPWR | 2.00039e-14 | 2.00032e-14 |
+| lpflow_inputisolatch_1 | 6.17e-19 | `D&!SLEEP_B&Q` | VPWR | 3.00921e-14 | 3.00927e-14 |
+| lpflow_clkinvkapwr_4 | 2.12e-17 | `!A` | KAPWR | 3.99852e-14 | 4.00064e-14 |
 | lpflow_bleeder_1 | 0 | `!SHORT` | VGND | -2.08963e-50 | -2.08963e-50 |
 | lpflow_clkbufkapwr_1 | 6.86e-19 | `!A` | KAPWR | 1.00089e-14 | 1.00096e-14 |
-| lpflow_clkbufkapwr_2 | 5.08e-18 | `A` | KAPWR | 1.99981e-14 | 2.00032e-14 |
-| lpflow_clkbufkapwr_4 | 1.03e-17 | `A` | KAPWR | 3.99961e-14 | 4.00064e-14 |
-| lpflow_clkbufkapwr_8 | 3.25e-17 | `A` | KAPWR | 7.99803e-14 | 8.00127e-14 |
-| lpflow_clkbufkapwr_16 | 3.2e-17 | `A` | KAPWR | 1.60058e-13 | 1.60025e-13 |
+| lpflow_clkbufkapwr_2 | 4.4e-18 | `A` | KAPWR | 1.99988e-14 | 2.00032e-14 |
+| lpflow_clkbufkapwr_4 | 6.64e-18 | `A` | KAPWR | 3.99997e-14 | 4.00064e-14 |
+| lpflow_clkbufkapwr_8 | 2.6e-17 | `A` | KAPWR | 7.99868e-14 | 8.00127e-14 |
+| lpflow_clkbufkapwr_16 | 1.7e-17 | `!A` | KAPWR | 3.99895e-14 | 4.00065e-14 |
 | lpflow_clkinvkapwr_1 | 2.89e-19 | `!A` | KAPWR | 1.00013e-14 | 1.00016e-14 |
-| lpflow_clkinvkapwr_2 | 6.09e-18 | `!A` | KAPWR | 1.99971e-14 | 2.00032e-14 |
-| lpflow_clkinvkapwr_8 | 3.85e-17 | `!A` | KAPWR | 8.00512e-14 | 8.00127e-14 |
-| lpflow_clkinvkapwr_16 | 5.06e-17 | `!A` | KAPWR | 1.59975e-13 | 1.60025e-13 |
+| lpflow_clkinvkapwr_2 | 7.36e-18 | `!A` | KAPWR | 1.99958e-14 | 2.00032e-14 |
+| lpflow_clkinvkapwr_8 | 9.13e-18 | `!A` | KAPWR | 8.00219e-14 | 8.00127e-14 |
+| lpflow_clkinvkapwr_16 | 1.77e-17 | `!A` | KAPWR | 1.60043e-13 | 1.60025e-13 |
 | lpflow_decapkapwr_3 | 2.3e-37 | (no input) | KAPWR | -8.77078e-29 | -8.77078e-29 |
 | lpflow_decapkapwr_4 | 0 | (no input) | KAPWR | 0 | 0 |
 | lpflow_decapkapwr_6 | 1.46e-37 | (no input) | KAPWR | -8.77078e-29 | -8.77078e-29 |
 | lpflow_decapkapwr_8 | 4.23e-38 | (no input) | KAPWR | -8.77078e-29 | -8.77078e-29 |
 | lpflow_decapkapwr_12 | 0 | (no input) | KAPWR | 0 | 0 |
 | lpflow_inputiso0n_1 | 1.01e-18 | `!A&!SLEEP_B` | VPWR | 1.00006e-14 | 1.00016e-14 |
-| lpflow_inputiso1p_1 | 2.23e-18 | `A&!SLEEP` | VPWR | 1.00433e-14 | 1.00456e-14 |
-| lpflow_isobufsrc_2 | 1.78e-18 | `!A&!SLEEP` | VPWR | 9.99983e-15 | 1.00016e-14 |
-| lpflow_isobufsrc_4 | 6.8e-18 | `!A&!SLEEP` | VPWR | 1.00524e-14 | 1.00456e-14 |
-| lpflow_isobufsrc_16 | 4.91e-16 | `A&!SLEEP` | VPWR | 3.21949e-13 | 3.21458e-13 |
-| lpflow_isobufsrckapwr_16 | 9.19e-17 | `A&!SLEEP` | KAPWR | 1.60117e-13 | 1.60025e-13 |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | 2.14e-18 | `!A` | VPWRIN | 9.99945e-15 | 1.00016e-14 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | 2.14e-18 | `!A` | VPWRIN | 9.99945e-15 | 1.00016e-14 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | 2.14e-18 | `!A` | VPWRIN | 9.99945e-15 | 1.00016e-14 |
-| lpflow_lsbuf_lh_isowell_4 | 2.14e-18 | `!A` | LOWLVPWR | 9.99945e-15 | 1.00016e-14 |
-| lpflow_lsbuf_lh_isowell_tap_1 | 2.14e-18 | `!A` | LOWLVPWR | 9.99945e-15 | 1.00016e-14 |
-| lpflow_lsbuf_lh_isowell_tap_2 | 2.14e-18 | `!A` | LOWLVPWR | 9.99945e-15 | 1.00016e-14 |
-| lpflow_lsbuf_lh_isowell_tap_4 | 2.14e-18 | `!A` | LOWLVPWR | 9.99945e-15 | 1.00016e-14 |
+| lpflow_inputiso1p_1 | 1.1e-18 | `!A&SLEEP` | VPWR | 1.00467e-14 | 1.00456e-14 |
+| lpflow_isobufsrc_2 | 4.19e-18 | `A&!SLEEP` | VPWR | 4.01864e-14 | 4.01823e-14 |
+| lpflow_isobufsrc_4 | 1.15e-17 | `A&!SLEEP` | VPWR | 8.03761e-14 | 8.03645e-14 |
+| lpflow_isobufsrc_16 | 4.84e-16 | `A&!SLEEP` | VPWR | 3.21942e-13 | 3.21458e-13 |
+| lpflow_isobufsrckapwr_16 | 9.21e-17 | `A&!SLEEP` | KAPWR | 1.60118e-13 | 1.60025e-13 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | 1.29e-18 | `!A` | VPWRIN | 1.00003e-14 | 1.00016e-14 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | 1.29e-18 | `!A` | VPWRIN | 1.00003e-14 | 1.00016e-14 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | 1.29e-18 | `!A` | VPWRIN | 1.00003e-14 | 1.00016e-14 |
+| lpflow_lsbuf_lh_isowell_4 | 1.29e-18 | `!A` | LOWLVPWR | 1.00003e-14 | 1.00016e-14 |
+| lpflow_lsbuf_lh_isowell_tap_1 | 1.29e-18 | `!A` | LOWLVPWR | 1.00003e-14 | 1.00016e-14 |
+| lpflow_lsbuf_lh_isowell_tap_2 | 1.29e-18 | `!A` | LOWLVPWR | 1.00003e-14 | 1.00016e-14 |
+| lpflow_lsbuf_lh_isowell_tap_4 | 1.29e-18 | `!A` | LOWLVPWR | 1.00003e-14 | 1.00016e-14 |

@@ -12,70 +12,70 @@ An entry passes when the error is within both bounds. The specification's bound 
 
 | cell | pin | when | written | replayed | error | error % | bound | set by | fixed-floor bound | set by | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | VPWR | `!A&!SLEEP` | 0.1167 | 0.1167 | -1.372e-06 | -0.001 | 1.44 | floor | 0.005836 | 5 % | passes |
-| lpflow_isobufsrc_1 | VPWR | `!A&SLEEP` | 0.1167 | 0.1167 | -8.729e-07 | -0.001 | 1.44 | floor | 0.005836 | 5 % | passes |
-| lpflow_isobufsrc_1 | VPWR | `A&!SLEEP` | 0.2468 | 0.2468 | 3.97e-06 | +0.002 | 1.44 | floor | 0.01234 | 5 % | passes |
-| lpflow_isobufsrc_1 | VPWR | `A&SLEEP` | 0.261 | 0.261 | 2.892e-08 | +0.000 | 1.44 | floor | 0.01305 | 5 % | passes |
-| lpflow_isobufsrc_8 | VPWR | `!A&!SLEEP` | 0.3746 | 0.3747 | 8.313e-06 | +0.002 | 1.44 | floor | 0.01873 | 5 % | passes |
-| lpflow_isobufsrc_8 | VPWR | `!A&SLEEP` | 0.8474 | 0.8474 | 7.79e-06 | +0.001 | 1.44 | floor | 0.04237 | 5 % | passes |
-| lpflow_isobufsrc_8 | VPWR | `A&!SLEEP` | 0.4361 | 0.4359 | -0.0001557 | -0.036 | 1.44 | floor | 0.0218 | 5 % | passes |
-| lpflow_isobufsrc_8 | VPWR | `A&SLEEP` | 1.023 | 1.023 | -2.413e-05 | -0.002 | 1.44 | floor | 0.05116 | 5 % | passes |
-| lpflow_inputiso0p_1 | VPWR | `!A&!SLEEP` | 0.1599 | 0.1599 | -3.368e-06 | -0.002 | 1.44 | floor | 0.007996 | 5 % | passes |
-| lpflow_inputiso0p_1 | VPWR | `!A&SLEEP` | 0.3345 | 0.3345 | -2.136e-06 | -0.001 | 1.44 | floor | 0.01673 | 5 % | passes |
-| lpflow_inputiso0p_1 | VPWR | `A&!SLEEP` | 0.4645 | 0.4645 | 1.553e-06 | +0.000 | 1.44 | floor | 0.02323 | 5 % | passes |
-| lpflow_inputiso0p_1 | VPWR | `A&SLEEP` | 0.3345 | 0.3345 | -1.655e-06 | -0.000 | 1.44 | floor | 0.01673 | 5 % | passes |
-| lpflow_inputiso1n_1 | VPWR | `!A&!SLEEP_B` | 0.2467 | 0.2467 | -2.357e-06 | -0.001 | 1.44 | floor | 0.01233 | 5 % | passes |
-| lpflow_inputiso1n_1 | VPWR | `!A&SLEEP_B` | 0.349 | 0.349 | 1.112e-06 | +0.000 | 1.44 | floor | 0.01745 | 5 % | passes |
-| lpflow_inputiso1n_1 | VPWR | `A&!SLEEP_B` | 0.2467 | 0.2467 | -1.113e-06 | -0.000 | 1.44 | floor | 0.01233 | 5 % | passes |
-| lpflow_inputiso1n_1 | VPWR | `A&SLEEP_B` | 0.2755 | 0.2755 | 8.661e-07 | +0.000 | 1.44 | floor | 0.01378 | 5 % | passes |
-| lpflow_inputisolatch_1 | VPWR | `!D&!SLEEP_B&!Q` | 0.4318 | 0.4318 | -2.176e-07 | -0.000 | 1.44 | floor | 0.02159 | 5 % | passes |
-| lpflow_inputisolatch_1 | VPWR | `!D&!SLEEP_B&Q` | 0.4595 | 0.4595 | -1.458e-07 | -0.000 | 1.44 | floor | 0.02298 | 5 % | passes |
-| lpflow_inputisolatch_1 | VPWR | `!D&SLEEP_B` | 0.4318 | 0.4318 | -3.963e-07 | -0.000 | 1.44 | floor | 0.02159 | 5 % | passes |
-| lpflow_inputisolatch_1 | VPWR | `D&!SLEEP_B&!Q` | 0.4318 | 0.4318 | -9.231e-07 | -0.000 | 1.44 | floor | 0.02159 | 5 % | passes |
-| lpflow_inputisolatch_1 | VPWR | `D&!SLEEP_B&Q` | 0.4595 | 0.4595 | -9.082e-07 | -0.000 | 1.44 | floor | 0.02298 | 5 % | passes |
-| lpflow_inputisolatch_1 | VPWR | `D&SLEEP_B` | 0.4595 | 0.4595 | 2.19e-06 | +0.000 | 1.44 | floor | 0.02298 | 5 % | passes |
-| lpflow_clkinvkapwr_4 | KAPWR | `!A` | 0.05761 | 0.05759 | -2.194e-05 | -0.038 | 1.44 | floor | 0.00288 | 5 % | passes |
-| lpflow_clkinvkapwr_4 | VPWR | `!A` | 0 | 1.759e-10 | 1.759e-10 | +100.000 | 1.44 | floor | 0.00144 | floor | passes |
-| lpflow_clkinvkapwr_4 | KAPWR | `A` | 0 | 5.803e-08 | 5.803e-08 | +100.000 | 1.44 | floor | 0.00144 | floor | passes |
-| lpflow_clkinvkapwr_4 | VPWR | `A` | 0.6139 | 0.6139 | 4.705e-07 | +0.000 | 1.44 | floor | 0.03069 | 5 % | passes |
+| lpflow_isobufsrc_1 | VPWR | `!A&!SLEEP` | 0.1134 | 0.1134 | -7.351e-07 | -0.001 | 1.44 | floor | 0.005671 | 5 % | passes |
+| lpflow_isobufsrc_1 | VPWR | `!A&SLEEP` | 0.1134 | 0.1134 | -3.508e-07 | -0.000 | 1.44 | floor | 0.005671 | 5 % | passes |
+| lpflow_isobufsrc_1 | VPWR | `A&!SLEEP` | 0.2468 | 0.2468 | 4.091e-06 | +0.002 | 1.44 | floor | 0.01234 | 5 % | passes |
+| lpflow_isobufsrc_1 | VPWR | `A&SLEEP` | 0.261 | 0.261 | 4.331e-07 | +0.000 | 1.44 | floor | 0.01305 | 5 % | passes |
+| lpflow_isobufsrc_8 | VPWR | `!A&!SLEEP` | 0.3746 | 0.3746 | 8.827e-06 | +0.002 | 1.44 | floor | 0.01873 | 5 % | passes |
+| lpflow_isobufsrc_8 | VPWR | `!A&SLEEP` | 0.821 | 0.821 | 7.733e-06 | +0.001 | 1.44 | floor | 0.04105 | 5 % | passes |
+| lpflow_isobufsrc_8 | VPWR | `A&!SLEEP` | 0.4295 | 0.4293 | -0.0001568 | -0.037 | 1.44 | floor | 0.02147 | 5 % | passes |
+| lpflow_isobufsrc_8 | VPWR | `A&SLEEP` | 0.9901 | 0.9901 | 4.363e-06 | +0.000 | 1.44 | floor | 0.04951 | 5 % | passes |
+| lpflow_inputiso0p_1 | VPWR | `!A&!SLEEP` | 0.1566 | 0.1566 | -3.489e-06 | -0.002 | 1.44 | floor | 0.007831 | 5 % | passes |
+| lpflow_inputiso0p_1 | VPWR | `!A&SLEEP` | 0.3312 | 0.3312 | -2.257e-06 | -0.001 | 1.44 | floor | 0.01656 | 5 % | passes |
+| lpflow_inputiso0p_1 | VPWR | `A&!SLEEP` | 0.4645 | 0.4645 | 5.264e-07 | +0.000 | 1.44 | floor | 0.02323 | 5 % | passes |
+| lpflow_inputiso0p_1 | VPWR | `A&SLEEP` | 0.3312 | 0.3312 | -1.776e-06 | -0.001 | 1.44 | floor | 0.01656 | 5 % | passes |
+| lpflow_inputiso1n_1 | VPWR | `!A&!SLEEP_B` | 0.2467 | 0.2467 | -2.62e-07 | -0.000 | 1.44 | floor | 0.01233 | 5 % | passes |
+| lpflow_inputiso1n_1 | VPWR | `!A&SLEEP_B` | 0.3456 | 0.3456 | 9.913e-07 | +0.000 | 1.44 | floor | 0.01728 | 5 % | passes |
+| lpflow_inputiso1n_1 | VPWR | `A&!SLEEP_B` | 0.2467 | 0.2467 | -4.501e-07 | -0.000 | 1.44 | floor | 0.01233 | 5 % | passes |
+| lpflow_inputiso1n_1 | VPWR | `A&SLEEP_B` | 0.2755 | 0.2755 | -2.957e-07 | -0.000 | 1.44 | floor | 0.01378 | 5 % | passes |
+| lpflow_inputisolatch_1 | VPWR | `!D&!SLEEP_B&!Q` | 0.4096 | 0.4096 | -5.897e-07 | -0.000 | 1.44 | floor | 0.02048 | 5 % | passes |
+| lpflow_inputisolatch_1 | VPWR | `!D&!SLEEP_B&Q` | 0.4439 | 0.4439 | -1.232e-07 | -0.000 | 1.44 | floor | 0.0222 | 5 % | passes |
+| lpflow_inputisolatch_1 | VPWR | `!D&SLEEP_B` | 0.4096 | 0.4096 | -1.078e-07 | -0.000 | 1.44 | floor | 0.02048 | 5 % | passes |
+| lpflow_inputisolatch_1 | VPWR | `D&!SLEEP_B&!Q` | 0.4096 | 0.4096 | 1.564e-06 | +0.000 | 1.44 | floor | 0.02048 | 5 % | passes |
+| lpflow_inputisolatch_1 | VPWR | `D&!SLEEP_B&Q` | 0.4439 | 0.4439 | 2.067e-07 | +0.000 | 1.44 | floor | 0.0222 | 5 % | passes |
+| lpflow_inputisolatch_1 | VPWR | `D&SLEEP_B` | 0.4439 | 0.4439 | 2.131e-06 | +0.000 | 1.44 | floor | 0.0222 | 5 % | passes |
+| lpflow_clkinvkapwr_4 | KAPWR | `!A` | 0.05761 | 0.05758 | -3.057e-05 | -0.053 | 1.44 | floor | 0.00288 | 5 % | passes |
+| lpflow_clkinvkapwr_4 | VPWR | `!A` | 0 | 1.762e-10 | 1.762e-10 | +100.000 | 1.44 | floor | 0.00144 | floor | passes |
+| lpflow_clkinvkapwr_4 | KAPWR | `A` | 0 | 5.423e-08 | 5.423e-08 | +100.000 | 1.44 | floor | 0.00144 | floor | passes |
+| lpflow_clkinvkapwr_4 | VPWR | `A` | 0.5941 | 0.5941 | -2.525e-07 | -0.000 | 1.44 | floor | 0.0297 | 5 % | passes |
 | lpflow_bleeder_1 | VPWR | `!SHORT` | 0.01441 | 0.01441 | 3.549e-08 | +0.000 | 1.44 | floor | 0.00144 | floor | passes |
 | lpflow_bleeder_1 | VPWR | `SHORT` | 2.125e+07 | 2.125e+07 | 13.17 | +0.000 | 1.062e+06 | 5 % | 1.062e+06 | 5 % | passes |
 | lpflow_clkbufkapwr_1 | KAPWR | `!A` | 0.01441 | 0.01441 | -9.752e-07 | -0.007 | 1.44 | floor | 0.00144 | floor | passes |
 | lpflow_clkbufkapwr_1 | VPWR | `!A` | 0.1183 | 0.1183 | -5.765e-09 | -0.000 | 1.44 | floor | 0.005916 | 5 % | passes |
 | lpflow_clkbufkapwr_1 | KAPWR | `A` | 0.01441 | 0.01441 | -9.156e-08 | -0.001 | 1.44 | floor | 0.00144 | floor | passes |
 | lpflow_clkbufkapwr_1 | VPWR | `A` | 0.1183 | 0.1183 | -5.683e-09 | -0.000 | 1.44 | floor | 0.005916 | 5 % | passes |
-| lpflow_clkbufkapwr_2 | KAPWR | `!A` | 0.0144 | 0.0144 | -4.546e-06 | -0.032 | 1.44 | floor | 0.00144 | floor | passes |
-| lpflow_clkbufkapwr_2 | VPWR | `!A` | 0.2046 | 0.2046 | 1.57e-07 | +0.000 | 1.44 | floor | 0.01023 | 5 % | passes |
-| lpflow_clkbufkapwr_2 | KAPWR | `A` | 0.0288 | 0.0288 | -7.33e-06 | -0.025 | 1.44 | floor | 0.00144 | 5 % | passes |
-| lpflow_clkbufkapwr_2 | VPWR | `A` | 0.1023 | 0.1023 | -4.214e-07 | -0.000 | 1.44 | floor | 0.005116 | 5 % | passes |
-| lpflow_clkbufkapwr_4 | KAPWR | `!A` | 0.0144 | 0.0144 | -4.527e-06 | -0.031 | 1.44 | floor | 0.00144 | floor | passes |
-| lpflow_clkbufkapwr_4 | VPWR | `!A` | 0.4093 | 0.4093 | 3.139e-07 | +0.000 | 1.44 | floor | 0.02046 | 5 % | passes |
-| lpflow_clkbufkapwr_4 | KAPWR | `A` | 0.05761 | 0.05759 | -1.485e-05 | -0.026 | 1.44 | floor | 0.00288 | 5 % | passes |
-| lpflow_clkbufkapwr_4 | VPWR | `A` | 0.1023 | 0.1023 | -4.213e-07 | -0.000 | 1.44 | floor | 0.005116 | 5 % | passes |
-| lpflow_clkbufkapwr_8 | KAPWR | `!A` | 0.0288 | 0.0288 | -8.35e-06 | -0.029 | 1.44 | floor | 0.00144 | 5 % | passes |
-| lpflow_clkbufkapwr_8 | VPWR | `!A` | 0.8185 | 0.8185 | -3.723e-07 | -0.000 | 1.44 | floor | 0.04093 | 5 % | passes |
-| lpflow_clkbufkapwr_8 | KAPWR | `A` | 0.1152 | 0.1152 | -4.644e-05 | -0.040 | 1.44 | floor | 0.005761 | 5 % | passes |
-| lpflow_clkbufkapwr_8 | VPWR | `A` | 0.2046 | 0.2046 | 1.574e-07 | +0.000 | 1.44 | floor | 0.01023 | 5 % | passes |
-| lpflow_clkbufkapwr_16 | KAPWR | `!A` | 0.05761 | 0.05758 | -2.652e-05 | -0.046 | 1.44 | floor | 0.00288 | 5 % | passes |
-| lpflow_clkbufkapwr_16 | VPWR | `!A` | 1.637 | 1.637 | -7.445e-07 | -0.000 | 1.44 | floor | 0.08185 | 5 % | passes |
-| lpflow_clkbufkapwr_16 | KAPWR | `A` | 0.2304 | 0.2305 | 4.582e-05 | +0.020 | 1.44 | floor | 0.01152 | 5 % | passes |
-| lpflow_clkbufkapwr_16 | VPWR | `A` | 0.4093 | 0.4093 | 3.147e-07 | +0.000 | 1.44 | floor | 0.02046 | 5 % | passes |
+| lpflow_clkbufkapwr_2 | KAPWR | `!A` | 0.0144 | 0.0144 | -2.164e-06 | -0.015 | 1.44 | floor | 0.00144 | floor | passes |
+| lpflow_clkbufkapwr_2 | VPWR | `!A` | 0.198 | 0.198 | -8.403e-08 | -0.000 | 1.44 | floor | 0.009901 | 5 % | passes |
+| lpflow_clkbufkapwr_2 | KAPWR | `A` | 0.0288 | 0.0288 | -6.348e-06 | -0.022 | 1.44 | floor | 0.00144 | 5 % | passes |
+| lpflow_clkbufkapwr_2 | VPWR | `A` | 0.09901 | 0.09901 | -4.19e-08 | -0.000 | 1.44 | floor | 0.004951 | 5 % | passes |
+| lpflow_clkbufkapwr_4 | KAPWR | `!A` | 0.0144 | 0.0144 | -2.146e-06 | -0.015 | 1.44 | floor | 0.00144 | floor | passes |
+| lpflow_clkbufkapwr_4 | VPWR | `!A` | 0.396 | 0.396 | -1.681e-07 | -0.000 | 1.44 | floor | 0.0198 | 5 % | passes |
+| lpflow_clkbufkapwr_4 | KAPWR | `A` | 0.05761 | 0.0576 | -9.59e-06 | -0.017 | 1.44 | floor | 0.00288 | 5 % | passes |
+| lpflow_clkbufkapwr_4 | VPWR | `A` | 0.09901 | 0.09901 | -4.181e-08 | -0.000 | 1.44 | floor | 0.004951 | 5 % | passes |
+| lpflow_clkbufkapwr_8 | KAPWR | `!A` | 0.0288 | 0.02879 | -1.06e-05 | -0.037 | 1.44 | floor | 0.00144 | 5 % | passes |
+| lpflow_clkbufkapwr_8 | VPWR | `!A` | 0.7921 | 0.7921 | -3.362e-07 | -0.000 | 1.44 | floor | 0.0396 | 5 % | passes |
+| lpflow_clkbufkapwr_8 | KAPWR | `A` | 0.1152 | 0.1152 | -3.703e-05 | -0.032 | 1.44 | floor | 0.005761 | 5 % | passes |
+| lpflow_clkbufkapwr_8 | VPWR | `A` | 0.198 | 0.198 | -8.362e-08 | -0.000 | 1.44 | floor | 0.009901 | 5 % | passes |
+| lpflow_clkbufkapwr_16 | KAPWR | `!A` | 0.05761 | 0.05758 | -2.444e-05 | -0.042 | 1.44 | floor | 0.00288 | 5 % | passes |
+| lpflow_clkbufkapwr_16 | VPWR | `!A` | 1.584 | 1.584 | 3.328e-06 | +0.000 | 1.44 | floor | 0.07921 | 5 % | passes |
+| lpflow_clkbufkapwr_16 | KAPWR | `A` | 0.2304 | 0.2305 | 1.485e-05 | +0.006 | 1.44 | floor | 0.01152 | 5 % | passes |
+| lpflow_clkbufkapwr_16 | VPWR | `A` | 0.396 | 0.396 | -1.672e-07 | -0.000 | 1.44 | floor | 0.0198 | 5 % | passes |
 | lpflow_clkinvkapwr_1 | KAPWR | `!A` | 0.0144 | 0.0144 | -4.258e-07 | -0.003 | 1.44 | floor | 0.00144 | floor | passes |
 | lpflow_clkinvkapwr_1 | VPWR | `!A` | 0 | 5.368e-11 | 5.368e-11 | +100.000 | 1.44 | floor | 0.00144 | floor | passes |
 | lpflow_clkinvkapwr_1 | KAPWR | `A` | 0 | 2.118e-08 | 2.118e-08 | +100.000 | 1.44 | floor | 0.00144 | floor | passes |
 | lpflow_clkinvkapwr_1 | VPWR | `A` | 0.2287 | 0.2287 | -1.773e-07 | -0.000 | 1.44 | floor | 0.01144 | 5 % | passes |
-| lpflow_clkinvkapwr_2 | KAPWR | `!A` | 0.0288 | 0.0288 | -8.787e-06 | -0.031 | 1.44 | floor | 0.00144 | 5 % | passes |
-| lpflow_clkinvkapwr_2 | VPWR | `!A` | 0 | 8.794e-11 | 8.794e-11 | +100.000 | 1.44 | floor | 0.00144 | floor | passes |
-| lpflow_clkinvkapwr_2 | KAPWR | `A` | 0 | 2.901e-08 | 2.901e-08 | +100.000 | 1.44 | floor | 0.00144 | floor | passes |
-| lpflow_clkinvkapwr_2 | VPWR | `A` | 0.3069 | 0.3069 | -2.648e-07 | -0.000 | 1.44 | floor | 0.01535 | 5 % | passes |
-| lpflow_clkinvkapwr_8 | KAPWR | `!A` | 0.1152 | 0.1153 | 5.572e-05 | +0.048 | 1.44 | floor | 0.005764 | 5 % | passes |
-| lpflow_clkinvkapwr_8 | VPWR | `!A` | 0 | 3.52e-10 | 3.52e-10 | +100.000 | 1.44 | floor | 0.00144 | floor | passes |
-| lpflow_clkinvkapwr_8 | KAPWR | `A` | 0 | 1.161e-07 | 1.161e-07 | +100.000 | 1.44 | floor | 0.00144 | floor | passes |
-| lpflow_clkinvkapwr_8 | VPWR | `A` | 1.228 | 1.228 | -3.059e-06 | -0.000 | 1.44 | floor | 0.06139 | 5 % | passes |
-| lpflow_clkinvkapwr_16 | KAPWR | `!A` | 0.2304 | 0.2304 | -7.325e-05 | -0.032 | 1.44 | floor | 0.01152 | 5 % | passes |
-| lpflow_clkinvkapwr_16 | VPWR | `!A` | 0 | 7.035e-10 | 7.035e-10 | +100.000 | 1.44 | floor | 0.00144 | floor | passes |
-| lpflow_clkinvkapwr_16 | KAPWR | `A` | 0 | 2.321e-07 | 2.321e-07 | +100.000 | 1.44 | floor | 0.00144 | floor | passes |
-| lpflow_clkinvkapwr_16 | VPWR | `A` | 2.456 | 2.456 | 3.882e-06 | +0.000 | 1.44 | floor | 0.1228 | 5 % | passes |
+| lpflow_clkinvkapwr_2 | KAPWR | `!A` | 0.0288 | 0.02879 | -1.062e-05 | -0.037 | 1.44 | floor | 0.00144 | 5 % | passes |
+| lpflow_clkinvkapwr_2 | VPWR | `!A` | 0 | 8.813e-11 | 8.813e-11 | +100.000 | 1.44 | floor | 0.00144 | floor | passes |
+| lpflow_clkinvkapwr_2 | KAPWR | `A` | 0 | 2.712e-08 | 2.712e-08 | +100.000 | 1.44 | floor | 0.00144 | floor | passes |
+| lpflow_clkinvkapwr_2 | VPWR | `A` | 0.297 | 0.297 | 3.738e-07 | +0.000 | 1.44 | floor | 0.01485 | 5 % | passes |
+| lpflow_clkinvkapwr_8 | KAPWR | `!A` | 0.1152 | 0.1152 | 1.348e-05 | +0.012 | 1.44 | floor | 0.005762 | 5 % | passes |
+| lpflow_clkinvkapwr_8 | VPWR | `!A` | 0 | 3.527e-10 | 3.527e-10 | +100.000 | 1.44 | floor | 0.00144 | floor | passes |
+| lpflow_clkinvkapwr_8 | KAPWR | `A` | 0 | 1.085e-07 | 1.085e-07 | +100.000 | 1.44 | floor | 0.00144 | floor | passes |
+| lpflow_clkinvkapwr_8 | VPWR | `A` | 1.188 | 1.188 | -2.505e-06 | -0.000 | 1.44 | floor | 0.05941 | 5 % | passes |
+| lpflow_clkinvkapwr_16 | KAPWR | `!A` | 0.2304 | 0.2305 | 2.517e-05 | +0.011 | 1.44 | floor | 0.01152 | 5 % | passes |
+| lpflow_clkinvkapwr_16 | VPWR | `!A` | 0 | 7.054e-10 | 7.054e-10 | +100.000 | 1.44 | floor | 0.00144 | floor | passes |
+| lpflow_clkinvkapwr_16 | KAPWR | `A` | 0 | 2.169e-07 | 2.169e-07 | +100.000 | 1.44 | floor | 0.00144 | floor | passes |
+| lpflow_clkinvkapwr_16 | VPWR | `A` | 2.376 | 2.376 | 4.99e-06 | +0.000 | 1.44 | floor | 0.1188 | 5 % | passes |
 | lpflow_decapkapwr_3 | KAPWR | (no input) | 0 | -1.263e-16 | -1.263e-16 | -100.000 | 1.44 | floor | 0.00144 | floor | passes |
 | lpflow_decapkapwr_3 | VPWR | (no input) | 0 | 1.263e-16 | 1.263e-16 | +100.000 | 1.44 | floor | 0.00144 | floor | passes |
 | lpflow_decapkapwr_4 | KAPWR | (no input) | 0 | 0 | 0 | 0 | 1.44 | floor | 0.00144 | floor | passes |
@@ -86,67 +86,67 @@ An entry passes when the error is within both bounds. The specification's bound 
 | lpflow_decapkapwr_8 | VPWR | (no input) | 0 | 1.263e-16 | 1.263e-16 | +100.000 | 1.44 | floor | 0.00144 | floor | passes |
 | lpflow_decapkapwr_12 | KAPWR | (no input) | 0 | 0 | 0 | 0 | 1.44 | floor | 0.00144 | floor | passes |
 | lpflow_decapkapwr_12 | VPWR | (no input) | 0 | 0 | 0 | 0 | 1.44 | floor | 0.00144 | floor | passes |
-| lpflow_inputiso0n_1 | VPWR | `!A&!SLEEP_B` | 0.1167 | 0.1167 | -1.58e-06 | -0.001 | 1.44 | floor | 0.005836 | 5 % | passes |
-| lpflow_inputiso0n_1 | VPWR | `!A&SLEEP_B` | 0.1167 | 0.1167 | -1.509e-06 | -0.001 | 1.44 | floor | 0.005836 | 5 % | passes |
-| lpflow_inputiso0n_1 | VPWR | `A&!SLEEP_B` | 0.1455 | 0.1455 | -1.899e-06 | -0.001 | 1.44 | floor | 0.007276 | 5 % | passes |
-| lpflow_inputiso0n_1 | VPWR | `A&SLEEP_B` | 0.4501 | 0.4501 | 1.116e-06 | +0.000 | 1.44 | floor | 0.02251 | 5 % | passes |
-| lpflow_inputiso1p_1 | VPWR | `!A&!SLEEP` | 0.1311 | 0.1311 | 5.587e-07 | +0.000 | 1.44 | floor | 0.006556 | 5 % | passes |
-| lpflow_inputiso1p_1 | VPWR | `!A&SLEEP` | 0.05768 | 0.05768 | -5.803e-07 | -0.001 | 1.44 | floor | 0.002884 | 5 % | passes |
-| lpflow_inputiso1p_1 | VPWR | `A&!SLEEP` | 0.2323 | 0.2323 | -3.694e-06 | -0.002 | 1.44 | floor | 0.01161 | 5 % | passes |
-| lpflow_inputiso1p_1 | VPWR | `A&SLEEP` | 0.2323 | 0.2323 | 6.799e-07 | +0.000 | 1.44 | floor | 0.01161 | 5 % | passes |
-| lpflow_isobufsrc_2 | VPWR | `!A&!SLEEP` | 0.219 | 0.219 | -2.092e-06 | -0.001 | 1.44 | floor | 0.01095 | 5 % | passes |
-| lpflow_isobufsrc_2 | VPWR | `!A&SLEEP` | 0.219 | 0.219 | -7.738e-07 | -0.000 | 1.44 | floor | 0.01095 | 5 % | passes |
-| lpflow_isobufsrc_2 | VPWR | `A&!SLEEP` | 0.2757 | 0.2757 | 2.844e-06 | +0.001 | 1.44 | floor | 0.01378 | 5 % | passes |
-| lpflow_isobufsrc_2 | VPWR | `A&SLEEP` | 0.3043 | 0.3043 | 1.51e-07 | +0.000 | 1.44 | floor | 0.01521 | 5 % | passes |
-| lpflow_isobufsrc_4 | VPWR | `!A&!SLEEP` | 0.4237 | 0.4237 | 9.75e-06 | +0.002 | 1.44 | floor | 0.02119 | 5 % | passes |
-| lpflow_isobufsrc_4 | VPWR | `!A&SLEEP` | 0.4237 | 0.4237 | 3.458e-06 | +0.001 | 1.44 | floor | 0.02119 | 5 % | passes |
-| lpflow_isobufsrc_4 | VPWR | `A&!SLEEP` | 0.218 | 0.218 | 2.811e-06 | +0.001 | 1.44 | floor | 0.0109 | 5 % | passes |
-| lpflow_isobufsrc_4 | VPWR | `A&SLEEP` | 0.2752 | 0.2752 | 7.664e-08 | +0.000 | 1.44 | floor | 0.01376 | 5 % | passes |
-| lpflow_isobufsrc_16 | VPWR | `!A&!SLEEP` | 0.7493 | 0.7493 | 2.312e-05 | +0.003 | 1.44 | floor | 0.03747 | 5 % | passes |
-| lpflow_isobufsrc_16 | VPWR | `!A&SLEEP` | 1.695 | 1.695 | 2.007e-05 | +0.001 | 1.44 | floor | 0.08475 | 5 % | passes |
-| lpflow_isobufsrc_16 | VPWR | `A&!SLEEP` | 0.8722 | 0.8729 | 0.0007064 | +0.081 | 1.44 | floor | 0.04364 | 5 % | passes |
-| lpflow_isobufsrc_16 | VPWR | `A&SLEEP` | 2.046 | 2.046 | -1.915e-05 | -0.001 | 1.44 | floor | 0.1023 | 5 % | passes |
-| lpflow_isobufsrckapwr_16 | KAPWR | `!A&!SLEEP` | 0.05761 | 0.0576 | -7.324e-06 | -0.013 | 1.44 | floor | 0.00288 | 5 % | passes |
-| lpflow_isobufsrckapwr_16 | VPWR | `!A&!SLEEP` | 2.061 | 2.061 | -6.783e-06 | -0.000 | 1.44 | floor | 0.103 | 5 % | passes |
-| lpflow_isobufsrckapwr_16 | KAPWR | `!A&SLEEP` | 0.05761 | 0.05759 | -2.119e-05 | -0.037 | 1.44 | floor | 0.00288 | 5 % | passes |
-| lpflow_isobufsrckapwr_16 | VPWR | `!A&SLEEP` | 2.061 | 2.061 | -1.458e-06 | -0.000 | 1.44 | floor | 0.103 | 5 % | passes |
-| lpflow_isobufsrckapwr_16 | KAPWR | `A&!SLEEP` | 0.2304 | 0.2306 | 0.000132 | +0.057 | 1.44 | floor | 0.01153 | 5 % | passes |
-| lpflow_isobufsrckapwr_16 | VPWR | `A&!SLEEP` | 0.6273 | 0.6273 | -1.456e-05 | -0.002 | 1.44 | floor | 0.03137 | 5 % | passes |
-| lpflow_isobufsrckapwr_16 | KAPWR | `A&SLEEP` | 0.05761 | 0.05759 | -2.28e-05 | -0.040 | 1.44 | floor | 0.00288 | 5 % | passes |
-| lpflow_isobufsrckapwr_16 | VPWR | `A&SLEEP` | 1.912 | 1.912 | 1.332e-06 | +0.000 | 1.44 | floor | 0.09561 | 5 % | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWR | `!A` | 0.309 | 0.309 | -4.679e-07 | -0.000 | 1.44 | floor | 0.01545 | 5 % | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWRIN | `!A` | 0.0144 | 0.0144 | -3.096e-06 | -0.021 | 1.44 | floor | 0.00144 | floor | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWR | `A` | 0.3089 | 0.3089 | 2.184e-07 | +0.000 | 1.44 | floor | 0.01545 | 5 % | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWRIN | `A` | 0.1023 | 0.1023 | -4.118e-07 | -0.000 | 1.44 | floor | 0.005116 | 5 % | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWR | `!A` | 0.3953 | 0.3953 | -2.466e-07 | -0.000 | 1.44 | floor | 0.01976 | 5 % | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWRIN | `!A` | 0.0144 | 0.0144 | -3.096e-06 | -0.021 | 1.44 | floor | 0.00144 | floor | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWR | `A` | 0.3234 | 0.3234 | 3.464e-07 | +0.000 | 1.44 | floor | 0.01617 | 5 % | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWRIN | `A` | 0.1023 | 0.1023 | -4.118e-07 | -0.000 | 1.44 | floor | 0.005116 | 5 % | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWR | `!A` | 0.5999 | 0.5999 | -1.089e-07 | -0.000 | 1.44 | floor | 0.03 | 5 % | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWRIN | `!A` | 0.0144 | 0.0144 | -3.096e-06 | -0.021 | 1.44 | floor | 0.00144 | floor | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWR | `A` | 0.3524 | 0.3523 | -1.419e-07 | -0.000 | 1.44 | floor | 0.01762 | 5 % | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWRIN | `A` | 0.1023 | 0.1023 | -4.118e-07 | -0.000 | 1.44 | floor | 0.005116 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_4 | LOWLVPWR | `!A` | 0.0144 | 0.0144 | -3.096e-06 | -0.021 | 1.44 | floor | 0.00144 | floor | passes |
-| lpflow_lsbuf_lh_isowell_4 | VPWR | `!A` | 0.5999 | 0.5999 | -2.401e-07 | -0.000 | 1.44 | floor | 0.03 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_4 | LOWLVPWR | `A` | 0.1023 | 0.1023 | -4.118e-07 | -0.000 | 1.44 | floor | 0.005116 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_4 | VPWR | `A` | 0.3524 | 0.3524 | 9.649e-08 | +0.000 | 1.44 | floor | 0.01762 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_tap_1 | LOWLVPWR | `!A` | 0.0144 | 0.0144 | -3.096e-06 | -0.021 | 1.44 | floor | 0.00144 | floor | passes |
-| lpflow_lsbuf_lh_isowell_tap_1 | VPWR | `!A` | 0.309 | 0.309 | -4.679e-07 | -0.000 | 1.44 | floor | 0.01545 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_tap_1 | LOWLVPWR | `A` | 0.1023 | 0.1023 | -4.118e-07 | -0.000 | 1.44 | floor | 0.005116 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_tap_1 | VPWR | `A` | 0.3089 | 0.3089 | 2.184e-07 | +0.000 | 1.44 | floor | 0.01545 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_tap_2 | LOWLVPWR | `!A` | 0.0144 | 0.0144 | -3.096e-06 | -0.021 | 1.44 | floor | 0.00144 | floor | passes |
-| lpflow_lsbuf_lh_isowell_tap_2 | VPWR | `!A` | 0.3953 | 0.3953 | -2.466e-07 | -0.000 | 1.44 | floor | 0.01976 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_tap_2 | LOWLVPWR | `A` | 0.1023 | 0.1023 | -4.118e-07 | -0.000 | 1.44 | floor | 0.005116 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_tap_2 | VPWR | `A` | 0.3234 | 0.3234 | 3.464e-07 | +0.000 | 1.44 | floor | 0.01617 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_tap_4 | LOWLVPWR | `!A` | 0.0144 | 0.0144 | -3.096e-06 | -0.021 | 1.44 | floor | 0.00144 | floor | passes |
-| lpflow_lsbuf_lh_isowell_tap_4 | VPWR | `!A` | 0.5999 | 0.5999 | -1.089e-07 | -0.000 | 1.44 | floor | 0.03 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_tap_4 | LOWLVPWR | `A` | 0.1023 | 0.1023 | -4.118e-07 | -0.000 | 1.44 | floor | 0.005116 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_tap_4 | VPWR | `A` | 0.3524 | 0.3523 | -1.419e-07 | -0.000 | 1.44 | floor | 0.01762 | 5 % | passes |
+| lpflow_inputiso0n_1 | VPWR | `!A&!SLEEP_B` | 0.1134 | 0.1134 | -1.702e-06 | -0.002 | 1.44 | floor | 0.005671 | 5 % | passes |
+| lpflow_inputiso0n_1 | VPWR | `!A&SLEEP_B` | 0.1134 | 0.1134 | -1.63e-06 | -0.001 | 1.44 | floor | 0.005671 | 5 % | passes |
+| lpflow_inputiso0n_1 | VPWR | `A&!SLEEP_B` | 0.1422 | 0.1422 | -1.02e-06 | -0.001 | 1.44 | floor | 0.007111 | 5 % | passes |
+| lpflow_inputiso0n_1 | VPWR | `A&SLEEP_B` | 0.4501 | 0.4501 | 3.208e-07 | +0.000 | 1.44 | floor | 0.02251 | 5 % | passes |
+| lpflow_inputiso1p_1 | VPWR | `!A&!SLEEP` | 0.1278 | 0.1278 | 4.376e-07 | +0.000 | 1.44 | floor | 0.006391 | 5 % | passes |
+| lpflow_inputiso1p_1 | VPWR | `!A&SLEEP` | 0.05768 | 0.05768 | 1.548e-06 | +0.003 | 1.44 | floor | 0.002884 | 5 % | passes |
+| lpflow_inputiso1p_1 | VPWR | `A&!SLEEP` | 0.2323 | 0.2323 | -9.89e-07 | -0.000 | 1.44 | floor | 0.01161 | 5 % | passes |
+| lpflow_inputiso1p_1 | VPWR | `A&SLEEP` | 0.2323 | 0.2323 | 3.663e-07 | +0.000 | 1.44 | floor | 0.01161 | 5 % | passes |
+| lpflow_isobufsrc_2 | VPWR | `!A&!SLEEP` | 0.2124 | 0.2124 | -7.72e-07 | -0.000 | 1.44 | floor | 0.01062 | 5 % | passes |
+| lpflow_isobufsrc_2 | VPWR | `!A&SLEEP` | 0.2124 | 0.2124 | -1.031e-06 | -0.000 | 1.44 | floor | 0.01062 | 5 % | passes |
+| lpflow_isobufsrc_2 | VPWR | `A&!SLEEP` | 0.2757 | 0.2757 | 6.374e-06 | +0.002 | 1.44 | floor | 0.01378 | 5 % | passes |
+| lpflow_isobufsrc_2 | VPWR | `A&SLEEP` | 0.3043 | 0.3043 | -3.975e-08 | -0.000 | 1.44 | floor | 0.01521 | 5 % | passes |
+| lpflow_isobufsrc_4 | VPWR | `!A&!SLEEP` | 0.4105 | 0.4105 | 3.564e-06 | +0.001 | 1.44 | floor | 0.02053 | 5 % | passes |
+| lpflow_isobufsrc_4 | VPWR | `!A&SLEEP` | 0.4105 | 0.4105 | 1.164e-06 | +0.000 | 1.44 | floor | 0.02053 | 5 % | passes |
+| lpflow_isobufsrc_4 | VPWR | `A&!SLEEP` | 0.2147 | 0.2148 | 1.697e-05 | +0.008 | 1.44 | floor | 0.01074 | 5 % | passes |
+| lpflow_isobufsrc_4 | VPWR | `A&SLEEP` | 0.2719 | 0.2719 | -4.271e-07 | -0.000 | 1.44 | floor | 0.01359 | 5 % | passes |
+| lpflow_isobufsrc_16 | VPWR | `!A&!SLEEP` | 0.7493 | 0.7493 | 1.314e-05 | +0.002 | 1.44 | floor | 0.03746 | 5 % | passes |
+| lpflow_isobufsrc_16 | VPWR | `!A&SLEEP` | 1.642 | 1.642 | -6.207e-06 | -0.000 | 1.44 | floor | 0.08211 | 5 % | passes |
+| lpflow_isobufsrc_16 | VPWR | `A&!SLEEP` | 0.8589 | 0.8596 | 0.0006967 | +0.081 | 1.44 | floor | 0.04298 | 5 % | passes |
+| lpflow_isobufsrc_16 | VPWR | `A&SLEEP` | 1.98 | 1.98 | 3.182e-05 | +0.002 | 1.44 | floor | 0.09901 | 5 % | passes |
+| lpflow_isobufsrckapwr_16 | KAPWR | `!A&!SLEEP` | 0.05761 | 0.05759 | -1.652e-05 | -0.029 | 1.44 | floor | 0.00288 | 5 % | passes |
+| lpflow_isobufsrckapwr_16 | VPWR | `!A&!SLEEP` | 1.995 | 1.995 | -5.837e-07 | -0.000 | 1.44 | floor | 0.09973 | 5 % | passes |
+| lpflow_isobufsrckapwr_16 | KAPWR | `!A&SLEEP` | 0.05761 | 0.05758 | -3.087e-05 | -0.054 | 1.44 | floor | 0.00288 | 5 % | passes |
+| lpflow_isobufsrckapwr_16 | VPWR | `!A&SLEEP` | 1.995 | 1.995 | -7.627e-07 | -0.000 | 1.44 | floor | 0.09973 | 5 % | passes |
+| lpflow_isobufsrckapwr_16 | KAPWR | `A&!SLEEP` | 0.2304 | 0.2306 | 0.0001323 | +0.057 | 1.44 | floor | 0.01153 | 5 % | passes |
+| lpflow_isobufsrckapwr_16 | VPWR | `A&!SLEEP` | 0.6108 | 0.6108 | -2.194e-05 | -0.004 | 1.44 | floor | 0.03054 | 5 % | passes |
+| lpflow_isobufsrckapwr_16 | KAPWR | `A&SLEEP` | 0.05761 | 0.05759 | -2.215e-05 | -0.038 | 1.44 | floor | 0.00288 | 5 % | passes |
+| lpflow_isobufsrckapwr_16 | VPWR | `A&SLEEP` | 1.856 | 1.856 | -1.099e-06 | -0.000 | 1.44 | floor | 0.0928 | 5 % | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWR | `!A` | 0.309 | 0.309 | 4.385e-07 | +0.000 | 1.44 | floor | 0.01545 | 5 % | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWRIN | `!A` | 0.0144 | 0.0144 | -1.862e-06 | -0.013 | 1.44 | floor | 0.00144 | floor | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWR | `A` | 0.309 | 0.309 | -4.714e-08 | -0.000 | 1.44 | floor | 0.01545 | 5 % | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWRIN | `A` | 0.09901 | 0.09901 | -3.295e-08 | -0.000 | 1.44 | floor | 0.004951 | 5 % | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWR | `!A` | 0.3887 | 0.3887 | -1.014e-07 | -0.000 | 1.44 | floor | 0.01943 | 5 % | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWRIN | `!A` | 0.0144 | 0.0144 | -1.862e-06 | -0.013 | 1.44 | floor | 0.00144 | floor | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWR | `A` | 0.3234 | 0.3234 | -4.655e-08 | -0.000 | 1.44 | floor | 0.01617 | 5 % | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWRIN | `A` | 0.09901 | 0.09901 | -3.295e-08 | -0.000 | 1.44 | floor | 0.004951 | 5 % | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWR | `!A` | 0.5867 | 0.5867 | -3.021e-07 | -0.000 | 1.44 | floor | 0.02934 | 5 % | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWRIN | `!A` | 0.0144 | 0.0144 | -1.862e-06 | -0.013 | 1.44 | floor | 0.00144 | floor | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWR | `A` | 0.3524 | 0.3523 | -2.653e-07 | -0.000 | 1.44 | floor | 0.01762 | 5 % | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWRIN | `A` | 0.09901 | 0.09901 | -3.295e-08 | -0.000 | 1.44 | floor | 0.004951 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_4 | LOWLVPWR | `!A` | 0.0144 | 0.0144 | -1.862e-06 | -0.013 | 1.44 | floor | 0.00144 | floor | passes |
+| lpflow_lsbuf_lh_isowell_4 | VPWR | `!A` | 0.5867 | 0.5867 | 3.016e-07 | +0.000 | 1.44 | floor | 0.02934 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_4 | LOWLVPWR | `A` | 0.09901 | 0.09901 | -3.295e-08 | -0.000 | 1.44 | floor | 0.004951 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_4 | VPWR | `A` | 0.3523 | 0.3523 | -3.771e-07 | -0.000 | 1.44 | floor | 0.01762 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_tap_1 | LOWLVPWR | `!A` | 0.0144 | 0.0144 | -1.862e-06 | -0.013 | 1.44 | floor | 0.00144 | floor | passes |
+| lpflow_lsbuf_lh_isowell_tap_1 | VPWR | `!A` | 0.309 | 0.309 | 4.385e-07 | +0.000 | 1.44 | floor | 0.01545 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_tap_1 | LOWLVPWR | `A` | 0.09901 | 0.09901 | -3.295e-08 | -0.000 | 1.44 | floor | 0.004951 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_tap_1 | VPWR | `A` | 0.309 | 0.309 | -4.714e-08 | -0.000 | 1.44 | floor | 0.01545 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_tap_2 | LOWLVPWR | `!A` | 0.0144 | 0.0144 | -1.862e-06 | -0.013 | 1.44 | floor | 0.00144 | floor | passes |
+| lpflow_lsbuf_lh_isowell_tap_2 | VPWR | `!A` | 0.3887 | 0.3887 | -1.014e-07 | -0.000 | 1.44 | floor | 0.01943 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_tap_2 | LOWLVPWR | `A` | 0.09901 | 0.09901 | -3.295e-08 | -0.000 | 1.44 | floor | 0.004951 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_tap_2 | VPWR | `A` | 0.3234 | 0.3234 | -4.655e-08 | -0.000 | 1.44 | floor | 0.01617 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_tap_4 | LOWLVPWR | `!A` | 0.0144 | 0.0144 | -1.862e-06 | -0.013 | 1.44 | floor | 0.00144 | floor | passes |
+| lpflow_lsbuf_lh_isowell_tap_4 | VPWR | `!A` | 0.5867 | 0.5867 | -3.021e-07 | -0.000 | 1.44 | floor | 0.02934 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_tap_4 | LOWLVPWR | `A` | 0.09901 | 0.09901 | -3.295e-08 | -0.000 | 1.44 | floor | 0.004951 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_tap_4 | VPWR | `A` | 0.3524 | 0.3523 | -2.653e-07 | -0.000 | 1.44 | floor | 0.01762 | 5 % | passes |
 
 ## Summary
 
 130 of 130 entries pass. The specification's bound was set by its 1 pA floor for 129 of them.
 At ss_n40C_1v44, 10 entries were replayed from states under resolution.
-The worst error against the tighter bound is 0.0162 of it, at lpflow_isobufsrc_16 VPWR `A&!SLEEP` (0.0007064 pW).
+The worst error against the tighter bound is 0.0162 of it, at lpflow_isobufsrc_16 VPWR `A&!SLEEP` (0.0006967 pW).
 The largest replay-against-characterisation spread at ss_n40C_1v44 is 9.14e-12 A, at lpflow_bleeder_1 VPWR `SHORT`.
-The largest difference between a pin's branch current and the sum of its device currents is 5.41e-16 A, at lpflow_isobufsrc_16 VPB `A&!SLEEP`.
+The largest difference between a pin's branch current and the sum of its device currents is 3.49e-16 A, at lpflow_isobufsrc_16 VPB `A&!SLEEP`.

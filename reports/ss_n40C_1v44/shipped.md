@@ -8,88 +8,88 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 
 | cell | shipped when | galeak when | shipped pW | measured pW | error % | result |
 |---|---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | `!A&SLEEP` | `!A&SLEEP` | 0.1524 | 0.1167 | +30.6 | disagrees |
-| lpflow_isobufsrc_1 | `!A&!SLEEP` | `!A&!SLEEP` | 0.1549 | 0.1167 | +32.7 | disagrees |
+| lpflow_isobufsrc_1 | `!A&SLEEP` | `!A&SLEEP` | 0.1524 | 0.1134 | +34.4 | disagrees |
+| lpflow_isobufsrc_1 | `!A&!SLEEP` | `!A&!SLEEP` | 0.1549 | 0.1134 | +36.6 | disagrees |
 | lpflow_isobufsrc_1 | `A&SLEEP` | `A&SLEEP` | 0.01887 | 0.261 | -92.8 | disagrees |
 | lpflow_isobufsrc_1 | `A&!SLEEP` | `A&!SLEEP` | 0.02388 | 0.2468 | -90.3 | disagrees |
-| lpflow_isobufsrc_8 | `!A&SLEEP` | `!A&SLEEP` | 0.9551 | 0.8474 | +12.7 | disagrees |
+| lpflow_isobufsrc_8 | `!A&SLEEP` | `!A&SLEEP` | 0.9551 | 0.821 | +16.3 | disagrees |
 | lpflow_isobufsrc_8 | `!A&!SLEEP` | `!A&!SLEEP` | 0.4712 | 0.3746 | +25.8 | disagrees |
-| lpflow_isobufsrc_8 | `A&SLEEP` | `A&SLEEP` | 1.169 | 1.023 | +14.3 | disagrees |
-| lpflow_isobufsrc_8 | `A&!SLEEP` | `A&!SLEEP` | 0.4857 | 0.4361 | +11.4 | disagrees |
+| lpflow_isobufsrc_8 | `A&SLEEP` | `A&SLEEP` | 1.169 | 0.9901 | +18.1 | disagrees |
+| lpflow_isobufsrc_8 | `A&!SLEEP` | `A&!SLEEP` | 0.4857 | 0.4295 | +13.1 | disagrees |
 | lpflow_inputiso0p_1 | `!SLEEP&A` | `A&!SLEEP` | 0.03557 | 0.4645 | -92.3 | disagrees |
-| lpflow_inputiso0p_1 | `!SLEEP&!A` | `!A&!SLEEP` | 0.1783 | 0.1599 | +11.5 | disagrees |
-| lpflow_inputiso0p_1 | `SLEEP&A` | `A&SLEEP` | 0.162 | 0.3345 | -51.6 | disagrees |
-| lpflow_inputiso0p_1 | `SLEEP&!A` | `!A&SLEEP` | 0.1314 | 0.3345 | -60.7 | disagrees |
-| lpflow_inputiso1n_1 | `!A&SLEEP_B` | `!A&SLEEP_B` | 0.2477 | 0.349 | -29.0 | disagrees |
+| lpflow_inputiso0p_1 | `!SLEEP&!A` | `!A&!SLEEP` | 0.1783 | 0.1566 | +13.8 | disagrees |
+| lpflow_inputiso0p_1 | `SLEEP&A` | `A&SLEEP` | 0.162 | 0.3312 | -51.1 | disagrees |
+| lpflow_inputiso0p_1 | `SLEEP&!A` | `!A&SLEEP` | 0.1314 | 0.3312 | -60.3 | disagrees |
+| lpflow_inputiso1n_1 | `!A&SLEEP_B` | `!A&SLEEP_B` | 0.2477 | 0.3456 | -28.3 | disagrees |
 | lpflow_inputiso1n_1 | `!A&!SLEEP_B` | `!A&!SLEEP_B` | 0.05163 | 0.2467 | -79.1 | disagrees |
 | lpflow_inputiso1n_1 | `A&SLEEP_B` | `A&SLEEP_B` | 0.02909 | 0.2755 | -89.4 | disagrees |
 | lpflow_inputiso1n_1 | `A&!SLEEP_B` | `A&!SLEEP_B` | 0.0486 | 0.2467 | -80.3 | disagrees |
-| lpflow_inputisolatch_1 | `D&SLEEP_B&Q` | `D&SLEEP_B` | 0.1931 | 0.4595 | -58.0 | disagrees |
-| lpflow_inputisolatch_1 | `!D&!SLEEP_B&!Q` | `!D&!SLEEP_B&!Q` | 0.4361 | 0.4318 | +1.0 | agrees |
-| lpflow_inputisolatch_1 | `!D&SLEEP_B&!Q` | `!D&SLEEP_B` | 0.4356 | 0.4318 | +0.9 | agrees |
-| lpflow_inputisolatch_1 | `D&!SLEEP_B&Q` | `D&!SLEEP_B&Q` | 0.1892 | 0.4595 | -58.8 | disagrees |
-| lpflow_inputisolatch_1 | `D&!SLEEP_B&!Q` | `D&!SLEEP_B&!Q` | 0.4814 | 0.4318 | +11.5 | disagrees |
-| lpflow_inputisolatch_1 | `!D&!SLEEP_B&Q` | `!D&!SLEEP_B&Q` | 0.1901 | 0.4595 | -58.6 | disagrees |
-| lpflow_clkinvkapwr_4 | `A` | `A` | 0.7006 | 0.6139 | +14.1 | disagrees |
+| lpflow_inputisolatch_1 | `D&SLEEP_B&Q` | `D&SLEEP_B` | 0.1931 | 0.4439 | -56.5 | disagrees |
+| lpflow_inputisolatch_1 | `!D&!SLEEP_B&!Q` | `!D&!SLEEP_B&!Q` | 0.4361 | 0.4096 | +6.5 | disagrees |
+| lpflow_inputisolatch_1 | `!D&SLEEP_B&!Q` | `!D&SLEEP_B` | 0.4356 | 0.4096 | +6.4 | disagrees |
+| lpflow_inputisolatch_1 | `D&!SLEEP_B&Q` | `D&!SLEEP_B&Q` | 0.1892 | 0.4439 | -57.4 | disagrees |
+| lpflow_inputisolatch_1 | `D&!SLEEP_B&!Q` | `D&!SLEEP_B&!Q` | 0.4814 | 0.4096 | +17.5 | disagrees |
+| lpflow_inputisolatch_1 | `!D&!SLEEP_B&Q` | `!D&!SLEEP_B&Q` | 0.1901 | 0.4439 | -57.2 | disagrees |
+| lpflow_clkinvkapwr_4 | `A` | `A` | 0.7006 | 0.5941 | +17.9 | disagrees |
 | lpflow_clkinvkapwr_4 | `!A` | `!A` | 0.1922 | 0.05761 | +233.6 | disagrees |
 | lpflow_bleeder_1 | `SHORT` | `SHORT` | 8.26e+07 | 2.125e+07 | +288.8 | disagrees |
 | lpflow_bleeder_1 | `!SHORT` | `!SHORT` | 0.004724 | 0.01441 | -67.2 | disagrees |
 | lpflow_clkbufkapwr_1 | `A` | `A` | 0.03506 | 0.1327 | -73.6 | disagrees |
 | lpflow_clkbufkapwr_1 | `!A` | `!A` | 0.03506 | 0.1327 | -73.6 | disagrees |
-| lpflow_clkbufkapwr_2 | `A` | `A` | 0.1997 | 0.1311 | +52.3 | disagrees |
-| lpflow_clkbufkapwr_2 | `!A` | `!A` | 0.2711 | 0.219 | +23.8 | disagrees |
-| lpflow_clkbufkapwr_4 | `A` | `A` | 0.323 | 0.1599 | +102.0 | disagrees |
-| lpflow_clkbufkapwr_4 | `!A` | `!A` | 0.5053 | 0.4237 | +19.3 | disagrees |
-| lpflow_clkbufkapwr_8 | `A` | `A` | 0.7266 | 0.3198 | +127.2 | disagrees |
-| lpflow_clkbufkapwr_8 | `!A` | `!A` | 1.029 | 0.8473 | +21.4 | disagrees |
-| lpflow_clkbufkapwr_16 | `A` | `A` | 1.583 | 0.6397 | +147.4 | disagrees |
-| lpflow_clkbufkapwr_16 | `!A` | `!A` | 2.095 | 1.695 | +23.7 | disagrees |
+| lpflow_clkbufkapwr_2 | `A` | `A` | 0.1997 | 0.1278 | +56.2 | disagrees |
+| lpflow_clkbufkapwr_2 | `!A` | `!A` | 0.2711 | 0.2124 | +27.6 | disagrees |
+| lpflow_clkbufkapwr_4 | `A` | `A` | 0.323 | 0.1566 | +106.2 | disagrees |
+| lpflow_clkbufkapwr_4 | `!A` | `!A` | 0.5053 | 0.4104 | +23.1 | disagrees |
+| lpflow_clkbufkapwr_8 | `A` | `A` | 0.7266 | 0.3132 | +132.0 | disagrees |
+| lpflow_clkbufkapwr_8 | `!A` | `!A` | 1.029 | 0.8209 | +25.3 | disagrees |
+| lpflow_clkbufkapwr_16 | `A` | `A` | 1.583 | 0.6265 | +152.7 | disagrees |
+| lpflow_clkbufkapwr_16 | `!A` | `!A` | 2.095 | 1.642 | +27.6 | disagrees |
 | lpflow_clkinvkapwr_1 | `A` | `A` | 0.09601 | 0.2287 | -58.0 | disagrees |
 | lpflow_clkinvkapwr_1 | `!A` | `!A` | 0.02397 | 0.0144 | +66.4 | disagrees |
-| lpflow_clkinvkapwr_2 | `A` | `A` | 0.3543 | 0.3069 | +15.4 | disagrees |
+| lpflow_clkinvkapwr_2 | `A` | `A` | 0.3543 | 0.297 | +19.3 | disagrees |
 | lpflow_clkinvkapwr_2 | `!A` | `!A` | 0.0635 | 0.0288 | +120.4 | disagrees |
-| lpflow_clkinvkapwr_8 | `A` | `A` | 1.398 | 1.228 | +13.8 | disagrees |
+| lpflow_clkinvkapwr_8 | `A` | `A` | 1.398 | 1.188 | +17.6 | disagrees |
 | lpflow_clkinvkapwr_8 | `!A` | `!A` | 0.4445 | 0.1152 | +285.8 | disagrees |
-| lpflow_clkinvkapwr_16 | `A` | `A` | 2.79 | 2.456 | +13.6 | disagrees |
+| lpflow_clkinvkapwr_16 | `A` | `A` | 2.79 | 2.376 | +17.4 | disagrees |
 | lpflow_clkinvkapwr_16 | `!A` | `!A` | 1.044 | 0.2304 | +353.3 | disagrees |
-| lpflow_inputiso0n_1 | `!SLEEP_B&A` | `A&!SLEEP_B` | 0.1554 | 0.1455 | +6.8 | disagrees |
-| lpflow_inputiso0n_1 | `!SLEEP_B&!A` | `!A&!SLEEP_B` | 0.1234 | 0.1167 | +5.7 | disagrees |
+| lpflow_inputiso0n_1 | `!SLEEP_B&A` | `A&!SLEEP_B` | 0.1554 | 0.1422 | +9.3 | disagrees |
+| lpflow_inputiso0n_1 | `!SLEEP_B&!A` | `!A&!SLEEP_B` | 0.1234 | 0.1134 | +8.8 | disagrees |
 | lpflow_inputiso0n_1 | `SLEEP_B&A` | `A&SLEEP_B` | 0.01702 | 0.4501 | -96.2 | disagrees |
-| lpflow_inputiso0n_1 | `SLEEP_B&!A` | `!A&SLEEP_B` | 0.1558 | 0.1167 | +33.5 | disagrees |
+| lpflow_inputiso0n_1 | `SLEEP_B&!A` | `!A&SLEEP_B` | 0.1558 | 0.1134 | +37.4 | disagrees |
 | lpflow_inputiso1p_1 | `!A&SLEEP` | `!A&SLEEP` | 0.01519 | 0.05768 | -73.7 | disagrees |
-| lpflow_inputiso1p_1 | `!A&!SLEEP` | `!A&!SLEEP` | 0.2014 | 0.1311 | +53.6 | disagrees |
+| lpflow_inputiso1p_1 | `!A&!SLEEP` | `!A&!SLEEP` | 0.2014 | 0.1278 | +57.6 | disagrees |
 | lpflow_inputiso1p_1 | `A&SLEEP` | `A&SLEEP` | 0.01111 | 0.2323 | -95.2 | disagrees |
 | lpflow_inputiso1p_1 | `A&!SLEEP` | `A&!SLEEP` | 0.01406 | 0.2323 | -93.9 | disagrees |
-| lpflow_isobufsrc_2 | `!A&SLEEP` | `!A&SLEEP` | 0.2549 | 0.219 | +16.4 | disagrees |
-| lpflow_isobufsrc_2 | `!A&!SLEEP` | `!A&!SLEEP` | 0.257 | 0.219 | +17.3 | disagrees |
+| lpflow_isobufsrc_2 | `!A&SLEEP` | `!A&SLEEP` | 0.2549 | 0.2124 | +20.0 | disagrees |
+| lpflow_isobufsrc_2 | `!A&!SLEEP` | `!A&!SLEEP` | 0.257 | 0.2124 | +21.0 | disagrees |
 | lpflow_isobufsrc_2 | `A&SLEEP` | `A&SLEEP` | 0.03673 | 0.3043 | -87.9 | disagrees |
 | lpflow_isobufsrc_2 | `A&!SLEEP` | `A&!SLEEP` | 0.05567 | 0.2757 | -79.8 | disagrees |
-| lpflow_isobufsrc_4 | `!A&SLEEP` | `!A&SLEEP` | 0.4712 | 0.4237 | +11.2 | disagrees |
-| lpflow_isobufsrc_4 | `!A&!SLEEP` | `!A&!SLEEP` | 0.4731 | 0.4237 | +11.7 | disagrees |
-| lpflow_isobufsrc_4 | `A&SLEEP` | `A&SLEEP` | 0.1635 | 0.2752 | -40.6 | disagrees |
-| lpflow_isobufsrc_4 | `A&!SLEEP` | `A&!SLEEP` | 0.2268 | 0.218 | +4.0 | agrees |
-| lpflow_isobufsrc_16 | `!A&SLEEP` | `!A&SLEEP` | 1.91 | 1.695 | +12.7 | disagrees |
+| lpflow_isobufsrc_4 | `!A&SLEEP` | `!A&SLEEP` | 0.4712 | 0.4105 | +14.8 | disagrees |
+| lpflow_isobufsrc_4 | `!A&!SLEEP` | `!A&!SLEEP` | 0.4731 | 0.4105 | +15.2 | disagrees |
+| lpflow_isobufsrc_4 | `A&SLEEP` | `A&SLEEP` | 0.1635 | 0.2719 | -39.9 | disagrees |
+| lpflow_isobufsrc_4 | `A&!SLEEP` | `A&!SLEEP` | 0.2268 | 0.2147 | +5.6 | disagrees |
+| lpflow_isobufsrc_16 | `!A&SLEEP` | `!A&SLEEP` | 1.91 | 1.642 | +16.3 | disagrees |
 | lpflow_isobufsrc_16 | `!A&!SLEEP` | `!A&!SLEEP` | 0.9229 | 0.7493 | +23.2 | disagrees |
-| lpflow_isobufsrc_16 | `A&SLEEP` | `A&SLEEP` | 2.328 | 2.046 | +13.8 | disagrees |
-| lpflow_isobufsrc_16 | `A&!SLEEP` | `A&!SLEEP` | 1.004 | 0.8722 | +15.1 | disagrees |
-| lpflow_isobufsrckapwr_16 | `!A&SLEEP` | `!A&SLEEP` | 2.565 | 2.118 | +21.1 | disagrees |
-| lpflow_isobufsrckapwr_16 | `!A&!SLEEP` | `!A&!SLEEP` | 2.567 | 2.118 | +21.2 | disagrees |
-| lpflow_isobufsrckapwr_16 | `A&SLEEP` | `A&SLEEP` | 2.257 | 1.97 | +14.6 | disagrees |
-| lpflow_isobufsrckapwr_16 | `A&!SLEEP` | `A&!SLEEP` | 1.808 | 0.8577 | +110.7 | disagrees |
+| lpflow_isobufsrc_16 | `A&SLEEP` | `A&SLEEP` | 2.328 | 1.98 | +17.5 | disagrees |
+| lpflow_isobufsrc_16 | `A&!SLEEP` | `A&!SLEEP` | 1.004 | 0.8589 | +16.8 | disagrees |
+| lpflow_isobufsrckapwr_16 | `!A&SLEEP` | `!A&SLEEP` | 2.565 | 2.052 | +25.0 | disagrees |
+| lpflow_isobufsrckapwr_16 | `!A&!SLEEP` | `!A&!SLEEP` | 2.567 | 2.052 | +25.1 | disagrees |
+| lpflow_isobufsrckapwr_16 | `A&SLEEP` | `A&SLEEP` | 2.257 | 1.914 | +17.9 | disagrees |
+| lpflow_isobufsrckapwr_16 | `A&!SLEEP` | `A&!SLEEP` | 1.808 | 0.8412 | +114.9 | disagrees |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | `!A` | `!A` | 0.08973 | 0.3234 | -72.3 | disagrees |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | `A` | 0.196 | 0.4113 | -52.3 | disagrees |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | `A` | `A` | 0.2089 | 0.4257 | -50.9 | disagrees |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | `!A` | `!A` | 0.322 | 0.4097 | -21.4 | disagrees |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | `A` | 0.2375 | 0.4547 | -47.8 | disagrees |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | `!A` | `!A` | 0.5557 | 0.6143 | -9.5 | disagrees |
-| lpflow_lsbuf_lh_isowell_4 | `A` | `A` | 0.2354 | 0.4547 | -48.2 | disagrees |
-| lpflow_lsbuf_lh_isowell_4 | `!A` | `!A` | 0.5536 | 0.6143 | -9.9 | disagrees |
-| lpflow_lsbuf_lh_isowell_tap_1 | `A` | `A` | 0.196 | 0.4113 | -52.3 | disagrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | `A` | `A` | 0.196 | 0.408 | -52.0 | disagrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | `A` | `A` | 0.2089 | 0.4224 | -50.5 | disagrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | `!A` | `!A` | 0.322 | 0.4031 | -20.1 | disagrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | `A` | 0.2375 | 0.4514 | -47.4 | disagrees |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | `!A` | `!A` | 0.5557 | 0.6011 | -7.6 | disagrees |
+| lpflow_lsbuf_lh_isowell_4 | `A` | `A` | 0.2354 | 0.4514 | -47.8 | disagrees |
+| lpflow_lsbuf_lh_isowell_4 | `!A` | `!A` | 0.5536 | 0.6011 | -7.9 | disagrees |
+| lpflow_lsbuf_lh_isowell_tap_1 | `A` | `A` | 0.196 | 0.408 | -52.0 | disagrees |
 | lpflow_lsbuf_lh_isowell_tap_1 | `!A` | `!A` | 0.08973 | 0.3234 | -72.3 | disagrees |
-| lpflow_lsbuf_lh_isowell_tap_2 | `A` | `A` | 0.2089 | 0.4257 | -50.9 | disagrees |
-| lpflow_lsbuf_lh_isowell_tap_2 | `!A` | `!A` | 0.322 | 0.4097 | -21.4 | disagrees |
-| lpflow_lsbuf_lh_isowell_tap_4 | `A` | `A` | 0.2375 | 0.4547 | -47.8 | disagrees |
-| lpflow_lsbuf_lh_isowell_tap_4 | `!A` | `!A` | 0.5557 | 0.6143 | -9.5 | disagrees |
+| lpflow_lsbuf_lh_isowell_tap_2 | `A` | `A` | 0.2089 | 0.4224 | -50.5 | disagrees |
+| lpflow_lsbuf_lh_isowell_tap_2 | `!A` | `!A` | 0.322 | 0.4031 | -20.1 | disagrees |
+| lpflow_lsbuf_lh_isowell_tap_4 | `A` | `A` | 0.2375 | 0.4514 | -47.4 | disagrees |
+| lpflow_lsbuf_lh_isowell_tap_4 | `!A` | `!A` | 0.5557 | 0.6011 | -7.6 | disagrees |
 
 A state under resolution is one that galeak writes as 0, since every source current in it lies below what the solver resolves. Its measured value is then at most the write floor times VDD, 0.00144 pW at ss_n40C_1v44, and is shown as under that figure. The error of such an entry is a bound. Where the kit ships more than the bound, the error is positive and at least (shipped - bound) / bound, shown after `>`, so the kit's value exceeds galeak's by more than that figure and the entry disagrees. Where the kit ships from 0 up to the bound, galeak's value could equal the kit's, so the entry agrees with an error of 0 and counts with that error among the finite ones. An entry past its bound counts in the median as larger than every finite error.
 
@@ -107,87 +107,90 @@ The kit's Liberty gives these cells a `cell_leakage_power` and no `leakage_power
 
 ## Disagreements
 
-79 of 82 matched entries disagree.
+82 of 82 matched entries disagree.
 
-- lpflow_isobufsrc_1 `!A&SLEEP` (+30.6 %)
-- lpflow_isobufsrc_1 `!A&!SLEEP` (+32.7 %)
+- lpflow_isobufsrc_1 `!A&SLEEP` (+34.4 %)
+- lpflow_isobufsrc_1 `!A&!SLEEP` (+36.6 %)
 - lpflow_isobufsrc_1 `A&SLEEP` (-92.8 %)
 - lpflow_isobufsrc_1 `A&!SLEEP` (-90.3 %)
-- lpflow_isobufsrc_8 `!A&SLEEP` (+12.7 %)
+- lpflow_isobufsrc_8 `!A&SLEEP` (+16.3 %)
 - lpflow_isobufsrc_8 `!A&!SLEEP` (+25.8 %)
-- lpflow_isobufsrc_8 `A&SLEEP` (+14.3 %)
-- lpflow_isobufsrc_8 `A&!SLEEP` (+11.4 %)
+- lpflow_isobufsrc_8 `A&SLEEP` (+18.1 %)
+- lpflow_isobufsrc_8 `A&!SLEEP` (+13.1 %)
 - lpflow_inputiso0p_1 `!SLEEP&A` (-92.3 %)
-- lpflow_inputiso0p_1 `!SLEEP&!A` (+11.5 %)
-- lpflow_inputiso0p_1 `SLEEP&A` (-51.6 %)
-- lpflow_inputiso0p_1 `SLEEP&!A` (-60.7 %)
-- lpflow_inputiso1n_1 `!A&SLEEP_B` (-29.0 %)
+- lpflow_inputiso0p_1 `!SLEEP&!A` (+13.8 %)
+- lpflow_inputiso0p_1 `SLEEP&A` (-51.1 %)
+- lpflow_inputiso0p_1 `SLEEP&!A` (-60.3 %)
+- lpflow_inputiso1n_1 `!A&SLEEP_B` (-28.3 %)
 - lpflow_inputiso1n_1 `!A&!SLEEP_B` (-79.1 %)
 - lpflow_inputiso1n_1 `A&SLEEP_B` (-89.4 %)
 - lpflow_inputiso1n_1 `A&!SLEEP_B` (-80.3 %)
-- lpflow_inputisolatch_1 `D&SLEEP_B&Q` (-58.0 %)
-- lpflow_inputisolatch_1 `D&!SLEEP_B&Q` (-58.8 %)
-- lpflow_inputisolatch_1 `D&!SLEEP_B&!Q` (+11.5 %)
-- lpflow_inputisolatch_1 `!D&!SLEEP_B&Q` (-58.6 %)
-- lpflow_clkinvkapwr_4 `A` (+14.1 %)
+- lpflow_inputisolatch_1 `D&SLEEP_B&Q` (-56.5 %)
+- lpflow_inputisolatch_1 `!D&!SLEEP_B&!Q` (+6.5 %)
+- lpflow_inputisolatch_1 `!D&SLEEP_B&!Q` (+6.4 %)
+- lpflow_inputisolatch_1 `D&!SLEEP_B&Q` (-57.4 %)
+- lpflow_inputisolatch_1 `D&!SLEEP_B&!Q` (+17.5 %)
+- lpflow_inputisolatch_1 `!D&!SLEEP_B&Q` (-57.2 %)
+- lpflow_clkinvkapwr_4 `A` (+17.9 %)
 - lpflow_clkinvkapwr_4 `!A` (+233.6 %)
 - lpflow_bleeder_1 `SHORT` (+288.8 %)
 - lpflow_bleeder_1 `!SHORT` (-67.2 %)
 - lpflow_clkbufkapwr_1 `A` (-73.6 %)
 - lpflow_clkbufkapwr_1 `!A` (-73.6 %)
-- lpflow_clkbufkapwr_2 `A` (+52.3 %)
-- lpflow_clkbufkapwr_2 `!A` (+23.8 %)
-- lpflow_clkbufkapwr_4 `A` (+102.0 %)
-- lpflow_clkbufkapwr_4 `!A` (+19.3 %)
-- lpflow_clkbufkapwr_8 `A` (+127.2 %)
-- lpflow_clkbufkapwr_8 `!A` (+21.4 %)
-- lpflow_clkbufkapwr_16 `A` (+147.4 %)
-- lpflow_clkbufkapwr_16 `!A` (+23.7 %)
+- lpflow_clkbufkapwr_2 `A` (+56.2 %)
+- lpflow_clkbufkapwr_2 `!A` (+27.6 %)
+- lpflow_clkbufkapwr_4 `A` (+106.2 %)
+- lpflow_clkbufkapwr_4 `!A` (+23.1 %)
+- lpflow_clkbufkapwr_8 `A` (+132.0 %)
+- lpflow_clkbufkapwr_8 `!A` (+25.3 %)
+- lpflow_clkbufkapwr_16 `A` (+152.7 %)
+- lpflow_clkbufkapwr_16 `!A` (+27.6 %)
 - lpflow_clkinvkapwr_1 `A` (-58.0 %)
 - lpflow_clkinvkapwr_1 `!A` (+66.4 %)
-- lpflow_clkinvkapwr_2 `A` (+15.4 %)
+- lpflow_clkinvkapwr_2 `A` (+19.3 %)
 - lpflow_clkinvkapwr_2 `!A` (+120.4 %)
-- lpflow_clkinvkapwr_8 `A` (+13.8 %)
+- lpflow_clkinvkapwr_8 `A` (+17.6 %)
 - lpflow_clkinvkapwr_8 `!A` (+285.8 %)
-- lpflow_clkinvkapwr_16 `A` (+13.6 %)
+- lpflow_clkinvkapwr_16 `A` (+17.4 %)
 - lpflow_clkinvkapwr_16 `!A` (+353.3 %)
-- lpflow_inputiso0n_1 `!SLEEP_B&A` (+6.8 %)
-- lpflow_inputiso0n_1 `!SLEEP_B&!A` (+5.7 %)
+- lpflow_inputiso0n_1 `!SLEEP_B&A` (+9.3 %)
+- lpflow_inputiso0n_1 `!SLEEP_B&!A` (+8.8 %)
 - lpflow_inputiso0n_1 `SLEEP_B&A` (-96.2 %)
-- lpflow_inputiso0n_1 `SLEEP_B&!A` (+33.5 %)
+- lpflow_inputiso0n_1 `SLEEP_B&!A` (+37.4 %)
 - lpflow_inputiso1p_1 `!A&SLEEP` (-73.7 %)
-- lpflow_inputiso1p_1 `!A&!SLEEP` (+53.6 %)
+- lpflow_inputiso1p_1 `!A&!SLEEP` (+57.6 %)
 - lpflow_inputiso1p_1 `A&SLEEP` (-95.2 %)
 - lpflow_inputiso1p_1 `A&!SLEEP` (-93.9 %)
-- lpflow_isobufsrc_2 `!A&SLEEP` (+16.4 %)
-- lpflow_isobufsrc_2 `!A&!SLEEP` (+17.3 %)
+- lpflow_isobufsrc_2 `!A&SLEEP` (+20.0 %)
+- lpflow_isobufsrc_2 `!A&!SLEEP` (+21.0 %)
 - lpflow_isobufsrc_2 `A&SLEEP` (-87.9 %)
 - lpflow_isobufsrc_2 `A&!SLEEP` (-79.8 %)
-- lpflow_isobufsrc_4 `!A&SLEEP` (+11.2 %)
-- lpflow_isobufsrc_4 `!A&!SLEEP` (+11.7 %)
-- lpflow_isobufsrc_4 `A&SLEEP` (-40.6 %)
-- lpflow_isobufsrc_16 `!A&SLEEP` (+12.7 %)
+- lpflow_isobufsrc_4 `!A&SLEEP` (+14.8 %)
+- lpflow_isobufsrc_4 `!A&!SLEEP` (+15.2 %)
+- lpflow_isobufsrc_4 `A&SLEEP` (-39.9 %)
+- lpflow_isobufsrc_4 `A&!SLEEP` (+5.6 %)
+- lpflow_isobufsrc_16 `!A&SLEEP` (+16.3 %)
 - lpflow_isobufsrc_16 `!A&!SLEEP` (+23.2 %)
-- lpflow_isobufsrc_16 `A&SLEEP` (+13.8 %)
-- lpflow_isobufsrc_16 `A&!SLEEP` (+15.1 %)
-- lpflow_isobufsrckapwr_16 `!A&SLEEP` (+21.1 %)
-- lpflow_isobufsrckapwr_16 `!A&!SLEEP` (+21.2 %)
-- lpflow_isobufsrckapwr_16 `A&SLEEP` (+14.6 %)
-- lpflow_isobufsrckapwr_16 `A&!SLEEP` (+110.7 %)
+- lpflow_isobufsrc_16 `A&SLEEP` (+17.5 %)
+- lpflow_isobufsrc_16 `A&!SLEEP` (+16.8 %)
+- lpflow_isobufsrckapwr_16 `!A&SLEEP` (+25.0 %)
+- lpflow_isobufsrckapwr_16 `!A&!SLEEP` (+25.1 %)
+- lpflow_isobufsrckapwr_16 `A&SLEEP` (+17.9 %)
+- lpflow_isobufsrckapwr_16 `A&!SLEEP` (+114.9 %)
 - lpflow_lsbuf_lh_hl_isowell_tap_1 `!A` (-72.3 %)
-- lpflow_lsbuf_lh_hl_isowell_tap_1 `A` (-52.3 %)
-- lpflow_lsbuf_lh_hl_isowell_tap_2 `A` (-50.9 %)
-- lpflow_lsbuf_lh_hl_isowell_tap_2 `!A` (-21.4 %)
-- lpflow_lsbuf_lh_hl_isowell_tap_4 `A` (-47.8 %)
-- lpflow_lsbuf_lh_hl_isowell_tap_4 `!A` (-9.5 %)
-- lpflow_lsbuf_lh_isowell_4 `A` (-48.2 %)
-- lpflow_lsbuf_lh_isowell_4 `!A` (-9.9 %)
-- lpflow_lsbuf_lh_isowell_tap_1 `A` (-52.3 %)
+- lpflow_lsbuf_lh_hl_isowell_tap_1 `A` (-52.0 %)
+- lpflow_lsbuf_lh_hl_isowell_tap_2 `A` (-50.5 %)
+- lpflow_lsbuf_lh_hl_isowell_tap_2 `!A` (-20.1 %)
+- lpflow_lsbuf_lh_hl_isowell_tap_4 `A` (-47.4 %)
+- lpflow_lsbuf_lh_hl_isowell_tap_4 `!A` (-7.6 %)
+- lpflow_lsbuf_lh_isowell_4 `A` (-47.8 %)
+- lpflow_lsbuf_lh_isowell_4 `!A` (-7.9 %)
+- lpflow_lsbuf_lh_isowell_tap_1 `A` (-52.0 %)
 - lpflow_lsbuf_lh_isowell_tap_1 `!A` (-72.3 %)
-- lpflow_lsbuf_lh_isowell_tap_2 `A` (-50.9 %)
-- lpflow_lsbuf_lh_isowell_tap_2 `!A` (-21.4 %)
-- lpflow_lsbuf_lh_isowell_tap_4 `A` (-47.8 %)
-- lpflow_lsbuf_lh_isowell_tap_4 `!A` (-9.5 %)
+- lpflow_lsbuf_lh_isowell_tap_2 `A` (-50.5 %)
+- lpflow_lsbuf_lh_isowell_tap_2 `!A` (-20.1 %)
+- lpflow_lsbuf_lh_isowell_tap_4 `A` (-47.4 %)
+- lpflow_lsbuf_lh_isowell_tap_4 `!A` (-7.6 %)
 
 5 of 5 cells without shipped entries disagree in `cell_leakage_power`.
 
@@ -199,7 +202,7 @@ The kit's Liberty gives these cells a `cell_leakage_power` and no `leakage_power
 
 ## Median
 
-The median absolute error at ss_n40C_1v44 is 50.9 %, over the 82 matched entries with a finite error and 5 entries under resolution.
+The median absolute error at ss_n40C_1v44 is 50.5 %, over the 82 matched entries with a finite error and 5 entries under resolution.
 
 ## Histogram
 
@@ -209,8 +212,8 @@ Signed errors in decades of their size, one `#` per entry. An entry under resolu
 |---|---|---|
 | -100 % to -10 % | 34 | ################################## |
 | -10 % to -1 % | 3 | ### |
-| -1 % to +1 % | 2 | ## |
-| +1 % to +10 % | 3 | ### |
+| -1 % to +1 % | 0 |  |
+| +1 % to +10 % | 5 | ##### |
 | +10 % to +100 % | 31 | ############################### |
 | +100 % to +1000 % | 9 | ######### |
 | +1000 % to +10000 % | 0 |  |

@@ -13,7 +13,7 @@ Each verdict names the mechanism whose power differs most between the two sides 
 | input pattern | channel | 6 | 0 | 0 |
 | input pattern | total | 6 | 0 | 0 |
 | stack depth | channel | 4 | 0 | 4 |
-| stack depth | total | 2 | 2 | 4 |
+| stack depth | total | 1 | 2 | 5 |
 | position in the stack | channel | 0 | 0 | 6 |
 | position in the stack | total | 2 | 3 | 1 |
 
@@ -36,18 +36,18 @@ The document's section 2 states that leakage depends on the input pattern. The l
 
 | gate | judged on | largest | state | smallest | state | ratio | verdict | mechanism |
 |---|---|---|---|---|---|---|---|---|
-| nand2_1 | total pW | 0.2046 | `A&B` | 0.01447 | `!A&!B` | 14.1 | confirmed | GIDL and GISL |
-| nand2_1 | channel pA | 0.1421 | `A&B` | under 0.0001 | `!A&!B` |  | confirmed | on path |
-| nand3_1 | total pW | 0.3069 | `A&B&C` | 0.01447 | `!A&!B&!C` | 21.2 | confirmed | GIDL and GISL |
-| nand3_1 | channel pA | 0.2132 | `A&B&C` | under 0.0001 | `!A&!B&C` |  | confirmed | on path |
-| nand4_1 | total pW | 0.4093 | `A&B&C&D` | 0.01447 | `!A&!B&!C&!D` | 28.3 | confirmed | GIDL and GISL |
-| nand4_1 | channel pA | 0.2842 | `A&B&C&D` | under 0.0001 | `!A&!B&!C&D` |  | confirmed | on path |
-| nor2_1 | total pW | 0.1023 | `!A&B` | 0.02893 | `!A&!B` | 3.54 | confirmed | GIDL and GISL |
+| nand2_1 | total pW | 0.198 | `A&B` | 0.01447 | `!A&!B` | 13.7 | confirmed | GIDL and GISL |
+| nand2_1 | channel pA | 0.1375 | `A&B` | under 0.0001 | `!A&!B` |  | confirmed | on path |
+| nand3_1 | total pW | 0.297 | `A&B&C` | 0.01447 | `!A&!B&!C` | 20.5 | confirmed | GIDL and GISL |
+| nand3_1 | channel pA | 0.2063 | `A&B&C` | under 0.0001 | `!A&!B&C` |  | confirmed | on path |
+| nand4_1 | total pW | 0.396 | `A&B&C&D` | 0.01447 | `!A&!B&!C&!D` | 27.4 | confirmed | GIDL and GISL |
+| nand4_1 | channel pA | 0.275 | `A&B&C&D` | under 0.0001 | `!A&!B&!C&D` |  | confirmed | on path |
+| nor2_1 | total pW | 0.09901 | `!A&B` | 0.02893 | `!A&!B` | 3.42 | confirmed | GIDL and GISL |
 | nor2_1 | channel pA | 0.02009 | `!A&!B` | under 0.0001 | `!A&B` |  | confirmed | on path |
-| nor3_1 | total pW | 0.1023 | `!A&!B&C` | 0.04321 | `A&B&!C` | 2.37 | confirmed | GIDL and GISL |
-| nor3_1 | channel pA | 0.03014 | `!A&!B&!C` | under 0.0001 | `!A&!B&C` |  | confirmed | on path |
-| nor4_1 | total pW | 0.1023 | `A&B&!C&D` | 0.04321 | `A&!B&C&!D` | 2.37 | confirmed | GIDL and GISL |
-| nor4_1 | channel pA | 0.04018 | `!A&!B&!C&!D` | under 0.0001 | `!A&!B&!C&D` |  | confirmed | on path |
+| nor3_1 | total pW | 0.09901 | `A&!B&C` | 0.04321 | `A&B&!C` | 2.29 | confirmed | GIDL and GISL |
+| nor3_1 | channel pA | 0.03014 | `!A&!B&!C` | under 0.0001 | `!A&B&!C` |  | confirmed | on path |
+| nor4_1 | total pW | 0.1008 | `A&!B&!C&!D` | 0.04321 | `A&B&C&!D` | 2.33 | confirmed | junction |
+| nor4_1 | channel pA | 0.04018 | `!A&!B&!C&!D` | under 0.0001 | `!A&!B&C&D` |  | confirmed | on path |
 
 ## Stack depth
 
@@ -57,19 +57,19 @@ The document's section 4 and its Table 2 state that a deeper stack leaks less. E
 |---|---|---|---|---|---|---|---|---|
 | nand2_1 | nand3_1 | whole stack off | total pW | 0.01447 | 0.01447 | 1 | tied | junction |
 | nand2_1 | nand3_1 | whole stack off | channel pA | under 0.0001 | under 0.0001 |  | tied | subthreshold |
-| nand2_1 | nand3_1 | mean over states | total pW | 0.0692 | 0.06542 | 1.06 | confirmed | GIDL and GISL |
-| nand2_1 | nand3_1 | mean over states | channel pA | 0.03554 | 0.02666 | 1.33 | confirmed | on path |
+| nand2_1 | nand3_1 | mean over states | total pW | 0.06755 | 0.06418 | 1.05 | tied | GIDL and GISL |
+| nand2_1 | nand3_1 | mean over states | channel pA | 0.0344 | 0.0258 | 1.33 | confirmed | on path |
 | nand3_1 | nand4_1 | whole stack off | total pW | 0.01447 | 0.01447 | 1 | tied | junction |
 | nand3_1 | nand4_1 | whole stack off | channel pA | under 0.0001 | under 0.0001 |  | tied | subthreshold |
-| nand3_1 | nand4_1 | mean over states | total pW | 0.06542 | 0.05893 | 1.11 | confirmed | GIDL and GISL |
-| nand3_1 | nand4_1 | mean over states | channel pA | 0.02666 | 0.01777 | 1.5 | confirmed | on path |
-| nor2_1 | nor3_1 | whole stack off | total pW | 0.1023 | 0.1023 | 1 | tied | junction |
+| nand3_1 | nand4_1 | mean over states | total pW | 0.06418 | 0.0581 | 1.1 | confirmed | GIDL and GISL |
+| nand3_1 | nand4_1 | mean over states | channel pA | 0.0258 | 0.0172 | 1.5 | confirmed | on path |
+| nor2_1 | nor3_1 | whole stack off | total pW | 0.09901 | 0.09901 | 1 | tied | junction |
 | nor2_1 | nor3_1 | whole stack off | channel pA | under 0.0001 | under 0.0001 |  | tied | subthreshold |
-| nor2_1 | nor3_1 | mean over states | total pW | 0.06919 | 0.07639 | 0.906 | contradicted | junction |
+| nor2_1 | nor3_1 | mean over states | total pW | 0.06754 | 0.07474 | 0.904 | contradicted | junction |
 | nor2_1 | nor3_1 | mean over states | channel pA | 0.005023 | 0.003768 | 1.33 | confirmed | on path |
-| nor3_1 | nor4_1 | whole stack off | total pW | 0.1023 | 0.1023 | 1 | tied | junction |
+| nor3_1 | nor4_1 | whole stack off | total pW | 0.09901 | 0.09901 | 1 | tied | junction |
 | nor3_1 | nor4_1 | whole stack off | channel pA | under 0.0001 | under 0.0001 |  | tied | subthreshold |
-| nor3_1 | nor4_1 | mean over states | total pW | 0.07639 | 0.08088 | 0.944 | contradicted | junction |
+| nor3_1 | nor4_1 | mean over states | total pW | 0.07474 | 0.07923 | 0.943 | contradicted | junction |
 | nor3_1 | nor4_1 | mean over states | channel pA | 0.003768 | 0.002511 | 1.5 | confirmed | on path |
 
 ## Position in the stack
@@ -84,9 +84,9 @@ The document's section 5 and its Table 3 state that a single off device of the s
 | nand3_1 | channel pA | `!A&B&C`, `A&!B&C`, `A&B&!C` | under 0.0001, under 0.0001, under 0.0001 |  | tied | subthreshold |
 | nand4_1 | total pW | `!A&B&C&D`, `A&!B&C&D`, `A&B&!C&D`, `A&B&C&!D` | 0.01447, 0.04324, 0.07204, 0.1008 | 0.143 | contradicted | junction |
 | nand4_1 | channel pA | `!A&B&C&D`, `A&!B&C&D`, `A&B&!C&D`, `A&B&C&!D` | under 0.0001, under 0.0001, under 0.0001, under 0.0001 |  | tied | subthreshold |
-| nor2_1 | total pW | `!A&B`, `A&!B` | 0.1023, 0.04321 | 2.37 | confirmed | GIDL and GISL |
+| nor2_1 | total pW | `!A&B`, `A&!B` | 0.09901, 0.04321 | 2.29 | confirmed | GIDL and GISL |
 | nor2_1 | channel pA | `!A&B`, `A&!B` | under 0.0001, under 0.0001 |  | tied | subthreshold |
-| nor3_1 | total pW | `!A&!B&C`, `!A&B&!C`, `A&!B&!C` | 0.1023, 0.04321, 0.07201 | 1.42 | confirmed | GIDL and GISL |
+| nor3_1 | total pW | `!A&!B&C`, `!A&B&!C`, `A&!B&!C` | 0.09901, 0.04321, 0.07201 | 1.37 | confirmed | GIDL and GISL |
 | nor3_1 | channel pA | `!A&!B&C`, `!A&B&!C`, `A&!B&!C` | under 0.0001, under 0.0001, under 0.0001 |  | tied | subthreshold |
-| nor4_1 | total pW | `!A&!B&!C&D`, `!A&!B&C&!D`, `!A&B&!C&!D`, `A&!B&!C&!D` | 0.1023, 0.04321, 0.07201, 0.1008 | 1.01 | tied | GIDL and GISL |
+| nor4_1 | total pW | `!A&!B&!C&D`, `!A&!B&C&!D`, `!A&B&!C&!D`, `A&!B&!C&!D` | 0.09901, 0.04321, 0.07201, 0.1008 | 0.982 | tied | junction |
 | nor4_1 | channel pA | `!A&!B&!C&D`, `!A&!B&C&!D`, `!A&B&!C&!D`, `A&!B&!C&!D` | under 0.0001, under 0.0001, under 0.0001, under 0.0001 |  | tied | subthreshold |

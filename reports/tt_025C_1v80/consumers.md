@@ -20,14 +20,14 @@ The hand value of an instance is the sum over the states of its cell's table `bu
 | instance | cell | inputs | OpenSTA pW | by hand pW | difference pW | difference % | remark |
 |---|---|---|---|---|---|---|---|
 | _0_ | lpflow_inputiso1n_1 | A=data[1], SLEEP_B=sleep_b | 5.136 | 5.136 | -3.668e-06 | 0.000 | agrees |
-| _1_ | lpflow_isobufsrc_1 | A=data[3], SLEEP=sleep | 3.794 | 3.794 | +2.876e-06 | 0.000 | agrees |
+| _1_ | lpflow_isobufsrc_1 | A=data[3], SLEEP=sleep | 3.794 | 3.794 | +2.98e-06 | 0.000 | agrees |
 | _2_ | lpflow_clkinvkapwr_1 | A=clock | 3.747 | 2.177 | +1.571 | +72.160 | The rule drops the groups at KAPWR and charges `!A`, at or below zero at VPWR, at cell_leakage_power. It matches OpenSTA. |
 | _3_ | lpflow_inputiso1n_1 | A=data[0], SLEEP_B=sleep_b | 5.136 | 5.136 | -3.668e-06 | 0.000 | agrees |
-| _4_ | lpflow_isobufsrc_1 | A=data[2], SLEEP=sleep | 3.794 | 3.794 | +2.876e-06 | 0.000 | agrees |
-| _5_ | lpflow_isobufsrc_1 | A=data[1], SLEEP=sleep | 3.794 | 3.794 | +2.876e-06 | 0.000 | agrees |
-| _6_ | lpflow_isobufsrc_1 | A=data[0], SLEEP=sleep | 3.794 | 3.794 | +2.876e-06 | 0.000 | agrees |
+| _4_ | lpflow_isobufsrc_1 | A=data[2], SLEEP=sleep | 3.794 | 3.794 | +2.98e-06 | 0.000 | agrees |
+| _5_ | lpflow_isobufsrc_1 | A=data[1], SLEEP=sleep | 3.794 | 3.794 | +2.98e-06 | 0.000 | agrees |
+| _6_ | lpflow_isobufsrc_1 | A=data[0], SLEEP=sleep | 3.794 | 3.794 | +2.98e-06 | 0.000 | agrees |
 | keeper | lpflow_clkbufkapwr_1 | A=clock | 2.639 | 2.784 | -0.1452 | -5.215 | The rule drops the groups at KAPWR. It matches OpenSTA. |
-| shifter | lpflow_lsbuf_lh_isowell_tap_1 | A=data[3] | 8.07 | 8.07 | -1.953e-06 | 0.000 | agrees |
+| shifter | lpflow_lsbuf_lh_isowell_tap_1 | A=data[3] | 8.07 | 8.07 | -3.406e-06 | 0.000 | agrees |
 | all | | | 39.9 | 38.48 | +1.425 | +3.704 | OpenSTA's Total line |
 
 ## Cells

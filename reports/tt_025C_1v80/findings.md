@@ -181,7 +181,7 @@ A per-pin current whose magnitude is under 1e-15 A, the replay's fixed floor, is
 | lpflow_clkinvkapwr_4 | VPWR | `!A` | 2.08e-22 |
 | lpflow_clkinvkapwr_1 | VPWR | `!A` | 6.23e-23 |
 | lpflow_clkinvkapwr_2 | VPWR | `!A` | 1.04e-22 |
-| lpflow_clkinvkapwr_8 | VPWR | `!A` | 4.16e-22 |
+| lpflow_clkinvkapwr_8 | VPWR | `!A` | 4.15e-22 |
 | lpflow_clkinvkapwr_16 | VPWR | `!A` | 8.31e-22 |
 
 ## Stack order
@@ -207,11 +207,11 @@ The source paper's stack and ordering analysis concerns subthreshold current onl
 | lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&!SLEEP_B&!Q` | a_629_21# | 8.294 | 8.276 | 0.01771 | 0.2 | 2.5 / 95.7 / 1.7 / 0.0 | 2.7 / 96.0 / 1.3 / 0.0 |
 | lpflow_inputisolatch_1 | VGND - a_629_21# (X2) - a_27_47# (X4) - a_476_47# | `D&SLEEP_B` | a_27_47# | 7.312 | 7.312 | 0 | 0.0 | 6.6 / 91.4 / 2.0 / 0.0 | 6.6 / 91.4 / 2.0 / 0.0 |
 | lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `D&SLEEP_B` | D | 7.312 | 11.23 | -3.915 | -53.5 | 6.6 / 91.4 / 2.0 / 0.0 | 4.2 / 94.8 / 1.0 / 0.0 |
-| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&!Q` | a_27_47# | 8.245 | 8.245 | -1.573e-08 | 0.0 | 1.9 / 96.3 / 1.7 / 0.0 | 1.9 / 96.3 / 1.7 / 0.0 |
+| lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&!Q` | a_27_47# | 8.245 | 8.245 | 0 | 0.0 | 1.9 / 96.3 / 1.7 / 0.0 | 1.9 / 96.3 / 1.7 / 0.0 |
 | lpflow_inputisolatch_1 | VPWR - D (X7) - a_27_47# (X15) - a_476_47# | `!D&!SLEEP_B&Q` | a_27_47# | 7.352 | 3.438 | 3.915 | 53.2 | 6.5 / 91.5 / 2.0 / 0.0 | 14.0 / 80.7 / 5.2 / 0.0 |
 | lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `!D&SLEEP_B` | D | 8.231 | 8.228 | 0.003836 | 0.0 | 1.8 / 96.5 / 1.7 / 0.0 | 2.2 / 96.5 / 1.3 / 0.0 |
 | lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&!Q` | a_193_47# | 8.294 | 8.298 | -0.003836 | 0.0 | 2.5 / 95.7 / 1.7 / 0.0 | 2.1 / 95.7 / 2.2 / 0.0 |
-| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&Q` | a_193_47# | 7.352 | 7.352 | 2.635e-07 | 0.0 | 6.5 / 91.5 / 2.0 / 0.0 | 6.5 / 91.5 / 2.0 / 0.0 |
+| lpflow_inputisolatch_1 | VGND - D (X13) - a_193_47# (X5) - a_476_47# | `D&!SLEEP_B&Q` | a_193_47# | 7.352 | 7.352 | 5.536e-07 | 0.0 | 6.5 / 91.5 / 2.0 / 0.0 | 6.5 / 91.5 / 2.0 / 0.0 |
 | lpflow_clkinvkapwr_4 | no chain of two or more groups | | | | | | | | |
 | lpflow_bleeder_1 | no chain of two or more groups | | | | | | | | |
 | lpflow_clkbufkapwr_1 | no chain of two or more groups | | | | | | | | |
@@ -236,7 +236,7 @@ The source paper's stack and ordering analysis concerns subthreshold current onl
 | lpflow_isobufsrc_2 | VPWR - SLEEP (2 fingers) - a_251_21# (2 fingers) - X | `!A&!SLEEP` | a_251_21# | 5.522 | 0.4153 | 5.106 | 92.5 | 1.3 / 97.7 / 1.0 / 0.0 | 15.9 / 53.8 / 30.3 / 0.0 |
 | lpflow_isobufsrc_4 | VPWR - SLEEP (4 fingers) - a_419_21# (4 fingers) - X | `A&SLEEP` | SLEEP | 3.41 | 13.62 | -10.21 | -299.5 | 0.9 / 92.2 / 6.9 / 0.0 | 0.3 / 99.0 / 0.7 / 0.0 |
 | lpflow_isobufsrc_4 | VPWR - SLEEP (4 fingers) - a_419_21# (4 fingers) - X | `!A&!SLEEP` | a_419_21# | 11.12 | 0.9076 | 10.21 | 91.8 | 2.1 / 97.1 / 0.8 / 0.0 | 25.0 / 49.2 / 25.8 / 0.0 |
-| lpflow_isobufsrc_16 | VPWR - a_143_297# (16 fingers) - SLEEP (16 fingers) - X | `!A&!SLEEP` | a_143_297# | 3.63 | 44.48 | -40.85 | -1125.3 | 25.0 / 49.2 / 25.8 / 0.0 | 2.1 / 97.1 / 0.8 / 0.0 |
+| lpflow_isobufsrc_16 | VPWR - a_143_297# (16 fingers) - SLEEP (16 fingers) - X | `!A&!SLEEP` | a_143_297# | 3.63 | 44.48 | -40.85 | -1125.2 | 25.0 / 49.2 / 25.8 / 0.0 | 2.1 / 97.1 / 0.8 / 0.0 |
 | lpflow_isobufsrc_16 | VPWR - a_143_297# (16 fingers) - SLEEP (16 fingers) - X | `A&SLEEP` | SLEEP | 54.49 | 13.64 | 40.85 | 75.0 | 0.3 / 99.0 / 0.7 / 0.0 | 0.9 / 92.2 / 6.9 / 0.0 |
 | lpflow_isobufsrckapwr_16 | VPWR - SLEEP (4 fingers) - a_147_47# (4 fingers) - a_341_47# | `A&SLEEP` | SLEEP | 47.29 | 57.51 | -10.21 | -21.6 | 0.8 / 97.9 / 1.3 / 0.0 | 0.7 / 98.5 / 0.8 / 0.0 |
 | lpflow_isobufsrckapwr_16 | VPWR - SLEEP (4 fingers) - a_147_47# (4 fingers) - a_341_47# | `!A&!SLEEP` | a_147_47# | 55 | 44.79 | 10.21 | 18.6 | 1.1 / 98.1 / 0.8 / 0.0 | 1.3 / 97.4 / 1.3 / 0.0 |

@@ -71,7 +71,7 @@ Every state of each cell was run on the kit's SPICE netlist and on the magic ext
 | lpflow_clkinvkapwr_1 | `A` | KAPWR | 1.046e-14 | 1.046e-14 | -9.4e-24 | 0.0 | no |
 | lpflow_clkinvkapwr_1 | `A` | VPWR | 2.952e-12 | 2.932e-12 | -1.976e-14 | -0.7 | no |
 | lpflow_clkinvkapwr_2 | `!A` | KAPWR | 8.043e-14 | 6.078e-14 | -1.965e-14 | -24.4 | yes |
-| lpflow_clkinvkapwr_2 | `!A` | VPWR | 0 | 2.386e-24 | 2.386e-24 |  | no |
+| lpflow_clkinvkapwr_2 | `!A` | VPWR | 0 | 2.387e-24 | 2.387e-24 |  | no |
 | lpflow_clkinvkapwr_2 | `A` | KAPWR | 1.371e-14 | 1.371e-14 | -1.55e-23 | 0.0 | no |
 | lpflow_clkinvkapwr_2 | `A` | VPWR | 4.527e-12 | 4.498e-12 | -2.909e-14 | -0.6 | no |
 | lpflow_clkinvkapwr_8 | `!A` | KAPWR | 3.217e-13 | 2.431e-13 | -7.858e-14 | -24.4 | yes |
@@ -79,7 +79,7 @@ Every state of each cell was run on the kit's SPICE netlist and on the magic ext
 | lpflow_clkinvkapwr_8 | `A` | KAPWR | 5.485e-14 | 5.485e-14 | -6.29e-23 | 0.0 | no |
 | lpflow_clkinvkapwr_8 | `A` | VPWR | 1.811e-11 | 1.799e-11 | -1.186e-13 | -0.7 | no |
 | lpflow_clkinvkapwr_16 | `!A` | KAPWR | 6.434e-13 | 4.865e-13 | -1.57e-13 | -24.4 | yes |
-| lpflow_clkinvkapwr_16 | `!A` | VPWR | 0 | 8.239e-24 | 8.239e-24 |  | no |
+| lpflow_clkinvkapwr_16 | `!A` | VPWR | 0 | 8.241e-24 | 8.241e-24 |  | no |
 | lpflow_clkinvkapwr_16 | `A` | KAPWR | 1.097e-13 | 1.097e-13 | -1.26e-22 | 0.0 | no |
 | lpflow_clkinvkapwr_16 | `A` | VPWR | 3.622e-11 | 3.598e-11 | -2.369e-13 | -0.7 | no |
 | lpflow_inputiso0n_1 | `!A&!SLEEP_B` | VPWR | 1.536e-12 | 1.507e-12 | -2.828e-14 | -1.8 | no |
@@ -99,7 +99,7 @@ Every state of each cell was run on the kit's SPICE netlist and on the magic ext
 | lpflow_isobufsrc_4 | `A&!SLEEP` | VPWR | 2.499e-12 | 2.412e-12 | -8.759e-14 | -3.5 | no |
 | lpflow_isobufsrc_4 | `A&SLEEP` | VPWR | 1.895e-12 | 1.782e-12 | -1.127e-13 | -5.9 | yes |
 | lpflow_isobufsrc_16 | `!A&!SLEEP` | VPWR | 2.017e-12 | 1.562e-12 | -4.552e-13 | -22.6 | yes |
-| lpflow_isobufsrc_16 | `!A&SLEEP` | VPWR | 2.47e-11 | 2.445e-11 | -2.438e-13 | -1.0 | no |
+| lpflow_isobufsrc_16 | `!A&SLEEP` | VPWR | 2.47e-11 | 2.445e-11 | -2.437e-13 | -1.0 | no |
 | lpflow_isobufsrc_16 | `A&!SLEEP` | VPWR | 9.997e-12 | 9.644e-12 | -3.526e-13 | -3.5 | no |
 | lpflow_isobufsrc_16 | `A&SLEEP` | VPWR | 3.027e-11 | 3.008e-11 | -1.976e-13 | -0.7 | no |
 | lpflow_isobufsrckapwr_16 | `!A&!SLEEP` | KAPWR | 2.34e-13 | 1.947e-13 | -3.929e-14 | -16.8 | yes |

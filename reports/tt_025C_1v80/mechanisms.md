@@ -154,7 +154,7 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 | lpflow_clkinvkapwr_4 | `!A` | KAPWR | 1.609e-13 | 75.1 | 0.0 | 24.9 | 0.1 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_4 | `!A` | VGND | -1.208e-13 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_4 | `!A` | VNB | -4.009e-14 | 0.0 | 0.0 | 99.8 | 0.2 | 0.0 | 0.0 |
-| lpflow_clkinvkapwr_4 | `!A` | VPB | 2.078e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_4 | `!A` | VPB | 2.077e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_4 | `!A` | VPWR | 0 |  |  |  |  |  |  |
 | lpflow_clkinvkapwr_4 | `A` | KAPWR | 2.743e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_4 | `A` | VGND | -9.082e-12 | 0.3 | 99.0 | 0.7 | 0.0 | 0.0 | 0.0 |
@@ -242,7 +242,7 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 | lpflow_clkinvkapwr_8 | `!A` | KAPWR | 3.217e-13 | 75.1 | 0.0 | 24.9 | 0.1 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_8 | `!A` | VGND | -2.415e-13 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_8 | `!A` | VNB | -8.019e-14 | 0.0 | 0.0 | 99.8 | 0.2 | 0.0 | 0.0 |
-| lpflow_clkinvkapwr_8 | `!A` | VPB | 4.156e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_8 | `!A` | VPB | 4.155e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_8 | `!A` | VPWR | 0 |  |  |  |  |  |  |
 | lpflow_clkinvkapwr_8 | `A` | KAPWR | 5.485e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_8 | `A` | VGND | -1.816e-11 | 0.3 | 99.0 | 0.7 | 0.0 | 0.0 | 0.0 |
@@ -252,7 +252,7 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 | lpflow_clkinvkapwr_16 | `!A` | KAPWR | 6.434e-13 | 75.1 | 0.0 | 24.9 | 0.1 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_16 | `!A` | VGND | -4.83e-13 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_16 | `!A` | VNB | -1.604e-13 | 0.0 | 0.0 | 99.8 | 0.2 | 0.0 | 0.0 |
-| lpflow_clkinvkapwr_16 | `!A` | VPB | 8.309e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_clkinvkapwr_16 | `!A` | VPB | 8.308e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_16 | `!A` | VPWR | 0 |  |  |  |  |  |  |
 | lpflow_clkinvkapwr_16 | `A` | KAPWR | 1.097e-13 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_clkinvkapwr_16 | `A` | VGND | -3.633e-11 | 0.3 | 99.0 | 0.7 | 0.0 | 0.0 | 0.0 |
@@ -407,7 +407,7 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 | lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VGND | -5.442e-12 | 43.9 | 54.3 | 1.8 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VPB | 2.932e-12 | 0.0 | 99.3 | 0.7 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VPWRIN | 1.514e-12 | 0.3 | 99.0 | 0.7 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VPWR | 9.964e-13 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | `A` | VPWR | 9.965e-13 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_4 | `!A` | LOWLVPWR | 4.021e-14 | 75.1 | 0.0 | 24.9 | 0.1 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_4 | `!A` | VGND | -8.122e-12 | 81.9 | 17.9 | 0.1 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_4 | `!A` | VNB | -6.044e-14 | 0.0 | 0.0 | 99.3 | 0.7 | 0.0 | 0.0 |
@@ -417,7 +417,7 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 | lpflow_lsbuf_lh_isowell_4 | `A` | VGND | -5.362e-12 | 44.5 | 55.1 | 0.4 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_4 | `A` | VNB | -8.067e-14 | 0.0 | 0.0 | 99.2 | 0.8 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_4 | `A` | VPB | 2.932e-12 | 0.0 | 99.3 | 0.7 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_isowell_4 | `A` | VPWR | 9.964e-13 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_isowell_4 | `A` | VPWR | 9.965e-13 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_tap_1 | `!A` | LOWLVPWR | 4.021e-14 | 75.1 | 0.0 | 24.9 | 0.1 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_tap_1 | `!A` | VGND | -3.599e-12 | 57.6 | 40.5 | 1.9 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_tap_1 | `!A` | VPB | 2.932e-12 | 0.0 | 99.3 | 0.7 | 0.0 | 0.0 | 0.0 |
@@ -441,7 +441,7 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 | lpflow_lsbuf_lh_isowell_tap_4 | `A` | LOWLVPWR | 1.514e-12 | 0.3 | 99.0 | 0.7 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_tap_4 | `A` | VGND | -5.442e-12 | 43.9 | 54.3 | 1.8 | 0.0 | 0.0 | 0.0 |
 | lpflow_lsbuf_lh_isowell_tap_4 | `A` | VPB | 2.932e-12 | 0.0 | 99.3 | 0.7 | 0.0 | 0.0 | 0.0 |
-| lpflow_lsbuf_lh_isowell_tap_4 | `A` | VPWR | 9.964e-13 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| lpflow_lsbuf_lh_isowell_tap_4 | `A` | VPWR | 9.965e-13 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 
 ## Branch against cut
 
@@ -454,7 +454,7 @@ Each pin's branch current, from its voltage source, must agree with its current 
 | lpflow_inputiso0p_1 | 1.14e-16 | `!A&!SLEEP` | VPB | 1.50897e-12 | 1.50908e-12 |
 | lpflow_inputiso1n_1 | 6.03e-17 | `!A&SLEEP_B` | VPB | 3.76764e-12 | 3.7677e-12 |
 | lpflow_inputisolatch_1 | 2.01e-16 | `!D&SLEEP_B` | VPB | 4.44138e-12 | 4.44158e-12 |
-| lpflow_clkinvkapwr_4 | 1.39e-16 | `!A` | VPB | -1.38778e-16 | 2.0776e-22 |
+| lpflow_clkinvkapwr_4 | 1.39e-16 | `!A` | VPB | -1.38778e-16 | 2.07742e-22 |
 | lpflow_bleeder_1 | 1e-25 | `!SHORT` | VPWR | 2.35669e-14 | 2.35669e-14 |
 | lpflow_clkbufkapwr_1 | 4.6e-17 | `A` | VPB | 1.46615e-12 | 1.46619e-12 |
 | lpflow_clkbufkapwr_2 | 7.88e-17 | `A` | VPB | 1.509e-12 | 1.50908e-12 |
@@ -462,9 +462,9 @@ Each pin's branch current, from its voltage source, must agree with its current 
 | lpflow_clkbufkapwr_8 | 2.55e-16 | `A` | VPB | 3.01791e-12 | 3.01816e-12 |
 | lpflow_clkbufkapwr_16 | 4.82e-16 | `A` | VPB | 6.03584e-12 | 6.03632e-12 |
 | lpflow_clkinvkapwr_1 | 5.55e-17 | `!A` | VPB | -5.55112e-17 | 6.23406e-23 |
-| lpflow_clkinvkapwr_2 | 6.94e-17 | `!A` | VPB | -6.93889e-17 | 1.0388e-22 |
-| lpflow_clkinvkapwr_8 | 3.68e-16 | `!A` | VPB | -3.67761e-16 | 4.15555e-22 |
-| lpflow_clkinvkapwr_16 | 6.04e-16 | `!A` | VPB | -6.03684e-16 | 8.30873e-22 |
+| lpflow_clkinvkapwr_2 | 6.94e-17 | `!A` | VPB | -6.93889e-17 | 1.03874e-22 |
+| lpflow_clkinvkapwr_8 | 3.68e-16 | `!A` | VPB | -3.67761e-16 | 4.15495e-22 |
+| lpflow_clkinvkapwr_16 | 6.04e-16 | `!A` | VPB | -6.03684e-16 | 8.30849e-22 |
 | lpflow_decapkapwr_3 | 3.47e-17 | (no input) | VPB | -3.46945e-17 | 2.75336e-28 |
 | lpflow_decapkapwr_4 | 3.47e-17 | (no input) | VPB | -3.46945e-17 | 2.75336e-28 |
 | lpflow_decapkapwr_6 | 3.47e-17 | (no input) | VPB | -3.46945e-17 | 4.13004e-28 |
@@ -490,37 +490,37 @@ The sum of the terminal currents of the devices on each pin must agree with its 
 
 | cell | difference | state | pin | terminal sum | cut |
 |---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | 1.2e-17 | `A&!SLEEP` | VPWR | 2.48752e-13 | 2.4874e-13 |
-| lpflow_isobufsrc_8 | 7.54e-17 | `A&!SLEEP` | VPWR | 1.98025e-12 | 1.98018e-12 |
-| lpflow_inputiso0p_1 | 2.44e-18 | `!A&!SLEEP` | VPWR | 9.70393e-14 | 9.70418e-14 |
-| lpflow_inputiso1n_1 | 2.59e-18 | `A&!SLEEP_B` | VPWR | 1.63474e-13 | 1.63471e-13 |
-| lpflow_inputisolatch_1 | 8.5e-18 | `D&SLEEP_B` | VPWR | 2.96499e-13 | 2.96491e-13 |
-| lpflow_clkinvkapwr_4 | 1.19e-18 | `!A` | KAPWR | 1.60854e-13 | 1.60855e-13 |
+| lpflow_isobufsrc_1 | 1.16e-17 | `A&!SLEEP` | VPWR | 2.48752e-13 | 2.4874e-13 |
+| lpflow_isobufsrc_8 | 5.42e-17 | `A&!SLEEP` | VPWR | 1.98023e-12 | 1.98018e-12 |
+| lpflow_inputiso0p_1 | 2.63e-18 | `A&!SLEEP` | VPWR | 1.68127e-13 | 1.68125e-13 |
+| lpflow_inputiso1n_1 | 3.3e-18 | `A&SLEEP_B` | VPWR | 1.27351e-13 | 1.27348e-13 |
+| lpflow_inputisolatch_1 | 1.11e-17 | `D&!SLEEP_B&Q` | VPWR | 2.94073e-13 | 2.94062e-13 |
+| lpflow_clkinvkapwr_4 | 1.53e-17 | `!A` | KAPWR | 1.6084e-13 | 1.60855e-13 |
 | lpflow_bleeder_1 | 0 | `!SHORT` | VGND | -3.29399e-18 | -3.29399e-18 |
 | lpflow_clkbufkapwr_1 | 3.68e-19 | `A` | KAPWR | 8.06785e-14 | 8.06789e-14 |
-| lpflow_clkbufkapwr_2 | 7.39e-18 | `A` | KAPWR | 8.49911e-14 | 8.49985e-14 |
-| lpflow_clkbufkapwr_4 | 5.36e-18 | `A` | KAPWR | 1.65421e-13 | 1.65426e-13 |
-| lpflow_clkbufkapwr_8 | 7.99e-18 | `A` | KAPWR | 3.30844e-13 | 3.30852e-13 |
-| lpflow_clkbufkapwr_16 | 8.25e-17 | `A` | KAPWR | 6.61622e-13 | 6.61705e-13 |
+| lpflow_clkbufkapwr_2 | 7.63e-18 | `A` | KAPWR | 8.49908e-14 | 8.49985e-14 |
+| lpflow_clkbufkapwr_4 | 3.87e-18 | `A` | KAPWR | 1.65422e-13 | 1.65426e-13 |
+| lpflow_clkbufkapwr_8 | 6.7e-18 | `!A` | KAPWR | 1.16988e-13 | 1.16994e-13 |
+| lpflow_clkbufkapwr_16 | 1.15e-16 | `A` | KAPWR | 6.61589e-13 | 6.61705e-13 |
 | lpflow_clkinvkapwr_1 | 9.3e-19 | `!A` | KAPWR | 4.02129e-14 | 4.02138e-14 |
-| lpflow_clkinvkapwr_2 | 6.9e-19 | `!A` | KAPWR | 8.0427e-14 | 8.04276e-14 |
-| lpflow_clkinvkapwr_8 | 2.44e-17 | `!A` | KAPWR | 3.21735e-13 | 3.21711e-13 |
-| lpflow_clkinvkapwr_16 | 1.36e-16 | `!A` | KAPWR | 6.43285e-13 | 6.43421e-13 |
+| lpflow_clkinvkapwr_2 | 5.15e-18 | `!A` | KAPWR | 8.04225e-14 | 8.04276e-14 |
+| lpflow_clkinvkapwr_8 | 2.23e-17 | `!A` | KAPWR | 3.21688e-13 | 3.21711e-13 |
+| lpflow_clkinvkapwr_16 | 1.54e-16 | `!A` | KAPWR | 6.43267e-13 | 6.43421e-13 |
 | lpflow_decapkapwr_3 | 0 | (no input) | KAPWR | -2.75336e-28 | -2.75336e-28 |
 | lpflow_decapkapwr_4 | 0 | (no input) | KAPWR | -2.75336e-28 | -2.75336e-28 |
 | lpflow_decapkapwr_6 | 0 | (no input) | KAPWR | -4.13004e-28 | -4.13004e-28 |
 | lpflow_decapkapwr_8 | 5.56e-37 | (no input) | KAPWR | -2.06502e-28 | -2.06502e-28 |
 | lpflow_decapkapwr_12 | 1.75e-37 | (no input) | KAPWR | -3.4417e-28 | -3.4417e-28 |
-| lpflow_inputiso0n_1 | 4.82e-18 | `A&SLEEP_B` | VPWR | 1.27916e-13 | 1.27911e-13 |
-| lpflow_inputiso1p_1 | 3.37e-18 | `!A&SLEEP` | VPWR | 1.24991e-13 | 1.24988e-13 |
-| lpflow_isobufsrc_2 | 2.21e-17 | `A&!SLEEP` | VPWR | 4.95141e-13 | 4.95119e-13 |
-| lpflow_isobufsrc_4 | 7.12e-17 | `A&!SLEEP` | VPWR | 9.9016e-13 | 9.90089e-13 |
-| lpflow_isobufsrc_16 | 1.16e-16 | `A&!SLEEP` | VPWR | 3.96047e-12 | 3.96035e-12 |
-| lpflow_isobufsrckapwr_16 | 2.93e-17 | `A&!SLEEP` | VPWR | 9.90118e-13 | 9.90089e-13 |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | 1.15e-18 | `!A` | VPWRIN | 4.02127e-14 | 4.02138e-14 |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | 1.15e-18 | `!A` | VPWRIN | 4.02127e-14 | 4.02138e-14 |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | 1.15e-18 | `!A` | VPWRIN | 4.02127e-14 | 4.02138e-14 |
-| lpflow_lsbuf_lh_isowell_4 | 1.15e-18 | `!A` | LOWLVPWR | 4.02127e-14 | 4.02138e-14 |
-| lpflow_lsbuf_lh_isowell_tap_1 | 1.15e-18 | `!A` | LOWLVPWR | 4.02127e-14 | 4.02138e-14 |
-| lpflow_lsbuf_lh_isowell_tap_2 | 1.15e-18 | `!A` | LOWLVPWR | 4.02127e-14 | 4.02138e-14 |
-| lpflow_lsbuf_lh_isowell_tap_4 | 1.15e-18 | `!A` | LOWLVPWR | 4.02127e-14 | 4.02138e-14 |
+| lpflow_inputiso0n_1 | 4.64e-18 | `A&SLEEP_B` | VPWR | 1.27915e-13 | 1.27911e-13 |
+| lpflow_inputiso1p_1 | 3.88e-18 | `A&!SLEEP` | VPWR | 1.25554e-13 | 1.2555e-13 |
+| lpflow_isobufsrc_2 | 2.42e-17 | `A&!SLEEP` | VPWR | 4.95144e-13 | 4.95119e-13 |
+| lpflow_isobufsrc_4 | 5.64e-17 | `A&!SLEEP` | VPWR | 9.90145e-13 | 9.90089e-13 |
+| lpflow_isobufsrc_16 | 5.79e-17 | `A&!SLEEP` | VPWR | 3.9603e-12 | 3.96035e-12 |
+| lpflow_isobufsrckapwr_16 | 5.19e-17 | `A&!SLEEP` | VPWR | 9.9014e-13 | 9.90089e-13 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | 1.86e-18 | `!A` | VPWRIN | 4.0212e-14 | 4.02138e-14 |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | 1.86e-18 | `!A` | VPWRIN | 4.0212e-14 | 4.02138e-14 |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | 1.86e-18 | `!A` | VPWRIN | 4.0212e-14 | 4.02138e-14 |
+| lpflow_lsbuf_lh_isowell_4 | 1.86e-18 | `!A` | LOWLVPWR | 4.0212e-14 | 4.02138e-14 |
+| lpflow_lsbuf_lh_isowell_tap_1 | 1.86e-18 | `!A` | LOWLVPWR | 4.0212e-14 | 4.02138e-14 |
+| lpflow_lsbuf_lh_isowell_tap_2 | 1.86e-18 | `!A` | LOWLVPWR | 4.0212e-14 | 4.02138e-14 |
+| lpflow_lsbuf_lh_isowell_tap_4 | 1.86e-18 | `!A` | LOWLVPWR | 4.0212e-14 | 4.02138e-14 |

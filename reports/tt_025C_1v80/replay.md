@@ -12,30 +12,30 @@ An entry passes when the error is within both bounds. The specification's bound 
 
 | cell | pin | when | written | replayed | error | error % | bound | set by | fixed-floor bound | set by | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | VPWR | `!A&!SLEEP` | 2.797 | 2.797 | -6.636e-06 | -0.000 | 1.8 | floor | 0.1398 | 5 % | passes |
-| lpflow_isobufsrc_1 | VPWR | `!A&SLEEP` | 2.795 | 2.795 | 2.535e-08 | +0.000 | 1.8 | floor | 0.1398 | 5 % | passes |
-| lpflow_isobufsrc_1 | VPWR | `A&!SLEEP` | 4.513 | 4.513 | 1.81e-05 | +0.000 | 1.8 | floor | 0.2257 | 5 % | passes |
-| lpflow_isobufsrc_1 | VPWR | `A&SLEEP` | 4.241 | 4.241 | 3.911e-07 | +0.000 | 1.8 | floor | 0.2121 | 5 % | passes |
-| lpflow_isobufsrc_8 | VPWR | `!A&!SLEEP` | 1.815 | 1.815 | 2.437e-05 | +0.001 | 1.8 | floor | 0.09076 | 5 % | passes |
-| lpflow_isobufsrc_8 | VPWR | `!A&SLEEP` | 22.23 | 22.23 | -5.008e-06 | -0.000 | 1.8 | floor | 1.111 | 5 % | passes |
-| lpflow_isobufsrc_8 | VPWR | `A&!SLEEP` | 8.997 | 8.997 | 0.0001328 | +0.001 | 1.8 | floor | 0.4499 | 5 % | passes |
-| lpflow_isobufsrc_8 | VPWR | `A&SLEEP` | 27.25 | 27.25 | 4.666e-05 | +0.000 | 1.8 | floor | 1.362 | 5 % | passes |
+| lpflow_isobufsrc_1 | VPWR | `!A&!SLEEP` | 2.797 | 2.797 | -6.747e-06 | -0.000 | 1.8 | floor | 0.1398 | 5 % | passes |
+| lpflow_isobufsrc_1 | VPWR | `!A&SLEEP` | 2.795 | 2.795 | -1.263e-06 | -0.000 | 1.8 | floor | 0.1398 | 5 % | passes |
+| lpflow_isobufsrc_1 | VPWR | `A&!SLEEP` | 4.513 | 4.513 | 1.726e-05 | +0.000 | 1.8 | floor | 0.2257 | 5 % | passes |
+| lpflow_isobufsrc_1 | VPWR | `A&SLEEP` | 4.241 | 4.241 | 3.866e-07 | +0.000 | 1.8 | floor | 0.2121 | 5 % | passes |
+| lpflow_isobufsrc_8 | VPWR | `!A&!SLEEP` | 1.815 | 1.815 | 1.92e-05 | +0.001 | 1.8 | floor | 0.09076 | 5 % | passes |
+| lpflow_isobufsrc_8 | VPWR | `!A&SLEEP` | 22.23 | 22.23 | 7.169e-05 | +0.000 | 1.8 | floor | 1.111 | 5 % | passes |
+| lpflow_isobufsrc_8 | VPWR | `A&!SLEEP` | 8.997 | 8.997 | 9.462e-05 | +0.001 | 1.8 | floor | 0.4499 | 5 % | passes |
+| lpflow_isobufsrc_8 | VPWR | `A&SLEEP` | 27.25 | 27.25 | 2.748e-05 | +0.000 | 1.8 | floor | 1.362 | 5 % | passes |
 | lpflow_inputiso0p_1 | VPWR | `!A&!SLEEP` | 2.891 | 2.891 | -5.037e-06 | -0.000 | 1.8 | floor | 0.1446 | 5 % | passes |
 | lpflow_inputiso0p_1 | VPWR | `!A&SLEEP` | 6.834 | 6.834 | -8.043e-06 | -0.000 | 1.8 | floor | 0.3417 | 5 % | passes |
-| lpflow_inputiso0p_1 | VPWR | `A&!SLEEP` | 8.434 | 8.434 | 6.098e-06 | +0.000 | 1.8 | floor | 0.4217 | 5 % | passes |
+| lpflow_inputiso0p_1 | VPWR | `A&!SLEEP` | 8.434 | 8.434 | 7.213e-06 | +0.000 | 1.8 | floor | 0.4217 | 5 % | passes |
 | lpflow_inputiso0p_1 | VPWR | `A&SLEEP` | 6.867 | 6.867 | -2.241e-06 | -0.000 | 1.8 | floor | 0.3433 | 5 % | passes |
-| lpflow_inputiso1n_1 | VPWR | `!A&!SLEEP_B` | 4.364 | 4.364 | 3.407e-06 | +0.000 | 1.8 | floor | 0.2182 | 5 % | passes |
+| lpflow_inputiso1n_1 | VPWR | `!A&!SLEEP_B` | 4.364 | 4.364 | 7.864e-07 | +0.000 | 1.8 | floor | 0.2182 | 5 % | passes |
 | lpflow_inputiso1n_1 | VPWR | `!A&SLEEP_B` | 6.939 | 6.939 | 3.579e-06 | +0.000 | 1.8 | floor | 0.347 | 5 % | passes |
-| lpflow_inputiso1n_1 | VPWR | `A&!SLEEP_B` | 4.363 | 4.363 | 5.581e-06 | +0.000 | 1.8 | floor | 0.2182 | 5 % | passes |
-| lpflow_inputiso1n_1 | VPWR | `A&SLEEP_B` | 4.486 | 4.486 | 8.818e-06 | +0.000 | 1.8 | floor | 0.2243 | 5 % | passes |
-| lpflow_inputisolatch_1 | VPWR | `!D&!SLEEP_B&!Q` | 8.245 | 8.245 | -2.225e-06 | -0.000 | 1.8 | floor | 0.4122 | 5 % | passes |
-| lpflow_inputisolatch_1 | VPWR | `!D&!SLEEP_B&Q` | 7.352 | 7.352 | 1.741e-05 | +0.000 | 1.8 | floor | 0.3676 | 5 % | passes |
-| lpflow_inputisolatch_1 | VPWR | `!D&SLEEP_B` | 8.231 | 8.231 | -2.911e-06 | -0.000 | 1.8 | floor | 0.4116 | 5 % | passes |
-| lpflow_inputisolatch_1 | VPWR | `D&!SLEEP_B&!Q` | 8.294 | 8.294 | 1.246e-06 | +0.000 | 1.8 | floor | 0.4147 | 5 % | passes |
-| lpflow_inputisolatch_1 | VPWR | `D&!SLEEP_B&Q` | 7.352 | 7.352 | 1.782e-05 | +0.000 | 1.8 | floor | 0.3676 | 5 % | passes |
-| lpflow_inputisolatch_1 | VPWR | `D&SLEEP_B` | 7.312 | 7.312 | 1.749e-05 | +0.000 | 1.8 | floor | 0.3656 | 5 % | passes |
-| lpflow_clkinvkapwr_4 | KAPWR | `!A` | 0.2895 | 0.2895 | -2.641e-06 | -0.001 | 1.8 | floor | 0.01448 | 5 % | passes |
-| lpflow_clkinvkapwr_4 | VPWR | `!A` | 0 | 3.74e-10 | 3.74e-10 | +100.000 | 1.8 | floor | 0.0018 | floor | passes |
+| lpflow_inputiso1n_1 | VPWR | `A&!SLEEP_B` | 4.363 | 4.363 | 4.466e-06 | +0.000 | 1.8 | floor | 0.2182 | 5 % | passes |
+| lpflow_inputiso1n_1 | VPWR | `A&SLEEP_B` | 4.486 | 4.486 | 1.055e-05 | +0.000 | 1.8 | floor | 0.2243 | 5 % | passes |
+| lpflow_inputisolatch_1 | VPWR | `!D&!SLEEP_B&!Q` | 8.245 | 8.245 | -4.885e-06 | -0.000 | 1.8 | floor | 0.4122 | 5 % | passes |
+| lpflow_inputisolatch_1 | VPWR | `!D&!SLEEP_B&Q` | 7.352 | 7.352 | 1.383e-05 | +0.000 | 1.8 | floor | 0.3676 | 5 % | passes |
+| lpflow_inputisolatch_1 | VPWR | `!D&SLEEP_B` | 8.231 | 8.231 | -4.259e-06 | -0.000 | 1.8 | floor | 0.4116 | 5 % | passes |
+| lpflow_inputisolatch_1 | VPWR | `D&!SLEEP_B&!Q` | 8.294 | 8.294 | 1.429e-06 | +0.000 | 1.8 | floor | 0.4147 | 5 % | passes |
+| lpflow_inputisolatch_1 | VPWR | `D&!SLEEP_B&Q` | 7.352 | 7.352 | 1.673e-05 | +0.000 | 1.8 | floor | 0.3676 | 5 % | passes |
+| lpflow_inputisolatch_1 | VPWR | `D&SLEEP_B` | 7.312 | 7.312 | 1.245e-05 | +0.000 | 1.8 | floor | 0.3656 | 5 % | passes |
+| lpflow_clkinvkapwr_4 | KAPWR | `!A` | 0.2895 | 0.2895 | -2.796e-05 | -0.010 | 1.8 | floor | 0.01448 | 5 % | passes |
+| lpflow_clkinvkapwr_4 | VPWR | `!A` | 0 | 3.739e-10 | 3.739e-10 | +100.000 | 1.8 | floor | 0.0018 | floor | passes |
 | lpflow_clkinvkapwr_4 | KAPWR | `A` | 0.04936 | 0.04937 | 3.233e-08 | +0.000 | 1.8 | floor | 0.002468 | 5 % | passes |
 | lpflow_clkinvkapwr_4 | VPWR | `A` | 16.3 | 16.3 | -3.517e-05 | -0.000 | 1.8 | floor | 0.8149 | 5 % | passes |
 | lpflow_bleeder_1 | VPWR | `!SHORT` | 0.04242 | 0.04242 | 9.198e-09 | +0.000 | 1.8 | floor | 0.002121 | 5 % | passes |
@@ -44,35 +44,35 @@ An entry passes when the error is within both bounds. The specification's bound 
 | lpflow_clkbufkapwr_1 | VPWR | `!A` | 2.639 | 2.639 | -3.254e-06 | -0.000 | 1.8 | floor | 0.132 | 5 % | passes |
 | lpflow_clkbufkapwr_1 | KAPWR | `A` | 0.1452 | 0.1452 | -7.148e-07 | -0.000 | 1.8 | floor | 0.007261 | 5 % | passes |
 | lpflow_clkbufkapwr_1 | VPWR | `A` | 2.639 | 2.639 | -3.249e-06 | -0.000 | 1.8 | floor | 0.132 | 5 % | passes |
-| lpflow_clkbufkapwr_2 | KAPWR | `!A` | 0.08884 | 0.08884 | -2.25e-06 | -0.003 | 1.8 | floor | 0.004442 | 5 % | passes |
+| lpflow_clkbufkapwr_2 | KAPWR | `!A` | 0.08884 | 0.08884 | -3.923e-06 | -0.004 | 1.8 | floor | 0.004442 | 5 % | passes |
 | lpflow_clkbufkapwr_2 | VPWR | `!A` | 5.433 | 5.433 | -1.666e-06 | -0.000 | 1.8 | floor | 0.2716 | 5 % | passes |
-| lpflow_clkbufkapwr_2 | KAPWR | `A` | 0.153 | 0.153 | -1.303e-05 | -0.009 | 1.8 | floor | 0.00765 | 5 % | passes |
+| lpflow_clkbufkapwr_2 | KAPWR | `A` | 0.153 | 0.153 | -1.347e-05 | -0.009 | 1.8 | floor | 0.00765 | 5 % | passes |
 | lpflow_clkbufkapwr_2 | VPWR | `A` | 2.716 | 2.716 | 4.169e-06 | +0.000 | 1.8 | floor | 0.1358 | 5 % | passes |
-| lpflow_clkbufkapwr_4 | KAPWR | `!A` | 0.1053 | 0.1053 | -2.339e-06 | -0.002 | 1.8 | floor | 0.005265 | 5 % | passes |
+| lpflow_clkbufkapwr_4 | KAPWR | `!A` | 0.1053 | 0.1053 | -4.012e-06 | -0.004 | 1.8 | floor | 0.005265 | 5 % | passes |
 | lpflow_clkbufkapwr_4 | VPWR | `!A` | 10.87 | 10.87 | -2.333e-05 | -0.000 | 1.8 | floor | 0.5433 | 5 % | passes |
-| lpflow_clkbufkapwr_4 | KAPWR | `A` | 0.2978 | 0.2978 | -9.608e-06 | -0.003 | 1.8 | floor | 0.01489 | 5 % | passes |
+| lpflow_clkbufkapwr_4 | KAPWR | `A` | 0.2978 | 0.2978 | -6.932e-06 | -0.002 | 1.8 | floor | 0.01489 | 5 % | passes |
 | lpflow_clkbufkapwr_4 | VPWR | `A` | 2.716 | 2.716 | 4.17e-06 | +0.000 | 1.8 | floor | 0.1358 | 5 % | passes |
-| lpflow_clkbufkapwr_8 | KAPWR | `!A` | 0.2106 | 0.2106 | -8.916e-06 | -0.004 | 1.8 | floor | 0.01053 | 5 % | passes |
+| lpflow_clkbufkapwr_8 | KAPWR | `!A` | 0.2106 | 0.2106 | -1.226e-05 | -0.006 | 1.8 | floor | 0.01053 | 5 % | passes |
 | lpflow_clkbufkapwr_8 | VPWR | `!A` | 21.73 | 21.73 | -4.666e-05 | -0.000 | 1.8 | floor | 1.087 | 5 % | passes |
-| lpflow_clkbufkapwr_8 | KAPWR | `A` | 0.5955 | 0.5955 | -1.431e-05 | -0.002 | 1.8 | floor | 0.02978 | 5 % | passes |
+| lpflow_clkbufkapwr_8 | KAPWR | `A` | 0.5955 | 0.5955 | -2.57e-07 | -0.000 | 1.8 | floor | 0.02978 | 5 % | passes |
 | lpflow_clkbufkapwr_8 | VPWR | `A` | 5.433 | 5.433 | -1.661e-06 | -0.000 | 1.8 | floor | 0.2716 | 5 % | passes |
-| lpflow_clkbufkapwr_16 | KAPWR | `!A` | 0.4212 | 0.4212 | -9.022e-06 | -0.002 | 1.8 | floor | 0.02106 | 5 % | passes |
+| lpflow_clkbufkapwr_16 | KAPWR | `!A` | 0.4212 | 0.4212 | -5.119e-06 | -0.001 | 1.8 | floor | 0.02106 | 5 % | passes |
 | lpflow_clkbufkapwr_16 | VPWR | `!A` | 43.46 | 43.46 | 6.672e-06 | +0.000 | 2.173 | 5 % | 2.173 | 5 % | passes |
-| lpflow_clkbufkapwr_16 | KAPWR | `A` | 1.191 | 1.191 | -0.0001504 | -0.013 | 1.8 | floor | 0.05955 | 5 % | passes |
+| lpflow_clkbufkapwr_16 | KAPWR | `A` | 1.191 | 1.191 | -0.0002094 | -0.018 | 1.8 | floor | 0.05955 | 5 % | passes |
 | lpflow_clkbufkapwr_16 | VPWR | `A` | 10.87 | 10.87 | -2.332e-05 | -0.000 | 1.8 | floor | 0.5433 | 5 % | passes |
 | lpflow_clkinvkapwr_1 | KAPWR | `!A` | 0.07238 | 0.07238 | -1.697e-06 | -0.002 | 1.8 | floor | 0.003619 | 5 % | passes |
 | lpflow_clkinvkapwr_1 | VPWR | `!A` | 0 | 1.122e-10 | 1.122e-10 | +100.000 | 1.8 | floor | 0.0018 | floor | passes |
 | lpflow_clkinvkapwr_1 | KAPWR | `A` | 0.01883 | 0.01883 | -4.263e-08 | -0.000 | 1.8 | floor | 0.0018 | floor | passes |
 | lpflow_clkinvkapwr_1 | VPWR | `A` | 5.314 | 5.314 | -2.399e-06 | -0.000 | 1.8 | floor | 0.2657 | 5 % | passes |
-| lpflow_clkinvkapwr_2 | KAPWR | `!A` | 0.1448 | 0.1448 | -1.488e-06 | -0.001 | 1.8 | floor | 0.007239 | 5 % | passes |
+| lpflow_clkinvkapwr_2 | KAPWR | `!A` | 0.1448 | 0.1448 | -9.518e-06 | -0.007 | 1.8 | floor | 0.007239 | 5 % | passes |
 | lpflow_clkinvkapwr_2 | VPWR | `!A` | 0 | 1.87e-10 | 1.87e-10 | +100.000 | 1.8 | floor | 0.0018 | floor | passes |
 | lpflow_clkinvkapwr_2 | KAPWR | `A` | 0.02468 | 0.02468 | 1.616e-08 | +0.000 | 1.8 | floor | 0.0018 | floor | passes |
 | lpflow_clkinvkapwr_2 | VPWR | `A` | 8.149 | 8.149 | 2.415e-06 | +0.000 | 1.8 | floor | 0.4075 | 5 % | passes |
-| lpflow_clkinvkapwr_8 | KAPWR | `!A` | 0.5791 | 0.5791 | 4.401e-05 | +0.008 | 1.8 | floor | 0.02896 | 5 % | passes |
-| lpflow_clkinvkapwr_8 | VPWR | `!A` | 0 | 7.48e-10 | 7.48e-10 | +100.000 | 1.8 | floor | 0.0018 | floor | passes |
+| lpflow_clkinvkapwr_8 | KAPWR | `!A` | 0.5791 | 0.579 | -4.019e-05 | -0.007 | 1.8 | floor | 0.02895 | 5 % | passes |
+| lpflow_clkinvkapwr_8 | VPWR | `!A` | 0 | 7.479e-10 | 7.479e-10 | +100.000 | 1.8 | floor | 0.0018 | floor | passes |
 | lpflow_clkinvkapwr_8 | KAPWR | `A` | 0.09873 | 0.09873 | -3.534e-08 | -0.000 | 1.8 | floor | 0.004937 | 5 % | passes |
 | lpflow_clkinvkapwr_8 | VPWR | `A` | 32.6 | 32.6 | 2.966e-05 | +0.000 | 1.8 | floor | 1.63 | 5 % | passes |
-| lpflow_clkinvkapwr_16 | KAPWR | `!A` | 1.158 | 1.158 | -0.0002471 | -0.021 | 1.8 | floor | 0.05791 | 5 % | passes |
+| lpflow_clkinvkapwr_16 | KAPWR | `!A` | 1.158 | 1.158 | -0.0002796 | -0.024 | 1.8 | floor | 0.05791 | 5 % | passes |
 | lpflow_clkinvkapwr_16 | VPWR | `!A` | 0 | 1.496e-09 | 1.496e-09 | +100.000 | 1.8 | floor | 0.0018 | floor | passes |
 | lpflow_clkinvkapwr_16 | KAPWR | `A` | 0.1975 | 0.1975 | 1.293e-07 | +0.000 | 1.8 | floor | 0.009873 | 5 % | passes |
 | lpflow_clkinvkapwr_16 | VPWR | `A` | 65.19 | 65.19 | -4.068e-05 | -0.000 | 3.26 | 5 % | 3.26 | 5 % | passes |
@@ -89,64 +89,64 @@ An entry passes when the error is within both bounds. The specification's bound 
 | lpflow_inputiso0n_1 | VPWR | `!A&!SLEEP_B` | 2.764 | 2.764 | -1.455e-06 | -0.000 | 1.8 | floor | 0.1382 | 5 % | passes |
 | lpflow_inputiso0n_1 | VPWR | `!A&SLEEP_B` | 2.797 | 2.797 | -7.622e-06 | -0.000 | 1.8 | floor | 0.1398 | 5 % | passes |
 | lpflow_inputiso0n_1 | VPWR | `A&!SLEEP_B` | 2.819 | 2.819 | 3.614e-06 | +0.000 | 1.8 | floor | 0.1409 | 5 % | passes |
-| lpflow_inputiso0n_1 | VPWR | `A&SLEEP_B` | 8.361 | 8.361 | 6.299e-06 | +0.000 | 1.8 | floor | 0.4181 | 5 % | passes |
+| lpflow_inputiso0n_1 | VPWR | `A&SLEEP_B` | 8.361 | 8.361 | 5.965e-06 | +0.000 | 1.8 | floor | 0.4181 | 5 % | passes |
 | lpflow_inputiso1p_1 | VPWR | `!A&!SLEEP` | 2.869 | 2.869 | -1.825e-06 | -0.000 | 1.8 | floor | 0.1435 | 5 % | passes |
-| lpflow_inputiso1p_1 | VPWR | `!A&SLEEP` | 0.4162 | 0.4162 | 6.251e-06 | +0.002 | 1.8 | floor | 0.02081 | 5 % | passes |
-| lpflow_inputiso1p_1 | VPWR | `A&!SLEEP` | 4.292 | 4.292 | 1.08e-05 | +0.000 | 1.8 | floor | 0.2146 | 5 % | passes |
-| lpflow_inputiso1p_1 | VPWR | `A&SLEEP` | 4.291 | 4.291 | 2.934e-06 | +0.000 | 1.8 | floor | 0.2145 | 5 % | passes |
-| lpflow_isobufsrc_2 | VPWR | `!A&!SLEEP` | 5.522 | 5.522 | 2.445e-07 | +0.000 | 1.8 | floor | 0.2761 | 5 % | passes |
-| lpflow_isobufsrc_2 | VPWR | `!A&SLEEP` | 5.518 | 5.518 | 1.728e-08 | +0.000 | 1.8 | floor | 0.2759 | 5 % | passes |
-| lpflow_isobufsrc_2 | VPWR | `A&!SLEEP` | 4.957 | 4.957 | 3.908e-05 | +0.001 | 1.8 | floor | 0.2478 | 5 % | passes |
-| lpflow_isobufsrc_2 | VPWR | `A&SLEEP` | 4.413 | 4.413 | -2.715e-06 | -0.000 | 1.8 | floor | 0.2206 | 5 % | passes |
-| lpflow_isobufsrc_4 | VPWR | `!A&!SLEEP` | 11.12 | 11.12 | 2.17e-05 | +0.000 | 1.8 | floor | 0.556 | 5 % | passes |
-| lpflow_isobufsrc_4 | VPWR | `!A&SLEEP` | 11.11 | 11.11 | 1.731e-05 | +0.000 | 1.8 | floor | 0.5557 | 5 % | passes |
-| lpflow_isobufsrc_4 | VPWR | `A&!SLEEP` | 4.498 | 4.499 | 0.0001317 | +0.003 | 1.8 | floor | 0.2249 | 5 % | passes |
-| lpflow_isobufsrc_4 | VPWR | `A&SLEEP` | 3.41 | 3.41 | -6.375e-07 | -0.000 | 1.8 | floor | 0.1705 | 5 % | passes |
-| lpflow_isobufsrc_16 | VPWR | `!A&!SLEEP` | 3.63 | 3.63 | 4.055e-05 | +0.001 | 1.8 | floor | 0.1815 | 5 % | passes |
-| lpflow_isobufsrc_16 | VPWR | `!A&SLEEP` | 44.45 | 44.45 | 8.23e-05 | +0.000 | 2.223 | 5 % | 2.223 | 5 % | passes |
-| lpflow_isobufsrc_16 | VPWR | `A&!SLEEP` | 17.99 | 17.99 | 0.0002222 | +0.001 | 1.8 | floor | 0.8997 | 5 % | passes |
-| lpflow_isobufsrc_16 | VPWR | `A&SLEEP` | 54.49 | 54.49 | -2.255e-05 | -0.000 | 2.725 | 5 % | 2.725 | 5 % | passes |
-| lpflow_isobufsrckapwr_16 | KAPWR | `!A&!SLEEP` | 0.4212 | 0.4212 | -6.681e-06 | -0.002 | 1.8 | floor | 0.02106 | 5 % | passes |
-| lpflow_isobufsrckapwr_16 | VPWR | `!A&!SLEEP` | 54.58 | 54.58 | 3.139e-05 | +0.000 | 2.729 | 5 % | 2.729 | 5 % | passes |
-| lpflow_isobufsrckapwr_16 | KAPWR | `!A&SLEEP` | 0.4212 | 0.4212 | -6.579e-07 | -0.000 | 1.8 | floor | 0.02106 | 5 % | passes |
-| lpflow_isobufsrckapwr_16 | VPWR | `!A&SLEEP` | 54.57 | 54.57 | 2.55e-05 | +0.000 | 2.729 | 5 % | 2.729 | 5 % | passes |
-| lpflow_isobufsrckapwr_16 | KAPWR | `A&!SLEEP` | 1.191 | 1.191 | 1.812e-05 | +0.002 | 1.8 | floor | 0.05955 | 5 % | passes |
-| lpflow_isobufsrckapwr_16 | VPWR | `A&!SLEEP` | 15.36 | 15.36 | 3.29e-05 | +0.000 | 1.8 | floor | 0.7682 | 5 % | passes |
-| lpflow_isobufsrckapwr_16 | KAPWR | `A&SLEEP` | 0.4212 | 0.4212 | 3.469e-06 | +0.001 | 1.8 | floor | 0.02106 | 5 % | passes |
-| lpflow_isobufsrckapwr_16 | VPWR | `A&SLEEP` | 46.87 | 46.87 | 5.788e-06 | +0.000 | 2.344 | 5 % | 2.344 | 5 % | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWR | `!A` | 6.407 | 6.407 | -4.693e-06 | -0.000 | 1.8 | floor | 0.3203 | 5 % | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWRIN | `!A` | 0.07238 | 0.07238 | -2.094e-06 | -0.003 | 1.8 | floor | 0.003619 | 5 % | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWR | `A` | 6.407 | 6.407 | 4.492e-06 | +0.000 | 1.8 | floor | 0.3203 | 5 % | passes |
+| lpflow_inputiso1p_1 | VPWR | `!A&SLEEP` | 0.4162 | 0.4162 | 7.087e-06 | +0.002 | 1.8 | floor | 0.02081 | 5 % | passes |
+| lpflow_inputiso1p_1 | VPWR | `A&!SLEEP` | 4.292 | 4.292 | 1.191e-05 | +0.000 | 1.8 | floor | 0.2146 | 5 % | passes |
+| lpflow_inputiso1p_1 | VPWR | `A&SLEEP` | 4.291 | 4.291 | 1.317e-06 | +0.000 | 1.8 | floor | 0.2145 | 5 % | passes |
+| lpflow_isobufsrc_2 | VPWR | `!A&!SLEEP` | 5.522 | 5.522 | -1.202e-05 | -0.000 | 1.8 | floor | 0.2761 | 5 % | passes |
+| lpflow_isobufsrc_2 | VPWR | `!A&SLEEP` | 5.518 | 5.518 | -5.827e-06 | -0.000 | 1.8 | floor | 0.2759 | 5 % | passes |
+| lpflow_isobufsrc_2 | VPWR | `A&!SLEEP` | 4.957 | 4.957 | 4.287e-05 | +0.001 | 1.8 | floor | 0.2478 | 5 % | passes |
+| lpflow_isobufsrc_2 | VPWR | `A&SLEEP` | 4.413 | 4.413 | -2.734e-06 | -0.000 | 1.8 | floor | 0.2206 | 5 % | passes |
+| lpflow_isobufsrc_4 | VPWR | `!A&!SLEEP` | 11.12 | 11.12 | 3.369e-05 | +0.000 | 1.8 | floor | 0.556 | 5 % | passes |
+| lpflow_isobufsrc_4 | VPWR | `!A&SLEEP` | 11.11 | 11.11 | 9.412e-06 | +0.000 | 1.8 | floor | 0.5557 | 5 % | passes |
+| lpflow_isobufsrc_4 | VPWR | `A&!SLEEP` | 4.498 | 4.499 | 0.0001051 | +0.002 | 1.8 | floor | 0.2249 | 5 % | passes |
+| lpflow_isobufsrc_4 | VPWR | `A&SLEEP` | 3.41 | 3.41 | -4.227e-07 | -0.000 | 1.8 | floor | 0.1705 | 5 % | passes |
+| lpflow_isobufsrc_16 | VPWR | `!A&!SLEEP` | 3.63 | 3.63 | 4.676e-05 | +0.001 | 1.8 | floor | 0.1815 | 5 % | passes |
+| lpflow_isobufsrc_16 | VPWR | `!A&SLEEP` | 44.45 | 44.45 | 5.269e-05 | +0.000 | 2.223 | 5 % | 2.223 | 5 % | passes |
+| lpflow_isobufsrc_16 | VPWR | `A&!SLEEP` | 17.99 | 17.99 | -9.009e-05 | -0.001 | 1.8 | floor | 0.8997 | 5 % | passes |
+| lpflow_isobufsrc_16 | VPWR | `A&SLEEP` | 54.49 | 54.49 | -1.686e-05 | -0.000 | 2.725 | 5 % | 2.725 | 5 % | passes |
+| lpflow_isobufsrckapwr_16 | KAPWR | `!A&!SLEEP` | 0.4212 | 0.4212 | 3.19e-06 | +0.001 | 1.8 | floor | 0.02106 | 5 % | passes |
+| lpflow_isobufsrckapwr_16 | VPWR | `!A&!SLEEP` | 54.58 | 54.58 | 3.044e-05 | +0.000 | 2.729 | 5 % | 2.729 | 5 % | passes |
+| lpflow_isobufsrckapwr_16 | KAPWR | `!A&SLEEP` | 0.4212 | 0.4212 | -3.335e-06 | -0.001 | 1.8 | floor | 0.02106 | 5 % | passes |
+| lpflow_isobufsrckapwr_16 | VPWR | `!A&SLEEP` | 54.57 | 54.57 | 2.105e-05 | +0.000 | 2.729 | 5 % | 2.729 | 5 % | passes |
+| lpflow_isobufsrckapwr_16 | KAPWR | `A&!SLEEP` | 1.191 | 1.191 | 3.206e-05 | +0.003 | 1.8 | floor | 0.05956 | 5 % | passes |
+| lpflow_isobufsrckapwr_16 | VPWR | `A&!SLEEP` | 15.36 | 15.36 | 7.344e-05 | +0.000 | 1.8 | floor | 0.7682 | 5 % | passes |
+| lpflow_isobufsrckapwr_16 | KAPWR | `A&SLEEP` | 0.4212 | 0.4212 | 5.142e-06 | +0.001 | 1.8 | floor | 0.02106 | 5 % | passes |
+| lpflow_isobufsrckapwr_16 | VPWR | `A&SLEEP` | 46.87 | 46.87 | 6.117e-06 | +0.000 | 2.344 | 5 % | 2.344 | 5 % | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWR | `!A` | 6.407 | 6.407 | 4.301e-06 | +0.000 | 1.8 | floor | 0.3203 | 5 % | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWRIN | `!A` | 0.07238 | 0.07238 | -3.376e-06 | -0.005 | 1.8 | floor | 0.003619 | 5 % | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWR | `A` | 6.407 | 6.407 | 4.835e-07 | +0.000 | 1.8 | floor | 0.3203 | 5 % | passes |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | VPWRIN | `A` | 2.725 | 2.725 | 1.675e-06 | +0.000 | 1.8 | floor | 0.1362 | 5 % | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWR | `!A` | 9.207 | 9.207 | -1.408e-06 | -0.000 | 1.8 | floor | 0.4603 | 5 % | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWRIN | `!A` | 0.07238 | 0.07238 | -2.094e-06 | -0.003 | 1.8 | floor | 0.003619 | 5 % | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWR | `A` | 6.628 | 6.628 | 2.425e-06 | +0.000 | 1.8 | floor | 0.3314 | 5 % | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWR | `!A` | 9.207 | 9.207 | 3.432e-06 | +0.000 | 1.8 | floor | 0.4603 | 5 % | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWRIN | `!A` | 0.07238 | 0.07238 | -3.376e-06 | -0.005 | 1.8 | floor | 0.003619 | 5 % | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWR | `A` | 6.628 | 6.628 | -2.99e-06 | -0.000 | 1.8 | floor | 0.3314 | 5 % | passes |
 | lpflow_lsbuf_lh_hl_isowell_tap_2 | VPWRIN | `A` | 2.725 | 2.725 | 1.675e-06 | +0.000 | 1.8 | floor | 0.1362 | 5 % | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWR | `!A` | 14.66 | 14.66 | 1.983e-05 | +0.000 | 1.8 | floor | 0.7328 | 5 % | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWRIN | `!A` | 0.07238 | 0.07238 | -2.094e-06 | -0.003 | 1.8 | floor | 0.003619 | 5 % | passes |
-| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWR | `A` | 7.072 | 7.072 | 3.489e-06 | +0.000 | 1.8 | floor | 0.3536 | 5 % | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWR | `!A` | 14.66 | 14.66 | 1.742e-05 | +0.000 | 1.8 | floor | 0.7328 | 5 % | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWRIN | `!A` | 0.07238 | 0.07238 | -3.376e-06 | -0.005 | 1.8 | floor | 0.003619 | 5 % | passes |
+| lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWR | `A` | 7.072 | 7.072 | 3.219e-06 | +0.000 | 1.8 | floor | 0.3536 | 5 % | passes |
 | lpflow_lsbuf_lh_hl_isowell_tap_4 | VPWRIN | `A` | 2.725 | 2.725 | 1.675e-06 | +0.000 | 1.8 | floor | 0.1362 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_4 | LOWLVPWR | `!A` | 0.07238 | 0.07238 | -2.094e-06 | -0.003 | 1.8 | floor | 0.003619 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_4 | VPWR | `!A` | 14.66 | 14.66 | 2.009e-05 | +0.000 | 1.8 | floor | 0.7328 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_4 | LOWLVPWR | `!A` | 0.07238 | 0.07238 | -3.376e-06 | -0.005 | 1.8 | floor | 0.003619 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_4 | VPWR | `!A` | 14.66 | 14.66 | 2.088e-05 | +0.000 | 1.8 | floor | 0.7328 | 5 % | passes |
 | lpflow_lsbuf_lh_isowell_4 | LOWLVPWR | `A` | 2.725 | 2.725 | 1.675e-06 | +0.000 | 1.8 | floor | 0.1362 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_4 | VPWR | `A` | 7.072 | 7.072 | 4.159e-06 | +0.000 | 1.8 | floor | 0.3536 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_tap_1 | LOWLVPWR | `!A` | 0.07238 | 0.07238 | -2.094e-06 | -0.003 | 1.8 | floor | 0.003619 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_tap_1 | VPWR | `!A` | 6.407 | 6.407 | -4.693e-06 | -0.000 | 1.8 | floor | 0.3203 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_4 | VPWR | `A` | 7.072 | 7.072 | -4.783e-06 | -0.000 | 1.8 | floor | 0.3536 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_tap_1 | LOWLVPWR | `!A` | 0.07238 | 0.07238 | -3.376e-06 | -0.005 | 1.8 | floor | 0.003619 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_tap_1 | VPWR | `!A` | 6.407 | 6.407 | 4.301e-06 | +0.000 | 1.8 | floor | 0.3203 | 5 % | passes |
 | lpflow_lsbuf_lh_isowell_tap_1 | LOWLVPWR | `A` | 2.725 | 2.725 | 1.675e-06 | +0.000 | 1.8 | floor | 0.1362 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_tap_1 | VPWR | `A` | 6.407 | 6.407 | 4.492e-06 | +0.000 | 1.8 | floor | 0.3203 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_tap_2 | LOWLVPWR | `!A` | 0.07238 | 0.07238 | -2.094e-06 | -0.003 | 1.8 | floor | 0.003619 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_tap_2 | VPWR | `!A` | 9.207 | 9.207 | -1.408e-06 | -0.000 | 1.8 | floor | 0.4603 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_tap_1 | VPWR | `A` | 6.407 | 6.407 | 4.835e-07 | +0.000 | 1.8 | floor | 0.3203 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_tap_2 | LOWLVPWR | `!A` | 0.07238 | 0.07238 | -3.376e-06 | -0.005 | 1.8 | floor | 0.003619 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_tap_2 | VPWR | `!A` | 9.207 | 9.207 | 3.432e-06 | +0.000 | 1.8 | floor | 0.4603 | 5 % | passes |
 | lpflow_lsbuf_lh_isowell_tap_2 | LOWLVPWR | `A` | 2.725 | 2.725 | 1.675e-06 | +0.000 | 1.8 | floor | 0.1362 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_tap_2 | VPWR | `A` | 6.628 | 6.628 | 2.425e-06 | +0.000 | 1.8 | floor | 0.3314 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_tap_4 | LOWLVPWR | `!A` | 0.07238 | 0.07238 | -2.094e-06 | -0.003 | 1.8 | floor | 0.003619 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_tap_4 | VPWR | `!A` | 14.66 | 14.66 | 1.983e-05 | +0.000 | 1.8 | floor | 0.7328 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_tap_2 | VPWR | `A` | 6.628 | 6.628 | -2.99e-06 | -0.000 | 1.8 | floor | 0.3314 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_tap_4 | LOWLVPWR | `!A` | 0.07238 | 0.07238 | -3.376e-06 | -0.005 | 1.8 | floor | 0.003619 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_tap_4 | VPWR | `!A` | 14.66 | 14.66 | 1.742e-05 | +0.000 | 1.8 | floor | 0.7328 | 5 % | passes |
 | lpflow_lsbuf_lh_isowell_tap_4 | LOWLVPWR | `A` | 2.725 | 2.725 | 1.675e-06 | +0.000 | 1.8 | floor | 0.1362 | 5 % | passes |
-| lpflow_lsbuf_lh_isowell_tap_4 | VPWR | `A` | 7.072 | 7.072 | 3.489e-06 | +0.000 | 1.8 | floor | 0.3536 | 5 % | passes |
+| lpflow_lsbuf_lh_isowell_tap_4 | VPWR | `A` | 7.072 | 7.072 | 3.219e-06 | +0.000 | 1.8 | floor | 0.3536 | 5 % | passes |
 
 ## Summary
 
 130 of 130 entries pass. The specification's bound was set by its 1 pA floor for 122 of them.
 At tt_025C_1v80, 10 entries were replayed from states under resolution.
-The worst error against the tighter bound is 0.00427 of it, at lpflow_clkinvkapwr_16 KAPWR `!A` (-0.0002471 pW).
+The worst error against the tighter bound is 0.00483 of it, at lpflow_clkinvkapwr_16 KAPWR `!A` (-0.0002796 pW).
 The largest replay-against-characterisation spread at tt_025C_1v80 is 5.89e-12 A, at lpflow_bleeder_1 VPWR `SHORT`.
 The largest difference between a pin's branch current and the sum of its device currents is 1e-15 A, at lpflow_isobufsrc_16 VPB `A&!SLEEP`.

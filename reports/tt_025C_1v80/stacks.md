@@ -63,11 +63,11 @@ The document's section 4 and its Table 2 state that a deeper stack leaks less. E
 | nand3_1 | nand4_1 | whole stack off | channel pA | 0.001757 | 0.0004445 | 3.95 | confirmed | subthreshold |
 | nand3_1 | nand4_1 | mean over states | total pW | 1.141 | 0.7956 | 1.43 | confirmed | GIDL and GISL |
 | nand3_1 | nand4_1 | mean over states | channel pA | 0.6056 | 0.4039 | 1.5 | confirmed | on path |
-| nor2_1 | nor3_1 | whole stack off | total pW | 2.723 | 2.723 | 1 | tied | junction |
+| nor2_1 | nor3_1 | whole stack off | total pW | 2.723 | 2.723 | 1 | tied | subthreshold |
 | nor2_1 | nor3_1 | whole stack off | channel pA | 0.0001038 | under 0.0001 |  | tied | subthreshold |
 | nor2_1 | nor3_1 | mean over states | total pW | 1.516 | 1.51 | 1 | tied | subthreshold |
 | nor2_1 | nor3_1 | mean over states | channel pA | 0.06357 | 0.0476 | 1.34 | confirmed | on path |
-| nor3_1 | nor4_1 | whole stack off | total pW | 2.723 | 2.723 | 1 | tied | subthreshold |
+| nor3_1 | nor4_1 | whole stack off | total pW | 2.723 | 2.723 | 1 | tied | junction |
 | nor3_1 | nor4_1 | whole stack off | channel pA | under 0.0001 | under 0.0001 |  | tied | subthreshold |
 | nor3_1 | nor4_1 | mean over states | total pW | 1.51 | 1.495 | 1.01 | tied | subthreshold |
 | nor3_1 | nor4_1 | mean over states | channel pA | 0.0476 | 0.0317 | 1.5 | confirmed | on path |
@@ -87,6 +87,6 @@ The document's section 5 and its Table 3 state that a single off device of the s
 | nor2_1 | total pW | `!A&B`, `A&!B` | 2.725, 0.1715 | 15.9 | confirmed | GIDL and GISL |
 | nor2_1 | channel pA | `!A&B`, `A&!B` | 0.00457, 0.003225 | 1.42 | confirmed | subthreshold |
 | nor3_1 | total pW | `!A&!B&C`, `!A&B&!C`, `A&!B&!C` | 2.725, 0.1715, 0.1793 | 15.2 | confirmed | GIDL and GISL |
-| nor3_1 | channel pA | `!A&!B&C`, `!A&B&!C`, `A&!B&!C` | 0.004571, 0.003225, 0.003141 | 1.46 | confirmed | subthreshold |
+| nor3_1 | channel pA | `!A&!B&C`, `!A&B&!C`, `A&!B&!C` | 0.004573, 0.003224, 0.003141 | 1.46 | confirmed | subthreshold |
 | nor4_1 | total pW | `!A&!B&!C&D`, `!A&!B&C&!D`, `!A&B&!C&!D`, `A&!B&!C&!D` | 2.725, 0.1715, 0.1793, 0.2025 | 13.5 | confirmed | GIDL and GISL |
-| nor4_1 | channel pA | `!A&!B&!C&D`, `!A&!B&C&!D`, `!A&B&!C&!D`, `A&!B&!C&!D` | 0.004574, 0.003224, 0.003142, 0.003095 | 1.48 | confirmed | subthreshold |
+| nor4_1 | channel pA | `!A&!B&!C&D`, `!A&!B&C&!D`, `!A&B&!C&!D`, `A&!B&!C&!D` | 0.004571, 0.003223, 0.003142, 0.003095 | 1.48 | confirmed | subthreshold |

@@ -19,13 +19,13 @@ The hand value of an instance is the sum over the states of its cell's table `bu
 
 | instance | cell | inputs | OpenSTA pW | by hand pW | difference pW | difference % | remark |
 |---|---|---|---|---|---|---|---|
-| _0_ | nor2_1 | A=b, B=a | 279 | 279 | +0.0002103 | 0.000 | agrees |
-| _1_ | nor3_1 | A=b, B=a, C=c | 161.6 | 161.6 | -7.242e-05 | 0.000 | agrees |
-| _2_ | nor4_1 | A=b, B=a, C=c, D=d | 82.79 | 82.79 | +1.272e-05 | 0.000 | agrees |
-| _3_ | nand2_1 | A=b, B=a | 211.5 | 211.5 | +7.09e-06 | 0.000 | agrees |
-| _4_ | nand3_1 | A=b, B=a, C=c | 240.6 | 240.6 | -0.0004219 | 0.000 | agrees |
-| _5_ | nand4_1 | A=b, B=a, C=c, D=d | 145.7 | 145.7 | -0.0002446 | 0.000 | agrees |
-| all | | | 1121 | 1121 | -0.0004241 | 0.000 | OpenSTA's Total line |
+| _0_ | nor2_1 | A=b, B=a | 228.5 | 228.5 | -6.306e-05 | 0.000 | agrees |
+| _1_ | nor3_1 | A=b, B=a, C=c | 132.3 | 132.3 | -6.828e-05 | 0.000 | agrees |
+| _2_ | nor4_1 | A=b, B=a, C=c, D=d | 71.05 | 71.05 | -7.644e-06 | 0.000 | agrees |
+| _3_ | nand2_1 | A=b, B=a | 173.5 | 173.5 | +5.873e-06 | 0.000 | agrees |
+| _4_ | nand3_1 | A=b, B=a, C=c | 194.9 | 194.9 | +0.000267 | 0.000 | agrees |
+| _5_ | nand4_1 | A=b, B=a, C=c, D=d | 118.3 | 118.3 | +0.0002004 | 0.000 | agrees |
+| all | | | 918.5 | 918.5 | +0.0003827 | 0.000 | OpenSTA's Total line |
 
 ## Cells
 

@@ -10,7 +10,7 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 |---|---|---|---|---|---|---|
 | nand2_1 | `!A&B` | `!A&B` | 944.5 | 75.15 | +1156.8 | disagrees |
 | nand2_1 | `!A&!B` | `!A&!B` | 53.92 | 5.991 | +800.0 | disagrees |
-| nand2_1 | `A&B` | `A&B` | 1.583e+04 | 951.1 | +1564.0 | disagrees |
+| nand2_1 | `A&B` | `A&B` | 1.583e+04 | 739.7 | +2039.5 | disagrees |
 | nand2_1 | `A&!B` | `A&!B` | 740.2 | 59.1 | +1152.3 | disagrees |
 | nand3_1 | `!A&!B&C` | `!A&!B&C` | 71.95 | 5.991 | +1100.9 | disagrees |
 | nand3_1 | `!A&!B&!C` | `!A&!B&!C` | 32.55 | 3.004 | +983.4 | disagrees |
@@ -18,7 +18,7 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 | nand3_1 | `!A&B&!C` | `!A&B&!C` | 60.79 | 6.021 | +909.5 | disagrees |
 | nand3_1 | `A&!B&C` | `A&!B&C` | 1010 | 59.1 | +1608.9 | disagrees |
 | nand3_1 | `A&!B&!C` | `A&!B&!C` | 61.3 | 5.861 | +945.9 | disagrees |
-| nand3_1 | `A&B&C` | `A&B&C` | 1.692e+04 | 1427 | +1085.8 | disagrees |
+| nand3_1 | `A&B&C` | `A&B&C` | 1.692e+04 | 1110 | +1424.6 | disagrees |
 | nand3_1 | `A&B&!C` | `A&B&!C` | 781.9 | 56.95 | +1273.0 | disagrees |
 | nand4_1 | `!A&!B&!C&D` | `!A&!B&!C&D` | 39.73 | 3.004 | +1222.3 | disagrees |
 | nand4_1 | `!A&!B&!C&!D` | `!A&!B&!C&!D` | 25.82 | 2.011 | +1184.3 | disagrees |
@@ -34,36 +34,36 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 | nand4_1 | `A&!B&C&!D` | `A&!B&C&!D` | 65.83 | 5.891 | +1017.5 | disagrees |
 | nand4_1 | `A&B&!C&D` | `A&B&!C&D` | 1052 | 56.95 | +1747.5 | disagrees |
 | nand4_1 | `A&B&!C&!D` | `A&B&!C&!D` | 65.61 | 5.868 | +1018.1 | disagrees |
-| nand4_1 | `A&B&C&D` | `A&B&C&D` | 1.766e+04 | 1902 | +828.1 | disagrees |
+| nand4_1 | `A&B&C&D` | `A&B&C&D` | 1.766e+04 | 1479 | +1093.4 | disagrees |
 | nand4_1 | `A&B&C&!D` | `A&B&C&!D` | 800.9 | 55.98 | +1330.7 | disagrees |
-| nor2_1 | `!A&B` | `!A&B` | 8266 | 475.5 | +1638.2 | disagrees |
+| nor2_1 | `!A&B` | `!A&B` | 8266 | 369.8 | +2134.9 | disagrees |
 | nor2_1 | `!A&!B` | `!A&!B` | 1885 | 150.3 | +1154.3 | disagrees |
-| nor2_1 | `A&B` | `A&B` | 440.9 | 23.9 | +1744.7 | disagrees |
-| nor2_1 | `A&!B` | `A&!B` | 5290 | 274.4 | +1827.6 | disagrees |
-| nor3_1 | `A&B&!C` | `A&B&!C` | 302.3 | 15.27 | +1879.4 | disagrees |
-| nor3_1 | `!A&!B&C` | `!A&!B&C` | 6595 | 475.5 | +1286.8 | disagrees |
+| nor2_1 | `A&B` | `A&B` | 440.9 | 23.17 | +1803.2 | disagrees |
+| nor2_1 | `A&!B` | `A&!B` | 5290 | 224.6 | +2254.9 | disagrees |
+| nor3_1 | `A&B&!C` | `A&B&!C` | 302.3 | 14.98 | +1917.6 | disagrees |
+| nor3_1 | `!A&!B&C` | `!A&!B&C` | 6595 | 369.8 | +1683.1 | disagrees |
 | nor3_1 | `!A&!B&!C` | `!A&!B&!C` | 3323 | 225.5 | +1374.0 | disagrees |
-| nor3_1 | `!A&B&C` | `!A&B&C` | 198.2 | 23.9 | +729.3 | disagrees |
-| nor3_1 | `!A&B&!C` | `!A&B&!C` | 2617 | 274.4 | +853.7 | disagrees |
-| nor3_1 | `A&!B&C` | `A&!B&C` | 334.8 | 23.93 | +1298.8 | disagrees |
-| nor3_1 | `A&!B&!C` | `A&!B&!C` | 3861 | 256.7 | +1403.9 | disagrees |
-| nor3_1 | `A&B&C` | `A&B&C` | 126.8 | 16.55 | +666.2 | disagrees |
-| nor4_1 | `!A&!B&!C&D` | `!A&!B&!C&D` | 5953 | 475.5 | +1151.9 | disagrees |
+| nor3_1 | `!A&B&C` | `!A&B&C` | 198.2 | 23.17 | +755.6 | disagrees |
+| nor3_1 | `!A&B&!C` | `!A&B&!C` | 2617 | 224.6 | +1065.2 | disagrees |
+| nor3_1 | `A&!B&C` | `A&!B&C` | 334.8 | 23.2 | +1343.1 | disagrees |
+| nor3_1 | `A&!B&!C` | `A&!B&!C` | 3861 | 211.8 | +1722.8 | disagrees |
+| nor3_1 | `A&B&C` | `A&B&C` | 126.8 | 16.13 | +686.5 | disagrees |
+| nor4_1 | `!A&!B&!C&D` | `!A&!B&!C&D` | 5953 | 369.8 | +1509.6 | disagrees |
 | nor4_1 | `!A&!B&!C&!D` | `!A&!B&!C&!D` | 4967 | 300.6 | +1552.3 | disagrees |
-| nor4_1 | `!A&!B&C&D` | `!A&!B&C&D` | 155.6 | 23.9 | +551.0 | disagrees |
-| nor4_1 | `!A&!B&C&!D` | `!A&!B&C&!D` | 2095 | 274.4 | +663.5 | disagrees |
-| nor4_1 | `!A&B&!C&D` | `!A&B&!C&D` | 156 | 23.93 | +552.0 | disagrees |
-| nor4_1 | `!A&B&!C&!D` | `!A&B&!C&!D` | 1916 | 256.7 | +646.2 | disagrees |
-| nor4_1 | `!A&B&C&D` | `!A&B&C&D` | 79.48 | 16.55 | +380.2 | disagrees |
-| nor4_1 | `!A&B&C&!D` | `!A&B&C&!D` | 139.6 | 15.27 | +813.8 | disagrees |
-| nor4_1 | `A&!B&!C&D` | `A&!B&!C&D` | 297 | 23.97 | +1139.1 | disagrees |
-| nor4_1 | `A&!B&!C&!D` | `A&!B&!C&!D` | 3326 | 249.1 | +1235.1 | disagrees |
-| nor4_1 | `A&!B&C&D` | `A&!B&C&D` | 104.5 | 16.56 | +531.0 | disagrees |
-| nor4_1 | `A&!B&C&!D` | `A&!B&C&!D` | 263.8 | 15.3 | +1623.4 | disagrees |
-| nor4_1 | `A&B&!C&D` | `A&B&!C&D` | 105.3 | 16.59 | +534.8 | disagrees |
-| nor4_1 | `A&B&!C&!D` | `A&B&!C&!D` | 260.7 | 14.79 | +1662.7 | disagrees |
-| nor4_1 | `A&B&C&D` | `A&B&C&D` | 65.18 | 14.24 | +357.7 | disagrees |
-| nor4_1 | `A&B&C&!D` | `A&B&C&!D` | 95.85 | 8.641 | +1009.2 | disagrees |
+| nor4_1 | `!A&!B&C&D` | `!A&!B&C&D` | 155.6 | 23.17 | +571.6 | disagrees |
+| nor4_1 | `!A&!B&C&!D` | `!A&!B&C&!D` | 2095 | 224.6 | +832.8 | disagrees |
+| nor4_1 | `!A&B&!C&D` | `!A&B&!C&D` | 156 | 23.2 | +572.6 | disagrees |
+| nor4_1 | `!A&B&!C&!D` | `!A&B&!C&!D` | 1916 | 211.8 | +804.4 | disagrees |
+| nor4_1 | `!A&B&C&D` | `!A&B&C&D` | 79.48 | 16.13 | +392.9 | disagrees |
+| nor4_1 | `!A&B&C&!D` | `!A&B&C&!D` | 139.6 | 14.98 | +831.5 | disagrees |
+| nor4_1 | `A&!B&!C&D` | `A&!B&!C&D` | 297 | 23.23 | +1178.3 | disagrees |
+| nor4_1 | `A&!B&!C&!D` | `A&!B&!C&!D` | 3326 | 206.2 | +1513.3 | disagrees |
+| nor4_1 | `A&!B&C&D` | `A&!B&C&D` | 104.5 | 16.13 | +547.7 | disagrees |
+| nor4_1 | `A&!B&C&!D` | `A&!B&C&!D` | 263.8 | 15.01 | +1656.7 | disagrees |
+| nor4_1 | `A&B&!C&D` | `A&B&!C&D` | 105.3 | 16.16 | +551.6 | disagrees |
+| nor4_1 | `A&B&!C&!D` | `A&B&!C&!D` | 260.7 | 14.54 | +1693.1 | disagrees |
+| nor4_1 | `A&B&C&D` | `A&B&C&D` | 65.18 | 13.85 | +370.8 | disagrees |
+| nor4_1 | `A&B&C&!D` | `A&B&C&!D` | 95.85 | 8.584 | +1016.6 | disagrees |
 
 ## Disagreements
 
@@ -71,7 +71,7 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 
 - nand2_1 `!A&B` (+1156.8 %)
 - nand2_1 `!A&!B` (+800.0 %)
-- nand2_1 `A&B` (+1564.0 %)
+- nand2_1 `A&B` (+2039.5 %)
 - nand2_1 `A&!B` (+1152.3 %)
 - nand3_1 `!A&!B&C` (+1100.9 %)
 - nand3_1 `!A&!B&!C` (+983.4 %)
@@ -79,7 +79,7 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 - nand3_1 `!A&B&!C` (+909.5 %)
 - nand3_1 `A&!B&C` (+1608.9 %)
 - nand3_1 `A&!B&!C` (+945.9 %)
-- nand3_1 `A&B&C` (+1085.8 %)
+- nand3_1 `A&B&C` (+1424.6 %)
 - nand3_1 `A&B&!C` (+1273.0 %)
 - nand4_1 `!A&!B&!C&D` (+1222.3 %)
 - nand4_1 `!A&!B&!C&!D` (+1184.3 %)
@@ -95,40 +95,40 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 - nand4_1 `A&!B&C&!D` (+1017.5 %)
 - nand4_1 `A&B&!C&D` (+1747.5 %)
 - nand4_1 `A&B&!C&!D` (+1018.1 %)
-- nand4_1 `A&B&C&D` (+828.1 %)
+- nand4_1 `A&B&C&D` (+1093.4 %)
 - nand4_1 `A&B&C&!D` (+1330.7 %)
-- nor2_1 `!A&B` (+1638.2 %)
+- nor2_1 `!A&B` (+2134.9 %)
 - nor2_1 `!A&!B` (+1154.3 %)
-- nor2_1 `A&B` (+1744.7 %)
-- nor2_1 `A&!B` (+1827.6 %)
-- nor3_1 `A&B&!C` (+1879.4 %)
-- nor3_1 `!A&!B&C` (+1286.8 %)
+- nor2_1 `A&B` (+1803.2 %)
+- nor2_1 `A&!B` (+2254.9 %)
+- nor3_1 `A&B&!C` (+1917.6 %)
+- nor3_1 `!A&!B&C` (+1683.1 %)
 - nor3_1 `!A&!B&!C` (+1374.0 %)
-- nor3_1 `!A&B&C` (+729.3 %)
-- nor3_1 `!A&B&!C` (+853.7 %)
-- nor3_1 `A&!B&C` (+1298.8 %)
-- nor3_1 `A&!B&!C` (+1403.9 %)
-- nor3_1 `A&B&C` (+666.2 %)
-- nor4_1 `!A&!B&!C&D` (+1151.9 %)
+- nor3_1 `!A&B&C` (+755.6 %)
+- nor3_1 `!A&B&!C` (+1065.2 %)
+- nor3_1 `A&!B&C` (+1343.1 %)
+- nor3_1 `A&!B&!C` (+1722.8 %)
+- nor3_1 `A&B&C` (+686.5 %)
+- nor4_1 `!A&!B&!C&D` (+1509.6 %)
 - nor4_1 `!A&!B&!C&!D` (+1552.3 %)
-- nor4_1 `!A&!B&C&D` (+551.0 %)
-- nor4_1 `!A&!B&C&!D` (+663.5 %)
-- nor4_1 `!A&B&!C&D` (+552.0 %)
-- nor4_1 `!A&B&!C&!D` (+646.2 %)
-- nor4_1 `!A&B&C&D` (+380.2 %)
-- nor4_1 `!A&B&C&!D` (+813.8 %)
-- nor4_1 `A&!B&!C&D` (+1139.1 %)
-- nor4_1 `A&!B&!C&!D` (+1235.1 %)
-- nor4_1 `A&!B&C&D` (+531.0 %)
-- nor4_1 `A&!B&C&!D` (+1623.4 %)
-- nor4_1 `A&B&!C&D` (+534.8 %)
-- nor4_1 `A&B&!C&!D` (+1662.7 %)
-- nor4_1 `A&B&C&D` (+357.7 %)
-- nor4_1 `A&B&C&!D` (+1009.2 %)
+- nor4_1 `!A&!B&C&D` (+571.6 %)
+- nor4_1 `!A&!B&C&!D` (+832.8 %)
+- nor4_1 `!A&B&!C&D` (+572.6 %)
+- nor4_1 `!A&B&!C&!D` (+804.4 %)
+- nor4_1 `!A&B&C&D` (+392.9 %)
+- nor4_1 `!A&B&C&!D` (+831.5 %)
+- nor4_1 `A&!B&!C&D` (+1178.3 %)
+- nor4_1 `A&!B&!C&!D` (+1513.3 %)
+- nor4_1 `A&!B&C&D` (+547.7 %)
+- nor4_1 `A&!B&C&!D` (+1656.7 %)
+- nor4_1 `A&B&!C&D` (+551.6 %)
+- nor4_1 `A&B&!C&!D` (+1693.1 %)
+- nor4_1 `A&B&C&D` (+370.8 %)
+- nor4_1 `A&B&C&!D` (+1016.6 %)
 
 ## Median
 
-The median absolute error at ff_100C_1v95 is 1152.1 %, over the 56 matched entries with a finite error.
+The median absolute error at ff_100C_1v95 is 1167.6 %, over the 56 matched entries with a finite error.
 
 ## Histogram
 
@@ -139,5 +139,5 @@ Signed errors in decades of their size, one `#` per entry.
 | -1 % to +1 % | 0 |  |
 | +1 % to +10 % | 0 |  |
 | +10 % to +100 % | 0 |  |
-| +100 % to +1000 % | 18 | ################## |
-| +1000 % to +10000 % | 38 | ###################################### |
+| +100 % to +1000 % | 16 | ################ |
+| +1000 % to +10000 % | 40 | ######################################## |

@@ -19,13 +19,13 @@ The hand value of an instance is the sum over the states of its cell's table `bu
 
 | instance | cell | inputs | OpenSTA pW | by hand pW | difference pW | difference % | remark |
 |---|---|---|---|---|---|---|---|
-| _0_ | nor2_1 | A=b, B=a | 0.07468 | 0.07468 | +1.315e-07 | 0.000 | agrees |
-| _1_ | nor3_1 | A=b, B=a, C=c | 0.0912 | 0.0912 | +6.34e-08 | 0.000 | agrees |
-| _2_ | nor4_1 | A=b, B=a, C=c, D=d | 0.07292 | 0.07292 | +1.262e-07 | 0.000 | agrees |
-| _3_ | nand2_1 | A=b, B=a | 0.05215 | 0.05215 | -5.328e-08 | 0.000 | agrees |
-| _4_ | nand3_1 | A=b, B=a, C=c | 0.06211 | 0.06211 | +1.528e-08 | 0.000 | agrees |
-| _5_ | nand4_1 | A=b, B=a, C=c, D=d | 0.05242 | 0.05242 | +8.451e-09 | 0.000 | agrees |
-| all | | | 0.4055 | 0.4055 | +2.712e-07 | 0.000 | OpenSTA's Total line |
+| _0_ | nor2_1 | A=b, B=a | 0.07269 | 0.07269 | +1.377e-08 | 0.000 | agrees |
+| _1_ | nor3_1 | A=b, B=a, C=c | 0.08855 | 0.08855 | +9.442e-12 | 0.000 | agrees |
+| _2_ | nor4_1 | A=b, B=a, C=c, D=d | 0.07143 | 0.07143 | -1.823e-08 | 0.000 | agrees |
+| _3_ | nand2_1 | A=b, B=a | 0.05096 | 0.05096 | -7.186e-09 | 0.000 | agrees |
+| _4_ | nand3_1 | A=b, B=a, C=c | 0.06068 | 0.06068 | -7.18e-08 | 0.000 | agrees |
+| _5_ | nand4_1 | A=b, B=a, C=c, D=d | 0.05156 | 0.05156 | +3.882e-08 | 0.000 | agrees |
+| all | | | 0.3959 | 0.3959 | -2.441e-08 | 0.000 | OpenSTA's Total line |
 
 ## Cells
 

@@ -12,67 +12,67 @@ An entry passes when the error is within both bounds. The specification's bound 
 
 | cell | pin | when | written | replayed | error | error % | bound | set by | fixed-floor bound | set by | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| nand2_1 | VPWR | `!A&!B` | 0.01447 | 0.01446 | -7.789e-07 | -0.005 | 1.44 | floor | 0.00144 | floor | passes |
-| nand2_1 | VPWR | `!A&B` | 0.01447 | 0.01446 | -4.71e-06 | -0.033 | 1.44 | floor | 0.00144 | floor | passes |
-| nand2_1 | VPWR | `A&!B` | 0.04324 | 0.04325 | 6.696e-06 | +0.015 | 1.44 | floor | 0.002162 | 5 % | passes |
-| nand2_1 | VPWR | `A&B` | 0.2046 | 0.2046 | 1.759e-07 | +0.000 | 1.44 | floor | 0.01023 | 5 % | passes |
-| nand3_1 | VPWR | `!A&!B&!C` | 0.01447 | 0.01446 | -2.995e-06 | -0.021 | 1.44 | floor | 0.00144 | floor | passes |
-| nand3_1 | VPWR | `!A&!B&C` | 0.01447 | 0.01446 | -4.51e-06 | -0.031 | 1.44 | floor | 0.00144 | floor | passes |
-| nand3_1 | VPWR | `!A&B&!C` | 0.01447 | 0.01446 | -9.512e-06 | -0.066 | 1.44 | floor | 0.00144 | floor | passes |
-| nand3_1 | VPWR | `!A&B&C` | 0.01447 | 0.01446 | -7.305e-06 | -0.050 | 1.44 | floor | 0.00144 | floor | passes |
-| nand3_1 | VPWR | `A&!B&!C` | 0.04324 | 0.04324 | 2.433e-07 | +0.001 | 1.44 | floor | 0.002162 | 5 % | passes |
-| nand3_1 | VPWR | `A&!B&C` | 0.04324 | 0.04324 | -1.628e-06 | -0.004 | 1.44 | floor | 0.002162 | 5 % | passes |
-| nand3_1 | VPWR | `A&B&!C` | 0.07204 | 0.07204 | -3.434e-06 | -0.005 | 1.44 | floor | 0.003602 | 5 % | passes |
-| nand3_1 | VPWR | `A&B&C` | 0.3069 | 0.3069 | -2.378e-07 | -0.000 | 1.44 | floor | 0.01535 | 5 % | passes |
-| nand4_1 | VPWR | `!A&!B&!C&!D` | 0.01447 | 0.01447 | 9.118e-06 | +0.063 | 1.44 | floor | 0.00144 | floor | passes |
-| nand4_1 | VPWR | `!A&!B&!C&D` | 0.01447 | 0.01447 | 4.037e-07 | +0.003 | 1.44 | floor | 0.00144 | floor | passes |
-| nand4_1 | VPWR | `!A&!B&C&!D` | 0.01447 | 0.01447 | 3.228e-06 | +0.022 | 1.44 | floor | 0.00144 | floor | passes |
-| nand4_1 | VPWR | `!A&!B&C&D` | 0.01447 | 0.01447 | 7.223e-06 | +0.050 | 1.44 | floor | 0.00144 | floor | passes |
-| nand4_1 | VPWR | `!A&B&!C&!D` | 0.01447 | 0.01447 | 9.466e-07 | +0.007 | 1.44 | floor | 0.00144 | floor | passes |
-| nand4_1 | VPWR | `!A&B&!C&D` | 0.01447 | 0.01447 | 6.825e-07 | +0.005 | 1.44 | floor | 0.00144 | floor | passes |
-| nand4_1 | VPWR | `!A&B&C&!D` | 0.01447 | 0.01447 | 8.24e-06 | +0.057 | 1.44 | floor | 0.00144 | floor | passes |
-| nand4_1 | VPWR | `!A&B&C&D` | 0.01447 | 0.01447 | 8.677e-06 | +0.060 | 1.44 | floor | 0.00144 | floor | passes |
-| nand4_1 | VPWR | `A&!B&!C&!D` | 0.04324 | 0.04324 | -8.474e-07 | -0.002 | 1.44 | floor | 0.002162 | 5 % | passes |
-| nand4_1 | VPWR | `A&!B&!C&D` | 0.04324 | 0.04324 | 1.047e-06 | +0.002 | 1.44 | floor | 0.002162 | 5 % | passes |
-| nand4_1 | VPWR | `A&!B&C&!D` | 0.04324 | 0.04325 | 1.278e-05 | +0.030 | 1.44 | floor | 0.002163 | 5 % | passes |
-| nand4_1 | VPWR | `A&!B&C&D` | 0.04324 | 0.04325 | 1.466e-05 | +0.034 | 1.44 | floor | 0.002163 | 5 % | passes |
-| nand4_1 | VPWR | `A&B&!C&!D` | 0.07204 | 0.07206 | 1.611e-05 | +0.022 | 1.44 | floor | 0.003603 | 5 % | passes |
-| nand4_1 | VPWR | `A&B&!C&D` | 0.07204 | 0.07204 | 2.616e-06 | +0.004 | 1.44 | floor | 0.003602 | 5 % | passes |
-| nand4_1 | VPWR | `A&B&C&!D` | 0.1008 | 0.1009 | 1.514e-05 | +0.015 | 1.44 | floor | 0.005043 | 5 % | passes |
-| nand4_1 | VPWR | `A&B&C&D` | 0.4093 | 0.4093 | 3.465e-07 | +0.000 | 1.44 | floor | 0.02046 | 5 % | passes |
-| nor2_1 | VPWR | `!A&!B` | 0.02893 | 0.02893 | 3.197e-06 | +0.011 | 1.44 | floor | 0.001447 | 5 % | passes |
-| nor2_1 | VPWR | `!A&B` | 0.1023 | 0.1023 | -9.954e-07 | -0.001 | 1.44 | floor | 0.005116 | 5 % | passes |
-| nor2_1 | VPWR | `A&!B` | 0.04321 | 0.04321 | 2.235e-08 | +0.000 | 1.44 | floor | 0.002161 | 5 % | passes |
-| nor2_1 | VPWR | `A&B` | 0.1023 | 0.1023 | 1.84e-07 | +0.000 | 1.44 | floor | 0.005116 | 5 % | passes |
-| nor3_1 | VPWR | `!A&!B&!C` | 0.0434 | 0.04341 | 1.175e-05 | +0.027 | 1.44 | floor | 0.00217 | 5 % | passes |
-| nor3_1 | VPWR | `!A&!B&C` | 0.1023 | 0.1023 | -1.627e-06 | -0.002 | 1.44 | floor | 0.005116 | 5 % | passes |
-| nor3_1 | VPWR | `!A&B&!C` | 0.04321 | 0.04321 | -8.218e-07 | -0.002 | 1.44 | floor | 0.002161 | 5 % | passes |
-| nor3_1 | VPWR | `!A&B&C` | 0.1023 | 0.1023 | 6.725e-11 | +0.000 | 1.44 | floor | 0.005116 | 5 % | passes |
-| nor3_1 | VPWR | `A&!B&!C` | 0.07201 | 0.07201 | -2.65e-08 | -0.000 | 1.44 | floor | 0.003601 | 5 % | passes |
-| nor3_1 | VPWR | `A&!B&C` | 0.1023 | 0.1023 | -2.806e-07 | -0.000 | 1.44 | floor | 0.005116 | 5 % | passes |
-| nor3_1 | VPWR | `A&B&!C` | 0.04321 | 0.04321 | -1.935e-08 | -0.000 | 1.44 | floor | 0.002161 | 5 % | passes |
-| nor3_1 | VPWR | `A&B&C` | 0.1023 | 0.1023 | -3.353e-07 | -0.000 | 1.44 | floor | 0.005116 | 5 % | passes |
-| nor4_1 | VPWR | `!A&!B&!C&!D` | 0.05786 | 0.05786 | -2.765e-06 | -0.005 | 1.44 | floor | 0.002893 | 5 % | passes |
-| nor4_1 | VPWR | `!A&!B&!C&D` | 0.1023 | 0.1023 | -3.234e-06 | -0.003 | 1.44 | floor | 0.005116 | 5 % | passes |
-| nor4_1 | VPWR | `!A&!B&C&!D` | 0.04321 | 0.04321 | -2.751e-06 | -0.006 | 1.44 | floor | 0.002161 | 5 % | passes |
-| nor4_1 | VPWR | `!A&!B&C&D` | 0.1023 | 0.1023 | -2.939e-06 | -0.003 | 1.44 | floor | 0.005116 | 5 % | passes |
-| nor4_1 | VPWR | `!A&B&!C&!D` | 0.07201 | 0.07201 | 1.713e-06 | +0.002 | 1.44 | floor | 0.003601 | 5 % | passes |
-| nor4_1 | VPWR | `!A&B&!C&D` | 0.1023 | 0.1023 | 1.818e-06 | +0.002 | 1.44 | floor | 0.005116 | 5 % | passes |
-| nor4_1 | VPWR | `!A&B&C&!D` | 0.04321 | 0.04322 | 1.72e-06 | +0.004 | 1.44 | floor | 0.002161 | 5 % | passes |
-| nor4_1 | VPWR | `!A&B&C&D` | 0.1023 | 0.1023 | -7.655e-07 | -0.001 | 1.44 | floor | 0.005116 | 5 % | passes |
-| nor4_1 | VPWR | `A&!B&!C&!D` | 0.1008 | 0.1008 | -3.863e-07 | -0.000 | 1.44 | floor | 0.005041 | 5 % | passes |
-| nor4_1 | VPWR | `A&!B&!C&D` | 0.1023 | 0.1023 | 3.788e-07 | +0.000 | 1.44 | floor | 0.005116 | 5 % | passes |
-| nor4_1 | VPWR | `A&!B&C&!D` | 0.04321 | 0.04321 | 4.624e-08 | +0.000 | 1.44 | floor | 0.002161 | 5 % | passes |
-| nor4_1 | VPWR | `A&!B&C&D` | 0.1023 | 0.1023 | -5.424e-08 | -0.000 | 1.44 | floor | 0.005116 | 5 % | passes |
-| nor4_1 | VPWR | `A&B&!C&!D` | 0.07201 | 0.07201 | -3.383e-08 | -0.000 | 1.44 | floor | 0.003601 | 5 % | passes |
-| nor4_1 | VPWR | `A&B&!C&D` | 0.1023 | 0.1023 | -7.454e-09 | -0.000 | 1.44 | floor | 0.005116 | 5 % | passes |
-| nor4_1 | VPWR | `A&B&C&!D` | 0.04321 | 0.04321 | -2.197e-08 | -0.000 | 1.44 | floor | 0.002161 | 5 % | passes |
-| nor4_1 | VPWR | `A&B&C&D` | 0.1023 | 0.1023 | -4.984e-07 | -0.000 | 1.44 | floor | 0.005116 | 5 % | passes |
+| nand2_1 | VPWR | `!A&!B` | 0.01447 | 0.01446 | -7.341e-07 | -0.005 | 1.44 | floor | 0.00144 | floor | passes |
+| nand2_1 | VPWR | `!A&B` | 0.01447 | 0.01446 | -2.492e-06 | -0.017 | 1.44 | floor | 0.00144 | floor | passes |
+| nand2_1 | VPWR | `A&!B` | 0.04324 | 0.04325 | 5.767e-06 | +0.013 | 1.44 | floor | 0.002162 | 5 % | passes |
+| nand2_1 | VPWR | `A&B` | 0.198 | 0.198 | -6.635e-08 | -0.000 | 1.44 | floor | 0.009901 | 5 % | passes |
+| nand3_1 | VPWR | `!A&!B&!C` | 0.01447 | 0.01446 | -1.799e-06 | -0.012 | 1.44 | floor | 0.00144 | floor | passes |
+| nand3_1 | VPWR | `!A&!B&C` | 0.01447 | 0.01446 | -5.613e-06 | -0.039 | 1.44 | floor | 0.00144 | floor | passes |
+| nand3_1 | VPWR | `!A&B&!C` | 0.01447 | 0.01446 | -8.072e-06 | -0.056 | 1.44 | floor | 0.00144 | floor | passes |
+| nand3_1 | VPWR | `!A&B&C` | 0.01447 | 0.01446 | -7.37e-06 | -0.051 | 1.44 | floor | 0.00144 | floor | passes |
+| nand3_1 | VPWR | `A&!B&!C` | 0.04324 | 0.04324 | 6.347e-08 | +0.000 | 1.44 | floor | 0.002162 | 5 % | passes |
+| nand3_1 | VPWR | `A&!B&C` | 0.04324 | 0.04325 | 7.531e-06 | +0.017 | 1.44 | floor | 0.002162 | 5 % | passes |
+| nand3_1 | VPWR | `A&B&!C` | 0.07204 | 0.07204 | -5.723e-06 | -0.008 | 1.44 | floor | 0.003602 | 5 % | passes |
+| nand3_1 | VPWR | `A&B&C` | 0.297 | 0.297 | 3.99e-07 | +0.000 | 1.44 | floor | 0.01485 | 5 % | passes |
+| nand4_1 | VPWR | `!A&!B&!C&!D` | 0.01447 | 0.01448 | 9.734e-06 | +0.067 | 1.44 | floor | 0.00144 | floor | passes |
+| nand4_1 | VPWR | `!A&!B&!C&D` | 0.01447 | 0.01446 | -6.883e-07 | -0.005 | 1.44 | floor | 0.00144 | floor | passes |
+| nand4_1 | VPWR | `!A&!B&C&!D` | 0.01447 | 0.01447 | -8.126e-08 | -0.001 | 1.44 | floor | 0.00144 | floor | passes |
+| nand4_1 | VPWR | `!A&!B&C&D` | 0.01447 | 0.01447 | 6.848e-06 | +0.047 | 1.44 | floor | 0.00144 | floor | passes |
+| nand4_1 | VPWR | `!A&B&!C&!D` | 0.01447 | 0.01446 | -1.166e-06 | -0.008 | 1.44 | floor | 0.00144 | floor | passes |
+| nand4_1 | VPWR | `!A&B&!C&D` | 0.01447 | 0.01446 | -4.384e-06 | -0.030 | 1.44 | floor | 0.00144 | floor | passes |
+| nand4_1 | VPWR | `!A&B&C&!D` | 0.01447 | 0.01447 | 7.541e-06 | +0.052 | 1.44 | floor | 0.00144 | floor | passes |
+| nand4_1 | VPWR | `!A&B&C&D` | 0.01447 | 0.01448 | 9.488e-06 | +0.066 | 1.44 | floor | 0.00144 | floor | passes |
+| nand4_1 | VPWR | `A&!B&!C&!D` | 0.04324 | 0.04325 | 1.179e-05 | +0.027 | 1.44 | floor | 0.002163 | 5 % | passes |
+| nand4_1 | VPWR | `A&!B&!C&D` | 0.04324 | 0.04325 | 9.478e-06 | +0.022 | 1.44 | floor | 0.002162 | 5 % | passes |
+| nand4_1 | VPWR | `A&!B&C&!D` | 0.04324 | 0.04325 | 8.424e-06 | +0.019 | 1.44 | floor | 0.002162 | 5 % | passes |
+| nand4_1 | VPWR | `A&!B&C&D` | 0.04324 | 0.04325 | 1.091e-05 | +0.025 | 1.44 | floor | 0.002163 | 5 % | passes |
+| nand4_1 | VPWR | `A&B&!C&!D` | 0.07204 | 0.07204 | 9.506e-07 | +0.001 | 1.44 | floor | 0.003602 | 5 % | passes |
+| nand4_1 | VPWR | `A&B&!C&D` | 0.07204 | 0.07204 | 2.18e-06 | +0.003 | 1.44 | floor | 0.003602 | 5 % | passes |
+| nand4_1 | VPWR | `A&B&C&!D` | 0.1008 | 0.1009 | 1.555e-05 | +0.015 | 1.44 | floor | 0.005043 | 5 % | passes |
+| nand4_1 | VPWR | `A&B&C&D` | 0.396 | 0.396 | -1.376e-07 | -0.000 | 1.44 | floor | 0.0198 | 5 % | passes |
+| nor2_1 | VPWR | `!A&!B` | 0.02893 | 0.02894 | 3.813e-06 | +0.013 | 1.44 | floor | 0.001447 | 5 % | passes |
+| nor2_1 | VPWR | `!A&B` | 0.09901 | 0.09901 | -6.718e-07 | -0.001 | 1.44 | floor | 0.004951 | 5 % | passes |
+| nor2_1 | VPWR | `A&!B` | 0.04321 | 0.04321 | 2.669e-08 | +0.000 | 1.44 | floor | 0.002161 | 5 % | passes |
+| nor2_1 | VPWR | `A&B` | 0.09901 | 0.09901 | -3.927e-08 | -0.000 | 1.44 | floor | 0.004951 | 5 % | passes |
+| nor3_1 | VPWR | `!A&!B&!C` | 0.0434 | 0.04341 | 9.396e-06 | +0.022 | 1.44 | floor | 0.00217 | 5 % | passes |
+| nor3_1 | VPWR | `!A&!B&C` | 0.09901 | 0.09901 | -2.71e-07 | -0.000 | 1.44 | floor | 0.004951 | 5 % | passes |
+| nor3_1 | VPWR | `!A&B&!C` | 0.04321 | 0.04321 | -1.044e-06 | -0.002 | 1.44 | floor | 0.002161 | 5 % | passes |
+| nor3_1 | VPWR | `!A&B&C` | 0.09901 | 0.09901 | -2.328e-07 | -0.000 | 1.44 | floor | 0.004951 | 5 % | passes |
+| nor3_1 | VPWR | `A&!B&!C` | 0.07201 | 0.07201 | 1.611e-08 | +0.000 | 1.44 | floor | 0.003601 | 5 % | passes |
+| nor3_1 | VPWR | `A&!B&C` | 0.09901 | 0.09901 | 9.934e-09 | +0.000 | 1.44 | floor | 0.004951 | 5 % | passes |
+| nor3_1 | VPWR | `A&B&!C` | 0.04321 | 0.04321 | -3.714e-08 | -0.000 | 1.44 | floor | 0.002161 | 5 % | passes |
+| nor3_1 | VPWR | `A&B&C` | 0.09901 | 0.09901 | 3.543e-08 | +0.000 | 1.44 | floor | 0.004951 | 5 % | passes |
+| nor4_1 | VPWR | `!A&!B&!C&!D` | 0.05786 | 0.05786 | 1.18e-06 | +0.002 | 1.44 | floor | 0.002893 | 5 % | passes |
+| nor4_1 | VPWR | `!A&!B&!C&D` | 0.09901 | 0.09901 | -3.237e-06 | -0.003 | 1.44 | floor | 0.004951 | 5 % | passes |
+| nor4_1 | VPWR | `!A&!B&C&!D` | 0.04321 | 0.04321 | -2.43e-06 | -0.006 | 1.44 | floor | 0.002161 | 5 % | passes |
+| nor4_1 | VPWR | `!A&!B&C&D` | 0.09901 | 0.09901 | -4.425e-06 | -0.004 | 1.44 | floor | 0.004951 | 5 % | passes |
+| nor4_1 | VPWR | `!A&B&!C&!D` | 0.07201 | 0.07201 | -3.941e-06 | -0.005 | 1.44 | floor | 0.003601 | 5 % | passes |
+| nor4_1 | VPWR | `!A&B&!C&D` | 0.09901 | 0.09901 | -2.828e-07 | -0.000 | 1.44 | floor | 0.004951 | 5 % | passes |
+| nor4_1 | VPWR | `!A&B&C&!D` | 0.04321 | 0.04321 | -3.171e-06 | -0.007 | 1.44 | floor | 0.002161 | 5 % | passes |
+| nor4_1 | VPWR | `!A&B&C&D` | 0.09901 | 0.09901 | -3.298e-06 | -0.003 | 1.44 | floor | 0.004951 | 5 % | passes |
+| nor4_1 | VPWR | `A&!B&!C&!D` | 0.1008 | 0.1008 | 4.562e-07 | +0.000 | 1.44 | floor | 0.005041 | 5 % | passes |
+| nor4_1 | VPWR | `A&!B&!C&D` | 0.09901 | 0.09901 | -1.784e-08 | -0.000 | 1.44 | floor | 0.00495 | 5 % | passes |
+| nor4_1 | VPWR | `A&!B&C&!D` | 0.04321 | 0.04321 | 2.303e-08 | +0.000 | 1.44 | floor | 0.002161 | 5 % | passes |
+| nor4_1 | VPWR | `A&!B&C&D` | 0.09901 | 0.09901 | 4.181e-08 | +0.000 | 1.44 | floor | 0.00495 | 5 % | passes |
+| nor4_1 | VPWR | `A&B&!C&!D` | 0.07201 | 0.07201 | 3.613e-08 | +0.000 | 1.44 | floor | 0.003601 | 5 % | passes |
+| nor4_1 | VPWR | `A&B&!C&D` | 0.09901 | 0.09901 | 7.556e-09 | +0.000 | 1.44 | floor | 0.004951 | 5 % | passes |
+| nor4_1 | VPWR | `A&B&C&!D` | 0.04321 | 0.04321 | 1.279e-06 | +0.003 | 1.44 | floor | 0.002161 | 5 % | passes |
+| nor4_1 | VPWR | `A&B&C&D` | 0.09901 | 0.09901 | 6.523e-07 | +0.001 | 1.44 | floor | 0.004951 | 5 % | passes |
 
 ## Summary
 
 56 of 56 entries pass. The specification's bound was set by its 1 pA floor for 56 of them.
 At ss_n40C_1v44, no entry was replayed from a state under resolution.
-The worst error against the tighter bound is 0.00678 of it, at nand4_1 VPWR `A&!B&C&D` (1.466e-05 pW).
-The largest replay-against-characterisation spread at ss_n40C_1v44 is 1.12e-17 A, at nand4_1 VPWR `A&B&!C&!D`.
+The worst error against the tighter bound is 0.00676 of it, at nand4_1 VPWR `!A&!B&!C&!D` (9.734e-06 pW).
+The largest replay-against-characterisation spread at ss_n40C_1v44 is 1.08e-17 A, at nand4_1 VPWR `A&B&C&!D`.
 The largest difference between a pin's branch current and the sum of its device currents is 8.33e-17 A, at nor4_1 VPB `!A&!B&!C&!D`.

@@ -10,7 +10,7 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 |---|---|---|---|---|---|---|
 | nand2_1 | `!A&B` | `!A&B` | 0.009161 | 0.01447 | -36.7 | disagrees |
 | nand2_1 | `!A&!B` | `!A&!B` | 0.004454 | 0.01447 | -69.2 | disagrees |
-| nand2_1 | `A&B` | `A&B` | 0.2399 | 0.2046 | +17.2 | disagrees |
+| nand2_1 | `A&B` | `A&B` | 0.2399 | 0.198 | +21.1 | disagrees |
 | nand2_1 | `A&!B` | `A&!B` | 0.01097 | 0.04324 | -74.6 | disagrees |
 | nand3_1 | `!A&!B&C` | `!A&!B&C` | 0.004522 | 0.01447 | -68.7 | disagrees |
 | nand3_1 | `!A&!B&!C` | `!A&!B&!C` | 0.004445 | 0.01447 | -69.3 | disagrees |
@@ -18,7 +18,7 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 | nand3_1 | `!A&B&!C` | `!A&B&!C` | 0.004621 | 0.01447 | -68.1 | disagrees |
 | nand3_1 | `A&!B&C` | `A&!B&C` | 0.01307 | 0.04324 | -69.8 | disagrees |
 | nand3_1 | `A&!B&!C` | `A&!B&!C` | 0.007998 | 0.04324 | -81.5 | disagrees |
-| nand3_1 | `A&B&C` | `A&B&C` | 0.3544 | 0.3069 | +15.5 | disagrees |
+| nand3_1 | `A&B&C` | `A&B&C` | 0.3544 | 0.297 | +19.3 | disagrees |
 | nand3_1 | `A&B&!C` | `A&B&!C` | 0.01463 | 0.07204 | -79.7 | disagrees |
 | nand4_1 | `!A&!B&!C&D` | `!A&!B&!C&D` | 0.004472 | 0.01447 | -69.1 | disagrees |
 | nand4_1 | `!A&!B&!C&!D` | `!A&!B&!C&!D` | 0.004457 | 0.01447 | -69.2 | disagrees |
@@ -34,35 +34,35 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 | nand4_1 | `A&!B&C&!D` | `A&!B&C&!D` | 0.00817 | 0.04324 | -81.1 | disagrees |
 | nand4_1 | `A&B&!C&D` | `A&B&!C&D` | 0.01681 | 0.07204 | -76.7 | disagrees |
 | nand4_1 | `A&B&!C&!D` | `A&B&!C&!D` | 0.01141 | 0.07204 | -84.2 | disagrees |
-| nand4_1 | `A&B&C&D` | `A&B&C&D` | 0.4695 | 0.4093 | +14.7 | disagrees |
+| nand4_1 | `A&B&C&D` | `A&B&C&D` | 0.4695 | 0.396 | +18.5 | disagrees |
 | nand4_1 | `A&B&C&!D` | `A&B&C&!D` | 0.01809 | 0.1008 | -82.1 | disagrees |
-| nor2_1 | `!A&B` | `!A&B` | 0.1213 | 0.1023 | +18.6 | disagrees |
+| nor2_1 | `!A&B` | `!A&B` | 0.1213 | 0.09901 | +22.5 | disagrees |
 | nor2_1 | `!A&!B` | `!A&!B` | 0.01625 | 0.02893 | -43.8 | disagrees |
-| nor2_1 | `A&B` | `A&B` | 0.1182 | 0.1023 | +15.5 | disagrees |
+| nor2_1 | `A&B` | `A&B` | 0.1182 | 0.09901 | +19.4 | disagrees |
 | nor2_1 | `A&!B` | `A&!B` | 0.01456 | 0.04321 | -66.3 | disagrees |
-| nor3_1 | `!A&!B&C` | `!A&!B&C` | 0.12 | 0.1023 | +17.3 | disagrees |
+| nor3_1 | `!A&!B&C` | `!A&!B&C` | 0.12 | 0.09901 | +21.2 | disagrees |
 | nor3_1 | `!A&!B&!C` | `!A&!B&!C` | 0.02769 | 0.0434 | -36.2 | disagrees |
-| nor3_1 | `!A&B&C` | `!A&B&C` | 0.1182 | 0.1023 | +15.5 | disagrees |
+| nor3_1 | `!A&B&C` | `!A&B&C` | 0.1182 | 0.09901 | +19.4 | disagrees |
 | nor3_1 | `!A&B&!C` | `!A&B&!C` | 0.01284 | 0.04321 | -70.3 | disagrees |
-| nor3_1 | `A&!B&C` | `A&!B&C` | 0.1183 | 0.1023 | +15.6 | disagrees |
+| nor3_1 | `A&!B&C` | `A&!B&C` | 0.1183 | 0.09901 | +19.5 | disagrees |
 | nor3_1 | `A&!B&!C` | `A&!B&!C` | 0.01423 | 0.07201 | -80.2 | disagrees |
-| nor3_1 | `A&B&C` | `A&B&C` | 0.1182 | 0.1023 | +15.5 | disagrees |
+| nor3_1 | `A&B&C` | `A&B&C` | 0.1182 | 0.09901 | +19.4 | disagrees |
 | nor3_1 | `A&B&!C` | `A&B&!C` | 0.01265 | 0.04321 | -70.7 | disagrees |
-| nor4_1 | `!A&!B&!C&D` | `!A&!B&!C&D` | 0.1196 | 0.1023 | +16.9 | disagrees |
+| nor4_1 | `!A&!B&!C&D` | `!A&!B&!C&D` | 0.1196 | 0.09901 | +20.8 | disagrees |
 | nor4_1 | `!A&!B&!C&!D` | `!A&!B&!C&!D` | 0.04136 | 0.05786 | -28.5 | disagrees |
-| nor4_1 | `!A&!B&C&D` | `!A&!B&C&D` | 0.1182 | 0.1023 | +15.5 | disagrees |
+| nor4_1 | `!A&!B&C&D` | `!A&!B&C&D` | 0.1182 | 0.09901 | +19.4 | disagrees |
 | nor4_1 | `!A&!B&C&!D` | `!A&!B&C&!D` | 0.01244 | 0.04321 | -71.2 | disagrees |
-| nor4_1 | `!A&B&!C&D` | `!A&B&!C&D` | 0.1182 | 0.1023 | +15.5 | disagrees |
+| nor4_1 | `!A&B&!C&D` | `!A&B&!C&D` | 0.1182 | 0.09901 | +19.4 | disagrees |
 | nor4_1 | `!A&B&!C&!D` | `!A&B&!C&!D` | 0.01334 | 0.07201 | -81.5 | disagrees |
-| nor4_1 | `!A&B&C&D` | `!A&B&C&D` | 0.1182 | 0.1023 | +15.5 | disagrees |
+| nor4_1 | `!A&B&C&D` | `!A&B&C&D` | 0.1182 | 0.09901 | +19.4 | disagrees |
 | nor4_1 | `!A&B&C&!D` | `!A&B&C&!D` | 0.01233 | 0.04321 | -71.5 | disagrees |
-| nor4_1 | `A&!B&!C&D` | `A&!B&!C&D` | 0.1183 | 0.1023 | +15.6 | disagrees |
+| nor4_1 | `A&!B&!C&D` | `A&!B&!C&D` | 0.1183 | 0.09901 | +19.5 | disagrees |
 | nor4_1 | `A&!B&!C&!D` | `A&!B&!C&!D` | 0.01623 | 0.1008 | -83.9 | disagrees |
-| nor4_1 | `A&!B&C&D` | `A&!B&C&D` | 0.1182 | 0.1023 | +15.5 | disagrees |
+| nor4_1 | `A&!B&C&D` | `A&!B&C&D` | 0.1182 | 0.09901 | +19.4 | disagrees |
 | nor4_1 | `A&!B&C&!D` | `A&!B&C&!D` | 0.01235 | 0.04321 | -71.4 | disagrees |
-| nor4_1 | `A&B&!C&D` | `A&B&!C&D` | 0.1182 | 0.1023 | +15.5 | disagrees |
+| nor4_1 | `A&B&!C&D` | `A&B&!C&D` | 0.1182 | 0.09901 | +19.4 | disagrees |
 | nor4_1 | `A&B&!C&!D` | `A&B&!C&!D` | 0.01325 | 0.07201 | -81.6 | disagrees |
-| nor4_1 | `A&B&C&D` | `A&B&C&D` | 0.1182 | 0.1023 | +15.5 | disagrees |
+| nor4_1 | `A&B&C&D` | `A&B&C&D` | 0.1182 | 0.09901 | +19.4 | disagrees |
 | nor4_1 | `A&B&C&!D` | `A&B&C&!D` | 0.01233 | 0.04321 | -71.5 | disagrees |
 
 ## Disagreements
@@ -71,7 +71,7 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 
 - nand2_1 `!A&B` (-36.7 %)
 - nand2_1 `!A&!B` (-69.2 %)
-- nand2_1 `A&B` (+17.2 %)
+- nand2_1 `A&B` (+21.1 %)
 - nand2_1 `A&!B` (-74.6 %)
 - nand3_1 `!A&!B&C` (-68.7 %)
 - nand3_1 `!A&!B&!C` (-69.3 %)
@@ -79,7 +79,7 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 - nand3_1 `!A&B&!C` (-68.1 %)
 - nand3_1 `A&!B&C` (-69.8 %)
 - nand3_1 `A&!B&!C` (-81.5 %)
-- nand3_1 `A&B&C` (+15.5 %)
+- nand3_1 `A&B&C` (+19.3 %)
 - nand3_1 `A&B&!C` (-79.7 %)
 - nand4_1 `!A&!B&!C&D` (-69.1 %)
 - nand4_1 `!A&!B&!C&!D` (-69.2 %)
@@ -95,35 +95,35 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130A/libs.ref/sky1
 - nand4_1 `A&!B&C&!D` (-81.1 %)
 - nand4_1 `A&B&!C&D` (-76.7 %)
 - nand4_1 `A&B&!C&!D` (-84.2 %)
-- nand4_1 `A&B&C&D` (+14.7 %)
+- nand4_1 `A&B&C&D` (+18.5 %)
 - nand4_1 `A&B&C&!D` (-82.1 %)
-- nor2_1 `!A&B` (+18.6 %)
+- nor2_1 `!A&B` (+22.5 %)
 - nor2_1 `!A&!B` (-43.8 %)
-- nor2_1 `A&B` (+15.5 %)
+- nor2_1 `A&B` (+19.4 %)
 - nor2_1 `A&!B` (-66.3 %)
-- nor3_1 `!A&!B&C` (+17.3 %)
+- nor3_1 `!A&!B&C` (+21.2 %)
 - nor3_1 `!A&!B&!C` (-36.2 %)
-- nor3_1 `!A&B&C` (+15.5 %)
+- nor3_1 `!A&B&C` (+19.4 %)
 - nor3_1 `!A&B&!C` (-70.3 %)
-- nor3_1 `A&!B&C` (+15.6 %)
+- nor3_1 `A&!B&C` (+19.5 %)
 - nor3_1 `A&!B&!C` (-80.2 %)
-- nor3_1 `A&B&C` (+15.5 %)
+- nor3_1 `A&B&C` (+19.4 %)
 - nor3_1 `A&B&!C` (-70.7 %)
-- nor4_1 `!A&!B&!C&D` (+16.9 %)
+- nor4_1 `!A&!B&!C&D` (+20.8 %)
 - nor4_1 `!A&!B&!C&!D` (-28.5 %)
-- nor4_1 `!A&!B&C&D` (+15.5 %)
+- nor4_1 `!A&!B&C&D` (+19.4 %)
 - nor4_1 `!A&!B&C&!D` (-71.2 %)
-- nor4_1 `!A&B&!C&D` (+15.5 %)
+- nor4_1 `!A&B&!C&D` (+19.4 %)
 - nor4_1 `!A&B&!C&!D` (-81.5 %)
-- nor4_1 `!A&B&C&D` (+15.5 %)
+- nor4_1 `!A&B&C&D` (+19.4 %)
 - nor4_1 `!A&B&C&!D` (-71.5 %)
-- nor4_1 `A&!B&!C&D` (+15.6 %)
+- nor4_1 `A&!B&!C&D` (+19.5 %)
 - nor4_1 `A&!B&!C&!D` (-83.9 %)
-- nor4_1 `A&!B&C&D` (+15.5 %)
+- nor4_1 `A&!B&C&D` (+19.4 %)
 - nor4_1 `A&!B&C&!D` (-71.4 %)
-- nor4_1 `A&B&!C&D` (+15.5 %)
+- nor4_1 `A&B&!C&D` (+19.4 %)
 - nor4_1 `A&B&!C&!D` (-81.6 %)
-- nor4_1 `A&B&C&D` (+15.5 %)
+- nor4_1 `A&B&C&D` (+19.4 %)
 - nor4_1 `A&B&C&!D` (-71.5 %)
 
 ## Median

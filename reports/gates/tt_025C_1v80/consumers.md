@@ -19,13 +19,13 @@ The hand value of an instance is the sum over the states of its cell's table `bu
 
 | instance | cell | inputs | OpenSTA pW | by hand pW | difference pW | difference % | remark |
 |---|---|---|---|---|---|---|---|
-| _0_ | nor2_1 | A=b, B=a | 1.779 | 1.779 | -5.27e-07 | 0.000 | agrees |
-| _1_ | nor3_1 | A=b, B=a, C=c | 2.241 | 2.241 | +1.248e-06 | 0.000 | agrees |
-| _2_ | nor4_1 | A=b, B=a, C=c, D=d | 1.342 | 1.342 | +1.797e-08 | 0.000 | agrees |
-| _3_ | nand2_1 | A=b, B=a | 1.115 | 1.115 | -7.738e-07 | 0.000 | agrees |
-| _4_ | nand3_1 | A=b, B=a, C=c | 1.305 | 1.305 | -7.489e-07 | 0.000 | agrees |
-| _5_ | nand4_1 | A=b, B=a, C=c, D=d | 0.8241 | 0.8241 | +9.714e-07 | 0.000 | agrees |
-| all | | | 8.607 | 8.607 | +6.725e-07 | 0.000 | OpenSTA's Total line |
+| _0_ | nor2_1 | A=b, B=a | 1.779 | 1.779 | -3.955e-07 | 0.000 | agrees |
+| _1_ | nor3_1 | A=b, B=a, C=c | 2.241 | 2.241 | +8.272e-07 | 0.000 | agrees |
+| _2_ | nor4_1 | A=b, B=a, C=c, D=d | 1.342 | 1.342 | +5.801e-07 | 0.000 | agrees |
+| _3_ | nand2_1 | A=b, B=a | 1.115 | 1.115 | -7.619e-07 | 0.000 | agrees |
+| _4_ | nand3_1 | A=b, B=a, C=c | 1.305 | 1.305 | -7.564e-07 | 0.000 | agrees |
+| _5_ | nand4_1 | A=b, B=a, C=c, D=d | 0.8241 | 0.8241 | +9.747e-07 | 0.000 | agrees |
+| all | | | 8.607 | 8.607 | +1.173e-06 | 0.000 | OpenSTA's Total line |
 
 ## Cells
 

@@ -12,67 +12,67 @@ An entry passes when the error is within both bounds. The specification's bound 
 
 | cell | pin | when | written | replayed | error | error % | bound | set by | fixed-floor bound | set by | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| nand2_1 | VPWR | `!A&!B` | 0.05869 | 0.05869 | 3.096e-06 | +0.005 | 1.8 | floor | 0.002935 | 5 % | passes |
-| nand2_1 | VPWR | `!A&B` | 0.2217 | 0.2218 | 9.49e-06 | +0.004 | 1.8 | floor | 0.01109 | 5 % | passes |
-| nand2_1 | VPWR | `A&!B` | 0.2083 | 0.2083 | 4.771e-08 | +0.000 | 1.8 | floor | 0.01042 | 5 % | passes |
+| nand2_1 | VPWR | `!A&!B` | 0.05869 | 0.05868 | -2.48e-06 | -0.004 | 1.8 | floor | 0.002934 | 5 % | passes |
+| nand2_1 | VPWR | `!A&B` | 0.2217 | 0.2217 | 6.925e-06 | +0.003 | 1.8 | floor | 0.01109 | 5 % | passes |
+| nand2_1 | VPWR | `A&!B` | 0.2083 | 0.2083 | 5.401e-06 | +0.003 | 1.8 | floor | 0.01042 | 5 % | passes |
 | nand2_1 | VPWR | `A&B` | 5.449 | 5.449 | 3.17e-06 | +0.000 | 1.8 | floor | 0.2725 | 5 % | passes |
-| nand3_1 | VPWR | `!A&!B&!C` | 0.05586 | 0.05586 | 2.651e-06 | +0.005 | 1.8 | floor | 0.002793 | 5 % | passes |
-| nand3_1 | VPWR | `!A&!B&C` | 0.05869 | 0.05869 | 1.2e-06 | +0.002 | 1.8 | floor | 0.002934 | 5 % | passes |
-| nand3_1 | VPWR | `!A&B&!C` | 0.07757 | 0.07757 | -4.574e-06 | -0.006 | 1.8 | floor | 0.003879 | 5 % | passes |
-| nand3_1 | VPWR | `!A&B&C` | 0.2217 | 0.2217 | 4.081e-06 | +0.002 | 1.8 | floor | 0.01109 | 5 % | passes |
-| nand3_1 | VPWR | `A&!B&!C` | 0.09211 | 0.09212 | 1.336e-05 | +0.015 | 1.8 | floor | 0.004606 | 5 % | passes |
-| nand3_1 | VPWR | `A&!B&C` | 0.2083 | 0.2083 | 6.572e-06 | +0.003 | 1.8 | floor | 0.01042 | 5 % | passes |
-| nand3_1 | VPWR | `A&B&!C` | 0.2386 | 0.2386 | 1.857e-05 | +0.008 | 1.8 | floor | 0.01193 | 5 % | passes |
+| nand3_1 | VPWR | `!A&!B&!C` | 0.05586 | 0.05587 | 8.16e-06 | +0.015 | 1.8 | floor | 0.002793 | 5 % | passes |
+| nand3_1 | VPWR | `!A&!B&C` | 0.05869 | 0.05869 | 3.877e-06 | +0.007 | 1.8 | floor | 0.002935 | 5 % | passes |
+| nand3_1 | VPWR | `!A&B&!C` | 0.07757 | 0.07758 | 6.467e-06 | +0.008 | 1.8 | floor | 0.003879 | 5 % | passes |
+| nand3_1 | VPWR | `!A&B&C` | 0.2217 | 0.2217 | 4.806e-06 | +0.002 | 1.8 | floor | 0.01109 | 5 % | passes |
+| nand3_1 | VPWR | `A&!B&!C` | 0.09211 | 0.09211 | 2.553e-06 | +0.003 | 1.8 | floor | 0.004606 | 5 % | passes |
+| nand3_1 | VPWR | `A&!B&C` | 0.2083 | 0.2083 | -1.402e-06 | -0.001 | 1.8 | floor | 0.01042 | 5 % | passes |
+| nand3_1 | VPWR | `A&B&!C` | 0.2386 | 0.2386 | 1.093e-05 | +0.005 | 1.8 | floor | 0.01193 | 5 % | passes |
 | nand3_1 | VPWR | `A&B&C` | 8.174 | 8.174 | 4.188e-06 | +0.000 | 1.8 | floor | 0.4087 | 5 % | passes |
-| nand4_1 | VPWR | `!A&!B&!C&!D` | 0.05568 | 0.0557 | 1.939e-05 | +0.035 | 1.8 | floor | 0.002785 | 5 % | passes |
-| nand4_1 | VPWR | `!A&!B&!C&D` | 0.05586 | 0.05587 | 9.844e-06 | +0.018 | 1.8 | floor | 0.002793 | 5 % | passes |
-| nand4_1 | VPWR | `!A&!B&C&!D` | 0.0568 | 0.05681 | 1.103e-05 | +0.019 | 1.8 | floor | 0.00284 | 5 % | passes |
-| nand4_1 | VPWR | `!A&!B&C&D` | 0.05869 | 0.05869 | 7.446e-06 | +0.013 | 1.8 | floor | 0.002935 | 5 % | passes |
-| nand4_1 | VPWR | `!A&B&!C&!D` | 0.07541 | 0.07541 | 6.964e-06 | +0.009 | 1.8 | floor | 0.003771 | 5 % | passes |
-| nand4_1 | VPWR | `!A&B&!C&D` | 0.07757 | 0.07758 | 8.586e-06 | +0.011 | 1.8 | floor | 0.003879 | 5 % | passes |
-| nand4_1 | VPWR | `!A&B&C&!D` | 0.09239 | 0.0924 | 6.449e-06 | +0.007 | 1.8 | floor | 0.00462 | 5 % | passes |
-| nand4_1 | VPWR | `!A&B&C&D` | 0.2217 | 0.2218 | 1.133e-05 | +0.005 | 1.8 | floor | 0.01109 | 5 % | passes |
-| nand4_1 | VPWR | `A&!B&!C&!D` | 0.08962 | 0.08963 | 1.425e-05 | +0.016 | 1.8 | floor | 0.004482 | 5 % | passes |
-| nand4_1 | VPWR | `A&!B&!C&D` | 0.09211 | 0.09211 | -4.038e-06 | -0.004 | 1.8 | floor | 0.004606 | 5 % | passes |
-| nand4_1 | VPWR | `A&!B&C&!D` | 0.1083 | 0.1083 | 6.246e-06 | +0.006 | 1.8 | floor | 0.005417 | 5 % | passes |
-| nand4_1 | VPWR | `A&!B&C&D` | 0.2083 | 0.2083 | 1.259e-05 | +0.006 | 1.8 | floor | 0.01042 | 5 % | passes |
-| nand4_1 | VPWR | `A&B&!C&!D` | 0.1277 | 0.1277 | 1.502e-05 | +0.012 | 1.8 | floor | 0.006385 | 5 % | passes |
-| nand4_1 | VPWR | `A&B&!C&D` | 0.2386 | 0.2386 | 1.367e-05 | +0.006 | 1.8 | floor | 0.01193 | 5 % | passes |
-| nand4_1 | VPWR | `A&B&C&!D` | 0.2718 | 0.2718 | 1.762e-05 | +0.006 | 1.8 | floor | 0.01359 | 5 % | passes |
+| nand4_1 | VPWR | `!A&!B&!C&!D` | 0.05568 | 0.0557 | 1.281e-05 | +0.023 | 1.8 | floor | 0.002785 | 5 % | passes |
+| nand4_1 | VPWR | `!A&!B&!C&D` | 0.05586 | 0.05587 | 7.614e-06 | +0.014 | 1.8 | floor | 0.002793 | 5 % | passes |
+| nand4_1 | VPWR | `!A&!B&C&!D` | 0.0568 | 0.05681 | 8.797e-06 | +0.015 | 1.8 | floor | 0.00284 | 5 % | passes |
+| nand4_1 | VPWR | `!A&!B&C&D` | 0.05869 | 0.05869 | 7.669e-06 | +0.013 | 1.8 | floor | 0.002935 | 5 % | passes |
+| nand4_1 | VPWR | `!A&B&!C&!D` | 0.07541 | 0.07542 | 1.571e-05 | +0.021 | 1.8 | floor | 0.003771 | 5 % | passes |
+| nand4_1 | VPWR | `!A&B&!C&D` | 0.07757 | 0.07758 | 1.105e-05 | +0.014 | 1.8 | floor | 0.003879 | 5 % | passes |
+| nand4_1 | VPWR | `!A&B&C&!D` | 0.09239 | 0.09239 | 1.653e-06 | +0.002 | 1.8 | floor | 0.00462 | 5 % | passes |
+| nand4_1 | VPWR | `!A&B&C&D` | 0.2217 | 0.2218 | 1.022e-05 | +0.005 | 1.8 | floor | 0.01109 | 5 % | passes |
+| nand4_1 | VPWR | `A&!B&!C&!D` | 0.08962 | 0.08964 | 1.853e-05 | +0.021 | 1.8 | floor | 0.004482 | 5 % | passes |
+| nand4_1 | VPWR | `A&!B&!C&D` | 0.09211 | 0.09212 | 6.891e-06 | +0.007 | 1.8 | floor | 0.004606 | 5 % | passes |
+| nand4_1 | VPWR | `A&!B&C&!D` | 0.1083 | 0.1083 | 1.238e-05 | +0.011 | 1.8 | floor | 0.005417 | 5 % | passes |
+| nand4_1 | VPWR | `A&!B&C&D` | 0.2083 | 0.2084 | 2.141e-05 | +0.010 | 1.8 | floor | 0.01042 | 5 % | passes |
+| nand4_1 | VPWR | `A&B&!C&!D` | 0.1277 | 0.1277 | 1.279e-05 | +0.010 | 1.8 | floor | 0.006385 | 5 % | passes |
+| nand4_1 | VPWR | `A&B&!C&D` | 0.2386 | 0.2386 | 2.192e-05 | +0.009 | 1.8 | floor | 0.01193 | 5 % | passes |
+| nand4_1 | VPWR | `A&B&C&!D` | 0.2718 | 0.2718 | 1.265e-05 | +0.005 | 1.8 | floor | 0.01359 | 5 % | passes |
 | nand4_1 | VPWR | `A&B&C&D` | 10.9 | 10.9 | -1.548e-05 | -0.000 | 1.8 | floor | 0.5449 | 5 % | passes |
-| nor2_1 | VPWR | `!A&!B` | 0.4435 | 0.4435 | 2.211e-05 | +0.005 | 1.8 | floor | 0.02218 | 5 % | passes |
-| nor2_1 | VPWR | `!A&B` | 2.725 | 2.725 | 9.191e-07 | +0.000 | 1.8 | floor | 0.1362 | 5 % | passes |
-| nor2_1 | VPWR | `A&!B` | 0.1715 | 0.1715 | -4.116e-08 | -0.000 | 1.8 | floor | 0.008573 | 5 % | passes |
-| nor2_1 | VPWR | `A&B` | 2.723 | 2.723 | -9.793e-07 | -0.000 | 1.8 | floor | 0.1361 | 5 % | passes |
-| nor3_1 | VPWR | `!A&!B&!C` | 0.6652 | 0.6653 | 2.625e-05 | +0.004 | 1.8 | floor | 0.03326 | 5 % | passes |
-| nor3_1 | VPWR | `!A&!B&C` | 2.725 | 2.725 | 1.421e-06 | +0.000 | 1.8 | floor | 0.1362 | 5 % | passes |
-| nor3_1 | VPWR | `!A&B&!C` | 0.1715 | 0.1715 | -6.076e-08 | -0.000 | 1.8 | floor | 0.008573 | 5 % | passes |
-| nor3_1 | VPWR | `!A&B&C` | 2.723 | 2.723 | -3.032e-06 | -0.000 | 1.8 | floor | 0.1361 | 5 % | passes |
-| nor3_1 | VPWR | `A&!B&!C` | 0.1793 | 0.1793 | -2.797e-07 | -0.000 | 1.8 | floor | 0.008964 | 5 % | passes |
-| nor3_1 | VPWR | `A&!B&C` | 2.724 | 2.724 | -4.51e-06 | -0.000 | 1.8 | floor | 0.1362 | 5 % | passes |
-| nor3_1 | VPWR | `A&B&!C` | 0.1707 | 0.1707 | 3.89e-07 | +0.000 | 1.8 | floor | 0.008534 | 5 % | passes |
-| nor3_1 | VPWR | `A&B&C` | 2.723 | 2.723 | 4.384e-07 | +0.000 | 1.8 | floor | 0.1361 | 5 % | passes |
-| nor4_1 | VPWR | `!A&!B&!C&!D` | 0.887 | 0.887 | 3.257e-05 | +0.004 | 1.8 | floor | 0.04435 | 5 % | passes |
-| nor4_1 | VPWR | `!A&!B&!C&D` | 2.725 | 2.725 | 7.89e-06 | +0.000 | 1.8 | floor | 0.1362 | 5 % | passes |
-| nor4_1 | VPWR | `!A&!B&C&!D` | 0.1715 | 0.1715 | -9.814e-07 | -0.001 | 1.8 | floor | 0.008573 | 5 % | passes |
-| nor4_1 | VPWR | `!A&!B&C&D` | 2.723 | 2.723 | -1.987e-06 | -0.000 | 1.8 | floor | 0.1361 | 5 % | passes |
-| nor4_1 | VPWR | `!A&B&!C&!D` | 0.1793 | 0.1793 | 1.22e-06 | +0.001 | 1.8 | floor | 0.008964 | 5 % | passes |
-| nor4_1 | VPWR | `!A&B&!C&D` | 2.724 | 2.724 | 2.33e-06 | +0.000 | 1.8 | floor | 0.1362 | 5 % | passes |
-| nor4_1 | VPWR | `!A&B&C&!D` | 0.1707 | 0.1707 | 1.673e-06 | +0.001 | 1.8 | floor | 0.008534 | 5 % | passes |
-| nor4_1 | VPWR | `!A&B&C&D` | 2.723 | 2.723 | -2.504e-06 | -0.000 | 1.8 | floor | 0.1361 | 5 % | passes |
-| nor4_1 | VPWR | `A&!B&!C&!D` | 0.2025 | 0.2025 | 7.018e-08 | +0.000 | 1.8 | floor | 0.01012 | 5 % | passes |
-| nor4_1 | VPWR | `A&!B&!C&D` | 2.724 | 2.724 | -1.146e-06 | -0.000 | 1.8 | floor | 0.1362 | 5 % | passes |
-| nor4_1 | VPWR | `A&!B&C&!D` | 0.171 | 0.171 | -1.108e-07 | -0.000 | 1.8 | floor | 0.008551 | 5 % | passes |
-| nor4_1 | VPWR | `A&!B&C&D` | 2.723 | 2.723 | 1.156e-06 | +0.000 | 1.8 | floor | 0.1361 | 5 % | passes |
-| nor4_1 | VPWR | `A&B&!C&!D` | 0.1785 | 0.1785 | 1.671e-07 | +0.000 | 1.8 | floor | 0.008926 | 5 % | passes |
-| nor4_1 | VPWR | `A&B&!C&D` | 2.724 | 2.724 | 4.785e-06 | +0.000 | 1.8 | floor | 0.1362 | 5 % | passes |
-| nor4_1 | VPWR | `A&B&C&!D` | 0.1707 | 0.1707 | 2.196e-07 | +0.000 | 1.8 | floor | 0.008533 | 5 % | passes |
-| nor4_1 | VPWR | `A&B&C&D` | 2.723 | 2.723 | -2.866e-06 | -0.000 | 1.8 | floor | 0.1361 | 5 % | passes |
+| nor2_1 | VPWR | `!A&!B` | 0.4435 | 0.4435 | 2.071e-05 | +0.005 | 1.8 | floor | 0.02218 | 5 % | passes |
+| nor2_1 | VPWR | `!A&B` | 2.725 | 2.725 | 7.518e-07 | +0.000 | 1.8 | floor | 0.1362 | 5 % | passes |
+| nor2_1 | VPWR | `A&!B` | 0.1715 | 0.1715 | -7.046e-08 | -0.000 | 1.8 | floor | 0.008573 | 5 % | passes |
+| nor2_1 | VPWR | `A&B` | 2.723 | 2.723 | -1.69e-06 | -0.000 | 1.8 | floor | 0.1361 | 5 % | passes |
+| nor3_1 | VPWR | `!A&!B&!C` | 0.6652 | 0.6653 | 3.01e-05 | +0.005 | 1.8 | floor | 0.03326 | 5 % | passes |
+| nor3_1 | VPWR | `!A&!B&C` | 2.725 | 2.725 | 5.046e-06 | +0.000 | 1.8 | floor | 0.1362 | 5 % | passes |
+| nor3_1 | VPWR | `!A&B&!C` | 0.1715 | 0.1715 | -9.682e-07 | -0.001 | 1.8 | floor | 0.008573 | 5 % | passes |
+| nor3_1 | VPWR | `!A&B&C` | 2.723 | 2.723 | -2.721e-07 | -0.000 | 1.8 | floor | 0.1361 | 5 % | passes |
+| nor3_1 | VPWR | `A&!B&!C` | 0.1793 | 0.1793 | -3.123e-07 | -0.000 | 1.8 | floor | 0.008964 | 5 % | passes |
+| nor3_1 | VPWR | `A&!B&C` | 2.724 | 2.724 | -2.911e-06 | -0.000 | 1.8 | floor | 0.1362 | 5 % | passes |
+| nor3_1 | VPWR | `A&B&!C` | 0.1707 | 0.1707 | 4.361e-07 | +0.000 | 1.8 | floor | 0.008534 | 5 % | passes |
+| nor3_1 | VPWR | `A&B&C` | 2.723 | 2.723 | -2.86e-06 | -0.000 | 1.8 | floor | 0.1361 | 5 % | passes |
+| nor4_1 | VPWR | `!A&!B&!C&!D` | 0.887 | 0.887 | 3.748e-05 | +0.004 | 1.8 | floor | 0.04435 | 5 % | passes |
+| nor4_1 | VPWR | `!A&!B&!C&D` | 2.725 | 2.725 | 2.202e-06 | +0.000 | 1.8 | floor | 0.1362 | 5 % | passes |
+| nor4_1 | VPWR | `!A&!B&C&!D` | 0.1715 | 0.1715 | -2.344e-06 | -0.001 | 1.8 | floor | 0.008573 | 5 % | passes |
+| nor4_1 | VPWR | `!A&!B&C&D` | 2.723 | 2.723 | -1.7e-06 | -0.000 | 1.8 | floor | 0.1361 | 5 % | passes |
+| nor4_1 | VPWR | `!A&B&!C&!D` | 0.1793 | 0.1793 | 1.338e-06 | +0.001 | 1.8 | floor | 0.008964 | 5 % | passes |
+| nor4_1 | VPWR | `!A&B&!C&D` | 2.724 | 2.724 | -9.356e-07 | -0.000 | 1.8 | floor | 0.1362 | 5 % | passes |
+| nor4_1 | VPWR | `!A&B&C&!D` | 0.1707 | 0.1707 | -8.616e-07 | -0.001 | 1.8 | floor | 0.008534 | 5 % | passes |
+| nor4_1 | VPWR | `!A&B&C&D` | 2.723 | 2.723 | -2.744e-06 | -0.000 | 1.8 | floor | 0.1361 | 5 % | passes |
+| nor4_1 | VPWR | `A&!B&!C&!D` | 0.2025 | 0.2025 | 7.782e-08 | +0.000 | 1.8 | floor | 0.01012 | 5 % | passes |
+| nor4_1 | VPWR | `A&!B&!C&D` | 2.724 | 2.724 | -1.708e-07 | -0.000 | 1.8 | floor | 0.1362 | 5 % | passes |
+| nor4_1 | VPWR | `A&!B&C&!D` | 0.171 | 0.171 | -3.25e-07 | -0.000 | 1.8 | floor | 0.008551 | 5 % | passes |
+| nor4_1 | VPWR | `A&!B&C&D` | 2.723 | 2.723 | 3.073e-06 | +0.000 | 1.8 | floor | 0.1361 | 5 % | passes |
+| nor4_1 | VPWR | `A&B&!C&!D` | 0.1785 | 0.1785 | 2.905e-08 | +0.000 | 1.8 | floor | 0.008926 | 5 % | passes |
+| nor4_1 | VPWR | `A&B&!C&D` | 2.724 | 2.724 | 3.321e-07 | +0.000 | 1.8 | floor | 0.1362 | 5 % | passes |
+| nor4_1 | VPWR | `A&B&C&!D` | 0.1707 | 0.1707 | -4.177e-07 | -0.000 | 1.8 | floor | 0.008534 | 5 % | passes |
+| nor4_1 | VPWR | `A&B&C&D` | 2.723 | 2.723 | -2.514e-06 | -0.000 | 1.8 | floor | 0.1361 | 5 % | passes |
 
 ## Summary
 
 56 of 56 entries pass. The specification's bound was set by its 1 pA floor for 56 of them.
 At tt_025C_1v80, no entry was replayed from a state under resolution.
-The worst error against the tighter bound is 0.00696 of it, at nand4_1 VPWR `!A&!B&!C&!D` (1.939e-05 pW).
-The largest replay-against-characterisation spread at tt_025C_1v80 is 1.81e-17 A, at nor4_1 VPWR `!A&!B&!C&!D`.
+The worst error against the tighter bound is 0.0046 of it, at nand4_1 VPWR `!A&!B&!C&!D` (1.281e-05 pW).
+The largest replay-against-characterisation spread at tt_025C_1v80 is 2.08e-17 A, at nor4_1 VPWR `!A&!B&!C&!D`.
 The largest difference between a pin's branch current and the sum of its device currents is 1.39e-16 A, at nor4_1 VPB `!A&!B&!C&!D`.

@@ -12,15 +12,15 @@ Each written cell is listed under its kind with its worst and best state by tota
 
 | cell | states | worst | best |
 |---|---|---|---|
-| inputiso0n_1 | 4 | `A&SLEEP_B` 157.9 | `!A&!SLEEP_B` 63 |
-| inputiso0p_1 | 4 | `A&!SLEEP` 186.1 | `!A&!SLEEP` 110.8 |
-| inputiso1n_1 | 4 | `!A&SLEEP_B` 177.7 | `A&!SLEEP_B` 87.18 |
-| inputiso1p_1 | 4 | `!A&!SLEEP` 117.1 | `A&SLEEP` 59.01 |
-| isobufsrc_1 | 4 | `A&!SLEEP` 134.1 | `!A&SLEEP` 45.65 |
-| isobufsrc_2 | 4 | `A&!SLEEP` 207.6 | `!A&SLEEP` 63.13 |
-| isobufsrc_4 | 4 | `A&!SLEEP` 354.9 | `!A&SLEEP` 106.7 |
-| isobufsrc_8 | 4 | `A&!SLEEP` 709.8 | `!A&SLEEP` 213.4 |
-| isobufsrc_16 | 4 | `A&!SLEEP` 1420 | `!A&SLEEP` 426.8 |
+| inputiso0n_1 | 4 | `A&SLEEP_B` 163.1 | `!A&!SLEEP_B` 79.27 |
+| inputiso0p_1 | 4 | `A&!SLEEP` 191.2 | `!A&!SLEEP` 127.1 |
+| inputiso1n_1 | 4 | `!A&SLEEP_B` 196.6 | `A&!SLEEP_B` 87.71 |
+| inputiso1p_1 | 4 | `!A&!SLEEP` 133.4 | `A&SLEEP` 59.55 |
+| isobufsrc_1 | 4 | `A&!SLEEP` 136.7 | `!A&SLEEP` 48.74 |
+| isobufsrc_2 | 4 | `A&!SLEEP` 210.2 | `!A&SLEEP` 69.33 |
+| isobufsrc_4 | 4 | `A&!SLEEP` 371.1 | `!A&SLEEP` 119.1 |
+| isobufsrc_8 | 4 | `A&SLEEP` 770.8, `A&!SLEEP` 742.3 (tie) | `!A&SLEEP` 238.2 |
+| isobufsrc_16 | 4 | `A&SLEEP` 1542, `A&!SLEEP` 1485 (tie) | `!A&SLEEP` 476.4 |
 
 ## Cells left out
 
@@ -32,15 +32,15 @@ The same ranking for each power pin's entries, with the same ties.
 
 | cell | pin | worst | best |
 |---|---|---|---|
-| inputiso0n_1 | VPWR | `A&SLEEP_B` 157.9 | `!A&!SLEEP_B` 63 |
-| inputiso0p_1 | VPWR | `A&!SLEEP` 186.1 | `!A&!SLEEP` 110.8 |
-| inputiso1n_1 | VPWR | `!A&SLEEP_B` 177.7 | `A&!SLEEP_B` 87.18 |
-| inputiso1p_1 | VPWR | `!A&!SLEEP` 117.1 | `A&SLEEP` 59.01 |
-| isobufsrc_1 | VPWR | `A&!SLEEP` 134.1 | `!A&SLEEP` 45.65 |
-| isobufsrc_2 | VPWR | `A&!SLEEP` 207.6 | `!A&SLEEP` 63.13 |
-| isobufsrc_4 | VPWR | `A&!SLEEP` 354.9 | `!A&SLEEP` 106.7 |
-| isobufsrc_8 | VPWR | `A&!SLEEP` 709.8 | `!A&SLEEP` 213.4 |
-| isobufsrc_16 | VPWR | `A&!SLEEP` 1420 | `!A&SLEEP` 426.8 |
+| inputiso0n_1 | VPWR | `A&SLEEP_B` 163.1 | `!A&!SLEEP_B` 79.27 |
+| inputiso0p_1 | VPWR | `A&!SLEEP` 191.2 | `!A&!SLEEP` 127.1 |
+| inputiso1n_1 | VPWR | `!A&SLEEP_B` 196.6 | `A&!SLEEP_B` 87.71 |
+| inputiso1p_1 | VPWR | `!A&!SLEEP` 133.4 | `A&SLEEP` 59.55 |
+| isobufsrc_1 | VPWR | `A&!SLEEP` 136.7 | `!A&SLEEP` 48.74 |
+| isobufsrc_2 | VPWR | `A&!SLEEP` 210.2 | `!A&SLEEP` 69.33 |
+| isobufsrc_4 | VPWR | `A&!SLEEP` 371.1 | `!A&SLEEP` 119.1 |
+| isobufsrc_8 | VPWR | `A&SLEEP` 770.8, `A&!SLEEP` 742.3 (tie) | `!A&SLEEP` 238.2 |
+| isobufsrc_16 | VPWR | `A&SLEEP` 1542, `A&!SLEEP` 1485 (tie) | `!A&SLEEP` 476.4 |
 
 ## Entries written as 0
 
@@ -56,24 +56,24 @@ The source paper's stack and ordering analysis concerns subthreshold current onl
 
 | cell | chain | state | off group | drawn | reordered | saving | saving % | drawn by mechanism | reordered by mechanism |
 |---|---|---|---|---|---|---|---|---|---|
-| inputiso0n_1 | VGND - SLEEP_B (XMI13) - A (XMMN0) - net36 | `A&!SLEEP_B` | SLEEP_B | 82.62 | 88.97 | -6.345 | -7.7 | 96.2 / 3.7 / 0.1 / 0.0 | 96.5 / 3.4 / 0.0 / 0.0 |
-| inputiso0n_1 | VGND - SLEEP_B (XMI13) - A (XMMN0) - net36 | `!A&SLEEP_B` | A | 88.97 | 82.62 | 6.345 | 7.1 | 96.5 / 3.4 / 0.0 / 0.0 | 96.2 / 3.7 / 0.1 / 0.0 |
-| inputiso0p_1 | VGND - A (XMI11) - sleepb (XMI10) - net36 | `!A&!SLEEP` | A | 110.8 | 117.1 | -6.345 | -5.7 | 97.2 / 2.7 / 0.1 / 0.0 | 97.3 / 2.6 / 0.0 / 0.0 |
-| inputiso0p_1 | VGND - A (XMI11) - sleepb (XMI10) - net36 | `A&SLEEP` | sleepb | 149.6 | 143.2 | 6.345 | 4.2 | 92.7 / 7.3 / 0.0 / 0.0 | 92.3 / 7.6 / 0.1 / 0.0 |
-| inputiso1n_1 | VPWR - A (XMI23) - net56 (XMI7) - net44 | `A&SLEEP_B` | A | 144 | 157.9 | -13.92 | -9.7 | 93.8 / 6.1 / 0.1 / 0.0 | 90.1 / 9.9 / 0.0 / 0.0 |
-| inputiso1n_1 | VPWR - A (XMI23) - net56 (XMI7) - net44 | `!A&!SLEEP_B` | net56 | 125.5 | 111.6 | 13.92 | 11.1 | 93.7 / 6.2 / 0.0 / 0.0 | 99.1 / 0.9 / 0.1 / 0.0 |
-| inputiso1p_1 | VPWR - SLEEP (XMMP0) - A (XMI7) - net36 | `!A&SLEEP` | SLEEP | 83.42 | 97.34 | -13.92 | -16.7 | 98.8 / 1.1 / 0.1 / 0.0 | 91.9 / 8.0 / 0.0 / 0.0 |
-| inputiso1p_1 | VPWR - SLEEP (XMMP0) - A (XMI7) - net36 | `A&!SLEEP` | A | 97.34 | 83.42 | 13.92 | 14.3 | 91.9 / 8.0 / 0.0 / 0.0 | 98.8 / 1.1 / 0.1 / 0.0 |
-| isobufsrc_1 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | SLEEP | 111.3 | 121.4 | -10.09 | -9.1 | 92.6 / 7.3 / 0.1 / 0.0 | 91.0 / 8.9 / 0.0 / 0.0 |
-| isobufsrc_1 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | Ab | 88.97 | 78.88 | 10.09 | 11.3 | 96.5 / 3.4 / 0.0 / 0.0 | 99.5 / 0.4 / 0.1 / 0.0 |
-| isobufsrc_2 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | SLEEP | 162 | 182.2 | -20.18 | -12.5 | 94.7 / 5.3 / 0.1 / 0.0 | 92.3 / 7.6 / 0.0 / 0.0 |
-| isobufsrc_2 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | Ab | 149.8 | 129.6 | 20.18 | 13.5 | 95.9 / 4.1 / 0.0 / 0.0 | 99.4 / 0.5 / 0.1 / 0.0 |
-| isobufsrc_4 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | SLEEP | 263.7 | 304 | -40.36 | -15.3 | 98.2 / 1.7 / 0.1 / 0.0 | 95.0 / 5.0 / 0.0 / 0.0 |
-| isobufsrc_4 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | Ab | 280 | 239.6 | 40.36 | 14.4 | 95.6 / 4.4 / 0.0 / 0.0 | 99.3 / 0.6 / 0.1 / 0.0 |
-| isobufsrc_8 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `!A&!SLEEP` | Ab | 479.2 | 560 | -80.73 | -16.8 | 99.3 / 0.6 / 0.1 / 0.0 | 95.6 / 4.4 / 0.0 / 0.0 |
-| isobufsrc_8 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `A&SLEEP` | SLEEP | 608.1 | 527.3 | 80.73 | 13.3 | 95.0 / 5.0 / 0.0 / 0.0 | 98.2 / 1.7 / 0.1 / 0.0 |
-| isobufsrc_16 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `!A&!SLEEP` | Ab | 958.5 | 1120 | -161.5 | -16.8 | 99.3 / 0.6 / 0.1 / 0.0 | 95.6 / 4.4 / 0.0 / 0.0 |
-| isobufsrc_16 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `A&SLEEP` | SLEEP | 1216 | 1055 | 161.5 | 13.3 | 95.0 / 5.0 / 0.0 / 0.0 | 98.2 / 1.7 / 0.1 / 0.0 |
+| inputiso0n_1 | VGND - SLEEP_B (XMI13) - A (XMMN0) - net36 | `A&!SLEEP_B` | SLEEP_B | 98.9 | 105.2 | -6.345 | -6.4 | 97.2 / 2.8 / 0.1 / 0.0 | 97.4 / 2.6 / 0.0 / 0.0 |
+| inputiso0n_1 | VGND - SLEEP_B (XMI13) - A (XMMN0) - net36 | `!A&SLEEP_B` | A | 105.2 | 98.9 | 6.345 | 6.0 | 97.4 / 2.6 / 0.0 / 0.0 | 97.2 / 2.8 / 0.1 / 0.0 |
+| inputiso0p_1 | VGND - A (XMI11) - sleepb (XMI10) - net36 | `!A&!SLEEP` | A | 127.1 | 133.4 | -6.345 | -5.0 | 97.8 / 2.1 / 0.1 / 0.0 | 97.9 / 2.0 / 0.0 / 0.0 |
+| inputiso0p_1 | VGND - A (XMI11) - sleepb (XMI10) - net36 | `A&SLEEP` | sleepb | 168.4 | 162 | 6.345 | 3.8 | 94.0 / 6.0 / 0.0 / 0.0 | 93.7 / 6.2 / 0.1 / 0.0 |
+| inputiso1n_1 | VPWR - A (XMI23) - net56 (XMI7) - net44 | `A&SLEEP_B` | A | 149.1 | 163.1 | -13.91 | -9.3 | 94.4 / 5.6 / 0.1 / 0.0 | 90.9 / 9.1 / 0.0 / 0.0 |
+| inputiso1n_1 | VPWR - A (XMI23) - net56 (XMI7) - net44 | `!A&!SLEEP_B` | net56 | 128.1 | 114.2 | 13.91 | 10.9 | 94.2 / 5.8 / 0.0 / 0.0 | 99.1 / 0.8 / 0.1 / 0.0 |
+| inputiso1p_1 | VPWR - SLEEP (XMMP0) - A (XMI7) - net36 | `!A&SLEEP` | SLEEP | 85.99 | 99.91 | -13.91 | -16.2 | 98.9 / 1.0 / 0.1 / 0.0 | 92.6 / 7.4 / 0.0 / 0.0 |
+| inputiso1p_1 | VPWR - SLEEP (XMMP0) - A (XMI7) - net36 | `A&!SLEEP` | A | 99.91 | 85.99 | 13.91 | 13.9 | 92.6 / 7.4 / 0.0 / 0.0 | 98.9 / 1.0 / 0.1 / 0.0 |
+| isobufsrc_1 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | SLEEP | 128.5 | 140.2 | -11.73 | -9.1 | 93.9 / 6.0 / 0.1 / 0.0 | 92.8 / 7.2 / 0.0 / 0.0 |
+| isobufsrc_1 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | Ab | 105.2 | 93.51 | 11.73 | 11.1 | 97.4 / 2.6 / 0.0 / 0.0 | 99.5 / 0.4 / 0.1 / 0.0 |
+| isobufsrc_2 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | SLEEP | 193.8 | 217.3 | -23.46 | -12.1 | 95.7 / 4.2 / 0.1 / 0.0 | 94.1 / 5.9 / 0.0 / 0.0 |
+| isobufsrc_2 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | Ab | 182.3 | 158.9 | 23.46 | 12.9 | 97.0 / 3.0 / 0.0 / 0.0 | 99.5 / 0.5 / 0.1 / 0.0 |
+| isobufsrc_4 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | SLEEP | 338.5 | 385.4 | -46.92 | -13.9 | 98.7 / 1.2 / 0.1 / 0.0 | 96.4 / 3.5 / 0.0 / 0.0 |
+| isobufsrc_4 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | Ab | 345.1 | 298.2 | 46.92 | 13.6 | 96.8 / 3.2 / 0.0 / 0.0 | 99.4 / 0.5 / 0.1 / 0.0 |
+| isobufsrc_8 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `!A&!SLEEP` | Ab | 596.3 | 690.2 | -93.84 | -15.7 | 99.4 / 0.5 / 0.1 / 0.0 | 96.8 / 3.2 / 0.0 / 0.0 |
+| isobufsrc_8 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `A&SLEEP` | SLEEP | 770.8 | 677 | 93.84 | 12.2 | 96.4 / 3.5 / 0.0 / 0.0 | 98.7 / 1.2 / 0.1 / 0.0 |
+| isobufsrc_16 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `!A&!SLEEP` | Ab | 1193 | 1380 | -187.7 | -15.7 | 99.4 / 0.5 / 0.1 / 0.0 | 96.8 / 3.2 / 0.0 / 0.0 |
+| isobufsrc_16 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `A&SLEEP` | SLEEP | 1542 | 1354 | 187.7 | 12.2 | 96.4 / 3.5 / 0.0 / 0.0 | 98.7 / 1.2 / 0.1 / 0.0 |
 
 ### Which end leaks more
 
@@ -81,21 +81,21 @@ The source paper states that a single off device leaks more next to the output. 
 
 | cell | chain | state | off next to the top | off next to the rail | rule |
 |---|---|---|---|---|---|
-| inputiso0n_1 | VGND - SLEEP_B (XMI13) - A (XMMN0) - net36 | `A&!SLEEP_B` | 88.97 | 82.62 | confirmed |
-| inputiso0n_1 | VGND - SLEEP_B (XMI13) - A (XMMN0) - net36 | `!A&SLEEP_B` | 88.97 | 82.62 | confirmed |
-| inputiso0p_1 | VGND - A (XMI11) - sleepb (XMI10) - net36 | `!A&!SLEEP` | 117.1 | 110.8 | confirmed |
-| inputiso0p_1 | VGND - A (XMI11) - sleepb (XMI10) - net36 | `A&SLEEP` | 149.6 | 143.2 | tie |
-| inputiso1n_1 | VPWR - A (XMI23) - net56 (XMI7) - net44 | `A&SLEEP_B` | 157.9 | 144 | confirmed |
-| inputiso1n_1 | VPWR - A (XMI23) - net56 (XMI7) - net44 | `!A&!SLEEP_B` | 125.5 | 111.6 | confirmed |
-| inputiso1p_1 | VPWR - SLEEP (XMMP0) - A (XMI7) - net36 | `!A&SLEEP` | 97.34 | 83.42 | confirmed |
-| inputiso1p_1 | VPWR - SLEEP (XMMP0) - A (XMI7) - net36 | `A&!SLEEP` | 97.34 | 83.42 | confirmed |
-| isobufsrc_1 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | 121.4 | 111.3 | confirmed |
-| isobufsrc_1 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | 88.97 | 78.88 | confirmed |
-| isobufsrc_2 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | 182.2 | 162 | confirmed |
-| isobufsrc_2 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | 149.8 | 129.6 | confirmed |
-| isobufsrc_4 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | 304 | 263.7 | confirmed |
-| isobufsrc_4 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | 280 | 239.6 | confirmed |
-| isobufsrc_8 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `!A&!SLEEP` | 560 | 479.2 | confirmed |
-| isobufsrc_8 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `A&SLEEP` | 608.1 | 527.3 | confirmed |
-| isobufsrc_16 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `!A&!SLEEP` | 1120 | 958.5 | confirmed |
-| isobufsrc_16 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `A&SLEEP` | 1216 | 1055 | confirmed |
+| inputiso0n_1 | VGND - SLEEP_B (XMI13) - A (XMMN0) - net36 | `A&!SLEEP_B` | 105.2 | 98.9 | confirmed |
+| inputiso0n_1 | VGND - SLEEP_B (XMI13) - A (XMMN0) - net36 | `!A&SLEEP_B` | 105.2 | 98.9 | confirmed |
+| inputiso0p_1 | VGND - A (XMI11) - sleepb (XMI10) - net36 | `!A&!SLEEP` | 133.4 | 127.1 | tie |
+| inputiso0p_1 | VGND - A (XMI11) - sleepb (XMI10) - net36 | `A&SLEEP` | 168.4 | 162 | tie |
+| inputiso1n_1 | VPWR - A (XMI23) - net56 (XMI7) - net44 | `A&SLEEP_B` | 163.1 | 149.1 | confirmed |
+| inputiso1n_1 | VPWR - A (XMI23) - net56 (XMI7) - net44 | `!A&!SLEEP_B` | 128.1 | 114.2 | confirmed |
+| inputiso1p_1 | VPWR - SLEEP (XMMP0) - A (XMI7) - net36 | `!A&SLEEP` | 99.91 | 85.99 | confirmed |
+| inputiso1p_1 | VPWR - SLEEP (XMMP0) - A (XMI7) - net36 | `A&!SLEEP` | 99.91 | 85.99 | confirmed |
+| isobufsrc_1 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | 140.2 | 128.5 | confirmed |
+| isobufsrc_1 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | 105.2 | 93.51 | confirmed |
+| isobufsrc_2 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | 217.3 | 193.8 | confirmed |
+| isobufsrc_2 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | 182.3 | 158.9 | confirmed |
+| isobufsrc_4 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | 385.4 | 338.5 | confirmed |
+| isobufsrc_4 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | 345.1 | 298.2 | confirmed |
+| isobufsrc_8 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `!A&!SLEEP` | 690.2 | 596.3 | confirmed |
+| isobufsrc_8 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `A&SLEEP` | 770.8 | 677 | confirmed |
+| isobufsrc_16 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `!A&!SLEEP` | 1380 | 1193 | confirmed |
+| isobufsrc_16 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `A&SLEEP` | 1542 | 1354 | confirmed |

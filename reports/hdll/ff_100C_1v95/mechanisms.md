@@ -10,7 +10,7 @@ The share of each mechanism in the power of every power pin of every state of ev
 
 | subthreshold | GIDL and GISL | junction | impact ionisation | gate | on path |
 |---|---|---|---|---|---|
-| 95.9 | 4.0 | 0.1 | 0.0 | 0.0 | 0.0 |
+| 96.8 | 3.2 | 0.1 | 0.0 | 0.0 | 0.0 |
 
 ## Dominant device
 
@@ -18,15 +18,15 @@ The device whose paths carry the largest part of the cell's mean power over its 
 
 | cell | device | model | gate | between | share % | mechanism |
 |---|---|---|---|---|---|---|
-| inputiso0n_1 | XMI19 | sky130_fd_pr__pfet_01v8_hvt | net36 | VPWR, X | 46.5 | subthreshold |
-| inputiso0p_1 | XMI20 | sky130_fd_pr__pfet_01v8_hvt | net36 | VPWR, X | 32.0 | subthreshold |
-| inputiso1n_1 | XMMIP0 | sky130_fd_pr__pfet_01v8_hvt | SLEEP_B | VPWR, net56 | 22.7 | subthreshold |
-| inputiso1p_1 | XMI14 | sky130_fd_pr__nfet_01v8 | net36 | VGND, X | 30.9 | subthreshold |
-| isobufsrc_1 | XMMIP1 | sky130_fd_pr__pfet_01v8_hvt | A | Ab, VPWR | 31.9 | subthreshold |
-| isobufsrc_2 | XMMP0 | sky130_fd_pr__pfet_01v8_hvt | SLEEP | VPWR, sndPA | 22.3 | subthreshold |
-| isobufsrc_4 | XMMP0 | sky130_fd_pr__pfet_01v8_hvt | SLEEP | VPWR, sndPA | 25.9 | subthreshold |
-| isobufsrc_8 | XMMP0 | sky130_fd_pr__pfet_01v8_hvt | Ab | VPWR, sndPA | 25.9 | subthreshold |
-| isobufsrc_16 | XMMP0 | sky130_fd_pr__pfet_01v8_hvt | Ab | VPWR, sndPA | 25.9 | subthreshold |
+| inputiso0n_1 | XMI19 | sky130_fd_pr__pfet_01v8_hvt | net36 | VPWR, X | 51.8 | subthreshold |
+| inputiso0p_1 | XMI20 | sky130_fd_pr__pfet_01v8_hvt | net36 | VPWR, X | 36.8 | subthreshold |
+| inputiso1n_1 | XMMIP0 | sky130_fd_pr__pfet_01v8_hvt | SLEEP_B | VPWR, net56 | 22.5 | subthreshold |
+| inputiso1p_1 | XMI14 | sky130_fd_pr__nfet_01v8 | net36 | VGND, X | 29.1 | subthreshold |
+| isobufsrc_1 | XMMIP1 | sky130_fd_pr__pfet_01v8_hvt | A | Ab, VPWR | 30.1 | subthreshold |
+| isobufsrc_2 | XMMP0 | sky130_fd_pr__pfet_01v8_hvt | SLEEP | VPWR, sndPA | 25.4 | subthreshold |
+| isobufsrc_4 | XMMP0 | sky130_fd_pr__pfet_01v8_hvt | SLEEP | VPWR, sndPA | 28.3 | subthreshold |
+| isobufsrc_8 | XMMP0 | sky130_fd_pr__pfet_01v8_hvt | Ab | VPWR, sndPA | 28.3 | subthreshold |
+| isobufsrc_16 | XMMP0 | sky130_fd_pr__pfet_01v8_hvt | Ab | VPWR, sndPA | 28.3 | subthreshold |
 
 ## Pin currents by state
 
@@ -34,150 +34,150 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 
 | cell | state | pin | current | subthreshold | GIDL and GISL | junction | impact ionisation | gate | on path |
 |---|---|---|---|---|---|---|---|---|---|
-| inputiso0n_1 | `!A&!SLEEP_B` | VGND | -3.228e-11 | 95.1 | 4.8 | 0.0 | 0.0 | 0.0 | 0.0 |
+| inputiso0n_1 | `!A&!SLEEP_B` | VGND | -4.062e-11 | 96.5 | 3.4 | 0.0 | 0.0 | 0.0 | 0.0 |
 | inputiso0n_1 | `!A&!SLEEP_B` | VNB | -2.798e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso0n_1 | `!A&!SLEEP_B` | VPB | 1.572e-12 | 0.0 | 99.3 | 0.6 | 0.0 | 0.0 | 0.0 |
-| inputiso0n_1 | `!A&!SLEEP_B` | VPWR | 3.073e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| inputiso0n_1 | `!A&SLEEP_B` | VGND | -4.561e-11 | 96.6 | 3.4 | 0.0 | 0.0 | 0.0 | 0.0 |
+| inputiso0n_1 | `!A&!SLEEP_B` | VPB | 1.41e-12 | 0.0 | 99.3 | 0.7 | 0.0 | 0.0 | 0.0 |
+| inputiso0n_1 | `!A&!SLEEP_B` | VPWR | 3.924e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| inputiso0n_1 | `!A&SLEEP_B` | VGND | -5.396e-11 | 97.4 | 2.6 | 0.0 | 0.0 | 0.0 | 0.0 |
 | inputiso0n_1 | `!A&SLEEP_B` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso0n_1 | `!A&SLEEP_B` | VPB | 1.572e-12 | 0.0 | 99.3 | 0.6 | 0.0 | 0.0 | 0.0 |
-| inputiso0n_1 | `!A&SLEEP_B` | VPWR | 4.405e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| inputiso0n_1 | `A&!SLEEP_B` | VGND | -4.234e-11 | 96.3 | 3.7 | 0.0 | 0.0 | 0.0 | 0.0 |
+| inputiso0n_1 | `!A&SLEEP_B` | VPB | 1.41e-12 | 0.0 | 99.3 | 0.7 | 0.0 | 0.0 | 0.0 |
+| inputiso0n_1 | `!A&SLEEP_B` | VPWR | 5.256e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| inputiso0n_1 | `A&!SLEEP_B` | VGND | -5.069e-11 | 97.2 | 2.8 | 0.0 | 0.0 | 0.0 | 0.0 |
 | inputiso0n_1 | `A&!SLEEP_B` | VNB | -3.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso0n_1 | `A&!SLEEP_B` | VPB | 1.572e-12 | 0.0 | 99.3 | 0.6 | 0.0 | 0.0 | 0.0 |
-| inputiso0n_1 | `A&!SLEEP_B` | VPWR | 4.08e-11 | 99.9 | 0.0 | 0.1 | 0.0 | 0.0 | 0.0 |
-| inputiso0n_1 | `A&SLEEP_B` | VGND | -8.098e-11 | 90.1 | 9.9 | 0.0 | 0.0 | 0.0 | 0.0 |
+| inputiso0n_1 | `A&!SLEEP_B` | VPB | 1.41e-12 | 0.0 | 99.3 | 0.7 | 0.0 | 0.0 | 0.0 |
+| inputiso0n_1 | `A&!SLEEP_B` | VPWR | 4.931e-11 | 99.9 | 0.0 | 0.1 | 0.0 | 0.0 | 0.0 |
+| inputiso0n_1 | `A&SLEEP_B` | VGND | -8.361e-11 | 90.9 | 9.1 | 0.0 | 0.0 | 0.0 | 0.0 |
 | inputiso0n_1 | `A&SLEEP_B` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso0n_1 | `A&SLEEP_B` | VPB | 8.037e-12 | 0.0 | 99.7 | 0.2 | 0.0 | 0.0 | 0.0 |
-| inputiso0n_1 | `A&SLEEP_B` | VPWR | 7.295e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| inputiso0p_1 | `!A&!SLEEP` | VGND | -5.677e-11 | 97.2 | 2.8 | 0.0 | 0.0 | 0.0 | 0.0 |
+| inputiso0n_1 | `A&SLEEP_B` | VPB | 7.596e-12 | 0.0 | 99.7 | 0.3 | 0.0 | 0.0 | 0.0 |
+| inputiso0n_1 | `A&SLEEP_B` | VPWR | 7.602e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| inputiso0p_1 | `!A&!SLEEP` | VGND | -6.512e-11 | 97.8 | 2.1 | 0.0 | 0.0 | 0.0 | 0.0 |
 | inputiso0p_1 | `!A&!SLEEP` | VNB | -4.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso0p_1 | `!A&!SLEEP` | VPB | 1.572e-12 | 0.0 | 99.3 | 0.6 | 0.0 | 0.0 | 0.0 |
-| inputiso0p_1 | `!A&!SLEEP` | VPWR | 5.524e-11 | 99.9 | 0.0 | 0.1 | 0.0 | 0.0 | 0.0 |
-| inputiso0p_1 | `!A&SLEEP` | VGND | -6.335e-11 | 91.2 | 8.8 | 0.0 | 0.0 | 0.0 | 0.0 |
+| inputiso0p_1 | `!A&!SLEEP` | VPB | 1.41e-12 | 0.0 | 99.3 | 0.7 | 0.0 | 0.0 | 0.0 |
+| inputiso0p_1 | `!A&!SLEEP` | VPWR | 6.375e-11 | 99.9 | 0.0 | 0.1 | 0.0 | 0.0 | 0.0 |
+| inputiso0p_1 | `!A&SLEEP` | VGND | -7.301e-11 | 92.9 | 7.1 | 0.0 | 0.0 | 0.0 | 0.0 |
 | inputiso0p_1 | `!A&SLEEP` | VNB | -2.798e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso0p_1 | `!A&SLEEP` | VPB | 5.591e-12 | 0.0 | 99.6 | 0.4 | 0.0 | 0.0 | 0.0 |
-| inputiso0p_1 | `!A&SLEEP` | VPWR | 5.778e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| inputiso0p_1 | `A&!SLEEP` | VGND | -9.541e-11 | 91.6 | 8.4 | 0.0 | 0.0 | 0.0 | 0.0 |
+| inputiso0p_1 | `!A&SLEEP` | VPB | 5.208e-12 | 0.0 | 99.6 | 0.4 | 0.0 | 0.0 | 0.0 |
+| inputiso0p_1 | `!A&SLEEP` | VPWR | 6.783e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| inputiso0p_1 | `A&!SLEEP` | VGND | -9.804e-11 | 92.3 | 7.7 | 0.0 | 0.0 | 0.0 | 0.0 |
 | inputiso0p_1 | `A&!SLEEP` | VNB | -2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso0p_1 | `A&!SLEEP` | VPB | 8.037e-12 | 0.0 | 99.7 | 0.2 | 0.0 | 0.0 | 0.0 |
-| inputiso0p_1 | `A&!SLEEP` | VPWR | 8.739e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| inputiso0p_1 | `A&SLEEP` | VGND | -7.668e-11 | 92.7 | 7.3 | 0.0 | 0.0 | 0.0 | 0.0 |
+| inputiso0p_1 | `A&!SLEEP` | VPB | 7.596e-12 | 0.0 | 99.7 | 0.3 | 0.0 | 0.0 | 0.0 |
+| inputiso0p_1 | `A&!SLEEP` | VPWR | 9.046e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| inputiso0p_1 | `A&SLEEP` | VGND | -8.634e-11 | 94.0 | 6.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | inputiso0p_1 | `A&SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso0p_1 | `A&SLEEP` | VPB | 5.591e-12 | 0.0 | 99.6 | 0.4 | 0.0 | 0.0 | 0.0 |
-| inputiso0p_1 | `A&SLEEP` | VPWR | 7.11e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| inputiso1n_1 | `!A&!SLEEP_B` | VGND | -6.434e-11 | 93.8 | 6.2 | 0.0 | 0.0 | 0.0 | 0.0 |
+| inputiso0p_1 | `A&SLEEP` | VPB | 5.208e-12 | 0.0 | 99.6 | 0.4 | 0.0 | 0.0 | 0.0 |
+| inputiso0p_1 | `A&SLEEP` | VPWR | 8.115e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| inputiso1n_1 | `!A&!SLEEP_B` | VGND | -6.566e-11 | 94.2 | 5.8 | 0.0 | 0.0 | 0.0 | 0.0 |
 | inputiso1n_1 | `!A&!SLEEP_B` | VNB | -2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso1n_1 | `!A&!SLEEP_B` | VPB | 4.018e-12 | 0.0 | 99.7 | 0.2 | 0.0 | 0.0 | 0.0 |
-| inputiso1n_1 | `!A&!SLEEP_B` | VPWR | 6.034e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| inputiso1n_1 | `!A&SLEEP_B` | VGND | -9.112e-11 | 93.9 | 6.1 | 0.0 | 0.0 | 0.0 | 0.0 |
+| inputiso1n_1 | `!A&!SLEEP_B` | VPB | 3.798e-12 | 0.0 | 99.7 | 0.3 | 0.0 | 0.0 | 0.0 |
+| inputiso1n_1 | `!A&!SLEEP_B` | VPWR | 6.188e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| inputiso1n_1 | `!A&SLEEP_B` | VGND | -1.008e-10 | 94.8 | 5.1 | 0.0 | 0.0 | 0.0 | 0.0 |
 | inputiso1n_1 | `!A&SLEEP_B` | VNB | -2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso1n_1 | `!A&SLEEP_B` | VPB | 5.591e-12 | 0.0 | 99.6 | 0.4 | 0.0 | 0.0 | 0.0 |
-| inputiso1n_1 | `!A&SLEEP_B` | VPWR | 8.554e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| inputiso1n_1 | `A&!SLEEP_B` | VGND | -4.469e-11 | 91.0 | 9.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| inputiso1n_1 | `!A&SLEEP_B` | VPB | 5.208e-12 | 0.0 | 99.6 | 0.4 | 0.0 | 0.0 | 0.0 |
+| inputiso1n_1 | `!A&SLEEP_B` | VPWR | 9.559e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| inputiso1n_1 | `A&!SLEEP_B` | VGND | -4.496e-11 | 91.6 | 8.4 | 0.0 | 0.0 | 0.0 | 0.0 |
 | inputiso1n_1 | `A&!SLEEP_B` | VNB | -2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso1n_1 | `A&!SLEEP_B` | VPB | 4.031e-12 | 0.0 | 99.4 | 0.6 | 0.0 | 0.0 | 0.0 |
-| inputiso1n_1 | `A&!SLEEP_B` | VPWR | 4.067e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| inputiso1n_1 | `A&SLEEP_B` | VGND | -7.384e-11 | 93.9 | 6.1 | 0.1 | 0.0 | 0.0 | 0.0 |
+| inputiso1n_1 | `A&!SLEEP_B` | VPB | 3.811e-12 | 0.0 | 99.4 | 0.6 | 0.0 | 0.0 | 0.0 |
+| inputiso1n_1 | `A&!SLEEP_B` | VPWR | 4.117e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| inputiso1n_1 | `A&SLEEP_B` | VGND | -7.647e-11 | 94.4 | 5.6 | 0.1 | 0.0 | 0.0 | 0.0 |
 | inputiso1n_1 | `A&SLEEP_B` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso1n_1 | `A&SLEEP_B` | VPB | 4.536e-12 | 0.0 | 99.1 | 0.9 | 0.0 | 0.0 | 0.0 |
-| inputiso1n_1 | `A&SLEEP_B` | VPWR | 6.931e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| inputiso1p_1 | `!A&!SLEEP` | VGND | -6.005e-11 | 97.4 | 2.6 | 0.0 | 0.0 | 0.0 | 0.0 |
+| inputiso1n_1 | `A&SLEEP_B` | VPB | 4.291e-12 | 0.0 | 99.1 | 0.9 | 0.0 | 0.0 | 0.0 |
+| inputiso1n_1 | `A&SLEEP_B` | VPWR | 7.219e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| inputiso1p_1 | `!A&!SLEEP` | VGND | -6.839e-11 | 97.9 | 2.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | inputiso1p_1 | `!A&!SLEEP` | VNB | -2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso1p_1 | `!A&!SLEEP` | VPB | 1.572e-12 | 0.0 | 99.3 | 0.6 | 0.0 | 0.0 | 0.0 |
-| inputiso1p_1 | `!A&!SLEEP` | VPWR | 5.849e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| inputiso1p_1 | `!A&SLEEP` | VGND | -4.277e-11 | 98.8 | 1.1 | 0.1 | 0.0 | 0.0 | 0.0 |
+| inputiso1p_1 | `!A&!SLEEP` | VPB | 1.41e-12 | 0.0 | 99.3 | 0.7 | 0.0 | 0.0 | 0.0 |
+| inputiso1p_1 | `!A&!SLEEP` | VPWR | 6.7e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| inputiso1p_1 | `!A&SLEEP` | VGND | -4.409e-11 | 98.9 | 1.0 | 0.1 | 0.0 | 0.0 | 0.0 |
 | inputiso1p_1 | `!A&SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso1p_1 | `!A&SLEEP` | VPB | 5.174e-13 | 0.0 | 94.2 | 5.8 | 0.0 | 0.0 | 0.0 |
-| inputiso1p_1 | `!A&SLEEP` | VPWR | 4.226e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| inputiso1p_1 | `A&!SLEEP` | VGND | -4.991e-11 | 91.9 | 8.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| inputiso1p_1 | `!A&SLEEP` | VPB | 4.929e-13 | 0.0 | 93.9 | 6.1 | 0.0 | 0.0 | 0.0 |
+| inputiso1p_1 | `!A&SLEEP` | VPWR | 4.361e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| inputiso1p_1 | `A&!SLEEP` | VGND | -5.122e-11 | 92.6 | 7.4 | 0.0 | 0.0 | 0.0 | 0.0 |
 | inputiso1p_1 | `A&!SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso1p_1 | `A&!SLEEP` | VPB | 4.018e-12 | 0.0 | 99.7 | 0.2 | 0.0 | 0.0 | 0.0 |
-| inputiso1p_1 | `A&!SLEEP` | VPWR | 4.59e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| inputiso1p_1 | `A&SLEEP` | VGND | -3.025e-11 | 86.7 | 13.2 | 0.0 | 0.0 | 0.0 | 0.0 |
+| inputiso1p_1 | `A&!SLEEP` | VPB | 3.798e-12 | 0.0 | 99.7 | 0.3 | 0.0 | 0.0 | 0.0 |
+| inputiso1p_1 | `A&!SLEEP` | VPWR | 4.744e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| inputiso1p_1 | `A&SLEEP` | VGND | -3.053e-11 | 87.6 | 12.4 | 0.0 | 0.0 | 0.0 | 0.0 |
 | inputiso1p_1 | `A&SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso1p_1 | `A&SLEEP` | VPB | 4.031e-12 | 0.0 | 99.4 | 0.6 | 0.0 | 0.0 | 0.0 |
-| inputiso1p_1 | `A&SLEEP` | VPWR | 2.623e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_1 | `!A&!SLEEP` | VGND | -4.561e-11 | 96.6 | 3.4 | 0.0 | 0.0 | 0.0 | 0.0 |
+| inputiso1p_1 | `A&SLEEP` | VPB | 3.811e-12 | 0.0 | 99.4 | 0.6 | 0.0 | 0.0 | 0.0 |
+| inputiso1p_1 | `A&SLEEP` | VPWR | 2.673e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `!A&!SLEEP` | VGND | -5.396e-11 | 97.4 | 2.6 | 0.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_1 | `!A&!SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_1 | `!A&!SLEEP` | VPB | 1.572e-12 | 0.0 | 99.3 | 0.6 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_1 | `!A&!SLEEP` | VPWR | 4.405e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_1 | `!A&SLEEP` | VGND | -2.34e-11 | 93.3 | 6.7 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `!A&!SLEEP` | VPB | 1.41e-12 | 0.0 | 99.3 | 0.7 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `!A&!SLEEP` | VPWR | 5.256e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `!A&SLEEP` | VGND | -2.499e-11 | 94.4 | 5.6 | 0.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_1 | `!A&SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_1 | `!A&SLEEP` | VPB | 1.586e-12 | 0.0 | 98.5 | 1.5 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_1 | `!A&SLEEP` | VPWR | 2.182e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_1 | `A&!SLEEP` | VGND | -6.875e-11 | 94.2 | 5.8 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `!A&SLEEP` | VPB | 1.423e-12 | 0.0 | 98.3 | 1.7 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `!A&SLEEP` | VPWR | 2.357e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `A&!SLEEP` | VGND | -7.006e-11 | 94.6 | 5.4 | 0.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_1 | `A&!SLEEP` | VNB | -2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_1 | `A&!SLEEP` | VPB | 4.018e-12 | 0.0 | 99.7 | 0.2 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_1 | `A&!SLEEP` | VPWR | 6.475e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_1 | `A&SLEEP` | VGND | -5.708e-11 | 92.6 | 7.3 | 0.1 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_1 | `A&SLEEP` | VNB | -3.466e-20 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_1 | `A&SLEEP` | VPB | 4.229e-12 | 0.0 | 99.0 | 0.9 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_1 | `A&SLEEP` | VPWR | 5.285e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_2 | `!A&!SLEEP` | VGND | -7.68e-11 | 95.9 | 4.1 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `A&!SLEEP` | VPB | 3.798e-12 | 0.0 | 99.7 | 0.3 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `A&!SLEEP` | VPWR | 6.629e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `A&SLEEP` | VGND | -6.59e-11 | 93.9 | 6.0 | 0.1 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `A&SLEEP` | VNB | -4.051e-20 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `A&SLEEP` | VPB | 4.012e-12 | 0.0 | 99.0 | 1.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `A&SLEEP` | VPWR | 6.188e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `!A&!SLEEP` | VGND | -9.349e-11 | 97.0 | 3.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_2 | `!A&!SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_2 | `!A&!SLEEP` | VPB | 3.145e-12 | 0.0 | 99.3 | 0.6 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_2 | `!A&!SLEEP` | VPWR | 7.366e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_2 | `!A&SLEEP` | VGND | -3.237e-11 | 90.3 | 9.7 | 0.1 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `!A&!SLEEP` | VPB | 2.819e-12 | 0.0 | 99.3 | 0.7 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `!A&!SLEEP` | VPWR | 9.068e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `!A&SLEEP` | VGND | -3.554e-11 | 92.1 | 7.9 | 0.1 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_2 | `!A&SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_2 | `!A&SLEEP` | VPB | 3.171e-12 | 0.0 | 98.5 | 1.5 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_2 | `!A&SLEEP` | VPWR | 2.92e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_2 | `A&!SLEEP` | VGND | -1.064e-10 | 96.2 | 3.8 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `!A&SLEEP` | VPB | 2.846e-12 | 0.0 | 98.3 | 1.7 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `!A&SLEEP` | VPWR | 3.271e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `A&!SLEEP` | VGND | -1.077e-10 | 96.5 | 3.5 | 0.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_2 | `A&!SLEEP` | VNB | -4.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_2 | `A&!SLEEP` | VPB | 4.018e-12 | 0.0 | 99.7 | 0.2 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_2 | `A&!SLEEP` | VPWR | 1.025e-10 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_2 | `A&SLEEP` | VGND | -8.308e-11 | 94.7 | 5.3 | 0.1 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_2 | `A&SLEEP` | VNB | -5.249e-20 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_2 | `A&SLEEP` | VPB | 4.439e-12 | 0.0 | 98.4 | 1.6 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_2 | `A&SLEEP` | VPWR | 7.864e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `!A&!SLEEP` | VGND | -1.436e-10 | 95.6 | 4.4 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `A&!SLEEP` | VPB | 3.798e-12 | 0.0 | 99.7 | 0.3 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `A&!SLEEP` | VPWR | 1.04e-10 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `A&SLEEP` | VGND | -9.941e-11 | 95.7 | 4.2 | 0.1 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `A&SLEEP` | VNB | -6.349e-20 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `A&SLEEP` | VPB | 4.227e-12 | 0.0 | 98.3 | 1.7 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `A&SLEEP` | VPWR | 9.518e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `!A&!SLEEP` | VGND | -1.77e-10 | 96.8 | 3.2 | 0.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_4 | `!A&!SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `!A&!SLEEP` | VPB | 6.29e-12 | 0.0 | 99.3 | 0.6 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `!A&!SLEEP` | VPWR | 1.373e-10 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `!A&SLEEP` | VGND | -5.471e-11 | 88.5 | 11.4 | 0.1 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `!A&!SLEEP` | VPB | 5.638e-12 | 0.0 | 99.3 | 0.7 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `!A&!SLEEP` | VPWR | 1.713e-10 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `!A&SLEEP` | VGND | -6.106e-11 | 90.8 | 9.2 | 0.1 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_4 | `!A&SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `!A&SLEEP` | VPB | 6.343e-12 | 0.0 | 98.5 | 1.5 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `!A&SLEEP` | VPWR | 4.837e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `A&!SLEEP` | VGND | -1.819e-10 | 99.1 | 0.9 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `!A&SLEEP` | VPB | 5.691e-12 | 0.0 | 98.3 | 1.7 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `!A&SLEEP` | VPWR | 5.538e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `A&!SLEEP` | VGND | -1.903e-10 | 99.3 | 0.7 | 0.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_4 | `A&!SLEEP` | VNB | -8.002e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `A&!SLEEP` | VPB | 1.572e-12 | 0.0 | 99.3 | 0.6 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `A&!SLEEP` | VPWR | 1.804e-10 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `A&SLEEP` | VGND | -1.352e-10 | 98.2 | 1.7 | 0.1 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `A&SLEEP` | VNB | -8.202e-20 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `A&SLEEP` | VPB | 2.413e-12 | 0.0 | 94.6 | 5.4 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `A&SLEEP` | VPWR | 1.328e-10 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_8 | `!A&!SLEEP` | VGND | -2.457e-10 | 99.3 | 0.6 | 0.1 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `A&!SLEEP` | VPB | 1.41e-12 | 0.0 | 99.3 | 0.7 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `A&!SLEEP` | VPWR | 1.889e-10 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `A&SLEEP` | VGND | -1.736e-10 | 98.7 | 1.2 | 0.1 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `A&SLEEP` | VNB | -1.055e-19 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `A&SLEEP` | VPB | 2.267e-12 | 0.0 | 94.2 | 5.7 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `A&SLEEP` | VPWR | 1.713e-10 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `!A&!SLEEP` | VGND | -3.058e-10 | 99.4 | 0.5 | 0.1 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_8 | `!A&!SLEEP` | VNB | -2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_8 | `!A&!SLEEP` | VPB | 1.681e-12 | 0.0 | 85.7 | 14.3 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_8 | `!A&!SLEEP` | VPWR | 2.441e-10 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_8 | `!A&SLEEP` | VGND | -1.094e-10 | 88.5 | 11.4 | 0.1 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `!A&!SLEEP` | VPB | 1.715e-12 | 0.0 | 86.0 | 14.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `!A&!SLEEP` | VPWR | 3.041e-10 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `!A&SLEEP` | VGND | -1.221e-10 | 90.8 | 9.2 | 0.1 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_8 | `!A&SLEEP` | VNB | -2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_8 | `!A&SLEEP` | VPB | 1.269e-11 | 0.0 | 98.5 | 1.5 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_8 | `!A&SLEEP` | VPWR | 9.675e-11 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_8 | `A&!SLEEP` | VGND | -3.638e-10 | 99.1 | 0.9 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `!A&SLEEP` | VPB | 1.138e-11 | 0.0 | 98.3 | 1.7 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `!A&SLEEP` | VPWR | 1.108e-10 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `A&!SLEEP` | VGND | -3.805e-10 | 99.3 | 0.7 | 0.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_8 | `A&!SLEEP` | VNB | -1.6e-13 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_8 | `A&!SLEEP` | VPB | 3.145e-12 | 0.0 | 99.3 | 0.6 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_8 | `A&!SLEEP` | VPWR | 3.608e-10 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_8 | `A&SLEEP` | VGND | -3.118e-10 | 95.0 | 5.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_8 | `A&SLEEP` | VNB | -1.924e-19 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_8 | `A&SLEEP` | VPB | 1.572e-11 | 0.0 | 99.3 | 0.6 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_8 | `A&SLEEP` | VPWR | 2.961e-10 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_16 | `!A&!SLEEP` | VGND | -4.915e-10 | 99.3 | 0.6 | 0.1 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `A&!SLEEP` | VPB | 2.819e-12 | 0.0 | 99.3 | 0.7 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `A&!SLEEP` | VPWR | 3.778e-10 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `A&SLEEP` | VGND | -3.953e-10 | 96.4 | 3.5 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `A&SLEEP` | VNB | -2.439e-19 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `A&SLEEP` | VPB | 1.41e-11 | 0.0 | 99.3 | 0.7 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `A&SLEEP` | VPWR | 3.812e-10 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `!A&!SLEEP` | VGND | -6.116e-10 | 99.4 | 0.5 | 0.1 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_16 | `!A&!SLEEP` | VNB | -4.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_16 | `!A&!SLEEP` | VPB | 3.362e-12 | 0.0 | 85.7 | 14.3 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_16 | `!A&!SLEEP` | VPWR | 4.882e-10 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_16 | `!A&SLEEP` | VGND | -2.188e-10 | 88.5 | 11.4 | 0.1 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `!A&!SLEEP` | VPB | 3.429e-12 | 0.0 | 86.0 | 14.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `!A&!SLEEP` | VPWR | 6.082e-10 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `!A&SLEEP` | VGND | -2.442e-10 | 90.8 | 9.2 | 0.1 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_16 | `!A&SLEEP` | VNB | -4.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_16 | `!A&SLEEP` | VPB | 2.537e-11 | 0.0 | 98.5 | 1.5 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_16 | `!A&SLEEP` | VPWR | 1.935e-10 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_16 | `A&!SLEEP` | VGND | -7.276e-10 | 99.1 | 0.9 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `!A&SLEEP` | VPB | 2.276e-11 | 0.0 | 98.3 | 1.7 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `!A&SLEEP` | VPWR | 2.215e-10 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `A&!SLEEP` | VGND | -7.61e-10 | 99.3 | 0.7 | 0.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_16 | `A&!SLEEP` | VNB | -3.201e-13 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_16 | `A&!SLEEP` | VPB | 6.29e-12 | 0.0 | 99.3 | 0.6 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_16 | `A&!SLEEP` | VPWR | 7.217e-10 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_16 | `A&SLEEP` | VGND | -6.236e-10 | 95.0 | 5.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_16 | `A&SLEEP` | VNB | -3.848e-19 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_16 | `A&SLEEP` | VPB | 3.145e-11 | 0.0 | 99.3 | 0.6 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_16 | `A&SLEEP` | VPWR | 5.922e-10 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `A&!SLEEP` | VPB | 5.638e-12 | 0.0 | 99.3 | 0.7 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `A&!SLEEP` | VPWR | 7.557e-10 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `A&SLEEP` | VGND | -7.906e-10 | 96.4 | 3.5 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `A&SLEEP` | VNB | -4.878e-19 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `A&SLEEP` | VPB | 2.819e-11 | 0.0 | 99.3 | 0.7 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `A&SLEEP` | VPWR | 7.624e-10 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 
 ## Branch against cut
 
@@ -185,15 +185,15 @@ Each pin's branch current, from its voltage source, must agree with its current 
 
 | cell | difference | state | pin | branch | cut |
 |---|---|---|---|---|---|
-| inputiso0n_1 | 3.93e-17 | `A&SLEEP_B` | VPB | 8.03693e-12 | 8.03689e-12 |
-| inputiso0p_1 | 3.36e-17 | `!A&!SLEEP` | VPB | 1.57236e-12 | 1.57239e-12 |
-| inputiso1n_1 | 4.67e-17 | `A&!SLEEP_B` | VPB | 4.03145e-12 | 4.0314e-12 |
-| inputiso1p_1 | 3.44e-17 | `!A&SLEEP` | VPB | 5.17399e-13 | 5.17364e-13 |
-| isobufsrc_1 | 6.37e-17 | `!A&!SLEEP` | VPB | 1.57246e-12 | 1.57239e-12 |
-| isobufsrc_2 | 1.07e-16 | `!A&!SLEEP` | VPB | 3.14489e-12 | 3.14479e-12 |
-| isobufsrc_4 | 1.73e-16 | `A&!SLEEP` | VPB | 1.57257e-12 | 1.5724e-12 |
-| isobufsrc_8 | 3.47e-16 | `A&!SLEEP` | VPB | 3.14514e-12 | 3.14479e-12 |
-| isobufsrc_16 | 6.94e-16 | `A&!SLEEP` | VPB | 6.29027e-12 | 6.28958e-12 |
+| inputiso0n_1 | 2.95e-17 | `!A&!SLEEP_B` | VPB | 1.40958e-12 | 1.40955e-12 |
+| inputiso0p_1 | 5.74e-17 | `A&SLEEP` | VPB | 5.20765e-12 | 5.2077e-12 |
+| inputiso1n_1 | 3.48e-17 | `!A&SLEEP_B` | VPB | 5.20774e-12 | 5.2077e-12 |
+| inputiso1p_1 | 3.91e-17 | `!A&!SLEEP` | VPB | 1.40959e-12 | 1.40955e-12 |
+| isobufsrc_1 | 8.68e-17 | `!A&SLEEP` | VPB | 1.4229e-12 | 1.42281e-12 |
+| isobufsrc_2 | 1.53e-16 | `!A&SLEEP` | VPB | 2.84577e-12 | 2.84562e-12 |
+| isobufsrc_4 | 8.94e-17 | `!A&SLEEP` | VPB | 5.69133e-12 | 5.69124e-12 |
+| isobufsrc_8 | 2.31e-16 | `!A&SLEEP` | VPB | 1.13827e-11 | 1.13825e-11 |
+| isobufsrc_16 | 4.62e-16 | `!A&SLEEP` | VPB | 2.27654e-11 | 2.2765e-11 |
 
 ## Terminal sum against cut
 
@@ -201,12 +201,12 @@ The sum of the terminal currents of the devices on each pin must agree with its 
 
 | cell | difference | state | pin | terminal sum | cut |
 |---|---|---|---|---|---|
-| inputiso0n_1 | 3.34e-18 | `A&!SLEEP_B` | VPWR | 4.07986e-11 | 4.07986e-11 |
-| inputiso0p_1 | 1.89e-18 | `!A&SLEEP` | VPWR | 5.7784e-11 | 5.7784e-11 |
-| inputiso1n_1 | 2.46e-18 | `!A&SLEEP_B` | VPWR | 8.55445e-11 | 8.55445e-11 |
-| inputiso1p_1 | 1.66e-18 | `A&SLEEP` | VPWR | 2.62318e-11 | 2.62318e-11 |
-| isobufsrc_1 | 1.06e-18 | `!A&!SLEEP` | VPWR | 4.40522e-11 | 4.40522e-11 |
-| isobufsrc_2 | 1.17e-18 | `!A&!SLEEP` | VPWR | 7.36623e-11 | 7.36623e-11 |
-| isobufsrc_4 | 1.04e-17 | `A&!SLEEP` | VPWR | 1.80415e-10 | 1.80415e-10 |
-| isobufsrc_8 | 1.1e-17 | `A&!SLEEP` | VPWR | 3.60831e-10 | 3.60831e-10 |
-| isobufsrc_16 | 2.21e-17 | `A&!SLEEP` | VPWR | 7.21661e-10 | 7.21661e-10 |
+| inputiso0n_1 | 3.71e-18 | `!A&!SLEEP_B` | VPWR | 3.92427e-11 | 3.92427e-11 |
+| inputiso0p_1 | 3.93e-18 | `!A&!SLEEP` | VPWR | 6.37493e-11 | 6.37493e-11 |
+| inputiso1n_1 | 2.41e-18 | `!A&SLEEP_B` | VPWR | 9.55883e-11 | 9.55883e-11 |
+| inputiso1p_1 | 1.87e-18 | `!A&!SLEEP` | VPWR | 6.70033e-11 | 6.70033e-11 |
+| isobufsrc_1 | 2.67e-18 | `A&!SLEEP` | VPWR | 6.62862e-11 | 6.62862e-11 |
+| isobufsrc_2 | 5.35e-18 | `A&!SLEEP` | VPWR | 1.03988e-10 | 1.03988e-10 |
+| isobufsrc_4 | 5.54e-18 | `!A&!SLEEP` | VPWR | 1.71325e-10 | 1.71325e-10 |
+| isobufsrc_8 | 9.21e-18 | `A&!SLEEP` | VPWR | 3.77848e-10 | 3.77848e-10 |
+| isobufsrc_16 | 3.45e-17 | `A&!SLEEP` | VPWR | 7.55696e-10 | 7.55696e-10 |

@@ -14,47 +14,47 @@ An entry passes when the error is within both bounds. The specification's bound 
 
 | cell | pin | when | written | replayed | error | error % | bound | set by | fixed-floor bound | set by | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| inputiso0n_1 | VPWR | `!A&!SLEEP_B` | 63 | 63 | 4.449e-05 | +0.000 | 3.15 | 5 % | 3.15 | 5 % | passes |
-| inputiso0n_1 | VPWR | `!A&SLEEP_B` | 88.97 | 88.97 | -2.276e-05 | -0.000 | 4.448 | 5 % | 4.448 | 5 % | passes |
-| inputiso0n_1 | VPWR | `A&!SLEEP_B` | 82.62 | 82.62 | -3.248e-05 | -0.000 | 4.131 | 5 % | 4.131 | 5 % | passes |
-| inputiso0n_1 | VPWR | `A&SLEEP_B` | 157.9 | 157.9 | 2.248e-06 | +0.000 | 7.896 | 5 % | 7.896 | 5 % | passes |
-| inputiso0p_1 | VPWR | `!A&!SLEEP` | 110.8 | 110.8 | -0.0003665 | -0.000 | 5.539 | 5 % | 5.539 | 5 % | passes |
-| inputiso0p_1 | VPWR | `!A&SLEEP` | 123.6 | 123.6 | -0.0001302 | -0.000 | 6.179 | 5 % | 6.179 | 5 % | passes |
-| inputiso0p_1 | VPWR | `A&!SLEEP` | 186.1 | 186.1 | 0.0003167 | +0.000 | 9.304 | 5 % | 9.304 | 5 % | passes |
-| inputiso0p_1 | VPWR | `A&SLEEP` | 149.6 | 149.6 | 0.0002434 | +0.000 | 7.478 | 5 % | 7.478 | 5 % | passes |
-| inputiso1n_1 | VPWR | `!A&!SLEEP_B` | 125.5 | 125.5 | -0.0002127 | -0.000 | 6.275 | 5 % | 6.275 | 5 % | passes |
-| inputiso1n_1 | VPWR | `!A&SLEEP_B` | 177.7 | 177.7 | -6.555e-05 | -0.000 | 8.886 | 5 % | 8.886 | 5 % | passes |
-| inputiso1n_1 | VPWR | `A&!SLEEP_B` | 87.18 | 87.18 | -3.288e-05 | -0.000 | 4.359 | 5 % | 4.359 | 5 % | passes |
-| inputiso1n_1 | VPWR | `A&SLEEP_B` | 144 | 144 | 0.0004391 | +0.000 | 7.2 | 5 % | 7.2 | 5 % | passes |
-| inputiso1p_1 | VPWR | `!A&!SLEEP` | 117.1 | 117.1 | -0.0001332 | -0.000 | 5.857 | 5 % | 5.857 | 5 % | passes |
-| inputiso1p_1 | VPWR | `!A&SLEEP` | 83.42 | 83.42 | 1.405e-05 | +0.000 | 4.171 | 5 % | 4.171 | 5 % | passes |
-| inputiso1p_1 | VPWR | `A&!SLEEP` | 97.34 | 97.34 | -2.735e-05 | -0.000 | 4.867 | 5 % | 4.867 | 5 % | passes |
-| inputiso1p_1 | VPWR | `A&SLEEP` | 59.01 | 59.01 | -7.652e-07 | -0.000 | 2.951 | 5 % | 2.951 | 5 % | passes |
-| isobufsrc_1 | VPWR | `!A&!SLEEP` | 88.97 | 88.97 | 3.011e-06 | +0.000 | 4.448 | 5 % | 4.448 | 5 % | passes |
-| isobufsrc_1 | VPWR | `!A&SLEEP` | 45.65 | 45.65 | -2.188e-05 | -0.000 | 2.282 | 5 % | 2.282 | 5 % | passes |
-| isobufsrc_1 | VPWR | `A&!SLEEP` | 134.1 | 134.1 | -0.0003984 | -0.000 | 6.705 | 5 % | 6.705 | 5 % | passes |
-| isobufsrc_1 | VPWR | `A&SLEEP` | 111.3 | 111.3 | -0.000202 | -0.000 | 5.565 | 5 % | 5.565 | 5 % | passes |
-| isobufsrc_2 | VPWR | `!A&!SLEEP` | 149.8 | 149.8 | -0.0001553 | -0.000 | 7.489 | 5 % | 7.489 | 5 % | passes |
-| isobufsrc_2 | VPWR | `!A&SLEEP` | 63.13 | 63.13 | -5.126e-06 | -0.000 | 3.157 | 5 % | 3.157 | 5 % | passes |
-| isobufsrc_2 | VPWR | `A&!SLEEP` | 207.6 | 207.6 | 0.0001756 | +0.000 | 10.38 | 5 % | 10.38 | 5 % | passes |
-| isobufsrc_2 | VPWR | `A&SLEEP` | 162 | 162 | -0.0004317 | -0.000 | 8.101 | 5 % | 8.101 | 5 % | passes |
-| isobufsrc_4 | VPWR | `!A&!SLEEP` | 280 | 280 | -0.0001638 | -0.000 | 14 | 5 % | 14 | 5 % | passes |
-| isobufsrc_4 | VPWR | `!A&SLEEP` | 106.7 | 106.7 | 1.839e-05 | +0.000 | 5.335 | 5 % | 5.335 | 5 % | passes |
-| isobufsrc_4 | VPWR | `A&!SLEEP` | 354.9 | 354.9 | 7.646e-05 | +0.000 | 17.74 | 5 % | 17.74 | 5 % | passes |
-| isobufsrc_4 | VPWR | `A&SLEEP` | 263.7 | 263.7 | -5.197e-05 | -0.000 | 13.18 | 5 % | 13.18 | 5 % | passes |
-| isobufsrc_8 | VPWR | `!A&!SLEEP` | 479.2 | 479.2 | 0.0003715 | +0.000 | 23.96 | 5 % | 23.96 | 5 % | passes |
-| isobufsrc_8 | VPWR | `!A&SLEEP` | 213.4 | 213.4 | 0.0001463 | +0.000 | 10.67 | 5 % | 10.67 | 5 % | passes |
-| isobufsrc_8 | VPWR | `A&!SLEEP` | 709.8 | 709.8 | 0.0001697 | +0.000 | 35.49 | 5 % | 35.49 | 5 % | passes |
-| isobufsrc_8 | VPWR | `A&SLEEP` | 608.1 | 608.1 | 7.801e-05 | +0.000 | 30.4 | 5 % | 30.4 | 5 % | passes |
-| isobufsrc_16 | VPWR | `!A&!SLEEP` | 958.5 | 958.5 | -0.0002569 | -0.000 | 47.92 | 5 % | 47.92 | 5 % | passes |
-| isobufsrc_16 | VPWR | `!A&SLEEP` | 426.8 | 426.8 | 0.0002926 | +0.000 | 21.34 | 5 % | 21.34 | 5 % | passes |
-| isobufsrc_16 | VPWR | `A&!SLEEP` | 1420 | 1420 | 0.004339 | +0.000 | 70.98 | 5 % | 70.98 | 5 % | passes |
-| isobufsrc_16 | VPWR | `A&SLEEP` | 1216 | 1216 | 0.004156 | +0.000 | 60.81 | 5 % | 60.81 | 5 % | passes |
+| inputiso0n_1 | VPWR | `!A&!SLEEP_B` | 79.27 | 79.27 | 7.722e-06 | +0.000 | 3.964 | 5 % | 3.964 | 5 % | passes |
+| inputiso0n_1 | VPWR | `!A&SLEEP_B` | 105.2 | 105.2 | 0.0002977 | +0.000 | 5.262 | 5 % | 5.262 | 5 % | passes |
+| inputiso0n_1 | VPWR | `A&!SLEEP_B` | 98.9 | 98.9 | -2.328e-05 | -0.000 | 4.945 | 5 % | 4.945 | 5 % | passes |
+| inputiso0n_1 | VPWR | `A&SLEEP_B` | 163.1 | 163.1 | -0.0001942 | -0.000 | 8.153 | 5 % | 8.153 | 5 % | passes |
+| inputiso0p_1 | VPWR | `!A&!SLEEP` | 127.1 | 127.1 | -0.0002605 | -0.000 | 6.353 | 5 % | 6.353 | 5 % | passes |
+| inputiso0p_1 | VPWR | `!A&SLEEP` | 142.4 | 142.4 | -0.000161 | -0.000 | 7.121 | 5 % | 7.121 | 5 % | passes |
+| inputiso0p_1 | VPWR | `A&!SLEEP` | 191.2 | 191.2 | 0.00013 | +0.000 | 9.561 | 5 % | 9.561 | 5 % | passes |
+| inputiso0p_1 | VPWR | `A&SLEEP` | 168.4 | 168.4 | 0.000265 | +0.000 | 8.419 | 5 % | 8.419 | 5 % | passes |
+| inputiso1n_1 | VPWR | `!A&!SLEEP_B` | 128.1 | 128.1 | -0.0003498 | -0.000 | 6.403 | 5 % | 6.403 | 5 % | passes |
+| inputiso1n_1 | VPWR | `!A&SLEEP_B` | 196.6 | 196.6 | 0.0001188 | +0.000 | 9.828 | 5 % | 9.828 | 5 % | passes |
+| inputiso1n_1 | VPWR | `A&!SLEEP_B` | 87.71 | 87.71 | -2.21e-05 | -0.000 | 4.385 | 5 % | 4.385 | 5 % | passes |
+| inputiso1n_1 | VPWR | `A&SLEEP_B` | 149.1 | 149.1 | -0.0003021 | -0.000 | 7.457 | 5 % | 7.457 | 5 % | passes |
+| inputiso1p_1 | VPWR | `!A&!SLEEP` | 133.4 | 133.4 | 0.0001511 | +0.000 | 6.67 | 5 % | 6.67 | 5 % | passes |
+| inputiso1p_1 | VPWR | `!A&SLEEP` | 85.99 | 85.99 | -2.276e-05 | -0.000 | 4.3 | 5 % | 4.3 | 5 % | passes |
+| inputiso1p_1 | VPWR | `A&!SLEEP` | 99.91 | 99.91 | 2.811e-05 | +0.000 | 4.995 | 5 % | 4.995 | 5 % | passes |
+| inputiso1p_1 | VPWR | `A&SLEEP` | 59.55 | 59.55 | 7.835e-06 | +0.000 | 2.977 | 5 % | 2.977 | 5 % | passes |
+| isobufsrc_1 | VPWR | `!A&!SLEEP` | 105.2 | 105.2 | -2.065e-05 | -0.000 | 5.262 | 5 % | 5.262 | 5 % | passes |
+| isobufsrc_1 | VPWR | `!A&SLEEP` | 48.74 | 48.74 | 1.519e-05 | +0.000 | 2.437 | 5 % | 2.437 | 5 % | passes |
+| isobufsrc_1 | VPWR | `A&!SLEEP` | 136.7 | 136.7 | -0.000493 | -0.000 | 6.833 | 5 % | 6.833 | 5 % | passes |
+| isobufsrc_1 | VPWR | `A&SLEEP` | 128.5 | 128.5 | 0.0004037 | +0.000 | 6.425 | 5 % | 6.425 | 5 % | passes |
+| isobufsrc_2 | VPWR | `!A&!SLEEP` | 182.3 | 182.3 | -0.0002018 | -0.000 | 9.116 | 5 % | 9.116 | 5 % | passes |
+| isobufsrc_2 | VPWR | `!A&SLEEP` | 69.33 | 69.33 | -3.045e-05 | -0.000 | 3.466 | 5 % | 3.466 | 5 % | passes |
+| isobufsrc_2 | VPWR | `A&!SLEEP` | 210.2 | 210.2 | 8.835e-05 | +0.000 | 10.51 | 5 % | 10.51 | 5 % | passes |
+| isobufsrc_2 | VPWR | `A&SLEEP` | 193.8 | 193.8 | -0.0001183 | -0.000 | 9.692 | 5 % | 9.692 | 5 % | passes |
+| isobufsrc_4 | VPWR | `!A&!SLEEP` | 345.1 | 345.1 | -0.0003481 | -0.000 | 17.25 | 5 % | 17.25 | 5 % | passes |
+| isobufsrc_4 | VPWR | `!A&SLEEP` | 119.1 | 119.1 | 0.000368 | +0.000 | 5.954 | 5 % | 5.954 | 5 % | passes |
+| isobufsrc_4 | VPWR | `A&!SLEEP` | 371.1 | 371.2 | 0.0002085 | +0.000 | 18.56 | 5 % | 18.56 | 5 % | passes |
+| isobufsrc_4 | VPWR | `A&SLEEP` | 338.5 | 338.5 | -0.0001541 | -0.000 | 16.92 | 5 % | 16.92 | 5 % | passes |
+| isobufsrc_8 | VPWR | `!A&!SLEEP` | 596.3 | 596.3 | 0.0002778 | +0.000 | 29.82 | 5 % | 29.82 | 5 % | passes |
+| isobufsrc_8 | VPWR | `!A&SLEEP` | 238.2 | 238.2 | -0.0001299 | -0.000 | 11.91 | 5 % | 11.91 | 5 % | passes |
+| isobufsrc_8 | VPWR | `A&!SLEEP` | 742.3 | 742.3 | 0.0003916 | +0.000 | 37.12 | 5 % | 37.12 | 5 % | passes |
+| isobufsrc_8 | VPWR | `A&SLEEP` | 770.8 | 770.8 | -0.0004026 | -0.000 | 38.54 | 5 % | 38.54 | 5 % | passes |
+| isobufsrc_16 | VPWR | `!A&!SLEEP` | 1193 | 1193 | -0.001456 | -0.000 | 59.63 | 5 % | 59.63 | 5 % | passes |
+| isobufsrc_16 | VPWR | `!A&SLEEP` | 476.4 | 476.3 | -0.0002598 | -0.000 | 23.82 | 5 % | 23.82 | 5 % | passes |
+| isobufsrc_16 | VPWR | `A&!SLEEP` | 1485 | 1485 | 0.0007789 | +0.000 | 74.23 | 5 % | 74.23 | 5 % | passes |
+| isobufsrc_16 | VPWR | `A&SLEEP` | 1542 | 1542 | 0.003195 | +0.000 | 77.08 | 5 % | 77.08 | 5 % | passes |
 
 ## Summary
 
 36 of 36 entries pass. The specification's bound was set by its 1 pA floor for 0 of them.
 At ff_100C_1v95, no entry was replayed from a state under resolution.
-The worst error against the tighter bound is 6.83e-05 of it, at isobufsrc_16 VPWR `A&SLEEP` (0.004156 pW).
-The largest replay-against-characterisation spread at ff_100C_1v95 is 2.23e-15 A, at isobufsrc_16 VPWR `A&!SLEEP`.
-The largest difference between a pin's branch current and the sum of its device currents is 5.14e-16 A, at isobufsrc_16 VPB `!A&SLEEP`.
+The worst error against the tighter bound is 7.21e-05 of it, at isobufsrc_1 VPWR `A&!SLEEP` (-0.000493 pW).
+The largest replay-against-characterisation spread at ff_100C_1v95 is 1.64e-15 A, at isobufsrc_16 VPWR `A&SLEEP`.
+The largest difference between a pin's branch current and the sum of its device currents is 2.68e-16 A, at isobufsrc_16 VPB `!A&SLEEP`.

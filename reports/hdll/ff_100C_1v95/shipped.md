@@ -8,87 +8,87 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130_fd_sc_hdll/nld
 
 | cell | shipped when | galeak when | shipped pW | measured pW | error % | result |
 |---|---|---|---|---|---|---|
-| inputiso0n_1 | `!SLEEP_B&A` | `A&!SLEEP_B` | 3139 | 82.62 | +3699.5 | disagrees |
-| inputiso0n_1 | `!SLEEP_B&!A` | `!A&!SLEEP_B` | 2288 | 63 | +3532.6 | disagrees |
-| inputiso0n_1 | `SLEEP_B&A` | `A&SLEEP_B` | 2792 | 157.9 | +1668.0 | disagrees |
-| inputiso0n_1 | `SLEEP_B&!A` | `!A&SLEEP_B` | 3266 | 88.97 | +3570.9 | disagrees |
-| inputiso0p_1 | `!SLEEP&A` | `A&!SLEEP` | 3022 | 186.1 | +1524.0 | disagrees |
-| inputiso0p_1 | `!SLEEP&!A` | `!A&!SLEEP` | 4546 | 110.8 | +4003.6 | disagrees |
-| inputiso0p_1 | `SLEEP&A` | `A&SLEEP` | 4960 | 149.6 | +3216.9 | disagrees |
-| inputiso0p_1 | `SLEEP&!A` | `!A&SLEEP` | 4061 | 123.6 | +3186.2 | disagrees |
-| inputiso1n_1 | `!A&SLEEP_B` | `!A&SLEEP_B` | 7431 | 177.7 | +4081.5 | disagrees |
-| inputiso1n_1 | `!A&!SLEEP_B` | `!A&!SLEEP_B` | 3231 | 125.5 | +2474.1 | disagrees |
-| inputiso1n_1 | `A&SLEEP_B` | `A&SLEEP_B` | 3614 | 144 | +2409.8 | disagrees |
-| inputiso1n_1 | `A&!SLEEP_B` | `A&!SLEEP_B` | 2337 | 87.18 | +2581.0 | disagrees |
-| inputiso1p_1 | `!A&SLEEP` | `!A&SLEEP` | 1748 | 83.42 | +1995.0 | disagrees |
-| inputiso1p_1 | `!A&!SLEEP` | `!A&!SLEEP` | 4436 | 117.1 | +3687.1 | disagrees |
-| inputiso1p_1 | `A&SLEEP` | `A&SLEEP` | 1286 | 59.01 | +2078.9 | disagrees |
-| inputiso1p_1 | `A&!SLEEP` | `A&!SLEEP` | 2171 | 97.34 | +2130.0 | disagrees |
-| isobufsrc_1 | `!A&SLEEP` | `!A&SLEEP` | 1316 | 45.65 | +2783.2 | disagrees |
-| isobufsrc_1 | `!A&!SLEEP` | `!A&!SLEEP` | 3084 | 88.97 | +3366.1 | disagrees |
-| isobufsrc_1 | `A&SLEEP` | `A&SLEEP` | 2621 | 111.3 | +2255.1 | disagrees |
-| isobufsrc_1 | `A&!SLEEP` | `A&!SLEEP` | 3439 | 134.1 | +2464.8 | disagrees |
-| isobufsrc_2 | `!A&SLEEP` | `!A&SLEEP` | 1218 | 63.13 | +1828.9 | disagrees |
-| isobufsrc_2 | `!A&!SLEEP` | `!A&!SLEEP` | 3357 | 149.8 | +2141.7 | disagrees |
-| isobufsrc_2 | `A&SLEEP` | `A&SLEEP` | 4112 | 162 | +2438.4 | disagrees |
-| isobufsrc_2 | `A&!SLEEP` | `A&!SLEEP` | 7023 | 207.6 | +3282.4 | disagrees |
-| isobufsrc_4 | `!A&SLEEP` | `!A&SLEEP` | 1457 | 106.7 | +1265.4 | disagrees |
-| isobufsrc_4 | `!A&!SLEEP` | `!A&!SLEEP` | 4214 | 280 | +1405.2 | disagrees |
-| isobufsrc_4 | `A&SLEEP` | `A&SLEEP` | 6862 | 263.7 | +2502.4 | disagrees |
-| isobufsrc_4 | `A&!SLEEP` | `A&!SLEEP` | 1.609e+04 | 354.9 | +4434.0 | disagrees |
-| isobufsrc_8 | `!A&SLEEP` | `!A&SLEEP` | 3978 | 213.4 | +1763.9 | disagrees |
-| isobufsrc_8 | `!A&!SLEEP` | `!A&!SLEEP` | 7353 | 479.2 | +1434.4 | disagrees |
-| isobufsrc_8 | `A&SLEEP` | `A&SLEEP` | 9173 | 608.1 | +1408.6 | disagrees |
-| isobufsrc_8 | `A&!SLEEP` | `A&!SLEEP` | 3.251e+04 | 709.8 | +4481.1 | disagrees |
-| isobufsrc_16 | `!A&SLEEP` | `!A&SLEEP` | 8212 | 426.8 | +1824.1 | disagrees |
-| isobufsrc_16 | `!A&!SLEEP` | `!A&!SLEEP` | 1.375e+04 | 958.5 | +1334.7 | disagrees |
-| isobufsrc_16 | `A&SLEEP` | `A&SLEEP` | 1.333e+04 | 1216 | +996.2 | disagrees |
-| isobufsrc_16 | `A&!SLEEP` | `A&!SLEEP` | 6.514e+04 | 1420 | +4488.9 | disagrees |
+| inputiso0n_1 | `!SLEEP_B&A` | `A&!SLEEP_B` | 3139 | 98.9 | +3074.3 | disagrees |
+| inputiso0n_1 | `!SLEEP_B&!A` | `!A&!SLEEP_B` | 2288 | 79.27 | +2786.8 | disagrees |
+| inputiso0n_1 | `SLEEP_B&A` | `A&SLEEP_B` | 2792 | 163.1 | +1612.4 | disagrees |
+| inputiso0n_1 | `SLEEP_B&!A` | `!A&SLEEP_B` | 3266 | 105.2 | +3003.2 | disagrees |
+| inputiso0p_1 | `!SLEEP&A` | `A&!SLEEP` | 3022 | 191.2 | +1480.4 | disagrees |
+| inputiso0p_1 | `!SLEEP&!A` | `!A&!SLEEP` | 4546 | 127.1 | +3478.0 | disagrees |
+| inputiso0p_1 | `SLEEP&A` | `A&SLEEP` | 4960 | 168.4 | +2845.8 | disagrees |
+| inputiso0p_1 | `SLEEP&!A` | `!A&SLEEP` | 4061 | 142.4 | +2751.5 | disagrees |
+| inputiso1n_1 | `!A&SLEEP_B` | `!A&SLEEP_B` | 7431 | 196.6 | +3680.7 | disagrees |
+| inputiso1n_1 | `!A&!SLEEP_B` | `!A&!SLEEP_B` | 3231 | 128.1 | +2422.6 | disagrees |
+| inputiso1n_1 | `A&SLEEP_B` | `A&SLEEP_B` | 3614 | 149.1 | +2323.4 | disagrees |
+| inputiso1n_1 | `A&!SLEEP_B` | `A&!SLEEP_B` | 2337 | 87.71 | +2564.7 | disagrees |
+| inputiso1p_1 | `!A&SLEEP` | `!A&SLEEP` | 1748 | 85.99 | +1932.3 | disagrees |
+| inputiso1p_1 | `!A&!SLEEP` | `!A&!SLEEP` | 4436 | 133.4 | +3225.1 | disagrees |
+| inputiso1p_1 | `A&SLEEP` | `A&SLEEP` | 1286 | 59.55 | +2059.4 | disagrees |
+| inputiso1p_1 | `A&!SLEEP` | `A&!SLEEP` | 2171 | 99.91 | +2072.8 | disagrees |
+| isobufsrc_1 | `!A&SLEEP` | `!A&SLEEP` | 1316 | 48.74 | +2600.0 | disagrees |
+| isobufsrc_1 | `!A&!SLEEP` | `!A&!SLEEP` | 3084 | 105.2 | +2830.2 | disagrees |
+| isobufsrc_1 | `A&SLEEP` | `A&SLEEP` | 2621 | 128.5 | +1939.9 | disagrees |
+| isobufsrc_1 | `A&!SLEEP` | `A&!SLEEP` | 3439 | 136.7 | +2416.6 | disagrees |
+| isobufsrc_2 | `!A&SLEEP` | `!A&SLEEP` | 1218 | 69.33 | +1656.5 | disagrees |
+| isobufsrc_2 | `!A&!SLEEP` | `!A&!SLEEP` | 3357 | 182.3 | +1741.5 | disagrees |
+| isobufsrc_2 | `A&SLEEP` | `A&SLEEP` | 4112 | 193.8 | +2021.5 | disagrees |
+| isobufsrc_2 | `A&!SLEEP` | `A&!SLEEP` | 7023 | 210.2 | +3241.2 | disagrees |
+| isobufsrc_4 | `!A&SLEEP` | `!A&SLEEP` | 1457 | 119.1 | +1123.4 | disagrees |
+| isobufsrc_4 | `!A&!SLEEP` | `!A&!SLEEP` | 4214 | 345.1 | +1121.3 | disagrees |
+| isobufsrc_4 | `A&SLEEP` | `A&SLEEP` | 6862 | 338.5 | +1927.2 | disagrees |
+| isobufsrc_4 | `A&!SLEEP` | `A&!SLEEP` | 1.609e+04 | 371.1 | +4235.2 | disagrees |
+| isobufsrc_8 | `!A&SLEEP` | `!A&SLEEP` | 3978 | 238.2 | +1570.0 | disagrees |
+| isobufsrc_8 | `!A&!SLEEP` | `!A&!SLEEP` | 7353 | 596.3 | +1133.1 | disagrees |
+| isobufsrc_8 | `A&SLEEP` | `A&SLEEP` | 9173 | 770.8 | +1090.1 | disagrees |
+| isobufsrc_8 | `A&!SLEEP` | `A&!SLEEP` | 3.251e+04 | 742.3 | +4280.2 | disagrees |
+| isobufsrc_16 | `!A&SLEEP` | `!A&SLEEP` | 8212 | 476.4 | +1624.0 | disagrees |
+| isobufsrc_16 | `!A&!SLEEP` | `!A&!SLEEP` | 1.375e+04 | 1193 | +1053.0 | disagrees |
+| isobufsrc_16 | `A&SLEEP` | `A&SLEEP` | 1.333e+04 | 1542 | +764.8 | disagrees |
+| isobufsrc_16 | `A&!SLEEP` | `A&!SLEEP` | 6.514e+04 | 1485 | +4287.7 | disagrees |
 
 ## Disagreements
 
 36 of 36 matched entries disagree.
 
-- inputiso0n_1 `!SLEEP_B&A` (+3699.5 %)
-- inputiso0n_1 `!SLEEP_B&!A` (+3532.6 %)
-- inputiso0n_1 `SLEEP_B&A` (+1668.0 %)
-- inputiso0n_1 `SLEEP_B&!A` (+3570.9 %)
-- inputiso0p_1 `!SLEEP&A` (+1524.0 %)
-- inputiso0p_1 `!SLEEP&!A` (+4003.6 %)
-- inputiso0p_1 `SLEEP&A` (+3216.9 %)
-- inputiso0p_1 `SLEEP&!A` (+3186.2 %)
-- inputiso1n_1 `!A&SLEEP_B` (+4081.5 %)
-- inputiso1n_1 `!A&!SLEEP_B` (+2474.1 %)
-- inputiso1n_1 `A&SLEEP_B` (+2409.8 %)
-- inputiso1n_1 `A&!SLEEP_B` (+2581.0 %)
-- inputiso1p_1 `!A&SLEEP` (+1995.0 %)
-- inputiso1p_1 `!A&!SLEEP` (+3687.1 %)
-- inputiso1p_1 `A&SLEEP` (+2078.9 %)
-- inputiso1p_1 `A&!SLEEP` (+2130.0 %)
-- isobufsrc_1 `!A&SLEEP` (+2783.2 %)
-- isobufsrc_1 `!A&!SLEEP` (+3366.1 %)
-- isobufsrc_1 `A&SLEEP` (+2255.1 %)
-- isobufsrc_1 `A&!SLEEP` (+2464.8 %)
-- isobufsrc_2 `!A&SLEEP` (+1828.9 %)
-- isobufsrc_2 `!A&!SLEEP` (+2141.7 %)
-- isobufsrc_2 `A&SLEEP` (+2438.4 %)
-- isobufsrc_2 `A&!SLEEP` (+3282.4 %)
-- isobufsrc_4 `!A&SLEEP` (+1265.4 %)
-- isobufsrc_4 `!A&!SLEEP` (+1405.2 %)
-- isobufsrc_4 `A&SLEEP` (+2502.4 %)
-- isobufsrc_4 `A&!SLEEP` (+4434.0 %)
-- isobufsrc_8 `!A&SLEEP` (+1763.9 %)
-- isobufsrc_8 `!A&!SLEEP` (+1434.4 %)
-- isobufsrc_8 `A&SLEEP` (+1408.6 %)
-- isobufsrc_8 `A&!SLEEP` (+4481.1 %)
-- isobufsrc_16 `!A&SLEEP` (+1824.1 %)
-- isobufsrc_16 `!A&!SLEEP` (+1334.7 %)
-- isobufsrc_16 `A&SLEEP` (+996.2 %)
-- isobufsrc_16 `A&!SLEEP` (+4488.9 %)
+- inputiso0n_1 `!SLEEP_B&A` (+3074.3 %)
+- inputiso0n_1 `!SLEEP_B&!A` (+2786.8 %)
+- inputiso0n_1 `SLEEP_B&A` (+1612.4 %)
+- inputiso0n_1 `SLEEP_B&!A` (+3003.2 %)
+- inputiso0p_1 `!SLEEP&A` (+1480.4 %)
+- inputiso0p_1 `!SLEEP&!A` (+3478.0 %)
+- inputiso0p_1 `SLEEP&A` (+2845.8 %)
+- inputiso0p_1 `SLEEP&!A` (+2751.5 %)
+- inputiso1n_1 `!A&SLEEP_B` (+3680.7 %)
+- inputiso1n_1 `!A&!SLEEP_B` (+2422.6 %)
+- inputiso1n_1 `A&SLEEP_B` (+2323.4 %)
+- inputiso1n_1 `A&!SLEEP_B` (+2564.7 %)
+- inputiso1p_1 `!A&SLEEP` (+1932.3 %)
+- inputiso1p_1 `!A&!SLEEP` (+3225.1 %)
+- inputiso1p_1 `A&SLEEP` (+2059.4 %)
+- inputiso1p_1 `A&!SLEEP` (+2072.8 %)
+- isobufsrc_1 `!A&SLEEP` (+2600.0 %)
+- isobufsrc_1 `!A&!SLEEP` (+2830.2 %)
+- isobufsrc_1 `A&SLEEP` (+1939.9 %)
+- isobufsrc_1 `A&!SLEEP` (+2416.6 %)
+- isobufsrc_2 `!A&SLEEP` (+1656.5 %)
+- isobufsrc_2 `!A&!SLEEP` (+1741.5 %)
+- isobufsrc_2 `A&SLEEP` (+2021.5 %)
+- isobufsrc_2 `A&!SLEEP` (+3241.2 %)
+- isobufsrc_4 `!A&SLEEP` (+1123.4 %)
+- isobufsrc_4 `!A&!SLEEP` (+1121.3 %)
+- isobufsrc_4 `A&SLEEP` (+1927.2 %)
+- isobufsrc_4 `A&!SLEEP` (+4235.2 %)
+- isobufsrc_8 `!A&SLEEP` (+1570.0 %)
+- isobufsrc_8 `!A&!SLEEP` (+1133.1 %)
+- isobufsrc_8 `A&SLEEP` (+1090.1 %)
+- isobufsrc_8 `A&!SLEEP` (+4280.2 %)
+- isobufsrc_16 `!A&SLEEP` (+1624.0 %)
+- isobufsrc_16 `!A&!SLEEP` (+1053.0 %)
+- isobufsrc_16 `A&SLEEP` (+764.8 %)
+- isobufsrc_16 `A&!SLEEP` (+4287.7 %)
 
 ## Median
 
-The median absolute error at ff_100C_1v95 is 2451.6 %, over the 36 matched entries with a finite error.
+The median absolute error at ff_100C_1v95 is 2198.1 %, over the 36 matched entries with a finite error.
 
 ## Histogram
 

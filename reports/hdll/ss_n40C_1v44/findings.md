@@ -12,15 +12,15 @@ Each written cell is listed under its kind with its worst and best state by tota
 
 | cell | states | worst | best |
 |---|---|---|---|
-| inputiso0n_1 | 4 | `A&SLEEP_B` 0.354 | `!A&SLEEP_B` 0.03896, `!A&!SLEEP_B` 0.03896 (tie) |
-| inputiso0p_1 | 4 | `A&!SLEEP` 0.3684 | `!A&!SLEEP` 0.08216 |
-| inputiso1n_1 | 4 | `A&SLEEP_B` 0.2275, `!A&SLEEP_B` 0.2232 (tie) | `A&!SLEEP_B` 0.1986, `!A&!SLEEP_B` 0.1986 (tie) |
-| inputiso1p_1 | 4 | `A&!SLEEP` 0.1842, `A&SLEEP` 0.1842 (tie) | `!A&!SLEEP` 0.05336 |
-| isobufsrc_1 | 4 | `A&SLEEP` 0.213 | `!A&SLEEP` 0.03896, `!A&!SLEEP` 0.03896 (tie) |
-| isobufsrc_2 | 4 | `A&SLEEP` 0.2562 | `!A&SLEEP` 0.06352, `!A&!SLEEP` 0.06352 (tie) |
-| isobufsrc_4 | 4 | `A&SLEEP` 0.1974 | `!A&SLEEP` 0.1126, `!A&!SLEEP` 0.1127 (tie) |
-| isobufsrc_8 | 4 | `!A&!SLEEP` 0.3745 | `!A&SLEEP` 0.2253 |
-| isobufsrc_16 | 4 | `!A&!SLEEP` 0.749 | `!A&SLEEP` 0.4506 |
+| inputiso0n_1 | 4 | `A&SLEEP_B` 0.386 | `!A&SLEEP_B` 0.04209, `!A&!SLEEP_B` 0.04209 (tie) |
+| inputiso0p_1 | 4 | `A&!SLEEP` 0.4004 | `!A&!SLEEP` 0.0853 |
+| inputiso1n_1 | 4 | `A&SLEEP_B` 0.2434, `!A&SLEEP_B` 0.2423 (tie) | `A&!SLEEP_B` 0.2146, `!A&!SLEEP_B` 0.2146 (tie) |
+| inputiso1p_1 | 4 | `A&!SLEEP` 0.2002, `A&SLEEP` 0.2002 (tie) | `!A&!SLEEP` 0.0565, `!A&SLEEP` 0.05766 (tie) |
+| isobufsrc_1 | 4 | `A&SLEEP` 0.229 | `!A&SLEEP` 0.04209, `!A&!SLEEP` 0.04209 (tie) |
+| isobufsrc_2 | 4 | `A&SLEEP` 0.2722 | `!A&SLEEP` 0.06978, `!A&!SLEEP` 0.06979 (tie) |
+| isobufsrc_4 | 4 | `A&SLEEP` 0.2005 | `!A&SLEEP` 0.1252, `!A&!SLEEP` 0.1252 (tie) |
+| isobufsrc_8 | 4 | `!A&!SLEEP` 0.3745 | `!A&SLEEP` 0.2504 |
+| isobufsrc_16 | 4 | `!A&!SLEEP` 0.749 | `!A&SLEEP` 0.5008 |
 
 ## Cells left out
 
@@ -32,15 +32,15 @@ The same ranking for each power pin's entries, with the same ties.
 
 | cell | pin | worst | best |
 |---|---|---|---|
-| inputiso0n_1 | VPWR | `A&SLEEP_B` 0.354 | `!A&SLEEP_B` 0.03896, `!A&!SLEEP_B` 0.03896 (tie) |
-| inputiso0p_1 | VPWR | `A&!SLEEP` 0.3684 | `!A&!SLEEP` 0.08216 |
-| inputiso1n_1 | VPWR | `A&SLEEP_B` 0.2275, `!A&SLEEP_B` 0.2232 (tie) | `A&!SLEEP_B` 0.1986, `!A&!SLEEP_B` 0.1986 (tie) |
-| inputiso1p_1 | VPWR | `A&!SLEEP` 0.1842, `A&SLEEP` 0.1842 (tie) | `!A&!SLEEP` 0.05336 |
-| isobufsrc_1 | VPWR | `A&SLEEP` 0.213 | `!A&SLEEP` 0.03896, `!A&!SLEEP` 0.03896 (tie) |
-| isobufsrc_2 | VPWR | `A&SLEEP` 0.2562 | `!A&SLEEP` 0.06352, `!A&!SLEEP` 0.06352 (tie) |
-| isobufsrc_4 | VPWR | `A&SLEEP` 0.1974 | `!A&SLEEP` 0.1126, `!A&!SLEEP` 0.1127 (tie) |
-| isobufsrc_8 | VPWR | `!A&!SLEEP` 0.3745 | `!A&SLEEP` 0.2253 |
-| isobufsrc_16 | VPWR | `!A&!SLEEP` 0.749 | `!A&SLEEP` 0.4506 |
+| inputiso0n_1 | VPWR | `A&SLEEP_B` 0.386 | `!A&SLEEP_B` 0.04209, `!A&!SLEEP_B` 0.04209 (tie) |
+| inputiso0p_1 | VPWR | `A&!SLEEP` 0.4004 | `!A&!SLEEP` 0.0853 |
+| inputiso1n_1 | VPWR | `A&SLEEP_B` 0.2434, `!A&SLEEP_B` 0.2423 (tie) | `A&!SLEEP_B` 0.2146, `!A&!SLEEP_B` 0.2146 (tie) |
+| inputiso1p_1 | VPWR | `A&!SLEEP` 0.2002, `A&SLEEP` 0.2002 (tie) | `!A&!SLEEP` 0.0565, `!A&SLEEP` 0.05766 (tie) |
+| isobufsrc_1 | VPWR | `A&SLEEP` 0.229 | `!A&SLEEP` 0.04209, `!A&!SLEEP` 0.04209 (tie) |
+| isobufsrc_2 | VPWR | `A&SLEEP` 0.2722 | `!A&SLEEP` 0.06978, `!A&!SLEEP` 0.06979 (tie) |
+| isobufsrc_4 | VPWR | `A&SLEEP` 0.2005 | `!A&SLEEP` 0.1252, `!A&!SLEEP` 0.1252 (tie) |
+| isobufsrc_8 | VPWR | `!A&!SLEEP` 0.3745 | `!A&SLEEP` 0.2504 |
+| isobufsrc_16 | VPWR | `!A&!SLEEP` 0.749 | `!A&SLEEP` 0.5008 |
 
 ## Entries written as 0
 
@@ -56,24 +56,24 @@ The source paper's stack and ordering analysis concerns subthreshold current onl
 
 | cell | chain | state | off group | drawn | reordered | saving | saving % | drawn by mechanism | reordered by mechanism |
 |---|---|---|---|---|---|---|---|---|---|
-| inputiso0n_1 | VGND - SLEEP_B (XMI13) - A (XMMN0) - net36 | `A&!SLEEP_B` | SLEEP_B | 0.06776 | 0.03896 | 0.0288 | 42.5 | 0.0 / 15.0 / 85.0 / 0.0 | 0.0 / 26.1 / 73.9 / 0.0 |
-| inputiso0n_1 | VGND - SLEEP_B (XMI13) - A (XMMN0) - net36 | `!A&SLEEP_B` | A | 0.03896 | 0.06776 | -0.0288 | -73.9 | 0.0 / 26.1 / 73.9 / 0.0 | 0.0 / 15.0 / 85.0 / 0.0 |
-| inputiso0p_1 | VGND - A (XMI11) - sleepb (XMI10) - net36 | `!A&!SLEEP` | A | 0.08216 | 0.05336 | 0.0288 | 35.1 | 0.0 / 12.4 / 87.6 / 0.0 | 0.0 / 19.0 / 81.0 / 0.0 |
-| inputiso0p_1 | VGND - A (XMI11) - sleepb (XMI10) - net36 | `A&SLEEP` | sleepb | 0.2088 | 0.2376 | -0.0288 | -13.8 | 0.0 / 79.3 / 20.7 / 0.0 | 0.0 / 69.7 / 30.3 / 0.0 |
-| inputiso1n_1 | VPWR - A (XMI23) - net56 (XMI7) - net44 | `A&SLEEP_B` | A | 0.2275 | 0.354 | -0.1266 | -55.6 | 0.0 / 68.3 / 31.7 / 0.0 | 0.0 / 87.8 / 12.2 / 0.0 |
-| inputiso1n_1 | VPWR - A (XMI23) - net56 (XMI7) - net44 | `!A&!SLEEP_B` | net56 | 0.1986 | 0.07207 | 0.1266 | 63.7 | 0.0 / 78.2 / 21.8 / 0.0 | 0.0 / 0.1 / 99.9 / 0.0 |
-| inputiso1p_1 | VPWR - SLEEP (XMMP0) - A (XMI7) - net36 | `!A&SLEEP` | SLEEP | 0.05766 | 0.1842 | -0.1266 | -219.5 | 0.0 / 0.1 / 99.9 / 0.0 | 0.0 / 84.4 / 15.6 / 0.0 |
-| inputiso1p_1 | VPWR - SLEEP (XMMP0) - A (XMI7) - net36 | `A&!SLEEP` | A | 0.1842 | 0.05766 | 0.1266 | 68.7 | 0.0 / 84.4 / 15.6 / 0.0 | 0.0 / 0.1 / 99.9 / 0.0 |
-| isobufsrc_1 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | SLEEP | 0.213 | 0.1944 | 0.01865 | 8.8 | 0.0 / 73.0 / 27.0 / 0.0 | 0.0 / 85.2 / 14.8 / 0.0 |
-| isobufsrc_1 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | Ab | 0.03896 | 0.05761 | -0.01865 | -47.9 | 0.0 / 26.1 / 73.9 / 0.0 | 0.0 / 0.0 / 100.0 / 0.0 |
-| isobufsrc_2 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | SLEEP | 0.2562 | 0.2189 | 0.0373 | 14.6 | 0.0 / 60.7 / 39.3 / 0.0 | 0.0 / 80.3 / 19.7 / 0.0 |
-| isobufsrc_2 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | Ab | 0.06352 | 0.1008 | -0.0373 | -58.7 | 0.0 / 32.0 / 68.0 / 0.0 | 0.0 / 0.0 / 100.0 / 0.0 |
-| isobufsrc_4 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | SLEEP | 0.1974 | 0.1228 | 0.07461 | 37.8 | 0.0 / 5.2 / 94.8 / 0.0 | 0.0 / 41.4 / 58.6 / 0.0 |
-| isobufsrc_4 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | Ab | 0.1127 | 0.1873 | -0.07461 | -66.2 | 0.0 / 36.1 / 63.9 / 0.0 | 0.0 / 0.0 / 100.0 / 0.0 |
-| isobufsrc_8 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `!A&!SLEEP` | Ab | 0.3745 | 0.2253 | 0.1492 | 39.8 | 0.0 / 0.0 / 100.0 / 0.0 | 0.0 / 36.1 / 63.9 / 0.0 |
-| isobufsrc_8 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `A&SLEEP` | SLEEP | 0.2456 | 0.3948 | -0.1492 | -60.8 | 0.0 / 41.4 / 58.6 / 0.0 | 0.0 / 5.2 / 94.8 / 0.0 |
-| isobufsrc_16 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `!A&!SLEEP` | Ab | 0.749 | 0.4506 | 0.2984 | 39.8 | 0.0 / 0.0 / 100.0 / 0.0 | 0.0 / 36.1 / 63.9 / 0.0 |
-| isobufsrc_16 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `A&SLEEP` | SLEEP | 0.4912 | 0.7896 | -0.2984 | -60.8 | 0.0 / 41.4 / 58.6 / 0.0 | 0.0 / 5.2 / 94.8 / 0.0 |
+| inputiso0n_1 | VGND - SLEEP_B (XMI13) - A (XMMN0) - net36 | `A&!SLEEP_B` | SLEEP_B | 0.0709 | 0.04209 | 0.0288 | 40.6 | 0.0 / 18.7 / 81.3 / 0.0 | 0.0 / 31.6 / 68.4 / 0.0 |
+| inputiso0n_1 | VGND - SLEEP_B (XMI13) - A (XMMN0) - net36 | `!A&SLEEP_B` | A | 0.04209 | 0.0709 | -0.0288 | -68.4 | 0.0 / 31.6 / 68.4 / 0.0 | 0.0 / 18.7 / 81.3 / 0.0 |
+| inputiso0p_1 | VGND - A (XMI11) - sleepb (XMI10) - net36 | `!A&!SLEEP` | A | 0.0853 | 0.0565 | 0.0288 | 33.8 | 0.0 / 15.6 / 84.4 / 0.0 | 0.0 / 23.5 / 76.5 / 0.0 |
+| inputiso0p_1 | VGND - A (XMI11) - sleepb (XMI10) - net36 | `A&SLEEP` | sleepb | 0.2279 | 0.2567 | -0.0288 | -12.6 | 0.0 / 81.0 / 19.0 / 0.0 | 0.0 / 71.9 / 28.1 / 0.0 |
+| inputiso1n_1 | VPWR - A (XMI23) - net56 (XMI7) - net44 | `A&SLEEP_B` | A | 0.2434 | 0.386 | -0.1425 | -58.5 | 0.0 / 70.4 / 29.6 / 0.0 | 0.0 / 88.8 / 11.2 / 0.0 |
+| inputiso1n_1 | VPWR - A (XMI23) - net56 (XMI7) - net44 | `!A&!SLEEP_B` | net56 | 0.2146 | 0.07206 | 0.1425 | 66.4 | 0.0 / 79.9 / 20.1 / 0.0 | 0.0 / 0.0 / 99.9 / 0.0 |
+| inputiso1p_1 | VPWR - SLEEP (XMMP0) - A (XMI7) - net36 | `!A&SLEEP` | SLEEP | 0.05766 | 0.2002 | -0.1425 | -247.2 | 0.0 / 0.1 / 99.9 / 0.0 | 0.0 / 85.6 / 14.4 / 0.0 |
+| inputiso1p_1 | VPWR - SLEEP (XMMP0) - A (XMI7) - net36 | `A&!SLEEP` | A | 0.2002 | 0.05766 | 0.1425 | 71.2 | 0.0 / 85.6 / 14.4 / 0.0 | 0.0 / 0.1 / 99.9 / 0.0 |
+| isobufsrc_1 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | SLEEP | 0.229 | 0.2135 | 0.01552 | 6.8 | 0.0 / 74.8 / 25.2 / 0.0 | 0.0 / 86.5 / 13.5 / 0.0 |
+| isobufsrc_1 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | Ab | 0.04209 | 0.05761 | -0.01552 | -36.9 | 0.0 / 31.6 / 68.4 / 0.0 | 0.0 / 0.0 / 100.0 / 0.0 |
+| isobufsrc_2 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | SLEEP | 0.2722 | 0.2411 | 0.03103 | 11.4 | 0.0 / 63.0 / 37.0 / 0.0 | 0.0 / 82.1 / 17.9 / 0.0 |
+| isobufsrc_2 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | Ab | 0.06979 | 0.1008 | -0.03103 | -44.5 | 0.0 / 38.1 / 61.9 / 0.0 | 0.0 / 0.0 / 100.0 / 0.0 |
+| isobufsrc_4 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | SLEEP | 0.2005 | 0.1385 | 0.06207 | 31.0 | 0.0 / 6.6 / 93.4 / 0.0 | 0.0 / 48.0 / 52.0 / 0.0 |
+| isobufsrc_4 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | Ab | 0.1252 | 0.1873 | -0.06207 | -49.6 | 0.0 / 42.5 / 57.5 / 0.0 | 0.0 / 0.0 / 100.0 / 0.0 |
+| isobufsrc_8 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `!A&!SLEEP` | Ab | 0.3745 | 0.2504 | 0.1241 | 33.1 | 0.0 / 0.0 / 100.0 / 0.0 | 0.0 / 42.5 / 57.5 / 0.0 |
+| isobufsrc_8 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `A&SLEEP` | SLEEP | 0.2769 | 0.401 | -0.1241 | -44.8 | 0.0 / 48.0 / 52.0 / 0.0 | 0.0 / 6.6 / 93.4 / 0.0 |
+| isobufsrc_16 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `!A&!SLEEP` | Ab | 0.749 | 0.5007 | 0.2483 | 33.1 | 0.0 / 0.0 / 100.0 / 0.0 | 0.0 / 42.5 / 57.5 / 0.0 |
+| isobufsrc_16 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `A&SLEEP` | SLEEP | 0.5538 | 0.8021 | -0.2483 | -44.8 | 0.0 / 48.0 / 52.0 / 0.0 | 0.0 / 6.6 / 93.4 / 0.0 |
 
 ### Which end leaks more
 
@@ -81,21 +81,21 @@ The source paper states that a single off device leaks more next to the output. 
 
 | cell | chain | state | off next to the top | off next to the rail | rule |
 |---|---|---|---|---|---|
-| inputiso0n_1 | VGND - SLEEP_B (XMI13) - A (XMMN0) - net36 | `A&!SLEEP_B` | 0.03896 | 0.06776 | contradicted |
-| inputiso0n_1 | VGND - SLEEP_B (XMI13) - A (XMMN0) - net36 | `!A&SLEEP_B` | 0.03896 | 0.06776 | contradicted |
-| inputiso0p_1 | VGND - A (XMI11) - sleepb (XMI10) - net36 | `!A&!SLEEP` | 0.05336 | 0.08216 | contradicted |
-| inputiso0p_1 | VGND - A (XMI11) - sleepb (XMI10) - net36 | `A&SLEEP` | 0.2088 | 0.2376 | contradicted |
-| inputiso1n_1 | VPWR - A (XMI23) - net56 (XMI7) - net44 | `A&SLEEP_B` | 0.354 | 0.2275 | confirmed |
-| inputiso1n_1 | VPWR - A (XMI23) - net56 (XMI7) - net44 | `!A&!SLEEP_B` | 0.1986 | 0.07207 | confirmed |
-| inputiso1p_1 | VPWR - SLEEP (XMMP0) - A (XMI7) - net36 | `!A&SLEEP` | 0.1842 | 0.05766 | confirmed |
-| inputiso1p_1 | VPWR - SLEEP (XMMP0) - A (XMI7) - net36 | `A&!SLEEP` | 0.1842 | 0.05766 | confirmed |
-| isobufsrc_1 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | 0.1944 | 0.213 | contradicted |
-| isobufsrc_1 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | 0.03896 | 0.05761 | contradicted |
-| isobufsrc_2 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | 0.2189 | 0.2562 | contradicted |
-| isobufsrc_2 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | 0.06352 | 0.1008 | contradicted |
-| isobufsrc_4 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | 0.1228 | 0.1974 | contradicted |
-| isobufsrc_4 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | 0.1127 | 0.1873 | contradicted |
-| isobufsrc_8 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `!A&!SLEEP` | 0.2253 | 0.3745 | contradicted |
-| isobufsrc_8 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `A&SLEEP` | 0.2456 | 0.3948 | contradicted |
-| isobufsrc_16 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `!A&!SLEEP` | 0.4506 | 0.749 | contradicted |
-| isobufsrc_16 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `A&SLEEP` | 0.4912 | 0.7896 | contradicted |
+| inputiso0n_1 | VGND - SLEEP_B (XMI13) - A (XMMN0) - net36 | `A&!SLEEP_B` | 0.04209 | 0.0709 | contradicted |
+| inputiso0n_1 | VGND - SLEEP_B (XMI13) - A (XMMN0) - net36 | `!A&SLEEP_B` | 0.04209 | 0.0709 | contradicted |
+| inputiso0p_1 | VGND - A (XMI11) - sleepb (XMI10) - net36 | `!A&!SLEEP` | 0.0565 | 0.0853 | contradicted |
+| inputiso0p_1 | VGND - A (XMI11) - sleepb (XMI10) - net36 | `A&SLEEP` | 0.2279 | 0.2567 | contradicted |
+| inputiso1n_1 | VPWR - A (XMI23) - net56 (XMI7) - net44 | `A&SLEEP_B` | 0.386 | 0.2434 | confirmed |
+| inputiso1n_1 | VPWR - A (XMI23) - net56 (XMI7) - net44 | `!A&!SLEEP_B` | 0.2146 | 0.07206 | confirmed |
+| inputiso1p_1 | VPWR - SLEEP (XMMP0) - A (XMI7) - net36 | `!A&SLEEP` | 0.2002 | 0.05766 | confirmed |
+| inputiso1p_1 | VPWR - SLEEP (XMMP0) - A (XMI7) - net36 | `A&!SLEEP` | 0.2002 | 0.05766 | confirmed |
+| isobufsrc_1 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | 0.2135 | 0.229 | contradicted |
+| isobufsrc_1 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | 0.04209 | 0.05761 | contradicted |
+| isobufsrc_2 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | 0.2411 | 0.2722 | contradicted |
+| isobufsrc_2 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | 0.06979 | 0.1008 | contradicted |
+| isobufsrc_4 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | 0.1385 | 0.2005 | contradicted |
+| isobufsrc_4 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | 0.1252 | 0.1873 | contradicted |
+| isobufsrc_8 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `!A&!SLEEP` | 0.2504 | 0.3745 | contradicted |
+| isobufsrc_8 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `A&SLEEP` | 0.2769 | 0.401 | contradicted |
+| isobufsrc_16 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `!A&!SLEEP` | 0.5007 | 0.749 | contradicted |
+| isobufsrc_16 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `A&SLEEP` | 0.5538 | 0.8021 | contradicted |

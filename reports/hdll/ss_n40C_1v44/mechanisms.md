@@ -10,7 +10,7 @@ The share of each mechanism in the power of every power pin of every state of ev
 
 | subthreshold | GIDL and GISL | junction | impact ionisation | gate | on path |
 |---|---|---|---|---|---|
-| 0.0 | 43.2 | 56.8 | 0.0 | 0.0 | 0.0 |
+| 0.0 | 46.8 | 53.2 | 0.0 | 0.0 | 0.0 |
 
 ## Dominant device
 
@@ -18,15 +18,15 @@ The device whose paths carry the largest part of the cell's mean power over its 
 
 | cell | device | model | gate | between | share % | mechanism |
 |---|---|---|---|---|---|---|
-| inputiso0n_1 | XMMP1 | sky130_fd_pr__pfet_01v8_hvt | SLEEP_B | VPWR, net36 | 34.0 | GIDL and GISL |
-| inputiso0p_1 | XMI19 | sky130_fd_pr__pfet_01v8_hvt | SLEEP | VPWR, sleepb | 39.1 | GIDL and GISL |
-| inputiso1n_1 | XMI7 | sky130_fd_pr__pfet_01v8_hvt | net56 | net44, sndPA | 43.5 | GIDL and GISL |
-| inputiso1p_1 | XMI7 | sky130_fd_pr__pfet_01v8_hvt | A | net36, sndPA | 76.8 | GIDL and GISL |
-| isobufsrc_1 | XMMIP1 | sky130_fd_pr__pfet_01v8_hvt | A | Ab, VPWR | 69.4 | GIDL and GISL |
-| isobufsrc_2 | XMMIP1 | sky130_fd_pr__pfet_01v8_hvt | A | Ab, VPWR | 55.6 | GIDL and GISL |
-| isobufsrc_4 | XMMP1 | sky130_fd_pr__pfet_01v8_hvt | Ab | X, sndPA | 55.4 | junction |
-| isobufsrc_8 | XMMP1 | sky130_fd_pr__pfet_01v8_hvt | SLEEP | X, sndPA | 55.4 | junction |
-| isobufsrc_16 | XMMP1 | sky130_fd_pr__pfet_01v8_hvt | SLEEP | X, sndPA | 55.4 | junction |
+| inputiso0n_1 | XMI17 | sky130_fd_pr__pfet_01v8_hvt | A | VPWR, net36 | 34.3 | GIDL and GISL |
+| inputiso0p_1 | XMI19 | sky130_fd_pr__pfet_01v8_hvt | SLEEP | VPWR, sleepb | 39.5 | GIDL and GISL |
+| inputiso1n_1 | XMI7 | sky130_fd_pr__pfet_01v8_hvt | net56 | net44, sndPA | 43.8 | GIDL and GISL |
+| inputiso1p_1 | XMI7 | sky130_fd_pr__pfet_01v8_hvt | A | net36, sndPA | 77.8 | GIDL and GISL |
+| isobufsrc_1 | XMMIP1 | sky130_fd_pr__pfet_01v8_hvt | A | Ab, VPWR | 70.4 | GIDL and GISL |
+| isobufsrc_2 | XMMIP1 | sky130_fd_pr__pfet_01v8_hvt | A | Ab, VPWR | 56.7 | GIDL and GISL |
+| isobufsrc_4 | XMMP1 | sky130_fd_pr__pfet_01v8_hvt | Ab | X, sndPA | 56.7 | junction |
+| isobufsrc_8 | XMMP1 | sky130_fd_pr__pfet_01v8_hvt | SLEEP | X, sndPA | 56.7 | junction |
+| isobufsrc_16 | XMMP1 | sky130_fd_pr__pfet_01v8_hvt | SLEEP | X, sndPA | 56.7 | junction |
 
 ## Pin currents by state
 
@@ -34,150 +34,150 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 
 | cell | state | pin | current | subthreshold | GIDL and GISL | junction | impact ionisation | gate | on path |
 |---|---|---|---|---|---|---|---|---|---|
-| inputiso0n_1 | `!A&!SLEEP_B` | VGND | -1.705e-14 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
+| inputiso0n_1 | `!A&!SLEEP_B` | VGND | -1.923e-14 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
 | inputiso0n_1 | `!A&!SLEEP_B` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso0n_1 | `!A&!SLEEP_B` | VPB | 1.705e-14 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
+| inputiso0n_1 | `!A&!SLEEP_B` | VPB | 1.923e-14 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
 | inputiso0n_1 | `!A&!SLEEP_B` | VPWR | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso0n_1 | `!A&SLEEP_B` | VGND | -1.705e-14 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
+| inputiso0n_1 | `!A&SLEEP_B` | VGND | -1.923e-14 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
 | inputiso0n_1 | `!A&SLEEP_B` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso0n_1 | `!A&SLEEP_B` | VPB | 1.705e-14 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
+| inputiso0n_1 | `!A&SLEEP_B` | VPB | 1.923e-14 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
 | inputiso0n_1 | `!A&SLEEP_B` | VPWR | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso0n_1 | `A&!SLEEP_B` | VGND | -1.705e-14 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
+| inputiso0n_1 | `A&!SLEEP_B` | VGND | -1.923e-14 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
 | inputiso0n_1 | `A&!SLEEP_B` | VNB | -3e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso0n_1 | `A&!SLEEP_B` | VPB | 1.705e-14 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
+| inputiso0n_1 | `A&!SLEEP_B` | VPB | 1.923e-14 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
 | inputiso0n_1 | `A&!SLEEP_B` | VPWR | 3e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso0n_1 | `A&SLEEP_B` | VGND | -2.358e-13 | 0.0 | 91.5 | 8.5 | 0.0 | 0.0 | 0.0 |
+| inputiso0n_1 | `A&SLEEP_B` | VGND | -2.58e-13 | 0.0 | 92.2 | 7.8 | 0.0 | 0.0 | 0.0 |
 | inputiso0n_1 | `A&SLEEP_B` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso0n_1 | `A&SLEEP_B` | VPB | 2.358e-13 | 0.0 | 91.5 | 8.5 | 0.0 | 0.0 | 0.0 |
+| inputiso0n_1 | `A&SLEEP_B` | VPB | 2.58e-13 | 0.0 | 92.2 | 7.8 | 0.0 | 0.0 | 0.0 |
 | inputiso0n_1 | `A&SLEEP_B` | VPWR | 1.001e-14 | 0.1 | 0.0 | 99.9 | 0.0 | 0.0 | 0.0 |
-| inputiso0p_1 | `!A&!SLEEP` | VGND | -1.705e-14 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
+| inputiso0p_1 | `!A&!SLEEP` | VGND | -1.923e-14 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
 | inputiso0p_1 | `!A&!SLEEP` | VNB | -4e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso0p_1 | `!A&!SLEEP` | VPB | 1.705e-14 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
+| inputiso0p_1 | `!A&!SLEEP` | VPB | 1.923e-14 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
 | inputiso0p_1 | `!A&!SLEEP` | VPWR | 4e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso0p_1 | `!A&SLEEP` | VGND | -1.35e-13 | 0.0 | 85.2 | 14.8 | 0.0 | 0.0 | 0.0 |
+| inputiso0p_1 | `!A&SLEEP` | VGND | -1.482e-13 | 0.0 | 86.5 | 13.5 | 0.0 | 0.0 | 0.0 |
 | inputiso0p_1 | `!A&SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso0p_1 | `!A&SLEEP` | VPB | 1.35e-13 | 0.0 | 85.2 | 14.8 | 0.0 | 0.0 | 0.0 |
+| inputiso0p_1 | `!A&SLEEP` | VPB | 1.482e-13 | 0.0 | 86.5 | 13.5 | 0.0 | 0.0 | 0.0 |
 | inputiso0p_1 | `!A&SLEEP` | VPWR | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso0p_1 | `A&!SLEEP` | VGND | -2.358e-13 | 0.0 | 91.5 | 8.5 | 0.0 | 0.0 | 0.0 |
+| inputiso0p_1 | `A&!SLEEP` | VGND | -2.58e-13 | 0.0 | 92.2 | 7.8 | 0.0 | 0.0 | 0.0 |
 | inputiso0p_1 | `A&!SLEEP` | VNB | -2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso0p_1 | `A&!SLEEP` | VPB | 2.358e-13 | 0.0 | 91.5 | 8.5 | 0.0 | 0.0 | 0.0 |
+| inputiso0p_1 | `A&!SLEEP` | VPB | 2.58e-13 | 0.0 | 92.2 | 7.8 | 0.0 | 0.0 | 0.0 |
 | inputiso0p_1 | `A&!SLEEP` | VPWR | 2.002e-14 | 0.1 | 0.0 | 99.9 | 0.0 | 0.0 | 0.0 |
-| inputiso0p_1 | `A&SLEEP` | VGND | -1.35e-13 | 0.0 | 85.2 | 14.8 | 0.0 | 0.0 | 0.0 |
+| inputiso0p_1 | `A&SLEEP` | VGND | -1.482e-13 | 0.0 | 86.5 | 13.5 | 0.0 | 0.0 | 0.0 |
 | inputiso0p_1 | `A&SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso0p_1 | `A&SLEEP` | VPB | 1.35e-13 | 0.0 | 85.2 | 14.8 | 0.0 | 0.0 | 0.0 |
+| inputiso0p_1 | `A&SLEEP` | VPB | 1.482e-13 | 0.0 | 86.5 | 13.5 | 0.0 | 0.0 | 0.0 |
 | inputiso0p_1 | `A&SLEEP` | VPWR | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso1n_1 | `!A&!SLEEP_B` | VGND | -1.179e-13 | 0.0 | 91.5 | 8.5 | 0.0 | 0.0 | 0.0 |
+| inputiso1n_1 | `!A&!SLEEP_B` | VGND | -1.29e-13 | 0.0 | 92.2 | 7.8 | 0.0 | 0.0 | 0.0 |
 | inputiso1n_1 | `!A&!SLEEP_B` | VNB | -2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso1n_1 | `!A&!SLEEP_B` | VPB | 1.179e-13 | 0.0 | 91.5 | 8.5 | 0.0 | 0.0 | 0.0 |
+| inputiso1n_1 | `!A&!SLEEP_B` | VPB | 1.29e-13 | 0.0 | 92.2 | 7.8 | 0.0 | 0.0 | 0.0 |
 | inputiso1n_1 | `!A&!SLEEP_B` | VPWR | 2.002e-14 | 0.1 | 0.0 | 99.9 | 0.0 | 0.0 | 0.0 |
-| inputiso1n_1 | `!A&SLEEP_B` | VGND | -1.35e-13 | 0.0 | 85.2 | 14.8 | 0.0 | 0.0 | 0.0 |
+| inputiso1n_1 | `!A&SLEEP_B` | VGND | -1.482e-13 | 0.0 | 86.5 | 13.5 | 0.0 | 0.0 | 0.0 |
 | inputiso1n_1 | `!A&SLEEP_B` | VNB | -2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso1n_1 | `!A&SLEEP_B` | VPB | 1.35e-13 | 0.0 | 85.2 | 14.8 | 0.0 | 0.0 | 0.0 |
+| inputiso1n_1 | `!A&SLEEP_B` | VPB | 1.482e-13 | 0.0 | 86.5 | 13.5 | 0.0 | 0.0 | 0.0 |
 | inputiso1n_1 | `!A&SLEEP_B` | VPWR | 2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso1n_1 | `A&!SLEEP_B` | VGND | -1.179e-13 | 0.0 | 91.5 | 8.5 | 0.0 | 0.0 | 0.0 |
+| inputiso1n_1 | `A&!SLEEP_B` | VGND | -1.29e-13 | 0.0 | 92.2 | 7.8 | 0.0 | 0.0 | 0.0 |
 | inputiso1n_1 | `A&!SLEEP_B` | VNB | -2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso1n_1 | `A&!SLEEP_B` | VPB | 1.179e-13 | 0.0 | 91.5 | 8.5 | 0.0 | 0.0 | 0.0 |
+| inputiso1n_1 | `A&!SLEEP_B` | VPB | 1.29e-13 | 0.0 | 92.2 | 7.8 | 0.0 | 0.0 | 0.0 |
 | inputiso1n_1 | `A&!SLEEP_B` | VPWR | 2.002e-14 | 0.1 | 0.0 | 99.9 | 0.0 | 0.0 | 0.0 |
-| inputiso1n_1 | `A&SLEEP_B` | VGND | -1.48e-13 | 0.0 | 73.0 | 27.0 | 0.0 | 0.0 | 0.0 |
+| inputiso1n_1 | `A&SLEEP_B` | VGND | -1.59e-13 | 0.0 | 74.8 | 25.2 | 0.0 | 0.0 | 0.0 |
 | inputiso1n_1 | `A&SLEEP_B` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso1n_1 | `A&SLEEP_B` | VPB | 1.479e-13 | 0.0 | 73.0 | 27.0 | 0.0 | 0.0 | 0.0 |
+| inputiso1n_1 | `A&SLEEP_B` | VPB | 1.59e-13 | 0.0 | 74.8 | 25.2 | 0.0 | 0.0 | 0.0 |
 | inputiso1n_1 | `A&SLEEP_B` | VPWR | 1.001e-14 | 0.1 | 0.0 | 99.9 | 0.0 | 0.0 | 0.0 |
-| inputiso1p_1 | `!A&!SLEEP` | VGND | -1.705e-14 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
+| inputiso1p_1 | `!A&!SLEEP` | VGND | -1.923e-14 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
 | inputiso1p_1 | `!A&!SLEEP` | VNB | -2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso1p_1 | `!A&!SLEEP` | VPB | 1.705e-14 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
+| inputiso1p_1 | `!A&!SLEEP` | VPB | 1.923e-14 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
 | inputiso1p_1 | `!A&!SLEEP` | VPWR | 2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | inputiso1p_1 | `!A&SLEEP` | VGND | -3.004e-14 | 0.0 | 0.1 | 99.9 | 0.0 | 0.0 | 0.0 |
 | inputiso1p_1 | `!A&SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | inputiso1p_1 | `!A&SLEEP` | VPB | 3.003e-14 | 0.0 | 0.1 | 99.9 | 0.0 | 0.0 | 0.0 |
 | inputiso1p_1 | `!A&SLEEP` | VPWR | 1.001e-14 | 0.1 | 0.0 | 99.9 | 0.0 | 0.0 | 0.0 |
-| inputiso1p_1 | `A&!SLEEP` | VGND | -1.179e-13 | 0.0 | 91.5 | 8.5 | 0.0 | 0.0 | 0.0 |
+| inputiso1p_1 | `A&!SLEEP` | VGND | -1.29e-13 | 0.0 | 92.2 | 7.8 | 0.0 | 0.0 | 0.0 |
 | inputiso1p_1 | `A&!SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso1p_1 | `A&!SLEEP` | VPB | 1.179e-13 | 0.0 | 91.5 | 8.5 | 0.0 | 0.0 | 0.0 |
+| inputiso1p_1 | `A&!SLEEP` | VPB | 1.29e-13 | 0.0 | 92.2 | 7.8 | 0.0 | 0.0 | 0.0 |
 | inputiso1p_1 | `A&!SLEEP` | VPWR | 1.001e-14 | 0.1 | 0.0 | 99.9 | 0.0 | 0.0 | 0.0 |
-| inputiso1p_1 | `A&SLEEP` | VGND | -1.179e-13 | 0.0 | 91.5 | 8.5 | 0.0 | 0.0 | 0.0 |
+| inputiso1p_1 | `A&SLEEP` | VGND | -1.29e-13 | 0.0 | 92.2 | 7.8 | 0.0 | 0.0 | 0.0 |
 | inputiso1p_1 | `A&SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| inputiso1p_1 | `A&SLEEP` | VPB | 1.179e-13 | 0.0 | 91.5 | 8.5 | 0.0 | 0.0 | 0.0 |
+| inputiso1p_1 | `A&SLEEP` | VPB | 1.29e-13 | 0.0 | 92.2 | 7.8 | 0.0 | 0.0 | 0.0 |
 | inputiso1p_1 | `A&SLEEP` | VPWR | 1.001e-14 | 0.1 | 0.0 | 99.9 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_1 | `!A&!SLEEP` | VGND | -1.705e-14 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `!A&!SLEEP` | VGND | -1.923e-14 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_1 | `!A&!SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_1 | `!A&!SLEEP` | VPB | 1.705e-14 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `!A&!SLEEP` | VPB | 1.923e-14 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_1 | `!A&!SLEEP` | VPWR | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_1 | `!A&SLEEP` | VGND | -1.705e-14 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `!A&SLEEP` | VGND | -1.923e-14 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_1 | `!A&SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_1 | `!A&SLEEP` | VPB | 1.705e-14 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `!A&SLEEP` | VPB | 1.923e-14 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_1 | `!A&SLEEP` | VPWR | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_1 | `A&!SLEEP` | VGND | -1.179e-13 | 0.0 | 91.5 | 8.5 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `A&!SLEEP` | VGND | -1.29e-13 | 0.0 | 92.2 | 7.8 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_1 | `A&!SLEEP` | VNB | -2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_1 | `A&!SLEEP` | VPB | 1.179e-13 | 0.0 | 91.5 | 8.5 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `A&!SLEEP` | VPB | 1.29e-13 | 0.0 | 92.2 | 7.8 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_1 | `A&!SLEEP` | VPWR | 2.003e-14 | 0.1 | 0.0 | 99.9 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_1 | `A&SLEEP` | VGND | -1.479e-13 | 0.0 | 73.0 | 27.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_1 | `A&SLEEP` | VNB | -1.901e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_1 | `A&SLEEP` | VPB | 1.479e-13 | 0.0 | 73.0 | 27.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_1 | `A&SLEEP` | VPWR | 1.656e-19 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_2 | `!A&!SLEEP` | VGND | -3.411e-14 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `A&SLEEP` | VGND | -1.59e-13 | 0.0 | 74.8 | 25.2 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `A&SLEEP` | VNB | -2.039e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `A&SLEEP` | VPB | 1.59e-13 | 0.0 | 74.8 | 25.2 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `A&SLEEP` | VPWR | 9.902e-20 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `!A&!SLEEP` | VGND | -3.846e-14 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_2 | `!A&!SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_2 | `!A&!SLEEP` | VPB | 3.411e-14 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `!A&!SLEEP` | VPB | 3.846e-14 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_2 | `!A&!SLEEP` | VPWR | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_2 | `!A&SLEEP` | VGND | -3.411e-14 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `!A&SLEEP` | VGND | -3.846e-14 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_2 | `!A&SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_2 | `!A&SLEEP` | VPB | 3.411e-14 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `!A&SLEEP` | VPB | 3.846e-14 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_2 | `!A&SLEEP` | VPWR | 1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_2 | `A&!SLEEP` | VGND | -1.18e-13 | 0.0 | 91.5 | 8.5 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `A&!SLEEP` | VGND | -1.291e-13 | 0.0 | 92.2 | 7.7 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_2 | `A&!SLEEP` | VNB | -4.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_2 | `A&!SLEEP` | VPB | 1.179e-13 | 0.0 | 91.5 | 8.5 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `A&!SLEEP` | VPB | 1.29e-13 | 0.0 | 92.2 | 7.8 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_2 | `A&!SLEEP` | VPWR | 4.006e-14 | 0.1 | 0.0 | 99.9 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_2 | `A&SLEEP` | VGND | -1.779e-13 | 0.0 | 60.7 | 39.3 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_2 | `A&SLEEP` | VNB | -2.332e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_2 | `A&SLEEP` | VPB | 1.779e-13 | 0.0 | 60.7 | 39.3 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_2 | `A&SLEEP` | VPWR | 2.809e-19 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `!A&!SLEEP` | VGND | -6.823e-14 | 0.0 | 41.3 | 58.6 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `A&SLEEP` | VGND | -1.89e-13 | 0.0 | 63.0 | 37.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `A&SLEEP` | VNB | -2.47e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `A&SLEEP` | VPB | 1.89e-13 | 0.0 | 63.0 | 37.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `A&SLEEP` | VPWR | 1.637e-19 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `!A&!SLEEP` | VGND | -7.693e-14 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_4 | `!A&!SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `!A&!SLEEP` | VPB | 6.822e-14 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `!A&!SLEEP` | VPB | 7.692e-14 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_4 | `!A&!SLEEP` | VPWR | 1.001e-14 | 0.1 | 0.0 | 99.9 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `!A&SLEEP` | VGND | -6.823e-14 | 0.0 | 41.3 | 58.6 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `!A&SLEEP` | VGND | -7.693e-14 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_4 | `!A&SLEEP` | VNB | -1e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `!A&SLEEP` | VPB | 6.821e-14 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `!A&SLEEP` | VPB | 7.692e-14 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_4 | `!A&SLEEP` | VPWR | 1.001e-14 | 0.1 | 0.0 | 99.9 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `A&!SLEEP` | VGND | -1.716e-14 | 0.6 | 41.1 | 58.3 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `A&!SLEEP` | VGND | -1.933e-14 | 0.5 | 47.7 | 51.7 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_4 | `A&!SLEEP` | VNB | -8.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `A&!SLEEP` | VPB | 1.705e-14 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `A&!SLEEP` | VPB | 1.923e-14 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_4 | `A&!SLEEP` | VPWR | 8.011e-14 | 0.1 | 0.0 | 99.9 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `A&SLEEP` | VGND | -1.371e-13 | 0.0 | 5.2 | 94.8 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `A&SLEEP` | VNB | -1.846e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `A&SLEEP` | VPB | 1.371e-13 | 0.0 | 5.2 | 94.8 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `A&SLEEP` | VPWR | 6.277e-19 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `A&SLEEP` | VGND | -1.393e-13 | 0.0 | 6.6 | 93.4 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `A&SLEEP` | VNB | -1.862e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `A&SLEEP` | VPB | 1.393e-13 | 0.0 | 6.6 | 93.4 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `A&SLEEP` | VPWR | 3.49e-19 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_8 | `!A&!SLEEP` | VGND | -2.401e-13 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_8 | `!A&!SLEEP` | VNB | -2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_8 | `!A&!SLEEP` | VPB | 2.401e-13 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `!A&!SLEEP` | VPB | 2.4e-13 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_8 | `!A&!SLEEP` | VPWR | 2.003e-14 | 0.1 | 0.0 | 99.9 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_8 | `!A&SLEEP` | VGND | -1.365e-13 | 0.0 | 41.3 | 58.6 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `!A&SLEEP` | VGND | -1.539e-13 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_8 | `!A&SLEEP` | VNB | -2e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_8 | `!A&SLEEP` | VPB | 1.364e-13 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `!A&SLEEP` | VPB | 1.538e-13 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_8 | `!A&SLEEP` | VPWR | 2.003e-14 | 0.1 | 0.0 | 99.9 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_8 | `A&!SLEEP` | VGND | -3.431e-14 | 0.6 | 41.1 | 58.3 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `A&!SLEEP` | VGND | -3.867e-14 | 0.5 | 47.7 | 51.7 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_8 | `A&!SLEEP` | VNB | -1.6e-13 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_8 | `A&!SLEEP` | VPB | 3.411e-14 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `A&!SLEEP` | VPB | 3.846e-14 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_8 | `A&!SLEEP` | VPWR | 1.602e-13 | 0.1 | 0.0 | 99.9 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_8 | `A&SLEEP` | VGND | -1.705e-13 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_8 | `A&SLEEP` | VNB | -2.205e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_8 | `A&SLEEP` | VPB | 1.705e-13 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_8 | `A&SLEEP` | VPWR | 1.666e-18 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_16 | `!A&!SLEEP` | VGND | -4.802e-13 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `A&SLEEP` | VGND | -1.923e-13 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `A&SLEEP` | VNB | -2.486e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `A&SLEEP` | VPB | 1.923e-13 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `A&SLEEP` | VPWR | 9.01e-19 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `!A&!SLEEP` | VGND | -4.801e-13 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_16 | `!A&!SLEEP` | VNB | -4.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_16 | `!A&!SLEEP` | VPB | 4.801e-13 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_16 | `!A&!SLEEP` | VPWR | 4.006e-14 | 0.1 | 0.0 | 99.9 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_16 | `!A&SLEEP` | VGND | -2.729e-13 | 0.0 | 41.3 | 58.6 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `!A&SLEEP` | VGND | -3.077e-13 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_16 | `!A&SLEEP` | VNB | -4.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_16 | `!A&SLEEP` | VPB | 2.729e-13 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `!A&SLEEP` | VPB | 3.077e-13 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_16 | `!A&SLEEP` | VPWR | 4.006e-14 | 0.1 | 0.0 | 99.9 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_16 | `A&!SLEEP` | VGND | -6.863e-14 | 0.6 | 41.1 | 58.3 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `A&!SLEEP` | VGND | -7.733e-14 | 0.5 | 47.7 | 51.7 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_16 | `A&!SLEEP` | VNB | -3.2e-13 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_16 | `A&!SLEEP` | VPB | 6.822e-14 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `A&!SLEEP` | VPB | 7.692e-14 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_16 | `A&!SLEEP` | VPWR | 3.205e-13 | 0.1 | 0.0 | 99.9 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_16 | `A&SLEEP` | VGND | -3.411e-13 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_16 | `A&SLEEP` | VNB | -4.409e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_16 | `A&SLEEP` | VPB | 3.411e-13 | 0.0 | 41.4 | 58.6 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_16 | `A&SLEEP` | VPWR | 3.333e-18 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `A&SLEEP` | VGND | -3.846e-13 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `A&SLEEP` | VNB | -4.972e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `A&SLEEP` | VPB | 3.846e-13 | 0.0 | 48.0 | 52.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `A&SLEEP` | VPWR | 1.802e-18 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 
 ## Branch against cut
 
@@ -185,15 +185,15 @@ Each pin's branch current, from its voltage source, must agree with its current 
 
 | cell | difference | state | pin | branch | cut |
 |---|---|---|---|---|---|
-| inputiso0n_1 | 2.58e-17 | `!A&SLEEP_B` | VPB | 1.7028e-14 | 1.70539e-14 |
-| inputiso0p_1 | 2.7e-17 | `!A&SLEEP` | VPB | 1.34996e-13 | 1.34969e-13 |
-| inputiso1n_1 | 1.66e-17 | `!A&SLEEP_B` | VPB | 1.34986e-13 | 1.34969e-13 |
-| inputiso1p_1 | 1.47e-17 | `A&!SLEEP` | VPB | 1.1793e-13 | 1.17915e-13 |
-| isobufsrc_1 | 1.47e-17 | `A&!SLEEP` | VPB | 1.1793e-13 | 1.17915e-13 |
-| isobufsrc_2 | 2.86e-17 | `A&!SLEEP` | VPB | 1.17944e-13 | 1.17915e-13 |
-| isobufsrc_4 | 6.09e-17 | `A&!SLEEP` | VPB | 1.71148e-14 | 1.70539e-14 |
-| isobufsrc_8 | 1.37e-16 | `A&SLEEP` | VPB | 1.70676e-13 | 1.70539e-13 |
-| isobufsrc_16 | 2.74e-16 | `A&SLEEP` | VPB | 3.41352e-13 | 3.41078e-13 |
+| inputiso0n_1 | 3.37e-17 | `!A&SLEEP_B` | VPB | 1.91964e-14 | 1.92302e-14 |
+| inputiso0p_1 | 2.5e-17 | `A&!SLEEP` | VPB | 2.58033e-13 | 2.58008e-13 |
+| inputiso1n_1 | 3.09e-17 | `A&!SLEEP_B` | VPB | 1.28973e-13 | 1.29004e-13 |
+| inputiso1p_1 | 2.12e-17 | `A&!SLEEP` | VPB | 1.29025e-13 | 1.29004e-13 |
+| isobufsrc_1 | 3e-17 | `!A&SLEEP` | VPB | 1.91999e-14 | 1.92299e-14 |
+| isobufsrc_2 | 3.92e-17 | `!A&SLEEP` | VPB | 3.84207e-14 | 3.84599e-14 |
+| isobufsrc_4 | 6.34e-17 | `A&!SLEEP` | VPB | 1.92936e-14 | 1.92302e-14 |
+| isobufsrc_8 | 4.02e-16 | `!A&SLEEP` | VPB | 1.54252e-13 | 1.53849e-13 |
+| isobufsrc_16 | 6.38e-16 | `!A&SLEEP` | VPB | 3.08337e-13 | 3.07699e-13 |
 
 ## Terminal sum against cut
 
@@ -201,12 +201,12 @@ The sum of the terminal currents of the devices on each pin must agree with its 
 
 | cell | difference | state | pin | terminal sum | cut |
 |---|---|---|---|---|---|
-| inputiso0n_1 | 1.34e-18 | `!A&SLEEP_B` | VPWR | 1.00003e-14 | 1.00017e-14 |
-| inputiso0p_1 | 2.12e-18 | `!A&!SLEEP` | VPWR | 4.00028e-14 | 4.0005e-14 |
-| inputiso1n_1 | 1.55e-18 | `A&!SLEEP_B` | VPWR | 2.00142e-14 | 2.00158e-14 |
-| inputiso1p_1 | 8.35e-19 | `!A&SLEEP` | VPWR | 1.00135e-14 | 1.00143e-14 |
-| isobufsrc_1 | 3.93e-18 | `A&!SLEEP` | VPWR | 2.00247e-14 | 2.00286e-14 |
-| isobufsrc_2 | 7.87e-18 | `A&!SLEEP` | VPWR | 4.00494e-14 | 4.00572e-14 |
-| isobufsrc_4 | 1.57e-17 | `A&!SLEEP` | VPWR | 8.00988e-14 | 8.01145e-14 |
-| isobufsrc_8 | 1.69e-17 | `A&SLEEP` | VPWR | -1.5199e-17 | 1.66642e-18 |
-| isobufsrc_16 | 3.37e-17 | `A&SLEEP` | VPWR | -3.0398e-17 | 3.33285e-18 |
+| inputiso0n_1 | 1.79e-18 | `A&SLEEP_B` | VPWR | 1.00126e-14 | 1.00144e-14 |
+| inputiso0p_1 | 2.36e-18 | `A&!SLEEP` | VPWR | 2.00135e-14 | 2.00159e-14 |
+| inputiso1n_1 | 1.62e-18 | `!A&!SLEEP_B` | VPWR | 2.00142e-14 | 2.00158e-14 |
+| inputiso1p_1 | 1.46e-18 | `!A&!SLEEP` | VPWR | 2.00045e-14 | 2.00031e-14 |
+| isobufsrc_1 | 9.48e-19 | `A&!SLEEP` | VPWR | 2.00277e-14 | 2.00286e-14 |
+| isobufsrc_2 | 1.9e-18 | `A&!SLEEP` | VPWR | 4.00553e-14 | 4.00572e-14 |
+| isobufsrc_4 | 8.73e-18 | `A&!SLEEP` | VPWR | 8.01057e-14 | 8.01145e-14 |
+| isobufsrc_8 | 2.79e-17 | `A&!SLEEP` | VPWR | 1.60201e-13 | 1.60229e-13 |
+| isobufsrc_16 | 5.59e-17 | `A&!SLEEP` | VPWR | 3.20402e-13 | 3.20458e-13 |

@@ -14,47 +14,47 @@ An entry passes when the error is within both bounds. The specification's bound 
 
 | cell | pin | when | written | replayed | error | error % | bound | set by | fixed-floor bound | set by | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| inputiso0n_1 | VPWR | `!A&!SLEEP_B` | 0.03896 | 0.03896 | 5.247e-07 | +0.001 | 1.44 | floor | 0.001948 | 5 % | passes |
-| inputiso0n_1 | VPWR | `!A&SLEEP_B` | 0.03896 | 0.03896 | -1.955e-06 | -0.005 | 1.44 | floor | 0.001948 | 5 % | passes |
-| inputiso0n_1 | VPWR | `A&!SLEEP_B` | 0.06776 | 0.06776 | 4.124e-08 | +0.000 | 1.44 | floor | 0.003388 | 5 % | passes |
-| inputiso0n_1 | VPWR | `A&SLEEP_B` | 0.354 | 0.354 | -1.508e-06 | -0.000 | 1.44 | floor | 0.0177 | 5 % | passes |
-| inputiso0p_1 | VPWR | `!A&!SLEEP` | 0.08216 | 0.08216 | -3.008e-06 | -0.004 | 1.44 | floor | 0.004108 | 5 % | passes |
-| inputiso0p_1 | VPWR | `!A&SLEEP` | 0.2088 | 0.2088 | -2.005e-06 | -0.001 | 1.44 | floor | 0.01044 | 5 % | passes |
-| inputiso0p_1 | VPWR | `A&!SLEEP` | 0.3684 | 0.3684 | -1.772e-06 | -0.000 | 1.44 | floor | 0.01842 | 5 % | passes |
-| inputiso0p_1 | VPWR | `A&SLEEP` | 0.2088 | 0.2088 | -6.65e-07 | -0.000 | 1.44 | floor | 0.01044 | 5 % | passes |
-| inputiso1n_1 | VPWR | `!A&!SLEEP_B` | 0.1986 | 0.1986 | -8.316e-07 | -0.000 | 1.44 | floor | 0.009931 | 5 % | passes |
-| inputiso1n_1 | VPWR | `!A&SLEEP_B` | 0.2232 | 0.2232 | 1.425e-06 | +0.001 | 1.44 | floor | 0.01116 | 5 % | passes |
-| inputiso1n_1 | VPWR | `A&!SLEEP_B` | 0.1986 | 0.1986 | -2.226e-06 | -0.001 | 1.44 | floor | 0.009931 | 5 % | passes |
-| inputiso1n_1 | VPWR | `A&SLEEP_B` | 0.2275 | 0.2275 | -1.579e-06 | -0.001 | 1.44 | floor | 0.01137 | 5 % | passes |
-| inputiso1p_1 | VPWR | `!A&!SLEEP` | 0.05336 | 0.05336 | 9.627e-07 | +0.002 | 1.44 | floor | 0.002668 | 5 % | passes |
-| inputiso1p_1 | VPWR | `!A&SLEEP` | 0.05766 | 0.05766 | -1.223e-06 | -0.002 | 1.44 | floor | 0.002883 | 5 % | passes |
-| inputiso1p_1 | VPWR | `A&!SLEEP` | 0.1842 | 0.1842 | -1.301e-06 | -0.001 | 1.44 | floor | 0.009211 | 5 % | passes |
-| inputiso1p_1 | VPWR | `A&SLEEP` | 0.1842 | 0.1842 | -1.234e-06 | -0.001 | 1.44 | floor | 0.009211 | 5 % | passes |
-| isobufsrc_1 | VPWR | `!A&!SLEEP` | 0.03896 | 0.03896 | -8.671e-07 | -0.002 | 1.44 | floor | 0.001948 | 5 % | passes |
-| isobufsrc_1 | VPWR | `!A&SLEEP` | 0.03896 | 0.03896 | -6.303e-07 | -0.002 | 1.44 | floor | 0.001948 | 5 % | passes |
-| isobufsrc_1 | VPWR | `A&!SLEEP` | 0.1986 | 0.1986 | -5.387e-06 | -0.003 | 1.44 | floor | 0.009932 | 5 % | passes |
-| isobufsrc_1 | VPWR | `A&SLEEP` | 0.213 | 0.213 | 4.577e-07 | +0.000 | 1.44 | floor | 0.01065 | 5 % | passes |
-| isobufsrc_2 | VPWR | `!A&!SLEEP` | 0.06352 | 0.06352 | -1.29e-06 | -0.002 | 1.44 | floor | 0.003176 | 5 % | passes |
-| isobufsrc_2 | VPWR | `!A&SLEEP` | 0.06352 | 0.06352 | -6.22e-07 | -0.001 | 1.44 | floor | 0.003176 | 5 % | passes |
-| isobufsrc_2 | VPWR | `A&!SLEEP` | 0.2275 | 0.2275 | -1.088e-05 | -0.005 | 1.44 | floor | 0.01137 | 5 % | passes |
-| isobufsrc_2 | VPWR | `A&SLEEP` | 0.2562 | 0.2562 | -1.863e-07 | -0.000 | 1.44 | floor | 0.01281 | 5 % | passes |
-| isobufsrc_4 | VPWR | `!A&!SLEEP` | 0.1127 | 0.1126 | -6.828e-06 | -0.006 | 1.44 | floor | 0.005633 | 5 % | passes |
-| isobufsrc_4 | VPWR | `!A&SLEEP` | 0.1126 | 0.1126 | 1.046e-06 | +0.001 | 1.44 | floor | 0.005632 | 5 % | passes |
-| isobufsrc_4 | VPWR | `A&!SLEEP` | 0.1399 | 0.1399 | -2.313e-05 | -0.017 | 1.44 | floor | 0.006996 | 5 % | passes |
-| isobufsrc_4 | VPWR | `A&SLEEP` | 0.1974 | 0.1974 | 2.534e-07 | +0.000 | 1.44 | floor | 0.00987 | 5 % | passes |
-| isobufsrc_8 | VPWR | `!A&!SLEEP` | 0.3745 | 0.3745 | 4.276e-07 | +0.000 | 1.44 | floor | 0.01873 | 5 % | passes |
-| isobufsrc_8 | VPWR | `!A&SLEEP` | 0.2253 | 0.2253 | 1.757e-06 | +0.001 | 1.44 | floor | 0.01127 | 5 % | passes |
-| isobufsrc_8 | VPWR | `A&!SLEEP` | 0.2798 | 0.2798 | -8.362e-06 | -0.003 | 1.44 | floor | 0.01399 | 5 % | passes |
-| isobufsrc_8 | VPWR | `A&SLEEP` | 0.2456 | 0.2456 | -2.399e-05 | -0.010 | 1.44 | floor | 0.01228 | 5 % | passes |
-| isobufsrc_16 | VPWR | `!A&!SLEEP` | 0.749 | 0.749 | 8.553e-07 | +0.000 | 1.44 | floor | 0.03745 | 5 % | passes |
-| isobufsrc_16 | VPWR | `!A&SLEEP` | 0.4506 | 0.4506 | 4.514e-06 | +0.001 | 1.44 | floor | 0.02253 | 5 % | passes |
-| isobufsrc_16 | VPWR | `A&!SLEEP` | 0.5597 | 0.5597 | -1.672e-05 | -0.003 | 1.44 | floor | 0.02798 | 5 % | passes |
-| isobufsrc_16 | VPWR | `A&SLEEP` | 0.4912 | 0.4911 | -4.898e-05 | -0.010 | 1.44 | floor | 0.02456 | 5 % | passes |
+| inputiso0n_1 | VPWR | `!A&!SLEEP_B` | 0.04209 | 0.04209 | -2.369e-06 | -0.006 | 1.44 | floor | 0.002105 | 5 % | passes |
+| inputiso0n_1 | VPWR | `!A&SLEEP_B` | 0.04209 | 0.04209 | -5.546e-07 | -0.001 | 1.44 | floor | 0.002105 | 5 % | passes |
+| inputiso0n_1 | VPWR | `A&!SLEEP_B` | 0.0709 | 0.0709 | -8.086e-07 | -0.001 | 1.44 | floor | 0.003545 | 5 % | passes |
+| inputiso0n_1 | VPWR | `A&SLEEP_B` | 0.386 | 0.3859 | -2.15e-06 | -0.001 | 1.44 | floor | 0.0193 | 5 % | passes |
+| inputiso0p_1 | VPWR | `!A&!SLEEP` | 0.0853 | 0.0853 | 2.662e-07 | +0.000 | 1.44 | floor | 0.004265 | 5 % | passes |
+| inputiso0p_1 | VPWR | `!A&SLEEP` | 0.2279 | 0.2279 | -1.129e-06 | -0.000 | 1.44 | floor | 0.01139 | 5 % | passes |
+| inputiso0p_1 | VPWR | `A&!SLEEP` | 0.4004 | 0.4004 | -3.82e-06 | -0.001 | 1.44 | floor | 0.02002 | 5 % | passes |
+| inputiso0p_1 | VPWR | `A&SLEEP` | 0.2279 | 0.2279 | -2.46e-06 | -0.001 | 1.44 | floor | 0.01139 | 5 % | passes |
+| inputiso1n_1 | VPWR | `!A&!SLEEP_B` | 0.2146 | 0.2146 | -2.681e-06 | -0.001 | 1.44 | floor | 0.01073 | 5 % | passes |
+| inputiso1n_1 | VPWR | `!A&SLEEP_B` | 0.2423 | 0.2423 | 7.89e-07 | +0.000 | 1.44 | floor | 0.01211 | 5 % | passes |
+| inputiso1n_1 | VPWR | `A&!SLEEP_B` | 0.2146 | 0.2146 | -1.477e-06 | -0.001 | 1.44 | floor | 0.01073 | 5 % | passes |
+| inputiso1n_1 | VPWR | `A&SLEEP_B` | 0.2434 | 0.2434 | -1.521e-06 | -0.001 | 1.44 | floor | 0.01217 | 5 % | passes |
+| inputiso1p_1 | VPWR | `!A&!SLEEP` | 0.0565 | 0.0565 | 2.145e-06 | +0.004 | 1.44 | floor | 0.002825 | 5 % | passes |
+| inputiso1p_1 | VPWR | `!A&SLEEP` | 0.05766 | 0.05766 | -1.355e-06 | -0.002 | 1.44 | floor | 0.002883 | 5 % | passes |
+| inputiso1p_1 | VPWR | `A&!SLEEP` | 0.2002 | 0.2002 | 2.601e-07 | +0.000 | 1.44 | floor | 0.01001 | 5 % | passes |
+| inputiso1p_1 | VPWR | `A&SLEEP` | 0.2002 | 0.2002 | -5.021e-08 | -0.000 | 1.44 | floor | 0.01001 | 5 % | passes |
+| isobufsrc_1 | VPWR | `!A&!SLEEP` | 0.04209 | 0.04209 | -6.119e-07 | -0.001 | 1.44 | floor | 0.002105 | 5 % | passes |
+| isobufsrc_1 | VPWR | `!A&SLEEP` | 0.04209 | 0.04209 | -1.053e-06 | -0.003 | 1.44 | floor | 0.002105 | 5 % | passes |
+| isobufsrc_1 | VPWR | `A&!SLEEP` | 0.2146 | 0.2146 | -1.266e-06 | -0.001 | 1.44 | floor | 0.01073 | 5 % | passes |
+| isobufsrc_1 | VPWR | `A&SLEEP` | 0.229 | 0.229 | -2.278e-07 | -0.000 | 1.44 | floor | 0.01145 | 5 % | passes |
+| isobufsrc_2 | VPWR | `!A&!SLEEP` | 0.06979 | 0.06979 | -2.881e-07 | -0.000 | 1.44 | floor | 0.003489 | 5 % | passes |
+| isobufsrc_2 | VPWR | `!A&SLEEP` | 0.06978 | 0.06978 | -1.047e-06 | -0.002 | 1.44 | floor | 0.003489 | 5 % | passes |
+| isobufsrc_2 | VPWR | `A&!SLEEP` | 0.2434 | 0.2434 | -2.456e-06 | -0.001 | 1.44 | floor | 0.01217 | 5 % | passes |
+| isobufsrc_2 | VPWR | `A&SLEEP` | 0.2722 | 0.2722 | -3.802e-07 | -0.000 | 1.44 | floor | 0.01361 | 5 % | passes |
+| isobufsrc_4 | VPWR | `!A&!SLEEP` | 0.1252 | 0.1252 | 3.252e-06 | +0.003 | 1.44 | floor | 0.00626 | 5 % | passes |
+| isobufsrc_4 | VPWR | `!A&SLEEP` | 0.1252 | 0.1252 | 2.172e-06 | +0.002 | 1.44 | floor | 0.006259 | 5 % | passes |
+| isobufsrc_4 | VPWR | `A&!SLEEP` | 0.1431 | 0.143 | -1.231e-05 | -0.009 | 1.44 | floor | 0.007153 | 5 % | passes |
+| isobufsrc_4 | VPWR | `A&SLEEP` | 0.2005 | 0.2005 | -4.984e-08 | -0.000 | 1.44 | floor | 0.01003 | 5 % | passes |
+| isobufsrc_8 | VPWR | `!A&!SLEEP` | 0.3745 | 0.3745 | 1.921e-06 | +0.001 | 1.44 | floor | 0.01873 | 5 % | passes |
+| isobufsrc_8 | VPWR | `!A&SLEEP` | 0.2504 | 0.2504 | 5.8e-06 | +0.002 | 1.44 | floor | 0.01252 | 5 % | passes |
+| isobufsrc_8 | VPWR | `A&!SLEEP` | 0.2861 | 0.2861 | -4.072e-05 | -0.014 | 1.44 | floor | 0.01431 | 5 % | passes |
+| isobufsrc_8 | VPWR | `A&SLEEP` | 0.2769 | 0.2769 | -5.288e-06 | -0.002 | 1.44 | floor | 0.01385 | 5 % | passes |
+| isobufsrc_16 | VPWR | `!A&!SLEEP` | 0.749 | 0.749 | 3.842e-06 | +0.001 | 1.44 | floor | 0.03745 | 5 % | passes |
+| isobufsrc_16 | VPWR | `!A&SLEEP` | 0.5008 | 0.5008 | 9.625e-06 | +0.002 | 1.44 | floor | 0.02504 | 5 % | passes |
+| isobufsrc_16 | VPWR | `A&!SLEEP` | 0.5722 | 0.5721 | -8.044e-05 | -0.014 | 1.44 | floor | 0.02861 | 5 % | passes |
+| isobufsrc_16 | VPWR | `A&SLEEP` | 0.5538 | 0.5538 | -1.589e-05 | -0.003 | 1.44 | floor | 0.02769 | 5 % | passes |
 
 ## Summary
 
 36 of 36 entries pass. The specification's bound was set by its 1 pA floor for 36 of them.
 At ss_n40C_1v44, no entry was replayed from a state under resolution.
-The worst error against the tighter bound is 0.00331 of it, at isobufsrc_4 VPWR `A&!SLEEP` (-2.313e-05 pW).
-The largest replay-against-characterisation spread at ss_n40C_1v44 is 3.4e-17 A, at isobufsrc_16 VPWR `A&SLEEP`.
-The largest difference between a pin's branch current and the sum of its device currents is 2.74e-16 A, at isobufsrc_16 VPB `A&SLEEP`.
+The worst error against the tighter bound is 0.00285 of it, at isobufsrc_8 VPWR `A&!SLEEP` (-4.072e-05 pW).
+The largest replay-against-characterisation spread at ss_n40C_1v44 is 5.59e-17 A, at isobufsrc_16 VPWR `A&!SLEEP`.
+The largest difference between a pin's branch current and the sum of its device currents is 6.38e-16 A, at isobufsrc_16 VPB `!A&SLEEP`.

@@ -14,29 +14,29 @@ The kit's Liberty gives these cells a `cell_leakage_power` and no `leakage_power
 
 | cell | shipped cell_leakage_power pW | galeak cell_leakage_power pW | error % | result |
 |---|---|---|---|---|
-| inputiso0n_1 | 0.0, the kit ships no leakage | 0.1249 | -100.0 | disagrees |
-| inputiso0p_1 | 0.0, the kit ships no leakage | 0.217 | -100.0 | disagrees |
-| inputiso1n_1 | 0.0, the kit ships no leakage | 0.212 | -100.0 | disagrees |
-| inputiso1p_1 | 0.0, the kit ships no leakage | 0.1199 | -100.0 | disagrees |
-| isobufsrc_1 | 0.0, the kit ships no leakage | 0.1224 | -100.0 | disagrees |
-| isobufsrc_2 | 0.0, the kit ships no leakage | 0.1527 | -100.0 | disagrees |
-| isobufsrc_4 | 0.0, the kit ships no leakage | 0.1407 | -100.0 | disagrees |
-| isobufsrc_8 | 0.0, the kit ships no leakage | 0.2813 | -100.0 | disagrees |
-| isobufsrc_16 | 0.0, the kit ships no leakage | 0.5626 | -100.0 | disagrees |
+| inputiso0n_1 | 0.0, the kit ships no leakage | 0.1353 | -100.0 | disagrees |
+| inputiso0p_1 | 0.0, the kit ships no leakage | 0.2353 | -100.0 | disagrees |
+| inputiso1n_1 | 0.0, the kit ships no leakage | 0.2287 | -100.0 | disagrees |
+| inputiso1p_1 | 0.0, the kit ships no leakage | 0.1286 | -100.0 | disagrees |
+| isobufsrc_1 | 0.0, the kit ships no leakage | 0.1319 | -100.0 | disagrees |
+| isobufsrc_2 | 0.0, the kit ships no leakage | 0.1638 | -100.0 | disagrees |
+| isobufsrc_4 | 0.0, the kit ships no leakage | 0.1485 | -100.0 | disagrees |
+| isobufsrc_8 | 0.0, the kit ships no leakage | 0.297 | -100.0 | disagrees |
+| isobufsrc_16 | 0.0, the kit ships no leakage | 0.594 | -100.0 | disagrees |
 
 ## Disagreements
 
 9 of 9 cells without shipped entries disagree in `cell_leakage_power`.
 
-- inputiso0n_1 `cell_leakage_power`, shipped 0.0 (the kit ships no leakage) against galeak's 0.1249 pW
-- inputiso0p_1 `cell_leakage_power`, shipped 0.0 (the kit ships no leakage) against galeak's 0.217 pW
-- inputiso1n_1 `cell_leakage_power`, shipped 0.0 (the kit ships no leakage) against galeak's 0.212 pW
-- inputiso1p_1 `cell_leakage_power`, shipped 0.0 (the kit ships no leakage) against galeak's 0.1199 pW
-- isobufsrc_1 `cell_leakage_power`, shipped 0.0 (the kit ships no leakage) against galeak's 0.1224 pW
-- isobufsrc_2 `cell_leakage_power`, shipped 0.0 (the kit ships no leakage) against galeak's 0.1527 pW
-- isobufsrc_4 `cell_leakage_power`, shipped 0.0 (the kit ships no leakage) against galeak's 0.1407 pW
-- isobufsrc_8 `cell_leakage_power`, shipped 0.0 (the kit ships no leakage) against galeak's 0.2813 pW
-- isobufsrc_16 `cell_leakage_power`, shipped 0.0 (the kit ships no leakage) against galeak's 0.5626 pW
+- inputiso0n_1 `cell_leakage_power`, shipped 0.0 (the kit ships no leakage) against galeak's 0.1353 pW
+- inputiso0p_1 `cell_leakage_power`, shipped 0.0 (the kit ships no leakage) against galeak's 0.2353 pW
+- inputiso1n_1 `cell_leakage_power`, shipped 0.0 (the kit ships no leakage) against galeak's 0.2287 pW
+- inputiso1p_1 `cell_leakage_power`, shipped 0.0 (the kit ships no leakage) against galeak's 0.1286 pW
+- isobufsrc_1 `cell_leakage_power`, shipped 0.0 (the kit ships no leakage) against galeak's 0.1319 pW
+- isobufsrc_2 `cell_leakage_power`, shipped 0.0 (the kit ships no leakage) against galeak's 0.1638 pW
+- isobufsrc_4 `cell_leakage_power`, shipped 0.0 (the kit ships no leakage) against galeak's 0.1485 pW
+- isobufsrc_8 `cell_leakage_power`, shipped 0.0 (the kit ships no leakage) against galeak's 0.297 pW
+- isobufsrc_16 `cell_leakage_power`, shipped 0.0 (the kit ships no leakage) against galeak's 0.594 pW
 
 ## Median
 

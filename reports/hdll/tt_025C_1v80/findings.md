@@ -12,15 +12,15 @@ Each written cell is listed under its kind with its worst and best state by tota
 
 | cell | states | worst | best |
 |---|---|---|---|
-| inputiso0n_1 | 4 | `A&SLEEP_B` 6.628 | `!A&!SLEEP_B` 0.6594, `!A&SLEEP_B` 0.6704 (tie) |
-| inputiso0p_1 | 4 | `A&!SLEEP` 6.671 | `!A&!SLEEP` 0.7427 |
-| inputiso1n_1 | 4 | `!A&SLEEP_B` 3.979 | `A&!SLEEP_B` 3.404, `!A&!SLEEP_B` 3.406, `A&SLEEP_B` 3.558 (tie) |
+| inputiso0n_1 | 4 | `A&SLEEP_B` 6.628 | `!A&!SLEEP_B` 0.6615, `!A&SLEEP_B` 0.6724 (tie) |
+| inputiso0p_1 | 4 | `A&!SLEEP` 6.671 | `!A&!SLEEP` 0.7447 |
+| inputiso1n_1 | 4 | `!A&SLEEP_B` 3.981 | `A&!SLEEP_B` 3.404, `!A&!SLEEP_B` 3.406, `A&SLEEP_B` 3.558 (tie) |
 | inputiso1p_1 | 4 | `A&!SLEEP` 3.363, `A&SLEEP` 3.361 (tie) | `!A&SLEEP` 0.293 |
-| isobufsrc_1 | 4 | `A&!SLEEP` 3.46, `A&SLEEP` 3.368 (tie) | `!A&SLEEP` 0.6646, `!A&!SLEEP` 0.6704 (tie) |
-| isobufsrc_2 | 4 | `A&!SLEEP` 3.655 | `!A&SLEEP` 1.286, `!A&!SLEEP` 1.297 (tie) |
-| isobufsrc_4 | 4 | `!A&!SLEEP` 2.606, `!A&SLEEP` 2.583 (tie) | `A&SLEEP` 1.037 |
-| isobufsrc_8 | 4 | `A&SLEEP` 6.271 | `!A&!SLEEP` 1.016 |
-| isobufsrc_16 | 4 | `A&SLEEP` 12.54 | `!A&!SLEEP` 2.032 |
+| isobufsrc_1 | 4 | `A&!SLEEP` 3.46, `A&SLEEP` 3.37 (tie) | `!A&SLEEP` 0.6655, `!A&!SLEEP` 0.6724 (tie) |
+| isobufsrc_2 | 4 | `A&!SLEEP` 3.655, `A&SLEEP` 3.475 (tie) | `!A&SLEEP` 1.288, `!A&!SLEEP` 1.302 (tie) |
+| isobufsrc_4 | 4 | `!A&!SLEEP` 2.614, `!A&SLEEP` 2.586 (tie) | `A&SLEEP` 1.05 |
+| isobufsrc_8 | 4 | `A&SLEEP` 6.291 | `!A&!SLEEP` 1.037 |
+| isobufsrc_16 | 4 | `A&SLEEP` 12.58 | `!A&!SLEEP` 2.074 |
 
 ## Cells left out
 
@@ -32,15 +32,15 @@ The same ranking for each power pin's entries, with the same ties.
 
 | cell | pin | worst | best |
 |---|---|---|---|
-| inputiso0n_1 | VPWR | `A&SLEEP_B` 6.628 | `!A&!SLEEP_B` 0.6594, `!A&SLEEP_B` 0.6704 (tie) |
-| inputiso0p_1 | VPWR | `A&!SLEEP` 6.671 | `!A&!SLEEP` 0.7427 |
-| inputiso1n_1 | VPWR | `!A&SLEEP_B` 3.979 | `A&!SLEEP_B` 3.404, `!A&!SLEEP_B` 3.406, `A&SLEEP_B` 3.558 (tie) |
+| inputiso0n_1 | VPWR | `A&SLEEP_B` 6.628 | `!A&!SLEEP_B` 0.6615, `!A&SLEEP_B` 0.6724 (tie) |
+| inputiso0p_1 | VPWR | `A&!SLEEP` 6.671 | `!A&!SLEEP` 0.7447 |
+| inputiso1n_1 | VPWR | `!A&SLEEP_B` 3.981 | `A&!SLEEP_B` 3.404, `!A&!SLEEP_B` 3.406, `A&SLEEP_B` 3.558 (tie) |
 | inputiso1p_1 | VPWR | `A&!SLEEP` 3.363, `A&SLEEP` 3.361 (tie) | `!A&SLEEP` 0.293 |
-| isobufsrc_1 | VPWR | `A&!SLEEP` 3.46, `A&SLEEP` 3.368 (tie) | `!A&SLEEP` 0.6646, `!A&!SLEEP` 0.6704 (tie) |
-| isobufsrc_2 | VPWR | `A&!SLEEP` 3.655 | `!A&SLEEP` 1.286, `!A&!SLEEP` 1.297 (tie) |
-| isobufsrc_4 | VPWR | `!A&!SLEEP` 2.606, `!A&SLEEP` 2.583 (tie) | `A&SLEEP` 1.037 |
-| isobufsrc_8 | VPWR | `A&SLEEP` 6.271 | `!A&!SLEEP` 1.016 |
-| isobufsrc_16 | VPWR | `A&SLEEP` 12.54 | `!A&!SLEEP` 2.032 |
+| isobufsrc_1 | VPWR | `A&!SLEEP` 3.46, `A&SLEEP` 3.37 (tie) | `!A&SLEEP` 0.6655, `!A&!SLEEP` 0.6724 (tie) |
+| isobufsrc_2 | VPWR | `A&!SLEEP` 3.655, `A&SLEEP` 3.475 (tie) | `!A&SLEEP` 1.288, `!A&!SLEEP` 1.302 (tie) |
+| isobufsrc_4 | VPWR | `!A&!SLEEP` 2.614, `!A&SLEEP` 2.586 (tie) | `A&SLEEP` 1.05 |
+| isobufsrc_8 | VPWR | `A&SLEEP` 6.291 | `!A&!SLEEP` 1.037 |
+| isobufsrc_16 | VPWR | `A&SLEEP` 12.58 | `!A&!SLEEP` 2.074 |
 
 ## Entries written as 0
 
@@ -56,24 +56,24 @@ The source paper's stack and ordering analysis concerns subthreshold current onl
 
 | cell | chain | state | off group | drawn | reordered | saving | saving % | drawn by mechanism | reordered by mechanism |
 |---|---|---|---|---|---|---|---|---|---|
-| inputiso0n_1 | VGND - SLEEP_B (XMI13) - A (XMMN0) - net36 | `A&!SLEEP_B` | SLEEP_B | 0.6993 | 0.6704 | 0.02893 | 4.1 | 5.1 / 84.6 / 10.3 / 0.0 | 6.3 / 88.3 / 5.4 / 0.0 |
-| inputiso0n_1 | VGND - SLEEP_B (XMI13) - A (XMMN0) - net36 | `!A&SLEEP_B` | A | 0.6704 | 0.6993 | -0.02893 | -4.3 | 6.3 / 88.3 / 5.4 / 0.0 | 5.1 / 84.6 / 10.3 / 0.0 |
-| inputiso0p_1 | VGND - A (XMI11) - sleepb (XMI10) - net36 | `!A&!SLEEP` | A | 0.7427 | 0.7137 | 0.02893 | 3.9 | 8.2 / 79.7 / 12.1 / 0.0 | 9.5 / 82.9 / 7.6 / 0.0 |
-| inputiso0p_1 | VGND - A (XMI11) - sleepb (XMI10) - net36 | `A&SLEEP` | sleepb | 3.935 | 3.964 | -0.02893 | -0.7 | 1.3 / 97.3 / 1.4 / 0.0 | 1.1 / 96.6 / 2.3 / 0.0 |
+| inputiso0n_1 | VGND - SLEEP_B (XMI13) - A (XMMN0) - net36 | `A&!SLEEP_B` | SLEEP_B | 0.7014 | 0.6724 | 0.02893 | 4.1 | 5.3 / 84.4 / 10.3 / 0.0 | 6.6 / 88.0 / 5.4 / 0.0 |
+| inputiso0n_1 | VGND - SLEEP_B (XMI13) - A (XMMN0) - net36 | `!A&SLEEP_B` | A | 0.6724 | 0.7014 | -0.02893 | -4.3 | 6.6 / 88.0 / 5.4 / 0.0 | 5.3 / 84.4 / 10.3 / 0.0 |
+| inputiso0p_1 | VGND - A (XMI11) - sleepb (XMI10) - net36 | `!A&!SLEEP` | A | 0.7447 | 0.7158 | 0.02893 | 3.9 | 8.4 / 79.5 / 12.1 / 0.0 | 9.8 / 82.7 / 7.5 / 0.0 |
+| inputiso0p_1 | VGND - A (XMI11) - sleepb (XMI10) - net36 | `A&SLEEP` | sleepb | 3.937 | 3.966 | -0.02893 | -0.7 | 1.4 / 97.3 / 1.4 / 0.0 | 1.2 / 96.6 / 2.3 / 0.0 |
 | inputiso1n_1 | VPWR - A (XMI23) - net56 (XMI7) - net44 | `A&SLEEP_B` | A | 3.558 | 6.628 | -3.07 | -86.3 | 2.7 / 94.8 / 2.5 / 0.0 | 1.5 / 97.7 / 0.8 / 0.0 |
 | inputiso1n_1 | VPWR - A (XMI23) - net56 (XMI7) - net44 | `!A&!SLEEP_B` | net56 | 3.406 | 0.3363 | 3.07 | 90.1 | 3.3 / 95.1 / 1.6 / 0.0 | 33.4 / 39.8 / 26.8 / 0.0 |
 | inputiso1p_1 | VPWR - SLEEP (XMMP0) - A (XMI7) - net36 | `!A&SLEEP` | SLEEP | 0.293 | 3.363 | -3.07 | -1047.8 | 29.7 / 45.7 / 24.6 / 0.0 | 2.6 / 96.3 / 1.1 / 0.0 |
 | inputiso1p_1 | VPWR - SLEEP (XMMP0) - A (XMI7) - net36 | `A&!SLEEP` | A | 3.363 | 0.293 | 3.07 | 91.3 | 2.6 / 96.3 / 1.1 / 0.0 | 29.7 / 45.7 / 24.6 / 0.0 |
-| isobufsrc_1 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | SLEEP | 3.368 | 3.892 | -0.5245 | -15.6 | 0.7 / 97.2 / 2.1 / 0.0 | 0.7 / 98.4 / 0.9 / 0.0 |
-| isobufsrc_1 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | Ab | 0.6704 | 0.1459 | 0.5245 | 78.2 | 6.3 / 88.3 / 5.4 / 0.0 | 27.2 / 23.4 / 49.3 / 0.0 |
-| isobufsrc_2 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | SLEEP | 3.47 | 4.519 | -1.049 | -30.2 | 1.1 / 95.3 / 3.6 / 0.0 | 1.0 / 97.8 / 1.2 / 0.0 |
-| isobufsrc_2 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | Ab | 1.297 | 0.2485 | 1.049 | 80.8 | 4.6 / 91.2 / 4.2 / 0.0 | 21.8 / 27.5 / 50.7 / 0.0 |
-| isobufsrc_4 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | SLEEP | 1.037 | 3.135 | -2.098 | -202.2 | 7.2 / 70.2 / 22.6 / 0.0 | 2.7 / 94.4 / 2.9 / 0.0 |
-| isobufsrc_4 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | Ab | 2.606 | 0.508 | 2.098 | 80.5 | 5.7 / 90.9 / 3.5 / 0.0 | 27.0 / 26.9 / 46.1 / 0.0 |
-| isobufsrc_8 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `!A&!SLEEP` | Ab | 1.016 | 5.212 | -4.196 | -412.9 | 27.0 / 26.9 / 46.1 / 0.0 | 5.7 / 90.9 / 3.5 / 0.0 |
-| isobufsrc_8 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `A&SLEEP` | SLEEP | 6.271 | 2.075 | 4.196 | 66.9 | 2.7 / 94.4 / 2.9 / 0.0 | 7.2 / 70.2 / 22.6 / 0.0 |
-| isobufsrc_16 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `!A&!SLEEP` | Ab | 2.032 | 10.42 | -8.391 | -412.9 | 27.0 / 26.9 / 46.1 / 0.0 | 5.7 / 90.9 / 3.5 / 0.0 |
-| isobufsrc_16 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `A&SLEEP` | SLEEP | 12.54 | 4.15 | 8.391 | 66.9 | 2.7 / 94.4 / 2.9 / 0.0 | 7.2 / 70.2 / 22.6 / 0.0 |
+| isobufsrc_1 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | SLEEP | 3.37 | 3.894 | -0.5239 | -15.5 | 0.7 / 97.1 / 2.1 / 0.0 | 0.7 / 98.4 / 0.9 / 0.0 |
+| isobufsrc_1 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | Ab | 0.6724 | 0.1485 | 0.5239 | 77.9 | 6.6 / 88.0 / 5.4 / 0.0 | 27.9 / 23.6 / 48.5 / 0.0 |
+| isobufsrc_2 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | SLEEP | 3.475 | 4.523 | -1.048 | -30.2 | 1.2 / 95.2 / 3.6 / 0.0 | 1.0 / 97.8 / 1.2 / 0.0 |
+| isobufsrc_2 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | Ab | 1.302 | 0.2537 | 1.048 | 80.5 | 4.9 / 91.0 / 4.1 / 0.0 | 22.7 / 27.6 / 49.7 / 0.0 |
+| isobufsrc_4 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | SLEEP | 1.05 | 3.145 | -2.096 | -199.6 | 8.0 / 69.7 / 22.3 / 0.0 | 3.0 / 94.1 / 2.9 / 0.0 |
+| isobufsrc_4 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | Ab | 2.614 | 0.5184 | 2.096 | 80.2 | 6.0 / 90.6 / 3.4 / 0.0 | 27.8 / 27.0 / 45.1 / 0.0 |
+| isobufsrc_8 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `!A&!SLEEP` | Ab | 1.037 | 5.228 | -4.191 | -404.3 | 27.8 / 27.0 / 45.1 / 0.0 | 6.0 / 90.6 / 3.4 / 0.0 |
+| isobufsrc_8 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `A&SLEEP` | SLEEP | 6.291 | 2.1 | 4.191 | 66.6 | 3.0 / 94.1 / 2.9 / 0.0 | 8.0 / 69.7 / 22.3 / 0.0 |
+| isobufsrc_16 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `!A&!SLEEP` | Ab | 2.074 | 10.46 | -8.382 | -404.3 | 27.8 / 27.0 / 45.1 / 0.0 | 6.0 / 90.6 / 3.4 / 0.0 |
+| isobufsrc_16 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `A&SLEEP` | SLEEP | 12.58 | 4.199 | 8.382 | 66.6 | 3.0 / 94.1 / 2.9 / 0.0 | 8.0 / 69.7 / 22.3 / 0.0 |
 
 ### Which end leaks more
 
@@ -81,21 +81,21 @@ The source paper states that a single off device leaks more next to the output. 
 
 | cell | chain | state | off next to the top | off next to the rail | rule |
 |---|---|---|---|---|---|
-| inputiso0n_1 | VGND - SLEEP_B (XMI13) - A (XMMN0) - net36 | `A&!SLEEP_B` | 0.6704 | 0.6993 | tie |
-| inputiso0n_1 | VGND - SLEEP_B (XMI13) - A (XMMN0) - net36 | `!A&SLEEP_B` | 0.6704 | 0.6993 | tie |
-| inputiso0p_1 | VGND - A (XMI11) - sleepb (XMI10) - net36 | `!A&!SLEEP` | 0.7137 | 0.7427 | tie |
-| inputiso0p_1 | VGND - A (XMI11) - sleepb (XMI10) - net36 | `A&SLEEP` | 3.935 | 3.964 | tie |
+| inputiso0n_1 | VGND - SLEEP_B (XMI13) - A (XMMN0) - net36 | `A&!SLEEP_B` | 0.6724 | 0.7014 | tie |
+| inputiso0n_1 | VGND - SLEEP_B (XMI13) - A (XMMN0) - net36 | `!A&SLEEP_B` | 0.6724 | 0.7014 | tie |
+| inputiso0p_1 | VGND - A (XMI11) - sleepb (XMI10) - net36 | `!A&!SLEEP` | 0.7158 | 0.7447 | tie |
+| inputiso0p_1 | VGND - A (XMI11) - sleepb (XMI10) - net36 | `A&SLEEP` | 3.937 | 3.966 | tie |
 | inputiso1n_1 | VPWR - A (XMI23) - net56 (XMI7) - net44 | `A&SLEEP_B` | 6.628 | 3.558 | confirmed |
 | inputiso1n_1 | VPWR - A (XMI23) - net56 (XMI7) - net44 | `!A&!SLEEP_B` | 3.406 | 0.3363 | confirmed |
 | inputiso1p_1 | VPWR - SLEEP (XMMP0) - A (XMI7) - net36 | `!A&SLEEP` | 3.363 | 0.293 | confirmed |
 | inputiso1p_1 | VPWR - SLEEP (XMMP0) - A (XMI7) - net36 | `A&!SLEEP` | 3.363 | 0.293 | confirmed |
-| isobufsrc_1 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | 3.892 | 3.368 | confirmed |
-| isobufsrc_1 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | 0.6704 | 0.1459 | confirmed |
-| isobufsrc_2 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | 4.519 | 3.47 | confirmed |
-| isobufsrc_2 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | 1.297 | 0.2485 | confirmed |
-| isobufsrc_4 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | 3.135 | 1.037 | confirmed |
-| isobufsrc_4 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | 2.606 | 0.508 | confirmed |
-| isobufsrc_8 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `!A&!SLEEP` | 5.212 | 1.016 | confirmed |
-| isobufsrc_8 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `A&SLEEP` | 6.271 | 2.075 | confirmed |
-| isobufsrc_16 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `!A&!SLEEP` | 10.42 | 2.032 | confirmed |
-| isobufsrc_16 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `A&SLEEP` | 12.54 | 4.15 | confirmed |
+| isobufsrc_1 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | 3.894 | 3.37 | confirmed |
+| isobufsrc_1 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | 0.6724 | 0.1485 | confirmed |
+| isobufsrc_2 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | 4.523 | 3.475 | confirmed |
+| isobufsrc_2 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | 1.302 | 0.2537 | confirmed |
+| isobufsrc_4 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `A&SLEEP` | 3.145 | 1.05 | confirmed |
+| isobufsrc_4 | VPWR - SLEEP (XMMP0) - Ab (XMMP1) - X | `!A&!SLEEP` | 2.614 | 0.5184 | confirmed |
+| isobufsrc_8 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `!A&!SLEEP` | 5.228 | 1.037 | confirmed |
+| isobufsrc_8 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `A&SLEEP` | 6.291 | 2.1 | confirmed |
+| isobufsrc_16 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `!A&!SLEEP` | 10.46 | 2.074 | confirmed |
+| isobufsrc_16 | VPWR - Ab (XMMP0) - SLEEP (XMMP1) - X | `A&SLEEP` | 12.58 | 4.199 | confirmed |

@@ -10,7 +10,7 @@ The share of each mechanism in the power of every power pin of every state of ev
 
 | subthreshold | GIDL and GISL | junction | impact ionisation | gate | on path |
 |---|---|---|---|---|---|
-| 7.4 | 87.7 | 5.0 | 0.0 | 0.0 | 0.0 |
+| 7.5 | 87.5 | 5.0 | 0.0 | 0.0 | 0.0 |
 
 ## Dominant device
 
@@ -18,15 +18,15 @@ The device whose paths carry the largest part of the cell's mean power over its 
 
 | cell | device | model | gate | between | share % | mechanism |
 |---|---|---|---|---|---|---|
-| inputiso0n_1 | XMMP1 | sky130_fd_pr__pfet_01v8_hvt | SLEEP_B | VPWR, net36 | 37.7 | GIDL and GISL |
-| inputiso0p_1 | XMI19 | sky130_fd_pr__pfet_01v8_hvt | SLEEP | VPWR, sleepb | 42.8 | GIDL and GISL |
+| inputiso0n_1 | XMI17 | sky130_fd_pr__pfet_01v8_hvt | A | VPWR, net36 | 37.7 | GIDL and GISL |
+| inputiso0p_1 | XMI19 | sky130_fd_pr__pfet_01v8_hvt | SLEEP | VPWR, sleepb | 42.7 | GIDL and GISL |
 | inputiso1n_1 | XMI7 | sky130_fd_pr__pfet_01v8_hvt | net56 | net44, sndPA | 45.7 | GIDL and GISL |
-| inputiso1p_1 | XMI7 | sky130_fd_pr__pfet_01v8_hvt | A | net36, sndPA | 84.9 | GIDL and GISL |
-| isobufsrc_1 | XMMIP1 | sky130_fd_pr__pfet_01v8_hvt | A | Ab, VPWR | 80.0 | GIDL and GISL |
-| isobufsrc_2 | XMMIP1 | sky130_fd_pr__pfet_01v8_hvt | A | Ab, VPWR | 67.3 | GIDL and GISL |
-| isobufsrc_4 | XMMP1 | sky130_fd_pr__pfet_01v8_hvt | Ab | X, sndPA | 67.0 | GIDL and GISL |
-| isobufsrc_8 | XMMP1 | sky130_fd_pr__pfet_01v8_hvt | SLEEP | X, sndPA | 67.0 | GIDL and GISL |
-| isobufsrc_16 | XMMP1 | sky130_fd_pr__pfet_01v8_hvt | SLEEP | X, sndPA | 67.0 | GIDL and GISL |
+| inputiso1p_1 | XMI7 | sky130_fd_pr__pfet_01v8_hvt | A | net36, sndPA | 84.8 | GIDL and GISL |
+| isobufsrc_1 | XMMIP1 | sky130_fd_pr__pfet_01v8_hvt | A | Ab, VPWR | 79.9 | GIDL and GISL |
+| isobufsrc_2 | XMMIP1 | sky130_fd_pr__pfet_01v8_hvt | A | Ab, VPWR | 67.2 | GIDL and GISL |
+| isobufsrc_4 | XMMP1 | sky130_fd_pr__pfet_01v8_hvt | Ab | X, sndPA | 66.9 | GIDL and GISL |
+| isobufsrc_8 | XMMP1 | sky130_fd_pr__pfet_01v8_hvt | SLEEP | X, sndPA | 66.9 | GIDL and GISL |
+| isobufsrc_16 | XMMP1 | sky130_fd_pr__pfet_01v8_hvt | SLEEP | X, sndPA | 66.9 | GIDL and GISL |
 
 ## Pin currents by state
 
@@ -34,46 +34,46 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 
 | cell | state | pin | current | subthreshold | GIDL and GISL | junction | impact ionisation | gate | on path |
 |---|---|---|---|---|---|---|---|---|---|
-| inputiso0n_1 | `!A&!SLEEP_B` | VGND | -3.488e-13 | 2.8 | 94.3 | 2.9 | 0.0 | 0.0 | 0.0 |
+| inputiso0n_1 | `!A&!SLEEP_B` | VGND | -3.499e-13 | 3.2 | 94.0 | 2.9 | 0.0 | 0.0 | 0.0 |
 | inputiso0n_1 | `!A&!SLEEP_B` | VNB | -1.758e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | inputiso0n_1 | `!A&!SLEEP_B` | VPB | 3.388e-13 | 0.0 | 97.0 | 3.0 | 0.0 | 0.0 | 0.0 |
-| inputiso0n_1 | `!A&!SLEEP_B` | VPWR | 2.75e-14 | 63.6 | 0.0 | 36.4 | 0.0 | 0.0 | 0.0 |
-| inputiso0n_1 | `!A&SLEEP_B` | VGND | -3.624e-13 | 6.5 | 90.7 | 2.8 | 0.0 | 0.0 | 0.0 |
+| inputiso0n_1 | `!A&!SLEEP_B` | VPWR | 2.864e-14 | 65.1 | 0.0 | 34.9 | 0.0 | 0.0 | 0.0 |
+| inputiso0n_1 | `!A&SLEEP_B` | VGND | -3.636e-13 | 6.8 | 90.5 | 2.8 | 0.0 | 0.0 | 0.0 |
 | inputiso0n_1 | `!A&SLEEP_B` | VNB | -1.001e-14 | 0.0 | 0.0 | 99.9 | 0.1 | 0.0 | 0.0 |
 | inputiso0n_1 | `!A&SLEEP_B` | VPB | 3.388e-13 | 0.0 | 97.0 | 3.0 | 0.0 | 0.0 | 0.0 |
-| inputiso0n_1 | `!A&SLEEP_B` | VPWR | 3.36e-14 | 70.2 | 0.0 | 29.8 | 0.0 | 0.0 | 0.0 |
-| inputiso0n_1 | `A&!SLEEP_B` | VGND | -3.585e-13 | 5.5 | 91.7 | 2.8 | 0.0 | 0.0 | 0.0 |
+| inputiso0n_1 | `!A&SLEEP_B` | VPWR | 3.473e-14 | 71.2 | 0.0 | 28.8 | 0.0 | 0.0 | 0.0 |
+| inputiso0n_1 | `A&!SLEEP_B` | VGND | -3.596e-13 | 5.8 | 91.4 | 2.8 | 0.0 | 0.0 | 0.0 |
 | inputiso0n_1 | `A&!SLEEP_B` | VNB | -3.001e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | inputiso0n_1 | `A&!SLEEP_B` | VPB | 3.388e-13 | 0.0 | 97.0 | 3.0 | 0.0 | 0.0 | 0.0 |
-| inputiso0n_1 | `A&!SLEEP_B` | VPWR | 4.967e-14 | 39.6 | 0.0 | 60.4 | 0.0 | 0.0 | 0.0 |
+| inputiso0n_1 | `A&!SLEEP_B` | VPWR | 5.08e-14 | 40.9 | 0.0 | 59.1 | 0.0 | 0.0 | 0.0 |
 | inputiso0n_1 | `A&SLEEP_B` | VGND | -3.672e-12 | 1.5 | 98.0 | 0.5 | 0.0 | 0.0 | 0.0 |
 | inputiso0n_1 | `A&SLEEP_B` | VNB | -1.003e-14 | 0.0 | 0.0 | 99.7 | 0.3 | 0.0 | 0.0 |
 | inputiso0n_1 | `A&SLEEP_B` | VPB | 3.618e-12 | 0.0 | 99.4 | 0.6 | 0.0 | 0.0 | 0.0 |
 | inputiso0n_1 | `A&SLEEP_B` | VPWR | 6.416e-14 | 84.4 | 0.0 | 15.6 | 0.0 | 0.0 | 0.0 |
-| inputiso0p_1 | `!A&!SLEEP` | VGND | -3.726e-13 | 9.1 | 88.3 | 2.7 | 0.0 | 0.0 | 0.0 |
+| inputiso0p_1 | `!A&!SLEEP` | VGND | -3.737e-13 | 9.3 | 88.0 | 2.7 | 0.0 | 0.0 | 0.0 |
 | inputiso0p_1 | `!A&!SLEEP` | VNB | -4.002e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | inputiso0p_1 | `!A&!SLEEP` | VPB | 3.388e-13 | 0.0 | 97.0 | 3.0 | 0.0 | 0.0 | 0.0 |
-| inputiso0p_1 | `!A&!SLEEP` | VPWR | 7.374e-14 | 45.7 | 0.0 | 54.3 | 0.0 | 0.0 | 0.0 |
-| inputiso0p_1 | `!A&SLEEP` | VGND | -2.163e-12 | 0.7 | 98.4 | 0.9 | 0.0 | 0.0 | 0.0 |
+| inputiso0p_1 | `!A&!SLEEP` | VPWR | 7.488e-14 | 46.6 | 0.0 | 53.4 | 0.0 | 0.0 | 0.0 |
+| inputiso0p_1 | `!A&SLEEP` | VGND | -2.164e-12 | 0.7 | 98.3 | 0.9 | 0.0 | 0.0 | 0.0 |
 | inputiso0p_1 | `!A&SLEEP` | VNB | -1.758e-14 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | inputiso0p_1 | `!A&SLEEP` | VPB | 2.148e-12 | 0.0 | 99.1 | 0.9 | 0.0 | 0.0 | 0.0 |
-| inputiso0p_1 | `!A&SLEEP` | VPWR | 3.246e-14 | 69.2 | 0.0 | 30.8 | 0.0 | 0.0 | 0.0 |
+| inputiso0p_1 | `!A&SLEEP` | VPWR | 3.36e-14 | 70.2 | 0.0 | 29.8 | 0.0 | 0.0 | 0.0 |
 | inputiso0p_1 | `A&!SLEEP` | VGND | -3.686e-12 | 1.8 | 97.6 | 0.5 | 0.0 | 0.0 | 0.0 |
 | inputiso0p_1 | `A&!SLEEP` | VNB | -2.005e-14 | 0.0 | 0.0 | 99.8 | 0.2 | 0.0 | 0.0 |
 | inputiso0p_1 | `A&!SLEEP` | VPB | 3.618e-12 | 0.0 | 99.4 | 0.6 | 0.0 | 0.0 | 0.0 |
 | inputiso0p_1 | `A&!SLEEP` | VPWR | 8.823e-14 | 77.3 | 0.0 | 22.7 | 0.0 | 0.0 | 0.0 |
-| inputiso0p_1 | `A&SLEEP` | VGND | -2.176e-12 | 1.3 | 97.8 | 0.9 | 0.0 | 0.0 | 0.0 |
+| inputiso0p_1 | `A&SLEEP` | VGND | -2.177e-12 | 1.4 | 97.7 | 0.9 | 0.0 | 0.0 | 0.0 |
 | inputiso0p_1 | `A&SLEEP` | VNB | -1.001e-14 | 0.0 | 0.0 | 99.9 | 0.1 | 0.0 | 0.0 |
 | inputiso0p_1 | `A&SLEEP` | VPB | 2.148e-12 | 0.0 | 99.1 | 0.9 | 0.0 | 0.0 | 0.0 |
-| inputiso0p_1 | `A&SLEEP` | VPWR | 3.856e-14 | 74.0 | 0.0 | 25.9 | 0.0 | 0.0 | 0.0 |
+| inputiso0p_1 | `A&SLEEP` | VPWR | 3.969e-14 | 74.8 | 0.0 | 25.2 | 0.0 | 0.0 | 0.0 |
 | inputiso1n_1 | `!A&!SLEEP_B` | VGND | -1.872e-12 | 3.4 | 96.1 | 0.5 | 0.0 | 0.0 | 0.0 |
 | inputiso1n_1 | `!A&!SLEEP_B` | VNB | -2.005e-14 | 0.0 | 0.0 | 99.8 | 0.2 | 0.0 | 0.0 |
 | inputiso1n_1 | `!A&!SLEEP_B` | VPB | 1.809e-12 | 0.0 | 99.4 | 0.6 | 0.0 | 0.0 | 0.0 |
 | inputiso1n_1 | `!A&!SLEEP_B` | VPWR | 8.327e-14 | 75.9 | 0.0 | 24.0 | 0.1 | 0.0 | 0.0 |
-| inputiso1n_1 | `!A&SLEEP_B` | VGND | -2.19e-12 | 1.9 | 97.1 | 0.9 | 0.0 | 0.0 | 0.0 |
+| inputiso1n_1 | `!A&SLEEP_B` | VGND | -2.191e-12 | 2.0 | 97.1 | 0.9 | 0.0 | 0.0 | 0.0 |
 | inputiso1n_1 | `!A&SLEEP_B` | VNB | -2.002e-14 | 0.0 | 0.0 | 99.9 | 0.1 | 0.0 | 0.0 |
 | inputiso1n_1 | `!A&SLEEP_B` | VPB | 2.148e-12 | 0.0 | 99.1 | 0.9 | 0.0 | 0.0 | 0.0 |
-| inputiso1n_1 | `!A&SLEEP_B` | VPWR | 6.263e-14 | 68.0 | 0.0 | 31.9 | 0.0 | 0.0 | 0.0 |
+| inputiso1n_1 | `!A&SLEEP_B` | VPWR | 6.376e-14 | 68.6 | 0.0 | 31.4 | 0.0 | 0.0 | 0.0 |
 | inputiso1n_1 | `A&!SLEEP_B` | VGND | -1.871e-12 | 3.3 | 96.1 | 0.5 | 0.0 | 0.0 | 0.0 |
 | inputiso1n_1 | `A&!SLEEP_B` | VNB | -2.005e-14 | 0.0 | 0.0 | 99.8 | 0.2 | 0.0 | 0.0 |
 | inputiso1n_1 | `A&!SLEEP_B` | VPB | 1.812e-12 | 0.0 | 99.3 | 0.7 | 0.0 | 0.0 | 0.0 |
@@ -82,10 +82,10 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 | inputiso1n_1 | `A&SLEEP_B` | VNB | -1.003e-14 | 0.0 | 0.0 | 99.7 | 0.3 | 0.0 | 0.0 |
 | inputiso1n_1 | `A&SLEEP_B` | VPB | 1.913e-12 | 0.0 | 97.9 | 2.1 | 0.0 | 0.0 | 0.0 |
 | inputiso1n_1 | `A&SLEEP_B` | VPWR | 6.334e-14 | 84.2 | 0.0 | 15.8 | 0.1 | 0.0 | 0.0 |
-| inputiso1p_1 | `!A&!SLEEP` | VGND | -3.765e-13 | 10.0 | 87.3 | 2.7 | 0.0 | 0.0 | 0.0 |
+| inputiso1p_1 | `!A&!SLEEP` | VGND | -3.776e-13 | 10.3 | 87.1 | 2.6 | 0.0 | 0.0 | 0.0 |
 | inputiso1p_1 | `!A&!SLEEP` | VNB | -2.002e-14 | 0.0 | 0.0 | 99.9 | 0.1 | 0.0 | 0.0 |
 | inputiso1p_1 | `!A&!SLEEP` | VPB | 3.388e-13 | 0.0 | 97.0 | 3.0 | 0.0 | 0.0 | 0.0 |
-| inputiso1p_1 | `!A&!SLEEP` | VPWR | 5.767e-14 | 65.3 | 0.0 | 34.7 | 0.0 | 0.0 | 0.0 |
+| inputiso1p_1 | `!A&!SLEEP` | VPWR | 5.88e-14 | 65.9 | 0.0 | 34.0 | 0.0 | 0.0 | 0.0 |
 | inputiso1p_1 | `!A&SLEEP` | VGND | -1.527e-13 | 31.7 | 48.7 | 19.6 | 0.0 | 0.0 | 0.0 |
 | inputiso1p_1 | `!A&SLEEP` | VNB | -1.003e-14 | 0.0 | 0.0 | 99.7 | 0.3 | 0.0 | 0.0 |
 | inputiso1p_1 | `!A&SLEEP` | VPB | 1.044e-13 | 0.0 | 71.3 | 28.7 | 0.0 | 0.0 | 0.0 |
@@ -98,86 +98,86 @@ Each pg pin's current through its cut in A, positive into the cell, and the shar
 | inputiso1p_1 | `A&SLEEP` | VNB | -1.003e-14 | 0.0 | 0.0 | 99.7 | 0.3 | 0.0 | 0.0 |
 | inputiso1p_1 | `A&SLEEP` | VPB | 1.812e-12 | 0.0 | 99.3 | 0.7 | 0.0 | 0.0 | 0.0 |
 | inputiso1p_1 | `A&SLEEP` | VPWR | 5.463e-14 | 81.6 | 0.0 | 18.3 | 0.1 | 0.0 | 0.0 |
-| isobufsrc_1 | `!A&!SLEEP` | VGND | -3.624e-13 | 6.5 | 90.7 | 2.8 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `!A&!SLEEP` | VGND | -3.636e-13 | 6.8 | 90.5 | 2.8 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_1 | `!A&!SLEEP` | VNB | -1.001e-14 | 0.0 | 0.0 | 99.9 | 0.1 | 0.0 | 0.0 |
 | isobufsrc_1 | `!A&!SLEEP` | VPB | 3.388e-13 | 0.0 | 97.0 | 3.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_1 | `!A&!SLEEP` | VPWR | 3.36e-14 | 70.2 | 0.0 | 29.8 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_1 | `!A&SLEEP` | VGND | -3.592e-13 | 5.7 | 91.5 | 2.8 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `!A&!SLEEP` | VPWR | 3.473e-14 | 71.2 | 0.0 | 28.8 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `!A&SLEEP` | VGND | -3.597e-13 | 5.8 | 91.4 | 2.8 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_1 | `!A&SLEEP` | VNB | -1.001e-14 | 0.0 | 0.0 | 99.9 | 0.1 | 0.0 | 0.0 |
-| isobufsrc_1 | `!A&SLEEP` | VPB | 3.443e-13 | 0.0 | 95.5 | 4.5 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_1 | `!A&SLEEP` | VPWR | 2.492e-14 | 59.8 | 0.0 | 40.1 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `!A&SLEEP` | VPB | 3.447e-13 | 0.0 | 95.4 | 4.6 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `!A&SLEEP` | VPWR | 2.508e-14 | 60.1 | 0.0 | 39.9 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_1 | `A&!SLEEP` | VGND | -1.902e-12 | 4.9 | 94.6 | 0.5 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_1 | `A&!SLEEP` | VNB | -2.007e-14 | 0.0 | 0.0 | 99.7 | 0.3 | 0.0 | 0.0 |
 | isobufsrc_1 | `A&!SLEEP` | VPB | 1.809e-12 | 0.0 | 99.4 | 0.6 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_1 | `A&!SLEEP` | VPWR | 1.134e-13 | 82.3 | 0.0 | 17.6 | 0.1 | 0.0 | 0.0 |
-| isobufsrc_1 | `A&SLEEP` | VGND | -1.871e-12 | 0.7 | 97.2 | 2.1 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_1 | `A&SLEEP` | VNB | -1.341e-21 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `A&SLEEP` | VGND | -1.872e-12 | 0.7 | 97.1 | 2.1 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `A&SLEEP` | VNB | -1.342e-21 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_1 | `A&SLEEP` | VPB | 1.858e-12 | 0.0 | 97.8 | 2.2 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_1 | `A&SLEEP` | VPWR | 1.298e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_2 | `!A&!SLEEP` | VGND | -7.108e-13 | 4.7 | 92.5 | 2.8 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_1 | `A&SLEEP` | VPWR | 1.395e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `!A&!SLEEP` | VGND | -7.131e-13 | 5.0 | 92.2 | 2.8 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_2 | `!A&!SLEEP` | VNB | -1.001e-14 | 0.0 | 0.0 | 99.9 | 0.1 | 0.0 | 0.0 |
 | isobufsrc_2 | `!A&!SLEEP` | VPB | 6.777e-13 | 0.0 | 97.0 | 3.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_2 | `!A&!SLEEP` | VPWR | 4.312e-14 | 76.8 | 0.0 | 23.2 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_2 | `!A&SLEEP` | VGND | -7.043e-13 | 3.8 | 93.4 | 2.8 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `!A&!SLEEP` | VPWR | 4.538e-14 | 77.9 | 0.0 | 22.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `!A&SLEEP` | VGND | -7.054e-13 | 3.9 | 93.2 | 2.8 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_2 | `!A&SLEEP` | VNB | -1.001e-14 | 0.0 | 0.0 | 99.9 | 0.1 | 0.0 | 0.0 |
-| isobufsrc_2 | `!A&SLEEP` | VPB | 6.886e-13 | 0.0 | 95.5 | 4.5 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_2 | `!A&SLEEP` | VPWR | 2.576e-14 | 61.1 | 0.0 | 38.8 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `!A&SLEEP` | VPB | 6.893e-13 | 0.0 | 95.4 | 4.6 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `!A&SLEEP` | VPWR | 2.609e-14 | 61.6 | 0.0 | 38.3 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_2 | `A&!SLEEP` | VGND | -1.991e-12 | 9.1 | 90.4 | 0.5 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_2 | `A&!SLEEP` | VNB | -4.013e-14 | 0.0 | 0.0 | 99.7 | 0.3 | 0.0 | 0.0 |
 | isobufsrc_2 | `A&!SLEEP` | VPB | 1.809e-12 | 0.0 | 99.4 | 0.6 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_2 | `A&!SLEEP` | VPWR | 2.219e-13 | 81.9 | 0.0 | 18.0 | 0.1 | 0.0 | 0.0 |
-| isobufsrc_2 | `A&SLEEP` | VGND | -1.928e-12 | 1.1 | 95.3 | 3.6 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_2 | `A&SLEEP` | VNB | -1.391e-21 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_2 | `A&SLEEP` | VPB | 1.907e-12 | 0.0 | 96.3 | 3.7 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_2 | `A&SLEEP` | VPWR | 2.101e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `!A&!SLEEP` | VGND | -1.438e-12 | 5.7 | 91.5 | 2.8 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `A&SLEEP` | VGND | -1.931e-12 | 1.2 | 95.2 | 3.6 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `A&SLEEP` | VNB | -1.393e-21 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `A&SLEEP` | VPB | 1.908e-12 | 0.0 | 96.3 | 3.7 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_2 | `A&SLEEP` | VPWR | 2.294e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `!A&!SLEEP` | VGND | -1.442e-12 | 6.0 | 91.2 | 2.8 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_4 | `!A&!SLEEP` | VNB | -1.003e-14 | 0.0 | 0.0 | 99.7 | 0.3 | 0.0 | 0.0 |
 | isobufsrc_4 | `!A&!SLEEP` | VPB | 1.355e-12 | 0.0 | 97.0 | 3.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `!A&!SLEEP` | VPWR | 9.232e-14 | 89.1 | 0.0 | 10.8 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `!A&SLEEP` | VGND | -1.425e-12 | 4.9 | 92.3 | 2.8 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `!A&!SLEEP` | VPWR | 9.685e-14 | 89.6 | 0.0 | 10.3 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `!A&SLEEP` | VGND | -1.427e-12 | 5.0 | 92.2 | 2.8 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_4 | `!A&SLEEP` | VNB | -1.003e-14 | 0.0 | 0.0 | 99.7 | 0.3 | 0.0 | 0.0 |
-| isobufsrc_4 | `!A&SLEEP` | VPB | 1.377e-12 | 0.0 | 95.5 | 4.5 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `!A&SLEEP` | VPWR | 5.761e-14 | 82.6 | 0.0 | 17.4 | 0.1 | 0.0 | 0.0 |
-| isobufsrc_4 | `A&!SLEEP` | VGND | -7.02e-13 | 51.7 | 46.8 | 1.4 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `!A&SLEEP` | VPB | 1.379e-12 | 0.0 | 95.4 | 4.6 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `!A&SLEEP` | VPWR | 5.827e-14 | 82.8 | 0.0 | 17.2 | 0.1 | 0.0 | 0.0 |
+| isobufsrc_4 | `A&!SLEEP` | VGND | -7.031e-13 | 51.8 | 46.8 | 1.4 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_4 | `A&!SLEEP` | VNB | -8.027e-14 | 0.0 | 0.0 | 99.7 | 0.3 | 0.0 | 0.0 |
 | isobufsrc_4 | `A&!SLEEP` | VPB | 3.388e-13 | 0.0 | 97.0 | 3.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `A&!SLEEP` | VPWR | 4.434e-13 | 81.9 | 0.0 | 18.0 | 0.1 | 0.0 | 0.0 |
-| isobufsrc_4 | `A&SLEEP` | VGND | -5.764e-13 | 7.2 | 70.2 | 22.6 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `A&SLEEP` | VNB | -3.515e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `A&SLEEP` | VPB | 5.348e-13 | 0.0 | 75.7 | 24.3 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_4 | `A&SLEEP` | VPWR | 4.162e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_8 | `!A&!SLEEP` | VGND | -5.444e-13 | 28.0 | 27.9 | 44.1 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `A&!SLEEP` | VPWR | 4.445e-13 | 81.9 | 0.0 | 18.0 | 0.1 | 0.0 | 0.0 |
+| isobufsrc_4 | `A&SLEEP` | VGND | -5.832e-13 | 8.0 | 69.7 | 22.3 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `A&SLEEP` | VNB | -3.57e-22 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `A&SLEEP` | VPB | 5.366e-13 | 0.0 | 75.8 | 24.2 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_4 | `A&SLEEP` | VPWR | 4.661e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `!A&!SLEEP` | VGND | -5.559e-13 | 28.8 | 28.0 | 43.2 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_8 | `!A&!SLEEP` | VNB | -2.007e-14 | 0.0 | 0.0 | 99.7 | 0.3 | 0.0 | 0.0 |
-| isobufsrc_8 | `!A&!SLEEP` | VPB | 3.918e-13 | 0.0 | 38.7 | 61.3 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_8 | `!A&!SLEEP` | VPWR | 1.727e-13 | 88.4 | 0.0 | 11.6 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_8 | `!A&SLEEP` | VGND | -2.85e-12 | 4.9 | 92.3 | 2.8 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `!A&!SLEEP` | VPB | 3.956e-13 | 0.0 | 39.3 | 60.7 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `!A&!SLEEP` | VPWR | 1.804e-13 | 88.9 | 0.0 | 11.1 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `!A&SLEEP` | VGND | -2.854e-12 | 5.0 | 92.2 | 2.8 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_8 | `!A&SLEEP` | VNB | -2.007e-14 | 0.0 | 0.0 | 99.7 | 0.3 | 0.0 | 0.0 |
-| isobufsrc_8 | `!A&SLEEP` | VPB | 2.754e-12 | 0.0 | 95.5 | 4.5 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_8 | `!A&SLEEP` | VPWR | 1.152e-13 | 82.6 | 0.0 | 17.4 | 0.1 | 0.0 | 0.0 |
-| isobufsrc_8 | `A&!SLEEP` | VGND | -1.404e-12 | 51.7 | 46.8 | 1.4 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `!A&SLEEP` | VPB | 2.757e-12 | 0.0 | 95.4 | 4.6 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `!A&SLEEP` | VPWR | 1.165e-13 | 82.8 | 0.0 | 17.2 | 0.1 | 0.0 | 0.0 |
+| isobufsrc_8 | `A&!SLEEP` | VGND | -1.406e-12 | 51.8 | 46.8 | 1.4 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_8 | `A&!SLEEP` | VNB | -1.605e-13 | 0.0 | 0.0 | 99.7 | 0.3 | 0.0 | 0.0 |
 | isobufsrc_8 | `A&!SLEEP` | VPB | 6.777e-13 | 0.0 | 97.0 | 3.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_8 | `A&!SLEEP` | VPWR | 8.868e-13 | 81.9 | 0.0 | 18.0 | 0.1 | 0.0 | 0.0 |
-| isobufsrc_8 | `A&SLEEP` | VGND | -3.484e-12 | 2.7 | 94.4 | 2.9 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_8 | `A&SLEEP` | VNB | -2.74e-21 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `A&!SLEEP` | VPWR | 8.891e-13 | 81.9 | 0.0 | 18.0 | 0.1 | 0.0 | 0.0 |
+| isobufsrc_8 | `A&SLEEP` | VGND | -3.495e-12 | 3.0 | 94.1 | 2.9 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `A&SLEEP` | VNB | -2.749e-21 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_8 | `A&SLEEP` | VPB | 3.388e-12 | 0.0 | 97.0 | 3.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_8 | `A&SLEEP` | VPWR | 9.522e-14 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_16 | `!A&!SLEEP` | VGND | -1.089e-12 | 28.0 | 27.9 | 44.1 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_8 | `A&SLEEP` | VPWR | 1.065e-13 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `!A&!SLEEP` | VGND | -1.112e-12 | 28.8 | 28.0 | 43.2 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_16 | `!A&!SLEEP` | VNB | -4.013e-14 | 0.0 | 0.0 | 99.7 | 0.3 | 0.0 | 0.0 |
-| isobufsrc_16 | `!A&!SLEEP` | VPB | 7.836e-13 | 0.0 | 38.7 | 61.3 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_16 | `!A&!SLEEP` | VPWR | 3.453e-13 | 88.4 | 0.0 | 11.6 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_16 | `!A&SLEEP` | VGND | -5.699e-12 | 4.9 | 92.3 | 2.8 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `!A&!SLEEP` | VPB | 7.912e-13 | 0.0 | 39.3 | 60.7 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `!A&!SLEEP` | VPWR | 3.608e-13 | 88.9 | 0.0 | 11.1 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `!A&SLEEP` | VGND | -5.707e-12 | 5.0 | 92.2 | 2.8 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_16 | `!A&SLEEP` | VNB | -4.013e-14 | 0.0 | 0.0 | 99.7 | 0.3 | 0.0 | 0.0 |
-| isobufsrc_16 | `!A&SLEEP` | VPB | 5.509e-12 | 0.0 | 95.5 | 4.5 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_16 | `!A&SLEEP` | VPWR | 2.304e-13 | 82.6 | 0.0 | 17.4 | 0.1 | 0.0 | 0.0 |
-| isobufsrc_16 | `A&!SLEEP` | VGND | -2.808e-12 | 51.7 | 46.8 | 1.4 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `!A&SLEEP` | VPB | 5.515e-12 | 0.0 | 95.4 | 4.6 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `!A&SLEEP` | VPWR | 2.331e-13 | 82.8 | 0.0 | 17.2 | 0.1 | 0.0 | 0.0 |
+| isobufsrc_16 | `A&!SLEEP` | VGND | -2.812e-12 | 51.8 | 46.8 | 1.4 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_16 | `A&!SLEEP` | VNB | -3.211e-13 | 0.0 | 0.0 | 99.7 | 0.3 | 0.0 | 0.0 |
 | isobufsrc_16 | `A&!SLEEP` | VPB | 1.355e-12 | 0.0 | 97.0 | 3.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_16 | `A&!SLEEP` | VPWR | 1.774e-12 | 81.9 | 0.0 | 18.0 | 0.1 | 0.0 | 0.0 |
-| isobufsrc_16 | `A&SLEEP` | VGND | -6.967e-12 | 2.7 | 94.4 | 2.9 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_16 | `A&SLEEP` | VNB | -5.481e-21 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `A&!SLEEP` | VPWR | 1.778e-12 | 81.9 | 0.0 | 18.0 | 0.1 | 0.0 | 0.0 |
+| isobufsrc_16 | `A&SLEEP` | VGND | -6.99e-12 | 3.0 | 94.1 | 2.9 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `A&SLEEP` | VNB | -5.499e-21 | 0.0 | 0.0 | 100.0 | 0.0 | 0.0 | 0.0 |
 | isobufsrc_16 | `A&SLEEP` | VPB | 6.777e-12 | 0.0 | 97.0 | 3.0 | 0.0 | 0.0 | 0.0 |
-| isobufsrc_16 | `A&SLEEP` | VPWR | 1.904e-13 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| isobufsrc_16 | `A&SLEEP` | VPWR | 2.131e-13 | 100.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 
 ## Branch against cut
 
@@ -192,7 +192,7 @@ Each pin's branch current, from its voltage source, must agree with its current 
 | isobufsrc_1 | 9.96e-17 | `A&!SLEEP` | VPB | 1.8088e-12 | 1.8089e-12 |
 | isobufsrc_2 | 1.69e-16 | `A&!SLEEP` | VPB | 1.80873e-12 | 1.8089e-12 |
 | isobufsrc_4 | 2.52e-16 | `A&!SLEEP` | VPB | 3.3859e-13 | 3.38843e-13 |
-| isobufsrc_8 | 5.44e-16 | `!A&SLEEP` | VPB | 2.75384e-12 | 2.75438e-12 |
+| isobufsrc_8 | 5.05e-16 | `A&!SLEEP` | VPB | 6.77181e-13 | 6.77685e-13 |
 | isobufsrc_16 | 1.01e-15 | `A&!SLEEP` | VPB | 1.35436e-12 | 1.35537e-12 |
 
 ## Terminal sum against cut
@@ -201,12 +201,12 @@ The sum of the terminal currents of the devices on each pin must agree with its 
 
 | cell | difference | state | pin | terminal sum | cut |
 |---|---|---|---|---|---|
-| inputiso0n_1 | 2.82e-18 | `!A&SLEEP_B` | VPWR | 3.3594e-14 | 3.35968e-14 |
-| inputiso0p_1 | 3.01e-18 | `!A&!SLEEP` | VPWR | 7.37408e-14 | 7.37438e-14 |
-| inputiso1n_1 | 5.16e-19 | `!A&SLEEP_B` | VPWR | 6.26306e-14 | 6.26311e-14 |
-| inputiso1p_1 | 2.2e-18 | `A&SLEEP` | VPWR | 5.46316e-14 | 5.46294e-14 |
-| isobufsrc_1 | 1.93e-18 | `!A&!SLEEP` | VPWR | 3.35949e-14 | 3.35968e-14 |
-| isobufsrc_2 | 2.43e-18 | `!A&!SLEEP` | VPWR | 4.31162e-14 | 4.31186e-14 |
-| isobufsrc_4 | 5.97e-18 | `!A&!SLEEP` | VPWR | 9.23299e-14 | 9.23239e-14 |
-| isobufsrc_8 | 1.28e-17 | `A&SLEEP` | VPWR | 9.52047e-14 | 9.52176e-14 |
-| isobufsrc_16 | 2.57e-17 | `A&SLEEP` | VPWR | 1.90409e-13 | 1.90435e-13 |
+| inputiso0n_1 | 3.07e-18 | `!A&!SLEEP_B` | VPWR | 2.86328e-14 | 2.86358e-14 |
+| inputiso0p_1 | 3.33e-18 | `A&SLEEP` | VPWR | 3.96842e-14 | 3.96875e-14 |
+| inputiso1n_1 | 1.85e-18 | `A&SLEEP_B` | VPWR | 6.33442e-14 | 6.33423e-14 |
+| inputiso1p_1 | 2.69e-18 | `A&!SLEEP` | VPWR | 5.91988e-14 | 5.91961e-14 |
+| isobufsrc_1 | 2.74e-18 | `A&!SLEEP` | VPWR | 1.13436e-13 | 1.13433e-13 |
+| isobufsrc_2 | 5.48e-18 | `A&!SLEEP` | VPWR | 2.21912e-13 | 2.21907e-13 |
+| isobufsrc_4 | 1.36e-17 | `A&!SLEEP` | VPWR | 4.44562e-13 | 4.44548e-13 |
+| isobufsrc_8 | 2.67e-17 | `A&!SLEEP` | VPWR | 8.89123e-13 | 8.89097e-13 |
+| isobufsrc_16 | 5.33e-17 | `A&!SLEEP` | VPWR | 1.77825e-12 | 1.77819e-12 |

@@ -14,47 +14,47 @@ An entry passes when the error is within both bounds. The specification's bound 
 
 | cell | pin | when | written | replayed | error | error % | bound | set by | fixed-floor bound | set by | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| inputiso0n_1 | VPWR | `!A&!SLEEP_B` | 0.6594 | 0.6594 | -4.681e-06 | -0.001 | 1.8 | floor | 0.03297 | 5 % | passes |
-| inputiso0n_1 | VPWR | `!A&SLEEP_B` | 0.6704 | 0.6704 | -5.012e-06 | -0.001 | 1.8 | floor | 0.03352 | 5 % | passes |
-| inputiso0n_1 | VPWR | `A&!SLEEP_B` | 0.6993 | 0.6993 | -4.43e-06 | -0.001 | 1.8 | floor | 0.03497 | 5 % | passes |
-| inputiso0n_1 | VPWR | `A&SLEEP_B` | 6.628 | 6.628 | 7.147e-06 | +0.000 | 1.8 | floor | 0.3314 | 5 % | passes |
-| inputiso0p_1 | VPWR | `!A&!SLEEP` | 0.7427 | 0.7427 | -5.823e-06 | -0.001 | 1.8 | floor | 0.03713 | 5 % | passes |
-| inputiso0p_1 | VPWR | `!A&SLEEP` | 3.924 | 3.924 | 7.559e-07 | +0.000 | 1.8 | floor | 0.1962 | 5 % | passes |
-| inputiso0p_1 | VPWR | `A&!SLEEP` | 6.671 | 6.671 | -1.861e-06 | -0.000 | 1.8 | floor | 0.3335 | 5 % | passes |
-| inputiso0p_1 | VPWR | `A&SLEEP` | 3.935 | 3.935 | -5.338e-06 | -0.000 | 1.8 | floor | 0.1968 | 5 % | passes |
-| inputiso1n_1 | VPWR | `!A&!SLEEP_B` | 3.406 | 3.406 | 1.839e-07 | +0.000 | 1.8 | floor | 0.1703 | 5 % | passes |
-| inputiso1n_1 | VPWR | `!A&SLEEP_B` | 3.979 | 3.979 | -5.863e-06 | -0.000 | 1.8 | floor | 0.1989 | 5 % | passes |
-| inputiso1n_1 | VPWR | `A&!SLEEP_B` | 3.404 | 3.404 | 2.528e-06 | +0.000 | 1.8 | floor | 0.1702 | 5 % | passes |
-| inputiso1n_1 | VPWR | `A&SLEEP_B` | 3.558 | 3.558 | 4.512e-06 | +0.000 | 1.8 | floor | 0.1779 | 5 % | passes |
-| inputiso1p_1 | VPWR | `!A&!SLEEP` | 0.7137 | 0.7137 | -3.288e-07 | -0.000 | 1.8 | floor | 0.03569 | 5 % | passes |
-| inputiso1p_1 | VPWR | `!A&SLEEP` | 0.293 | 0.293 | 1.317e-06 | +0.000 | 1.8 | floor | 0.01465 | 5 % | passes |
-| inputiso1p_1 | VPWR | `A&!SLEEP` | 3.363 | 3.363 | -1.723e-06 | -0.000 | 1.8 | floor | 0.1681 | 5 % | passes |
-| inputiso1p_1 | VPWR | `A&SLEEP` | 3.361 | 3.361 | 4.965e-07 | +0.000 | 1.8 | floor | 0.168 | 5 % | passes |
-| isobufsrc_1 | VPWR | `!A&!SLEEP` | 0.6704 | 0.6704 | -3.409e-06 | -0.001 | 1.8 | floor | 0.03352 | 5 % | passes |
-| isobufsrc_1 | VPWR | `!A&SLEEP` | 0.6646 | 0.6646 | -2.629e-06 | -0.000 | 1.8 | floor | 0.03323 | 5 % | passes |
-| isobufsrc_1 | VPWR | `A&!SLEEP` | 3.46 | 3.46 | 2.097e-06 | +0.000 | 1.8 | floor | 0.173 | 5 % | passes |
-| isobufsrc_1 | VPWR | `A&SLEEP` | 3.368 | 3.368 | 2.726e-06 | +0.000 | 1.8 | floor | 0.1684 | 5 % | passes |
-| isobufsrc_2 | VPWR | `!A&!SLEEP` | 1.297 | 1.297 | -7.408e-06 | -0.001 | 1.8 | floor | 0.06487 | 5 % | passes |
-| isobufsrc_2 | VPWR | `!A&SLEEP` | 1.286 | 1.286 | -1.021e-07 | -0.000 | 1.8 | floor | 0.06429 | 5 % | passes |
-| isobufsrc_2 | VPWR | `A&!SLEEP` | 3.655 | 3.655 | 5.356e-06 | +0.000 | 1.8 | floor | 0.1828 | 5 % | passes |
-| isobufsrc_2 | VPWR | `A&SLEEP` | 3.47 | 3.47 | -3.384e-06 | -0.000 | 1.8 | floor | 0.1735 | 5 % | passes |
-| isobufsrc_4 | VPWR | `!A&!SLEEP` | 2.606 | 2.606 | 1.074e-05 | +0.000 | 1.8 | floor | 0.1303 | 5 % | passes |
-| isobufsrc_4 | VPWR | `!A&SLEEP` | 2.583 | 2.583 | 9.845e-06 | +0.000 | 1.8 | floor | 0.1291 | 5 % | passes |
-| isobufsrc_4 | VPWR | `A&!SLEEP` | 1.408 | 1.408 | 4.684e-06 | +0.000 | 1.8 | floor | 0.0704 | 5 % | passes |
-| isobufsrc_4 | VPWR | `A&SLEEP` | 1.037 | 1.037 | 1.565e-06 | +0.000 | 1.8 | floor | 0.05187 | 5 % | passes |
-| isobufsrc_8 | VPWR | `!A&!SLEEP` | 1.016 | 1.016 | 1.556e-05 | +0.002 | 1.8 | floor | 0.0508 | 5 % | passes |
-| isobufsrc_8 | VPWR | `!A&SLEEP` | 5.165 | 5.165 | 1.439e-05 | +0.000 | 1.8 | floor | 0.2583 | 5 % | passes |
-| isobufsrc_8 | VPWR | `A&!SLEEP` | 2.816 | 2.816 | 2.378e-05 | +0.001 | 1.8 | floor | 0.1408 | 5 % | passes |
-| isobufsrc_8 | VPWR | `A&SLEEP` | 6.271 | 6.271 | -2.408e-05 | -0.000 | 1.8 | floor | 0.3135 | 5 % | passes |
-| isobufsrc_16 | VPWR | `!A&!SLEEP` | 2.032 | 2.032 | 2.111e-05 | +0.001 | 1.8 | floor | 0.1016 | 5 % | passes |
-| isobufsrc_16 | VPWR | `!A&SLEEP` | 10.33 | 10.33 | 1.389e-05 | +0.000 | 1.8 | floor | 0.5165 | 5 % | passes |
-| isobufsrc_16 | VPWR | `A&!SLEEP` | 5.632 | 5.632 | 3.757e-05 | +0.001 | 1.8 | floor | 0.2816 | 5 % | passes |
-| isobufsrc_16 | VPWR | `A&SLEEP` | 12.54 | 12.54 | -2.815e-05 | -0.000 | 1.8 | floor | 0.6271 | 5 % | passes |
+| inputiso0n_1 | VPWR | `!A&!SLEEP_B` | 0.6615 | 0.6615 | -5.294e-06 | -0.001 | 1.8 | floor | 0.03307 | 5 % | passes |
+| inputiso0n_1 | VPWR | `!A&SLEEP_B` | 0.6724 | 0.6724 | -2.683e-06 | -0.000 | 1.8 | floor | 0.03362 | 5 % | passes |
+| inputiso0n_1 | VPWR | `A&!SLEEP_B` | 0.7014 | 0.7014 | -8.329e-08 | -0.000 | 1.8 | floor | 0.03507 | 5 % | passes |
+| inputiso0n_1 | VPWR | `A&SLEEP_B` | 6.628 | 6.628 | 5.344e-06 | +0.000 | 1.8 | floor | 0.3314 | 5 % | passes |
+| inputiso0p_1 | VPWR | `!A&!SLEEP` | 0.7447 | 0.7447 | -5.393e-06 | -0.001 | 1.8 | floor | 0.03723 | 5 % | passes |
+| inputiso0p_1 | VPWR | `!A&SLEEP` | 3.926 | 3.926 | -2.373e-06 | -0.000 | 1.8 | floor | 0.1963 | 5 % | passes |
+| inputiso0p_1 | VPWR | `A&!SLEEP` | 6.671 | 6.671 | -1.666e-06 | -0.000 | 1.8 | floor | 0.3335 | 5 % | passes |
+| inputiso0p_1 | VPWR | `A&SLEEP` | 3.937 | 3.937 | -9.441e-06 | -0.000 | 1.8 | floor | 0.1969 | 5 % | passes |
+| inputiso1n_1 | VPWR | `!A&!SLEEP_B` | 3.406 | 3.406 | -4.869e-07 | -0.000 | 1.8 | floor | 0.1703 | 5 % | passes |
+| inputiso1n_1 | VPWR | `!A&SLEEP_B` | 3.981 | 3.981 | 8.692e-07 | +0.000 | 1.8 | floor | 0.199 | 5 % | passes |
+| inputiso1n_1 | VPWR | `A&!SLEEP_B` | 3.404 | 3.404 | 7.462e-07 | +0.000 | 1.8 | floor | 0.1702 | 5 % | passes |
+| inputiso1n_1 | VPWR | `A&SLEEP_B` | 3.558 | 3.558 | 7.356e-06 | +0.000 | 1.8 | floor | 0.1779 | 5 % | passes |
+| inputiso1p_1 | VPWR | `!A&!SLEEP` | 0.7158 | 0.7158 | -1.316e-06 | -0.000 | 1.8 | floor | 0.03579 | 5 % | passes |
+| inputiso1p_1 | VPWR | `!A&SLEEP` | 0.293 | 0.293 | 1.417e-06 | +0.000 | 1.8 | floor | 0.01465 | 5 % | passes |
+| inputiso1p_1 | VPWR | `A&!SLEEP` | 3.363 | 3.363 | 8.488e-08 | +0.000 | 1.8 | floor | 0.1681 | 5 % | passes |
+| inputiso1p_1 | VPWR | `A&SLEEP` | 3.361 | 3.361 | -2.747e-06 | -0.000 | 1.8 | floor | 0.168 | 5 % | passes |
+| isobufsrc_1 | VPWR | `!A&!SLEEP` | 0.6724 | 0.6724 | -3.083e-06 | -0.000 | 1.8 | floor | 0.03362 | 5 % | passes |
+| isobufsrc_1 | VPWR | `!A&SLEEP` | 0.6655 | 0.6655 | -2.907e-06 | -0.000 | 1.8 | floor | 0.03328 | 5 % | passes |
+| isobufsrc_1 | VPWR | `A&!SLEEP` | 3.46 | 3.46 | 6.558e-06 | +0.000 | 1.8 | floor | 0.173 | 5 % | passes |
+| isobufsrc_1 | VPWR | `A&SLEEP` | 3.37 | 3.37 | -3.873e-06 | -0.000 | 1.8 | floor | 0.1685 | 5 % | passes |
+| isobufsrc_2 | VPWR | `!A&!SLEEP` | 1.302 | 1.302 | -2.894e-06 | -0.000 | 1.8 | floor | 0.06508 | 5 % | passes |
+| isobufsrc_2 | VPWR | `!A&SLEEP` | 1.288 | 1.288 | 1.769e-07 | +0.000 | 1.8 | floor | 0.06439 | 5 % | passes |
+| isobufsrc_2 | VPWR | `A&!SLEEP` | 3.655 | 3.655 | 1.428e-05 | +0.000 | 1.8 | floor | 0.1828 | 5 % | passes |
+| isobufsrc_2 | VPWR | `A&SLEEP` | 3.475 | 3.475 | 3.416e-06 | +0.000 | 1.8 | floor | 0.1738 | 5 % | passes |
+| isobufsrc_4 | VPWR | `!A&!SLEEP` | 2.614 | 2.614 | 4.692e-07 | +0.000 | 1.8 | floor | 0.1307 | 5 % | passes |
+| isobufsrc_4 | VPWR | `!A&SLEEP` | 2.586 | 2.586 | 6.61e-06 | +0.000 | 1.8 | floor | 0.1293 | 5 % | passes |
+| isobufsrc_4 | VPWR | `A&!SLEEP` | 1.41 | 1.41 | 2.808e-05 | +0.002 | 1.8 | floor | 0.07051 | 5 % | passes |
+| isobufsrc_4 | VPWR | `A&SLEEP` | 1.05 | 1.05 | 1.626e-06 | +0.000 | 1.8 | floor | 0.05249 | 5 % | passes |
+| isobufsrc_8 | VPWR | `!A&!SLEEP` | 1.037 | 1.037 | 1.238e-05 | +0.001 | 1.8 | floor | 0.05184 | 5 % | passes |
+| isobufsrc_8 | VPWR | `!A&SLEEP` | 5.173 | 5.173 | 1.235e-05 | +0.000 | 1.8 | floor | 0.2586 | 5 % | passes |
+| isobufsrc_8 | VPWR | `A&!SLEEP` | 2.82 | 2.82 | 4.527e-05 | +0.002 | 1.8 | floor | 0.141 | 5 % | passes |
+| isobufsrc_8 | VPWR | `A&SLEEP` | 6.291 | 6.291 | -1.272e-05 | -0.000 | 1.8 | floor | 0.3145 | 5 % | passes |
+| isobufsrc_16 | VPWR | `!A&!SLEEP` | 2.074 | 2.074 | 3.1e-05 | +0.001 | 1.8 | floor | 0.1037 | 5 % | passes |
+| isobufsrc_16 | VPWR | `!A&SLEEP` | 10.35 | 10.35 | 7.981e-06 | +0.000 | 1.8 | floor | 0.5173 | 5 % | passes |
+| isobufsrc_16 | VPWR | `A&!SLEEP` | 5.64 | 5.641 | 0.0001005 | +0.002 | 1.8 | floor | 0.282 | 5 % | passes |
+| isobufsrc_16 | VPWR | `A&SLEEP` | 12.58 | 12.58 | -6.544e-05 | -0.001 | 1.8 | floor | 0.6291 | 5 % | passes |
 
 ## Summary
 
 36 of 36 entries pass. The specification's bound was set by its 1 pA floor for 36 of them.
 At tt_025C_1v80, no entry was replayed from a state under resolution.
-The worst error against the tighter bound is 0.000306 of it, at isobufsrc_8 VPWR `!A&!SLEEP` (1.556e-05 pW).
-The largest replay-against-characterisation spread at tt_025C_1v80 is 2.09e-17 A, at isobufsrc_16 VPWR `A&!SLEEP`.
+The worst error against the tighter bound is 0.000398 of it, at isobufsrc_4 VPWR `A&!SLEEP` (2.808e-05 pW).
+The largest replay-against-characterisation spread at tt_025C_1v80 is 5.59e-17 A, at isobufsrc_16 VPWR `A&!SLEEP`.
 The largest difference between a pin's branch current and the sum of its device currents is 1.01e-15 A, at isobufsrc_16 VPB `A&!SLEEP`.

@@ -8,53 +8,53 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130_fd_sc_hdll/nld
 
 | cell | shipped when | galeak when | shipped pW | measured pW | error % | result |
 |---|---|---|---|---|---|---|
-| inputiso0n_1 | `!SLEEP_B&A` | `A&!SLEEP_B` | 1.11 | 0.6993 | +58.7 | disagrees |
-| inputiso0n_1 | `!SLEEP_B&!A` | `!A&!SLEEP_B` | 0.7967 | 0.6594 | +20.8 | disagrees |
+| inputiso0n_1 | `!SLEEP_B&A` | `A&!SLEEP_B` | 1.11 | 0.7014 | +58.3 | disagrees |
+| inputiso0n_1 | `!SLEEP_B&!A` | `!A&!SLEEP_B` | 0.7967 | 0.6615 | +20.4 | disagrees |
 | inputiso0n_1 | `SLEEP_B&A` | `A&SLEEP_B` | 0.8165 | 6.628 | -87.7 | disagrees |
-| inputiso0n_1 | `SLEEP_B&!A` | `!A&SLEEP_B` | 1.156 | 0.6704 | +72.4 | disagrees |
+| inputiso0n_1 | `SLEEP_B&!A` | `!A&SLEEP_B` | 1.156 | 0.6724 | +71.9 | disagrees |
 | inputiso0p_1 | `!SLEEP&A` | `A&!SLEEP` | 0.8408 | 6.671 | -87.4 | disagrees |
-| inputiso0p_1 | `!SLEEP&!A` | `!A&!SLEEP` | 1.731 | 0.7427 | +133.1 | disagrees |
-| inputiso0p_1 | `SLEEP&A` | `A&SLEEP` | 1.803 | 3.935 | -54.2 | disagrees |
-| inputiso0p_1 | `SLEEP&!A` | `!A&SLEEP` | 1.491 | 3.924 | -62.0 | disagrees |
-| inputiso1n_1 | `!A&SLEEP_B` | `!A&SLEEP_B` | 3.069 | 3.979 | -22.9 | disagrees |
+| inputiso0p_1 | `!SLEEP&!A` | `!A&!SLEEP` | 1.731 | 0.7447 | +132.4 | disagrees |
+| inputiso0p_1 | `SLEEP&A` | `A&SLEEP` | 1.803 | 3.937 | -54.2 | disagrees |
+| inputiso0p_1 | `SLEEP&!A` | `!A&SLEEP` | 1.491 | 3.926 | -62.0 | disagrees |
+| inputiso1n_1 | `!A&SLEEP_B` | `!A&SLEEP_B` | 3.069 | 3.981 | -22.9 | disagrees |
 | inputiso1n_1 | `!A&!SLEEP_B` | `!A&!SLEEP_B` | 1.091 | 3.406 | -68.0 | disagrees |
 | inputiso1n_1 | `A&SLEEP_B` | `A&SLEEP_B` | 1.386 | 3.558 | -61.0 | disagrees |
 | inputiso1n_1 | `A&!SLEEP_B` | `A&!SLEEP_B` | 0.9515 | 3.404 | -72.0 | disagrees |
 | inputiso1p_1 | `!A&SLEEP` | `!A&SLEEP` | 0.5026 | 0.293 | +71.6 | disagrees |
-| inputiso1p_1 | `!A&!SLEEP` | `!A&!SLEEP` | 1.617 | 0.7137 | +126.6 | disagrees |
+| inputiso1p_1 | `!A&!SLEEP` | `!A&!SLEEP` | 1.617 | 0.7158 | +126.0 | disagrees |
 | inputiso1p_1 | `A&SLEEP` | `A&SLEEP` | 403.3 | 3.361 | +11901.7 | disagrees |
 | inputiso1p_1 | `A&!SLEEP` | `A&!SLEEP` | 0.6814 | 3.363 | -79.7 | disagrees |
-| isobufsrc_1 | `!A&SLEEP` | `!A&SLEEP` | 1244 | 0.6646 | +187130.0 | disagrees |
-| isobufsrc_1 | `!A&!SLEEP` | `!A&!SLEEP` | 1.069 | 0.6704 | +59.5 | disagrees |
-| isobufsrc_1 | `A&SLEEP` | `A&SLEEP` | 0.85 | 3.368 | -74.8 | disagrees |
+| isobufsrc_1 | `!A&SLEEP` | `!A&SLEEP` | 1244 | 0.6655 | +186864.2 | disagrees |
+| isobufsrc_1 | `!A&!SLEEP` | `!A&!SLEEP` | 1.069 | 0.6724 | +59.0 | disagrees |
+| isobufsrc_1 | `A&SLEEP` | `A&SLEEP` | 0.85 | 3.37 | -74.8 | disagrees |
 | isobufsrc_1 | `A&!SLEEP` | `A&!SLEEP` | 1.079 | 3.46 | -68.8 | disagrees |
-| isobufsrc_2 | `!A&SLEEP` | `!A&SLEEP` | 2143 | 1.286 | +166580.1 | disagrees |
-| isobufsrc_2 | `!A&!SLEEP` | `!A&!SLEEP` | 1.008 | 1.297 | -22.3 | disagrees |
-| isobufsrc_2 | `A&SLEEP` | `A&SLEEP` | 1.582 | 3.47 | -54.4 | disagrees |
+| isobufsrc_2 | `!A&SLEEP` | `!A&SLEEP` | 2143 | 1.288 | +166335.5 | disagrees |
+| isobufsrc_2 | `!A&!SLEEP` | `!A&!SLEEP` | 1.008 | 1.302 | -22.5 | disagrees |
+| isobufsrc_2 | `A&SLEEP` | `A&SLEEP` | 1.582 | 3.475 | -54.5 | disagrees |
 | isobufsrc_2 | `A&!SLEEP` | `A&!SLEEP` | 2.528 | 3.655 | -30.8 | disagrees |
-| isobufsrc_4 | `!A&SLEEP` | `!A&SLEEP` | 4456 | 2.583 | +172439.7 | disagrees |
-| isobufsrc_4 | `!A&!SLEEP` | `!A&!SLEEP` | 1.092 | 2.606 | -58.1 | disagrees |
-| isobufsrc_4 | `A&SLEEP` | `A&SLEEP` | 2.459 | 1.037 | +137.0 | disagrees |
-| isobufsrc_4 | `A&!SLEEP` | `A&!SLEEP` | 5.65 | 1.408 | +301.3 | disagrees |
-| isobufsrc_8 | `!A&SLEEP` | `!A&SLEEP` | 2875 | 5.165 | +55561.2 | disagrees |
-| isobufsrc_8 | `!A&!SLEEP` | `!A&!SLEEP` | 2.035 | 1.016 | +100.3 | disagrees |
-| isobufsrc_8 | `A&SLEEP` | `A&SLEEP` | 2.516 | 6.271 | -59.9 | disagrees |
-| isobufsrc_8 | `A&!SLEEP` | `A&!SLEEP` | 10.86 | 2.816 | +285.5 | disagrees |
-| isobufsrc_16 | `!A&SLEEP` | `!A&SLEEP` | 3090 | 10.33 | +29813.6 | disagrees |
-| isobufsrc_16 | `!A&!SLEEP` | `!A&!SLEEP` | 3.838 | 2.032 | +88.9 | disagrees |
-| isobufsrc_16 | `A&SLEEP` | `A&SLEEP` | 3.208 | 12.54 | -74.4 | disagrees |
-| isobufsrc_16 | `A&!SLEEP` | `A&!SLEEP` | 21.78 | 5.632 | +286.6 | disagrees |
+| isobufsrc_4 | `!A&SLEEP` | `!A&SLEEP` | 4456 | 2.586 | +172187.6 | disagrees |
+| isobufsrc_4 | `!A&!SLEEP` | `!A&!SLEEP` | 1.092 | 2.614 | -58.2 | disagrees |
+| isobufsrc_4 | `A&SLEEP` | `A&SLEEP` | 2.459 | 1.05 | +134.2 | disagrees |
+| isobufsrc_4 | `A&!SLEEP` | `A&!SLEEP` | 5.65 | 1.41 | +300.7 | disagrees |
+| isobufsrc_8 | `!A&SLEEP` | `!A&SLEEP` | 2875 | 5.173 | +55479.8 | disagrees |
+| isobufsrc_8 | `!A&!SLEEP` | `!A&!SLEEP` | 2.035 | 1.037 | +96.3 | disagrees |
+| isobufsrc_8 | `A&SLEEP` | `A&SLEEP` | 2.516 | 6.291 | -60.0 | disagrees |
+| isobufsrc_8 | `A&!SLEEP` | `A&!SLEEP` | 10.86 | 2.82 | +284.9 | disagrees |
+| isobufsrc_16 | `!A&SLEEP` | `!A&SLEEP` | 3090 | 10.35 | +29769.9 | disagrees |
+| isobufsrc_16 | `!A&!SLEEP` | `!A&!SLEEP` | 3.838 | 2.074 | +85.1 | disagrees |
+| isobufsrc_16 | `A&SLEEP` | `A&SLEEP` | 3.208 | 12.58 | -74.5 | disagrees |
+| isobufsrc_16 | `A&!SLEEP` | `A&!SLEEP` | 21.78 | 5.64 | +286.1 | disagrees |
 
 ## Disagreements
 
 36 of 36 matched entries disagree.
 
-- inputiso0n_1 `!SLEEP_B&A` (+58.7 %)
-- inputiso0n_1 `!SLEEP_B&!A` (+20.8 %)
+- inputiso0n_1 `!SLEEP_B&A` (+58.3 %)
+- inputiso0n_1 `!SLEEP_B&!A` (+20.4 %)
 - inputiso0n_1 `SLEEP_B&A` (-87.7 %)
-- inputiso0n_1 `SLEEP_B&!A` (+72.4 %)
+- inputiso0n_1 `SLEEP_B&!A` (+71.9 %)
 - inputiso0p_1 `!SLEEP&A` (-87.4 %)
-- inputiso0p_1 `!SLEEP&!A` (+133.1 %)
+- inputiso0p_1 `!SLEEP&!A` (+132.4 %)
 - inputiso0p_1 `SLEEP&A` (-54.2 %)
 - inputiso0p_1 `SLEEP&!A` (-62.0 %)
 - inputiso1n_1 `!A&SLEEP_B` (-22.9 %)
@@ -62,29 +62,29 @@ Each `leakage_power` entry of the kit's Liberty `$PDK_ROOT/sky130_fd_sc_hdll/nld
 - inputiso1n_1 `A&SLEEP_B` (-61.0 %)
 - inputiso1n_1 `A&!SLEEP_B` (-72.0 %)
 - inputiso1p_1 `!A&SLEEP` (+71.6 %)
-- inputiso1p_1 `!A&!SLEEP` (+126.6 %)
+- inputiso1p_1 `!A&!SLEEP` (+126.0 %)
 - inputiso1p_1 `A&SLEEP` (+11901.7 %)
 - inputiso1p_1 `A&!SLEEP` (-79.7 %)
-- isobufsrc_1 `!A&SLEEP` (+187130.0 %)
-- isobufsrc_1 `!A&!SLEEP` (+59.5 %)
+- isobufsrc_1 `!A&SLEEP` (+186864.2 %)
+- isobufsrc_1 `!A&!SLEEP` (+59.0 %)
 - isobufsrc_1 `A&SLEEP` (-74.8 %)
 - isobufsrc_1 `A&!SLEEP` (-68.8 %)
-- isobufsrc_2 `!A&SLEEP` (+166580.1 %)
-- isobufsrc_2 `!A&!SLEEP` (-22.3 %)
-- isobufsrc_2 `A&SLEEP` (-54.4 %)
+- isobufsrc_2 `!A&SLEEP` (+166335.5 %)
+- isobufsrc_2 `!A&!SLEEP` (-22.5 %)
+- isobufsrc_2 `A&SLEEP` (-54.5 %)
 - isobufsrc_2 `A&!SLEEP` (-30.8 %)
-- isobufsrc_4 `!A&SLEEP` (+172439.7 %)
-- isobufsrc_4 `!A&!SLEEP` (-58.1 %)
-- isobufsrc_4 `A&SLEEP` (+137.0 %)
-- isobufsrc_4 `A&!SLEEP` (+301.3 %)
-- isobufsrc_8 `!A&SLEEP` (+55561.2 %)
-- isobufsrc_8 `!A&!SLEEP` (+100.3 %)
-- isobufsrc_8 `A&SLEEP` (-59.9 %)
-- isobufsrc_8 `A&!SLEEP` (+285.5 %)
-- isobufsrc_16 `!A&SLEEP` (+29813.6 %)
-- isobufsrc_16 `!A&!SLEEP` (+88.9 %)
-- isobufsrc_16 `A&SLEEP` (-74.4 %)
-- isobufsrc_16 `A&!SLEEP` (+286.6 %)
+- isobufsrc_4 `!A&SLEEP` (+172187.6 %)
+- isobufsrc_4 `!A&!SLEEP` (-58.2 %)
+- isobufsrc_4 `A&SLEEP` (+134.2 %)
+- isobufsrc_4 `A&!SLEEP` (+300.7 %)
+- isobufsrc_8 `!A&SLEEP` (+55479.8 %)
+- isobufsrc_8 `!A&!SLEEP` (+96.3 %)
+- isobufsrc_8 `A&SLEEP` (-60.0 %)
+- isobufsrc_8 `A&!SLEEP` (+284.9 %)
+- isobufsrc_16 `!A&SLEEP` (+29769.9 %)
+- isobufsrc_16 `!A&!SLEEP` (+85.1 %)
+- isobufsrc_16 `A&SLEEP` (-74.5 %)
+- isobufsrc_16 `A&!SLEEP` (+286.1 %)
 
 ## Median
 
@@ -100,8 +100,8 @@ Signed errors in decades of their size, one `#` per entry.
 | -10 % to -1 % | 0 |  |
 | -1 % to +1 % | 0 |  |
 | +1 % to +10 % | 0 |  |
-| +10 % to +100 % | 6 | ###### |
-| +100 % to +1000 % | 7 | ####### |
+| +10 % to +100 % | 7 | ####### |
+| +100 % to +1000 % | 6 | ###### |
 | +1000 % to +10000 % | 0 |  |
 | +10000 % to +100000 % | 3 | ### |
 | +100000 % to +1000000 % | 3 | ### |
