@@ -31,8 +31,7 @@ proc drain_current {text source} {
 proc job_runner {width} {
     set deck [edge_deck job_$width $width]
     set log [file rootname $deck].log
-    galeak::characterise::RunNgspice $deck $log $::spinit
-    drain_current [read_text $log] $log
+    drain_current [galeak::characterise::RunNgspice $deck $log $::spinit] $log
 }
 
 proc replay_runner {width} {
@@ -85,8 +84,11 @@ proc kit_deck_kapwr {name init} {
     set caller [pwd]
     cd $run
     set ::env(OMP_NUM_THREADS) 1
-    exec ngspice -b $path -o $log 2>@1
+    set failed [catch {exec ngspice -b $path -o $log 2>@1} output]
     cd $caller
+    if {$failed} {
+        error "ngspice failed on $path: $output"
+    }
     set text [read_text $log]
     if {![regexp -line {^i\(vkapwr\) = (\S+)$} $text - current] || ![finite $current]} {
         error "$log prints no KAPWR current"

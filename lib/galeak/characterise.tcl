@@ -370,7 +370,8 @@ proc ::galeak::characterise::Number {value} {
 # ngspice reads .spiceinit from the folder it runs in, so each run works
 # in its own deck's folder with the kit's spinit there, for its
 # ngbehavior=hsa. Without that mode a device drawn on a bin edge of the
-# kit's models, such as a PMOS at W = 1 um, takes the bin below.
+# kit's models, such as a PMOS at W = 1 um, takes the bin below. Returns
+# the log's text.
 proc ::galeak::characterise::RunNgspice {deck log spinit} {
     if {[auto_execok ngspice] eq ""} {
         throw {GALEAK TOOL MISSING ngspice} "ngspice is not on PATH"
@@ -401,6 +402,7 @@ proc ::galeak::characterise::RunNgspice {deck log spinit} {
     if {![regexp -line {^Note: Compatibility modes selected: hs a\s*$} $text]} {
         throw [list GALEAK JOB MODE] "$log: ngspice ran without the kit's compatibility mode hsa"
     }
+    return $text
 }
 
 # One job: one cell at one corner. It writes states.csv only when every
@@ -469,10 +471,7 @@ proc ::galeak::characterise::job {root kit cornerName cell {options {}}} {
         set bodies [::galeak::bodies write $folder $netlist $description]
         WriteFile $deck [::galeak::deck leakage $template $description $corner $models $bodies $groups $settings]
         file delete -force $log
-        RunNgspice $deck $log [dict get $paths spinit]
-        set channel [open $log r]
-        set text [read $channel]
-        close $channel
+        set text [RunNgspice $deck $log [dict get $paths spinit]]
         set results [::galeak::log check [::galeak::log parse $text $log] \
             [expected $description $groups] [dict get $corner vdd] $log]
         set results [summed $description $switched $results $log]

@@ -44,10 +44,7 @@ proc ::galeak::junctions::Measure {root description corner models spinit netlist
     set bodies [::galeak::bodies write $folder $netlist $description]
     WriteFile $deck [::galeak::deck leakage $template $description $corner $models $bodies $groups $settings]
     file delete -force $log
-    ::galeak::characterise::RunNgspice $deck $log $spinit
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+    set text [::galeak::characterise::RunNgspice $deck $log $spinit]
     set parsed [::galeak::log ops $text $log]
     set failures [dict get $parsed failures]
     set result {}
