@@ -112,6 +112,33 @@ proc finite {value} {
     expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}
 }
 
+# The one leakage_power group of a cell with this pin and when, in W. The
+# unit is read here, not through the writer's scale.
+proc written_entry {path cell pin when} {
+    set library [galeak::liberty read $path [list $cell]]
+    set unit [galeak::liberty attribute $library leakage_power_unit]
+    if {![regexp {^([0-9.]+)([munpf]?)W$} $unit - count prefix]} {
+        error "leakage_power_unit \"$unit\""
+    }
+    set scale [expr {$count * [dict get {{} 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} $prefix]}]
+    set found {}
+    foreach group [galeak::liberty groups [galeak::liberty find_group $library cell $cell] leakage_power] {
+        if {[galeak::liberty attribute $group related_pg_pin {}] ne $pin
+                || [galeak::liberty attribute $group when {}] ne $when} {
+            continue
+        }
+        set value [galeak::liberty attribute $group value]
+        if {![finite $value]} {
+            error "$cell: a leakage_power value is \"$value\""
+        }
+        lappend found [expr {$value * $scale}]
+    }
+    if {[llength $found] != 1} {
+        error "$cell has [llength $found] $pin groups at $when"
+    }
+    lindex $found 0
+}
+
 # the .param and .include lines of one section of the combined model
 # file, each include with its absolute path
 proc section {path name} {

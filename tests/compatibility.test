@@ -97,23 +97,8 @@ proc kit_deck_kapwr {name init} {
 }
 
 proc written_kapwr {} {
-    set path [file join $::project_root build lib $::corner_name ${::kit}__${::corner_name}_galeak.lib]
-    set library [galeak::liberty read $path [list $::clkinvkapwr_16]]
-    set unit [galeak::liberty attribute $library leakage_power_unit]
-    if {![regexp {^([0-9.]+)([munpf]?)W$} $unit - count prefix]} {
-        error "$path: leakage_power_unit \"$unit\""
-    }
-    set scale [expr {$count * [dict get {{} 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} $prefix]}]
-    set found {}
-    foreach group [galeak::liberty groups [galeak::liberty find_group $library cell $::clkinvkapwr_16] leakage_power] {
-        if {[galeak::liberty attribute $group related_pg_pin {}] eq "KAPWR" && [galeak::liberty attribute $group when {}] eq "A"} {
-            lappend found [expr {[galeak::liberty attribute $group value] * $scale}]
-        }
-    }
-    if {[llength $found] != 1} {
-        error "$path holds [llength $found] KAPWR entries of $::clkinvkapwr_16 at A"
-    }
-    lindex $found 0
+    written_entry [file join $::project_root build lib $::corner_name ${::kit}__${::corner_name}_galeak.lib] \
+        $::clkinvkapwr_16 KAPWR A
 }
 
 test compatibility-2.1 {the written clkinvkapwr_16 KAPWR entry at A and ff_100C_1v95 against the kit's netlist run flat with the kit's spinit, within 1 %} -body {

@@ -144,33 +144,6 @@ proc agrees {value reference} {
     expr {[relative $value $reference] <= $::limit}
 }
 
-# The one leakage_power group of a cell with this pin and when, in W. The
-# unit is read here, not through the writer's scale.
-proc entry {path cell pin when} {
-    set library [galeak::liberty read $path [list $cell]]
-    set unit [galeak::liberty attribute $library leakage_power_unit]
-    if {![regexp {^([0-9.]+)([munpf]?)W$} $unit - count prefix]} {
-        error "leakage_power_unit \"$unit\""
-    }
-    set scale [expr {$count * [dict get {{} 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} $prefix]}]
-    set found {}
-    foreach group [galeak::liberty groups [galeak::liberty find_group $library cell $cell] leakage_power] {
-        if {[galeak::liberty attribute $group related_pg_pin {}] ne $pin
-                || [galeak::liberty attribute $group when {}] ne $when} {
-            continue
-        }
-        set value [galeak::liberty attribute $group value]
-        if {![finite $value]} {
-            error "$cell: a leakage_power value is \"$value\""
-        }
-        lappend found [expr {$value * $scale}]
-    }
-    if {[llength $found] != 1} {
-        error "$cell has [llength $found] $pin groups at $when"
-    }
-    lindex $found 0
-}
-
 # a written library with one group of a cell changed, under the scratch folder
 proc edited {corner cell pattern replacement name} {
     set text [read_text [written_library $corner]]
@@ -279,7 +252,7 @@ test corners_flat-1.4 {the flat deck of isobufsrc_1 is in state A&!SLEEP, with X
 
 test corners_flat-1.5 {isobufsrc_1 at tt_100C_1v80: the written VPWR entry of A&!SLEEP equals the flat deck within 1e-3} -body {
     set flat [drawn $isobufsrc_log {vvpwr vvpb} 1.8]
-    set written [entry [written_library tt_100C_1v80] $isobufsrc_1 VPWR A&!SLEEP]
+    set written [written_entry [written_library tt_100C_1v80] $isobufsrc_1 VPWR A&!SLEEP]
     list [format %.6g $written] [format %.6g $flat] [format %.3g [relative $written $flat]] [agrees $written $flat]
 } -match glob -result {* * * 1}
 
@@ -287,7 +260,7 @@ test corners_flat-1.6 {the check fails the flat value doubled or halved, and the
     set flat [drawn $isobufsrc_log {vvpwr vvpb} 1.8]
     set result [list [agrees [expr {2 * $flat}] $flat] [agrees [expr {0.5 * $flat}] $flat]]
     foreach when {!A&!SLEEP !A&SLEEP A&SLEEP} {
-        lappend result [agrees [entry [written_library tt_100C_1v80] $isobufsrc_1 VPWR $when] $flat]
+        lappend result [agrees [written_entry [written_library tt_100C_1v80] $isobufsrc_1 VPWR $when] $flat]
     }
     set result
 } -result {0 0 0 0 0}
@@ -314,14 +287,14 @@ test corners_flat-2.4 {the flat deck of lsbuf_lh_isowell_tap_1 is in state A, wi
 
 test corners_flat-2.5 {lsbuf_lh_isowell_tap_1 at ss_n40C_1v28: the written LOWLVPWR entry of A equals the flat deck within 1e-3} -body {
     set flat [drawn $tap_log vlowlvpwr 1.28]
-    set written [entry [written_library ss_n40C_1v28] $tap_1 LOWLVPWR A]
+    set written [written_entry [written_library ss_n40C_1v28] $tap_1 LOWLVPWR A]
     list [format %.6g $written] [format %.6g $flat] [format %.3g [relative $written $flat]] [agrees $written $flat]
 } -match glob -result {* * * 1}
 
 test corners_flat-2.6 {the check fails the flat value doubled or halved, and the written LOWLVPWR entry of !A} -body {
     set flat [drawn $tap_log vlowlvpwr 1.28]
     list [agrees [expr {2 * $flat}] $flat] [agrees [expr {0.5 * $flat}] $flat] \
-        [agrees [entry [written_library ss_n40C_1v28] $tap_1 LOWLVPWR !A] $flat]
+        [agrees [written_entry [written_library ss_n40C_1v28] $tap_1 LOWLVPWR !A] $flat]
 } -result {0 0 0}
 
 # The same deck with A low. The written entry is the cut sum around the
@@ -340,7 +313,7 @@ test corners_flat-2.7 {lsbuf_lh_isowell_tap_1 at ss_n40C_1v28: the written LOWLV
     run_ngspice [file join $run $name.sp] -o [file join $run $name.log]
     set log [solved [file join $run $name.log]]
     set flat [drawn $log vlowlvpwr 1.28]
-    set written [entry [written_library ss_n40C_1v28] $tap_1 LOWLVPWR !A]
+    set written [written_entry [written_library ss_n40C_1v28] $tap_1 LOWLVPWR !A]
     list [expr {[printed $log v(x)] < 0.1 * 1.28}] [format %.6g $written] [format %.6g $flat] [format %.3g [relative $written $flat]] [agrees $written $flat]
 } -match glob -result {1 * * * 1}
 
@@ -365,17 +338,17 @@ test corners_flat-3.5 {a flat run that wrote no log fails} -body {
 } -returnCodes error -match glob -result {couldn't open "*/nothing.log": no such file or directory}
 
 test corners_flat-3.6 {a missing library fails and names its path} -body {
-    entry [file join $folder nolibrary.lib] $isobufsrc_1 VPWR A&!SLEEP
+    written_entry [file join $folder nolibrary.lib] $isobufsrc_1 VPWR A&!SLEEP
 } -returnCodes error -match glob -result {Liberty file "*/nolibrary.lib" is missing or unreadable}
 
 test corners_flat-3.7 {a library without the VPWR group of A&!SLEEP fails} -body {
     set path [edited tt_100C_1v80 $isobufsrc_1 {"VPWR";(\s+when : "A&!SLEEP";)} {"VGND";\1} no_group]
-    entry $path $isobufsrc_1 VPWR A&!SLEEP
+    written_entry $path $isobufsrc_1 VPWR A&!SLEEP
 } -returnCodes error -result "$isobufsrc_1 has 0 VPWR groups at A&!SLEEP"
 
 test corners_flat-3.8 {a library whose LOWLVPWR value of A is garbled fails} -body {
     set path [edited ss_n40C_1v28 $tap_1 {("LOWLVPWR";\s+when : "A";\s+value : )[^;]+;} {\1"0.026x";} garbled]
-    entry $path $tap_1 LOWLVPWR A
+    written_entry $path $tap_1 LOWLVPWR A
 } -returnCodes error -result "$tap_1: a leakage_power value is \"0.026x\""
 
 test corners_flat-3.9 {a deck at another temperature, with a supply off the voltage map, or without a source on a pin is reported} -body {
